@@ -1,0 +1,124 @@
+Bias generator, starver and pump bias against vctrl, and disable
+.include header.spice
+.include spice/bias_generator.sp
+
+* ----------------------------------------------------------------------------
+* supplies and controls
+* ----------------------------------------------------------------------------
+Vsupply vdd   0 {vdd}
+Vloads  vdd_loads 0 {vdd}
+Vctrl   vctrl 0 0.35
+Ven     en    0 {vdd}
+
+xbias vctrl en vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator
+
+* ----------------------------------------------------------------------------
+* loads
+* ----------------------------------------------------------------------------
+Cw_vctrl vctrl 0 {2f*cap_scale*wire_scale}
+Cw_vbn   vbn   0 {2f*cap_scale*wire_scale}
+Cw_vbp   vbp   0 {2f*cap_scale*wire_scale}
+Cw_vcp_n vcp_n 0 {0.15f*cap_scale*wire_scale}
+Cw_vcp_p vcp_p 0 {0.15f*cap_scale*wire_scale}
+
+* pump units as the charge pump mirrors them, drains held at vmid
+Vsink  sink        0 0.35
+Nsink  sink        vcp_n 0   0   nmos_lvt l=40n nfin=8 ; pump sink unit
+Vsrc   source_unit 0 0.35
+Nsrc   source_unit vcp_p vdd_loads vdd_loads pmos_lvt l=40n nfin=8 ; pump source unit
+
+* one line starver of each kind, drains at vmid, for the line current
+Vstn   starve_n    0 0.35
+Nstn   starve_n    vbn   0   0   nmos_lvt l=40n nfin=192 ; line nmos starver
+Vstp   starve_p    0 0.35
+Nstp   starve_p    vbp   vdd_loads vdd_loads pmos_lvt l=40n nfin=288 ; line pmos starver
+
+* replica starvers with the gate offset by vstep, for gm/Id
+Ecopyn gate_n_copy 0 vbn 0 1
+Vstepn gate_n gate_n_copy 0
+Vrepn  replica_n   0 0.35
+Nrepn  replica_n   gate_n 0   0   nmos_lvt l=40n nfin=192 ; replica nmos starver
+Ecopyp gate_p_copy 0 vbp 0 1
+Vstepp gate_p gate_p_copy 0
+Vrepp  replica_p   0 0.35
+Nrepp  replica_p   gate_p vdd_loads vdd_loads pmos_lvt l=40n nfin=288 ; replica pmos starver
+
+.control
+op
+let value = v(vdd)
+set supply = "$&value"
+let value = v(vlow)
+set vlow = "$&value"
+let value = v(vmid)
+set vmid = "$&value"
+let value = v(vhigh)
+set vhigh = "$&value"
+echo "vlow = $vlow"
+echo "vmid = $vmid"
+echo "vhigh = $vhigh"
+alter vsink = $vmid
+alter vsrc  = $vmid
+alter vstn  = $vmid
+alter vstp  = $vmid
+alter vrepn = $vmid
+alter vrepp = $vmid
+
+* bias at five control levels
+set level = 0
+foreach control 0 $vlow $vmid $vhigh $supply
+  alter vctrl = $control
+  op
+  let value = v(vbn)
+  echo "vbn_l{$level} = $&value"
+  let value = v(vbp)
+  echo "vbp_l{$level} = $&value"
+  let value = -i(vsink)
+  echo "icp_sink_l{$level} = $&value"
+  let value = i(vsrc)
+  echo "icp_source_l{$level} = $&value"
+  let value = -i(vstn)
+  echo "starver_n_l{$level} = $&value"
+  let value = i(vstp)
+  echo "starver_p_l{$level} = $&value"
+  let value = -i(vsupply)*$supply
+  echo "bias_power_l{$level} = $&value"
+  alter vstepn = 0.005
+  alter vstepp = -0.005
+  op
+  let value = -i(vrepn)
+  set upper_n = "$&value"
+  let value = i(vrepp)
+  set upper_p = "$&value"
+  alter vstepn = -0.005
+  alter vstepp = 0.005
+  op
+  let value = ($upper_n + i(vrepn))/0.01/(-i(vstn))
+  echo "gm_id_starver_n_l{$level} = $&value"
+  let value = ($upper_p - i(vrepp))/0.01/i(vstp)
+  echo "gm_id_starver_p_l{$level} = $&value"
+  alter vstepn = 0
+  alter vstepp = 0
+  let next = $level + 1
+  set level = "$&next"
+end
+
+* disabled
+alter ven = 0
+alter vctrl = $vmid
+op
+let value = v(vbn)
+echo "vbn_off = $&value"
+let value = v(vbp)
+echo "vbp_off = $&value"
+let value = v(vcp_n)
+echo "vcp_n_off = $&value"
+let value = v(vcp_p)
+echo "vcp_p_off = $&value"
+let value = -i(vsink)
+echo "icp_sink_off = $&value"
+let value = i(vsrc)
+echo "icp_source_off = $&value"
+let value = -i(vsupply)*$supply
+echo "bias_power_off = $&value"
+.endc
+.end

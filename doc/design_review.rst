@@ -1,0 +1,187 @@
+=======================
+Halm plan design review
+=======================
+
+1. Scope
+========
+
+The architecture of Halm was reviewed before design work by reviewers who had
+no part in it and received only the specification and the plan. They worked
+concrete cases by hand (headroom, range, stability and start-up at the worst
+corner, the logic's sequences, the CPU time of the longest run) and reported
+only faults they could show. A second reading of the plan against the
+specification added cases C1 to C6. Nothing in either review was simulated.
+The plan was corrected for every finding, and the table below names the run
+that now covers each one, or the row of signoff/pending that stands for it
+until that run exists.
+
+2. Findings
+===========
+
+Each finding is listed with its failing case, severity, fix and covering test.
+The severities are fatal (the part cannot meet a limit or cannot run), serious
+(a limit is at risk) and minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - ref_pd passed one gate after tap 0, fb_pd one gate after tap 8 with
+       another load, so lock set tap 8 one gate delay (15 to 35 ps) before the
+       next tap-0 edge, against a 10 ps limit.
+     - fatal
+     - ref_pd and fb_pd are taken from the buffered tap 0 and tap 8 through
+       identical AND gates with identical loads. Tap 0 carries a dummy pulse
+       generator to match the load that tap 8 sees from the combiner.
+     - Loop bench prints static_phase_ps (tap8(k) - tap0(k+1)) and the eight
+       output intervals. Rows static_phase and static_phase_wire2.
+   * - R2
+     - On reference loss the logic clock stops, so a synchronised ref_lost
+       never reaches the logic, vctrl rails and the output reopens into a
+       drifted line.
+     - fatal
+     - ref_lost clears the canceller asynchronously, holds the detector in
+       reset and clears the output driver's enable flip-flops in transistors.
+       The logic's asynchronous reset from ref_lost is part of the logic.
+     - Gate bench and Icarus case not built (pending gate_bench, logic).
+   * - R3
+     - Even taps set the latch, so tap 8 left the output high through a loss
+       and the enable latch could not close.
+     - serious
+     - Odd taps set and even taps reset, so the latch rests low. arm low
+       clears the latch through clear_n.
+     - Loop bench requires four output rises in every reference period.
+       Power-up with q high belongs to the gate bench (pending gate_bench).
+   * - R4
+     - One missing edge left dn high for a whole period and moved the line by
+       a·T, giving 22% output phases for about 13 cycles.
+     - fatal
+     - up and dn to the pump are cut off 100 ps after they rise.
+     - Detector block bench prints the pump pulse width against edge offset:
+       99 ps at tt, but 165 ps at ss and 60 ps at ff (pending
+       detector_cutoff). Missing-edge cases belong to the gate bench (pending
+       gate_bench).
+   * - R5
+     - Starvers of 64 fins on 1 to 5 fF nodes ran in weak inversion, with a
+       cell-delay sigma of 3 to 5 ps.
+     - fatal
+     - Shunt nodes of 100 to 400 fF, starvers at gm/Id of 10 V⁻¹ or less with
+       many fins.
+     - Delay-line block bench. The ten-seed run belongs to the mismatch bench
+       (pending mismatch_bench).
+   * - R6
+     - With 1 to 4 fF stage loads, doubled wire loads slowed band 0 by 37%.
+     - fatal
+     - The fix of R5 keeps wire loads under 3% of a cell node.
+     - Rows range_high_wire2 and static_phase_wire2. The tuning bench is
+       pending (tuning_bench).
+   * - R7
+     - The kit flip-flops' setup time ate the 15 ps window delay, so window
+       never stayed high at ff and lock waited forever.
+     - fatal
+     - The window is specified as measured, and lock times out after 256
+       logic cycles, retries once and then sets cal_fail.
+     - Detector block bench prints the window edges. The logic case is
+       pending (logic).
+   * - R8
+     - The up and dn overlap of a kit-cell detector was 85 to 180 ps, so pump
+       mismatch cost far more static phase error than budgeted.
+     - serious
+     - Hand-written detector with an overlap of 60 ps or less at ss.
+     - Detector block bench prints the overlap: 33.8 ps at tt, 45.3 ps at
+       ss, 25.9 ps at ff.
+   * - R9
+     - The window check preset vctrl to the rails, beyond the pump's
+       compliance, so a band could pass with its lock point out of reach.
+     - fatal
+     - Presets go to vlow and vhigh at the pump's compliance limits.
+     - Loop bench runs the window check at vlow and vhigh before it closes
+       the loop and prints vctrl at lock. Pump block bench prints the
+       compliance.
+   * - R10
+     - Taps 1 and 8 saw other loads and edges than taps 2 to 7.
+     - serious
+     - A dummy input cell makes tap 0 and a dummy load cell follows tap 8.
+     - Loop bench prints the eight output intervals. Spacing with no mismatch
+       belongs to the mismatch bench (pending mismatch_bench).
+   * - R11
+     - The starved taps ramp at about 4 mV/ps, too slowly for the pulse
+       generators.
+     - serious
+     - Every tap has an identical full-swing tap buffer, and only buffered
+       taps reach the combiner and the canceller.
+     - Loop bench requires four output rises in every reference period.
+   * - R12
+     - The band-search vote counted two synchronised late samples left from
+       the previous trial.
+     - serious
+     - late is cleared with the detector's reset and the two stale samples
+       are discarded.
+     - Logic-bench case (pending logic).
+   * - R13
+     - Pump source mismatch on the overlap gave 25 to 40 ps of untrimmed
+       static phase error over ten seeds.
+     - serious
+     - Pump sources and detector inputs sized for matching, overlap of 60 ps
+       or less.
+     - Stretch row static_phase_mismatch (pending offset_bench).
+   * - R14
+     - Six transistor loop runs at 18 to 45 CPU-minutes each put CI at 40 to
+       60 minutes.
+     - serious
+     - Pump bias follows the line current so the loop gain stays in range,
+       a 30 ps preset error and a fixed run length.
+     - Loop bench prints loop_cpu_s and cpu_s at every corner.
+   * - C1
+     - A lock window narrower than the allowed static phase error: at ss an
+       8 ps window and 9 ps of error from pump mismatch keep window low, so
+       a good part times out into cal_fail.
+     - serious
+     - The window is designed to flip at 13 to 20 ps, its own mismatch
+       included.
+     - Detector block bench: +15.5 and -16.5 ps at tt, but 23.5 ps at ss and
+       10.5 ps at ff (pending detector_window). The check of window at the
+       settled error on every seed belongs to the offset bench (pending
+       offset_bench).
+   * - C2
+     - A band that passes the window check with 0.2% margin sticks at a
+       control rail when supply or temperature then speeds the line by 5%.
+     - serious
+     - Check presets are to be placed inside the compliance limits by the
+       drift over supply and temperature, with band overlap sized for it.
+     - Pending drift_in_lock.
+   * - C3
+     - A single enable latch can pass a runt when out_en rises as q rises.
+     - serious
+     - out_en passes two flip-flops clocked by falling q, cleared by
+       ref_lost, ahead of the AND gate.
+     - Output driver block bench sweeps the enable edge over twelve phases
+       of an output period, rising and falling: narrowest pulse 50.5% at tt,
+       49.4% at ss, 50.7% at ff. The gate bench is pending (gate_bench).
+   * - C4
+     - A search restart disarms the canceller on the same edge that lowers
+       out_en, so arm low cuts a high phase of clk_out.
+     - serious
+     - The logic lowers out_en first and holds arm and band until the driver
+       has closed, two logic cycles later.
+     - Pending stop_sequencing and gate_bench.
+   * - C5
+     - A reference gap near the time-out gives a runt ref_lost that resets
+       some blocks and not others.
+     - serious
+     - ref_lost is to be latched once it trips and released only after out_en
+       and arm are low and edges have returned.
+     - Pending ref_lost_latch.
+   * - C6
+     - An overridden band that skips the window check can lock at 2T, with
+       lock high and half the output frequency.
+     - fatal
+     - An overridden band is window-checked too, and a failing one sets
+       cal_fail with the output gated.
+     - Pending override_window.

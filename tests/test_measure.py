@@ -1,0 +1,339 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  Known-answer tests of the loop bench measurements
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PS = 1e-12
+T = 833.333 * PS
+
+
+def square(time, rises, falls, vdd=0.7, edge=20 * PS):
+    """A clock with linear edges centred on the given times."""
+    volts = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - fall) / edge + 0.5, 0, 1)
+        volts += vdd * (up - down)
+    return volts
+
+
+# ----------------------------------------------------------------------------
+# crossings
+# ----------------------------------------------------------------------------
+def test_crossings_find_each_edge_at_its_time():
+    time = np.arange(0, 5000) * 1 * PS
+    volts = square(time, [1000 * PS, 3000 * PS], [2000 * PS, 4000 * PS])
+    assert measure.crossings(time, volts, 0.35) == pytest.approx([1000 * PS, 3000 * PS], abs=0.01 * PS)
+    assert measure.crossings(time, volts, 0.35, rising=False) == pytest.approx([2000 * PS, 4000 * PS], abs=0.01 * PS)
+
+
+def test_crossings_interpolate_between_points():
+    time = np.array([0, 10, 20]) * PS
+    volts = np.array([0, 0.2, 0.7])
+    assert measure.crossings(time, volts, 0.35)[0] == pytest.approx(13 * PS, abs=1e-3 * PS)
+
+
+def test_crossings_reject_unequal_vectors():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5)
+
+
+# ----------------------------------------------------------------------------
+# phase error and dropped edges
+# ----------------------------------------------------------------------------
+def test_line_error_pairs_tap8_with_the_next_tap0_edge():
+    tap0 = 100 * PS + np.arange(10) * T
+    tap8 = tap0 + T + 7 * PS
+    errors, partners = measure.line_errors(tap0, tap8)
+    assert len(errors) == 9
+    assert errors == pytest.approx(np.full(9, 7 * PS), abs=1e-3 * PS)
+    assert list(partners) == list(range(1, 10))
+
+
+def test_line_error_is_negative_for_a_fast_line():
+    tap0 = np.arange(5) * T
+    tap8 = tap0[:4] + T - 12 * PS
+    errors, partners = measure.line_errors(tap0, tap8)
+    assert errors == pytest.approx(np.full(4, -12 * PS), abs=1e-3 * PS)
+    assert list(partners) == [1, 2, 3, 4]
+
+
+def test_line_error_survives_a_pulse_lost_in_the_line():
+    tap0 = np.arange(12) * T
+    tap8 = np.delete(tap0[:11] + T + 3 * PS, 1)
+    errors, partners = measure.line_errors(tap0, tap8)
+    assert errors == pytest.approx(np.full(10, 3 * PS), abs=1e-3 * PS)
+    assert list(partners) == [1] + list(range(3, 12))
+
+
+def test_two_tap8_edges_near_one_tap0_edge_keep_the_nearer():
+    tap0 = np.arange(8) * T
+    tap8 = np.array([2 * T - 300 * PS, 2 * T + 200 * PS, 3 * T + 5 * PS, 4 * T + 4 * PS])
+    errors, partners = measure.line_errors(tap0, tap8)
+    assert list(partners) == [2, 3, 4]
+    assert errors == pytest.approx([200 * PS, 5 * PS, 4 * PS], abs=1e-3 * PS)
+
+
+def test_two_tap8_edges_near_one_tap0_edge_in_the_other_order():
+    tap0 = np.arange(8) * T
+    tap8 = np.array([2 * T - 100 * PS, 2 * T + 350 * PS, 3 * T + 5 * PS])
+    errors, partners = measure.line_errors(tap0, tap8)
+    assert list(partners) == [2, 3]
+    assert errors == pytest.approx([-100 * PS, 5 * PS], abs=1e-3 * PS)
+
+
+def test_line_error_needs_two_tap0_edges():
+    with pytest.raises(MeasureError):
+        measure.line_errors([1e-9], [1.8e-9])
+
+
+def test_one_dropped_edge_for_a_working_canceller():
+    tap0 = 3e-9 + np.arange(6) * T
+    ref_pd = tap0[1:] + 15 * PS
+    assert measure.dropped_edges(tap0, 2.5e-9, ref_pd) == 1
+
+
+def test_two_dropped_edges_are_counted():
+    tap0 = 3e-9 + np.arange(6) * T
+    ref_pd = tap0[2:] + 15 * PS
+    assert measure.dropped_edges(tap0, 2.5e-9, ref_pd) == 2
+
+
+def test_no_detector_edge_is_an_error():
+    with pytest.raises(MeasureError):
+        measure.dropped_edges([3e-9, 4e-9], 2.5e-9, [])
+
+
+def test_detector_edge_before_arm_is_an_error():
+    with pytest.raises(MeasureError):
+        measure.dropped_edges([3e-9, 4e-9], 2.5e-9, [2e-9, 3e-9])
+
+
+# ----------------------------------------------------------------------------
+# lock verdict
+# ----------------------------------------------------------------------------
+def clock_rises(tap0, offset=60 * PS):
+    """Four output rises in every reference period."""
+    return np.sort(np.concatenate([tap0[:-1] + offset + index * T / 4 for index in range(4)]))
+
+
+def settling(count, start=30 * PS, factor=0.85):
+    return start * factor ** np.arange(count)
+
+
+def test_settled_loop_is_locked():
+    errors = settling(60)
+    tap0 = np.arange(62) * T
+    locked, step, worst, odd = measure.lock_verdict(errors, np.arange(1, len(errors) + 1), tap0, clock_rises(tap0))
+    assert locked
+    assert worst == pytest.approx(errors[-20], rel=1e-9)
+    assert step < 0.5 * PS
+    assert odd == 4
+
+
+def test_large_step_late_in_the_run_is_not_locked():
+    errors = settling(60)
+    errors[-3] += 2 * PS
+    tap0 = np.arange(62) * T
+    assert not measure.lock_verdict(errors, np.arange(1, len(errors) + 1), tap0, clock_rises(tap0))[0]
+
+
+def test_large_step_early_in_the_run_still_locks():
+    errors = settling(60)
+    errors[2] += 5 * PS
+    tap0 = np.arange(62) * T
+    locked, step, _, _ = measure.lock_verdict(errors, np.arange(1, len(errors) + 1), tap0, clock_rises(tap0))
+    assert locked
+    assert step < 0.5 * PS
+
+
+def test_worst_step_found_in_either_order():
+    tap0 = np.arange(62) * T
+    up_late = np.full(60, 1 * PS)
+    up_late[55:] += 2 * PS
+    down_early = np.full(60, 1 * PS)
+    down_early[:45] += 2 * PS
+    first = measure.lock_verdict(up_late, np.arange(1, 61), tap0, clock_rises(tap0))[1]
+    second = measure.lock_verdict(down_early, np.arange(1, 61), tap0, clock_rises(tap0))[1]
+    assert first == pytest.approx(2 * PS, rel=1e-9)
+    assert second == pytest.approx(2 * PS, rel=1e-9)
+
+
+def test_gap_in_the_last_comparisons_is_an_error():
+    tap0 = np.arange(62) * T
+    partners = np.arange(1, 61)
+    partners[-5:] += 1
+    with pytest.raises(MeasureError):
+        measure.lock_verdict(settling(60), partners, tap0, clock_rises(tap0))
+
+
+def test_detector_edge_with_no_tap0_edge_before_it_is_an_error():
+    with pytest.raises(MeasureError):
+        measure.dropped_edges([3e-9, 4e-9], 2.5e-9, [2.7e-9])
+
+
+def test_steady_error_beyond_24_ps_is_not_locked():
+    errors = np.full(60, 25 * PS)
+    tap0 = np.arange(62) * T
+    locked, _, worst, _ = measure.lock_verdict(errors, np.arange(1, len(errors) + 1), tap0, clock_rises(tap0))
+    assert not locked
+    assert worst == pytest.approx(25 * PS)
+
+
+def test_steady_error_beyond_24_ps_of_either_sign_is_not_locked():
+    errors = np.full(60, -25 * PS)
+    tap0 = np.arange(62) * T
+    assert not measure.lock_verdict(errors, np.arange(1, len(errors) + 1), tap0, clock_rises(tap0))[0]
+
+
+def test_missing_output_edge_is_not_locked():
+    errors = settling(60)
+    tap0 = np.arange(62) * T
+    rises = np.delete(clock_rises(tap0), -10)
+    locked, _, _, odd = measure.lock_verdict(errors, np.arange(1, len(errors) + 1), tap0, rises)
+    assert not locked
+    assert odd == 3
+
+
+def test_extra_output_edge_is_not_locked():
+    errors = settling(60)
+    tap0 = np.arange(62) * T
+    rises = np.sort(np.append(clock_rises(tap0), tap0[55] + 10 * PS))
+    locked, _, _, odd = measure.lock_verdict(errors, np.arange(1, len(errors) + 1), tap0, rises)
+    assert not locked
+    assert odd == 5
+
+
+def test_too_few_comparisons_is_an_error():
+    tap0 = np.arange(12) * T
+    with pytest.raises(MeasureError):
+        measure.lock_verdict(settling(10), np.arange(1, 11), tap0, clock_rises(tap0))
+
+
+def test_control_voltage_inside_the_compliance_limits():
+    assert measure.inside_compliance(0.35, 0.2, 0.5)
+
+
+def test_control_voltage_below_vlow_or_above_vhigh_is_stuck():
+    assert not measure.inside_compliance(0.15, 0.2, 0.5)
+    assert not measure.inside_compliance(0.55, 0.2, 0.5)
+
+
+def test_swapped_compliance_limits_are_an_error():
+    with pytest.raises(MeasureError):
+        measure.inside_compliance(0.35, 0.5, 0.2)
+
+
+# ----------------------------------------------------------------------------
+# output intervals and duty
+# ----------------------------------------------------------------------------
+def output_edges(periods, high=0.4, late=0.0):
+    """Rises every T/4 and falls after high of T/4; the last interval of each period is longer by late."""
+    rises, falls = [], []
+    for period in range(periods):
+        for index in range(4):
+            start = period * (T + late) + index * T / 4
+            rises.append(start)
+            falls.append(start + high * T / 4)
+    return np.array(rises), np.array(falls)
+
+
+def test_intervals_of_a_clean_clock():
+    rises, falls = output_edges(12)
+    intervals = measure.output_intervals(0, 10 * T - PS, rises, falls)
+    expected = np.tile([0.4 * T / 4, 0.6 * T / 4], 4)
+    assert intervals == pytest.approx(expected, abs=1e-3 * PS)
+
+
+def test_a_late_line_lengthens_the_eighth_interval():
+    rises, falls = output_edges(12, high=0.5, late=9 * PS)
+    intervals = measure.output_intervals(0, 10 * (T + 9 * PS) - PS, rises, falls)
+    assert intervals[7] - intervals[5] == pytest.approx(9 * PS, abs=1e-3 * PS)
+    assert intervals[:7] == pytest.approx(np.full(7, T / 8), abs=1e-3 * PS)
+
+
+def test_intervals_reject_two_rises_in_a_row():
+    rises, falls = output_edges(12)
+    with pytest.raises(MeasureError):
+        measure.output_intervals(0, 10 * T - PS, rises, np.delete(falls, 5))
+
+
+def test_duty_of_forty_percent():
+    rises, falls = output_edges(12, high=0.4)
+    assert measure.duty(0, 10 * T, rises, falls) == pytest.approx(40, abs=1e-6)
+
+
+def test_duty_with_swapped_edges_reads_sixty_percent():
+    rises, falls = output_edges(12, high=0.4)
+    falls_as_rises = falls
+    rises_as_falls = rises[1:]
+    assert measure.duty(0, 10 * T, falls_as_rises, rises_as_falls) == pytest.approx(60, abs=1e-6)
+
+
+def test_duty_rejects_a_missing_fall():
+    rises, falls = output_edges(12)
+    with pytest.raises(MeasureError):
+        measure.duty(0, 10 * T, rises, np.delete(falls, 3))
+
+
+# ----------------------------------------------------------------------------
+# power
+# ----------------------------------------------------------------------------
+def test_power_of_a_steady_current():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.full_like(time, -2e-3)
+    assert measure.mean_power(time, current, 0.7, 2e-9, 8e-9) == pytest.approx(1.4e-3, rel=1e-9)
+
+
+def test_power_averages_a_pulsed_current():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where((time % 1e-9) < 0.25e-9, -4e-3, 0.0)
+    assert measure.mean_power(time, current, 0.7, 1e-9, 9e-9) == pytest.approx(0.7e-3, rel=2e-3)
+
+
+def test_power_window_outside_the_run_is_an_error():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.mean_power(time, np.zeros_like(time), 0.7, 5e-9, 11e-9)
+
+
+# ----------------------------------------------------------------------------
+# waveform files
+# ----------------------------------------------------------------------------
+def test_waveform_file_is_read_by_column(tmp_path):
+    path = tmp_path / "waves.txt"
+    time = np.arange(200) * PS
+    lines = ["time v(a) v(b)"] + [f"{t:.12e} {0.001 * i:.6f} {-0.002 * i:.6f}" for i, t in enumerate(time)]
+    path.write_text("\n".join(lines) + "\n")
+    waves = measure.read_waves(path, ["a", "b"])
+    assert waves["time"] == pytest.approx(time)
+    assert waves["a"][10] == pytest.approx(0.010)
+    assert waves["b"][10] == pytest.approx(-0.020)
+
+
+@pytest.mark.parametrize("name", ["waves_garbled.txt", "waves_columns.txt", "waves_no_header.txt"])
+def test_damaged_waveform_file_is_an_error(name):
+    with pytest.raises(MeasureError):
+        measure.read_waves(CASES / name, ["tap0", "tap8"])
+
+
+def test_missing_waveform_file_is_an_error(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_waves(tmp_path / "absent.txt", ["tap0"])
+
+
+def test_short_waveform_file_is_an_error(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(a)\n" + "".join(f"{i}e-12 0.1\n" for i in range(20)))
+    with pytest.raises(MeasureError):
+        measure.read_waves(path, ["a"])
