@@ -45,9 +45,11 @@ blocks:
 signoff:
 	signoff run $(CONFIG)
 
-# lock transient from the last loop run at CORNER
+# lock transient of a loop run: RUN is its folder, from make signoff by default
+RUN ?= build/signoff/halm/spec/loop/$(CORNER)
 plots: deps
-	$(PYTHON) doc/plots/lock_transient.py build/signoff/halm.sim.loop/spec/loop/$(CORNER)/errors.txt doc/plots/lock_transient.png
+	$(PYTHON) doc/plots/lock_transient.py $(RUN)/errors.txt doc/plots/lock_transient.png \
+	  "Lock transient, loop bench at $(CORNER), schematic"
 
 clean:
 	rm -rf build

@@ -40,7 +40,8 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
        identical AND gates with identical loads. Tap 0 carries a dummy pulse
        generator to match the load that tap 8 sees from the combiner.
      - Loop bench prints static_phase_ps (tap8(k) - tap0(k+1)) and the eight
-       output intervals. Rows static_phase and static_phase_wire2.
+       output intervals: 0.91 ps at tt, 0.64 ps with doubled wire loads.
+       Rows static_phase and static_phase_wire2, open at ss and ff.
    * - R2
      - On reference loss the logic clock stops, so a synchronised ref_lost
        never reaches the logic, vctrl rails and the output reopens into a
@@ -56,8 +57,9 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - serious
      - Odd taps set and even taps reset, so the latch rests low. arm low
        clears the latch through clear_n.
-     - Loop bench requires four output rises in every reference period.
-       Power-up with q high belongs to the gate bench (pending gate_bench).
+     - Loop bench requires four output rises in every reference period, met
+       at tt. Power-up with q high belongs to the gate bench (pending
+       gate_bench).
    * - R4
      - One missing edge left dn high for a whole period and moved the line by
        a·T, giving 22% output phases for about 13 cycles.
@@ -102,8 +104,9 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - fatal
      - Presets go to vlow and vhigh at the pump's compliance limits.
      - Loop bench runs the window check at vlow and vhigh before it closes
-       the loop and prints vctrl at lock. Pump block bench prints the
-       compliance.
+       the loop, prints vctrl at lock (0.383 V at tt) and refuses lock
+       outside vlow to vhigh. Pump block bench prints the compliance, which
+       at ss is narrower than vlow to vhigh (pending pump_compliance).
    * - R10
      - Taps 1 and 8 saw other loads and edges than taps 2 to 7.
      - serious
@@ -137,7 +140,9 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - serious
      - Pump bias follows the line current so the loop gain stays in range,
        a 30 ps preset error and a fixed run length.
-     - Loop bench prints loop_cpu_s and cpu_s at every corner.
+     - Loop bench prints loop_cpu_s and cpu_s at every corner: 1019 s and
+       1208 s at tt, under the 30 minutes that would call for the two-run
+       fallback.
    * - C1
      - A lock window narrower than the allowed static phase error: at ss an
        8 ps window and 9 ps of error from pump mismatch keep window low, so

@@ -23,11 +23,11 @@ REF_GHZ         = 1.2      # reference frequency of this bench
 EDGE            = 30e-12   # reference source edge, 0 to 100%
 SOURCE_OHMS     = 50
 SAMPLER_F       = 20e-15
-PAD_F           = 20e-15   # bond pad on the source side; without it ref_pad is too stiff for ngspice at ff
 PRESET_ERROR    = 30e-12   # tap 8 starts this late against the next tap-0 edge
 COMPARISONS     = 56       # phase comparisons simulated after arm rises
 LOCK_CYCLES     = 20       # cycles judged for lock, power, duty and intervals
-MAX_STEP        = 2e-12    # edges move under 0.1 ps against a 1 ps step
+MAX_STEP        = 2e-12    # loop run: edges move under 0.1 ps against a 1 ps step at tt
+LINE_STEP       = 1e-12    # line trials: at ff a 2 ps step stalls trapezoidal integration
 REF_START       = 0.5e-9
 RESET_RELEASE   = 2.0e-9
 ARM_RISE        = 12.0e-9  # the bias generator settles about 9 ns after power-up
@@ -91,7 +91,6 @@ def line_delay(folder, env, code, vctrl, trial):
 vsupply vdd 0 {vdd}
 vsource source 0 pwl(0 0 100p 0 {100e-12 + EDGE:.4g} {vdd} {100e-12 + period / 2:.4g} {vdd} {100e-12 + period / 2 + EDGE:.4g} 0)
 rsource source ref_pad {SOURCE_OHMS}
-cpad ref_pad 0 {PAD_F:.3g}
 cwire ref_pad 0 {{2f*cap_scale*wire_scale}}
 xreceiver ref_pad line_in vdd 0 reference_receiver
 xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp band0 band1 band2 band3 vdd 0 delay_line
@@ -104,7 +103,7 @@ vcontrol vctrl 0 {vctrl:.6g}
 venable en 0 {vdd}
 {band_lines(code, vdd)}
 .option method=trap
-.tran 1p {LINE_RUN:.4g} 0 {MAX_STEP:.3g}
+.tran 1p {LINE_RUN:.4g} 0 {LINE_STEP:.3g}
 .meas tran line_s trig v(tap0) val={vdd / 2} rise=1 targ v(tap8) val={vdd / 2} rise=1
 .meas tran vlow_v find v(vlow) at=50p
 .meas tran vmid_v find v(vmid) at=50p
@@ -187,7 +186,6 @@ xtop ref_pad clk_out rst_n en band0 band1 band2 band3 preset_mid preset_fast pre
 vsupply vdd 0 {vdd}
 vsource source 0 pulse(0 {vdd} {REF_START:.4g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})
 rsource source ref_pad {SOURCE_OHMS}
-cpad ref_pad 0 {PAD_F:.3g}
 
 * sampler load
 csampler clk_out 0 {SAMPLER_F:.3g}
