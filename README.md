@@ -106,4 +106,4 @@ Other targets are `make loop-behavioural` (the loop closed on behavioural stand-
 
 `signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Until then `signoff run signoff/halm.toml` ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which CI prints.
 
-CI (`.ci/run`) installs its packages, runs `make test`, runs `signoff run` whole on every configuration in signoff/ and prints signoff/pending. The whole `signoff run` took 20 minutes of wall time on 8 cores (83 CPU-minutes), most of it the six loop runs side by side. CI_TIME
+CI (`.ci/run`) installs its packages, runs `make test`, runs `signoff run` whole on every configuration in signoff/ and prints signoff/pending. The whole `signoff run` took 20 minutes of wall time on 8 cores (83 CPU-minutes), most of it the six loop runs side by side. A whole `.ci/run` on a clean clone with an empty HOME took 1243 s (21 minutes) on 8 cores and ended SIGNOFF OPEN.
