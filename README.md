@@ -67,7 +67,7 @@ The lock transient of the same run is shown below (made by `make plots` from the
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The closed-loop run takes 17 CPU-minutes at each corner, under the 30 minutes at which the specification's two-run fallback would apply, so every corner runs the whole transistor loop.
+The closed-loop run takes 17 CPU-minutes at tt and at ss, under the 30 minutes at which the specification's two-run fallback would apply, so no fallback is used. At ff the bench stops at the window check before the closed-loop run, as described below.
 
 At ss and ff the loop does not lock yet. At ss (band 2) the loop drives vctrl from 0.27 V to 0.17 V, below vlow, while tap 8 stays 30 to 58 ps late. At ff no band reaches one reference period at 1.2 GHz: band 15 gives 792 ps at vlow against 833 ps. Both are listed in signoff/pending with the other open items, and doc/failures/ holds a note on each design failure met so far.
 
