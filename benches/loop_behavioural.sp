@@ -49,6 +49,8 @@ Rref    ref_src  ref_pad  50
 * logic outputs held at their closed-loop values
 Vrst_n       rst_n        0  {vdd}
 Ven          en           0  {vdd}
+Vcoarse0     coarse0      0  {vdd}
+Vcoarse1     coarse1      0  {vdd}
 Vband0       band0        0  {bit0*vdd}
 Vband1       band1        0  {bit1*vdd}
 Vband2       band2        0  {bit2*vdd}
@@ -63,7 +65,7 @@ Varm         arm          0  pwl(0 0 {tarm} 0 {tarm + tedge} {vdd})
 * ----------------------------------------------------------------------------
 * loop
 * ----------------------------------------------------------------------------
-xhalm ref_pad clk_out rst_n en band0 band1 band2 band3
+xhalm ref_pad clk_out rst_n en coarse0 coarse1 band0 band1 band2 band3
 +     preset_mid preset_fast preset_slow pump_en arm out_en
 +     clk_logic late window ref_lost vdd vss halm_top
 

@@ -11,57 +11,88 @@ Nen_p    pump_enb pump_en  vdd      vdd pmos_lvt  l=20n nfin=2  ; logic
 Nen_n    pump_enb pump_en  vss      vss nmos_lvt  l=20n nfin=2  ; logic
 
 * up_onb = nand(up, pump_en) and up_on = nor(upb, pump_enb) switch together
-Nupb_pa  up_onb   up       vdd      vdd pmos_lvt  l=20n nfin=4  ; drives 24-fin switch
-Nupb_pb  up_onb   pump_en  vdd      vdd pmos_lvt  l=20n nfin=4  ; drives 24-fin switch
-Nupb_na  up_onb   up       upb_mid  vss nmos_lvt  l=20n nfin=4  ; series pair
-Nupb_nb  upb_mid  pump_en  vss      vss nmos_lvt  l=20n nfin=4  ; series pair
-Nup_pa   up_on    upb      up_mid   vdd pmos_lvt  l=20n nfin=6  ; series pair, pmos weaker
-Nup_pb   up_mid   pump_enb vdd      vdd pmos_lvt  l=20n nfin=6  ; series pair, pmos weaker
-Nup_na   up_on    upb      vss      vss nmos_lvt  l=20n nfin=3  ; drives 24-fin switch
-Nup_nb   up_on    pump_enb vss      vss nmos_lvt  l=20n nfin=3  ; drives 24-fin switch
+Nupb_pa  up_onb   up       vdd      vdd pmos_lvt  l=20n nfin=6  ; drives 48-fin switch
+Nupb_pb  up_onb   pump_en  vdd      vdd pmos_lvt  l=20n nfin=6  ; drives 48-fin switch
+Nupb_na  up_onb   up       upb_mid  vss nmos_lvt  l=20n nfin=6  ; series pair
+Nupb_nb  upb_mid  pump_en  vss      vss nmos_lvt  l=20n nfin=6  ; series pair
+Nup_pa   up_on    upb      up_mid   vdd pmos_lvt  l=20n nfin=8  ; series pair, pmos weaker
+Nup_pb   up_mid   pump_enb vdd      vdd pmos_lvt  l=20n nfin=8  ; series pair, pmos weaker
+Nup_na   up_on    upb      vss      vss nmos_lvt  l=20n nfin=4  ; drives 48-fin switch
+Nup_nb   up_on    pump_enb vss      vss nmos_lvt  l=20n nfin=4  ; drives 48-fin switch
 
 * dn_on = nor(dnb, pump_enb) and dn_onb = nand(dn, pump_en)
 Ndn_pa   dn_on    dnb      dn_mid   vdd pmos_lvt  l=20n nfin=6  ; series pair, pmos weaker
 Ndn_pb   dn_mid   pump_enb vdd      vdd pmos_lvt  l=20n nfin=6  ; series pair, pmos weaker
-Ndn_na   dn_on    dnb      vss      vss nmos_lvt  l=20n nfin=3  ; drives 16-fin switch
-Ndn_nb   dn_on    pump_enb vss      vss nmos_lvt  l=20n nfin=3  ; drives 16-fin switch
-Ndnb_pa  dn_onb   dn       vdd      vdd pmos_lvt  l=20n nfin=4  ; drives 16-fin switch
-Ndnb_pb  dn_onb   pump_en  vdd      vdd pmos_lvt  l=20n nfin=4  ; drives 16-fin switch
+Ndn_na   dn_on    dnb      vss      vss nmos_lvt  l=20n nfin=3  ; drives 32-fin switch
+Ndn_nb   dn_on    pump_enb vss      vss nmos_lvt  l=20n nfin=3  ; drives 32-fin switch
+Ndnb_pa  dn_onb   dn       vdd      vdd pmos_lvt  l=20n nfin=4  ; drives 32-fin switch
+Ndnb_pb  dn_onb   pump_en  vdd      vdd pmos_lvt  l=20n nfin=4  ; drives 32-fin switch
 Ndnb_na  dn_onb   dn       dnb_mid  vss nmos_lvt  l=20n nfin=4  ; series pair
 Ndnb_nb  dnb_mid  pump_en  vss      vss nmos_lvt  l=20n nfin=4  ; series pair
 
 * ----------------------------------------------------------------------------
+* internal sink bias
+* ----------------------------------------------------------------------------
+* The sinks are strings of four 40 nm devices, wide enough to stay in weak
+* inversion, so they keep their current down to 0.19 V of drain. A string
+* cannot mirror the bias generator's single-device unit, so a copy of Icp/2
+* is sent into a diode string of the same shape.
+Nbias_p  nbias    vcp_p    vdd      vdd pmos_lvt  l=40n nfin=4  ; Icp/2 from the 8-fin unit
+Nbias_1  nbias    nbias    nbias_1  vss nmos_lvt  l=40n nfin=64 ; half a sink string
+Nbias_2  nbias_1  nbias    nbias_2  vss nmos_lvt  l=40n nfin=64 ; half a sink string
+Nbias_3  nbias_2  nbias    nbias_3  vss nmos_lvt  l=40n nfin=64 ; half a sink string
+Nbias_4  nbias_3  nbias    vss      vss nmos_lvt  l=40n nfin=64 ; half a sink string
+
+* ----------------------------------------------------------------------------
+* up source bias
+* ----------------------------------------------------------------------------
+* A quarter-size copy of the up source, diode-connected and fed from a
+* quarter-size sink, sets trim within a few percent. The error amplifier
+* corrects the rest with its output current.
+Ntf_1    trim     nbias    tf_1     vss nmos_lvt  l=40n nfin=32 ; Icp/4 feed
+Ntf_2    tf_1     nbias    tf_2     vss nmos_lvt  l=40n nfin=32 ; Icp/4 feed
+Ntf_3    tf_2     nbias    tf_3     vss nmos_lvt  l=40n nfin=32 ; Icp/4 feed
+Ntf_4    tf_3     nbias    vss      vss nmos_lvt  l=40n nfin=32 ; Icp/4 feed
+Ntd_1    td_1     trim     vdd      vdd pmos_lvt  l=40n nfin=32 ; quarter up source
+Ntd_2    td_2     trim     td_1     vdd pmos_lvt  l=40n nfin=32 ; quarter up source
+Ntd_3    td_3     trim     td_2     vdd pmos_lvt  l=40n nfin=32 ; quarter up source
+Ntd_4    trim     trim     td_3     vdd pmos_lvt  l=40n nfin=32 ; quarter up source
+
+* ----------------------------------------------------------------------------
 * main source and sink, steered between vctrl and steer
 * ----------------------------------------------------------------------------
-* Each source is two strings of two unit devices: the unit's W/L, so the
-* current mirrors 1:1, on four times the gate area for matching.
-Nup_a1   up_mid1  trim     vdd      vdd pmos_lvt  l=40n nfin=8  ; unit, matching
-Nup_a2   up_src   trim     up_mid1  vdd pmos_lvt  l=40n nfin=8  ; unit, matching
-Nup_b1   up_mid2  trim     vdd      vdd pmos_lvt  l=40n nfin=8  ; unit, matching
-Nup_b2   up_src   trim     up_mid2  vdd pmos_lvt  l=40n nfin=8  ; unit, matching
-Ndn_a1   dn_mid1  vcp_n    vss      vss nmos_lvt  l=40n nfin=8  ; unit, matching
-Ndn_a2   dn_src   vcp_n    dn_mid1  vss nmos_lvt  l=40n nfin=8  ; unit, matching
-Ndn_b1   dn_mid2  vcp_n    vss      vss nmos_lvt  l=40n nfin=8  ; unit, matching
-Ndn_b2   dn_src   vcp_n    dn_mid2  vss nmos_lvt  l=40n nfin=8  ; unit, matching
+Nup_1    up_1     trim     vdd      vdd pmos_lvt  l=40n nfin=128 ; weak inversion, Icp
+Nup_2    up_2     trim     up_1     vdd pmos_lvt  l=40n nfin=128 ; weak inversion, Icp
+Nup_3    up_3     trim     up_2     vdd pmos_lvt  l=40n nfin=128 ; weak inversion, Icp
+Nup_4    up_src   trim     up_3     vdd pmos_lvt  l=40n nfin=128 ; weak inversion, Icp
+Ndn_1    dn_1     nbias    vss      vss nmos_lvt  l=40n nfin=128 ; weak inversion, Icp
+Ndn_2    dn_2     nbias    dn_1     vss nmos_lvt  l=40n nfin=128 ; weak inversion, Icp
+Ndn_3    dn_3     nbias    dn_2     vss nmos_lvt  l=40n nfin=128 ; weak inversion, Icp
+Ndn_4    dn_src   nbias    dn_3     vss nmos_lvt  l=40n nfin=128 ; weak inversion, Icp
 
-Nsw_up   vctrl    up_onb   up_src   vdd pmos_slvt l=20n nfin=24 ; about 27 mV drop at Icp
-Nsw_upr  steer    up_on    up_src   vdd pmos_slvt l=20n nfin=24 ; matches Nsw_up
-Nsw_dn   vctrl    dn_on    dn_src   vss nmos_slvt l=20n nfin=16 ; about 27 mV drop at Icp
-Nsw_dnr  steer    dn_onb   dn_src   vss nmos_slvt l=20n nfin=16 ; matches Nsw_dn
+Nsw_up   vctrl    up_onb   up_src   vdd pmos_slvt l=20n nfin=48 ; low drop at 110 uA
+Nsw_upr  steer    up_on    up_src   vdd pmos_slvt l=20n nfin=48 ; matches Nsw_up
+Nsw_dn   vctrl    dn_on    dn_src   vss nmos_slvt l=20n nfin=32 ; low drop at 110 uA
+Nsw_dnr  steer    dn_onb   dn_src   vss nmos_slvt l=20n nfin=32 ; matches Nsw_dn
 
 * ----------------------------------------------------------------------------
 * replica branch
 * ----------------------------------------------------------------------------
-Nrup_a1  rup_mid1 trim     vdd      vdd pmos_lvt  l=40n nfin=8  ; copy of main source
-Nrup_a2  rep_up   trim     rup_mid1 vdd pmos_lvt  l=40n nfin=8  ; copy of main source
-Nrup_b1  rup_mid2 trim     vdd      vdd pmos_lvt  l=40n nfin=8  ; copy of main source
-Nrup_b2  rep_up   trim     rup_mid2 vdd pmos_lvt  l=40n nfin=8  ; copy of main source
-Nrdn_a1  rdn_mid1 vcp_n    vss      vss nmos_lvt  l=40n nfin=8  ; copy of main sink
-Nrdn_a2  rep_dn   vcp_n    rdn_mid1 vss nmos_lvt  l=40n nfin=8  ; copy of main sink
-Nrdn_b1  rdn_mid2 vcp_n    vss      vss nmos_lvt  l=40n nfin=8  ; copy of main sink
-Nrdn_b2  rep_dn   vcp_n    rdn_mid2 vss nmos_lvt  l=40n nfin=8  ; copy of main sink
-Nsw_rup  replica  vss      rep_up   vdd pmos_slvt l=20n nfin=24 ; closed copy of Nsw_up
-Nsw_rdn  replica  vdd      rep_dn   vss nmos_slvt l=20n nfin=16 ; closed copy of Nsw_dn
+Nrup_1   rup_1    trim     vdd      vdd pmos_lvt  l=40n nfin=128 ; copy of main source
+Nrup_2   rup_2    trim     rup_1    vdd pmos_lvt  l=40n nfin=128 ; copy of main source
+Nrup_3   rup_3    trim     rup_2    vdd pmos_lvt  l=40n nfin=128 ; copy of main source
+Nrup_4   rep_up   trim     rup_3    vdd pmos_lvt  l=40n nfin=128 ; copy of main source
+Nrdn_1   rdn_1    nbias    vss      vss nmos_lvt  l=40n nfin=128 ; copy of main sink
+Nrdn_2   rdn_2    nbias    rdn_1    vss nmos_lvt  l=40n nfin=128 ; copy of main sink
+Nrdn_3   rdn_3    nbias    rdn_2    vss nmos_lvt  l=40n nfin=128 ; copy of main sink
+Nrdn_4   rep_dn   nbias    rdn_3    vss nmos_lvt  l=40n nfin=128 ; copy of main sink
+Nsw_rup  replica  vss      rep_up   vdd pmos_slvt l=20n nfin=48 ; closed copy of Nsw_up
+Nsw_rdn  replica  vdd      rep_dn   vss nmos_slvt l=20n nfin=32 ; closed copy of Nsw_dn
+
+* The replica node is the dominant pole of the trim loop. While vctrl
+* ramps, the current that charges this capacitor also flows in the main up
+* source, so it is kept small against the loop capacitor.
+Creplica replica  vss      {200f*cap_scale}
 
 * ----------------------------------------------------------------------------
 * steering node buffer
@@ -85,42 +116,43 @@ Csteer   steer    vss      {100f*cap_scale}
 * ----------------------------------------------------------------------------
 * error amplifier
 * ----------------------------------------------------------------------------
-* replica above vctrl pulls err_out down and trim up, which cuts the source
+* Both input pairs work into diode loads and reach trim only through
+* mirrors, so trim can swing to either rail whatever the input level.
 Net_n    err_nt   vcp_n    vss      vss nmos_lvt  l=40n nfin=1  ; Icp/8 tail
-Nei_na   err_pm   vctrl    err_nt   vss nmos_slvt l=40n nfin=4  ; input pair, offset
-Nei_nb   err_out  replica  err_nt   vss nmos_slvt l=40n nfin=4  ; input pair, offset
-Nel_pa   err_pm   err_pm   vdd      vdd pmos_slvt l=40n nfin=2  ; mirror load
-Nel_pb   err_out  err_pm   vdd      vdd pmos_slvt l=40n nfin=2  ; mirror load
+Nei_na   err_pa   vctrl    err_nt   vss nmos_slvt l=40n nfin=4  ; input pair
+Nei_nb   err_pb   replica  err_nt   vss nmos_slvt l=40n nfin=4  ; input pair
+Nel_pa   err_pa   err_pa   vdd      vdd pmos_slvt l=40n nfin=4  ; diode load
+Nel_pb   err_pb   err_pb   vdd      vdd pmos_slvt l=40n nfin=4  ; diode load
 Net_p    err_pt   vcp_p    vdd      vdd pmos_lvt  l=40n nfin=1  ; Icp/8 tail
-Nei_pa   err_nm   vctrl    err_pt   vdd pmos_slvt l=40n nfin=4  ; input pair, offset
-Nei_pb   err_out  replica  err_pt   vdd pmos_slvt l=40n nfin=4  ; input pair, offset
-Nel_na   err_nm   err_nm   vss      vss nmos_slvt l=40n nfin=2  ; mirror load
-Nel_nb   err_out  err_nm   vss      vss nmos_slvt l=40n nfin=2  ; mirror load
+Nei_pa   err_na   vctrl    err_pt   vdd pmos_slvt l=40n nfin=4  ; input pair
+Nei_pb   err_nb   replica  err_pt   vdd pmos_slvt l=40n nfin=4  ; input pair
+Nel_na   err_na   err_na   vss      vss nmos_slvt l=40n nfin=4  ; diode load
+Nel_nb   err_nb   err_nb   vss      vss nmos_slvt l=40n nfin=4  ; diode load
 
-* Second stage, because neither input pair can swing its output to the
-* trim level when vctrl sits near the far end of the range
-Nes_p    trim     err_out  vdd      vdd pmos_slvt l=40n nfin=4  ; err_out near 0.38 V
-Nes_n    trim     vcp_n    vss      vss nmos_lvt  l=40n nfin=2  ; Icp/4 load
+* each pair's vctrl side crosses over to the other pair's output diode
+Nex_p    err_nb   err_pa   vdd      vdd pmos_slvt l=40n nfin=4  ; 1:1 with Nel_pa
+Nex_n    err_pb   err_na   vss      vss nmos_slvt l=40n nfin=4  ; 1:1 with Nel_na
 
-Rzero    err_out  err_zero {5k*res_scale}
-Cmiller  err_zero trim     {500f*cap_scale}
+* replica above vctrl raises trim, which cuts the up source
+Neo_p    trim     err_pb   vdd      vdd pmos_slvt l=40n nfin=4  ; 1:1 with Nel_pb
+Neo_n    trim     err_nb   vss      vss nmos_slvt l=40n nfin=4  ; 1:1 with Nel_nb
 
 * ----------------------------------------------------------------------------
 * presets
 * ----------------------------------------------------------------------------
-Npm_ip   preset_midb  preset_mid  vdd vdd pmos_lvt  l=20n nfin=2  ; logic
-Npm_in   preset_midb  preset_mid  vss vss nmos_lvt  l=20n nfin=2  ; logic
-Npf_ip   preset_fastb preset_fast vdd vdd pmos_lvt  l=20n nfin=2  ; logic
-Npf_in   preset_fastb preset_fast vss vss nmos_lvt  l=20n nfin=2  ; logic
-Nps_ip   preset_slowb preset_slow vdd vdd pmos_lvt  l=20n nfin=2  ; logic
-Nps_in   preset_slowb preset_slow vss vss nmos_lvt  l=20n nfin=2  ; logic
+Npm_ip   preset_midb  preset_mid  vdd vdd pmos_lvt  l=20n nfin=4  ; drives 24-fin gate
+Npm_in   preset_midb  preset_mid  vss vss nmos_lvt  l=20n nfin=4  ; drives 24-fin gate
+Npf_ip   preset_fastb preset_fast vdd vdd pmos_lvt  l=20n nfin=4  ; drives 24-fin gate
+Npf_in   preset_fastb preset_fast vss vss nmos_lvt  l=20n nfin=4  ; drives 24-fin gate
+Nps_ip   preset_slowb preset_slow vdd vdd pmos_lvt  l=20n nfin=4  ; drives 24-fin gate
+Nps_in   preset_slowb preset_slow vss vss nmos_lvt  l=20n nfin=4  ; drives 24-fin gate
 
-Npm_n    vctrl preset_mid   vmid  vss nmos_slvt l=20n nfin=16 ; 500 fF in 2 ns
-Npm_p    vctrl preset_midb  vmid  vdd pmos_slvt l=20n nfin=16 ; 500 fF in 2 ns
-Npf_n    vctrl preset_fast  vhigh vss nmos_slvt l=20n nfin=16 ; 500 fF in 2 ns
-Npf_p    vctrl preset_fastb vhigh vdd pmos_slvt l=20n nfin=16 ; 500 fF in 2 ns
-Nps_n    vctrl preset_slow  vlow  vss nmos_slvt l=20n nfin=16 ; 500 fF in 2 ns
-Nps_p    vctrl preset_slowb vlow  vdd pmos_slvt l=20n nfin=16 ; 500 fF in 2 ns
+Npm_n    vctrl preset_mid   vmid  vss nmos_slvt l=20n nfin=24 ; about 350 ohm at ss
+Npm_p    vctrl preset_midb  vmid  vdd pmos_slvt l=20n nfin=24 ; about 350 ohm at ss
+Npf_n    vctrl preset_fast  vhigh vss nmos_slvt l=20n nfin=24 ; about 350 ohm at ss
+Npf_p    vctrl preset_fastb vhigh vdd pmos_slvt l=20n nfin=24 ; about 350 ohm at ss
+Nps_n    vctrl preset_slow  vlow  vss nmos_slvt l=20n nfin=24 ; about 350 ohm at ss
+Nps_p    vctrl preset_slowb vlow  vdd pmos_slvt l=20n nfin=24 ; about 350 ohm at ss
 
 * ----------------------------------------------------------------------------
 * wire loads
@@ -134,30 +166,44 @@ Cw_upb_mid      upb_mid      vss {0.15f*cap_scale*wire_scale}
 Cw_up_mid       up_mid       vss {0.15f*cap_scale*wire_scale}
 Cw_dn_mid       dn_mid       vss {0.15f*cap_scale*wire_scale}
 Cw_dnb_mid      dnb_mid      vss {0.15f*cap_scale*wire_scale}
+Cw_nbias        nbias        vss {0.15f*cap_scale*wire_scale}
+Cw_nbias_1      nbias_1      vss {0.15f*cap_scale*wire_scale}
+Cw_nbias_2      nbias_2      vss {0.15f*cap_scale*wire_scale}
+Cw_nbias_3      nbias_3      vss {0.15f*cap_scale*wire_scale}
+Cw_tf_1         tf_1         vss {0.15f*cap_scale*wire_scale}
+Cw_tf_2         tf_2         vss {0.15f*cap_scale*wire_scale}
+Cw_tf_3         tf_3         vss {0.15f*cap_scale*wire_scale}
+Cw_td_1         td_1         vss {0.15f*cap_scale*wire_scale}
+Cw_td_2         td_2         vss {0.15f*cap_scale*wire_scale}
+Cw_td_3         td_3         vss {0.15f*cap_scale*wire_scale}
+Cw_up_1         up_1         vss {0.15f*cap_scale*wire_scale}
+Cw_up_2         up_2         vss {0.15f*cap_scale*wire_scale}
+Cw_up_3         up_3         vss {0.15f*cap_scale*wire_scale}
 Cw_up_src       up_src       vss {0.15f*cap_scale*wire_scale}
+Cw_dn_1         dn_1         vss {0.15f*cap_scale*wire_scale}
+Cw_dn_2         dn_2         vss {0.15f*cap_scale*wire_scale}
+Cw_dn_3         dn_3         vss {0.15f*cap_scale*wire_scale}
 Cw_dn_src       dn_src       vss {0.15f*cap_scale*wire_scale}
-Cw_up_mid1      up_mid1      vss {0.15f*cap_scale*wire_scale}
-Cw_up_mid2      up_mid2      vss {0.15f*cap_scale*wire_scale}
-Cw_dn_mid1      dn_mid1      vss {0.15f*cap_scale*wire_scale}
-Cw_dn_mid2      dn_mid2      vss {0.15f*cap_scale*wire_scale}
-Cw_steer        steer        vss {0.15f*cap_scale*wire_scale}
+Cw_rup_1        rup_1        vss {0.15f*cap_scale*wire_scale}
+Cw_rup_2        rup_2        vss {0.15f*cap_scale*wire_scale}
+Cw_rup_3        rup_3        vss {0.15f*cap_scale*wire_scale}
 Cw_rep_up       rep_up       vss {0.15f*cap_scale*wire_scale}
+Cw_rdn_1        rdn_1        vss {0.15f*cap_scale*wire_scale}
+Cw_rdn_2        rdn_2        vss {0.15f*cap_scale*wire_scale}
+Cw_rdn_3        rdn_3        vss {0.15f*cap_scale*wire_scale}
 Cw_rep_dn       rep_dn       vss {0.15f*cap_scale*wire_scale}
-Cw_rup_mid1     rup_mid1     vss {0.15f*cap_scale*wire_scale}
-Cw_rup_mid2     rup_mid2     vss {0.15f*cap_scale*wire_scale}
-Cw_rdn_mid1     rdn_mid1     vss {0.15f*cap_scale*wire_scale}
-Cw_rdn_mid2     rdn_mid2     vss {0.15f*cap_scale*wire_scale}
 Cw_replica      replica      vss {0.15f*cap_scale*wire_scale}
+Cw_steer        steer        vss {0.15f*cap_scale*wire_scale}
 Cw_buf_nt       buf_nt       vss {0.15f*cap_scale*wire_scale}
 Cw_buf_pt       buf_pt       vss {0.15f*cap_scale*wire_scale}
 Cw_buf_pm       buf_pm       vss {0.15f*cap_scale*wire_scale}
 Cw_buf_nm       buf_nm       vss {0.15f*cap_scale*wire_scale}
 Cw_err_nt       err_nt       vss {0.15f*cap_scale*wire_scale}
 Cw_err_pt       err_pt       vss {0.15f*cap_scale*wire_scale}
-Cw_err_pm       err_pm       vss {0.15f*cap_scale*wire_scale}
-Cw_err_nm       err_nm       vss {0.15f*cap_scale*wire_scale}
-Cw_err_out      err_out      vss {0.15f*cap_scale*wire_scale}
-Cw_err_zero     err_zero     vss {0.15f*cap_scale*wire_scale}
+Cw_err_pa       err_pa       vss {0.15f*cap_scale*wire_scale}
+Cw_err_pb       err_pb       vss {0.15f*cap_scale*wire_scale}
+Cw_err_na       err_na       vss {0.15f*cap_scale*wire_scale}
+Cw_err_nb       err_nb       vss {0.15f*cap_scale*wire_scale}
 Cw_trim         trim         vss {0.15f*cap_scale*wire_scale}
 Cw_preset_midb  preset_midb  vss {0.15f*cap_scale*wire_scale}
 Cw_preset_fastb preset_fastb vss {0.15f*cap_scale*wire_scale}

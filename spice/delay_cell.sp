@@ -6,22 +6,22 @@
 * ----------------------------------------------------------------------------
 * first starved inverter
 * ----------------------------------------------------------------------------
-Nstp1 railp1 vbp  vdd    vdd pmos_lvt l=40n nfin=288 ; starver, 24:1 mirror of vbp, long for flicker noise
+Nstp1 railp1 vbp  vdd    vdd pmos_lvt l=40n nfin=288 ; starver, 12:1 mirror of vbp at c = 3, long for flicker noise
 Ninp1 mid    in   railp1 vdd pmos_lvt l=20n nfin=192 ; switch, passes the starver current early in the input ramp
 Ninn1 mid    in   railn1 vss nmos_lvt l=20n nfin=144 ; switch, passes the starver current early in the input ramp
-Nstn1 railn1 vbn  vss    vss nmos_lvt l=40n nfin=192 ; starver, 24:1 mirror of vbn, long for flicker noise
+Nstn1 railn1 vbn  vss    vss nmos_lvt l=40n nfin=192 ; starver, 6:1 mirror of vbn, long for flicker noise
 
-Cfix1 mid vss {55f*cap_scale}
+Cfix1 mid vss {75f*cap_scale} ; about 110 fF at band 0 with the devices, one unit is 11% of it
 
 * band capacitors, switched at the bottom plate
-Cband10 mid  bot10 {15f*cap_scale}
-Cband11 mid  bot11 {30f*cap_scale}
-Cband12 mid  bot12 {60f*cap_scale}
-Cband13 mid  bot13 {120f*cap_scale}
-Nsw10   bot10 band0 vss vss nmos_lvt l=20n nfin=14  ; switch RC near 6 ps
-Nsw11   bot11 band1 vss vss nmos_lvt l=20n nfin=28  ; switch RC near 6 ps
-Nsw12   bot12 band2 vss vss nmos_lvt l=20n nfin=56  ; switch RC near 6 ps
-Nsw13   bot13 band3 vss vss nmos_lvt l=20n nfin=112 ; switch RC near 6 ps
+Cband10 mid  bot10 {12f*cap_scale}
+Cband11 mid  bot11 {24f*cap_scale}
+Cband12 mid  bot12 {48f*cap_scale}
+Cband13 mid  bot13 {96f*cap_scale}
+Nsw10   bot10 band0 vss vss nmos_lvt l=20n nfin=11 ; switch RC near 6 ps
+Nsw11   bot11 band1 vss vss nmos_lvt l=20n nfin=22 ; switch RC near 6 ps
+Nsw12   bot12 band2 vss vss nmos_lvt l=20n nfin=44 ; switch RC near 6 ps
+Nsw13   bot13 band3 vss vss nmos_lvt l=20n nfin=88 ; switch RC near 6 ps
 
 * mid rests high, so an idle bottom plate left near vss would be driven below
 * vss on the first falling edge and clamped by its switch, loading that edge
@@ -39,17 +39,17 @@ Ninp2 out    mid  railp2 vdd pmos_lvt l=20n nfin=192 ; switch, matches the first
 Ninn2 out    mid  railn2 vss nmos_lvt l=20n nfin=144 ; switch, matches the first
 Nstn2 railn2 vbn  vss    vss nmos_lvt l=40n nfin=192 ; starver, matches the first
 
-Cfix2 out vss {55f*cap_scale}
+Cfix2 out vss {75f*cap_scale}
 
 * band capacitors
-Cband20 out  bot20 {15f*cap_scale}
-Cband21 out  bot21 {30f*cap_scale}
-Cband22 out  bot22 {60f*cap_scale}
-Cband23 out  bot23 {120f*cap_scale}
-Nsw20   bot20 band0 vss vss nmos_lvt l=20n nfin=14  ; matches the first node
-Nsw21   bot21 band1 vss vss nmos_lvt l=20n nfin=28  ; matches the first node
-Nsw22   bot22 band2 vss vss nmos_lvt l=20n nfin=56  ; matches the first node
-Nsw23   bot23 band3 vss vss nmos_lvt l=20n nfin=112 ; matches the first node
+Cband20 out  bot20 {12f*cap_scale}
+Cband21 out  bot21 {24f*cap_scale}
+Cband22 out  bot22 {48f*cap_scale}
+Cband23 out  bot23 {96f*cap_scale}
+Nsw20   bot20 band0 vss vss nmos_lvt l=20n nfin=11 ; matches the first node
+Nsw21   bot21 band1 vss vss nmos_lvt l=20n nfin=22 ; matches the first node
+Nsw22   bot22 band2 vss vss nmos_lvt l=20n nfin=44 ; matches the first node
+Nsw23   bot23 band3 vss vss nmos_lvt l=20n nfin=88 ; matches the first node
 
 * ----------------------------------------------------------------------------
 * tap buffer

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * halm_top.sp  Delay-locked clock multiplier, analog top level
 * ----------------------------------------------------------------------------
-.subckt halm_top ref_pad clk_out rst_n en band0 band1 band2 band3
+.subckt halm_top ref_pad clk_out rst_n en coarse0 coarse1 band0 band1 band2 band3
 + preset_mid preset_fast preset_slow pump_en arm out_en
 + clk_logic late window ref_lost vdd vss
 
@@ -18,11 +18,11 @@ xdivider   ref rst_n clk_logic vdd vss tspc_divider
 * ----------------------------------------------------------------------------
 xline     line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 +         vbn vbp band0 band1 band2 band3 vdd vss delay_line
-xbias     vctrl en vbn vbp vcp_n vcp_p vmid vlow vhigh vdd vss bias_generator
-xdetector ref_pd fb_pd pd_reset_n up upb dn dnb late window vdd vss phase_detector
+xbias     vctrl en coarse0 coarse1 vbn vbp vcp_n vcp_p vmid vlow vhigh vdd vss bias_generator
+xdetector ref_pd fb_pd pd_reset_n vbn vbp band0 band1 band2 band3 up upb dn dnb late window vdd vss phase_detector
 xpump     up upb dn dnb vctrl vcp_n vcp_p pump_en preset_mid preset_fast preset_slow
 +         vmid vlow vhigh vdd vss charge_pump
-xloopcap  vctrl vss loop_capacitor
+xloopcap  vctrl band0 band1 band2 band3 vss loop_capacitor
 
 * ----------------------------------------------------------------------------
 * output path
@@ -59,6 +59,8 @@ Cw_clk_out     clk_out     vss {2.0f*cap_scale*wire_scale}
 * logic to analog and back
 Cw_rst_n       rst_n       vss {1.0f*cap_scale*wire_scale}
 Cw_en          en          vss {1.0f*cap_scale*wire_scale}
+Cw_coarse0     coarse0     vss {1.0f*cap_scale*wire_scale}
+Cw_coarse1     coarse1     vss {1.0f*cap_scale*wire_scale}
 Cw_band0       band0       vss {1.0f*cap_scale*wire_scale}
 Cw_band1       band1       vss {1.0f*cap_scale*wire_scale}
 Cw_band2       band2       vss {1.0f*cap_scale*wire_scale}

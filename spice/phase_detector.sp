@@ -18,10 +18,20 @@ Nnb mid b vss vss nmos_lvt l=20n nfin={nfin_n} ; series pair, doubled
 Cw_mid mid vss {0.15f*cap_scale*wire_scale}
 .ends phase_detector_nand
 
+* The limit input ramps slowly, so its pull-up is widened to switch the
+* output near the middle of that ramp.
+.subckt phase_detector_pump_gate a limit y vdd vss
+Npa y   a     vdd vdd pmos_lvt l=20n nfin=2 ; logic
+Npl y   limit vdd vdd pmos_lvt l=20n nfin=6 ; early pull-up on the slow limit ramp
+Nna y   a     mid vss nmos_lvt l=20n nfin=3 ; series pair, tripled
+Nnl mid limit vss vss nmos_lvt l=20n nfin=3 ; series pair, tripled
+Cw_mid mid vss {0.15f*cap_scale*wire_scale}
+.ends phase_detector_pump_gate
+
 * ----------------------------------------------------------------------------
 * flip-flop with data tied high and active-high reset
 * ----------------------------------------------------------------------------
-.subckt phase_detector_flop clk rst rstb holdb q vdd vss
+.subckt phase_detector_flop clk rst rstb holdb q set vdd vss
 
 * arm node, charged while the clock is low
 Nac  armp  clk  vdd  vdd pmos_lvt l=20n nfin=2 ; arms within half a period
@@ -45,7 +55,6 @@ Nhn  set   q    vss  vss nmos_lvt l=40n nfin=1 ; weak keeper
 Cw_armp armp vss {0.15f*cap_scale*wire_scale}
 Cw_arm  arm  vss {0.15f*cap_scale*wire_scale}
 Cw_armb armb vss {0.15f*cap_scale*wire_scale}
-Cw_set  set  vss {0.15f*cap_scale*wire_scale}
 Cw_setm setm vss {0.15f*cap_scale*wire_scale}
 .ends phase_detector_flop
 
@@ -93,34 +102,66 @@ Cw_sfn  sfn  vss {0.15f*cap_scale*wire_scale}
 .ends phase_detector_sampler
 
 * ----------------------------------------------------------------------------
-* pulse limit, inverse of the input about 100 ps late
+* pulse limit, inverse of the input one delay cell late
 * ----------------------------------------------------------------------------
-.subckt phase_detector_limit a y vdd vss
-x1 a  d1 vdd vss phase_detector_inv
-x2 d1 d2 vdd vss phase_detector_inv
-x3 d2 d3 vdd vss phase_detector_inv
-x4 d3 d4 vdd vss phase_detector_inv
-x5 d4 y  vdd vss phase_detector_inv
+* The copy of a line cell is biased and banded like the line, so its delay
+* stays near T/8 at every corner, code and frequency. It starts from the
+* flip-flop's set node, one gate ahead of q, and its slow output drives the
+* pump gate without a buffer, which together cancel the two driver delays.
+.subckt phase_detector_limit setb y vbn vbp band0 band1 band2 band3 vdd vss
+xdrive1 setb  drive            vdd vss phase_detector_inv nfin_n=4 nfin_p=6
+xdrive2 drive cell_in          vdd vss phase_detector_inv nfin_n=16 nfin_p=24
+xcell   cell_in y tap vbn vbp band0 band1 band2 band3 vdd vss delay_cell
 
-* stage loads
-Cd1   d1 vss {1.2f*cap_scale}
-Cd2   d2 vss {1.2f*cap_scale}
-Cd3   d3 vss {1.2f*cap_scale}
-Cd4   d4 vss {1.2f*cap_scale}
-Cw_d1 d1 vss {0.15f*cap_scale*wire_scale}
-Cw_d2 d2 vss {0.15f*cap_scale*wire_scale}
-Cw_d3 d3 vss {0.15f*cap_scale*wire_scale}
-Cw_d4 d4 vss {0.15f*cap_scale*wire_scale}
+Cw_drive   drive   vss {0.15f*cap_scale*wire_scale}
+Cw_cell_in cell_in vss {0.15f*cap_scale*wire_scale}
+Cw_tap     tap     vss {0.15f*cap_scale*wire_scale}
 .ends phase_detector_limit
+
+* ----------------------------------------------------------------------------
+* window delay, one starved stage at 1/8 of a cell's current
+* ----------------------------------------------------------------------------
+* The node is scaled from a cell node, starver and switch at 1/8 and fixed
+* and band capacitors at 1/40. With the stage's own device capacitance the
+* window comes out near T/76. The node rests low and only the starved rise
+* is timed.
+.subckt phase_detector_window_delay a y vbp band0 band1 band2 band3 vdd vss
+Nst   rail  vbp   vdd  vdd pmos_lvt l=40n nfin=36 ; starver, 1/8 of a cell starver
+Nsw   slow  a     rail vdd pmos_lvt l=20n nfin=24 ; switch, 1/8 of the cell switch
+Nrs   slow  a     vss  vss nmos_lvt l=20n nfin=2  ; unstarved return between comparisons
+
+Cfix  slow  vss   {1.87f*cap_scale}
+
+* band capacitors at 1/40 of the cell's
+* Idle bottom plates leak to vss through their switches, and the rising node
+* lifts them without forward-biasing a junction, so no keepers are needed.
+Cb0   slow  bot0  {0.3f*cap_scale}
+Cb1   slow  bot1  {0.6f*cap_scale}
+Cb2   slow  bot2  {1.2f*cap_scale}
+Cb3   slow  bot3  {2.4f*cap_scale}
+Nsb0  bot0  band0 vss  vss nmos_lvt l=20n nfin=2  ; switch RC near 2 ps
+Nsb1  bot1  band1 vss  vss nmos_lvt l=20n nfin=3  ; switch RC near 2 ps
+Nsb2  bot2  band2 vss  vss nmos_lvt l=20n nfin=6  ; switch RC near 2 ps
+Nsb3  bot3  band3 vss  vss nmos_lvt l=20n nfin=11 ; switch RC near 2 ps
+
+xrestore slow y vdd vss phase_detector_inv
+
+Cw_rail rail vss {0.15f*cap_scale*wire_scale}
+Cw_slow slow vss {0.15f*cap_scale*wire_scale}
+Cw_bot0 bot0 vss {0.15f*cap_scale*wire_scale}
+Cw_bot1 bot1 vss {0.15f*cap_scale*wire_scale}
+Cw_bot2 bot2 vss {0.15f*cap_scale*wire_scale}
+Cw_bot3 bot3 vss {0.15f*cap_scale*wire_scale}
+.ends phase_detector_window_delay
 
 * ----------------------------------------------------------------------------
 * detector
 * ----------------------------------------------------------------------------
-.subckt phase_detector ref_pd fb_pd pd_reset_n up upb dn dnb late window vdd vss
+.subckt phase_detector ref_pd fb_pd pd_reset_n vbn vbp band0 band1 band2 band3 up upb dn dnb late window vdd vss
 
 * flip-flops
-xflopu ref_pd rst rstb pd_reset_n qu vdd vss phase_detector_flop
-xflopd fb_pd  rst rstb pd_reset_n qd vdd vss phase_detector_flop
+xflopu ref_pd rst rstb pd_reset_n qu setu vdd vss phase_detector_flop
+xflopd fb_pd  rst rstb pd_reset_n qd setd vdd vss phase_detector_flop
 
 * reset path with its delay cell
 * The arm nodes are cleared from the undelayed product so that the set
@@ -130,11 +171,11 @@ xrd1   both   both1             vdd vss phase_detector_inv
 xrd2   both1  rstb              vdd vss phase_detector_inv nfin_n=2 nfin_p=2
 xrst   both   pd_reset_n rst    vdd vss phase_detector_nand nfin_n=2 nfin_p=2
 
-* pump outputs cut off 100 ps after they rise
-xlimu  qu     limu              vdd vss phase_detector_limit
-xlimd  qd     limd              vdd vss phase_detector_limit
-xgateu qu     limu       pumpu  vdd vss phase_detector_nand nfin_n=3 nfin_p=2
-xgated qd     limd       pumpd  vdd vss phase_detector_nand nfin_n=3 nfin_p=2
+* pump outputs cut off one cell delay after they rise
+xlimu  setu   limu   vbn vbp band0 band1 band2 band3 vdd vss phase_detector_limit
+xlimd  setd   limd   vbn vbp band0 band1 band2 band3 vdd vss phase_detector_limit
+xgateu qu     limu       pumpu  vdd vss phase_detector_pump_gate
+xgated qd     limd       pumpd  vdd vss phase_detector_pump_gate
 xup    pumpu  up                vdd vss phase_detector_inv nfin_n=2 nfin_p=2
 xdn    pumpd  dn                vdd vss phase_detector_inv nfin_n=2 nfin_p=2
 
@@ -161,14 +202,26 @@ xsgc4  sgc3   sgc               vdd vss phase_detector_inv
 xsign  sgd    sgc  clr pd_reset_n late vdd vss phase_detector_sampler
 
 * window samplers, each sees the other edge delayed by the window
-* One loaded inverter plus the sampler setup time make the 16 ps window.
-* Each sampler reads one (inside) while its own edge comes first.
-xwau   qu     waub              vdd vss phase_detector_inv
-xwad   qd     wadb              vdd vss phase_detector_inv
-Cwau   waub   vss  {0.1f*cap_scale}
-Cwad   wadb   vss  {0.1f*cap_scale}
-xwinu  waub   qd   clr pd_reset_n inu  vdd vss phase_detector_sampler
-xwind  wadb   qu   clr pd_reset_n ind  vdd vss phase_detector_sampler
+* Each sampler reads one (inside) while its own edge comes first, or the
+* other edge leads by less than the starved window delay.
+xwau   qu     waua              vdd vss phase_detector_inv
+xwad   qd     wada              vdd vss phase_detector_inv
+xwdu   waua   waub   vbp band0 band1 band2 band3 vdd vss phase_detector_window_delay
+xwdd   wada   wadb   vbp band0 band1 band2 band3 vdd vss phase_detector_window_delay
+
+* clock chains
+xwcu1  qd     wcu1              vdd vss phase_detector_inv
+xwcu2  wcu1   wcu2              vdd vss phase_detector_inv
+xwcu3  wcu2   wcu3              vdd vss phase_detector_inv
+xwcu4  wcu3   wcu               vdd vss phase_detector_inv
+xwcd1  qu     wcd1              vdd vss phase_detector_inv
+xwcd2  wcd1   wcd2              vdd vss phase_detector_inv
+xwcd3  wcd2   wcd3              vdd vss phase_detector_inv
+xwcd4  wcd3   wcd               vdd vss phase_detector_inv
+Nwlu   vdd    wcu1 vdd vdd pmos_lvt l=20n nfin=8  ; gate load, trims the window to T/70
+Nwld   vdd    wcd1 vdd vdd pmos_lvt l=20n nfin=8  ; gate load, trims the window to T/70
+xwinu  waub   wcu  clr pd_reset_n inu  vdd vss phase_detector_sampler
+xwind  wadb   wcd  clr pd_reset_n ind  vdd vss phase_detector_sampler
 xwin1  inu    ind        winb   vdd vss phase_detector_nand
 xwin2  winb   window            vdd vss phase_detector_inv
 
@@ -192,8 +245,20 @@ Cw_sgc1  sgc1  vss {0.15f*cap_scale*wire_scale}
 Cw_sgc2  sgc2  vss {0.15f*cap_scale*wire_scale}
 Cw_sgc3  sgc3  vss {0.15f*cap_scale*wire_scale}
 Cw_sgc   sgc   vss {0.15f*cap_scale*wire_scale}
+Cw_waua  waua  vss {0.15f*cap_scale*wire_scale}
+Cw_wada  wada  vss {0.15f*cap_scale*wire_scale}
 Cw_waub  waub  vss {0.15f*cap_scale*wire_scale}
 Cw_wadb  wadb  vss {0.15f*cap_scale*wire_scale}
+Cw_setu  setu  vss {0.15f*cap_scale*wire_scale}
+Cw_setd  setd  vss {0.15f*cap_scale*wire_scale}
+Cw_wcu1  wcu1  vss {0.15f*cap_scale*wire_scale}
+Cw_wcu2  wcu2  vss {0.15f*cap_scale*wire_scale}
+Cw_wcu3  wcu3  vss {0.15f*cap_scale*wire_scale}
+Cw_wcu   wcu   vss {0.15f*cap_scale*wire_scale}
+Cw_wcd1  wcd1  vss {0.15f*cap_scale*wire_scale}
+Cw_wcd2  wcd2  vss {0.15f*cap_scale*wire_scale}
+Cw_wcd3  wcd3  vss {0.15f*cap_scale*wire_scale}
+Cw_wcd   wcd   vss {0.15f*cap_scale*wire_scale}
 Cw_inu   inu   vss {0.15f*cap_scale*wire_scale}
 Cw_ind   ind   vss {0.15f*cap_scale*wire_scale}
 Cw_winb  winb  vss {0.15f*cap_scale*wire_scale}

@@ -337,3 +337,252 @@ def test_short_waveform_file_is_an_error(tmp_path):
     path.write_text("time v(a)\n" + "".join(f"{i}e-12 0.1\n" for i in range(20)))
     with pytest.raises(MeasureError):
         measure.read_waves(path, ["a"])
+
+
+# ----------------------------------------------------------------------------
+# logic timing
+# ----------------------------------------------------------------------------
+def test_logic_cycles_count_rises_after_start_up_to_end():
+    clock = 1e-9 + np.arange(20) * 4 * T
+    assert measure.logic_cycles_between(clock, clock[3] + PS, clock[9]) == 6
+    assert measure.logic_cycles_between(clock, clock[3] - PS, clock[9] - PS) == 6
+
+
+def test_logic_cycles_double_with_a_clock_twice_as_fast():
+    slow = np.arange(40) * 4 * T
+    fast = np.arange(80) * 2 * T
+    assert measure.logic_cycles_between(fast, 0.5 * T, 40 * T) == 2 * measure.logic_cycles_between(slow, 0.5 * T, 40 * T)
+
+
+def test_logic_cycles_with_swapped_ends_are_an_error():
+    with pytest.raises(MeasureError):
+        measure.logic_cycles_between(np.arange(10) * 4 * T, 20 * T, 8 * T)
+
+
+def test_first_rise_of_a_signal_that_never_rises_is_an_error():
+    time = np.arange(0, 1000) * PS
+    with pytest.raises(MeasureError):
+        measure.first_rise(time, np.zeros_like(time), 0.35, "out_en")
+
+
+def test_first_rise_is_found():
+    time = np.arange(0, 5000) * PS
+    volts = square(time, [1200 * PS, 3000 * PS], [2000 * PS, 4000 * PS])
+    assert measure.first_rise(time, volts, 0.35, "pump_en") == pytest.approx(1200 * PS, abs=0.01 * PS)
+
+
+def test_only_comparisons_after_pump_en_are_pumped():
+    tap0 = np.arange(10) * T
+    tap8 = tap0[:9] + T + 5 * PS
+    errors, partners = measure.line_errors(tap0, tap8)
+    mask = measure.pumped(errors, partners, tap8, tap0, 3.5 * T)
+    assert list(mask) == [False] * 3 + [True] * 6
+
+
+# ----------------------------------------------------------------------------
+# model agreement
+# ----------------------------------------------------------------------------
+def test_identical_sequences_agree():
+    errors = settling(40)
+    assert measure.step_error_pct(errors, errors)[0] == pytest.approx(0, abs=1e-9)
+
+
+def test_a_model_twice_as_slow_is_far_off():
+    transistor = 30 * PS * 0.8 ** np.arange(40)
+    model = 30 * PS * 0.9 ** np.arange(40)
+    percent, compared = measure.step_error_pct(transistor, model)
+    expected = np.max(np.abs(transistor - model)[:compared]) / (30 * PS) * 100
+    assert percent == pytest.approx(expected, rel=1e-9)
+    assert percent > 15
+
+
+def test_a_model_of_the_wrong_sign_is_off_by_twice_the_step():
+    transistor = settling(40)
+    percent, _ = measure.step_error_pct(transistor, -transistor)
+    assert percent == pytest.approx(200, rel=1e-9)
+
+
+def test_agreement_stops_where_the_transistor_error_stays_within_2_ps():
+    transistor = np.array([30, 20, 10, 1.5, 1.0, 0.5, 0.2, 0.1]) * PS
+    model = transistor.copy()
+    model[6] += 5 * PS
+    percent, compared = measure.step_error_pct(transistor, model)
+    assert compared == 4
+    assert percent == pytest.approx(0, abs=1e-9)
+
+
+def test_largest_difference_found_early_or_late():
+    transistor = np.array([30, 20, 12, 7, 4, 3, 1, 0.5]) * PS
+    early = transistor.copy()
+    early[1] += 3 * PS
+    late = transistor.copy()
+    late[5] -= 3 * PS
+    assert measure.step_error_pct(transistor, early)[0] == pytest.approx(10, rel=1e-9)
+    assert measure.step_error_pct(transistor, late)[0] == pytest.approx(10, rel=1e-9)
+
+
+def test_a_negative_step_is_judged_on_its_size():
+    transistor = -settling(40)
+    model = transistor * 1.1
+    assert measure.step_error_pct(transistor, model)[0] == pytest.approx(10, rel=1e-6)
+
+
+def test_a_short_model_sequence_is_an_error():
+    with pytest.raises(MeasureError):
+        measure.step_error_pct(settling(40), settling(5))
+
+
+def test_a_step_within_the_bound_is_an_error():
+    with pytest.raises(MeasureError):
+        measure.step_error_pct(np.full(10, 1 * PS), np.full(10, 1 * PS))
+
+
+def test_model_step_output_is_read():
+    errors, volts = measure.read_model_step((CASES / "loop_model_step.txt").read_text())
+    assert errors == pytest.approx(np.array([30.0, 27.0, 24.3, -1.5]) * PS)
+    assert volts[1] == pytest.approx(0.351)
+
+
+def test_model_step_output_counted_from_one_is_read():
+    text = "comparison 1 error_ps 30.0 vctrl_v 0.35\ncomparison 2 error_ps 27.0 vctrl_v 0.351\n"
+    errors, _ = measure.read_model_step(text)
+    assert errors == pytest.approx(np.array([30.0, 27.0]) * PS)
+
+
+def test_model_step_output_counted_from_two_is_an_error():
+    with pytest.raises(MeasureError):
+        measure.read_model_step("comparison 2 error_ps 30.0 vctrl_v 0.35\ncomparison 3 error_ps 27.0 vctrl_v 0.351\n")
+
+
+@pytest.mark.parametrize("name", ["loop_model_step_garbled.txt", "loop_model_step_order.txt"])
+def test_damaged_model_step_output_is_an_error(name):
+    with pytest.raises(MeasureError):
+        measure.read_model_step((CASES / name).read_text())
+
+
+def test_model_output_without_comparisons_is_an_error():
+    with pytest.raises(MeasureError):
+        measure.read_model_step("halm_model step: no such band\n")
+
+
+# ----------------------------------------------------------------------------
+# model parameters and the code of the step
+# ----------------------------------------------------------------------------
+def test_parameter_file_is_read():
+    params = measure.read_params(CASES / "loop_params.txt")
+    assert params["corner"] == "tt"
+    assert list(params["grid"]) == [0.0, 0.25, 0.35, 0.45, 0.7]
+    assert measure.param_value(params, "vmid") == pytest.approx(0.35)
+    assert measure.line_delay(params, 1, 5, 0.3) == pytest.approx(930 * PS)
+
+
+def test_a_specific_record_overrides_the_general_one():
+    params = measure.read_params(CASES / "loop_params.txt")
+    assert measure.param_value(params, "c_loop_ff", band=4) == pytest.approx(310.5)
+    assert measure.param_value(params, "c_loop_ff", band=7) == pytest.approx(300)
+    assert measure.line_delay(params, 3, 2, 0.35) == pytest.approx(2000 * PS)
+    assert measure.param_curve(params, "iup_ua", 1, 9)[2] == pytest.approx(42)
+
+
+def test_a_missing_name_is_an_error():
+    params = measure.read_params(CASES / "loop_params.txt")
+    with pytest.raises(MeasureError):
+        measure.param_value(params, "tau_b_ps")
+    with pytest.raises(MeasureError):
+        measure.param_curve(params, "idn_ua", 1)
+
+
+@pytest.mark.parametrize("name", ["loop_params_garbled.txt", "loop_params_short_curve.txt", "loop_params_grid_order.txt",
+                                  "loop_params_no_grid.txt", "loop_params_unknown_record.txt", "absent.txt"])
+def test_damaged_parameter_file_is_an_error(name):
+    with pytest.raises(MeasureError):
+        measure.read_params(CASES / name)
+
+
+def test_the_code_nearest_30_ps_late_that_passes_the_window_is_chosen():
+    params = measure.read_params(CASES / "loop_params.txt")
+    coarse, band, error = measure.choose_code(params, T)
+    assert (coarse, band) == (1, 5)
+    assert error == pytest.approx(860 * PS - T, abs=1e-3 * PS)
+
+
+def code_params(delays):
+    """Parameters with the given (coarse, band): (vhigh, vmid, vlow) delays in ps and every other code far too slow."""
+    params = {"corner": "tt", "grid": np.array([0.25, 0.35, 0.45]), "curves": {("delay_ps", "*", "*"): np.array([3000.0, 2500, 2000])},
+              "values": {("vlow", "*", "*"): 0.25, ("vmid", "*", "*"): 0.35, ("vhigh", "*", "*"): 0.45}}
+    for (coarse, band), (fast, middle, slow) in delays.items():
+        params["curves"][("delay_ps", str(coarse), str(band))] = np.array([slow, middle, fast])
+    return params
+
+
+def test_the_nearer_code_wins_in_either_order():
+    first = code_params({(0, 2): (700, 863, 1000), (3, 14): (700, 875, 1000)})
+    second = code_params({(0, 2): (700, 875, 1000), (3, 14): (700, 863, 1000)})
+    assert measure.choose_code(first, T)[:2] == (0, 2)
+    assert measure.choose_code(second, T)[:2] == (3, 14)
+
+
+def test_an_early_code_is_not_taken_for_a_late_one():
+    params = code_params({(1, 1): (700, T / PS - 29, 1000), (2, 2): (700, T / PS + 50, 1000)})
+    assert measure.choose_code(params, T)[:2] == (2, 2)
+
+
+def test_no_code_through_the_window_check_is_an_error():
+    params = code_params({(1, 1): (840, 860, 1000), (2, 2): (700, 760, 820)})
+    with pytest.raises(MeasureError):
+        measure.choose_code(params, T)
+
+
+# ----------------------------------------------------------------------------
+# whole-run verdict
+# ----------------------------------------------------------------------------
+def test_a_settled_run_with_four_rises_inside_compliance_is_locked():
+    assert measure.loop_locked(True, True, [4] * 20, 0.35, 0.25, 0.45)
+
+
+@pytest.mark.parametrize("out_en, settled, counts, vctrl", [
+    (False, True, [4] * 20, 0.35),
+    (True, False, [4] * 20, 0.35),
+    (True, True, [4] * 19 + [3], 0.35),
+    (True, True, [5] + [4] * 19, 0.35),
+    (True, True, [4] * 20, 0.24),
+    (True, True, [4] * 20, 0.46),
+])
+def test_any_missing_condition_is_not_locked(out_en, settled, counts, vctrl):
+    assert not measure.loop_locked(out_en, settled, counts, vctrl, 0.25, 0.45)
+
+
+def test_a_verdict_without_periods_is_an_error():
+    with pytest.raises(MeasureError):
+        measure.loop_locked(True, True, [], 0.35, 0.25, 0.45)
+
+
+def test_vctrl_for_a_delay_inverts_the_curve():
+    params = measure.read_params(CASES / "loop_params.txt")
+    assert measure.vctrl_for_delay(params, 1, 5, 930 * PS, 0.35) == pytest.approx(0.30, abs=1e-9)
+    assert measure.vctrl_for_delay(params, 1, 5, 780 * PS, 0.35) == pytest.approx(0.40, abs=1e-9)
+
+
+def test_vctrl_for_a_delay_beyond_the_curve_is_an_error():
+    params = measure.read_params(CASES / "loop_params.txt")
+    with pytest.raises(MeasureError):
+        measure.vctrl_for_delay(params, 1, 5, 1500 * PS, 0.35)
+
+
+def test_vctrl_for_a_delay_on_a_rising_curve_is_an_error():
+    params = code_params({(1, 1): (1000, 860, 700)})
+    with pytest.raises(MeasureError):
+        measure.vctrl_for_delay(params, 1, 1, 860 * PS, 0.35)
+
+
+def test_vctrl_for_a_delay_skips_a_rising_end_of_the_curve():
+    params = {"grid": np.array([0.0, 0.2, 0.4, 0.6, 0.7]), "curves": {("delay_ps", "0", "6"): np.array([990, 950, 800, 760, 780.0])},
+              "values": {}}
+    assert measure.vctrl_for_delay(params, 0, 6, 770 * PS, 0.35) == pytest.approx(0.55, abs=1e-9)
+
+
+def test_vctrl_for_a_delay_takes_the_segment_nearest_the_start():
+    params = {"grid": np.array([0.0, 0.2, 0.4, 0.6, 0.7]), "curves": {("delay_ps", "0", "6"): np.array([900, 800, 900, 800, 700.0])},
+              "values": {}}
+    assert measure.vctrl_for_delay(params, 0, 6, 850 * PS, 0.1) == pytest.approx(0.1, abs=1e-9)
+    assert measure.vctrl_for_delay(params, 0, 6, 850 * PS, 0.5) == pytest.approx(0.5, abs=1e-9)

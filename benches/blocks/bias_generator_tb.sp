@@ -9,8 +9,10 @@ Vsupply vdd   0 {vdd}
 Vloads  vdd_loads 0 {vdd}
 Vctrl   vctrl 0 0.35
 Ven     en    0 {vdd}
+Vcoarse0 coarse0 0 {vdd}
+Vcoarse1 coarse1 0 {vdd}
 
-xbias vctrl en vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator
+xbias vctrl en coarse0 coarse1 vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator
 
 * ----------------------------------------------------------------------------
 * loads
@@ -100,6 +102,41 @@ foreach control 0 $vlow $vmid $vhigh $supply
   alter vstepp = 0
   let next = $level + 1
   set level = "$&next"
+end
+
+* pump and starver currents at vmid, every coarse step
+alter vctrl = $vmid
+foreach code 0 1 2 3
+  let code = $code
+  let value = (code - 2*floor(code/2))*$supply
+  alter vcoarse0 = $&value
+  let value = floor(code/2)*$supply
+  alter vcoarse1 = $&value
+  op
+  let value = -i(vsink)
+  echo "icp_sink_c{$code} = $&value"
+  let value = i(vsrc)
+  echo "icp_source_c{$code} = $&value"
+  let value = -i(vstn)
+  echo "starver_n_c{$code} = $&value"
+  let value = i(vstp)
+  echo "starver_p_c{$code} = $&value"
+  alter vstepn = 0.005
+  alter vstepp = -0.005
+  op
+  let value = -i(vrepn)
+  set upper_n = "$&value"
+  let value = i(vrepp)
+  set upper_p = "$&value"
+  alter vstepn = -0.005
+  alter vstepp = 0.005
+  op
+  let value = ($upper_n + i(vrepn))/0.01/(-i(vstn))
+  echo "gm_id_starver_n_c{$code} = $&value"
+  let value = ($upper_p - i(vrepp))/0.01/i(vstp)
+  echo "gm_id_starver_p_c{$code} = $&value"
+  alter vstepn = 0
+  alter vstepp = 0
 end
 
 * disabled

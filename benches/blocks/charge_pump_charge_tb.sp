@@ -1,14 +1,14 @@
-charge_pump transient bench: charge per cycle against up and dn widths
+charge_pump transient bench: net charge a cycle for detector-shaped pulses
 .include header.spice
 .include spice/charge_pump.sp
-.include spice/loop_capacitor.sp
 
 * ----------------------------------------------------------------------------
 * supplies and pump bias
 * ----------------------------------------------------------------------------
 .param icp=75u
 .param period=833.33p edge=25p
-.param up_width=40p dn_width=40p
+.param up_width=75p dn_width=45p
+.param vstart=0.2665
 
 Vdd     vdd   0   {vdd}
 Vss     vss   0   0
@@ -19,35 +19,38 @@ Icp_p   vcp_p vss   {icp}
 Nunit_n vcp_n vcp_n vss vss nmos_lvt l=40n nfin=8 ; bias generator unit
 Nunit_p vcp_p vcp_p vdd vdd pmos_lvt l=40n nfin=8 ; bias generator unit
 
-Vmid    vmid  vss 0.35
-Vlow    vlow  vss 0.2
-Vhigh   vhigh vss 0.5
+* preset levels at 0.36, 0.50 and 0.64 of vdd
+Vlow    vlow  vss {0.36*vdd}
+Vmid    vmid  vss {0.50*vdd}
+Vhigh   vhigh vss {0.64*vdd}
 
 * ----------------------------------------------------------------------------
-* detector outputs through 50 ohm
+* detector output stage
 * ----------------------------------------------------------------------------
 * Both pulses end together at the detector reset, 1.2 ns into the run and
-* once a period after. Widths are at 50% of the swing.
+* once a period after. As in the detector, the source stands for the gated
+* node, an inverter makes up and dn, and an open transfer gate the
+* complements. Widths are measured at 50% of the swing on up and dn.
 .param reset_time=1.2n
-Vup_s   up_s  vss pulse(0 {vdd} {reset_time-up_width-edge/2} {edge} {edge} {up_width-edge} {period})
-Vupb_s  upb_s vss pulse({vdd} 0 {reset_time-up_width-edge/2} {edge} {edge} {up_width-edge} {period})
-Vdn_s   dn_s  vss pulse(0 {vdd} {reset_time-dn_width-edge/2} {edge} {edge} {dn_width-edge} {period})
-Vdnb_s  dnb_s vss pulse({vdd} 0 {reset_time-dn_width-edge/2} {edge} {edge} {dn_width-edge} {period})
-Rup     up_s  up  50
-Rupb    upb_s upb 50
-Rdn     dn_s  dn  50
-Rdnb    dnb_s dnb 50
+Vup_s   up_s  vss pulse({vdd} 0 {reset_time-up_width-edge/2} {edge} {edge} {up_width-edge} {period})
+Vdn_s   dn_s  vss pulse({vdd} 0 {reset_time-dn_width-edge/2} {edge} {edge} {dn_width-edge} {period})
 
-* preset_mid sets vctrl to vmid, then the pump runs
-Vpreset preset_mid vss pwl(0 {vdd} 0.5n {vdd} 0.525n 0)
+Nupi_p  up    up_s  vdd   vdd pmos_lvt l=20n nfin=2 ; detector output inverter
+Nupi_n  up    up_s  vss   vss nmos_lvt l=20n nfin=2 ; detector output inverter
+Nupt_n  upb   vdd   up_s  vss nmos_lvt l=20n nfin=1 ; detector transfer gate
+Nupt_p  upb   vss   up_s  vdd pmos_lvt l=20n nfin=1 ; detector transfer gate
+Ndni_p  dn    dn_s  vdd   vdd pmos_lvt l=20n nfin=2 ; detector output inverter
+Ndni_n  dn    dn_s  vss   vss nmos_lvt l=20n nfin=2 ; detector output inverter
+Ndnt_n  dnb   vdd   dn_s  vss nmos_lvt l=20n nfin=1 ; detector transfer gate
+Ndnt_p  dnb   vss   dn_s  vdd pmos_lvt l=20n nfin=1 ; detector transfer gate
 
 * ----------------------------------------------------------------------------
 * pump on the loop capacitor
 * ----------------------------------------------------------------------------
-xpump   up upb dn dnb vctrl vcp_n vcp_p vdd preset_mid vss vss
+xpump   up upb dn dnb vctrl vcp_n vcp_p vdd vss vss vss
 +       vmid vlow vhigh vdd vss charge_pump
 Vsense  vctrl vcap 0
-xcap    vcap vss loop_capacitor
+Cloop   vcap  vss {500f*cap_scale}
 
 Cw_vctrl vcap  vss {2.0f*cap_scale*wire_scale}
 Cw_up    up    vss {0.15f*cap_scale*wire_scale}
@@ -57,17 +60,18 @@ Cw_dnb   dnb   vss {0.15f*cap_scale*wire_scale}
 Cw_vcp_n vcp_n vss {0.15f*cap_scale*wire_scale}
 Cw_vcp_p vcp_p vss {0.15f*cap_scale*wire_scale}
 
+.ic v(vcap)={vstart}
 .option method=trap
 
 * ----------------------------------------------------------------------------
-* width sweep, charge over cycles 2 to 5
+* errors of +30, -30, 0, +2 and -2 ps, 20 cycles each
 * ----------------------------------------------------------------------------
 .control
-compose up_list values 30 30 30 30 30 30 30 30 32 35 40 50 60 80 100 40
-compose dn_list values 100 80 60 50 40 35 32 30 30 30 30 30 30 30 30 40
+let half = 0.5*@vdd[dc]
+compose up_list values 75 45 45 47 45
+compose dn_list values 45 75 45 45 47
+let cycles = 20
 let runs = length(up_list)
-let charge_fc = vector(runs)
-let diff_ps = vector(runs)
 let i = 0
 while i < runs
   let wu = up_list[i]*1e-12
@@ -75,30 +79,37 @@ while i < runs
   alterparam up_width = $&wu
   alterparam dn_width = $&wd
   reset
-  tran 1p 5.4n
-  meas tran width_up trig v(up) val=0.35 rise=3 targ v(up) val=0.35 fall=3
-  meas tran width_dn trig v(dn) val=0.35 rise=3 targ v(dn) val=0.35 fall=3
-  meas tran charge integ i(vsense) from=1.5n to=4.8333n
-  let diff_ps[i] = (width_up - width_dn)*1e12
-  let charge_fc[i] = charge/4*1e15
+  tran 1p 17.9n
+  let err = up_list[i] - dn_list[i]
+  echo "difference_ps = $&err"
+  meas tran width_up trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
+  meas tran width_dn trig v(dn) val=$&half rise=3 targ v(dn) val=$&half fall=3
+
+  * cycle k runs from 0.5 ns before its reset edge to 0.5 ns before the next
+  let charge_fc = vector(cycles)
+  let k = 0
+  while k < cycles
+    let t0 = 0.7e-9 + k*833.33e-12
+    let t1 = t0 + 833.33e-12
+    meas tran qcycle integ i(vsense) from=$&t0 to=$&t1
+    let charge_fc[k] = qcycle*1e15
+    let k = k + 1
+  end
+  let charge_mean_fc = mean(charge_fc)
+  let charge_min_fc = minimum(charge_fc)
+  let charge_max_fc = maximum(charge_fc)
+  meas tran vctrl_start find v(vctrl) at=0.7n
+  meas tran vctrl_end   find v(vctrl) at=17.3666n
+  meas tran trim_v      find v(xpump.trim) at=17.3n
+  meas tran replica_v   find v(xpump.replica) at=17.3n
+  meas tran steer_min   min v(xpump.steer) from=16.5n to=17.3666n
+  meas tran steer_max   max v(xpump.steer) from=16.5n to=17.3666n
+  echo "charge_cycles_fc = $&charge_fc"
+  echo "charge_mean_fc = $&charge_mean_fc"
+  echo "charge_min_fc = $&charge_min_fc"
+  echo "charge_max_fc = $&charge_max_fc"
   let i = i + 1
 end
-print up_list dn_list diff_ps charge_fc
-
-* gain from the +-70 ps points, offset and dead zone from the small steps
-let gain = (charge_fc[14] - charge_fc[0])/(diff_ps[14] - diff_ps[0])
-let gain_ua = gain*1000
-let offset_30p_fc = charge_fc[7]
-let offset_40p_fc = charge_fc[15]
-let step_p2_ua = 1000*(charge_fc[8] - charge_fc[7])/(diff_ps[8] - diff_ps[7])
-let step_m2_ua = 1000*(charge_fc[7] - charge_fc[6])/(diff_ps[7] - diff_ps[6])
-let line = charge_fc - offset_30p_fc - gain*diff_ps
-let worst_nonlinearity_fc = maximum(abs(line[0,14]))
-echo "charge_gain_ua = $&gain_ua"
-echo "charge_30p_both_fc = $&offset_30p_fc"
-echo "charge_40p_both_fc = $&offset_40p_fc"
-echo "step_gain_up2ps_ua = $&step_p2_ua"
-echo "step_gain_dn2ps_ua = $&step_m2_ua"
-echo "worst_nonlinearity_fc = $&worst_nonlinearity_fc"
+rusage time
 .endc
 .end

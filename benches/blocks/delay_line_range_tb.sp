@@ -12,13 +12,15 @@ Vline  vdd_line 0 {vdd}
 Vbias  vdd_bias 0 {vdd}
 Vctrl  vctrl    0 0.35
 Ven    en       0 {vdd}
+Vcoarse0 coarse0 0 {vdd}
+Vcoarse1 coarse1 0 {vdd}
 Vband0 band0    0 0
 Vband1 band1    0 0
 Vband2 band2    0 0
 Vband3 band3    0 0
 
 * line input through 50 ohm with 25 ps edges
-Vsource source 0 pulse(0 {vdd} 50p 25p 25p 3n 6n)
+Vsource source 0 pulse(0 {vdd} 50p 25p 25p 8n 16n)
 Rsource source line_in 50
 
 * ----------------------------------------------------------------------------
@@ -26,7 +28,7 @@ Rsource source line_in 50
 * ----------------------------------------------------------------------------
 xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 +     vbn vbp band0 band1 band2 band3 vdd_line 0 delay_line
-xbias vctrl en vbn vbp vcp_n vcp_p vmid vlow vhigh vdd_bias 0 bias_generator
+xbias vctrl en coarse0 coarse1 vbn vbp vcp_n vcp_p vmid vlow vhigh vdd_bias 0 bias_generator
 
 * ----------------------------------------------------------------------------
 * loads
@@ -85,13 +87,15 @@ meas tran rise8 when v(tap8)=$half rise=1
 let delay = rise8 - rise0
 echo "delay_band1_at_$vhigh = $&delay"
 
-* band 15, slow end
+* band 15 on the slowest coarse step, slow end
+alter vcoarse0 = 0
+alter vcoarse1 = 0
 alter vband1 = $supply
 alter vband2 = $supply
 alter vband3 = $supply
 foreach control 0 $vlow $vhigh $supply
   alter vctrl = $control
-  tran 2p 4n 0 2p
+  tran 2p 6.4n 0 2p
   meas tran rise0 when v(tap0)=$half rise=1
   meas tran rise8 when v(tap8)=$half rise=1
   let delay = rise8 - rise0

@@ -1,6 +1,7 @@
 First-edge canceller testbench: dropped edge, gate matching, clears
 .include header.spice
 .include spice/first_edge_canceller.sp
+.include spice/delay_cell.sp
 .include spice/phase_detector.sp
 
 * ----------------------------------------------------------------------------
@@ -50,7 +51,9 @@ xbuf8b t8m   tap8 vdd 0 first_edge_canceller_inv nfin_n=2 nfin_p=2
 xdut ref tap0 tap8 arm ref_lost line_in ref_pd fb_pd pd_reset_n vdd 0 first_edge_canceller
 
 * the detector is the real load of ref_pd, fb_pd and pd_reset_n
-xdetector ref_pd fb_pd pd_reset_n up upb dn dnb late window vdd 0 phase_detector
+* Its starved limit and window stages are left unbiased, because only its
+* input load and its state under reset matter here.
+xdetector ref_pd fb_pd pd_reset_n 0 vdd 0 0 0 0 up upb dn dnb late window vdd 0 phase_detector
 
 Cref    ref        0 {2.0f*cap_scale*wire_scale}
 Carm    arm        0 {1.0f*cap_scale*wire_scale}

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
-# loop.py  Whole transistor loop from preset codes, at one corner
+# loop.py  Whole transistor loop with the logic, against the model
 # ----------------------------------------------------------------------------
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,31 +15,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
 LEVELS = ["spice/delay_line.sp", "spice/edge_combiner.sp", "spice/halm_top.sp"]
+MODEL = ROOT / "build" / "model" / "halm_model"
 
 # ----------------------------------------------------------------------------
 # run settings
 # ----------------------------------------------------------------------------
 REF_GHZ         = 1.2      # reference frequency of this bench
-EDGE            = 30e-12   # reference source edge, 0 to 100%
-SOURCE_OHMS     = 50
-SAMPLER_F       = 20e-15
-PRESET_ERROR    = 30e-12   # tap 8 starts this late against the next tap-0 edge
-COMPARISONS     = 56       # phase comparisons simulated after arm rises
-LOCK_CYCLES     = 20       # cycles judged for lock, power, duty and intervals
-MAX_STEP        = 2e-12    # loop run: edges move under 0.1 ps against a 1 ps step at tt
-LINE_STEP       = 1e-12    # line trials: at ff a 2 ps step stalls trapezoidal integration
-REF_START       = 0.5e-9
-RESET_RELEASE   = 2.0e-9
-ARM_RISE        = 12.0e-9  # the bias generator settles about 9 ns after power-up
-LINE_RUN        = 3.2e-9   # one edge through the slowest band at ss
+PRESET_TARGET   = 30e-12   # first error D(c, b, vmid) - T sought when the code is chosen
+LOCK_COUNT      = 4        # shortest lock count of the logic
+AFTER_CYCLES    = 10       # logic cycles run after out_en, wire_scale 1
+WIRE2_PERIODS   = 28       # reference periods run after pump_en, wire_scale 2
+STOP_PERIODS    = 150      # reference periods at which a run that never raises out_en ends
+STOP_WIRE2      = 70
+MAX_STEP        = 2e-12    # edges move under 0.1 ps against a 1 ps step at tt
+LOCK_MARGIN     = 2        # reference periods after out_en before the lock window opens
+SETTLE_COUNT    = 10       # comparisons judged for a settled error
+SETTLE_BOUND    = 2e-12    # the step comparison runs until the transistor error stays within this
+MODEL_SETTLE    = 200      # model comparisons that find the settled vctrl for wire_scale 2
 
-PROBES = ["v(xtop.tap0)", "v(xtop.tap8)", "v(xtop.ref_pd)", "v(xtop.fb_pd)", "v(clk_out)",
-          "v(xtop.vctrl)", "v(arm)", "v(ref_lost)", "i(vsupply)"]
-NAMES = ["tap0", "tap8", "ref_pd", "fb_pd", "clk_out", "vctrl", "arm", "ref_lost", "supply"]
+NAMES = ["tap0", "tap8", "ref_pd", "fb_pd", "clk_out", "vctrl", "vlow", "vmid", "vhigh", "clk_logic", "late",
+         "window", "ref_lost", "preset_mid", "pump_en", "arm", "out_en", "supply"]
 
 FAILED = re.compile(r"simulation\(s\) aborted|Timestep too small|^\s*Error|error:|Unable to open|"
-                    r"no such vector|Transient solution failed|^Too (few|many) parameters", re.I | re.M)
+                    r"no such vector|Transient solution failed|^Too (few|many) parameters|"
+                    r"mismatched XSPICE/co-simulator|Icarus shim failed|IC on non-existent node", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -53,279 +55,279 @@ def environment():
     return {name: os.environ[name] for name in wanted}
 
 
-def spice(folder, name, body, env):
-    """Run one deck in ngspice and return its log; any failure stops the bench."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(f"* {name} at {env['SIGNOFF_CORNER']}\n"
-                    f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-                    + "".join(f".include {ROOT / level}\n" for level in LEVELS) + body + "\n.end\n")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    found = [line.strip() for line in text.split("\n") if FAILED.search(line)]
-    if done.returncode or found:
-        raise BenchError(f"ngspice failed in {log}: {found[0][:120] if found else f'exit code {done.returncode}'}")
-    return text
-
-
-def figure(text, name):
-    match = re.search(rf"(?im)^{name}\s*=\s*(\S+)", text)
+def wire_scale(env):
+    """wire_scale of the run, from signoff's variable or else from the corner header."""
+    if os.environ.get("SIGNOFF_WIRE_SCALE"):
+        return float(os.environ["SIGNOFF_WIRE_SCALE"])
+    try:
+        header = Path(env["SIGNOFF_HEADER"]).read_text()
+    except OSError as error:
+        raise BenchError(f"corner header unreadable: {error}") from None
+    match = re.search(r"wire_scale\s*=\s*([0-9.eE+-]+)", header)
     if not match:
-        raise BenchError(f"the measure {name} failed")
+        raise BenchError("wire_scale is neither in SIGNOFF_WIRE_SCALE nor in the corner header")
     return float(match[1])
 
 
-def band_lines(code, vdd, prefix=""):
-    return "".join(f"vband{bit} {prefix}band{bit} 0 {vdd if code >> bit & 1 else 0}\n" for bit in range(4))
+def check_log(text, returncode, log):
+    """ngspice can abort with exit code 0, so the log decides."""
+    found = [line.strip() for line in text.split("\n") if FAILED.search(line)]
+    if returncode or found:
+        raise BenchError(f"{log} failed: {found[0][:120] if found else f'exit code {returncode}'}")
 
 
 # ----------------------------------------------------------------------------
-# line characterisation
+# model and logic
 # ----------------------------------------------------------------------------
-def line_delay(folder, env, code, vctrl, trial):
-    """Delay from tap 0 to tap 8 of one edge, with the receiver before the line and tap loads as in the top level."""
-    vdd = float(env["SIGNOFF_VDD"])
-    period = 1e-9 / REF_GHZ
-    body = f"""
-vsupply vdd 0 {vdd}
-vsource source 0 pwl(0 0 100p 0 {100e-12 + EDGE:.4g} {vdd} {100e-12 + period / 2:.4g} {vdd} {100e-12 + period / 2 + EDGE:.4g} 0)
-rsource source ref_pad {SOURCE_OHMS}
-cwire ref_pad 0 {{2f*cap_scale*wire_scale}}
-xreceiver ref_pad line_in vdd 0 reference_receiver
-xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp band0 band1 band2 band3 vdd 0 delay_line
-xbias vctrl en vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator
-xload0 tap0 pulse0 vdd 0 pulse_generator
-xload8 tap8 pulse8 vdd 0 pulse_generator
-cload0 tap0 0 2f
-cload8 tap8 0 2f
-vcontrol vctrl 0 {vctrl:.6g}
-venable en 0 {vdd}
-{band_lines(code, vdd)}
-.option method=trap
-.tran 1p {LINE_RUN:.4g} 0 {LINE_STEP:.3g}
-.meas tran line_s trig v(tap0) val={vdd / 2} rise=1 targ v(tap8) val={vdd / 2} rise=1
-.meas tran vlow_v find v(vlow) at=50p
-.meas tran vmid_v find v(vmid) at=50p
-.meas tran vhigh_v find v(vhigh) at=50p
-"""
-    text = spice(folder, f"line{trial:02d}", body, env)
-    return figure(text, "line_s"), {name: figure(text, name) for name in ("vlow_v", "vmid_v", "vhigh_v")}
+def model_step(params, coarse, band, vctrl, comparisons):
+    if not MODEL.exists():
+        done = subprocess.run(["make", "-s", "-C", str(ROOT), str(MODEL.relative_to(ROOT))],
+                              capture_output=True, text=True)
+        if done.returncode or not MODEL.exists():
+            raise BenchError(f"cannot build {MODEL}: {(done.stdout + done.stderr).strip()[-300:]}")
+    command = [str(MODEL), "step", str(params), "--coarse", str(coarse), "--band", str(band),
+               "--ref-ghz", f"{REF_GHZ:g}", "--vctrl", f"{vctrl:.6f}", "--comparisons", str(comparisons)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"halm_model step failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    print(f"model: {' '.join(command[1:])}")
+    return measure.read_model_step(done.stdout)
 
 
-def choose_preset(folder, env):
-    """Band and vctrl that put tap 8 PRESET_ERROR late, found as the band search and window check would."""
-    period = 1e-9 / REF_GHZ
-    trials = []
-
-    def delay(code, vctrl):
-        seconds, levels = line_delay(folder, env, code, vctrl, len(trials))
-        trials.append((code, vctrl, seconds))
-        print(f"line trial: band {code:2d}, vctrl {vctrl:.4f} V, tap0 to tap8 {seconds * 1e12:.1f} ps")
-        return seconds, levels
-
-    # bias levels from a first trial at mid code, which is also the search's first step when vmid is vdd/2
-    vdd = float(env["SIGNOFF_VDD"])
-    first, levels = delay(8, vdd / 2)
-    vlow, vmid, vhigh = levels["vlow_v"], levels["vmid_v"], levels["vhigh_v"]
-    if not vlow < vmid < vhigh:
-        raise BenchError(f"bias levels out of order: vlow {vlow:.3f}, vmid {vmid:.3f}, vhigh {vhigh:.3f} V")
-    at_mid = {8: first} if abs(vmid - vdd / 2) < 1e-4 else {}
-
-    # binary search at vmid: a slow line moves to a lower code
-    low, high = 0, 15
-    while low < high:
-        code = (low + high + 1) // 2
-        if code not in at_mid:
-            at_mid[code] = delay(code, vmid)[0]
-        if at_mid[code] > period:
-            high = code - 1
-        else:
-            low = code
-    if low not in at_mid:
-        at_mid[low] = delay(low, vmid)[0]
-    code = low
-    if code < 15:
-        if code + 1 not in at_mid:
-            at_mid[code + 1] = delay(code + 1, vmid)[0]
-        if abs(at_mid[code + 1] - period) < abs(at_mid[code] - period):
-            code += 1
-
-    # window check at the compliance limits
-    fast = delay(code, vhigh)[0]
-    slow = delay(code, vlow)[0]
-    if not fast < period < slow:
-        raise BenchError(f"band {code} fails the window check: {fast * 1e12:.1f} ps at vhigh, {slow * 1e12:.1f} ps at vlow, T {period * 1e12:.1f} ps")
-
-    # vctrl for the preset error, by interpolation and one secant step from the nearer known point
-    curve_v = [vhigh, vmid, vlow]
-    curve_t = [fast, at_mid[code], slow]
-    target = period + PRESET_ERROR
-    order = np.argsort(curve_t)
-    vctrl = float(np.interp(target, np.array(curve_t)[order], np.array(curve_v)[order]))
-    got = delay(code, vctrl)[0]
-    near = min(range(3), key=lambda index: abs(curve_v[index] - vctrl))
-    slope = (got - curve_t[near]) / (vctrl - curve_v[near])
-    vctrl = float(np.clip(vctrl + (target - got) / slope, 0, vdd))
-    gain_s_per_v = -slope
-    return code, vctrl, (vlow, vmid, vhigh), gain_s_per_v, len(trials)
+def compile_logic(folder, coarse, band, preset_hold):
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise BenchError("no rtl/*.sv to compile")
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-s", "loop_logic",
+               "-P", f"loop_logic.COARSE={coarse}", "-P", f"loop_logic.BAND={band}",
+               "-P", f"loop_logic.LOCK_COUNT={LOCK_COUNT}", "-P", f"loop_logic.PRESET_HOLD={int(preset_hold)}",
+               "-o", str(folder / "loop_logic.vvp"), str(HERE / "loop_logic.sv"), *sources]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"iverilog failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    print(f"logic: {' '.join(Path(word).name if word.startswith('/') else word for word in command)}")
 
 
 # ----------------------------------------------------------------------------
-# closed loop
+# transistor run
 # ----------------------------------------------------------------------------
-def loop_run(folder, env, code, vctrl):
-    vdd = float(env["SIGNOFF_VDD"])
-    period = 1e-9 / REF_GHZ
-    stop = ARM_RISE + (COMPARISONS + 4) * period
-    body = f"""
-xtop ref_pad clk_out rst_n en band0 band1 band2 band3 preset_mid preset_fast preset_slow pump_en arm out_en
-+ clk_logic late window ref_lost vdd 0 halm_top
+def loop_run(folder, env, settings):
+    setup = [f"* loop_setup.sp  Corner, cells and settings of the loop run at {env['SIGNOFF_CORNER']}",
+             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    setup += [f".include {ROOT / level}" for level in LEVELS]
+    setup += [f".param {name} = {value}" for name, value in settings.items()]
+    (folder / "loop_setup.sp").write_text("\n".join(setup) + "\n")
+    shutil.copy(HERE / "loop.sp", folder / "loop.sp")
 
-* supply and reference
-vsupply vdd 0 {vdd}
-vsource source 0 pulse(0 {vdd} {REF_START:.4g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})
-rsource source ref_pad {SOURCE_OHMS}
-
-* sampler load
-csampler clk_out 0 {SAMPLER_F:.3g}
-
-* logic outputs held at their closed-loop values
-{band_lines(code, vdd, 'l')}rband0 lband0 band0 100
-rband1 lband1 band1 100
-rband2 lband2 band2 100
-rband3 lband3 band3 100
-vreset lrst_n 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + EDGE:.4g} {vdd})
-rreset lrst_n rst_n 100
-varm larm 0 pwl(0 0 {ARM_RISE:.4g} 0 {ARM_RISE + EDGE:.4g} {vdd})
-rarm larm arm 100
-venable len 0 {vdd}
-renable len en 100
-vpump lpump_en 0 pwl(0 0 {ARM_RISE:.4g} 0 {ARM_RISE + EDGE:.4g} {vdd})
-rpump lpump_en pump_en 100
-voutput lout_en 0 {vdd}
-routput lout_en out_en 100
-vmid lpreset_mid 0 0
-rmid lpreset_mid preset_mid 100
-vfast lpreset_fast 0 0
-rfast lpreset_fast preset_fast 100
-vslow lpreset_slow 0 0
-rslow lpreset_slow preset_slow 100
-
-* logic inputs
-clate late 0 1f
-cwindow window 0 1f
-cclk clk_logic 0 5f
-clost ref_lost 0 1f
-
-* Bistable blocks defeat a DC operating point, so the run starts from initial
-* conditions with every other node at 0 V. The preset gates start off, or
-* they would pull vctrl toward the unsettled bias levels.
-.ic v(xtop.vctrl)={vctrl:.6g} v(xtop.xpump.preset_midb)={vdd} v(xtop.xpump.preset_fastb)={vdd} v(xtop.xpump.preset_slowb)={vdd}
-.option method=trap
-.save {' '.join(PROBES)}
-.tran 1p {stop:.6g} 0 {MAX_STEP:.3g} uic
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-run
-wrdata waves.txt {' '.join(PROBES)}
-rusage
-.endc
-"""
-    text = spice(folder, "loop", body, env)
-    return measure.read_waves(folder / "waves.txt", NAMES), text
+    log = folder / "loop.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = log.read_text(errors="replace")
+    check_log(text, os.waitstatus_to_exitcode(status), log)
+    return measure.read_waves(folder / "waves.txt", NAMES), text, usage.ru_utime + usage.ru_stime
 
 
-def report(waves, vdd, code, vctrl, period, levels):
+def analyse(waves, vdd, period):
+    """Comparisons with the pump enabled, logic timing and the lock window of one run."""
     time = waves["time"]
     half = vdd / 2
     tap0 = measure.crossings(time, waves["tap0"], half)
     tap8 = measure.crossings(time, waves["tap8"], half)
-    ref_pd = measure.crossings(time, waves["ref_pd"], half)
+    clock = measure.crossings(time, waves["clk_logic"], half)
+    arm = measure.first_rise(time, waves["arm"], half, "arm")
+    pump_on = measure.first_rise(time, waves["pump_en"], half, "pump_en")
+    mid_off = measure.crossings(time, waves["preset_mid"], half, rising=False)
+    start = max([pump_on, *mid_off[mid_off < pump_on + period]])
+
+    tap0 = tap0[tap0 > arm]
+    tap8 = tap8[tap8 > arm]
+    errors, partners = measure.line_errors(tap0, tap8)
+    kept = errors + tap0[partners]
+    usable = tap0[partners] <= time[-1] - 1.2 * period
+    errors, partners, kept = errors[usable], partners[usable], kept[usable]
+    on = measure.pumped(errors, partners, kept, tap0, start)
+    if not np.any(on):
+        raise BenchError("no comparison after pump_en rose")
+    first = int(np.flatnonzero(on)[0])
+    result = {"tap0": tap0, "errors": errors[first:], "partners": partners[first:], "arm": arm, "pump_on": pump_on,
+              "vctrl_start": float(np.interp(min(kept[first], tap0[partners[first]]), time, waves["vctrl"]))}
+
+    out_en = measure.crossings(time, waves["out_en"], half)
+    result["out_en"] = float(out_en[0]) if len(out_en) else None
+    if result["out_en"] is not None:
+        result["logic_cycles"] = measure.logic_cycles_between(clock, pump_on, result["out_en"])
+    return result
+
+
+def report(waves, vdd, period, run, levels_from_run):
+    time = waves["time"]
+    half = vdd / 2
+    errors, partners, tap0 = run["errors"], run["partners"], run["tap0"]
     rises = measure.crossings(time, waves["clk_out"], half)
     falls = measure.crossings(time, waves["clk_out"], half, rising=False)
-    arm = measure.crossings(time, waves["arm"], half)
-    if len(arm) != 1:
-        raise BenchError(f"arm rose {len(arm)} times")
+    figures = {"first_error_ps": errors[0] * 1e12, "static_phase_ps": abs(errors[-1]) * 1e12,
+               "comparisons": len(errors)}
+    if run["out_en"] is None:
+        print("out_en never rose: the run is not locked, and duty, intervals and power are not given")
+        figures["locked"] = 0
+        return figures
+    figures["logic_cycles_to_out_en"] = run["logic_cycles"]
 
-    # comparisons whose reference period ends well inside the run
-    errors, partners = measure.line_errors(tap0[tap0 > arm[0]], tap8[tap8 > arm[0]])
-    tap0 = tap0[tap0 > arm[0]]
-    usable = tap0[partners] <= time[-1] - 1.2 * period
-    errors, partners = errors[usable], partners[usable]
-    locked, step, worst, odd = measure.lock_verdict(errors, partners, tap0, rises, LOCK_CYCLES)
-    start, end = tap0[partners[-1] - LOCK_CYCLES], tap0[partners[-1]]
+    # lock window: whole reference periods from shortly after out_en to the last comparison
+    opened = np.flatnonzero(tap0[partners] > run["out_en"] + LOCK_MARGIN * period)
+    if len(opened) < 2:
+        print("fewer than two comparisons after out_en: the run is not locked")
+        figures["locked"] = 0
+        return figures
+    start, end = tap0[partners[opened[0]]], tap0[partners[-1]]
     window = (time >= start) & (time <= end)
+    marks = tap0[(tap0 >= start) & (tap0 <= end)]
+    counts = measure.edges_per_period(marks, rises)
+    settled, step, worst, _ = measure.lock_verdict(errors, partners, tap0, rises, min(SETTLE_COUNT, len(opened) - 1))
 
     # a loop held at the edge of the pump's compliance is stuck, not locked
     vctrl_lock = float(np.mean(waves["vctrl"][window]))
-    inside = measure.inside_compliance(vctrl_lock, levels[0], levels[2])
-    if not inside:
-        print(f"vctrl at lock {vctrl_lock:.4f} V lies outside vlow {levels[0]:.3f} to vhigh {levels[2]:.3f} V")
+    vlow, vhigh = (float(np.mean(waves[name][window])) for name in levels_from_run)
+    inside = measure.inside_compliance(vctrl_lock, vlow, vhigh)
+    print(f"lock window {start * 1e9:.2f} to {end * 1e9:.2f} ns, {len(counts)} reference periods: "
+          f"worst error {worst * 1e12:.2f} ps, worst step {step * 1e12:.3f} ps over the last {min(SETTLE_COUNT, len(opened) - 1)} "
+          f"comparisons, output rises per period {sorted(set(counts.tolist()))}, vctrl {vctrl_lock:.4f} V "
+          f"within vlow {vlow:.4f} and vhigh {vhigh:.4f} V: {'yes' if inside else 'no'}")
 
-    figures = {
-        "locked": int(locked and inside),
-        "dropped_edges": measure.dropped_edges(tap0, arm[0], ref_pd),
-        "static_phase_ps": abs(errors[-1]) * 1e12,
-        "initial_error_ps": errors[0] * 1e12,
-        "final_error_ps": errors[-1] * 1e12,
-        "worst_step_ps": step * 1e12,
-        "worst_error_ps": worst * 1e12,
-        "comparisons": len(errors),
+    figures.update({
+        "locked": int(measure.loop_locked(True, settled, counts, vctrl_lock, vlow, vhigh)),
         "power_mw": measure.mean_power(time, waves["supply"], vdd, start, end) * 1e3,
         "vctrl_lock_v": vctrl_lock,
-        "vctrl_preset_v": vctrl,
-        "band": code,
-    }
+        "worst_step_ps": step * 1e12,
+        "worst_error_ps": worst * 1e12,
+    })
     try:
         figures["duty_pct"] = measure.duty(start, end, rises, falls)
         for index, value in enumerate(measure.output_intervals(start, end, rises, falls), start=1):
             figures[f"interval{index}_ps"] = value * 1e12
     except measure.MeasureError as error:
         print(f"output not periodic in the lock window ({error}); duty and intervals not given")
-    if odd != 4:
-        print(f"a reference period in the lock window holds {odd} output rises, not 4")
-
-    # vctrl and error each cycle, for the lock transient plot
-    cycles = np.interp(tap0[partners], time, waves["vctrl"])
-    with open("errors.txt", "w") as handle:
-        handle.write("cycle error_ps vctrl_v\n")
-        for index, (error, volts) in enumerate(zip(errors, cycles)):
-            handle.write(f"{index} {error * 1e12:.4f} {volts:.6f}\n")
     return figures
 
 
+def static_phase(run):
+    """Static phase error of a run that starts near lock, given only once the error has settled."""
+    errors = run["errors"]
+    figures = {"first_error_ps": errors[0] * 1e12, "comparisons": len(errors)}
+    if len(errors) < SETTLE_COUNT + 1:
+        print(f"only {len(errors)} comparisons after pump_en: static phase error not given")
+        return figures
+    step = float(np.max(np.abs(np.diff(errors[-SETTLE_COUNT - 1:]))))
+    print(f"last {SETTLE_COUNT} comparisons: worst step {step * 1e12:.3f} ps, error {errors[-1] * 1e12:+.3f} ps")
+    if step >= 0.5e-12:
+        print("the error has not settled: static phase error not given")
+        return figures
+    figures["static_phase_ps"] = abs(errors[-1]) * 1e12
+    return figures
+
+
+def agreement(params, params_path, coarse, band, period, run, figures):
+    """The model on the transistors' step, started where its own curve gives the transistors' first error.
+
+    The block curves and the whole line in the loop differ by a few picoseconds at vmid, an offset of the
+    curves and not of the response, so the model starts from the run's first error rather than from the
+    preset voltage. That offset is printed as model_offset_ps.
+    """
+    errors = run["errors"]
+    preset_errors, _ = model_step(params_path, coarse, band, run["vctrl_start"], 1)
+    figures["model_offset_ps"] = (preset_errors[0] - errors[0]) * 1e12
+    matched = measure.vctrl_for_delay(params, coarse, band, period + errors[0], run["vctrl_start"])
+    model_errors, _ = model_step(params_path, coarse, band, matched, len(errors) + 5)
+    try:
+        figures["step_error_pct"], compared = measure.step_error_pct(errors, model_errors, SETTLE_BOUND)
+    except measure.MeasureError as error:
+        print(f"step_error_pct not given: {error}")
+        return model_errors
+    print(f"model started at {matched:.4f} V, where its curve gives the transistors' first error of "
+          f"{errors[0] * 1e12:+.2f} ps (at the preset {run['vctrl_start']:.4f} V it gives {preset_errors[0] * 1e12:+.2f} ps); "
+          f"agreement over {compared} comparisons")
+    return model_errors
+
+
+def write_errors(path, run, waves, model_errors):
+    cycles = np.interp(run["tap0"][run["partners"]], waves["time"], waves["vctrl"])
+    with open(path, "w") as handle:
+        handle.write("cycle error_ps vctrl_v model_error_ps\n")
+        for index, (error, volts) in enumerate(zip(run["errors"], cycles)):
+            model = f"{model_errors[index] * 1e12:.4f}" if model_errors is not None and index < len(model_errors) else "nan"
+            handle.write(f"{index} {error * 1e12:.4f} {volts:.6f} {model}\n")
+
+
+# ----------------------------------------------------------------------------
+# bench
+# ----------------------------------------------------------------------------
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     os.chdir(folder)
     vdd = float(env["SIGNOFF_VDD"])
     period = 1e-9 / REF_GHZ
-    print(f"loop bench at {env['SIGNOFF_CORNER']}: reference {REF_GHZ} GHz through {SOURCE_OHMS} ohm, "
-          f"{SAMPLER_F * 1e15:.0f} fF sampler, cells from {env['SIGNOFF_NETLIST']}")
+    wires = wire_scale(env)
+    doubled = wires > 1
+    print(f"loop bench at {env['SIGNOFF_CORNER']}, wire_scale {wires:g}: reference {REF_GHZ} GHz, "
+          f"cells from {env['SIGNOFF_NETLIST']}, deck benches/loop/loop.sp with the logic through d_cosim")
 
-    code, vctrl, levels, gain, trials = choose_preset(folder, env)
-    print(f"preset: band {code}, vctrl {vctrl:.4f} V (vlow {levels[0]:.3f}, vmid {levels[1]:.3f}, vhigh {levels[2]:.3f} V), "
-          f"line gain {gain * 1e9:.3f} ns/V, {trials} line trials")
-    line_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # block measurements and the code of the step
+    sys.path.insert(0, str(HERE))
+    import blocks
+    try:
+        params_path = blocks.write_params(env, folder, needs="loop")
+    except blocks.BlockError as error:
+        raise BenchError(f"block measurements: {error}") from None
+    params = measure.read_params(params_path)
+    coarse, band, predicted = measure.choose_code(params, period, PRESET_TARGET)
+    vmid = measure.param_value(params, "vmid")
+    print(f"code: coarse {coarse}, band {band}, D(vmid) - T = {predicted * 1e12:+.1f} ps from the block curves")
 
-    waves, _ = loop_run(folder, env, code, vctrl)
+    # at doubled wire loads the run starts at the control voltage the model settles to
+    settings = {"ref_ghz": REF_GHZ, "max_step": f"{MAX_STEP:.3g}"}
+    if doubled:
+        _, volts = model_step(params_path, coarse, band, vmid, MODEL_SETTLE)
+        settings.update(vctrl_start=f"{volts[-1]:.6f}", end_on_pump=1, after_periods=WIRE2_PERIODS,
+                        stop_time=f"{STOP_WIRE2 * period:.6g}")
+        print(f"wire_scale {wires:g}: vctrl preset by .ic to {volts[-1]:.4f} V, where the model settles after "
+              f"{MODEL_SETTLE} comparisons; the bench holds the logic's preset_mid off; the run ends "
+              f"{WIRE2_PERIODS} reference periods after pump_en and gives the static phase error alone")
+    else:
+        settings.update(after_periods=4 * AFTER_CYCLES, stop_time=f"{STOP_PERIODS * period:.6g}")
+        print(f"the logic presets vctrl to vmid; the run ends {AFTER_CYCLES} logic cycles "
+              f"({4 * AFTER_CYCLES} reference periods) after out_en, or at {STOP_PERIODS} reference periods")
+    compile_logic(folder, coarse, band, doubled)
+
+    waves, text, loop_cpu = loop_run(folder, env, settings)
+    run = analyse(waves, vdd, period)
+    figures = static_phase(run) if doubled else report(waves, vdd, period, run, ("vlow", "vhigh"))
+    print(f"closed loop: pump_en at {run['pump_on'] * 1e9:.2f} ns, vctrl {run['vctrl_start']:.4f} V at the first "
+          f"comparison, out_en " + (f"at {run['out_en'] * 1e9:.2f} ns" if run["out_en"] is not None else "never"))
+
+    # the model on the same step
+    model_errors = None
+    if doubled:
+        print("step_error_pct is not given at doubled wire loads, whose run starts near lock")
+    else:
+        model_errors = agreement(params, params_path, coarse, band, period, run, figures)
+    write_errors(folder / "errors.txt", run, waves, model_errors)
+
     done = resource.getrusage(resource.RUSAGE_CHILDREN)
-    loop_cpu = done.ru_utime + done.ru_stime - line_cpu.ru_utime - line_cpu.ru_stime
-    print(f"closed loop: transistor deck loop.sp, arm rises at {ARM_RISE * 1e9:.1f} ns, "
-          f"{COMPARISONS} comparisons, {MAX_STEP * 1e12:.0f} ps largest step")
-
-    figures = report(waves, vdd, code, vctrl, period, levels)
-    figures["line_gain_ns_per_v"] = gain * 1e9
-    figures["loop_cpu_s"] = loop_cpu
-    figures["cpu_s"] = done.ru_utime + done.ru_stime
+    figures.update(coarse=coarse, band=band, loop_cpu_s=loop_cpu, cpu_s=done.ru_utime + done.ru_stime)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":
+    mode = sys.argv[1] if len(sys.argv) > 1 else "loop"
+    if mode == "model":
+        import model_bench
+        sys.exit(model_bench.main())
+    if mode != "loop":
+        print(f"loop bench: unknown mode {mode} (model or loop)")
+        sys.exit(2)
     try:
         main()
     except (BenchError, measure.MeasureError) as error:

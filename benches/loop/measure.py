@@ -132,6 +132,15 @@ def inside_compliance(volts, low, high):
     return bool(low <= volts <= high)
 
 
+def loop_locked(out_en_rose, settled, counts, vctrl, vlow, vhigh):
+    """Lock of a whole run: out_en rose, the error settled, every reference period of the lock window
+    holds four output rises and vctrl lies within the pump's compliance."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise MeasureError("no reference period in the lock window")
+    return bool(out_en_rose and settled and np.all(counts == 4) and inside_compliance(vctrl, vlow, vhigh))
+
+
 # ----------------------------------------------------------------------------
 # output
 # ----------------------------------------------------------------------------
@@ -183,6 +192,195 @@ def mean_power(time, current, volts, start, end):
     span_i = np.interp(span_t, time, current)
     energy = -volts * np.trapezoid(span_i, span_t)
     return energy / (end - start)
+
+
+# ----------------------------------------------------------------------------
+# logic timing
+# ----------------------------------------------------------------------------
+def first_rise(time, volts, level, name):
+    """Time of the first rising crossing of level, which must exist."""
+    edges = crossings(time, volts, level)
+    if len(edges) == 0:
+        raise MeasureError(f"{name} never rose")
+    return float(edges[0])
+
+
+def logic_cycles_between(clock_rises, start, end):
+    """Rising clk_logic edges after start up to and including end."""
+    if not start < end:
+        raise MeasureError(f"logic cycle count from {start:.4g} s to {end:.4g} s runs backwards")
+    clock_rises = np.asarray(clock_rises, float)
+    return int(np.count_nonzero((clock_rises > start) & (clock_rises <= end)))
+
+
+def pumped(errors, partners, tap8, tap0, start):
+    """Mask of the comparisons whose tap-8 and tap-0 edges both come after start, so the pump acts on them."""
+    tap0, tap8 = np.asarray(tap0, float), np.asarray(tap8, float)
+    if len(tap8) != len(errors) or len(partners) != len(errors):
+        raise MeasureError("errors, partners and tap-8 edges differ in length")
+    return (tap8 > start) & (tap0[np.asarray(partners, int)] > start)
+
+
+# ----------------------------------------------------------------------------
+# model agreement
+# ----------------------------------------------------------------------------
+def settled_from(errors, bound=2e-12):
+    """Index from which every error stays within bound, or None if the last one is outside."""
+    errors = np.asarray(errors, float)
+    outside = np.flatnonzero(np.abs(errors) > bound)
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(errors) - 1:
+        return None
+    return int(outside[-1]) + 1
+
+
+def step_error_pct(transistor, model, bound=2e-12):
+    """Largest difference between two error sequences, comparison by comparison until the transistor
+    error stays within bound, as a percentage of the first transistor error."""
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    if len(transistor) < 2:
+        raise MeasureError(f"only {len(transistor)} transistor comparisons")
+    if abs(transistor[0]) <= bound:
+        raise MeasureError(f"first error {transistor[0] * 1e12:.2f} ps is within the {bound * 1e12:.0f} ps bound, no step to compare")
+    settled = settled_from(transistor, bound)
+    last = len(transistor) if settled is None else settled + 1
+    if len(model) < last:
+        raise MeasureError(f"the model gave {len(model)} comparisons, {last} needed")
+    difference = np.abs(transistor[:last] - model[:last])
+    return 100 * float(np.max(difference)) / abs(transistor[0]), last
+
+
+def read_model_step(text):
+    """(errors in s, vctrl in V) from the lines 'comparison k error_ps X vctrl_v Y' of halm_model step,
+    counted from 0 or 1."""
+    errors, volts, first = [], [], 0
+    for line in text.split("\n"):
+        if not line.startswith("comparison"):
+            continue
+        words = line.split()
+        if len(words) != 6 or words[2] != "error_ps" or words[4] != "vctrl_v":
+            raise MeasureError(f"model line not understood: '{line[:80]}'")
+        try:
+            index, error, vctrl = int(words[1]), float(words[3]), float(words[5])
+        except ValueError:
+            raise MeasureError(f"model line not understood: '{line[:80]}'") from None
+        if not errors:
+            first = index
+        if first not in (0, 1) or index != first + len(errors):
+            raise MeasureError(f"model comparison {index} out of order")
+        if not (math.isfinite(error) and math.isfinite(vctrl)):
+            raise MeasureError(f"model comparison {index} is not finite")
+        errors.append(error * 1e-12)
+        volts.append(vctrl)
+    if not errors:
+        raise MeasureError("the model printed no comparison")
+    return np.array(errors), np.array(volts)
+
+
+# ----------------------------------------------------------------------------
+# model parameter file
+# ----------------------------------------------------------------------------
+def read_params(path):
+    """Records of a model parameter file: {'corner', 'values', 'grid', 'curves'} keyed by (name, coarse, band)."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"no parameter file: {error}") from None
+
+    params = {"corner": None, "values": {}, "grid": None, "curves": {}}
+    raw_curves = []
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        kind = words[0]
+        try:
+            if kind == "corner" and len(words) == 2:
+                params["corner"] = words[1]
+            elif kind == "value" and len(words) == 5:
+                params["values"][(words[1], words[2], words[3])] = float(words[4])
+            elif kind == "grid" and len(words) >= 3:
+                params["grid"] = np.array([float(word) for word in words[1:]])
+            elif kind == "curve" and len(words) >= 5:
+                raw_curves.append((number, (words[1], words[2], words[3]), np.array([float(word) for word in words[4:]])))
+            else:
+                raise MeasureError(f"{path}:{number}: record not understood: '{line[:60]}'")
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line[:60]}'") from None
+
+    grid = params["grid"]
+    if grid is None:
+        raise MeasureError(f"{path}: no grid record")
+    if np.any(np.diff(grid) <= 0) or not np.all(np.isfinite(grid)):
+        raise MeasureError(f"{path}: grid is not increasing")
+    for number, key, values in raw_curves:
+        if len(values) != len(grid):
+            raise MeasureError(f"{path}:{number}: curve {key[0]} has {len(values)} points, the grid {len(grid)}")
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{path}:{number}: curve {key[0]} is not finite")
+        params["curves"][key] = values
+    if any(not math.isfinite(value) for value in params["values"].values()):
+        raise MeasureError(f"{path}: a value is not finite")
+    return params
+
+
+def param_value(params, name, coarse="*", band="*"):
+    """A value record, the specific code before the '*' one."""
+    for key in ((name, str(coarse), str(band)), (name, str(coarse), "*"), (name, "*", str(band)), (name, "*", "*")):
+        if key in params["values"]:
+            return params["values"][key]
+    raise MeasureError(f"parameter file has no value {name} for coarse {coarse} band {band}")
+
+
+def param_curve(params, name, coarse="*", band="*"):
+    for key in ((name, str(coarse), str(band)), (name, str(coarse), "*"), (name, "*", str(band)), (name, "*", "*")):
+        if key in params["curves"]:
+            return params["curves"][key]
+    raise MeasureError(f"parameter file has no curve {name} for coarse {coarse} band {band}")
+
+
+def line_delay(params, coarse, band, vctrl):
+    """Tap 0 to tap 8 delay (s) of a code at a control voltage, linear between grid points."""
+    grid = params["grid"]
+    if not grid[0] <= vctrl <= grid[-1]:
+        raise MeasureError(f"vctrl {vctrl:.4f} V lies outside the grid {grid[0]:.3f} to {grid[-1]:.3f} V")
+    return float(np.interp(vctrl, grid, param_curve(params, "delay_ps", coarse, band))) * 1e-12
+
+
+def vctrl_for_delay(params, coarse, band, delay, near):
+    """Control voltage at which a code's delay curve gives delay (s), on a falling segment of the curve;
+    where several segments give it, the one nearest the voltage near."""
+    grid = params["grid"]
+    curve = param_curve(params, "delay_ps", coarse, band) * 1e-12
+    found = []
+    for index in range(len(grid) - 1):
+        high, low = curve[index], curve[index + 1]
+        if high > low and low <= delay <= high:
+            found.append(grid[index] + (high - delay) / (high - low) * (grid[index + 1] - grid[index]))
+    if not found:
+        raise MeasureError(f"no falling part of the curve of coarse {coarse} band {band} gives {delay * 1e12:.1f} ps")
+    return float(min(found, key=lambda volts: abs(volts - near)))
+
+
+def choose_code(params, period, target=30e-12):
+    """(coarse, band, first error) of the code that passes the window check with D(vmid) - T nearest target."""
+    vlow, vmid, vhigh = (param_value(params, name) for name in ("vlow", "vmid", "vhigh"))
+    if not vlow < vmid < vhigh:
+        raise MeasureError(f"levels out of order: vlow {vlow}, vmid {vmid}, vhigh {vhigh} V")
+    passing = []
+    for coarse in range(4):
+        for band in range(16):
+            fast = line_delay(params, coarse, band, vhigh)
+            slow = line_delay(params, coarse, band, vlow)
+            if fast < period < slow:
+                error = line_delay(params, coarse, band, vmid) - period
+                passing.append((abs(error - target), coarse, band, error))
+    if not passing:
+        raise MeasureError(f"no coarse step and band passes the window check at T = {period * 1e12:.1f} ps")
+    _, coarse, band, error = min(passing)
+    return coarse, band, error
 
 
 def finite(name, value):

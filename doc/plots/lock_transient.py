@@ -13,12 +13,16 @@ import numpy as np  # noqa: E402
 
 def main(source, target, title):
     data = np.loadtxt(source, skiprows=1, ndmin=2)
-    if data.shape[1] != 3 or len(data) < 2:
-        sys.exit(f"{source}: expected columns cycle, error_ps and vctrl_v")
-    cycle, error, vctrl = data.T
+    if data.shape[1] not in (3, 4) or len(data) < 2:
+        sys.exit(f"{source}: expected columns cycle, error_ps, vctrl_v and optionally model_error_ps")
+    cycle, error, vctrl = data[:, :3].T
+    model = data[:, 3] if data.shape[1] == 4 else np.full(len(data), np.nan)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
-    top.plot(cycle, error, marker=".", color="tab:blue")
+    top.plot(cycle, error, marker=".", color="tab:blue", label="transistors")
+    if np.any(np.isfinite(model)):
+        top.plot(cycle, model, linestyle="--", color="tab:orange", label="model")
+        top.legend(fontsize=8)
     top.axhline(0, color="grey", linewidth=0.6)
     top.set_ylabel("tap8(k) - tap0(k+1) (ps)")
     top.set_title(title, fontsize=9)

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * bias_generator.sp  Behavioural clamped control-to-current map
 * ----------------------------------------------------------------------------
-.subckt bias_generator vctrl en vbn vbp vcp_n vcp_p vmid vlow vhigh vdd vss
+.subckt bias_generator vctrl en coarse0 coarse1 vbn vbp vcp_n vcp_p vmid vlow vhigh vdd vss
 
 * The bias nets carry current as a gate drive, 0.2 V plus 0.2 V per unit
 * (vbn and vcp_n above vss, vbp and vcp_p below vdd). One unit is 320 uA in

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * phase_detector.sp  Behavioural tri-state detector with width limit
 * ----------------------------------------------------------------------------
-.subckt phase_detector ref_pd fb_pd pd_reset_n up upb dn dnb late window
+.subckt phase_detector ref_pd fb_pd pd_reset_n vbn vbp band0 band1 band2 band3 up upb dn dnb late window
 + vdd vss
 
 .model detector_adc    adc_bridge(in_low={vdd/2} in_high={vdd/2}

@@ -1,0 +1,935 @@
+# ----------------------------------------------------------------------------
+# blocks.py  Block measurements and the loop model parameter file
+# ----------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# ----------------------------------------------------------------------------
+# settings
+# ----------------------------------------------------------------------------
+GRID_FRACTIONS  = (0.0, 0.25, 0.36, 0.43, 0.50, 0.57, 0.64, 0.75, 1.0)
+COARSE_STEPS    = (0, 1, 2, 3)
+BANDS           = tuple(range(16))
+PARALLEL        = 2         # ngspice processes at a time
+SOURCE_OHMS     = 50
+GATE_OHMS       = 1000      # output resistance of the canceller's gates that drive ref_pd and fb_pd
+EDGE            = 25e-12    # bench source edges, 0 to 100%
+LINE_STEP       = 10e-12    # largest step of the line transients, 0.2 ps from a 5 ps step
+LINE_START      = 20e-12    # source edge into the driving cells
+CELLS_IN_LINE   = 8
+CHECK_BAND      = 8         # band of the whole-line check
+DETECTOR_GHZ    = (1.2, 0.8)  # the detector is measured on the codes the search picks at these references
+DETECTOR_STEP   = 2e-12
+DETECTOR_EDGE   = 20e-12    # corners on whole picoseconds, as breakpoints a fraction of a step apart stall the run
+LIMIT_PERIOD    = 1.2e-9    # comparison period with the large offsets
+FINE_PERIOD     = 0.6e-9
+FINE_OFFSETS    = tuple(offset * 1e-12 for offset in (1, 4, 8, 12, 16, 20, 25, 32, 40, 50))
+DETECTOR_FIRST  = 2.0e-9    # first ref_pd edge; the early fb_pd edge before it must find the flops armed
+RESET_RELEASE   = 1.0e-9    # pd_reset_n rises
+HIGH_TIME       = 250e-12   # detector input pulses, short so that large offsets each way do not collide
+LIMIT_OFFSET    = 450e-12   # edge offset beyond the pulse limit of the slowest code
+MAX_PULSE_DELAY = 150e-12   # from a detector input edge to its pump pulse
+BIAS_STEP       = 10e-3     # vctrl step of the bias lag bench, each way
+BIAS_SETTLE     = 10e-9     # vctrl steps here, well after a power-up
+BIAS_RUN        = 16e-9
+BIAS_COARSE     = (3,)      # the lag moved 2% between coarse steps 0 and 3 at tt
+REF_GHZ_TIMEOUT = 1.2
+TIMEOUT_EDGES   = 10
+AC_HZ           = 10e6
+
+FAILED = re.compile(r"simulation\(s\) aborted|Timestep too small|^\s*Error|error:|Unable to open|no such vector|"
+                    r"Transient solution failed|IC on non-existent node|failed!|^Too (few|many) parameters",
+                    re.I | re.M)
+
+
+class BlockError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+class Runner:
+    """Runs decks at the corner of the run and keeps the CPU time of every ngspice child."""
+
+    def __init__(self, env, folder):
+        self.env = env
+        self.folder = Path(folder)
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.corner = env["SIGNOFF_CORNER"]
+        self.cpu_s = 0.0
+        self.lock = threading.Lock()
+
+    def run(self, name, body, levels=()):
+        """Runs one deck and returns its log and CPU time. A transient that stops on 'timestep too small' is
+        run again with half the largest step, down to 1 ps, because ngspice stalls now and then at a step that
+        the circuit does not need."""
+        spent = []
+        while True:
+            try:
+                text = self.run_once(name, body, levels, spent)
+                return text, sum(spent)
+            except BlockError as error:
+                stalled = "timestep too small" in str(error).lower() and "op failed" not in str(error).lower()
+                smaller = halve_step(body) if stalled else None
+                if smaller is None:
+                    raise
+                body = smaller
+                print(f"{name}: timestep too small, run again with a largest step of "
+                      f"{tran_step(body) * 1e12:.2g} ps")
+
+    def run_once(self, name, body, levels, spent):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        includes = [self.env["SIGNOFF_HEADER"], self.env["SIGNOFF_NETLIST"]] + [str(ROOT / level) for level in levels]
+        deck.write_text(f"* {name} at {self.corner}\n" + "".join(f".include {path}\n" for path in includes)
+                        + body.strip() + "\n.end\n")
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        spent.append(usage.ru_utime + usage.ru_stime)
+        with self.lock:
+            self.cpu_s += spent[-1]
+        text = log.read_text(errors="replace")
+        check_log(text, process.returncode, log)
+        return text
+
+
+TRAN = re.compile(r"(?im)^(\.?tran)\s+(\S+)\s+(\S+)(?:\s+(\S+)\s+(\S+))?(\s+uic)?\s*$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)s?", word.lower())
+    if not match:
+        raise BlockError(f"'{word}' is not a SPICE number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def tran_step(body):
+    """Largest step of the deck's transient: the given one, or else the print step, which ngspice then uses."""
+    match = TRAN.search(body)
+    if not match:
+        raise BlockError("the deck holds no transient")
+    return spice_number(match[5] if match[5] else match[2])
+
+
+def halve_step(body):
+    """The deck with half the largest transient step, or None below 1 ps."""
+    match = TRAN.search(body)
+    if not match:
+        return None
+    step = tran_step(body) / 2
+    if step < 1e-12:
+        return None
+    start = match[4] if match[4] else "0"
+    line = f"{match[1]} {min(spice_number(match[2]), step):.3g} {match[3]} {start} {step:.3g}{match[6] or ''}"
+    return body[:match.start()] + line + body[match.end():]
+
+
+def check_log(text, returncode, log="log"):
+    """ngspice can abort with exit code 0, so the log decides."""
+    found = [line.strip() for line in text.split("\n") if FAILED.search(line)]
+    if returncode or found:
+        raise BlockError(f"ngspice failed in {log}: {found[0][:120] if found else f'exit code {returncode}'}")
+
+
+def figures(text, names):
+    """Values printed as 'name = number' by .meas or echo; a missing or unreadable one is an error."""
+    values = {}
+    for name in names:
+        match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        if not match:
+            raise BlockError(f"no figure {name} in the log")
+        try:
+            value = float(match[1])
+        except ValueError:
+            raise BlockError(f"figure {name} is not a number: {match[1]}") from None
+        if not math.isfinite(value):
+            raise BlockError(f"figure {name} is not finite")
+        values[name] = value
+    return values
+
+
+def echo_lines(pairs):
+    """Control lines that print each expression as 'name = value'."""
+    return "".join(f"let m_{name} = {expression}\necho \"{name} = $&m_{name}\"\n" for name, expression in pairs)
+
+
+def bits(code, count=4):
+    return ["vdd" if code >> bit & 1 else "0" for bit in range(count)]
+
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file with a name header: time and count vectors."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BlockError(f"no waveform file: {error}") from None
+    header = lines[0].split() if lines else []
+    if len(header) != count + 1:
+        raise BlockError(f"{path}: header {header[:8]} does not hold {count + 1} columns")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != count + 1:
+            raise BlockError(f"{path}:{number}: {len(words)} columns, expected {count + 1}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise BlockError(f"{path}:{number}: not a number in '{line[:60]}'") from None
+    data = np.array(rows)
+    if len(data) < 10 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise BlockError(f"{path}: too short, not finite or time not increasing")
+    return [data[:, column] for column in range(count + 1)]
+
+
+# ----------------------------------------------------------------------------
+# reductions
+# ----------------------------------------------------------------------------
+def first_order_tau(time, values, start):
+    """Time constant of a first-order step response that begins at start, fitted on the 10% to 90% part."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.shape != values.shape or time.size < 10:
+        raise BlockError("the step response needs two equal vectors of ten points or more")
+    after = time >= start
+    if not np.any(after) or not np.any(~after):
+        raise BlockError("the step does not lie inside the run")
+    initial = float(np.interp(start, time, values))
+    final = float(values[-1])
+    if abs(final - initial) < 1e-9:
+        raise BlockError("the step response does not move")
+    remaining = (final - values[after]) / (final - initial)
+    tail = remaining[time[after] >= start + 0.9 * (time[-1] - start)]
+    if np.max(np.abs(tail)) > 0.02:
+        raise BlockError("the step response has not settled by the end of the run")
+    use = (remaining > 0.1) & (remaining < 0.9)
+    if np.count_nonzero(use) < 5:
+        raise BlockError("too few points between 10% and 90% of the step")
+    slope = np.polyfit(time[after][use], np.log(remaining[use]), 1)[0]
+    if slope >= 0:
+        raise BlockError("the step response grows instead of settling")
+    return -1.0 / slope
+
+
+def settled_before(time, values, start, span):
+    """A response must hold still over the span before its step: within 2% of the move the step makes."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time[0] > start - span:
+        raise BlockError("the run holds too little time before the step")
+    before = values[(time >= start - span) & (time <= start)]
+    move = abs(values[-1] - np.interp(start, time, values))
+    if move == 0 or np.ptp(before) > 0.02 * move:
+        raise BlockError(f"the response moves {np.ptp(before) * 1e3:.2f} mV before its step of {move * 1e3:.2f} mV")
+
+
+def threshold(offsets, flags):
+    """Offset at which a monotonic 0/1 reading flips, midway between the last reading of one kind and the first
+    of the other; offsets are sorted in the order swept."""
+    offsets = np.asarray(offsets, float)
+    flags = np.asarray(flags, int)
+    if offsets.size != flags.size or offsets.size < 2:
+        raise BlockError("a threshold needs equal offset and reading lists of two or more")
+    changes = np.flatnonzero(np.diff(flags) != 0)
+    if len(changes) != 1:
+        raise BlockError(f"the reading flips {len(changes)} times over the sweep, not once")
+    index = changes[0]
+    return 0.5 * (offsets[index] + offsets[index + 1])
+
+
+def levels_to_flags(volts, vdd):
+    """Logic readings of sampled outputs, with anything between 20% and 80% of vdd an error."""
+    volts = np.asarray(volts, float)
+    if np.any((volts > 0.2 * vdd) & (volts < 0.8 * vdd)):
+        raise BlockError("a sampled output sits between the logic levels")
+    return (volts >= 0.8 * vdd).astype(int)
+
+
+def at_grid(sweep, values, grid):
+    """Values of a sweep read at the grid voltages by linear interpolation; the sweep must span the grid."""
+    sweep, values = np.asarray(sweep, float), np.asarray(values, float)
+    if sweep.shape != values.shape or sweep.size < 2 or np.any(np.diff(sweep) <= 0):
+        raise BlockError("a sweep must hold increasing points and one value each")
+    if grid[0] < sweep[0] - 1e-9 or grid[-1] > sweep[-1] + 1e-9:
+        raise BlockError("the sweep does not span the grid")
+    return np.interp(grid, sweep, values)
+
+
+def worst(values, key=abs):
+    """The entry with the largest key, whichever its place in the list."""
+    values = list(values)
+    if not values:
+        raise BlockError("nothing to pick a worst from")
+    return max(values, key=key)
+
+
+# ----------------------------------------------------------------------------
+# parameter file
+# ----------------------------------------------------------------------------
+def code_text(code):
+    return "*" if code is None else str(code)
+
+
+def write_file(path, comments, corner, grid, values, curves):
+    """Writes the model parameter file: values are (name, C, B, number), curves (name, C, B, list);
+    C and B are codes or None for '*'."""
+    grid = np.asarray(grid, float)
+    if grid.size < 2 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
+        raise BlockError("the control-voltage grid must hold two or more increasing values")
+    if not re.fullmatch(r"\w+", corner or ""):
+        raise BlockError(f"corner name '{corner}' is not one word")
+    lines = [f"# {line}" for line in comments] + [f"corner {corner}"]
+    for name, coarse, band, number in values:
+        if number is None or not math.isfinite(number):
+            raise BlockError(f"value {name} {code_text(coarse)} {code_text(band)} is not a number")
+        lines.append(f"value {name:<15} {code_text(coarse):>2} {code_text(band):>2} {number:.6g}")
+    lines.append("grid  " + " ".join(f"{volts:.5f}" for volts in grid))
+    for name, coarse, band, numbers in curves:
+        numbers = np.asarray(numbers, float)
+        if numbers.shape != grid.shape:
+            raise BlockError(f"curve {name} {code_text(coarse)} {code_text(band)} holds {numbers.size} points, "
+                             f"the grid {grid.size}")
+        if not np.all(np.isfinite(numbers)):
+            raise BlockError(f"curve {name} {code_text(coarse)} {code_text(band)} holds a value that is not a number")
+        lines.append(f"curve {name:<15} {code_text(coarse):>2} {code_text(band):>2} "
+                     + " ".join(f"{number:.6g}" for number in numbers))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_params(path):
+    """The records of a parameter file as {'grid': array, 'value': {(name, C, B): x}, 'curve': {(name, C, B): array}},
+    with C and B as int or '*'."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BlockError(f"no parameter file: {error}") from None
+    records = {"corner": None, "grid": None, "value": {}, "curve": {}}
+
+    def code(word, number):
+        if word == "*":
+            return "*"
+        if not word.isdigit():
+            raise BlockError(f"{path}:{number}: code '{word}' is neither a number nor '*'")
+        return int(word)
+
+    for number, line in enumerate(text.split("\n"), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if words[0] == "corner" and len(words) == 2:
+                records["corner"] = words[1]
+            elif words[0] == "grid":
+                records["grid"] = np.array([float(word) for word in words[1:]])
+            elif words[0] == "value" and len(words) == 5:
+                records["value"][(words[1], code(words[2], number), code(words[3], number))] = float(words[4])
+            elif words[0] == "curve" and len(words) > 4:
+                records["curve"][(words[1], code(words[2], number), code(words[3], number))] = \
+                    np.array([float(word) for word in words[4:]])
+            else:
+                raise BlockError(f"{path}:{number}: unreadable record '{line[:60]}'")
+        except ValueError:
+            raise BlockError(f"{path}:{number}: not a number in '{line[:60]}'") from None
+    if records["corner"] is None:
+        raise BlockError(f"{path}: no corner record")
+    grid = records["grid"]
+    if grid is None or grid.size < 2 or np.any(np.diff(grid) <= 0):
+        raise BlockError(f"{path}: no increasing grid")
+    for key, numbers in records["curve"].items():
+        if numbers.shape != grid.shape:
+            raise BlockError(f"{path}: curve {' '.join(map(str, key))} holds {numbers.size} points, the grid {grid.size}")
+    every = list(records["value"].values()) + [x for numbers in records["curve"].values() for x in numbers]
+    if not all(math.isfinite(x) for x in every):
+        raise BlockError(f"{path}: a value is not finite")
+    return records
+
+
+# ----------------------------------------------------------------------------
+# bias generator
+# ----------------------------------------------------------------------------
+def bias_table(runner, grid):
+    """Levels and starver bias of every coarse step at every grid voltage, from a DC sweep of vctrl; separate
+    operating points at each voltage fail to converge at some of them."""
+    vdd = runner.vdd
+    body = [f"vsupply vdd 0 {vdd}", "vcontrol vctrl 0 0"]
+    probes = []
+    for coarse in COARSE_STEPS:
+        first, second = bits(coarse, 2)
+        body.append(f"xbias{coarse} vctrl vdd {first} {second} vbn{coarse} vbp{coarse} vcp_n{coarse} vcp_p{coarse} "
+                    f"vmid{coarse} vlow{coarse} vhigh{coarse} vdd 0 bias_generator")
+        probes += [f"v({net}{coarse})" for net in ("vbn", "vbp", "vlow", "vmid", "vhigh")]
+    step = vdd / 100
+    path = runner.folder / "bias_levels.txt"
+    if path.exists():
+        path.unlink()
+    _, cpu = runner.run("bias_levels", "\n".join(body) + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+                        f"dc vcontrol 0 {vdd + step / 2:.6f} {step:.6f}\nwrdata {path.name} {' '.join(probes)}\n.endc")
+    columns = read_columns(path, len(probes))
+    sweep = columns[0]
+    table = {}
+    for index, coarse in enumerate(COARSE_STEPS):
+        for offset, net in enumerate(("vbn", "vbp", "vlow", "vmid", "vhigh")):
+            table[(net, coarse)] = at_grid(sweep, columns[1 + 5 * index + offset], grid)
+
+    levels = {}
+    for level in ("vlow", "vmid", "vhigh"):
+        values = np.concatenate([table[(level, coarse)] for coarse in COARSE_STEPS])
+        if np.ptp(values) > 1e-3:
+            raise BlockError(f"{level} moves by {np.ptp(values) * 1e3:.2f} mV with vctrl or the coarse step")
+        levels[level] = float(np.mean(values))
+    if not levels["vlow"] < levels["vmid"] < levels["vhigh"]:
+        raise BlockError(f"levels out of order: {levels}")
+    bias = {coarse: list(zip(table[("vbn", coarse)], table[("vbp", coarse)])) for coarse in COARSE_STEPS}
+    print(f"bias generator: DC sweep of vctrl for 4 coarse steps, read at {len(grid)} control voltages, "
+          f"vlow {levels['vlow']:.4f} V, vmid {levels['vmid']:.4f} V, vhigh {levels['vhigh']:.4f} V, cpu {cpu:.1f} s")
+    return levels, bias
+
+
+# ----------------------------------------------------------------------------
+# delay line
+# ----------------------------------------------------------------------------
+def tap_loads(tap):
+    """One fF of wire and about one fF of pulse generator gate, as a tap sees in the top level."""
+    return f"ct_{tap} {tap} 0 1f\ncw_{tap} {tap} 0 {{1.0f*cap_scale*wire_scale}}\n"
+
+
+def chain_deck(vdd, vbn, vbp, stop):
+    """Sixteen chains, one a band, of a driving cell, the measured cell and a load cell, on ideal bias sources
+    set to the bias generator's operating point."""
+    lines = [f"vsupply vdd 0 {vdd}", f"vbias_n vbn 0 {vbn:.9f}", f"vbias_p vbp 0 {vbp:.9f}",
+             f"vsource source 0 pwl(0 0 {LINE_START:.4g} 0 {LINE_START + EDGE:.4g} {vdd})"]
+    starts = []
+    for band in BANDS:
+        switches = " ".join(bits(band))
+        lines += [f"rsource{band} source drive{band} {SOURCE_OHMS}",
+                  f"xdrive{band} drive{band} in{band} tapd{band} vbn vbp {switches} vdd 0 delay_cell",
+                  f"xcell{band} in{band} out{band} tapc{band} vbn vbp {switches} vdd 0 delay_cell",
+                  f"xload{band} out{band} end{band} tapl{band} vbn vbp {switches} vdd 0 delay_cell"]
+        for net in (f"drive{band}", f"in{band}", f"out{band}", f"end{band}"):
+            lines.append(f"cw_{net} {net} 0 {{0.15f*cap_scale*wire_scale}}")
+        lines += [tap_loads(f"tap{kind}{band}").strip() for kind in "dcl"]
+
+        # The chains start from their resting state with the input low, because
+        # the operating point of 48 cells needs gmin stepping and costs more
+        # than the edge itself.
+        for cell in ("xdrive", "xcell", "xload"):
+            starts += [f"v({cell}{band}.{node})={vdd}" for node in ("mid", "tapb", "railp1", "railp2")]
+            starts += [f"v({cell}{band}.bot{stage}{bit})={vdd}" for stage in (1, 2) for bit in range(4)
+                       if not band >> bit & 1]
+    lines += [f".ic {start}" for start in starts]
+    half = vdd / 2
+    lines += [f".meas tran d{band} trig v(tapd{band}) val={half} rise=1 targ v(tapc{band}) val={half} rise=1"
+              for band in BANDS]
+    lines += [".option method=trap", f".tran {LINE_STEP:.3g} {stop:.4g} uic"]
+    return "\n".join(lines)
+
+
+def line_cells(runner, grid, bias):
+    """Cell delay of every coarse step and band at every grid voltage: {coarse: array [band, point]} in seconds."""
+    def coarse_sweep(coarse):
+        delays = np.zeros((len(BANDS), len(grid)))
+        stop = 1.0e-9
+        for point in reversed(range(len(grid))):
+            vbn, vbp = bias[coarse][point]
+            for attempt in range(4):
+                try:
+                    text, _ = runner.run(f"cells_c{coarse}_p{point:02d}", chain_deck(runner.vdd, vbn, vbp, stop))
+                    break
+                except BlockError as error:
+                    if "out of interval" not in str(error) and "failed!" not in str(error) or attempt == 3:
+                        raise
+                    stop *= 2
+            found = figures(text, [f"d{band}" for band in BANDS])
+            delays[:, point] = [found[f"d{band}"] for band in BANDS]
+            if np.any(delays[:, point] <= 0):
+                raise BlockError(f"a cell delay at coarse {coarse}, {grid[point]:.3f} V is not positive")
+
+            # the next, lower control voltage is slower: room for two slowest cells and some
+            stop = LINE_START + EDGE + 2.0 * 1.2 * delays[:, point].max() + 50e-12
+        return delays
+
+    before = runner.cpu_s
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        delays = dict(zip(COARSE_STEPS, pool.map(coarse_sweep, COARSE_STEPS)))
+    cpu = runner.cpu_s - before
+    print(f"line cells: {len(COARSE_STEPS) * len(grid)} transients of 16 chains (driving cell, measured cell, "
+          f"load cell) on the bias generator's vbn and vbp, tap 0 to tap 8 taken as 8 cell delays, cpu {cpu:.1f} s")
+    return delays
+
+
+def line_check(runner, grid, delays, levels):
+    """Whole line with its own bias generator at vmid on one band a coarse step, against 8 cell delays."""
+    vdd = runner.vdd
+    vmid = levels["vmid"]
+
+    def check(coarse):
+        first, second = bits(coarse, 2)
+        switches = " ".join(bits(CHECK_BAND))
+        expected = CELLS_IN_LINE * float(np.interp(vmid, grid, delays[coarse][CHECK_BAND]))
+        body = [f"vsupply vdd 0 {vdd}", f"vcontrol vctrl 0 {vmid:.6f}",
+                f"xbias vctrl vdd {first} {second} vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator",
+                f"vsource source 0 pwl(0 0 {LINE_START:.4g} 0 {LINE_START + EDGE:.4g} {vdd})",
+                f"rsource source line_in {SOURCE_OHMS}",
+                "cw_line_in line_in 0 {1.0f*cap_scale*wire_scale}",
+                "cw_vbn vbn 0 {2.0f*cap_scale*wire_scale}", "cw_vbp vbp 0 {2.0f*cap_scale*wire_scale}",
+                f"xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp {switches} vdd 0 delay_line"]
+        body += [tap_loads(f"tap{tap}").strip() for tap in range(9)]
+        body += [f".meas tran line trig v(tap0) val={vdd / 2} rise=1 targ v(tap8) val={vdd / 2} rise=1",
+                 ".option method=trap", f".tran {LINE_STEP:.3g} {1.4 * expected * 10 / 8 + 200e-12:.4g}"]
+        text, cpu = runner.run(f"line_check_c{coarse}", "\n".join(body), levels=["spice/delay_line.sp"])
+        return figures(text, ["line"])["line"], expected, cpu
+
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = list(pool.map(check, COARSE_STEPS))
+    worst_pct = 0.0
+    for coarse, (whole, expected, _) in zip(COARSE_STEPS, results):
+        disagreement = 100 * (expected / whole - 1)
+        worst_pct = worst([worst_pct, disagreement])
+        print(f"line check: coarse {coarse}, band {CHECK_BAND}, vmid: whole line {whole * 1e12:.1f} ps, "
+              f"8 cells {expected * 1e12:.1f} ps, disagreement {disagreement:+.2f}%")
+    print(f"line check: 4 whole-line transients with the bias generator, cpu {sum(r[2] for r in results):.1f} s")
+    return worst_pct
+
+
+# ----------------------------------------------------------------------------
+# charge pump
+# ----------------------------------------------------------------------------
+def pump_sweep(columns, grid):
+    """Pump currents out of each coarse step's up and dn pumps and its idle leakage, positive when charging
+    vctrl, read at the grid from the forcing sources' currents: columns[coarse] holds the swept vctrl and then
+    the currents of the up, dn, idle enabled and idle disabled pumps."""
+    pump, leak_on, leak_off = {}, {}, {}
+    for coarse, (sweep, up, down, enabled, disabled) in columns.items():
+        # A source's current is positive into its positive node, here the forced vctrl.
+        up = -at_grid(sweep, up, grid)
+        down = at_grid(sweep, down, grid)
+        leak_on[coarse] = -at_grid(sweep, enabled, grid)
+        leak_off[coarse] = -at_grid(sweep, disabled, grid)
+        if np.any(up[1:-1] <= 0) or np.any(down[1:-1] <= 0):
+            raise BlockError(f"pump current of the wrong sign inside the rails at coarse {coarse}")
+        pump[coarse] = (up, down)
+    return pump, leak_on, leak_off
+
+
+def pump_curves(runner, grid):
+    """Up and dn currents held on, and the idle leakage into vctrl, against vctrl at every coarse step (DC sweep)."""
+    vdd = runner.vdd
+    step = vdd / 35
+
+    # One deck a coarse step, as the operating point of all four together
+    # takes sixteen times as long.
+    def sweep(coarse):
+        first, second = bits(coarse, 2)
+        levels = "vmid vlow vhigh"
+        body = [f"vsupply vdd 0 {vdd}", "vforce force 0 0",
+                f"xbias force vdd {first} {second} vbn vbp vcp_n vcp_p {levels} vdd 0 bias_generator",
+                "vup force up 0", "vdn force dn 0",
+                f"xup vdd 0 0 vdd up vcp_n vcp_p vdd 0 0 0 {levels} vdd 0 charge_pump",
+                f"xdn 0 vdd vdd 0 dn vcp_n vcp_p vdd 0 0 0 {levels} vdd 0 charge_pump"]
+
+        # Idle pumps get their own bias generator so that its vctrl gate leaks into the measured node.
+        for state, enable in (("on", "vdd"), ("off", "0")):
+            names = " ".join(f"{net}_{state}" for net in ("vbn", "vbp", "vcp_n", "vcp_p", "vmid", "vlow", "vhigh"))
+            body += [f"vleak_{state} force idle_{state} 0",
+                     f"xbias_{state} idle_{state} vdd {first} {second} {names} vdd 0 bias_generator",
+                     f"xidle_{state} 0 vdd 0 vdd idle_{state} vcp_n_{state} vcp_p_{state} {enable} 0 0 0 "
+                     f"vmid_{state} vlow_{state} vhigh_{state} vdd 0 charge_pump"]
+        path = runner.folder / f"pump_c{coarse}.txt"
+        if path.exists():
+            path.unlink()
+        _, cpu = runner.run(f"pump_c{coarse}", "\n".join(body) + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+                            f"dc vforce 0 {vdd + step / 2:.6f} {step:.6f}\n"
+                            f"wrdata {path.name} i(vup) i(vdn) i(vleak_on) i(vleak_off)\n.endc")
+        return read_columns(path, 4), cpu
+
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = dict(zip(COARSE_STEPS, pool.map(sweep, COARSE_STEPS)))
+    pump, leak_on, leak_off = pump_sweep({coarse: result[0] for coarse, result in results.items()}, grid)
+    print(f"charge pump: DC sweeps of vctrl 0 to {vdd} V in {step * 1e3:.1f} mV steps, pumps held up and dn and idle "
+          f"with pump_en high and low, each coarse step on its own bias generator, "
+          f"cpu {sum(result[1] for result in results.values()):.1f} s")
+    return pump, leak_on, leak_off
+
+
+# ----------------------------------------------------------------------------
+# loop capacitance
+# ----------------------------------------------------------------------------
+def loop_capacitance(runner, levels):
+    """Capacitance on vctrl of each band from a small-signal analysis at vmid: the loop capacitor, and once the
+    pump, the bias generator's input and the vctrl wire."""
+    vdd = runner.vdd
+    vmid = levels["vmid"]
+    body = [f"vsupply vdd 0 {vdd}"]
+    for band in BANDS:
+        body += [f"vcap{band} cap{band} 0 dc {vmid:.6f} ac 1",
+                 f"xcap{band} cap{band} {' '.join(bits(band))} 0 loop_capacitor"]
+    for coarse in COARSE_STEPS:
+        first, second = bits(coarse, 2)
+        node = f"rest{coarse}"
+        body += [f"vrest{coarse} {node} 0 dc {vmid:.6f} ac 1",
+                 f"xbias{coarse} {node} vdd {first} {second} vbn{coarse} vbp{coarse} vcp_n{coarse} vcp_p{coarse} "
+                 f"vmid{coarse} vlow{coarse} vhigh{coarse} vdd 0 bias_generator",
+                 f"xpump{coarse} 0 vdd 0 vdd {node} vcp_n{coarse} vcp_p{coarse} vdd 0 0 0 "
+                 f"vmid{coarse} vlow{coarse} vhigh{coarse} vdd 0 charge_pump",
+                 f"cw_{node} {node} 0 {{2.0f*cap_scale*wire_scale}}"]
+    omega = 2 * math.pi * AC_HZ
+    pairs = [(f"cap{band}", f"-imag(i(vcap{band}))/{omega:.9g}") for band in BANDS]
+    pairs += [(f"rest{coarse}", f"-imag(i(vrest{coarse}))/{omega:.9g}") for coarse in COARSE_STEPS]
+    text, cpu = runner.run("loop_capacitance", "\n".join(body) + f"\n.control\nset numdgt=12\nac lin 1 {AC_HZ:g} "
+                           f"{AC_HZ:g}\n" + echo_lines(pairs) + ".endc")
+    found = figures(text, [name for name, _ in pairs])
+    rest = [found[f"rest{coarse}"] for coarse in COARSE_STEPS]
+    capacitance = {band: found[f"cap{band}"] + float(np.mean(rest)) for band in BANDS}
+    if any(value <= 0 for value in list(capacitance.values()) + rest):
+        raise BlockError("a capacitance on vctrl is not positive")
+    print(f"loop capacitance: AC at {AC_HZ / 1e6:.0f} MHz on vctrl at vmid, 16 bands, "
+          f"{capacitance[0] * 1e15:.1f} to {capacitance[15] * 1e15:.1f} fF including "
+          f"{np.mean(rest) * 1e15:.1f} fF of pump, bias input and wire (spread {np.ptp(rest) * 1e15:.2f} fF over "
+          f"coarse steps), cpu {cpu:.1f} s")
+    return capacitance
+
+
+# ----------------------------------------------------------------------------
+# bias lag
+# ----------------------------------------------------------------------------
+def bias_lag(runner, levels):
+    """First-order lag of vbn and vbp behind a vctrl step at vmid, with the line, detector and pump as their
+    loads; the largest is returned."""
+    vdd = runner.vdd
+    vmid = levels["vmid"]
+    start = BIAS_SETTLE
+
+    def copy(name, control, first, second):
+        return [f"vcontrol_{name} vctrl_{name} 0 {control}",
+                f"xbias_{name} vctrl_{name} vdd {first} {second} vbn_{name} vbp_{name} vcp_n_{name} vcp_p_{name} "
+                f"vmid_{name} vlow_{name} vhigh_{name} vdd 0 bias_generator",
+                f"xline_{name} 0 tap0_{name} tap1_{name} tap2_{name} tap3_{name} tap4_{name} tap5_{name} tap6_{name} "
+                f"tap7_{name} tap8_{name} vbn_{name} vbp_{name} 0 0 0 vdd vdd 0 delay_line",
+                f"xdetector_{name} 0 0 0 vbn_{name} vbp_{name} 0 0 0 vdd up_{name} upb_{name} dn_{name} dnb_{name} "
+                f"late_{name} window_{name} vdd 0 phase_detector",
+                f"xpump_{name} 0 vdd 0 vdd vctrl_{name} vcp_n_{name} vcp_p_{name} vdd 0 0 0 vmid_{name} vlow_{name} "
+                f"vhigh_{name} vdd 0 charge_pump",
+                f"cw_vbn_{name} vbn_{name} 0 {{2.0f*cap_scale*wire_scale}}",
+                f"cw_vbp_{name} vbp_{name} 0 {{2.0f*cap_scale*wire_scale}}"]
+
+    def lag(coarse):
+        first, second = bits(coarse, 2)
+        low, high = vmid - BIAS_STEP, vmid + BIAS_STEP
+        step = f"pwl(0 {low:.6f} {start * 1e12:.0f}p {low:.6f} {(start + EDGE) * 1e12:.0f}p {high:.6f})"
+        probes = "v(vbn_step) v(vbp_step)"
+        lines = [f"vsupply vdd 0 {vdd}", *copy("step", step, first, second), ".option method=trap",
+                 ".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {BIAS_RUN:.4g} 0 100p"]
+        try:
+            _, cpu = runner.run(f"bias_lag_c{coarse}", "\n".join(lines + [f"wrdata bias_lag_c{coarse}.txt {probes}",
+                                                                          ".endc"]), levels=["spice/delay_line.sp"])
+        except BlockError as error:
+            if "op failed" not in str(error).lower():
+                raise
+
+            # Without an operating point (at ff with the detector as a load) the
+            # bench powers up from zero, and a second copy without the step takes
+            # out what is left of the power-up settling.
+            print(f"bias lag: no operating point at coarse {coarse}, run again from a power-up")
+            probes = "v(vbn_step)-v(vbn_still) v(vbp_step)-v(vbp_still)"
+            lines = [f"vsupply vdd 0 pwl(0 0 0.5n {vdd})", *copy("step", step, first, second),
+                     *copy("still", f"{low:.6f}", first, second), ".option method=trap",
+                     ".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {BIAS_RUN:.4g} 0 10p uic",
+                     f"wrdata bias_lag_c{coarse}.txt {probes}", ".endc"]
+            _, cpu = runner.run(f"bias_lag_c{coarse}", "\n".join(lines), levels=["spice/delay_line.sp"])
+        time, vbn, vbp = read_columns(runner.folder / f"bias_lag_c{coarse}.txt", 2)
+        for values in (vbn, vbp):
+            settled_before(time, values, start, BIAS_SETTLE / 4)
+        middle = start + EDGE / 2
+        return first_order_tau(time, vbn, middle), first_order_tau(time, vbp, middle), cpu
+
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = list(pool.map(lag, BIAS_COARSE))
+    for coarse, (tau_n, tau_p, _) in zip(BIAS_COARSE, results):
+        print(f"bias lag: coarse {coarse}, vctrl step of {2 * BIAS_STEP * 1e3:.0f} mV at vmid: "
+              f"vbn {tau_n * 1e12:.0f} ps, vbp {tau_p * 1e12:.0f} ps")
+    print(f"bias lag: vctrl steps on coarse {', '.join(map(str, BIAS_COARSE))} with the line, detector and pump "
+          f"as loads, cpu {sum(r[2] for r in results):.1f} s")
+    return worst([value for tau_n, tau_p, _ in results for value in (tau_n, tau_p)])
+
+
+# ----------------------------------------------------------------------------
+# activity detector
+# ----------------------------------------------------------------------------
+def activity_timeout(runner):
+    """Time from the last reference edge to ref_lost, with the reference stopping high and stopping low."""
+    vdd = runner.vdd
+    period = 1e-9 / REF_GHZ_TIMEOUT
+    first = 2e-9
+    body = [
+        # the detectors' operating point does not converge, so the supply ramps from zero
+        f"vsupply vdd 0 pwl(0 0 1n {vdd})",
+        f"vhigh source_high 0 pulse({vdd} 0 {first:.4g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g} "
+        f"{TIMEOUT_EDGES})",
+        f"vlow source_low 0 pulse(0 {vdd} {first:.4g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g} "
+        f"{TIMEOUT_EDGES})",
+    ]
+    for kind in ("high", "low"):
+        body += [f"rsource_{kind} source_{kind} ref_{kind} {SOURCE_OHMS}",
+                 f"cw_ref_{kind} ref_{kind} 0 {{2.0f*cap_scale*wire_scale}}",
+                 f"xactivity_{kind} ref_{kind} lost_{kind} vdd 0 activity_detector",
+                 f"cl_{kind} lost_{kind} 0 {{5f+1.0f*cap_scale*wire_scale}}"]
+    after = first + TIMEOUT_EDGES * period
+    half = vdd / 2
+    settled = first - 0.5e-9
+    body += [f".meas tran last_high when v(ref_high)={half} rise={TIMEOUT_EDGES} td={settled:.4g}",
+             f".meas tran lost_high when v(lost_high)={half} rise=1 td={after:.4g}",
+             f".meas tran last_low when v(ref_low)={half} fall={TIMEOUT_EDGES} td={settled:.4g}",
+             f".meas tran lost_low when v(lost_low)={half} rise=1 td={after:.4g}",
+             ".option method=trap", f".tran 1p {after + 14e-9:.4g} 0 5p"]
+    text, cpu = runner.run("activity", "\n".join(body))
+    found = figures(text, ["last_high", "lost_high", "last_low", "lost_low"])
+    stop_high = found["lost_high"] - found["last_high"]
+    stop_low = found["lost_low"] - found["last_low"]
+    if stop_high <= 0 or stop_low <= 0:
+        raise BlockError("ref_lost rose before the last reference edge")
+    print(f"activity detector: {TIMEOUT_EDGES} edges at {REF_GHZ_TIMEOUT} GHz through {SOURCE_OHMS} ohm, then a stop: "
+          f"time-out {stop_high * 1e9:.2f} ns stopped high, {stop_low * 1e9:.2f} ns stopped low, cpu {cpu:.1f} s")
+    return worst([stop_high, stop_low])
+
+
+# ----------------------------------------------------------------------------
+# phase detector
+# ----------------------------------------------------------------------------
+def detector_sequence():
+    """(ref_pd edge times, offsets, kinds) of the comparisons: the two pulse-limit cases and zero offset, then
+    the fine sweeps outward from zero on each side, because the window samplers carry history."""
+    times, offsets, kinds = [], [], []
+    edge = DETECTOR_FIRST
+    for offset in (-LIMIT_OFFSET, LIMIT_OFFSET, 0.0):
+        times.append(edge)
+        offsets.append(offset)
+        kinds.append("limit")
+        edge += LIMIT_PERIOD
+    for sign in (1, -1):
+        for offset in (0.0,) + FINE_OFFSETS:
+            times.append(edge)
+            offsets.append(sign * offset)
+            kinds.append("fine" if offset else "restore")
+            edge += FINE_PERIOD
+    return np.array(times), np.array(offsets), kinds
+
+
+def detector_deck(vdd, vbn, vbp, band):
+    """One detector on ideal bias sources set to the bias generator's operating point, driven with ref_pd and
+    fb_pd edges at the offsets of detector_sequence."""
+    times, offsets, kinds = detector_sequence()
+
+    def pulses(edges):
+        points = ["0 0"]
+        for edge in edges:
+            points += [f"{(edge - DETECTOR_EDGE / 2) * 1e12:.0f}p 0", f"{(edge + DETECTOR_EDGE / 2) * 1e12:.0f}p {vdd}",
+                       f"{(edge + HIGH_TIME - DETECTOR_EDGE / 2) * 1e12:.0f}p {vdd}",
+                       f"{(edge + HIGH_TIME + DETECTOR_EDGE / 2) * 1e12:.0f}p 0"]
+        return " ".join(points)
+
+    lines = [
+        # The operating point fails at ff, so the detector powers up from zero
+        # and pd_reset_n clears it while its starved stages settle.
+        f"vsupply vdd 0 pwl(0 0 0.5n {vdd})",
+        f"vreset reset_n 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + EDGE:.4g} {vdd})",
+        f"vbias_n vbn 0 {vbn:.9f}", f"vbias_p vbp 0 {vbp:.9f}",
+        f"vref sref 0 pwl({pulses(times)})", f"vfb sfb 0 pwl({pulses(times + offsets)})",
+        f"rref sref ref_pd {GATE_OHMS}", f"rfb sfb fb_pd {GATE_OHMS}",
+        "cw_ref ref_pd 0 {1.0f*cap_scale*wire_scale}", "cw_fb fb_pd 0 {1.0f*cap_scale*wire_scale}",
+        f"xdetector ref_pd fb_pd reset_n vbn vbp {' '.join(bits(band))} up upb dn dnb late window vdd 0 phase_detector",
+        # pump switch drive gates on the outputs, sampler fan-out on late and window
+        *[f"cl_{net} {net} 0 {{1.15f*cap_scale}}" for net in ("up", "upb", "dn", "dnb")],
+        *[f"cl_{net} {net} 0 {{2.0f*cap_scale}}" for net in ("late", "window")],
+    ]
+    half = vdd / 2
+    for index, (edge, kind) in enumerate(zip(times, kinds)):
+        if kind == "limit":
+            start = edge - 0.45e-9
+            for output in ("up", "dn"):
+                lines += [f".meas tran {output}{index} trig v({output}) val={half} td={start:.6e} rise=1 "
+                          f"targ v({output}) val={half} td={start:.6e} fall=1",
+                          f".meas tran {output}{index}_at when v({output})={half} td={start:.6e} rise=1"]
+        else:
+            sample = edge + 0.6 * FINE_PERIOD
+            lines += [f".meas tran late{index} find v(late) at={sample:.6e}",
+                      f".meas tran window{index} find v(window) at={sample:.6e}"]
+
+    # Steps above 2 ps end in 'timestep too small' after the reset release.
+    lines += [".option method=trap", f".tran 1p {times[-1] + FINE_PERIOD:.6e} 0 {DETECTOR_STEP:.3g} uic"]
+    return "\n".join(lines)
+
+
+def detector_reduce(text, vdd):
+    """Pulse limit, overlap, late offset and window of one detector run."""
+    times, offsets, kinds = detector_sequence()
+    limit_cases = [index for index, kind in enumerate(kinds) if kind == "limit"]
+    found = figures(text, [f"{output}{index}{suffix}" for index in limit_cases for output in ("up", "dn")
+                           for suffix in ("", "_at")])
+
+    # each pulse must start from its own input edge, or a lost edge would pass for a short pulse
+    for index in limit_cases:
+        for output, edge in (("up", times[index]), ("dn", times[index] + offsets[index])):
+            delay = found[f"{output}{index}_at"] - edge
+            if not 0 < delay < MAX_PULSE_DELAY:
+                raise BlockError(f"{output} of comparison {index} rose {delay * 1e12:.0f} ps after its input edge")
+    early_dn, early_up, zero = limit_cases
+    limit = 0.5 * (found[f"dn{early_dn}"] + found[f"up{early_up}"])
+    overlap = float(np.mean([found[f"up{early_dn}"], found[f"dn{early_up}"], found[f"up{zero}"], found[f"dn{zero}"]]))
+    if limit > LIMIT_OFFSET + overlap - 5e-12:
+        raise BlockError(f"the early pulse ({limit * 1e12:.0f} ps) ends with the late edge, so no pulse limit "
+                         f"acts below {LIMIT_OFFSET * 1e12:.0f} ps")
+
+    fine = [index for index, kind in enumerate(kinds) if kind != "limit"]
+    readings = figures(text, [f"{kind}{index}" for index in fine for kind in ("late", "window")])
+    late = dict(zip(fine, levels_to_flags([readings[f"late{index}"] for index in fine], vdd)))
+    window = dict(zip(fine, levels_to_flags([readings[f"window{index}"] for index in fine], vdd)))
+
+    # late over both sweeps in offset order; the two zero-offset readings can differ by history
+    signed = sorted((index for index in fine if offsets[index] != 0), key=lambda index: offsets[index])
+    try:
+        late_offset = threshold(offsets[signed], [late[index] for index in signed])
+    except BlockError as error:
+        raise BlockError(f"late over {offsets[signed][0] * 1e12:.0f} to {offsets[signed][-1] * 1e12:.0f} ps: {error}")
+
+    half = len(fine) // 2
+    sides = []
+    for block in (fine[:half], fine[half:]):
+        readings = [window[index] for index in block]
+        try:
+            sides.append(threshold(offsets[block], readings))
+        except BlockError as error:
+            raise BlockError(f"window from 0 to {offsets[block][-1] * 1e12:.0f} ps reads "
+                             f"{''.join(map(str, readings))}: {error}")
+    return {"limit": limit, "overlap": overlap, "late": late_offset, "window": 0.5 * (sides[0] - sides[1]),
+            "sides": tuple(sides)}
+
+
+def along_delay(measured, delay):
+    """A detector figure at a cell delay, linear between the measured codes' cell delays and held beyond them."""
+    known = sorted(measured)
+    return float(np.interp(delay, known, [measured[key] for key in known]))
+
+
+def search_code(delays, low, middle, period):
+    """(coarse, band) that the band search settles on for a period: the fastest coarse step whose band 14 at
+    vlow is late, then the band whose delay at vmid is nearest the period."""
+    for coarse in sorted(delays, reverse=True):
+        if CELLS_IN_LINE * delays[coarse][14][low] > period:
+            band = int(np.argmin(np.abs(CELLS_IN_LINE * np.asarray(delays[coarse])[:, middle] - period)))
+            return coarse, band
+    raise BlockError(f"no coarse step reaches a period of {period * 1e12:.0f} ps")
+
+
+def detector(runner, grid, bias, delays, levels):
+    """Detector figures at vmid on the codes that lock at the fastest and slowest reference; the pulse limit and
+    window of every other code follow its cell delay, as the detector's starved stages are built to."""
+    middle = int(np.argmin(np.abs(grid - levels["vmid"])))
+    low = int(np.argmin(np.abs(grid - levels["vlow"])))
+    codes = [search_code(delays, low, middle, 1e-9 / ghz) for ghz in DETECTOR_GHZ]
+
+    def one(code):
+        coarse, band = code
+        vbn, vbp = bias[coarse][middle]
+        text, cpu = runner.run(f"detector_c{coarse}_b{band}", detector_deck(runner.vdd, vbn, vbp, band))
+        try:
+            result = detector_reduce(text, runner.vdd)
+        except BlockError as error:
+            raise BlockError(f"detector at coarse {coarse}, band {band}, vmid: {error}") from None
+        result["cpu"] = cpu
+        return result
+
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = dict(zip(codes, pool.map(one, codes)))
+    ratio, window = {}, {}
+    for (coarse, band), result in results.items():
+        cell = float(delays[coarse][band][middle])
+        ratio[cell] = result["limit"] / cell
+        window[cell] = result["window"]
+        print(f"detector: coarse {coarse}, band {band:2d} at vmid (T {CELLS_IN_LINE * cell * 1e12:.0f} ps): "
+              f"pulse limit {result['limit'] * 1e12:.1f} ps ({ratio[cell]:.2f} of T/8), "
+              f"overlap {result['overlap'] * 1e12:.1f} ps, window +{result['sides'][0] * 1e12:.1f}/"
+              f"{result['sides'][1] * 1e12:.1f} ps, late offset {result['late'] * 1e12:+.2f} ps")
+    print(f"detector: {len(results)} transients of {len(detector_sequence()[0])} comparisons, "
+          f"cpu {sum(r['cpu'] for r in results.values()):.1f} s")
+
+    limit = {(c, b): np.array([along_delay(ratio, d) * d for d in delays[c][b]]) for c in COARSE_STEPS for b in BANDS}
+    windows = {(c, b): along_delay(window, float(delays[c][b][middle])) for c in COARSE_STEPS for b in BANDS}
+    return {"limit": limit, "window": windows,
+            "overlap": float(np.mean([r["overlap"] for r in results.values()])),
+            "late": float(np.mean([r["late"] for r in results.values()]))}
+
+
+# ----------------------------------------------------------------------------
+# measurement run
+# ----------------------------------------------------------------------------
+def write_params(env, folder, needs="model", path=None, command=None):
+    """Measures every block at the corner of the run and writes the model parameter file; returns its path.
+    needs 'loop' leaves out the whole-line check, which feeds no parameter."""
+    if needs not in ("model", "loop"):
+        raise BlockError(f"unknown needs '{needs}' (model or loop)")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = Runner(env, folder)
+    vdd = runner.vdd
+    grid = np.array([vdd * fraction for fraction in GRID_FRACTIONS])
+
+    levels, bias = bias_table(runner, grid)
+    delays = line_cells(runner, grid, bias)
+    if needs == "model":
+        line_check(runner, grid, delays, levels)
+    pump, leak_on, leak_off = pump_curves(runner, grid)
+    capacitance = loop_capacitance(runner, levels)
+    tau = bias_lag(runner, levels)
+    timeout = activity_timeout(runner)
+    found = detector(runner, grid, bias, delays, levels)
+
+    # leakage with the pump enabled and idle, as between pulses in the closed loop
+    middle = int(np.argmin(np.abs(grid - levels["vmid"])))
+    leak = leak_on[worst(COARSE_STEPS, key=lambda coarse: abs(leak_on[coarse][middle]))]
+    print("leakage into vctrl at vmid: " + ", ".join(
+        f"coarse {c} {leak_on[c][middle] * 1e9:+.3f} nA (pump_en low {leak_off[c][middle] * 1e9:+.3f} nA)"
+        for c in COARSE_STEPS))
+
+    values = [("vdd", None, None, vdd), ("vlow", None, None, levels["vlow"]), ("vmid", None, None, levels["vmid"]),
+              ("vhigh", None, None, levels["vhigh"]), ("tau_b_ps", None, None, tau * 1e12),
+              ("timeout_ns", None, None, timeout * 1e9),
+              ("late_offset_ps", None, None, found["late"] * 1e12), ("overlap_ps", None, None, found["overlap"] * 1e12)]
+    values += [("c_loop_ff", None, band, capacitance[band] * 1e15) for band in BANDS]
+    curves = []
+    for coarse in COARSE_STEPS:
+        curves += [("delay_ps", coarse, band, CELLS_IN_LINE * delays[coarse][band] * 1e12) for band in BANDS]
+    for coarse in COARSE_STEPS:
+        curves += [("iup_ua", coarse, None, pump[coarse][0] * 1e6), ("idn_ua", coarse, None, pump[coarse][1] * 1e6)]
+    curves.append(("leak_na", None, None, leak * 1e9))
+    for coarse in COARSE_STEPS:
+        curves += [("pulse_limit_ps", coarse, band, found["limit"][(coarse, band)] * 1e12) for band in BANDS]
+    for coarse in COARSE_STEPS:
+        curves += [("window_ps", coarse, band, np.full(len(grid), found["window"][(coarse, band)] * 1e12))
+                   for band in BANDS]
+
+    comments = [f"Halm loop model parameters at {env['SIGNOFF_CORNER']}, generated by benches/loop/blocks.py"
+                + (f" ({command})" if command else ""),
+                f"corner {env['SIGNOFF_CORNER']} at {vdd} V, schematic cells",
+                "delay_ps is 8 cell delays, each cell measured between a driving and a load cell",
+                "pulse_limit_ps and window_ps are measured at vmid on the codes the search picks at "
+                f"{' and '.join(map(str, DETECTOR_GHZ))} GHz; other codes follow their cell delay",
+                "pulse_limit_ps is the cell delay times the measured limit ratio, window_ps is held over the grid",
+                "c_loop_ff includes the pump, the bias generator input and the vctrl wire"]
+    target = Path(path) if path else folder / "params.txt"
+    write_file(target, comments, env["SIGNOFF_CORNER"], grid, values, curves)
+    print(f"parameter file: {target}, block measurements cpu {runner.cpu_s:.1f} s")
+    return target

@@ -1,0 +1,118 @@
+Halm transistor loop with the control logic through d_cosim
+* ----------------------------------------------------------------------------
+* loop.sp  Whole transistor loop from reset to lock
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* run settings
+* ----------------------------------------------------------------------------
+.param ref_ghz       = 1.2
+.param ref_edge      = 30p
+.param ref_start     = 0.5n
+.param reset_end     = 2n
+.param source_ohms   = 50
+.param sampler       = 20f
+.param vctrl_start   = 0
+.param after_periods = 40
+.param end_on_pump   = 0
+.param stop_time     = 150n
+.param max_step      = 2p
+
+* corner, cells and the settings of this run, written by loop.py; they override the lines above
+.include loop_setup.sp
+
+.param ref_period = {1n / ref_ghz}
+.csparam after_time = {after_periods * ref_period}
+.csparam pump_end   = {end_on_pump}
+.csparam half_vdd   = {vdd / 2}
+
+* ----------------------------------------------------------------------------
+* analog top level
+* ----------------------------------------------------------------------------
+xtop ref_pad clk_out rst_n en coarse0 coarse1 band0 band1 band2 band3
++    preset_mid preset_fast preset_slow pump_en arm out_en
++    clk_logic late window ref_lost vdd 0 halm_top
+
+* supply and reference
+vsupply vdd     0       {vdd}
+vsource source  0       pulse(0 {vdd} {ref_start} {ref_edge} {ref_edge} {ref_period / 2 - ref_edge} {ref_period})
+rsource source  ref_pad {source_ohms}
+venable en      0       {vdd}
+vreset  rst_n   0       pwl(0 0 {reset_end} 0 {reset_end + ref_edge} {vdd})
+
+* sampler load
+csampler clk_out 0 {sampler}
+
+* ----------------------------------------------------------------------------
+* control logic
+* ----------------------------------------------------------------------------
+* loop_logic.vvp is compiled by loop.py from halm_logic and its bench-side wrapper
+ainputs [clk_logic rst_n ref_lost late window]
++       [dclk_logic drst_n dref_lost dlate dwindow] sense
+alogic  [dclk_logic drst_n dref_lost dlate dwindow]
++       [dcoarse1 dcoarse0 dband3 dband2 dband1 dband0 dpreset_mid dpreset_fast dpreset_slow
++        dpump_en darm dout_en dlock dcal_fail] control
+aoutputs [dcoarse1 dcoarse0 dband3 dband2 dband1 dband0 dpreset_mid dpreset_fast dpreset_slow
++         dpump_en darm dout_en dlock dcal_fail]
++        [coarse1 coarse0 band3 band2 band1 band0 preset_mid preset_fast preset_slow
++         pump_en arm out_en lock cal_fail] drive
+
+* XSPICE bridges default to 1 ns, so every delay is given
+.model sense   adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+.model control d_cosim simulation="ivlng" sim_args=["loop_logic.vvp"] delay=1p
+.model drive   dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p
+
+* lock and cal_fail reach no block, so they get their own wire loads
+cw_lock     lock     0 {1f * cap_scale * wire_scale}
+cw_cal_fail cal_fail 0 {1f * cap_scale * wire_scale}
+
+* ----------------------------------------------------------------------------
+* analysis
+* ----------------------------------------------------------------------------
+* Bistable blocks defeat a DC operating point, so every node starts at 0 V.
+* vctrl_start is used only while the bench holds the logic's vmid preset off.
+.ic v(xtop.vctrl)={vctrl_start}
+.option method=trap
+.tran 1p {stop_time} 0 {max_step} uic
+
+.control
+set num_threads=1
+* ngspice lowers trtol to 1 when XSPICE devices are present. Keeping the default of 7, as in
+* runs without the logic, saves about a third of the CPU time of the interval before arm.
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(xtop.tap0) v(xtop.tap8) v(xtop.ref_pd) v(xtop.fb_pd) v(clk_out) v(xtop.vctrl)
++    v(xtop.vlow) v(xtop.vmid) v(xtop.vhigh) v(clk_logic) v(late) v(window) v(ref_lost)
++    v(preset_mid) v(pump_en) v(arm) v(out_en) i(vsupply)
+
+* run to out_en (or pump_en with end_on_pump set), then a fixed span after it
+if pump_end > 0
+  stop when v(pump_en) > $&half_vdd
+else
+  stop when v(out_en) > $&half_vdd
+end
+run
+let mark_time = time[length(time) - 1]
+if pump_end > 0
+  let mark_now = v(pump_en)[length(time) - 1]
+else
+  let mark_now = v(out_en)[length(time) - 1]
+end
+if mark_now > half_vdd
+  echo stop signal rose at $&mark_time s
+  let end_time = mark_time + after_time
+  delete all
+  stop when time > $&end_time
+  resume
+else
+  echo stop signal never rose
+end
+
+wrdata waves.txt v(xtop.tap0) v(xtop.tap8) v(xtop.ref_pd) v(xtop.fb_pd) v(clk_out) v(xtop.vctrl)
++    v(xtop.vlow) v(xtop.vmid) v(xtop.vhigh) v(clk_logic) v(late) v(window) v(ref_lost)
++    v(preset_mid) v(pump_en) v(arm) v(out_en) i(vsupply)
+rusage
+.endc
+.end

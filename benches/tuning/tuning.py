@@ -1,0 +1,287 @@
+# ----------------------------------------------------------------------------
+# tuning.py  Line delay of every coarse step and band against vctrl
+# ----------------------------------------------------------------------------
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import curves  # noqa: E402
+from curves import LEVELS, TuningError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+LINE = ROOT / "spice" / "delay_line.sp"
+
+# ----------------------------------------------------------------------------
+# run settings
+# ----------------------------------------------------------------------------
+SOURCE_OHMS = 50
+EDGE        = 25e-12
+START       = 20e-12
+STEP        = 1e-12     # print step; the solver may go finer
+MAX_STEP    = 3e-12     # whole line, and the first band of a coarse step
+STEP_SHARE  = 150       # later bands: time step limit of 1/STEP_SHARE of the arrival, plus 2 ps
+FIRST_STOP  = 1.2e-9    # first band of a coarse step, before any delay is known
+PARALLEL    = 2
+DRIVERS     = 1         # cells before the measured one
+LINE_BANDS  = {0: 0, 1: 5, 2: 10, 3: 15}   # whole-line check, one band a coarse step
+AGREEMENT   = 3.0       # largest whole-line disagreement, %
+
+FAILED = re.compile(r"simulation\(s\) aborted|Timestep too small|^\s*Error|error:|Unable to open|"
+                    r"no such vector|no such command|Transient solution failed|meas(ure)?\s.*failed|"
+                    r"is not a valid .* line|^\s*Undefined parameter|^Too (few|many) parameters", re.I | re.M)
+
+
+def environment():
+    wanted = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_WIRE_SCALE"]
+    missing = [name for name in wanted if not os.environ.get(name)]
+    if missing:
+        raise TuningError(f"not run by signoff: {', '.join(missing)} unset "
+                          "(use: signoff sim signoff/halm.toml tuning --corner tt)")
+    return {name: os.environ[name] for name in wanted}
+
+
+def spice(folder, name, body, env):
+    """Run one deck in ngspice and return its log; any failure stops the bench."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(f"* {name} at {env['SIGNOFF_CORNER']}\n"
+                    f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+                    f".include {LINE}\n" + body + "\n.end\n")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = [line.strip() for line in text.split("\n") if FAILED.search(line)]
+    if done.returncode or found:
+        raise TuningError(f"ngspice failed in {log}: {found[0][:120] if found else f'exit code {done.returncode}'}")
+    return text
+
+
+def echoed(text, name):
+    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    if not match:
+        raise TuningError(f"{name} missing from the log")
+    return float(match[1])
+
+
+# ----------------------------------------------------------------------------
+# deck parts
+# ----------------------------------------------------------------------------
+def supplies(vdd, coarse):
+    bits = "".join(f"vcoarse{bit} coarse{bit} 0 {vdd if coarse >> bit & 1 else 0}\n" for bit in range(2))
+    return f"""
+vsupply vdd 0 {vdd}
+vcontrol vctrl 0 0
+venable en 0 {vdd}
+{bits}vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+vband3 band3 0 0
+vsource source 0 pwl(0 0 {START:.3g} 0 {START + EDGE:.3g} {vdd})
+rsource source line_in {SOURCE_OHMS}
+xbias vctrl en coarse0 coarse1 vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator
+cw_line_in line_in 0 {{1f*cap_scale*wire_scale}}
+cw_vctrl   vctrl   0 {{2f*cap_scale*wire_scale}}
+cw_vbn     vbn     0 {{2f*cap_scale*wire_scale}}
+cw_vbp     vbp     0 {{2f*cap_scale*wire_scale}}
+cw_vcp_n   vcp_n   0 {{0.15f*cap_scale*wire_scale}}
+cw_vcp_p   vcp_p   0 {{0.15f*cap_scale*wire_scale}}
+.option method=trap
+"""
+
+
+def level_setup():
+    """Control commands that read the ladder and keep its levels in variables."""
+    lines = ["op"]
+    for name in ("vlow", "vmid", "vhigh"):
+        lines += [f"let value = v({name})", f'set {name} = "$&value"', f'echo "level_{name} = ${name}"']
+    return "\n".join(lines)
+
+
+def band_commands(vdd, band):
+    return "\n".join(f"alter vband{bit} = {vdd if band >> bit & 1 else 0}" for bit in range(4))
+
+
+def control_value(vdd, level):
+    return {"vss": "0", "vdd": f"{vdd}"}.get(level, f"${level}")
+
+
+# ----------------------------------------------------------------------------
+# one cell between a driving and a load cell
+# ----------------------------------------------------------------------------
+def cell_chain(vdd, coarse):
+    chain = ["line_in"] + [f"n{index}" for index in range(DRIVERS + 2)]
+    names = [f"xdrive{index}" for index in range(DRIVERS)] + ["xcell", "xload"]
+    cells = "".join(f"{name} {chain[index]} {chain[index + 1]} tap{index} vbn vbp band0 band1 band2 band3 vdd 0 delay_cell\n"
+                    for index, name in enumerate(names))
+    loads = "".join(f"cw_{node} {node} 0 {{0.15f*cap_scale*wire_scale}}\n" for node in chain[1:])
+    taps = "".join(f"ctap{index} tap{index} 0 {{2f*cap_scale}}\n" for index in range(len(names)))
+    return supplies(vdd, coarse) + cells + loads + taps
+
+
+def nodesets(folder, vdd, env):
+    """Every node voltage of the cell chain at band 0 and vmid, for each coarse step."""
+    lines = [".control", level_setup(), "alter vcontrol = $vmid"]
+    for coarse in range(curves.COARSE_STEPS):
+        lines += [f"alter vcoarse{bit} = {vdd if coarse >> bit & 1 else 0}" for bit in range(2)]
+        lines += ["op", f"print all > nodeset_c{coarse}.txt"]
+    spice(folder, "nodeset", cell_chain(vdd, 3) + "\n".join(lines + [".endc"]), env)
+    result = []
+    for coarse in range(curves.COARSE_STEPS):
+        path = folder / f"nodeset_c{coarse}.txt"
+        values = {}
+        for line in path.read_text().splitlines():
+            match = re.match(r"^(\S+) = (\S+)$", line.strip())
+            if match and "#" not in match[1] and not match[1].startswith(("v(", "i(")):
+                values[match[1]] = float(match[2])
+        if len(values) < 20:
+            raise TuningError(f"too few node voltages in {path}")
+        result.append(values)
+    return result
+
+
+def nodeset_card(values, band):
+    """A .nodeset card for one band. Operating points that start from it converge in tens
+    of Newton steps, where a start from zero takes hundreds of gmin steps. The bottom
+    plates of the switched capacitors sit at vss when their bit is set."""
+    lines = []
+    for name, value in values.items():
+        plate = re.search(r"\.bot\d(\d)$", name)
+        if plate and band >> int(plate[1]) & 1:
+            value = 0.0
+        lines.append(f"+ v({name})={value:.5f}")
+    return ".nodeset\n" + "\n".join(lines) + "\n"
+
+
+def cell_deck(vdd, coarse, band, start_points, vmid, slow_end, limit):
+    """Driving cell, the measured cell and a load cell, one band at five levels. vss, the
+    slowest level, runs first, and its crossing sets the stop time of the others."""
+    start, end = f"tap{DRIVERS - 1}", f"tap{DRIVERS}"
+    body = cell_chain(vdd, coarse) + start_points
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             band_commands(vdd, band), f"alter vcontrol = {vmid:.5f}", level_setup()]
+    for level in LEVELS:
+        end_time = f"{slow_end:.4g}" if level == "vss" else "$fastend"
+        lines += [f"alter vcontrol = {control_value(vdd, level)}",
+                  f"tran {STEP:.3g} {end_time} 0 {limit:.4g}",
+                  f"wrdata cell_c{coarse}_b{band:02d}_{level}.txt v({start}) v({end})"]
+        if level == "vss":
+            lines += [f"meas tran arrival when v({end})={vdd / 2} rise=1",
+                      "let value = arrival*1.02 + 20p",
+                      'set fastend = "$&value"']
+    lines += ["rusage time", ".endc"]
+    return body + "\n".join(lines)
+
+
+def cell_curves(folder, vdd, coarse, env, values):
+    """Bands in order, each in its own run. A band's vss arrival sets the stop time and the
+    time step limit of the next, so slow bands cost no more steps than fast ones."""
+    slow_end, limit = FIRST_STOP, MAX_STEP
+    result = {}
+    for band in range(curves.BANDS):
+        deck = cell_deck(vdd, coarse, band, nodeset_card(values, band), values["vmid"], slow_end, limit)
+        text = spice(folder, f"cell_c{coarse}_b{band:02d}", deck, env)
+        delays = []
+        for level in LEVELS:
+            path = folder / f"cell_c{coarse}_b{band:02d}_{level}.txt"
+            waves = curves.read_waves(path)
+            path.unlink()
+            start, end = waves[f"v(tap{DRIVERS - 1})"], waves[f"v(tap{DRIVERS})"]
+            delays.append(curves.CELLS * curves.edge_delay(waves["time"], start, end, vdd / 2))
+            if level == "vss":
+                arrival = curves.crossing(waves["time"], end, vdd / 2)
+        result[(coarse, band)] = delays
+        slow_end, limit = arrival * 1.2 + 40e-12, arrival / STEP_SHARE + 2e-12
+    volts = [0.0, echoed(text, "level_vlow"), echoed(text, "level_vmid"), echoed(text, "level_vhigh"), vdd]
+    return volts, result
+
+
+# ----------------------------------------------------------------------------
+# whole line
+# ----------------------------------------------------------------------------
+def line_deck(vdd, coarse, band, stop):
+    body = supplies(vdd, coarse) + """
+xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp band0 band1 band2 band3 vdd 0 delay_line
+ctap0 tap0 0 {2f*cap_scale}
+ctap8 tap8 0 {2f*cap_scale}
+"""
+    taps = "".join(f"ctapx{index} tap{index} 0 {{2f*cap_scale}}\n" for index in range(1, 8))
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", level_setup(),
+             band_commands(vdd, band), "alter vcontrol = $vmid",
+             f"tran {STEP:.3g} {stop:.4g} 0 {MAX_STEP:.3g}",
+             f"wrdata line_c{coarse}_b{band:02d}.txt v(tap0) v(tap8)", "rusage time", ".endc"]
+    return body + taps + "\n".join(lines)
+
+
+def line_delay(folder, vdd, coarse, band, expected, env):
+    stop = START + EDGE + 1.6 * expected + 200e-12
+    spice(folder, f"line_c{coarse}", line_deck(vdd, coarse, band, stop), env)
+    waves = curves.read_waves(folder / f"line_c{coarse}_b{band:02d}.txt")
+    return curves.edge_delay(waves["time"], waves["v(tap0)"], waves["v(tap8)"], vdd / 2)
+
+
+# ----------------------------------------------------------------------------
+# bench
+# ----------------------------------------------------------------------------
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(env["SIGNOFF_VDD"])
+    corner = env["SIGNOFF_CORNER"]
+    wire_scale = float(env["SIGNOFF_WIRE_SCALE"])
+    print(f"tuning bench at {corner}, wire_scale {wire_scale:g}: one delay_cell between a driving and a load "
+          f"cell, times {curves.CELLS}, every coarse step and band at {', '.join(LEVELS)}; "
+          f"whole delay_line at vmid on one band a coarse step; cells from {env['SIGNOFF_NETLIST']}")
+
+    values = nodesets(folder, vdd, env)
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        runs = list(pool.map(lambda coarse: cell_curves(folder, vdd, coarse, env, values[coarse]),
+                             range(curves.COARSE_STEPS)))
+    volts = runs[0][0]
+    table = {}
+    for levels, result in runs:
+        if max(abs(one - other) for one, other in zip(levels, volts)) > 1e-6:
+            raise TuningError("ladder levels differ between coarse steps")
+        table.update(result)
+    print("levels: " + ", ".join(f"{name} {value:.4f} V" for name, value in zip(LEVELS, volts)))
+
+    # whole-line check
+    checks = [(coarse, band, table[(coarse, band)][LEVELS.index("vmid")]) for coarse, band in LINE_BANDS.items()]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        whole = list(pool.map(lambda item: line_delay(folder, vdd, item[0], item[1], item[2], env), checks))
+    disagreements = []
+    for (coarse, band, cell_line), line in zip(checks, whole):
+        share = curves.disagreement_pct(cell_line, line)
+        disagreements.append(share)
+        print(f"whole line, coarse {coarse} band {band:2d} at vmid: {line * 1e12:8.2f} ps, "
+              f"eight cells {cell_line * 1e12:8.2f} ps, disagreement {share:.2f}%")
+
+    # curves and figures
+    path = folder / "curves.txt"
+    curves.write_curves(path, corner, wire_scale, volts, table)
+    print(f"curves written to {path}")
+    print("coarse band   D(vss)  D(vlow)  D(vmid) D(vhigh)   D(vdd)  ps   ratio  gain ps/V")
+    for (coarse, band), delays in sorted(table.items()):
+        print(f"{coarse:6d} {band:4d} " + " ".join(f"{value * 1e12:8.1f}" for value in delays)
+              + f"      {delays[0] / delays[-1]:6.3f} {curves.gain_ps_per_v(delays, volts):9.1f}")
+
+    result = curves.figures(table)
+    result["line_disagreement_max_pct"] = max(disagreements)
+    result["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    if max(disagreements) > AGREEMENT:
+        raise TuningError(f"single-cell curves disagree with the whole line by {max(disagreements):.2f}%, over {AGREEMENT}%")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except TuningError as error:
+        print(f"tuning bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,208 @@
+// ----------------------------------------------------------------------------
+// halm_model.cpp  Start grid, bandwidth and step of the loop model
+// ----------------------------------------------------------------------------
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "analysis.hpp"
+#include "loop.hpp"
+#include "params.hpp"
+
+using namespace halm;
+
+namespace {
+
+const std::vector<double> reference_ghz = {0.8, 1.0, 1.2};
+
+double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
+
+int usage() {
+  std::cerr << "usage: halm_model grid PARAMS\n"
+               "       halm_model bandwidth PARAMS\n"
+               "       halm_model step PARAMS --coarse C --band B --ref-ghz F --vctrl V --comparisons N\n";
+  return 2;
+}
+
+// ----------------------------------------------------------------------------
+// start grid
+// ----------------------------------------------------------------------------
+// The 64 points of each frequency are every combination of:
+//   initial vctrl      0, vdd/3, 2vdd/3 and vdd
+//   divider phase      the first logic clock on reference edge 0, 1, 2 or 3 after reset release
+//   start mode         searched with the bias lag settled at the initial vctrl
+//                      searched with the bias lag at vdd minus the initial vctrl
+//                      override of the expected code, window-checked (bypass off)
+//                      override of a code whose window excludes T, which must end in cal_fail
+Code wrong_code(const Params& params, Code right, double period_ps) {
+  for (int shift = 8; shift < 8 + bands; ++shift) {
+    Code code{right.coarse, (right.band + shift) % bands};
+    if (!window_passes(params, code, period_ps)) return code;
+  }
+  return {(right.coarse + 2) % coarse_steps, right.band};
+}
+
+int run_grid(const Params& params) {
+  double cpu_start = cpu_seconds();
+  long edges = 0;
+  long false_locks = 0, unexpected = 0;
+  Extremes points, lock_us;
+  double vdd = params.vdd();
+
+  for (double ghz : reference_ghz) {
+    double period = 1e3 / ghz;
+    std::optional<Code> right = expected_code(params, period);
+    Code searched = right.value_or(Code{coarse_steps - 1, bands / 2});
+    Code wrong    = wrong_code(params, searched, period);
+    long good = 0;
+
+    for (int level = 0; level < 4; ++level) {
+      for (int phase = 0; phase < 4; ++phase) {
+        for (int mode = 0; mode < 4; ++mode) {
+          Start start;
+          start.period_ps     = period;
+          start.divider_phase = phase;
+          start.vctrl_v       = vdd * level / 3;
+          start.line_v        = mode == 1 ? vdd - start.vctrl_v : start.vctrl_v;
+          start.override_code = mode >= 2;
+          start.code          = mode == 3 ? wrong : searched;
+          bool expect_refusal = mode == 3;
+
+          StartResult result = run_start(params, start);
+          edges += result.edges;
+          bool expected = expect_refusal ? result.outcome == Outcome::refused : result.outcome == Outcome::locked;
+          if (result.outcome == Outcome::false_lock) ++false_locks;
+          if (expected) ++good;
+          else if (result.outcome != Outcome::false_lock) ++unexpected;
+          if (result.outcome == Outcome::locked) lock_us.add(result.lock_time_us);
+
+          std::string start_name = mode < 2 ? "search" : "override";
+          std::printf("point ref_ghz %.1f vctrl0_v %.3f lag0_v %.3f phase %d start %s code %d,%d "
+                      "outcome %s expected %s lock_us %.3f coarse %d band %d vctrl_v %.4f error_ps %.2f%s%s\n",
+                      ghz, start.vctrl_v, start.line_v, phase, start_name.c_str(),
+                      start.override_code ? start.code.coarse : -1, start.override_code ? start.code.band : -1,
+                      outcome_name(result.outcome), expected ? "yes" : "no", result.lock_time_us,
+                      result.code.coarse, result.code.band, result.vctrl_v, result.error_ps,
+                      result.note.empty() ? "" : " note ", result.note.c_str());
+        }
+      }
+    }
+    points.add(good);
+  }
+
+  double cpu = cpu_seconds() - cpu_start;
+  std::printf("false_locks = %ld\n", false_locks);
+  std::printf("unexpected_points = %ld\n", unexpected);
+  std::printf("grid_points = %.0f\n", points.low);
+  // A point that should have locked and did not leaves the worst lock time unknown, so no figure.
+  if (lock_us.any && !unexpected)
+    std::printf("lock_time_us = %.4f\n", lock_us.high);
+  else
+    std::printf("lock_time_us unmeasured: %ld points ended otherwise than expected\n", unexpected);
+  std::printf("model_cycles_per_cpu_s = %.0f\n", cpu > 0 ? edges / cpu : 0.0);
+  return 0;
+}
+
+// ----------------------------------------------------------------------------
+// bandwidth
+// ----------------------------------------------------------------------------
+int run_bandwidth(const Params& params) {
+  Extremes gain, mhz;
+  std::printf("%-8s %-6s %-5s %-9s %-8s %-8s\n", "ref_ghz", "coarse", "band", "vctrl_v", "gain", "mhz");
+  long rows = 0;
+  for (double ghz : reference_ghz) {
+    double period = 1e3 / ghz;
+    for (int coarse = 0; coarse < coarse_steps; ++coarse) {
+      for (int band = 0; band < bands; ++band) {
+        std::optional<double> volts = lock_point(params, {coarse, band}, period);
+        if (!volts) continue;
+        double a = loop_gain(params, {coarse, band}, *volts);
+        double f = a * ghz * 1e3 / (2 * M_PI);
+        std::printf("%-8.1f %-6d %-5d %-9.4f %-8.4f %-8.2f\n", ghz, coarse, band, *volts, a, f);
+        gain.add(a);
+        mhz.add(f);
+        ++rows;
+      }
+    }
+  }
+  if (!rows) {
+    std::cerr << "halm_model: no code reaches the period at any frequency\n";
+    return 1;
+  }
+  std::printf("lock_points = %ld\n", rows);
+  std::printf("bandwidth_mhz = %.3f\n", mhz.high);
+  std::printf("loop_gain_max = %.4f\n", gain.high);
+  std::printf("loop_gain_min = %.4f\n", gain.low);
+  return 0;
+}
+
+// ----------------------------------------------------------------------------
+// step
+// ----------------------------------------------------------------------------
+double option_number(const std::map<std::string, std::string>& options, const std::string& name) {
+  auto found = options.find(name);
+  if (found == options.end()) throw ParamError("missing option " + name);
+  char* end = nullptr;
+  double number = std::strtod(found->second.c_str(), &end);
+  if (found->second.empty() || *end || !std::isfinite(number))
+    throw ParamError("option " + name + " takes a number, not '" + found->second + "'");
+  return number;
+}
+
+// The logic is held in the closed loop: armed, pump on, no preset.
+int run_step(const Params& params, const std::map<std::string, std::string>& options) {
+  for (const auto& [name, text] : options)
+    if (name != "--coarse" && name != "--band" && name != "--ref-ghz" && name != "--vctrl" && name != "--comparisons")
+      throw ParamError("step: unknown option " + name);
+  Controls controls;
+  controls.coarse  = static_cast<int>(option_number(options, "--coarse"));
+  controls.band    = static_cast<int>(option_number(options, "--band"));
+  double ghz       = option_number(options, "--ref-ghz");
+  double vctrl     = option_number(options, "--vctrl");
+  long comparisons = static_cast<long>(option_number(options, "--comparisons"));
+  if (controls.coarse < 0 || controls.coarse >= coarse_steps || controls.band < 0 || controls.band >= bands ||
+      !(ghz > 0) || comparisons < 1)
+    throw ParamError("step: coarse 0 to 3, band 0 to 15, a positive frequency and comparison count");
+  controls.arm     = true;
+  controls.pump_en = true;
+
+  Loop loop(params);
+  loop.start(vctrl, vctrl);
+  double period = 1e3 / ghz;
+  long made = 0;
+  for (long edge = 0; made < comparisons; ++edge) {
+    Comparison comparison = loop.edge(edge * period, controls, false);
+    if (!comparison.made) continue;
+    ++made;
+    std::printf("comparison %ld error_ps %.4f vctrl_v %.6f\n", made, comparison.error_ps, comparison.vctrl_v);
+  }
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc < 3) return usage();
+  std::string command = argv[1];
+  std::map<std::string, std::string> options;
+  for (int index = 3; index < argc; index += 2) {
+    if (index + 1 >= argc || std::string(argv[index]).rfind("--", 0) != 0) return usage();
+    options[argv[index]] = argv[index + 1];
+  }
+
+  try {
+    Params params = Params::read_file(argv[2]);
+    if (command == "grid" && options.empty()) return run_grid(params);
+    if (command == "bandwidth" && options.empty()) return run_bandwidth(params);
+    if (command == "step") return run_step(params, options);
+  } catch (const ParamError& error) {
+    std::cerr << "halm_model: " << error.what() << "\n";
+    return 2;
+  }
+  return usage();
+}

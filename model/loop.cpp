@@ -1,0 +1,112 @@
+// ----------------------------------------------------------------------------
+// loop.cpp  Canceller, line, detector, pump and capacitor per edge
+// ----------------------------------------------------------------------------
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace halm {
+
+Pulses detector_pulses(double error_ps, double overlap_ps, double limit_ps) {
+  double early = std::min(std::fabs(error_ps) + overlap_ps, limit_ps);
+  double later = std::min(overlap_ps, limit_ps);
+  // tap 8 late means tap 0 leads, so up is the early output
+  if (error_ps > 0) return {early, later};
+  return {later, early};
+}
+
+Loop::Loop(const Params& params)
+    : grid_(&params.grid()),
+      leak_(&params.curve_points("leak_na", any_code, any_code)),
+      vdd_(params.vdd()),
+      vlow_(params.vlow()),
+      vmid_(params.vmid()),
+      vhigh_(params.vhigh()),
+      tau_b_ps_(params.value("tau_b_ps")),
+      late_offset_ps_(params.value("late_offset_ps")) {
+  for (int coarse = 0; coarse < coarse_steps; ++coarse) {
+    pump_up_[coarse]   = &params.curve_points("iup_ua", coarse, any_code);
+    pump_down_[coarse] = &params.curve_points("idn_ua", coarse, any_code);
+    for (int band = 0; band < bands; ++band)
+      codes_[coarse][band] = CodeCurves{&params.curve_points("delay_ps", coarse, band),
+                                        &params.curve_points("pulse_limit_ps", coarse, band),
+                                        &params.curve_points("window_ps", coarse, band),
+                                        params.value("overlap_ps", coarse, band)};
+  }
+  for (int band = 0; band < bands; ++band) capacitance_ff_[band] = params.value("c_loop_ff", any_code, band);
+}
+
+void Loop::start(double vctrl_v, double line_v) {
+  vctrl_ = vctrl_v;
+  line_  = line_v;
+}
+
+void Loop::clear() {
+  pending_   = false;
+  late_      = false;
+  window_    = false;
+}
+
+Comparison Loop::edge(double time_ps, const Controls& controls, bool ref_lost) {
+  const int band         = controls.band;
+  const CodeCurves& code = codes_[controls.coarse][band];
+  double interval = have_time_ ? time_ps - last_time_ : 0;
+  last_time_ = time_ps;
+  have_time_ = true;
+  bool open = controls.arm && !ref_lost;
+
+  // comparison at tap 0 of this edge
+  Comparison result;
+  double charge_ac = 0;
+  if (open && pending_) {
+    result = entry_;
+    result.made     = true;
+    result.error_ps = tap8_ps_ - time_ps;
+    last_error_     = result.error_ps;
+
+    double error    = result.error_ps;
+    double distance = error - late_offset_ps_;
+    if (late_spread_ps > 0 && std::fabs(distance) < late_spread_ps)
+      late_ = std::bernoulli_distribution(0.5)(random);
+    else
+      late_ = distance > 0;
+    window_ = !window_stuck_low && std::fabs(error) < at(code.window, result.line_v);
+
+    if (controls.pump_en) {
+      Pulses pulses = detector_pulses(error, code.overlap, at(code.limit, result.line_v));
+      charge_ac = at(pump_up_[controls.coarse], vctrl_) * pulses.up_ps -
+                  at(pump_down_[controls.coarse], vctrl_) * pulses.down_ps;
+    }
+  }
+
+  // capacitor, presets and leakage
+  // Presets act at once. A preset settles to 2 mV in 8 ns, and the logic holds one for two logic
+  // cycles or more (6.7 ns at 1.2 GHz) before a vote or the pump uses it, so little is lost.
+  double capacitance_ff = capacitance_ff_[band];
+  if (controls.preset_mid)
+    vctrl_ = vmid_;
+  else if (controls.preset_fast)
+    vctrl_ = vhigh_;
+  else if (controls.preset_slow)
+    vctrl_ = vlow_;
+  else
+    vctrl_ += charge_ac * 1e-3 / capacitance_ff + at(leak_, vctrl_) * interval * 1e-6 / capacitance_ff;
+  vctrl_ = std::clamp(vctrl_, 0.0, vdd_);
+
+  // bias lag
+  line_ += (vctrl_ - line_) * (1 - std::exp(-interval / tau_b_ps_));
+
+  // canceller and line
+  if (!open) {
+    clear();
+  } else {
+    // the first edge after arm rises enters the line, and the detector compares from the next
+    pending_   = true;
+    tap8_ps_   = time_ps + at(code.delay, line_);
+    entry_     = Comparison{false, 0, vctrl_, line_};
+  }
+  return result;
+}
+
+}  // namespace halm

@@ -1,0 +1,87 @@
+// ----------------------------------------------------------------------------
+// loop.hpp  Event-driven analog loop, one event a reference edge
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <random>
+
+#include "params.hpp"
+
+namespace halm {
+
+struct Controls {
+  int  coarse      = 0;
+  int  band        = 0;
+  bool preset_mid  = false;
+  bool preset_fast = false;
+  bool preset_slow = false;
+  bool pump_en     = false;
+  bool arm         = false;
+};
+
+struct Pulses {
+  double up_ps;
+  double down_ps;
+};
+
+// Each detector output is cut L after its own rise, so the net width saturates at L - o.
+Pulses detector_pulses(double error_ps, double overlap_ps, double limit_ps);
+
+struct Comparison {
+  bool   made     = false;
+  double error_ps = 0;  // tap 8 of the previous edge against tap 0 of this one, positive when late
+  double vctrl_v  = 0;  // capacitor voltage when the compared edge entered the line
+  double line_v   = 0;  // control voltage the line saw then
+};
+
+// The loop reads its parameters once, so a changed copy must be made before the loop is built.
+class Loop {
+ public:
+  explicit Loop(const Params& params);
+
+  void start(double vctrl_v, double line_v);
+  Comparison edge(double time_ps, const Controls& controls, bool ref_lost);
+  void clear();
+
+  double vctrl() const  { return vctrl_; }
+  double line_v() const { return line_; }
+  bool late() const     { return late_; }
+  bool window() const   { return window_; }
+  double last_error_ps() const { return last_error_; }
+
+  // sampler faults for the logic bench
+  bool   window_stuck_low = false;
+  double late_spread_ps   = 0;  // late reads at random within this distance of its threshold
+  std::mt19937 random{1};
+
+ private:
+  double at(const std::vector<double>* points, double volts) const { return interpolate(*grid_, *points, volts); }
+
+  struct CodeCurves {
+    const std::vector<double>* delay;
+    const std::vector<double>* limit;
+    const std::vector<double>* window;
+    double overlap;
+  };
+
+  const std::vector<double>* grid_;
+  CodeCurves codes_[coarse_steps][bands];
+  const std::vector<double>* pump_up_[coarse_steps];
+  const std::vector<double>* pump_down_[coarse_steps];
+  const std::vector<double>* leak_;
+  double capacitance_ff_[bands];
+  double vdd_, vlow_, vmid_, vhigh_, tau_b_ps_, late_offset_ps_;
+
+  double vctrl_      = 0;
+  double line_       = 0;
+  double last_time_  = 0;
+  bool   have_time_  = false;
+  bool   pending_    = false;
+  double tap8_ps_    = 0;
+  Comparison entry_;
+  bool   late_       = false;
+  bool   window_     = false;
+  double last_error_ = 0;
+};
+
+}  // namespace halm

@@ -1,0 +1,167 @@
+// ----------------------------------------------------------------------------
+// system.cpp  Reference, divider and logic around the loop
+// ----------------------------------------------------------------------------
+#include "system.hpp"
+
+#include <stdexcept>
+
+#include "Vhalm_logic.h"
+#include "verilated.h"
+
+namespace halm {
+
+System::System(const Params& params, double period_ps, int divider_phase)
+    : params_(params),
+      loop_(params),
+      context_(std::make_unique<VerilatedContext>()),
+      period_ps_(period_ps),
+      divider_phase_(divider_phase) {
+  // A context starts a thread pool of one thread a core unless told otherwise.
+  context_->threads(1);
+  logic_ = std::make_unique<Vhalm_logic>(context_.get());
+  logic_->clk_logic = 0;
+  logic_->rst_n     = 0;
+  logic_->ref_lost  = 0;
+  logic_->late      = 0;
+  logic_->window    = 0;
+  logic_->reg_addr  = 0;
+  logic_->reg_wdata = 0;
+  logic_->reg_we    = 0;
+  logic_->eval();
+}
+
+System::~System() { logic_->final(); }
+
+// ----------------------------------------------------------------------------
+// reset and registers
+// ----------------------------------------------------------------------------
+void System::hold_reset() {
+  in_reset_ = true;
+  logic_->rst_n = 0;
+  logic_->eval();
+}
+
+// rst_n also resets the divider, so the logic clock starts with the first edge after release
+void System::release_reset(double first_edge_ps) {
+  release_ps_   = time_ps_;
+  next_edge_ps_ = time_ps_ + first_edge_ps;
+  in_reset_     = false;
+  divider_      = 0;
+  logic_cycles_ = 0;
+  logic_->rst_n = 1;
+  logic_->eval();
+}
+
+void System::write_register(int address, int data) { writes_.emplace_back(address, data); }
+
+int System::read_register(int address) {
+  logic_->reg_addr = address;
+  logic_->eval();
+  return logic_->reg_rdata;
+}
+
+// ----------------------------------------------------------------------------
+// reference
+// ----------------------------------------------------------------------------
+// The activity detector raises ref_lost t_out after the last edge, with the logic clock stopped.
+void System::stop_reference(double gap_ps) {
+  double last_edge_ps = next_edge_ps_ - period_ps_;
+  double timeout_ps   = params_.value("timeout_ns") * 1e3;
+  next_edge_ps_       = last_edge_ps + gap_ps;
+  if (gap_ps > timeout_ps) {
+    time_ps_  = last_edge_ps + timeout_ps;
+    ref_lost_ = true;
+    loop_.clear();
+    logic_->ref_lost = 1;
+    logic_->eval();
+    record(false);
+  }
+}
+
+// ----------------------------------------------------------------------------
+// running
+// ----------------------------------------------------------------------------
+LogicState System::state() const {
+  LogicState state;
+  state.controls.coarse      = logic_->coarse;
+  state.controls.band        = logic_->band;
+  state.controls.preset_mid  = logic_->preset_mid;
+  state.controls.preset_fast = logic_->preset_fast;
+  state.controls.preset_slow = logic_->preset_slow;
+  state.controls.pump_en     = logic_->pump_en;
+  state.controls.arm         = logic_->arm;
+  state.out_en               = logic_->out_en;
+  state.lock                 = logic_->lock;
+  state.cal_fail             = logic_->cal_fail;
+  return state;
+}
+
+double System::line_delay_ps() const {
+  LogicState now = state();
+  return params_.delay_ps(now.controls.coarse, now.controls.band, loop_.line_v());
+}
+
+void System::clock_logic() {
+  bool writing = !writes_.empty();
+  if (writing) {
+    logic_->reg_addr  = writes_.front().first;
+    logic_->reg_wdata = writes_.front().second;
+    writes_.pop_front();
+  }
+  logic_->reg_we    = writing;
+  logic_->late      = loop_.late();
+  logic_->window    = loop_.window();
+  logic_->clk_logic = 0;
+  logic_->eval();
+  logic_->clk_logic = 1;
+  logic_->eval();
+  logic_->reg_we    = 0;
+  logic_->clk_logic = 0;
+  logic_->eval();
+  ++logic_cycles_;
+  record(true);
+}
+
+void System::record(bool clocked) {
+  if (!keep_trace) return;
+  trace_.push_back(Cycle{logic_cycles_, time_ps_, clocked, ref_lost_, state(), loop_.vctrl(),
+                         loop_.last_error_ps(), loop_.late(), loop_.window()});
+}
+
+// The analog edge sees the outputs from before this edge's logic clock, because the logic's
+// outputs change a clock-to-output delay after the divided edge.
+void System::step() {
+  if (in_reset_) throw std::logic_error("the reference runs only after reset release");
+  time_ps_ = next_edge_ps_;
+  next_edge_ps_ += period_ps_;
+
+  if (ref_lost_) {
+    ref_lost_ = false;
+    logic_->ref_lost = 0;
+    logic_->eval();
+  }
+
+  Controls controls = state().controls;
+  if (divider_++ % 4 == divider_phase_ % 4) clock_logic();
+  loop_.edge(time_ps_, controls, ref_lost_);
+  ++edges_;
+}
+
+void System::run_edges(long count) {
+  for (long index = 0; index < count; ++index) step();
+}
+
+bool System::run_until(const std::function<bool()>& done, long max_edges) {
+  for (long index = 0; index < max_edges; ++index) {
+    step();
+    if (done()) return true;
+  }
+  return false;
+}
+
+void System::run_logic_cycles(long count) {
+  long target = logic_cycles_ + count;
+  while (logic_cycles_ < target) step();
+}
+
+}  // namespace halm

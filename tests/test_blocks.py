@@ -1,0 +1,429 @@
+# ----------------------------------------------------------------------------
+# test_blocks.py  Known-answer tests of the block measurements
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+import blocks  # noqa: E402
+import model_bench  # noqa: E402
+from blocks import BlockError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PS = 1e-12
+NS = 1e-9
+
+
+# ----------------------------------------------------------------------------
+# first-order fit
+# ----------------------------------------------------------------------------
+def step_response(tau, start=0.2 * NS, low=0.40, high=0.42, stop=8 * NS):
+    time = np.linspace(0, stop, 801)
+    values = np.where(time < start, low, high + (low - high) * np.exp(-(time - start) / tau))
+    return time, values
+
+
+def test_lag_of_a_rising_step():
+    time, values = step_response(0.8 * NS)
+    assert blocks.first_order_tau(time, values, 0.2 * NS) == pytest.approx(0.8 * NS, rel=0.02)
+
+
+def test_lag_of_a_falling_step_is_positive_too():
+    time, values = step_response(0.4 * NS, low=0.30, high=0.27)
+    assert blocks.first_order_tau(time, values, 0.2 * NS) == pytest.approx(0.4 * NS, rel=0.02)
+
+
+def test_lag_that_has_not_settled_is_an_error():
+    time, values = step_response(3 * NS, stop=4 * NS)
+    with pytest.raises(BlockError):
+        blocks.first_order_tau(time, values, 0.2 * NS)
+
+
+def test_response_still_before_its_step_passes():
+    time, values = step_response(0.8 * NS, start=4 * NS, stop=10 * NS)
+    blocks.settled_before(time, values, 4 * NS, 2 * NS)
+
+
+def test_response_still_moving_before_its_step_is_an_error():
+    time, values = step_response(0.8 * NS, start=4 * NS, stop=10 * NS)
+    values = values + 0.01 * np.exp(-time / (1 * NS))
+    with pytest.raises(BlockError):
+        blocks.settled_before(time, values, 4 * NS, 2 * NS)
+
+
+def test_lag_of_a_flat_response_is_an_error():
+    time = np.linspace(0, 8 * NS, 801)
+    with pytest.raises(BlockError):
+        blocks.first_order_tau(time, np.full_like(time, 0.4), 0.2 * NS)
+
+
+def test_lag_with_unequal_vectors_is_an_error():
+    time, values = step_response(0.8 * NS)
+    with pytest.raises(BlockError):
+        blocks.first_order_tau(time, values[:-1], 0.2 * NS)
+
+
+# ----------------------------------------------------------------------------
+# thresholds and logic readings
+# ----------------------------------------------------------------------------
+def test_threshold_lies_between_the_flipping_readings():
+    offsets = np.array([1, 4, 8, 12, 16, 20]) * PS
+    assert blocks.threshold(offsets, [1, 1, 1, 0, 0, 0]) == pytest.approx(10 * PS)
+
+
+def test_threshold_of_a_sweep_toward_negative_offsets():
+    offsets = -np.array([1, 4, 8, 12, 16, 20]) * PS
+    assert blocks.threshold(offsets, [1, 1, 1, 1, 0, 0]) == pytest.approx(-14 * PS)
+
+
+def test_threshold_rising_or_falling_reading_gives_the_same_place():
+    offsets = np.array([-3, -1, 1, 3]) * PS
+    assert blocks.threshold(offsets, [0, 0, 1, 1]) == blocks.threshold(offsets, [1, 1, 0, 0]) == pytest.approx(0)
+
+
+def test_threshold_that_never_flips_is_an_error():
+    with pytest.raises(BlockError):
+        blocks.threshold(np.array([1, 2, 3]) * PS, [1, 1, 1])
+
+
+def test_threshold_that_flips_twice_is_an_error():
+    with pytest.raises(BlockError):
+        blocks.threshold(np.array([1, 2, 3, 4]) * PS, [1, 0, 1, 1])
+
+
+def test_threshold_with_unequal_lists_is_an_error():
+    with pytest.raises(BlockError):
+        blocks.threshold(np.array([1, 2, 3]) * PS, [1, 0])
+
+
+def test_logic_levels_read_as_flags():
+    assert list(blocks.levels_to_flags([0.0, 0.69, 0.01, 0.7], 0.7)) == [0, 1, 0, 1]
+
+
+def test_logic_level_between_rails_is_an_error():
+    with pytest.raises(BlockError):
+        blocks.levels_to_flags([0.0, 0.35], 0.7)
+
+
+# ----------------------------------------------------------------------------
+# grids, worsts and interpolation
+# ----------------------------------------------------------------------------
+def test_sweep_read_at_grid_points():
+    sweep = np.linspace(0, 0.7, 71)
+    values = 2 * sweep + 1
+    assert blocks.at_grid(sweep, values, [0, 0.252, 0.7]) == pytest.approx([1, 1.504, 2.4])
+
+
+def test_sweep_that_misses_the_grid_is_an_error():
+    with pytest.raises(BlockError):
+        blocks.at_grid(np.linspace(0.1, 0.7, 61), np.zeros(61), [0, 0.35, 0.7])
+
+
+def test_decreasing_sweep_is_an_error():
+    with pytest.raises(BlockError):
+        blocks.at_grid(np.linspace(0.7, 0, 71), np.zeros(71), [0, 0.35, 0.7])
+
+
+@pytest.mark.parametrize("values", [[0.3, -2.0, 1.0], [1.0, -2.0, 0.3], [-2.0, 1.0, 0.3]])
+def test_worst_is_the_largest_magnitude_in_any_order(values):
+    assert blocks.worst(values) == -2.0
+
+
+def test_worst_of_two_time_outs_in_both_orders():
+    assert blocks.worst([5.4e-9, 6.1e-9]) == blocks.worst([6.1e-9, 5.4e-9]) == 6.1e-9
+
+
+def test_worst_of_nothing_is_an_error():
+    with pytest.raises(BlockError):
+        blocks.worst([])
+
+
+def test_detector_figure_follows_the_cell_delay():
+    measured = {100 * PS: 1.6, 200 * PS: 1.2}
+    assert blocks.along_delay(measured, 150 * PS) == pytest.approx(1.4)
+    assert blocks.along_delay(dict(reversed(measured.items())), 150 * PS) == pytest.approx(1.4)
+
+
+def test_detector_figure_is_held_beyond_the_measured_delays():
+    measured = {100 * PS: 1.6, 200 * PS: 1.2}
+    assert blocks.along_delay(measured, 50 * PS) == pytest.approx(1.6)
+    assert blocks.along_delay(measured, 400 * PS) == pytest.approx(1.2)
+
+
+# ----------------------------------------------------------------------------
+# pump currents
+# ----------------------------------------------------------------------------
+def pump_columns(up_ua, down_ua, leak_na):
+    """Forcing-source currents as ngspice gives them: negative where a pump drives current into vctrl."""
+    sweep = np.linspace(0, 0.7, 36)
+    return {coarse: [sweep, np.full_like(sweep, -up_ua * (coarse + 1) * 1e-6),
+                     np.full_like(sweep, down_ua * (coarse + 1) * 1e-6), np.full_like(sweep, -leak_na * 1e-9),
+                     np.zeros_like(sweep)] for coarse in range(4)}
+
+
+def test_pump_currents_are_positive_and_scaled_per_coarse_step():
+    pump, leak_on, _ = blocks.pump_sweep(pump_columns(20, 21, 0.5), [0, 0.35, 0.7])
+    assert pump[0][0] == pytest.approx(np.full(3, 20e-6))
+    assert pump[3][0] == pytest.approx(np.full(3, 80e-6))
+    assert pump[3][1] == pytest.approx(np.full(3, 84e-6))
+    assert leak_on[2] == pytest.approx(np.full(3, 0.5e-9))
+
+
+def test_pump_currents_of_the_wrong_sign_are_an_error():
+    with pytest.raises(BlockError):
+        blocks.pump_sweep(pump_columns(-20, 21, 0.0), [0, 0.35, 0.7])
+
+
+# ----------------------------------------------------------------------------
+# logs
+# ----------------------------------------------------------------------------
+def test_figures_read_from_meas_and_echo_lines():
+    text = "d3                  =  4.570865e-11 targ=  1.52e-10 trig=  1.06e-10\nvbn_c0_p1 = 0.4168\n"
+    assert blocks.figures(text, ["d3", "vbn_c0_p1"]) == {"d3": pytest.approx(45.70865 * PS), "vbn_c0_p1": 0.4168}
+
+
+def test_missing_figure_is_an_error():
+    with pytest.raises(BlockError):
+        blocks.figures("d3 = 1e-11\n", ["d4"])
+
+
+@pytest.mark.parametrize("value", ["nan", "4.5e-11x", "inf"])
+def test_garbled_figure_is_an_error(value):
+    with pytest.raises(BlockError):
+        blocks.figures(f"d3 = {value}\n", ["d3"])
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 2.06e-09",
+                                  " .meas tran tx when v(a)=5 rise=1 failed!",
+                                  "Error: measure  tx  when(WHEN) : out of interval",
+                                  "Warning : IC on non-existent node - xcell0.mid, ignored"])
+def test_log_with_a_failure_and_exit_code_zero_is_an_error(line):
+    with pytest.raises(BlockError):
+        blocks.check_log(f"Circuit: cells\n{line}\nd3 = 1e-11\n", 0)
+
+
+def test_clean_log_passes_and_a_nonzero_exit_does_not():
+    blocks.check_log("Circuit: cells\nd3 = 1e-11\n", 0)
+    with pytest.raises(BlockError):
+        blocks.check_log("Circuit: cells\nd3 = 1e-11\n", 1)
+
+
+def test_largest_step_is_halved_in_either_transient_form():
+    deck = "vsupply vdd 0 0.7\n.tran 1e-11 1.9e-09 uic\n.meas tran d0 when v(a)=0.35\n"
+    smaller = blocks.halve_step(deck)
+    assert ".tran 5e-12 1.9e-09 0 5e-12 uic\n" in smaller
+    assert blocks.tran_step(smaller) == pytest.approx(5 * PS)
+    control = ".control\ntran 10p 6e-09 0 100p\n.endc\n"
+    assert blocks.tran_step(blocks.halve_step(control)) == pytest.approx(50 * PS)
+
+
+def test_largest_step_is_not_halved_below_one_picosecond():
+    assert blocks.halve_step(".tran 1p 5e-09 0 1.5p uic\n") is None
+
+
+def test_deck_without_a_transient_has_no_step():
+    with pytest.raises(BlockError):
+        blocks.tran_step("op\n")
+
+
+def test_waveform_columns_are_read(tmp_path):
+    path = tmp_path / "lag.txt"
+    rows = [f"{index * 1e-11:.6e} {0.41 + index * 1e-4:.6f} {0.27 - index * 1e-4:.6f}" for index in range(20)]
+    path.write_text("time v(vbn) v(vbp)\n" + "\n".join(rows) + "\n")
+    time, vbn, vbp = blocks.read_columns(path, 2)
+    assert time[5] == pytest.approx(5e-11)
+    assert vbn[5] == pytest.approx(0.4105)
+    assert vbp[5] == pytest.approx(0.2695)
+
+
+@pytest.mark.parametrize("name", ["blocks_waves_garbled.txt", "blocks_waves_columns.txt"])
+def test_damaged_waveform_file_is_an_error(name):
+    with pytest.raises(BlockError):
+        blocks.read_columns(CASES / name, 2)
+
+
+def test_missing_waveform_file_is_an_error(tmp_path):
+    with pytest.raises(BlockError):
+        blocks.read_columns(tmp_path / "absent.txt", 2)
+
+
+# ----------------------------------------------------------------------------
+# detector reduction
+# ----------------------------------------------------------------------------
+def detector_log(limit, overlap, late_at, window_at, pulse_delay=30 * PS):
+    """A log as the detector deck prints it, for a detector with the given limit, overlap, late threshold and
+    symmetric window."""
+    times, offsets, kinds = blocks.detector_sequence()
+    lines = []
+    for index, (edge, offset, kind) in enumerate(zip(times, offsets, kinds)):
+        if kind == "limit":
+            early = min(abs(offset) + overlap, limit)
+            late = min(overlap, limit)
+            up, down = (early, late) if offset > 0 else (late, early) if offset < 0 else (overlap, overlap)
+            lines += [f"up{index} = {up:.6e} targ= 1 trig= 0", f"dn{index} = {down:.6e} targ= 1 trig= 0",
+                      f"up{index}_at = {edge + pulse_delay:.6e}", f"dn{index}_at = {edge + offset + pulse_delay:.6e}"]
+        else:
+            lines += [f"late{index} = {0.7 if offset > late_at else 0.0}",
+                      f"window{index} = {0.7 if abs(offset) < window_at else 0.0}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_detector_figures_of_a_known_detector():
+    found = blocks.detector_reduce(detector_log(120 * PS, 35 * PS, -2 * PS, 14 * PS), 0.7)
+    assert found["limit"] == pytest.approx(120 * PS)
+    assert found["overlap"] == pytest.approx(35 * PS)
+    assert found["late"] == pytest.approx(-2.5 * PS)
+    assert found["window"] == pytest.approx(14 * PS)
+    assert found["sides"] == pytest.approx((14 * PS, -14 * PS))
+
+
+def test_detector_late_offset_keeps_its_sign():
+    found = blocks.detector_reduce(detector_log(120 * PS, 35 * PS, 2 * PS, 14 * PS), 0.7)
+    assert found["late"] == pytest.approx(2.5 * PS)
+
+
+def test_detector_pulse_far_from_its_edge_is_an_error():
+    with pytest.raises(BlockError):
+        blocks.detector_reduce(detector_log(120 * PS, 35 * PS, 0, 14 * PS, pulse_delay=500 * PS), 0.7)
+
+
+def test_detector_whose_limit_exceeds_the_offset_is_an_error():
+    with pytest.raises(BlockError):
+        blocks.detector_reduce(detector_log(600 * PS, 35 * PS, 0, 14 * PS), 0.7)
+
+
+def test_detector_whose_window_never_closes_is_an_error():
+    with pytest.raises(BlockError):
+        blocks.detector_reduce(detector_log(120 * PS, 35 * PS, 0, 80 * PS), 0.7)
+
+
+def test_detector_with_a_missing_reading_is_an_error():
+    text = detector_log(120 * PS, 35 * PS, 0, 14 * PS).replace("window10 =", "windowX =")
+    with pytest.raises(BlockError):
+        blocks.detector_reduce(text, 0.7)
+
+
+def line_delays():
+    """Cell delays of four coarse steps 1.4 apart, bands 0 to 15, at three control voltages (vlow, vmid, vhigh)."""
+    return {coarse: np.outer(50 + 8 * np.arange(16), [1.2, 1.0, 0.85]) * PS / 1.4 ** coarse for coarse in range(4)}
+
+
+def test_search_code_keeps_the_fastest_coarse_step_that_reaches_the_period():
+    # band 14 at vlow gives 793 ps at coarse 2 and 1111 ps at coarse 1
+    assert blocks.search_code(line_delays(), 0, 1, 833 * PS) == (1, 12)
+
+
+def test_search_code_for_a_long_period_takes_a_slower_coarse_step():
+    assert blocks.search_code(line_delays(), 0, 1, 1250 * PS) == (0, 13)
+
+
+def test_search_code_for_an_unreachable_period_is_an_error():
+    with pytest.raises(BlockError):
+        blocks.search_code(line_delays(), 0, 1, 5000 * PS)
+
+
+def test_detector_sequence_sweeps_outward_from_zero_on_each_side():
+    _, offsets, kinds = blocks.detector_sequence()
+    fine = [offset for offset, kind in zip(offsets, kinds) if kind != "limit"]
+    half = len(fine) // 2
+    assert fine[0] == 0 and fine[half] == 0
+    assert np.all(np.diff(fine[:half]) > 0) and np.all(np.diff(fine[half:]) < 0)
+
+
+# ----------------------------------------------------------------------------
+# parameter file
+# ----------------------------------------------------------------------------
+def sample_file(path):
+    grid = [0.0, 0.252, 0.35, 0.448, 0.7]
+    values = [("vdd", None, None, 0.7), ("c_loop_ff", None, 15, 1203.5)]
+    curves = [("delay_ps", 3, 15, [1500, 1450, 1300, 1150, 1100]), ("leak_na", None, None, [99, 0.1, 0, -0.2, -130])]
+    return blocks.write_file(path, ["generated by benches/loop/blocks.py at tt"], "tt", grid, values, curves)
+
+
+def test_parameter_file_reads_back(tmp_path):
+    records = blocks.read_params(sample_file(tmp_path / "params.txt"))
+    assert records["corner"] == "tt"
+    assert records["grid"] == pytest.approx([0.0, 0.252, 0.35, 0.448, 0.7])
+    assert records["value"][("vdd", "*", "*")] == 0.7
+    assert records["value"][("c_loop_ff", "*", 15)] == 1203.5
+    assert records["curve"][("delay_ps", 3, 15)] == pytest.approx([1500, 1450, 1300, 1150, 1100])
+    assert records["curve"][("leak_na", "*", "*")][0] == 99
+
+
+def test_parameter_file_begins_with_its_comments(tmp_path):
+    lines = sample_file(tmp_path / "params.txt").read_text().split("\n")
+    assert lines[0].startswith("# generated by")
+    assert lines[1] == "corner tt"
+
+
+def test_writer_refuses_a_grid_out_of_order(tmp_path):
+    with pytest.raises(BlockError):
+        blocks.write_file(tmp_path / "params.txt", [], "tt", [0, 0.4, 0.3], [], [])
+
+
+def test_writer_refuses_a_curve_of_the_wrong_length(tmp_path):
+    with pytest.raises(BlockError):
+        blocks.write_file(tmp_path / "params.txt", [], "tt", [0, 0.35, 0.7], [], [("leak_na", None, None, [1, 2])])
+
+
+def test_writer_refuses_a_value_that_is_not_a_number(tmp_path):
+    with pytest.raises(BlockError):
+        blocks.write_file(tmp_path / "params.txt", [], "tt", [0, 0.35, 0.7], [("tau_b_ps", None, None, float("nan"))],
+                          [])
+
+
+@pytest.mark.parametrize("name", ["blocks_params_grid.txt", "blocks_params_length.txt", "blocks_params_number.txt",
+                                  "blocks_params_code.txt"])
+def test_damaged_parameter_file_is_an_error(name):
+    with pytest.raises(BlockError):
+        blocks.read_params(CASES / name)
+
+
+def test_missing_parameter_file_is_an_error(tmp_path):
+    with pytest.raises(BlockError):
+        blocks.read_params(tmp_path / "absent.txt")
+
+
+def test_unknown_needs_is_an_error(tmp_path):
+    env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt"}
+    with pytest.raises(BlockError):
+        blocks.write_params(env, tmp_path, "everything")
+
+
+# ----------------------------------------------------------------------------
+# model bench
+# ----------------------------------------------------------------------------
+def test_model_figures_are_passed_on_as_printed():
+    text = "point 3 lock 0.41 us\nfalse_locks = 0\ngrid_points = 64\nlock_time_us = 0.5144\n"
+    found, missing = model_bench.model_figures(text, ["false_locks", "lock_time_us"])
+    assert found == {"false_locks": "0", "lock_time_us": "0.5144"}
+    assert missing == {}
+
+
+def test_model_figure_left_out_is_not_passed_on():
+    text = "false_locks = 0\ngrid_points = 16\nlock_time_us unmeasured: 144 points ended otherwise than expected\n"
+    found, missing = model_bench.model_figures(text, ["false_locks", "lock_time_us", "bandwidth_mhz"])
+    assert found == {"false_locks": "0"}
+    assert missing == {"lock_time_us": "lock_time_us unmeasured: 144 points ended otherwise than expected",
+                       "bandwidth_mhz": "nothing"}
+
+
+def test_model_figure_printed_twice_is_an_error():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_figures("false_locks = 0\nfalse_locks = 1\n", ["false_locks"])
+
+
+def test_model_figure_that_is_not_a_number_is_an_error():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_figures("bandwidth_mhz = n/a\n", ["bandwidth_mhz"])
+
+
+def test_model_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main([]) == 1
+    assert "not run by signoff" in capsys.readouterr().out

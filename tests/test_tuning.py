@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# test_tuning.py  Known-answer tests of the tuning bench measurements
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "tuning"))
+import curves  # noqa: E402
+from curves import TuningError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PS = 1e-12
+VOLTS = [0.0, 0.252, 0.35, 0.448, 0.7]
+
+
+def ramp(time, centre, vdd=0.7, edge=20 * PS, rising=True):
+    share = np.clip((time - centre) / edge + 0.5, 0, 1)
+    return vdd * (share if rising else 1 - share)
+
+
+def table(base=lambda coarse: 400 * PS * 1.25 ** (3 - coarse), step=0.1,
+          shape=(1.36, 1.30, 1.15, 1.02, 1.0)):
+    """Delays of every code: a coarse scale, a band slope and one curve shape."""
+    return {(coarse, band): [base(coarse) * (1 + step * band) * factor for factor in shape]
+            for coarse in range(4) for band in range(16)}
+
+
+# ----------------------------------------------------------------------------
+# edges
+# ----------------------------------------------------------------------------
+def test_crossing_finds_the_centre_of_a_ramp():
+    time = np.arange(0, 500 * PS, 1 * PS)
+    assert curves.crossing(time, ramp(time, 123 * PS), 0.35) == pytest.approx(123 * PS, abs=0.01 * PS)
+
+
+def test_crossing_tells_rising_from_falling():
+    time = np.arange(0, 500 * PS, 1 * PS)
+    volts = ramp(time, 100 * PS) - ramp(time, 300 * PS)
+    assert curves.crossing(time, volts, 0.35, rising=True) == pytest.approx(100 * PS, abs=0.01 * PS)
+    assert curves.crossing(time, volts, 0.35, rising=False) == pytest.approx(300 * PS, abs=0.01 * PS)
+    with pytest.raises(TuningError):
+        curves.crossing(time, ramp(time, 200 * PS, rising=False), 0.35, rising=True)
+
+
+def test_edge_delay_known_answer_and_order():
+    time = np.arange(0, 600 * PS, 2 * PS)
+    first, second = ramp(time, 150 * PS), ramp(time, 310 * PS)
+    assert curves.edge_delay(time, first, second, 0.35) == pytest.approx(160 * PS, abs=0.05 * PS)
+    # the later node given as the start has no later edge to reach
+    with pytest.raises(TuningError):
+        curves.edge_delay(time, second, first, 0.35)
+
+
+def test_read_waves_case_file():
+    waves = curves.read_waves(CASES / "tuning_waves.txt")
+    delay = curves.edge_delay(waves["time"], waves["v(tap1)"], waves["v(tap2)"], 0.35)
+    assert delay == pytest.approx(160 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("name", ["tuning_waves_garbled.txt", "tuning_waves_no_header.txt", "tuning_waves_absent.txt"])
+def test_read_waves_rejects_bad_files(name):
+    with pytest.raises(TuningError):
+        curves.read_waves(CASES / name)
+
+
+# ----------------------------------------------------------------------------
+# figures
+# ----------------------------------------------------------------------------
+def test_figures_known_answer():
+    result = curves.figures(table())
+    slowest = 400 * PS * 1.25 ** 3 * 2.5 * 1.30
+    fastest = 400 * PS * 1.02
+    assert result["fout_low_ghz"] == pytest.approx(4 / slowest / 1e9)
+    assert result["fout_high_ghz"] == pytest.approx(4 / fastest / 1e9)
+    assert result["window_ratio_max"] == pytest.approx(1.36)
+    # least band overlap is at band 0, where one band step is the largest share
+    assert result["overlap_min_pct"] == pytest.approx(100 * (1.30 / (1.02 * 1.1) - 1))
+    assert result["coarse_overlap_min_pct"] == pytest.approx(100 * (2.5 * 1.30 / (1.25 * 1.02) - 1))
+    assert result["coarse_span_min"] == pytest.approx(2.5 * 1.30 / 1.02)
+
+
+@pytest.mark.parametrize("where", [(0, 0), (3, 15), (2, 7)])
+def test_window_ratio_picks_the_worst_anywhere(where):
+    codes = table()
+    codes[where] = [value * factor for value, factor in zip(codes[where], (1.1, 1, 1, 1, 1))]
+    assert curves.figures(codes)["window_ratio_max"] == pytest.approx(1.36 * 1.1)
+
+
+@pytest.mark.parametrize("band", [0, 14])
+def test_overlap_picks_the_worst_pair_in_either_position(band):
+    codes = table(step=0.0)
+    codes[(1, band + 1)] = [value * 1.2 for value in codes[(1, band + 1)]]
+    expected = 100 * (1.30 / (1.02 * 1.2) - 1)
+    assert curves.figures(codes)["overlap_min_pct"] == pytest.approx(expected)
+
+
+def test_band_overlap_does_not_depend_on_argument_order():
+    fast = [500 * PS * factor for factor in (1.36, 1.30, 1.15, 1.02, 1.0)]
+    slow = [value * 1.1 for value in fast]
+    assert curves.band_overlap_pct(fast, slow) == pytest.approx(curves.band_overlap_pct(slow, fast))
+    assert curves.band_overlap_pct(fast, slow) == pytest.approx(100 * (1.30 / (1.02 * 1.1) - 1))
+
+
+def test_fout_catches_a_factor_of_two():
+    one = curves.figures(table())
+    two = curves.figures(table(base=lambda coarse: 800 * PS * 1.25 ** (3 - coarse)))
+    assert two["fout_low_ghz"] == pytest.approx(one["fout_low_ghz"] / 2)
+    assert two["fout_high_ghz"] == pytest.approx(one["fout_high_ghz"] / 2)
+
+
+def test_figures_reject_missing_or_bad_codes():
+    codes = table()
+    del codes[(2, 9)]
+    with pytest.raises(TuningError):
+        curves.figures(codes)
+    codes = table()
+    codes[(0, 3)] = codes[(0, 3)][:4]
+    with pytest.raises(TuningError):
+        curves.figures(codes)
+    codes = table()
+    codes[(3, 3)][2] = -1e-12
+    with pytest.raises(TuningError):
+        curves.figures(codes)
+
+
+def test_disagreement_and_gain():
+    assert curves.disagreement_pct(1010 * PS, 1000 * PS) == pytest.approx(1.0)
+    assert curves.disagreement_pct(990 * PS, 1000 * PS) == pytest.approx(1.0)
+    with pytest.raises(TuningError):
+        curves.disagreement_pct(990 * PS, 0.0)
+    delays = [1300 * PS, 1200 * PS, 1100 * PS, 1000 * PS, 950 * PS]
+    assert curves.gain_ps_per_v(delays, VOLTS) == pytest.approx(-200 / 0.196)
+
+
+# ----------------------------------------------------------------------------
+# curve files
+# ----------------------------------------------------------------------------
+def test_curve_file_round_trip(tmp_path):
+    codes = table()
+    path = tmp_path / "curves.txt"
+    curves.write_curves(path, "tt", 1, VOLTS, codes)
+    volts, back = curves.read_curves(path)
+    assert volts == pytest.approx(VOLTS)
+    assert back[(2, 5)] == pytest.approx(codes[(2, 5)], abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("name", ["tuning_curves_garbled.txt", "tuning_curves_short.txt", "tuning_curves_absent.txt"])
+def test_read_curves_rejects_bad_files(name):
+    with pytest.raises(TuningError):
+        curves.read_curves(CASES / name)
