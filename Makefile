@@ -59,9 +59,10 @@ blocks:
 signoff:
 	signoff run $(CONFIG)
 
-# lock transient of a loop run: RUN is its folder, from make signoff by default
+# lock transient and tuning curves of a sign-off run: RUN is the loop run's
+# folder, TUNING_RUNS the folder of the tuning runs, from make signoff by default
 RUN ?= build/signoff/halm/spec/loop/$(CORNER)
-plots: deps
+plots: deps tuning-plot
 	$(PYTHON) doc/plots/lock_transient.py $(RUN)/errors.txt doc/plots/lock_transient.png \
 	  "Lock transient, loop bench at $(CORNER), schematic"
 

@@ -189,4 +189,53 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - fatal
      - An overridden band is window-checked too, and a failing one sets
        cal_fail with the output gated.
-     - Pending override_window.
+     - Logic bench case override_window: an override whose window check
+       fails is refused and sets cal_fail with out_en low (passes).
+   * - R15
+     - With the pump bias following the line current, the loop gain follows
+       the band's node capacitance: about 0.2 in band 15 and over the 40 MHz
+       limit at ff, about 0.06 in band 0.
+     - serious
+     - The loop capacitor is a fixed part plus 1:2:4:8 units switched by
+       band[3:0] in the ratio of the line delay over the bands.
+     - Model bench prints the loop gain and the bandwidth at every coarse
+       step, band and frequency: worst 20.4 MHz at tt, 17.3 MHz at ss,
+       21.9 MHz at ff (row loop_bandwidth). Loop capacitor block bench.
+   * - R16
+     - The loop bench wrote registers during reset, when clk_logic is
+       stopped, and the sequencer's vmid preset erased the bench's preset.
+     - serious
+     - The sequencer idles after reset release until enable is written. The
+       loop bench writes the code, bypass, the shortest lock count and then
+       enable, and takes the logic's own vmid preset as the step.
+     - Loop bench prints the first error, the logic cycles from pump_en to
+       out_en and step_error_pct at every corner (rows lock_corners,
+       model_agreement).
+   * - R17
+     - The CPU table was mis-added and the loop runs with the logic's reset
+       and lock count would not finish on a 2-core machine in 120 minutes.
+     - serious
+     - Budget table re-added to 195 CPU-minutes. The loop bench shortens the
+       lock count through its register and ends 10 logic cycles after
+       out_en. The wire_scale 2 runs start at the control voltage the model
+       settles to.
+     - Every bench prints cpu_s and .ci/run prints its CPU total. The
+       wire_scale 2 loop runs exceed their 10-minute line (pending
+       wire2_cpu).
+   * - R18
+     - The model's early pulse was min(|e|, L) + o, so its net width
+       saturated at L instead of L - o.
+     - serious
+     - Pulses min(|e| + o, L) and min(o, L), each from its own rise.
+     - Model unit tests (make model-test) check both widths and catch the
+       slip. The side-by-side with the gate bench's missing-edge run is
+       pending (gate_bench).
+   * - R19
+     - Within about 2 ps of D(c, 15, vlow) = T the coarse trial and the
+       later window check of band 15 can disagree and run the code off the
+       top into cal_fail.
+     - serious
+     - A coarse step is kept only if band 14 at vlow reads late.
+     - Logic bench case margin_band places T within 2 ps of D(c, 15, vlow)
+       with a sampler that reads each way: 36 runs lock, none ends in
+       cal_fail.

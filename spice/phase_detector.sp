@@ -218,8 +218,8 @@ xwcd1  qu     wcd1              vdd vss phase_detector_inv
 xwcd2  wcd1   wcd2              vdd vss phase_detector_inv
 xwcd3  wcd2   wcd3              vdd vss phase_detector_inv
 xwcd4  wcd3   wcd               vdd vss phase_detector_inv
-Nwlu   vdd    wcu1 vdd vdd pmos_lvt l=20n nfin=8  ; gate load, trims the window to T/70
-Nwld   vdd    wcd1 vdd vdd pmos_lvt l=20n nfin=8  ; gate load, trims the window to T/70
+Nwlu   vdd    wcu1 vdd vdd pmos_lvt l=20n nfin=4  ; gate load, trims the window
+Nwld   vdd    wcd1 vdd vdd pmos_lvt l=20n nfin=4  ; gate load, trims the window
 xwinu  waub   wcu  clr pd_reset_n inu  vdd vss phase_detector_sampler
 xwind  wadb   wcd  clr pd_reset_n ind  vdd vss phase_detector_sampler
 xwin1  inu    ind        winb   vdd vss phase_detector_nand
