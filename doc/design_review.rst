@@ -10,7 +10,9 @@ no part in it and received only the specification and the plan. They worked
 concrete cases by hand (headroom, range, stability and start-up at the worst
 corner, the logic's sequences, the CPU time of the longest run) and reported
 only faults they could show. A second reading of the plan against the
-specification added cases C1 to C6. Nothing in either review was simulated.
+specification added cases C1 to C6. After the first transistor loop the
+revised plan was read once more by one independent reviewer, which added R15
+to R19. Nothing in these reviews was simulated.
 The plan was corrected for every finding, and the table below names the run
 that now covers each one, or the row of signoff/pending that stands for it
 until that run exists.
@@ -40,8 +42,8 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
        identical AND gates with identical loads. Tap 0 carries a dummy pulse
        generator to match the load that tap 8 sees from the combiner.
      - Loop bench prints static_phase_ps (tap8(k) - tap0(k+1)) and the eight
-       output intervals: 0.91 ps at tt, 0.64 ps with doubled wire loads.
-       Rows static_phase and static_phase_wire2, open at ss and ff.
+       output intervals at tt, ss and ff, with wire_scale 1 and 2 (rows
+       static_phase and static_phase_wire2).
    * - R2
      - On reference loss the logic clock stops, so a synchronised ref_lost
        never reaches the logic, vctrl rails and the output reopens into a
@@ -50,7 +52,9 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - ref_lost clears the canceller asynchronously, holds the detector in
        reset and clears the output driver's enable flip-flops in transistors.
        The logic's asynchronous reset from ref_lost is part of the logic.
-     - Gate bench and Icarus case not built (pending gate_bench, logic).
+     - Icarus reset test with ref_lost rising while clk_logic is stopped
+       (row logic_reset) and logic-bench case reference_loss. The gate bench
+       is pending (gate_bench).
    * - R3
      - Even taps set the latch, so tap 8 left the output high through a loss
        and the enable latch could not close.
@@ -65,9 +69,9 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
        a·T, giving 22% output phases for about 13 cycles.
      - fatal
      - up and dn to the pump are cut off 100 ps after they rise.
-     - Detector block bench prints the pump pulse width against edge offset:
-       99 ps at tt, but 165 ps at ss and 60 ps at ff (pending
-       detector_cutoff). Missing-edge cases belong to the gate bench (pending
+     - The cut-off is now one delay cell on vbn, vbp and the band bits.
+       Detector block bench: 0.97 to 1.01 of T/8 at tt, ss and ff for T of
+       833 to 1250 ps. Missing-edge cases belong to the gate bench (pending
        gate_bench).
    * - R5
      - Starvers of 64 fins on 1 to 5 fF nodes ran in weak inversion, with a
@@ -81,32 +85,33 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - With 1 to 4 fF stage loads, doubled wire loads slowed band 0 by 37%.
      - fatal
      - The fix of R5 keeps wire loads under 3% of a cell node.
-     - Rows range_high_wire2 and static_phase_wire2. The tuning bench is
-       pending (tuning_bench).
+     - Tuning bench at every corner with wire_scale 2 (rows range_low_wire2
+       to band_window_wire2): the range ends move by less than 1%.
    * - R7
      - The kit flip-flops' setup time ate the 15 ps window delay, so window
        never stayed high at ff and lock waited forever.
      - fatal
      - The window is specified as measured, and lock times out after 256
        logic cycles, retries once and then sets cal_fail.
-     - Detector block bench prints the window edges. The logic case is
-       pending (logic).
+     - Detector block bench and the model bench's detector measurement print
+       the window edges at every corner. Logic-bench case window_never: one
+       retry, then cal_fail.
    * - R8
      - The up and dn overlap of a kit-cell detector was 85 to 180 ps, so pump
        mismatch cost far more static phase error than budgeted.
      - serious
      - Hand-written detector with an overlap of 60 ps or less at ss.
-     - Detector block bench prints the overlap: 33.8 ps at tt, 45.3 ps at
-       ss, 25.9 ps at ff.
+     - Detector block bench prints the overlap: 38.0 ps at tt, 51.9 ps at
+       ss, 28.8 ps at ff.
    * - R9
      - The window check preset vctrl to the rails, beyond the pump's
        compliance, so a band could pass with its lock point out of reach.
      - fatal
      - Presets go to vlow and vhigh at the pump's compliance limits.
-     - Loop bench runs the window check at vlow and vhigh before it closes
-       the loop, prints vctrl at lock (0.383 V at tt) and refuses lock
-       outside vlow to vhigh. Pump block bench prints the compliance, which
-       at ss is narrower than vlow to vhigh (pending pump_compliance).
+     - Tuning bench states range and overlap at vlow and vhigh. Pump block
+       bench holds both currents within 5% and matched within 2% over
+       0.32 vdd to 0.68 vdd at every corner, beyond vlow and vhigh (0.36 and
+       0.64 vdd). Loop bench refuses lock with vctrl outside vlow to vhigh.
    * - R10
      - Taps 1 and 8 saw other loads and edges than taps 2 to 7.
      - serious
@@ -126,7 +131,8 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - serious
      - late is cleared with the detector's reset and the two stale samples
        are discarded.
-     - Logic-bench case (pending logic).
+     - Logic-bench case opposite_trials (three opposite answers in a row,
+       passes).
    * - R13
      - Pump source mismatch on the overlap gave 25 to 40 ps of untrimmed
        static phase error over ten seeds.
@@ -150,8 +156,10 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - serious
      - The window is designed to flip at 13 to 20 ps, its own mismatch
        included.
-     - Detector block bench: +15.5 and -16.5 ps at tt, but 23.5 ps at ss and
-       10.5 ps at ff (pending detector_window). The check of window at the
+     - The window delay is a starved stage on vbp with band capacitors, so
+       it follows T. The model bench's detector measurement gives 14 and
+       18 ps at tt and ss for T near 850 and 1250 ps, 10 to 18 ps at ff, and
+       up to 22.5 ps at ss with wire_scale 2. The check of window at the
        settled error on every seed belongs to the offset bench (pending
        offset_bench).
    * - C2
@@ -175,14 +183,19 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - serious
      - The logic lowers out_en first and holds arm and band until the driver
        has closed, two logic cycles later.
-     - Pending stop_sequencing and gate_bench.
+     - Logic-bench case stop_sequencing, also checked inside every other
+       case. The transistor check belongs to the gate bench (pending
+       gate_bench).
    * - C5
      - A reference gap near the time-out gives a runt ref_lost that resets
        some blocks and not others.
      - serious
      - ref_lost is to be latched once it trips and released only after out_en
        and arm are low and edges have returned.
-     - Pending ref_lost_latch.
+     - Logic-bench case ref_lost_latch: a 0.3 ns ref_lost pulse resets the
+       sequencer and restarts the search. The fine sweep of the gap around
+       the time-out on transistors belongs to the gate bench (pending
+       gate_bench).
    * - C6
      - An overridden band that skips the window check can lock at 2T, with
        lock high and half the output frequency.
