@@ -146,9 +146,9 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - serious
      - Pump bias follows the line current so the loop gain stays in range,
        a 30 ps preset error and a fixed run length.
-     - Loop bench prints loop_cpu_s and cpu_s at every corner: 1019 s and
-       1208 s at tt, under the 30 minutes that would call for the two-run
-       fallback.
+     - Loop bench prints loop_cpu_s and cpu_s at every corner: 905 to
+       1041 s and 1153 to 1267 s at wire_scale 1, under the 30 minutes that
+       would call for the two-run fallback.
    * - C1
      - A lock window narrower than the allowed static phase error: at ss an
        8 ps window and 9 ps of error from pump mismatch keep window low, so

@@ -4,22 +4,23 @@ Halm is a delay-locked clock multiplier for the sampling clock of a high-speed A
 
 The technique is the first-edge canceller. After every start the first reference edge is dropped, so tap 8 of edge k is compared with tap 0 of edge k+1. The band logic keeps each band inside 0.5T < Tmin < T < Tmax < 1.5T, so neither harmonic nor stuck lock can occur.
 
-This is a pre-layout design on the kit's predictive models. Every analog block is a hand-written SPICE subcircuit in spice/.
+This is a pre-layout design on the kit's predictive models. Every analog block is a hand-written SPICE subcircuit in spice/, the control logic is SystemVerilog in rtl/, and the loop model is C++ in model/.
 
 ## 1. Block diagram
 
-The reference path, the loop and the output path are shown below.
+The reference path, the loop, the output path and the logic are shown below.
 
 ```
- ref_pad -50R-> reference_receiver -ref-+--> tspc_divider ------> clk_logic (to the control logic)
-                                        +--> activity_detector --> ref_lost
+ ref_pad -50R-> reference_receiver -ref-+--> tspc_divider --clk_logic--> halm_logic (rtl/)
+                                        +--> activity_detector --ref_lost--> logic reset, canceller, detector, output_driver
                                         v
                               first_edge_canceller <-- arm, ref_lost
                                         | line_in
    delay_line: dummy cell -tap0- 8 cells -tap1..tap8- dummy load cell     (band[3:0], vbn, vbp)
+        coarse[1:0] -> bias_generator (line and pump current in four steps)
         tap0, tap8 -> first_edge_canceller -> ref_pd, fb_pd (identical gates and loads)
-        ref_pd, fb_pd -> phase_detector -up, dn (cut off after 100 ps)-> charge_pump -> vctrl, loop_capacitor
-        vctrl -> bias_generator -> vbn, vbp, pump bias, vmid, vlow, vhigh
+        ref_pd, fb_pd -> phase_detector -up, dn (cut off T/8 after they rise)-> charge_pump -> vctrl
+        vctrl -> loop_capacitor (switched by band[3:0]), bias_generator -> vbn, vbp, pump bias, vmid, vlow, vhigh
         tap1..tap8 -> edge_combiner (8 pulse_generator, set_reset_latch) -> output_driver -> clk_out, 20 fF
 ```
 
@@ -30,10 +31,10 @@ The leaf blocks, one file each, are listed in the next table.
 | reference_receiver | Two-inverter chain, 0.35 fF input |
 | first_edge_canceller | Falling-edge flip-flops opening the line gate, then the detector gates |
 | delay_cell | Two current-starved inverters with bottom-plate switched shunt bands, idle-plate keepers and a full-swing tap buffer |
-| bias_generator | Floor current plus a steered pair centred on vmid, mirrored to the line and the pump |
-| phase_detector | Tri-state detector with a reset-delay cell, 100 ps pulse limit, sign and window samplers |
-| charge_pump | Current steering with a replica branch, unity-gain buffer and up/down matching amplifier |
-| loop_capacitor | 500 fF |
+| bias_generator | Steered pair centred on vmid over a coarse-switched mirror master, 1 kΩ level ladder, mirrored to the line and the pump |
+| phase_detector | Tri-state detector with a reset-delay cell, a pulse limit made of one delay cell, a starved window stage, sign and window samplers |
+| charge_pump | Current steering with a replica branch, weak-inversion source and sink strings, error amplifier with rail-to-rail trim |
+| loop_capacitor | 370 fF plus 40, 80, 160 and 320 fF switched by band[3:0] |
 | pulse_generator | AND of the tap and its delayed inverse |
 | set_reset_latch | Cross-coupled inverters with four set and four reset pull-downs |
 | output_driver | Two falling-q flip-flops on the enable, AND gate, tapered buffer |
@@ -42,68 +43,143 @@ The leaf blocks, one file each, are listed in the next table.
 
 The levels delay_line, edge_combiner and halm_top only instantiate leaves and carry their wire loads.
 
-## 2. Results
+## 2. Operation
 
-Every figure below comes from the schematic: hand-written netlists with estimated wire loads, simulated in ngspice on the kit's BSIM-CMG models. None comes from a model or an extracted layout. The loop figures are from the loop bench in `signoff run signoff/halm.toml` (the run that CI repeats), at the typical corner (0.70 V, 25 °C) with a 1.2 GHz reference, and at wire_scale 2 for the wire-load rerun.
+The logic runs on clk_logic, the reference divided by four. After reset release it idles, with vctrl held at vmid, until the enable bit is written. It then keeps the fastest coarse step whose band 14 at vlow reads late, binary-searches the sixteen bands at vmid, and checks the chosen band at vhigh (tap 8 must be early) and at vlow (tap 8 must be late). A trial takes 11 logic cycles and votes on four fresh late samples. In the closed loop vctrl is preset to vmid, the canceller is re-armed and pump_en rises. Lock is declared after the lock count of consecutive window-high cycles, and out_en then rises. A 256-cycle time-out retries the search once and then sets cal_fail. Four window-low cycles in lock restart the search. On every stop out_en falls first, and arm, band and coarse hold two more cycles so the output driver has closed. ref_lost resets the sequencer at once, with clk_logic stopped, and its release passes a two-flip-flop synchroniser.
 
-| Figure | tt | tt, wire loads doubled | Limit |
-|---|---|---|---|
-| Lock of the whole transistor loop (locked) | 1 | 1 | 1 |
-| Static phase error, tap8(k) - tap0(k+1) | 0.91 ps | 0.64 ps | 10 ps |
-| Largest change of the error a cycle, last 20 cycles | 0.27 ps | 0.33 ps | 0.5 ps for lock |
-| Largest error, last 20 cycles | 1.02 ps | 1.57 ps | 24 ps for lock |
-| Dropped first tap-0 edges | 1 | 1 | 1 |
-| Error at the first comparison | 34.1 ps | 34.1 ps | about 30 ps by preset |
-| Power in lock at 4.8 GHz | 3.12 mW | 3.16 mW | 20 mW |
-| Output duty cycle | 50.7% | 50.8% | 48 to 52% (stretch) |
-| vctrl in lock (vlow 0.20 V, vhigh 0.50 V) | 0.383 V | 0.385 V | vlow to vhigh |
-| Band chosen by the window check | 8 | 8 | |
-| Line gain near the preset | 0.96 ns/V | 0.96 ns/V | |
-| CPU time, closed-loop run / whole bench | 1019 s / 1208 s | 986 s / 1170 s | |
+The registers are listed in the next table. They are written on the rising edge of clk_logic and are reset by rst_n only.
 
-The eight output intervals in lock at tt are 105.6, 103.3, 105.1, 103.0, 105.8, 103.5, 106.0 and 101.0 ps. The alternation of about 2.5 ps is the latch's rise and fall delay difference, which also sets the duty cycle. The eighth interval, which the static phase error shifts, is 2 to 5 ps shorter than the others. Its cause is not yet known, and the mismatch bench, which prints the spacing with no mismatch, is not written yet.
+| Address | Name | Bits |
+|---|---|---|
+| 0 | control | [0] enable, [1] override (the code register, window-checked), [2] bypass (the code register with no search or check, for characterisation) |
+| 1 | code | [3:0] band, [5:4] coarse |
+| 2 | lock | [4:0] lock count, reset value 16, values below 4 act as 4 |
+| 3 | status, read only | [0] lock, [1] cal_fail, [2] searching, [3] ref_lost seen (sticky, a write of 1 clears it) |
+| 4 | chosen, read only | [3:0] band, [5:4] coarse |
 
-The lock transient of the same run is shown below (made by `make plots` from the bench's errors.txt with doc/plots/lock_transient.py). vctrl is sampled at each tap-0 edge, while the pump is active, so it carries about 1 mV of ripple.
+## 3. Results
+
+Every figure below names the bench that made it and comes from one of three sources: the schematic (hand-written netlists with estimated wire loads, simulated in ngspice on the kit's BSIM-CMG models), the schematic with every wire load doubled (wire_scale 2), or the C++ loop model fitted to block benches at the same corner. No figure comes from an extracted layout, because no analog block is drawn.
+
+### 3.1 Transistor loop
+
+The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error from the block curves is nearest +30 ps. The run ends 10 logic cycles after out_en. The runs at wire_scale 2 start at the control voltage where the model settles and give the static phase error alone. The figures below are from the loop bench in `signoff run signoff/halm.toml` (schematic, wire_scale 1 and 2).
+
+| Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
+|---|---|---|---|---|---|---|---|
+| Coarse step, band | 2, 5 | 3, 1 | 0, 6 | 3, 8 | 3, 1 | 0, 6 | |
+| locked | 1 | 1 | 1 | | | | 1 |
+| static_phase_ps, tap8(k) - tap0(k+1) | 0.66 | 0.90 | 0.04 | 1.00 | 0.89 | 0.54 | at most 10 |
+| First error (wire 1 at the vmid preset, wire 2 at the model's settled vctrl) | +24.8 ps | +11.6 ps | +5.9 ps | -11.8 ps | -9.5 ps | -14.4 ps | |
+| Logic cycles from pump_en to out_en | 8 | 6 | 6 | | | | |
+| power_mw in lock | 3.42 | 2.60 | 3.81 | | | | at most 20 (tt) |
+| duty_pct | 50.7 | 49.6 | 51.2 | | | | 48 to 52 (stretch) |
+| vctrl in lock | 0.367 V | 0.335 V | 0.374 V | | | | vlow to vhigh |
+| step_error_pct, model against transistors | 13.2 | 46.0 | 89.7 | | | | at most 20 |
+| model_offset_ps, model's first error less the transistors' | 13.1 | 13.0 | 11.4 | | | | |
+| CPU time of the closed-loop run / whole bench (s) | 1041 / 1267 | 905 / 1153 | 949 / 1210 | 809 / 1038 | 746 / 1006 | 837 / 1110 | |
+
+The eight output intervals in lock are 105.6, 103.6, 105.2, 103.1, 106.2, 103.9, 105.9 and 100.0 ps at tt, 102.7, 105.8, 102.8, 105.7, 103.6, 106.1, 104.0 and 102.7 ps at ss, and 107.2, 102.8, 105.9, 101.8, 107.4, 102.8, 105.9 and 99.5 ps at ff. The alternation of 2 to 5 ps is the latch's rise and fall delay difference, which also sets the duty cycle. The eighth interval, which the static phase error shifts, is 2 to 4 ps shorter than the other even intervals at tt and ff although the static phase error is under 1 ps. Its cause is not yet known, and the mismatch bench, which prints the spacing with no mismatch, is not written yet.
+
+The model agrees with the transistors within 20% at tt only. The block curves run 11 to 13 ps slow against the whole line in the loop, so the code chosen for +30 ps gives a first error of only 6 to 12 ps at ss and ff, and the first three transistor comparisons after arm do not follow vctrl. The model is started at the transistors' first error and the offset is printed apart. doc/failures/model_agreement.md gives the two attempts so far, and the row stays on signoff/pending.
+
+The runs at wire_scale 2 start from the model's settled control voltage, which the same offset of the curves puts 9 to 15 ps away from lock, and run 56 reference periods after pump_en. Every run takes longer than the 10 CPU-minutes planned for it (signoff/pending, wire2_cpu).
+
+The lock transient of the tt run is shown below, with the model started at the same first error (made by `make plots` from the bench's errors.txt). vctrl is sampled at each tap-0 edge.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The closed-loop run takes 17 CPU-minutes at tt and at ss, under the 30 minutes at which the specification's two-run fallback would apply, so no fallback is used. At ff the bench stops at the window check before the closed-loop run, as described below.
+### 3.2 Tuning range
 
-At ss and ff the loop does not lock yet. At ss (band 2) the loop drives vctrl from 0.27 V to 0.17 V, below vlow, while tap 8 stays 30 to 58 ps late. At ff no band reaches one reference period at 1.2 GHz: band 15 gives 792 ps at vlow against 833 ps. Both are listed in signoff/pending with the other open items, and doc/failures/ holds a note on each design failure met so far.
+The tuning bench (`tuning`) measures one delay cell between a driving and a load cell on the bias generator, for every coarse step and band at vlow, vmid, vhigh and both rails, and checks the whole line on one band a coarse step. The figures below are from the tuning bench in `signoff run signoff/halm.toml` (schematic, wire_scale 1 and 2).
 
-The block benches in benches/blocks/ give the figures below, at tt unless stated (`make blocks`, run once per block outside CI).
+| Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
+|---|---|---|---|---|---|---|---|
+| fout_low_ghz, 4/Tmax of the slowest code at vlow | 1.486 | 0.866 | 2.724 | 1.486 | 0.867 | 2.721 | at most 3.2 |
+| fout_high_ghz, 4/Tmin of the fastest code at vhigh | 9.738 | 5.815 | 16.72 | 9.663 | 5.772 | 16.62 | at least 4.8 |
+| overlap_min_pct, adjacent bands at vlow and vhigh | 16.17 | 14.32 | 17.06 | 16.33 | 14.58 | 16.16 | at least 5 |
+| window_ratio_max, D(vss)/D(vdd) of any band | 1.355 | 1.384 | 1.323 | 1.355 | 1.384 | 1.324 | at most 1.5 |
+| Least overlap of adjacent coarse steps (%) | 139.5 | 149.9 | 121.6 | 138.1 | 148.2 | 119.9 | |
+| Least delay span of a coarse step over its bands | 3.27 | 3.40 | 3.02 | 3.24 | 3.38 | 3.00 | |
+| Whole line against 8 cells, largest difference (%) | 1.50 | 1.13 | 2.00 | 1.44 | 1.11 | 1.89 | |
+| CPU time (s) | 121 | 151 | 103 | 118 | 154 | 105 | |
 
-| Block figure | Value | Bench |
-|---|---|---|
-| Detector up and dn overlap at zero offset | 33.8 ps (45.3 ps at ss, 25.9 ps at ff) | phase_detector_tb |
-| Offsets at which window flips | +15.5 and -16.5 ps (23.5 ps at ss, 10.5 ps at ff) | phase_detector_tb |
-| Pump pulse cut-off | 99 ps (165 ps at ss, 60 ps at ff) | phase_detector_tb |
-| Pump current at vctrl 0.35 V | 72.1 µA | charge_pump_tb |
-| Up and down mismatch at 0.2, 0.35 and 0.5 V | -1.9, -0.05 and +0.48% | charge_pump_tb |
-| Canceller: dropped edges, tap0-to-ref_pd minus tap8-to-fb_pd | 1, 0.001 ps | first_edge_canceller_tb |
-| Activity detector time-out | 5.45 ns (7.11 ns at ss, 3.96 ns at ff) | activity_detector_tb |
-| Receiver delay, rise and fall | 18.8 and 19.4 ps | reference_receiver_tb |
-| Pulse generator width | 25.8 ps (38.5 ps at ss, 17.9 ps at ff) | edge_combiner_tb |
-| Output driver duty into 20 fF, 1.2 GHz | 50.5% | output_driver_tb |
-| Narrowest pulse, enable swept over an output period | 50.5% of a period | output_driver_tb |
-| ref_lost to clk_out low | 39.4 ps | output_driver_tb |
-| Divider duty at 1.2 GHz | 50.1% | tspc_divider_tb |
+Doubling every wire load moves the range ends by less than 1% and the band overlap by at most 0.9 points, because the wire loads are under 1% of a cell node.
 
-Before the transistor loop, the loop was closed on behavioural stand-ins (`make loop-behavioural`, spice/behavioural/), which locks at tt with a final error of 0.24 ps. Blocks were then swapped in one at a time with `make loop-swap` at tt: the receiver, divider (before its input buffer was added), activity detector, loop capacitor, pulse generators, latch and output driver each closed the loop with a final error under 0.25 ps and exactly one dropped edge. The swap of the detector was started and stopped unfinished, and the canceller, line, bias and pump were not swapped singly, because the behavioural line, bias and pump share a bias code that the transistor blocks do not use. These four were first closed together in the whole transistor loop.
+![Tuning curves](doc/plots/tuning_curves.png)
 
-## 3. Set-up and use
+### 3.3 Loop model and logic
 
-Two commands do all the set-up on a fresh machine of this project's kind, which carries ngspice, the ASAP7 kit in $PDK_ROOT and `signoff`. Each installs the Debian packages it needs on first use.
+The model bench (`model`) measures the blocks at the run's corner (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. The figures below are from the model bench in `signoff run signoff/halm.toml` (model, fitted to the block measurements of the same run).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| false_locks over the grid | 0 | 0 | 0 | 0 |
+| grid_points, least of the three frequencies | 64 | 64 | 64 | at least 64 |
+| lock_time_us, worst from reset release to out_en | 0.524 | 0.524 | 0.639 | at most 1.5 |
+| bandwidth_mhz, worst code and frequency | 20.4 | 17.3 | 21.9 | at most 40 |
+| Loop gain a, least and largest over codes and frequencies | 0.042 to 0.110 | 0.049 to 0.091 | 0.040 to 0.122 | |
+| Model speed (reference cycles per CPU-second) | 1.7 million | 2.6 million | 3.0 million | |
+| CPU time (s) | 316 | 346 | 328 | |
+
+The 64 points at each frequency are every combination of four start voltages of vctrl (0, vdd/3, 2vdd/3 and vdd), the four phases of the divider against the reference, and four starts: a search with the bias lag settled, a search with the lag at the far rail, an override at the code the search would choose, and an override whose window excludes T, which must end in cal_fail. The transistor loop simulates about 0.04 reference cycles a CPU-second, so the model runs some 40 million times faster.
+
+The logic bench (`logic`) closes the Verilated logic around the model with the tt parameters in benches/logic/params_tt.txt, which `make logic-params` generates from the model bench's measurement step. It runs 15 cases and reports no failure: lock at 0.8, 1.0 and 1.2 GHz, no code can reach T (cal_fail, out_en low), window never rises (one retry, then cal_fail), consecutive trials of opposite sign, reference loss with the clock stopped and return at a new phase, an overridden band that fails the window check, a window check that moves one band, a gap between two bands (cal_fail), bypass, loss of lock and relock, stop sequencing (out_en falls first, arm and the code hold two cycles, also checked in every other case), a short ref_lost that restarts the search, and T within 2 ps of D(c, 15, vlow) with a late sampler that reads each way (36 runs lock, none ends in cal_fail). The Icarus reset test reports no unknown output over about 5,000 cycles, including ref_lost rising while clk_logic is stopped. Verilator lint is clean, and Yosys maps the logic with no latch.
+
+### 3.4 Block benches
+
+The block benches in benches/blocks/ give the figures below, run with scripts/ngrun at the corner named (`make blocks CORNER=...`, outside CI).
+
+| Block figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| vlow, vmid, vhigh (V) | 0.252, 0.350, 0.448 | 0.239, 0.333, 0.426 | 0.265, 0.368, 0.470 | bias_generator_start_tb |
+| Level source resistance, vlow, vmid, vhigh (Ω) | 230, 250, 230 | 276, 300, 276 | 184, 200, 184 | bias_generator_start_tb |
+| Bias within 1% after power-up, worst coarse step | 3.2 ns | 4.9 ns | 2.1 ns | bias_generator_start_tb |
+| Bias lag tau_b of vbn, coarse 0 to 3 | 0.66 to 0.80 ns | 1.05 to 1.22 ns | 0.44 to 0.56 ns | bias_generator_start_tb |
+| Pump bias current at vmid, coarse 0 and 3 | 22 and 50 µA | 15 and 32 µA | 36 and 81 µA | bias_generator_tb |
+| Pump compliance at 75 µA, currents within 5% and matched within 2% | 0.143 to 0.560 V | 0.168 to 0.488 V | 0.120 to 0.625 V | charge_pump_tb |
+| Pump net charge a cycle for a +30 ps and a -30 ps error | +2.1, -1.9 fC | +1.9, -1.9 fC | +2.1, -1.9 fC | charge_pump_charge_tb |
+| vctrl error 8 ns after a preset from either rail, 1.2 pF | 0.0006 mV | 0.085 mV | 0.0001 mV | preset_tb |
+| Pump hold leakage, worst over vlow to vhigh | 0.14 nA | 1.37 nA | 0.22 nA | charge_pump_hold_tb |
+| Loop capacitance, band 0 to band 15 | 372 to 970 fF | 450 to 1164 fF | 298 to 776 fF | loop_capacitor_tb |
+| Pulse limit over T/8, T of 833 to 1250 ps | 0.99 to 1.01 | 0.97 to 0.99 | 1.00 to 1.01 | phase_detector_tb |
+| Detector up and dn overlap at zero offset | 38.0 ps | 51.9 ps | 28.8 ps | phase_detector_tb |
+| Window flip, T near 850 and 1250 ps | 14 and 18 ps | 14 and 18 ps | 10 to 14 and 18 ps | model bench detector measurement |
+| Activity detector time-out | 5.45 ns | 7.11 ns | 3.96 ns | activity_detector_tb |
+| Receiver delay, rise and fall | 18.8 and 19.4 ps | | | reference_receiver_tb |
+| Pulse generator width | 25.8 ps | 38.5 ps | 17.9 ps | edge_combiner_tb |
+| Output driver duty into 20 fF, 1.2 GHz | 50.5% | | | output_driver_tb |
+| Narrowest pulse, enable swept over an output period | 50.5% | 49.4% | 50.7% | output_driver_tb |
+| ref_lost to clk_out low | 39.4 ps | | | output_driver_tb |
+| Divider duty at 1.2 GHz | 50.1% | | | tspc_divider_tb |
+
+The window figures come from the model bench's detector measurement, whose offset steps are about 2 ps, after the window clock chain's gate load was halved. The detector block bench measured the pulse limit and overlap before that change, which does not touch them. At ss with wire_scale 2 the window reaches 22.5 ps at T near 1290 ps, above the 20 ps design target and below the 24 ps at which output phases reach 40%. The receiver, pulse generator, latch, output driver and divider figures are from the block benches of the first loop, whose circuits have not changed since.
+
+## 4. Set-up and use
+
+Two commands do all the set-up on a fresh machine of this project's kind, which carries ngspice, the ASAP7 kit in $PDK_ROOT, Verilator, Icarus Verilog and `signoff`. Each installs the Debian packages it needs on first use.
 
 | Command | What it runs |
 |---|---|
-| `make loop` | The main job: the whole transistor loop at the typical corner, through `signoff sim` |
-| `make test` | The tests of the measurement code |
+| `make loop` | The main job: the whole transistor loop with the logic at one corner (`CORNER=tt`), through `signoff sim` |
+| `make test` | Tests of the measurement code, the model's unit tests and the logic lint |
 
-Other targets are `make loop-behavioural` (the loop closed on behavioural stand-ins in spice/behavioural/), `make loop-swap SWAP="block ..."` (the same with the named blocks as transistors), `make blocks CORNER=ss` (every block bench at one corner, outside CI), `make signoff` and `make plots`.
+The other targets are listed in the next table.
 
-## 4. Sign-off
+| Target | What it runs |
+|---|---|
+| `make model` | Builds build/model/halm_model and build/model/halm_logic_bench around the Verilated logic |
+| `make model-test` | The model's unit tests |
+| `make lint`, `make reset-test`, `make synth-check` | Verilator lint, the Icarus reset test and a Yosys synthesis of the logic |
+| `make logic-params` | Regenerates benches/logic/params_tt.txt from the model bench at tt |
+| `make tuning` | The tuning bench at one corner |
+| `make blocks CORNER=ss` | Every block bench at one corner, outside CI |
+| `make plots` | The lock transient and tuning-curve plots from a sign-off run |
+| `make loop-behavioural`, `make loop-swap SWAP="block ..."` | The loop on behavioural stand-ins in spice/behavioural/, with named blocks as transistors |
+| `make signoff` | `signoff run signoff/halm.toml`, as CI runs it |
+
+## 5. Sign-off
 
 `signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Until then `signoff run signoff/halm.toml` ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which CI prints.
 
-CI (`.ci/run`) installs its packages, runs `make test`, runs `signoff run` whole on every configuration in signoff/ and prints signoff/pending. The whole `signoff run` took 20 minutes of wall time on 8 cores (83 CPU-minutes), most of it the six loop runs side by side. A whole `.ci/run` on a clean clone with an empty HOME took 1243 s (21 minutes) on 8 cores and ended SIGNOFF OPEN.
+CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. A whole `.ci/run` on a clean clone with an empty HOME took 1395 s (23 minutes) on 8 cores and 138 CPU-minutes, and ended SIGNOFF OPEN. The six loop runs are the longest part (17 to 21 CPU-minutes each).
