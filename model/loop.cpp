@@ -32,7 +32,9 @@ Loop::Loop(const Params& params)
       codes_[coarse][band] = CodeCurves{&params.curve_points("delay_ps", coarse, band),
                                         &params.curve_points("pulse_limit_ps", coarse, band),
                                         &params.curve_points("window_ps", coarse, band),
-                                        params.value("overlap_ps", coarse, band)};
+                                        params.value("overlap_ps", coarse, band),
+                                        &params.start_points("line_start_pct", coarse, band),
+                                        &params.start_points("tap0_start_ps", coarse, band)};
   }
   for (int band = 0; band < bands; ++band) capacitance_ff_[band] = params.value("c_loop_ff", any_code, band);
 }
@@ -44,6 +46,7 @@ void Loop::start(double vctrl_v, double line_v) {
 
 void Loop::clear() {
   pending_   = false;
+  running_   = 0;
   late_      = false;
   window_    = false;
 }
@@ -56,13 +59,20 @@ Comparison Loop::edge(double time_ps, const Controls& controls, bool ref_lost) {
   have_time_ = true;
   bool open = controls.arm && !ref_lost;
 
+  // The first edges after arm find the line and its bias at rest: each takes the measured excess of its
+  // place, k edges after arm, on its arrival at tap 0 and on its delay from tap 0 to tap 8.
+  auto start = [this](const std::vector<double>* excess) {
+    return running_ < static_cast<long>(excess->size()) ? (*excess)[running_] : 0.0;
+  };
+  double tap0_ps = time_ps + (open ? start(code.entry) : 0);
+
   // comparison at tap 0 of this edge
   Comparison result;
   double charge_ac = 0;
   if (open && pending_) {
     result = entry_;
     result.made     = true;
-    result.error_ps = tap8_ps_ - time_ps;
+    result.error_ps = tap8_ps_ - tap0_ps;
     last_error_     = result.error_ps;
 
     double error    = result.error_ps;
@@ -101,9 +111,10 @@ Comparison Loop::edge(double time_ps, const Controls& controls, bool ref_lost) {
   if (!open) {
     clear();
   } else {
-    // the first edge after arm rises enters the line, and the detector compares from the next
+    // the first edge after arm enters the line, and the detector compares from the next
+    tap8_ps_   = tap0_ps + at(code.delay, line_) * (1 + start(code.start) / 100);
     pending_   = true;
-    tap8_ps_   = time_ps + at(code.delay, line_);
+    ++running_;
     entry_     = Comparison{false, 0, vctrl_, line_};
   }
   return result;

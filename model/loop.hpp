@@ -62,6 +62,8 @@ class Loop {
     const std::vector<double>* limit;
     const std::vector<double>* window;
     double overlap;
+    const std::vector<double>* start;  // excess line delay of the k-th edge after arm, percent
+    const std::vector<double>* entry;  // excess arrival at tap 0 of the k-th edge after arm, ps
   };
 
   const std::vector<double>* grid_;
@@ -77,6 +79,7 @@ class Loop {
   double last_time_  = 0;
   bool   have_time_  = false;
   bool   pending_    = false;
+  long   running_    = 0;      // edges that entered the line since arm
   double tap8_ps_    = 0;
   Comparison entry_;
   bool   late_       = false;

@@ -63,7 +63,8 @@ std::string good_file(double tau_b_ps = 1e-3, double limit_ps = 1e6, double leak
        << "curve iup_ua * * 50 50 50\ncurve idn_ua * * 50 50 50\n"
        << "curve leak_na * * " << leak_na << " " << leak_na << " " << leak_na << "\n"
        << "curve pulse_limit_ps * * " << limit_ps << " " << limit_ps << " " << limit_ps << "\n"
-       << "curve window_ps * * 15 15 15\n";
+       << "curve window_ps * * 15 15 15\n"
+       << "start line_start_pct * * 0\nstart tap0_start_ps * * 0\n";
   return text.str();
 }
 
@@ -108,6 +109,15 @@ void test_reader() {
   check(rejects(replace(good, "value c_loop_ff * *", "value c_loop_ff * 16"), "beyond 15"), "band out of range");
   check(rejects(replace(good, "value vdd * * 0.7", "value vdd * 0.7"), "NAME C B NUMBER"), "short value line");
   check(rejects(replace(good, "value c_loop_ff", "value c_loop_pf"), "unknown value"), "unknown name");
+  check(rejects(replace(good, "start line_start_pct * * 0\n", ""), "no start line_start_pct"), "missing start");
+  check(rejects(replace(good, "start line_start_pct * * 0", "start line_start_pct * *"), "one number an edge"),
+        "start with no numbers");
+  check(rejects(replace(good, "start line_start_pct * * 0", "start line_start_pct * * 0 O.5"), "not a number"),
+        "garbled start number");
+  check(rejects(replace(good, "start line_start_pct * * 0", "start line_start_pct * * -100"), "above -100%"),
+        "a start that stops the line");
+  check(rejects(replace(good, "start line_start_pct", "start line_start_ps"), "unknown start"), "unknown start");
+  check(rejects(replace(good, "start tap0_start_ps * * 0\n", ""), "no start tap0_start_ps"), "missing tap 0 start");
 
   bool thrown = false;
   try {
@@ -127,7 +137,29 @@ void test_interpolation() {
   check_near(interpolate(volts, delay, -0.1), 1000, 1e-9, "held below the grid");
   check_near(interpolate(volts, delay, 0.9), 300, 1e-9, "held above the grid");
   Params params = Params::parse(good_file());
-  check_near(params.curve_slope("delay_ps", 0, 0, 0.5), -1000, 1e-9, "slope of a segment");
+  check_near(params.curve_slope("delay_ps", 0, 0, 0.5), -1000, 1e-9, "slope of a straight curve");
+
+  // a bent curve, 1/v: the cubic follows it closer than the chord, keeps each segment inside its end
+  // values, and its slope is the derivative of what it returns
+  std::vector<double> grid = {0.2, 0.3, 0.4, 0.5, 0.6};
+  std::vector<double> bent;
+  for (double v : grid) bent.push_back(100 / v);
+  double exact = 100 / 0.33, chord = 100 / 0.3 + 0.3 * (100 / 0.4 - 100 / 0.3);
+  double cubic = interpolate(grid, bent, 0.33);
+  check(std::fabs(cubic - exact) < 0.25 * std::fabs(chord - exact), "cubic nearer the bent curve than the chord");
+  check(cubic < 100 / 0.3 && cubic > 100 / 0.4, "cubic inside the segment's end values");
+  double step = 1e-6;
+  double numeric = (interpolate(grid, bent, 0.33 + step) - interpolate(grid, bent, 0.33 - step)) / (2 * step);
+  check_near(interpolate_slope(grid, bent, 0.33), numeric, 1e-3 * std::fabs(numeric), "slope of the cubic");
+  check(interpolate_slope(grid, bent, 0.33) < 0, "slope of a falling curve is negative");
+  check_near(interpolate(grid, bent, 0.4), 250, 1e-9, "cubic passes the grid points");
+
+  // a step in the data gives no overshoot on either side
+  std::vector<double> stepped = {0, 0, 1, 1, 1};
+  for (double v = 0.2; v <= 0.6; v += 0.01) {
+    double value = interpolate(grid, stepped, v);
+    check(value >= -1e-12 && value <= 1 + 1e-12, "no overshoot at " + std::to_string(v));
+  }
 }
 
 void test_pulses() {
@@ -185,6 +217,49 @@ void test_canceller() {
   Comparison second = loop.edge(2000, controls, false);
   check(second.made && std::fabs(second.error_ps - (850 - 1000)) < 1e-9, "tap 8 of edge k against tap 0 of k+1");
   check(!loop.edge(3000, controls, true).made && !loop.late(), "ref_lost clears the detector");
+}
+
+// The first edges after arm take the start excess of their place, later edges none; a new arm
+// starts the count again.
+void test_line_start() {
+  std::string text = replace(good_file(), "start line_start_pct * * 0", "start line_start_pct * * 2 -1");
+  Params params = Params::parse(text);
+  Loop loop(params);
+  Controls controls;
+  controls.arm = true;
+  loop.start(0.35, 0.35);
+  const double period = 1000, line = 850;
+  std::vector<double> errors;
+  for (int edge = 0; errors.size() < 3; ++edge) {
+    Comparison comparison = loop.edge(edge * period, controls, false);
+    if (comparison.made) errors.push_back(comparison.error_ps);
+  }
+  check_near(errors[0], line * 1.02 - period, 1e-9, "first edge 2% slow");
+  check_near(errors[1], line * 0.99 - period, 1e-9, "second edge 1% fast");
+  check_near(errors[2], line - period, 1e-9, "third edge at the running delay");
+
+  controls.arm = false;
+  loop.edge(3 * period + 10000, controls, false);
+  controls.arm = true;
+  loop.edge(4 * period + 10000, controls, false);
+  Comparison again = loop.edge(5 * period + 10000, controls, false);
+  check(again.made && std::fabs(again.error_ps - (line * 1.02 - period)) < 1e-9, "a new arm starts again");
+
+  // tap 0 of the first edge 3 ps late, of the second 1 ps: the first comparison reads 2 ps late
+  Params entry = Params::parse(replace(good_file(), "start tap0_start_ps * * 0", "start tap0_start_ps * * 3 1"));
+  Loop entering(entry);
+  entering.start(0.35, 0.35);
+  entering.edge(0, controls, false);
+  check_near(entering.edge(period, controls, false).error_ps, line + 3 - 1 - period, 1e-9,
+             "first comparison: tap 8 of edge 0 against tap 0 of edge 1, both late");
+  check_near(entering.edge(2 * period, controls, false).error_ps, line + 1 - period, 1e-9,
+             "second comparison: only edge 1 late");
+
+  Params plain = Params::parse(good_file());
+  Loop steady(plain);
+  steady.start(0.35, 0.35);
+  steady.edge(0, controls, false);
+  check_near(steady.edge(period, controls, false).error_ps, line - period, 1e-9, "no start excess");
 }
 
 void test_leak_and_lag() {
@@ -250,6 +325,7 @@ int main() {
   test_pulses();
   test_constant_gain();
   test_canceller();
+  test_line_start();
   test_leak_and_lag();
   test_codes();
   test_extremes();

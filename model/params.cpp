@@ -33,6 +33,11 @@ const std::map<std::string, Scope> curve_names = {
     {"pulse_limit_ps", Scope::per_code}, {"window_ps", Scope::per_code},
 };
 
+// per-edge sequences after arm: one number an edge, first edge first, zero beyond the last
+const std::map<std::string, Scope> start_names = {
+    {"line_start_pct", Scope::per_code}, {"tap0_start_ps", Scope::per_code},
+};
+
 double parse_number(const std::string& word, const std::string& where) {
   const char* begin = word.c_str();
   char* end = nullptr;
@@ -82,12 +87,58 @@ std::string code_text(int code) { return code == any_code ? "*" : std::to_string
 // ----------------------------------------------------------------------------
 // interpolation
 // ----------------------------------------------------------------------------
+// Monotone piecewise-cubic (Fritsch-Carlson, with the weighted harmonic mean of Fritsch and Butland):
+// the curves are smooth and bent, and a straight chord between grid points some 50 mV apart reads the
+// line's gain up to a fifth low near vmid. The cubic keeps every segment between its end values.
+namespace {
+
+double chord(const std::vector<double>& x, const std::vector<double>& y, size_t k) {
+  return (y[k + 1] - y[k]) / (x[k + 1] - x[k]);
+}
+
+// slope of the cubic at grid point k
+double knot_slope(const std::vector<double>& x, const std::vector<double>& y, size_t k) {
+  size_t last = x.size() - 1;
+  if (last == 1) return chord(x, y, 0);
+  if (k == 0 || k == last) {
+    size_t a = k == 0 ? 0 : last - 1, b = k == 0 ? 1 : last - 2;  // the end chord and the one beside it
+    double ha = x[a + 1] - x[a], hb = x[b + 1] - x[b];
+    double da = chord(x, y, a), db = chord(x, y, b);
+    double slope = ((2 * ha + hb) * da - ha * db) / (ha + hb);
+    if (slope * da <= 0) return 0;
+    if (da * db < 0 && std::fabs(slope) > 3 * std::fabs(da)) return 3 * da;
+    return slope;
+  }
+  double before = chord(x, y, k - 1), after = chord(x, y, k);
+  if (before * after <= 0) return 0;
+  double h0 = x[k] - x[k - 1], h1 = x[k + 1] - x[k];
+  double w0 = 2 * h1 + h0, w1 = h1 + 2 * h0;
+  return (w0 + w1) / (w0 / before + w1 / after);
+}
+
+size_t segment(const std::vector<double>& x, double at) {
+  size_t upper = std::upper_bound(x.begin(), x.end(), at) - x.begin();
+  return std::clamp<size_t>(upper, 1, x.size() - 1) - 1;
+}
+
+}  // namespace
+
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at) {
   if (at <= x.front()) return y.front();
   if (at >= x.back()) return y.back();
-  auto upper = std::upper_bound(x.begin(), x.end(), at) - x.begin();
-  double share = (at - x[upper - 1]) / (x[upper] - x[upper - 1]);
-  return y[upper - 1] + share * (y[upper] - y[upper - 1]);
+  size_t k = segment(x, at);
+  double h = x[k + 1] - x[k], t = (at - x[k]) / h;
+  double h00 = (1 + 2 * t) * (1 - t) * (1 - t), h10 = t * (1 - t) * (1 - t);
+  double h01 = t * t * (3 - 2 * t), h11 = t * t * (t - 1);
+  return h00 * y[k] + h10 * h * knot_slope(x, y, k) + h01 * y[k + 1] + h11 * h * knot_slope(x, y, k + 1);
+}
+
+double interpolate_slope(const std::vector<double>& x, const std::vector<double>& y, double at) {
+  if (at < x.front() || at > x.back()) return 0;
+  size_t k = segment(x, at);
+  double h = x[k + 1] - x[k], t = (at - x[k]) / h;
+  double d00 = 6 * t * t - 6 * t, d10 = 3 * t * t - 4 * t + 1, d01 = -d00, d11 = 3 * t * t - 2 * t;
+  return (d00 * y[k] + d01 * y[k + 1]) / h + d10 * knot_slope(x, y, k) + d11 * knot_slope(x, y, k + 1);
 }
 
 // ----------------------------------------------------------------------------
@@ -142,15 +193,20 @@ Params Params::parse(const std::string& text, const std::string& source) {
       if (params.values_.count(key)) throw ParamError(where + ": " + words[1] + " given twice for one code");
       params.values_[key] = parse_number(words[4], where);
 
-    } else if (kind == "curve") {
-      if (words.size() < 5) throw ParamError(where + ": curve takes NAME C B and its points");
-      if (!curve_names.count(words[1])) throw ParamError(where + ": unknown curve '" + words[1] + "'");
+    } else if (kind == "curve" || kind == "start") {
+      bool curve = kind == "curve";
+      const auto& names = curve ? curve_names : start_names;
+      auto& records = curve ? params.curves_ : params.starts_;
+      if (words.size() < 5)
+        throw ParamError(where + ": " + kind + " takes NAME C B and " +
+                         (curve ? "its points" : "one number an edge or more"));
+      if (!names.count(words[1])) throw ParamError(where + ": unknown " + kind + " '" + words[1] + "'");
       Key key{words[1], parse_code(words[2], coarse_steps, where), parse_code(words[3], bands, where)};
-      if (params.curves_.count(key)) throw ParamError(where + ": " + words[1] + " given twice for one code");
+      if (records.count(key)) throw ParamError(where + ": " + words[1] + " given twice for one code");
       std::vector<double> points;
       for (size_t index = 4; index < words.size(); ++index) points.push_back(parse_number(words[index], where));
-      params.curves_[key] = points;
-      curve_lines.emplace_back(key, number);
+      records[key] = points;
+      if (curve) curve_lines.emplace_back(key, number);
 
     } else {
       throw ParamError(where + ": unknown record '" + kind + "'");
@@ -170,16 +226,20 @@ Params Params::parse(const std::string& text, const std::string& source) {
 }
 
 void Params::check_complete(const std::string& source) const {
-  for (const auto& [name, scope] : value_names)
-    for (auto [coarse, band] : codes_of(scope))
-      if (find_record(values_, name, coarse, band) == values_.end())
-        throw ParamError(source + ": no value " + name + " for coarse " + code_text(coarse) + " band " +
-                         code_text(band));
-  for (const auto& [name, scope] : curve_names)
-    for (auto [coarse, band] : codes_of(scope))
-      if (find_record(curves_, name, coarse, band) == curves_.end())
-        throw ParamError(source + ": no curve " + name + " for coarse " + code_text(coarse) + " band " +
-                         code_text(band));
+  auto require = [&](const auto& names, const auto& records, const std::string& kind) {
+    for (const auto& [name, scope] : names)
+      for (auto [coarse, band] : codes_of(scope))
+        if (find_record(records, name, coarse, band) == records.end())
+          throw ParamError(source + ": no " + kind + " " + name + " for coarse " + code_text(coarse) + " band " +
+                           code_text(band));
+  };
+  require(value_names, values_, "value");
+  require(curve_names, curves_, "curve");
+  require(start_names, starts_, "start");
+  for (const auto& [key, points] : starts_)
+    for (double point : points)
+      if (std::get<0>(key) == "line_start_pct" && !(point > -100))
+        throw ParamError(source + ": " + std::get<0>(key) + " must stay above -100%");
 
   double vdd = value("vdd");
   if (!(vdd > 0 && value("vlow") > 0 && value("vlow") < value("vmid") && value("vmid") < value("vhigh") &&
@@ -207,15 +267,19 @@ const std::vector<double>& Params::curve_points(const std::string& name, int coa
   return found->second;
 }
 
+const std::vector<double>& Params::start_points(const std::string& name, int coarse, int band) const {
+  auto found = find_record(starts_, name, coarse, band);
+  if (found == starts_.end())
+    throw ParamError("no start " + name + " for coarse " + code_text(coarse) + " band " + code_text(band));
+  return found->second;
+}
+
 double Params::curve(const std::string& name, int coarse, int band, double volts) const {
   return interpolate(grid_, curve_points(name, coarse, band), volts);
 }
 
 double Params::curve_slope(const std::string& name, int coarse, int band, double volts) const {
-  const auto& points = curve_points(name, coarse, band);
-  size_t upper = std::upper_bound(grid_.begin(), grid_.end(), volts) - grid_.begin();
-  upper = std::clamp<size_t>(upper, 1, grid_.size() - 1);
-  return (points[upper] - points[upper - 1]) / (grid_[upper] - grid_[upper - 1]);
+  return interpolate_slope(grid_, curve_points(name, coarse, band), volts);
 }
 
 void Params::set_constant_curve(const std::string& name, double level) {

@@ -31,6 +31,7 @@ class Params {
   double curve_slope(const std::string& name, int coarse, int band, double volts) const;
 
   const std::vector<double>& curve_points(const std::string& name, int coarse, int band) const;
+  const std::vector<double>& start_points(const std::string& name, int coarse, int band) const;
   const std::vector<double>& grid() const { return grid_; }
   const std::string& corner() const { return corner_; }
 
@@ -59,9 +60,11 @@ class Params {
   std::vector<double> grid_;
   std::map<Key, double> values_;
   std::map<Key, std::vector<double>> curves_;
+  std::map<Key, std::vector<double>> starts_;
 };
 
-// piecewise-linear interpolation, held flat beyond the ends
+// monotone piecewise-cubic interpolation, held flat beyond the ends, and its slope
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
+double interpolate_slope(const std::vector<double>& x, const std::vector<double>& y, double at);
 
 }  // namespace halm

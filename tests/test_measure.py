@@ -586,3 +586,52 @@ def test_vctrl_for_a_delay_takes_the_segment_nearest_the_start():
               "values": {}}
     assert measure.vctrl_for_delay(params, 0, 6, 850 * PS, 0.1) == pytest.approx(0.1, abs=1e-9)
     assert measure.vctrl_for_delay(params, 0, 6, 850 * PS, 0.5) == pytest.approx(0.5, abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# running line
+# ----------------------------------------------------------------------------
+def started_line(settled, excess, count=12):
+    delays = np.full(count, settled)
+    delays[:len(excess)] *= 1 + np.asarray(excess) / 100
+    return delays
+
+
+def test_line_start_gives_the_running_delay_and_each_start_excess():
+    settled, excess = measure.line_start(started_line(840 * PS, [0.6, 0.2, 0.4, 0.3]))
+    assert settled == pytest.approx(840 * PS, rel=1e-9)
+    assert excess[:5] == pytest.approx([0.6, 0.2, 0.4, 0.3, 0.0], abs=1e-9)
+    assert len(excess) == 10
+
+
+def test_line_start_keeps_the_sign_of_a_fast_first_edge():
+    settled, excess = measure.line_start(started_line(1300 * PS, [-1.2, -0.3]))
+    assert excess[:2] == pytest.approx([-1.2, -0.3], abs=1e-9)
+    assert settled == pytest.approx(1300 * PS, rel=1e-9)
+
+
+def test_line_start_of_a_line_still_moving_is_an_error():
+    delays = started_line(840 * PS, [])
+    delays[-3:] = [842 * PS, 841 * PS, 840 * PS]
+    with pytest.raises(MeasureError):
+        measure.line_start(delays)
+
+
+@pytest.mark.parametrize("delays", [[840e-12] * 5, [840e-12] * 5 + [float("nan")], [840e-12] * 5 + [-1e-12], [[840e-12] * 6]])
+def test_line_start_rejects_short_or_damaged_delays(delays):
+    with pytest.raises(MeasureError):
+        measure.line_start(delays)
+
+
+def test_start_records_are_read(tmp_path):
+    text = (CASES / "loop_params.txt").read_text() + "start line_start_pct 1 5 0.5 -0.25\n"
+    (tmp_path / "params.txt").write_text(text)
+    params = measure.read_params(tmp_path / "params.txt")
+    assert params["starts"][("line_start_pct", "1", "5")] == pytest.approx([0.5, -0.25])
+
+
+def test_a_garbled_start_record_is_an_error(tmp_path):
+    text = (CASES / "loop_params.txt").read_text() + "start line_start_pct 1 5 0.5 -O.25\n"
+    (tmp_path / "params.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_params(tmp_path / "params.txt")

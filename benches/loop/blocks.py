@@ -27,6 +27,8 @@ LINE_STEP       = 10e-12    # largest step of the line transients, 0.2 ps from a
 LINE_START      = 20e-12    # source edge into the driving cells
 CELLS_IN_LINE   = 8
 CHECK_BAND      = 8         # band of the whole-line check
+RUNNING_EDGES   = 14        # edges through the running line; its start settles within about ten
+RUNNING_STEP    = 2e-12     # largest step of the running line, as in the loop deck: a 10 ps step reads it 3 ps slow
 DETECTOR_GHZ    = (1.2, 0.8)  # the detector is measured on the codes the search picks at these references
 DETECTOR_STEP   = 2e-12
 DETECTOR_EDGE   = 20e-12    # corners on whole picoseconds, as breakpoints a fraction of a step apart stall the run
@@ -283,9 +285,9 @@ def code_text(code):
     return "*" if code is None else str(code)
 
 
-def write_file(path, comments, corner, grid, values, curves):
-    """Writes the model parameter file: values are (name, C, B, number), curves (name, C, B, list);
-    C and B are codes or None for '*'."""
+def write_file(path, comments, corner, grid, values, curves, starts=()):
+    """Writes the model parameter file: values are (name, C, B, number), curves (name, C, B, list), starts
+    (name, C, B, list of one number an edge); C and B are codes or None for '*'."""
     grid = np.asarray(grid, float)
     if grid.size < 2 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
         raise BlockError("the control-voltage grid must hold two or more increasing values")
@@ -306,6 +308,12 @@ def write_file(path, comments, corner, grid, values, curves):
             raise BlockError(f"curve {name} {code_text(coarse)} {code_text(band)} holds a value that is not a number")
         lines.append(f"curve {name:<15} {code_text(coarse):>2} {code_text(band):>2} "
                      + " ".join(f"{number:.6g}" for number in numbers))
+    for name, coarse, band, numbers in starts:
+        numbers = np.asarray(numbers, float)
+        if numbers.ndim != 1 or numbers.size < 1 or not np.all(np.isfinite(numbers)):
+            raise BlockError(f"start {name} {code_text(coarse)} {code_text(band)} needs one finite number an edge")
+        lines.append(f"start {name:<15} {code_text(coarse):>2} {code_text(band):>2} "
+                     + " ".join(f"{number:.5g}" for number in numbers))
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 
@@ -317,7 +325,7 @@ def read_params(path):
         text = Path(path).read_text()
     except OSError as error:
         raise BlockError(f"no parameter file: {error}") from None
-    records = {"corner": None, "grid": None, "value": {}, "curve": {}}
+    records = {"corner": None, "grid": None, "value": {}, "curve": {}, "start": {}, "comments": []}
 
     def code(word, number):
         if word == "*":
@@ -328,6 +336,8 @@ def read_params(path):
 
     for number, line in enumerate(text.split("\n"), start=1):
         words = line.split()
+        if words and words[0].startswith("#"):
+            records["comments"].append(line.lstrip("#").strip())
         if not words or words[0].startswith("#"):
             continue
         try:
@@ -337,8 +347,8 @@ def read_params(path):
                 records["grid"] = np.array([float(word) for word in words[1:]])
             elif words[0] == "value" and len(words) == 5:
                 records["value"][(words[1], code(words[2], number), code(words[3], number))] = float(words[4])
-            elif words[0] == "curve" and len(words) > 4:
-                records["curve"][(words[1], code(words[2], number), code(words[3], number))] = \
+            elif words[0] in ("curve", "start") and len(words) > 4:
+                records[words[0]][(words[1], code(words[2], number), code(words[3], number))] = \
                     np.array([float(word) for word in words[4:]])
             else:
                 raise BlockError(f"{path}:{number}: unreadable record '{line[:60]}'")
@@ -352,7 +362,8 @@ def read_params(path):
     for key, numbers in records["curve"].items():
         if numbers.shape != grid.shape:
             raise BlockError(f"{path}: curve {' '.join(map(str, key))} holds {numbers.size} points, the grid {grid.size}")
-    every = list(records["value"].values()) + [x for numbers in records["curve"].values() for x in numbers]
+    every = list(records["value"].values()) + [x for kind in ("curve", "start") for numbers in records[kind].values()
+                                               for x in numbers]
     if not all(math.isfinite(x) for x in every):
         raise BlockError(f"{path}: a value is not finite")
     return records
@@ -503,6 +514,56 @@ def line_check(runner, grid, delays, levels):
               f"8 cells {expected * 1e12:.1f} ps, disagreement {disagreement:+.2f}%")
     print(f"line check: 4 whole-line transients with the bias generator, cpu {sum(r[2] for r in results):.1f} s")
     return worst_pct
+
+
+def running_line(runner, coarse, band, vctrl, period):
+    """Whole line with its own bias generator, started at one edge a period as the canceller starts it at arm:
+    the delays of each edge from tap 0 to tap 8 and from line_in to tap 0, first edge first."""
+    vdd = runner.vdd
+    first, second = bits(coarse, 2)
+    switches = " ".join(bits(band))
+    high = period / 2 - EDGE
+    body = [f"vsupply vdd 0 {vdd}", f"vcontrol vctrl 0 {vctrl:.6f}",
+            f"xbias vctrl vdd {first} {second} vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator",
+            f"vsource source 0 pulse(0 {vdd} {LINE_START:.4g} {EDGE:.4g} {EDGE:.4g} {high:.6g} {period:.6g})",
+            f"rsource source line_in {SOURCE_OHMS}",
+            "cw_line_in line_in 0 {1.0f*cap_scale*wire_scale}",
+            "cw_vbn vbn 0 {2.0f*cap_scale*wire_scale}", "cw_vbp vbp 0 {2.0f*cap_scale*wire_scale}",
+            f"xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp {switches} vdd 0 delay_line"]
+    body += [tap_loads(f"tap{tap}").strip() for tap in range(9)]
+    for k in range(1, RUNNING_EDGES + 1):
+        body += [f".meas tran line{k} trig v(tap0) val={vdd / 2} rise={k} targ v(tap8) val={vdd / 2} rise={k}",
+                 f".meas tran input{k} trig v(line_in) val={vdd / 2} rise={k} targ v(tap0) val={vdd / 2} rise={k}"]
+    body += [".option method=trap",
+             f".tran 1p {LINE_START + (RUNNING_EDGES + 1.5) * period:.4g} 0 {RUNNING_STEP:.3g}"]
+    text, cpu = runner.run(f"running_line_c{coarse}_b{band}", "\n".join(body), levels=["spice/delay_line.sp"])
+    found = figures(text, [f"{kind}{k}" for kind in ("line", "input") for k in range(1, RUNNING_EDGES + 1)])
+    line = [found[f"line{k}"] for k in range(1, RUNNING_EDGES + 1)]
+    entry = [found[f"input{k}"] for k in range(1, RUNNING_EDGES + 1)]
+    print(f"running line: coarse {coarse}, band {band}, vctrl {vctrl:.4f} V, {RUNNING_EDGES} edges at "
+          f"{period * 1e12:.1f} ps, tap 0 to tap 8: " + " ".join(f"{delay * 1e12:.1f}" for delay in line)
+          + " ps; line_in to tap 0: " + " ".join(f"{delay * 1e12:.2f}" for delay in entry) + f" ps; cpu {cpu:.1f} s")
+    return line, entry
+
+
+def put_running_code(path, coarse, band, ratio, excess, entry, note):
+    """Rewrites a parameter file with the delay curve of one code scaled to the running line, and that code's
+    start after arm: the excess of the line delay (percent) and of the arrival at tap 0 (ps), edge by edge."""
+    records = read_params(path)
+    key = ("delay_ps", coarse, band)
+    if key not in records["curve"]:
+        raise BlockError(f"{path}: no delay_ps curve of coarse {coarse} band {band}")
+    if not (0.5 < ratio < 2):
+        raise BlockError(f"running-line ratio {ratio} is not near 1")
+    def code(word):
+        return None if word == "*" else word
+    values = [(name, code(c), code(b), x) for (name, c, b), x in records["value"].items()]
+    curves = [(name, code(c), code(b), numbers * (ratio if (name, c, b) == key else 1))
+              for (name, c, b), numbers in records["curve"].items()]
+    starts = [(name, code(c), code(b), numbers) for (name, c, b), numbers in records["start"].items()
+              if (c, b) != (coarse, band)]
+    starts += [("line_start_pct", coarse, band, excess), ("tap0_start_ps", coarse, band, entry)]
+    write_file(path, records["comments"] + [note], records["corner"], records["grid"], values, curves, starts)
 
 
 # ----------------------------------------------------------------------------
@@ -915,6 +976,7 @@ def write_params(env, folder, needs="model", path=None, command=None):
     for coarse in COARSE_STEPS:
         curves += [("iup_ua", coarse, None, pump[coarse][0] * 1e6), ("idn_ua", coarse, None, pump[coarse][1] * 1e6)]
     curves.append(("leak_na", None, None, leak * 1e9))
+    starts = [("line_start_pct", None, None, [0.0]), ("tap0_start_ps", None, None, [0.0])]
     for coarse in COARSE_STEPS:
         curves += [("pulse_limit_ps", coarse, band, found["limit"][(coarse, band)] * 1e12) for band in BANDS]
     for coarse in COARSE_STEPS:
@@ -928,8 +990,10 @@ def write_params(env, folder, needs="model", path=None, command=None):
                 "pulse_limit_ps and window_ps are measured at vmid on the codes the search picks at "
                 f"{' and '.join(map(str, DETECTOR_GHZ))} GHz; other codes follow their cell delay",
                 "pulse_limit_ps is the cell delay times the measured limit ratio, window_ps is held over the grid",
-                "c_loop_ff includes the pump, the bias generator input and the vctrl wire"]
+                "c_loop_ff includes the pump, the bias generator input and the vctrl wire",
+                "line_start_pct and tap0_start_ps, the excess delays of the first edges after arm, are not measured "
+                "here and are 0"]
     target = Path(path) if path else folder / "params.txt"
-    write_file(target, comments, env["SIGNOFF_CORNER"], grid, values, curves)
+    write_file(target, comments, env["SIGNOFF_CORNER"], grid, values, curves, starts)
     print(f"parameter file: {target}, block measurements cpu {runner.cpu_s:.1f} s")
     return target

@@ -26,7 +26,7 @@ REF_GHZ         = 1.2      # reference frequency of this bench
 PRESET_TARGET   = 30e-12   # first error D(c, b, vmid) - T sought when the code is chosen
 LOCK_COUNT      = 4        # shortest lock count of the logic
 AFTER_CYCLES    = 10       # logic cycles run after out_en, wire_scale 1
-WIRE2_PERIODS   = 56       # reference periods run after pump_en, wire_scale 2
+WIRE2_PERIODS   = 40       # reference periods run after pump_en, wire_scale 2
 STOP_PERIODS    = 150      # reference periods at which a run that never raises out_en ends
 STOP_WIRE2      = 100
 MAX_STEP        = 2e-12    # edges move under 0.1 ps against a 1 ps step at tt
@@ -34,6 +34,7 @@ LOCK_MARGIN     = 2        # reference periods after out_en before the lock wind
 SETTLE_COUNT    = 10       # comparisons judged for a settled error
 SETTLE_BOUND    = 2e-12    # the step comparison runs until the transistor error stays within this
 MODEL_SETTLE    = 200      # model comparisons that find the settled vctrl for wire_scale 2
+RUNNING_TRIES   = 3        # running-line measurements while the code is chosen
 
 NAMES = ["tap0", "tap8", "ref_pd", "fb_pd", "clk_out", "vctrl", "vlow", "vmid", "vhigh", "clk_logic", "late",
          "window", "ref_lost", "preset_mid", "pump_en", "arm", "out_en", "supply"]
@@ -227,27 +228,60 @@ def static_phase(run):
     return figures
 
 
-def agreement(params, params_path, coarse, band, period, run, figures):
-    """The model on the transistors' step, started where its own curve gives the transistors' first error.
-
-    The block curves and the whole line in the loop differ by a few picoseconds at vmid, an offset of the
-    curves and not of the response, so the model starts from the run's first error rather than from the
-    preset voltage. That offset is printed as model_offset_ps.
-    """
+def agreement(params_path, coarse, band, run, figures):
+    """The model on the transistors' step, both started at the logic's vmid preset on the same code."""
     errors = run["errors"]
-    preset_errors, _ = model_step(params_path, coarse, band, run["vctrl_start"], 1)
-    figures["model_offset_ps"] = (preset_errors[0] - errors[0]) * 1e12
-    matched = measure.vctrl_for_delay(params, coarse, band, period + errors[0], run["vctrl_start"])
-    model_errors, _ = model_step(params_path, coarse, band, matched, len(errors) + 5)
+    model_errors, _ = model_step(params_path, coarse, band, run["vctrl_start"], len(errors) + 5)
+    figures["model_offset_ps"] = (model_errors[0] - errors[0]) * 1e12
     try:
         figures["step_error_pct"], compared = measure.step_error_pct(errors, model_errors, SETTLE_BOUND)
     except measure.MeasureError as error:
         print(f"step_error_pct not given: {error}")
         return model_errors
-    print(f"model started at {matched:.4f} V, where its curve gives the transistors' first error of "
-          f"{errors[0] * 1e12:+.2f} ps (at the preset {run['vctrl_start']:.4f} V it gives {preset_errors[0] * 1e12:+.2f} ps); "
-          f"agreement over {compared} comparisons")
+    print(f"model started at {run['vctrl_start']:.4f} V, the transistors' vctrl at the first comparison: first "
+          f"error {model_errors[0] * 1e12:+.2f} ps against {errors[0] * 1e12:+.2f} ps; agreement over {compared} "
+          f"comparisons")
     return model_errors
+
+
+def running_code(blocks, env, folder, params, params_path, period):
+    """The code of the step, chosen on the running line. The block curves come from single edges through
+    cells on a quiet bias; the line that runs at one edge a period loads its bias generator and its idle band
+    capacitors settle, so it runs a little faster or slower than the curves say, and its first edges after arm
+    differ again. The whole line is run at vmid on the code the curves pick, the curves of that coarse step
+    are scaled by what it shows, and the pick is made again, up to RUNNING_TRIES runs. The chosen code's
+    curve and start excess go into the parameter file."""
+    vmid = measure.param_value(params, "vmid")
+    runner = blocks.Runner(env, folder)
+    measured = {}
+    for _ in range(RUNNING_TRIES):
+        scaled = {**params, "curves": dict(params["curves"])}
+        for (name, c, b), points in params["curves"].items():
+            if name != "delay_ps":
+                continue
+            ratios = [m[0] for (mc, _), m in measured.items() if str(mc) == c]
+            exact = measured.get((int(c), int(b))) if c != "*" and b != "*" else None
+            if exact:
+                scaled["curves"][(name, c, b)] = points * exact[0]
+            elif ratios:
+                scaled["curves"][(name, c, b)] = points * ratios[-1]
+        coarse, band, _ = measure.choose_code(scaled, period, PRESET_TARGET)
+        if (coarse, band) in measured:
+            break
+        line, entry = blocks.running_line(runner, coarse, band, vmid, period)
+        settled, excess = measure.line_start(line)
+        entered, entry_pct = measure.line_start(entry)
+        arrival = [entered * pct / 100 * 1e12 for pct in entry_pct]
+        measured[(coarse, band)] = (settled / measure.line_delay(params, coarse, band, vmid), excess, arrival)
+    ratio, excess, arrival = measured[(coarse, band)]
+    blocks.put_running_code(params_path, coarse, band, ratio, excess, arrival,
+                            f"delay_ps of coarse {coarse} band {band} is scaled by {ratio:.5f} to the whole line "
+                            f"running at {1e-9 / period:g} GHz at vmid; line_start_pct and tap0_start_ps of that "
+                            f"code are its start after arm; all three from loop.py")
+    print(f"running line: coarse {coarse} band {band} runs {100 * (ratio - 1):+.2f}% against the block curves; "
+          f"first edges after arm " + " ".join(f"{x:+.2f}" for x in excess[:4]) + " % from tap 0 to tap 8, "
+          + " ".join(f"{x:+.2f}" for x in arrival[:4]) + f" ps late at tap 0; cpu {runner.cpu_s:.1f} s")
+    return coarse, band
 
 
 def write_errors(path, run, waves, model_errors):
@@ -281,9 +315,17 @@ def main():
     except blocks.BlockError as error:
         raise BenchError(f"block measurements: {error}") from None
     params = measure.read_params(params_path)
-    coarse, band, predicted = measure.choose_code(params, period, PRESET_TARGET)
+    try:
+        coarse, band = running_code(blocks, env, folder, params, params_path, period)
+    except blocks.BlockError as error:
+        raise BenchError(f"running line: {error}") from None
+    params = measure.read_params(params_path)
     vmid = measure.param_value(params, "vmid")
-    print(f"code: coarse {coarse}, band {band}, D(vmid) - T = {predicted * 1e12:+.1f} ps from the block curves")
+    excess = params["starts"][("line_start_pct", str(coarse), str(band))]
+    arrival = params["starts"][("tap0_start_ps", str(coarse), str(band))]
+    late = arrival[0] - (arrival[1] if len(arrival) > 1 else 0)
+    predicted = measure.line_delay(params, coarse, band, vmid) * (1 + excess[0] / 100) + late * 1e-12 - period
+    print(f"code: coarse {coarse}, band {band}, first error {predicted * 1e12:+.1f} ps at vmid on the running line")
 
     # at doubled wire loads the run starts at the control voltage the model settles to
     settings = {"ref_ghz": REF_GHZ, "max_step": f"{MAX_STEP:.3g}"}
@@ -311,7 +353,7 @@ def main():
     if doubled:
         print("step_error_pct is not given at doubled wire loads, whose run starts near lock")
     else:
-        model_errors = agreement(params, params_path, coarse, band, period, run, figures)
+        model_errors = agreement(params_path, coarse, band, run, figures)
     write_errors(folder / "errors.txt", run, waves, model_errors)
 
     done = resource.getrusage(resource.RUSAGE_CHILDREN)

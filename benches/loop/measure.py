@@ -289,7 +289,7 @@ def read_params(path):
     except OSError as error:
         raise MeasureError(f"no parameter file: {error}") from None
 
-    params = {"corner": None, "values": {}, "grid": None, "curves": {}}
+    params = {"corner": None, "values": {}, "grid": None, "curves": {}, "starts": {}}
     raw_curves = []
     for number, line in enumerate(lines, start=1):
         words = line.split()
@@ -303,6 +303,8 @@ def read_params(path):
                 params["values"][(words[1], words[2], words[3])] = float(words[4])
             elif kind == "grid" and len(words) >= 3:
                 params["grid"] = np.array([float(word) for word in words[1:]])
+            elif kind == "start" and len(words) >= 5:
+                params["starts"][(words[1], words[2], words[3])] = np.array([float(word) for word in words[4:]])
             elif kind == "curve" and len(words) >= 5:
                 raw_curves.append((number, (words[1], words[2], words[3]), np.array([float(word) for word in words[4:]])))
             else:
@@ -321,6 +323,8 @@ def read_params(path):
         if not np.all(np.isfinite(values)):
             raise MeasureError(f"{path}:{number}: curve {key[0]} is not finite")
         params["curves"][key] = values
+    if any(not np.all(np.isfinite(values)) for values in params["starts"].values()):
+        raise MeasureError(f"{path}: a start record is not finite")
     if any(not math.isfinite(value) for value in params["values"].values()):
         raise MeasureError(f"{path}: a value is not finite")
     return params
@@ -382,6 +386,26 @@ def choose_code(params, period, target=30e-12):
     _, coarse, band, error = min(passing)
     return coarse, band, error
 
+
+# ----------------------------------------------------------------------------
+# running line
+# ----------------------------------------------------------------------------
+SETTLED_SPREAD = 1e-3   # the last three edge delays of a running line agree within this share
+
+
+def line_start(delays):
+    """Delay of a line that runs at one edge a period, from the delays of its successive edges (first edge
+    first): the running delay D, the mean of the last two, and the start excess of each earlier edge,
+    100 * (D_k / D - 1) percent. The last three delays must agree within SETTLED_SPREAD."""
+    delays = np.asarray(delays, float)
+    if delays.ndim != 1 or delays.size < 6:
+        raise MeasureError(f"a line start needs six edge delays or more, not {delays.size}")
+    if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise MeasureError("a line start needs positive, finite edge delays")
+    settled = float(np.mean(delays[-2:]))
+    if np.ptp(delays[-3:]) > SETTLED_SPREAD * settled:
+        raise MeasureError(f"the line has not settled: last delays {', '.join(f'{d * 1e12:.2f}' for d in delays[-3:])} ps")
+    return settled, [float(100 * (delay / settled - 1)) for delay in delays[:-2]]
 
 def finite(name, value):
     if value is None or not math.isfinite(value):

@@ -63,29 +63,29 @@ Every figure below names the bench that made it and comes from one of three sour
 
 ### 3.1 Transistor loop
 
-The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error from the block curves is nearest +30 ps. The run ends 10 logic cycles after out_en. The runs at wire_scale 2 start at the control voltage where the model settles and give the static phase error alone. The figures below are from the loop bench in `signoff run signoff/halm.toml` (schematic, wire_scale 1 and 2).
+The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again, and the chosen code's curve and the excess of its first edges after arm go to the model. The run ends 10 logic cycles after out_en. The runs at wire_scale 2 start at the control voltage where the model settles and give the static phase error alone. The figures below are from `signoff sim signoff/halm.toml loop` at each corner and wire load (schematic), run three at a time on 8 cores.
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
-| Coarse step, band | 2, 5 | 3, 1 | 0, 6 | 3, 8 | 3, 1 | 0, 6 | |
+| Coarse step, band | 2, 5 | 3, 1 | 0, 6 | 2, 5 | 3, 1 | 0, 6 | |
 | locked | 1 | 1 | 1 | | | | 1 |
-| static_phase_ps, tap8(k) - tap0(k+1) | 0.66 | 0.90 | 0.04 | 1.00 | 0.89 | 0.54 | at most 10 |
-| First error (wire 1 at the vmid preset, wire 2 at the model's settled vctrl) | +24.8 ps | +11.6 ps | +5.9 ps | -11.8 ps | -9.5 ps | -14.4 ps | |
+| static_phase_ps, tap8(k) - tap0(k+1) | 0.66 | 0.90 | 0.04 | 0.86 | 1.03 | 0.40 | at most 10 |
+| First error (wire 1 at the vmid preset, wire 2 at the model's settled vctrl) | +24.8 ps | +11.6 ps | +5.9 ps | +1.4 ps | +8.1 ps | -3.0 ps | |
 | Logic cycles from pump_en to out_en | 8 | 6 | 6 | | | | |
 | power_mw in lock | 3.42 | 2.60 | 3.81 | | | | at most 20 (tt) |
 | duty_pct | 50.7 | 49.6 | 51.2 | | | | 48 to 52 (stretch) |
 | vctrl in lock | 0.367 V | 0.335 V | 0.374 V | | | | vlow to vhigh |
-| step_error_pct, model against transistors | 13.2 | 46.0 | 89.7 | | | | at most 20 |
-| model_offset_ps, model's first error less the transistors' | 13.1 | 13.0 | 11.4 | | | | |
-| CPU time of the closed-loop run / whole bench (s) | 1041 / 1267 | 905 / 1153 | 949 / 1210 | 809 / 1038 | 746 / 1006 | 837 / 1110 | |
+| step_error_pct, model against transistors | 4.8 | 7.7 | 14.5 | | | | at most 20 |
+| model_offset_ps, model's first error less the transistors' | +0.2 | -0.9 | -0.4 | | | | |
+| CPU time of the closed-loop run / whole bench (s) | 1065 / 1367 | 929 / 1268 | 983 / 1369 | 624 / 904 | 590 / 871 | 648 / 942 | |
 
 The eight output intervals in lock are 105.6, 103.6, 105.2, 103.1, 106.2, 103.9, 105.9 and 100.0 ps at tt, 102.7, 105.8, 102.8, 105.7, 103.6, 106.1, 104.0 and 102.7 ps at ss, and 107.2, 102.8, 105.9, 101.8, 107.4, 102.8, 105.9 and 99.5 ps at ff. The alternation of 2 to 5 ps is the latch's rise and fall delay difference, which also sets the duty cycle. The eighth interval, which the static phase error shifts, is 2 to 4 ps shorter than the other even intervals at tt and ff although the static phase error is under 1 ps. Its cause is not yet known, and the mismatch bench, which prints the spacing with no mismatch, is not written yet.
 
-The model agrees with the transistors within 20% at tt only. The block curves run 11 to 13 ps slow against the whole line in the loop, so the code chosen for +30 ps gives a first error of only 6 to 12 ps at ss and ff, and the first three transistor comparisons after arm do not follow vctrl. The model is started at the transistors' first error and the offset is printed apart. doc/failures/model_agreement.md gives the two attempts so far, and the row stays on signoff/pending.
+The model agrees with the transistors within 15% at every corner. It starts at the transistors' vctrl at the first comparison and carries the line's start after arm, and its first error is within 0.9 ps of theirs. The first errors at ss and ff are small because no code of those corners lies nearer +30 ps at vmid. doc/failures/model_agreement.md gives the four attempts, and doc/failures/line_running_delay.md the difference between the cell curves and the running line.
 
-The runs at wire_scale 2 start from the model's settled control voltage, which the same offset of the curves puts 9 to 15 ps away from lock, and run 56 reference periods after pump_en. Every run takes longer than the 10 CPU-minutes planned for it (signoff/pending, wire2_cpu).
+The runs at wire_scale 2 start from the model's settled control voltage and run 40 reference periods after pump_en. They take longer than the 10 CPU-minutes planned for them (signoff/pending, wire2_cpu).
 
-The lock transient of the tt run is shown below, with the model started at the same first error (made by `make plots` from the bench's errors.txt). vctrl is sampled at each tap-0 edge.
+The lock transient of the tt run is shown below with the model on the same step (made by `make plots` from the bench's errors.txt). vctrl is sampled at each tap-0 edge.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -110,17 +110,19 @@ Doubling every wire load moves the range ends by less than 1% and the band overl
 
 ### 3.3 Loop model and logic
 
-The model bench (`model`) measures the blocks at the run's corner (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. The figures below are from the model bench in `signoff run signoff/halm.toml` (model, fitted to the block measurements of the same run).
+The model bench (`model`) measures the blocks at the run's corner (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. The figures below are from `signoff sim signoff/halm.toml model` at each corner (model, fitted to the block measurements of the same run).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | false_locks over the grid | 0 | 0 | 0 | 0 |
 | grid_points, least of the three frequencies | 64 | 64 | 64 | at least 64 |
 | lock_time_us, worst from reset release to out_en | 0.524 | 0.524 | 0.639 | at most 1.5 |
-| bandwidth_mhz, worst code and frequency | 20.4 | 17.3 | 21.9 | at most 40 |
-| Loop gain a, least and largest over codes and frequencies | 0.042 to 0.110 | 0.049 to 0.091 | 0.040 to 0.122 | |
-| Model speed (reference cycles per CPU-second) | 1.7 million | 2.6 million | 3.0 million | |
-| CPU time (s) | 316 | 346 | 328 | |
+| bandwidth_mhz, worst code and frequency | 21.9 | 16.6 | 23.6 | at most 40 |
+| Loop gain a, least and largest over codes and frequencies | 0.032 to 0.115 | 0.049 to 0.089 | 0.050 to 0.135 | |
+| Model speed (reference cycles per CPU-second) | 1.9 million | 2.1 million | 1.4 million | |
+| CPU time (s) | 217 | 267 | 250 | |
+
+The model interpolates every curve between its grid points with a monotone cubic. The least loop gain, 0.032 at tt, is that of codes whose lock point lies within 11 mV of vhigh at 1.0 and 1.2 GHz, where the line's delay curve flattens; it is below the 0.04 of the gain budget, and those codes settle in about 150 cycles.
 
 The 64 points at each frequency are every combination of four start voltages of vctrl (0, vdd/3, 2vdd/3 and vdd), the four phases of the divider against the reference, and four starts: a search with the bias lag settled, a search with the lag at the far rail, an override at the code the search would choose, and an override whose window excludes T, which must end in cal_fail. The transistor loop simulates about 0.04 reference cycles a CPU-second, so the model runs some 40 million times faster.
 

@@ -1,9 +1,16 @@
-# Model misses the transistor step by more than 20% at ss and ff (open)
+# Model missed the transistor step at ss and ff
 
-The loop bench compares the model with the transistor loop on the loop's own step at a 1.2 GHz reference: the logic presets vmid on the code whose first error from the block curves is nearest +30 ps, and step_error_pct is the largest difference between the two error sequences, comparison by comparison until the transistor error stays within 2 ps, as a share of the first error.
+The loop bench compares the model with the transistor loop on the loop's own step at a 1.2 GHz reference: the logic presets vmid on the code whose first error is nearest +30 ps, and step_error_pct is the largest difference between the two error sequences, comparison by comparison until the transistor error stays within 2 ps, as a share of the first error. The row allows 20%.
 
-Attempt 1 started the model at the preset voltage. The block curves run 11 to 13 ps slow against the whole line in the loop (model_offset_ps), so the model's first error was 37.8, 24.5 and 17.4 ps against 24.1, 11.6 and 5.9 ps on transistors, and step_error_pct came to 62, 195 and 192% at tt, ss and ff (loop bench runs with the first switched loop capacitor not yet in place).
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | model started at the preset voltage, cell curves | 62% | 195% | 192% |
+| 2 | model started where its curve gives the transistors' first error | 13.2% | 46.0% | 89.7% |
+| 3 | the chosen code's curve scaled to the running line, and the line's start after arm carried by the model | 5.3% | 7.6% | 23.5% |
+| 4 | as 3, and the model's curves interpolated by a monotone cubic instead of straight chords | 4.8% | 7.7% | 14.5% |
 
-Attempt 2 starts the model where its own curve gives the transistors' first error, as the model's agreement is defined on the response and not on the offset of the curves, and prints the offset separately. The sign-off run gave 13.2% at tt, 46.0% at ss and 89.7% at ff. Two causes remain. The chosen codes give first errors of only 6 to 12 ps at ss and ff, because the code is picked from the offset curves, so a few picoseconds of difference are a large share. The first three transistor comparisons also do not follow vctrl (see the note on the first cycles after arm), while the model's error decays from the first comparison.
+Attempts 1 and 2 ran on cell curves, which read the running line 11 to 13 ps slow (see the note on the running line delay), so the chosen codes gave first errors of only 6 to 12 ps at ss and ff and the model's error was mostly that offset. Attempt 2 hid the offset by moving the model's start and left the first three comparisons unexplained (see the note on the first cycles after arm).
 
-The row model_agreement stays on signoff/pending with its best figures.
+Attempt 3 measures the whole line of the chosen code running at one edge a period at vmid, scales that code's curve to it and writes the excess of the first edges after arm into the parameter file. The model now starts at the same preset voltage as the transistors, and its first error is within 0.9 ps of theirs at every corner. At ff the model then still settled 1.1 mV above the transistors, because the straight chord between grid points 51 mV apart read the line's gain near vmid as 1.25 ps/mV where the running line measures 1.58 ps/mV.
+
+Attempt 4 interpolates every curve of the model with a monotone piecewise cubic (Fritsch and Carlson), which follows the bent delay curve between grid points and gives the loop gain from its slope. The figures of attempts 3 and 4 are from `signoff sim signoff/halm.toml loop` at each corner on the schematic. The first codes' errors remain small at ss and ff (+11.6 and +5.9 ps), because at vmid no code of those corners lies nearer +30 ps.
