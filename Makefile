@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIG  := signoff/halm.toml
 BLOCKS  := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: all deps test logic-params loop loop-behavioural loop-swap blocks signoff plots clean
+.PHONY: all deps test logic-params loop loop-behavioural loop-swap blocks signoff plots wire-loads clean
 
 all: test
 
@@ -59,15 +59,21 @@ blocks:
 signoff:
 	signoff run $(CONFIG)
 
-# lock transient and tuning curves of a sign-off run: RUN is the loop run's
-# folder, TUNING_RUNS the folder of the tuning runs, from make signoff by default
+# lock transient, tuning curves and phase noise of a sign-off run: RUN is the
+# loop run's folder, TUNING_RUNS the tuning runs' and NOISE_RUN the noise run's,
+# from make signoff by default
 RUN ?= build/signoff/halm/spec/loop/$(CORNER)
-plots: deps tuning-plot
+plots: deps tuning-plot noise-plot wire-loads
 	$(PYTHON) doc/plots/lock_transient.py $(RUN)/errors.txt doc/plots/lock_transient.png \
 	  "Lock transient, loop bench at $(CORNER), schematic"
+
+# margins with wire loads doubled, from the values.csv of sign-off runs
+WIRE_VALUES ?= build/signoff/halm/spec/values.csv
+wire-loads: deps
+	$(PYTHON) doc/wire_loads.py signoff/halm.limits.toml doc/wire_loads.md doc/plots/wire_loads.png $(WIRE_VALUES)
 
 clean:
 	rm -rf build
 
-# fragments of the logic, the model and the tuning bench
--include rtl/rtl.mk model/model.mk benches/tuning/tuning.mk
+# fragments of the logic, the model, the tuning bench and the noise bench
+-include rtl/rtl.mk model/model.mk benches/tuning/tuning.mk benches/noise/noise.mk

@@ -79,8 +79,8 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - fatal
      - Shunt nodes of 100 to 400 fF, starvers at gm/Id of 10 V⁻¹ or less with
        many fins.
-     - Delay-line block bench. The ten-seed run belongs to the mismatch bench
-       (pending mismatch_bench).
+     - Delay-line block bench, and the mismatch bench at ss over ten seeds
+       (rows det_jitter, det_jitter_wire2 and mismatch_seeds).
    * - R6
      - With 1 to 4 fF stage loads, doubled wire loads slowed band 0 by 37%.
      - fatal
@@ -116,8 +116,8 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - Taps 1 and 8 saw other loads and edges than taps 2 to 7.
      - serious
      - A dummy input cell makes tap 0 and a dummy load cell follows tap 8.
-     - Loop bench prints the eight output intervals. Spacing with no mismatch
-       belongs to the mismatch bench (pending mismatch_bench).
+     - Loop bench prints the eight output intervals, and the mismatch bench
+       prints the spacing with no mismatch at ss.
    * - R11
      - The starved taps ramp at about 4 mV/ps, too slowly for the pulse
        generators.
@@ -139,7 +139,10 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - serious
      - Pump sources and detector inputs sized for matching, overlap of 60 ps
        or less.
-     - Stretch row static_phase_mismatch (pending offset_bench).
+     - Offset bench at ss over ten seeds (stretch row static_phase_mismatch):
+       worst seed 9.4 ps against 0.7 ps with no mismatch. The window sampler
+       reads outside at the zero-charge error on two seeds (pending
+       offset_window).
    * - R14
      - Six transistor loop runs at 18 to 45 CPU-minutes each put CI at 40 to
        60 minutes.

@@ -57,6 +57,16 @@ class BlockError(Exception):
     pass
 
 
+def environment(bench):
+    """The variables signoff sets for a command bench; a bench started by hand stops with the command to use."""
+    wanted = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in wanted if not os.environ.get(name)]
+    if missing:
+        raise BlockError(f"not run by signoff: {', '.join(missing)} unset "
+                         f"(use: signoff sim signoff/halm.toml {bench} --corner tt)")
+    return {name: os.environ[name] for name in wanted}
+
+
 # ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------

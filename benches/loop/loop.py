@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -48,12 +49,6 @@ class BenchError(Exception):
     pass
 
 
-def environment():
-    wanted = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in wanted if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset (use: signoff sim signoff/halm.toml loop --corner tt)")
-    return {name: os.environ[name] for name in wanted}
 
 
 def wire_scale(env):
@@ -297,7 +292,7 @@ def write_errors(path, run, waves, model_errors):
 # bench
 # ----------------------------------------------------------------------------
 def main():
-    env = environment()
+    env = blocks.environment("loop")
     folder = Path(env["SIGNOFF_DIR"])
     os.chdir(folder)
     vdd = float(env["SIGNOFF_VDD"])
@@ -308,8 +303,6 @@ def main():
           f"cells from {env['SIGNOFF_NETLIST']}, deck benches/loop/loop.sp with the logic through d_cosim")
 
     # block measurements and the code of the step
-    sys.path.insert(0, str(HERE))
-    import blocks
     try:
         params_path = blocks.write_params(env, folder, needs="loop")
     except blocks.BlockError as error:
@@ -372,6 +365,6 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, blocks.BlockError, measure.MeasureError) as error:
         print(f"loop bench stopped: {error}")
         sys.exit(1)

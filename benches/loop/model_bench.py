@@ -23,13 +23,6 @@ class BenchError(Exception):
     pass
 
 
-def environment():
-    wanted = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in wanted if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset "
-                         "(use: signoff sim signoff/halm.toml model --corner tt)")
-    return {name: os.environ[name] for name in wanted}
 
 
 def child(command, log):
@@ -94,7 +87,7 @@ def main(argv=None):
         print(f"model bench: no options are taken ({' '.join(arguments)})")
         return 2
     try:
-        env = environment()
+        env = blocks.environment("model")
         folder = Path(env["SIGNOFF_DIR"])
         print(f"model bench at {env['SIGNOFF_CORNER']}: block measurements from {env['SIGNOFF_NETLIST']}")
 

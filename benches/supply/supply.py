@@ -1,0 +1,100 @@
+# ----------------------------------------------------------------------------
+# supply.py  Output jitter from supply ripple on the line and combiner
+# ----------------------------------------------------------------------------
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "mismatch"))
+import mismatch  # noqa: E402
+from mismatch import BenchError, blocks, jitter, measure  # noqa: E402
+from jitter import JitterError  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# settings
+# ----------------------------------------------------------------------------
+RIPPLE_PP       = 7e-3      # V peak to peak
+RIPPLE_HZ       = 100e6
+RIPPLE_PERIODS  = 12        # reference periods in one ripple period at 1.2 GHz
+
+
+def ripple_source(vdd):
+    return f"vsupply vdd 0 dc {vdd} sin({vdd} {RIPPLE_PP / 2:.6g} {RIPPLE_HZ:.6g} 0 0 0)"
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    env = blocks.environment("supply")
+    folder = Path(env["SIGNOFF_DIR"])
+    os.chdir(folder)
+    corner = env["SIGNOFF_CORNER"]
+    if corner not in mismatch.CODES:
+        raise BenchError(f"no loop code for corner {corner}")
+    coarse, band = mismatch.CODES[corner]
+    period = 1e-9 / mismatch.REF_GHZ
+    if abs(RIPPLE_PERIODS * period - 1 / RIPPLE_HZ) > 1e-12:
+        raise BenchError("the measured periods do not make one whole ripple period")
+    runner = blocks.Runner(env, folder)
+    vdd = runner.vdd
+    vmid = 0.5 * vdd
+    library = jitter.read_library([Path(env["SIGNOFF_NETLIST"]).read_text()]
+                                  + [(ROOT / level).read_text() for level in mismatch.LEVELS])
+    print(f"supply bench at {corner}: delay line with its bias generator, edge combiner, tap-0 dummy pulse "
+          f"generator and output driver into {mismatch.SAMPLER * 1e15:g} fF, no mismatch, cells from "
+          f"{env['SIGNOFF_NETLIST']}, reference {mismatch.REF_GHZ} GHz through {mismatch.SOURCE_OHMS} ohm, "
+          f"largest step {mismatch.MAX_STEP * 1e12:g} ps")
+    print(f"code: coarse {coarse}, band {band}, the code the loop bench chooses at {corner} and "
+          f"{mismatch.REF_GHZ} GHz")
+    print(f"ripple: {RIPPLE_PP * 1e3:g} mV peak to peak at {RIPPLE_HZ / 1e6:g} MHz on the one supply source of "
+          "every block; vctrl is held by an ideal source at the value found without ripple, so the loop's own "
+          "correction of the ripple is not included")
+
+    # line delay set to T without ripple
+    netlist, lines, _ = mismatch.case_netlist(folder, library, (coarse, band), None)
+    step = mismatch.SLOPE_STEP
+    first, cpu_first, low = mismatch.single_edge(runner, "single_mid", netlist, lines, vmid, period)
+    second, cpu_second, high = mismatch.single_edge(runner, "single_up", netlist, lines, vmid + step, period)
+    slope = (second - first) / (high - low)
+    if not slope < 0:
+        raise BenchError("the single edge does not speed up with vctrl")
+    ratio = mismatch.RUNNING_RATIOS.get(corner, 1.0)
+    guess = low + (period / ratio - first) / slope
+    print(f"single edge: tap 0 to tap 8 {first * 1e12:.2f} ps at {low:.4f} V, {second * 1e12:.2f} ps at "
+          f"{high:.4f} V; first running guess {guess:.5f} V; cpu {cpu_first + cpu_second:.1f} s")
+    clean = mismatch.set_line(runner, "clean", netlist, lines, period, guess, slope * ratio,
+                              periods=RIPPLE_PERIODS)
+    vctrl = clean["vctrl"]
+    print(f"without ripple: vctrl {vctrl:.5f} V after {len(clean['tried'])} run(s) ("
+          + ", ".join(f"{v:.5f} V {d * 1e12:.2f} ps" for v, d in clean["tried"])
+          + f"), tap 0 to tap 8 by edge " + mismatch.row(clean["delays"]) + " ps")
+
+    # the same run with ripple
+    rippled = mismatch.line_run(runner, "ripple", netlist, lines, vctrl, period, RIPPLE_PERIODS, ripple_source(vdd))
+    reference = jitter.rising_of(clean["edges"])
+    moved = jitter.rising_of(rippled["edges"])
+    shift = jitter.paired_shift(reference, moved, period)
+    sij = jitter.peak_to_peak(shift)
+    print(f"measured: {len(shift)} rising edges of clk_out over reference edges {mismatch.SETTLE_EDGES + 1} to "
+          f"{mismatch.SETTLE_EDGES + RIPPLE_PERIODS} (one ripple period), each against the same edge without ripple")
+    print("shift by reference period, ps:")
+    for index in range(0, len(shift), 4):
+        print("  " + mismatch.row(shift[index:index + 4]))
+    print(f"without ripple: dj {jitter.peak_to_peak(jitter.time_interval_error(reference, period)) * 1e12:.2f} ps; "
+          f"with ripple {jitter.peak_to_peak(jitter.time_interval_error(moved, period)) * 1e12:.2f} ps")
+    print(f"cpu: single edges {cpu_first + cpu_second:.1f} s, runs without ripple {clean['cpu']:.1f} s, "
+          f"run with ripple {rippled['cpu']:.1f} s")
+
+    done = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"sij_pp_ps = {sij * 1e12:.3f}")
+    print(f"cpu_s = {done.ru_utime + done.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, JitterError, blocks.BlockError, measure.MeasureError) as error:
+        print(f"supply bench stopped: {error}")
+        sys.exit(1)

@@ -128,7 +128,57 @@ The 64 points at each frequency are every combination of four start voltages of 
 
 The logic bench (`logic`) closes the Verilated logic around the model with the tt parameters in benches/logic/params_tt.txt, which `make logic-params` generates from the model bench's measurement step. It runs 15 cases and reports no failure: lock at 0.8, 1.0 and 1.2 GHz, no code can reach T (cal_fail, out_en low), window never rises (one retry, then cal_fail), consecutive trials of opposite sign, reference loss with the clock stopped and return at a new phase, an overridden band that fails the window check, a window check that moves one band, a gap between two bands (cal_fail), bypass, loss of lock and relock, stop sequencing (out_en falls first, arm and the code hold two cycles, also checked in every other case), a short ref_lost that restarts the search, and T within 2 ps of D(c, 15, vlow) with a late sampler that reads each way (36 runs lock, none ends in cal_fail). The Icarus reset test reports no unknown output over about 5,000 cycles, including ref_lost rising while clk_logic is stopped. Verilator lint is clean, and Yosys maps the logic with no latch.
 
-### 3.4 Block benches
+### 3.4 Jitter, mismatch and supply
+
+The mismatch bench (`mismatch`) runs the delay line with its bias generator, the edge combiner and the output driver into the 20 fF sampler at ss, once with no mismatch and once for each of ten named seeds. Every transistor of those blocks carries its own threshold offset (delvtrand, Gaussian, 20 mV over the square root of its fin count). For each case vctrl is set by search on the running line at 1.2 GHz, on the code the loop bench chooses, until tap 8 lies within 2 ps of T after tap 0, and each tap's output edge is then moved by k/8 of the remaining difference, as the loop would move it. dj_pp_ps is the peak-to-peak time-interval error of clk_out's rising edges over four reference periods against a grid of exactly T/8, worst seed. The offset bench (`offset`) runs the canceller, detector, pump with its bias generator and the loop capacitor at ss over ten seeds, finds the tap-8 offset at which the pump's net charge a cycle is zero and reads the window sampler there. The noise bench (`noise`) and the supply bench (`supply`) run at tt. The figures below are from `signoff sim signoff/halm.toml BENCH` at the corner named (schematic).
+
+| Figure | Value | Corner | Limit |
+|---|---|---|---|
+| dj_pp_ps, worst of ten seeds (seed birch) | 8.01 | ss | at most 10 |
+| dj_pp_ps with every wire load doubled (seed birch) | 9.36 | ss, wire 2 | at most 10 |
+| Time-interval error with no mismatch | 1.29 | ss | |
+| spe_worst_ps, static phase error at zero net pump charge, worst seed (cedar) | 9.44 | ss | at most 10 (stretch) |
+| Static phase error at zero net pump charge with no mismatch | 0.74 | ss | |
+| Seeds whose window sampler reads inside at that error | 8 of 10 | ss | |
+| rj_rms_ps, 10 kHz to 400 MHz at 4.8 GHz (estimate) | 0.40 | tt | at most 4 |
+| sij_pp_ps, 7 mV peak-to-peak ripple at 100 MHz, vctrl held | 13.3 | tt | at most 6 (stretch) |
+
+The eight output intervals with no mismatch are 102.95, 106.02, 102.50, 105.52, 102.94, 106.12, 102.16 and 105.10 ps at ss, and those of the worst seed 100.37, 115.42, 99.13, 101.39, 107.62, 104.27, 101.09 and 104.02 ps. The worst seed's second interval (tap 2 to tap 3) is about 10 ps longer than with no mismatch.
+
+Random jitter is an estimate from simulated sensitivities and device noise, not a noise transient, because ngspice devices are silent in transient. The impulse sensitivity of the cells, the latch and the driver comes from 50 small charge kicks in one transient, the device noise from .noise at the bias points of the cycle, and the loop's shaping from the loop gain measured in the same bench (a = 0.102 at tt). By source the estimate is 0.37 ps from the bias generator, 0.13 ps from line thermal noise, 0.11 ps from the pump, 0.03 ps from the latch, 0.02 ps from the driver and 0.004 ps from line flicker noise. The reference receiver, the canceller's gates, the detector's delay noise, the pulse generators and the tap buffers are not in the estimate (signoff/pending, noise_sources).
+
+![Phase noise by source](doc/plots/phase_noise.png)
+
+The supply bench holds vctrl at its value without ripple, so the loop's own correction of the ripple is not included. The line's delay follows the supply with vctrl fixed, and the stretch row supply_jitter is missed (signoff/pending, supply_sensitivity). At two of the ten offset seeds (cedar and hazel) the window reads outside at the zero-charge error, because the threshold offsets narrow the 14 ps window to under 7 ps on one side (signoff/pending, offset_window).
+
+### 3.5 Wire loads doubled
+
+The analog blocks stay schematics, so the layout step is the rerun of range, static phase error and deterministic jitter with every wire load doubled (wire_scale 2). The table below gives each row's value and margin to its limit at both wire loads, at every corner its rows name, and how far the margin moved. doc/wire_loads.py generates it, with the plot below, from the values.csv of the sign-off runs (tuning and loop from `.ci/run`, mismatch from `signoff sim signoff/halm.toml mismatch --corner ss`), all on the schematic.
+
+| Row | Corner | Limit | wire_scale 1 | Margin | wire_scale 2 | Margin | Margin moved |
+|---|---|---|---|---|---|---|---|
+| range_low | tt | at most 3.2 | 1.486 | 1.714 | 1.486 | 1.714 | +0.0% |
+| range_low | ss | at most 3.2 | 0.8663 | 2.334 | 0.8665 | 2.333 | -0.0% |
+| range_low | ff | at most 3.2 | 2.724 | 0.476 | 2.721 | 0.479 | +0.6% |
+| range_high | tt | at least 4.8 | 9.738 | 4.938 | 9.663 | 4.863 | -1.5% |
+| range_high | ss | at least 4.8 | 5.815 | 1.015 | 5.772 | 0.972 | -4.2% |
+| range_high | ff | at least 4.8 | 16.72 | 11.92 | 16.62 | 11.82 | -0.8% |
+| band_overlap | tt | at least 5 | 16.17 | 11.17 | 16.33 | 11.33 | +1.4% |
+| band_overlap | ss | at least 5 | 14.32 | 9.32 | 14.58 | 9.58 | +2.8% |
+| band_overlap | ff | at least 5 | 17.06 | 12.06 | 16.16 | 11.16 | -7.5% |
+| band_window | tt | at most 1.5 | 1.355 | 0.145 | 1.355 | 0.145 | +0.0% |
+| band_window | ss | at most 1.5 | 1.384 | 0.116 | 1.384 | 0.116 | +0.0% |
+| band_window | ff | at most 1.5 | 1.323 | 0.177 | 1.324 | 0.176 | -0.6% |
+| static_phase | tt | at most 10 | 0.6557 | 9.344 | 0.8597 | 9.14 | -2.2% |
+| static_phase | ss | at most 10 | 0.8958 | 9.104 | 1.034 | 8.966 | -1.5% |
+| static_phase | ff | at most 10 | 0.04423 | 9.956 | 0.3987 | 9.601 | -3.6% |
+| det_jitter | ss | at most 10 | 8.005 | 1.995 | 9.359 | 0.641 | -67.9% |
+
+The margin of det_jitter shrinks by two thirds, from 2.0 to 0.6 ps, because the doubled loads slow the tap buffers' and the combiner's edges, so that the same threshold offsets give larger time errors (doc/failures/jitter_wire_loads.md). Every other margin moves by less than 8%.
+
+![Margins with wire loads doubled](doc/plots/wire_loads.png)
+
+### 3.6 Block benches
 
 The block benches in benches/blocks/ give the figures below, run with scripts/ngrun at the corner named (`make blocks CORNER=...`, outside CI).
 
@@ -176,7 +226,9 @@ The other targets are listed in the next table.
 | `make logic-params` | Regenerates benches/logic/params_tt.txt from the model bench at tt |
 | `make tuning` | The tuning bench at one corner |
 | `make blocks CORNER=ss` | Every block bench at one corner, outside CI |
-| `make plots` | The lock transient and tuning-curve plots from a sign-off run |
+| `make noise` | The noise bench at tt |
+| `make plots` | The lock transient, tuning-curve, phase-noise and wire-load plots from a sign-off run |
+| `make wire-loads WIRE_VALUES="..."` | The wire-load table doc/wire_loads.md and its plot from the values.csv of sign-off runs |
 | `make loop-behavioural`, `make loop-swap SWAP="block ..."` | The loop on behavioural stand-ins in spice/behavioural/, with named blocks as transistors |
 | `make signoff` | `signoff run signoff/halm.toml`, as CI runs it |
 
