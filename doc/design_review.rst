@@ -162,9 +162,9 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - The window delay is a starved stage on vbp with band capacitors, so
        it follows T. The model bench's detector measurement gives 14 and
        18 ps at tt and ss for T near 850 and 1250 ps, 10 to 18 ps at ff, and
-       up to 22.5 ps at ss with wire_scale 2. The check of window at the
-       settled error on every seed belongs to the offset bench (pending
-       offset_bench).
+       up to 22.5 ps at ss with wire_scale 2. The offset bench reads window
+       at the settled error on every seed at ss, and it reads outside on two
+       of ten seeds (pending offset_window).
    * - C2
      - A band that passes the window check with 0.2% margin sticks at a
        control rail when supply or temperature then speeds the line by 5%.
