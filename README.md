@@ -236,4 +236,4 @@ The other targets are listed in the next table.
 
 `signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Until then `signoff run signoff/halm.toml` ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which CI prints.
 
-CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The last whole run of `.ci/run` on a clean clone with an empty HOME took 1583 s on 8 cores and 164.5 CPU-minutes, and ended SIGNOFF OPEN. The six loop runs are the longest part (16 to 22 CPU-minutes each), then the two mismatch runs (8 to 9 CPU-minutes each).
+CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. Two whole runs of `.ci/run` on clean clones with an empty HOME, on the same benches, took 1583 and 1646 s on 8 cores and 164.5 and 181.3 CPU-minutes, and ended SIGNOFF OPEN; every bench took 10 to 25% more CPU time in the second run, with no change to the benches. The six loop runs are the longest part (16 to 23 CPU-minutes each), then the two mismatch runs (8 to 12 CPU-minutes each).
