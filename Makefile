@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIG  := signoff/halm.toml
 BLOCKS  := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: all deps test logic-params loop loop-behavioural loop-swap blocks signoff plots wire-loads clean
+.PHONY: all deps test logic-params loop loop-behavioural loop-swap blocks signoff plots wire-loads datasheet clean
 
 all: test
 
@@ -68,12 +68,20 @@ plots: deps tuning-plot noise-plot wire-loads
 	  "Lock transient, loop bench at $(CORNER), schematic"
 
 # margins with wire loads doubled, from the values.csv of sign-off runs
-WIRE_VALUES ?= build/signoff/halm/spec/values.csv
+VALUES      ?= build/signoff/halm/spec/values.csv
+WIRE_VALUES ?= $(VALUES)
 wire-loads: deps
 	$(PYTHON) doc/wire_loads.py signoff/halm.limits.toml doc/wire_loads.md doc/plots/wire_loads.png $(WIRE_VALUES)
+
+# datasheet row tables from the values.csv of a whole sign-off run, which DATASHEET_RUN names
+DATASHEET_RUN ?=
+datasheet: deps
+	@test -n "$(DATASHEET_RUN)" || { echo "datasheet: DATASHEET_RUN must name the run that wrote $(VALUES)"; exit 1; }
+	$(PYTHON) doc/datasheet.py signoff/halm.limits.toml signoff/pending $(VALUES) "$(DATASHEET_RUN)" doc/datasheet_rows.rst
 
 clean:
 	rm -rf build
 
-# fragments of the logic, the model, the tuning bench and the noise bench
+# fragments of the logic, the model, the benches and the flow
 -include rtl/rtl.mk model/model.mk benches/tuning/tuning.mk benches/noise/noise.mk
+-include flow/flow.mk benches/crossings/crossings.mk benches/gate/gate.mk

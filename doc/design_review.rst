@@ -53,8 +53,15 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
        reset and clears the output driver's enable flip-flops in transistors.
        The logic's asynchronous reset from ref_lost is part of the logic.
      - Icarus reset test with ref_lost rising while clk_logic is stopped
-       (row logic_reset) and logic-bench case reference_loss. The gate bench
-       is pending (gate_bench).
+       (row logic_reset) and logic-bench case reference_loss. Gate bench at
+       tt, ss and ff (rows loss_hold and loss_pulse): a 20 ns stop held low,
+       clk_out held low within 0.8 reference periods of the last edge and
+       ref_lost raised after 3.9 to 7.1 ns. The model bench runs every stop
+       (5 ns, 20 ns and 1 us, held high and low, return at a new phase) at
+       every corner (rows loss_hold_model and loss_pulse_model). The relock
+       after a return on transistors ran at tt and ss in the first gate runs
+       (doc/reference_loss.rst); the whole set on transistors is pending
+       (gate_sweep).
    * - R3
      - Even taps set the latch, so tap 8 left the output high through a loss
        and the enable latch could not close.
@@ -62,8 +69,8 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - Odd taps set and even taps reset, so the latch rests low. arm low
        clears the latch through clear_n.
      - Loop bench requires four output rises in every reference period, met
-       at tt. Power-up with q high belongs to the gate bench (pending
-       gate_bench).
+       at tt. Gate bench case power_up_q_high at tt, ss and ff: no output
+       edge before out_en, first enabled pulse whole.
    * - R4
      - One missing edge left dn high for a whole period and moved the line by
        a·T, giving 22% output phases for about 13 cycles.
@@ -71,8 +78,9 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - up and dn to the pump are cut off 100 ps after they rise.
      - The cut-off is now one delay cell on vbn, vbp and the band bits.
        Detector block bench: 0.97 to 1.01 of T/8 at tt, ss and ff for T of
-       833 to 1250 ps. Missing-edge cases belong to the gate bench (pending
-       gate_bench).
+       833 to 1250 ps. Gate bench case missing_3 at ss (0.8 GHz) and ff
+       (1.2 GHz): narrowest phase 46.2% and 44.4%. Model bench: one to three
+       missing edges at every corner, narrowest phase 45.9% (ff).
    * - R5
      - Starvers of 64 fins on 1 to 5 fF nodes ran in weak inversion, with a
        cell-delay sigma of 3 to 5 ps.
@@ -149,9 +157,10 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - serious
      - Pump bias follows the line current so the loop gain stays in range,
        a 30 ps preset error and a fixed run length.
-     - Loop bench prints loop_cpu_s and cpu_s at every corner: 905 to
-       1041 s and 1153 to 1267 s at wire_scale 1, under the 30 minutes that
-       would call for the two-run fallback.
+     - Loop bench prints loop_cpu_s and cpu_s at every corner: 453 to
+       517 s and 769 to 824 s at wire_scale 1 (3 ps step, 10 periods after
+       out_en), under the 30 minutes that would call for the two-run
+       fallback.
    * - C1
      - A lock window narrower than the allowed static phase error: at ss an
        8 ps window and 9 ps of error from pump mismatch keep window low, so
@@ -179,7 +188,8 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
        ref_lost, ahead of the AND gate.
      - Output driver block bench sweeps the enable edge over twelve phases
        of an output period, rising and falling: narrowest pulse 50.5% at tt,
-       49.4% at ss, 50.7% at ff. The gate bench is pending (gate_bench).
+       49.4% at ss, 50.7% at ff. The gate bench opens the gate once after
+       each power-up on the whole top at tt, ss and ff, with no runt.
    * - C4
      - A search restart disarms the canceller on the same edge that lowers
        out_en, so arm low cuts a high phase of clk_out.
@@ -187,8 +197,8 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - The logic lowers out_en first and holds arm and band until the driver
        has closed, two logic cycles later.
      - Logic-bench case stop_sequencing, also checked inside every other
-       case. The transistor check belongs to the gate bench (pending
-       gate_bench).
+       case. No transistor run makes a search restart yet (pending
+       gate_restart).
    * - C5
      - A reference gap near the time-out gives a runt ref_lost that resets
        some blocks and not others.
@@ -197,8 +207,7 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
        and arm are low and edges have returned.
      - Logic-bench case ref_lost_latch: a 0.3 ns ref_lost pulse resets the
        sequencer and restarts the search. The fine sweep of the gap around
-       the time-out on transistors belongs to the gate bench (pending
-       gate_bench).
+       the time-out on transistors is pending (ref_lost_gap).
    * - C6
      - An overridden band that skips the window check can lock at 2T, with
        lock high and half the output frequency.
@@ -215,8 +224,8 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - The loop capacitor is a fixed part plus 1:2:4:8 units switched by
        band[3:0] in the ratio of the line delay over the bands.
      - Model bench prints the loop gain and the bandwidth at every coarse
-       step, band and frequency: worst 20.4 MHz at tt, 17.3 MHz at ss,
-       21.9 MHz at ff (row loop_bandwidth). Loop capacitor block bench.
+       step, band and frequency: worst 21.9 MHz at tt, 16.6 MHz at ss,
+       23.6 MHz at ff (row loop_bandwidth). Loop capacitor block bench.
    * - R16
      - The loop bench wrote registers during reset, when clk_logic is
        stopped, and the sequencer's vmid preset erased the bench's preset.
@@ -244,8 +253,8 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - serious
      - Pulses min(|e| + o, L) and min(o, L), each from its own rise.
      - Model unit tests (make model-test) check both widths and catch the
-       slip. The side-by-side with the gate bench's missing-edge run is
-       pending (gate_bench).
+       slip. README section 3.7 sets the model's missing-edge cases beside
+       the gate bench's.
    * - R19
      - Within about 2 ps of D(c, 15, vlow) = T the coarse trial and the
        later window check of band 15 can disagree and run the code off the

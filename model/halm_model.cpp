@@ -12,6 +12,7 @@
 
 #include "analysis.hpp"
 #include "loop.hpp"
+#include "loss.hpp"
 #include "params.hpp"
 
 using namespace halm;
@@ -25,7 +26,8 @@ double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC
 int usage() {
   std::cerr << "usage: halm_model grid PARAMS\n"
                "       halm_model bandwidth PARAMS\n"
-               "       halm_model step PARAMS --coarse C --band B --ref-ghz F --vctrl V --comparisons N\n";
+               "       halm_model step PARAMS --coarse C --band B --ref-ghz F --vctrl V --comparisons N\n"
+               "       halm_model loss PARAMS --ref-ghz F --timeout-high-ns H --timeout-low-ns L\n";
   return 2;
 }
 
@@ -184,6 +186,54 @@ int run_step(const Params& params, const std::map<std::string, std::string>& opt
   return 0;
 }
 
+// ----------------------------------------------------------------------------
+// reference loss
+// ----------------------------------------------------------------------------
+int run_loss_cases(const Params& params, const std::map<std::string, std::string>& options) {
+  for (const auto& [name, text] : options)
+    if (name != "--ref-ghz" && name != "--timeout-high-ns" && name != "--timeout-low-ns")
+      throw ParamError("loss: unknown option " + name);
+  double ghz = option_number(options, "--ref-ghz");
+  LossTimeouts timeouts{option_number(options, "--timeout-high-ns") * 1e3,
+                        option_number(options, "--timeout-low-ns") * 1e3};
+  if (!(ghz > 0) || !(timeouts.high_ps > 0) || !(timeouts.low_ps > 0))
+    throw ParamError("loss: the frequency and both time-outs must be positive");
+  double period = 1e3 / ghz;
+
+  double cpu_start = cpu_seconds();
+  Extremes hold, pulse;
+  long faults = 0;
+  for (const LossCase& loss : loss_cases()) {
+    LossResult result = run_loss(params, loss, period, timeouts);
+    if (!result.fault.empty()) {
+      ++faults;
+      std::printf("loss case %-13s ref_ghz %.2f gap_ns %.3f failed: %s\n", loss.name.c_str(), ghz,
+                  result.gap_ps * 1e-3, result.fault.c_str());
+      continue;
+    }
+    char held[32] = "-";
+    if (result.has_hold) std::snprintf(held, sizeof held, "%.3f", result.hold_periods);
+    std::printf("loss case %-13s ref_ghz %.2f gap_ns %.3f ref_lost %s out_en_fell %s relock_us %.3f "
+                "hold_periods %s min_pulse_pct %.2f crossings %ld\n",
+                loss.name.c_str(), ghz, result.gap_ps * 1e-3, result.ref_lost ? "yes" : "no",
+                result.out_en_fell ? "yes" : "no", result.out_en_fell ? result.relock_us : 0.0, held,
+                result.min_pulse_pct, result.crossings);
+    if (result.has_hold) hold.add(result.hold_periods);
+    pulse.add(result.min_pulse_pct);
+  }
+
+  // A case that did not run leaves both worst figures unknown.
+  if (faults || !hold.any || !pulse.any) {
+    std::printf("loss_hold_periods unmeasured: %ld cases failed\n", faults);
+    std::printf("loss_min_pulse_pct unmeasured: %ld cases failed\n", faults);
+  } else {
+    std::printf("loss_hold_periods = %.3f\n", hold.high);
+    std::printf("loss_min_pulse_pct = %.2f\n", pulse.low);
+  }
+  std::printf("loss_cpu_s = %.2f\n", cpu_seconds() - cpu_start);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -200,6 +250,7 @@ int main(int argc, char** argv) {
     if (command == "grid" && options.empty()) return run_grid(params);
     if (command == "bandwidth" && options.empty()) return run_bandwidth(params);
     if (command == "step") return run_step(params, options);
+    if (command == "loss") return run_loss_cases(params, options);
   } catch (const ParamError& error) {
     std::cerr << "halm_model: " << error.what() << "\n";
     return 2;

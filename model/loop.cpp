@@ -24,7 +24,8 @@ Loop::Loop(const Params& params)
       vmid_(params.vmid()),
       vhigh_(params.vhigh()),
       tau_b_ps_(params.value("tau_b_ps")),
-      late_offset_ps_(params.value("late_offset_ps")) {
+      late_offset_ps_(params.value("late_offset_ps")),
+      tap0_dropped_(std::lround(params.value("tap0_dropped"))) {
   for (int coarse = 0; coarse < coarse_steps; ++coarse) {
     pump_up_[coarse]   = &params.curve_points("iup_ua", coarse, any_code);
     pump_down_[coarse] = &params.curve_points("idn_ua", coarse, any_code);
@@ -46,6 +47,7 @@ void Loop::start(double vctrl_v, double line_v) {
 
 void Loop::clear() {
   pending_   = false;
+  same_edge_ = false;
   running_   = 0;
   late_      = false;
   window_    = false;
@@ -67,13 +69,22 @@ Comparison Loop::edge(double time_ps, const Controls& controls, bool ref_lost) {
   double tap0_ps = time_ps + (open ? start(code.entry) : 0);
 
   // comparison at tap 0 of this edge
+  // When the canceller lets tap 0 of the first edge through, the detector is set by that tap 0 and
+  // waits for tap 8 of the same edge. If that tap 8 comes before the next tap 0, the pairing stays on
+  // one edge. If it comes later, the set flip-flop swallows the next tap 0 and the pairing returns to
+  // tap 8 of edge k against tap 0 of edge k+1.
   Comparison result;
   double charge_ac = 0;
+  bool swallowed   = false;
   if (open && pending_) {
     result = entry_;
     result.made     = true;
-    result.error_ps = tap8_ps_ - tap0_ps;
+    result.error_ps = tap8_ps_ - (same_edge_ ? tap0_ps_ : tap0_ps);
     last_error_     = result.error_ps;
+    if (same_edge_ && tap8_ps_ > tap0_ps) {
+      swallowed  = true;
+      same_edge_ = false;
+    }
 
     double error    = result.error_ps;
     double distance = error - late_offset_ps_;
@@ -108,14 +119,23 @@ Comparison Loop::edge(double time_ps, const Controls& controls, bool ref_lost) {
   line_ += (vctrl_ - line_) * (1 - std::exp(-interval / tau_b_ps_));
 
   // canceller and line
+  // Every armed edge enters the line. The first tap0_dropped tap-0 edges after arm do not reach the
+  // detector, while tap 8 reaches it from the last dropped edge on.
+  entered_ = false;
   if (!open) {
     clear();
   } else {
-    // the first edge after arm enters the line, and the detector compares from the next
-    tap8_ps_   = tap0_ps + at(code.delay, line_) * (1 + start(code.start) / 100);
-    pending_   = true;
+    double delay = at(code.delay, line_) * (1 + start(code.start) / 100);
+    if (running_ == 0) same_edge_ = tap0_dropped_ == 0;
+    pending_ = same_edge_ || swallowed || running_ + 1 >= tap0_dropped_;
+    tap0_ps_   = tap0_ps;
+    tap8_ps_   = tap0_ps + delay;
     ++running_;
     entry_     = Comparison{false, 0, vctrl_, line_};
+
+    entered_        = true;
+    entry_tap0_ps_  = tap0_ps;
+    entry_delay_ps_ = delay;
   }
   return result;
 }

@@ -43,6 +43,11 @@ class Loop {
   Comparison edge(double time_ps, const Controls& controls, bool ref_lost);
   void clear();
 
+  // the edge that entered the line at the last call, if any
+  bool entered() const          { return entered_; }
+  double entry_tap0_ps() const  { return entry_tap0_ps_; }
+  double entry_delay_ps() const { return entry_delay_ps_; }
+
   double vctrl() const  { return vctrl_; }
   double line_v() const { return line_; }
   bool late() const     { return late_; }
@@ -73,15 +78,21 @@ class Loop {
   const std::vector<double>* leak_;
   double capacitance_ff_[bands];
   double vdd_, vlow_, vmid_, vhigh_, tau_b_ps_, late_offset_ps_;
+  long   tap0_dropped_;
 
   double vctrl_      = 0;
   double line_       = 0;
   double last_time_  = 0;
   bool   have_time_  = false;
-  bool   pending_    = false;
+  bool   pending_    = false;  // a detector input is set and waits for its pair
+  bool   same_edge_  = false;  // ref_pd of an edge waits for tap 8 of the same edge
   long   running_    = 0;      // edges that entered the line since arm
+  double tap0_ps_    = 0;
   double tap8_ps_    = 0;
   Comparison entry_;
+  bool   entered_        = false;
+  double entry_tap0_ps_  = 0;
+  double entry_delay_ps_ = 0;
   bool   late_       = false;
   bool   window_     = false;
   double last_error_ = 0;

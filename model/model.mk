@@ -11,8 +11,9 @@ MODEL_STAMP     := $(MODEL_VLT)/built
 MODEL_INCLUDES   = -Imodel -isystem $(MODEL_VLT) -isystem $(MODEL_ROOT)/include -isystem $(MODEL_ROOT)/include/vltstd
 MODEL_ROOT       = $(shell $(MODEL_VERILATOR) --getenv VERILATOR_ROOT)
 
-MODEL_CORE      := $(MODEL_BUILD)/obj/params.o $(MODEL_BUILD)/obj/loop.o $(MODEL_BUILD)/obj/codes.o
-MODEL_CLOSED    := $(MODEL_BUILD)/obj/system.o $(MODEL_BUILD)/obj/analysis.o
+MODEL_CORE      := $(MODEL_BUILD)/obj/params.o $(MODEL_BUILD)/obj/loop.o $(MODEL_BUILD)/obj/codes.o \
+                   $(MODEL_BUILD)/obj/output.o
+MODEL_CLOSED    := $(MODEL_BUILD)/obj/system.o $(MODEL_BUILD)/obj/analysis.o $(MODEL_BUILD)/obj/loss.o
 MODEL_LIBS      := $(MODEL_VLT)/libVhalm_logic.a $(MODEL_VLT)/libverilated.a
 
 .PHONY: model model-test
@@ -40,8 +41,8 @@ $(MODEL_CORE) $(MODEL_BUILD)/obj/model_test.o: $(MODEL_BUILD)/obj/%.o: model/%.c
 	@mkdir -p $(dir $@)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) -Imodel -MMD -MP -c $< -o $@
 
-$(MODEL_BUILD)/obj/system.o $(MODEL_BUILD)/obj/analysis.o $(MODEL_BUILD)/obj/halm_model.o \
-$(MODEL_BUILD)/obj/logic_bench.o: $(MODEL_BUILD)/obj/%.o: model/%.cpp $(MODEL_STAMP)
+$(MODEL_BUILD)/obj/system.o $(MODEL_BUILD)/obj/analysis.o $(MODEL_BUILD)/obj/loss.o \
+$(MODEL_BUILD)/obj/halm_model.o $(MODEL_BUILD)/obj/logic_bench.o: $(MODEL_BUILD)/obj/%.o: model/%.cpp $(MODEL_STAMP)
 	@mkdir -p $(dir $@)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_INCLUDES) -MMD -MP -c $< -o $@
 

@@ -10,6 +10,7 @@
 
 #include "codes.hpp"
 #include "loop.hpp"
+#include "output.hpp"
 #include "params.hpp"
 
 using namespace halm;
@@ -56,7 +57,7 @@ std::string good_file(double tau_b_ps = 1e-3, double limit_ps = 1e6, double leak
        << "value vdd * * 0.7\nvalue vlow * * 0.25\nvalue vmid * * 0.35\nvalue vhigh * * 0.45\n"
        << "value c_loop_ff * * 500\n"
        << "value tau_b_ps * * " << tau_b_ps << "\n"
-       << "value timeout_ns * * 5\nvalue late_offset_ps * * 0.5\nvalue overlap_ps * * 0\n"
+       << "value timeout_ns * * 5\nvalue late_offset_ps * * 0.5\nvalue overlap_ps * * 0\nvalue tap0_dropped * * 1\n"
        << "grid 0 0.35 0.7\n"
        << "curve delay_ps * * 1200 850 500\n"
        << "curve delay_ps 2 5 1300 950 600\n"
@@ -118,6 +119,11 @@ void test_reader() {
         "a start that stops the line");
   check(rejects(replace(good, "start line_start_pct", "start line_start_ps"), "unknown start"), "unknown start");
   check(rejects(replace(good, "start tap0_start_ps * * 0\n", ""), "no start tap0_start_ps"), "missing tap 0 start");
+  check(rejects(replace(good, "value tap0_dropped * * 1\n", ""), "no value tap0_dropped"), "missing edge count");
+  check(rejects(replace(good, "value tap0_dropped * * 1", "value tap0_dropped * * 0.5"), "whole count"),
+        "a fraction of an edge");
+  check(rejects(replace(good, "value tap0_dropped * * 1", "value tap0_dropped * * -1"), "whole count"),
+        "a negative edge count");
 
   bool thrown = false;
   try {
@@ -219,6 +225,49 @@ void test_canceller() {
   check(!loop.edge(3000, controls, true).made && !loop.late(), "ref_lost clears the detector");
 }
 
+// With no tap-0 edge dropped, the detector is set by tap 0 of the first edge and waits for tap 8 of
+// the same edge. A tap 8 before the next tap 0 keeps that pairing; a later one swallows the next tap 0.
+void test_canceller_count() {
+  auto errors = [](const std::string& text, double period, int count) {
+    Params params = Params::parse(text);
+    Loop loop(params);
+    Controls controls;
+    controls.arm = true;
+    loop.start(0.35, 0.35);
+    std::vector<double> found;
+    for (int edge = 0; static_cast<int>(found.size()) < count; ++edge) {
+      Comparison comparison = loop.edge(edge * period, controls, false);
+      if (comparison.made) found.push_back(comparison.error_ps);
+    }
+    return found;
+  };
+  std::string none = replace(good_file(), "value tap0_dropped * * 1", "value tap0_dropped * * 0");
+
+  std::vector<double> same = errors(none, 1000, 3);
+  for (size_t index = 0; index < same.size(); ++index)
+    check_near(same[index], 850, 1e-9, "D < T: tap 8 against tap 0 of its own edge, comparison " +
+                                           std::to_string(index + 1));
+
+  std::vector<double> swallowed = errors(none, 800, 3);
+  check_near(swallowed[0], 850, 1e-9, "D > T: the first comparison spans its own edge");
+  check_near(swallowed[1], 850 - 800, 1e-9, "after the swallowed tap 0, tap 8 of edge 1 against tap 0 of 2");
+  check_near(swallowed[2], 850 - 800, 1e-9, "then tap 8 of edge k against tap 0 of k+1");
+
+  std::vector<double> one = errors(good_file(), 1000, 1);
+  check_near(one[0], 850 - 1000, 1e-9, "one dropped: tap 8 of edge 0 against tap 0 of edge 1");
+
+  std::string two = replace(good_file(), "value tap0_dropped * * 1", "value tap0_dropped * * 2");
+  Params params = Params::parse(two);
+  Loop loop(params);
+  Controls controls;
+  controls.arm = true;
+  loop.start(0.35, 0.35);
+  int first = -1;
+  for (int edge = 0; edge < 5 && first < 0; ++edge)
+    if (loop.edge(edge * 1000, controls, false).made) first = edge;
+  check(first == 2, "two dropped: the first comparison comes at edge 2, got " + std::to_string(first));
+}
+
 // The first edges after arm take the start excess of their place, later edges none; a new arm
 // starts the count again.
 void test_line_start() {
@@ -306,6 +355,96 @@ void test_codes() {
   check(!expected_code(params, 2000), "no expected code beyond every delay");
 }
 
+// ----------------------------------------------------------------------------
+// output and its figures
+// ----------------------------------------------------------------------------
+std::vector<Crossing> crossing_list(const std::vector<double>& times, bool first_rising = true) {
+  std::vector<Crossing> list;
+  bool rising = first_rising;
+  for (double time : times) {
+    list.push_back(Crossing{time, rising});
+    rising = !rising;
+  }
+  return list;
+}
+
+bool throws(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const std::invalid_argument&) {
+    return true;
+  }
+  return false;
+}
+
+void test_pulse_widths() {
+  check_near(narrowest_phase_ps(crossing_list({0, 50, 100, 150, 200})), 50, 1e-12, "even phases of 50 ps");
+  check_near(narrowest_phase_ps(crossing_list({0, 20, 100, 150, 200})), 20, 1e-12, "narrow high phase first");
+  check_near(narrowest_phase_ps(crossing_list({0, 50, 100, 150, 170})), 20, 1e-12, "narrow low phase last");
+  check_near(narrowest_phase_ps(crossing_list({0, 50, 62, 112}, false)), 12, 1e-12, "narrow phase from a fall");
+  check_near(narrowest_phase_ps(crossing_list({0, 50, 1100, 1150})), 50, 1e-12, "a gap is not a narrow phase");
+
+  check(throws([] { narrowest_phase_ps({}); }), "no crossings is an error");
+  check(throws([] { narrowest_phase_ps(crossing_list({10})); }), "one crossing is an error");
+  check(throws([] { narrowest_phase_ps({{0, true}, {50, true}}); }), "two rises in a row are an error");
+  check(throws([] { narrowest_phase_ps(crossing_list({0, 50, 40})); }), "time going back is an error");
+
+  // last reference edge at 1000 ps, return at 9000 ps
+  std::vector<Crossing> stop = crossing_list({900, 950, 1900, 1950});
+  check_near(hold_ps(stop, 1000, 9000), 950, 1e-12, "hold to the last fall");
+  check_near(hold_ps(crossing_list({900, 950, 1900, 1950, 9100, 9150}), 1000, 9000), 950, 1e-12,
+             "crossings after the return are left out");
+  check_near(hold_ps(crossing_list({900, 950, 1900}), 1000, 9000), 8000, 1e-12, "high at the return holds all");
+  check(throws([&] { hold_ps(crossing_list({9100, 9150}), 1000, 9000); }), "no crossing before the return");
+  check(throws([&] { hold_ps(stop, 9000, 1000); }), "a return before the last edge is an error");
+}
+
+// One edge with D = 800 ps gives taps every 100 ps: the latch is high from tap 1 to 2, 3 to 4 and so on.
+void test_output() {
+  Output output;
+  output.set_arm(0, true);
+  output.set_out_en(0, true);
+  output.line_edge(1000, 800);
+  output.line_edge(2000, 800);
+  output.advance(1450);
+  check(output.crossings().empty(), "the gate stays shut until two falling edges of q");
+  output.advance(3000);
+  const std::vector<Crossing>& list = output.crossings();
+  check(list.size() == 12, "six pulses after the gate opened, got " + std::to_string(list.size()));
+  if (list.size() == 12) {
+    check_near(list[0].time_ps, 1500, 1e-9, "first pulse at tap 5: the gate opened while q was low");
+    check_near(list[1].time_ps - list[0].time_ps, 100, 1e-9, "pulse width D/8");
+    check_near(list[4].time_ps - list[3].time_ps, 300, 1e-9, "tap 8 to tap 1 of the next edge is T - 7D/8");
+  }
+
+  Output lost;
+  lost.set_arm(0, true);
+  lost.set_out_en(0, true);
+  for (int edge = 0; edge < 3; ++edge) lost.line_edge(1000 * edge, 800);
+  lost.set_ref_lost(2150, true);
+  check(!lost.clk_out() && !lost.crossings().back().rising, "ref_lost forces clk_out low at once");
+  double cut = lost.crossings().back().time_ps;
+  check_near(cut, 2150, 1e-9, "the cut comes at ref_lost");
+  lost.advance(2900);
+  check(lost.crossings().back().time_ps == cut, "no pulse while ref_lost is high");
+  lost.set_ref_lost(3000, false);
+  lost.line_edge(3000, 800);
+  lost.line_edge(4000, 800);
+  lost.advance(3450);
+  check(lost.crossings().back().time_ps == cut, "after ref_lost the gate waits for two falling edges of q");
+  lost.advance(5000);
+  check(lost.crossings().back().time_ps > cut && lost.crossings()[lost.crossings().size() - 2].time_ps > cut,
+        "pulses again after the return");
+
+  Output cleared;
+  cleared.set_arm(0, true);
+  cleared.set_out_en(0, true);
+  for (int edge = 0; edge < 3; ++edge) cleared.line_edge(1000 * edge, 800);
+  cleared.set_arm(2050, false);
+  cleared.advance(3000);
+  check(!cleared.q() && !cleared.clk_out(), "arm low clears the latch");
+}
+
 void test_extremes() {
   for (const std::vector<double>& order : {std::vector<double>{3, -1, 2}, std::vector<double>{-1, 2, 3}}) {
     Extremes extremes;
@@ -325,9 +464,12 @@ int main() {
   test_pulses();
   test_constant_gain();
   test_canceller();
+  test_canceller_count();
   test_line_start();
   test_leak_and_lag();
   test_codes();
+  test_pulse_widths();
+  test_output();
   test_extremes();
   std::printf("checks = %d\nfailures = %d\n", checks, failures);
   return failures ? 1 : 0;

@@ -24,7 +24,7 @@ const std::map<std::string, Scope> value_names = {
     {"vmid", Scope::global},         {"vhigh", Scope::global},
     {"c_loop_ff", Scope::per_band},  {"tau_b_ps", Scope::global},
     {"timeout_ns", Scope::global},   {"late_offset_ps", Scope::global},
-    {"overlap_ps", Scope::per_code},
+    {"overlap_ps", Scope::per_code}, {"tap0_dropped", Scope::global},
 };
 
 const std::map<std::string, Scope> curve_names = {
@@ -248,6 +248,9 @@ void Params::check_complete(const std::string& source) const {
   for (int band = 0; band < bands; ++band)
     if (!(value("c_loop_ff", any_code, band) > 0)) throw ParamError(source + ": c_loop_ff must be positive");
   if (!(value("tau_b_ps") > 0)) throw ParamError(source + ": tau_b_ps must be positive");
+  double dropped = value("tap0_dropped");
+  if (!(dropped >= 0 && dropped <= 8 && dropped == std::floor(dropped)))
+    throw ParamError(source + ": tap0_dropped must be a whole count of edges from 0 to 8");
 }
 
 // ----------------------------------------------------------------------------

@@ -64,9 +64,10 @@ int System::read_register(int address) {
 // reference
 // ----------------------------------------------------------------------------
 // The activity detector raises ref_lost t_out after the last edge, with the logic clock stopped.
-void System::stop_reference(double gap_ps) {
+void System::stop_reference(double gap_ps) { stop_reference(gap_ps, params_.value("timeout_ns") * 1e3); }
+
+void System::stop_reference(double gap_ps, double timeout_ps) {
   double last_edge_ps = next_edge_ps_ - period_ps_;
-  double timeout_ps   = params_.value("timeout_ns") * 1e3;
   next_edge_ps_       = last_edge_ps + gap_ps;
   if (gap_ps > timeout_ps) {
     time_ps_  = last_edge_ps + timeout_ps;
@@ -75,6 +76,10 @@ void System::stop_reference(double gap_ps) {
     logic_->ref_lost = 1;
     logic_->eval();
     record(false);
+    if (track_output) {
+      output_.set_ref_lost(time_ps_, true);
+      follow_output();
+    }
   }
 }
 
@@ -139,12 +144,24 @@ void System::step() {
     ref_lost_ = false;
     logic_->ref_lost = 0;
     logic_->eval();
+    if (track_output) output_.set_ref_lost(time_ps_, false);
   }
 
   Controls controls = state().controls;
   if (divider_++ % 4 == divider_phase_ % 4) clock_logic();
   loop_.edge(time_ps_, controls, ref_lost_);
   ++edges_;
+  if (track_output) {
+    if (loop_.entered()) output_.line_edge(loop_.entry_tap0_ps(), loop_.entry_delay_ps());
+    follow_output();
+  }
+}
+
+// The logic's outputs reach the combiner and the driver at the edge that clocked them.
+void System::follow_output() {
+  LogicState now = state();
+  output_.set_arm(time_ps_, now.controls.arm);
+  output_.set_out_en(time_ps_, now.out_en);
 }
 
 void System::run_edges(long count) {

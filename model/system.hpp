@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "loop.hpp"
+#include "output.hpp"
 #include "params.hpp"
 
 class Vhalm_logic;
@@ -70,6 +71,7 @@ class System {
   double period_ps() const { return period_ps_; }
   double next_edge_ps() const { return next_edge_ps_; }
   void stop_reference(double gap_ps);
+  void stop_reference(double gap_ps, double timeout_ps);
 
   // running
   void step();
@@ -88,9 +90,14 @@ class System {
   double line_delay_ps() const;
   bool keep_trace = true;
 
+  // taps, latch and output gate, followed when track_output is set before reset release
+  Output& output() { return output_; }
+  bool track_output = false;
+
  private:
   void clock_logic();
   void record(bool clocked);
+  void follow_output();
 
   const Params& params_;
   Loop loop_;
@@ -108,6 +115,7 @@ class System {
   long   logic_cycles_ = 0;
   std::deque<std::pair<int, int>> writes_;
   std::vector<Cycle> trace_;
+  Output output_;
 };
 
 }  // namespace halm

@@ -778,6 +778,122 @@ def activity_timeout(runner):
 
 
 # ----------------------------------------------------------------------------
+# first-edge canceller
+# ----------------------------------------------------------------------------
+CANCELLER_GHZ    = 1.2
+CANCELLER_FIRST  = 1.0e-9    # first reference edge
+CANCELLER_BEFORE = 2         # reference edges before arm
+CANCELLER_EDGES  = 6         # reference edges from arm on
+CANCELLER_ENTRY  = 40e-12    # line_in to tap 0 of the stand-in
+CANCELLER_LINE   = 0.9       # tap 0 to tap 8 of the stand-in, in periods
+CANCELLER_NAMES  = ["ref", "arm", "line_in", "tap0", "tap8", "ref_pd", "fb_pd"]
+
+
+def rising_crossings(time, values, level):
+    """Times at which a waveform rises through the level, interpolated between samples."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    below = values < level
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    return time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+
+
+def followers(causes, effects, span):
+    """For each cause, whether an effect rises within the span after it; an effect with no cause is an error."""
+    causes, effects = np.asarray(causes, float), np.asarray(effects, float)
+    passed = [bool(np.any((effects > cause) & (effects < cause + span))) for cause in causes]
+    for effect in effects:
+        if not np.any((effect > causes) & (effect < causes + span)):
+            raise BlockError(f"an edge at {effect * 1e9:.3f} ns follows no input edge")
+    return passed
+
+
+def dropped_then_passed(passed, what):
+    """Number of leading False entries, with every later entry True."""
+    if not any(passed):
+        raise BlockError(f"{what}: no edge passes")
+    first = passed.index(True)
+    if not all(passed[first:]):
+        raise BlockError(f"{what}: edges pass as {''.join('1' if flag else '0' for flag in passed)}, "
+                         "not a run of dropped edges and then every edge")
+    return first
+
+
+def canceller_counts(time, waves, vdd, period):
+    """Edges the canceller drops after arm: reference edges kept from line_in, tap-0 edges before ref_pd first
+    rises and tap-8 edges before fb_pd first rises. waves maps each of CANCELLER_NAMES to its samples."""
+    missing = [name for name in CANCELLER_NAMES if name not in waves]
+    if missing:
+        raise BlockError(f"canceller waveforms lack {', '.join(missing)}")
+    half = vdd / 2
+    edges = {name: rising_crossings(time, waves[name], half) for name in CANCELLER_NAMES}
+    if len(edges["arm"]) != 1:
+        raise BlockError(f"arm rises {len(edges['arm'])} times, not once")
+    arm = edges["arm"][0]
+    span = period / 4
+    if np.any(edges["line_in"] < arm):
+        raise BlockError("line_in rises before arm")
+    for name in ("ref_pd", "fb_pd"):
+        if np.any(edges[name] < arm):
+            raise BlockError(f"{name} rises before arm")
+    reference = edges["ref"][edges["ref"] > arm]
+    taps = {name: edges[name][edges[name] > arm] for name in ("tap0", "tap8")}
+    for name, found in [("ref", reference)] + list(taps.items()):
+        if len(found) < 3:
+            raise BlockError(f"{name} rises {len(found)} times after arm")
+
+    line = dropped_then_passed(followers(reference, edges["line_in"], span), "line_in")
+    tap0 = dropped_then_passed(followers(taps["tap0"], edges["ref_pd"], span), "ref_pd")
+    tap8 = dropped_then_passed(followers(taps["tap8"], edges["fb_pd"], span), "fb_pd")
+
+    # tap 0 of the stand-in follows the first reference edge after arm
+    first_in = edges["line_in"][0]
+    if not 0 < taps["tap0"][0] - first_in < span:
+        raise BlockError(f"line_in first rises {(taps['tap0'][0] - first_in) * 1e12:.0f} ps before the stand-in's "
+                         "tap 0, so the stand-in does not follow the line gate")
+    return {"line": line, "tap0": tap0, "tap8": tap8}
+
+
+def canceller_edges(runner):
+    """The canceller alone, driven by a reference, arm and a tap-0/tap-8 stand-in made of sources: tap-0 edges
+    dropped after arm before ref_pd first rises. The loop model passes every reference edge from arm on to the
+    line and lets tap 8 through from the last dropped edge on, so other counts are an error."""
+    vdd = runner.vdd
+    period = 1e-9 / CANCELLER_GHZ
+    high = period / 2 - EDGE
+
+    # arm rises a quarter period after a reference edge, as the logic raises it
+    arm = CANCELLER_FIRST + (CANCELLER_BEFORE - 1) * period + period / 4
+    first_in = CANCELLER_FIRST + CANCELLER_BEFORE * period
+    tap0 = first_in + CANCELLER_ENTRY
+    tap8 = tap0 + CANCELLER_LINE * period
+    stop = first_in + (CANCELLER_EDGES + 0.5) * period
+    body = [f"vsupply vdd 0 {vdd}", "vlost ref_lost 0 0",
+            f"vref ref 0 pulse(0 {vdd} {CANCELLER_FIRST:.4g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {period:.6g})",
+            f"varm arm 0 pwl(0 0 {arm:.6g} 0 {arm + EDGE:.6g} {vdd})",
+            f"vtap0 tap0 0 pulse(0 {vdd} {tap0:.6g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {period:.6g} {CANCELLER_EDGES})",
+            f"vtap8 tap8 0 pulse(0 {vdd} {tap8:.6g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {period:.6g} {CANCELLER_EDGES})",
+            "xcanceller ref tap0 tap8 arm ref_lost line_in ref_pd fb_pd pd_reset_n vdd 0 first_edge_canceller",
+            # dummy cell input on line_in, detector flip-flop clocks on ref_pd and fb_pd
+            *[f"cl_{net} {net} 0 {{1f*cap_scale+1.0f*cap_scale*wire_scale}}" for net in ("line_in", "ref_pd", "fb_pd")],
+            "cl_reset pd_reset_n 0 {2f*cap_scale}"]
+    path = runner.folder / "canceller.txt"
+    if path.exists():
+        path.unlink()
+    probes = " ".join(f"v({name})" for name in CANCELLER_NAMES)
+    _, cpu = runner.run("canceller", "\n".join(body) + "\n.option method=trap\n.control\nset wr_singlescale\n"
+                        f"set wr_vecnames\ntran 1p {stop:.6g} 0 2p\nwrdata {path.name} {probes}\n.endc")
+    columns = read_columns(path, len(CANCELLER_NAMES))
+    counts = canceller_counts(columns[0], dict(zip(CANCELLER_NAMES, columns[1:])), vdd, period)
+    print(f"canceller: arm during a reference high time, {CANCELLER_EDGES} edges at {CANCELLER_GHZ} GHz with tap 0 and "
+          f"tap 8 from sources: line_in drops {counts['line']}, ref_pd drops {counts['tap0']} tap-0 edges, "
+          f"fb_pd drops {counts['tap8']} tap-8 edges, cpu {cpu:.1f} s")
+    if counts["line"] != 0 or counts["tap8"] != max(counts["tap0"] - 1, 0):
+        raise BlockError("the loop model's canceller passes every reference edge after arm and tap 8 from the last "
+                         "dropped tap-0 edge on, which this canceller does not")
+    return counts["tap0"]
+
+
+# ----------------------------------------------------------------------------
 # phase detector
 # ----------------------------------------------------------------------------
 def detector_sequence():
@@ -966,6 +1082,7 @@ def write_params(env, folder, needs="model", path=None, command=None):
     capacitance = loop_capacitance(runner, levels)
     tau = bias_lag(runner, levels)
     timeout = activity_timeout(runner)
+    dropped = canceller_edges(runner)
     found = detector(runner, grid, bias, delays, levels)
 
     # leakage with the pump enabled and idle, as between pulses in the closed loop
@@ -978,7 +1095,8 @@ def write_params(env, folder, needs="model", path=None, command=None):
     values = [("vdd", None, None, vdd), ("vlow", None, None, levels["vlow"]), ("vmid", None, None, levels["vmid"]),
               ("vhigh", None, None, levels["vhigh"]), ("tau_b_ps", None, None, tau * 1e12),
               ("timeout_ns", None, None, timeout * 1e9),
-              ("late_offset_ps", None, None, found["late"] * 1e12), ("overlap_ps", None, None, found["overlap"] * 1e12)]
+              ("late_offset_ps", None, None, found["late"] * 1e12), ("overlap_ps", None, None, found["overlap"] * 1e12),
+              ("tap0_dropped", None, None, dropped)]
     values += [("c_loop_ff", None, band, capacitance[band] * 1e15) for band in BANDS]
     curves = []
     for coarse in COARSE_STEPS:

@@ -26,16 +26,16 @@ MODEL = ROOT / "build" / "model" / "halm_model"
 REF_GHZ         = 1.2      # reference frequency of this bench
 PRESET_TARGET   = 30e-12   # first error D(c, b, vmid) - T sought when the code is chosen
 LOCK_COUNT      = 4        # shortest lock count of the logic
-AFTER_CYCLES    = 10       # logic cycles run after out_en, wire_scale 1
+AFTER_PERIODS   = 10       # reference periods run after out_en, wire_scale 1
 WIRE2_PERIODS   = 40       # reference periods run after pump_en, wire_scale 2
 STOP_PERIODS    = 150      # reference periods at which a run that never raises out_en ends
 STOP_WIRE2      = 100
-MAX_STEP        = 2e-12    # edges move under 0.1 ps against a 1 ps step at tt
+MAX_STEPS       = (3e-12, 2e-12)   # largest steps, tried in turn while ngspice finds the step too small
 LOCK_MARGIN     = 2        # reference periods after out_en before the lock window opens
 SETTLE_COUNT    = 10       # comparisons judged for a settled error
 SETTLE_BOUND    = 2e-12    # the step comparison runs until the transistor error stays within this
-MODEL_SETTLE    = 200      # model comparisons that find the settled vctrl for wire_scale 2
 RUNNING_TRIES   = 3        # running-line measurements while the code is chosen
+WIRE2_GRID      = (0.34, 0.42, 0.50, 0.58, 0.66)   # of vdd, wire_scale 2: vlow to vhigh only
 
 NAMES = ["tap0", "tap8", "ref_pd", "fb_pd", "clk_out", "vctrl", "vlow", "vmid", "vhigh", "clk_logic", "late",
          "window", "ref_lost", "preset_mid", "pump_en", "arm", "out_en", "supply"]
@@ -108,20 +108,31 @@ def compile_logic(folder, coarse, band, preset_hold):
 # transistor run
 # ----------------------------------------------------------------------------
 def loop_run(folder, env, settings):
-    setup = [f"* loop_setup.sp  Corner, cells and settings of the loop run at {env['SIGNOFF_CORNER']}",
-             f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    setup += [f".include {ROOT / level}" for level in LEVELS]
-    setup += [f".param {name} = {value}" for name, value in settings.items()]
-    (folder / "loop_setup.sp").write_text("\n".join(setup) + "\n")
+    """The transistor run, at the first of MAX_STEPS with which ngspice finishes. A 4 ps largest step moved
+    the settled error at ff with doubled loads by 2.8 ps against 2 ps, and at ff it stopped with the time step
+    too small 5 ns into the run; 3 ps ran through at every corner tried."""
     shutil.copy(HERE / "loop.sp", folder / "loop.sp")
-
     log = folder / "loop.log"
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    text = log.read_text(errors="replace")
-    check_log(text, os.waitstatus_to_exitcode(status), log)
-    return measure.read_waves(folder / "waves.txt", NAMES), text, usage.ru_utime + usage.ru_stime
+    spent = 0.0
+    for step in MAX_STEPS:
+        setup = [f"* loop_setup.sp  Corner, cells and settings of the loop run at {env['SIGNOFF_CORNER']}",
+                 f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+        setup += [f".include {ROOT / level}" for level in LEVELS]
+        setup += [f".param {name} = {value}" for name, value in {**settings, "max_step": f"{step:.3g}"}.items()]
+        (folder / "loop_setup.sp").write_text("\n".join(setup) + "\n")
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        spent += usage.ru_utime + usage.ru_stime
+        text = log.read_text(errors="replace")
+        if "Timestep too small" in text and step != MAX_STEPS[-1]:
+            print(f"loop run: ngspice stalled with a {step * 1e12:g} ps largest step, run again smaller "
+                  f"({usage.ru_utime + usage.ru_stime:.1f} CPU-s spent)")
+            continue
+        check_log(text, os.waitstatus_to_exitcode(status), log)
+        print(f"loop run: {step * 1e12:g} ps largest step")
+        return measure.read_waves(folder / "waves.txt", NAMES), text, spent
 
 
 def analyse(waves, vdd, period):
@@ -239,6 +250,28 @@ def agreement(params_path, coarse, band, run, figures):
     return model_errors
 
 
+def wire2_params(env, folder):
+    """Parameter file of a doubled-load run, which needs only the code of the step and the control voltage at
+    which the line delay equals T: the bias levels and the cell curves from just below vlow to just above
+    vhigh. The pump, detector, loop capacitor and bias lag are not measured, and no model runs."""
+    runner = blocks.Runner(env, folder)
+    grid = np.array([runner.vdd * fraction for fraction in WIRE2_GRID])
+    levels, bias = blocks.bias_table(runner, grid)
+    if not (grid[0] < levels["vlow"] and levels["vhigh"] < grid[-1]):
+        raise BenchError(f"vlow {levels['vlow']:.4f} V and vhigh {levels['vhigh']:.4f} V lie outside the grid "
+                         f"{grid[0]:.4f} to {grid[-1]:.4f} V")
+    delays = blocks.line_cells(runner, grid, bias)
+    values = [("vdd", None, None, runner.vdd)] + [(name, None, None, levels[name]) for name in ("vlow", "vmid", "vhigh")]
+    curves = [("delay_ps", coarse, band, blocks.CELLS_IN_LINE * delays[coarse][band] * 1e12)
+              for coarse in blocks.COARSE_STEPS for band in blocks.BANDS]
+    starts = [("line_start_pct", None, None, [0.0]), ("tap0_start_ps", None, None, [0.0])]
+    comments = [f"Halm line curves at {env['SIGNOFF_CORNER']}, wire_scale 2, generated by benches/loop/loop.py",
+                "delay_ps is 8 cell delays, each cell measured between a driving and a load cell"]
+    path = blocks.write_file(folder / "params.txt", comments, env["SIGNOFF_CORNER"], grid, values, curves, starts)
+    print(f"parameter file: {path}, line curves only, cpu {runner.cpu_s:.1f} s")
+    return path
+
+
 def running_code(blocks, env, folder, params, params_path, period):
     """The code of the step, chosen on the running line. The block curves come from single edges through
     cells on a quiet bias; the line that runs at one edge a period loads its bias generator and its idle band
@@ -304,7 +337,7 @@ def main():
 
     # block measurements and the code of the step
     try:
-        params_path = blocks.write_params(env, folder, needs="loop")
+        params_path = wire2_params(env, folder) if doubled else blocks.write_params(env, folder, needs="loop")
     except blocks.BlockError as error:
         raise BenchError(f"block measurements: {error}") from None
     params = measure.read_params(params_path)
@@ -320,19 +353,19 @@ def main():
     predicted = measure.line_delay(params, coarse, band, vmid) * (1 + excess[0] / 100) + late * 1e-12 - period
     print(f"code: coarse {coarse}, band {band}, first error {predicted * 1e12:+.1f} ps at vmid on the running line")
 
-    # at doubled wire loads the run starts at the control voltage the model settles to
-    settings = {"ref_ghz": REF_GHZ, "max_step": f"{MAX_STEP:.3g}"}
+    # at doubled wire loads the run starts where the running line's delay equals T
+    settings = {"ref_ghz": REF_GHZ}
     if doubled:
-        _, volts = model_step(params_path, coarse, band, vmid, MODEL_SETTLE)
-        settings.update(vctrl_start=f"{volts[-1]:.6f}", end_on_pump=1, after_periods=WIRE2_PERIODS,
+        start = measure.vctrl_for_delay(params, coarse, band, period, vmid)
+        settings.update(vctrl_start=f"{start:.6f}", end_on_pump=1, after_periods=WIRE2_PERIODS,
                         stop_time=f"{STOP_WIRE2 * period:.6g}")
-        print(f"wire_scale {wires:g}: vctrl preset by .ic to {volts[-1]:.4f} V, where the model settles after "
-              f"{MODEL_SETTLE} comparisons; the bench holds the logic's preset_mid off; the run ends "
+        print(f"wire_scale {wires:g}: vctrl preset by .ic to {start:.4f} V, where the curve scaled to the running "
+              f"line gives T; the bench holds the logic's preset_mid off; the run ends "
               f"{WIRE2_PERIODS} reference periods after pump_en and gives the static phase error alone")
     else:
-        settings.update(after_periods=4 * AFTER_CYCLES, stop_time=f"{STOP_PERIODS * period:.6g}")
-        print(f"the logic presets vctrl to vmid; the run ends {AFTER_CYCLES} logic cycles "
-              f"({4 * AFTER_CYCLES} reference periods) after out_en, or at {STOP_PERIODS} reference periods")
+        settings.update(after_periods=AFTER_PERIODS, stop_time=f"{STOP_PERIODS * period:.6g}")
+        print(f"the logic presets vctrl to vmid; the run ends {AFTER_PERIODS} reference periods after out_en, "
+              f"or at {STOP_PERIODS} reference periods")
     compile_logic(folder, coarse, band, doubled)
 
     waves, text, loop_cpu = loop_run(folder, env, settings)

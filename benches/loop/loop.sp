@@ -16,7 +16,7 @@ Halm transistor loop with the control logic through d_cosim
 .param after_periods = 40
 .param end_on_pump   = 0
 .param stop_time     = 150n
-.param max_step      = 2p
+.param max_step      = 3p
 
 * corner, cells and the settings of this run, written by loop.py; they override the lines above
 .include loop_setup.sp

@@ -16,7 +16,9 @@ MODEL = ROOT / "build" / "model" / "halm_model"
 FIGURES = {
     "grid": ["false_locks", "grid_points", "lock_time_us", "model_cycles_per_cpu_s"],
     "bandwidth": ["bandwidth_mhz", "loop_gain_min", "loop_gain_max"],
+    "loss": ["loss_hold_periods", "loss_min_pulse_pct"],
 }
+LOSS_GHZ = {"tt": 1.2, "ss": 0.8, "ff": 1.2}   # reference of the loss cases at each corner
 
 
 class BenchError(Exception):
@@ -54,7 +56,32 @@ def model_figures(text, names):
     return found, missing
 
 
-def run_model(folder, params):
+def loss_timeouts(text):
+    """Activity time-outs (ns) with the reference held high and held low, from the activity detector's log."""
+    try:
+        found = blocks.figures(text, ["last_high", "lost_high", "last_low", "lost_low"])
+    except blocks.BlockError as error:
+        raise BenchError(f"activity log: {error}") from None
+    high = found["lost_high"] - found["last_high"]
+    low = found["lost_low"] - found["last_low"]
+    if high <= 0 or low <= 0:
+        raise BenchError("activity log: ref_lost rose before the last reference edge")
+    return high * 1e9, low * 1e9
+
+
+def loss_options(folder, corner):
+    if corner not in LOSS_GHZ:
+        raise BenchError(f"no loss-case reference for corner {corner}")
+    log = Path(folder) / "activity.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"no activity log: {error}") from None
+    high, low = loss_timeouts(text)
+    return ["--ref-ghz", f"{LOSS_GHZ[corner]}", "--timeout-high-ns", f"{high:.5f}", "--timeout-low-ns", f"{low:.5f}"]
+
+
+def run_model(folder, params, corner):
     code, text, build_cpu = child(["make", "-s", "model"], folder / "model_build.log")
     if code:
         raise BenchError(f"make model failed with exit code {code}, see {folder / 'model_build.log'}")
@@ -62,14 +89,17 @@ def run_model(folder, params):
         raise BenchError(f"make model left no {MODEL}")
     print(f"model build: make -s model, cpu {build_cpu:.1f} s (not counted in cpu_s)")
 
+    options = {"loss": loss_options(folder, corner)}
     figures, missing = {}, {}
     for mode, names in FIGURES.items():
         log = folder / f"model_{mode}.log"
-        code, text, cpu = child([str(MODEL), mode, str(params)], log)
+        code, text, cpu = child([str(MODEL), mode, str(params)] + options.get(mode, []), log)
         print(f"model: halm_model {mode} {params.name}, exit code {code}, cpu {cpu:.1f} s, log {log.name}")
         if code:
             raise BenchError(f"halm_model {mode} failed with exit code {code}: "
                              + " | ".join(text.strip().split("\n")[-3:]))
+        if mode == "loss":
+            print("\n".join(line for line in text.split("\n") if line.startswith("loss case")))
         printed, left_out = model_figures(text, names)
         figures.update(printed)
         missing.update(left_out)
@@ -92,7 +122,7 @@ def main(argv=None):
         print(f"model bench at {env['SIGNOFF_CORNER']}: block measurements from {env['SIGNOFF_NETLIST']}")
 
         params = blocks.write_params(env, folder, "model")
-        figures, missing, build_cpu = run_model(folder, params)
+        figures, missing, build_cpu = run_model(folder, params, env["SIGNOFF_CORNER"])
     except (BenchError, blocks.BlockError) as error:
         print(f"model bench stopped: {error}")
         return 1

@@ -1,0 +1,80 @@
+// ----------------------------------------------------------------------------
+// gate_logic.sv  Gate bench wrapper of halm_logic for d_cosim
+// ----------------------------------------------------------------------------
+`timescale 1ps/1ps
+
+// d_cosim sees one input and one output vector, most significant bit first
+module gate_logic #(
+  parameter int COARSE     = 3,
+  parameter int BAND       = 8,
+  parameter int LOCK_COUNT = 4
+) (
+  input  logic [4:0]  from_analog,
+  output logic [13:0] to_analog
+);
+
+  logic       clk_logic, rst_n, ref_lost, late, window;
+  logic [2:0] reg_addr;
+  logic [7:0] reg_wdata, reg_rdata;
+  logic       reg_we;
+  logic [1:0] coarse;
+  logic [3:0] band;
+  logic       preset_mid, preset_fast, preset_slow;
+  logic       pump_en, arm, out_en, lock, cal_fail;
+  logic [3:0] rises;
+  logic       first_entry = 1'b1;
+
+  assign {clk_logic, rst_n, ref_lost, late, window} = from_analog;
+
+  halm_logic logic_core (
+    .clk_logic, .rst_n, .ref_lost, .late, .window,
+    .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .coarse, .band, .preset_mid, .preset_fast, .preset_slow,
+    .pump_en, .arm, .out_en, .lock, .cal_fail
+  );
+
+  // The bench starts vctrl by .ic near lock, so the vmid preset is kept off
+  // until the first pump_en. Every later entry presets vmid as the chip does.
+  always @(posedge pump_en) first_entry <= 0;
+
+  assign to_analog = {coarse, band, preset_mid & !first_entry, preset_fast, preset_slow,
+                      pump_en, arm, out_en, lock, cal_fail};
+
+  // ----------------------------------------------------------------------------
+  // register writes while the sequencer idles
+  // ----------------------------------------------------------------------------
+  // The port changes on the falling edge so that each write lands on the next
+  // rising edge. The first write lands on the third rising edge, once the
+  // register block's reset synchroniser has released.
+  always_ff @(posedge clk_logic or negedge rst_n)
+    if (!rst_n)              rises <= 0;
+    else if (rises != 4'd15) rises <= rises + 1;
+
+  always_ff @(negedge clk_logic or negedge rst_n)
+    if (!rst_n) begin
+      reg_we    <= 0;
+      reg_addr  <= 0;
+      reg_wdata <= 0;
+    end else begin
+      reg_we <= rises >= 4'd2 && rises <= 4'd4;
+      case (rises)
+        4'd2:    begin reg_addr <= 3'd1; reg_wdata <= 8'((COARSE & 3) << 4 | (BAND & 15)); end
+        4'd3:    begin reg_addr <= 3'd2; reg_wdata <= 8'(LOCK_COUNT); end
+        4'd4:    begin reg_addr <= 3'd0; reg_wdata <= 8'b0000_0101; end
+        default: begin reg_addr <= 3'd4; reg_wdata <= 0; end
+      endcase
+    end
+
+  // ----------------------------------------------------------------------------
+  // log
+  // ----------------------------------------------------------------------------
+  initial $display("gate_logic: coarse %0d band %0d lock count %0d", COARSE, BAND, LOCK_COUNT);
+
+  always @(posedge clk_logic)
+    if (reg_we) $display("gate_logic: %0t ps write %0d = 0x%02h", $time, reg_addr, reg_wdata);
+
+  always @(pump_en or arm or out_en or preset_mid or lock or cal_fail or ref_lost)
+    $display("gate_logic: %0t ps arm %b pump_en %b preset_mid %b out_en %b lock %b ref_lost %b",
+             $time, arm, pump_en, preset_mid & !first_entry, out_en, lock, ref_lost);
+
+endmodule

@@ -1,0 +1,329 @@
+===============================
+Halm clock multiplier datasheet
+===============================
+
+1. Description
+==============
+
+Halm is a delay-locked clock multiplier for the sampling clock of a high-speed
+ADC on ASAP7. It takes a 0.8 to 1.2 GHz reference and delivers four times that
+frequency into a 20 fF sampler. The received reference runs down a line of
+eight current-starved delay cells, and a charge pump sets the line's control
+voltage until tap 8 lines up with the next reference edge at tap 0. The eight
+tap edges then lie T/8 apart and are combined into the output, so jitter does
+not accumulate from one reference edge to the next. After every start the
+first-edge canceller drops the first reference edge, and the band logic keeps
+each band inside 0.5T < Tmin < T < Tmax < 1.5T, so neither harmonic nor stuck
+lock can occur. The analog blocks are hand-written SPICE subcircuits and the
+control logic is SystemVerilog.
+
+The blocks are listed in the next table.
+
+=====================  =============================================================
+Block                  Function
+=====================  =============================================================
+reference_receiver     Two-inverter buffer of the reference pad
+first_edge_canceller   Line gate that drops the first edge, and the detector gates
+delay_cell             Current-starved cell with four switched shunt-capacitor bands
+bias_generator         Line and pump bias in four coarse steps, preset levels
+phase_detector         Tri-state detector with pulse limit, sign and window samplers
+charge_pump            Current steering pump with an up and down matching amplifier
+loop_capacitor         Fixed part plus four units switched with the band
+pulse_generator        Pulse on each tap edge (eight)
+set_reset_latch        Odd taps set and even taps reset the output latch
+output_driver          Glitch-free enable gate and tapered buffer
+activity_detector      Raises ref_lost when reference edges stop
+tspc_divider           Reference divided by four for the logic clock
+halm_logic             Start-up sequencer, band search, lock detector and registers
+=====================  =============================================================
+
+2. Pins
+=======
+
+The pins of the IP are listed in the next table. Logic levels swing from vss to
+vdd.
+
+================  =========  ===============================================================
+Pin               Direction  Function and level
+================  =========  ===============================================================
+ref_pad           input      Reference clock, 0.8 to 1.2 GHz, full swing
+clk_out           output     Sampling clock at four times the reference, low while disabled
+rst_n             input      Reset, active low, asserted asynchronously, also resets the divider
+en                input      Bias enable, active high, tied to vdd in the loop and tuning benches
+clk_logic         output     Reference divided by four, clock of the register port
+reg_addr[2:0]     input      Register address, sampled on the rising edge of clk_logic
+reg_wdata[7:0]    input      Write data, sampled on the rising edge of clk_logic
+reg_we            input      Write enable, sampled on the rising edge of clk_logic
+reg_rdata[7:0]    output     Contents of the addressed register, combinational from reg_addr
+lock              output     High while the loop is locked and the output is enabled
+cal_fail          output     High when calibration has failed, with the output gated
+vdd               supply     0.7 V
+vss               ground
+================  =========  ===============================================================
+
+The nets between the analog top level and the logic (coarse[1:0], band[3:0],
+preset_mid, preset_fast, preset_slow, pump_en, arm, out_en, late, window and
+ref_lost) stay inside the IP. Each of them carries a 1 fF wire load.
+
+3. Register map
+===============
+
+The registers are written on the rising edge of clk_logic while reg_we is
+high, and are reset by rst_n alone, so they keep their contents through a
+reference loss. Writes land from the third rising edge of clk_logic after
+rst_n is released, once the register block's reset synchroniser has let go.
+No write can land while the reference is stopped, because clk_logic stops
+with it. Unused bits read 0, and addresses 5 to 7 read 0.
+
+The fields are listed in the next table (RW read and write, RO read only, W1C
+read and cleared by writing 1).
+
+=======  ========  =====  ==========  ======  =====  ===========================================================
+Address  Register  Bits   Field       Access  Reset  Function
+=======  ========  =====  ==========  ======  =====  ===========================================================
+0        control   [0]    enable      RW      0      Starts the sequencer, a write of 0 stops it
+0        control   [1]    override    RW      0      Uses the code register, window-checked, instead of the search
+0        control   [2]    bypass      RW      0      Uses the code register with no search or check (characterisation)
+1        code      [3:0]  band        RW      0      Capacitor band of the override
+1        code      [5:4]  coarse      RW      0      Coarse step of the override
+2        lock      [4:0]  lock_count  RW      16     Window-high logic cycles that declare lock, values below 4 act as 4
+3        status    [0]    lock        RO      0      Loop locked, output enabled
+3        status    [1]    cal_fail    RO      0      Calibration failed, output gated
+3        status    [2]    searching   RO      0      A band-search or window-check trial is running
+3        status    [3]    lost_seen   W1C     0      The reference was lost since the last clear
+4        chosen    [3:0]  band        RO      8      Band applied to the analog blocks
+4        chosen    [5:4]  coarse      RO      3      Coarse step applied to the analog blocks
+=======  ========  =====  ==========  ======  =====  ===========================================================
+
+The status bits lock, cal_fail and searching belong to the sequencer and are
+cleared by a reference loss as well as by rst_n. lost_seen is set once
+clk_logic runs again after a loss, and a set wins over a clear written in the
+same cycle. The chosen code is held through a loss and changes only when the
+sequencer applies a new code.
+
+Bypass applies a code without the window check. Such a code can lock at twice
+the reference period, so bypass is meant for characterisation only. An
+overridden code is window-checked like a searched one, and one that fails the
+check sets cal_fail with the output gated.
+
+4. Operating conditions
+=======================
+
+Halm is specified under the conditions in the next table.
+
+=========================  ========  =======  =======  =====
+Parameter                  Minimum   Typical  Maximum  Unit
+=========================  ========  =======  =======  =====
+Reference frequency        0.8                1.2      GHz
+Output frequency           3.2                4.8      GHz
+Supply vdd                 0.665     0.70     0.735    V
+Temperature                -40       25       105      °C
+Sampler load on clk_out              20                fF
+=========================  ========  =======  =======  =====
+
+Resistors and capacitors are ideal because ASAP7 has none, and they spread by
+±20% over the corners through res_scale and cap_scale.
+
+The three sign-off corners are listed in the next table.
+
+======  =======  ========  ===========  =========  =========
+Corner  Process  vdd (V)   Temperature  res_scale  cap_scale
+======  =======  ========  ===========  =========  =========
+tt      tt       0.700     25 °C        1.0        1.0
+ss      ss       0.665     105 °C       1.2        1.2
+ff      ff       0.735     -40 °C       0.8        0.8
+======  =======  ========  ===========  =========  =========
+
+Every net carries an estimated wire load, a capacitor to vss of the value in
+the next table times cap_scale and wire_scale. wire_scale is 1, and 2 on the
+rows that double every wire load in place of a drawn layout.
+
+===============================================  =======
+Net                                              Load
+===============================================  =======
+Any net inside a block                           0.15 fF
+Taps, line_in, ref_pd, fb_pd                     1.0 fF
+Reference distribution, vctrl, vbn, vbp          2.0 fF
+Latch output, nets between logic and analog      1.0 fF
+clk_out, beside the sampler                      2.0 fF
+===============================================  =======
+
+Mismatch is a Gaussian threshold offset on every transistor, 20 mV divided by
+the square root of its fin count, drawn from ten named fixed seeds at ss.
+
+5. Specification rows
+=====================
+
+No analog block is drawn on ASAP7. Every analog figure below is from the
+schematic (hand-written netlists with estimated wire loads, simulated in
+ngspice on the kit's BSIM-CMG models), none is from an extracted layout, and
+the rows with wire_scale 2 stand in for the layout step. Figures of the model
+come from the C++ loop model around the Verilated logic, fitted to block
+benches run at the same corner. The logic rows come from the RTL (the logic
+bench around the model, and the reset test in Icarus), and the flow rows from
+the logic routed by the stock OpenROAD flow. The logic and flow rows run once
+and are filed under tt.
+
+Random jitter is an estimate from .noise at the bias points of the cycle and
+from impulse sensitivities measured with small charge kicks, because ngspice
+devices are silent in transient. The estimate leaves out some sources, as the
+pending entry noise_sources below states.
+
+The reference-loss rows of the gate bench come from its CI case set (power-up
+with the latch output high, three missing edges at ss and ff, and a 20 ns
+stop held low with its return), and those of the model from every stop and
+missing-edge case at every corner (doc/reference_loss.rst and the README,
+section 3.7).
+
+.. include:: datasheet_rows.rst
+
+6. Integration notes
+====================
+
+6.1 Reference input
+-------------------
+
+ref_pad drives the reference receiver, a two-inverter buffer with a 0.35 fF
+input and a 2 fF wire load at the pad. The loop bench drives it at 50% duty
+with 30 ps edges through 50 Ω. The receiver delay is 18.8 ps rising and
+19.4 ps falling at tt (reference_receiver_tb, schematic). Any frequency in the
+range can be applied, because the band search picks the code for the
+reference present at each start.
+
+6.2 Supply
+----------
+
+vdd feeds the whole IP. The line delay follows the supply directly, so ripple
+on vdd appears as jitter at the output. The supply bench holds vctrl and
+applies 7 mV peak to peak at 100 MHz, and it misses the stretch row
+supply_jitter at tt (section 5). vdd should therefore be filtered or kept
+separate from noisy digital supplies. Power in lock at 4.8 GHz is given by the
+row power at tt. The loop bench gives 2.60 mW at ss and 3.81 mW at ff
+(schematic).
+
+Pulling en low turns off the bias generator (vbp to vdd, vbn to vss, pump bias
+off). After en and the supply are up, the bias settles within 1% in 3.2 ns at
+tt, 4.9 ns at ss and 2.1 ns at ff on the worst coarse step
+(bias_generator_start_tb, schematic).
+
+6.3 Sampler load
+----------------
+
+clk_out drives the 20 fF sampler through a tapered buffer. The loop,
+mismatch and output driver benches load it with 20 fF, and halm_top adds a
+2 fF wire load. No other load has been simulated. The eight output intervals
+alternate by 2 to 5 ps because the latch's rise and fall delays differ, which
+also sets the duty cycle (loop bench at tt, ss and ff, schematic). The enable gate opens only while the latch output is low, so
+the first pulse after out_en rises is whole. With out_en swept across an
+output period the narrowest pulse is 50.5% of a period at tt, 49.4% at ss and
+50.7% at ff (output_driver_tb, schematic).
+
+6.4 Start-up
+------------
+
+The IP is started by the steps below.
+
+1. Apply vdd with en high and the reference running, with rst_n low.
+2. Release rst_n. The divider starts, and clk_logic runs at a quarter of the
+   reference frequency.
+3. Optionally write the lock count (address 2), and for an override the code
+   (address 1).
+4. Write 0x01 to control (address 0) for a search, or 0x03 for an override.
+5. Wait for lock (status bit 0) or cal_fail (status bit 1).
+
+After enable the sequencer finds the coarse step, binary-searches the sixteen
+bands at vmid and checks the chosen band at vhigh and vlow, at 11 logic cycles
+a trial. It then presets vctrl to vmid, re-arms the canceller and raises
+pump_en. Lock is declared after lock_count consecutive logic cycles with
+window high, and out_en and lock then rise. If lock is not declared within
+256 logic cycles the search runs once more, and a second time-out sets
+cal_fail. The lock time from reset release is given by the row lock_time
+(model, worst over the 64-point start grid at each of 0.8, 1.0 and 1.2 GHz).
+On transistors the loop bench, which bypasses the search and sets a lock count
+of 4, raises out_en 8, 6 and 6 logic cycles after pump_en at tt, ss and ff
+(schematic).
+
+Four consecutive logic cycles with window low declare loss of lock, which
+lowers out_en and restarts the search. A write of 0 to enable stops the loop.
+In every stop out_en and lock fall first, and arm, pump_en and the code hold
+for two more logic cycles so that the output driver has closed before the
+line drains. cal_fail is held until the next start or a reference loss.
+
+6.5 Reference loss
+------------------
+
+A single missing reference edge costs one pump pulse, which the detector cuts
+off about T/8 after it rises, and the pairing of tap 8 with tap 0 recovers by
+itself. The activity detector raises ref_lost after 3 to 9 ns without edges
+(measured 5.45 ns at tt, 7.11 ns at ss and 3.96 ns at ff, activity_detector_tb,
+schematic). ref_lost then resets the sequencer, disarms the canceller, holds
+the phase detector in reset and forces clk_out low, 39.4 ps after ref_lost
+rises at tt (output_driver_tb, schematic). The line drains and the latch
+rests low.
+
+When edges return, ref_lost falls and the logic leaves reset two logic cycles
+later. It starts again with the band search, with the window check of an
+override, or straight with the closed loop when bypass is set, and the first
+edge is dropped again. The registers, including the code, keep their
+contents, and lost_seen reads 1 until it is cleared. clk_out is held low
+within about one reference period of the last edge, because the line drains
+before ref_lost rises, and every enabled output phase through the loss cases
+stays above 44% of an output period (rows loss_hold and loss_pulse, section 5).
+
+7. Plots
+========
+
+7.1 Tuning curves
+-----------------
+
+The tuning curves give the output frequency 4/D against vctrl for every
+coarse step and band, from the tuning bench at tt, ss and ff on the schematic.
+The dashed lines mark 3.2 and 4.8 GHz and the dotted lines vlow and vhigh.
+
+.. figure:: plots/tuning_curves.png
+
+   Tuning curves, tuning bench, schematic
+
+7.2 Lock transient
+------------------
+
+The lock transient shows the static phase error tap8(k) - tap0(k+1) and
+vctrl after the logic's vmid preset, from the loop bench at tt on the
+schematic, with the model on the same step.
+
+.. figure:: plots/lock_transient.png
+
+   Lock transient at tt, loop bench, schematic
+
+7.3 Phase noise
+---------------
+
+The phase noise of clk_out at 4.8 GHz is shown by source, from the noise
+bench at tt on the schematic. It is an estimate from charge kicks and .noise,
+not a noise transient.
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise estimate at tt, noise bench, schematic
+
+7.4 Wire loads
+--------------
+
+The wire-load plot compares the margins of the range, static phase and
+deterministic jitter rows, as a share of their limits, at wire_scale 1 and 2.
+It is made by doc/wire_loads.py from the values of the sign-off runs on the
+schematic.
+
+.. figure:: plots/wire_loads.png
+
+   Margins with every wire load doubled, schematic
+
+7.5 Routed logic
+----------------
+
+The routed layout of halm_logic after the stock OpenROAD flow on ASAP7
+standard cells is shown in doc/plots/routed_logic.png.
+
+.. figure:: plots/routed_logic.png
+
+   Routed logic, OpenROAD flow

@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# test_crossings.py  Log reading and summary of the crossing runs
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "crossings"))
+import crossings  # noqa: E402
+from crossings import CrossingError  # noqa: E402
+
+LOG = """\
+  .model nmos_lvt bsimcmg_va type=1 version=107 bulkmod=1
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+vlow = 0.2394
+preset_settle_vmid_from_0.665 = 5.75857E-09
+delay_rise_ps       =  1.234000e+01
+pin_charge          = -2.500000e-16 from=  3.600000e-10 to=  6.800000e-10
+preset level 0.5 of vdd from 0 V error_mv = 1.25 release_step_mv = -0.4
+span_v = 0.2128 0.4522
+final = 0.36
+final = 0.35
+meas tran late failed!
+ meas tran rise_first when v(clk_out)=vexprint1 rise=1 from=1.8e-08 failed!
+Total analysis time (seconds) = 0.37
+Total DRAM available = 24103.863 MB.
+Stack = 0 bytes.
+"charge_cycles_fc = 0.85 0.87"
+"""
+
+
+# ----------------------------------------------------------------------------
+# log reading
+# ----------------------------------------------------------------------------
+def test_figures_as_printed():
+    found = {label: value for _, label, value in crossings.figures(LOG)}
+    assert found["vlow"] == "0.2394"
+    assert found["delay_rise_ps"] == "1.234000e+01"
+    assert found["pin_charge"] == "-2.500000e-16"
+    assert found["preset level 0.5 of vdd from 0 V error_mv"] == "1.25"
+    assert found["preset level 0.5 of vdd from 0 V release_step_mv"] == "-0.4"
+    assert found["span_v"] == "0.2128 0.4522"
+    assert found["charge_cycles_fc"] == "0.85 0.87"
+
+
+def test_echoed_cards_and_measure_bounds_are_no_figures():
+    names = {label.split()[-1] for _, label, _ in crossings.figures(LOG)}
+    assert not names & {"type", "version", "TEMP", "TNOM", "from", "to", "time", "rise", "available", "Stack"}
+    assert len(crossings.figures(LOG)) == 10
+
+
+def test_keys_line_up_across_supplies_and_repeats():
+    cold = crossings.figures(LOG)
+    hot = crossings.figures(LOG.replace("from_0.665", "from_0.735"))
+    assert [key for key, _, _ in cold] == [key for key, _, _ in hot]
+    keys = [key for key, _, _ in cold]
+    assert "final [1]" in keys and "final [2]" in keys
+    values = {key: value for key, _, value in cold}
+    assert (values["final [1]"], values["final [2]"]) == ("0.36", "0.35")
+
+
+def test_fail_words_kept_as_printed():
+    assert crossings.words(LOG)[0] == "meas tran late failed!"
+    assert crossings.words(LOG + "meas tran late failed!\nError: Transient op failed\n")[0] == \
+        "meas tran late failed! (2 times)"
+    assert crossings.words("compliance_failures = 0\n") == []
+
+
+# ----------------------------------------------------------------------------
+# runs and summary
+# ----------------------------------------------------------------------------
+def run_of(tmp_path, corner, text, returncode=0):
+    log = tmp_path / f"{corner}.log"
+    if text is not None:
+        log.write_text(text)
+    return crossings.record("bench_tb", corner, log, returncode, [], 1.0)
+
+
+TABLE = {"ss": {"name": "ss", "process": "ss", "vdd": 0.665, "temp": 105},
+         "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 0.665, "temp": -40, "nearest": "ss"}}
+
+
+@pytest.mark.parametrize("first, second", [("ss_cold", "ss"), ("ss", "ss_cold")])
+def test_a_figure_absent_at_one_corner_is_missing(tmp_path, first, second):
+    records = [run_of(tmp_path, first, "alpha = 1\nbeta = 2\n"), run_of(tmp_path, second, "alpha = 3\n")]
+    benches = crossings.collect(records, ["ss_cold", "ss"])
+    runs = benches["bench_tb"]["runs"]
+    assert crossings.cell(runs[first], "beta [1]") == "2"
+    assert crossings.cell(runs[second], "beta [1]") == "missing"
+    text = crossings.summary(records, ["ss_cold", "ss"], TABLE)
+    assert f"| bench_tb | {second}" in text.split("# Missing figures")[1].split("#")[0]
+
+
+def test_failed_run_is_listed_and_never_a_value(tmp_path):
+    failed = run_of(tmp_path, "ss_cold", "alpha = 1\n", returncode=1)
+    assert failed["status"] == "failed"
+    assert crossings.cell(failed, "alpha [1]") == "1 (run failed)"
+    assert crossings.cell(failed, "beta [1]") == "failed"
+
+
+def test_missing_or_garbled_log_fails(tmp_path):
+    assert run_of(tmp_path, "ss", None)["status"] == "failed"
+    garbled = run_of(tmp_path, "ss_cold", "Circuit: deck\n\x00\x01 no figures here\n")
+    assert garbled["status"] == "failed"
+    assert "no name = number figures" in garbled["messages"][0]
+
+
+# ----------------------------------------------------------------------------
+# corners
+# ----------------------------------------------------------------------------
+LIMITS = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 0.70
+temp = 25
+params = {res_scale = 1.0, cap_scale = 1.0, wire_scale = 1.0}
+"""
+
+
+def test_corner_table_and_order(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "corners.toml").write_text(
+        '[[corner]]\nname = "tt_rc_high"\nnearest = "tt"\nprocess = "tt"\nvdd = 0.7\ntemp = 25\n'
+        '[[corner]]\nname = "tt_rc_low"\nnearest = "tt"\nprocess = "tt"\nvdd = 0.7\ntemp = 25\n')
+    table, known = crossings.corner_table(tmp_path / "limits.toml", tmp_path / "corners.toml")
+    assert known == ["tt_rc_high", "tt_rc_low"]
+    assert crossings.column_order(known, ["tt"], table) == ["tt_rc_high", "tt_rc_low", "tt"]
+    assert ".temp 25" in crossings.header(table["tt_rc_low"], "/pdk")
+
+
+@pytest.mark.parametrize("body", ['name = "tt"\nnearest = "tt"', 'name = "tt_cold"\nnearest = "nokit"'])
+def test_bad_crossing_table_fails(tmp_path, body):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "corners.toml").write_text(f'[[corner]]\n{body}\nprocess = "tt"\nvdd = 0.7\ntemp = -40\n')
+    with pytest.raises(CrossingError):
+        crossings.corner_table(tmp_path / "limits.toml", tmp_path / "corners.toml")
+
+
+def test_the_shipped_table_holds_the_four_crossings():
+    table, known = crossings.corner_table()
+    assert known == ["ss_cold", "ff_hot", "tt_rc_high", "tt_rc_low"]
+    assert (table["ss_cold"]["process"], table["ss_cold"]["temp"], table["ss_cold"]["vdd"]) == ("ss", -40, 0.665)
+    assert (table["ff_hot"]["process"], table["ff_hot"]["temp"], table["ff_hot"]["vdd"]) == ("ff", 105, 0.665)
+    assert table["tt_rc_high"]["params"]["res_scale"] == table["tt_rc_high"]["params"]["cap_scale"] == 1.2
+    assert table["tt_rc_low"]["params"]["res_scale"] == table["tt_rc_low"]["params"]["cap_scale"] == 0.8
+
+
+def test_progress_lines_leave_the_messages():
+    stderr = [" Reference value :  0.00000e+00", " Reference value :  6.1e-11",
+              "doAnalyses: TRAN:  Timestep too small; time = 6.4e-09", "tran simulation(s) aborted"]
+    assert crossings.clean(stderr) == ["doAnalyses: TRAN:  Timestep too small; time = 6.4e-09",
+                                       "tran simulation(s) aborted"]
+
+
+def test_saved_run_is_read_again_from_its_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total DRAM available = 24103.863 MB.\n")
+    entry = {"bench": "bench_tb", "corner": "ss", "status": "ok", "messages": [], "log": str(log),
+             "cpu_s": 1.0, "figures": [["stale [1]", "stale", "1"]], "words": []}
+    again = crossings.reread(entry)
+    assert again["figures"] == [] and again["status"] == "failed"
+    log.write_text("alpha = -2\n")
+    assert crossings.reread(entry)["figures"] == [["alpha [1]", "alpha", "-2"]]

@@ -1,0 +1,257 @@
+# ----------------------------------------------------------------------------
+# test_gate.py  Known-answer tests of the reference-loss measurements
+# ----------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "gate"))
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+import blocks  # noqa: E402
+import gate  # noqa: E402
+import loss  # noqa: E402
+from loss import LossError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PS = 1e-12
+T = 833.333 * PS
+VDD = 0.7
+
+
+def square(time, rises, falls, edge=20 * PS):
+    """A clock with linear edges centred on the given times."""
+    volts = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - fall) / edge + 0.5, 0, 1)
+        volts += VDD * (up - down)
+    return volts
+
+
+def output(periods, high_share, start=0.0):
+    """Rises and falls of an output at four edges a reference period with the given high share."""
+    step = T / 4
+    rises = start + step * np.arange(4 * periods)
+    return rises, rises + high_share * step
+
+
+# ----------------------------------------------------------------------------
+# narrowest pulse
+# ----------------------------------------------------------------------------
+def test_narrowest_pulse_of_a_known_clock():
+    rises, falls = output(6, 0.45, start=100 * PS)
+    falls[9] = rises[9] + 0.30 * T / 4
+    spans = [(0.0, 10 * T)]
+    pct = loss.narrowest_pct(loss.phases(rises, falls), spans, 0.0, 10 * T, T)
+    assert pct == pytest.approx(30.0, abs=0.01)
+
+
+def test_narrowest_low_phase_counts_too():
+    rises, falls = output(6, 0.62, start=100 * PS)
+    pct = loss.narrowest_pct(loss.phases(rises, falls), [(0.0, 10 * T)], 0.0, 10 * T, T)
+    assert pct == pytest.approx(38.0, abs=0.01)
+
+
+def test_narrowest_from_sampled_waveform():
+    time = np.arange(0, 3 * T, 0.5 * PS)
+    rises, falls = output(2, 0.48, start=150 * PS)
+    rises, falls = list(rises), list(falls)
+    falls[3] = rises[3] + 0.42 * T / 4
+    volts = square(time, rises, falls)
+    found_rises = loss.crossings(time, volts, VDD / 2)
+    found_falls = loss.crossings(time, volts, VDD / 2, rising=False)
+    pct = loss.narrowest_pct(loss.phases(found_rises, found_falls), [(0.0, 3 * T)], 0.0, 3 * T, T)
+    assert pct == pytest.approx(42.0, abs=0.05)
+
+
+def test_pulses_outside_the_enabled_span_do_not_count():
+    rises, falls = output(6, 0.5, start=100 * PS)
+    falls[2] = rises[2] + 0.1 * T / 4
+    spans = [(T, 7 * T)]
+    pct = loss.narrowest_pct(loss.phases(rises, falls), spans, 0.0, 10 * T, T)
+    assert pct == pytest.approx(50.0, abs=0.01)
+
+
+def test_a_gap_is_not_a_narrow_pulse():
+    rises, falls = output(6, 0.5, start=100 * PS)
+    keep = (rises < 2 * T) | (rises > 3 * T)
+    pct = loss.narrowest_pct(loss.phases(rises[keep], falls[keep]), [(0.0, 10 * T)], 0.0, 10 * T, T)
+    assert pct == pytest.approx(50.0, abs=0.01)
+
+
+def test_no_enabled_pulse_gives_none():
+    rises, falls = output(2, 0.5)
+    assert loss.narrowest_pct(loss.phases(rises, falls), [], 0.0, 10 * T, T) is None
+
+
+def test_swapped_edges_do_not_alternate():
+    rises, falls = output(2, 0.5)
+    with pytest.raises(LossError):
+        loss.phases(np.sort(np.concatenate([rises, falls[:2]])), falls[2:])
+
+
+# ----------------------------------------------------------------------------
+# hold
+# ----------------------------------------------------------------------------
+def test_hold_counts_from_the_last_reference_edge():
+    reference = T * np.arange(11)
+    rises, falls = output(10, 0.5, start=60 * PS)
+    rises = np.append(rises, 10 * T + 0.3 * T)
+    falls = np.append(falls, 10 * T + 0.9 * T)
+    hold = loss.hold_periods(reference, rises, falls, 10 * T + 50 * PS, 40 * T, T)
+    assert hold == pytest.approx(0.9, abs=1e-6)
+
+
+def test_hold_of_an_output_high_at_the_return_is_infinite():
+    reference = T * np.arange(11)
+    rises, falls = output(10, 0.5, start=60 * PS)
+    rises = np.append(rises, 10 * T + 0.3 * T)
+    assert math.isinf(loss.hold_periods(reference, rises, falls, 10 * T + 50 * PS, 40 * T, T))
+
+
+def test_hold_with_rise_and_fall_swapped_reads_high():
+    reference = T * np.arange(11)
+    rises, falls = output(10, 0.5, start=60 * PS)
+    rises = np.append(rises, 10 * T + 0.3 * T)
+    falls = np.append(falls, 10 * T + 0.9 * T)
+    assert math.isinf(loss.hold_periods(reference, falls, rises, 10 * T + 50 * PS, 40 * T, T))
+
+
+def test_hold_needs_an_edge_before_the_stop():
+    with pytest.raises(LossError):
+        loss.hold_periods([5 * T], [], [], 2 * T, 40 * T, T)
+
+
+# ----------------------------------------------------------------------------
+# worst and enabled spans
+# ----------------------------------------------------------------------------
+def test_worst_hold_in_both_orders():
+    holds = [("stop_5ns_high", 1.2), ("stop_1us_low", 3.4)]
+    for order in (holds, holds[::-1]):
+        assert loss.worst(order, key=lambda entry: entry[1]) == ("stop_1us_low", 3.4)
+
+
+def test_narrowest_pulse_in_both_orders():
+    pulses = [("missing_1", 41.5), ("stop_20ns_high", 47.0)]
+    for order in (pulses, pulses[::-1]):
+        assert loss.worst(order, key=lambda entry: -entry[1]) == ("missing_1", 41.5)
+
+
+def test_enabled_span_open_at_the_end():
+    time = np.arange(0, 100) * 10 * PS
+    volts = np.where(time > 300 * PS, VDD, 0.0)
+    spans = loss.enabled_spans(time, volts, VDD / 2)
+    assert len(spans) == 1
+    assert spans[0][0] == pytest.approx(305 * PS, abs=1 * PS)
+    assert spans[0][1] == pytest.approx(time[-1])
+
+
+# ----------------------------------------------------------------------------
+# schedule
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("duration", gate.STOPS)
+@pytest.mark.parametrize("period", [1 / 1.2e9, 1 / 0.8e9])
+def test_returning_rises_move_to_a_new_phase(duration, period):
+    gap = gate.stop_length(duration, period)
+    assert duration <= gap < duration + period
+    assert ((gap + period / 2) / period) % 1.0 == pytest.approx(gate.RETURN_PHASE, abs=1e-6)
+
+
+def test_missing_edges_only_at_ss_and_ff():
+    assert not any(kind == "missing" for _, kind, _, _ in gate.case_list("tt"))
+    assert sum(kind == "missing" for _, kind, _, _ in gate.case_list("ff")) == 3
+    assert sum(kind == "stop" for _, kind, _, _ in gate.case_list("ss")) == 6
+
+
+def test_ci_set_keeps_one_stop_held_low():
+    names = [name for name, *_ in gate.case_list("ss", "ci")]
+    assert names == ["power_up_q_high", "missing_3", "stop_20ns_low"]
+    assert [name for name, *_ in gate.case_list("tt", "ci")] == ["power_up_q_high", "stop_20ns_low"]
+
+
+def test_ci_cases_are_those_of_the_whole_set():
+    for corner in ("tt", "ss", "ff"):
+        assert set(gate.case_list(corner, "ci")) < set(gate.case_list(corner, "all"))
+
+
+def test_ci_run_ends_without_the_last_relock():
+    cases = gate.case_list("ss", "ci")
+    awaited = gate.control_section(cases, 1.25e-9, 0.665)
+    ended = gate.control_section(cases, 1.25e-9, 0.665, await_last=False)
+    assert awaited.count("stop when v(out_en)") == ended.count("stop when v(out_en)") + 1
+    assert "gate_ready stop_20ns_low" in ended
+
+
+def test_case_set_from_option_then_environment():
+    assert gate.chosen_set(None, {}) == ("ci", "default")
+    assert gate.chosen_set(None, {"GATE_CASES": "all"}) == ("all", "GATE_CASES")
+    assert gate.chosen_set("ci", {"GATE_CASES": "all"}) == ("ci", "--cases")
+
+
+@pytest.mark.parametrize("value", ["", "every", "All"])
+def test_unknown_case_set_fails(value):
+    case_set, _ = gate.chosen_set(None, {"GATE_CASES": value})
+    with pytest.raises(gate.BenchError):
+        gate.case_list("tt", case_set)
+
+
+# ----------------------------------------------------------------------------
+# missing or garbled input
+# ----------------------------------------------------------------------------
+def test_crossings_of_unequal_vectors_fail():
+    with pytest.raises(LossError):
+        loss.crossings(np.arange(10.0), np.arange(9.0), 0.5)
+
+
+def test_crossings_of_a_value_that_is_not_finite_fail():
+    volts = np.linspace(0, VDD, 10)
+    volts[4] = np.nan
+    with pytest.raises(LossError):
+        loss.crossings(np.arange(10.0), volts, VDD / 2)
+
+
+def test_garbled_waveform_file_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.read_columns(CASES / "gate_waves_garbled.txt", len(gate.NAMES))
+
+
+def test_waveform_file_reads():
+    columns = blocks.read_columns(CASES / "gate_waves.txt", len(gate.NAMES))
+    assert len(columns) == len(gate.NAMES) + 1
+
+
+def test_failed_case_in_the_log_stops_the_bench():
+    with pytest.raises(gate.BenchError):
+        gate.read_cases((CASES / "gate_log_failed.txt").read_text())
+
+
+def test_case_lines_are_read():
+    starts, ready = gate.read_cases("gate_case stop_5ns_high 1.1e-07 1.157e-07\ngate_ready stop_5ns_high 1.6e-07\n")
+    assert starts["stop_5ns_high"] == (1.1e-07, 1.157e-07)
+    assert ready["stop_5ns_high"] == 1.6e-07
+
+
+def test_garbled_cpu_marks_fail(tmp_path):
+    path = tmp_path / "cpu_marks.txt"
+    path.write_text("start 0.1\npower_up_q_high\n")
+    with pytest.raises(gate.BenchError):
+        gate.read_marks(path)
+
+
+def test_missing_cpu_marks_fail(tmp_path):
+    with pytest.raises(gate.BenchError):
+        gate.read_marks(tmp_path / "none.txt")
+
+
+def test_every_resume_is_checked_before_the_next():
+    text = gate.control_section(gate.case_list("ff", "all"), T, VDD)
+    lines = [line.strip() for line in text.split("\n")]
+    resumes = [index for index, line in enumerate(lines) if line in ("run", "resume")]
+    assert len(resumes) > 20
+    for index in resumes[:-1]:
+        following = lines[index + 1:index + 4]
+        assert any(line.startswith("if ") for line in following), lines[index - 2:index + 4]

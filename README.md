@@ -63,27 +63,27 @@ Every figure below names the bench that made it and comes from one of three sour
 
 ### 3.1 Transistor loop
 
-The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again, and the chosen code's curve and the excess of its first edges after arm go to the model. The run ends 10 logic cycles after out_en. The runs at wire_scale 2 start at the control voltage where the model settles and give the static phase error alone. The figures below are from `signoff sim signoff/halm.toml loop` at each corner and wire load (schematic), run three at a time on 8 cores.
+The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again, and the chosen code's curve and the excess of its first edges after arm go to the model. The run ends 10 reference periods after out_en. The runs at wire_scale 2 measure only the cell curves from vlow to vhigh, choose the code the same way, start vctrl where that code's curve scaled to the running line gives T, and give the static phase error alone. Every run uses a 3 ps largest step and is repeated at 2 ps if ngspice stalls (doc/failures/loop_step_size.md). The figures below are from a whole `signoff run signoff/halm.toml` of this tree (schematic).
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
 | Coarse step, band | 2, 5 | 3, 1 | 0, 6 | 2, 5 | 3, 1 | 0, 6 | |
 | locked | 1 | 1 | 1 | | | | 1 |
-| static_phase_ps, tap8(k) - tap0(k+1) | 0.66 | 0.90 | 0.04 | 0.86 | 1.03 | 0.40 | at most 10 |
-| First error (wire 1 at the vmid preset, wire 2 at the model's settled vctrl) | +24.8 ps | +11.6 ps | +5.9 ps | +1.4 ps | +8.1 ps | -3.0 ps | |
+| static_phase_ps, tap8(k) - tap0(k+1) | 0.69 | 0.62 | 0.14 | 0.61 | 0.94 | 0.05 | at most 10 |
+| First error (wire 1 at the vmid preset, wire 2 at the start where the curve gives T) | +24.8 ps | +11.7 ps | +6.0 ps | -1.6 ps | +7.4 ps | -5.3 ps | |
 | Logic cycles from pump_en to out_en | 8 | 6 | 6 | | | | |
 | power_mw in lock | 3.42 | 2.60 | 3.81 | | | | at most 20 (tt) |
-| duty_pct | 50.7 | 49.6 | 51.2 | | | | 48 to 52 (stretch) |
+| duty_pct | 50.6 | 49.5 | 51.0 | | | | 48 to 52 (stretch) |
 | vctrl in lock | 0.367 V | 0.335 V | 0.374 V | | | | vlow to vhigh |
-| step_error_pct, model against transistors | 4.8 | 7.7 | 14.5 | | | | at most 20 |
-| model_offset_ps, model's first error less the transistors' | +0.2 | -0.9 | -0.4 | | | | |
-| CPU time of the closed-loop run / whole bench (s) | 1065 / 1367 | 929 / 1268 | 983 / 1369 | 624 / 904 | 590 / 871 | 648 / 942 | |
+| step_error_pct, model against transistors | 4.4 | 8.5 | 18.6 | | | | at most 20 |
+| model_offset_ps, model's first error less the transistors' | +0.1 | -1.0 | -0.5 | | | | |
+| CPU time of the closed-loop run / whole bench (s) | 517 / 803 | 453 / 769 | 479 / 824 | 479 / 619 | 470 / 590 | 504 / 659 | |
 
-The eight output intervals in lock are 105.6, 103.6, 105.2, 103.1, 106.2, 103.9, 105.9 and 100.0 ps at tt, 102.7, 105.8, 102.8, 105.7, 103.6, 106.1, 104.0 and 102.7 ps at ss, and 107.2, 102.8, 105.9, 101.8, 107.4, 102.8, 105.9 and 99.5 ps at ff. The alternation of 2 to 5 ps is the latch's rise and fall delay difference, which also sets the duty cycle. The eighth interval, which the static phase error shifts, is 2 to 4 ps shorter than the other even intervals at tt and ff although the static phase error is under 1 ps. Its cause is not yet known, and the mismatch bench, which prints the spacing with no mismatch, is not written yet.
+The eight output intervals in lock are 105.4, 103.7, 105.1, 103.4, 106.0, 104.0, 105.7 and 100.0 ps at tt, 102.5, 105.9, 102.7, 105.7, 103.5, 106.2, 103.9 and 102.9 ps at ss, and 107.2, 103.1, 105.6, 102.3, 107.0, 103.1, 105.8 and 99.3 ps at ff. The alternation of 2 to 5 ps is the latch's rise and fall delay difference, which also sets the duty cycle. The eighth interval, which the static phase error shifts, is 2 to 4 ps shorter than the other even intervals at tt and ff although the static phase error is under 1 ps. The mismatch bench, which runs the line and combiner alone, gives 105.1 ps for it with no mismatch at ss, so the shortening arises outside the line and combiner. Which part of the top level causes it was not isolated (signoff/pending, mismatch_tap_loads).
 
-The model agrees with the transistors within 15% at every corner. It starts at the transistors' vctrl at the first comparison and carries the line's start after arm, and its first error is within 0.9 ps of theirs. The first errors at ss and ff are small because no code of those corners lies nearer +30 ps at vmid. doc/failures/model_agreement.md gives the four attempts, and doc/failures/line_running_delay.md the difference between the cell curves and the running line.
+The model agrees with the transistors within 19% at every corner. It starts at the transistors' vctrl at the first comparison and carries the line's start after arm, and its first error is within 1.0 ps of theirs. At ff the first error is only 6 ps, so a fraction of a picosecond moves step_error_pct by several points: it was 14.5% with the 2 ps step of the earlier runs. The first errors at ss and ff are small because no code of those corners lies nearer +30 ps at vmid. doc/failures/model_agreement.md gives the four attempts, and doc/failures/line_running_delay.md the difference between the cell curves and the running line.
 
-The runs at wire_scale 2 start from the model's settled control voltage and run 40 reference periods after pump_en. They take longer than the 10 CPU-minutes planned for them (signoff/pending, wire2_cpu).
+The runs at wire_scale 2 start where the scaled curve gives T and run 40 reference periods after pump_en.
 
 The lock transient of the tt run is shown below with the model on the same step (made by `make plots` from the bench's errors.txt). vctrl is sampled at each tap-0 edge.
 
@@ -102,7 +102,7 @@ The tuning bench (`tuning`) measures one delay cell between a driving and a load
 | Least overlap of adjacent coarse steps (%) | 139.5 | 149.9 | 121.6 | 138.1 | 148.2 | 119.9 | |
 | Least delay span of a coarse step over its bands | 3.27 | 3.40 | 3.02 | 3.24 | 3.38 | 3.00 | |
 | Whole line against 8 cells, largest difference (%) | 1.50 | 1.13 | 2.00 | 1.44 | 1.11 | 1.89 | |
-| CPU time (s) | 121 | 151 | 103 | 118 | 154 | 105 | |
+| CPU time (s) | 106 | 132 | 95 | 104 | 128 | 92 | |
 
 Doubling every wire load moves the range ends by less than 1% and the band overlap by at most 0.9 points, because the wire loads are under 1% of a cell node.
 
@@ -110,7 +110,7 @@ Doubling every wire load moves the range ends by less than 1% and the band overl
 
 ### 3.3 Loop model and logic
 
-The model bench (`model`) measures the blocks at the run's corner (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. The figures below are from `signoff sim signoff/halm.toml model` at each corner (model, fitted to the block measurements of the same run).
+The model bench (`model`) measures the blocks at the run's corner (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out, and the tap-0 edges the canceller drops after arm) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. It then runs the reference-loss cases of section 3.7 on the model. The figures below are from a whole `signoff run signoff/halm.toml` of this tree (model, fitted to the block measurements of the same run).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -119,12 +119,14 @@ The model bench (`model`) measures the blocks at the run's corner (line delay of
 | lock_time_us, worst from reset release to out_en | 0.524 | 0.524 | 0.639 | at most 1.5 |
 | bandwidth_mhz, worst code and frequency | 21.9 | 16.6 | 23.6 | at most 40 |
 | Loop gain a, least and largest over codes and frequencies | 0.032 to 0.115 | 0.049 to 0.089 | 0.050 to 0.135 | |
-| Model speed (reference cycles per CPU-second) | 1.9 million | 2.1 million | 1.4 million | |
-| CPU time (s) | 217 | 267 | 250 | |
+| loss_hold_periods, worst of the loss cases | 1.00 | 1.00 | 1.00 | at most 16 |
+| loss_min_pulse_pct, worst of the loss cases | 46.78 | 47.50 | 45.90 | at least 40 |
+| Canceller's dropped tap-0 edges after arm (tap0_dropped, transistors) | 1 | 1 | 1 | |
+| CPU time (s) | 247 | 287 | 303 | |
 
 The model interpolates every curve between its grid points with a monotone cubic. The least loop gain, 0.032 at tt, is that of codes whose lock point lies within 11 mV of vhigh at 1.0 and 1.2 GHz, where the line's delay curve flattens; it is below the 0.04 of the gain budget, and those codes settle in about 150 cycles.
 
-The 64 points at each frequency are every combination of four start voltages of vctrl (0, vdd/3, 2vdd/3 and vdd), the four phases of the divider against the reference, and four starts: a search with the bias lag settled, a search with the lag at the far rail, an override at the code the search would choose, and an override whose window excludes T, which must end in cal_fail. The transistor loop simulates about 0.04 reference cycles a CPU-second, so the model runs some 40 million times faster.
+The 64 points at each frequency are every combination of four start voltages of vctrl (0, vdd/3, 2vdd/3 and vdd), the four phases of the divider against the reference, and four starts: a search with the bias lag settled, a search with the lag at the far rail, an override at the code the search would choose, and an override whose window excludes T, which must end in cal_fail. The transistor loop simulates about 0.17 reference cycles a CPU-second at its 3 ps step and the model 1.1 to 2.3 million (model_cycles_per_cpu_s), so the model runs some ten million times faster.
 
 The logic bench (`logic`) closes the Verilated logic around the model with the tt parameters in benches/logic/params_tt.txt, which `make logic-params` generates from the model bench's measurement step. It runs 15 cases and reports no failure: lock at 0.8, 1.0 and 1.2 GHz, no code can reach T (cal_fail, out_en low), window never rises (one retry, then cal_fail), consecutive trials of opposite sign, reference loss with the clock stopped and return at a new phase, an overridden band that fails the window check, a window check that moves one band, a gap between two bands (cal_fail), bypass, loss of lock and relock, stop sequencing (out_en falls first, arm and the code hold two cycles, also checked in every other case), a short ref_lost that restarts the search, and T within 2 ps of D(c, 15, vlow) with a late sampler that reads each way (36 runs lock, none ends in cal_fail). The Icarus reset test reports no unknown output over about 5,000 cycles, including ref_lost rising while clk_logic is stopped. Verilator lint is clean, and Yosys maps the logic with no latch.
 
@@ -207,6 +209,71 @@ The block benches in benches/blocks/ give the figures below, run with scripts/ng
 
 The window figures come from the model bench's detector measurement, whose offset steps are about 2 ps, after the window clock chain's gate load was halved. The detector block bench measured the pulse limit and overlap before that change, which does not touch them. At ss with wire_scale 2 the window reaches 22.5 ps at T near 1290 ps, above the 20 ps design target and below the 24 ps at which output phases reach 40%. The receiver, pulse generator, latch, output driver and divider figures are from the block benches of the first loop, whose circuits have not changed since.
 
+### 3.7 Reference loss
+
+When the reference stops, the line drains within about one period and the latch comes to rest low, so clk_out is held low long before the activity detector raises ref_lost (3 to 9 ns). ref_lost then resets the logic, disarms the canceller and gates the output. When edges return, the logic restarts and the output gate opens again only after lock, while the latch output is low. A missing edge costs one width-limited pump pulse.
+
+The model bench runs every case on the model at each corner: stops of 5 ns, 20 ns and 1 µs with the reference held high and held low, each returning 0.37 of a period off the old grid, and one, two and three missing edges. The gate bench (`gate`) runs the transistor top with the logic in Icarus through d_cosim. In CI it runs power-up with the latch output q high, three missing edges at ss and ff, and a 20 ns stop held low with the return, and stops once the logic has restarted, without waiting for the relock. `make gate-sweep CORNER=...` runs the whole case set on transistors outside CI, with every relock, and doc/reference_loss.rst records those runs. hold_periods is the time from the last reference edge to the last fall of clk_out, in nominal periods, and min_pulse_pct the narrowest high or low phase of clk_out while out_en is high, as a share of T/4.
+
+The worst figures at each corner are set side by side below: the model from the model bench of a whole `signoff run signoff/halm.toml` of this tree, the transistors from `signoff sim signoff/halm.toml gate --corner X` (schematic, the CI case set).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Reference | 1.2 GHz | 0.8 GHz | 1.2 GHz | |
+| loss_hold_periods, model, every stop | 1.00 | 1.00 | 1.00 | at most 16 |
+| hold_periods, gate bench, 20 ns stop held low | 0.82 | 0.80 | 0.77 | at most 16 |
+| loss_min_pulse_pct, model, every case | 46.78 | 47.50 | 45.90 | at least 40 |
+| min_pulse_pct, gate bench, CI case set | 48.89 | 46.24 | 44.44 | at least 40 |
+| ref_lost after the last edge, gate bench | 5.44 ns | 7.07 ns | 3.93 ns | 3 to 9 ns (target) |
+| Gate bench CPU time (s) | 478 | 675 | 1319 | |
+
+The missing-edge cases are set side by side below (narrowest phase of clk_out in percent of T/4; the gate bench runs three missing edges in CI, and one and two at ss in its first run, doc/reference_loss.rst).
+
+| Missing edges | Model tt | Model ss | Gate ss | Model ff | Gate ff |
+|---|---|---|---|---|---|
+| 1 | 47.04 | 47.69 | 46.0 | 46.01 | |
+| 2 | 46.85 | 47.55 | 46.1 | 45.92 | |
+| 3 | 46.80 | 47.50 | 46.2 | 45.90 | 44.44 |
+
+The model's narrowest phase lies 1.3 to 1.7 points above the transistors' after missing edges, and both stay above 44%. The gate bench's ff run includes a stalled 3 ps attempt (229 CPU-s) that the bench no longer makes. In the model the hold is one period in every stop, because the line drains (tap 8 of the last edge) long before ref_lost rises, and a 5 ns stop returns before the time-out at tt and ss, so the loop keeps lock through it. The model relocks 0.35 µs (tt), 0.52 µs (ss) and 0.38 µs (ff) after a return; the transistors relocked 43.4 ns (tt) and 72.6 ns (ss) after a return in the gate bench's first runs, with the search bypassed by its registers.
+
+### 3.8 Logic through the flow
+
+The flow bench (`flow`) takes rtl/ through the stock OpenROAD flow on the ASAP7 cells (flow/config.mk, flow/constraint.sdc). Synthesis uses the slow Liberty, and repair sees the slow and fast corners with a 20 ps hold margin. clk_logic is constrained at 300 MHz (the 1.2 GHz reference divided by four), the register port has input and output delays against it, and late, window, rst_n and ref_lost are false paths into their synchronisers. Every corner has a 5% early and late derate. The bench then times the routed design with its parasitics in OpenROAD, one corner's Liberty at a time. The figures below are from `signoff sim signoff/halm.toml flow` (routed logic).
+
+| Figure | Value | Limit |
+|---|---|---|
+| route_violations after detailed routing | 0 | 0 |
+| setup_slack_slow_ps | 1005.1 | at least 0 |
+| hold_slack_slow_ps | 42.6 | at least 0 |
+| setup_slack_fast_ps | 1173.1 | at least 0 |
+| hold_slack_fast_ps | 24.3 | at least 0 |
+| Cells (tap and tie cells included) and area | 871, 93.9 µm² | |
+| CPU time of the flow and the timing runs | 332 s | |
+
+The fast-corner hold slack comes from the hold buffers that the flow inserts on the register port's inputs, whose data leaves the port 20 ps after the clock edge while the clock reaches the registers about 58 ps after the port.
+
+![Routed logic](doc/plots/routed_logic.png)
+
+### 3.9 Planted faults
+
+Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results are from the faults check of a whole `signoff run signoff/halm.toml` of this tree.
+
+| Fault | Patch | Row | Runs | Result |
+|---|---|---|---|---|
+| The band search skips the window check | faults/window_check.patch | logic_bench | CI | caught: logic.failures 2 (window_move and band_gap) |
+| The flow drops hold repair | faults/hold_repair.patch | flow_hold_fast | CI | caught: hold_slack_fast_ps -24.86 |
+| The canceller passes the first edge | faults/canceller_first_edge.patch | start_grid | with --release only | caught in a whole `signoff run` of this tree made while it still ran in CI: grid_points 16 at tt, ss and ff, false_locks 0 |
+| The error amplifier's inputs are swapped | faults/error_amp.patch | static_phase | with --release only | by hand at tt: the loop bench stops in its pump measurement (the operating point fails), which is no catch |
+
+The two transistor faults run only with `signoff run --release`, because their model and loop runs (about 15 and 60 CPU-minutes) do not fit the CI budget beside the gate bench (signoff/pending, fault_canceller and fault_error_amp).
+
+The architecture expected the canceller fault to show as false locks in the model. It does not: the model's detector, handed tap 0 and tap 8 of the same edge, keeps that pairing while the line is faster than a period, so late reads 1 on every sample and window never rises. The band search then walks to the fastest code and fails its fast-limit check, and every start ends in cal_fail. No run declares lock, so false_locks stays 0, and the fault is caught by start_grid instead, which counts the start points that end as expected (16 of 64 with the fault, the 16 that must end in cal_fail). The canceller's dropped-edge count is measured on the transistor canceller at every corner (tap0_dropped, 1 on the design and 0 with the fault) and drives the model's canceller.
+
+### 3.10 Crossings
+
+`make crossings` runs the block benches and the tuning bench outside CI at the crossing corners (ss at -40 °C, ff at 105 °C and 0.665 V, and tt with both passive extremes). doc/crossings.rst records the run, its date and command, and every figure, failures included.
+
 ## 4. Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind, which carries ngspice, the ASAP7 kit in $PDK_ROOT, Verilator, Icarus Verilog and `signoff`. Each installs the Debian packages it needs on first use.
@@ -230,10 +297,14 @@ The other targets are listed in the next table.
 | `make plots` | The lock transient, tuning-curve, phase-noise and wire-load plots from a sign-off run |
 | `make wire-loads WIRE_VALUES="..."` | The wire-load table doc/wire_loads.md and its plot from the values.csv of sign-off runs |
 | `make loop-behavioural`, `make loop-swap SWAP="block ..."` | The loop on behavioural stand-ins in spice/behavioural/, with named blocks as transistors |
+| `make flow`, `make flow-plot` | The logic through the stock OpenROAD flow, and doc/plots/routed_logic.png from its GDS |
+| `make gate-sweep CORNER=ss` | The gate bench's whole case set at one corner, outside CI |
+| `make crossings` | Block benches and the tuning bench at the crossing corners, outside CI |
+| `make datasheet VALUES=... DATASHEET_RUN="..."` | The datasheet's row tables from the values.csv of a whole sign-off run |
 | `make signoff` | `signoff run signoff/halm.toml`, as CI runs it |
 
 ## 5. Sign-off
 
 `signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Until then `signoff run signoff/halm.toml` ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which CI prints.
 
-CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. Two whole runs of `.ci/run` on clean clones with an empty HOME, on the same benches, took 1583 and 1646 s on 8 cores and 164.5 and 181.3 CPU-minutes, and ended SIGNOFF OPEN; every bench took 10 to 25% more CPU time in the second run, with no change to the benches. The six loop runs are the longest part (16 to 23 CPU-minutes each), then the two mismatch runs (8 to 12 CPU-minutes each).
+CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. Earlier whole runs of `.ci/run` on the same benches took 164.5 to 187.5 CPU-minutes with no change between them, so a run can take some 15% more CPU time than another. The loop runs were then shortened (3 ps step, 10 periods after out_en, no block measurements at wire_scale 2) to make room for the gate bench, the flow and the faults. In a whole `signoff run` of this tree the benches took, in CPU-minutes: loop 71 (six runs of 10 to 14), gate 41 (three runs of 8 to 22, from the gate runs of section 3.7), mismatch 17, model 14, tuning 11, flow 6, offset, noise and supply 9, and the two faults that CI plants about 6. The two transistor faults run only at a release, because with them CI would pass 200 CPU-minutes.
