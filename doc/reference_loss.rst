@@ -100,6 +100,10 @@ Run  Corner  Set                Started (UTC)     Largest step  cpu_s  Rows
 8    ss      ci, present bench  2026-12-21 09:18  4 ps             675    met
 ===  ======  =================  ================  ============  =====  =================
 
+The ``.ci/run`` of commit 7afdb0a ran the present bench at the three corners
+with the same figures as runs 6 to 8, in 373, 601 and 865 CPU-s; at ff it
+stalled at 4 ps and went straight to 2 ps.
+
 Run 2 measured its figures, but signoff did not record them because the bench
 repeated ngspice's stall message in its output. The bench now words it
 differently. Run 6 stalled at 4 ps (3.46 ns) and at 3 ps (33.2 ns) before the

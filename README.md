@@ -63,7 +63,7 @@ Every figure below names the bench that made it and comes from one of three sour
 
 ### 3.1 Transistor loop
 
-The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again, and the chosen code's curve and the excess of its first edges after arm go to the model. The run ends 10 reference periods after out_en. The runs at wire_scale 2 measure only the cell curves from vlow to vhigh, choose the code the same way, start vctrl where that code's curve scaled to the running line gives T, and give the static phase error alone. Every run uses a 3 ps largest step and is repeated at 2 ps if ngspice stalls (doc/failures/loop_step_size.md). The figures below are from a whole `signoff run signoff/halm.toml` of this tree (schematic).
+The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again, and the chosen code's curve and the excess of its first edges after arm go to the model. The run ends 10 reference periods after out_en. The runs at wire_scale 2 measure only the cell curves from vlow to vhigh, choose the code the same way, start vctrl where that code's curve scaled to the running line gives T, and give the static phase error alone. Every run uses a 3 ps largest step and is repeated at 2 ps if ngspice stalls (doc/failures/loop_step_size.md). The figures below are from the `.ci/run` of commit 7afdb0a (schematic).
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The loop bench (`loop`) runs the whole transistor top with the logic in Icarus t
 | vctrl in lock | 0.367 V | 0.335 V | 0.374 V | | | | vlow to vhigh |
 | step_error_pct, model against transistors | 4.4 | 8.5 | 18.6 | | | | at most 20 |
 | model_offset_ps, model's first error less the transistors' | +0.1 | -1.0 | -0.5 | | | | |
-| CPU time of the closed-loop run / whole bench (s) | 517 / 803 | 453 / 769 | 479 / 824 | 479 / 619 | 470 / 590 | 504 / 659 | |
+| CPU time of the closed-loop run / whole bench (s) | 472 / 734 | 412 / 704 | 425 / 757 | 454 / 591 | 434 / 552 | 470 / 595 | |
 
 The eight output intervals in lock are 105.4, 103.7, 105.1, 103.4, 106.0, 104.0, 105.7 and 100.0 ps at tt, 102.5, 105.9, 102.7, 105.7, 103.5, 106.2, 103.9 and 102.9 ps at ss, and 107.2, 103.1, 105.6, 102.3, 107.0, 103.1, 105.8 and 99.3 ps at ff. The alternation of 2 to 5 ps is the latch's rise and fall delay difference, which also sets the duty cycle. The eighth interval, which the static phase error shifts, is 2 to 4 ps shorter than the other even intervals at tt and ff although the static phase error is under 1 ps. The mismatch bench, which runs the line and combiner alone, gives 105.1 ps for it with no mismatch at ss, so the shortening arises outside the line and combiner. Which part of the top level causes it was not isolated (signoff/pending, mismatch_tap_loads).
 
@@ -91,7 +91,7 @@ The lock transient of the tt run is shown below with the model on the same step 
 
 ### 3.2 Tuning range
 
-The tuning bench (`tuning`) measures one delay cell between a driving and a load cell on the bias generator, for every coarse step and band at vlow, vmid, vhigh and both rails, and checks the whole line on one band a coarse step. The figures below are from the tuning bench in `signoff run signoff/halm.toml` (schematic, wire_scale 1 and 2).
+The tuning bench (`tuning`) measures one delay cell between a driving and a load cell on the bias generator, for every coarse step and band at vlow, vmid, vhigh and both rails, and checks the whole line on one band a coarse step. The figures below are from the tuning bench in the `.ci/run` of commit 7afdb0a (schematic, wire_scale 1 and 2).
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
@@ -102,7 +102,7 @@ The tuning bench (`tuning`) measures one delay cell between a driving and a load
 | Least overlap of adjacent coarse steps (%) | 139.5 | 149.9 | 121.6 | 138.1 | 148.2 | 119.9 | |
 | Least delay span of a coarse step over its bands | 3.27 | 3.40 | 3.02 | 3.24 | 3.38 | 3.00 | |
 | Whole line against 8 cells, largest difference (%) | 1.50 | 1.13 | 2.00 | 1.44 | 1.11 | 1.89 | |
-| CPU time (s) | 106 | 132 | 95 | 104 | 128 | 92 | |
+| CPU time (s) | 101 | 124 | 91 | 102 | 126 | 91 | |
 
 Doubling every wire load moves the range ends by less than 1% and the band overlap by at most 0.9 points, because the wire loads are under 1% of a cell node.
 
@@ -110,7 +110,7 @@ Doubling every wire load moves the range ends by less than 1% and the band overl
 
 ### 3.3 Loop model and logic
 
-The model bench (`model`) measures the blocks at the run's corner (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out, and the tap-0 edges the canceller drops after arm) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. It then runs the reference-loss cases of section 3.7 on the model. The figures below are from a whole `signoff run signoff/halm.toml` of this tree (model, fitted to the block measurements of the same run).
+The model bench (`model`) measures the blocks at the run's corner (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out, and the tap-0 edges the canceller drops after arm) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. It then runs the reference-loss cases of section 3.7 on the model. The figures below are from the `.ci/run` of commit 7afdb0a (model, fitted to the block measurements of the same run).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -122,7 +122,7 @@ The model bench (`model`) measures the blocks at the run's corner (line delay of
 | loss_hold_periods, worst of the loss cases | 1.00 | 1.00 | 1.00 | at most 16 |
 | loss_min_pulse_pct, worst of the loss cases | 46.78 | 47.50 | 45.90 | at least 40 |
 | Canceller's dropped tap-0 edges after arm (tap0_dropped, transistors) | 1 | 1 | 1 | |
-| CPU time (s) | 247 | 287 | 303 | |
+| CPU time (s) | 250 | 276 | 283 | |
 
 The model interpolates every curve between its grid points with a monotone cubic. The least loop gain, 0.032 at tt, is that of codes whose lock point lies within 11 mV of vhigh at 1.0 and 1.2 GHz, where the line's delay curve flattens; it is below the 0.04 of the gain budget, and those codes settle in about 150 cycles.
 
@@ -155,7 +155,7 @@ The supply bench holds vctrl at its value without ripple, so the loop's own corr
 
 ### 3.5 Wire loads doubled
 
-The analog blocks stay schematics, so the layout step is the rerun of range, static phase error and deterministic jitter with every wire load doubled (wire_scale 2). The table below gives each row's value and margin to its limit at both wire loads, at every corner its rows name, and how far the margin moved. doc/wire_loads.py generates it, with the plot below, from the values.csv of the sign-off runs (tuning and loop from `.ci/run`, mismatch from `signoff sim signoff/halm.toml mismatch --corner ss`), all on the schematic.
+The analog blocks stay schematics, so the layout step is the rerun of range, static phase error and deterministic jitter with every wire load doubled (wire_scale 2). The table below gives each row's value and margin to its limit at both wire loads, at every corner its rows name, and how far the margin moved. doc/wire_loads.py generates it, with the plot below, from the values.csv of the `.ci/run` of commit 7afdb0a, all on the schematic.
 
 | Row | Corner | Limit | wire_scale 1 | Margin | wire_scale 2 | Margin | Margin moved |
 |---|---|---|---|---|---|---|---|
@@ -171,9 +171,9 @@ The analog blocks stay schematics, so the layout step is the rerun of range, sta
 | band_window | tt | at most 1.5 | 1.355 | 0.145 | 1.355 | 0.145 | +0.0% |
 | band_window | ss | at most 1.5 | 1.384 | 0.116 | 1.384 | 0.116 | +0.0% |
 | band_window | ff | at most 1.5 | 1.323 | 0.177 | 1.324 | 0.176 | -0.6% |
-| static_phase | tt | at most 10 | 0.6557 | 9.344 | 0.8597 | 9.14 | -2.2% |
-| static_phase | ss | at most 10 | 0.8958 | 9.104 | 1.034 | 8.966 | -1.5% |
-| static_phase | ff | at most 10 | 0.04423 | 9.956 | 0.3987 | 9.601 | -3.6% |
+| static_phase | tt | at most 10 | 0.6873 | 9.313 | 0.6064 | 9.394 | +0.9% |
+| static_phase | ss | at most 10 | 0.6186 | 9.381 | 0.939 | 9.061 | -3.4% |
+| static_phase | ff | at most 10 | 0.1425 | 9.858 | 0.04655 | 9.953 | +1.0% |
 | det_jitter | ss | at most 10 | 8.005 | 1.995 | 9.359 | 0.641 | -67.9% |
 
 The margin of det_jitter shrinks by two thirds, from 2.0 to 0.6 ps, because the doubled loads slow the tap buffers' and the combiner's edges, so that the same threshold offsets give larger time errors (doc/failures/jitter_wire_loads.md). Every other margin moves by less than 8%.
@@ -215,7 +215,7 @@ When the reference stops, the line drains within about one period and the latch 
 
 The model bench runs every case on the model at each corner: stops of 5 ns, 20 ns and 1 µs with the reference held high and held low, each returning 0.37 of a period off the old grid, and one, two and three missing edges. The gate bench (`gate`) runs the transistor top with the logic in Icarus through d_cosim. In CI it runs power-up with the latch output q high, three missing edges at ss and ff, and a 20 ns stop held low with the return, and stops once the logic has restarted, without waiting for the relock. `make gate-sweep CORNER=...` runs the whole case set on transistors outside CI, with every relock, and doc/reference_loss.rst records those runs. hold_periods is the time from the last reference edge to the last fall of clk_out, in nominal periods, and min_pulse_pct the narrowest high or low phase of clk_out while out_en is high, as a share of T/4.
 
-The worst figures at each corner are set side by side below: the model from the model bench of a whole `signoff run signoff/halm.toml` of this tree, the transistors from `signoff sim signoff/halm.toml gate --corner X` (schematic, the CI case set).
+The worst figures at each corner are set side by side below: the model from the model bench, the transistors from the gate bench's CI case set (schematic), both from the `.ci/run` of commit 7afdb0a.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -225,7 +225,7 @@ The worst figures at each corner are set side by side below: the model from the 
 | loss_min_pulse_pct, model, every case | 46.78 | 47.50 | 45.90 | at least 40 |
 | min_pulse_pct, gate bench, CI case set | 48.89 | 46.24 | 44.44 | at least 40 |
 | ref_lost after the last edge, gate bench | 5.44 ns | 7.07 ns | 3.93 ns | 3 to 9 ns (target) |
-| Gate bench CPU time (s) | 478 | 675 | 1319 | |
+| Gate bench CPU time (s) | 373 | 601 | 865 | |
 
 The missing-edge cases are set side by side below (narrowest phase of clk_out in percent of T/4; the gate bench runs three missing edges in CI, and one and two at ss in its first run, doc/reference_loss.rst).
 
@@ -235,11 +235,11 @@ The missing-edge cases are set side by side below (narrowest phase of clk_out in
 | 2 | 46.85 | 47.55 | 46.1 | 45.92 | |
 | 3 | 46.80 | 47.50 | 46.2 | 45.90 | 44.44 |
 
-The model's narrowest phase lies 1.3 to 1.7 points above the transistors' after missing edges, and both stay above 44%. The gate bench's ff run includes a stalled 3 ps attempt (229 CPU-s) that the bench no longer makes. In the model the hold is one period in every stop, because the line drains (tap 8 of the last edge) long before ref_lost rises, and a 5 ns stop returns before the time-out at tt and ss, so the loop keeps lock through it. The model relocks 0.35 µs (tt), 0.52 µs (ss) and 0.38 µs (ff) after a return; the transistors relocked 43.4 ns (tt) and 72.6 ns (ss) after a return in the gate bench's first runs, with the search bypassed by its registers.
+The model's narrowest phase lies 1.3 to 1.7 points above the transistors' after missing edges, and both stay above 44%. At ff ngspice stalls 3.46 ns into the run at a 4 ps step, so that run is repeated at 2 ps. In the model the hold is one period in every stop, because the line drains (tap 8 of the last edge) long before ref_lost rises, and a 5 ns stop returns before the time-out at tt and ss, so the loop keeps lock through it. The model relocks 0.35 µs (tt), 0.52 µs (ss) and 0.38 µs (ff) after a return; the transistors relocked 43.4 ns (tt) and 72.6 ns (ss) after a return in the gate bench's first runs, with the search bypassed by its registers.
 
 ### 3.8 Logic through the flow
 
-The flow bench (`flow`) takes rtl/ through the stock OpenROAD flow on the ASAP7 cells (flow/config.mk, flow/constraint.sdc). Synthesis uses the slow Liberty, and repair sees the slow and fast corners with a 20 ps hold margin. clk_logic is constrained at 300 MHz (the 1.2 GHz reference divided by four), the register port has input and output delays against it, and late, window, rst_n and ref_lost are false paths into their synchronisers. Every corner has a 5% early and late derate. The bench then times the routed design with its parasitics in OpenROAD, one corner's Liberty at a time. The figures below are from `signoff sim signoff/halm.toml flow` (routed logic).
+The flow bench (`flow`) takes rtl/ through the stock OpenROAD flow on the ASAP7 cells (flow/config.mk, flow/constraint.sdc). Synthesis uses the slow Liberty, and repair sees the slow and fast corners with a 20 ps hold margin. clk_logic is constrained at 300 MHz (the 1.2 GHz reference divided by four), the register port has input and output delays against it, and late, window, rst_n and ref_lost are false paths into their synchronisers. Every corner has a 5% early and late derate. The bench then times the routed design with its parasitics in OpenROAD, one corner's Liberty at a time. The figures below are from the `.ci/run` of commit 7afdb0a (routed logic).
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -249,7 +249,7 @@ The flow bench (`flow`) takes rtl/ through the stock OpenROAD flow on the ASAP7 
 | setup_slack_fast_ps | 1173.1 | at least 0 |
 | hold_slack_fast_ps | 24.3 | at least 0 |
 | Cells (tap and tie cells included) and area | 871, 93.9 µm² | |
-| CPU time of the flow and the timing runs | 332 s | |
+| CPU time of the flow and the timing runs | 270 s | |
 
 The fast-corner hold slack comes from the hold buffers that the flow inserts on the register port's inputs, whose data leaves the port 20 ps after the clock edge while the clock reaches the registers about 58 ps after the port.
 
@@ -257,13 +257,13 @@ The fast-corner hold slack comes from the hold buffers that the flow inserts on 
 
 ### 3.9 Planted faults
 
-Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results are from the faults check of a whole `signoff run signoff/halm.toml` of this tree.
+Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results of the first two are from the faults check of the `.ci/run` of commit 7afdb0a.
 
 | Fault | Patch | Row | Runs | Result |
 |---|---|---|---|---|
 | The band search skips the window check | faults/window_check.patch | logic_bench | CI | caught: logic.failures 2 (window_move and band_gap) |
 | The flow drops hold repair | faults/hold_repair.patch | flow_hold_fast | CI | caught: hold_slack_fast_ps -24.86 |
-| The canceller passes the first edge | faults/canceller_first_edge.patch | start_grid | with --release only | caught in a whole `signoff run` of this tree made while it still ran in CI: grid_points 16 at tt, ss and ff, false_locks 0 |
+| The canceller passes the first edge | faults/canceller_first_edge.patch | start_grid | with --release only | caught in a whole `signoff run` of this tree made before it was moved to the release: grid_points 16 at tt, ss and ff, false_locks 0 |
 | The error amplifier's inputs are swapped | faults/error_amp.patch | static_phase | with --release only | by hand at tt: the loop bench stops in its pump measurement (the operating point fails), which is no catch |
 
 The two transistor faults run only with `signoff run --release`, because their model and loop runs (about 15 and 60 CPU-minutes) do not fit the CI budget beside the gate bench (signoff/pending, fault_canceller and fault_error_amp).
@@ -272,7 +272,7 @@ The architecture expected the canceller fault to show as false locks in the mode
 
 ### 3.10 Crossings
 
-`make crossings` runs the block benches and the tuning bench outside CI at the crossing corners (ss at -40 °C, ff at 105 °C and 0.665 V, and tt with both passive extremes). doc/crossings.rst records the run, its date and command, and every figure, failures included.
+`make crossings` runs the block benches and the tuning bench outside CI at the crossing corners (ss at -40 °C, ff at 105 °C and 0.665 V, and tt with both passive extremes). doc/crossings.rst records the run, its date and commands, the main figures of each bench and the failures. No completed figure lies outside the block design targets. Some runs were left out for time and four at ss and -40 °C found no DC operating point (signoff/pending, crossings).
 
 ## 4. Set-up and use
 
@@ -305,6 +305,6 @@ The other targets are listed in the next table.
 
 ## 5. Sign-off
 
-`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Until then `signoff run signoff/halm.toml` ends SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which CI prints.
+`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 7afdb0a on a clean clone with an empty HOME ended SIGNOFF PASS: every row of the specification that CI runs is met on the schematic and the two faults planted in CI were caught. That verdict does not cover the two transistor faults, which are planted only with `signoff run --release`, and one of which is not caught, nor the parts still open in signoff/pending, which CI prints: the gate bench's whole case set, the crossings, and the CPU lines that some benches exceed. No analog block is drawn, so no figure comes from an extracted layout.
 
-CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. Earlier whole runs of `.ci/run` on the same benches took 164.5 to 187.5 CPU-minutes with no change between them, so a run can take some 15% more CPU time than another. The loop runs were then shortened (3 ps step, 10 periods after out_en, no block measurements at wire_scale 2) to make room for the gate bench, the flow and the faults. In a whole `signoff run` of this tree the benches took, in CPU-minutes: loop 71 (six runs of 10 to 14), gate 41 (three runs of 8 to 22, from the gate runs of section 3.7), mismatch 17, model 14, tuning 11, flow 6, offset, noise and supply 9, and the two faults that CI plants about 6. The two transistor faults run only at a release, because with them CI would pass 200 CPU-minutes.
+CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The run of commit 7afdb0a took 2082 s on 8 cores and 155.3 CPU-minutes. Its benches took, in CPU-minutes: loop 65.6 (six runs of 9.2 to 12.6), gate 30.7 (6.2, 10.0 and 14.4 at tt, ss and ff), mismatch 17.6, model 13.5, tuning 10.6, offset, noise and supply 7.2, flow 4.5; the tests, the builds and the two faults took the rest. Earlier runs of unchanged benches differed by up to 15% in CPU time. The two transistor faults run only at a release, because with them CI would pass 200 CPU-minutes.

@@ -14,7 +14,7 @@
 | band_window | tt | at most 1.5 | 1.355 | 0.145 | 1.355 | 0.145 | +0.0% |
 | band_window | ss | at most 1.5 | 1.384 | 0.116 | 1.384 | 0.116 | +0.0% |
 | band_window | ff | at most 1.5 | 1.323 | 0.177 | 1.324 | 0.176 | -0.6% |
-| static_phase | tt | at most 10 | 0.6557 | 9.344 | 0.8597 | 9.14 | -2.2% |
-| static_phase | ss | at most 10 | 0.8958 | 9.104 | 1.034 | 8.966 | -1.5% |
-| static_phase | ff | at most 10 | 0.04423 | 9.956 | 0.3987 | 9.601 | -3.6% |
+| static_phase | tt | at most 10 | 0.6873 | 9.313 | 0.6064 | 9.394 | +0.9% |
+| static_phase | ss | at most 10 | 0.6186 | 9.381 | 0.939 | 9.061 | -3.4% |
+| static_phase | ff | at most 10 | 0.1425 | 9.858 | 0.04655 | 9.953 | +1.0% |
 | det_jitter | ss | at most 10 | 8.005 | 1.995 | 9.359 | 0.641 | -67.9% |
