@@ -157,10 +157,10 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - serious
      - Pump bias follows the line current so the loop gain stays in range,
        a 30 ps preset error and a fixed run length.
-     - Loop bench prints loop_cpu_s and cpu_s at every corner: 453 to
-       517 s and 769 to 824 s at wire_scale 1 (3 ps step, 10 periods after
-       out_en), under the 30 minutes that would call for the two-run
-       fallback.
+     - Loop bench prints loop_cpu_s and cpu_s at every corner: 412 to
+       472 s and 704 to 757 s at wire_scale 1 (3 ps step, 10 periods after
+       out_en, .ci/run of 7afdb0a), under the 30 minutes that would call
+       for the two-run fallback.
    * - C1
      - A lock window narrower than the allowed static phase error: at ss an
        8 ps window and 9 ps of error from pump mismatch keep window low, so

@@ -268,7 +268,7 @@ Each fault below is a patch in faults/ that signoff applies to a copy of the pro
 
 The two transistor faults run only with `signoff run --release`, because their model and loop runs (about 15 and 60 CPU-minutes) do not fit the CI budget beside the gate bench (signoff/pending, fault_canceller and fault_error_amp).
 
-The architecture expected the canceller fault to show as false locks in the model. It does not: the model's detector, handed tap 0 and tap 8 of the same edge, keeps that pairing while the line is faster than a period, so late reads 1 on every sample and window never rises. The band search then walks to the fastest code and fails its fast-limit check, and every start ends in cal_fail. No run declares lock, so false_locks stays 0, and the fault is caught by start_grid instead, which counts the start points that end as expected (16 of 64 with the fault, the 16 that must end in cal_fail). The canceller's dropped-edge count is measured on the transistor canceller at every corner (tap0_dropped, 1 on the design and 0 with the fault) and drives the model's canceller.
+The canceller fault was planned to show as false locks in the model. It does not: the model's detector, handed tap 0 and tap 8 of the same edge, keeps that pairing while the line is faster than a period, so late reads 1 on every sample and window never rises. The band search then walks to the fastest code and fails its fast-limit check, and every start ends in cal_fail. No run declares lock, so false_locks stays 0, and the fault is caught by start_grid instead, which counts the start points that end as expected (16 of 64 with the fault, the 16 that must end in cal_fail). The canceller's dropped-edge count is measured on the transistor canceller at every corner (tap0_dropped, 1 on the design and 0 with the fault) and drives the model's canceller.
 
 ### 3.10 Crossings
 
@@ -305,6 +305,6 @@ The other targets are listed in the next table.
 
 ## 5. Sign-off
 
-`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 7afdb0a on a clean clone with an empty HOME ended SIGNOFF PASS: every row of the specification that CI runs is met on the schematic and the two faults planted in CI were caught. That verdict does not cover the two transistor faults, which are planted only with `signoff run --release`, and one of which is not caught, nor the parts still open in signoff/pending, which CI prints: the gate bench's whole case set, the crossings, and the CPU lines that some benches exceed. No analog block is drawn, so no figure comes from an extracted layout.
+`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 7afdb0a on a clean clone with an empty HOME ended SIGNOFF PASS: every binding row of the specification was met (on the schematic, the model or the routed logic, as each row's bench gives it) and the two faults planted in CI were caught. That verdict does not cover the two transistor faults, which are planted only with `signoff run --release`, and one of which is not caught, nor the parts still open in signoff/pending, which CI prints: the gate bench's whole case set, the crossings, and the CPU lines that some benches exceed. No analog block is drawn, so no figure comes from an extracted layout.
 
 CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The run of commit 7afdb0a took 2082 s on 8 cores and 155.3 CPU-minutes. Its benches took, in CPU-minutes: loop 65.6 (six runs of 9.2 to 12.6), gate 30.7 (6.2, 10.0 and 14.4 at tt, ss and ff), mismatch 17.6, model 13.5, tuning 10.6, offset, noise and supply 7.2, flow 4.5; the tests, the builds and the two faults took the rest. Earlier runs of unchanged benches differed by up to 15% in CPU time. The two transistor faults run only at a release, because with them CI would pass 200 CPU-minutes.
