@@ -1,5 +1,4 @@
 charge_pump DC bench: up and down currents against a forced vctrl
-.include header.spice
 .include spice/charge_pump.sp
 
 * ----------------------------------------------------------------------------
@@ -46,6 +45,8 @@ let vsupply = @vdd[dc]
 let v_mid = 0.50*vsupply
 let v_from = 0.32*vsupply
 let v_to = 0.68*vsupply
+let v_low = 0.36*vsupply
+let v_high = 0.64*vsupply
 set sweep_end = $&vsupply
 let failures = 0
 foreach current 15u 40u 75u 110u
@@ -83,6 +84,7 @@ foreach current 15u 40u 75u 110u
   let worst_up_pct = maximum(abs(up_dev[first,last]))
   let worst_dn_pct = maximum(abs(dn_dev[first,last]))
   let worst_mismatch_pct = maximum(abs(mismatch[first,last]))
+  let match_pct = maximum(abs(mismatch[floor(v_low/2.5m),floor(v_high/2.5m)+1]))
   let inom_ua = inom*1e6
   if (range_low_v gt v_from) or (range_high_v lt v_to)
     let failures = failures + 1
@@ -93,6 +95,7 @@ foreach current 15u 40u 75u 110u
   echo "icp $current worst_up_pct = $&worst_up_pct"
   echo "icp $current worst_dn_pct = $&worst_dn_pct"
   echo "icp $current worst_mismatch_pct = $&worst_mismatch_pct"
+  echo "match_pct = $&match_pct"
 end
 echo "span_v = $&v_from $&v_to"
 echo "compliance_failures = $&failures"

@@ -1,7 +1,5 @@
 First-edge canceller testbench: dropped edge, gate matching, clears
-.include header.spice
 .include spice/first_edge_canceller.sp
-.include spice/delay_cell.sp
 .include spice/phase_detector.sp
 
 * ----------------------------------------------------------------------------
@@ -76,7 +74,7 @@ Ct8m    t8m        0 {0.15f*cap_scale*wire_scale}
 * The operating point fails to converge at ff (-40 C), so every run
 * starts from zero with uic and the bench resets clear the state.
 .option method=trap
-.tran 1p 17.5n uic
+.tran 2p 17.5n uic
 
 .control
 let vh = 0.5*@vdd[dc]
@@ -139,5 +137,6 @@ meas tran disarm_ref_pd_max     max v(ref_pd)     from=15.7n to=17.5n
 meas tran disarm_fb_pd_max      max v(fb_pd)      from=15.7n to=17.5n
 meas tran disarm_pd_reset_n_max max v(pd_reset_n) from=15.7n to=17.5n
 meas tran armed_pd_reset_n      find v(pd_reset_n) at=9.4n
+rusage time
 .endc
 .end
