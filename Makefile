@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIG  := signoff/halm.toml
 BLOCKS  := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: all deps test logic-params loop loop-behavioural loop-swap blocks signoff plots wire-loads datasheet clean
+.PHONY: all deps test logic-params loop loop-behavioural loop-swap blocks ref-lost-gap signoff plots wire-loads datasheet clean
 
 all: test
 
@@ -54,6 +54,13 @@ loop-swap:
 # every block bench at one corner, outside CI
 blocks:
 	@for deck in $(BLOCKS); do scripts/ngrun $(CORNER) $$deck || exit 1; done
+
+# reference gap swept around the activity time-out, every CI corner, outside CI
+ref-lost-gap:
+	@for corner in tt ss ff; do \
+	  scripts/ngrun $$corner benches/blocks/ref_lost_gap_tb.sp || exit 1; \
+	  grep -E '^(rest [01] [a-z_]+|sweep_failures) = ' build/ngrun/ref_lost_gap_tb-$$corner-w1/run.log | sed "s/^/$$corner /"; \
+	done
 
 # every configuration, as CI runs it
 signoff:

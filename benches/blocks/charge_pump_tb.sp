@@ -53,6 +53,7 @@ foreach current 15u 40u 75u 110u
   alterparam icp = $current
   reset
   dc vforce 0 $sweep_end 2.5m
+  rusage time
   let vf = v(vforce)
   let iup = -i(vmeas_up)
   let idn = i(vmeas_dn)
