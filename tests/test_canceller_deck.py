@@ -1,22 +1,21 @@
 # ----------------------------------------------------------------------------
 # test_canceller_deck.py  Known-answer tests of the canceller deck's edge count
 # ----------------------------------------------------------------------------
-import os
 import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "blocks" / "first_edge_canceller_tb.sp"
-WORK = Path("build") / "test_canceller_deck"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from stand_in import run  # noqa: E402
+
+DECK = "benches/blocks/first_edge_canceller_tb.sp"
 INCLUDES = ".include spice/first_edge_canceller.sp\n.include spice/phase_detector.sp\n"
 
 # A digital stand-in canceller with the real ports. The line follows the
-# reference from its first rise after arm, and the detector gates open after a given number of
-# falling tap-0 edges; ref_lost or a low arm clears the count.
+# reference from its first rise after arm, the detector gates open after a
+# given number of falling tap-0 edges, and ref_lost or a low arm clears both.
 HEAD = """\
 .subckt first_edge_canceller_inv a y vdd vss nfin_n=1 nfin_p=1
 Np y a vdd vdd pmos_lvt l=20n nfin={nfin_p}
@@ -76,21 +75,8 @@ def stand_in(dropped):
 
 def run_deck(name, body):
     """Every dropped_tap0_edges value and the log, as the deck prints them at tt around a stand-in."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    text = DECK.read_text()
-    assert INCLUDES in text
-    folder = ROOT / WORK
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text.replace(INCLUDES, body))
-    runs = folder / "runs"
-    environment = dict(os.environ, NGRUN_DIR=str(runs), PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    result = subprocess.run([str(ROOT / "scripts" / "ngrun"), "tt", str(WORK / f"{name}.sp")], cwd=ROOT,
-                            capture_output=True, text=True, env=environment)
-    log = (runs / f"{name}-tt-w1" / "run.log").read_text()
-    assert "circuit: first-edge canceller testbench" in log.lower(), "ngspice did not run the deck"
-    values = re.findall(r"^dropped_tap0_edges = (.*)$", log, re.MULTILINE)
-    return result.returncode, values, log
+    code, log = run(DECK, INCLUDES, body, name)
+    return code, re.findall(r"^dropped_tap0_edges = (.*)$", log, re.MULTILINE), log
 
 
 @pytest.mark.parametrize("dropped", [0, 1, 2])

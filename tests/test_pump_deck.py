@@ -2,17 +2,16 @@
 # test_pump_deck.py  Known-answer tests of the pump deck's current match
 # ----------------------------------------------------------------------------
 import math
-import os
 import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "blocks" / "charge_pump_tb.sp"
-WORK = Path("build") / "test_pump_deck"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from stand_in import run  # noqa: E402
+
+DECK = "benches/blocks/charge_pump_tb.sp"
 
 # A stand-in pump with the real ports: up and down currents of 100 uA, the
 # up current raised by a share of excess while vctrl lies inside a band of
@@ -28,24 +27,11 @@ Bdn vctrl vss   I = 100u*v(dn,vss)/{{vdd}}*(1 + {down}*u(v(vctrl,vss) - {start}*
 
 def run_deck(name, up=0.0, down=0.0, start=0.0, stop=1.0, stand_in=None):
     """match_pct and compliance_failures as the deck prints them at tt, around a stand-in pump."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    text = DECK.read_text()
-    include = ".include spice/charge_pump.sp\n"
-    assert include in text
     body = STAND_IN.format(up=up, down=down, start=start, stop=stop) if stand_in is None else stand_in
-    folder = ROOT / WORK
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text.replace(include, body))
-    runs = folder / "runs"
-    environment = dict(os.environ, NGRUN_DIR=str(runs), PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    result = subprocess.run([str(ROOT / "scripts" / "ngrun"), "tt", str(WORK / f"{name}.sp")], cwd=ROOT,
-                            capture_output=True, text=True, env=environment)
-    log = (runs / f"{name}-tt-w1" / "run.log").read_text()
-    assert "circuit: charge_pump dc bench" in log.lower(), "ngspice did not run the deck"
+    code, log = run(DECK, ".include spice/charge_pump.sp\n", body, name)
     matches = re.findall(r"^match_pct = (\S+)$", log, re.MULTILINE)
     failures = re.findall(r"^compliance_failures = (\S+)$", log, re.MULTILINE)
-    return result.returncode, [float(value) for value in matches], [float(value) for value in failures], log
+    return code, [float(value) for value in matches], [float(value) for value in failures], log
 
 
 def expected(excess):

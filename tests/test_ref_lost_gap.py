@@ -1,17 +1,16 @@
 # ----------------------------------------------------------------------------
 # test_ref_lost_gap.py  Known-answer tests of the reference gap sweep
 # ----------------------------------------------------------------------------
-import os
 import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "blocks" / "ref_lost_gap_tb.sp"
-WORK = Path("build") / "test_ref_lost_gap"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from stand_in import run  # noqa: E402
+
+DECK = "benches/blocks/ref_lost_gap_tb.sp"
 INCLUDES = (".include spice/activity_detector.sp\n.include spice/first_edge_canceller.sp\n"
             ".include spice/output_driver.sp\n")
 
@@ -63,24 +62,12 @@ Aout   [cleared_n] [enable_sync] stand_dac
 
 def run_deck(name, canceller, driver):
     """The figures that the deck prints at tt around the stand-ins, keyed by rest level and name."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    text = DECK.read_text()
-    assert INCLUDES in text
-    folder = ROOT / WORK
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text.replace(INCLUDES, STAND_INS.format(canceller=canceller, driver=driver)))
-    runs = folder / "runs"
-    environment = dict(os.environ, NGRUN_DIR=str(runs), PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    result = subprocess.run([str(ROOT / "scripts" / "ngrun"), "tt", str(WORK / f"{name}.sp")], cwd=ROOT,
-                            capture_output=True, text=True, env=environment)
-    log = (runs / f"{name}-tt-w1" / "run.log").read_text()
-    assert "circuit: reference gap sweep" in log.lower(), "ngspice did not run the deck"
+    code, log = run(DECK, INCLUDES, STAND_INS.format(canceller=canceller, driver=driver), name)
     figures = {}
     for rest, figure, value in re.findall(r"^rest (\d) (\w+) = (\S+)$", log, re.MULTILINE):
         figures[(int(rest), figure)] = float(value)
     failures = re.findall(r"^sweep_failures = (\S+)$", log, re.MULTILINE)
-    return result.returncode, figures, [float(value) for value in failures]
+    return code, figures, [float(value) for value in failures]
 
 
 # ----------------------------------------------------------------------------
