@@ -206,8 +206,12 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - ref_lost is to be latched once it trips and released only after out_en
        and arm are low and edges have returned.
      - Logic-bench case ref_lost_latch: a 0.3 ns ref_lost pulse resets the
-       sequencer and restarts the search. The fine sweep of the gap around
-       the time-out on transistors is pending (ref_lost_gap).
+       sequencer and restarts the search. The reference gap sweep on
+       transistors (make ref-lost-gap, README section 3.7) finds that at tt,
+       ss and ff the logic takes the loss at a shorter gap than the driver
+       (by 0.6 to 3.9 ps) and the driver at a shorter gap than the canceller
+       (by 1.6 to 10.5 ps), so a gap near the time-out never clears the
+       canceller while the logic runs. The logic's input is read at vdd/2.
    * - C6
      - An overridden band that skips the window check can lock at 2T, with
        lock high and half the output frequency.

@@ -207,6 +207,14 @@ The block benches in benches/blocks/ give the figures below, run with scripts/ng
 | ref_lost to clk_out low | 39.4 ps | | | output_driver_tb |
 | Divider duty at 1.2 GHz | 50.1% | | | tspc_divider_tb |
 
+The canceller and pump block benches are also plain decks of the sign-off run (benches canceller and pump, at tt, ss and ff), and signoff/halm.toml holds three rows of the project's own for them. canceller_edges counts the tap-0 edges that reach no detector edge after arm and after the reference returns, and must be exactly 1. pump_match is the up against down current, worst over vlow to vhigh at 15, 40, 75 and 110 µA, and must be at most 2%. pump_compliance counts the pump settings whose compliance does not span 0.32 to 0.68 of vdd, and must be 0. The two circuit faults are aimed at these rows (section 3.9). scripts/ngrun adds its corner header to a deck that has none, so the same decks also run outside signoff. The next table gives their figures from the `.ci/run` of commit CIRUN (schematic).
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| canceller_edges, both starts | 1 | 1 | 1 | exactly 1 |
+| pump_match, worst of the four currents | 0.076% | 0.658% | 0.061% | at most 2% |
+| pump_compliance | 0 | 0 | 0 | 0 |
+
 The window figures come from the model bench's detector measurement, whose offset steps are about 2 ps, after the window clock chain's gate load was halved. The detector block bench measured the pulse limit and overlap before that change, which does not touch them. At ss with wire_scale 2 the window reaches 22.5 ps at T near 1290 ps, above the 20 ps design target and below the 24 ps at which output phases reach 40%. The receiver, pulse generator, latch, output driver and divider figures are from the block benches of the first loop, whose circuits have not changed since.
 
 ### 3.7 Reference loss
@@ -237,6 +245,19 @@ The missing-edge cases are set side by side below (narrowest phase of clk_out in
 
 The model's narrowest phase lies 1.3 to 1.7 points above the transistors' after missing edges, and both stay above 44%. At ff ngspice stalls 3.46 ns into the run at a 4 ps step, so that run is repeated at 2 ps. In the model the hold is one period in every stop, because the line drains (tap 8 of the last edge) long before ref_lost rises, and a 5 ns stop returns before the time-out at tt and ss, so the loop keeps lock through it. The model relocks 0.35 µs (tt), 0.52 µs (ss) and 0.38 µs (ff) after a return; the transistors relocked 43.4 ns (tt) and 72.6 ns (ss) after a return in the gate bench's first runs, with the search bypassed by its registers.
 
+The reference gap sweep (`make ref-lost-gap`, benches/blocks/ref_lost_gap_tb.sp, outside CI) runs the transistor activity detector with the real receivers of ref_lost, the canceller and the output driver, while the reference runs six cycles at 1.2 GHz, stops high or low and returns after a gap. For each receiver it finds, to 0.25 ps, the shortest gap at which that receiver takes the loss. For the logic this is ref_lost crossing vdd/2, where the sense bridge of the d_cosim benches reads it; for the canceller it is its enable flip-flop cleared, and for the driver its synchroniser cleared. The next table gives each of these gaps less the time-out, which is the gap at which ref_lost crosses vdd/2 when the reference never returns. It is from `make ref-lost-gap`, run from 14:48 to 15:47 UTC on 2026-12-21 (schematic, 757, 769 and 588 CPU-seconds at tt, ss and ff).
+
+| Corner, stop | Time-out | Logic | Driver | Canceller | Spread |
+|---|---|---|---|---|---|
+| tt, held low | 5.418 ns | -15.0 ps | -12.7 ps | -5.3 ps | 9.8 ps |
+| tt, held high | 5.435 ns | -16.0 ps | -14.8 ps | -12.3 ps | 3.7 ps |
+| ss, held low | 7.079 ns | -20.1 ps | -16.2 ps | -5.7 ps | 14.5 ps |
+| ss, held high | 7.090 ns | -24.2 ps | -21.7 ps | -17.0 ps | 7.2 ps |
+| ff, held low | 3.926 ns | -11.1 ps | -9.8 ps | -4.5 ps | 6.6 ps |
+| ff, held high | 3.953 ns | -10.2 ps | -9.6 ps | -8.0 ps | 2.1 ps |
+
+At every corner the logic takes the loss first, then the driver, then the canceller. A gap inside the spread can therefore leave the canceller, or the canceller and the driver, running while the logic is reset, and both cases are harmless: the reset logic lowers arm, which clears the canceller, and out_en, which closes the driver through its synchroniser. A canceller cleared while the logic runs on, the hazard of design review C5, does not occur, because the canceller needs the longest ref_lost pulse of the three. The logic leads the driver by only 0.6 to 3.9 ps of gap, and the routed logic's reset input was not simulated on transistors. Had the driver taken the loss alone, it would have forced clk_out low and reopened through its synchroniser once ref_lost fell, the return that output_driver_tb measures (narrowest pulse after the return 50.5% at tt and T = 833 ps, run of 2026-12-21, schematic).
+
 ### 3.8 Logic through the flow
 
 The flow bench (`flow`) takes rtl/ through the stock OpenROAD flow on the ASAP7 cells (flow/config.mk, flow/constraint.sdc). Synthesis uses the slow Liberty, and repair sees the slow and fast corners with a 20 ps hold margin. clk_logic is constrained at 300 MHz (the 1.2 GHz reference divided by four), the register port has input and output delays against it, and late, window, rst_n and ref_lost are false paths into their synchronisers. Every corner has a 5% early and late derate. The bench then times the routed design with its parasitics in OpenROAD, one corner's Liberty at a time. The figures below are from the `.ci/run` of commit 7afdb0a (routed logic).
@@ -257,18 +278,19 @@ The fast-corner hold slack comes from the hold buffers that the flow inserts on 
 
 ### 3.9 Planted faults
 
-Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results of the first two are from the faults check of the `.ci/run` of commit 7afdb0a.
+Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results marked CI are from the faults check of the `.ci/run` of commit CIRUN.
 
 | Fault | Patch | Row | Runs | Result |
 |---|---|---|---|---|
-| The band search skips the window check | faults/window_check.patch | logic_bench | CI | caught: logic.failures 2 (window_move and band_gap) |
-| The flow drops hold repair | faults/hold_repair.patch | flow_hold_fast | CI | caught: hold_slack_fast_ps -24.86 |
-| The canceller passes the first edge | faults/canceller_first_edge.patch | start_grid | with --release only | caught in a whole `signoff run` of this tree made before it was moved to the release: grid_points 16 at tt, ss and ff, false_locks 0 |
-| The error amplifier's inputs are swapped | faults/error_amp.patch | static_phase | with --release only | by hand at tt: the loop bench stops in its pump measurement (the operating point fails), which is no catch |
+| The band search skips the window check | faults/window_check.patch | logic_bench | CI | caught: logic.failures WCFAIL |
+| The flow drops hold repair | faults/hold_repair.patch | flow_hold_fast | CI | caught: hold_slack_fast_ps HOLDFAIL |
+| The canceller passes the first edge | faults/canceller_first_edge.patch | canceller_edges | CI | caught: dropped_tap0_edges 0 at tt, ss and ff |
+| The same patch | faults/canceller_first_edge.patch | start_grid | with --release only | caught in a whole `signoff run` of an earlier tree, made before this entry moved to the release: grid_points 16 at tt, ss and ff, false_locks 0 |
+| The error amplifier's inputs are swapped | faults/error_amp.patch | pump_match | CI | caught: match_pct PUMPFAIL at tt, ss and ff |
 
-The two transistor faults run only with `signoff run --release`, because their model and loop runs (about 15 and 60 CPU-minutes) do not fit the CI budget beside the gate bench (signoff/pending, fault_canceller and fault_error_amp).
+The canceller fault was planned to show as false locks in the model. It does not: the model's detector, handed tap 0 and tap 8 of the same edge, keeps that pairing while the line is faster than a period, so late reads 1 on every sample and window never rises. The band search then walks to the fastest code and fails its fast-limit check, and every start ends in cal_fail. No run declares lock, so false_locks stays 0, and on the model the fault is caught by start_grid instead, which counts the start points that end as expected (16 of 64 with the fault, the 16 that must end in cal_fail). That entry's three model runs take about 15 CPU-minutes, which the CI budget does not hold, so it runs only with --release (signoff/pending, fault_canceller_model). In CI the same patch is caught by the canceller deck, whose dropped-edge count falls from 1 to 0.
 
-The canceller fault was planned to show as false locks in the model. It does not: the model's detector, handed tap 0 and tap 8 of the same edge, keeps that pairing while the line is faster than a period, so late reads 1 on every sample and window never rises. The band search then walks to the fastest code and fails its fast-limit check, and every start ends in cal_fail. No run declares lock, so false_locks stays 0, and the fault is caught by start_grid instead, which counts the start points that end as expected (16 of 64 with the fault, the 16 that must end in cal_fail). The canceller's dropped-edge count is measured on the transistor canceller at every corner (tap0_dropped, 1 on the design and 0 with the fault) and drives the model's canceller.
+With the error amplifier's inputs swapped, the trim loop that matches the up and down currents has positive feedback, so trim runs to a rail and the up current misses the down current by 58 to 73% over vlow to vhigh. An earlier entry aimed at static_phase crashed the faulted loop bench in its pump measurement, because the transient operating point failed with the trim loop bistable; that was no catch, so the fault is aimed at the pump deck, which measures the current match directly.
 
 ### 3.10 Crossings
 
