@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
 # test_crossings.py  Log reading and summary of the crossing runs
 # ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -67,6 +70,25 @@ def test_fail_words_kept_as_printed():
     assert crossings.words("compliance_failures = 0\n") == []
 
 
+@pytest.mark.parametrize("first, second", [("analysis", "elapsed"), ("elapsed", "analysis")])
+def test_the_last_printed_time_is_kept(first, second):
+    text = f"Total {first} time (seconds) = 0.687001\n\nTotal {second} time (seconds) = 12.5 \n"
+    assert crossings.printed_time(LOG + text) == (second, 12.5)
+    assert crossings.printed_time(LOG) == ("analysis", 0.37)
+
+
+def test_the_cpu_time_of_ngrun_comes_last_and_adds_up():
+    text = LOG + "Total elapsed time (seconds) = 80.2 \nngrun: ngspice took 61.250 s user and 2.125 s system CPU time\n"
+    assert crossings.printed_time(text) == ("ngrun", 63.375)
+
+
+@pytest.mark.parametrize("text", ["", "Total elapsed time (seconds) = soon\n",
+                                  "Total elapsed time: 0.700 seconds.\n", "rusage time\n",
+                                  "ngrun: ngspice took 61.2 s user CPU time\n"])
+def test_a_missing_or_garbled_time_is_none(text):
+    assert crossings.printed_time(text) is None
+
+
 # ----------------------------------------------------------------------------
 # runs and summary
 # ----------------------------------------------------------------------------
@@ -97,6 +119,15 @@ def test_failed_run_is_listed_and_never_a_value(tmp_path):
     assert failed["status"] == "failed"
     assert crossings.cell(failed, "alpha [1]") == "1 (run failed)"
     assert crossings.cell(failed, "beta [1]") == "failed"
+
+
+def test_runs_table_shows_the_printed_time(tmp_path):
+    timed = run_of(tmp_path, "ss_cold", "alpha = 1\nTotal elapsed time (seconds) = 61.43 \n")
+    silent = run_of(tmp_path, "ss", "alpha = 2\n")
+    assert timed["printed"] == ("elapsed", 61.43) and silent["printed"] is None
+    runs = crossings.summary([timed, silent], ["ss_cold", "ss"], TABLE).split("# Runs")[1].split("#")[0]
+    assert "| 61.4 (elapsed) |" in runs
+    assert [line.split("|")[5].strip() for line in runs.splitlines() if "| bench_tb | ss " in line] == ["none"]
 
 
 def test_missing_or_garbled_log_fails(tmp_path):
@@ -161,5 +192,31 @@ def test_saved_run_is_read_again_from_its_log(tmp_path):
              "cpu_s": 1.0, "figures": [["stale [1]", "stale", "1"]], "words": []}
     again = crossings.reread(entry)
     assert again["figures"] == [] and again["status"] == "failed"
-    log.write_text("alpha = -2\n")
-    assert crossings.reread(entry)["figures"] == [["alpha [1]", "alpha", "-2"]]
+    log.write_text("alpha = -2\nTotal analysis time (seconds) = 4.5\n")
+    again = crossings.reread(entry)
+    assert again["figures"] == [["alpha [1]", "alpha", "-2"]]
+    assert again["printed"] == ("analysis", 4.5)
+
+
+def test_decks_given_no_names_leave_the_block_benches_out(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert crossings.main(["--summary", "--corners", "--nearest", "tt", "--decks", "--out", str(tmp_path)]) == 1
+    runs = (tmp_path / "summary.md").read_text().split("# Runs")[1].split("# Failures")[0]
+    assert [line.split("|")[1].strip() for line in runs.splitlines()[4:] if line.startswith("|")] == ["tuning"]
+    crossings.main(["--summary", "--corners", "--nearest", "tt", "--no-tuning", "--decks", "preset_tb",
+                    "--out", str(tmp_path)])
+    runs = (tmp_path / "summary.md").read_text().split("# Runs")[1].split("# Failures")[0]
+    assert [line.split("|")[1].strip() for line in runs.splitlines()[4:] if line.startswith("|")] == ["preset_tb"]
+
+
+def test_ngrun_adds_the_corner_header_and_the_cpu_time(tmp_path):
+    """A plain deck with no header of its own gets the corner's, and its log ends with ngspice's CPU time."""
+    environment = dict(os.environ, NGRUN_DIR=str(tmp_path), PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    result = subprocess.run([str(crossings.NGRUN), "tt", "tests/cases/ngrun_divider.sp"], cwd=crossings.ROOT,
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 0, result.stderr
+    folder = tmp_path / "ngrun_divider-tt-w1"
+    assert (folder / "deck.sp").read_text().splitlines()[1] == ".include header.spice"
+    log = (folder / "run.log").read_text()
+    assert float(re.search(r"^v\(mid\) = (\S+)$", log, re.MULTILINE)[1]) == pytest.approx(0.35, rel=1e-6)
+    assert crossings.printed_time(log)[0] == "ngrun"

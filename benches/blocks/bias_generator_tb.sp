@@ -157,5 +157,6 @@ let value = i(vsrc)
 echo "icp_source_off = $&value"
 let value = -i(vsupply)*$supply
 echo "bias_power_off = $&value"
+rusage totalcputime
 .endc
 .end

@@ -156,6 +156,7 @@ foreach period 833p 1250p
   echo "clk_out_peak_while_cleared_mv_$tag = $&clk_out_peak_cleared_mv"
   echo "rearm_to_q_rise_ps_$tag = $&rearm_to_q_rise_ps"
 end
+rusage totalcputime
 .endc
 
 .end

@@ -1,6 +1,7 @@
 First-edge canceller testbench: dropped edge, gate matching, clears
 .include spice/first_edge_canceller.sp
 .include spice/phase_detector.sp
+.include spice/delay_cell.sp
 
 * ----------------------------------------------------------------------------
 * stimulus

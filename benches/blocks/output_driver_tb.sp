@@ -210,6 +210,7 @@ foreach period 833p 1250p
   echo "loss_to_low_ps_$tag = $&loss_to_low_ps"
   echo "return_to_first_pulse_periods_$tag = $&back_to_out_periods"
 end
+rusage totalcputime
 .endc
 
 .end

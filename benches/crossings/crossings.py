@@ -36,6 +36,11 @@ CHATTER = re.compile(r"^\s*(\.|Doing analysis at|Warning|Note:|meas(ure)?\s|Tota
 SOLVER = re.compile(r"^\s*(Error|Any of the following|Transient solution failed|DC solution failed)")
 PROGRESS = re.compile(r"^\s*Reference value\s*:")
 
+# ngspice prints wall-clock seconds under either name in this build, and a
+# reset clears the analysis time. scripts/ngrun appends the CPU time itself.
+TIMING = re.compile(rf"^\s*Total (analysis|elapsed|CPU) time \(seconds\)\s*=\s*({NUMBER})\s*$")
+NGRUN_CPU = re.compile(rf"^ngrun: ngspice took ({NUMBER}) s user and ({NUMBER}) s system CPU time\s*$")
+
 
 class CrossingError(Exception):
     pass
@@ -71,6 +76,17 @@ def words(text):
     found = Counter(line.strip() for line in text.splitlines()
                     if WORDS.search(line) and not SOLVER.match(line) and not line.lstrip().startswith("."))
     return [line if count == 1 else f"{line} ({count} times)" for line, count in found.items()]
+
+
+def printed_time(text):
+    """The last time printed in the log, as (kind, seconds), or None."""
+    found = []
+    for line in text.splitlines():
+        if match := TIMING.match(line):
+            found.append((match[1], float(match[2])))
+        elif match := NGRUN_CPU.match(line):
+            found.append(("ngrun", float(match[1]) + float(match[2])))
+    return found[-1] if found else None
 
 
 def clean(lines):
@@ -138,7 +154,8 @@ def record(bench, corner, log, returncode, messages, cpu_s):
     if status == "ok" and not found:
         status, messages = "failed", messages + ["no name = number figures in the log"]
     return {"bench": bench, "corner": corner, "status": status, "messages": messages,
-            "log": str(log), "cpu_s": round(cpu_s, 1), "figures": found, "words": words(text or "")}
+            "log": str(log), "cpu_s": round(cpu_s, 1), "printed": printed_time(text or ""),
+            "figures": found, "words": words(text or "")}
 
 
 def reread(entry):
@@ -147,7 +164,7 @@ def reread(entry):
     if entry["status"] == "not run" or not log.is_file():
         return entry
     text = log.read_text(errors="replace")
-    entry = dict(entry, figures=figures(text), words=words(text))
+    entry = dict(entry, figures=figures(text), words=words(text), printed=printed_time(text))
     if entry["status"] == "ok" and not entry["figures"]:
         entry["status"] = "failed"
         entry["messages"] = entry["messages"] + ["no name = number figures in the log"]
@@ -238,6 +255,12 @@ def cell(run, key):
     return "failed" if run["status"] != "ok" else "missing"
 
 
+def time_cell(run):
+    """The time the run printed, with its ngspice name, or none."""
+    found = run.get("printed")
+    return f"{found[1]:.1f} ({found[0]})" if found else "none"
+
+
 def table(rows, head):
     widths = [max(len(str(row[index])) for row in [head] + rows) for index in range(len(head))]
     lines = ["| " + " | ".join(str(text).ljust(width) for text, width in zip(row, widths)) + " |"
@@ -262,12 +285,12 @@ def summary(records, order, table_of_corners):
         for corner in order:
             run = bench["runs"].get(corner)
             if run is None:
-                rows.append([name, corner, "not run", "", ""])
+                rows.append([name, corner, "not run", "", "", ""])
                 continue
-            rows.append([name, corner, run["status"], run["cpu_s"], run["log"]])
+            rows.append([name, corner, run["status"], run["cpu_s"], time_cell(run), run["log"]])
             absent = [label for key, label in bench["keys"].items() if cell(run, key) == "missing"]
             missing += [[name, corner, label] for label in absent]
-    lines += table(rows, ["bench", "corner", "status", "cpu_s", "log"])
+    lines += table(rows, ["bench", "corner", "status", "cpu_s", "printed_s", "log"])
 
     lines += ["", "# Failures and messages", ""]
     found = [f"- {entry['bench']} at {entry['corner']}: {message}" for entry in records for message in clean(entry["messages"])]
@@ -307,7 +330,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="block and tuning benches at the crossing corners")
     parser.add_argument("--corners", nargs="*", help="crossings to run (default: every one in corners.toml)")
     parser.add_argument("--nearest", nargs="*", help="CI corners to run beside them (default: their nearest)")
-    parser.add_argument("--decks", nargs="*", help="block benches to run (default: benches/blocks/*_tb.sp)")
+    parser.add_argument("--decks", nargs="*", help="block benches to run (default: all, none if empty)")
     parser.add_argument("--no-tuning", action="store_true", help="leave the tuning bench out")
     parser.add_argument("--summary", action="store_true", help="rewrite the summary from the saved runs")
     parser.add_argument("--resume", action="store_true", help="skip the runs already saved")
@@ -329,7 +352,8 @@ def main(argv=None):
     saved = out / "runs"
     saved.mkdir(parents=True, exist_ok=True)
 
-    decks = [BLOCKS / f"{name}.sp" for name in args.decks] if args.decks else sorted(BLOCKS.glob("*_tb.sp"))
+    # --decks with no names runs the tuning bench alone
+    decks = sorted(BLOCKS.glob("*_tb.sp")) if args.decks is None else [BLOCKS / f"{name}.sp" for name in args.decks]
     for deck in decks:
         if not deck.is_file():
             raise CrossingError(f"no bench {deck}")
