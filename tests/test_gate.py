@@ -199,6 +199,59 @@ def test_unknown_case_set_fails(value):
         gate.case_list("tt", case_set)
 
 
+def test_listed_cases_run_in_the_order_given_after_the_power_up():
+    cases = gate.case_list("ss", "stop_1us_low, missing_2,stop_5ns_high")
+    assert [name for name, *_ in cases] == ["power_up_q_high", "stop_1us_low", "missing_2", "stop_5ns_high"]
+    whole = gate.case_list("ss", "all")
+    assert all(case in whole for case in cases)
+    assert cases[1] == ("stop_1us_low", "stop", 1e-6, "low")
+
+
+def test_listed_power_up_is_not_run_twice():
+    cases = gate.case_list("tt", "power_up_q_high,stop_20ns_high")
+    assert [name for name, *_ in cases] == ["power_up_q_high", "stop_20ns_high"]
+    assert [name for name, *_ in gate.case_list("ff", "stop_5ns_low")] == ["power_up_q_high", "stop_5ns_low"]
+
+
+@pytest.mark.parametrize("value", ["missing_1", "stop_5ns_low,missing_3", "stop_2us_low", "stop_5ns_low,,stop_5ns_high",
+                                   "stop_5ns_low,", ",stop_5ns_low", " , ", "stop_5ns_low,stop_5ns_low",
+                                   "stop_1us_high,stop_5ns_low,stop_1us_high", "stop_5ns_low,power_up_q_high",
+                                   "ci,stop_5ns_low", "all,stop_5ns_low", "STOP_5ns_low"])
+def test_bad_case_list_fails(value):
+    with pytest.raises(gate.BenchError):
+        gate.case_list("tt", value)
+
+
+def test_missing_edges_are_listed_at_ss_alone_of_tt_and_ss():
+    assert [name for name, *_ in gate.case_list("ss", "missing_1")] == ["power_up_q_high", "missing_1"]
+    with pytest.raises(gate.BenchError):
+        gate.case_list("tt", "missing_1")
+
+
+def test_listed_set_awaits_its_last_relock():
+    cases = gate.case_list("tt", "stop_5ns_high,stop_20ns_low")
+    listed = gate.control_section(cases, T, VDD)
+    ended = gate.control_section(cases, T, VDD, await_last=False)
+    assert listed.count("stop when v(out_en)") == 3
+    assert listed.count("stop when v(out_en)") == ended.count("stop when v(out_en)") + 1
+
+
+def test_set_labels():
+    assert [gate.set_label(value) for value in ("ci", "all", "stop_5ns_low,stop_5ns_high")] == ["ci", "all", "listed"]
+
+
+def test_largest_step_from_option_then_environment():
+    assert gate.chosen_step(None, {}) == (gate.MAX_STEP, "default")
+    assert gate.chosen_step(None, {"GATE_MAX_STEP": " 2e-12 "}) == (2e-12, "GATE_MAX_STEP")
+    assert gate.chosen_step(3e-12, {"GATE_MAX_STEP": "2e-12"}) == (3e-12, "--max-step")
+
+
+@pytest.mark.parametrize("value", ["", "2ps", "nan", "inf", "-2e-12", "0", "8e-12", "4.1e-12", "1e-13"])
+def test_bad_largest_step_fails(value):
+    with pytest.raises(gate.BenchError):
+        gate.chosen_step(None, {"GATE_MAX_STEP": value})
+
+
 # ----------------------------------------------------------------------------
 # missing or garbled input
 # ----------------------------------------------------------------------------
@@ -233,6 +286,14 @@ def test_case_lines_are_read():
     starts, ready = gate.read_cases("gate_case stop_5ns_high 1.1e-07 1.157e-07\ngate_ready stop_5ns_high 1.6e-07\n")
     assert starts["stop_5ns_high"] == (1.1e-07, 1.157e-07)
     assert ready["stop_5ns_high"] == 1.6e-07
+
+
+def test_split_ready_line_leaves_its_case_unfinished():
+    text = ("gate_case stop_5ns_low 1.52892E-07 1.58617E-07\n"
+            "gate_ready stop_5ns_low 2.037: condition met: stop  when time > 2.1205e-07\n8689E-07\n")
+    starts, ready = gate.read_cases(text)
+    assert "stop_5ns_low" in starts
+    assert "stop_5ns_low" not in ready
 
 
 def test_garbled_cpu_marks_fail(tmp_path):

@@ -69,9 +69,10 @@ class StepError(BenchError):
 def case_list(corner, case_set="all"):
     """(name, kind, value, level) in run order: kind is power_up, missing (value edges) or stop (value
     seconds, level high or low). The ci set keeps the power-up, three missing edges and one stop, whose
-    relock is not awaited."""
+    relock is not awaited. Any other value is read as a comma-separated list of cases of the corner's
+    whole set (listed_cases)."""
     if case_set not in CASE_SETS:
-        raise BenchError(f"unknown case set '{case_set}', expected one of {', '.join(CASE_SETS)}")
+        return listed_cases(corner, case_set)
     cases = [("power_up_q_high", "power_up", 0, "")]
     if corner in MISSING_AT:
         counts = CI_MISSING if case_set == "ci" else MISSING_EDGES
@@ -83,6 +84,47 @@ def case_list(corner, case_set="all"):
         label = f"{duration * 1e9:g}ns" if duration < 1e-6 else f"{duration * 1e6:g}us"
         cases.append((f"stop_{label}_{level}", "stop", duration, level))
     return cases
+
+
+def listed_cases(corner, text):
+    """The power-up, then the cases a comma-separated list names, in its order. power_up_q_high may be
+    named first only, since every run starts from reset."""
+    whole = {case[0]: case for case in case_list(corner, "all")}
+    names = [item.strip() for item in text.split(",")]
+    if any(not name for name in names):
+        raise BenchError(f"case list '{text}' has an empty item")
+    for index, name in enumerate(names):
+        if name not in whole:
+            raise BenchError(f"case '{name}' is neither a case set ({', '.join(CASE_SETS)}) nor a case of the "
+                             f"whole set at {corner}")
+        if name in names[:index]:
+            raise BenchError(f"case list names {name} twice")
+        if name == "power_up_q_high" and index:
+            raise BenchError("power_up_q_high always runs first, so the list may name it first only")
+    return [whole["power_up_q_high"]] + [whole[name] for name in names if name != "power_up_q_high"]
+
+
+def set_label(case_set):
+    """ci, all or listed, as the bench prints it."""
+    return case_set if case_set in CASE_SETS else "listed"
+
+
+def chosen_step(option, variables):
+    """The largest time step from --max-step, else from GATE_MAX_STEP, else MAX_STEP. A step above MAX_STEP
+    would loosen the run, so it fails, as does a value that is empty or not a number."""
+    if option is not None:
+        step, source = option, "--max-step"
+    elif "GATE_MAX_STEP" in variables:
+        text, source = variables["GATE_MAX_STEP"].strip(), "GATE_MAX_STEP"
+        try:
+            step = float(text)
+        except ValueError:
+            raise BenchError(f"GATE_MAX_STEP '{text}' is not a time in seconds") from None
+    else:
+        return MAX_STEP, "default"
+    if not (math.isfinite(step) and 0.5e-12 <= step <= MAX_STEP):
+        raise BenchError(f"largest step {step:g} s from {source} lies outside 0.5 ps to {MAX_STEP * 1e12:g} ps")
+    return step, source
 
 
 def chosen_set(option, variables):
@@ -306,12 +348,16 @@ def gate_run(folder, env, settings, cases, period, vdd, await_last=True):
         marks.unlink()
     shutil.copy(HERE / "gate.sp", folder / "gate.sp")
 
-    log = folder / "gate.log"
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", "gate.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    # ngspice's stderr goes to a file of its own. Its unbuffered messages once
+    # landed inside a buffered gate_ready line and split it, so the case read as
+    # unfinished.
+    log, errors = folder / "gate.log", folder / "gate.err"
+    with open(log, "w") as handle, open(errors, "w") as error_handle:
+        process = subprocess.Popen(["ngspice", "-b", "gate.sp"], cwd=folder, stdout=handle, stderr=error_handle)
         _, status, usage = os.wait4(process.pid, 0)
     text = log.read_text(errors="replace")
-    found = [line.strip() for line in text.split("\n") if FAILED.search(line)]
+    complaints = errors.read_text(errors="replace")
+    found = [line.strip() for line in (text + "\n" + complaints).split("\n") if FAILED.search(line)]
     code = os.waitstatus_to_exitcode(status)
     stalled = [line for line in found if "timestep too small" in line.lower()]
     if stalled:
@@ -422,11 +468,11 @@ def main(arguments):
     period = 1e-9 / REF_GHZ[corner]
     case_set, source = chosen_set(arguments.cases, os.environ)
     cases = case_list(corner, case_set)
-    max_step = arguments.max_step
+    max_step, step_source = chosen_step(arguments.max_step, os.environ)
     print(f"gate bench at {corner}: reference {REF_GHZ[corner]} GHz through {blocks.SOURCE_OHMS} ohm, cells from "
           f"{env['SIGNOFF_NETLIST']}, deck benches/gate/gate.sp with the logic through d_cosim, largest step "
-          f"{max_step * 1e12:g} ps")
-    print(f"case set {case_set} (from {source}): " + ", ".join(name for name, *_ in cases))
+          f"{max_step * 1e12:g} ps" + ("" if step_source == "default" else f" (from {step_source})"))
+    print(f"case set {set_label(case_set)} (from {source}): " + ", ".join(name for name, *_ in cases))
 
     runner = blocks.Runner(env, folder)
     try:
@@ -447,7 +493,7 @@ def main(arguments):
     for step in tries:
         settings["max_step"] = f"{step:.6g}"
         try:
-            text, spent = gate_run(folder, env, settings, cases, period, vdd, case_set == "all")
+            text, spent = gate_run(folder, env, settings, cases, period, vdd, case_set != "ci")
             run_cpu += spent
             break
         except StepError as error:
@@ -466,7 +512,7 @@ def main(arguments):
     waves = dict(zip(["time", *NAMES], waves))
 
     marks = dict(read_marks(folder / "cpu_marks.txt"))
-    results = case_figures(waves, cases, starts, ready, period, vdd, case_set == "all")
+    results = case_figures(waves, cases, starts, ready, period, vdd, case_set != "ci")
     previous = marks.get("start", 0.0)
     for name, hold, narrowest, note in results:
         spent = marks.get(name)
@@ -496,8 +542,10 @@ def main(arguments):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Reference-loss bench; signoff runs it with no option")
-    parser.add_argument("--cases", help="case set: ci (the default, also from GATE_CASES) or all")
-    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step in seconds")
+    parser.add_argument("--cases", help="case set: ci (the default, also from GATE_CASES), all, or a "
+                                            "comma-separated list of cases of the whole set")
+    parser.add_argument("--max-step", type=float, help="largest time step in seconds (also from GATE_MAX_STEP), "
+                                                        "at most 4 ps")
     try:
         main(parser.parse_args())
     except (BenchError, blocks.BlockError, loss.LossError) as error:
