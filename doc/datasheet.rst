@@ -173,7 +173,10 @@ The reference-loss rows of the gate bench come from its CI case set (power-up
 with the latch output high, three missing edges at ss and ff, and a 20 ns
 stop held low with its return), and those of the model from every stop and
 missing-edge case at every corner (doc/reference_loss.rst and the README,
-section 3.7).
+section 3.7). The whole case set also ran on transistors outside CI, on
+2026-12-21 with make gate-sweep, every case at tt and ss and every case but
+the two 1 us stops at ff. Its worst figures were a hold of 1.32 periods and a
+narrowest enabled phase of 44.08% (schematic).
 
 .. include:: datasheet_rows.rst
 

@@ -59,9 +59,11 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
        ref_lost raised after 3.9 to 7.1 ns. The model bench runs every stop
        (5 ns, 20 ns and 1 us, held high and low, return at a new phase) at
        every corner (rows loss_hold_model and loss_pulse_model). The relock
-       after a return on transistors ran at tt and ss in the first gate runs
-       (doc/reference_loss.rst); the whole set on transistors is pending
-       (gate_sweep).
+       after a return on transistors ran at tt and ss in the first gate runs.
+       The whole set ran on transistors in parts on 2026-12-21 with make
+       gate-sweep (doc/reference_loss.rst): every case with its relock at tt
+       and ss, and every case but the two 1 us stops at ff (pending
+       gate_sweep). clk_out was held low within 1.32 periods.
    * - R3
      - Even taps set the latch, so tap 8 left the output high through a loss
        and the enable latch could not close.

@@ -42,26 +42,50 @@ smaller largest step, and the step that finished is printed.
 2. Case sets
 ============
 
-The bench runs one of two case sets, and prints which one ran. Both sets
-measure and report in exactly the same way.
+The bench runs one of two case sets, or a list of cases from the whole set,
+and prints which one ran (ci, all or listed). Every set measures and reports in
+exactly the same way.
 
-===  =====================================  ====================================================
-Set  Selected by                            Cases after the power-up with q high
-===  =====================================  ====================================================
-ci   default, as signoff runs it            3 missing edges (ss and ff), one 20 ns stop held low
-all  ``--cases all`` or ``GATE_CASES=all``  1, 2 and 3 missing edges (ss and ff), stops of 5 ns,
-                                            20 ns and 1 us, each held high and held low
-===  =====================================  ====================================================
+======  =============================================  ====================================================
+Set     Selected by                                    Cases after the power-up with q high
+======  =============================================  ====================================================
+ci      default, as signoff runs it                    3 missing edges (ss and ff), one 20 ns stop held low
+all     ``--cases all`` or ``GATE_CASES=all``          1, 2 and 3 missing edges (ss and ff), stops of 5 ns,
+                                                       20 ns and 1 us, each held high and held low
+listed  ``GATE_CASES=stop_1us_low,missing_2`` or the   the named cases of the corner's whole set, in the
+        same list after ``--cases``                    order given
+======  =============================================  ====================================================
 
 In the ci set the run ends 15 reference periods after the return of the stop,
-so its relock to out_en is not awaited. In the whole set every relock is
-awaited.
+so its relock to out_en is not awaited. In the whole set and in a list every
+relock is awaited, the last one included. Every run starts from reset, so the
+power-up always runs first, and a list may name power_up_q_high only as its
+first item. A list that names a case the corner's whole set does not hold (a
+missing edge at tt, for example), holds an empty item or names a case twice
+stops the bench before any simulation.
+
+The largest time step is 4 ps unless ``--max-step`` or GATE_MAX_STEP gives
+another, which must lie between 0.5 and 4 ps. A stalled run is repeated at
+2 ps only when it started above 2 ps.
 
 ``make gate-sweep CORNER=tt|ss|ff`` (benches/gate/gate.mk) runs the whole set
 through ``signoff sim signoff/halm.toml gate`` in a copy of the tree under
 build/gate-sweep/CORNER, with GATE_CASES=all and the time-out of the gate
-entry raised in that copy to 600 minutes. signoff passes GATE_CASES through to
-the bench. The bench output is copied to build/gate-sweep/CORNER/gate.log.
+entry raised in that copy to 600 minutes. signoff passes GATE_CASES and
+GATE_MAX_STEP through to the bench. The bench output is copied to gate.log in
+the run folder. The make variables of the sweep are listed in the next table.
+
+========  =======  ==========================================================
+Variable  Default  Effect
+========  =======  ==========================================================
+CORNER    tt       corner of the run (tt, ss or ff)
+CASES     all      ``all`` or a comma-separated list of cases, passed as
+                   GATE_CASES
+PART      (none)   run folder build/gate-sweep/CORNER-PART, so that parts of
+                   one corner run side by side in copies of their own; a list
+                   needs one
+MAX_STEP  (none)   largest time step in seconds, passed as GATE_MAX_STEP
+========  =======  ==========================================================
 
 3. Figures
 ==========
@@ -97,7 +121,7 @@ Run  Corner  Set                Started (UTC)     Largest step  cpu_s  Rows
 5    ss      ci                 2026-12-21 08:30  5 ps          571    met
 6    ff      ci, present bench  2026-12-21 08:44  2 ps          1319   met
 7    tt      ci, present bench  2026-12-21 08:44  4 ps          478    met
-8    ss      ci, present bench  2026-12-21 09:18  4 ps             675    met
+8    ss      ci, present bench  2026-12-21 09:18  4 ps          675    met
 ===  ======  =================  ================  ============  =====  =================
 
 The ``.ci/run`` of commit 7afdb0a ran the present bench at the three corners
@@ -110,6 +134,53 @@ differently. Run 6 stalled at 4 ps (3.46 ns) and at 3 ps (33.2 ns) before the
 2 ps run went through; the present bench goes from 4 ps straight to 2 ps. Two
 runs of the whole set (ff and ss, with ``make gate-sweep``) were started with
 the earlier bench and stopped before any case had finished.
+
+The whole set was then run in parts on 2026-12-21 with ``make gate-sweep``
+from the project root, each part in a copy of the tree of its own and at most
+five parts at a time. A part runs the power-up and then its listed cases in one
+transient, and awaits the relock after its last case. Each 1 us stop was given
+a part of its own, because it costs the most, and the shorter cases of a
+corner were run together. At ff every part started at a 2 ps largest step,
+because runs at 4 ps and 3 ps stall there (section 6). The parts are listed in
+the next table, with times in UTC. cpu_s is the bench's own figure and
+includes the start point. A part that did not finish prints none, and the CPU
+time of its ngspice run when it ended is given in parentheses instead.
+
+=============  ======  ======================================================  =======  =====  ====  ======  ==================================
+Part           Corner  Cases after the power-up                                Started  Ended  Step  cpu_s   Status
+=============  ======  ======================================================  =======  =====  ====  ======  ==================================
+tt-1us-low     tt      stop_1us_low                                            13:55    14:57  4 ps  3686    finished
+tt-1us-high    tt      stop_1us_high                                           13:55    14:45  4 ps  (2940)  killed, out of memory, in the stop
+tt-1us-high-2  tt      stop_1us_high                                           14:52    15:52  4 ps  3524    finished
+tt-short       tt      stops of 5 and 20 ns held high and low                  14:57    15:20  4 ps  1361    finished
+ss-1us-high    ss      stop_1us_high                                           13:55    14:54  4 ps  3548    finished
+ss-1us-low     ss      stop_1us_low                                            14:45    15:46  4 ps  3624    finished
+ss-short       ss      missing_1 to 3, stops of 5 and 20 ns held high and low  14:54    15:27  4 ps  1884    finished
+ff-1us-high    ff      stop_1us_high                                           13:55    14:52  2 ps  (3370)  stopped in the stop
+ff-1us-low     ff      stop_1us_low                                            13:55    14:52  2 ps  (3371)  stopped in the stop
+ff-short       ff      missing_1 to 3, stops of 5 and 20 ns held high and low  14:52    15:46  2 ps  (3182)  every case ran, a log line unread
+ff-short-2     ff      missing_1 to 3, stops of 5 and 20 ns held high and low  15:56    16:49  2 ps  3101    finished
+ff-1us-high-2  ff      stop_1us_high                                           15:20    17:15  2 ps  (6676)  stopped in the relock
+=============  ======  ======================================================  =======  =====  ====  ======  ==================================
+
+The command of every part is listed in the next table.
+
+=============  =====================================================================================================================================================
+Part           Command
+=============  =====================================================================================================================================================
+tt-1us-low     ``make gate-sweep CORNER=tt PART=1us-low CASES=stop_1us_low``
+tt-1us-high    ``make gate-sweep CORNER=tt PART=1us-high CASES=stop_1us_high``
+tt-1us-high-2  ``make gate-sweep CORNER=tt PART=1us-high-2 CASES=stop_1us_high``
+tt-short       ``make gate-sweep CORNER=tt PART=short CASES=stop_5ns_high,stop_5ns_low,stop_20ns_high,stop_20ns_low``
+ss-1us-high    ``make gate-sweep CORNER=ss PART=1us-high CASES=stop_1us_high``
+ss-1us-low     ``make gate-sweep CORNER=ss PART=1us-low CASES=stop_1us_low``
+ss-short       ``make gate-sweep CORNER=ss PART=short CASES=missing_1,missing_2,missing_3,stop_5ns_high,stop_5ns_low,stop_20ns_high,stop_20ns_low``
+ff-1us-high    ``make gate-sweep CORNER=ff PART=1us-high CASES=stop_1us_high MAX_STEP=2e-12``
+ff-1us-low     ``make gate-sweep CORNER=ff PART=1us-low CASES=stop_1us_low MAX_STEP=2e-12``
+ff-short       ``make gate-sweep CORNER=ff PART=short CASES=missing_1,missing_2,missing_3,stop_5ns_high,stop_5ns_low,stop_20ns_high,stop_20ns_low MAX_STEP=2e-12``
+ff-short-2     ``make gate-sweep CORNER=ff PART=short-2 CASES=missing_1,missing_2,missing_3,stop_5ns_high,stop_5ns_low,stop_20ns_high,stop_20ns_low MAX_STEP=2e-12``
+ff-1us-high-2  ``make gate-sweep CORNER=ff PART=1us-high-2 CASES=stop_1us_high MAX_STEP=2e-12``
+=============  =====================================================================================================================================================
 
 5. Results
 ==========
@@ -148,6 +219,69 @@ ss      0.801         46.24          675
 ff      0.769         44.44          1319
 ======  ============  =============  =====
 
+The figures per case of the parts of the whole set are listed in the next
+table. They are from the schematic, as the bench printed them. The power-up
+gave the same figures in every part of a corner, so it is listed once, from the
+part named.
+
+======  =============  ===============  ====  =========  =============  ===============  =======
+Corner  Part           Case             Hold  Narrowest  ref_lost (ns)  Relock (ns)      CPU (s)
+======  =============  ===============  ====  =========  =============  ===============  =======
+tt      tt-short       power_up_q_high        48.9                      out_en at 46.42  225
+tt      tt-short       stop_5ns_high    1.32  48.1       5.46           43.00            262
+tt      tt-short       stop_5ns_low     0.82  48.1       5.44           40.09            234
+tt      tt-short       stop_20ns_high   1.32  48.1       5.46           43.00            303
+tt      tt-short       stop_20ns_low    0.82  48.1       5.44           43.42            298
+tt      tt-1us-high-2  stop_1us_high    1.32  48.1       5.46           43.00            3259
+tt      tt-1us-low     stop_1us_low     0.82  48.1       5.44           40.92            3396
+ss      ss-short       power_up_q_high        49.4                      out_en at 69.36  335
+ss      ss-short       missing_1              45.6                      stayed high      104
+ss      ss-short       missing_2              45.8                      stayed high      146
+ss      ss-short       missing_3              45.9                      stayed high      119
+ss      ss-short       stop_5ns_high    1.30  47.1       never rose     stayed high      144
+ss      ss-short       stop_5ns_low     0.80  45.3       never rose     stayed high      123
+ss      ss-short       stop_20ns_high   1.31  48.8       7.08           73.24            460
+ss      ss-short       stop_20ns_low    0.80  49.2       7.07           72.61            411
+ss      ss-1us-high    stop_1us_high    1.30  49.2       7.08           73.24            3166
+ss      ss-1us-low     stop_1us_low     0.80  49.2       7.07           73.86            3290
+ff      ff-short-2     power_up_q_high        47.7                      out_en at 46.40  385
+ff      ff-short-2     missing_1              44.6                      stayed high      133
+ff      ff-short-2     missing_2              44.1                      stayed high      203
+ff      ff-short-2     missing_3              44.1                      stayed high      196
+ff      ff-short-2     stop_5ns_high    1.27  47.4       3.95           49.65            525
+ff      ff-short-2     stop_5ns_low     0.77  48.1       3.93           50.07            491
+ff      ff-short-2     stop_20ns_high   1.27  48.0       3.95           49.65            549
+ff      ff-short-2     stop_20ns_low    0.77  48.1       3.93           50.07            565
+======  =============  ===============  ====  =========  =============  ===============  =======
+
+The worst figures of the whole set per corner are listed in the next table
+as the bench printed them, beside the model's loss_hold_periods and
+loss_min_pulse_pct. The model figures are those of the model bench in the
+``.ci/run`` of commit 7afdb0a (Halm, section 3.7), and cover every case of the
+whole set, the two 1 us stops at ff included.
+
+======  =========  ============  ==============  ==========  =============  ===============  ===========
+Corner  Cases run  hold_periods  Worst hold      Model hold  min_pulse_pct  Narrowest pulse  Model pulse
+======  =========  ============  ==============  ==========  =============  ===============  ===========
+tt      7 of 7     1.3225        stop_20ns_high  1.00        48.0732        stop_5ns_low     46.78
+ss      10 of 10   1.30518       stop_20ns_high  1.00        45.3446        stop_5ns_low     47.50
+ff      8 of 10    1.27306       stop_5ns_high   1.00        44.0755        missing_3        45.90
+======  =========  ============  ==============  ==========  =============  ===============  ===========
+
+In every stop the output stops about 1.3 reference periods after the last
+reference rise. A stop held low ends on a fall, half a period after that rise,
+so its hold reads half a period less than that of the same stop held high. The
+model gives one period in every stop.
+
+A 5 ns stop returns 5.725 ns after the last edge at tt and ff and 6.09 ns
+after it at ss. On transistors ref_lost rises 5.44 to 5.46 ns after the last
+edge at tt and 3.93 to 3.95 ns at ff, before the return, so the logic restarts
+and out_en rises again after a relock. At ss ref_lost rises only after 7.07 ns,
+so the loop keeps lock through the 5 ns stop and out_en stays high. In the
+model a 5 ns stop returns before the time-out at tt and ss alike. The relock
+after a return took 40.1 to 43.4 ns at tt, 49.7 to 50.1 ns at ff and 72.6 to
+73.9 ns at ss, with the search bypassed by the registers.
+
 6. Failures and cases not run
 =============================
 
@@ -165,8 +299,36 @@ looser reltol and the default solver did not move the 3.46 ns stall; Gear
 integration moved it to 26.8 ns. The cause is not found.
 
 A stop costs nearly as much as a running loop, because the largest step is
-kept through it. At tt a stop held low costs 2.4 to 3.9 CPU-s per ns, so each
-1 us stop is expected to take about an hour. The 5 ns and 1 us stops, the
-stops held high and the relock of every stop have not run on the present bench
-at any corner (signoff/pending, gate_sweep). The model runs all of them at
-every corner (README section 3.7).
+kept through it. A 1 us stop with its relock took 3259 and 3396 CPU-s at tt
+and 3166 and 3290 CPU-s at ss at a 4 ps step, about 3.2 CPU-s per ns of stop.
+At ff at 2 ps the 1 us stop held high took 5986 CPU-s from the rise of
+ref_lost to the return, about 6 CPU-s per ns.
+
+ngspice's memory grows with every time point of a run, by about 19 kB a
+point, although the deck saves eight vectors. The ss part with the 1 us stop
+held high ended at about 5.4 GB after 289,545 time points. The cause of the
+growth was not isolated. The machine has 24 GB, shared with other work. At
+14:45 the kernel ran out of memory and killed the ngspice run of tt-1us-high
+(4.6 GB) in its stop, 49 minutes and about 2940 CPU-s after it started. The part was repeated as
+tt-1us-high-2, which finished. A 1 us part at ff at 2 ps takes about 0.55
+million time points, some 10.5 GB, so its two parts cannot run side by side
+with the others. Both were stopped at 14:52, in their stops, after 3370 CPU-s of
+ngspice each, and only the stop held high was started again (ff-1us-high-2).
+That part reached the return at 6418 CPU-s, with 9.6 GB of memory, and was
+stopped at 17:15, the end set for the sweep, after 6676 CPU-s of ngspice,
+while the loop relocked. The whole part is estimated at about 7,100 CPU-s.
+
+The first ff part of the shorter cases (ff-short) ran every case to the end
+of its transient, but the bench stopped with "the run ended before case
+stop_5ns_low was done". ngspice's unbuffered stderr had written a message into
+the middle of the buffered gate_ready line of that case, so the line could not
+be read. The bench now writes ngspice's stderr to gate.err, which it searches
+for failures together with gate.log, and the part was repeated as
+ff-short-2, which finished. Its figures agree with those recomputed from the
+first part's waveforms.
+
+The two 1 us stops at ff have not been completed on transistors. Neither run
+reached its figures, so hold_periods and min_pulse_pct at ff cover the other
+eight cases of the set. The model runs both stops at every corner (Halm,
+section 3.7). Every other case of the whole set ran to its relock at every
+corner.

@@ -221,7 +221,7 @@ The window figures come from the model bench's detector measurement, whose offse
 
 When the reference stops, the line drains within about one period and the latch comes to rest low, so clk_out is held low long before the activity detector raises ref_lost (3 to 9 ns). ref_lost then resets the logic, disarms the canceller and gates the output. When edges return, the logic restarts and the output gate opens again only after lock, while the latch output is low. A missing edge costs one width-limited pump pulse.
 
-The model bench runs every case on the model at each corner: stops of 5 ns, 20 ns and 1 µs with the reference held high and held low, each returning 0.37 of a period off the old grid, and one, two and three missing edges. The gate bench (`gate`) runs the transistor top with the logic in Icarus through d_cosim. In CI it runs power-up with the latch output q high, three missing edges at ss and ff, and a 20 ns stop held low with the return, and stops once the logic has restarted, without waiting for the relock. `make gate-sweep CORNER=...` runs the whole case set on transistors outside CI, with every relock, and doc/reference_loss.rst records those runs. hold_periods is the time from the last reference edge to the last fall of clk_out, in nominal periods, and min_pulse_pct the narrowest high or low phase of clk_out while out_en is high, as a share of T/4.
+The model bench runs every case on the model at each corner: stops of 5 ns, 20 ns and 1 µs with the reference held high and held low, each returning 0.37 of a period off the old grid, and one, two and three missing edges. The gate bench (`gate`) runs the transistor top with the logic in Icarus through d_cosim. In CI it runs power-up with the latch output q high, three missing edges at ss and ff, and a 20 ns stop held low with the return, and stops once the logic has restarted, without waiting for the relock. `make gate-sweep CORNER=... PART=... CASES=...` runs the whole case set, or a list of its cases, on transistors outside CI with every relock, each part in a copy of the tree of its own, and doc/reference_loss.rst records those runs. On 2026-12-21 every case ran with its relock at tt and ss, and at ff every case but the two 1 µs stops, which did not finish (a 1 µs part at ff needs about 7,100 CPU-seconds and 10.5 GB at a 2 ps step). hold_periods is the time from the last reference edge to the last fall of clk_out, in nominal periods, and min_pulse_pct the narrowest high or low phase of clk_out while out_en is high, as a share of T/4.
 
 The worst figures at each corner are set side by side below: the model from the model bench, the transistors from the gate bench's CI case set (schematic), both from the `.ci/run` of commit 7afdb0a.
 
@@ -232,18 +232,20 @@ The worst figures at each corner are set side by side below: the model from the 
 | hold_periods, gate bench, 20 ns stop held low | 0.82 | 0.80 | 0.77 | at most 16 |
 | loss_min_pulse_pct, model, every case | 46.78 | 47.50 | 45.90 | at least 40 |
 | min_pulse_pct, gate bench, CI case set | 48.89 | 46.24 | 44.44 | at least 40 |
+| hold_periods, gate sweep, whole set (ff without the 1 µs stops) | 1.32 | 1.31 | 1.27 | at most 16 |
+| min_pulse_pct, gate sweep, whole set (ff without the 1 µs stops) | 48.07 | 45.34 | 44.08 | at least 40 |
 | ref_lost after the last edge, gate bench | 5.44 ns | 7.07 ns | 3.93 ns | 3 to 9 ns (target) |
 | Gate bench CPU time (s) | 373 | 601 | 865 | |
 
-The missing-edge cases are set side by side below (narrowest phase of clk_out in percent of T/4; the gate bench runs three missing edges in CI, and one and two at ss in its first run, doc/reference_loss.rst).
+The missing-edge cases are set side by side below (narrowest phase of clk_out in percent of T/4; the gate figures are from the gate sweep of 2026-12-21, doc/reference_loss.rst).
 
 | Missing edges | Model tt | Model ss | Gate ss | Model ff | Gate ff |
 |---|---|---|---|---|---|
-| 1 | 47.04 | 47.69 | 46.0 | 46.01 | |
-| 2 | 46.85 | 47.55 | 46.1 | 45.92 | |
-| 3 | 46.80 | 47.50 | 46.2 | 45.90 | 44.44 |
+| 1 | 47.04 | 47.69 | 45.6 | 46.01 | 44.6 |
+| 2 | 46.85 | 47.55 | 45.8 | 45.92 | 44.1 |
+| 3 | 46.80 | 47.50 | 45.9 | 45.90 | 44.1 |
 
-The model's narrowest phase lies 1.3 to 1.7 points above the transistors' after missing edges, and both stay above 44%. At ff ngspice stalls 3.46 ns into the run at a 4 ps step, so that run is repeated at 2 ps. In the model the hold is one period in every stop, because the line drains (tap 8 of the last edge) long before ref_lost rises, and a 5 ns stop returns before the time-out at tt and ss, so the loop keeps lock through it. The model relocks 0.35 µs (tt), 0.52 µs (ss) and 0.38 µs (ff) after a return; the transistors relocked 43.4 ns (tt) and 72.6 ns (ss) after a return in the gate bench's first runs, with the search bypassed by its registers.
+The model's narrowest phase after missing edges lies 1.4 to 2.1 points above the transistors', and both stay above 44%. At ff ngspice stalls 3.46 ns into the run at a 4 ps step, so that run is repeated at 2 ps. In the model the hold is one period in every stop, because the line drains (tap 8 of the last edge) long before ref_lost rises. On transistors the output stops about 1.3 reference periods after the last reference rise, so a stop held high holds 1.27 to 1.32 periods, and one held low, which ends on a fall, half a period less. A 5 ns stop returns before the model's time-out at tt and ss, so the model keeps lock through it there. On transistors ref_lost rises 5.44 to 5.46 ns after the last edge at tt and 3.93 to 3.95 ns at ff, before a 5 ns stop returns, so the logic restarts and relocks, and only at ss (7.07 ns) does the loop keep lock through it. The model relocks 0.35 µs (tt), 0.52 µs (ss) and 0.38 µs (ff) after a return; the transistors relocked 40.1 to 43.4 ns (tt), 72.6 to 73.9 ns (ss) and 49.7 to 50.1 ns (ff) after a return in the gate sweep, with the search bypassed by its registers.
 
 The reference gap sweep (`make ref-lost-gap`, benches/blocks/ref_lost_gap_tb.sp, outside CI) runs the transistor activity detector with the real receivers of ref_lost, the canceller and the output driver, while the reference runs six cycles at 1.2 GHz, stops high or low and returns after a gap. For each receiver it finds, to 0.25 ps, the shortest gap at which that receiver takes the loss. For the logic this is ref_lost crossing vdd/2, where the sense bridge of the d_cosim benches reads it; for the canceller it is its enable flip-flop cleared, and for the driver its synchroniser cleared. The next table gives each of these gaps less the time-out, which is the gap at which ref_lost crosses vdd/2 when the reference never returns. It is from `make ref-lost-gap`, run from 14:48 to 15:47 UTC on 2026-12-21 (schematic, 757, 769 and 588 CPU-seconds at tt, ss and ff).
 
