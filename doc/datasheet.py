@@ -99,9 +99,9 @@ def read_pending(path):
     return entries
 
 
-def read_run_values(path):
+def read_run_values(path, rows=None):
     try:
-        values = read_values([path])
+        values = read_values([path], rows)
     except WireLoadError as error:
         raise DatasheetError(str(error)) from None
     if not values:
@@ -270,7 +270,7 @@ def main(argv):
 
     _, rows = read_limits(limits_path)
     pending = read_pending(pending_path)
-    entries = results(rows, read_run_values(values_path), pending)
+    entries = results(rows, read_run_values(values_path, {row["name"] for row in rows}), pending)
 
     command = shlex.join([Path(argv[0]).as_posix()] + argv[1:])
     Path(out_path).write_text(render(rows, entries, pending, run, command, values_path))

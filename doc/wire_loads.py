@@ -35,9 +35,10 @@ def read_limits(path):
     return limits
 
 
-def read_values(paths):
+def read_values(paths, rows=None):
     """(row, corner) -> value from signoff's values.csv files; the corner drops its wire_scale note. A pair
-    given twice with different values is an error."""
+    given twice with different values is an error. Given ROWS, the records of other rows are passed over,
+    because the project's own rows may print several values a corner."""
     values, sources = {}, {}
     for path in paths:
         try:
@@ -50,6 +51,8 @@ def read_values(paths):
                 row, where, value = record["row"], record["where"], float(record["value"])
             except (KeyError, TypeError, ValueError):
                 raise WireLoadError(f"{path}:{number}: not a row, place and number") from None
+            if rows is not None and row not in rows:
+                continue
             if not math.isfinite(value):
                 raise WireLoadError(f"{path}:{number}: {row} is not finite")
             key = (row, where.split()[0])
@@ -132,7 +135,7 @@ def main(argv):
     if len(argv) < 5:
         raise WireLoadError("usage: wire_loads.py LIMITS_TOML OUT_MD OUT_PNG VALUES_CSV [VALUES_CSV ...]")
     limits = read_limits(argv[1])
-    entries = compare(read_values(argv[4:]), limits)
+    entries = compare(read_values(argv[4:], set(limits)), limits)
     Path(argv[2]).write_text(table(entries))
     plot(entries, argv[3])
     for entry in entries:

@@ -95,6 +95,22 @@ def test_two_runs_that_disagree_are_an_error(tmp_path):
         wire_loads.read_values([first, second])
 
 
+def test_rows_not_asked_for_are_passed_over_but_asked_ones_still_checked(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value\npump_match,tt,0.06\npump_match,tt,0.03\nstatic_phase,ss,0.9\n")
+    assert wire_loads.read_values([path], {"static_phase"}) == {("static_phase", "ss"): 0.9}
+    with pytest.raises(WireLoadError):
+        wire_loads.read_values([path], {"static_phase", "pump_match"})
+    with pytest.raises(WireLoadError):
+        wire_loads.read_values([path])
+
+
+def test_a_garbled_row_that_is_not_asked_for_is_passed_over(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value\npump_match,tt,nan\nstatic_phase,ss,0.9\n")
+    assert wire_loads.read_values([path], {"static_phase"}) == {("static_phase", "ss"): 0.9}
+
+
 def test_a_missing_values_file_is_an_error(tmp_path):
     with pytest.raises(WireLoadError):
         wire_loads.read_values([tmp_path / "absent.csv"])

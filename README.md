@@ -207,7 +207,7 @@ The block benches in benches/blocks/ give the figures below, run with scripts/ng
 | ref_lost to clk_out low | 39.4 ps | | | output_driver_tb |
 | Divider duty at 1.2 GHz | 50.1% | | | tspc_divider_tb |
 
-The canceller and pump block benches are also plain decks of the sign-off run (benches canceller and pump, at tt, ss and ff), and signoff/halm.toml holds three rows of the project's own for them. canceller_edges counts the tap-0 edges that reach no detector edge after arm and after the reference returns, and must be exactly 1. pump_match is the up against down current, worst over vlow to vhigh at 15, 40, 75 and 110 µA, and must be at most 2%. pump_compliance counts the pump settings whose compliance does not span 0.32 to 0.68 of vdd, and must be 0. The two circuit faults are aimed at these rows (section 3.9). scripts/ngrun adds its corner header to a deck that has none, so the same decks also run outside signoff. The next table gives their figures from the `.ci/run` of commit CIRUN (schematic).
+The canceller and pump block benches are also plain decks of the sign-off run (benches canceller and pump, at tt, ss and ff), and signoff/halm.toml holds three rows of the project's own for them. canceller_edges counts the tap-0 edges that reach no detector edge after arm and after the reference returns, and must be exactly 1. pump_match is the up against down current, worst over vlow to vhigh at 15, 40, 75 and 110 µA, and must be at most 2%. pump_compliance counts the pump settings whose compliance does not span 0.32 to 0.68 of vdd, and must be 0. The two circuit faults are aimed at these rows (section 3.9). scripts/ngrun adds its corner header to a deck that has none, so the same decks also run outside signoff. The next table gives their figures from the `.ci/run` of commit 0e4a26d (schematic).
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -280,15 +280,15 @@ The fast-corner hold slack comes from the hold buffers that the flow inserts on 
 
 ### 3.9 Planted faults
 
-Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results marked CI are from the faults check of the `.ci/run` of commit CIRUN.
+Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results marked CI are from the faults check of the `.ci/run` of commit 0e4a26d.
 
 | Fault | Patch | Row | Runs | Result |
 |---|---|---|---|---|
-| The band search skips the window check | faults/window_check.patch | logic_bench | CI | caught: logic.failures WCFAIL |
-| The flow drops hold repair | faults/hold_repair.patch | flow_hold_fast | CI | caught: hold_slack_fast_ps HOLDFAIL |
+| The band search skips the window check | faults/window_check.patch | logic_bench | CI | caught: logic.failures 2 |
+| The flow drops hold repair | faults/hold_repair.patch | flow_hold_fast | CI | caught: hold_slack_fast_ps -24.86 |
 | The canceller passes the first edge | faults/canceller_first_edge.patch | canceller_edges | CI | caught: dropped_tap0_edges 0 at tt, ss and ff |
 | The same patch | faults/canceller_first_edge.patch | start_grid | with --release only | caught in a whole `signoff run` of an earlier tree, made before this entry moved to the release: grid_points 16 at tt, ss and ff, false_locks 0 |
-| The error amplifier's inputs are swapped | faults/error_amp.patch | pump_match | CI | caught: match_pct PUMPFAIL at tt, ss and ff |
+| The error amplifier's inputs are swapped | faults/error_amp.patch | pump_match | CI | caught: match_pct 58.3 to 72.7 at tt, ss and ff |
 
 The canceller fault was planned to show as false locks in the model. It does not: the model's detector, handed tap 0 and tap 8 of the same edge, keeps that pairing while the line is faster than a period, so late reads 1 on every sample and window never rises. The band search then walks to the fastest code and fails its fast-limit check, and every start ends in cal_fail. No run declares lock, so false_locks stays 0, and on the model the fault is caught by start_grid instead, which counts the start points that end as expected (16 of 64 with the fault, the 16 that must end in cal_fail). That entry's three model runs take about 15 CPU-minutes, which the CI budget does not hold, so it runs only with --release (signoff/pending, fault_canceller_model). In CI the same patch is caught by the canceller deck, whose dropped-edge count falls from 1 to 0.
 
@@ -329,6 +329,6 @@ The other targets are listed in the next table.
 
 ## 5. Sign-off
 
-`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 7afdb0a on a clean clone with an empty HOME ended SIGNOFF PASS: every binding row of the specification was met (on the schematic, the model or the routed logic, as each row's bench gives it) and the two faults planted in CI were caught. That verdict does not cover the two transistor faults, which are planted only with `signoff run --release`, and one of which is not caught, nor the parts still open in signoff/pending, which CI prints: the gate bench's whole case set, the crossings, and the CPU lines that some benches exceed. No analog block is drawn, so no figure comes from an extracted layout.
+`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 0e4a26d on a clean clone with an empty HOME ended SIGNOFF OPEN with exit 0. Every binding row that a bench prints was met, on the schematic, the model or the routed logic as each row's bench gives it (the stretch row supply_jitter was missed), and the four faults planted in CI were caught. Four rows of the locked limits file, model_gain, drift_hold, drift_margin and lock_detect_seeds, have no bench that prints them yet and stand in signoff/pending, so the run is not signed off. Nor does it cover the canceller fault's entry on the model, which is planted only with `signoff run --release`, or the other parts still open in signoff/pending, which CI prints. No analog block is drawn, so no figure comes from an extracted layout.
 
-CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The run of commit 7afdb0a took 2082 s on 8 cores and 155.3 CPU-minutes. Its benches took, in CPU-minutes: loop 65.6 (six runs of 9.2 to 12.6), gate 30.7 (6.2, 10.0 and 14.4 at tt, ss and ff), mismatch 17.6, model 13.5, tuning 10.6, offset, noise and supply 7.2, flow 4.5; the tests, the builds and the two faults took the rest. Earlier runs of unchanged benches differed by up to 15% in CPU time. The two transistor faults run only at a release, because with them CI would pass 200 CPU-minutes.
+CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The run of commit 0e4a26d took 1763 s on 8 cores and 130.0 CPU-minutes. Its benches took, in CPU-minutes: loop 49.9 (9.2, 8.9 and 9.7 at tt, ss and ff, and 6.9 to 7.6 with doubled wire loads), gate 28.6 (5.6, 9.7 and 13.3 at tt, ss and ff), mismatch 14.4, model 9.5, tuning 7.5, offset 3.3 (ss, and ff, where it stops in its operating point), noise and supply 3.3, flow 4.3, and the canceller and pump decks 2.3. The tests, the builds and the four faults (174 s) took the rest. Runs of unchanged benches have differed by up to 25% in CPU time between CI runs.
