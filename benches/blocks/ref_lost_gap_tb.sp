@@ -13,7 +13,7 @@ Reference gap sweep: ref_lost and its receivers around the activity time-out
 .param gap    = 5n
 .param rest   = 0
 
-* The reference runs for four cycles, stops high (rest = 1) or low (rest = 0)
+* The reference runs for six cycles, stops high (rest = 1) or low (rest = 0)
 * and returns gap after its last edge. The last edge is a rise for a stop
 * held high and a fall for one held low, and the return is the opposite edge.
 .param tlast  = {tstart + (cycles - 1)*tref + tref/2 - rest*tref/2 + tedge/2}

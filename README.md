@@ -237,7 +237,7 @@ The worst figures at each corner are set side by side below: the model from the 
 | ref_lost after the last edge, gate bench | 5.44 ns | 7.07 ns | 3.93 ns | 3 to 9 ns (target) |
 | Gate bench CPU time (s) | 373 | 601 | 865 | |
 
-The missing-edge cases are set side by side below (narrowest phase of clk_out in percent of T/4; the gate figures are from the gate sweep of 2026-12-21, doc/reference_loss.rst).
+The missing-edge cases are set side by side below (narrowest phase of clk_out in percent of T/4; the model columns come from the model bench in the `.ci/run` of commit 7afdb0a, and the gate columns from the transistor gate sweep of 2026-12-21, doc/reference_loss.rst).
 
 | Missing edges | Model tt | Model ss | Gate ss | Model ff | Gate ff |
 |---|---|---|---|---|---|
