@@ -66,6 +66,7 @@ Varm         arm          0  pwl(0 0 {tarm} 0 {tarm + tedge} {vdd})
 * loop
 * ----------------------------------------------------------------------------
 xhalm ref_pad clk_out rst_n en coarse0 coarse1 band0 band1 band2 band3
++     vss vss vss vss vss vdd
 +     preset_mid preset_fast preset_slow pump_en arm out_en
 +     clk_logic late window ref_lost vdd vss halm_top
 

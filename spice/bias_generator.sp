@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * bias_generator.sp  Steered-pair converter with coarse-switched mirror master
 * ----------------------------------------------------------------------------
-.subckt bias_generator vctrl en coarse0 coarse1 vbn vbp vcp_n vcp_p vmid vlow vhigh vdd vss
+.subckt bias_generator vctrl en coarse0 coarse1 fine0 fine1 fine2 fine3 fine4 fine5
++ vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd vss
 
 * ----------------------------------------------------------------------------
 * reference ladder
@@ -10,8 +11,10 @@
 * capacitor through the pump's switch settles in a few nanoseconds.
 Rgate  vdd   vgate {280*res_scale}
 Rtop   vgate vhigh {80*res_scale}
-Rupper vhigh vmid  {140*res_scale}
-Rlower vmid  vlow  {140*res_scale}
+Rupper vhigh vqhigh {70*res_scale}
+Rinner vqhigh vmid  {70*res_scale}
+Rinnel vmid  vqlow  {70*res_scale}
+Rlower vqlow vlow   {70*res_scale}
 Rbot   vlow  vss   {360*res_scale}
 
 * ----------------------------------------------------------------------------

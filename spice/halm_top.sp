@@ -2,6 +2,7 @@
 * halm_top.sp  Delay-locked clock multiplier, analog top level
 * ----------------------------------------------------------------------------
 .subckt halm_top ref_pad clk_out rst_n en coarse0 coarse1 band0 band1 band2 band3
++ fine0 fine1 fine2 fine3 fine4 fine5
 + preset_mid preset_fast preset_slow pump_en arm out_en
 + clk_logic late window ref_lost vdd vss
 
@@ -18,7 +19,8 @@ xdivider   ref rst_n clk_logic vdd vss tspc_divider
 * ----------------------------------------------------------------------------
 xline     line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 +         vbn vbp band0 band1 band2 band3 vdd vss delay_line
-xbias     vctrl en coarse0 coarse1 vbn vbp vcp_n vcp_p vmid vlow vhigh vdd vss bias_generator
+xbias     vctrl en coarse0 coarse1 fine0 fine1 fine2 fine3 fine4 fine5
++         vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd vss bias_generator
 xdetector ref_pd fb_pd pd_reset_n vbn vbp band0 band1 band2 band3 up upb dn dnb late window vdd vss phase_detector
 xpump     up upb dn dnb vctrl vcp_n vcp_p pump_en preset_mid preset_fast preset_slow
 +         vmid vlow vhigh vdd vss charge_pump
@@ -65,6 +67,12 @@ Cw_band0       band0       vss {1.0f*cap_scale*wire_scale}
 Cw_band1       band1       vss {1.0f*cap_scale*wire_scale}
 Cw_band2       band2       vss {1.0f*cap_scale*wire_scale}
 Cw_band3       band3       vss {1.0f*cap_scale*wire_scale}
+Cw_fine0       fine0       vss {1.0f*cap_scale*wire_scale}
+Cw_fine1       fine1       vss {1.0f*cap_scale*wire_scale}
+Cw_fine2       fine2       vss {1.0f*cap_scale*wire_scale}
+Cw_fine3       fine3       vss {1.0f*cap_scale*wire_scale}
+Cw_fine4       fine4       vss {1.0f*cap_scale*wire_scale}
+Cw_fine5       fine5       vss {1.0f*cap_scale*wire_scale}
 Cw_preset_mid  preset_mid  vss {1.0f*cap_scale*wire_scale}
 Cw_preset_fast preset_fast vss {1.0f*cap_scale*wire_scale}
 Cw_preset_slow preset_slow vss {1.0f*cap_scale*wire_scale}
@@ -87,6 +95,8 @@ Cw_vcp_p       vcp_p       vss {0.15f*cap_scale*wire_scale}
 Cw_vmid        vmid        vss {0.15f*cap_scale*wire_scale}
 Cw_vlow        vlow        vss {0.15f*cap_scale*wire_scale}
 Cw_vhigh       vhigh       vss {0.15f*cap_scale*wire_scale}
+Cw_vqlow       vqlow       vss {0.15f*cap_scale*wire_scale}
+Cw_vqhigh      vqhigh      vss {0.15f*cap_scale*wire_scale}
 Cw_qb          qb          vss {0.15f*cap_scale*wire_scale}
 Cw_tap0_pulse  tap0_pulse  vss {0.15f*cap_scale*wire_scale}
 .ends halm_top

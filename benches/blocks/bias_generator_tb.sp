@@ -12,7 +12,7 @@ Ven     en    0 {vdd}
 Vcoarse0 coarse0 0 {vdd}
 Vcoarse1 coarse1 0 {vdd}
 
-xbias vctrl en coarse0 coarse1 vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator
+xbias vctrl en coarse0 coarse1 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator
 
 * ----------------------------------------------------------------------------
 * loads

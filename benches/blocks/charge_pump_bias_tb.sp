@@ -15,7 +15,7 @@ Vss     vss   0   0
 
 * Supply ramps from 0 V, as in the loop, and the bias generator runs at
 * its fastest coarse step. Its own levels feed the presets.
-xbias   vctrl vdd vdd vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vdd vss bias_generator
+xbias   vctrl vdd vdd vdd vss vss vss vss vss vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd vss bias_generator
 
 Cw_vbn  vbn   vss {2.0f*cap_scale*wire_scale}
 Cw_vbp  vbp   vss {2.0f*cap_scale*wire_scale}

@@ -28,7 +28,7 @@ Rsource source line_in 50
 * ----------------------------------------------------------------------------
 xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 +     vbn vbp band0 band1 band2 band3 vdd_line 0 delay_line
-xbias vctrl en coarse0 coarse1 vbn vbp vcp_n vcp_p vmid vlow vhigh vdd_bias 0 bias_generator
+xbias vctrl en coarse0 coarse1 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd_bias 0 bias_generator
 
 * ----------------------------------------------------------------------------
 * loads

@@ -15,7 +15,7 @@ Vss     vss   0   0
 
 * The bias generator makes the pump bias and the three levels, at its
 * fastest coarse step, and sees vctrl move as in the top level.
-xbias   vctrl vdd vdd vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vdd vss bias_generator
+xbias   vctrl vdd vdd vdd vss vss vss vss vss vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd vss bias_generator
 
 * ----------------------------------------------------------------------------
 * logic drive

@@ -390,8 +390,8 @@ def bias_table(runner, grid):
     probes = []
     for coarse in COARSE_STEPS:
         first, second = bits(coarse, 2)
-        body.append(f"xbias{coarse} vctrl vdd {first} {second} vbn{coarse} vbp{coarse} vcp_n{coarse} vcp_p{coarse} "
-                    f"vmid{coarse} vlow{coarse} vhigh{coarse} vdd 0 bias_generator")
+        body.append(f"xbias{coarse} vctrl vdd {first} {second} 0 0 0 0 0 vdd vbn{coarse} vbp{coarse} vcp_n{coarse} vcp_p{coarse} "
+                    f"vmid{coarse} vlow{coarse} vhigh{coarse} vqlow{coarse} vqhigh{coarse} vdd 0 bias_generator")
         probes += [f"v({net}{coarse})" for net in ("vbn", "vbp", "vlow", "vmid", "vhigh")]
     step = vdd / 100
     path = runner.folder / "bias_levels.txt"
@@ -502,7 +502,7 @@ def line_check(runner, grid, delays, levels):
         switches = " ".join(bits(CHECK_BAND))
         expected = CELLS_IN_LINE * float(np.interp(vmid, grid, delays[coarse][CHECK_BAND]))
         body = [f"vsupply vdd 0 {vdd}", f"vcontrol vctrl 0 {vmid:.6f}",
-                f"xbias vctrl vdd {first} {second} vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator",
+                f"xbias vctrl vdd {first} {second} 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator",
                 f"vsource source 0 pwl(0 0 {LINE_START:.4g} 0 {LINE_START + EDGE:.4g} {vdd})",
                 f"rsource source line_in {SOURCE_OHMS}",
                 "cw_line_in line_in 0 {1.0f*cap_scale*wire_scale}",
@@ -534,7 +534,7 @@ def running_line(runner, coarse, band, vctrl, period):
     switches = " ".join(bits(band))
     high = period / 2 - EDGE
     body = [f"vsupply vdd 0 {vdd}", f"vcontrol vctrl 0 {vctrl:.6f}",
-            f"xbias vctrl vdd {first} {second} vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator",
+            f"xbias vctrl vdd {first} {second} 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator",
             f"vsource source 0 pulse(0 {vdd} {LINE_START:.4g} {EDGE:.4g} {EDGE:.4g} {high:.6g} {period:.6g})",
             f"rsource source line_in {SOURCE_OHMS}",
             "cw_line_in line_in 0 {1.0f*cap_scale*wire_scale}",
@@ -607,16 +607,16 @@ def pump_curves(runner, grid):
         first, second = bits(coarse, 2)
         levels = "vmid vlow vhigh"
         body = [f"vsupply vdd 0 {vdd}", "vforce force 0 0",
-                f"xbias force vdd {first} {second} vbn vbp vcp_n vcp_p {levels} vdd 0 bias_generator",
+                f"xbias force vdd {first} {second} 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p {levels} vqlow vqhigh vdd 0 bias_generator",
                 "vup force up 0", "vdn force dn 0",
                 f"xup vdd 0 0 vdd up vcp_n vcp_p vdd 0 0 0 {levels} vdd 0 charge_pump",
                 f"xdn 0 vdd vdd 0 dn vcp_n vcp_p vdd 0 0 0 {levels} vdd 0 charge_pump"]
 
         # Idle pumps get their own bias generator so that its vctrl gate leaks into the measured node.
         for state, enable in (("on", "vdd"), ("off", "0")):
-            names = " ".join(f"{net}_{state}" for net in ("vbn", "vbp", "vcp_n", "vcp_p", "vmid", "vlow", "vhigh"))
+            names = " ".join(f"{net}_{state}" for net in ("vbn", "vbp", "vcp_n", "vcp_p", "vmid", "vlow", "vhigh", "vqlow", "vqhigh"))
             body += [f"vleak_{state} force idle_{state} 0",
-                     f"xbias_{state} idle_{state} vdd {first} {second} {names} vdd 0 bias_generator",
+                     f"xbias_{state} idle_{state} vdd {first} {second} 0 0 0 0 0 vdd {names} vdd 0 bias_generator",
                      f"xidle_{state} 0 vdd 0 vdd idle_{state} vcp_n_{state} vcp_p_{state} {enable} 0 0 0 "
                      f"vmid_{state} vlow_{state} vhigh_{state} vdd 0 charge_pump"]
         path = runner.folder / f"pump_c{coarse}.txt"
@@ -652,8 +652,8 @@ def loop_capacitance(runner, levels):
         first, second = bits(coarse, 2)
         node = f"rest{coarse}"
         body += [f"vrest{coarse} {node} 0 dc {vmid:.6f} ac 1",
-                 f"xbias{coarse} {node} vdd {first} {second} vbn{coarse} vbp{coarse} vcp_n{coarse} vcp_p{coarse} "
-                 f"vmid{coarse} vlow{coarse} vhigh{coarse} vdd 0 bias_generator",
+                 f"xbias{coarse} {node} vdd {first} {second} 0 0 0 0 0 vdd vbn{coarse} vbp{coarse} vcp_n{coarse} vcp_p{coarse} "
+                 f"vmid{coarse} vlow{coarse} vhigh{coarse} vqlow{coarse} vqhigh{coarse} vdd 0 bias_generator",
                  f"xpump{coarse} 0 vdd 0 vdd {node} vcp_n{coarse} vcp_p{coarse} vdd 0 0 0 "
                  f"vmid{coarse} vlow{coarse} vhigh{coarse} vdd 0 charge_pump",
                  f"cw_{node} {node} 0 {{2.0f*cap_scale*wire_scale}}"]
@@ -686,8 +686,8 @@ def bias_lag(runner, levels):
 
     def copy(name, control, first, second):
         return [f"vcontrol_{name} vctrl_{name} 0 {control}",
-                f"xbias_{name} vctrl_{name} vdd {first} {second} vbn_{name} vbp_{name} vcp_n_{name} vcp_p_{name} "
-                f"vmid_{name} vlow_{name} vhigh_{name} vdd 0 bias_generator",
+                f"xbias_{name} vctrl_{name} vdd {first} {second} 0 0 0 0 0 vdd vbn_{name} vbp_{name} vcp_n_{name} vcp_p_{name} "
+                f"vmid_{name} vlow_{name} vhigh_{name} vqlow_{name} vqhigh_{name} vdd 0 bias_generator",
                 f"xline_{name} 0 tap0_{name} tap1_{name} tap2_{name} tap3_{name} tap4_{name} tap5_{name} tap6_{name} "
                 f"tap7_{name} tap8_{name} vbn_{name} vbp_{name} 0 0 0 vdd vdd 0 delay_line",
                 f"xdetector_{name} 0 0 0 vbn_{name} vbp_{name} 0 0 0 vdd up_{name} upb_{name} dn_{name} dnb_{name} "

@@ -30,6 +30,7 @@ Halm transistor loop with the control logic through d_cosim
 * analog top level
 * ----------------------------------------------------------------------------
 xtop ref_pad clk_out rst_n en coarse0 coarse1 band0 band1 band2 band3
++    0 0 0 0 0 vdd
 +    preset_mid preset_fast preset_slow pump_en arm out_en
 +    clk_logic late window ref_lost vdd 0 halm_top
 

@@ -42,7 +42,7 @@ CHECK_CURRENTS   = (1e-7, 1e-6, 5e-6)
 VECTORS          = ["tap0", "tap1", "tap8", "clk_out"]
 
 INSTANCES = [
-    "xbias vctrl vdd {coarse} vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator",
+    "xbias vctrl vdd {coarse} 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator",
     "xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp {band} vdd 0 delay_line",
     "xtap0load tap0 tap0_pulse vdd 0 pulse_generator",
     "xcombiner tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 arm q qb vdd 0 edge_combiner",

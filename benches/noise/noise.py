@@ -103,7 +103,7 @@ def search_deck(vdd, coarse, band, vmid):
             f"vcontrol vctrl 0 pwl(0 {vmid:.6f} {step_at:.6e} {vmid:.6f} {step_at + 20e-12:.6e} "
             f"{vmid + VCTRL_STEP:.6f})",
             f"iinject 0 vbn pwl(0 0 {inject_at:.6e} 0 {inject_at + 20e-12:.6e} {VBN_CURRENT:.3e})",
-            f"xbias vctrl vdd {code_bits(coarse, 2)} vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator",
+            f"xbias vctrl vdd {code_bits(coarse, 2)} 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator",
             f"vsource source 0 pulse(0 {vdd} {SOURCE_START:.4g} {EDGE:.4g} {EDGE:.4g} {high:.6g} {PERIOD:.6g})",
             f"rsource source line_in {blocks.SOURCE_OHMS}",
             "cw_line_in line_in 0 {1.0f*cap_scale*wire_scale}",
@@ -259,7 +259,7 @@ KICK_NODES = [f"xline.xcell{cell}.mid" for cell in MID_CELLS] + [f"xline.n{cell}
 def kick_deck(vdd, coarse, band, vctrl, kicks, periods):
     high = PERIOD / 2 - EDGE
     body = [f"vsupply vdd 0 {vdd}", f"vcontrol vctrl 0 {vctrl:.6f}",
-            f"xbias vctrl vdd {code_bits(coarse, 2)} vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator",
+            f"xbias vctrl vdd {code_bits(coarse, 2)} 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator",
             f"vsource source 0 pulse(0 {vdd} {SOURCE_START:.4g} {EDGE:.4g} {EDGE:.4g} {high:.6g} {PERIOD:.6g})",
             f"rsource source line_in {blocks.SOURCE_OHMS}",
             f"xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp {code_bits(band, 4)} vdd 0 "
@@ -392,7 +392,7 @@ def noise_decks(vdd, coarse, band, vctrl, vbn, vbp, gain_n, gain_p):
     half = vdd / 2
     bands = code_bits(band, 4)
     supply = [f"vsupply vdd 0 {vdd}", f"vcontrol vctrl 0 dc {vctrl:.6f} ac 1"]
-    bias = f"xbias vctrl vdd {code_bits(coarse, 2)} vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator"
+    bias = f"xbias vctrl vdd {code_bits(coarse, 2)} 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator"
     held = [f"vbias_n nbias 0 {vbn:.6f}", f"vbias_p pbias 0 {vbp:.6f}"]
     decks = {
         # bias generator at the lock point, loaded by a resting line, read as line delay

@@ -127,7 +127,7 @@ def deck(names, offsets, vdd, analysis):
         *[f"v{net} {net} 0 0" for net in zeros],
         "",
         f"xcanceller ref tap0 tap8 arm ref_lost line_in ref_pd fb_pd pd_reset_n vdd 0 {names['xcanceller']}",
-        f"xbias vctrl en coarse0 coarse1 vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 {names['xbias']}",
+        f"xbias vctrl en coarse0 coarse1 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 {names['xbias']}",
         f"xdetector ref_pd fb_pd pd_reset_n vbn vbp band0 band1 band2 band3 up upb dn dnb late window vdd 0 "
         f"{names['xdetector']}",
         f"xpump up upb dn dnb vctrl vcp_n vcp_p pump_en preset_mid preset_fast preset_slow vmid vlow vhigh vdd 0 "

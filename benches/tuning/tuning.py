@@ -83,7 +83,7 @@ vband2 band2 0 0
 vband3 band3 0 0
 vsource source 0 pwl(0 0 {START:.3g} 0 {START + EDGE:.3g} {vdd})
 rsource source line_in {SOURCE_OHMS}
-xbias vctrl en coarse0 coarse1 vbn vbp vcp_n vcp_p vmid vlow vhigh vdd 0 bias_generator
+xbias vctrl en coarse0 coarse1 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator
 cw_line_in line_in 0 {{1f*cap_scale*wire_scale}}
 cw_vctrl   vctrl   0 {{2f*cap_scale*wire_scale}}
 cw_vbn     vbn     0 {{2f*cap_scale*wire_scale}}

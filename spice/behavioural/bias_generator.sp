@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * bias_generator.sp  Behavioural clamped control-to-current map
 * ----------------------------------------------------------------------------
-.subckt bias_generator vctrl en coarse0 coarse1 vbn vbp vcp_n vcp_p vmid vlow vhigh vdd vss
+.subckt bias_generator vctrl en coarse0 coarse1 fine0 fine1 fine2 fine3 fine4 fine5
++ vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd vss
 
 * The bias nets carry current as a gate drive, 0.2 V plus 0.2 V per unit
 * (vbn and vcp_n above vss, vbp and vcp_p below vdd). One unit is 320 uA in
@@ -31,6 +32,8 @@ Evcp_p  vdd    vcp_p  drive  vss  1
 Evmid   vmid   vss  vdd  vss  0.5
 Vvlow   vlow   vss  0.2
 Vvhigh  vhigh  vss  0.5
+Vvqlow  vqlow  vss  0.275
+Vvqhigh vqhigh vss  0.425
 
 Cw_drive  drive  vss  {0.15f*cap_scale*wire_scale}
 .ends bias_generator
