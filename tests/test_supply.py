@@ -59,3 +59,47 @@ def test_ripple_source_is_the_supply_with_7mv_peak_to_peak():
     assert float(words[6]) == pytest.approx(0.7)
     assert 2 * float(words[7]) == pytest.approx(7e-3)
     assert float(words[8]) == pytest.approx(100e6)
+
+
+# ----------------------------------------------------------------------------
+# split runs
+# ----------------------------------------------------------------------------
+BIAS_LINE = ("xbias vctrl vdd vdd vdd 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 "
+             "bias_generator_bias")
+LINE_LINE = "xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp 0 vdd 0 vdd vdd 0 delay_line_line"
+
+
+def test_split_moves_only_the_bias_generators_en_and_supply():
+    lines = supply.split_bias_supply([LINE_LINE, BIAS_LINE])
+    assert lines[0] == LINE_LINE
+    words = lines[1].split()
+    assert words[2] == "vdd_bias" and words[20] == "vdd_bias"
+    assert words[12] == "vbp_bias" and words[11] == "vbn"
+    # the cells' vbp keeps the generator's distance below its own supply
+    assert lines[2].split()[:3] == ["bvbp", "vbp", "0"] and "v(vbp_bias)+v(vdd)-v(vdd_bias)" in lines[2]
+    # coarse and fine bits stay on the logic supply
+    assert words[3:5] == ["vdd", "vdd"] and words[10] == "vdd"
+    assert words.count("vdd_bias") == 2
+
+
+@pytest.mark.parametrize("lines", [[LINE_LINE], [BIAS_LINE, BIAS_LINE], [BIAS_LINE.replace(" vqhigh vdd 0 ", " vqhigh 0 ")],
+                                   [BIAS_LINE.replace("xbias vctrl vdd", "xbias vctrl en")],
+                                   [BIAS_LINE.replace(" vbn vbp ", " vbn vbq ")]])
+def test_split_rejects_a_missing_doubled_or_garbled_bias_instance(lines):
+    with pytest.raises(supply.BenchError):
+        supply.split_bias_supply(lines)
+
+
+@pytest.mark.parametrize("part, rippled, clean", [("bias", "vdd_bias", "vdd"), ("cells", "vdd", "vdd_bias")])
+def test_split_sources_put_the_ripple_on_one_net(part, rippled, clean):
+    lines = supply.split_sources(0.7, part).split("\n")
+    assert len(lines) == 2
+    moving = [line for line in lines if "sin(" in line]
+    still = [line for line in lines if "sin(" not in line]
+    assert len(moving) == 1 and moving[0].split()[1] == rippled
+    assert still[0].split()[1:] == [clean, "0", "0.7"]
+
+
+def test_split_sources_reject_an_unknown_part():
+    with pytest.raises(supply.BenchError):
+        supply.split_sources(0.7, "ladder")

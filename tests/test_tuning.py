@@ -152,3 +152,118 @@ def test_curve_file_round_trip(tmp_path):
 def test_read_curves_rejects_bad_files(name):
     with pytest.raises(TuningError):
         curves.read_curves(CASES / name)
+
+
+# ----------------------------------------------------------------------------
+# drift, supply and fine code
+# ----------------------------------------------------------------------------
+def test_drift_is_half_the_spread_over_the_middle():
+    delays = [1000 * PS, 1100 * PS, 900 * PS, 1050 * PS, 980 * PS]
+    assert curves.drift_pct(delays) == pytest.approx(10.0)
+    assert curves.drift_pct(delays[::-1]) == pytest.approx(10.0)
+    assert curves.drift_pct([1000 * PS, 1000 * PS]) == 0.0
+
+
+@pytest.mark.parametrize("delays", [[1000 * PS], [1000 * PS, -5 * PS], [1000 * PS, float("nan")], []])
+def test_drift_rejects_missing_or_bad_delays(delays):
+    with pytest.raises(TuningError):
+        curves.drift_pct(delays)
+
+
+def test_supply_sensitivity_known_answer_in_both_directions():
+    faster = curves.supply_pct_per_mv(1010 * PS, 990 * PS, 10)
+    slower = curves.supply_pct_per_mv(990 * PS, 1010 * PS, 10)
+    assert faster == pytest.approx(100 * 20 / 1000 / 20)
+    assert slower == pytest.approx(faster)
+    # the step is counted on both sides of the supply
+    assert curves.supply_pct_per_mv(1010 * PS, 990 * PS, 5) == pytest.approx(2 * faster)
+
+
+@pytest.mark.parametrize("low, high, step", [(1000 * PS, 0.0, 10), (-1 * PS, 1000 * PS, 10), (1000 * PS, 990 * PS, 0)])
+def test_supply_sensitivity_rejects_bad_input(low, high, step):
+    with pytest.raises(TuningError):
+        curves.supply_pct_per_mv(low, high, step)
+
+
+def fine_line(step=0.0035, exponent=0.7, codes=64):
+    """Currents rising by a fixed ratio a code, and delays that follow them to a power."""
+    currents = [1e-3 * (1 + step / exponent) ** code for code in range(codes)]
+    delays = [500 * PS * (current / 1e-3) ** -exponent for current in currents]
+    return currents, delays
+
+
+def test_fine_steps_of_a_geometric_line():
+    _, delays = fine_line()
+    steps = curves.fine_steps_pct(delays)
+    assert len(steps) == 63
+    assert min(steps) == pytest.approx(max(steps), rel=1e-9)
+    assert steps[0] == pytest.approx(100 * (1 - (1 + 0.005) ** -0.7), rel=1e-9)
+
+
+def test_fine_step_sign_and_a_non_monotonic_code():
+    _, delays = fine_line()
+    delays[40] = delays[38]
+    steps = curves.fine_steps_pct(delays)
+    assert steps[39] < 0 and steps[40] > 2 * steps[38]
+    rising = curves.fine_steps_pct(delays[::-1])
+    assert rising[0] < 0
+
+
+@pytest.mark.parametrize("codes", [63, 65])
+def test_fine_steps_need_every_code(codes):
+    _, delays = fine_line(codes=codes)
+    with pytest.raises(TuningError):
+        curves.fine_steps_pct(delays)
+
+
+def test_geometric_current():
+    assert curves.geometric_current(1e-3, 4e-3) == pytest.approx(2e-3)
+    with pytest.raises(TuningError):
+        curves.geometric_current(-1e-3, 1e-3)
+
+
+def test_fine_delays_from_currents_reproduce_a_power_law():
+    currents, delays = fine_line(exponent=0.6)
+    points = (0, 32, 63)
+    found = curves.fine_code_delays(currents, points, [delays[code] for code in points])
+    assert found == pytest.approx(delays, rel=1e-9)
+    assert curves.delay_exponent(currents, points, [delays[code] for code in points]) == pytest.approx(0.6)
+
+
+def test_fine_delays_follow_a_current_that_falls_back():
+    currents, delays = fine_line()
+    currents[20] = currents[18]
+    points = (0, 32, 63)
+    found = curves.fine_code_delays(currents, points, [delays[code] for code in points])
+    steps = curves.fine_steps_pct(found)
+    assert steps[19] < 0
+
+
+@pytest.mark.parametrize("codes, count", [((0, 32, 63), 63), ((0, 64), 64), ((5, 5), 64), ((0, 32, 63), 64)])
+def test_fine_delays_reject_bad_codes(codes, count):
+    currents, delays = fine_line(codes=count)
+    picked = [delays[min(code, count - 1)] for code in codes][:2]
+    with pytest.raises(TuningError):
+        curves.fine_code_delays(currents, codes, picked)
+
+
+# ----------------------------------------------------------------------------
+# chain copies
+# ----------------------------------------------------------------------------
+import tuning  # noqa: E402
+
+
+def test_copy_renames_every_top_level_net_and_keeps_ground_and_parameters():
+    text = "vsupply vdd 0 0.7\nxcell n0 n1 tap1 vbn vbp 0 vdd 0 delay_cell\ncw_n0 n0 0 {0.15f*cap_scale}\n.option method=trap"
+    lines = tuning.suffixed(text, "_low").split("\n")
+    assert lines[0] == "vsupply_low vdd_low 0 0.7"
+    assert lines[1] == "xcell_low n0_low n1_low tap1_low vbn_low vbp_low 0 vdd_low 0 delay_cell"
+    assert lines[2] == "cw_n0_low n0_low 0 {0.15f*cap_scale}"
+    assert lines[3] == ".option method=trap"
+    card = tuning.renamed_card({"vbn": 0.4, "xcell.mid": 0.7}, 0, "_low")
+    assert "+ v(vbn_low)=0.40000" in card and "+ v(xcell_low.mid)=0.70000" in card
+
+
+def test_copy_rejects_an_element_it_cannot_rename():
+    with pytest.raises(TuningError):
+        tuning.suffixed("nstarve d g 0 0 nmos_lvt l=40n nfin=4", "_low")

@@ -11,8 +11,14 @@ Vctrl   vctrl 0 0.35
 Ven     en    0 {vdd}
 Vcoarse0 coarse0 0 {vdd}
 Vcoarse1 coarse1 0 {vdd}
+Vfine0   fine0   0 0
+Vfine1   fine1   0 0
+Vfine2   fine2   0 0
+Vfine3   fine3   0 0
+Vfine4   fine4   0 0
+Vfine5   fine5   0 {vdd}
 
-xbias vctrl en coarse0 coarse1 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator
+xbias vctrl en coarse0 coarse1 fine0 fine1 fine2 fine3 fine4 fine5 vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator
 
 * ----------------------------------------------------------------------------
 * loads
@@ -58,6 +64,14 @@ set vhigh = "$&value"
 echo "vlow = $vlow"
 echo "vmid = $vmid"
 echo "vhigh = $vhigh"
+let value = v(vqlow)
+echo "vqlow = $&value"
+let value = v(vqhigh)
+echo "vqhigh = $&value"
+let value = (v(vqlow) - v(vlow))/(v(vhigh) - v(vlow))
+echo "vqlow_share = $&value"
+let value = (v(vhigh) - v(vqhigh))/(v(vhigh) - v(vlow))
+echo "vqhigh_share = $&value"
 alter vsink = $vmid
 alter vsrc  = $vmid
 alter vstn  = $vmid
@@ -138,6 +152,59 @@ foreach code 0 1 2 3
   alter vstepn = 0
   alter vstepp = 0
 end
+
+* ----------------------------------------------------------------------------
+* supply and fine code at vmid, coarse step 3
+* ----------------------------------------------------------------------------
+* vctrl stays where it is while the supply moves 10 mV either way, and the
+* starver drains follow vdd/2.
+alter vcoarse0 = $supply
+alter vcoarse1 = $supply
+foreach step -0.01 0.01
+  let value = $supply + $step
+  alter vsupply = $&value
+  alter vloads = $&value
+  alter ven = $&value
+  alter vcoarse0 = $&value
+  alter vcoarse1 = $&value
+  alter vfine5 = $&value
+  let drain = value/2
+  alter vstn = $&drain
+  alter vstp = $&drain
+  op
+  let value = -i(vstn)
+  echo "supply_starver_n_{$step} = $&value"
+  let value = i(vstp)
+  echo "supply_starver_p_{$step} = $&value"
+end
+alter vsupply = $supply
+alter vloads = $supply
+alter ven = $supply
+alter vcoarse0 = $supply
+alter vcoarse1 = $supply
+alter vfine5 = $supply
+alter vstn = $vmid
+alter vstp = $vmid
+foreach code 0 63
+  let value = ($code gt 0)*$supply
+  alter vfine0 = $&value
+  alter vfine1 = $&value
+  alter vfine2 = $&value
+  alter vfine3 = $&value
+  alter vfine4 = $&value
+  alter vfine5 = $&value
+  op
+  let value = -i(vstn)
+  echo "fine_starver_n_f{$code} = $&value"
+  let value = i(vstp)
+  echo "fine_starver_p_f{$code} = $&value"
+end
+alter vfine0 = 0
+alter vfine1 = 0
+alter vfine2 = 0
+alter vfine3 = 0
+alter vfine4 = 0
+alter vfine5 = $supply
 
 * disabled
 alter ven = 0

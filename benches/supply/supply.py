@@ -20,8 +20,49 @@ RIPPLE_HZ       = 100e6
 RIPPLE_PERIODS  = 12        # reference periods in one ripple period at 1.2 GHz
 
 
-def ripple_source(vdd):
-    return f"vsupply vdd 0 dc {vdd} sin({vdd} {RIPPLE_PP / 2:.6g} {RIPPLE_HZ:.6g} 0 0 0)"
+BIAS_SUPPLY     = "vdd_bias"
+BIAS_PORTS      = (2, 20)    # en and vdd of the bias generator's instance line
+BIAS_VBP        = 12         # vbp of the bias generator's instance line
+
+
+def ripple_source(vdd, net="vdd", name="vsupply"):
+    return f"{name} {net} 0 dc {vdd} sin({vdd} {RIPPLE_PP / 2:.6g} {RIPPLE_HZ:.6g} 0 0 0)"
+
+
+def clean_source(vdd, net, name):
+    return f"{name} {net} 0 {vdd}"
+
+
+def split_bias_supply(lines):
+    """The instance lines with the bias generator's en and supply on a net of their own. vbp is a gate
+    drive below the supply, so the generator's vbp is carried to the cells' vbp by a source that keeps
+    its distance from its own supply: each split run then moves only the bias levels or only the cells."""
+    result, found = [], 0
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == "xbias":
+            if len(words) != 23 or any(words[index] != "vdd" for index in BIAS_PORTS) or words[BIAS_VBP] != "vbp":
+                raise BenchError(f"unexpected bias generator instance: {line}")
+            for index in BIAS_PORTS:
+                words[index] = BIAS_SUPPLY
+            words[BIAS_VBP] = "vbp_bias"
+            line = " ".join(words)
+            found += 1
+        result.append(line)
+    if found != 1:
+        raise BenchError(f"{found} bias generator instances, one expected")
+    return result + [f"bvbp vbp 0 v=v(vbp_bias)+v(vdd)-v({BIAS_SUPPLY})",
+                     "cw_vbp_bias vbp_bias 0 {2f*cap_scale*wire_scale}"]
+
+
+def split_sources(vdd, rippled):
+    """Supplies of a split run: ripple on the bias generator's supply alone ("bias") or on every other
+    block's alone ("cells")."""
+    if rippled == "bias":
+        return "\n".join([clean_source(vdd, "vdd", "vsupply"), ripple_source(vdd, BIAS_SUPPLY, "vbias_supply")])
+    if rippled == "cells":
+        return "\n".join([ripple_source(vdd), clean_source(vdd, BIAS_SUPPLY, "vbias_supply")])
+    raise BenchError(f"no split run named {rippled}")
 
 
 def main():
@@ -76,19 +117,37 @@ def main():
     moved = jitter.rising_of(rippled["edges"])
     shift = jitter.paired_shift(reference, moved, period)
     sij = jitter.peak_to_peak(shift)
+
+    # ripple on the bias generator alone, then on the cells alone
+    split_lines = split_bias_supply(lines)
+    shares, cpu_split = {}, 0.0
+    for part in ("bias", "cells"):
+        run = mismatch.line_run(runner, f"ripple_{part}", netlist, split_lines, vctrl, period, RIPPLE_PERIODS,
+                                split_sources(vdd, part))
+        shares[part] = jitter.paired_shift(reference, jitter.rising_of(run["edges"]), period)
+        cpu_split += run["cpu"]
     print(f"measured: {len(shift)} rising edges of clk_out over reference edges {mismatch.SETTLE_EDGES + 1} to "
           f"{mismatch.SETTLE_EDGES + RIPPLE_PERIODS} (one ripple period), each against the same edge without ripple")
-    print("shift by reference period, ps:")
+    print("shift by reference period, ps: whole, bias generator alone, cells alone")
     for index in range(0, len(shift), 4):
-        print("  " + mismatch.row(shift[index:index + 4]))
+        print("  " + mismatch.row(shift[index:index + 4]) + "   " + mismatch.row(shares["bias"][index:index + 4])
+              + "   " + mismatch.row(shares["cells"][index:index + 4]))
+    print(f"ripple on the bias generator's supply alone (its levels, vbn, vdd - vbp and vmid; the cells' vbp "
+          f"follows the generator's at the cells' supply): "
+          f"{jitter.peak_to_peak(shares['bias']) * 1e12:.3f} ps peak to peak; on the line, combiner and driver "
+          f"alone: {jitter.peak_to_peak(shares['cells']) * 1e12:.3f} ps; both: {sij * 1e12:.3f} ps. Each split is set "
+          "against the run without ripple, so the fixed per-edge offset that its vbp source makes (the cells' kicks "
+          "no longer reach the generator) stays in its figure")
     print(f"without ripple: dj {jitter.peak_to_peak(jitter.time_interval_error(reference, period)) * 1e12:.2f} ps; "
           f"with ripple {jitter.peak_to_peak(jitter.time_interval_error(moved, period)) * 1e12:.2f} ps")
     print(f"cpu: single edges {cpu_first + cpu_second:.1f} s, runs without ripple {clean['cpu']:.1f} s, "
-          f"run with ripple {rippled['cpu']:.1f} s")
+          f"run with ripple {rippled['cpu']:.1f} s, split runs {cpu_split:.1f} s")
 
     done = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"sij_pp_ps = {sij * 1e12:.3f}")
+    print(f"sij_bias_pp_ps = {jitter.peak_to_peak(shares['bias']) * 1e12:.3f}")
+    print(f"sij_cells_pp_ps = {jitter.peak_to_peak(shares['cells']) * 1e12:.3f}")
     print(f"cpu_s = {done.ru_utime + done.ru_stime + own.ru_utime + own.ru_stime:.1f}")
 
 

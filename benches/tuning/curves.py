@@ -10,6 +10,7 @@ LEVELS = ["vss", "vlow", "vmid", "vhigh", "vdd"]
 COARSE_STEPS = 4
 BANDS = 16
 CELLS = 8
+FINE_CODES = 64
 
 
 class TuningError(Exception):
@@ -132,6 +133,69 @@ def gain_ps_per_v(delays, volts):
     """Slope dD/dv at vmid from the vlow and vhigh points of one curve, in ps/V."""
     low, high = volts[LEVELS.index("vlow")], volts[LEVELS.index("vhigh")]
     return (column(delays, "vhigh") - column(delays, "vlow")) / (high - low) * 1e12
+
+
+# ----------------------------------------------------------------------------
+# drift, supply and fine code
+# ----------------------------------------------------------------------------
+def positive(values, what):
+    values = [float(value) for value in values]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise TuningError(f"bad {what}: {values}")
+    return values
+
+
+def drift_pct(delays):
+    """Half the spread of one code's delays over its conditions, in % of their middle value."""
+    values = positive(delays, "drift delays")
+    if len(values) < 2:
+        raise TuningError("drift needs the delay at two conditions or more")
+    return 100.0 * (max(values) - min(values)) / (max(values) + min(values))
+
+
+def supply_pct_per_mv(low, high, step_mv):
+    """Delay change per mV between supplies step_mv below and above, in % of their mean."""
+    low, high = positive([low, high], "supply delays")
+    if not step_mv > 0:
+        raise TuningError(f"bad supply step {step_mv} mV")
+    return 100.0 * abs(high - low) / (0.5 * (high + low)) / (2.0 * step_mv)
+
+
+def fine_steps_pct(delays):
+    """Step from each fine code to the next in % of its delay, positive where the line speeds up."""
+    values = positive(delays, "fine code delays")
+    if len(values) != FINE_CODES:
+        raise TuningError(f"{len(values)} fine code delays, not {FINE_CODES}")
+    return [100.0 * (one - other) / one for one, other in zip(values, values[1:])]
+
+
+def geometric_current(sink, source):
+    """One current for a line whose rising and falling edges run on the nmos and pmos starvers."""
+    sink, source = positive([sink, source], "starver currents")
+    return math.sqrt(sink * source)
+
+
+def fine_code_delays(currents, codes, delays):
+    """Delay of every fine code from its starver current, through ln(delay) fitted against
+    ln(current) at the simulated codes (a parabola through three, a line through two)."""
+    currents = positive(currents, "fine code currents")
+    delays = positive(delays, "simulated fine code delays")
+    if len(currents) != FINE_CODES or len(codes) != len(delays) or len(codes) < 2:
+        raise TuningError(f"{len(currents)} currents and {len(delays)} delays at codes {list(codes)}")
+    if len(set(codes)) != len(codes) or not all(0 <= code < FINE_CODES for code in codes):
+        raise TuningError(f"bad simulated fine codes {list(codes)}")
+    logs = np.log(currents)
+    fit = np.polyfit(logs[list(codes)], np.log(delays), min(2, len(codes) - 1))
+    return list(np.exp(np.polyval(fit, logs)))
+
+
+def delay_exponent(currents, codes, delays):
+    """-d ln(delay) / d ln(current) between the first and last simulated codes."""
+    first, last = codes[0], codes[-1]
+    span = math.log(currents[last] / currents[first])
+    if span == 0:
+        raise TuningError("the fine code does not move the starver current")
+    return -math.log(delays[-1] / delays[0]) / span
 
 
 # ----------------------------------------------------------------------------

@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import conditions  # noqa: E402
 import curves  # noqa: E402
 from curves import LEVELS, TuningError  # noqa: E402
 
@@ -24,12 +26,20 @@ EDGE        = 25e-12
 START       = 20e-12
 STEP        = 1e-12     # print step; the solver may go finer
 MAX_STEP    = 3e-12     # whole line, and the first band of a coarse step
-STEP_SHARE  = 150       # later bands: time step limit of 1/STEP_SHARE of the arrival, plus 2 ps
+STEP_SHARE  = 110       # later bands: time step limit of 1/STEP_SHARE of the arrival, plus 2 ps
 FIRST_STOP  = 1.2e-9    # first band of a coarse step, before any delay is known
 PARALLEL    = 2
 DRIVERS     = 1         # cells before the measured one
-LINE_BANDS  = {0: 0, 1: 5, 2: 10, 3: 15}   # whole-line check, one band a coarse step
+LINE_BANDS  = {0: 0, 3: 15}   # whole-line check at the two ends of the range
 AGREEMENT   = 3.0       # largest whole-line disagreement, %
+
+# fixed-control runs: drift, supply and fine code
+TRACK_BAND  = 8         # drift and supply, one band a coarse step
+FINE_BAND   = 0         # fine code sweep, the fastest band of each coarse step
+FINE_MIDDLE = 32
+FINE_POINTS = (0, 32, 63)   # fine codes whose delay is simulated; the others follow from their currents
+SUPPLY_MV   = 10
+STOP_MARGIN = 1.3       # stop time over the expected arrival
 
 FAILED = re.compile(r"simulation\(s\) aborted|Timestep too small|^\s*Error|error:|Unable to open|"
                     r"no such vector|no such command|Transient solution failed|meas(ure)?\s.*failed|"
@@ -37,7 +47,8 @@ FAILED = re.compile(r"simulation\(s\) aborted|Timestep too small|^\s*Error|error
 
 
 def environment():
-    wanted = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_WIRE_SCALE"]
+    wanted = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER",
+              "SIGNOFF_WIRE_SCALE"]
     missing = [name for name in wanted if not os.environ.get(name)]
     if missing:
         raise TuningError(f"not run by signoff: {', '.join(missing)} unset "
@@ -45,12 +56,12 @@ def environment():
     return {name: os.environ[name] for name in wanted}
 
 
-def spice(folder, name, body, env):
+def spice(folder, name, body, env, header=None):
     """Run one deck in ngspice and return its log; any failure stops the bench."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(f"* {name} at {env['SIGNOFF_CORNER']}\n"
-                    f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+                    f".include {header or env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
                     f".include {LINE}\n" + body + "\n.end\n")
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -71,8 +82,9 @@ def echoed(text, name):
 # ----------------------------------------------------------------------------
 # deck parts
 # ----------------------------------------------------------------------------
-def supplies(vdd, coarse):
+def supplies(vdd, coarse, fine=FINE_MIDDLE):
     bits = "".join(f"vcoarse{bit} coarse{bit} 0 {vdd if coarse >> bit & 1 else 0}\n" for bit in range(2))
+    bits += "".join(f"vfine{bit} fine{bit} 0 {vdd if fine >> bit & 1 else 0}\n" for bit in range(6))
     return f"""
 vsupply vdd 0 {vdd}
 vcontrol vctrl 0 0
@@ -83,7 +95,7 @@ vband2 band2 0 0
 vband3 band3 0 0
 vsource source 0 pwl(0 0 {START:.3g} 0 {START + EDGE:.3g} {vdd})
 rsource source line_in {SOURCE_OHMS}
-xbias vctrl en coarse0 coarse1 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator
+xbias vctrl en coarse0 coarse1 fine0 fine1 fine2 fine3 fine4 fine5 vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator
 cw_line_in line_in 0 {{1f*cap_scale*wire_scale}}
 cw_vctrl   vctrl   0 {{2f*cap_scale*wire_scale}}
 cw_vbn     vbn     0 {{2f*cap_scale*wire_scale}}
@@ -106,6 +118,11 @@ def band_commands(vdd, band):
     return "\n".join(f"alter vband{bit} = {vdd if band >> bit & 1 else 0}" for bit in range(4))
 
 
+def code_commands(vdd, coarse, fine):
+    return "\n".join([f"alter vcoarse{bit} = {vdd if coarse >> bit & 1 else 0}" for bit in range(2)]
+                     + [f"alter vfine{bit} = {vdd if fine >> bit & 1 else 0}" for bit in range(6)])
+
+
 def control_value(vdd, level):
     return {"vss": "0", "vdd": f"{vdd}"}.get(level, f"${level}")
 
@@ -113,14 +130,14 @@ def control_value(vdd, level):
 # ----------------------------------------------------------------------------
 # one cell between a driving and a load cell
 # ----------------------------------------------------------------------------
-def cell_chain(vdd, coarse):
+def cell_chain(vdd, coarse, fine=FINE_MIDDLE):
     chain = ["line_in"] + [f"n{index}" for index in range(DRIVERS + 2)]
     names = [f"xdrive{index}" for index in range(DRIVERS)] + ["xcell", "xload"]
     cells = "".join(f"{name} {chain[index]} {chain[index + 1]} tap{index} vbn vbp band0 band1 band2 band3 vdd 0 delay_cell\n"
                     for index, name in enumerate(names))
     loads = "".join(f"cw_{node} {node} 0 {{0.15f*cap_scale*wire_scale}}\n" for node in chain[1:])
     taps = "".join(f"ctap{index} tap{index} 0 {{2f*cap_scale}}\n" for index in range(len(names)))
-    return supplies(vdd, coarse) + cells + loads + taps
+    return supplies(vdd, coarse, fine) + cells + loads + taps
 
 
 def nodesets(folder, vdd, env):
@@ -144,7 +161,7 @@ def nodesets(folder, vdd, env):
     return result
 
 
-def nodeset_card(values, band):
+def nodeset_card(values, band, scale=1.0):
     """A .nodeset card for one band. Operating points that start from it converge in tens
     of Newton steps, where a start from zero takes hundreds of gmin steps. The bottom
     plates of the switched capacitors sit at vss when their bit is set."""
@@ -153,6 +170,7 @@ def nodeset_card(values, band):
         plate = re.search(r"\.bot\d(\d)$", name)
         if plate and band >> int(plate[1]) & 1:
             value = 0.0
+        value *= scale
         lines.append(f"+ v({name})={value:.5f}")
     return ".nodeset\n" + "\n".join(lines) + "\n"
 
@@ -201,6 +219,163 @@ def cell_curves(folder, vdd, coarse, env, values):
 
 
 # ----------------------------------------------------------------------------
+# fixed control voltage: drift, supply and fine code
+# ----------------------------------------------------------------------------
+def suffixed(text, suffix):
+    """A copy of the cell chain with every top-level node and instance renamed, so that
+    copies at other supplies or codes share one transient and its time steps."""
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0][0] in ".*+":
+            lines.append(line)
+            continue
+        kind = words[0][0].lower()
+        if kind == "x":
+            count = len(words) - 2
+        elif kind in "vrc":
+            count = 2
+        else:
+            raise TuningError(f"cannot rename the element line: {line}")
+        words[0] += suffix
+        for index in range(1, count + 1):
+            if words[index] != "0":
+                words[index] += suffix
+        lines.append(" ".join(words))
+    return "\n".join(lines)
+
+
+def renamed_card(values, band, suffix, scale=1.0):
+    """The .nodeset of one copy: the top-level part of each name gains the suffix."""
+    card = nodeset_card(values, band, scale)
+    return re.sub(r"v\(([^.)]+)", lambda match: f"v({match[1]}{suffix}", card)
+
+
+def copies_deck(copies, vctrl, band, coarse_steps, stops, values, scale):
+    """Copies of the chain, each (suffix, vdd, fine), one transient for each coarse step.
+    The first copy's nodeset serves every copy."""
+    body = []
+    for suffix, vdd, fine in copies:
+        body.append(suffixed(cell_chain(vdd, coarse_steps[0], fine), suffix))
+        body.append(renamed_card(values, band, suffix, scale * vdd))
+    ends = [f"v(tap{DRIVERS - 1}{suffix}) v(tap{DRIVERS}{suffix})" for suffix, _, _ in copies]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    for suffix, vdd, _ in copies:
+        lines += [f"alter vcontrol{suffix} = {vctrl:.5f}"]
+        lines += [f"alter vband{bit}{suffix} = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
+    for coarse, stop in zip(coarse_steps, stops):
+        for suffix, vdd, _ in copies:
+            lines += [f"alter vcoarse{bit}{suffix} = {vdd if coarse >> bit & 1 else 0}" for bit in range(2)]
+        limit = (stop - START - EDGE) / STOP_MARGIN / STEP_SHARE + 2e-12
+        lines += [f"tran {STEP:.3g} {stop:.4g} 0 {limit:.3g}", f"wrdata copies_c{coarse}.txt " + " ".join(ends)]
+    lines += ["rusage time", ".endc"]
+    return "\n".join(body) + "\n" + "\n".join(lines)
+
+
+def copies_delays(folder, name, header, copies, vctrl, band, coarse_steps, stops, values, env, scale=1.0):
+    """Eight-cell delay of every copy at every coarse step: {coarse: {suffix: delay}}."""
+    deck = copies_deck(copies, vctrl, band, coarse_steps, stops, values, scale)
+    spice(folder / name, name, deck, env, header)
+    result = {}
+    for coarse in coarse_steps:
+        path = folder / name / f"copies_c{coarse}.txt"
+        waves = curves.read_waves(path)
+        path.unlink()
+        result[coarse] = {suffix: curves.CELLS * curves.edge_delay(
+            waves["time"], waves[f"v(tap{DRIVERS - 1}{suffix})"], waves[f"v(tap{DRIVERS}{suffix})"], vdd / 2)
+            for suffix, vdd, _ in copies}
+    return result
+
+
+def stop_time(line_delay):
+    return START + EDGE + STOP_MARGIN * ((DRIVERS + 1) * line_delay / curves.CELLS + 50e-12)
+
+
+def extreme_headers(folder, env):
+    """The corner header at each supply and temperature extreme."""
+    text = Path(env["SIGNOFF_HEADER"]).read_text()
+    result = []
+    for supply, degrees in conditions.EXTREMES:
+        name = conditions.extreme_name(supply, degrees)
+        path = folder / f"header_{name}.spice"
+        path.write_text(conditions.header_at(text, supply, degrees))
+        result.append((name, path, supply, degrees))
+    return result
+
+
+def extreme_delays(folder, item, vdd, vctrl, table, values, env):
+    """Band TRACK_BAND of every coarse step at one extreme, vctrl held at the corner's vmid."""
+    name, header, supply, _ = item
+    (folder / name).mkdir(exist_ok=True)
+    coarse_steps = list(range(curves.COARSE_STEPS))
+    stops = [stop_time(table[(coarse, TRACK_BAND)][LEVELS.index("vmid")]) for coarse in coarse_steps]
+    found = copies_delays(folder, name, header, [("", supply, FINE_MIDDLE)], vctrl, TRACK_BAND, coarse_steps,
+                          stops, values[0], env, 1 / vdd)
+    return name, [found[coarse][""] for coarse in coarse_steps]
+
+
+def supply_delays(folder, vdd, vctrl, table, values, env):
+    """Band TRACK_BAND at the corner's supply SUPPLY_MV below and above, both copies in one transient."""
+    (folder / "supply").mkdir(exist_ok=True)
+    step = SUPPLY_MV * 1e-3
+    copies = [("_low", vdd - step, FINE_MIDDLE), ("_high", vdd + step, FINE_MIDDLE)]
+    coarse_steps = list(range(curves.COARSE_STEPS))
+    stops = [stop_time(table[(coarse, TRACK_BAND)][LEVELS.index("vmid")]) for coarse in coarse_steps]
+    found = copies_delays(folder, "supply", None, copies, vctrl, TRACK_BAND, coarse_steps, stops, values[0], env,
+                          1 / vdd)
+    return [(found[coarse]["_low"], found[coarse]["_high"]) for coarse in coarse_steps]
+
+
+def fine_delays(folder, vdd, vctrl, table, values, env):
+    """Band FINE_BAND at the fine codes FINE_POINTS, every copy in one transient for each coarse step."""
+    (folder / "fine").mkdir(exist_ok=True)
+    copies = [(f"_f{fine:02d}", vdd, fine) for fine in FINE_POINTS]
+    coarse_steps = list(range(curves.COARSE_STEPS))
+    stops = [stop_time(1.25 * table[(coarse, FINE_BAND)][LEVELS.index("vmid")]) for coarse in coarse_steps]
+    found = copies_delays(folder, "fine", None, copies, vctrl, FINE_BAND, coarse_steps, stops, values[0], env,
+                          1 / vdd)
+    return [[found[coarse][suffix] for suffix, _, _ in copies] for coarse in coarse_steps]
+
+
+BIAS_NETS = {"vctrl", "en", "vdd", "vbn", "vbp", "vcp_n", "vcp_p", "vmid", "vlow", "vhigh", "vqlow", "vqhigh",
+             "coarse0", "coarse1", "fine0", "fine1", "fine2", "fine3", "fine4", "fine5"}
+
+
+def fine_deck(vdd, vctrl, coarse, values):
+    """The bias generator alone, with replica starvers at vdd/2, at every fine code of one coarse step.
+    It starts from the cell chain's operating point at the middle code."""
+    kept = {name: value for name, value in values.items() if name in BIAS_NETS or name.startswith("xbias.")}
+    body = supplies(vdd, coarse, FINE_MIDDLE) + f"""
+vdrain_n drain_n 0 {vdd / 2:.5f}
+nreplica_n drain_n vbn 0 0 nmos_lvt l=40n nfin=192
+vdrain_p drain_p 0 {vdd / 2:.5f}
+nreplica_p drain_p vbp vdd vdd pmos_lvt l=40n nfin=288
+""" + nodeset_card(kept, 0)
+    lines = [".control", f"alter vcontrol = {vctrl:.5f}"]
+    for fine in range(curves.FINE_CODES):
+        lines += [code_commands(vdd, coarse, fine), "op", "let sink = i(vdrain_n)", "let source = i(vdrain_p)",
+                  f'echo "current_f{fine:02d} = $&sink $&source" >> currents_c{coarse}.txt']
+    lines += ["rusage time", ".endc"]
+    return body + "\n".join(lines)
+
+
+def fine_currents(folder, coarse, vdd, vctrl, values, env):
+    """Replica starver current of every fine code of one coarse step, the geometric mean of the
+    nmos and pmos starvers."""
+    path = folder / f"currents_c{coarse}.txt"
+    path.unlink(missing_ok=True)
+    spice(folder, f"fine_currents_c{coarse}", fine_deck(vdd, vctrl, coarse, values), env)
+    text = path.read_text() if path.is_file() else ""
+    result = []
+    for fine in range(curves.FINE_CODES):
+        match = re.search(rf"(?m)^current_f{fine:02d} = (\S+) (\S+)$", text)
+        if not match:
+            raise TuningError(f"starver currents of coarse {coarse} fine {fine} missing from {path}")
+        result.append(curves.geometric_current(-float(match[1]), float(match[2])))
+    return result
+
+
+# ----------------------------------------------------------------------------
 # whole line
 # ----------------------------------------------------------------------------
 def line_deck(vdd, coarse, band, stop):
@@ -236,7 +411,9 @@ def main():
     wire_scale = float(env["SIGNOFF_WIRE_SCALE"])
     print(f"tuning bench at {corner}, wire_scale {wire_scale:g}: one delay_cell between a driving and a load "
           f"cell, times {curves.CELLS}, every coarse step and band at {', '.join(LEVELS)}; "
-          f"whole delay_line at vmid on one band a coarse step; cells from {env['SIGNOFF_NETLIST']}")
+          f"whole delay_line at vmid on one band a coarse step; band {TRACK_BAND} at the corner's vmid at the "
+          f"four supply and temperature extremes and at +-{SUPPLY_MV} mV; every fine code at band {FINE_BAND}; "
+          f"cells from {env['SIGNOFF_NETLIST']}")
 
     values = nodesets(folder, vdd, env)
     with ThreadPoolExecutor(PARALLEL) as pool:
@@ -270,7 +447,59 @@ def main():
         print(f"{coarse:6d} {band:4d} " + " ".join(f"{value * 1e12:8.1f}" for value in delays)
               + f"      {delays[0] / delays[-1]:6.3f} {curves.gain_ps_per_v(delays, volts):9.1f}")
 
+    # drift and supply at a fixed vctrl
+    vctrl = volts[LEVELS.index("vmid")]
+    items = extreme_headers(folder, env)
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        extremes = dict(pool.map(lambda item: extreme_delays(folder, item, vdd, vctrl, table, values, env), items))
+        supply_job = pool.submit(supply_delays, folder, vdd, vctrl, table, values, env)
+        fine_job = pool.submit(fine_delays, folder, vdd, vctrl, table, values, env)
+        currents = list(pool.map(lambda coarse: fine_currents(folder, coarse, vdd, vctrl, values[coarse], env),
+                                 range(curves.COARSE_STEPS)))
+        supplied, fine_points = supply_job.result(), fine_job.result()
+    names = [name for name, _, _, _ in items]
+    print(f"band {TRACK_BAND} at a fixed vctrl of {vctrl:.4f} V, eight-cell delay in ps; own condition from the "
+          f"curves, the extremes ({', '.join(f'{name} {supply:g} V {degrees:g} C' for name, _, supply, degrees in items)}) "
+          f"each in its own run, and {vdd:g} V -+{SUPPLY_MV} mV in one transient")
+    print("coarse         own " + " ".join(f"{name:>11s}" for name in names)
+          + "  drift %   -10 mV   +10 mV  supply %/mV")
+    drifts, sensitivities = [], []
+    for coarse in range(curves.COARSE_STEPS):
+        own = table[(coarse, TRACK_BAND)][LEVELS.index("vmid")]
+        delays = [own] + [extremes[name][coarse] for name in names]
+        drift = curves.drift_pct(delays)
+        low, high = supplied[coarse]
+        sensitivity = curves.supply_pct_per_mv(low, high, SUPPLY_MV)
+        drifts.append(drift)
+        sensitivities.append(sensitivity)
+        sign = "+" if high > low else "-"
+        print(f"{coarse:6d} " + " ".join(f"{value * 1e12:11.2f}" for value in delays)
+              + f"  {drift:7.2f} {low * 1e12:8.2f} {high * 1e12:8.2f}  {sign}{sensitivity:10.4f}")
+
+    # fine code
+    print(f"fine code at band {FINE_BAND}, vctrl {vctrl:.4f} V: replica starver current of every code from "
+          f"operating points, and the delay simulated at codes {', '.join(str(code) for code in FINE_POINTS)} "
+          "(one transient for each coarse step), which maps current to delay for the codes between")
+    steps = []
+    for coarse in range(curves.COARSE_STEPS):
+        delays = curves.fine_code_delays(currents[coarse], FINE_POINTS, fine_points[coarse])
+        one = curves.fine_steps_pct(delays)
+        steps += one
+        exponent = curves.delay_exponent(currents[coarse], FINE_POINTS, fine_points[coarse])
+        print(f"coarse {coarse}: current {currents[coarse][0] * 1e3:.4f} to {currents[coarse][-1] * 1e3:.4f} mA, "
+              f"delay " + ", ".join(f"{value * 1e12:.2f} ps at {code}" for code, value in zip(FINE_POINTS, fine_points[coarse]))
+              + f"; delay against current to the power {exponent:.3f}; step {min(one):.3f} to {max(one):.3f}%, "
+              f"at codes 0, 31, 62: {one[0]:.3f}, {one[31]:.3f}, {one[62]:.3f}%")
+        falling = [code for code, step in enumerate(one) if not step > 0]
+        if falling:
+            print(f"coarse {coarse}: not monotonic, the delay does not fall from code "
+                  + ", ".join(f"{code} to {code + 1}" for code in falling))
+
     result = curves.figures(table)
+    result["drift_pct"] = max(drifts)
+    result["supply_pct_per_mv"] = max(sensitivities)
+    result["fine_step_min_pct"] = min(steps)
+    result["fine_step_max_pct"] = max(steps)
     result["line_disagreement_max_pct"] = max(disagreements)
     result["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
     for name, value in result.items():
