@@ -16,6 +16,7 @@ Halm loop closed on behavioural blocks
 .include spice/behavioural/output_driver.sp
 .include spice/behavioural/activity_detector.sp
 .include spice/behavioural/tspc_divider.sp
+.include spice/behavioural/drift_monitor.sp
 
 * ----------------------------------------------------------------------------
 * stimulus
@@ -68,7 +69,7 @@ Varm         arm          0  pwl(0 0 {tarm} 0 {tarm + tedge} {vdd})
 xhalm ref_pad clk_out rst_n en coarse0 coarse1 band0 band1 band2 band3
 +     vss vss vss vss vss vdd
 +     preset_mid preset_fast preset_slow pump_en arm out_en
-+     clk_logic late window ref_lost vdd vss halm_top
++     clk_logic late window ref_lost drift_low drift_high vdd vss halm_top
 
 Csampler  clk_out  0  20f
 

@@ -44,6 +44,16 @@ struct Run {
     write_start_registers(system, start);
   }
 
+  // the start's control bits again with tracking enabled, and both drift flags forced clear
+  void start_tracking(const Start& start) {
+    system.force_drift(false, false);
+    this->start(start);
+    int control = control_enable | control_tracking;
+    if (start.override_code) control |= control_override;
+    if (start.bypass) control |= control_bypass;
+    system.write_register(reg_control, control);
+  }
+
   bool run_until(const std::function<bool(const LogicState&)>& done, double max_us = case_limit_us) {
     long max_edges = static_cast<long>(max_us * 1e6 / system.period_ps());
     return system.run_until([&] { return done(system.state()); }, max_edges);
@@ -155,6 +165,80 @@ int rising_edges(const std::vector<Cycle>& trace, bool Controls::*signal) {
     last = now;
   }
   return count;
+}
+
+// ----------------------------------------------------------------------------
+// fine code steps
+// ----------------------------------------------------------------------------
+struct FineStep {
+  long cycle;
+  int  from;
+  int  to;
+  bool closed;  // taken with pump_en high, so a tracking step and not a return to 32
+};
+
+std::vector<FineStep> fine_steps(const std::vector<Cycle>& trace, size_t from = 1) {
+  std::vector<FineStep> found;
+  for (size_t index = std::max<size_t>(from, 1); index < trace.size(); ++index) {
+    const Controls& before = trace[index - 1].state.controls;
+    const Controls& after  = trace[index].state.controls;
+    if (after.fine != before.fine)
+      found.push_back(FineStep{trace[index].number, before.fine, after.fine, before.pump_en});
+  }
+  return found;
+}
+
+// A tracking step moves the code by one and leaves lock, out_en and every other output as they were.
+// A return to 32 happens only with the loop open.
+std::string step_fault(const std::vector<Cycle>& trace, size_t from = 1) {
+  for (size_t index = std::max<size_t>(from, 1); index < trace.size(); ++index) {
+    const Cycle& before = trace[index - 1];
+    const Cycle& after  = trace[index];
+    const Controls& was = before.state.controls;
+    const Controls& now = after.state.controls;
+    if (now.fine == was.fine) continue;
+    std::string where = "fine " + std::to_string(was.fine) + " to " + std::to_string(now.fine) +
+                        " at logic cycle " + std::to_string(after.number) + ": ";
+    if (!was.pump_en) {
+      if (now.fine != 32) return where + "moved with the loop open";
+      continue;
+    }
+    if (std::abs(now.fine - was.fine) != 1) return where + "step larger than one";
+    if (!before.state.lock || !before.state.out_en) return where + "step taken out of lock";
+    if (!after.state.lock || !after.state.out_en) return where + "lock or out_en fell with the step";
+    if (after.state.cal_fail) return where + "cal_fail rose with the step";
+    if (now.coarse != was.coarse || now.band != was.band || now.arm != was.arm || now.pump_en != was.pump_en ||
+        now.preset_mid != was.preset_mid || now.preset_fast != was.preset_fast || now.preset_slow != was.preset_slow)
+      return where + "another output changed with the step";
+  }
+  return "";
+}
+
+// empty when the steps since from are exactly at the expected cycles, each by direction
+std::string step_schedule(const std::vector<FineStep>& steps, const std::vector<long>& cycles, int direction) {
+  std::string text;
+  for (const FineStep& step : steps) text += " " + std::to_string(step.cycle);
+  if (steps.size() != cycles.size())
+    return std::to_string(steps.size()) + " steps, expected " + std::to_string(cycles.size()) + ", at" + text;
+  for (size_t index = 0; index < steps.size(); ++index) {
+    if (steps[index].cycle != cycles[index])
+      return "step " + std::to_string(index + 1) + " at logic cycle " + std::to_string(steps[index].cycle) +
+             ", expected " + std::to_string(cycles[index]);
+    if (steps[index].to - steps[index].from != direction)
+      return "step " + std::to_string(index + 1) + " went the wrong way";
+  }
+  return "";
+}
+
+// cycles first + spacing * k for k below count
+std::vector<long> every(long first, long spacing, int count) {
+  std::vector<long> cycles;
+  for (int index = 0; index < count; ++index) cycles.push_back(first + spacing * index);
+  return cycles;
+}
+
+bool out_en_held(const std::vector<Cycle>& trace, size_t from) {
+  return std::all_of(trace.begin() + from, trace.end(), [](const Cycle& cycle) { return cycle.state.out_en; });
 }
 
 // ----------------------------------------------------------------------------
@@ -518,6 +602,344 @@ Result margin_band(const Params& base) {
   return {true, std::to_string(runs) + " runs locked"};
 }
 
+// ----------------------------------------------------------------------------
+// drift tracking cases
+// ----------------------------------------------------------------------------
+// The cases force the flags throughout, clear ones included, so the model's own monitor never
+// reaches the logic. A flag forced before logic cycle F passes the synchroniser in two cycles and is
+// counted on eight, so the first step is taken at F + 10. Each later step waits 32 cycles and counts
+// eight again.
+constexpr long first_step_cycles = 10;
+constexpr long step_spacing      = 40;
+
+Result tracking_up_down(const Params& base) {
+  Run run(base, 1e3);
+  run.start_tracking(Start{});
+  if (!run.wait_out_en()) return finish(run, "no first lock", "");
+  run.system.run_logic_cycles(16);
+  size_t from = run.system.trace().size();
+  long forced = run.system.logic_cycles();
+
+  run.system.force_drift(false, true);
+  run.system.run_logic_cycles(150);
+  std::vector<FineStep> up = fine_steps(run.system.trace(), from);
+  size_t turn = run.system.trace().size();
+  run.system.force_drift(true, false);
+  run.system.run_logic_cycles(310);
+  std::vector<FineStep> down = fine_steps(run.system.trace(), turn);
+  run.system.force_drift(false, false);
+  run.system.run_logic_cycles(80);
+
+  std::string fault = step_fault(run.system.trace(), from);
+  std::string schedule = step_schedule(up, every(forced + first_step_cycles, step_spacing, 4), 1);
+  if (fault.empty() && !schedule.empty()) fault = "drift_high: " + schedule;
+  schedule = step_schedule(down, every(forced + first_step_cycles + 4 * step_spacing, step_spacing, 8), -1);
+  if (fault.empty() && !schedule.empty()) fault = "drift_low: " + schedule;
+  if (fault.empty() && fine_steps(run.system.trace(), from).size() != 12) fault = "a step after the release";
+  int fine = run.system.state().controls.fine;
+  if (fault.empty() && fine != 28) fault = "fine " + std::to_string(fine) + " at the end, expected 28";
+  if (fault.empty() && run.system.read_register(reg_fine) != fine) fault = "fine register differs from the code";
+  if (fault.empty() && (run.system.read_register(reg_status) & status_track_limit)) fault = "track_limit set";
+  if (fault.empty() && !out_en_held(run.system.trace(), from)) fault = "out_en fell";
+  if (fault.empty()) fault = run.lock_fault();
+  return finish(run, fault, "4 steps up and 8 down, 40 cycles apart, fine 32 to 36 to 28");
+}
+
+// The reference follows the line after every cycle, as a slow drift would, so that the lock point
+// stays inside the band whatever the fine step does to the line.
+void follow_line(Run& run, long cycles) {
+  for (long index = 0; index < cycles; ++index) {
+    run.system.run_logic_cycles(1);
+    run.system.set_period(run.system.line_delay_ps());
+  }
+}
+
+bool limit_read(Run& run) { return run.system.read_register(reg_status) & status_track_limit; }
+
+// Both ends of the code: the step asked for there is refused, the code holds and track_limit is set;
+// a write of 1 to bit 4 clears it, and a limit met in the cycle of that write wins.
+Result tracking_limits(const Params& base) {
+  Run run(base, 1e3);
+  run.start_tracking(Start{});
+  if (!run.wait_out_en()) return finish(run, "no first lock", "");
+  run.system.run_logic_cycles(16);
+  size_t from = run.system.trace().size();
+  long forced = run.system.logic_cycles();
+  auto until = [&](long cycle) { follow_line(run, forced + cycle - run.system.logic_cycles()); };
+  std::string fault;
+  auto expect = [&](bool ok, const std::string& text) {
+    if (fault.empty() && !ok) fault = text + format(" (logic cycle %.0f, fine %.0f)",
+                                                    run.system.logic_cycles() - forced,
+                                                    run.system.state().controls.fine);
+  };
+
+  // top: 31 steps to 63, then a refused one at forced + 1250
+  run.system.force_drift(false, true);
+  until(first_step_cycles + 30 * step_spacing + 5);
+  expect(run.system.state().controls.fine == 63, "fine short of 63");
+  expect(!limit_read(run), "track_limit set before a step was refused");
+  until(first_step_cycles + 31 * step_spacing + 2);
+  expect(run.system.state().controls.fine == 63, "fine moved past 63");
+  expect(limit_read(run), "track_limit not set at 63");
+  run.system.write_register(reg_status, status_track_limit);
+  until(first_step_cycles + 31 * step_spacing + 5);
+  expect(!limit_read(run), "writing 1 to bit 4 left track_limit set");
+  until(first_step_cycles + 32 * step_spacing + 2);
+  expect(limit_read(run), "track_limit not set again by the next refused step");
+
+  // bottom: the hold after the refused step at forced + 1290 ends before the first step down
+  run.system.force_drift(true, false);
+  until(first_step_cycles + 33 * step_spacing + 2);
+  expect(run.system.state().controls.fine == 62, "no step down from 63");
+  run.system.write_register(reg_status, status_track_limit);
+  until(first_step_cycles + 33 * step_spacing + 5);
+  expect(!limit_read(run), "writing 1 to bit 4 left track_limit set");
+  until(first_step_cycles + 95 * step_spacing + 5);
+  expect(run.system.state().controls.fine == 0, "fine short of 0");
+  expect(!limit_read(run), "track_limit set on the way down");
+
+  // a clear written in the cycle of the refused step at forced + 1330 + 63 * 40 loses to the set
+  until(first_step_cycles + 96 * step_spacing - 1);
+  run.system.write_register(reg_status, status_track_limit);
+  until(first_step_cycles + 96 * step_spacing + 2);
+  expect(run.system.state().controls.fine == 0, "fine moved below 0");
+  expect(limit_read(run), "track_limit lost to a clear in the cycle of its set");
+  run.system.force_drift(false, false);
+  run.system.write_register(reg_status, status_track_limit);
+  until(first_step_cycles + 96 * step_spacing + 10);
+  expect(!limit_read(run), "writing 1 to bit 4 left track_limit set");
+
+  if (fault.empty()) fault = step_fault(run.system.trace(), from);
+  if (fault.empty() && fine_steps(run.system.trace(), from).size() != 31 + 63) fault = "steps other than 31 up and 63 down";
+  if (fault.empty() && !out_en_held(run.system.trace(), from)) fault = "out_en fell";
+  if (fault.empty()) fault = run.lock_fault();
+  return finish(run, fault, "held at 63 and 0 with track_limit set, cleared by its write");
+}
+
+// Flags that change faster than the count never step the code, and a run of exactly eight does.
+Result drift_alternating(const Params& base) {
+  Run run(base, 1e3);
+  run.start_tracking(Start{});
+  if (!run.wait_out_en()) return finish(run, "no first lock", "");
+  run.system.run_logic_cycles(16);
+  size_t from = run.system.trace().size();
+
+  // each pattern as low and high flags, played from its start
+  const bool L = true, H = true, o = false;  // low set, high set, clear
+  const std::vector<std::pair<std::string, std::vector<std::pair<bool, bool>>>> patterns = {
+      {"each cycle",                {{L, o}, {o, H}}},
+      {"every four cycles",         {{L, o}, {L, o}, {L, o}, {L, o}, {o, H}, {o, H}, {o, H}, {o, H}}},
+      {"seven high, one clear",     {{o, H}, {o, H}, {o, H}, {o, H}, {o, H}, {o, H}, {o, H}, {o, o}}},
+      {"seven low, one high",       {{L, o}, {L, o}, {L, o}, {L, o}, {L, o}, {L, o}, {L, o}, {o, H}}},
+  };
+  auto play = [&](const std::vector<std::pair<bool, bool>>& pattern, long cycles) {
+    for (long index = 0; index < cycles; ++index) {
+      const auto& [low, high] = pattern[index % pattern.size()];
+      run.system.force_drift(low, high);
+      run.system.run_logic_cycles(1);
+    }
+    run.system.force_drift(false, false);
+    run.system.run_logic_cycles(4);
+  };
+
+  std::string fault;
+  for (const auto& [name, pattern] : patterns) {
+    size_t start = run.system.trace().size();
+    play(pattern, 400);
+    if (fault.empty() && !fine_steps(run.system.trace(), start).empty()) fault = "a step on flags " + name;
+  }
+
+  // eight high and one clear leave one whole run of eight in every nine cycles
+  size_t start = run.system.trace().size();
+  play({{o, H}, {o, H}, {o, H}, {o, H}, {o, H}, {o, H}, {o, H}, {o, H}, {o, o}}, 400);
+  size_t steps = fine_steps(run.system.trace(), start).size();
+  if (fault.empty() && steps < 8) fault = "only " + std::to_string(steps) + " steps on runs of eight high";
+  if (fault.empty()) fault = step_fault(run.system.trace(), from);
+  if (fault.empty() && !out_en_held(run.system.trace(), from)) fault = "out_en fell";
+  if (fault.empty()) fault = run.lock_fault();
+  return finish(run, fault, "no step on four patterns shorter than eight, " + std::to_string(steps) +
+                                " steps on runs of eight");
+}
+
+// Flags forced from reset release on: the code stays at 32 through the search and the acquisition,
+// and the first step comes eight cycles after lock.
+Result no_step_before_lock(const Params& base) {
+  std::string fault;
+  for (bool high : {true, false}) {
+    for (bool bypassed : {false, true}) {
+      Run run(base, 1e3);
+      Start start;
+      if (bypassed) {
+        std::optional<Code> right = expected_code(base, 1e3);
+        if (!right) return {false, "no code reaches T = 1000 ps"};
+        start.override_code = true;
+        start.bypass        = true;
+        start.code          = *right;
+      }
+      run.start_tracking(start);
+      run.system.force_drift(!high, high);
+      std::string where = std::string(high ? "drift_high" : "drift_low") + (bypassed ? ", bypass: " : ", search: ");
+      if (!run.wait_out_en()) return finish(run, where + "no lock", "");
+      long locked = run.system.logic_cycles();
+      run.system.run_logic_cycles(20);
+
+      const auto& trace = run.system.trace();
+      bool trials_seen = false;
+      for (const Cycle& cycle : trace) {
+        if (cycle.number >= locked) break;
+        if (cycle.state.controls.arm && !cycle.state.controls.pump_en) trials_seen = true;
+        if (cycle.state.controls.fine != 32 && fault.empty())
+          fault = where + "fine " + std::to_string(cycle.state.controls.fine) + " at logic cycle " +
+                  std::to_string(cycle.number) + " before lock";
+      }
+      if (fault.empty() && trials_seen == bypassed) fault = where + (bypassed ? "trials ran" : "no trials seen");
+      std::string schedule = step_schedule(fine_steps(trace), {locked + 8}, high ? 1 : -1);
+      if (fault.empty() && !schedule.empty()) fault = where + schedule;
+      if (fault.empty()) fault = step_fault(trace);
+      if (!fault.empty()) return finish(run, fault, "");
+    }
+  }
+  return {true, "first step 8 cycles after lock in 4 runs"};
+}
+
+// The tracking bit stops steps and holds the code, and setting it starts them again.
+Result tracking_disabled(const Params& base) {
+  Run run(base, 1e3);
+  run.system.force_drift(false, false);
+  run.start(Start{});
+  std::string fault;
+  int control = run.system.read_register(reg_control);
+  int fine    = run.system.read_register(reg_fine);
+  if (control != 0x08) fault = format("control reads 0x%02x out of reset, expected 0x08", control);
+  else if (fine != 0x20) fault = format("fine register reads 0x%02x out of reset, expected 0x20", fine);
+  run.system.write_register(reg_control, control_enable);
+  run.system.force_drift(false, true);
+  if (fault.empty() && !run.wait_out_en()) fault = "no lock";
+  size_t from = run.system.trace().size();
+  run.system.run_logic_cycles(300);
+  if (fault.empty() && run.system.read_register(reg_control) != control_enable) fault = "tracking bit reads set";
+  if (fault.empty() && !fine_steps(run.system.trace(), 0).empty()) fault = "a step with tracking disabled";
+
+  long written = run.system.logic_cycles();
+  run.system.write_register(reg_control, control_enable | control_tracking);
+  run.system.run_logic_cycles(60);
+  run.system.write_register(reg_control, control_enable);
+  run.system.run_logic_cycles(300);
+  // the write lands at the next cycle and the tracker counts from the one after
+  std::string schedule = step_schedule(fine_steps(run.system.trace(), from), every(written + 9, step_spacing, 2), 1);
+  if (fault.empty() && !schedule.empty()) fault = "tracking enabled, then disabled: " + schedule;
+  if (fault.empty() && run.system.state().controls.fine != 34) fault = "code not held at 34 after disable";
+  if (fault.empty()) fault = step_fault(run.system.trace(), from);
+  if (fault.empty() && !out_en_held(run.system.trace(), from)) fault = "out_en fell";
+  if (fault.empty()) fault = run.lock_fault();
+  return finish(run, fault, "no step in 300 cycles disabled, 2 steps enabled, code held at 34");
+}
+
+// After a loss of lock and after a lost reference, the search and the relock run at fine 32.
+Result fine_restart(const Params& base) {
+  Run run(base, 1e3);
+  run.start_tracking(Start{});
+  if (!run.wait_out_en()) return finish(run, "no first lock", "");
+  std::string fault;
+  auto tracked_to = [&](int code) {
+    run.system.force_drift(false, true);
+    run.run_until([&](const LogicState& state) { return state.controls.fine == code; }, 2.0);
+    run.system.force_drift(false, false);
+    run.system.run_logic_cycles(4);
+    if (fault.empty() && run.system.state().controls.fine != code) fault = "no steps to " + std::to_string(code);
+  };
+  auto relock_at_middle = [&](size_t from, const std::string& after) {
+    if (fault.empty() && !run.wait_out_en()) fault = "no relock after " + after;
+    const auto& trace = run.system.trace();
+    for (size_t index = from; index < trace.size() && fault.empty(); ++index) {
+      const Controls& controls = trace[index].state.controls;
+      if (controls.arm && !controls.pump_en && controls.fine != 32)
+        fault = "trial at fine " + std::to_string(controls.fine) + " after " + after;
+    }
+    if (fault.empty() && run.system.state().controls.fine != 32) fault = "relock off fine 32 after " + after;
+    if (fault.empty() && run.system.read_register(reg_fine) != 32) fault = "fine register off 32 after " + after;
+  };
+
+  tracked_to(37);
+  size_t loss = run.system.trace().size();
+  run.system.set_period(1250);
+  run.run_until([](const LogicState& state) { return !state.out_en; }, 1.0);
+  if (fault.empty() && run.system.state().out_en) fault = "no loss after the period step";
+  relock_at_middle(loss, "the loss of lock");
+
+  run.system.run_logic_cycles(8);
+  tracked_to(35);
+  size_t lost = run.system.trace().size();
+  run.system.stop_reference(20e3 + 0.37e3);
+  relock_at_middle(lost, "the lost reference");
+  if (fault.empty()) fault = step_fault(run.system.trace());
+  if (fault.empty()) fault = run.lock_fault();
+  return finish(run, fault, "fine 37 and 35 back to 32 through the search");
+}
+
+// Steps up and down at three frequencies with out_en high in every cycle from lock on.
+Result steps_keep_output(const Params& base) {
+  for (double ghz : {0.8, 1.0, 1.2}) {
+    Run run(base, 1e3 / ghz);
+    run.start_tracking(Start{});
+    std::string where = format("%.1f GHz: ", ghz);
+    if (!run.wait_out_en()) return finish(run, where + "no lock", "");
+    size_t from = run.system.trace().size() - 1;
+    run.system.run_logic_cycles(16);
+    // A later phase finds the hold of the last step running, so its steps are 40 cycles apart from it.
+    long extra = first_step_cycles - step_spacing + 5;
+    for (auto [low, high, steps] : {std::tuple{false, true, 6}, {true, false, 12}, {false, true, 6}}) {
+      run.system.force_drift(low, high);
+      run.system.run_logic_cycles(step_spacing * steps + extra);
+      extra = 0;
+    }
+    run.system.force_drift(false, false);
+    run.system.run_logic_cycles(64);
+    std::string fault = step_fault(run.system.trace(), from);
+    size_t steps = fine_steps(run.system.trace(), from).size();
+    if (fault.empty() && steps != 24) fault = std::to_string(steps) + " steps, expected 24";
+    if (fault.empty() && run.system.state().controls.fine != 32) fault = "fine not back at 32";
+    if (fault.empty() && !out_en_held(run.system.trace(), from)) fault = "out_en fell";
+    if (fault.empty()) fault = run.lock_fault();
+    if (!fault.empty()) return finish(run, where + fault, "");
+  }
+  return {true, "24 steps at 0.8, 1.0 and 1.2 GHz with out_en high throughout"};
+}
+
+// A step inside a run of low window samples neither clears nor advances the loss count: three low
+// samples around a step keep lock, and four declare the loss on the fourth.
+Result steps_keep_loss_count(const Params& base) {
+  Run run(base, 1e3);
+  run.start_tracking(Start{});
+  if (!run.wait_out_en()) return finish(run, "no first lock", "");
+  run.system.run_logic_cycles(16);
+  size_t from = run.system.trace().size();
+  long forced = run.system.logic_cycles();
+  run.system.force_drift(false, true);
+
+  // window low into the logic for count cycles from start + 1, so the sequencer reads it low at
+  // start + 3 to start + count + 2, with a step at start + 4
+  auto window_low = [&](long start, long count) {
+    run.system.run_logic_cycles(start - run.system.logic_cycles());
+    run.system.loop().window_stuck_low = true;
+    run.system.run_logic_cycles(count);
+    run.system.loop().window_stuck_low = false;
+  };
+  window_low(forced + first_step_cycles - 4, 3);
+  long second = forced + first_step_cycles + step_spacing;
+  window_low(second - 4, 4);
+  run.run_until([](const LogicState& state) { return !state.out_en; }, 0.2);
+  long fell = run.system.logic_cycles();
+
+  std::string fault = step_schedule(fine_steps(run.system.trace(), from),
+                                    {forced + first_step_cycles, second}, 1);
+  if (fault.empty() && run.system.state().out_en) fault = "no loss on four low window samples";
+  if (fault.empty() && fell != second + 2)
+    fault = "loss at logic cycle " + std::to_string(fell) + ", expected " + std::to_string(second + 2);
+  if (fault.empty()) fault = step_fault(run.system.trace(), from);
+  return finish(run, fault, "lock kept over 3 low samples and a step, lost on the 4th of 4 with a step");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -534,21 +956,29 @@ int main(int argc, char** argv) {
   }
 
   const std::vector<std::pair<std::string, std::function<Result(const Params&)>>> cases = {
-      {"lock_0g8",        [](const Params& p) { return lock_at(p, 0.8); }},
-      {"lock_1g0",        [](const Params& p) { return lock_at(p, 1.0); }},
-      {"lock_1g2",        [](const Params& p) { return lock_at(p, 1.2); }},
-      {"unreachable",     unreachable},
-      {"window_never",    window_never},
-      {"opposite_trials", opposite_trials},
-      {"reference_loss",  reference_loss},
-      {"override_window", override_window},
-      {"window_move",     window_move},
-      {"band_gap",        band_gap},
-      {"bypass",          bypass},
-      {"lock_loss",       lock_loss},
-      {"stop_sequencing", stop_sequencing},
-      {"ref_lost_latch",  ref_lost_latch},
-      {"margin_band",     margin_band},
+      {"lock_0g8",             [](const Params& p) { return lock_at(p, 0.8); }},
+      {"lock_1g0",             [](const Params& p) { return lock_at(p, 1.0); }},
+      {"lock_1g2",             [](const Params& p) { return lock_at(p, 1.2); }},
+      {"unreachable",          unreachable},
+      {"window_never",         window_never},
+      {"opposite_trials",      opposite_trials},
+      {"reference_loss",       reference_loss},
+      {"override_window",      override_window},
+      {"window_move",          window_move},
+      {"band_gap",             band_gap},
+      {"bypass",               bypass},
+      {"lock_loss",            lock_loss},
+      {"stop_sequencing",      stop_sequencing},
+      {"ref_lost_latch",       ref_lost_latch},
+      {"margin_band",          margin_band},
+      {"tracking_up_down",     tracking_up_down},
+      {"tracking_limits",      tracking_limits},
+      {"drift_alternating",    drift_alternating},
+      {"no_step_before_lock",  no_step_before_lock},
+      {"tracking_disabled",    tracking_disabled},
+      {"fine_restart",         fine_restart},
+      {"steps_keep_output",    steps_keep_output},
+      {"steps_keep_loss_count", steps_keep_loss_count},
   };
 
   int failures = 0;
@@ -560,7 +990,7 @@ int main(int argc, char** argv) {
       result = {false, std::string("error: ") + error.what()};
     }
     if (!result.pass) ++failures;
-    std::printf("case %-16s %s %s\n", name.c_str(), result.pass ? "pass" : "fail", result.reason.c_str());
+    std::printf("case %-21s %s %s\n", name.c_str(), result.pass ? "pass" : "fail", result.reason.c_str());
     std::fflush(stdout);
   }
   std::printf("cases = %zu\n", cases.size());

@@ -7,12 +7,15 @@ module halm_logic (
   input  logic       ref_lost,
   input  logic       late,
   input  logic       window,
+  input  logic       drift_low,
+  input  logic       drift_high,
   input  logic [2:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_we,
   output logic [7:0] reg_rdata,
   output logic [1:0] coarse,
   output logic [3:0] band,
+  output logic [5:0] fine,
   output logic       preset_mid,
   output logic       preset_fast,
   output logic       preset_slow,
@@ -24,8 +27,8 @@ module halm_logic (
 );
 
   logic       register_rst_n, sequencer_rst_n, lost_n;
-  logic       late_sync, window_sync;
-  logic       enable, override, bypass, searching;
+  logic       late_sync, window_sync, drift_low_sync, drift_high_sync;
+  logic       enable, override, bypass, tracking, searching, limit;
   logic [1:0] override_coarse;
   logic [3:0] override_band;
   logic [4:0] lock_count;
@@ -54,13 +57,19 @@ module halm_logic (
   halm_sync window_sync_stage (.clk(clk_logic), .rst_n(sequencer_rst_n), .d(window), .q(window_sync));
 
   // --------------------------------------------------------------------------
-  // registers and sequencer
+  // drift monitor
+  // --------------------------------------------------------------------------
+  halm_sync drift_low_sync_stage  (.clk(clk_logic), .rst_n(sequencer_rst_n), .d(drift_low),  .q(drift_low_sync));
+  halm_sync drift_high_sync_stage (.clk(clk_logic), .rst_n(sequencer_rst_n), .d(drift_high), .q(drift_high_sync));
+
+  // --------------------------------------------------------------------------
+  // registers, sequencer and tracker
   // --------------------------------------------------------------------------
   halm_registers registers (
     .clk(clk_logic), .rst_n(register_rst_n), .lost_n,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .lock, .cal_fail, .searching, .coarse, .band,
-    .enable, .override, .bypass, .override_coarse, .override_band, .lock_count
+    .lock, .cal_fail, .searching, .coarse, .band, .fine, .limit,
+    .enable, .override, .bypass, .tracking, .override_coarse, .override_band, .lock_count
   );
 
   halm_sequencer sequencer (
@@ -69,6 +78,12 @@ module halm_logic (
     .enable, .override, .bypass, .override_coarse, .override_band, .lock_count,
     .coarse, .band, .preset_mid, .preset_fast, .preset_slow,
     .pump_en, .arm, .out_en, .lock, .cal_fail, .searching
+  );
+
+  halm_tracker tracker (
+    .clk(clk_logic), .rst_n(sequencer_rst_n), .code_rst_n(register_rst_n),
+    .drift_low(drift_low_sync), .drift_high(drift_high_sync),
+    .lock, .pump_en, .tracking, .fine, .limit
   );
 
 endmodule

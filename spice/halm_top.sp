@@ -4,7 +4,7 @@
 .subckt halm_top ref_pad clk_out rst_n en coarse0 coarse1 band0 band1 band2 band3
 + fine0 fine1 fine2 fine3 fine4 fine5
 + preset_mid preset_fast preset_slow pump_en arm out_en
-+ clk_logic late window ref_lost vdd vss
++ clk_logic late window ref_lost drift_low drift_high vdd vss
 
 * ----------------------------------------------------------------------------
 * reference path
@@ -25,6 +25,7 @@ xdetector ref_pd fb_pd pd_reset_n vbn vbp band0 band1 band2 band3 up upb dn dnb 
 xpump     up upb dn dnb vctrl vcp_n vcp_p pump_en preset_mid preset_fast preset_slow
 +         vmid vlow vhigh vdd vss charge_pump
 xloopcap  vctrl band0 band1 band2 band3 vss loop_capacitor
+xmonitor  vctrl vqlow vqhigh drift_low drift_high vdd vss drift_monitor
 
 * ----------------------------------------------------------------------------
 * output path
@@ -83,6 +84,8 @@ Cw_clk_logic   clk_logic   vss {1.0f*cap_scale*wire_scale}
 Cw_late        late        vss {1.0f*cap_scale*wire_scale}
 Cw_window      window      vss {1.0f*cap_scale*wire_scale}
 Cw_ref_lost    ref_lost    vss {1.0f*cap_scale*wire_scale}
+Cw_drift_low   drift_low   vss {1.0f*cap_scale*wire_scale}
+Cw_drift_high  drift_high  vss {1.0f*cap_scale*wire_scale}
 
 * local nets between blocks
 Cw_pd_reset_n  pd_reset_n  vss {0.15f*cap_scale*wire_scale}

@@ -10,9 +10,9 @@ Halm reference-loss bench with the control logic through d_cosim
 * analog top level
 * ----------------------------------------------------------------------------
 xtop ref_pad clk_out rst_n en coarse0 coarse1 band0 band1 band2 band3
-+    0 0 0 0 0 vdd
++    fine0 fine1 fine2 fine3 fine4 fine5
 +    preset_mid preset_fast preset_slow pump_en arm out_en
-+    clk_logic late window ref_lost vdd 0 halm_top
++    clk_logic late window ref_lost drift_low drift_high vdd 0 halm_top
 
 * supply and reference; the control section alters vsource to make each case
 * The supply ramps over 0.3 ns. A step with every node at 0 V drove clk_out to
@@ -30,15 +30,15 @@ csampler clk_out 0 {sampler}
 * control logic
 * ----------------------------------------------------------------------------
 * gate_logic.vvp is compiled by gate.py from halm_logic and its bench-side wrapper
-ainputs [clk_logic rst_n ref_lost late window]
-+       [dclk_logic drst_n dref_lost dlate dwindow] sense
-alogic  [dclk_logic drst_n dref_lost dlate dwindow]
-+       [dcoarse1 dcoarse0 dband3 dband2 dband1 dband0 dpreset_mid dpreset_fast dpreset_slow
-+        dpump_en darm dout_en dlock dcal_fail] control
-aoutputs [dcoarse1 dcoarse0 dband3 dband2 dband1 dband0 dpreset_mid dpreset_fast dpreset_slow
-+         dpump_en darm dout_en dlock dcal_fail]
-+        [coarse1 coarse0 band3 band2 band1 band0 preset_mid preset_fast preset_slow
-+         pump_en arm out_en lock cal_fail] drive
+ainputs [clk_logic rst_n ref_lost late window drift_low drift_high]
++       [dclk_logic drst_n dref_lost dlate dwindow ddrift_low ddrift_high] sense
+alogic  [dclk_logic drst_n dref_lost dlate dwindow ddrift_low ddrift_high]
++       [dcoarse1 dcoarse0 dband3 dband2 dband1 dband0 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0
++        dpreset_mid dpreset_fast dpreset_slow dpump_en darm dout_en dlock dcal_fail] control
+aoutputs [dcoarse1 dcoarse0 dband3 dband2 dband1 dband0 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0
++         dpreset_mid dpreset_fast dpreset_slow dpump_en darm dout_en dlock dcal_fail]
++        [coarse1 coarse0 band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0
++         preset_mid preset_fast preset_slow pump_en arm out_en lock cal_fail] drive
 
 * XSPICE bridges default to 1 ns, so every delay is given
 .model sense   adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p

@@ -9,27 +9,28 @@ module gate_logic #(
   parameter int BAND       = 8,
   parameter int LOCK_COUNT = 4
 ) (
-  input  logic [4:0]  from_analog,
-  output logic [13:0] to_analog
+  input  logic [6:0]  from_analog,
+  output logic [19:0] to_analog
 );
 
-  logic       clk_logic, rst_n, ref_lost, late, window;
+  logic       clk_logic, rst_n, ref_lost, late, window, drift_low, drift_high;
   logic [2:0] reg_addr;
   logic [7:0] reg_wdata, reg_rdata;
   logic       reg_we;
   logic [1:0] coarse;
   logic [3:0] band;
+  logic [5:0] fine;
   logic       preset_mid, preset_fast, preset_slow;
   logic       pump_en, arm, out_en, lock, cal_fail;
   logic [3:0] rises;
   logic       first_entry = 1'b1;
 
-  assign {clk_logic, rst_n, ref_lost, late, window} = from_analog;
+  assign {clk_logic, rst_n, ref_lost, late, window, drift_low, drift_high} = from_analog;
 
   halm_logic logic_core (
-    .clk_logic, .rst_n, .ref_lost, .late, .window,
+    .clk_logic, .rst_n, .ref_lost, .late, .window, .drift_low, .drift_high,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .coarse, .band, .preset_mid, .preset_fast, .preset_slow,
+    .coarse, .band, .fine, .preset_mid, .preset_fast, .preset_slow,
     .pump_en, .arm, .out_en, .lock, .cal_fail
   );
 
@@ -37,7 +38,7 @@ module gate_logic #(
   // until the first pump_en. Every later entry presets vmid as the chip does.
   always @(posedge pump_en) first_entry <= 0;
 
-  assign to_analog = {coarse, band, preset_mid & !first_entry, preset_fast, preset_slow,
+  assign to_analog = {coarse, band, fine, preset_mid & !first_entry, preset_fast, preset_slow,
                       pump_en, arm, out_en, lock, cal_fail};
 
   // ----------------------------------------------------------------------------
@@ -60,7 +61,7 @@ module gate_logic #(
       case (rises)
         4'd2:    begin reg_addr <= 3'd1; reg_wdata <= 8'((COARSE & 3) << 4 | (BAND & 15)); end
         4'd3:    begin reg_addr <= 3'd2; reg_wdata <= 8'(LOCK_COUNT); end
-        4'd4:    begin reg_addr <= 3'd0; reg_wdata <= 8'b0000_0101; end
+        4'd4:    begin reg_addr <= 3'd0; reg_wdata <= 8'b0000_1101; end
         default: begin reg_addr <= 3'd4; reg_wdata <= 0; end
       endcase
     end
@@ -76,5 +77,9 @@ module gate_logic #(
   always @(pump_en or arm or out_en or preset_mid or lock or cal_fail or ref_lost)
     $display("gate_logic: %0t ps arm %b pump_en %b preset_mid %b out_en %b lock %b ref_lost %b",
              $time, arm, pump_en, preset_mid & !first_entry, out_en, lock, ref_lost);
+
+  always @(fine or drift_low or drift_high)
+    $display("gate_logic: %0t ps fine %0d drift_low %b drift_high %b track_limit %b",
+             $time, fine, drift_low, drift_high, logic_core.registers.track_limit);
 
 endmodule

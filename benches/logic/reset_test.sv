@@ -9,30 +9,34 @@ module reset_test;
   localparam int  SEED        = 20261220;
 
   // control register values
-  localparam logic [7:0] CONTROL_OFF      = 8'b0000_0000;
-  localparam logic [7:0] CONTROL_SEARCH   = 8'b0000_0001;
-  localparam logic [7:0] CONTROL_OVERRIDE = 8'b0000_0011;
-  localparam logic [7:0] CONTROL_BYPASS   = 8'b0000_0101;
+  localparam logic [7:0] CONTROL_OFF       = 8'b0000_0000;
+  localparam logic [7:0] CONTROL_SEARCH    = 8'b0000_1001;
+  localparam logic [7:0] CONTROL_UNTRACKED = 8'b0000_0001;
+  localparam logic [7:0] CONTROL_OVERRIDE  = 8'b0000_1011;
+  localparam logic [7:0] CONTROL_BYPASS    = 8'b0000_1101;
 
-  logic       clk_logic = 1'b0;
-  logic       rst_n     = 1'b1;
-  logic       ref_lost  = 1'b0;
-  logic       late      = 1'b0;
-  logic       window    = 1'b0;
-  logic [2:0] reg_addr  = 3'd0;
-  logic [7:0] reg_wdata = 8'd0;
-  logic       reg_we    = 1'b0;
+  logic       clk_logic  = 1'b0;
+  logic       rst_n      = 1'b1;
+  logic       ref_lost   = 1'b0;
+  logic       late       = 1'b0;
+  logic       window     = 1'b0;
+  logic       drift_low  = 1'b0;
+  logic       drift_high = 1'b0;
+  logic [2:0] reg_addr   = 3'd0;
+  logic [7:0] reg_wdata  = 8'd0;
+  logic       reg_we     = 1'b0;
 
   logic [7:0] reg_rdata;
   logic [1:0] coarse;
   logic [3:0] band;
+  logic [5:0] fine;
   logic       preset_mid, preset_fast, preset_slow;
   logic       pump_en, arm, out_en, lock, cal_fail;
 
   halm_logic dut (
-    .clk_logic, .rst_n, .ref_lost, .late, .window,
+    .clk_logic, .rst_n, .ref_lost, .late, .window, .drift_low, .drift_high,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .coarse, .band, .preset_mid, .preset_fast, .preset_slow,
+    .coarse, .band, .fine, .preset_mid, .preset_fast, .preset_slow,
     .pump_en, .arm, .out_en, .lock, .cal_fail
   );
 
@@ -57,9 +61,9 @@ module reset_test;
   logic checking        = 1'b0;
 
   function automatic int count_unknown();
-    logic [21:0] outputs;
+    logic [27:0] outputs;
     int          count = 0;
-    outputs = {reg_rdata, coarse, band, preset_mid, preset_fast, preset_slow,
+    outputs = {reg_rdata, coarse, band, fine, preset_mid, preset_fast, preset_slow,
                pump_en, arm, out_en, lock, cal_fail};
     foreach (outputs[i])
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
@@ -77,13 +81,13 @@ module reset_test;
     unknown_outputs += count_unknown();
     foreach (cleared[i])
       if (cleared[i] !== 1'b0) unknown_outputs++;
-    if (full && (coarse !== 2'd3 || band !== 4'd8)) unknown_outputs++;
+    if (full && (coarse !== 2'd3 || band !== 4'd8 || fine !== 6'd32)) unknown_outputs++;
   endtask
 
   // Reset values of the register block, read after rst_n has been released
   task automatic check_registers();
-    logic [7:0] expected [5] = '{8'h00, 8'h00, 8'h10, 8'h00, 8'h38};
-    for (int address = 0; address < 5; address++) begin
+    logic [7:0] expected [6] = '{8'h08, 8'h00, 8'h10, 8'h00, 8'h38, 8'h20};
+    for (int address = 0; address < 6; address++) begin
       @(negedge clk_logic);
       reg_addr = 3'(address);
       #0.1 if (reg_rdata !== expected[address]) unknown_outputs++;
@@ -97,6 +101,8 @@ module reset_test;
   // window check passes now and then and the closed loop is reached.
   int   seed        = SEED;
   int   window_pct  = 50;
+  int   low_pct     = 50;
+  int   high_pct    = 50;
   logic cooperative = 1'b0;
 
   function automatic logic draw(input int percent);
@@ -110,6 +116,8 @@ module reset_test;
     else if (cooperative && preset_fast) late <= draw(10);
     else                                 late <= draw(50);
     window <= draw(window_pct);
+    drift_low  <= draw(low_pct);
+    drift_high <= draw(high_pct);
   end
 
   // --------------------------------------------------------------------------
@@ -154,6 +162,13 @@ module reset_test;
   logic [15:0] states_seen = 16'd0;
   int          locks = 0, failures = 0, stops_locked = 0, stops_acquiring = 0;
   logic [3:0]  state_before = 4'd0;
+  int          fine_lowest = 32, fine_highest = 32, limits = 0;
+
+  always @(posedge clk_logic) begin
+    if (fine < fine_lowest)  fine_lowest  <= fine;
+    if (fine > fine_highest) fine_highest <= fine;
+    if (dut.limit)           limits++;
+  end
 
   always @(posedge lock)     locks++;
   always @(posedge cal_fail) failures++;
@@ -196,6 +211,23 @@ module reset_test;
     window_pct = 95;
     wait_for_lock(3000);
     run_cycles(10);
+
+    // tracking to both ends of the fine code, then an untracked lock
+    window_pct = 100;
+    low_pct    = 0;
+    high_pct   = 100;
+    run_cycles(1400);
+    write_register(3'd3, 8'h10);
+    low_pct    = 100;
+    high_pct   = 0;
+    run_cycles(2700);
+    low_pct    = 50;
+    high_pct   = 50;
+    write_register(3'd3, 8'h10);
+    set_control(CONTROL_UNTRACKED);
+    window_pct = 95;
+    run_cycles(200);
+    set_control(CONTROL_SEARCH);
 
     // random detector, failed checks
     cooperative = 1'b0;
@@ -275,7 +307,8 @@ module reset_test;
 
     if ($test$plusargs("verbose"))
       $display("states_seen = %b locks = %0d cal_fails = %0d stops_locked = %0d stops_acquiring = %0d",
-               states_seen, locks, failures, stops_locked, stops_acquiring);
+               states_seen, locks, failures, stops_locked, stops_acquiring,
+               " fine %0d to %0d, %0d refused steps", fine_lowest, fine_highest, limits);
     $display("unknown_outputs = %0d", unknown_outputs);
     done = 1'b1;
     $finish(0);

@@ -10,31 +10,32 @@ module loop_logic #(
   parameter int LOCK_COUNT  = 4,
   parameter int PRESET_HOLD = 0
 ) (
-  input  logic [4:0]  from_analog,
-  output logic [13:0] to_analog
+  input  logic [6:0]  from_analog,
+  output logic [19:0] to_analog
 );
 
-  logic       clk_logic, rst_n, ref_lost, late, window;
+  logic       clk_logic, rst_n, ref_lost, late, window, drift_low, drift_high;
   logic [2:0] reg_addr;
   logic [7:0] reg_wdata, reg_rdata;
   logic       reg_we;
   logic [1:0] coarse;
   logic [3:0] band;
+  logic [5:0] fine;
   logic       preset_mid, preset_fast, preset_slow;
   logic       pump_en, arm, out_en, lock, cal_fail;
   logic [3:0] rises;
 
-  assign {clk_logic, rst_n, ref_lost, late, window} = from_analog;
+  assign {clk_logic, rst_n, ref_lost, late, window, drift_low, drift_high} = from_analog;
 
   halm_logic logic_core (
-    .clk_logic, .rst_n, .ref_lost, .late, .window,
+    .clk_logic, .rst_n, .ref_lost, .late, .window, .drift_low, .drift_high,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .coarse, .band, .preset_mid, .preset_fast, .preset_slow,
+    .coarse, .band, .fine, .preset_mid, .preset_fast, .preset_slow,
     .pump_en, .arm, .out_en, .lock, .cal_fail
   );
 
   // With PRESET_HOLD set the bench presets vctrl by .ic and the logic's vmid preset is kept off
-  assign to_analog = {coarse, band, preset_mid & (PRESET_HOLD == 0), preset_fast, preset_slow,
+  assign to_analog = {coarse, band, fine, preset_mid & (PRESET_HOLD == 0), preset_fast, preset_slow,
                       pump_en, arm, out_en, lock, cal_fail};
 
   // ----------------------------------------------------------------------------
@@ -55,9 +56,9 @@ module loop_logic #(
       reg_we <= rises >= 4'd2 && rises <= 4'd5;
       case (rises)
         4'd2:    begin reg_addr <= 3'd1; reg_wdata <= 8'((COARSE & 3) << 4 | (BAND & 15)); end
-        4'd3:    begin reg_addr <= 3'd0; reg_wdata <= 8'b0000_0110; end
+        4'd3:    begin reg_addr <= 3'd0; reg_wdata <= 8'b0000_1110; end
         4'd4:    begin reg_addr <= 3'd2; reg_wdata <= 8'(LOCK_COUNT); end
-        4'd5:    begin reg_addr <= 3'd0; reg_wdata <= 8'b0000_0111; end
+        4'd5:    begin reg_addr <= 3'd0; reg_wdata <= 8'b0000_1111; end
         default: begin reg_addr <= 3'd4; reg_wdata <= 0; end
       endcase
     end
@@ -74,5 +75,9 @@ module loop_logic #(
   always @(pump_en or arm or out_en or preset_mid or lock or cal_fail or ref_lost)
     $display("loop_logic: %0t ps arm %b pump_en %b preset_mid %b out_en %b lock %b cal_fail %b ref_lost %b chosen 0x%02h",
              $time, arm, pump_en, preset_mid, out_en, lock, cal_fail, ref_lost, reg_rdata);
+
+  always @(fine or drift_low or drift_high)
+    $display("loop_logic: %0t ps fine %0d drift_low %b drift_high %b track_limit %b",
+             $time, fine, drift_low, drift_high, logic_core.registers.track_limit);
 
 endmodule
