@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIG  := signoff/halm.toml
 BLOCKS  := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: all deps test logic-params loop loop-behavioural loop-swap blocks ref-lost-gap signoff plots wire-loads datasheet clean
+.PHONY: all deps test logic-params loop loop-behavioural loop-swap blocks ref-lost-gap drift-monitor-seeds signoff plots wire-loads datasheet clean
 
 all: test
 
@@ -62,6 +62,10 @@ ref-lost-gap:
 	  grep -E '^(rest [01] [a-z_]+|sweep_failures) = ' build/ngrun/ref_lost_gap_tb-$$corner-w1/run.log | sed "s/^/$$corner /"; \
 	done
 
+# drift monitor offsets over the ten mismatch seeds at ss, outside CI
+drift-monitor-seeds: deps
+	$(PYTHON) benches/blocks/drift_monitor_seeds.py --corner ss
+
 # every configuration, as CI runs it
 signoff:
 	signoff run $(CONFIG)
@@ -91,4 +95,4 @@ clean:
 
 # fragments of the logic, the model, the benches and the flow
 -include rtl/rtl.mk model/model.mk benches/tuning/tuning.mk benches/noise/noise.mk
--include flow/flow.mk benches/crossings/crossings.mk benches/gate/gate.mk
+-include flow/flow.mk benches/crossings/crossings.mk benches/gate/gate.mk benches/drift/drift.mk
