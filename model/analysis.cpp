@@ -28,6 +28,7 @@ void write_start_registers(System& system, const Start& start) {
     control |= control_override;
   }
   if (start.bypass) control |= control_bypass;
+  if (start.tracking) control |= control_tracking;
   system.write_register(reg_control, control);
 }
 

@@ -19,6 +19,7 @@ struct Start {
   double line_v        = 0;
   bool   override_code = false;
   bool   bypass        = false;
+  bool   tracking      = false;
   Code   code          = {0, 0};
   int    lock_count    = -1;  // register left at reset when negative
 };

@@ -57,4 +57,8 @@ bool is_false_lock(const Params& params, double delay_ps, double period_ps, doub
          vctrl_v >= params.vhigh() - margin;
 }
 
+double band_margin_pct(double vctrl_v, double vlow_v, double vhigh_v) {
+  return 100 * std::min(vctrl_v - vlow_v, vhigh_v - vctrl_v) / (vhigh_v - vlow_v);
+}
+
 }  // namespace halm

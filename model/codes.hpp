@@ -30,6 +30,9 @@ double loop_gain(const Params& params, Code code, double vctrl_v);
 // a declared lock away from the period or with the control voltage at a compliance limit
 bool is_false_lock(const Params& params, double delay_ps, double period_ps, double vctrl_v);
 
+// distance of the control voltage from the nearer of vlow and vhigh, percent of vhigh - vlow
+double band_margin_pct(double vctrl_v, double vlow_v, double vhigh_v);
+
 // smallest and largest of the values added
 struct Extremes {
   bool   any  = false;

@@ -1,16 +1,18 @@
 // ----------------------------------------------------------------------------
-// halm_model.cpp  Start grid, bandwidth and step of the loop model
+// halm_model.cpp  Start grid, bandwidth, step, loss and drift runs
 // ----------------------------------------------------------------------------
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <string>
 #include <vector>
 
 #include "analysis.hpp"
+#include "drift.hpp"
 #include "loop.hpp"
 #include "loss.hpp"
 #include "params.hpp"
@@ -27,7 +29,8 @@ int usage() {
   std::cerr << "usage: halm_model grid PARAMS\n"
                "       halm_model bandwidth PARAMS\n"
                "       halm_model step PARAMS --coarse C --band B --ref-ghz F --vctrl V --comparisons N\n"
-               "       halm_model loss PARAMS --ref-ghz F --timeout-high-ns H --timeout-low-ns L\n";
+               "       halm_model loss PARAMS --ref-ghz F --timeout-high-ns H --timeout-low-ns L\n"
+               "       halm_model drift PARAMS [--trace FILE]\n";
   return 2;
 }
 
@@ -234,6 +237,106 @@ int run_loss_cases(const Params& params, const std::map<std::string, std::string
   return 0;
 }
 
+// ----------------------------------------------------------------------------
+// drift
+// ----------------------------------------------------------------------------
+constexpr size_t drift_conditions = 4;  // the supply and temperature extremes
+
+void write_trace(const std::string& path, const DriftRun& run, const std::vector<DriftSample>& trace) {
+  std::ofstream file(path);
+  if (!file) throw ParamError(path + ": cannot write the drift trace");
+  file << "# drift run " << run.name() << " of halm_model, written by halm_model drift --trace\n"
+       << "time_us vctrl_v vlow_v vqlow_v vqhigh_v vhigh_v weight fine out_en\n";
+  char line[160];
+  for (const DriftSample& sample : trace) {
+    std::snprintf(line, sizeof line, "%.5f %.6f %.6f %.6f %.6f %.6f %.5f %d %d\n", sample.time_us, sample.vctrl_v,
+                  sample.vlow_v, sample.vqlow_v, sample.vqhigh_v, sample.vhigh_v, sample.weight, sample.fine,
+                  sample.out_en ? 1 : 0);
+    file << line;
+  }
+  if (!file) throw ParamError(path + ": writing the drift trace failed");
+}
+
+// The worst run is the first that restarted, or else the one nearest vlow or vhigh.
+int run_drift_mode(const Params& params, const std::map<std::string, std::string>& options) {
+  for (const auto& [name, text] : options)
+    if (name != "--trace") throw ParamError("drift: unknown option " + name);
+  std::vector<std::string> names = params.condition_names();
+  if (names.size() != drift_conditions)
+    throw ParamError("drift: the parameters hold " + std::to_string(names.size()) + " conditions, not the " +
+                     std::to_string(drift_conditions) + " supply and temperature extremes");
+  for (const std::string& name : names)
+    std::printf("drift condition %s vdd_v %.4f temp_c %.0f\n", name.c_str(),
+                params.condition(name).level[level_vdd], params.condition_temp_c(name));
+
+  double cpu_start = cpu_seconds();
+  std::vector<DriftRun> runs = drift_runs(params, reference_ghz);
+  long restarts = 0, stopped = 0, unlocked = 0;
+  Extremes margin;
+  long most_steps = -1;
+  std::string most_steps_run;
+  double worst_margin = 0;
+  bool worst_restarted = false;
+  const DriftRun* worst = nullptr;
+  for (const DriftRun& run : runs) {
+    DriftResult result = run_drift(params, run);
+    if (!result.error.empty()) {
+      ++stopped;
+      std::printf("drift run %s stopped: %s\n", run.name().c_str(), result.error.c_str());
+      continue;
+    }
+    if (!result.locked) {
+      ++unlocked;
+      std::printf("drift run %s ref_ghz %.1f no lock at %s within %.1f us\n", run.name().c_str(), run.ref_ghz,
+                  run.from.c_str(), drift_lock_limit_us);
+      continue;
+    }
+    if (result.restarted) ++restarts;
+    margin.add(result.margin_pct);
+    if (result.fine_steps > most_steps) {
+      most_steps     = result.fine_steps;
+      most_steps_run = run.name();
+    }
+    bool worse = !worst || (result.restarted && !worst_restarted) ||
+                 (result.restarted == worst_restarted && result.margin_pct < worst_margin);
+    if (worse) {
+      worst           = &run;
+      worst_margin    = result.margin_pct;
+      worst_restarted = result.restarted;
+    }
+    std::printf("drift run %s ref_ghz %.1f lock_us %.3f code %d,%d outcome %s margin_pct %.2f at_us %.3f "
+                "fine_steps %ld fine %d to %d end %d track_limit %s%s%s\n",
+                run.name().c_str(), run.ref_ghz, result.lock_us, result.code.coarse, result.code.band,
+                result.restarted ? "restarted" : "held", result.margin_pct, result.margin_us, result.fine_steps,
+                result.fine_low, result.fine_high, result.fine_end, result.track_limit ? "yes" : "no",
+                result.restarted ? " note " : "", result.restart.c_str());
+  }
+
+  // A run that stopped or never locked leaves both figures unknown.
+  std::printf("drift_runs = %zu\n", runs.size());
+  if (stopped || unlocked || !margin.any) {
+    std::printf("drift_restarts unmeasured: %ld runs stopped and %ld did not lock\n", stopped, unlocked);
+    std::printf("drift_margin_pct unmeasured: %ld runs stopped and %ld did not lock\n", stopped, unlocked);
+  } else {
+    std::printf("drift_restarts = %ld\n", restarts);
+    std::printf("drift_margin_pct = %.2f\n", margin.low);
+    std::printf("drift_fine_steps_max = %ld\n", most_steps);
+    std::printf("drift fine steps: most %ld in run %s\n", most_steps, most_steps_run.c_str());
+    std::printf("drift worst run: %s, %s, margin %.2f%%\n", worst->name().c_str(),
+                worst_restarted ? "restarted" : "held", worst_margin);
+    auto trace = options.find("--trace");
+    if (trace != options.end()) {
+      std::vector<DriftSample> samples;
+      run_drift(params, *worst, &samples);
+      write_trace(trace->second, *worst, samples);
+      std::printf("drift trace: run %s, %zu samples in %s\n", worst->name().c_str(), samples.size(),
+                  trace->second.c_str());
+    }
+  }
+  std::printf("drift_cpu_s = %.2f\n", cpu_seconds() - cpu_start);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -251,6 +354,7 @@ int main(int argc, char** argv) {
     if (command == "bandwidth" && options.empty()) return run_bandwidth(params);
     if (command == "step") return run_step(params, options);
     if (command == "loss") return run_loss_cases(params, options);
+    if (command == "drift") return run_drift_mode(params, options);
   } catch (const ParamError& error) {
     std::cerr << "halm_model: " << error.what() << "\n";
     return 2;

@@ -19,19 +19,15 @@ Pulses detector_pulses(double error_ps, double overlap_ps, double limit_ps) {
 Loop::Loop(const Params& params)
     : grid_(&params.grid()),
       leak_(&params.curve_points("leak_na", any_code, any_code)),
-      vdd_(params.vdd()),
-      vlow_(params.vlow()),
-      vmid_(params.vmid()),
-      vhigh_(params.vhigh()),
       tau_b_ps_(params.value("tau_b_ps")),
+      fine_tau_ps_(params.value("fine_tau_ns") * 1e3),
       late_offset_ps_(params.value("late_offset_ps")),
-      tap0_dropped_(std::lround(params.value("tap0_dropped"))) {
+      tap0_dropped_(std::lround(params.value("tap0_dropped"))),
+      own_(params.own_condition()),
+      blend_(own_) {
   for (int coarse = 0; coarse < coarse_steps; ++coarse) {
-    pump_up_[coarse]   = &params.curve_points("iup_ua", coarse, any_code);
-    pump_down_[coarse] = &params.curve_points("idn_ua", coarse, any_code);
     for (int band = 0; band < bands; ++band)
-      codes_[coarse][band] = CodeCurves{&params.curve_points("delay_ps", coarse, band),
-                                        &params.curve_points("pulse_limit_ps", coarse, band),
+      codes_[coarse][band] = CodeCurves{&params.curve_points("pulse_limit_ps", coarse, band),
                                         &params.curve_points("window_ps", coarse, band),
                                         params.value("overlap_ps", coarse, band),
                                         &params.start_points("line_start_pct", coarse, band),
@@ -43,6 +39,20 @@ Loop::Loop(const Params& params)
 void Loop::start(double vctrl_v, double line_v) {
   vctrl_ = vctrl_v;
   line_  = line_v;
+}
+
+// The starver current, and so the line's speed, follows the fine code in equal steps.
+double Loop::line_delay_ps(const Controls& controls) const {
+  double speed = 1 + blend_.fine_step_pct(controls.coarse) / 100 * (fine_seen_ - fine_middle);
+  return blend_.delay_ps(controls.coarse, controls.band, line_) / speed;
+}
+
+// Each comparator holds its flag until vctrl passes back through its own release level.
+void Loop::monitor() {
+  if (vctrl_ < blend_.level(level_low_on)) drift_low_ = true;
+  else if (vctrl_ > blend_.level(level_low_off)) drift_low_ = false;
+  if (vctrl_ > blend_.level(level_high_on)) drift_high_ = true;
+  else if (vctrl_ < blend_.level(level_high_off)) drift_high_ = false;
 }
 
 void Loop::clear() {
@@ -96,8 +106,8 @@ Comparison Loop::edge(double time_ps, const Controls& controls, bool ref_lost) {
 
     if (controls.pump_en) {
       Pulses pulses = detector_pulses(error, code.overlap, at(code.limit, result.line_v));
-      charge_ac = at(pump_up_[controls.coarse], vctrl_) * pulses.up_ps -
-                  at(pump_down_[controls.coarse], vctrl_) * pulses.down_ps;
+      charge_ac = blend_.pump_up_ua(controls.coarse, vctrl_) * pulses.up_ps -
+                  blend_.pump_down_ua(controls.coarse, vctrl_) * pulses.down_ps;
     }
   }
 
@@ -106,17 +116,19 @@ Comparison Loop::edge(double time_ps, const Controls& controls, bool ref_lost) {
   // cycles or more (6.7 ns at 1.2 GHz) before a vote or the pump uses it, so little is lost.
   double capacitance_ff = capacitance_ff_[band];
   if (controls.preset_mid)
-    vctrl_ = vmid_;
+    vctrl_ = blend_.level(level_vmid);
   else if (controls.preset_fast)
-    vctrl_ = vhigh_;
+    vctrl_ = blend_.level(level_vhigh);
   else if (controls.preset_slow)
-    vctrl_ = vlow_;
+    vctrl_ = blend_.level(level_vlow);
   else
     vctrl_ += charge_ac * 1e-3 / capacitance_ff + at(leak_, vctrl_) * interval * 1e-6 / capacitance_ff;
-  vctrl_ = std::clamp(vctrl_, 0.0, vdd_);
+  vctrl_ = std::clamp(vctrl_, 0.0, blend_.level(level_vdd));
+  monitor();
 
-  // bias lag
+  // bias lag and fine ramp
   line_ += (vctrl_ - line_) * (1 - std::exp(-interval / tau_b_ps_));
+  fine_seen_ += (controls.fine - fine_seen_) * (1 - std::exp(-interval / fine_tau_ps_));
 
   // canceller and line
   // Every armed edge enters the line. The first tap0_dropped tap-0 edges after arm do not reach the
@@ -125,7 +137,7 @@ Comparison Loop::edge(double time_ps, const Controls& controls, bool ref_lost) {
   if (!open) {
     clear();
   } else {
-    double delay = at(code.delay, line_) * (1 + start(code.start) / 100);
+    double delay = line_delay_ps(controls) * (1 + start(code.start) / 100);
     if (running_ == 0) same_edge_ = tap0_dropped_ == 0;
     pending_ = same_edge_ || swallowed || running_ + 1 >= tap0_dropped_;
     tap0_ps_   = tap0_ps;

@@ -5,6 +5,7 @@
 
 #include <random>
 
+#include "condition.hpp"
 #include "params.hpp"
 
 namespace halm {
@@ -12,6 +13,7 @@ namespace halm {
 struct Controls {
   int  coarse      = 0;
   int  band        = 0;
+  int  fine        = 32;
   bool preset_mid  = false;
   bool preset_fast = false;
   bool preset_slow = false;
@@ -34,10 +36,13 @@ struct Comparison {
   double line_v   = 0;  // control voltage the line saw then
 };
 
-// The loop reads its parameters once, so a changed copy must be made before the loop is built.
+// The loop reads its parameters once, so a changed copy must be made before the loop is built. It starts
+// at the corner's own condition; a blend set later must refer to conditions that outlive it.
 class Loop {
  public:
   explicit Loop(const Params& params);
+  Loop(const Loop&) = delete;
+  Loop& operator=(const Loop&) = delete;
 
   void start(double vctrl_v, double line_v);
   Comparison edge(double time_ps, const Controls& controls, bool ref_lost);
@@ -54,6 +59,18 @@ class Loop {
   bool window() const   { return window_; }
   double last_error_ps() const { return last_error_; }
 
+  // supply and temperature condition
+  void set_blend(const Blend& blend) { blend_ = blend; }
+  const Blend& blend() const { return blend_; }
+
+  // line delay of a code at the control voltage the line sees, with the fine code as the line sees it
+  double line_delay_ps(const Controls& controls) const;
+  double fine_seen() const { return fine_seen_; }
+
+  // drift monitor after the last edge
+  bool drift_low() const  { return drift_low_; }
+  bool drift_high() const { return drift_high_; }
+
   // sampler faults for the logic bench
   bool   window_stuck_low = false;
   double late_spread_ps   = 0;  // late reads at random within this distance of its threshold
@@ -62,8 +79,9 @@ class Loop {
  private:
   double at(const std::vector<double>* points, double volts) const { return interpolate(*grid_, *points, volts); }
 
+  void monitor();
+
   struct CodeCurves {
-    const std::vector<double>* delay;
     const std::vector<double>* limit;
     const std::vector<double>* window;
     double overlap;
@@ -73,15 +91,18 @@ class Loop {
 
   const std::vector<double>* grid_;
   CodeCurves codes_[coarse_steps][bands];
-  const std::vector<double>* pump_up_[coarse_steps];
-  const std::vector<double>* pump_down_[coarse_steps];
   const std::vector<double>* leak_;
   double capacitance_ff_[bands];
-  double vdd_, vlow_, vmid_, vhigh_, tau_b_ps_, late_offset_ps_;
+  double tau_b_ps_, fine_tau_ps_, late_offset_ps_;
   long   tap0_dropped_;
+  Condition own_;
+  Blend     blend_;
 
   double vctrl_      = 0;
   double line_       = 0;
+  double fine_seen_  = fine_middle;
+  bool   drift_low_  = false;
+  bool   drift_high_ = false;
   double last_time_  = 0;
   bool   have_time_  = false;
   bool   pending_    = false;  // a detector input is set and waits for its pair

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// model_test.cpp  Unit tests of the reader, pulses and loop
+// model_test.cpp  Unit tests of the reader, pulses, loop and conditions
 // ----------------------------------------------------------------------------
 #include <cmath>
 #include <cstdio>
@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "codes.hpp"
+#include "condition.hpp"
 #include "loop.hpp"
 #include "output.hpp"
 #include "params.hpp"
@@ -58,6 +59,9 @@ std::string good_file(double tau_b_ps = 1e-3, double limit_ps = 1e6, double leak
        << "value c_loop_ff * * 500\n"
        << "value tau_b_ps * * " << tau_b_ps << "\n"
        << "value timeout_ns * * 5\nvalue late_offset_ps * * 0.5\nvalue overlap_ps * * 0\nvalue tap0_dropped * * 1\n"
+       << "value vqlow * * 0.3\nvalue vqhigh * * 0.4\nvalue fine_step_pct * * 0.35\nvalue fine_tau_ns * * 200\n"
+       << "value drift_low_on_v * * 0.2975\nvalue drift_low_off_v * * 0.3025\n"
+       << "value drift_high_on_v * * 0.4025\nvalue drift_high_off_v * * 0.3975\n"
        << "grid 0 0.35 0.7\n"
        << "curve delay_ps * * 1200 850 500\n"
        << "curve delay_ps 2 5 1300 950 600\n"
@@ -356,6 +360,261 @@ void test_codes() {
 }
 
 // ----------------------------------------------------------------------------
+// fine code, drift monitor and conditions
+// ----------------------------------------------------------------------------
+// Two extremes after the good file. The cold one runs 10% fast on a grid of its own, with every level
+// 20 mV up and twice the fine step; the hot one has no line curve of coarse 2.
+std::string condition_text(const std::string& name, double vdd, double temp, double shift, double step,
+                           const std::string& grid, const std::string& curves) {
+  std::ostringstream text;
+  auto level = [&](const char* what, double volts) { text << "value " << what << " * * " << volts + shift << "\n"; };
+  text << "condition " << name << " " << vdd << " " << temp << "\n" << grid << "\n";
+  level("vlow", 0.25);
+  level("vmid", 0.35);
+  level("vhigh", 0.45);
+  level("vqlow", 0.3);
+  level("vqhigh", 0.4);
+  level("drift_low_on_v", 0.2975);
+  level("drift_low_off_v", 0.3025);
+  level("drift_high_on_v", 0.4025);
+  level("drift_high_off_v", 0.3975);
+  text << "value fine_step_pct * * " << step << "\n" << curves;
+  return text.str();
+}
+
+std::string cold_text() {
+  return condition_text("cold", 0.735, -40, 0.02, 0.7, "grid 0 0.2 0.735",
+                        "curve delay_ps * * 1080 900 450\ncurve iup_ua * * 60 60 60\ncurve idn_ua * * 60 60 60\n");
+}
+
+std::string hot_text() {
+  return condition_text("hot", 0.665, 105, 0, 0.35, "grid 0.1 0.35 0.6",
+                        "curve delay_ps 3 * 1300 950 600\ncurve delay_ps 0 * 1300 950 600\n"
+                        "curve delay_ps 1 * 1300 950 600\ncurve iup_ua * * 40 40 40\ncurve idn_ua * * 40 40 40\n");
+}
+
+std::string with_conditions() { return good_file() + cold_text() + hot_text(); }
+
+void test_condition_reader() {
+  std::string good = good_file();
+  check(rejects(replace(good, "value vqlow * * 0.3\n", ""), "no value vqlow"), "missing vqlow");
+  check(rejects(replace(good, "value fine_step_pct * * 0.35\n", ""), "no value fine_step_pct"), "missing fine step");
+  check(rejects(replace(good, "value fine_tau_ns * * 200\n", ""), "no value fine_tau_ns"), "missing fine lag");
+  check(rejects(replace(good, "value drift_high_off_v * * 0.3975\n", ""), "no value drift_high_off_v"),
+        "missing monitor level");
+  check(rejects(replace(good, "value vqlow * * 0.3", "value vqlow * * 0.2"), "vlow < vqlow"), "vqlow below vlow");
+  check(rejects(replace(good, "value vqhigh * * 0.4", "value vqhigh * * 0.46"), "vqhigh < vhigh"),
+        "vqhigh above vhigh");
+  check(rejects(replace(good, "value drift_low_on_v * * 0.2975", "value drift_low_on_v * * 0.31"), "drift_low"),
+        "drift_low released below its rise");
+  check(rejects(replace(good, "value drift_high_on_v * * 0.4025", "value drift_high_on_v * * 0.39"), "drift_high"),
+        "drift_high released above its rise");
+  check(rejects(replace(good, "value fine_step_pct * * 0.35", "value fine_step_pct * * 0"), "fine_step_pct"),
+        "a fine step of zero");
+  check(rejects(replace(good, "value fine_step_pct * * 0.35", "value fine_step_pct * * -0.35"), "fine_step_pct"),
+        "a fine step of the wrong sign");
+  check(rejects(replace(good, "value fine_tau_ns * * 200", "value fine_tau_ns * * 0"), "fine_tau_ns"),
+        "a fine lag of zero");
+
+  Params params = Params::parse(with_conditions());
+  std::vector<std::string> names = params.condition_names();
+  check(names.size() == 2 && names[0] == "cold" && names[1] == "hot", "conditions in file order");
+  Condition cold = params.condition("cold");
+  check_near(cold.level[level_vdd], 0.735, 1e-12, "supply from the condition line");
+  check_near(params.condition_temp_c("cold"), -40, 1e-12, "temperature from the condition line");
+  check_near(cold.level[level_vmid], 0.37, 1e-12, "vmid of a condition");
+  check_near(cold.fine_step_pct[1], 0.7, 1e-12, "fine step of a condition");
+  check(cold.grid->size() == 3 && (*cold.grid)[2] == 0.735, "a condition keeps its own grid");
+  Condition hot = params.condition("hot");
+  check(hot.delay[3][7] && !hot.delay[2][7], "a condition holds only the codes measured there");
+  Condition own = params.own_condition();
+  check(own.delay[2][7] && own.delay[2][5] != own.delay[2][7], "the corner's own condition holds every code");
+  check_near(own.level[level_vqhigh], 0.4, 1e-12, "vqhigh at the corner");
+  bool missing = false;
+  try {
+    params.condition("warm");
+  } catch (const ParamError&) {
+    missing = true;
+  }
+  check(missing, "an unknown condition is an error");
+
+  std::string both = with_conditions();
+  check(rejects(replace(both, "condition cold 0.735 -40", "condition cold 0.735"), "NAME VDD TEMP"),
+        "short condition line");
+  check(rejects(replace(both, "condition hot 0.665 105", "condition cold 0.665 105"), "a second condition"),
+        "duplicate condition");
+  check(rejects(replace(both, "condition hot 0.665 105", "condition hot 0.66x 105"), "not a number"),
+        "garbled supply");
+  check(rejects(replace(both, "grid 0 0.2 0.735\n", ""), "cold has no grid"), "condition without a grid");
+  check(rejects(replace(both, "curve delay_ps * * 1080 900 450", "curve delay_ps * * 1080 900"), "grid of cold"),
+        "curve against the condition's own grid");
+  check(rejects(replace(both, "value vqhigh * * 0.42\n", ""), "no value vqhigh"), "missing level in a condition");
+  check(rejects(replace(both, "value fine_step_pct * * 0.7", "value fine_step_pct * * 0"), "fine_step_pct"),
+        "a zero fine step in a condition");
+  check(rejects(replace(both, "value vqlow * * 0.32", "value vqlow * * 0.26"), "vlow < vqlow"),
+        "levels out of order in a condition");
+  check(rejects(replace(both, "curve iup_ua * * 60 60 60\n", ""), "pump curves"), "line curves without pump curves");
+  check(rejects(replace(both, "value vlow * * 0.27", "value c_loop_ff * * 500\nvalue vlow * * 0.27"),
+                "in a condition"), "a corner value in a condition");
+  check(rejects(both + "start line_start_pct 1 1 0\n", "before the first condition"), "a start record in a condition");
+  check(rejects(both + "corner ss\n", "a second corner"), "a corner line in a condition");
+  check(rejects(good + condition_text("bare", 0.7, 25, 0, 0.35, "grid 0 0.7", ""), "no line curve"),
+        "a condition without line curves");
+
+  // a fine step of one coarse step, at the corner and in a condition
+  Params stepped = Params::parse(replace(good, "value fine_step_pct * * 0.35", "value fine_step_pct * * 0.35\n"
+                                                                               "value fine_step_pct 3 * 0.5"));
+  check_near(stepped.own_condition().fine_step_pct[3], 0.5, 1e-12, "a coarse step's own fine step");
+  check_near(stepped.own_condition().fine_step_pct[2], 0.35, 1e-12, "other coarse steps keep the '*' step");
+  check(rejects(replace(good, "value fine_step_pct * * 0.35", "value fine_step_pct 3 * 0.35"),
+                "no value fine_step_pct for coarse 0"), "the corner needs a fine step for every coarse step");
+  std::string partial = condition_text("partial", 0.7, 25, 0, 0.35, "grid 0 0.35 0.7",
+                                       "curve delay_ps 3 * 1200 850 500\ncurve iup_ua 3 * 50 50 50\n"
+                                       "curve idn_ua 3 * 50 50 50\ncurve delay_ps 2 * 1200 850 500\n"
+                                       "curve iup_ua 2 * 50 50 50\ncurve idn_ua 2 * 50 50 50\n");
+  check(rejects(good + replace(partial, "value fine_step_pct * * 0.35", "value fine_step_pct 3 * 0.35"),
+                "coarse 2 but no fine_step_pct"), "a coarse step with line curves but no fine step");
+}
+
+// The cold condition's curves on its own grid: D = 1080 - 900 v up to 0.2 V, then 900 - 840 v.
+void test_blend() {
+  Params params = Params::parse(with_conditions());
+  Condition own = params.own_condition(), cold = params.condition("cold"), hot = params.condition("hot");
+
+  Blend at_own(own);
+  check_near(at_own.delay_ps(1, 1, 0.35), 850, 1e-9, "blend of one condition reads its curve");
+  check_near(at_own.level(level_vqlow), 0.3, 1e-12, "blend of one condition reads its levels");
+
+  Blend quarter(own, cold, 0.25);
+  check_near(quarter.level(level_vmid), 0.35 + 0.25 * 0.02, 1e-12, "levels a quarter of the way");
+  check_near(quarter.level(level_vdd), 0.7 + 0.25 * 0.035, 1e-12, "supply a quarter of the way");
+  check_near(quarter.fine_step_pct(2), 0.35 + 0.25 * 0.35, 1e-12, "fine step a quarter of the way");
+  double cold_delay = interpolate(*cold.grid, *cold.delay[1][1], 0.3);
+  check_near(quarter.delay_ps(1, 1, 0.3), 0.75 * 900 + 0.25 * cold_delay, 1e-9,
+             "each condition's curve read on its own grid");
+  check_near(quarter.pump_up_ua(2, 0.3), 0.75 * 50 + 0.25 * 60, 1e-9, "pump current a quarter of the way");
+  check(std::fabs(Blend(own, cold, 0.5).delay_ps(0, 0, 0.3) - 0.5 * (900 + cold_delay)) < 1e-9,
+        "midway is the mean of both ends");
+  check_near(Blend(own, cold, 1).delay_ps(0, 0, 0.3), cold_delay, 1e-9, "the far end reads the far condition");
+
+  auto refused = [](const std::function<void()>& action, const std::string& words) {
+    try {
+      action();
+    } catch (const ParamError& error) {
+      return std::string(error.what()).find(words) != std::string::npos;
+    }
+    return false;
+  };
+  check(refused([&] { Blend(own, hot, 0.5).delay_ps(2, 4, 0.35); }, "coarse 2 band 4 was not measured at hot"),
+        "a code not measured at a condition is an error");
+  check(refused([&] { Blend(hot, own, 0.0).delay_ps(2, 4, 0.35); }, "not measured at hot"),
+        "an unmeasured code is an error at weight 0 too");
+  check(refused([&] { Blend(hot).delay_ps(3, 4, 0.05); }, "outside the grid measured at hot"),
+        "a control voltage outside a condition's grid is an error");
+  check(refused([&] { Blend(own, cold, 1.5); }, "weight"), "a weight beyond 1 is an error");
+  std::string text = good_file() + replace(condition_text("partial", 0.7, 25, 0, 0.35, "grid 0 0.35 0.7",
+                                                          "curve delay_ps 3 * 1200 850 500\ncurve iup_ua 3 * 50 50 50\n"
+                                                          "curve idn_ua 3 * 50 50 50\n"),
+                                           "value fine_step_pct * * 0.35", "value fine_step_pct 3 * 0.45");
+  Params three = Params::parse(text);
+  Condition only = three.condition("partial");
+  check_near(Blend(own, only, 0.5).fine_step_pct(3), 0.5 * (0.35 + 0.45), 1e-12, "fine step of coarse 3 midway");
+  check(refused([&] { Blend(own, only, 0.5).fine_step_pct(2); }, "fine step of coarse 2 was not measured at partial"),
+        "a fine step not measured at a condition is an error");
+
+  Ramp ramp{&own, &cold, 1000, 4000};
+  check_near(ramp.at(0).weight(), 0, 1e-12, "ramp held before its start");
+  check_near(ramp.at(2000).weight(), 0.25, 1e-12, "ramp a quarter of the way");
+  check_near(ramp.at(9000).weight(), 1, 1e-12, "ramp held after its end");
+}
+
+// With T = 1000 ps and D(0.35 V) = 850 ps, fine code 40 settled makes D 850 / (1 + 0.0035 * 8).
+void test_fine_code() {
+  Params params = Params::parse(good_file());
+  const double period = 1000, tau = 200e3;
+  auto first_error = [&](int fine, long settle_edges) {
+    Loop loop(params);
+    Controls controls;
+    controls.fine = fine;
+    loop.start(0.35, 0.35);
+    for (long edge = 0; edge < settle_edges; ++edge) loop.edge(edge * period, controls, false);
+    double seen = loop.fine_seen();
+    controls.arm = true;
+    for (long edge = settle_edges;; ++edge) {
+      Comparison comparison = loop.edge(edge * period, controls, false);
+      if (comparison.made) return std::make_pair(comparison.error_ps, seen);
+    }
+  };
+  check_near(first_error(32, 2).first, 850 - period, 1e-9, "fine 32 leaves the line alone");
+  auto settled = first_error(40, 3000);
+  check_near(settled.first, 850 / (1 + 0.0035 * 8) - period, 0.01, "fine 40 settled: the line 8 steps faster");
+  check_near(first_error(24, 3000).first, 850 / (1 - 0.0035 * 8) - period, 0.01, "fine 24: 8 steps slower");
+  // the first edge has no interval before it
+  check_near(first_error(40, 201).second, 32 + 8 * (1 - std::exp(-200 * period / tau)), 1e-6,
+             "the line sees the code after one time constant");
+  check_near(first_error(40, 0).second, 32, 1e-12, "a new code has not reached the line at once");
+
+  Loop loop(params);
+  Controls controls;
+  controls.fine = 40;
+  loop.start(0.35, 0.35);
+  for (long edge = 0; edge < 3000; ++edge) loop.edge(edge * period, controls, false);
+  check_near(loop.line_delay_ps(controls), 850 / (1 + 0.0035 * 8), 0.01, "line delay with the fine code");
+
+  // the code's own coarse step sets the step: coarse 0 at 0.7%, coarse 2 at the '*' 0.35%
+  Params stepped = Params::parse(replace(good_file(), "value fine_step_pct * * 0.35",
+                                         "value fine_step_pct * * 0.35\nvalue fine_step_pct 0 * 0.7"));
+  Loop own_step(stepped);
+  own_step.start(0.35, 0.35);
+  for (long edge = 0; edge < 3000; ++edge) own_step.edge(edge * period, controls, false);
+  check_near(own_step.line_delay_ps(controls), 850 / (1 + 0.007 * 8), 0.01, "coarse 0 takes its own fine step");
+  Controls other = controls;
+  other.coarse = 2;
+  check_near(own_step.line_delay_ps(other), 850 / (1 + 0.0035 * 8), 0.01, "coarse 2 takes the '*' fine step");
+}
+
+// vqlow 0.3 V: drift_low rises below 0.2975 V and falls above 0.3025 V; vqhigh 0.4 V likewise.
+void test_monitor() {
+  Params params = Params::parse(good_file());
+  Loop loop(params);
+  Controls controls;
+  auto at = [&](double volts) {
+    loop.start(volts, volts);
+    loop.edge(0, controls, false);
+    return std::make_pair(loop.drift_low(), loop.drift_high());
+  };
+  check(at(0.35) == std::make_pair(false, false), "both low in the middle");
+  check(at(0.299) == std::make_pair(false, false), "drift_low waits for its rise level");
+  check(at(0.297) == std::make_pair(true, false), "drift_low below vqlow");
+  check(at(0.301) == std::make_pair(true, false), "drift_low held inside its hysteresis");
+  check(at(0.303) == std::make_pair(false, false), "drift_low released above its fall level");
+  check(at(0.401) == std::make_pair(false, false), "drift_high waits for its rise level");
+  check(at(0.403) == std::make_pair(false, true), "drift_high above vqhigh");
+  check(at(0.399) == std::make_pair(false, true), "drift_high held inside its hysteresis");
+  check(at(0.397) == std::make_pair(false, false), "drift_high released below its fall level");
+  check(at(0.1) == std::make_pair(true, false), "far below: drift_low only");
+
+  // the cold condition moves every level 20 mV up, so 0.31 V is below its vqlow
+  Params both = Params::parse(with_conditions());
+  Condition cold = both.condition("cold");
+  Loop drifting(both);
+  drifting.set_blend(Blend(cold));
+  drifting.start(0.31, 0.31);
+  drifting.edge(0, controls, false);
+  check(drifting.drift_low() && !drifting.drift_high(), "the monitor follows the condition's levels");
+  controls.preset_mid = true;
+  drifting.edge(1000, controls, false);
+  check_near(drifting.vctrl(), 0.37, 1e-12, "a preset goes to the condition's vmid");
+}
+
+void test_margin() {
+  check_near(band_margin_pct(0.30, 0.25, 0.45), 25, 1e-9, "margin from vlow");
+  check_near(band_margin_pct(0.42, 0.25, 0.45), 15, 1e-9, "margin from vhigh");
+  check_near(band_margin_pct(0.35, 0.25, 0.45), 50, 1e-9, "margin in the middle");
+  check_near(band_margin_pct(0.24, 0.25, 0.45), -5, 1e-9, "below vlow the margin is negative");
+}
+
+// ----------------------------------------------------------------------------
 // output and its figures
 // ----------------------------------------------------------------------------
 std::vector<Crossing> crossing_list(const std::vector<double>& times, bool first_rising = true) {
@@ -468,6 +727,11 @@ int main() {
   test_line_start();
   test_leak_and_lag();
   test_codes();
+  test_condition_reader();
+  test_blend();
+  test_fine_code();
+  test_monitor();
+  test_margin();
   test_pulse_widths();
   test_output();
   test_extremes();

@@ -20,11 +20,15 @@ namespace {
 enum class Scope { global, per_band, per_coarse, per_code };
 
 const std::map<std::string, Scope> value_names = {
-    {"vdd", Scope::global},          {"vlow", Scope::global},
-    {"vmid", Scope::global},         {"vhigh", Scope::global},
-    {"c_loop_ff", Scope::per_band},  {"tau_b_ps", Scope::global},
-    {"timeout_ns", Scope::global},   {"late_offset_ps", Scope::global},
-    {"overlap_ps", Scope::per_code}, {"tap0_dropped", Scope::global},
+    {"vdd", Scope::global},             {"vlow", Scope::global},
+    {"vmid", Scope::global},            {"vhigh", Scope::global},
+    {"vqlow", Scope::global},           {"vqhigh", Scope::global},
+    {"c_loop_ff", Scope::per_band},     {"tau_b_ps", Scope::global},
+    {"timeout_ns", Scope::global},      {"late_offset_ps", Scope::global},
+    {"overlap_ps", Scope::per_code},    {"tap0_dropped", Scope::global},
+    {"fine_step_pct", Scope::per_coarse}, {"fine_tau_ns", Scope::global},
+    {"drift_low_on_v", Scope::global},  {"drift_low_off_v", Scope::global},
+    {"drift_high_on_v", Scope::global}, {"drift_high_off_v", Scope::global},
 };
 
 const std::map<std::string, Scope> curve_names = {
@@ -37,6 +41,20 @@ const std::map<std::string, Scope> curve_names = {
 const std::map<std::string, Scope> start_names = {
     {"line_start_pct", Scope::per_code}, {"tap0_start_ps", Scope::per_code},
 };
+
+// the value behind each level, at the corner and in every condition section
+const char* const level_names[level_count] = {
+    "vdd",            "vlow",            "vmid",            "vhigh",            "vqlow", "vqhigh",
+    "drift_low_on_v", "drift_low_off_v", "drift_high_on_v", "drift_high_off_v",
+};
+
+// A section holds what drifts with supply and temperature. Its line curves cover the codes measured
+// there, and every coarse step with a line curve needs its pump curves and its fine step.
+const std::set<std::string> section_values = {
+    "vlow",           "vmid",            "vhigh",           "vqlow",           "vqhigh",
+    "fine_step_pct",  "drift_low_on_v",  "drift_low_off_v", "drift_high_on_v", "drift_high_off_v",
+};
+const std::set<std::string> section_curves = {"delay_ps", "iup_ua", "idn_ua"};
 
 double parse_number(const std::string& word, const std::string& where) {
   const char* begin = word.c_str();
@@ -159,6 +177,7 @@ Params Params::parse(const std::string& text, const std::string& source) {
   int number = 0;
   bool have_grid = false;
   std::vector<std::pair<Key, int>> curve_lines;
+  std::vector<std::tuple<size_t, Key, int>> section_lines;  // section, curve and line number
 
   while (std::getline(lines, line)) {
     ++number;
@@ -170,43 +189,65 @@ Params Params::parse(const std::string& text, const std::string& source) {
     for (std::string word; words_in >> word;) words.push_back(word);
     if (words.empty()) continue;
 
+    // records after a condition line belong to that condition
+    Section* section = params.sections_.empty() ? nullptr : &params.sections_.back();
     const std::string& kind = words[0];
     if (kind == "corner") {
       if (words.size() != 2) throw ParamError(where + ": corner takes one name");
       if (!params.corner_.empty()) throw ParamError(where + ": a second corner line");
+      if (section) throw ParamError(where + ": the corner line belongs before the first condition");
       params.corner_ = words[1];
 
+    } else if (kind == "condition") {
+      if (words.size() != 4) throw ParamError(where + ": condition takes NAME VDD TEMP");
+      for (const Section& other : params.sections_)
+        if (other.name == words[1]) throw ParamError(where + ": a second condition " + words[1]);
+      Section added;
+      added.name   = words[1];
+      added.vdd_v  = parse_number(words[2], where);
+      added.temp_c = parse_number(words[3], where);
+      added.line   = number;
+      if (!(added.vdd_v > 0)) throw ParamError(where + ": the supply of condition " + added.name + " must be positive");
+      params.sections_.push_back(added);
+
     } else if (kind == "grid") {
-      if (have_grid) throw ParamError(where + ": a second grid line");
+      std::vector<double>& grid = section ? section->grid : params.grid_;
+      if (section ? !grid.empty() : have_grid) throw ParamError(where + ": a second grid line");
       if (words.size() < 3) throw ParamError(where + ": the grid needs two points or more");
-      for (size_t index = 1; index < words.size(); ++index)
-        params.grid_.push_back(parse_number(words[index], where));
-      for (size_t index = 1; index < params.grid_.size(); ++index)
-        if (params.grid_[index] <= params.grid_[index - 1])
+      for (size_t index = 1; index < words.size(); ++index) grid.push_back(parse_number(words[index], where));
+      for (size_t index = 1; index < grid.size(); ++index)
+        if (grid[index] <= grid[index - 1])
           throw ParamError(where + ": the grid does not increase at point " + std::to_string(index));
-      have_grid = true;
+      if (!section) have_grid = true;
 
     } else if (kind == "value") {
       if (words.size() != 5) throw ParamError(where + ": value takes NAME C B NUMBER");
-      if (!value_names.count(words[1])) throw ParamError(where + ": unknown value '" + words[1] + "'");
+      bool known = section ? section_values.count(words[1]) > 0 : value_names.count(words[1]) > 0;
+      if (!known)
+        throw ParamError(where + ": unknown value '" + words[1] + "'" + (section ? " in a condition" : ""));
       Key key{words[1], parse_code(words[2], coarse_steps, where), parse_code(words[3], bands, where)};
-      if (params.values_.count(key)) throw ParamError(where + ": " + words[1] + " given twice for one code");
-      params.values_[key] = parse_number(words[4], where);
+      auto& values = section ? section->values : params.values_;
+      if (values.count(key)) throw ParamError(where + ": " + words[1] + " given twice for one code");
+      values[key] = parse_number(words[4], where);
 
     } else if (kind == "curve" || kind == "start") {
       bool curve = kind == "curve";
+      if (!curve && section) throw ParamError(where + ": start records belong before the first condition");
       const auto& names = curve ? curve_names : start_names;
-      auto& records = curve ? params.curves_ : params.starts_;
+      auto& records = curve ? (section ? section->curves : params.curves_) : params.starts_;
       if (words.size() < 5)
         throw ParamError(where + ": " + kind + " takes NAME C B and " +
                          (curve ? "its points" : "one number an edge or more"));
-      if (!names.count(words[1])) throw ParamError(where + ": unknown " + kind + " '" + words[1] + "'");
+      bool known = section ? section_curves.count(words[1]) > 0 : names.count(words[1]) > 0;
+      if (!known)
+        throw ParamError(where + ": unknown " + kind + " '" + words[1] + "'" + (section ? " in a condition" : ""));
       Key key{words[1], parse_code(words[2], coarse_steps, where), parse_code(words[3], bands, where)};
       if (records.count(key)) throw ParamError(where + ": " + words[1] + " given twice for one code");
       std::vector<double> points;
       for (size_t index = 4; index < words.size(); ++index) points.push_back(parse_number(words[index], where));
       records[key] = points;
-      if (curve) curve_lines.emplace_back(key, number);
+      if (curve && section) section_lines.emplace_back(params.sections_.size() - 1, key, number);
+      else if (curve) curve_lines.emplace_back(key, number);
 
     } else {
       throw ParamError(where + ": unknown record '" + kind + "'");
@@ -221,9 +262,40 @@ Params Params::parse(const std::string& text, const std::string& source) {
       throw ParamError(source + ":" + std::to_string(line_number) + ": curve " + std::get<0>(key) + " has " +
                        std::to_string(length) + " points, the grid " + std::to_string(params.grid_.size()));
   }
+  for (const Section& section : params.sections_)
+    if (section.grid.empty()) throw ParamError(source + ": condition " + section.name + " has no grid line");
+  for (const auto& [index, key, line_number] : section_lines) {
+    const Section& owner = params.sections_[index];
+    size_t length = owner.curves.at(key).size();
+    if (length != owner.grid.size())
+      throw ParamError(source + ":" + std::to_string(line_number) + ": curve " + std::get<0>(key) + " has " +
+                       std::to_string(length) + " points, the grid of " + owner.name + " " +
+                       std::to_string(owner.grid.size()));
+  }
   params.check_complete(source);
   return params;
 }
+
+void check_levels(const double (&level)[level_count], const std::string& where) {
+  double vdd = level[level_vdd];
+  if (!(vdd > 0 && level[level_vlow] > 0 && level[level_vlow] < level[level_vqlow] &&
+        level[level_vqlow] < level[level_vmid] && level[level_vmid] < level[level_vqhigh] &&
+        level[level_vqhigh] < level[level_vhigh] && level[level_vhigh] < vdd))
+    throw ParamError(where + ": the levels must satisfy 0 < vlow < vqlow < vmid < vqhigh < vhigh < vdd");
+  if (!(level[level_low_on] < level[level_low_off] && level[level_low_off] < level[level_vmid]))
+    throw ParamError(where + ": drift_low must rise below the level at which it falls, both below vmid");
+  if (!(level[level_high_off] < level[level_high_on] && level[level_high_off] > level[level_vmid]))
+    throw ParamError(where + ": drift_high must rise above the level at which it falls, both above vmid");
+}
+
+namespace {
+
+void check_fine_step(double step_pct, int coarse, const std::string& where) {
+  if (!(step_pct > 0 && step_pct < 3))
+    throw ParamError(where + ": fine_step_pct of coarse " + std::to_string(coarse) + " must lie between 0 and 3% a code");
+}
+
+}  // namespace
 
 void Params::check_complete(const std::string& source) const {
   auto require = [&](const auto& names, const auto& records, const std::string& kind) {
@@ -241,17 +313,105 @@ void Params::check_complete(const std::string& source) const {
       if (std::get<0>(key) == "line_start_pct" && !(point > -100))
         throw ParamError(source + ": " + std::get<0>(key) + " must stay above -100%");
 
-  double vdd = value("vdd");
-  if (!(vdd > 0 && value("vlow") > 0 && value("vlow") < value("vmid") && value("vmid") < value("vhigh") &&
-        value("vhigh") < vdd))
-    throw ParamError(source + ": the levels must satisfy 0 < vlow < vmid < vhigh < vdd");
+  Condition own = own_condition();
+  check_levels(own.level, source);
+  for (int coarse = 0; coarse < coarse_steps; ++coarse) check_fine_step(own.fine_step_pct[coarse], coarse, source);
   for (int band = 0; band < bands; ++band)
     if (!(value("c_loop_ff", any_code, band) > 0)) throw ParamError(source + ": c_loop_ff must be positive");
   if (!(value("tau_b_ps") > 0)) throw ParamError(source + ": tau_b_ps must be positive");
+  if (!(value("fine_tau_ns") > 0)) throw ParamError(source + ": fine_tau_ns must be positive");
   double dropped = value("tap0_dropped");
   if (!(dropped >= 0 && dropped <= 8 && dropped == std::floor(dropped)))
     throw ParamError(source + ": tap0_dropped must be a whole count of edges from 0 to 8");
+  for (const Section& section : sections_) check_section(section, source);
 }
+
+void Params::check_section(const Section& section, const std::string& source) const {
+  std::string where = source + ":" + std::to_string(section.line) + ": condition " + section.name;
+  for (const std::string& name : section_values)
+    if (name != "fine_step_pct" && find_record(section.values, name, any_code, any_code) == section.values.end())
+      throw ParamError(where + " has no value " + name);
+  Condition measured = condition(section.name);
+  check_levels(measured.level, where);
+
+  bool any = false;
+  for (int coarse = 0; coarse < coarse_steps; ++coarse) {
+    bool line = false;
+    for (int band = 0; band < bands; ++band) line = line || measured.delay[coarse][band];
+    if (line && !(measured.pump_up[coarse] && measured.pump_down[coarse]))
+      throw ParamError(where + " has line curves of coarse " + std::to_string(coarse) + " but not its pump curves");
+    if (line && std::isnan(measured.fine_step_pct[coarse]))
+      throw ParamError(where + " has line curves of coarse " + std::to_string(coarse) + " but no fine_step_pct");
+    if (line) check_fine_step(measured.fine_step_pct[coarse], coarse, where);
+    any = any || line;
+  }
+  if (!any) throw ParamError(where + " has no line curve");
+}
+
+// ----------------------------------------------------------------------------
+// conditions
+// ----------------------------------------------------------------------------
+Condition Params::own_condition() const {
+  Condition own;
+  own.name = corner_;
+  own.grid = &grid_;
+  for (int which = 0; which < level_count; ++which) {
+    auto found = find_record(values_, level_names[which], any_code, any_code);
+    own.level[which] = found == values_.end() ? std::nan("") : found->second;
+  }
+  for (int coarse = 0; coarse < coarse_steps; ++coarse) {
+    auto step = find_record(values_, "fine_step_pct", coarse, any_code);
+    own.fine_step_pct[coarse] = step == values_.end() ? std::nan("") : step->second;
+    auto up   = find_record(curves_, "iup_ua", coarse, any_code);
+    auto down = find_record(curves_, "idn_ua", coarse, any_code);
+    own.pump_up[coarse]   = up == curves_.end() ? nullptr : &up->second;
+    own.pump_down[coarse] = down == curves_.end() ? nullptr : &down->second;
+    for (int band = 0; band < bands; ++band) {
+      auto delay = find_record(curves_, "delay_ps", coarse, band);
+      own.delay[coarse][band] = delay == curves_.end() ? nullptr : &delay->second;
+    }
+  }
+  return own;
+}
+
+const Params::Section& Params::section(const std::string& name) const {
+  for (const Section& section : sections_)
+    if (section.name == name) return section;
+  throw ParamError("no condition " + name + " in the parameters of " + corner_);
+}
+
+Condition Params::condition(const std::string& name) const {
+  const Section& section = this->section(name);
+  Condition measured;
+  measured.name = section.name;
+  measured.grid = &section.grid;
+  measured.level[level_vdd] = section.vdd_v;
+  for (int which = level_vdd + 1; which < level_count; ++which) {
+    auto found = find_record(section.values, level_names[which], any_code, any_code);
+    measured.level[which] = found == section.values.end() ? std::nan("") : found->second;
+  }
+  for (int coarse = 0; coarse < coarse_steps; ++coarse) {
+    auto step = find_record(section.values, "fine_step_pct", coarse, any_code);
+    measured.fine_step_pct[coarse] = step == section.values.end() ? std::nan("") : step->second;
+    auto up   = find_record(section.curves, "iup_ua", coarse, any_code);
+    auto down = find_record(section.curves, "idn_ua", coarse, any_code);
+    measured.pump_up[coarse]   = up == section.curves.end() ? nullptr : &up->second;
+    measured.pump_down[coarse] = down == section.curves.end() ? nullptr : &down->second;
+    for (int band = 0; band < bands; ++band) {
+      auto delay = find_record(section.curves, "delay_ps", coarse, band);
+      measured.delay[coarse][band] = delay == section.curves.end() ? nullptr : &delay->second;
+    }
+  }
+  return measured;
+}
+
+std::vector<std::string> Params::condition_names() const {
+  std::vector<std::string> names;
+  for (const Section& section : sections_) names.push_back(section.name);
+  return names;
+}
+
+double Params::condition_temp_c(const std::string& name) const { return section(name).temp_c; }
 
 // ----------------------------------------------------------------------------
 // lookups

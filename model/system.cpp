@@ -24,6 +24,8 @@ System::System(const Params& params, double period_ps, int divider_phase)
   logic_->ref_lost  = 0;
   logic_->late      = 0;
   logic_->window    = 0;
+  logic_->drift_low  = 0;
+  logic_->drift_high = 0;
   logic_->reg_addr  = 0;
   logic_->reg_wdata = 0;
   logic_->reg_we    = 0;
@@ -83,6 +85,25 @@ void System::stop_reference(double gap_ps, double timeout_ps) {
   }
 }
 
+void System::force_drift(bool low, bool high) {
+  drift_forced_ = true;
+  drift_low_    = low;
+  drift_high_   = high;
+}
+
+void System::release_drift() {
+  drift_forced_ = false;
+  drift_low_    = false;
+  drift_high_   = false;
+}
+
+// An incomplete ramp is refused here rather than at the next edge.
+void System::set_ramp(const Ramp& ramp) {
+  ramp.at(ramp.start_ps);
+  ramp_    = ramp;
+  ramping_ = true;
+}
+
 // ----------------------------------------------------------------------------
 // running
 // ----------------------------------------------------------------------------
@@ -90,6 +111,7 @@ LogicState System::state() const {
   LogicState state;
   state.controls.coarse      = logic_->coarse;
   state.controls.band        = logic_->band;
+  state.controls.fine        = logic_->fine;
   state.controls.preset_mid  = logic_->preset_mid;
   state.controls.preset_fast = logic_->preset_fast;
   state.controls.preset_slow = logic_->preset_slow;
@@ -101,10 +123,7 @@ LogicState System::state() const {
   return state;
 }
 
-double System::line_delay_ps() const {
-  LogicState now = state();
-  return params_.delay_ps(now.controls.coarse, now.controls.band, loop_.line_v());
-}
+double System::line_delay_ps() const { return loop_.line_delay_ps(state().controls); }
 
 void System::clock_logic() {
   bool writing = !writes_.empty();
@@ -116,6 +135,8 @@ void System::clock_logic() {
   logic_->reg_we    = writing;
   logic_->late      = loop_.late();
   logic_->window    = loop_.window();
+  logic_->drift_low  = drift_forced_ ? drift_low_ : loop_.drift_low();
+  logic_->drift_high = drift_forced_ ? drift_high_ : loop_.drift_high();
   logic_->clk_logic = 0;
   logic_->eval();
   logic_->clk_logic = 1;
@@ -148,6 +169,7 @@ void System::step() {
   }
 
   Controls controls = state().controls;
+  if (ramping_) loop_.set_blend(ramp_.at(time_ps_));
   if (divider_++ % 4 == divider_phase_ % 4) clock_logic();
   loop_.edge(time_ps_, controls, ref_lost_);
   ++edges_;

@@ -8,6 +8,7 @@
 #include <memory>
 #include <vector>
 
+#include "condition.hpp"
 #include "loop.hpp"
 #include "output.hpp"
 #include "params.hpp"
@@ -23,11 +24,16 @@ constexpr int reg_code    = 1;
 constexpr int reg_lock    = 2;
 constexpr int reg_status  = 3;
 constexpr int reg_chosen  = 4;
+constexpr int reg_fine    = 5;
 
 // control bits
 constexpr int control_enable   = 1;
 constexpr int control_override = 2;
 constexpr int control_bypass   = 4;
+constexpr int control_tracking = 8;
+
+// status bits
+constexpr int status_track_limit = 16;
 
 struct LogicState {
   Controls controls;
@@ -73,6 +79,13 @@ class System {
   void stop_reference(double gap_ps);
   void stop_reference(double gap_ps, double timeout_ps);
 
+  // drift monitor flags into the logic, held at the forced values until released
+  void force_drift(bool low, bool high);
+  void release_drift();
+
+  // supply and temperature ramp, applied from the next edge on; its conditions must outlive the system
+  void set_ramp(const Ramp& ramp);
+
   // running
   void step();
   void run_edges(long count);
@@ -110,6 +123,11 @@ class System {
   double release_ps_   = 0;
   bool   in_reset_     = true;
   bool   ref_lost_     = false;
+  bool   drift_forced_ = false;
+  bool   drift_low_    = false;
+  bool   drift_high_   = false;
+  bool   ramping_      = false;
+  Ramp   ramp_;
   long   edges_        = 0;
   long   divider_      = 0;
   long   logic_cycles_ = 0;

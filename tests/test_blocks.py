@@ -451,3 +451,315 @@ def test_running_code_with_a_ratio_far_from_one_is_an_error(tmp_path):
     path = sample_file(tmp_path / "params.txt")
     with pytest.raises(BlockError):
         blocks.put_running_code(path, 3, 15, 2.5, [0.5], [0.1], "note")
+
+
+# ----------------------------------------------------------------------------
+# ladder levels
+# ----------------------------------------------------------------------------
+LADDER = {"vlow": 0.252, "vqlow": 0.301, "vmid": 0.35, "vqhigh": 0.399, "vhigh": 0.448}
+
+
+def test_ladder_levels_are_the_mean_of_their_readings():
+    readings = {level: [volts - 0.2e-3, volts + 0.2e-3] for level, volts in LADDER.items()}
+    assert blocks.ladder_levels(readings) == pytest.approx(LADDER)
+
+
+def test_ladder_level_that_moves_is_an_error():
+    readings = {level: [volts, volts] for level, volts in LADDER.items()}
+    readings["vqhigh"] = [0.399, 0.4005]
+    with pytest.raises(BlockError, match="vqhigh moves"):
+        blocks.ladder_levels(readings)
+
+
+@pytest.mark.parametrize("swap", [("vqlow", "vlow"), ("vqhigh", "vmid"), ("vhigh", "vqhigh")])
+def test_ladder_levels_out_of_order_are_an_error(swap):
+    readings = {level: [volts] for level, volts in LADDER.items()}
+    readings[swap[0]], readings[swap[1]] = readings[swap[1]], readings[swap[0]]
+    with pytest.raises(BlockError, match="out of order"):
+        blocks.ladder_levels(readings)
+
+
+def test_missing_ladder_level_is_an_error():
+    readings = {level: [volts] for level, volts in LADDER.items() if level != "vqlow"}
+    with pytest.raises(BlockError, match="vqlow"):
+        blocks.ladder_levels(readings)
+
+
+# ----------------------------------------------------------------------------
+# fine step
+# ----------------------------------------------------------------------------
+FINE = np.array(blocks.FINE_CODES, float)
+
+
+def fine_delays(step_pct, middle=1000 * PS):
+    return middle / (1 + step_pct / 100 * (FINE - 32))
+
+
+@pytest.mark.parametrize("step", [0.3, 0.6])
+def test_fine_step_of_a_line_whose_speed_follows_the_code(step):
+    found, departure = blocks.fine_slope(FINE, fine_delays(step))
+    assert found == pytest.approx(step, rel=1e-6)
+    assert departure == pytest.approx(0, abs=1e-9)
+
+
+def test_fine_step_is_the_same_in_either_order():
+    delays = fine_delays(0.35)
+    assert blocks.fine_slope(FINE[::-1], delays[::-1])[0] == pytest.approx(blocks.fine_slope(FINE, delays)[0])
+
+
+def bowed_delays(bow, step_pct=0.3):
+    """Codes 16 and 48 both faster by the bow, which leaves the fitted step alone: their departure is
+    bow / (1 -+ 16 step)."""
+    speed = 1 + step_pct / 100 * (FINE - 32) + bow * (np.abs(FINE - 32) == 16)
+    return 1000 * PS / speed
+
+
+def test_fine_step_departure_from_one_step_a_code():
+    step, departure = blocks.fine_slope(FINE, bowed_delays(0.01))
+    assert step == pytest.approx(0.3, rel=1e-6)
+    assert departure == pytest.approx(100 * 0.01 / (1 - 16 * 0.003), rel=1e-6)
+
+
+def test_fine_code_that_does_not_move_the_line_is_an_error():
+    with pytest.raises(BlockError, match="does not fall"):
+        blocks.fine_slope(FINE, np.full(FINE.size, 1000 * PS))
+
+
+def test_fine_code_that_slows_the_line_is_an_error():
+    with pytest.raises(BlockError, match="does not fall"):
+        blocks.fine_slope(FINE, fine_delays(-0.3))
+
+
+def test_fine_code_far_from_one_step_a_code_is_an_error():
+    offset = FINE - 32
+    speed = 1 + np.where(offset > 0, 0.01, 0.001) * offset
+    with pytest.raises(BlockError, match="departs"):
+        blocks.fine_slope(FINE, 1000 * PS / speed)
+
+
+def test_fine_step_without_the_middle_code_is_an_error():
+    with pytest.raises(BlockError, match="middle code"):
+        blocks.fine_slope([0, 16, 48], [1.1 * NS, 1.05 * NS, 0.95 * NS])
+
+
+def test_fine_codes_cover_every_coarse_step_once_at_least():
+    reached = [(3, 11), (3, 14), (2, 8), (2, 14), (1, 14)]
+    assert blocks.fine_codes([(3, 11)], reached) == [(1, 14), (2, 8), (3, 11)]
+    assert blocks.fine_codes([(3, 11), (3, 14)], reached[:2]) == [(3, 11), (3, 14)]
+
+
+def test_fine_ramp_time_constant_of_a_code_step():
+    time, values = step_response(210 * NS, start=20 * NS, low=40e-6, high=46e-6, stop=1.5e-6)
+    assert blocks.first_order_tau(time, values, 20 * NS) == pytest.approx(210 * NS, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# drift monitor
+# ----------------------------------------------------------------------------
+def monitor_sweeps(low_on=0.2989, low_off=0.3031, high_on=0.4011, high_off=0.3969, vdd=0.7, step=0.2e-3):
+    """DC sweeps up and down from 0.286 to 0.414 V of a monitor with the given levels."""
+    up = np.arange(0.286, 0.414 + step / 2, step)
+    down = up[::-1]
+    sweeps = []
+    for volts, low_at, high_at in ((up, low_off, high_on), (down, low_on, high_off)):
+        low = np.where(volts < low_at, vdd, 0.0)
+        high = np.where(volts > high_at, vdd, 0.0)
+        sweeps.append((volts, low, high))
+    return sweeps
+
+
+def test_monitor_levels_of_a_known_monitor():
+    up, down = monitor_sweeps()
+    found = blocks.monitor_reduce(up, down, 0.7)
+    assert found["low_on"] == pytest.approx(0.2989, abs=0.15e-3)
+    assert found["low_off"] == pytest.approx(0.3031, abs=0.15e-3)
+    assert found["high_on"] == pytest.approx(0.4011, abs=0.15e-3)
+    assert found["high_off"] == pytest.approx(0.3969, abs=0.15e-3)
+
+
+def test_monitor_with_its_hysteresis_inside_out_is_an_error():
+    up, down = monitor_sweeps(high_on=0.3969, high_off=0.4011)
+    with pytest.raises(BlockError, match="inner side"):
+        blocks.monitor_reduce(up, down, 0.7)
+
+
+def test_monitor_sweeps_given_in_the_wrong_order_are_an_error():
+    up, down = monitor_sweeps()
+    with pytest.raises(BlockError, match="does not run"):
+        blocks.monitor_reduce(down, up, 0.7)
+
+
+def test_monitor_flag_that_never_switches_is_an_error():
+    up, down = monitor_sweeps()
+    volts, low, high = up
+    with pytest.raises(BlockError, match="drift_high"):
+        blocks.monitor_reduce((volts, low, np.zeros_like(high)), down, 0.7)
+
+
+def test_monitor_flag_between_the_logic_levels_is_an_error():
+    up, down = monitor_sweeps()
+    volts, low, high = down
+    low = low.copy()
+    low[10] = 0.35
+    with pytest.raises(BlockError):
+        blocks.monitor_reduce(up, (volts, low, high), 0.7)
+
+
+def test_monitor_sweep_read_downward(tmp_path):
+    path = tmp_path / "down.txt"
+    path.write_text("v-sweep v(drift_low) v(drift_high)\n" + "".join(f"{0.4 - 0.01 * k:.3f} 0 0.7\n" for k in range(12)))
+    volts, _, high = blocks.read_columns(path, 2, falling=True)
+    assert volts[0] == pytest.approx(0.4) and high[0] == pytest.approx(0.7)
+    with pytest.raises(BlockError, match="rising"):
+        blocks.read_columns(path, 2)
+
+
+# ----------------------------------------------------------------------------
+# codes at the extremes
+# ----------------------------------------------------------------------------
+def line(span=0.07, base={3: 1000 * PS, 2: 1400 * PS, 1: 1900 * PS, 0: 2500 * PS}):
+    """A line whose delay grows 3% of band 10's a band and moves by the span either way from vmid to vlow and
+    vhigh; every comparison is measured, so ties are narrow."""
+    factor = {"vlow": 1 + span, "vmid": 1.0, "vhigh": 1 - span}
+    return lambda coarse, band, level: (base[coarse] * (0.7 + 0.03 * band) * factor[level], blocks.SEARCH_TIE)
+
+
+def test_search_visits_the_trial_the_binary_search_and_the_window_check():
+    visited, kept = blocks.search_visits(line(), 985 * PS)
+    assert kept == {(3, 9)}
+    assert visited == {(3, 14), (3, 8), (3, 12), (3, 10), (3, 9)}
+
+
+def test_search_at_a_tie_follows_both_ways():
+    visited, kept = blocks.search_visits(line(), 1000 * PS)
+    assert kept == {(3, 9), (3, 10)}
+    assert (3, 11) in visited
+
+
+def test_search_of_a_slow_period_tries_the_next_coarse_step():
+    visited, kept = blocks.search_visits(line(), 1300 * PS)
+    assert {(3, 14), (2, 14)} <= visited
+    assert len(kept) == 1 and next(iter(kept))[0] == 2
+
+
+def test_search_whose_window_check_fails_keeps_nothing():
+    visited, kept = blocks.search_visits(line(span=0.01), 985 * PS)
+    assert kept == set()
+    assert {(3, 9), (3, 10)} <= visited
+
+
+def test_search_of_an_unreachable_period_keeps_nothing():
+    visited, kept = blocks.search_visits(line(), 10 * NS)
+    assert kept == set() and visited == {(coarse, 14) for coarse in blocks.COARSE_STEPS}
+
+
+def test_band_text_groups_runs_of_bands():
+    assert blocks.band_text([(3, 15), (3, 4), (3, 6), (3, 7), (3, 8), (1, 2)]) == "coarse 1 band 2; coarse 3 bands 4, 6-8, 15"
+
+
+def test_extreme_runner_rewrites_the_corner_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.include models.pm\n.temp 105\n.param vdd=0.665\n.param res_scale=1.2\n")
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": str(tmp_path),
+           "SIGNOFF_VDD": "0.665", "SIGNOFF_CORNER": "ss"}
+    runner = blocks.extreme_runner(env, tmp_path, 0.735, -40)
+    assert runner.vdd == pytest.approx(0.735)
+    assert runner.folder == tmp_path / "v735_tm40"
+    text = Path(runner.env["SIGNOFF_HEADER"]).read_text()
+    assert ".temp -40" in text and ".param vdd=0.735" in text and ".param res_scale=1.2" in text
+
+
+def test_extreme_runner_of_a_header_without_a_temperature_is_an_error(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt"}
+    with pytest.raises(BlockError):
+        blocks.extreme_runner(env, tmp_path, 0.665, 105)
+
+
+# ----------------------------------------------------------------------------
+# conditions in the parameter file
+# ----------------------------------------------------------------------------
+def section(name="v665_tm40", vdd=0.665, temp=-40):
+    grid = [0.0, 0.24, 0.3325, 0.4256, 0.665]
+    return {"name": name, "vdd": vdd, "temp": temp, "grid": grid, "comments": [f"{name} measured at {vdd} V"],
+            "values": [("vmid", None, None, 0.3325), ("fine_step_pct", None, None, 0.31)],
+            "curves": [("delay_ps", 3, 15, [1520, 1470, 1320, 1170, 1120]), ("iup_ua", 3, None, [9, 8, 7, 6, 5])]}
+
+
+def test_conditions_read_back_after_the_corner(tmp_path):
+    path = tmp_path / "params.txt"
+    grid = [0.0, 0.252, 0.35, 0.448, 0.7]
+    blocks.write_file(path, ["corner comment"], "tt", grid, [("vdd", None, None, 0.7)],
+                      [("delay_ps", 3, 15, [1500, 1450, 1300, 1150, 1100])], sections=[section(), section("v735_tp105", 0.735, 105)])
+    records = blocks.read_params(path)
+    assert records["value"] == {("vdd", "*", "*"): 0.7}
+    assert [part["name"] for part in records["conditions"]] == ["v665_tm40", "v735_tp105"]
+    cold = records["conditions"][0]
+    assert cold["vdd"] == pytest.approx(0.665) and cold["temp"] == pytest.approx(-40)
+    assert cold["grid"] == pytest.approx([0.0, 0.24, 0.3325, 0.4256, 0.665])
+    assert cold["value"][("fine_step_pct", "*", "*")] == pytest.approx(0.31)
+    assert cold["curve"][("delay_ps", 3, 15)] == pytest.approx([1520, 1470, 1320, 1170, 1120])
+    assert cold["comments"] == ["v665_tm40 measured at 0.665 V"]
+    assert records["comments"] == ["corner comment"]
+    text = path.read_text()
+    assert text.index("condition v665_tm40 0.665 -40") > text.index("curve delay_ps")
+
+
+def test_condition_named_twice_is_an_error(tmp_path):
+    with pytest.raises(BlockError, match="twice"):
+        blocks.write_file(tmp_path / "params.txt", [], "tt", [0, 0.35, 0.7], [], [], sections=[section(), section()])
+
+
+def test_condition_curve_against_its_own_grid(tmp_path):
+    bad = section()
+    bad["curves"] = [("delay_ps", 3, 15, [1500, 1450, 1300])]
+    with pytest.raises(BlockError, match="condition v665_tm40"):
+        blocks.write_file(tmp_path / "params.txt", [], "tt", [0, 0.35, 0.7], [], [], sections=[bad])
+
+
+def test_condition_without_a_supply_is_an_error(tmp_path):
+    bad = section()
+    bad["vdd"] = float("nan")
+    with pytest.raises(BlockError, match="supply"):
+        blocks.write_file(tmp_path / "params.txt", [], "tt", [0, 0.35, 0.7], [], [], sections=[bad])
+
+
+def test_damaged_condition_is_an_error(tmp_path):
+    path = tmp_path / "params.txt"
+    blocks.write_file(path, [], "tt", [0, 0.35, 0.7], [], [], sections=[section()])
+    path.write_text(path.read_text().replace("1520 1470 1320 1170 1120", "1520 1470 1320 1170"))
+    with pytest.raises(BlockError, match="condition v665_tm40"):
+        blocks.read_params(path)
+    path.write_text(path.read_text().replace("condition v665_tm40 0.665 -40", "condition v665_tm40 0.66x -40"))
+    with pytest.raises(BlockError):
+        blocks.read_params(path)
+
+
+def test_start_record_in_a_condition_is_an_error(tmp_path):
+    path = tmp_path / "params.txt"
+    blocks.write_file(path, [], "tt", [0, 0.35, 0.7], [], [], sections=[section()])
+    path.write_text(path.read_text() + "start line_start_pct 3 15 0.5\n")
+    with pytest.raises(BlockError, match="unreadable"):
+        blocks.read_params(path)
+
+
+def test_running_code_keeps_the_conditions(tmp_path):
+    path = tmp_path / "params.txt"
+    blocks.write_file(path, [], "tt", [0.0, 0.252, 0.35, 0.448, 0.7], [],
+                      [("delay_ps", 3, 15, [1500, 1450, 1300, 1150, 1100])], sections=[section()])
+    blocks.put_running_code(path, 3, 15, 0.98, [0.5], [0.1], "note")
+    records = blocks.read_params(path)
+    assert records["curve"][("delay_ps", 3, 15)][0] == pytest.approx(1470)
+    assert records["conditions"][0]["curve"][("delay_ps", 3, 15)][0] == pytest.approx(1520)
+
+
+def test_drift_figures_are_passed_on_and_a_stopped_run_leaves_them_out():
+    names = model_bench.FIGURES["drift"]
+    text = (CASES / "model_drift.log").read_text()
+    found, missing = model_bench.model_figures(text, names)
+    assert found == {"drift_restarts": "0", "drift_margin_pct": "18.15", "drift_fine_steps_max": "22"}
+    stopped = (CASES / "model_drift_stopped.log").read_text()
+    found, missing = model_bench.model_figures(stopped, names)
+    assert found == {}
+    assert missing["drift_restarts"].startswith("drift_restarts unmeasured")

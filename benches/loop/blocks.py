@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import conditions  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # settings
@@ -48,9 +51,26 @@ REF_GHZ_TIMEOUT = 1.2
 TIMEOUT_EDGES   = 10
 AC_HZ           = 10e6
 
+# supply and temperature drift
+SEARCH_GHZ      = (0.8, 1.0, 1.2)      # references of the drift runs, whose search codes are measured at the extremes
+FINE_MIDDLE     = 32
+FINE_CODES      = (0, 16, 32, 48, 63)  # fine codes of the fine-step chains
+FINE_BAND       = 8                    # of a coarse step the search keeps nowhere
+FINE_DEPARTURE  = 0.05                 # of the delay, from one step a code; coarse 3 at ff reached 3.1%
+FINE_RAMP_CODES = (16, 48)             # fine code step of the ramp bench
+FINE_RAMP_START = 20e-9
+FINE_RAMP_RUN   = 3.5e-6               # six time constants of a 600 ns ramp; ss measured 520 ns
+FINE_RAMP_STEP  = 2e-9
+MONITOR_WINDOW  = 15e-3                # DC sweeps reach this far beyond vqlow and vqhigh
+MONITOR_STEP    = 0.2e-3
+
 FAILED = re.compile(r"simulation\(s\) aborted|Timestep too small|^\s*Error|error:|Unable to open|no such vector|"
                     r"Transient solution failed|IC on non-existent node|failed!|^Too (few|many) parameters",
                     re.I | re.M)
+
+
+# every ngspice process of a run, whichever thread starts it
+NGSPICE_SLOTS = threading.BoundedSemaphore(PARALLEL)
 
 
 class BlockError(Exception):
@@ -78,6 +98,7 @@ class Runner:
         self.folder = Path(folder)
         self.vdd = float(env["SIGNOFF_VDD"])
         self.corner = env["SIGNOFF_CORNER"]
+        self.where = ""   # condition named in printed lines, empty at the corner's own
         self.cpu_s = 0.0
         self.lock = threading.Lock()
 
@@ -103,9 +124,9 @@ class Runner:
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         includes = [self.env["SIGNOFF_HEADER"], self.env["SIGNOFF_NETLIST"]] + [str(ROOT / level) for level in levels]
-        deck.write_text(f"* {name} at {self.corner}\n" + "".join(f".include {path}\n" for path in includes)
+        deck.write_text(f"* {name} at {self.corner}{self.where}\n" + "".join(f".include {path}\n" for path in includes)
                         + body.strip() + "\n.end\n")
-        with open(log, "w") as handle:
+        with NGSPICE_SLOTS, open(log, "w") as handle:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
                                        stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
@@ -183,8 +204,9 @@ def bits(code, count=4):
     return ["vdd" if code >> bit & 1 else "0" for bit in range(count)]
 
 
-def read_columns(path, count):
-    """Columns of an ngspice wrdata file with a name header: time and count vectors."""
+def read_columns(path, count, falling=False):
+    """Columns of an ngspice wrdata file with a name header: time (or a swept source, falling when so
+    given) and count vectors."""
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as error:
@@ -204,8 +226,9 @@ def read_columns(path, count):
         except ValueError:
             raise BlockError(f"{path}:{number}: not a number in '{line[:60]}'") from None
     data = np.array(rows)
-    if len(data) < 10 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise BlockError(f"{path}: too short, not finite or time not increasing")
+    steps = np.diff(data[:, 0]) * (-1 if falling else 1) if len(data) else np.array([])
+    if len(data) < 10 or not np.all(np.isfinite(data)) or np.any(steps <= 0):
+        raise BlockError(f"{path}: too short, not finite or its first column not {'falling' if falling else 'rising'}")
     return [data[:, column] for column in range(count + 1)]
 
 
@@ -295,47 +318,69 @@ def code_text(code):
     return "*" if code is None else str(code)
 
 
-def write_file(path, comments, corner, grid, values, curves, starts=()):
-    """Writes the model parameter file: values are (name, C, B, number), curves (name, C, B, list), starts
-    (name, C, B, list of one number an edge); C and B are codes or None for '*'."""
+def record_lines(grid, values, curves, where=""):
+    """The value, grid and curve lines of the corner or of one condition."""
     grid = np.asarray(grid, float)
     if grid.size < 2 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
-        raise BlockError("the control-voltage grid must hold two or more increasing values")
-    if not re.fullmatch(r"\w+", corner or ""):
-        raise BlockError(f"corner name '{corner}' is not one word")
-    lines = [f"# {line}" for line in comments] + [f"corner {corner}"]
+        raise BlockError(f"the control-voltage grid{where} must hold two or more increasing values")
+    lines = []
     for name, coarse, band, number in values:
         if number is None or not math.isfinite(number):
-            raise BlockError(f"value {name} {code_text(coarse)} {code_text(band)} is not a number")
+            raise BlockError(f"value {name} {code_text(coarse)} {code_text(band)}{where} is not a number")
         lines.append(f"value {name:<15} {code_text(coarse):>2} {code_text(band):>2} {number:.6g}")
     lines.append("grid  " + " ".join(f"{volts:.5f}" for volts in grid))
     for name, coarse, band, numbers in curves:
         numbers = np.asarray(numbers, float)
         if numbers.shape != grid.shape:
-            raise BlockError(f"curve {name} {code_text(coarse)} {code_text(band)} holds {numbers.size} points, "
+            raise BlockError(f"curve {name} {code_text(coarse)} {code_text(band)}{where} holds {numbers.size} points, "
                              f"the grid {grid.size}")
         if not np.all(np.isfinite(numbers)):
-            raise BlockError(f"curve {name} {code_text(coarse)} {code_text(band)} holds a value that is not a number")
+            raise BlockError(f"curve {name} {code_text(coarse)} {code_text(band)}{where} holds a value that is not a "
+                             "number")
         lines.append(f"curve {name:<15} {code_text(coarse):>2} {code_text(band):>2} "
                      + " ".join(f"{number:.6g}" for number in numbers))
+    return lines
+
+
+def write_file(path, comments, corner, grid, values, curves, starts=(), sections=()):
+    """Writes the model parameter file: values are (name, C, B, number), curves (name, C, B, list), starts
+    (name, C, B, list of one number an edge); C and B are codes or None for '*'. Each section is a supply and
+    temperature condition, a dict of name, vdd, temp, grid, values, curves and comments, written after the
+    corner's records."""
+    if not re.fullmatch(r"\w+", corner or ""):
+        raise BlockError(f"corner name '{corner}' is not one word")
+    lines = [f"# {line}" for line in comments] + [f"corner {corner}"] + record_lines(grid, values, curves)
     for name, coarse, band, numbers in starts:
         numbers = np.asarray(numbers, float)
         if numbers.ndim != 1 or numbers.size < 1 or not np.all(np.isfinite(numbers)):
             raise BlockError(f"start {name} {code_text(coarse)} {code_text(band)} needs one finite number an edge")
         lines.append(f"start {name:<15} {code_text(coarse):>2} {code_text(band):>2} "
                      + " ".join(f"{number:.5g}" for number in numbers))
+    names = [section["name"] for section in sections]
+    if len(set(names)) != len(names):
+        raise BlockError(f"conditions named twice: {', '.join(names)}")
+    for section in sections:
+        name = section["name"]
+        if not re.fullmatch(r"\w+", name or ""):
+            raise BlockError(f"condition name '{name}' is not one word")
+        if not (math.isfinite(section["vdd"]) and section["vdd"] > 0 and math.isfinite(section["temp"])):
+            raise BlockError(f"condition {name} needs a positive supply and a temperature")
+        lines += [""] + [f"# {line}" for line in section.get("comments", ())]
+        lines.append(f"condition {name} {section['vdd']:g} {section['temp']:g}")
+        lines += record_lines(section["grid"], section["values"], section["curves"], f" of condition {name}")
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 
 
 def read_params(path):
-    """The records of a parameter file as {'grid': array, 'value': {(name, C, B): x}, 'curve': {(name, C, B): array}},
-    with C and B as int or '*'."""
+    """The records of a parameter file as {'grid': array, 'value': {(name, C, B): x}, 'curve': {(name, C, B): array},
+    'start': ..., 'conditions': [...]}, with C and B as int or '*'. Each condition holds its name, vdd, temp, grid,
+    value, curve and comments."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise BlockError(f"no parameter file: {error}") from None
-    records = {"corner": None, "grid": None, "value": {}, "curve": {}, "start": {}, "comments": []}
+    records = {"corner": None, "grid": None, "value": {}, "curve": {}, "start": {}, "comments": [], "conditions": []}
 
     def code(word, number):
         if word == "*":
@@ -344,21 +389,32 @@ def read_params(path):
             raise BlockError(f"{path}:{number}: code '{word}' is neither a number nor '*'")
         return int(word)
 
+    # comments just above a condition line belong to it
+    place, waiting = records, []
     for number, line in enumerate(text.split("\n"), start=1):
         words = line.split()
         if words and words[0].startswith("#"):
-            records["comments"].append(line.lstrip("#").strip())
+            waiting.append(line.lstrip("#").strip())
         if not words or words[0].startswith("#"):
             continue
         try:
-            if words[0] == "corner" and len(words) == 2:
+            if words[0] == "condition" and len(words) == 4:
+                place = {"name": words[1], "vdd": float(words[2]), "temp": float(words[3]), "grid": None,
+                         "value": {}, "curve": {}, "comments": waiting}
+                records["conditions"].append(place)
+                waiting = []
+                continue
+            if place is records:
+                records["comments"] += waiting
+            waiting = []
+            if words[0] == "corner" and len(words) == 2 and place is records:
                 records["corner"] = words[1]
             elif words[0] == "grid":
-                records["grid"] = np.array([float(word) for word in words[1:]])
+                place["grid"] = np.array([float(word) for word in words[1:]])
             elif words[0] == "value" and len(words) == 5:
-                records["value"][(words[1], code(words[2], number), code(words[3], number))] = float(words[4])
-            elif words[0] in ("curve", "start") and len(words) > 4:
-                records[words[0]][(words[1], code(words[2], number), code(words[3], number))] = \
+                place["value"][(words[1], code(words[2], number), code(words[3], number))] = float(words[4])
+            elif len(words) > 4 and (words[0] == "curve" or (words[0] == "start" and place is records)):
+                place[words[0]][(words[1], code(words[2], number), code(words[3], number))] = \
                     np.array([float(word) for word in words[4:]])
             else:
                 raise BlockError(f"{path}:{number}: unreadable record '{line[:60]}'")
@@ -366,58 +422,75 @@ def read_params(path):
             raise BlockError(f"{path}:{number}: not a number in '{line[:60]}'") from None
     if records["corner"] is None:
         raise BlockError(f"{path}: no corner record")
-    grid = records["grid"]
-    if grid is None or grid.size < 2 or np.any(np.diff(grid) <= 0):
-        raise BlockError(f"{path}: no increasing grid")
-    for key, numbers in records["curve"].items():
-        if numbers.shape != grid.shape:
-            raise BlockError(f"{path}: curve {' '.join(map(str, key))} holds {numbers.size} points, the grid {grid.size}")
-    every = list(records["value"].values()) + [x for kind in ("curve", "start") for numbers in records[kind].values()
-                                               for x in numbers]
-    if not all(math.isfinite(x) for x in every):
-        raise BlockError(f"{path}: a value is not finite")
+    for part in [records] + records["conditions"]:
+        where = f" of condition {part['name']}" if part is not records else ""
+        grid = part["grid"]
+        if grid is None or grid.size < 2 or np.any(np.diff(grid) <= 0):
+            raise BlockError(f"{path}: no increasing grid{where}")
+        for key, numbers in part["curve"].items():
+            if numbers.shape != grid.shape:
+                raise BlockError(f"{path}: curve {' '.join(map(str, key))}{where} holds {numbers.size} points, "
+                                 f"the grid {grid.size}")
+        every = list(part["value"].values()) + [x for kind in ("curve", "start") for numbers in part.get(kind, {}).values()
+                                                for x in numbers]
+        if not all(math.isfinite(x) for x in every):
+            raise BlockError(f"{path}: a value{where} is not finite")
     return records
 
 
 # ----------------------------------------------------------------------------
 # bias generator
 # ----------------------------------------------------------------------------
-def bias_table(runner, grid):
-    """Levels and starver bias of every coarse step at every grid voltage, from a DC sweep of vctrl; separate
+LEVELS = ("vlow", "vqlow", "vmid", "vqhigh", "vhigh")
+
+
+def bias_table(runner, grid, coarse_steps=COARSE_STEPS, name="bias_levels"):
+    """Levels and starver bias of each coarse step at every grid voltage, from a DC sweep of vctrl; separate
     operating points at each voltage fail to converge at some of them."""
     vdd = runner.vdd
     body = [f"vsupply vdd 0 {vdd}", "vcontrol vctrl 0 0"]
     probes = []
-    for coarse in COARSE_STEPS:
+    nets = ("vbn", "vbp") + LEVELS
+    for coarse in coarse_steps:
         first, second = bits(coarse, 2)
         body.append(f"xbias{coarse} vctrl vdd {first} {second} 0 0 0 0 0 vdd vbn{coarse} vbp{coarse} vcp_n{coarse} vcp_p{coarse} "
                     f"vmid{coarse} vlow{coarse} vhigh{coarse} vqlow{coarse} vqhigh{coarse} vdd 0 bias_generator")
-        probes += [f"v({net}{coarse})" for net in ("vbn", "vbp", "vlow", "vmid", "vhigh")]
+        probes += [f"v({net}{coarse})" for net in nets]
     step = vdd / 100
-    path = runner.folder / "bias_levels.txt"
+    path = runner.folder / f"{name}.txt"
     if path.exists():
         path.unlink()
-    _, cpu = runner.run("bias_levels", "\n".join(body) + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    _, cpu = runner.run(name, "\n".join(body) + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
                         f"dc vcontrol 0 {vdd + step / 2:.6f} {step:.6f}\nwrdata {path.name} {' '.join(probes)}\n.endc")
     columns = read_columns(path, len(probes))
     sweep = columns[0]
     table = {}
-    for index, coarse in enumerate(COARSE_STEPS):
-        for offset, net in enumerate(("vbn", "vbp", "vlow", "vmid", "vhigh")):
-            table[(net, coarse)] = at_grid(sweep, columns[1 + 5 * index + offset], grid)
+    for index, coarse in enumerate(coarse_steps):
+        for offset, net in enumerate(nets):
+            table[(net, coarse)] = at_grid(sweep, columns[1 + len(nets) * index + offset], grid)
+    levels = ladder_levels({level: np.concatenate([table[(level, coarse)] for coarse in coarse_steps])
+                            for level in LEVELS})
+    bias = {coarse: list(zip(table[("vbn", coarse)], table[("vbp", coarse)])) for coarse in coarse_steps}
+    print(f"bias generator{runner.where}: DC sweep of vctrl for coarse {', '.join(map(str, coarse_steps))}, read at {len(grid)} "
+          "control voltages, " + ", ".join(f"{level} {levels[level]:.4f} V" for level in LEVELS) + f", cpu {cpu:.1f} s")
+    return levels, bias
 
+
+def ladder_levels(readings):
+    """One value of each ladder level from its readings over vctrl and the coarse steps, which must agree within
+    1 mV, with the levels in the order vlow < vqlow < vmid < vqhigh < vhigh."""
     levels = {}
-    for level in ("vlow", "vmid", "vhigh"):
-        values = np.concatenate([table[(level, coarse)] for coarse in COARSE_STEPS])
+    for level in LEVELS:
+        if level not in readings or np.size(readings[level]) == 0:
+            raise BlockError(f"no reading of {level}")
+        values = np.asarray(readings[level], float)
         if np.ptp(values) > 1e-3:
             raise BlockError(f"{level} moves by {np.ptp(values) * 1e3:.2f} mV with vctrl or the coarse step")
         levels[level] = float(np.mean(values))
-    if not levels["vlow"] < levels["vmid"] < levels["vhigh"]:
-        raise BlockError(f"levels out of order: {levels}")
-    bias = {coarse: list(zip(table[("vbn", coarse)], table[("vbp", coarse)])) for coarse in COARSE_STEPS}
-    print(f"bias generator: DC sweep of vctrl for 4 coarse steps, read at {len(grid)} control voltages, "
-          f"vlow {levels['vlow']:.4f} V, vmid {levels['vmid']:.4f} V, vhigh {levels['vhigh']:.4f} V, cpu {cpu:.1f} s")
-    return levels, bias
+    ordered = [levels[level] for level in LEVELS]
+    if not all(low < high for low, high in zip(ordered, ordered[1:])):
+        raise BlockError("levels out of order: " + ", ".join(f"{level} {levels[level]:.4f} V" for level in LEVELS))
+    return levels
 
 
 # ----------------------------------------------------------------------------
@@ -431,36 +504,44 @@ def tap_loads(tap):
 def chain_deck(vdd, vbn, vbp, stop):
     """Sixteen chains, one a band, of a driving cell, the measured cell and a load cell, on ideal bias sources
     set to the bias generator's operating point."""
-    lines = [f"vsupply vdd 0 {vdd}", f"vbias_n vbn 0 {vbn:.9f}", f"vbias_p vbp 0 {vbp:.9f}",
-             f"vsource source 0 pwl(0 0 {LINE_START:.4g} 0 {LINE_START + EDGE:.4g} {vdd})"]
+    return chains_deck(vdd, {"": (vbn, vbp)}, [(str(band), "", band) for band in BANDS], stop)
+
+
+def chains_deck(vdd, biases, chains, stop):
+    """Chains of a driving cell, the measured cell and a load cell, each on one of the named ideal bias pairs:
+    biases maps a name to (vbn, vbp), chains are (label, bias name, band). The delay of chain X is d{X}."""
+    lines = [f"vsupply vdd 0 {vdd}", f"vsource source 0 pwl(0 0 {LINE_START:.4g} 0 {LINE_START + EDGE:.4g} {vdd})"]
+    for name, (vbn, vbp) in biases.items():
+        lines += [f"vbias_n{name} vbn{name} 0 {vbn:.9f}", f"vbias_p{name} vbp{name} 0 {vbp:.9f}"]
     starts = []
-    for band in BANDS:
+    for label, name, band in chains:
         switches = " ".join(bits(band))
-        lines += [f"rsource{band} source drive{band} {SOURCE_OHMS}",
-                  f"xdrive{band} drive{band} in{band} tapd{band} vbn vbp {switches} vdd 0 delay_cell",
-                  f"xcell{band} in{band} out{band} tapc{band} vbn vbp {switches} vdd 0 delay_cell",
-                  f"xload{band} out{band} end{band} tapl{band} vbn vbp {switches} vdd 0 delay_cell"]
-        for net in (f"drive{band}", f"in{band}", f"out{band}", f"end{band}"):
+        lines += [f"rsource{label} source drive{label} {SOURCE_OHMS}",
+                  f"xdrive{label} drive{label} in{label} tapd{label} vbn{name} vbp{name} {switches} vdd 0 delay_cell",
+                  f"xcell{label} in{label} out{label} tapc{label} vbn{name} vbp{name} {switches} vdd 0 delay_cell",
+                  f"xload{label} out{label} end{label} tapl{label} vbn{name} vbp{name} {switches} vdd 0 delay_cell"]
+        for net in (f"drive{label}", f"in{label}", f"out{label}", f"end{label}"):
             lines.append(f"cw_{net} {net} 0 {{0.15f*cap_scale*wire_scale}}")
-        lines += [tap_loads(f"tap{kind}{band}").strip() for kind in "dcl"]
+        lines += [tap_loads(f"tap{kind}{label}").strip() for kind in "dcl"]
 
         # The chains start from their resting state with the input low, because
         # the operating point of 48 cells needs gmin stepping and costs more
         # than the edge itself.
         for cell in ("xdrive", "xcell", "xload"):
-            starts += [f"v({cell}{band}.{node})={vdd}" for node in ("mid", "tapb", "railp1", "railp2")]
-            starts += [f"v({cell}{band}.bot{stage}{bit})={vdd}" for stage in (1, 2) for bit in range(4)
+            starts += [f"v({cell}{label}.{node})={vdd}" for node in ("mid", "tapb", "railp1", "railp2")]
+            starts += [f"v({cell}{label}.bot{stage}{bit})={vdd}" for stage in (1, 2) for bit in range(4)
                        if not band >> bit & 1]
     lines += [f".ic {start}" for start in starts]
     half = vdd / 2
-    lines += [f".meas tran d{band} trig v(tapd{band}) val={half} rise=1 targ v(tapc{band}) val={half} rise=1"
-              for band in BANDS]
+    lines += [f".meas tran d{label} trig v(tapd{label}) val={half} rise=1 targ v(tapc{label}) val={half} rise=1"
+              for label, _, _ in chains]
     lines += [".option method=trap", f".tran {LINE_STEP:.3g} {stop:.4g} uic"]
     return "\n".join(lines)
 
 
-def line_cells(runner, grid, bias):
-    """Cell delay of every coarse step and band at every grid voltage: {coarse: array [band, point]} in seconds."""
+def line_cells(runner, grid, bias, coarse_steps=COARSE_STEPS):
+    """Cell delay of each coarse step and every band at every grid voltage: {coarse: array [band, point]} in
+    seconds."""
     def coarse_sweep(coarse):
         delays = np.zeros((len(BANDS), len(grid)))
         stop = 1.0e-9
@@ -485,17 +566,19 @@ def line_cells(runner, grid, bias):
 
     before = runner.cpu_s
     with ThreadPoolExecutor(PARALLEL) as pool:
-        delays = dict(zip(COARSE_STEPS, pool.map(coarse_sweep, COARSE_STEPS)))
+        delays = dict(zip(coarse_steps, pool.map(coarse_sweep, coarse_steps)))
     cpu = runner.cpu_s - before
-    print(f"line cells: {len(COARSE_STEPS) * len(grid)} transients of 16 chains (driving cell, measured cell, "
+    print(f"line cells{runner.where}: {len(coarse_steps) * len(grid)} transients of 16 chains (driving cell, measured cell, "
           f"load cell) on the bias generator's vbn and vbp, tap 0 to tap 8 taken as 8 cell delays, cpu {cpu:.1f} s")
     return delays
 
 
-def line_check(runner, grid, delays, levels):
-    """Whole line with its own bias generator at vmid on one band a coarse step, against 8 cell delays."""
+def line_check(runner, grid, delays, levels, bias):
+    """Whole line with its own bias generator at vmid on one band a coarse step, against 8 cell delays. The
+    bias generator's vbn and vbp from the DC sweep seed the operating point, which failed without them at ff."""
     vdd = runner.vdd
     vmid = levels["vmid"]
+    middle = int(np.argmin(np.abs(grid - vmid)))
 
     def check(coarse):
         first, second = bits(coarse, 2)
@@ -509,7 +592,9 @@ def line_check(runner, grid, delays, levels):
                 "cw_vbn vbn 0 {2.0f*cap_scale*wire_scale}", "cw_vbp vbp 0 {2.0f*cap_scale*wire_scale}",
                 f"xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp {switches} vdd 0 delay_line"]
         body += [tap_loads(f"tap{tap}").strip() for tap in range(9)]
+        vbn, vbp = bias[coarse][middle]
         body += [f".meas tran line trig v(tap0) val={vdd / 2} rise=1 targ v(tap8) val={vdd / 2} rise=1",
+                 f".nodeset v(vbn)={vbn:.6f} v(vbp)={vbp:.6f}",
                  ".option method=trap", f".tran {LINE_STEP:.3g} {1.4 * expected * 10 / 8 + 200e-12:.4g}"]
         text, cpu = runner.run(f"line_check_c{coarse}", "\n".join(body), levels=["spice/delay_line.sp"])
         return figures(text, ["line"])["line"], expected, cpu
@@ -573,7 +658,13 @@ def put_running_code(path, coarse, band, ratio, excess, entry, note):
     starts = [(name, code(c), code(b), numbers) for (name, c, b), numbers in records["start"].items()
               if (c, b) != (coarse, band)]
     starts += [("line_start_pct", coarse, band, excess), ("tap0_start_ps", coarse, band, entry)]
-    write_file(path, records["comments"] + [note], records["corner"], records["grid"], values, curves, starts)
+    sections = [{"name": part["name"], "vdd": part["vdd"], "temp": part["temp"], "grid": part["grid"],
+                 "comments": part["comments"],
+                 "values": [(name, code(c), code(b), x) for (name, c, b), x in part["value"].items()],
+                 "curves": [(name, code(c), code(b), x) for (name, c, b), x in part["curve"].items()]}
+                for part in records["conditions"]]
+    write_file(path, records["comments"] + [note], records["corner"], records["grid"], values, curves, starts,
+               sections)
 
 
 # ----------------------------------------------------------------------------
@@ -596,8 +687,9 @@ def pump_sweep(columns, grid):
     return pump, leak_on, leak_off
 
 
-def pump_curves(runner, grid):
-    """Up and dn currents held on, and the idle leakage into vctrl, against vctrl at every coarse step (DC sweep)."""
+def pump_curves(runner, grid, coarse_steps=COARSE_STEPS):
+    """Up and dn currents held on, and the idle leakage into vctrl, against vctrl at each coarse step (DC sweep
+    over the grid's span)."""
     vdd = runner.vdd
     step = vdd / 35
 
@@ -623,14 +715,14 @@ def pump_curves(runner, grid):
         if path.exists():
             path.unlink()
         _, cpu = runner.run(f"pump_c{coarse}", "\n".join(body) + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
-                            f"dc vforce 0 {vdd + step / 2:.6f} {step:.6f}\n"
+                            f"dc vforce {grid[0]:.6f} {grid[-1] + step / 2:.6f} {step:.6f}\n"
                             f"wrdata {path.name} i(vup) i(vdn) i(vleak_on) i(vleak_off)\n.endc")
         return read_columns(path, 4), cpu
 
     with ThreadPoolExecutor(PARALLEL) as pool:
-        results = dict(zip(COARSE_STEPS, pool.map(sweep, COARSE_STEPS)))
+        results = dict(zip(coarse_steps, pool.map(sweep, coarse_steps)))
     pump, leak_on, leak_off = pump_sweep({coarse: result[0] for coarse, result in results.items()}, grid)
-    print(f"charge pump: DC sweeps of vctrl 0 to {vdd} V in {step * 1e3:.1f} mV steps, pumps held up and dn and idle "
+    print(f"charge pump{runner.where}: DC sweeps of vctrl {grid[0]:.4g} to {grid[-1]:.4g} V in {step * 1e3:.1f} mV steps, pumps held up and dn and idle "
           f"with pump_en high and low, each coarse step on its own bias generator, "
           f"cpu {sum(result[1] for result in results.values()):.1f} s")
     return pump, leak_on, leak_off
@@ -1061,11 +1153,443 @@ def detector(runner, grid, bias, delays, levels):
 
 
 # ----------------------------------------------------------------------------
+# fine code
+# ----------------------------------------------------------------------------
+def fine_bias(runner, coarse_steps, vmid):
+    """vbn and vbp at vmid of each coarse step at each of FINE_CODES, {(coarse, fine): (vbn, vbp)}, from a DC sweep
+    of vctrl that ends on vmid."""
+    vdd = runner.vdd
+    body = [f"vsupply vdd 0 {vdd}", "vcontrol vctrl 0 0"]
+    probes = []
+    for coarse in coarse_steps:
+        first, second = bits(coarse, 2)
+        for fine in FINE_CODES:
+            name = f"c{coarse}f{fine}"
+            body.append(f"xbias_{name} vctrl vdd {first} {second} {' '.join(bits(fine, 6))} vbn_{name} vbp_{name} "
+                        f"vcp_n_{name} vcp_p_{name} vmid_{name} vlow_{name} vhigh_{name} vqlow_{name} vqhigh_{name} "
+                        "vdd 0 bias_generator")
+            probes += [f"v(vbn_{name})", f"v(vbp_{name})"]
+    step = vmid / 10
+    path = runner.folder / "fine_bias.txt"
+    if path.exists():
+        path.unlink()
+    runner.run("fine_bias", "\n".join(body) + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+               f"dc vcontrol 0 {vmid + step / 2:.6f} {step:.6f}\nwrdata {path.name} {' '.join(probes)}\n.endc")
+    columns = read_columns(path, len(probes))
+    readings = [float(at_grid(columns[0], column, [vmid])[0]) for column in columns[1:]]
+    keys = [(coarse, fine) for coarse in coarse_steps for fine in FINE_CODES]
+    return {key: (readings[2 * index], readings[2 * index + 1]) for index, key in enumerate(keys)}
+
+
+def fine_slope(codes, delays):
+    """Fine step, percent a code: the line's speed (one over its delay) against the code is fitted with a straight
+    line through the middle code, as the starver current follows the code. Returns the step, positive when a higher
+    code is faster, and the largest departure of the delays from that line, percent. The delay must fall at every
+    higher code."""
+    codes = np.asarray(codes, float)
+    delays = np.asarray(delays, float)
+    if codes.shape != delays.shape or codes.size < 3 or FINE_MIDDLE not in codes:
+        raise BlockError("the fine step needs the middle code and two others, one delay each")
+    order = np.argsort(codes)
+    if np.any(np.diff(delays[order]) >= 0):
+        raise BlockError("the line delay does not fall at every higher fine code: "
+                         + ", ".join(f"{code:.0f}: {delay * 1e12:.2f} ps" for code, delay in zip(codes[order], delays[order])))
+    middle = delays[codes == FINE_MIDDLE][0]
+    speed = middle / delays - 1
+    offset = codes - FINE_MIDDLE
+    step = float(np.sum(speed * offset) / np.sum(offset * offset))
+    departure = float(np.max(np.abs(middle / (1 + step * offset) / delays - 1)))
+    if departure > FINE_DEPARTURE:
+        raise BlockError(f"the line delay departs {100 * departure:.2f}% from one step a code")
+    return 100 * step, 100 * departure
+
+
+def fine_step(runner, levels, codes, cell_delays):
+    """Fine step (percent a code) of each coarse step, {coarse: step}, the mean over its codes at vmid: the bias
+    of each fine code from a DC sweep, then one chain of driving, measured and load cells for each code and fine
+    code. cell_delays holds each code's cell delay at vmid, which sets the run's length."""
+    codes = sorted(set(codes))
+    bias = fine_bias(runner, sorted({coarse for coarse, _ in codes}), levels["vmid"])
+    biases = {f"_c{coarse}f{fine}": value for (coarse, fine), value in bias.items()}
+    chains = [(f"c{coarse}b{band}f{fine}", f"_c{coarse}f{fine}", band) for coarse, band in codes for fine in FINE_CODES]
+    stop = LINE_START + EDGE + 2.0 * 1.3 * max(cell_delays[code] for code in codes) + 50e-12
+    text, cpu = runner.run("fine_step", chains_deck(runner.vdd, biases, chains, stop))
+    found = figures(text, [f"d{label}" for label, _, _ in chains])
+    steps = {}
+    for coarse, band in codes:
+        delays = [found[f"dc{coarse}b{band}f{fine}"] for fine in FINE_CODES]
+        try:
+            steps[(coarse, band)] = fine_slope(FINE_CODES, delays)
+        except BlockError as error:
+            raise BlockError(f"fine step at coarse {coarse}, band {band}: {error}") from None
+    means = {coarse: float(np.mean([step for (c, _), (step, _) in steps.items() if c == coarse]))
+             for coarse in sorted({c for c, _ in codes})}
+    print(f"fine step{runner.where}: chains at vmid on fine codes {', '.join(map(str, FINE_CODES))}: " + ", ".join(
+        f"coarse {c} band {b} {step:.3f}% a code (off a straight line by {off:.2f}%)" for (c, b), (step, off)
+        in sorted(steps.items())) + "; " + ", ".join(f"coarse {c} {step:.3f}%" for c, step in means.items())
+        + f", cpu {cpu:.1f} s")
+    return means
+
+
+def fine_codes(kept, reached):
+    """Codes for the fine step: every kept code, and for each other coarse step in reached (codes that can be
+    measured) band 8 where it is there, or else its lowest band."""
+    codes = set(kept)
+    for coarse in sorted({c for c, _ in reached} - {c for c, _ in kept}):
+        bands = sorted(b for c, b in reached if c == coarse)
+        codes.add((coarse, FINE_BAND if FINE_BAND in bands else bands[0]))
+    return sorted(codes)
+
+
+def fine_ramp(runner, levels, coarse):
+    """Time constant with which the line current follows a step of the fine code, read on copies of the nmos and
+    pmos starvers biased from vbn and vbp with vctrl held at vmid; the larger of the two is returned."""
+    vdd = runner.vdd
+    before, after = FINE_RAMP_CODES
+    first, second = bits(coarse, 2)
+    body = [f"vsupply vdd 0 {vdd}", f"vcontrol vctrl 0 {levels['vmid']:.6f}"]
+    for bit, (low, high) in enumerate(zip(bits(before, 6), bits(after, 6))):
+        start = vdd if low == "vdd" else 0
+        end = vdd if high == "vdd" else 0
+        body.append(f"vfine{bit} fine{bit} 0 pwl(0 {start} {FINE_RAMP_START:.4g} {start} "
+                    f"{FINE_RAMP_START + EDGE:.4g} {end})")
+    body += [f"xbias vctrl vdd {first} {second} {' '.join(f'fine{bit}' for bit in range(6))} vbn vbp vcp_n vcp_p "
+             "vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator",
+             "cw_vbn vbn 0 {2.0f*cap_scale*wire_scale}", "cw_vbp vbp 0 {2.0f*cap_scale*wire_scale}",
+             "vsense_n vdd drain_n 0", "Ncopy_n drain_n vbn 0 0 nmos_lvt l=40n nfin=192",
+             "vsense_p drain_p 0 0", "Ncopy_p drain_p vbp vdd vdd pmos_lvt l=40n nfin=288",
+             ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {FINE_RAMP_STEP / 10:.3g} {FINE_RAMP_RUN:.4g} 0 {FINE_RAMP_STEP:.3g}",
+             "wrdata fine_ramp.txt i(vsense_n) i(vsense_p)", ".endc"]
+    path = runner.folder / "fine_ramp.txt"
+    if path.exists():
+        path.unlink()
+    _, cpu = runner.run("fine_ramp", "\n".join(body))
+    time, nmos, pmos = read_columns(path, 2)
+    taus = []
+    for values in (nmos, pmos):
+        settled_before(time, values, FINE_RAMP_START, FINE_RAMP_START / 2)
+        taus.append(first_order_tau(time, values, FINE_RAMP_START + EDGE / 2))
+    print(f"fine ramp: fine code {before} to {after} at vmid, coarse {coarse}: starver current time constant "
+          f"{taus[0] * 1e9:.1f} ns (nmos), {taus[1] * 1e9:.1f} ns (pmos), cpu {cpu:.1f} s")
+    return worst(taus)
+
+
+# ----------------------------------------------------------------------------
+# drift monitor
+# ----------------------------------------------------------------------------
+MONITOR_EVENTS = ("high_on", "high_off", "low_on", "low_off")
+
+
+def monitor_deck(vdd, levels, up_file, down_file):
+    """The drift monitor on ideal vqlow and vqhigh sources at the ladder's levels, with vctrl swept in DC from
+    below vqlow to above vqhigh and back. Each sweep starts from the point before it, so the comparators keep
+    their state and show their hysteresis; a transient through the switching ran into 'timestep too small'."""
+    low, high = levels["vqlow"] - MONITOR_WINDOW, levels["vqhigh"] + MONITOR_WINDOW
+    lines = [f"vsupply vdd 0 {vdd}", f"vlevel_low vqlow 0 {levels['vqlow']:.6f}",
+             f"vlevel_high vqhigh 0 {levels['vqhigh']:.6f}", f"vcontrol vctrl 0 {low:.6f}",
+             "xmonitor vctrl vqlow vqhigh drift_low drift_high vdd 0 drift_monitor",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"dc vcontrol {low:.6f} {high + MONITOR_STEP / 2:.6f} {MONITOR_STEP:.6g}",
+             f"wrdata {up_file} v(drift_low) v(drift_high)",
+             f"dc vcontrol {high:.6f} {low - MONITOR_STEP / 2:.6f} {-MONITOR_STEP:.6g}",
+             f"wrdata {down_file} v(drift_low) v(drift_high)", ".endc"]
+    return "\n".join(lines)
+
+
+def monitor_reduce(up, down, vdd):
+    """Switching levels of the monitor, {high_on, high_off, low_on, low_off} in volts, from the sweeps up and down:
+    each a (vctrl, drift_low, drift_high) triple of arrays, in the order swept. Each flag must switch once in each
+    sweep and rise on its outer side of where it falls."""
+    result = {}
+    for name, sweep, events in (("up", up, {"low": "low_off", "high": "high_on"}),
+                                ("down", down, {"low": "low_on", "high": "high_off"})):
+        volts, low, high = (np.asarray(column, float) for column in sweep)
+        if not (volts.shape == low.shape == high.shape) or volts.size < 2:
+            raise BlockError(f"the monitor sweep {name} needs equal columns of two points or more")
+        steps = np.diff(volts)
+        if not (np.all(steps > 0) if name == "up" else np.all(steps < 0)):
+            raise BlockError(f"the monitor sweep {name} does not run {name}")
+        for flag, readings in (("low", low), ("high", high)):
+            try:
+                result[events[flag]] = threshold(volts, levels_to_flags(readings, vdd))
+            except BlockError as error:
+                raise BlockError(f"drift_{flag} over the sweep {name}: {error}") from None
+    if not (result["low_on"] < result["low_off"] and result["high_off"] < result["high_on"]):
+        raise BlockError("a monitor flag rises on the inner side of its release: "
+                         + ", ".join(f"{event} {result[event]:.4f} V" for event in MONITOR_EVENTS))
+    return result
+
+
+def monitor_levels(runner, levels):
+    """Switching levels of the drift monitor on this condition's vqlow and vqhigh."""
+    files = [runner.folder / f"drift_monitor_{name}.txt" for name in ("up", "down")]
+    for path in files:
+        if path.exists():
+            path.unlink()
+    _, cpu = runner.run("drift_monitor", monitor_deck(runner.vdd, levels, files[0].name, files[1].name))
+    result = monitor_reduce(read_columns(files[0], 2), read_columns(files[1], 2, falling=True), runner.vdd)
+    print(f"drift monitor{runner.where}: DC sweeps of vctrl up and down in {MONITOR_STEP * 1e3:.1f} mV steps on vqlow "
+          f"{levels['vqlow']:.4f} V and vqhigh {levels['vqhigh']:.4f} V: drift_high on {result['high_on']:.4f} V, "
+          f"off {result['high_off']:.4f} V; drift_low on {result['low_on']:.4f} V, off {result['low_off']:.4f} V; "
+          f"cpu {cpu:.1f} s")
+    return result
+
+
+# ----------------------------------------------------------------------------
+# supply and temperature extremes
+# ----------------------------------------------------------------------------
+EXTREME_FRACTIONS = GRID_FRACTIONS[1:-1]   # of the supply: around vlow and vhigh of every extreme
+SEARCH_TIE        = 0.005                  # a comparison this near the period may go either way
+ESTIMATE_TIE      = 0.01                   # the same on a delay estimated from the corner's curve
+PROBE_BANDS       = (8, 14)
+
+
+def search_visits(delay, period):
+    """The codes the band search can visit for a period and those it can keep, as two sets of (coarse, band).
+    delay(coarse, band, level) gives a code's line delay and its tie, with level 'vlow', 'vmid' or 'vhigh' as
+    the search presets it. A comparison within tie of the period can go either way, so both ways are followed:
+    the coarse trial on band 14 at vlow from the fastest step down, the binary search at vmid, then the window
+    check at vhigh and vlow, which moves one band at a time and never back."""
+    visited, kept = set(), set()
+
+    def late(code, level):
+        visited.add(code)
+        value, tie = delay(*code, level)
+        return (True, False) if abs(value / period - 1) < tie else (value > period,)
+
+    def check(coarse, band, last):
+        for slow_at_fast in late((coarse, band), "vhigh"):
+            if slow_at_fast:
+                if band > 0 and last != "up":
+                    check(coarse, band - 1, "down")
+                continue
+            for slow in late((coarse, band), "vlow"):
+                if slow:
+                    kept.add((coarse, band))
+                elif band < BANDS[-1] and last != "down":
+                    check(coarse, band + 1, "up")
+
+    def bands(coarse, band, mask):
+        for slow in late((coarse, band), "vmid"):
+            work = band & ~mask if slow else band
+            if mask == 1:
+                check(coarse, work, None)
+            else:
+                bands(coarse, work | mask >> 1, mask >> 1)
+
+    def trial(coarse):
+        for slow in late((coarse, 14), "vlow"):
+            if slow:
+                bands(coarse, 8, 8)
+            elif coarse > COARSE_STEPS[0]:
+                trial(coarse - 1)
+
+    trial(COARSE_STEPS[-1])
+    return visited, kept
+
+
+def condition_codes(delays, grid, levels):
+    """The codes the search keeps at each of SEARCH_GHZ at one condition, {ghz: (coarse, band)}."""
+    low = int(np.argmin(np.abs(grid - levels["vlow"])))
+    middle = int(np.argmin(np.abs(grid - levels["vmid"])))
+    return {ghz: search_code(delays, low, middle, 1e-9 / ghz) for ghz in SEARCH_GHZ}
+
+
+def band_text(codes):
+    """Codes as 'coarse 3 bands 4, 6-15', one group a coarse step."""
+    groups = []
+    for coarse in sorted({c for c, _ in codes}):
+        found = sorted(b for c, b in codes if c == coarse)
+        runs, start = [], found[0]
+        for previous, band in zip(found, found[1:] + [None]):
+            if band != previous + 1:
+                runs.append(f"{start}" if start == previous else f"{start}-{previous}")
+                start = band
+        groups.append(f"coarse {coarse} band{'s' if len(found) > 1 else ''} {', '.join(runs)}")
+    return "; ".join(groups)
+
+
+def extreme_runner(env, folder, vdd, temp):
+    """A runner at one supply and temperature on the corner's process and passive scales, in its own folder."""
+    name = conditions.extreme_name(vdd, temp)
+    sub = Path(folder) / name
+    sub.mkdir(parents=True, exist_ok=True)
+    try:
+        header = conditions.header_at(Path(env["SIGNOFF_HEADER"]).read_text(), vdd, temp)
+    except (OSError, conditions.ConditionError) as error:
+        raise BlockError(f"corner header at {name}: {error}") from None
+    (sub / "header.spice").write_text(header)
+    runner = Runner({**env, "SIGNOFF_HEADER": str(sub / "header.spice"), "SIGNOFF_VDD": f"{vdd:g}"}, sub)
+    runner.where = f" at {name}"
+    return runner
+
+
+def code_cells(runner, grid, bias, codes, estimate, points=None, tag="codes"):
+    """Cell delays of the given codes at the grid points, {code: array}, one transient of a chain a code at each
+    point on that point's bias of each coarse step. estimate(code, volts) is a cell delay that sets the run's
+    length, which doubles while a chain has not switched by the end."""
+    codes = sorted(codes)
+    points = range(len(grid)) if points is None else points
+
+    def one(point):
+        biases = {f"_c{coarse}": bias[coarse][point] for coarse in sorted({c for c, _ in codes})}
+        chains = [(f"c{c}b{b}", f"_c{c}", b) for c, b in codes]
+        stop = LINE_START + EDGE + 2.0 * 1.3 * max(estimate(code, grid[point]) for code in codes) + 50e-12
+        for attempt in range(4):
+            try:
+                text, _ = runner.run(f"{tag}_p{point:02d}", chains_deck(runner.vdd, biases, chains, stop))
+                break
+            except BlockError as error:
+                if "out of interval" not in str(error) or attempt == 3:
+                    raise
+                stop *= 2
+        found = figures(text, [f"d{label}" for label, _, _ in chains])
+        return {(c, b): found[f"dc{c}b{b}"] for c, b in codes}
+
+    before = runner.cpu_s
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = dict(zip(points, pool.map(one, points)))
+    if any(delay <= 0 for result in results.values() for delay in result.values()):
+        raise BlockError(f"a cell delay{runner.where} is not positive")
+    print(f"line cells{runner.where}: {band_text(codes)} at {len(results)} control voltages, "
+          f"cpu {runner.cpu_s - before:.1f} s")
+    return {code: np.array([results[point][code] for point in points]) for code in codes}
+
+
+def extremes(env, folder, corner):
+    """At each supply and temperature extreme on the corner's process and passive scales: the ladder levels, the
+    line curves of the codes the search can visit there and of every code it keeps at any extreme (a kept code is
+    held through the ramp to each other one), the pump currents of their coarse steps, the fine step on the codes
+    kept there and the monitor's switching levels. Codes not yet measured at an extreme are estimated from the
+    corner's curves, scaled by probes at vmid, with a wider tie. corner holds the corner's cell delays, grid and
+    levels. Returns one parameter-file section a condition."""
+    runners = {conditions.extreme_name(vdd, temp): (extreme_runner(env, folder, vdd, temp), vdd, temp)
+               for vdd, temp in conditions.EXTREMES}
+    grids = {name: np.array([vdd * fraction for fraction in EXTREME_FRACTIONS]) for name, (_, vdd, _) in runners.items()}
+    levels, bias, ratio, measured = {}, {}, {}, {name: {} for name in runners}
+    corner_vdd = corner["grid"][-1] / GRID_FRACTIONS[-1]
+
+    def corner_cell(code, volts, vdd):
+        return float(np.interp(volts / vdd * corner_vdd, corner["grid"], corner["delays"][code[0]][code[1]]))
+
+    # a coarse step without a probe takes the nearest probed step's scale
+    def estimate(name):
+        vdd = runners[name][1]
+
+        def cell(code, volts):
+            scale = ratio[name][min(ratio[name], key=lambda probed: abs(probed - code[0]))]
+            return scale * corner_cell(code, volts, vdd)
+        return cell
+
+    # One bias deck a coarse step, as the operating point of the lower steps can fail at an extreme that the
+    # search never takes them to.
+    def ensure_bias(name, coarse_steps):
+        runner = runners[name][0]
+        for coarse in sorted(set(coarse_steps) - set(bias.get(name, {}))):
+            found, table = bias_table(runner, grids[name], [coarse], f"bias_levels_c{coarse}")
+            if name in levels and any(abs(found[level] - levels[name][level]) > 1e-3 for level in LEVELS):
+                raise BlockError(f"ladder levels{runner.where} differ by more than 1 mV between coarse steps")
+            levels.setdefault(name, found)
+            bias.setdefault(name, {}).update(table)
+
+    # The probes scale the corner's curves to each extreme on the coarse steps the corner's search reaches.
+    def corner_delay(coarse, band, level):
+        volts = corner["levels"][level]
+        return CELLS_IN_LINE * float(np.interp(volts, corner["grid"], corner["delays"][coarse][band])), ESTIMATE_TIE
+
+    reached = sorted({coarse for ghz in SEARCH_GHZ for coarse, _ in search_visits(corner_delay, 1e-9 / ghz)[0]})
+
+    def probe(name):
+        runner, vdd, _ = runners[name]
+        ensure_bias(name, reached)
+        middle = int(np.argmin(np.abs(grids[name] - levels[name]["vmid"])))
+        codes = [(coarse, band) for coarse in reached for band in PROBE_BANDS]
+        found = code_cells(runner, grids[name], bias[name], codes, lambda code, volts: 1.5 * corner_cell(code, volts, vdd),
+                           [middle], "probe")
+        ratio[name] = {coarse: float(np.mean([found[(coarse, band)][0] / corner_cell((coarse, band), levels[name]["vmid"], vdd)
+                                              for band in PROBE_BANDS])) for coarse in reached}
+
+    def searched(name):
+        grid = grids[name]
+
+        def delay(coarse, band, level):
+            volts = levels[name][level]
+            if (coarse, band) in measured[name]:
+                return CELLS_IN_LINE * float(np.interp(volts, grid, measured[name][(coarse, band)])), SEARCH_TIE
+            return CELLS_IN_LINE * estimate(name)((coarse, band), volts), ESTIMATE_TIE
+
+        found = {ghz: search_visits(delay, 1e-9 / ghz) for ghz in SEARCH_GHZ}
+        return set().union(*(visited for visited, _ in found.values())), {ghz: kept for ghz, (_, kept) in found.items()}
+
+    with ThreadPoolExecutor(len(runners)) as pool:
+        list(pool.map(probe, runners))
+
+    # Each round measures what the search can reach on the curves known so far.
+    for _ in range(8):
+        searches = {name: searched(name) for name in runners}
+        kept = set().union(*(codes for _, by_ghz in searches.values() for codes in by_ghz.values()))
+        missing = {name: (visited | kept) - set(measured[name]) for name, (visited, _) in searches.items()}
+        if not any(missing.values()):
+            break
+
+        def measure_missing(name):
+            runner = runners[name][0]
+            ensure_bias(name, {coarse for coarse, _ in missing[name]})
+            measured[name].update(code_cells(runner, grids[name], bias[name], missing[name], estimate(name)))
+
+        with ThreadPoolExecutor(len(runners)) as pool:
+            list(pool.map(measure_missing, [name for name in runners if missing[name]]))
+    else:
+        raise BlockError("the codes the search can reach at the extremes did not settle in 8 rounds")
+
+    def rest(name):
+        runner = runners[name][0]
+        grid = grids[name]
+        kept_here = sorted(set().union(*searches[name][1].values()))
+        middle = int(np.argmin(np.abs(grid - levels[name]["vmid"])))
+        steps = sorted({coarse for coarse, _ in measured[name]})
+        pump, _, _ = pump_curves(runner, grid, steps)
+        codes = fine_codes(kept_here, measured[name])
+        step = fine_step(runner, levels[name], codes, {code: float(measured[name][code][middle]) for code in codes})
+        monitor = monitor_levels(runner, levels[name])
+        return {"pump": pump, "fine_step": step, "monitor": monitor, "steps": steps}
+
+    with ThreadPoolExecutor(len(runners)) as pool:
+        results = dict(zip(runners, pool.map(rest, runners)))
+
+    sections = []
+    for name, (runner, vdd, temp) in runners.items():
+        found = results[name]
+        by_ghz = searches[name][1]
+        values = [(level, None, None, levels[name][level]) for level in LEVELS]
+        values += [("fine_step_pct", coarse, None, step) for coarse, step in found["fine_step"].items()]
+        values += [(f"drift_{event}_v", None, None, found["monitor"][event]) for event in MONITOR_EVENTS]
+        codes = sorted(measured[name])
+        curves = [("delay_ps", c, b, CELLS_IN_LINE * measured[name][(c, b)] * 1e12) for c, b in codes]
+        for coarse in found["steps"]:
+            curves += [("iup_ua", coarse, None, found["pump"][coarse][0] * 1e6),
+                       ("idn_ua", coarse, None, found["pump"][coarse][1] * 1e6)]
+        kept_text = ", ".join(f"{ghz:g} GHz " + (band_text(by_ghz[ghz]) if by_ghz[ghz] else "none")
+                              for ghz in SEARCH_GHZ)
+        sections.append({"name": name, "vdd": vdd, "temp": temp, "grid": grids[name], "values": values,
+                         "curves": curves,
+                         "comments": [f"{name}: {vdd:g} V, {temp:g} C on the corner's process and passive scales",
+                                      f"line curves of {band_text(codes)}, the codes the search can visit here and "
+                                      "every code it keeps at an extreme; pump curves of those coarse steps",
+                                      f"the search keeps {kept_text}",
+                                      "fine_step_pct on the codes kept here, or else on one code a coarse step, the "
+                                      "drift_* levels on this condition's vqlow and vqhigh"]})
+        print(f"extreme {name}: {len(codes)} codes measured, the search keeps {kept_text}, cpu {runner.cpu_s:.1f} s")
+    return sections
+
+
+# ----------------------------------------------------------------------------
 # measurement run
 # ----------------------------------------------------------------------------
 def write_params(env, folder, needs="model", path=None, command=None):
     """Measures every block at the corner of the run and writes the model parameter file; returns its path.
-    needs 'loop' leaves out the whole-line check, which feeds no parameter."""
+    needs 'model' adds the supply and temperature extremes and the whole-line check, which feeds no parameter."""
     if needs not in ("model", "loop"):
         raise BlockError(f"unknown needs '{needs}' (model or loop)")
     folder = Path(folder)
@@ -1077,7 +1601,7 @@ def write_params(env, folder, needs="model", path=None, command=None):
     levels, bias = bias_table(runner, grid)
     delays = line_cells(runner, grid, bias)
     if needs == "model":
-        line_check(runner, grid, delays, levels)
+        line_check(runner, grid, delays, levels, bias)
     pump, leak_on, leak_off = pump_curves(runner, grid)
     capacitance = loop_capacitance(runner, levels)
     tau = bias_lag(runner, levels)
@@ -1085,8 +1609,18 @@ def write_params(env, folder, needs="model", path=None, command=None):
     dropped = canceller_edges(runner)
     found = detector(runner, grid, bias, delays, levels)
 
-    # leakage with the pump enabled and idle, as between pulses in the closed loop
+    # fine code and drift monitor at the corner, then the extremes
     middle = int(np.argmin(np.abs(grid - levels["vmid"])))
+    codes = condition_codes(delays, grid, levels)
+    every = fine_codes(codes.values(), [(coarse, band) for coarse in COARSE_STEPS for band in BANDS])
+    fine = fine_step(runner, levels, every, {(c, b): float(delays[c][b][middle]) for c, b in every})
+    fine_tau = fine_ramp(runner, levels, codes[SEARCH_GHZ[len(SEARCH_GHZ) // 2]][0])
+    monitor = monitor_levels(runner, levels)
+    sections = []
+    if needs == "model":
+        sections = extremes(env, folder, {"delays": delays, "grid": grid, "levels": levels})
+
+    # leakage with the pump enabled and idle, as between pulses in the closed loop
     leak = leak_on[worst(COARSE_STEPS, key=lambda coarse: abs(leak_on[coarse][middle]))]
     print("leakage into vctrl at vmid: " + ", ".join(
         f"coarse {c} {leak_on[c][middle] * 1e9:+.3f} nA (pump_en low {leak_off[c][middle] * 1e9:+.3f} nA)"
@@ -1097,6 +1631,10 @@ def write_params(env, folder, needs="model", path=None, command=None):
               ("timeout_ns", None, None, timeout * 1e9),
               ("late_offset_ps", None, None, found["late"] * 1e12), ("overlap_ps", None, None, found["overlap"] * 1e12),
               ("tap0_dropped", None, None, dropped)]
+    values += [(level, None, None, levels[level]) for level in ("vqlow", "vqhigh")]
+    values += [("fine_step_pct", coarse, None, step) for coarse, step in fine.items()]
+    values += [("fine_tau_ns", None, None, fine_tau * 1e9)]
+    values += [(f"drift_{event}_v", None, None, monitor[event]) for event in MONITOR_EVENTS]
     values += [("c_loop_ff", None, band, capacitance[band] * 1e15) for band in BANDS]
     curves = []
     for coarse in COARSE_STEPS:
@@ -1120,8 +1658,18 @@ def write_params(env, folder, needs="model", path=None, command=None):
                 "pulse_limit_ps is the cell delay times the measured limit ratio, window_ps is held over the grid",
                 "c_loop_ff includes the pump, the bias generator input and the vctrl wire",
                 "line_start_pct and tap0_start_ps, the excess delays of the first edges after arm, are not measured "
-                "here and are 0"]
+                "here and are 0",
+                "fine_step_pct of a coarse step is the line speed change a fine code at vmid, from chains at fine "
+                f"codes {', '.join(map(str, FINE_CODES))} on the codes the search keeps at "
+                f"{', '.join(f'{ghz:g}' for ghz in SEARCH_GHZ)} GHz, or band {FINE_BAND}; a higher code is faster",
+                f"fine_tau_ns is the starver current's time constant after a fine step from {FINE_RAMP_CODES[0]} to "
+                f"{FINE_RAMP_CODES[1]} at vmid, measured here only and used at every condition",
+                "drift_*_v are the vctrl levels at which the drift monitor's flags rise (on) and fall (off), from "
+                "DC sweeps up and down on this condition's vqlow and vqhigh"]
+    comments.append("each condition below holds what was measured at that supply and temperature; every other "
+                    "parameter is the corner's own" if sections else
+                    "no supply and temperature extremes are measured for this file")
     target = Path(path) if path else folder / "params.txt"
-    write_file(target, comments, env["SIGNOFF_CORNER"], grid, values, curves, starts)
-    print(f"parameter file: {target}, block measurements cpu {runner.cpu_s:.1f} s")
+    write_file(target, comments, env["SIGNOFF_CORNER"], grid, values, curves, starts, sections)
+    print(f"parameter file: {target}, block measurements at the corner cpu {runner.cpu_s:.1f} s")
     return target

@@ -17,8 +17,11 @@ FIGURES = {
     "grid": ["false_locks", "grid_points", "lock_time_us", "model_cycles_per_cpu_s"],
     "bandwidth": ["bandwidth_mhz", "loop_gain_min", "loop_gain_max"],
     "loss": ["loss_hold_periods", "loss_min_pulse_pct"],
+    "drift": ["drift_restarts", "drift_margin_pct", "drift_fine_steps_max"],
 }
+DRIFT_LINES = ("drift condition", "drift run", "drift fine steps", "drift worst run", "drift trace")
 LOSS_GHZ = {"tt": 1.2, "ss": 0.8, "ff": 1.2}   # reference of the loss cases at each corner
+CPU_LINE = 8                                  # CPU-minutes a corner in the CI budget
 
 
 class BenchError(Exception):
@@ -89,7 +92,7 @@ def run_model(folder, params, corner):
         raise BenchError(f"make model left no {MODEL}")
     print(f"model build: make -s model, cpu {build_cpu:.1f} s (not counted in cpu_s)")
 
-    options = {"loss": loss_options(folder, corner)}
+    options = {"loss": loss_options(folder, corner), "drift": ["--trace", str(folder / "drift_trace.txt")]}
     figures, missing = {}, {}
     for mode, names in FIGURES.items():
         log = folder / f"model_{mode}.log"
@@ -100,6 +103,8 @@ def run_model(folder, params, corner):
                              + " | ".join(text.strip().split("\n")[-3:]))
         if mode == "loss":
             print("\n".join(line for line in text.split("\n") if line.startswith("loss case")))
+        if mode == "drift":
+            print("\n".join(line for line in text.split("\n") if line.startswith(DRIFT_LINES)))
         printed, left_out = model_figures(text, names)
         figures.update(printed)
         missing.update(left_out)
@@ -133,8 +138,10 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value}")
 
-    # every ngspice run and both model runs, less the build
-    print(f"cpu_s = {children_cpu() - build_cpu:.1f}")
+    # every ngspice run and every model run, less the build
+    cpu = children_cpu() - build_cpu
+    print(f"cpu: {cpu / 60:.2f} CPU-minutes against a line of {CPU_LINE}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 
