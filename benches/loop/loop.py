@@ -107,11 +107,14 @@ def compile_logic(folder, coarse, band, preset_hold):
 # ----------------------------------------------------------------------------
 # transistor run
 # ----------------------------------------------------------------------------
-def loop_run(folder, env, settings):
+def loop_run(folder, env, settings, deck=None, names=NAMES):
     """The transistor run, at the first of MAX_STEPS with which ngspice finishes. A 4 ps largest step moved
     the settled error at ff with doubled loads by 2.8 ps against 2 ps, and at ff it stopped with the time step
-    too small 5 ns into the run; 3 ps ran through at every corner tried."""
-    shutil.copy(HERE / "loop.sp", folder / "loop.sp")
+    too small 5 ns into the run; 3 ps ran through at every corner tried. deck replaces the text of loop.sp."""
+    if deck is None:
+        shutil.copy(HERE / "loop.sp", folder / "loop.sp")
+    else:
+        (folder / "loop.sp").write_text(deck)
     log = folder / "loop.log"
     spent = 0.0
     for step in MAX_STEPS:
@@ -132,7 +135,7 @@ def loop_run(folder, env, settings):
             continue
         check_log(text, os.waitstatus_to_exitcode(status), log)
         print(f"loop run: {step * 1e12:g} ps largest step")
-        return measure.read_waves(folder / "waves.txt", NAMES), text, spent
+        return measure.read_waves(folder / "waves.txt", names), text, spent
 
 
 def analyse(waves, vdd, period):
