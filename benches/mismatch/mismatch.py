@@ -23,7 +23,7 @@ from jitter import JitterError  # noqa: E402
 # ----------------------------------------------------------------------------
 SEEDS            = ("alder", "birch", "cedar", "hazel", "larch", "maple", "rowan", "spruce", "willow", "yew")
 REF_GHZ          = 1.2
-CODES            = {"ss": (3, 1), "tt": (2, 5), "ff": (0, 6)}   # the loop bench's codes at 1.2 GHz
+CODES            = {"ss": (3, 3), "tt": (3, 9), "ff": (2, 13)}   # the loop bench's codes at 1.2 GHz
 SETTLE_EDGES     = 10        # reference edges before the measured periods
 MEASURED_PERIODS = 4
 MAX_STEP         = 4e-12     # 200 steps a reference period; the search and the edges share the step's offset

@@ -21,7 +21,7 @@ import draws  # noqa: E402
 SEEDS            = ("alder", "birch", "cedar", "elm", "hazel", "larch", "maple", "oak", "rowan", "willow")
 REF_GHZ          = 1.2
 COARSE           = 3          # the loop bench's code at ss and 1.2 GHz
-BAND             = 1
+BAND             = 3
 VCTRL_ABOVE_VMID = 2.5e-3     # the ss loop run locks vctrl 2.5 mV above vmid
 SOURCE_OHMS      = 50
 REF_EDGE         = 30e-12
