@@ -131,4 +131,69 @@ DriftResult run_drift(const Params& params, const DriftRun& run, std::vector<Dri
   return result;
 }
 
+RampResult run_ramp(const Params& params, const RampSettings& settings, std::vector<DriftSample>* trace) {
+  RampResult result;
+  Condition from = params.condition(settings.from);
+  Condition to   = params.condition(settings.to);
+  double period  = 1e3 / settings.ref_ghz;
+
+  System system(params, period, 0);
+  system.keep_trace = false;
+  try {
+    system.set_ramp(Ramp{&from, &from, 0, 1});
+    system.loop().set_blend(Blend(from));
+    double vmid = from.level[level_vmid];
+    system.loop().start(vmid, vmid);
+    system.hold_reset();
+    system.release_reset(period / 2);
+    Start start;
+    start.period_ps     = period;
+    start.override_code = true;
+    start.bypass        = true;
+    start.code          = settings.code;
+    start.lock_count    = 4;
+    start.tracking      = true;
+    write_start_registers(system, start);
+
+    double ramp_ps = system.release_ps() + settings.ramp_start_us * 1e6;
+    double end_ps  = system.release_ps() + settings.end_us * 1e6;
+    system.set_ramp(Ramp{&from, &to, ramp_ps, settings.ramp_us * 1e6});
+
+    int  fine = system.state().controls.fine;
+    bool fell = false;
+    result.quarter_margin_pct = result.band_margin_pct = 1e9;
+    while (system.time_ps() < end_ps) {
+      system.step();
+      sample(trace, system);
+      LogicState state = system.state();
+      double now_us = (system.time_ps() - system.release_ps()) * 1e-6;
+      if (state.out_en && !result.locked) {
+        result.locked  = true;
+        result.lock_us = now_us;
+      } else if (result.locked && !state.out_en) {
+        fell = true;
+      }
+      if (state.controls.fine != fine) {
+        result.steps.push_back(FineStep{now_us, fine, state.controls.fine});
+        fine = state.controls.fine;
+      }
+      if (system.time_ps() < ramp_ps) continue;
+
+      const Blend& blend = system.loop().blend();
+      double vctrl = system.loop().vctrl();
+      double span  = blend.level(level_vhigh) - blend.level(level_vlow);
+      double inside = std::min(vctrl - blend.level(level_vqlow), blend.level(level_vqhigh) - vctrl) / span;
+      result.quarter_margin_pct = std::min(result.quarter_margin_pct, 100 * inside);
+      result.band_margin_pct = std::min(result.band_margin_pct,
+                                        band_margin_pct(vctrl, blend.level(level_vlow), blend.level(level_vhigh)));
+    }
+    result.out_en_held = result.locked && result.lock_us < settings.ramp_start_us && !fell;
+    result.fine_end    = fine;
+    result.vctrl_end_v = system.loop().vctrl();
+  } catch (const ParamError& error) {
+    result.error = error.what();
+  }
+  return result;
+}
+
 }  // namespace halm

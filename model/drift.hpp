@@ -59,4 +59,36 @@ struct DriftResult {
 // A trace, when given, gets a sample every few edges from reset release to the end.
 DriftResult run_drift(const Params& params, const DriftRun& run, std::vector<DriftSample>* trace = nullptr);
 
+// One supply ramp on a code applied by bypass, as the transistor drift-ramp bench runs it. Times are from reset
+// release.
+struct RampSettings {
+  std::string from;
+  std::string to;
+  double ref_ghz       = 1.2;
+  Code   code          = {0, 0};
+  double ramp_start_us = 0.1;
+  double ramp_us       = 0.3;
+  double end_us        = 0.44;
+};
+
+struct FineStep {
+  double time_us;
+  int    before;
+  int    after;
+};
+
+struct RampResult {
+  std::string error;
+  bool   locked      = false;
+  double lock_us     = 0;
+  bool   out_en_held = false;       // out_en rose before the ramp and never fell
+  std::vector<FineStep> steps;
+  int    fine_end    = fine_middle;
+  double quarter_margin_pct = 0;    // least distance of vctrl inside vqlow and vqhigh from the ramp on
+  double band_margin_pct    = 0;    // least distance of vctrl from vlow or vhigh from the ramp on
+  double vctrl_end_v        = 0;
+};
+
+RampResult run_ramp(const Params& params, const RampSettings& settings, std::vector<DriftSample>* trace = nullptr);
+
 }  // namespace halm

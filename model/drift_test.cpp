@@ -147,6 +147,39 @@ void test_runs() {
   check(runs.front().name() == "cold_to_hot_0g8" && runs.back().name() == "hot_to_cold_1g2", "run names");
 }
 
+// A bypassed code ramped from cold to a line 8% slower steps the fine code up only after the ramp starts, holds
+// out_en, and steps no more than the hold between steps allows; cut short before the ramp it steps nothing.
+void test_ramp() {
+  Params params = Params::parse(parameters(1.08));
+  RampSettings settings{"cold", "hot", 1e3 / period_ps, {3, 9}, 1.0, 2.0, 6.0};
+  RampResult ramp = run_ramp(params, settings);
+  check(ramp.error.empty() && ramp.locked && ramp.out_en_held, "a ramp on a bypassed code holds: " + ramp.error);
+  check(ramp.lock_us < 1.0, "lock before the ramp: " + std::to_string(ramp.lock_us));
+  check(!ramp.steps.empty() && ramp.steps.front().time_us > 1.0 && ramp.steps.front().after == fine_middle + 1,
+        "the first step is up and after the ramp starts");
+  bool up = true;
+  for (const FineStep& step : ramp.steps) up = up && step.after == step.before + 1;
+  check(up && ramp.fine_end == fine_middle + static_cast<int>(ramp.steps.size()), "every step is one code up");
+  double fastest_us = 40 * 4 * period_ps * 1e-6;
+  check(static_cast<double>(ramp.steps.size()) <= (6.0 - 1.0) / fastest_us + 1, "no faster than one step a hold");
+  check(ramp.quarter_margin_pct < 0 && ramp.band_margin_pct > 10, "vctrl passes vqhigh and stays in the band");
+
+  RampSettings early = settings;
+  early.end_us = 0.9;
+  RampResult before = run_ramp(params, early);
+  check(before.error.empty() && before.steps.empty(), "no step before the ramp");
+
+  RampSettings unknown = settings;
+  unknown.to = "warm";
+  bool refused = false;
+  try {
+    run_ramp(params, unknown);
+  } catch (const ParamError&) {
+    refused = true;
+  }
+  check(refused, "a condition the file does not hold is refused");
+}
+
 }  // namespace
 
 int main() {
@@ -155,6 +188,7 @@ int main() {
   test_beyond();
   test_unmeasured();
   test_runs();
+  test_ramp();
   std::printf("checks = %d\nfailures = %d\n", checks, failures);
   return failures ? 1 : 0;
 }

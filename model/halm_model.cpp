@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------------
 // halm_model.cpp  Start grid, bandwidth, step, loss and drift runs
 // ----------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -30,7 +31,9 @@ int usage() {
                "       halm_model bandwidth PARAMS\n"
                "       halm_model step PARAMS --coarse C --band B --ref-ghz F --vctrl V --comparisons N\n"
                "       halm_model loss PARAMS --ref-ghz F --timeout-high-ns H --timeout-low-ns L\n"
-               "       halm_model drift PARAMS [--trace FILE]\n";
+               "       halm_model drift PARAMS [--trace FILE]\n"
+               "       halm_model ramp PARAMS --from NAME --to NAME --ref-ghz F --coarse C --band B\n"
+               "                  --ramp-start-us S --ramp-us U --end-us E [--trace FILE]\n";
   return 2;
 }
 
@@ -337,6 +340,68 @@ int run_drift_mode(const Params& params, const std::map<std::string, std::string
   return 0;
 }
 
+// ----------------------------------------------------------------------------
+// one supply ramp on a bypassed code
+// ----------------------------------------------------------------------------
+double number_option(const std::map<std::string, std::string>& options, const std::string& name) {
+  auto found = options.find(name);
+  if (found == options.end()) throw ParamError("ramp: option " + name + " is missing");
+  try {
+    size_t used = 0;
+    double value = std::stod(found->second, &used);
+    if (used != found->second.size()) throw std::invalid_argument(found->second);
+    return value;
+  } catch (const std::exception&) {
+    throw ParamError("ramp: option " + name + " is not a number: " + found->second);
+  }
+}
+
+int run_ramp_mode(const Params& params, const std::map<std::string, std::string>& options) {
+  const std::vector<std::string> known = {"--from", "--to", "--ref-ghz", "--coarse", "--band", "--ramp-start-us",
+                                          "--ramp-us", "--end-us", "--trace"};
+  for (const auto& [name, text] : options)
+    if (std::find(known.begin(), known.end(), name) == known.end()) throw ParamError("ramp: unknown option " + name);
+  if (!options.count("--from") || !options.count("--to")) throw ParamError("ramp: --from and --to are needed");
+
+  RampSettings settings;
+  settings.from          = options.at("--from");
+  settings.to            = options.at("--to");
+  settings.ref_ghz       = number_option(options, "--ref-ghz");
+  settings.code          = {static_cast<int>(number_option(options, "--coarse")),
+                            static_cast<int>(number_option(options, "--band"))};
+  settings.ramp_start_us = number_option(options, "--ramp-start-us");
+  settings.ramp_us       = number_option(options, "--ramp-us");
+  settings.end_us        = number_option(options, "--end-us");
+
+  double cpu_start = cpu_seconds();
+  std::vector<DriftSample> samples;
+  RampResult result = run_ramp(params, settings, options.count("--trace") ? &samples : nullptr);
+  std::printf("ramp from %s to %s at %.3g GHz on coarse %d band %d by bypass, tracking on; ramp %.4g us from "
+              "%.4g us after reset release, end at %.4g us\n", settings.from.c_str(), settings.to.c_str(),
+              settings.ref_ghz, settings.code.coarse, settings.code.band, settings.ramp_us, settings.ramp_start_us,
+              settings.end_us);
+  if (!result.error.empty()) {
+    std::printf("ramp stopped: %s\n", result.error.c_str());
+    return 1;
+  }
+  for (const FineStep& step : result.steps)
+    std::printf("ramp fine step at %.4f us: %d to %d\n", step.time_us, step.before, step.after);
+  std::printf("ramp_locked = %d\n", result.locked ? 1 : 0);
+  std::printf("ramp_lock_us = %.4f\n", result.lock_us);
+  std::printf("ramp_out_en_held = %d\n", result.out_en_held ? 1 : 0);
+  std::printf("ramp_fine_steps = %zu\n", result.steps.size());
+  std::printf("ramp_fine_end = %d\n", result.fine_end);
+  std::printf("ramp_quarter_margin_pct = %.2f\n", result.quarter_margin_pct);
+  std::printf("ramp_band_margin_pct = %.2f\n", result.band_margin_pct);
+  std::printf("ramp_vctrl_end_v = %.5f\n", result.vctrl_end_v);
+  if (options.count("--trace")) {
+    DriftRun run{settings.from, settings.to, settings.ref_ghz};
+    write_trace(options.at("--trace"), run, samples);
+  }
+  std::printf("ramp_cpu_s = %.2f\n", cpu_seconds() - cpu_start);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -355,6 +420,7 @@ int main(int argc, char** argv) {
     if (command == "step") return run_step(params, options);
     if (command == "loss") return run_loss_cases(params, options);
     if (command == "drift") return run_drift_mode(params, options);
+    if (command == "ramp") return run_ramp_mode(params, options);
   } catch (const ParamError& error) {
     std::cerr << "halm_model: " << error.what() << "\n";
     return 2;

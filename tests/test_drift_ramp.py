@@ -124,3 +124,35 @@ def test_quarter_and_band_margins():
     waves["vctrl"] = np.linspace(0.35, 0.29, 11)
     quarter, band = drift_ramp.quarter_distance(waves, 0, 10e-9)
     assert quarter == pytest.approx(-0.05) and band == pytest.approx(0.2)
+
+
+# ----------------------------------------------------------------------------
+# model on the same ramp
+# ----------------------------------------------------------------------------
+MODEL_LOG = """ramp from v735_tp25 to v665_tp25 at 1.2 GHz on coarse 1 band 1 by bypass, tracking on
+ramp fine step at 0.2650 us: 32 to 33
+ramp fine step at 0.3983 us: 33 to 34
+ramp_locked = 1
+ramp_lock_us = 0.0512
+ramp_out_en_held = 1
+ramp_fine_steps = 2
+ramp_fine_end = 34
+ramp_quarter_margin_pct = -6.20
+ramp_band_margin_pct = 11.40
+ramp_vctrl_end_v = 0.40100
+ramp_cpu_s = 0.02
+"""
+
+
+def test_model_ramp_read():
+    figures, steps = drift_ramp.read_model_ramp(MODEL_LOG)
+    assert steps == [(pytest.approx(0.265e-6), 32, 33), (pytest.approx(0.3983e-6), 33, 34)]
+    assert figures["ramp_quarter_margin_pct"] == pytest.approx(-6.2) and figures["ramp_fine_end"] == 34
+
+
+@pytest.mark.parametrize("text", [MODEL_LOG.replace("ramp_fine_steps = 2", "ramp_fine_steps = 3"),
+                                  MODEL_LOG.replace("ramp_band_margin_pct = 11.40\n", ""),
+                                  "ramp stopped: delay of coarse 1 band 1 was not measured at v665_tp25\n"])
+def test_model_ramp_garbled_or_stopped_fails(text):
+    with pytest.raises(drift_ramp.RampError):
+        drift_ramp.read_model_ramp(text)

@@ -4,12 +4,15 @@
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+MODEL = ROOT / "build" / "model" / "halm_model"
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE.parent / "loop"))
 import blocks  # noqa: E402
@@ -26,9 +29,14 @@ VDD_END     = 0.665
 RAMP_START  = 100e-9     # after out_en, which rises near 50 ns from a preset at the lock point
 RAMP_TIME   = 300e-9
 HOLD_AFTER  = 40e-9
+RESET_END   = 2e-9       # reset release of benches/loop/loop.sp, where the model's times start
 EDGE_MARGIN = 0.05       # share of vhigh - vlow that the second lock point must lie inside the band
 
 SUPPLY_LINE = "vsupply vdd     0       {vdd}"
+MODEL_STEP  = re.compile(r"^ramp fine step at ([0-9.eE+-]+) us: (\d+) to (\d+)$", re.M)
+MODEL_FIGURE = re.compile(r"^(ramp_[a-z_]+) = ([0-9.eE+-]+)$", re.M)
+MODEL_NAMES = ("ramp_locked", "ramp_out_en_held", "ramp_fine_steps", "ramp_fine_end", "ramp_quarter_margin_pct",
+               "ramp_band_margin_pct", "ramp_vctrl_end_v")
 STEP_LINE   = re.compile(r"^loop_logic: (\d+) ps fine (\d+) drift_low ([01]) drift_high ([01]) track_limit ([01])$",
                          re.M)
 EXTRA       = ["fine0", "fine1", "fine2", "fine3", "fine4", "fine5", "drift_low", "drift_high",
@@ -135,6 +143,47 @@ def quarter_distance(waves, start, end):
 
 
 # ----------------------------------------------------------------------------
+# model on the same ramp
+# ----------------------------------------------------------------------------
+def read_model_ramp(text):
+    """(figures, steps) of halm_model ramp: figures by name, steps as (time s from reset release, before, after)."""
+    if "ramp stopped:" in text:
+        raise RampError("the model ramp stopped: " + text.split("ramp stopped:", 1)[1].strip().split("\n")[0])
+    figures = {name: float(value) for name, value in MODEL_FIGURE.findall(text)}
+    missing = [name for name in MODEL_NAMES if name not in figures]
+    if missing:
+        raise RampError(f"the model ramp printed no {', '.join(missing)}")
+    steps = [(float(time) * 1e-6, int(before), int(after)) for time, before, after in MODEL_STEP.findall(text)]
+    if len(steps) != int(figures["ramp_fine_steps"]):
+        raise RampError(f"the model ramp listed {len(steps)} fine steps but counted {figures['ramp_fine_steps']:g}")
+    return figures, steps
+
+
+def model_ramp(env, folder, coarse, band):
+    """The model on the transistor run's code and ramp, its parameters measured at both supplies at tt."""
+    temp = float(corner_temp(env))
+    points = ((VDD_START, temp), (VDD_END, temp))
+    place = folder / "model"
+    path = blocks.write_params(condition_env(env, folder, VDD_START), place, "model",
+                               command="benches/drift/drift_ramp.py", points=points, also=[(coarse, band)])
+    built = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    if built.returncode or not MODEL.is_file():
+        raise RampError(f"make model failed: {(built.stdout + built.stderr).strip()[-300:]}")
+    names = [conditions.extreme_name(vdd, temp) for vdd, _ in points]
+    stop = RAMP_START + RAMP_TIME + HOLD_AFTER
+    command = [str(MODEL), "ramp", str(path), "--from", names[0], "--to", names[1], "--ref-ghz", f"{REF_GHZ:g}",
+               "--coarse", str(coarse), "--band", str(band),
+               "--ramp-start-us", f"{(RAMP_START - RESET_END) * 1e6:.6g}", "--ramp-us", f"{RAMP_TIME * 1e6:.6g}",
+               "--end-us", f"{(stop - RESET_END) * 1e6:.6g}", "--trace", str(place / "ramp_trace.txt")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (place / "ramp.log").write_text(done.stdout + done.stderr)
+    print(f"model: halm_model ramp {path.name} from {names[0]} to {names[1]}, exit code {done.returncode}")
+    if done.returncode:
+        raise RampError(f"halm_model ramp failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    return read_model_ramp(done.stdout)
+
+
+# ----------------------------------------------------------------------------
 # bench
 # ----------------------------------------------------------------------------
 def condition_env(env, folder, vdd):
@@ -151,7 +200,7 @@ def corner_temp(env):
     return found[0]
 
 
-def main():
+def main(mode):
     env = blocks.environment("loop")
     if env["SIGNOFF_CORNER"] != "tt" or loop.wire_scale(env) != 1:
         raise RampError(f"the drift ramp runs at tt and wire_scale 1, not {env['SIGNOFF_CORNER']} and wire_scale "
@@ -173,7 +222,20 @@ def main():
     print(f"code: coarse {coarse}, band {band}; lock point {start:.4f} V at {VDD_START} V, and at {VDD_END} V "
           f"{second:.4f} V without tracking, {100 * share:.1f}% of the span above vlow")
 
-    # transistor run
+    figures = {"coarse": coarse, "band": band}
+    if mode == "all":
+        figures.update(transistor_ramp(env, folder, coarse, band, start))
+    model, steps = model_ramp(env, folder, coarse, band)
+    for moment, before, after in steps:
+        print(f"model fine step at {(moment + RESET_END) * 1e9:8.2f} ns: {before} to {after}")
+    figures.update({f"model_{name[len('ramp_'):]}": value for name, value in model.items()})
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def transistor_ramp(env, folder, coarse, band, start):
     start_env = condition_env(env, folder, VDD_START)
     deck = ramp_deck((HERE.parent / "loop" / "loop.sp").read_text())
     stop = RAMP_START + RAMP_TIME + HOLD_AFTER
@@ -192,18 +254,17 @@ def main():
         supply = float(np.interp(moment, time, waves["vdd"]))
         print(f"fine step at {moment * 1e9:8.2f} ns: {before} to {after}, supply {supply:.4f} V")
     print(f"fine code at the end {events[-1][1]}, track_limit {events[-1][4]}")
-    figures = {"coarse": coarse, "band": band, "fine_steps": len(steps), "out_en_held": int(out_en),
-               "quarter_margin_pct": 100 * quarter, "band_margin_pct": 100 * band_margin,
-               "vctrl_end_v": float(waves["vctrl"][-1]), "run_cpu_s": run_cpu,
-               "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-               + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime}
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return {"fine_steps": len(steps), "out_en_held": int(out_en), "quarter_margin_pct": 100 * quarter,
+            "band_margin_pct": 100 * band_margin, "vctrl_end_v": float(waves["vctrl"][-1]), "run_cpu_s": run_cpu}
 
 
 if __name__ == "__main__":
+    chosen = sys.argv[1] if len(sys.argv) > 1 else "all"
+    if chosen not in ("all", "model"):
+        print(f"drift ramp: unknown mode {chosen} (all or model)")
+        sys.exit(2)
     try:
-        main()
+        main(chosen)
     except (RampError, loop.BenchError, blocks.BlockError, measure.MeasureError, conditions.ConditionError) as error:
         print(f"drift ramp stopped: {error}")
         sys.exit(1)

@@ -1457,15 +1457,16 @@ def code_cells(runner, grid, bias, codes, estimate, points=None, tag="codes"):
     return {code: np.array([results[point][code] for point in points]) for code in codes}
 
 
-def extremes(env, folder, corner):
+def extremes(env, folder, corner, points=conditions.EXTREMES, also=()):
     """At each supply and temperature extreme on the corner's process and passive scales: the ladder levels, the
     line curves of the codes the search can visit there and of every code it keeps at any extreme (a kept code is
     held through the ramp to each other one), the pump currents of their coarse steps, the fine step on the codes
     kept there and the monitor's switching levels. Codes not yet measured at an extreme are estimated from the
     corner's curves, scaled by probes at vmid, with a wider tie. corner holds the corner's cell delays, grid and
-    levels. Returns one parameter-file section a condition."""
+    levels, and also holds codes measured at every condition as if kept there. Returns one parameter-file section
+    a condition."""
     runners = {conditions.extreme_name(vdd, temp): (extreme_runner(env, folder, vdd, temp), vdd, temp)
-               for vdd, temp in conditions.EXTREMES}
+               for vdd, temp in points}
     grids = {name: np.array([vdd * fraction for fraction in EXTREME_FRACTIONS]) for name, (_, vdd, _) in runners.items()}
     levels, bias, ratio, measured = {}, {}, {}, {name: {} for name in runners}
     corner_vdd = corner["grid"][-1] / GRID_FRACTIONS[-1]
@@ -1528,7 +1529,7 @@ def extremes(env, folder, corner):
     # Each round measures what the search can reach on the curves known so far.
     for _ in range(8):
         searches = {name: searched(name) for name in runners}
-        kept = set().union(*(codes for _, by_ghz in searches.values() for codes in by_ghz.values()))
+        kept = set(also).union(*(codes for _, by_ghz in searches.values() for codes in by_ghz.values()))
         missing = {name: (visited | kept) - set(measured[name]) for name, (visited, _) in searches.items()}
         if not any(missing.values()):
             break
@@ -1546,7 +1547,7 @@ def extremes(env, folder, corner):
     def rest(name):
         runner = runners[name][0]
         grid = grids[name]
-        kept_here = sorted(set().union(*searches[name][1].values()))
+        kept_here = sorted(set(also).union(*searches[name][1].values()))
         middle = int(np.argmin(np.abs(grid - levels[name]["vmid"])))
         steps = sorted({coarse for coarse, _ in measured[name]})
         pump, _, _ = pump_curves(runner, grid, steps)
@@ -1579,7 +1580,8 @@ def extremes(env, folder, corner):
                                       "every code it keeps at an extreme; pump curves of those coarse steps",
                                       f"the search keeps {kept_text}",
                                       "fine_step_pct on the codes kept here, or else on one code a coarse step, the "
-                                      "drift_* levels on this condition's vqlow and vqhigh"]})
+                                      "drift_* levels on this condition's vqlow and vqhigh"]
+                                     + ([f"also measured as if kept: {band_text(sorted(also))}"] if also else [])})
         print(f"extreme {name}: {len(codes)} codes measured, the search keeps {kept_text}, cpu {runner.cpu_s:.1f} s")
     return sections
 
@@ -1587,9 +1589,11 @@ def extremes(env, folder, corner):
 # ----------------------------------------------------------------------------
 # measurement run
 # ----------------------------------------------------------------------------
-def write_params(env, folder, needs="model", path=None, command=None):
+def write_params(env, folder, needs="model", path=None, command=None, points=conditions.EXTREMES, also=()):
     """Measures every block at the corner of the run and writes the model parameter file; returns its path.
-    needs 'model' adds the supply and temperature extremes and the whole-line check, which feeds no parameter."""
+    needs 'model' adds the supply and temperature conditions of points (the four extremes unless given) and the
+    whole-line check, which feeds no parameter. Codes in also are measured at every condition as if the search
+    kept them there."""
     if needs not in ("model", "loop"):
         raise BlockError(f"unknown needs '{needs}' (model or loop)")
     folder = Path(folder)
@@ -1618,7 +1622,7 @@ def write_params(env, folder, needs="model", path=None, command=None):
     monitor = monitor_levels(runner, levels)
     sections = []
     if needs == "model":
-        sections = extremes(env, folder, {"delays": delays, "grid": grid, "levels": levels})
+        sections = extremes(env, folder, {"delays": delays, "grid": grid, "levels": levels}, points, also)
 
     # leakage with the pump enabled and idle, as between pulses in the closed loop
     leak = leak_on[worst(COARSE_STEPS, key=lambda coarse: abs(leak_on[coarse][middle]))]
