@@ -62,8 +62,9 @@ vss               ground
 ================  =========  ===============================================================
 
 The nets between the analog top level and the logic (coarse[1:0], band[3:0],
-preset_mid, preset_fast, preset_slow, pump_en, arm, out_en, late, window and
-ref_lost) stay inside the IP. Each of them carries a 1 fF wire load.
+fine[5:0], preset_mid, preset_fast, preset_slow, pump_en, arm, out_en, late,
+window, ref_lost, drift_low and drift_high) stay inside the IP. Each of them
+carries a 1 fF wire load.
 
 3. Register map
 ===============
@@ -73,33 +74,38 @@ high, and are reset by rst_n alone, so they keep their contents through a
 reference loss. Writes land from the third rising edge of clk_logic after
 rst_n is released, once the register block's reset synchroniser has let go.
 No write can land while the reference is stopped, because clk_logic stops
-with it. Unused bits read 0, and addresses 5 to 7 read 0.
+with it. Unused bits read 0, and addresses 6 and 7 read 0.
 
 The fields are listed in the next table (RW read and write, RO read only, W1C
 read and cleared by writing 1).
 
-=======  ========  =====  ==========  ======  =====  ===========================================================
-Address  Register  Bits   Field       Access  Reset  Function
-=======  ========  =====  ==========  ======  =====  ===========================================================
-0        control   [0]    enable      RW      0      Starts the sequencer, a write of 0 stops it
-0        control   [1]    override    RW      0      Uses the code register, window-checked, instead of the search
-0        control   [2]    bypass      RW      0      Uses the code register with no search or check (characterisation)
-1        code      [3:0]  band        RW      0      Capacitor band of the override
-1        code      [5:4]  coarse      RW      0      Coarse step of the override
-2        lock      [4:0]  lock_count  RW      16     Window-high logic cycles that declare lock, values below 4 act as 4
-3        status    [0]    lock        RO      0      Loop locked, output enabled
-3        status    [1]    cal_fail    RO      0      Calibration failed, output gated
-3        status    [2]    searching   RO      0      A band-search or window-check trial is running
-3        status    [3]    lost_seen   W1C     0      The reference was lost since the last clear
-4        chosen    [3:0]  band        RO      8      Band applied to the analog blocks
-4        chosen    [5:4]  coarse      RO      3      Coarse step applied to the analog blocks
-=======  ========  =====  ==========  ======  =====  ===========================================================
+=======  ========  =====  ===========  ======  =====  ===========================================================
+Address  Register  Bits   Field        Access  Reset  Function
+=======  ========  =====  ===========  ======  =====  ===========================================================
+0        control   [0]    enable       RW      0      Starts the sequencer, a write of 0 stops it
+0        control   [1]    override     RW      0      Uses the code register, window-checked, instead of the search
+0        control   [2]    bypass       RW      0      Uses the code register with no search or check (characterisation)
+0        control   [3]    tracking     RW      1      Lets the fine code follow drift in lock
+1        code      [3:0]  band         RW      0      Capacitor band of the override
+1        code      [5:4]  coarse       RW      0      Coarse step of the override
+2        lock      [4:0]  lock_count   RW      16     Window-high logic cycles that declare lock, values below 4 act as 4
+3        status    [0]    lock         RO      0      Loop locked, output enabled
+3        status    [1]    cal_fail     RO      0      Calibration failed, output gated
+3        status    [2]    searching    RO      0      A band-search or window-check trial is running
+3        status    [3]    lost_seen    W1C     0      The reference was lost since the last clear
+3        status    [4]    track_limit  W1C     0      Tracking asked for a step beyond fine code 0 or 63
+4        chosen    [3:0]  band         RO      8      Band applied to the analog blocks
+4        chosen    [5:4]  coarse       RO      3      Coarse step applied to the analog blocks
+5        fine      [5:0]  fine         RO      32     Fine code applied to the bias generator
+=======  ========  =====  ===========  ======  =====  ===========================================================
 
 The status bits lock, cal_fail and searching belong to the sequencer and are
 cleared by a reference loss as well as by rst_n. lost_seen is set once
 clk_logic runs again after a loss, and a set wins over a clear written in the
-same cycle. The chosen code is held through a loss and changes only when the
-sequencer applies a new code.
+same cycle, and track_limit likewise. The chosen code is held through a loss
+and changes only when the sequencer applies a new code. The fine code returns
+to 32 on the first logic clock with pump_en low, so every search and every
+acquisition starts from the middle code.
 
 Bypass applies a code without the window check. Such a code can lock at twice
 the reference period, so bypass is meant for characterisation only. An
@@ -196,18 +202,31 @@ reference present at each start.
 6.2 Supply
 ----------
 
-vdd feeds the whole IP. The line delay follows the supply directly, so ripple
-on vdd appears as jitter at the output. The supply bench holds vctrl and
-applies 7 mV peak to peak at 100 MHz, and it misses the stretch row
-supply_jitter at tt (section 5). vdd should therefore be filtered or kept
-separate from noisy digital supplies. Power in lock at 4.8 GHz is given by the
-row power at tt. The loop bench gives 2.60 mW at ss and 3.81 mW at ff
+vdd feeds the whole IP. The bias generator holds a resistor at a fixed fraction
+of vdd, so its reference current follows the supply and a starved cell's delay
+follows R·C. At a fixed vctrl the line delay moves 0.062%/mV at tt, 0.117%/mV
+at ss and 0.064%/mV at ff (tuning bench, worst code, schematic). The supply
+bench holds vctrl and applies 7 mV peak to peak at 100 MHz, and meets the
+stretch row supply_jitter at tt with 4.53 ps (section 5 gives the CI figure).
+Power in lock at 4.8 GHz is given by the row power at tt. The loop bench gives
+3.01 mW at ss and 4.78 mW at ff in the whole signoff run of 4afa7f8
 (schematic).
 
+Slower drift of supply and temperature is tracked in lock. The drift monitor
+compares vctrl with vqlow and vqhigh, a quarter of the span inside vlow and
+vhigh, and the logic moves the fine code one step of 0.28 to 0.48% of the line
+delay at a time, each step reaching the line as a ramp with a time constant of
+130 to 480 ns. Tracking follows up to about 2% of the delay a microsecond. In
+the model's drift runs (linear ramps of 20 µs between the four corners of 0.665
+to 0.735 V and -40 to 105 °C) no run lowered out_en or restarted the search,
+and vctrl stayed at least 14.4% of the span from vlow and vhigh (rows
+drift_hold and drift_margin). At either end of the fine code track_limit is
+set, and software can schedule a new calibration.
+
 Pulling en low turns off the bias generator (vbp to vdd, vbn to vss, pump bias
-off). After en and the supply are up, the bias settles within 1% in 3.2 ns at
-tt, 4.9 ns at ss and 2.1 ns at ff on the worst coarse step
-(bias_generator_start_tb, schematic).
+off). After en and the supply are up, the bias settles within 1% in 4.9 ns at
+tt on the worst coarse step (bias_generator_start_tb, schematic, run at tt
+alone on the present bias generator).
 
 6.3 Sampler load
 ----------------

@@ -12,7 +12,10 @@ corner, the logic's sequences, the CPU time of the longest run) and reported
 only faults they could show. A second reading of the plan against the
 specification added cases C1 to C6. After the first transistor loop the
 revised plan was read once more by one independent reviewer, which added R15
-to R19. Nothing in these reviews was simulated.
+to R19. The built design was then read at every corner, with tuning curves
+measured at the supply and temperature extremes, which added R20 to R24, and
+the revised plan once more by hand, which added R25 to R29. Nothing else in
+these reviews was simulated.
 The plan was corrected for every finding, and the table below names the run
 that now covers each one, or the row of signoff/pending that stands for it
 until that run exists.
@@ -254,10 +257,10 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
        wire_scale 2 loop runs exceed their 10-minute line (pending
        wire2_cpu).
    * - R18
-     - The model's early pulse was min(|e|, L) + o, so its net width
+     - The model's early pulse was min(\|e\|, L) + o, so its net width
        saturated at L instead of L - o.
      - serious
-     - Pulses min(|e| + o, L) and min(o, L), each from its own rise.
+     - Pulses min(\|e\| + o, L) and min(o, L), each from its own rise.
      - Model unit tests (make model-test) check both widths and catch the
        slip. README section 3.7 sets the model's missing-edge cases beside
        the gate bench's.
@@ -270,3 +273,91 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - Logic bench case margin_band places T within 2 ps of D(c, 15, vlow)
        with a sampler that reads each way: 36 runs lock, none ends in
        cal_fail.
+   * - R20
+     - A locked loop cannot follow supply or temperature drift: a code's
+       delay at vmid moved 22 to 25% over the supply range and 7 to 13% over
+       temperature at tt, against a band span of 1.27 to 1.31, so the loop
+       rails and the search restarts with the output gated.
+     - fatal
+     - The bias generator's reference current is k·vdd/R. A drift monitor
+       compares vctrl with vqlow and vqhigh, and the logic moves a 64-step
+       fine code one step at a time in lock, never lowering out_en.
+     - Model bench drift runs, 36 a corner (rows drift_hold and
+       drift_margin): no restart, least margin 18.86, 14.40 and 16.42% at tt,
+       ss and ff in the signoff run of 4afa7f8 on 2026-12-21 (model). Tuning
+       bench drift_pct 4.47, 4.35 and 5.68% against the 4% target (pending
+       bias_drift). make drift-ramp on transistors at tt (doc/drift.rst).
+   * - R21
+     - Nothing rejected the supply: 7 mV of 100 MHz ripple moved tap 8 by
+       13.3 ps, above the loop's bandwidth.
+     - serious
+     - The same k·vdd/R reference, with the fine code's ramp capacitor split
+       between vdd and vss so that ripple still reaches the reference.
+     - Supply bench at tt: sij_pp_ps 1.13 ps (stretch row supply_jitter, 6
+       ps), 2.69 ps with the ripple on the bias generator alone and 1.48 ps
+       on the cells alone. Tuning bench supply_pct_per_mv 0.062, 0.117 and
+       0.064%/mV at tt, ss and ff against 0.08 (pending bias_supply).
+   * - R22
+     - The lock window reads outside at the settled error on two of ten
+       seeds at ss, and at ff no seed is run.
+     - fatal
+     - Window 13 to 20 ps with mismatch included, samplers sized for
+       matching, both window edges in the model.
+     - Not built: offset bench row lock_detect_seeds (pending).
+   * - R23
+     - The deterministic jitter figure sets tap 8 to T, not to each part's
+       own settled error, and leaves out the canceller's load on the taps.
+     - serious
+     - dj_pp_ps with each seed's own settled error and every tap load of
+       halm_top.
+     - Not built: pending mismatch_tap_loads; the mismatch bench still sets
+       tap 8 to T.
+   * - R24
+     - step_error_pct does not depend on the step's size, so a model with
+       50% too much loop gain passes.
+     - serious
+     - gain_error_pct judged beside step_error_pct on period steps.
+     - Not built: row model_gain (pending).
+   * - R25
+     - A sudden fine step keeps window low past the loss count on a part
+       whose settled error lies near a window edge.
+     - fatal
+     - Each fine step reaches the line as a ramp, and the tracker waits 32
+       logic cycles between steps.
+     - bias_fine_tb: one step's time constant 200 to 340 ns at tt, 288 to
+       479 ns at ss, 128 to 219 ns at ff (schematic). Model bench drift runs
+       with that ramp (rows drift_hold and drift_margin). The 2 ps margin of
+       every seed's window is not built (pending lock_detect_seeds).
+   * - R26
+     - With each part's own offset counted the jitter budget does not
+       close.
+     - serious
+     - Line pattern 6 ps or less and static error under mismatch 4 ps or
+       less by sizing for matching.
+     - Not built: the offset bench gives a worst static error of 8.5 ps at
+       ss (stretch row static_phase_mismatch).
+   * - R27
+     - A reference phase step reaches a DLL's loop as one comparison, equal
+       in model and transistors by construction.
+     - serious
+     - Period steps of 12 ps in lock.
+     - Not built: row model_gain (pending).
+   * - R28
+     - vlow, vmid, vhigh and the monitor's levels are fractions of vdd, so
+       a drift model that moves only the line's delay misjudges the margin.
+     - serious
+     - The ladder levels, the monitor's switching levels, the fine step and
+       the pump currents are measured at each supply and temperature extreme
+       and interpolated along a ramp.
+     - Model bench drift runs (parameter file sections a condition).
+       make drift-ramp sets the transistor supply ramp at tt beside the model
+       on the same ramp (doc/drift.rst).
+   * - R29
+     - The CPU table left out the drift runs, the canceller and pump decks
+       and the faults that run in CI.
+     - serious
+     - Every CI job listed with a line from measured runs.
+     - Every bench prints cpu_s and .ci/run prints its CPU total (README,
+       section 5). The model bench with its drift runs took 393, 376 and
+       427 CPU-s at tt, ss and ff in the signoff run of 4afa7f8, under its
+       8-minute line.

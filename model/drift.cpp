@@ -36,6 +36,18 @@ void sample(std::vector<DriftSample>* trace, System& system) {
                                state.controls.fine, state.out_en});
 }
 
+// Reset at the first condition with vctrl at its vmid, released, and the start's registers written.
+void start_at(System& system, const Condition& from, const Start& start) {
+  system.keep_trace = false;
+  system.set_ramp(Ramp{&from, &from, 0, 1});
+  system.loop().set_blend(Blend(from));
+  double vmid = from.level[level_vmid];
+  system.loop().start(vmid, vmid);
+  system.hold_reset();
+  system.release_reset(start.period_ps / 2);
+  write_start_registers(system, start);
+}
+
 }  // namespace
 
 std::string DriftRun::name() const { return from + "_to_" + to + "_" + ghz_text(ref_ghz); }
@@ -57,19 +69,12 @@ DriftResult run_drift(const Params& params, const DriftRun& run, std::vector<Dri
   double period  = 1e3 / run.ref_ghz;
 
   System system(params, period, 0);
-  system.keep_trace = false;
   try {
     // search and lock at the first condition
-    system.set_ramp(Ramp{&from, &from, 0, 1});
-    system.loop().set_blend(Blend(from));
-    double vmid = from.level[level_vmid];
-    system.loop().start(vmid, vmid);
-    system.hold_reset();
-    system.release_reset(period / 2);
     Start start;
     start.period_ps = period;
     start.tracking  = true;
-    write_start_registers(system, start);
+    start_at(system, from, start);
 
     long lock_edges = static_cast<long>(drift_lock_limit_us * 1e6 / period);
     bool opened = system.run_until([&] {
@@ -138,14 +143,7 @@ RampResult run_ramp(const Params& params, const RampSettings& settings, std::vec
   double period  = 1e3 / settings.ref_ghz;
 
   System system(params, period, 0);
-  system.keep_trace = false;
   try {
-    system.set_ramp(Ramp{&from, &from, 0, 1});
-    system.loop().set_blend(Blend(from));
-    double vmid = from.level[level_vmid];
-    system.loop().start(vmid, vmid);
-    system.hold_reset();
-    system.release_reset(period / 2);
     Start start;
     start.period_ps     = period;
     start.override_code = true;
@@ -153,7 +151,7 @@ RampResult run_ramp(const Params& params, const RampSettings& settings, std::vec
     start.code          = settings.code;
     start.lock_count    = 4;
     start.tracking      = true;
-    write_start_registers(system, start);
+    start_at(system, from, start);
 
     double ramp_ps = system.release_ps() + settings.ramp_start_us * 1e6;
     double end_ps  = system.release_ps() + settings.end_us * 1e6;

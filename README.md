@@ -17,10 +17,11 @@ The reference path, the loop, the output path and the logic are shown below.
                               first_edge_canceller <-- arm, ref_lost
                                         | line_in
    delay_line: dummy cell -tap0- 8 cells -tap1..tap8- dummy load cell     (band[3:0], vbn, vbp)
-        coarse[1:0] -> bias_generator (line and pump current in four steps)
+        coarse[1:0], fine[5:0] -> bias_generator (line and pump current, k·vdd/R, four coarse and 64 fine steps)
         tap0, tap8 -> first_edge_canceller -> ref_pd, fb_pd (identical gates and loads)
         ref_pd, fb_pd -> phase_detector -up, dn (cut off T/8 after they rise)-> charge_pump -> vctrl
-        vctrl -> loop_capacitor (switched by band[3:0]), bias_generator -> vbn, vbp, pump bias, vmid, vlow, vhigh
+        vctrl -> loop_capacitor (switched by band[3:0]), bias_generator -> vbn, vbp, pump bias, vmid, vlow, vhigh, vqlow, vqhigh
+        vctrl, vqlow, vqhigh -> drift_monitor -> drift_low, drift_high -> halm_logic
         tap1..tap8 -> edge_combiner (8 pulse_generator, set_reset_latch) -> output_driver -> clk_out, 20 fF
 ```
 
@@ -31,7 +32,7 @@ The leaf blocks, one file each, are listed in the next table.
 | reference_receiver | Two-inverter chain, 0.35 fF input |
 | first_edge_canceller | Falling-edge flip-flops opening the line gate, then the detector gates |
 | delay_cell | Two current-starved inverters with bottom-plate switched shunt bands, idle-plate keepers and a full-swing tap buffer |
-| bias_generator | Steered pair centred on vmid over a coarse-switched mirror master, 1 kΩ level ladder, mirrored to the line and the pump |
+| bias_generator | Amplifier holding a resistor at a supply fraction k·vdd (reference current k·vdd/R), fine code as switched conductances into k with a split 3.5 pF ramp capacitor, steered pair centred on vmid over a coarse-switched mirror master, 1 kΩ level ladder with vqlow and vqhigh, mirrored to the line and the pump |
 | phase_detector | Tri-state detector with a reset-delay cell, a pulse limit made of one delay cell, a starved window stage, sign and window samplers |
 | charge_pump | Current steering with a replica branch, weak-inversion source and sink strings, error amplifier with rail-to-rail trim |
 | loop_capacitor | 370 fF plus 40, 80, 160 and 320 fF switched by band[3:0] |
@@ -40,6 +41,7 @@ The leaf blocks, one file each, are listed in the next table.
 | output_driver | Two falling-q flip-flops on the enable, AND gate, tapered buffer |
 | activity_detector | Edge-discharged ramp recharged by a mirrored current |
 | tspc_divider | Input buffer and two true single-phase-clock divide-by-2 stages |
+| drift_monitor | Two self-biased comparators (nmos pair, pmos mirror) with switched mirror hysteresis, against vqlow and vqhigh |
 
 The levels delay_line, edge_combiner and halm_top only instantiate leaves and carry their wire loads.
 
@@ -47,15 +49,18 @@ The levels delay_line, edge_combiner and halm_top only instantiate leaves and ca
 
 The logic runs on clk_logic, the reference divided by four. After reset release it idles, with vctrl held at vmid, until the enable bit is written. It then keeps the fastest coarse step whose band 14 at vlow reads late, binary-searches the sixteen bands at vmid, and checks the chosen band at vhigh (tap 8 must be early) and at vlow (tap 8 must be late). A trial takes 11 logic cycles and votes on four fresh late samples. In the closed loop vctrl is preset to vmid, the canceller is re-armed and pump_en rises. Lock is declared after the lock count of consecutive window-high cycles, and out_en then rises. A 256-cycle time-out retries the search once and then sets cal_fail. Four window-low cycles in lock restart the search. On every stop out_en falls first, and arm, band and coarse hold two more cycles so the output driver has closed. ref_lost resets the sequencer at once, with clk_logic stopped, and its release passes a two-flip-flop synchroniser.
 
+In lock, with the tracking bit set, the drift monitor's flags pass two-flip-flop synchronisers, and 8 consecutive logic cycles of drift_high raise the fine code by one (more current, a faster line) and of drift_low lower it. The tracker then waits 32 logic cycles before it counts again. A step asked for beyond code 0 or 63 is refused and sets track_limit. The bias generator turns each step into a ramp with a time constant of 130 to 480 ns over corners and coarse steps (bias_fine_tb, schematic), so the loop follows it with a small phase excursion and out_en stays high. The fine code returns to 32 whenever pump_en is low, so every search starts from the middle code.
+
 The registers are listed in the next table. They are written on the rising edge of clk_logic and are reset by rst_n only.
 
 | Address | Name | Bits |
 |---|---|---|
-| 0 | control | [0] enable, [1] override (the code register, window-checked), [2] bypass (the code register with no search or check, for characterisation) |
+| 0 | control | [0] enable, [1] override (the code register, window-checked), [2] bypass (the code register with no search or check, for characterisation), [3] tracking (reset value 1) |
 | 1 | code | [3:0] band, [5:4] coarse |
 | 2 | lock | [4:0] lock count, reset value 16, values below 4 act as 4 |
-| 3 | status, read only | [0] lock, [1] cal_fail, [2] searching, [3] ref_lost seen (sticky, a write of 1 clears it) |
+| 3 | status, read only | [0] lock, [1] cal_fail, [2] searching, [3] ref_lost seen, [4] track_limit (both sticky, a write of 1 clears each) |
 | 4 | chosen, read only | [3:0] band, [5:4] coarse |
+| 5 | fine, read only | [5:0] fine code |
 
 ## 3. Results
 
@@ -63,25 +68,25 @@ Every figure below names the bench that made it and comes from one of three sour
 
 ### 3.1 Transistor loop
 
-The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again, and the chosen code's curve and the excess of its first edges after arm go to the model. The run ends 10 reference periods after out_en. The runs at wire_scale 2 measure only the cell curves from vlow to vhigh, choose the code the same way, start vctrl where that code's curve scaled to the running line gives T, and give the static phase error alone. Every run uses a 3 ps largest step and is repeated at 2 ps if ngspice stalls (doc/failures/loop_step_size.md). The figures below are from the `.ci/run` of commit 7afdb0a (schematic).
+The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again, and the chosen code's curve and the excess of its first edges after arm go to the model. The run ends 10 reference periods after out_en. The runs at wire_scale 2 measure only the cell curves from vlow to vhigh, choose the code the same way, start vctrl where that code's curve scaled to the running line gives T, and give the static phase error alone. Every run uses a 3 ps largest step and is repeated at 2 ps if ngspice stalls (doc/failures/loop_step_size.md). The figures below are from the whole signoff run of 4afa7f8 on 2026-12-21 (schematic).
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
-| Coarse step, band | 2, 5 | 3, 1 | 0, 6 | 2, 5 | 3, 1 | 0, 6 | |
+| Coarse step, band | 3, 9 | 3, 3 | 2, 13 | 3, 9 | 3, 3 | 2, 13 | |
 | locked | 1 | 1 | 1 | | | | 1 |
-| static_phase_ps, tap8(k) - tap0(k+1) | 0.69 | 0.62 | 0.14 | 0.61 | 0.94 | 0.05 | at most 10 |
-| First error (wire 1 at the vmid preset, wire 2 at the start where the curve gives T) | +24.8 ps | +11.7 ps | +6.0 ps | -1.6 ps | +7.4 ps | -5.3 ps | |
-| Logic cycles from pump_en to out_en | 8 | 6 | 6 | | | | |
-| power_mw in lock | 3.42 | 2.60 | 3.81 | | | | at most 20 (tt) |
-| duty_pct | 50.6 | 49.5 | 51.0 | | | | 48 to 52 (stretch) |
-| vctrl in lock | 0.367 V | 0.335 V | 0.374 V | | | | vlow to vhigh |
-| step_error_pct, model against transistors | 4.4 | 8.5 | 18.6 | | | | at most 20 |
-| model_offset_ps, model's first error less the transistors' | +0.1 | -1.0 | -0.5 | | | | |
-| CPU time of the closed-loop run / whole bench (s) | 472 / 734 | 412 / 704 | 425 / 757 | 454 / 591 | 434 / 552 | 470 / 595 | |
+| static_phase_ps, tap8(k) - tap0(k+1) | 0.99 | 2.36 | 0.54 | 0.88 | 0.60 | 0.88 | at most 10 |
+| First error (wire 1 at the vmid preset, wire 2 at the start where the curve gives T) | +32.6 ps | +51.4 ps | +9.1 ps | -9.8 ps | -1.3 ps | -32.1 ps | |
+| Logic cycles from pump_en to out_en | 9 | 14 | 8 | | | | |
+| power_mw in lock | 4.15 | 3.01 | 4.78 | | | | at most 20 (tt) |
+| duty_pct | 50.6 | 49.6 | 51.2 | | | | 48 to 52 (stretch) |
+| vctrl in lock | 0.373 V | 0.384 V | 0.377 V | | | | vlow to vhigh |
+| step_error_pct, model against transistors | 6.1 | 4.1 | 22.3 | | | | at most 20 |
+| model_offset_ps, model's first error less the transistors' | -1.6 | +0.1 | -2.0 | | | | |
+| CPU time of the closed-loop run / whole bench (s) | 455 / 784 | 592 / 904 | 906 / 1220 | 402 / 576 | 396 / 533 | 413 / 491 | |
 
-The eight output intervals in lock are 105.4, 103.7, 105.1, 103.4, 106.0, 104.0, 105.7 and 100.0 ps at tt, 102.5, 105.9, 102.7, 105.7, 103.5, 106.2, 103.9 and 102.9 ps at ss, and 107.2, 103.1, 105.6, 102.3, 107.0, 103.1, 105.8 and 99.3 ps at ff. The alternation of 2 to 5 ps is the latch's rise and fall delay difference, which also sets the duty cycle. The eighth interval, which the static phase error shifts, is 2 to 4 ps shorter than the other even intervals at tt and ff although the static phase error is under 1 ps. The mismatch bench, which runs the line and combiner alone, gives 105.1 ps for it with no mismatch at ss, so the shortening arises outside the line and combiner. Which part of the top level causes it was not isolated (signoff/pending, mismatch_tap_loads).
+The eight output intervals in lock are 105.4, 103.6, 105.2, 103.3, 105.7, 103.9, 105.8 and 100.3 ps at tt, 102.8, 106.1, 103.0, 105.9, 103.5, 106.3, 104.1 and 101.6 ps at ss, and 107.0, 102.6, 106.1, 101.8, 107.1, 102.9, 106.4 and 99.5 ps at ff. The alternation of 2 to 5 ps is the latch's rise and fall delay difference, which also sets the duty cycle. The eighth interval, which the static phase error shifts, is 2 to 4 ps shorter than the other even intervals at tt and ff although the static phase error is under 1 ps. The mismatch bench, which runs the line and combiner alone, gives 105.3 ps for it with no mismatch at ss, so the shortening arises outside the line and combiner. Which part of the top level causes it was not isolated (signoff/pending, mismatch_tap_loads).
 
-The model agrees with the transistors within 19% at every corner. It starts at the transistors' vctrl at the first comparison and carries the line's start after arm, and its first error is within 1.0 ps of theirs. At ff the first error is only 6 ps, so a fraction of a picosecond moves step_error_pct by several points: it was 14.5% with the 2 ps step of the earlier runs. The first errors at ss and ff are small because no code of those corners lies nearer +30 ps at vmid. doc/failures/model_agreement.md gives the four attempts, and doc/failures/line_running_delay.md the difference between the cell curves and the running line.
+The model agrees with the transistors within 6.1% at tt and 4.1% at ss, and misses the 20% row at ff with 22.3%. It starts at the transistors' vctrl at the first comparison and carries the line's start after arm, and its first error is within 2.0 ps of theirs. At ff the first error is only +9.1 ps, because no code of that corner lies nearer +30 ps at vmid, so a fraction of a picosecond moves step_error_pct by several points (18.6% on a +6.0 ps step in the CI run of 0e4a26d, before the bias generator's change). The row stays in signoff/pending (model_agreement) until the period steps of row model_gain give the loop a step of its own size. At ff ngspice stalled at a 3 ps largest step and the run was repeated at 2 ps. doc/failures/model_agreement.md gives the earlier attempts, and doc/failures/line_running_delay.md the difference between the cell curves and the running line.
 
 The runs at wire_scale 2 start where the scaled curve gives T and run 40 reference periods after pump_en.
 
@@ -91,67 +96,68 @@ The lock transient of the tt run is shown below with the model on the same step 
 
 ### 3.2 Tuning range
 
-The tuning bench (`tuning`) measures one delay cell between a driving and a load cell on the bias generator, for every coarse step and band at vlow, vmid, vhigh and both rails, and checks the whole line on one band a coarse step. The figures below are from the tuning bench in the `.ci/run` of commit 7afdb0a (schematic, wire_scale 1 and 2).
+The tuning bench (`tuning`) measures one delay cell between a driving and a load cell on the bias generator, for every coarse step and band at vlow, vmid, vhigh and both rails, and checks the whole line on one band a coarse step. The figures below are from the tuning bench in the whole signoff run of 4afa7f8 on 2026-12-21 (schematic, wire_scale 1 and 2).
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
-| fout_low_ghz, 4/Tmax of the slowest code at vlow | 1.486 | 0.866 | 2.724 | 1.486 | 0.867 | 2.721 | at most 3.2 |
-| fout_high_ghz, 4/Tmin of the fastest code at vhigh | 9.738 | 5.815 | 16.72 | 9.663 | 5.772 | 16.62 | at least 4.8 |
-| overlap_min_pct, adjacent bands at vlow and vhigh | 16.17 | 14.32 | 17.06 | 16.33 | 14.58 | 16.16 | at least 5 |
-| window_ratio_max, D(vss)/D(vdd) of any band | 1.355 | 1.384 | 1.323 | 1.355 | 1.384 | 1.324 | at most 1.5 |
-| Least overlap of adjacent coarse steps (%) | 139.5 | 149.9 | 121.6 | 138.1 | 148.2 | 119.9 | |
-| Least delay span of a coarse step over its bands | 3.27 | 3.40 | 3.02 | 3.24 | 3.38 | 3.00 | |
-| Whole line against 8 cells, largest difference (%) | 1.50 | 1.13 | 2.00 | 1.44 | 1.11 | 1.89 | |
-| CPU time (s) | 101 | 124 | 91 | 102 | 126 | 91 | |
+| fout_low_ghz, 4/Tmax of the slowest code at vlow | 1.485 | 1.054 | 2.234 | 1.486 | 1.053 | 2.233 | at most 3.2 |
+| fout_high_ghz, 4/Tmin of the fastest code at vhigh | 9.969 | 6.407 | 15.61 | 9.904 | 6.362 | 15.64 | at least 4.8 |
+| overlap_min_pct, adjacent bands at vlow and vhigh | 16.58 | 7.85 | 21.85 | 16.48 | 8.01 | 22.38 | at least 5 |
+| window_ratio_max, D(vss)/D(vdd) of any band | 1.369 | 1.305 | 1.442 | 1.370 | 1.304 | 1.445 | at most 1.5 |
+| Least overlap of adjacent coarse steps (%) | 138.5 | 142.4 | 130.7 | 136.9 | 140.8 | 129.1 | |
+| Least delay span of a coarse step over its bands | 3.28 | 3.20 | 3.24 | 3.27 | 3.18 | 3.22 | |
+| Whole line against 8 cells, largest difference (%) | 1.49 | 0.98 | 2.05 | 1.45 | 0.99 | 2.26 | |
+| CPU time (s) | 130 | 142 | 106 | 130 | 142 | 110 | |
 
-Doubling every wire load moves the range ends by less than 1% and the band overlap by at most 0.9 points, because the wire loads are under 1% of a cell node.
+Doubling every wire load moves the range ends by less than 1% and the band overlap by at most 0.6 points, because the wire loads are under 1% of a cell node. With the reference at k·vdd/R the corner spread of the delay is that of R·C, so the ss overlap of 7.85% lies under the 12% design target and the ff window ratio of 1.442 over the 1.40 target, both inside their rows (doc/failures/bias_window_overlap_corners.md).
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 
 ### 3.3 Loop model and logic
 
-The model bench (`model`) measures the blocks at the run's corner (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out, and the tap-0 edges the canceller drops after arm) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. It then runs the reference-loss cases of section 3.7 on the model. The figures below are from the `.ci/run` of commit 7afdb0a (model, fitted to the block measurements of the same run).
+The model bench (`model`) measures the blocks at the run's corner (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out, and the tap-0 edges the canceller drops after arm) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. It then runs the reference-loss cases of section 3.7 and the drift runs of section 3.11 on the model. The figures below are from the whole signoff run of 4afa7f8 on 2026-12-21 (model, fitted to the block measurements of the same run).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | false_locks over the grid | 0 | 0 | 0 | 0 |
 | grid_points, least of the three frequencies | 64 | 64 | 64 | at least 64 |
-| lock_time_us, worst from reset release to out_en | 0.524 | 0.524 | 0.639 | at most 1.5 |
-| bandwidth_mhz, worst code and frequency | 21.9 | 16.6 | 23.6 | at most 40 |
-| Loop gain a, least and largest over codes and frequencies | 0.032 to 0.115 | 0.049 to 0.089 | 0.050 to 0.135 | |
+| lock_time_us, worst from reset release to out_en | 0.529 | 0.529 | 0.624 | at most 1.5 |
+| bandwidth_mhz, worst code and frequency | 22.5 | 14.2 | 31.9 | at most 40 |
+| Loop gain a, least and largest over codes and frequencies | 0.029 to 0.119 | 0.030 to 0.074 | 0.026 to 0.176 | |
 | loss_hold_periods, worst of the loss cases | 1.00 | 1.00 | 1.00 | at most 16 |
-| loss_min_pulse_pct, worst of the loss cases | 46.78 | 47.50 | 45.90 | at least 40 |
+| loss_min_pulse_pct, worst of the loss cases | 47.20 | 48.20 | 46.42 | at least 40 |
 | Canceller's dropped tap-0 edges after arm (tap0_dropped, transistors) | 1 | 1 | 1 | |
-| CPU time (s) | 250 | 276 | 283 | |
+| CPU time, drift runs included (s) | 393 | 376 | 427 | |
 
-The model interpolates every curve between its grid points with a monotone cubic. The least loop gain, 0.032 at tt, is that of codes whose lock point lies within 11 mV of vhigh at 1.0 and 1.2 GHz, where the line's delay curve flattens; it is below the 0.04 of the gain budget, and those codes settle in about 150 cycles.
+The model interpolates every curve between its grid points with a monotone cubic. The largest loop gain, 0.176 at ff, lies above the 0.15 of the gain budget and gives 31.9 MHz against the 40 MHz limit: on the new bias the line's control gain at ff is 1.4 to 1.5 times steeper while the pump current is 0.88 times (doc/failures/bias_loop_gain_ff.md). The least, 0.026 at ff and 0.029 at tt, is that of codes whose lock point lies near vhigh, where the line's delay curve flattens, below the 0.04 of the budget.
 
 The 64 points at each frequency are every combination of four start voltages of vctrl (0, vdd/3, 2vdd/3 and vdd), the four phases of the divider against the reference, and four starts: a search with the bias lag settled, a search with the lag at the far rail, an override at the code the search would choose, and an override whose window excludes T, which must end in cal_fail. The transistor loop simulates about 0.17 reference cycles a CPU-second at its 3 ps step and the model 1.1 to 2.3 million (model_cycles_per_cpu_s), so the model runs some ten million times faster.
 
-The logic bench (`logic`) closes the Verilated logic around the model with the tt parameters in benches/logic/params_tt.txt, which `make logic-params` generates from the model bench's measurement step. It runs 15 cases and reports no failure: lock at 0.8, 1.0 and 1.2 GHz, no code can reach T (cal_fail, out_en low), window never rises (one retry, then cal_fail), consecutive trials of opposite sign, reference loss with the clock stopped and return at a new phase, an overridden band that fails the window check, a window check that moves one band, a gap between two bands (cal_fail), bypass, loss of lock and relock, stop sequencing (out_en falls first, arm and the code hold two cycles, also checked in every other case), a short ref_lost that restarts the search, and T within 2 ps of D(c, 15, vlow) with a late sampler that reads each way (36 runs lock, none ends in cal_fail). The Icarus reset test reports no unknown output over about 5,000 cycles, including ref_lost rising while clk_logic is stopped. Verilator lint is clean, and Yosys maps the logic with no latch.
+The logic bench (`logic`) closes the Verilated logic around the model with the tt parameters in benches/logic/params_tt.txt, which `make logic-params` generates from the model bench's measurement step. It runs 23 cases and reports no failure: lock at 0.8, 1.0 and 1.2 GHz, no code can reach T (cal_fail, out_en low), window never rises (one retry, then cal_fail), consecutive trials of opposite sign, reference loss with the clock stopped and return at a new phase, an overridden band that fails the window check, a window check that moves one band, a gap between two bands (cal_fail), bypass, loss of lock and relock, stop sequencing (out_en falls first, arm and the code hold two cycles, also checked in every other case), a short ref_lost that restarts the search, T within 2 ps of D(c, 15, vlow) with a late sampler that reads each way (36 runs lock, none ends in cal_fail), and eight tracking cases (steps up and down, holding at each end with track_limit set and cleared, no step while drift_low and drift_high alternate faster than the count, no step during the search or before lock, tracking disabled by its bit, the fine code back at 32 after a loss of lock and after a lost reference, out_en and the loss count kept through steps at 0.8, 1.0 and 1.2 GHz). The Icarus reset test reports no unknown output over about 5,000 cycles, including ref_lost rising while clk_logic is stopped. Verilator lint is clean, and Yosys maps the logic with no latch.
 
 ### 3.4 Jitter, mismatch and supply
 
-The mismatch bench (`mismatch`) runs the delay line with its bias generator, the edge combiner and the output driver into the 20 fF sampler at ss, once with no mismatch and once for each of ten named seeds. Every transistor of those blocks carries its own threshold offset (delvtrand, Gaussian, 20 mV over the square root of its fin count). For each case vctrl is set by search on the running line at 1.2 GHz, on the code the loop bench chooses, until tap 8 lies within 2 ps of T after tap 0, and each tap's output edge is then moved by k/8 of the remaining difference, as the loop would move it. dj_pp_ps is the peak-to-peak time-interval error of clk_out's rising edges over four reference periods against a grid of exactly T/8, worst seed. The offset bench (`offset`) runs the canceller, detector, pump with its bias generator and the loop capacitor at ss over ten seeds, finds the tap-8 offset at which the pump's net charge a cycle is zero and reads the window sampler there. The noise bench (`noise`) and the supply bench (`supply`) run at tt. The figures below are from `signoff sim signoff/halm.toml BENCH` at the corner named (schematic).
+The mismatch bench (`mismatch`) runs the delay line with its bias generator, the edge combiner and the output driver into the 20 fF sampler at ss, once with no mismatch and once for each of ten named seeds. Every transistor of those blocks carries its own threshold offset (delvtrand, Gaussian, 20 mV over the square root of its fin count). For each case vctrl is set by search on the running line at 1.2 GHz, on the code the loop bench chooses, until tap 8 lies within 2 ps of T after tap 0, and each tap's output edge is then moved by k/8 of the remaining difference, as the loop would move it. dj_pp_ps is the peak-to-peak time-interval error of clk_out's rising edges over four reference periods against a grid of exactly T/8, worst seed. The offset bench (`offset`) runs the canceller, detector, pump with its bias generator and the loop capacitor at ss over ten seeds, finds the tap-8 offset at which the pump's net charge a cycle is zero and reads the window sampler there. The noise bench (`noise`) and the supply bench (`supply`) run at tt. The figures below are from `signoff sim signoff/halm.toml BENCH` of commit e394218 on 2026-12-21 at the corner named (schematic), on the loop bench's codes of the whole signoff run of 4afa7f8 (coarse 3 band 3 at ss, coarse 3 band 9 at tt).
 
 | Figure | Value | Corner | Limit |
 |---|---|---|---|
-| dj_pp_ps, worst of ten seeds (seed birch) | 8.01 | ss | at most 10 |
-| dj_pp_ps with every wire load doubled (seed birch) | 9.36 | ss, wire 2 | at most 10 |
-| Time-interval error with no mismatch | 1.29 | ss | |
-| spe_worst_ps, static phase error at zero net pump charge, worst seed (cedar) | 9.44 | ss | at most 10 (stretch) |
-| Static phase error at zero net pump charge with no mismatch | 0.74 | ss | |
-| Seeds whose window sampler reads inside at that error | 8 of 10 | ss | |
-| rj_rms_ps, 10 kHz to 400 MHz at 4.8 GHz (estimate) | 0.40 | tt | at most 4 |
-| sij_pp_ps, 7 mV peak-to-peak ripple at 100 MHz, vctrl held | 13.3 | tt | at most 6 (stretch) |
+| dj_pp_ps, worst of ten seeds (seed maple) | 6.06 | ss | at most 10 |
+| dj_pp_ps with every wire load doubled (seed maple) | 6.22 | ss, wire 2 | at most 10 |
+| Time-interval error with no mismatch | 0.78 | ss | |
+| spe_worst_ps, static phase error at zero net pump charge, worst seed (cedar) | 8.46 | ss | at most 10 (stretch) |
+| Static phase error at zero net pump charge with no mismatch | 0.98 | ss | |
+| Seeds whose window sampler reads inside at that error | 9 of 10 | ss | |
+| rj_rms_ps, 10 kHz to 400 MHz at 4.8 GHz (estimate) | 0.53 | tt | at most 4 |
+| sij_pp_ps, 7 mV peak-to-peak ripple at 100 MHz, vctrl held | 4.53 | tt | at most 6 (stretch) |
+| sij_pp_ps with the ripple on the bias generator alone, and on the cells alone | 3.64, 3.14 | tt | |
 
-The eight output intervals with no mismatch are 102.95, 106.02, 102.50, 105.52, 102.94, 106.12, 102.16 and 105.10 ps at ss, and those of the worst seed 100.37, 115.42, 99.13, 101.39, 107.62, 104.27, 101.09 and 104.02 ps. The worst seed's second interval (tap 2 to tap 3) is about 10 ps longer than with no mismatch.
+The eight output intervals with no mismatch are 102.83, 105.91, 102.57, 105.52, 102.81, 105.96, 102.36 and 105.34 ps at ss, and those of the worst seed 105.68, 108.60, 99.79, 107.71, 101.90, 104.05, 105.58 and 100.00 ps.
 
-Random jitter is an estimate from simulated sensitivities and device noise, not a noise transient, because ngspice devices are silent in transient. The impulse sensitivity of the cells, the latch and the driver comes from 50 small charge kicks in one transient, the device noise from .noise at the bias points of the cycle, and the loop's shaping from the loop gain measured in the same bench (a = 0.102 at tt). By source the estimate is 0.37 ps from the bias generator, 0.13 ps from line thermal noise, 0.11 ps from the pump, 0.03 ps from the latch, 0.02 ps from the driver and 0.004 ps from line flicker noise. The reference receiver, the canceller's gates, the detector's delay noise, the pulse generators and the tap buffers are not in the estimate (signoff/pending, noise_sources).
+Random jitter is an estimate from simulated sensitivities and device noise, not a noise transient, because ngspice devices are silent in transient. The impulse sensitivity of the cells, the latch and the driver comes from 50 small charge kicks in one transient, the device noise from .noise at the bias points of the cycle, and the loop's shaping from the loop gain measured in the same bench (a = 0.098 at tt). By source the estimate is 0.51 ps from the bias generator, 0.11 ps from line thermal noise, 0.08 ps from the pump, 0.03 ps from the latch, 0.02 ps from the driver and 0.004 ps from line flicker noise. The reference receiver, the canceller's gates, the detector's delay noise, the pulse generators and the tap buffers are not in the estimate (signoff/pending, noise_sources).
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 
-The supply bench holds vctrl at its value without ripple, so the loop's own correction of the ripple is not included. The line's delay follows the supply with vctrl fixed, and the stretch row supply_jitter is missed (signoff/pending, supply_sensitivity). At two of the ten offset seeds (cedar and hazel) the window reads outside at the zero-charge error, because the threshold offsets narrow the 14 ps window to under 7 ps on one side (signoff/pending, offset_window).
+The supply bench holds vctrl at its value without ripple, so the loop's own correction of the ripple is not included. With the bias generator's reference at k·vdd/R the stretch row supply_jitter is met. The runs with the ripple on the bias generator alone and on the cells alone carry the bias generator's vbp to the cells at the same distance below their own supply (doc/failures/supply_split_vbp.md). At one of the ten offset seeds (hazel) the window reads outside at the zero-charge error, because the threshold offsets narrow the 14 ps window on one side (signoff/pending, offset_window).
 
 ### 3.5 Wire loads doubled
 
@@ -298,6 +304,39 @@ With the error amplifier's inputs swapped, the trim loop that matches the up and
 
 `make crossings` runs the block benches and the tuning bench outside CI at the crossing corners (ss at -40 °C, ff at 105 °C and 0.665 V, and tt with both passive extremes). doc/crossings.rst records the run, its date and commands, the main figures of each bench and the failures. No completed figure lies outside the block design targets. Some runs were left out for time and four at ss and -40 °C found no DC operating point (signoff/pending, crossings).
 
+### 3.11 Drift tracking
+
+Supply and temperature move after the band is chosen. The bias generator takes its reference current from an amplifier that holds a resistor at a fixed fraction of the supply, so a starved cell's delay follows R·C rather than the supply, and what remains is tracked in lock by the fine code (section 2). The tuning bench prints the bias generator's own figures at every corner on the delay of one cell times 8 (drift_pct over the corner's condition and the four extremes 0.665 and 0.735 V by -40 and 105 °C at a fixed vctrl, supply_pct_per_mv from the corner's supply ±10 mV at a fixed vctrl, and the fine step over codes 0 to 63). bias_fine_tb steps the fine code by one and gives the time constant of the starver current. The drift monitor's block deck (drift_monitor_tb) sweeps vctrl slowly through each level at the corner and at the four extremes on its process, and `make drift-monitor-seeds` runs the ten mismatch seeds at ss. The figures below are schematic, from the whole signoff run of 4afa7f8 on 2026-12-21 for the tuning bench and from `scripts/ngrun` on 2026-12-21 for the block decks.
+
+| Figure | tt | ss | ff | Target |
+|---|---|---|---|---|
+| drift_pct, worst code (coarse step 3) | 4.47 | 4.35 | 5.68 | at most 4 |
+| supply_pct_per_mv, worst code | 0.062 | 0.117 | 0.064 | at most 0.08 |
+| Fine step, least to largest (% of the delay a code) | 0.34 to 0.41 | 0.28 to 0.36 | 0.37 to 0.48 | 0.3 to 0.4 |
+| Fine step time constant, coarse 0 to coarse 3 (ns) | 200 to 340 | 288 to 479 | 128 to 219 | at least 100 periods |
+| Drift monitor offset, nominal, corner and extremes (mV) | -0.23 to -0.004 | -0.23 to -0.004 | -0.23 to -0.004 | |
+| Drift monitor offset, worst of ten seeds (mV, seed maple) | | 4.51 | | at most 10 |
+| Drift monitor hysteresis (mV) | 3.9 to 5.4 | 3.9 to 5.4 | 3.9 to 5.4 | about 5 |
+
+The coarse steps 0 to 2 drift by 1.0 to 2.5% at every corner. Coarse step 3 runs the most current, and its cells, limited by their band switches, slow when hot, so it misses the 4% target at every corner. At ss its supply sensitivity misses 0.08%/mV for the same reason, and the fine step spreads with how closely the line follows its current at each corner. Each target has three recorded attempts in doc/failures/ and stays in signoff/pending (bias_drift, bias_supply, fine_step_low, fine_step_high). The monitor responds 6 to 23 ns after a 10 mV step, within the two logic cycles of its synchroniser.
+
+The model bench measures, at each of the four extremes on the corner's process and passive scales, the ladder levels, the monitor's switching levels, the pump currents, the fine step and the line curves of the codes the search can visit there, and interpolates each linearly along a ramp (design review R28). Each drift run locks from reset with the logic's own search at one extreme and at 0.8, 1.0 or 1.2 GHz, ramps linearly to another extreme over 20 µs and holds there for 2 µs, with tracking on: 12 ordered pairs at each frequency, 36 runs a corner. The figures below are from the whole signoff run of 4afa7f8 on 2026-12-21 (model on schematic block curves).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| drift_restarts, runs in which out_en fell or the search restarted | 0 | 0 | 0 | 0 |
+| drift_margin_pct, least distance of vctrl from vlow or vhigh, % of the span | 18.86 | 14.40 | 16.42 | at least 10 |
+| Most fine steps in one run | 30 | 31 | 8 | |
+| CPU time of the whole model bench (s) | 393 | 376 | 427 | 480 |
+
+At ss the run from 0.735 V and -40 °C to 0.665 V and 105 °C uses 31 of the 31 codes above the middle code, so little of the fine range is left in that direction. The model's pump currents are measured at fine code 32 only.
+
+The worst tt run is plotted below from the model (made by `make drift-plot`).
+
+![Drift run at tt](doc/plots/drift_run.png)
+
+`make drift-ramp` runs the transistor top with the logic at tt with tracking on, locks at 0.735 V on a bypassed code and ramps the supply to 0.665 V over 300 ns, and runs the model on the same code and ramp. doc/drift.rst records the run.
+
 ## 4. Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind, which carries ngspice, the ASAP7 kit in $PDK_ROOT, Verilator, Icarus Verilog and `signoff`. Each installs the Debian packages it needs on first use.
@@ -324,11 +363,14 @@ The other targets are listed in the next table.
 | `make flow`, `make flow-plot` | The logic through the stock OpenROAD flow, and doc/plots/routed_logic.png from its GDS |
 | `make gate-sweep CORNER=ss` | The gate bench's whole case set at one corner, outside CI |
 | `make crossings` | Block benches and the tuning bench at the crossing corners, outside CI |
+| `make drift-ramp`, `make drift-ramp DRIFT_MODE=model` | The transistor top through a supply ramp in lock at tt beside the model, or the model alone, outside CI |
+| `make drift-monitor-seeds` | The drift monitor's offsets over the ten mismatch seeds at ss, outside CI |
+| `make drift-plot DRIFT_RUN=...` | doc/plots/drift_run.png from a model bench run's worst drift run |
 | `make datasheet VALUES=... DATASHEET_RUN="..."` | The datasheet's row tables from the values.csv of a whole sign-off run |
 | `make signoff` | `signoff run signoff/halm.toml`, as CI runs it |
 
 ## 5. Sign-off
 
-`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 0e4a26d on a clean clone with an empty HOME ended SIGNOFF OPEN with exit 0. Every binding row that a bench prints was met, on the schematic, the model or the routed logic as each row's bench gives it (the stretch row supply_jitter was missed), and the four faults planted in CI were caught. Four rows of the locked limits file, model_gain, drift_hold, drift_margin and lock_detect_seeds, have no bench that prints them yet and stand in signoff/pending, so the run is not signed off. Nor does it cover the canceller fault's entry on the model, which is planted only with `signoff run --release`, or the other parts still open in signoff/pending, which CI prints. No analog block is drawn, so no figure comes from an extracted layout.
+`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The whole signoff run of 4afa7f8 on 2026-12-21 met every binding row that its benches print except the mismatch rows, whose bench still ran on the loop codes of the earlier bias generator (commit e394218 gave it the new ones, and its runs of that day give 6.06 and 6.22 ps), and model_agreement at ff (22.3% against 20%), which now stands in signoff/pending. The four faults planted in CI were caught. Rows that no bench prints yet (model_gain, lock_detect_seeds), the bias generator's own targets (bias_drift, bias_supply, fine_step_low, fine_step_high) and the other open parts stand in signoff/pending, which CI prints, so no run is signed off. Nor does CI cover the canceller fault's entry on the model, which is planted only with `signoff run --release`. No analog block is drawn, so no figure comes from an extracted layout.
 
-CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The run of commit 0e4a26d took 1763 s on 8 cores and 130.0 CPU-minutes. Its benches took, in CPU-minutes: loop 49.9 (9.2, 8.9 and 9.7 at tt, ss and ff, and 6.9 to 7.6 with doubled wire loads), gate 28.6 (5.6, 9.7 and 13.3 at tt, ss and ff), mismatch 14.4, model 9.5, tuning 7.5, offset 3.3 (ss, and ff, where it stops in its operating point), noise and supply 3.3, flow 4.3, and the canceller and pump decks 2.3. The tests, the builds and the four faults (174 s) took the rest. Runs of unchanged benches have differed by up to 25% in CPU time between CI runs.
+CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. In the whole signoff run of 4afa7f8, made on a machine that other jobs shared, the benches took, in CPU-minutes: loop 75 (13.1, 15.1 and 20.3 at tt, ss and ff, the last with a stalled 3 ps run repeated at 2 ps, and 8.2 to 9.6 with doubled wire loads), gate 31 (7.1, 10.6 and 13.2 at tt, ss and ff), model 20 (drift runs included), tuning 13.3, offset 5.0, noise 1.8, supply 3.4 and flow 5.6; the mismatch bench took 13.0 and 13.3 in its own runs of e394218. The loop, tuning, supply and mismatch benches are over their lines (signoff/pending, loop_cpu, wire2_cpu, tuning_cpu, supply_cpu, mismatch_cpu). Runs of unchanged benches have differed by up to 25% in CPU time between runs, and more on a loaded machine.
