@@ -245,10 +245,11 @@ int run_loss_cases(const Params& params, const std::map<std::string, std::string
 // ----------------------------------------------------------------------------
 constexpr size_t drift_conditions = 4;  // the supply and temperature extremes
 
-void write_trace(const std::string& path, const DriftRun& run, const std::vector<DriftSample>& trace) {
+void write_trace(const std::string& path, const DriftRun& run, const std::vector<DriftSample>& trace,
+                 const std::string& mode = "drift") {
   std::ofstream file(path);
-  if (!file) throw ParamError(path + ": cannot write the drift trace");
-  file << "# drift run " << run.name() << " of halm_model, written by halm_model drift --trace\n"
+  if (!file) throw ParamError(path + ": cannot write the " + mode + " trace");
+  file << "# " << mode << " run " << run.name() << " of halm_model, written by halm_model " << mode << " --trace\n"
        << "time_us vctrl_v vlow_v vqlow_v vqhigh_v vhigh_v weight fine out_en\n";
   char line[160];
   for (const DriftSample& sample : trace) {
@@ -257,7 +258,7 @@ void write_trace(const std::string& path, const DriftRun& run, const std::vector
                   sample.out_en ? 1 : 0);
     file << line;
   }
-  if (!file) throw ParamError(path + ": writing the drift trace failed");
+  if (!file) throw ParamError(path + ": writing the " + mode + " trace failed");
 }
 
 // The worst run is the first that restarted, or else the one nearest vlow or vhigh.
@@ -396,7 +397,7 @@ int run_ramp_mode(const Params& params, const std::map<std::string, std::string>
   std::printf("ramp_vctrl_end_v = %.5f\n", result.vctrl_end_v);
   if (options.count("--trace")) {
     DriftRun run{settings.from, settings.to, settings.ref_ghz};
-    write_trace(options.at("--trace"), run, samples);
+    write_trace(options.at("--trace"), run, samples, "ramp");
   }
   std::printf("ramp_cpu_s = %.2f\n", cpu_seconds() - cpu_start);
   return 0;
