@@ -335,7 +335,7 @@ The worst tt run is plotted below from the model (made by `make drift-plot`).
 
 ![Drift run at tt](doc/plots/drift_run.png)
 
-`make drift-ramp` runs the transistor top with the logic at tt with tracking on, locks at 0.735 V on a bypassed code and ramps the supply to 0.665 V over 300 ns, and runs the model on the same code and ramp. doc/drift.rst records the run of 2026-12-21: on transistors the loop held lock and out_en through the ramp, vctrl moved from 54.0 to 73.0% of the span and stayed inside vqhigh, and no fine step was taken; the model, which locked 15 mV higher on its cell curves, passed vqhigh at 291.6 ns and stepped the fine code once, with out_en held.
+`make drift-ramp` runs the transistor top with the logic at tt with tracking on, locks at 0.735 V on a bypassed code and ramps the supply to 0.665 V over 300 ns, and runs the model on the same code and ramp. doc/drift.rst records the run of 2026-12-21. On transistors the loop held lock and out_en through the ramp, vctrl moved from 54.0 to 73.0% of the span and stayed inside vqhigh, and no fine step was taken. The model, which locked 15 mV higher on its cell curves, passed vqhigh at 291.6 ns and stepped the fine code once, with out_en held.
 
 ## 4. Set-up and use
 
