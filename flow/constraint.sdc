@@ -32,9 +32,9 @@ set_output_delay -clock clk_logic -min $output_min [all_outputs]
 # ----------------------------------------------------------------------------
 # asynchronous inputs
 # ----------------------------------------------------------------------------
-# late and window come from the phase detector and reach only the first flop
-# of their two-flop synchronisers.
-set_false_path -from [get_ports {late window}]
+# late, window, drift_low and drift_high come from the phase detector and the
+# drift monitor and reach only the first flop of their two-flop synchronisers.
+set_false_path -from [get_ports {late window drift_low drift_high}]
 
 # rst_n and ref_lost clear the reset synchronisers without a clock, and their
 # release is retimed there, so only the paths from the synchronisers are timed.
