@@ -268,17 +268,17 @@ At every corner the logic takes the loss first, then the driver, then the cancel
 
 ### 3.8 Logic through the flow
 
-The flow bench (`flow`) takes rtl/ through the stock OpenROAD flow on the ASAP7 cells (flow/config.mk, flow/constraint.sdc). Synthesis uses the slow Liberty, and repair sees the slow and fast corners with a 20 ps hold margin. clk_logic is constrained at 300 MHz (the 1.2 GHz reference divided by four), the register port has input and output delays against it, and late, window, rst_n and ref_lost are false paths into their synchronisers. Every corner has a 5% early and late derate. The bench then times the routed design with its parasitics in OpenROAD, one corner's Liberty at a time. The figures below are from the `.ci/run` of commit 7afdb0a (routed logic).
+The flow bench (`flow`) takes rtl/ through the stock OpenROAD flow on the ASAP7 cells (flow/config.mk, flow/constraint.sdc). Synthesis uses the slow Liberty, and repair sees the slow and fast corners with a 20 ps hold margin. clk_logic is constrained at 300 MHz (the 1.2 GHz reference divided by four), the register port has input and output delays against it, and late, window, drift_low, drift_high, rst_n and ref_lost are false paths into their synchronisers. Every corner has a 5% early and late derate. The bench then times the routed design with its parasitics in OpenROAD, one corner's Liberty at a time. The figures below are from `signoff sim signoff/halm.toml flow` on the tree of commit adc0747 on 2026-12-21 (routed logic).
 
 | Figure | Value | Limit |
 |---|---|---|
 | route_violations after detailed routing | 0 | 0 |
-| setup_slack_slow_ps | 1005.1 | at least 0 |
-| hold_slack_slow_ps | 42.6 | at least 0 |
-| setup_slack_fast_ps | 1173.1 | at least 0 |
-| hold_slack_fast_ps | 24.3 | at least 0 |
-| Cells (tap and tie cells included) and area | 871, 93.9 µm² | |
-| CPU time of the flow and the timing runs | 270 s | |
+| setup_slack_slow_ps | 969.3 | at least 0 |
+| hold_slack_slow_ps | 36.0 | at least 0 |
+| setup_slack_fast_ps | 1161.0 | at least 0 |
+| hold_slack_fast_ps | 21.8 | at least 0 |
+| Cells (tap and tie cells included) and area | 1049, 114.2 µm² | |
+| CPU time of the flow and the timing runs | 307 s | |
 
 The fast-corner hold slack comes from the hold buffers that the flow inserts on the register port's inputs, whose data leaves the port 20 ps after the clock edge while the clock reaches the registers about 58 ps after the port.
 
@@ -373,4 +373,4 @@ The other targets are listed in the next table.
 
 `signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The whole signoff run of 4afa7f8 on 2026-12-21 met every binding row that its benches print except the mismatch rows, whose bench still ran on the loop codes of the earlier bias generator (commit e394218 gave it the new ones, and its runs of that day give 6.06 and 6.22 ps), and model_agreement at ff (22.3% against 20%), which now stands in signoff/pending. The four faults planted in CI were caught. Rows that no bench prints yet (model_gain, lock_detect_seeds), the bias generator's own targets (bias_drift, bias_supply, fine_step_low, fine_step_high) and the other open parts stand in signoff/pending, which CI prints, so no run is signed off. Nor does CI cover the canceller fault's entry on the model, which is planted only with `signoff run --release`. No analog block is drawn, so no figure comes from an extracted layout.
 
-CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The `.ci/run` of commit 5345f35 on a clean clone with an empty HOME ended SIGNOFF OPEN with exit 0 in 1895 s on 8 cores and 171.1 CPU-minutes, against the budget of 200. Every figure it printed equals that of the runs named in section 3, and the seven rows it left open are all in signoff/pending (model_agreement at ff, model_gain, lock_detect_seeds, bias_drift, bias_supply, fine_step_low and fine_step_high). In the whole signoff run of 4afa7f8, made on a machine that other jobs shared, the benches took, in CPU-minutes: loop 75 (13.1, 15.1 and 20.3 at tt, ss and ff, the last with a stalled 3 ps run repeated at 2 ps, and 8.2 to 9.6 with doubled wire loads), gate 31 (7.1, 10.6 and 13.2 at tt, ss and ff), model 20 (drift runs included), tuning 13.3, offset 5.0, noise 1.8, supply 3.4 and flow 5.6; the mismatch bench took 13.0 and 13.3 in its own runs of e394218. The loop, tuning, supply and mismatch benches are over their lines (signoff/pending, loop_cpu, wire2_cpu, tuning_cpu, supply_cpu, mismatch_cpu). Runs of unchanged benches have differed by up to 25% in CPU time between runs, and more on a loaded machine.
+CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The `.ci/run` of commit 5345f35 on a clean clone with an empty HOME ended SIGNOFF OPEN with exit 0 in 1895 s on 8 cores and 171.1 CPU-minutes, against the budget of 200. Every figure it printed equals that of the runs named in section 3 but the flow's, which section 3.8 gives after the drift flags were made false paths, and the seven rows it left open are all in signoff/pending (model_agreement at ff, model_gain, lock_detect_seeds, bias_drift, bias_supply, fine_step_low and fine_step_high). In the whole signoff run of 4afa7f8, made on a machine that other jobs shared, the benches took, in CPU-minutes: loop 75 (13.1, 15.1 and 20.3 at tt, ss and ff, the last with a stalled 3 ps run repeated at 2 ps, and 8.2 to 9.6 with doubled wire loads), gate 31 (7.1, 10.6 and 13.2 at tt, ss and ff), model 20 (drift runs included), tuning 13.3, offset 5.0, noise 1.8, supply 3.4 and flow 5.6; the mismatch bench took 13.0 and 13.3 in its own runs of e394218. The loop, tuning, supply and mismatch benches are over their lines (signoff/pending, loop_cpu, wire2_cpu, tuning_cpu, supply_cpu, mismatch_cpu). Runs of unchanged benches have differed by up to 25% in CPU time between runs, and more on a loaded machine.
