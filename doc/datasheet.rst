@@ -215,12 +215,15 @@ Power in lock at 4.8 GHz is given by the row power at tt. The loop bench gives
 Slower drift of supply and temperature is tracked in lock. The drift monitor
 compares vctrl with vqlow and vqhigh, a quarter of the span inside vlow and
 vhigh, and the logic moves the fine code one step of 0.28 to 0.48% of the line
-delay at a time, each step reaching the line as a ramp with a time constant of
-130 to 480 ns. Tracking follows up to about 2% of the delay a microsecond. In
-the model's drift runs (linear ramps of 20 µs between the four corners of 0.665
-to 0.735 V and -40 to 105 °C) no run lowered out_en or restarted the search,
-and vctrl stayed at least 14.4% of the span from vlow and vhigh (rows
-drift_hold and drift_margin). At either end of the fine code track_limit is
+delay at a time (tuning bench, whole signoff run of 4afa7f8, schematic), each
+step reaching the line as a ramp with a time constant of 128 to 479 ns
+(bias_fine_tb with scripts/ngrun on 2026-12-21, schematic). One step in 40
+logic cycles lets tracking follow about 2% of the delay a microsecond, a figure
+worked out from those steps and not simulated. In the model's drift runs
+(linear ramps of 20 µs between the four corners of 0.665 to 0.735 V and -40 to
+105 °C, whole signoff run of 4afa7f8) no run lowered out_en or restarted the
+search, and vctrl stayed at least 14.4% of the span from vlow and vhigh (rows
+drift_hold and drift_margin, model). At either end of the fine code track_limit is
 set, and software can schedule a new calibration.
 
 Pulling en low turns off the bias generator (vbp to vdd, vbn to vss, pump bias

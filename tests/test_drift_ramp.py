@@ -61,6 +61,15 @@ def test_code_furthest_beyond_its_quarter_level_inside_the_band():
     assert share == pytest.approx(0.85, abs=1e-6)
 
 
+def test_code_choice_does_not_depend_on_the_order_of_the_curves():
+    start = params(0.25, 0.35, 0.45, {(1, 2): falling(0.38), (3, 5): falling(0.365)})
+    end = params(0.25, 0.35, 0.45, {(1, 2): falling(0.42), (3, 5): falling(0.405)})
+    assert drift_ramp.choose_ramp_code(start, end, 833.33e-12)[:2] == (1, 2)
+    start = params(0.25, 0.35, 0.45, {(3, 5): falling(0.365), (1, 2): falling(0.38)})
+    end = params(0.25, 0.35, 0.45, {(3, 5): falling(0.405), (1, 2): falling(0.42)})
+    assert drift_ramp.choose_ramp_code(start, end, 833.33e-12)[:2] == (1, 2)
+
+
 def test_falling_drift_picks_the_code_that_passes_vqlow():
     start = params(0.25, 0.35, 0.45, {(3, 4): falling(0.392), (2, 9): falling(0.32), (2, 8): falling(0.34)})
     end = params(0.25, 0.35, 0.45, {(3, 4): falling(0.372), (2, 9): falling(0.28), (2, 8): falling(0.29)})

@@ -49,7 +49,7 @@ The levels delay_line, edge_combiner and halm_top only instantiate leaves and ca
 
 The logic runs on clk_logic, the reference divided by four. After reset release it idles, with vctrl held at vmid, until the enable bit is written. It then keeps the fastest coarse step whose band 14 at vlow reads late, binary-searches the sixteen bands at vmid, and checks the chosen band at vhigh (tap 8 must be early) and at vlow (tap 8 must be late). A trial takes 11 logic cycles and votes on four fresh late samples. In the closed loop vctrl is preset to vmid, the canceller is re-armed and pump_en rises. Lock is declared after the lock count of consecutive window-high cycles, and out_en then rises. A 256-cycle time-out retries the search once and then sets cal_fail. Four window-low cycles in lock restart the search. On every stop out_en falls first, and arm, band and coarse hold two more cycles so the output driver has closed. ref_lost resets the sequencer at once, with clk_logic stopped, and its release passes a two-flip-flop synchroniser.
 
-In lock, with the tracking bit set, the drift monitor's flags pass two-flip-flop synchronisers, and 8 consecutive logic cycles of drift_high raise the fine code by one (more current, a faster line) and of drift_low lower it. The tracker then waits 32 logic cycles before it counts again. A step asked for beyond code 0 or 63 is refused and sets track_limit. The bias generator turns each step into a ramp with a time constant of 130 to 480 ns over corners and coarse steps (bias_fine_tb, schematic), so the loop follows it with a small phase excursion and out_en stays high. The fine code returns to 32 whenever pump_en is low, so every search starts from the middle code.
+In lock, with the tracking bit set, the drift monitor's flags pass two-flip-flop synchronisers, and 8 consecutive logic cycles of drift_high raise the fine code by one (more current, a faster line) and of drift_low lower it. The tracker then waits 32 logic cycles before it counts again. A step asked for beyond code 0 or 63 is refused and sets track_limit. The bias generator turns each step into a ramp with a time constant of 128 to 479 ns over corners and coarse steps (bias_fine_tb with scripts/ngrun on 2026-12-21, schematic), so the loop follows it with a small phase excursion and out_en stays high. The fine code returns to 32 whenever pump_en is low, so every search starts from the middle code.
 
 The registers are listed in the next table. They are written on the rising edge of clk_logic and are reset by rst_n only.
 
