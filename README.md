@@ -318,7 +318,7 @@ Supply and temperature move after the band is chosen. The bias generator takes i
 | Drift monitor offset, worst of ten seeds (mV, seed maple) | | 4.51 | | at most 10 |
 | Drift monitor hysteresis (mV) | 3.9 to 5.4 | 3.9 to 5.4 | 3.9 to 5.4 | about 5 |
 
-The coarse steps 0 to 2 drift by 1.0 to 2.5% at every corner. Coarse step 3 runs the most current, and its cells, limited by their band switches, slow when hot, so it misses the 4% target at every corner. At ss its supply sensitivity misses 0.08%/mV for the same reason, and the fine step spreads with how closely the line follows its current at each corner. Each target has three recorded attempts in doc/failures/ and stays in signoff/pending (bias_drift, bias_supply, fine_step_low, fine_step_high). The monitor responds 6 to 23 ns after a 10 mV step, within the two logic cycles of its synchroniser.
+The coarse steps 0 to 2 drift by 1.0 to 2.5% at every corner. Coarse step 3 runs the most current, and its cells, limited by their band switches, slow when hot, so it misses the 4% target at every corner. At ss its supply sensitivity misses 0.08%/mV for the same reason, and the fine step spreads with how closely the line follows its current at each corner. Each target has three recorded attempts in doc/failures/ and stays in signoff/pending (bias_drift, bias_supply, fine_step_low, fine_step_high). The monitor responds 6 to 23 ns after a 10 mV step (drift_monitor_tb, schematic), which is two to seven logic cycles and delays a fine step by that much beyond the tracker's count of eight.
 
 The model bench measures, at each of the four extremes on the corner's process and passive scales, the ladder levels, the monitor's switching levels, the pump currents, the fine step and the line curves of the codes the search can visit there, and interpolates each linearly along a ramp (design review R28). Each drift run locks from reset with the logic's own search at one extreme and at 0.8, 1.0 or 1.2 GHz, ramps linearly to another extreme over 20 µs and holds there for 2 µs, with tracking on: 12 ordered pairs at each frequency, 36 runs a corner. The figures below are from the whole signoff run of 4afa7f8 on 2026-12-21 (model on schematic block curves).
 
