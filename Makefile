@@ -76,7 +76,7 @@ signoff:
 RUN ?= build/signoff/halm/spec/loop/$(CORNER)
 plots: deps tuning-plot noise-plot wire-loads
 	$(PYTHON) doc/plots/lock_transient.py $(RUN)/errors.txt doc/plots/lock_transient.png \
-	  "Lock transient, loop bench at $(CORNER), schematic"
+	  "Acquisition and period steps, loop bench at $(CORNER), schematic"
 
 # margins with wire loads doubled, from the values.csv of sign-off runs
 VALUES      ?= build/signoff/halm/spec/values.csv

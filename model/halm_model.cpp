@@ -9,6 +9,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -30,6 +31,7 @@ int usage() {
   std::cerr << "usage: halm_model grid PARAMS\n"
                "       halm_model bandwidth PARAMS\n"
                "       halm_model step PARAMS --coarse C --band B --ref-ghz F --vctrl V --comparisons N\n"
+               "                  [--period-changes K:PS[,K:PS...]] [--pump-scale S]\n"
                "       halm_model loss PARAMS --ref-ghz F --timeout-high-ns H --timeout-low-ns L\n"
                "       halm_model drift PARAMS [--trace FILE]\n"
                "       halm_model ramp PARAMS --from NAME --to NAME --ref-ghz F --coarse C --band B\n"
@@ -162,10 +164,62 @@ double option_number(const std::map<std::string, std::string>& options, const st
   return number;
 }
 
+// Period changes as K:PS, the period lengthened by PS picoseconds from the tap-0 edge of comparison K on.
+std::vector<std::pair<long, double>> period_changes(const std::string& text) {
+  std::vector<std::pair<long, double>> changes;
+  size_t begin = 0;
+  while (begin <= text.size()) {
+    size_t comma = text.find(',', begin);
+    std::string item = text.substr(begin, comma == std::string::npos ? std::string::npos : comma - begin);
+    size_t colon = item.find(':');
+    char* end_k  = nullptr;
+    char* end_ps = nullptr;
+    long k    = colon == std::string::npos ? 0 : std::strtol(item.c_str(), &end_k, 10);
+    double ps = colon == std::string::npos ? 0 : std::strtod(item.c_str() + colon + 1, &end_ps);
+    if (colon == std::string::npos || end_k != item.c_str() + colon || *end_ps || colon + 1 == item.size() ||
+        k < 2 || !std::isfinite(ps) || (!changes.empty() && k <= changes.back().first))
+      throw ParamError("step: --period-changes takes K:PS,... with K from 2 up, in order, not '" + text + "'");
+    changes.emplace_back(k, ps);
+    if (comma == std::string::npos) break;
+    begin = comma + 1;
+  }
+  return changes;
+}
+
+// The parameter text with every pump current curve scaled, at each condition, for the gain check of the fit.
+std::string pump_scaled(const std::string& path, const std::string& scale_text) {
+  char* end    = nullptr;
+  double scale = std::strtod(scale_text.c_str(), &end);
+  if (scale_text.empty() || *end || !std::isfinite(scale) || !(scale > 0))
+    throw ParamError("step: --pump-scale takes a positive number, not '" + scale_text + "'");
+  std::ifstream file(path);
+  if (!file) throw ParamError(path + ": cannot read");
+  std::string text, line;
+  long scaled = 0;
+  while (std::getline(file, line)) {
+    std::istringstream words(line);
+    std::string kind, name, coarse, band;
+    words >> kind >> name >> coarse >> band;
+    if (kind == "curve" && (name == "iup_ua" || name == "idn_ua")) {
+      std::ostringstream out;
+      out << kind << " " << name << " " << coarse << " " << band;
+      out.precision(9);
+      for (double current; words >> current;) out << " " << current * scale;
+      if (!words.eof()) throw ParamError(path + ": pump curve not understood: " + line.substr(0, 60));
+      line = out.str();
+      ++scaled;
+    }
+    text += line + "\n";
+  }
+  if (!scaled) throw ParamError(path + ": no pump current curve to scale");
+  return text;
+}
+
 // The logic is held in the closed loop: armed, pump on, no preset.
 int run_step(const Params& params, const std::map<std::string, std::string>& options) {
   for (const auto& [name, text] : options)
-    if (name != "--coarse" && name != "--band" && name != "--ref-ghz" && name != "--vctrl" && name != "--comparisons")
+    if (name != "--coarse" && name != "--band" && name != "--ref-ghz" && name != "--vctrl" &&
+        name != "--comparisons" && name != "--period-changes" && name != "--pump-scale")
       throw ParamError("step: unknown option " + name);
   Controls controls;
   controls.coarse  = static_cast<int>(option_number(options, "--coarse"));
@@ -176,19 +230,28 @@ int run_step(const Params& params, const std::map<std::string, std::string>& opt
   if (controls.coarse < 0 || controls.coarse >= coarse_steps || controls.band < 0 || controls.band >= bands ||
       !(ghz > 0) || comparisons < 1)
     throw ParamError("step: coarse 0 to 3, band 0 to 15, a positive frequency and comparison count");
+  std::vector<std::pair<long, double>> changes;
+  if (options.count("--period-changes")) changes = period_changes(options.at("--period-changes"));
   controls.arm     = true;
   controls.pump_en = true;
 
   Loop loop(params);
   loop.start(vctrl, vctrl);
   double period = 1e3 / ghz;
-  long made = 0;
+  double time   = 0;
+  size_t next   = 0;
+  long made     = 0;
   for (long edge = 0; made < comparisons; ++edge) {
-    Comparison comparison = loop.edge(edge * period, controls, false);
+    if (edge > 0) {
+      while (next < changes.size() && changes[next].first == made + 1) period += changes[next++].second;
+      time += period;
+    }
+    Comparison comparison = loop.edge(time, controls, false);
     if (!comparison.made) continue;
     ++made;
     std::printf("comparison %ld error_ps %.4f vctrl_v %.6f\n", made, comparison.error_ps, comparison.vctrl_v);
   }
+  if (next != changes.size()) throw ParamError("step: a period change lies beyond the last comparison");
   return 0;
 }
 
@@ -415,7 +478,9 @@ int main(int argc, char** argv) {
   }
 
   try {
-    Params params = Params::read_file(argv[2]);
+    Params params = command == "step" && options.count("--pump-scale")
+                        ? Params::parse(pump_scaled(argv[2], options.at("--pump-scale")), argv[2])
+                        : Params::read_file(argv[2]);
     if (command == "grid" && options.empty()) return run_grid(params);
     if (command == "bandwidth" && options.empty()) return run_bandwidth(params);
     if (command == "step") return run_step(params, options);

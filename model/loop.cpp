@@ -28,7 +28,8 @@ Loop::Loop(const Params& params)
   for (int coarse = 0; coarse < coarse_steps; ++coarse) {
     for (int band = 0; band < bands; ++band)
       codes_[coarse][band] = CodeCurves{&params.curve_points("pulse_limit_ps", coarse, band),
-                                        &params.curve_points("window_ps", coarse, band),
+                                        &params.window_points(false, coarse, band),
+                                        &params.window_points(true, coarse, band),
                                         params.value("overlap_ps", coarse, band),
                                         &params.start_points("line_start_pct", coarse, band),
                                         &params.start_points("tap0_start_ps", coarse, band)};
@@ -102,7 +103,8 @@ Comparison Loop::edge(double time_ps, const Controls& controls, bool ref_lost) {
       late_ = std::bernoulli_distribution(0.5)(random);
     else
       late_ = distance > 0;
-    window_ = !window_stuck_low && std::fabs(error) < at(code.window, result.line_v);
+    window_ = !window_stuck_low && error > -at(code.window_early, result.line_v) &&
+              error < at(code.window_late, result.line_v);
 
     if (controls.pump_en) {
       Pulses pulses = detector_pulses(error, code.overlap, at(code.limit, result.line_v));

@@ -83,7 +83,8 @@ class Loop {
 
   struct CodeCurves {
     const std::vector<double>* limit;
-    const std::vector<double>* window;
+    const std::vector<double>* window_early;  // edges as positive offsets, tap 8 early and late
+    const std::vector<double>* window_late;
     double overlap;
     const std::vector<double>* start;  // excess line delay of the k-th edge after arm, percent
     const std::vector<double>* entry;  // excess arrival at tap 0 of the k-th edge after arm, ps

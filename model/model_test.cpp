@@ -229,6 +229,52 @@ void test_canceller() {
   check(!loop.edge(3000, controls, true).made && !loop.late(), "ref_lost clears the detector");
 }
 
+// ----------------------------------------------------------------------------
+// asymmetric window
+// ----------------------------------------------------------------------------
+std::string window_file(double early_ps, double late_ps) {
+  std::ostringstream edges;
+  edges << "curve window_early_ps * * " << early_ps << " " << early_ps << " " << early_ps << "\n"
+        << "curve window_late_ps * * " << late_ps << " " << late_ps << " " << late_ps << "\n";
+  return replace(good_file(), "curve window_ps * * 15 15 15\n", edges.str());
+}
+
+// window after the first comparison, whose error is D(vmid) - T = 850 ps - T
+bool window_at(const std::string& text, double error_ps) {
+  Params params = Params::parse(text);
+  Loop loop(params);
+  Controls controls;
+  controls.arm = true;
+  loop.start(0.35, 0.35);
+  loop.edge(0, controls, false);
+  Comparison comparison = loop.edge(850 - error_ps, controls, false);
+  check_near(comparison.error_ps, error_ps, 1e-9, "window case error");
+  return comparison.made && loop.window();
+}
+
+void test_window() {
+  std::string narrow_early = window_file(6, 12);
+  check(window_at(narrow_early, 9), "tap 8 late by 9 ps lies inside a 12 ps late edge");
+  check(!window_at(narrow_early, -9), "tap 8 early by 9 ps lies outside a 6 ps early edge");
+  check(window_at(narrow_early, -5), "tap 8 early by 5 ps lies inside a 6 ps early edge");
+  check(!window_at(narrow_early, 13), "tap 8 late by 13 ps lies outside a 12 ps late edge");
+
+  std::string narrow_late = window_file(12, 6);
+  check(!window_at(narrow_late, 9), "swapped edges: late by 9 ps lies outside");
+  check(window_at(narrow_late, -9), "swapped edges: early by 9 ps lies inside");
+
+  std::string symmetric = good_file();
+  check(window_at(symmetric, 14) && window_at(symmetric, -14) && !window_at(symmetric, 16) &&
+            !window_at(symmetric, -16), "window_ps alone serves both edges");
+
+  check(rejects(replace(narrow_early, "curve window_late_ps * * 12 12 12\n", ""), "must come together"),
+        "one window edge alone");
+  check(rejects(replace(narrow_early, "curve window_early_ps * * 6 6 6", "curve window_early_ps * * 6 -1 6"),
+                "positive offset"), "a negative window edge");
+  check(rejects(replace(narrow_early, "curve window_late_ps * * 12 12 12", "curve window_late_ps * * 12 1x 12"),
+                "not a number"), "a garbled window edge");
+}
+
 // With no tap-0 edge dropped, the detector is set by tap 0 of the first edge and waits for tap 8 of
 // the same edge. A tap 8 before the next tap 0 keeps that pairing; a later one swallows the next tap 0.
 void test_canceller_count() {
@@ -723,6 +769,7 @@ int main() {
   test_pulses();
   test_constant_gain();
   test_canceller();
+  test_window();
   test_canceller_count();
   test_line_start();
   test_leak_and_lag();

@@ -34,8 +34,11 @@ const std::map<std::string, Scope> value_names = {
 const std::map<std::string, Scope> curve_names = {
     {"delay_ps", Scope::per_code},       {"iup_ua", Scope::per_coarse},
     {"idn_ua", Scope::per_coarse},       {"leak_na", Scope::global},
-    {"pulse_limit_ps", Scope::per_code}, {"window_ps", Scope::per_code},
+    {"pulse_limit_ps", Scope::per_code},
 };
+
+// Every code needs both window edges, or one symmetric edge as in files written before both were measured.
+const std::set<std::string> window_names = {"window_early_ps", "window_late_ps", "window_ps"};
 
 // per-edge sequences after arm: one number an edge, first edge first, zero beyond the last
 const std::map<std::string, Scope> start_names = {
@@ -238,7 +241,8 @@ Params Params::parse(const std::string& text, const std::string& source) {
       if (words.size() < 5)
         throw ParamError(where + ": " + kind + " takes NAME C B and " +
                          (curve ? "its points" : "one number an edge or more"));
-      bool known = section ? section_curves.count(words[1]) > 0 : names.count(words[1]) > 0;
+      bool known = section ? section_curves.count(words[1]) > 0
+                           : names.count(words[1]) > 0 || (curve && window_names.count(words[1]) > 0);
       if (!known)
         throw ParamError(where + ": unknown " + kind + " '" + words[1] + "'" + (section ? " in a condition" : ""));
       Key key{words[1], parse_code(words[2], coarse_steps, where), parse_code(words[3], bands, where)};
@@ -308,6 +312,17 @@ void Params::check_complete(const std::string& source) const {
   require(value_names, values_, "value");
   require(curve_names, curves_, "curve");
   require(start_names, starts_, "start");
+  for (auto [coarse, band] : codes_of(Scope::per_code)) {
+    std::string code = " for coarse " + code_text(coarse) + " band " + code_text(band);
+    bool early = find_record(curves_, "window_early_ps", coarse, band) != curves_.end();
+    bool late  = find_record(curves_, "window_late_ps", coarse, band) != curves_.end();
+    if (early != late) throw ParamError(source + ": window_early_ps and window_late_ps must come together" + code);
+    if (!early && find_record(curves_, "window_ps", coarse, band) == curves_.end())
+      throw ParamError(source + ": no curve window_ps, nor window_early_ps and window_late_ps," + code);
+    for (bool late_edge : {false, true})
+      for (double point : window_points(late_edge, coarse, band))
+        if (!(point > 0)) throw ParamError(source + ": a window edge must be a positive offset" + code);
+  }
   for (const auto& [key, points] : starts_)
     for (double point : points)
       if (std::get<0>(key) == "line_start_pct" && !(point > -100))
@@ -428,6 +443,11 @@ const std::vector<double>& Params::curve_points(const std::string& name, int coa
   if (found == curves_.end())
     throw ParamError("no curve " + name + " for coarse " + code_text(coarse) + " band " + code_text(band));
   return found->second;
+}
+
+const std::vector<double>& Params::window_points(bool late_edge, int coarse, int band) const {
+  auto found = find_record(curves_, late_edge ? "window_late_ps" : "window_early_ps", coarse, band);
+  return found == curves_.end() ? curve_points("window_ps", coarse, band) : found->second;
 }
 
 const std::vector<double>& Params::start_points(const std::string& name, int coarse, int band) const {

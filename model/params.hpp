@@ -60,6 +60,9 @@ class Params {
 
   const std::vector<double>& curve_points(const std::string& name, int coarse, int band) const;
   const std::vector<double>& start_points(const std::string& name, int coarse, int band) const;
+
+  // window edge of a code as a positive offset, tap 8 early or late, or window_ps where no edges are given
+  const std::vector<double>& window_points(bool late_edge, int coarse, int band) const;
   const std::vector<double>& grid() const { return grid_; }
   const std::string& corner() const { return corner_; }
 

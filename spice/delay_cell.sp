@@ -39,7 +39,7 @@ Ninp2 out    mid  railp2 vdd pmos_lvt l=20n nfin=192 ; switch, matches the first
 Ninn2 out    mid  railn2 vss nmos_lvt l=20n nfin=144 ; switch, matches the first
 Nstn2 railn2 vbn  vss    vss nmos_lvt l=40n nfin=192 ; starver, matches the first
 
-Cfix2 out vss {75f*cap_scale}
+Cfix2 out vss {72.1f*cap_scale} ; less the 2.9 fF that the tap buffer's matched first stage adds, so the node keeps its capacitance
 
 * band capacitors
 Cband20 out  bot20 {12f*cap_scale}
@@ -54,8 +54,8 @@ Nsw23   bot23 band3 vss vss nmos_lvt l=20n nfin=88 ; matches the first node
 * ----------------------------------------------------------------------------
 * tap buffer
 * ----------------------------------------------------------------------------
-Ntapp1 tapb out  vdd vdd pmos_lvt l=20n nfin=3 ; light load on the slow node
-Ntapn1 tapb out  vss vss nmos_lvt l=20n nfin=2 ; light load on the slow node
+Ntapp1 tapb out  vdd vdd pmos_lvt l=20n nfin=24 ; its threshold is read on the slow node, so sized for matching
+Ntapn1 tapb out  vss vss nmos_lvt l=20n nfin=16 ; its threshold is read on the slow node, so sized for matching
 Ntapp2 tap  tapb vdd vdd pmos_lvt l=20n nfin=6 ; drives 2 fF of wire and gate
 Ntapn2 tap  tapb vss vss nmos_lvt l=20n nfin=4 ; drives 2 fF of wire and gate
 

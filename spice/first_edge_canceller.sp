@@ -10,11 +10,11 @@ Np y a vdd vdd pmos_lvt l=20n nfin={nfin_p} ; logic
 Nn y a vss vss nmos_lvt l=20n nfin={nfin_n} ; logic
 .ends first_edge_canceller_inv
 
-.subckt first_edge_canceller_nand a b y vdd vss
-Npa y   a vdd vdd pmos_lvt l=20n nfin=2 ; logic
-Npb y   b vdd vdd pmos_lvt l=20n nfin=2 ; logic
-Nna y   a mid vss nmos_lvt l=20n nfin=3 ; series pair, widened
-Nnb mid b vss vss nmos_lvt l=20n nfin=3 ; series pair, widened
+.subckt first_edge_canceller_nand a b y vdd vss nfin_n=3
+Npa y   a vdd vdd pmos_lvt l=20n nfin=2       ; logic
+Npb y   b vdd vdd pmos_lvt l=20n nfin=2       ; logic
+Nna y   a mid vss nmos_lvt l=20n nfin={nfin_n} ; series pair, widened
+Nnb mid b vss vss nmos_lvt l=20n nfin={nfin_n} ; series pair, widened
 Cw_mid mid vss {0.15f*cap_scale*wire_scale}
 .ends first_edge_canceller_nand
 
@@ -85,10 +85,12 @@ Ndp     vdd      tap8b    vdd  vdd pmos_lvt l=20n nfin=2 ; copy of flop clock lo
 Ndn     vss      tap8b    vss  vss nmos_lvt l=20n nfin=3 ; copy of flop clock load
 
 * identical detector gates
-xref1   tap0     enable   ref_b       vdd vss first_edge_canceller_nand
-xref2   ref_b    ref_pd               vdd vss first_edge_canceller_inv nfin_n=2 nfin_p=2
-xfb1    tap8     enable   fb_b        vdd vss first_edge_canceller_nand
-xfb2    fb_b     fb_pd                vdd vss first_edge_canceller_inv nfin_n=2 nfin_p=2
+* Only their rising edges are compared, so the falling nand stack and the
+* inverter pull-up are widened for matching.
+xref1   tap0     enable   ref_b       vdd vss first_edge_canceller_nand nfin_n=6
+xref2   ref_b    ref_pd               vdd vss first_edge_canceller_inv nfin_n=4 nfin_p=8
+xfb1    tap8     enable   fb_b        vdd vss first_edge_canceller_nand nfin_n=6
+xfb2    fb_b     fb_pd                vdd vss first_edge_canceller_inv nfin_n=4 nfin_p=8
 
 * ----------------------------------------------------------------------------
 * wire loads

@@ -220,3 +220,116 @@ def test_ngrun_adds_the_corner_header_and_the_cpu_time(tmp_path):
     log = (folder / "run.log").read_text()
     assert float(re.search(r"^v\(mid\) = (\S+)$", log, re.MULTILINE)[1]) == pytest.approx(0.35, rel=1e-6)
     assert crossings.printed_time(log)[0] == "ngrun"
+
+
+# ----------------------------------------------------------------------------
+# command benches
+# ----------------------------------------------------------------------------
+CONFIG = """\
+[library]
+schematic = "spice/{cell}.sp"
+
+[[bench]]
+name    = "loop"
+cell    = ["delay_cell", "bias_generator"]
+command = "/usr/bin/python3 benches/loop/loop.py loop"
+
+[[bench]]
+name    = "flow"
+command = "bash flow/run"
+"""
+
+
+def test_command_bench_cells_come_from_the_configuration(tmp_path):
+    (tmp_path / "halm.toml").write_text(CONFIG)
+    pattern, entry = crossings.bench_entry("loop", tmp_path / "halm.toml")
+    assert pattern == "spice/{cell}.sp" and entry["command"].endswith("loop.py loop")
+    assert crossings.bench_cells("loop", tmp_path / "halm.toml") == [
+        crossings.ROOT / "spice" / "delay_cell.sp", crossings.ROOT / "spice" / "bias_generator.sp"]
+    shipped = [path.name for path in crossings.bench_cells("loop")]
+    assert len(shipped) == 13 and shipped[0] == "reference_receiver.sp" and "drift_monitor.sp" in shipped
+
+
+@pytest.mark.parametrize("name", ["flow", "nokit", "bench"])
+def test_a_bench_without_command_or_cells_fails(tmp_path, name):
+    (tmp_path / "halm.toml").write_text(CONFIG)
+    with pytest.raises(CrossingError):
+        crossings.bench_cells(name, tmp_path / "halm.toml")
+
+
+def test_command_environment_is_the_crossing(tmp_path):
+    table, _ = crossings.corner_table()
+    env = crossings.command_environment("loop", table["ss_cold"], tmp_path / "run", "/pdk")
+    assert (env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"]) == \
+        ("ss_cold", "ss", "0.665", "-40")
+    assert (env["SIGNOFF_RES_SCALE"], env["SIGNOFF_CAP_SCALE"], env["SIGNOFF_WIRE_SCALE"]) == ("1.2", "1.2", "1.0")
+    assert env["SIGNOFF_DIR"] == str(tmp_path / "run") and env["SPICE_USERINIT_DIR"] == str(tmp_path / "run")
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    assert "7nm_SS.pm" in header and ".temp -40" in header and ".param vdd=0.665" in header
+    cells = Path(env["SIGNOFF_NETLIST"]).read_text().lower()
+    assert ".subckt delay_cell" in cells and ".subckt drift_monitor" in cells
+    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+
+
+def test_command_environment_of_an_unknown_bench_fails(tmp_path):
+    table, _ = crossings.corner_table()
+    with pytest.raises(CrossingError):
+        crossings.command_environment("nokit", table["ff_hot"], tmp_path / "run", "/pdk")
+
+
+def test_command_run_keeps_figures_and_stops(tmp_path):
+    corner = {"name": "ff_hot"}
+    done = crossings.run_command("loop", corner, tmp_path, dict(os.environ),
+                                 "print('coarse = 2'); print('locked = 1')", [])
+    assert done["status"] == "ok" and [entry[1:] for entry in done["figures"]] == [["coarse", "2"], ["locked", "1"]]
+    stopped = crossings.run_command("loop", corner, tmp_path, dict(os.environ),
+                                    "import sys; print('coarse = 2'); print('loop bench stopped: no lock'); "
+                                    "sys.exit(1)", [])
+    assert stopped["status"] == "failed" and stopped["messages"] == ["loop bench stopped: no lock"]
+    silent = crossings.run_command("loop", corner, tmp_path, dict(os.environ), "print('nothing measured')", [])
+    assert silent["status"] == "failed"
+
+
+LOOP_BLOCKS = """\
+import threading
+PARALLEL = 2
+NGSPICE_SLOTS = threading.BoundedSemaphore(PARALLEL)
+"""
+LOOP_SCRIPT = """\
+import os, sys
+sys.path.insert(0, os.path.dirname(__file__))
+import blocks
+print(f"parallel = {blocks.PARALLEL}")
+print(f"slots = {blocks.NGSPICE_SLOTS._value}")
+print(f"mode_{sys.argv[1]} = 1")
+print(f"corner_temp = {os.environ['SIGNOFF_TEMP']}")
+"""
+
+
+def test_loop_runs_with_one_ngspice_at_the_crossing(tmp_path, monkeypatch):
+    (tmp_path / "loop").mkdir()
+    (tmp_path / "loop" / "blocks.py").write_text(LOOP_BLOCKS)
+    (tmp_path / "loop" / "loop.py").write_text(LOOP_SCRIPT)
+    monkeypatch.setattr(crossings, "LOOP", tmp_path / "loop")
+    table, _ = crossings.corner_table()
+    done = crossings.run_loop(table["ff_hot"], tmp_path / "out", "/pdk")
+    assert done["status"] == "ok", done["messages"]
+    assert {entry[1]: entry[2] for entry in done["figures"]} == {
+        "parallel": "1", "slots": "1", "mode_loop": "1", "corner_temp": "105"}
+    assert done["log"] == str(tmp_path / "out" / "loop" / "ff_hot" / "command.log")
+
+
+def test_loop_run_of_another_command_fails(tmp_path, monkeypatch):
+    (tmp_path / "halm.toml").write_text(CONFIG.replace("loop.py loop", "loop.py model"))
+    monkeypatch.setattr(crossings, "CONFIG", tmp_path / "halm.toml")
+    table, _ = crossings.corner_table()
+    with pytest.raises(CrossingError):
+        crossings.run_loop(table["ss_cold"], tmp_path / "out", "/pdk")
+
+
+def test_loops_summary_holds_the_loop_alone(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert crossings.main(["--summary", "--loops", "--corners", "ss_cold", "ff_hot", "--out", str(tmp_path)]) == 1
+    runs = (tmp_path / "summary.md").read_text().split("# Runs")[1].split("# Failures")[0]
+    rows = [[cell.strip() for cell in line.split("|")[1:4]] for line in runs.splitlines()[4:] if line.startswith("|")]
+    assert rows == [["loop", "ss_cold", "not run"], ["loop", "ff_hot", "not run"]]

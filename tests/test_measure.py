@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_measure.py  Known-answer tests of the loop bench measurements
 # ----------------------------------------------------------------------------
+import subprocess
 import sys
 from pathlib import Path
 
@@ -463,6 +464,214 @@ def test_damaged_model_step_output_is_an_error(name):
 def test_model_output_without_comparisons_is_an_error():
     with pytest.raises(MeasureError):
         measure.read_model_step("halm_model step: no such band\n")
+
+
+# ----------------------------------------------------------------------------
+# reference period steps
+# ----------------------------------------------------------------------------
+def decay(a, first=-12 * PS, offset=0.0, count=30):
+    return first * (1 - a) ** np.arange(count) + offset
+
+
+def stepped(acquisition, first_step, second_step, settled=0.5 * PS):
+    """An acquisition of 40 comparisons, then two steps of 30 comparisons each, all about one settled error."""
+    return np.concatenate([acquisition, first_step, second_step]) + settled
+
+
+@pytest.mark.parametrize("a", [0.05, 0.12])
+def test_decay_fit_recovers_a_known_loop_gain(a):
+    fitted, first, offset = measure.decay_fit(decay(a, offset=0.7 * PS))
+    assert fitted == pytest.approx(a, rel=0.02)
+    assert first == pytest.approx(-12 * PS, rel=0.02)
+    assert offset == pytest.approx(0.7 * PS, abs=0.05 * PS)
+
+
+def test_decay_fit_keeps_the_sign_of_a_positive_step():
+    fitted, first, _ = measure.decay_fit(decay(0.08, first=12 * PS))
+    assert fitted == pytest.approx(0.08, rel=0.02)
+    assert first > 0
+
+
+def test_one_and_a_half_times_the_loop_gain_fails_the_gain_row():
+    a_transistor = measure.decay_fit(decay(0.08))[0]
+    a_model = measure.decay_fit(decay(0.12))[0]
+    assert measure.gain_error_pct(a_model, a_transistor) == pytest.approx(50, rel=0.02)
+    assert measure.gain_error_pct(a_model, a_transistor) > 20
+
+
+def test_gain_error_is_judged_either_way():
+    assert measure.gain_error_pct(0.08, 0.10) == pytest.approx(20, rel=1e-9)
+    assert measure.gain_error_pct(0.12, 0.10) == pytest.approx(20, rel=1e-9)
+
+
+@pytest.mark.parametrize("value", [0.0, -0.1, float("nan"), None])
+def test_a_loop_gain_that_is_not_positive_is_an_error(value):
+    with pytest.raises(MeasureError):
+        measure.gain_error_pct(value, 0.1)
+    with pytest.raises(MeasureError):
+        measure.gain_error_pct(0.1, value)
+
+
+def test_decay_fit_of_too_few_comparisons_is_an_error():
+    with pytest.raises(MeasureError):
+        measure.decay_fit(decay(0.1, count=20), count=25)
+
+
+def test_decay_fit_of_a_step_within_2_ps_is_an_error():
+    with pytest.raises(MeasureError):
+        measure.decay_fit(decay(0.1, first=1.5 * PS, offset=0.4 * PS))
+
+
+def test_decay_fit_of_a_response_that_does_not_decay_is_an_error():
+    noise = np.random.default_rng(5).normal(0, 6 * PS, 30)
+    with pytest.raises(MeasureError):
+        measure.decay_fit(-12 * PS + noise)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_decay_fit_of_a_garbled_response_is_an_error(bad):
+    errors = decay(0.1)
+    errors[4] = bad
+    with pytest.raises(MeasureError):
+        measure.decay_fit(errors)
+
+
+def test_parts_of_a_matching_model_agree():
+    transistor = stepped(decay(0.2, first=30 * PS, count=40), decay(0.1), decay(0.1, first=12 * PS))
+    parts = measure.step_parts(transistor, transistor, [40, 70])
+    assert [part["name"] for part in parts] == ["acquisition", "step1", "step2"]
+    assert all(part["pct"] == pytest.approx(0, abs=1e-9) for part in parts)
+    assert parts[1]["a_transistor"] == pytest.approx(0.1, rel=0.02)
+    assert parts[1]["first_ps"] == pytest.approx(-12, rel=1e-3)
+    assert parts[2]["first_ps"] == pytest.approx(12 + 12 * 0.9 ** 28, rel=1e-2)
+    assert parts[2]["offset_transistor_ps"] == pytest.approx(0.5, abs=0.05)
+
+
+def test_a_step_is_judged_from_its_own_settled_error():
+    transistor = stepped(decay(0.2, first=30 * PS, count=40), decay(0.1), decay(0.1, first=12 * PS), 2.5 * PS)
+    model = stepped(decay(0.2, first=30 * PS, count=40), decay(0.1), decay(0.1, first=12 * PS), 0.0)
+    parts = measure.step_parts(transistor, model, [40, 70])
+    assert parts[1]["pct"] == pytest.approx(0, abs=1e-6)
+    assert parts[2]["pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_a_model_with_one_and_a_half_times_the_gain_fails_on_the_steps():
+    transistor = stepped(decay(0.2, first=30 * PS, count=40), decay(0.08), decay(0.08, first=12 * PS))
+    model = stepped(decay(0.2, first=30 * PS, count=40), decay(0.12), decay(0.12, first=12 * PS))
+    parts = measure.step_parts(transistor, model, [40, 70])
+    assert measure.worst_part(parts, "gain_pct")["gain_pct"] > 20
+
+
+@pytest.mark.parametrize("worse", [1, 2])
+def test_the_worse_step_is_taken_in_either_order(worse):
+    steps = {1: decay(0.10), 2: decay(0.10, first=12 * PS)}
+    model_steps = dict(steps)
+    model_steps[worse] = decay(0.13, first=steps[worse][0])
+    other = 3 - worse
+    model_steps[other] = decay(0.11, first=steps[other][0])
+    acquisition = decay(0.2, first=30 * PS, count=40)
+    parts = measure.step_parts(stepped(acquisition, steps[1], steps[2]),
+                               stepped(acquisition, model_steps[1], model_steps[2]), [40, 70])
+    assert measure.worst_part(parts, "gain_pct")["name"] == f"step{worse}"
+    assert measure.worst_part(parts, "gain_pct")["gain_pct"] == pytest.approx(30, rel=0.02)
+    assert measure.worst_part(parts, "pct")["name"] == f"step{worse}"
+
+
+def test_the_acquisition_can_be_the_worst_part():
+    acquisition = decay(0.2, first=30 * PS, count=40)
+    model_acquisition = acquisition.copy()
+    model_acquisition[0] -= 9 * PS
+    transistor = stepped(acquisition, decay(0.1), decay(0.1, first=12 * PS))
+    model = stepped(model_acquisition, decay(0.1), decay(0.1, first=12 * PS))
+    worst = measure.worst_part(measure.step_parts(transistor, model, [40, 70]), "pct")
+    assert worst["name"] == "acquisition"
+    assert worst["pct"] == pytest.approx(100 * 9 / 30.5, rel=1e-6)
+
+
+def test_parts_with_a_short_last_step_are_an_error():
+    transistor = stepped(decay(0.2, first=30 * PS, count=40), decay(0.1), decay(0.1, first=12 * PS, count=20))
+    with pytest.raises(MeasureError):
+        measure.step_parts(transistor, transistor, [40, 70])
+
+
+def test_parts_with_a_step_within_2_ps_are_an_error():
+    transistor = stepped(decay(0.2, first=30 * PS, count=40), decay(0.1, first=-1.5 * PS), decay(0.1, first=12 * PS))
+    with pytest.raises(MeasureError):
+        measure.step_parts(transistor, transistor, [40, 70])
+
+
+@pytest.mark.parametrize("starts", [[], [70, 40], [40, 40], [2, 70], [40, 100]])
+def test_parts_with_misplaced_steps_are_an_error(starts):
+    transistor = stepped(decay(0.2, first=30 * PS, count=40), decay(0.1), decay(0.1, first=12 * PS))
+    with pytest.raises(MeasureError):
+        measure.step_parts(transistor, transistor, starts)
+
+
+def test_parts_with_a_garbled_or_short_model_are_an_error():
+    transistor = stepped(decay(0.2, first=30 * PS, count=40), decay(0.1), decay(0.1, first=12 * PS))
+    garbled = transistor.copy()
+    garbled[50] = np.nan
+    with pytest.raises(MeasureError):
+        measure.step_parts(transistor, garbled, [40, 70])
+    with pytest.raises(MeasureError):
+        measure.step_parts(transistor, transistor[:90], [40, 70])
+
+
+def test_part_starts_find_the_first_comparison_of_each_period():
+    long = T + 12 * PS
+    step = 10 * T
+    rises = np.concatenate([np.arange(11) * T, step + np.arange(1, 31) * long, step + 30 * long + np.arange(1, 20) * T])
+    compared = rises[1:] + 120 * PS
+    starts = measure.part_starts(compared, [(step, long), (step + 30 * long, T)])
+    assert starts == [10, 40]
+    assert compared[starts[0]] - compared[starts[0] - 1] == pytest.approx(long)
+
+
+def test_part_starts_with_a_lost_edge_is_an_error():
+    compared = np.concatenate([np.arange(1, 11), np.arange(12, 30)]) * T + 120 * PS
+    with pytest.raises(MeasureError):
+        measure.part_starts(compared, [(10 * T, T)])
+
+
+@pytest.mark.parametrize("changes", [[(40 * T, T)], [(-2 * T, T)], [(12 * T, T), (5 * T, T)], [(5 * T, 0.0)]])
+def test_part_starts_outside_or_out_of_order_are_an_error(changes):
+    compared = np.arange(1, 30) * T + 120 * PS
+    with pytest.raises(MeasureError):
+        measure.part_starts(compared, changes)
+
+
+# ----------------------------------------------------------------------------
+# the model's own period steps
+# ----------------------------------------------------------------------------
+MODEL = ROOT / "build" / "model" / "halm_model"
+STEP_PARAMS = CASES / "loop_step_params_tt.txt"
+
+
+def model_steps(pump_scale):
+    if not MODEL.exists():
+        done = subprocess.run(["make", "-s", "-C", str(ROOT), "build/model/halm_model"], capture_output=True, text=True)
+        assert done.returncode == 0 and MODEL.exists(), done.stdout + done.stderr
+    command = [str(MODEL), "step", str(STEP_PARAMS), "--coarse", "3", "--band", "9", "--ref-ghz", "1.2",
+               "--vctrl", "0.35", "--comparisons", "100", "--period-changes", "41:12,71:-12",
+               "--pump-scale", str(pump_scale)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return measure.read_model_step(done.stdout)[0]
+
+
+def test_the_model_with_its_pump_scaled_by_1_5_fails_the_gain_row():
+    plain, scaled = model_steps(1.0), model_steps(1.5)
+    parts = measure.step_parts(plain, scaled, [40, 70])
+    assert parts[1]["first_ps"] == pytest.approx(-12, abs=1)
+    assert parts[2]["first_ps"] == pytest.approx(12, abs=1)
+    assert all(part["a_model"] > part["a_transistor"] for part in parts[1:])
+    assert measure.worst_part(parts, "gain_pct")["gain_pct"] > 20
+
+
+def test_the_model_against_itself_has_no_gain_error():
+    plain = model_steps(1.0)
+    parts = measure.step_parts(plain, plain, [40, 70])
+    assert measure.worst_part(parts, "gain_pct")["gain_pct"] == pytest.approx(0, abs=1e-6)
 
 
 # ----------------------------------------------------------------------------

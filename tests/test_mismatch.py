@@ -16,7 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "mismatch"))
 import jitter  # noqa: E402
 import mismatch  # noqa: E402
+import offset  # noqa: E402
 from blocks import BlockError  # noqa: E402
+from draws import DrawError  # noqa: E402
 from jitter import JitterError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -165,67 +167,116 @@ def test_a_seed_without_a_figure_fails():
 
 
 # ----------------------------------------------------------------------------
-# mismatch netlist
+# line set to T plus a settled error
 # ----------------------------------------------------------------------------
-def case_library():
-    return jitter.read_library([(CASES / "mismatch_cells.sp").read_text()])
+def test_a_late_settled_error_tilts_the_rises_by_three_quarters():
+    edges = line_edges(T)
+    for error in (4 * PS, -4 * PS):
+        run = {"edges": edges, "delay": T}
+        found = mismatch.figures_of(run, T, T + error)
+        assert found["dj"] == pytest.approx(0.75 * abs(error), abs=1e-3 * PS)
+        assert found["intervals"][:7] == pytest.approx([SLOT + error / 8] * 7, abs=1e-3 * PS)
+        assert found["intervals"][7] == pytest.approx(SLOT - 7 * error / 8, abs=1e-3 * PS)
+    assert mismatch.figures_of({"edges": edges, "delay": T}, T)["dj"] == pytest.approx(0, abs=1e-3 * PS)
 
 
-def test_every_instance_gets_its_own_subcircuit_and_every_device_a_draw():
-    library = case_library()
-    instances = ["xone a b vdd 0 test_buffer", "xtwo b c vdd 0 test_buffer"]
-    text, lines, devices = jitter.mismatch_netlist(library, instances, "alder")
-    names = re.findall(r"(?m)^\.subckt (\S+)", text)
-    assert len(names) == len(set(names)) == 2 * (1 + 1 + 2)
+def test_the_target_is_taken_from_the_measured_delay_not_from_t():
+    edges = line_edges(T + 3 * PS)
+    found = mismatch.figures_of({"edges": edges, "delay": T + 3 * PS}, T, T + 3 * PS)
+    assert found["dj"] == pytest.approx(0.75 * 3 * PS, abs=1e-3 * PS)
+    wrong = mismatch.figures_of({"edges": edges, "delay": T - 3 * PS}, T, T + 3 * PS)
+    assert wrong["dj"] > 1.5 * 0.75 * 3 * PS
+
+
+# ----------------------------------------------------------------------------
+# seed guess from the nominal single-edge curve
+# ----------------------------------------------------------------------------
+def nominal_curve(volts):
+    """A falling single-edge delay against vctrl, quadratic, about -1 ps/mV near 0.39 V."""
+    volts = np.asarray(volts, float)
+    return 833 * PS - 1.0e-9 * (volts - 0.39) + 4e-9 * (volts - 0.39) ** 2
+
+
+def test_a_seed_reads_as_a_control_voltage_shift():
+    volts = np.linspace(0.30, 0.48, 19)
+    for shift in (-0.04, 0.0, 0.025):
+        single = float(nominal_curve(0.39 + shift))
+        assert mismatch.shifted_guess(volts, nominal_curve(volts), single, 0.39) == pytest.approx(shift, abs=3e-4)
+
+
+def test_a_seed_beyond_the_curve_is_read_along_its_end_segments():
+    volts = [0.33, 0.35, 0.39, 0.43]
+    singles = [900 * PS, 880 * PS, 840 * PS, 820 * PS]
+    assert mismatch.shifted_guess(volts, singles, 800 * PS, 0.39) == pytest.approx(0.08, abs=1e-6)
+    assert mismatch.shifted_guess(volts, singles, 920 * PS, 0.39) == pytest.approx(-0.08, abs=1e-6)
+    assert mismatch.shifted_guess(volts[::-1], singles[::-1], 860 * PS, 0.39) == pytest.approx(-0.02, abs=1e-6)
+
+
+def test_the_shift_needs_three_points_a_falling_curve_and_a_reading_inside_it():
+    volts = [0.3325, 0.3475, 0.39, 0.43]
+    with pytest.raises(JitterError):
+        mismatch.shifted_guess(volts[:2], nominal_curve(volts[:2]), 833 * PS, 0.39)
+    with pytest.raises(JitterError):
+        mismatch.shifted_guess(volts, 2 * 833 * PS - nominal_curve(volts), 833 * PS, 0.39)
+    with pytest.raises(JitterError):
+        mismatch.shifted_guess([0.33, 0.33, 0.39], nominal_curve([0.33, 0.33, 0.39]), 833 * PS, 0.39)
+
+
+# ----------------------------------------------------------------------------
+# case netlists
+# ----------------------------------------------------------------------------
+TEST_BLOCKS = [("xone", "test_buffer", "a b vdd 0"), ("xtwo", "test_buffer", "b c vdd 0")]
+
+
+def test_every_block_gets_its_own_copy_and_every_device_a_draw(tmp_path):
+    text = (CASES / "mismatch_cells.sp").read_text()
+    path, lines, record = mismatch.case_netlist(tmp_path, text, (3, 3), "alder", block_list=TEST_BLOCKS, wires={})
+    netlist = path.read_text()
+    assert len(re.findall(r"(?m)^N\S+ .*delvtrand=", netlist)) == len(record) == 2 * (1 + 2 * 2)
+    assert [line.split()[:3] for line in lines] == [["xone", "a", "b"], ["xtwo", "b", "c"]]
     assert lines[0].split()[-1] != lines[1].split()[-1]
-    device_lines = [line for line in text.split("\n") if line.startswith("N")]
-    assert len(device_lines) == len(devices) == 2 * (1 + 2 * 2)
-    for line in device_lines:
-        assert len(re.findall(r"delvtrand=", line)) == 1
-    assert sorted({fins for _, fins, _ in devices}) == [1, 4, 16]
+    for line in lines:
+        assert re.search(rf"(?m)^\.subckt {re.escape(line.split()[-1])} ", netlist)
 
 
-def test_draws_follow_the_seed():
-    library = case_library()
-    first = jitter.mismatch_netlist(library, ["xone a b vdd 0 test_buffer"], "alder")[2]
-    again = jitter.mismatch_netlist(library, ["xone a b vdd 0 test_buffer"], "alder")[2]
-    other = jitter.mismatch_netlist(library, ["xone a b vdd 0 test_buffer"], "birch")[2]
-    assert [d[2] for d in first] == [d[2] for d in again]
-    assert [d[2] for d in first] != [d[2] for d in other]
+def test_a_block_keeps_its_draws_whatever_else_is_in_the_case(tmp_path):
+    text = (CASES / "mismatch_cells.sp").read_text()
+    _, _, both = mismatch.case_netlist(tmp_path, text, (3, 3), "alder", block_list=TEST_BLOCKS, wires={})
+    _, _, alone = mismatch.case_netlist(tmp_path, text, (3, 3), "alder", block_list=TEST_BLOCKS[1:], wires={})
+    _, _, other = mismatch.case_netlist(tmp_path, text, (3, 3), "birch", block_list=TEST_BLOCKS[1:], wires={})
+    shared = {path: shift for path, _, _, shift in both if path.startswith("xtwo.")}
+    assert shared == {path: shift for path, _, _, shift in alone}
+    assert shared != {path: shift for path, _, _, shift in other}
 
 
-def test_sigma_is_20mv_over_root_fins():
-    library = case_library()
-    instances = [f"x{index} a{index} b{index} vdd 0 test_buffer" for index in range(400)]
-    _, _, devices = jitter.mismatch_netlist(library, instances, "alder")
-    for fins in (1, 4, 16):
-        values = np.array([value for _, count, value in devices if count == fins])
-        assert values.std() == pytest.approx(20e-3 / math.sqrt(fins), rel=0.1)
-        assert abs(values.mean()) < 0.2 * 20e-3 / math.sqrt(fins)
+def test_the_bias_generator_and_canceller_share_their_names_with_the_offset_bench():
+    names = {name for name, _, _ in mismatch.BLOCKS}
+    for name, cell in offset.INSTANCES:
+        if cell in {cell for _, cell, _ in mismatch.BLOCKS}:
+            assert name in names
 
 
-def test_nominal_copies_carry_no_draw():
-    text, _, devices = jitter.mismatch_netlist(case_library(), ["xone a b vdd 0 test_buffer"], None)
-    assert "delvtrand" not in text
-    assert all(value is None for _, _, value in devices)
+def test_nominal_case_carries_no_draw_and_an_unknown_block_fails(tmp_path):
+    text = (CASES / "mismatch_cells.sp").read_text()
+    path, _, record = mismatch.case_netlist(tmp_path, text, (3, 3), None, block_list=TEST_BLOCKS, wires={})
+    assert "delvtrand" not in path.read_text() and record == []
+    with pytest.raises(DrawError):
+        mismatch.case_netlist(tmp_path, text, (3, 3), "alder", block_list=[("xone", "nokit_buffer", "a b vdd 0")])
 
 
-def test_unknown_subcircuit_device_without_fins_and_second_draw_fail():
-    library = case_library()
-    with pytest.raises(JitterError):
-        jitter.mismatch_netlist(library, ["xone a b vdd 0 nokit_buffer"], "alder")
-    no_fins = jitter.read_library([".subckt bare a vss\nNn a a vss vss nmos_lvt l=20n\n.ends bare\n"])
-    with pytest.raises(JitterError):
-        jitter.mismatch_netlist(no_fins, ["xone a 0 bare"], "alder")
-    drawn = jitter.read_library([".subckt drawn a vss\nNn a a vss vss nmos_lvt l=20n nfin=2 delvtrand=0.01\n"
-                                 ".ends drawn\n"])
-    with pytest.raises(JitterError):
-        jitter.mismatch_netlist(drawn, ["xone a 0 drawn"], "alder")
+def test_a_leaf_missing_from_the_run_netlist_is_read_and_named(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "spice" / "pulse_generator.sp").read_text())
+    text, added = mismatch.cell_text({"SIGNOFF_NETLIST": str(netlist)}, ["pulse_generator", "output_driver"])
+    assert added == ["output_driver"]
+    assert ".subckt output_driver " in text and ".subckt delay_line " in text
 
 
-def test_unclosed_subcircuit_fails():
-    with pytest.raises(JitterError):
-        jitter.read_library([".subckt open a vss\nNn a a vss vss nmos_lvt l=20n nfin=2\n"])
+def test_every_leaf_below_the_blocks_is_listed():
+    cells = mismatch.leaf_cells()
+    for cell in ("delay_cell", "pulse_generator", "set_reset_latch", "first_edge_canceller", "bias_generator"):
+        assert cell in cells
+    assert "delay_line" not in cells and "edge_combiner" not in cells
 
 
 def test_delvtrand_lowers_the_threshold_magnitude_by_its_value(tmp_path):
@@ -259,9 +310,9 @@ def clock(time, rises, falls, edge=20 * PS):
 def waves_text(moved=None, line=T):
     """tap 0, tap 1, tap 8 and clk_out of a line running at T, the output 50 ps after each tap."""
     edges = mismatch.SETTLE_EDGES + mismatch.MEASURED_PERIODS
-    stop = mismatch.LINE_START + edges * T + 0.45e-9
+    stop = mismatch.first_edge(T) + edges * T + mismatch.OUTPUT_LATENCY
     time = np.arange(0, stop, 1 * PS)
-    starts = mismatch.LINE_START + 100 * PS + T * np.arange(edges + 1)
+    starts = mismatch.first_edge(T) + 100 * PS + T * np.arange(edges + 1)
     taps = {tap: starts + tap * line / 8 for tap in range(9)}
     output = np.sort(np.concatenate([taps[tap] for tap in range(1, 9)])) + 50 * PS
     if moved is not None:
@@ -375,3 +426,73 @@ def test_another_ngspice_failure_is_not_run_again(tmp_path, clean_waves):
     runner = StallsOnce(tmp_path, clean_waves, log_text(), "ngspice failed: Error: Timestep too small")
     with pytest.raises(BlockError):
         mismatch.line_run(runner, "case", "cells.sp", [], 0.33, T)
+
+
+def test_search_lands_on_t_plus_the_settled_error(tmp_path, clean_waves):
+    runner = StandIn(tmp_path, clean_waves, delay=lambda vctrl: T + (0.35 - vctrl) * 1.3e-9)
+    run = mismatch.set_line(runner, "case", "cells.sp", [], T, 0.33, -1.0e-9, target=T + 4 * PS)
+    assert abs(run["delay"] - T - 4 * PS) <= mismatch.LINE_TOLERANCE
+    assert run["vctrl"] == pytest.approx(0.35 - 4 * PS / 1.3e-9, abs=0.5 * PS / 1.3e-9)
+    assert run["target"] == pytest.approx(T + 4 * PS)
+
+
+def test_the_curve_slope_is_read_at_the_given_voltage():
+    volts = [0.3325, 0.3475, 0.39, 0.43]
+    assert mismatch.curve_slope(volts, nominal_curve(volts), 0.39) == pytest.approx(-1.0e-9, rel=1e-6)
+    assert mismatch.curve_slope(volts, nominal_curve(volts), 0.34) == pytest.approx(-1.4e-9, rel=1e-6)
+    with pytest.raises(JitterError):
+        mismatch.curve_slope(volts, 2 * 833 * PS - nominal_curve(volts), 0.39)
+    with pytest.raises(JitterError):
+        mismatch.curve_slope(volts[:2], nominal_curve(volts[:2]), 0.39)
+
+
+# ----------------------------------------------------------------------------
+# detector and pump carried as a slot pattern
+# ----------------------------------------------------------------------------
+def test_a_slot_moved_in_the_loaded_run_gives_its_pattern():
+    light = line_edges(T)
+    loaded = light + 0.7 * PS
+    loaded[3::8] += 1.6 * PS
+    slots = jitter.slot_shift(light, loaded, T)
+    expected = np.full(8, -0.2 * PS)
+    expected[3] = 1.4 * PS
+    assert slots == pytest.approx(expected, abs=1e-4 * PS)
+    moved = jitter.add_slot_shift(light, slots)
+    assert moved[3] - light[3] == pytest.approx(1.4 * PS, abs=1e-4 * PS)
+    assert moved[32] - light[32] == pytest.approx(-0.2 * PS, abs=1e-4 * PS)
+
+
+def test_the_pattern_is_loaded_minus_light_not_the_reverse():
+    light = line_edges(T)
+    loaded = light.copy()
+    loaded[7::8] -= 2 * PS
+    run = {"edges": light, "delay": T}
+    slots = mismatch.loop_pattern(run, {"edges": loaded, "delay": T}, T, T)
+    assert slots[7] == pytest.approx(-1.75 * PS, abs=1e-4 * PS)
+    assert mismatch.figures_of(run, T, T, jitter.slot_shift(light, loaded, T))["intervals"][7] == \
+        pytest.approx(SLOT + 2 * PS, abs=1e-3 * PS)
+
+
+def test_unpaired_runs_and_a_short_pattern_fail():
+    light = line_edges(T)
+    with pytest.raises(JitterError):
+        jitter.slot_shift(light, light[:-1], T)
+    with pytest.raises(JitterError):
+        jitter.slot_shift(light, light + SLOT, T)
+    with pytest.raises(JitterError):
+        jitter.add_slot_shift(light, np.zeros(7))
+    with pytest.raises(JitterError):
+        jitter.add_slot_shift(light, np.full(8, np.nan))
+
+
+def test_a_line_that_saturates_near_its_target_gives_its_nearest_run(tmp_path, clean_waves):
+    def flattening(floor):
+        return lambda vctrl: T + floor + 20 * PS * math.exp(-(vctrl - 0.38) / 0.02)
+
+    runner = StandIn(tmp_path, clean_waves, delay=flattening(3 * PS))
+    run = mismatch.set_line(runner, "case", "cells.sp", [], T, 0.38, -1.0e-9)
+    assert 3 * PS < run["delay"] - T < mismatch.REACH_TOLERANCE
+    assert len(runner.runs) == mismatch.FULL_TRIES
+    far = StandIn(tmp_path, clean_waves, delay=flattening(5 * PS))
+    with pytest.raises(JitterError):
+        mismatch.set_line(far, "case", "cells.sp", [], T, 0.38, -1.0e-9)

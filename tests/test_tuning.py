@@ -267,3 +267,40 @@ def test_copy_renames_every_top_level_net_and_keeps_ground_and_parameters():
 def test_copy_rejects_an_element_it_cannot_rename():
     with pytest.raises(TuningError):
         tuning.suffixed("nstarve d g 0 0 nmos_lvt l=40n nfin=4", "_low")
+
+
+# ----------------------------------------------------------------------------
+# ramped start
+# ----------------------------------------------------------------------------
+RAMPED_LOG = """\
+Note: Starting dynamic gmin stepping
+Note: Starting true gmin stepping
+Note: Starting source stepping
+Note: Transient op started
+Note: Ramptime enabled
+Note: Transient op finished successfully
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+"""
+
+
+def test_ramped_start_opens_the_control_section():
+    body = "vsupply vdd 0 0.665\n.control\nop\n.endc"
+    assert tuning.with_ramped_start(body).split("\n") == [
+        "vsupply vdd 0 0.665", ".control", tuning.RAMPED_START, "op", ".endc"]
+    assert tuning.RAMPED_START.split()[:4] == ["optran", "1", "1", "1"]
+
+
+def test_deck_without_control_section_fails():
+    with pytest.raises(TuningError):
+        tuning.with_ramped_start("vsupply vdd 0 0.665\n.controls\nop\n.endc")
+
+
+def test_ramped_starts_are_counted_from_the_log():
+    assert tuning.ramped_starts(RAMPED_LOG) == 1
+    assert tuning.ramped_starts(RAMPED_LOG + RAMPED_LOG) == 2
+    assert tuning.ramped_starts("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n") == 0
+
+
+def test_an_unfinished_ramped_start_fails():
+    with pytest.raises(TuningError):
+        tuning.ramped_starts(RAMPED_LOG.replace("Note: Transient op finished successfully\n", ""))

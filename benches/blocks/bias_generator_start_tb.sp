@@ -67,6 +67,15 @@ Itest_vmid  0 vmid  pwl(0 0 1n 0)
 Itest_vhigh 0 vhigh pwl(0 0 1n 0)
 
 .control
+* The DC solver fails from zero volts below about -20 C at ss. A failed
+* operating point is then taken from a 10 ns transient with every source
+* ramped from 0 V over 3 ns. Where Newton, gmin or source stepping
+* converge, this changes nothing. Note that the RC at the fine code's kref
+* node (about 0.4 us) is still settling at the end of the ramp, so a run
+* that starts from it reads the line too fast. A 5 us ramp with a 0.5 ns
+* step failed with the time step too small.
+optran 1 1 1 10p 10n 3n
+
 * ----------------------------------------------------------------------------
 * settling after power-up, every coarse step
 * ----------------------------------------------------------------------------

@@ -58,6 +58,9 @@ Vsrc   source_unit 0 0.35
 Nsrc   source_unit vcp_p vdd_bias vdd_bias pmos_lvt l=40n nfin=8 ; pump source unit
 
 .control
+* Every stop time sits half a step off the 2 ps grid. On the grid the summed
+* steps end a few yoctoseconds short of it, and ngspice aborts on that sliver
+* with "timestep too small".
 op
 let value = v(vdd_line)
 set supply = "$&value"
@@ -73,7 +76,7 @@ echo "vhigh = $vhigh"
 * band 0 and band 1, fast end
 foreach control 0 $vlow $vhigh $supply
   alter vctrl = $control
-  tran 2p 2n 0 2p
+  tran 2p 2.001n 0 2p
   meas tran rise0 when v(tap0)=$half rise=1
   meas tran rise8 when v(tap8)=$half rise=1
   let delay = rise8 - rise0
@@ -81,7 +84,7 @@ foreach control 0 $vlow $vhigh $supply
 end
 alter vband0 = $supply
 alter vctrl = $vhigh
-tran 2p 2n 0 2p
+tran 2p 2.001n 0 2p
 meas tran rise0 when v(tap0)=$half rise=1
 meas tran rise8 when v(tap8)=$half rise=1
 let delay = rise8 - rise0
@@ -95,7 +98,7 @@ alter vband2 = $supply
 alter vband3 = $supply
 foreach control 0 $vlow $vhigh $supply
   alter vctrl = $control
-  tran 2p 6.4n 0 2p
+  tran 2p 6.401n 0 2p
   meas tran rise0 when v(tap0)=$half rise=1
   meas tran rise8 when v(tap8)=$half rise=1
   let delay = rise8 - rise0

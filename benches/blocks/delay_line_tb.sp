@@ -58,6 +58,15 @@ Vsrc   source_unit 0 0.35
 Nsrc   source_unit vcp_p vdd_bias vdd_bias pmos_lvt l=40n nfin=8 ; pump source unit
 
 .control
+* The DC solver fails from zero volts below about -20 C at ss. A failed
+* operating point is then taken from a 10 ns transient with every source
+* ramped from 0 V over 3 ns. Where Newton, gmin or source stepping
+* converge, this changes nothing. Note that the RC at the fine code's kref
+* node (about 0.4 us) is still settling at the end of the ramp, so a run
+* that starts from it reads the line too fast. A 5 us ramp with a 0.5 ns
+* step failed with the time step too small.
+optran 1 1 1 10p 10n 3n
+
 set bandlist = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 if $?quick
   set bandlist = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )

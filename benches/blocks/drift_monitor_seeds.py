@@ -18,7 +18,7 @@ import draws  # noqa: E402
 # ----------------------------------------------------------------------------
 # run settings
 # ----------------------------------------------------------------------------
-SEEDS       = ("alder", "birch", "cedar", "elm", "hazel", "larch", "maple", "oak", "rowan", "willow")
+SEEDS       = draws.SEEDS
 CORNER      = "ss"
 NETLIST     = ROOT / "spice" / "drift_monitor.sp"
 FOLDER      = ROOT / "build" / "monitor" / "seeds"

@@ -101,6 +101,12 @@ Csampler  clk_out  0 20f
 * runs at 1.2 GHz and 0.8 GHz
 * ----------------------------------------------------------------------------
 .control
+* The DC solver fails from zero volts below about -20 C at ss. A failed
+* operating point is then taken from a 10 ns transient with every source
+* ramped from 0 V over 3 ns. Where Newton, gmin or source stepping
+* converge, this changes nothing.
+optran 1 1 1 10p 10n 3n
+
 foreach period 833p 1250p
   alterparam T = $period
   reset

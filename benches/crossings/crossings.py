@@ -19,6 +19,7 @@ CROSSINGS = Path(__file__).resolve().parent / "corners.toml"
 NGRUN = ROOT / "scripts" / "ngrun"
 BLOCKS = ROOT / "benches" / "blocks"
 TUNING = ROOT / "benches" / "tuning"
+LOOP = ROOT / "benches" / "loop"
 
 # ----------------------------------------------------------------------------
 # log reading
@@ -182,45 +183,77 @@ def run_block(deck, corner, out):
                   children_cpu() - before)
 
 
-def tuning_cells():
-    with open(CONFIG, "rb") as handle:
-        config = tomllib.load(handle)
-    pattern = config["library"]["schematic"]
-    names = next(bench["cell"] for bench in config["bench"] if bench["name"] == "tuning")
-    return [ROOT / pattern.format(cell=name) for name in names]
+def bench_entry(name, config=None):
+    """The cell path pattern and the [[bench]] entry of a command bench in the sign-off configuration."""
+    config = config or CONFIG
+    with open(config, "rb") as handle:
+        loaded = tomllib.load(handle)
+    found = [bench for bench in loaded.get("bench", []) if bench.get("name") == name]
+    if not found or "command" not in found[0] or not found[0].get("cell"):
+        raise CrossingError(f"no command bench {name} with cells in {config}")
+    return loaded["library"]["schematic"], found[0]
 
 
-def run_tuning(corner, out, pdk):
-    """The tuning bench given what signoff would give it at this corner, one ngspice at a time."""
-    name = corner["name"]
-    folder = (out / "tuning" / name).resolve()
+def bench_cells(name, config=None):
+    pattern, entry = bench_entry(name, config)
+    return [ROOT / pattern.format(cell=cell) for cell in entry["cell"]]
+
+
+def command_environment(name, corner, folder, pdk):
+    """Corner header, cell netlist, start-up file and the variables that signoff gives a command bench."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner, pdk))
-    (folder / "cells.spice").write_text("* The cells of bench tuning\n" + "\n".join(
-        f"* {path.stem}\n{path.read_text()}" for path in tuning_cells()))
+    (folder / "cells.spice").write_text(f"* The cells of bench {name}\n" + "\n".join(
+        f"* {path.stem}\n{path.read_text()}" for path in bench_cells(name)))
     (folder / ".spiceinit").write_text("\n".join([
         "set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
         f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi", f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n")
 
     params = corner.get("params", {})
-    told = {"corner": name, "process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
+    told = {"corner": corner["name"], "process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
             "seed": "", "dir": folder, "netlist": folder / "cells.spice", "header": folder / "header.spice",
             **params}
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="asap7", OPENBLAS_NUM_THREADS="1",
-               **{f"SIGNOFF_{key.upper()}": str(value) for key, value in told.items()})
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="asap7", OPENBLAS_NUM_THREADS="1",
+                **{f"SIGNOFF_{key.upper()}": str(value) for key, value in told.items()})
+
+
+def run_command(name, corner, folder, env, launcher, arguments):
+    log = folder / "command.log"
+    before = children_cpu()
+    with open(log, "w") as handle:
+        done = subprocess.run([sys.executable, "-c", launcher, *arguments], cwd=ROOT, env=env,
+                              stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    messages = [line.strip() for line in text.splitlines()
+                if re.search(r"failed|stopped|Traceback|no DC operating point", line)]
+    return record(name, corner["name"], log, done.returncode, messages, children_cpu() - before)
+
+
+def run_tuning(corner, out, pdk):
+    """The tuning bench given what signoff would give it at this corner, one ngspice at a time."""
+    folder = (out / "tuning" / corner["name"]).resolve()
+    env = command_environment("tuning", corner, folder, pdk)
 
     # The bench starts two ngspice runs side by side. The crossings hold to one.
     launcher = ("import sys; sys.path.insert(0, sys.argv[1]); import tuning; tuning.PARALLEL = 1\n"
                 "try:\n    tuning.main()\nexcept tuning.TuningError as error:\n"
                 "    print(f'tuning bench failed: {error}', file=sys.stderr); sys.exit(1)\n")
-    log = folder / "command.log"
-    before = children_cpu()
-    with open(log, "w") as handle:
-        done = subprocess.run([sys.executable, "-c", launcher, str(TUNING)], cwd=ROOT, env=env,
-                              stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    messages = [line.strip() for line in text.splitlines() if "failed" in line or "Traceback" in line]
-    return record("tuning", name, log, done.returncode, messages, children_cpu() - before)
+    return run_command("tuning", corner, folder, env, launcher, [str(TUNING)])
+
+
+def run_loop(corner, out, pdk):
+    """The transistor loop (loop.py loop) at this corner, its block measurements one ngspice at a time."""
+    folder = (out / "loop" / corner["name"]).resolve()
+    env = command_environment("loop", corner, folder, pdk)
+    _, entry = bench_entry("loop")
+    if entry["command"].split()[-2:] != ["benches/loop/loop.py", "loop"]:
+        raise CrossingError(f"bench loop runs '{entry['command']}', not benches/loop/loop.py loop")
+
+    # blocks.py takes its ngspice slots at import, so both are replaced before loop.py is loaded
+    launcher = ("import sys, runpy, threading; sys.path.insert(0, sys.argv[1]); import blocks\n"
+                "blocks.PARALLEL = 1; blocks.NGSPICE_SLOTS = threading.BoundedSemaphore(1)\n"
+                "sys.argv = [sys.argv[2], 'loop']; runpy.run_path(sys.argv[0], run_name='__main__')\n")
+    return run_command("loop", corner, folder, env, launcher, [str(LOOP), str(LOOP / "loop.py")])
 
 
 # ----------------------------------------------------------------------------
@@ -334,6 +367,8 @@ def main(argv=None):
     parser.add_argument("--no-tuning", action="store_true", help="leave the tuning bench out")
     parser.add_argument("--summary", action="store_true", help="rewrite the summary from the saved runs")
     parser.add_argument("--resume", action="store_true", help="skip the runs already saved")
+    parser.add_argument("--loops", action="store_true",
+                        help="run the transistor loop bench alone (CI corners only if --nearest names them)")
     parser.add_argument("--out", default="build/crossings")
     args = parser.parse_args(argv)
 
@@ -342,8 +377,12 @@ def main(argv=None):
     for name in crossings:
         if name not in known:
             raise CrossingError(f"no crossing {name} in {CROSSINGS}")
-    nearest = args.nearest if args.nearest is not None else \
-        list(dict.fromkeys(table_of_corners[name]["nearest"] for name in crossings))
+    if args.nearest is not None:
+        nearest = args.nearest
+    elif args.loops:
+        nearest = []
+    else:
+        nearest = list(dict.fromkeys(table_of_corners[name]["nearest"] for name in crossings))
     for name in nearest:
         if name not in table_of_corners or name in known:
             raise CrossingError(f"no CI corner {name} in {LIMITS}")
@@ -353,7 +392,12 @@ def main(argv=None):
     saved.mkdir(parents=True, exist_ok=True)
 
     # --decks with no names runs the tuning bench alone
-    decks = sorted(BLOCKS.glob("*_tb.sp")) if args.decks is None else [BLOCKS / f"{name}.sp" for name in args.decks]
+    if args.loops:
+        decks = []
+    elif args.decks is None:
+        decks = sorted(BLOCKS.glob("*_tb.sp"))
+    else:
+        decks = [BLOCKS / f"{name}.sp" for name in args.decks]
     for deck in decks:
         if not deck.is_file():
             raise CrossingError(f"no bench {deck}")
@@ -364,7 +408,12 @@ def main(argv=None):
     # crossings first, then the CI corners beside them
     if not args.summary:
         for corner in crossings + [name for name in nearest if name not in crossings]:
-            runs = [] if args.no_tuning else [("tuning", lambda: run_tuning(table_of_corners[corner], out, pdk))]
+            if args.loops:
+                runs = [("loop", lambda: run_loop(table_of_corners[corner], out, pdk))]
+            elif args.no_tuning:
+                runs = []
+            else:
+                runs = [("tuning", lambda: run_tuning(table_of_corners[corner], out, pdk))]
             runs += [(deck.stem, lambda deck=deck: run_block(deck, corner, out)) for deck in decks]
             for bench, run in runs:
                 if args.resume and (saved / f"{bench}-{corner}.json").is_file():
@@ -373,7 +422,10 @@ def main(argv=None):
                 (saved / f"{entry['bench']}-{corner}.json").write_text(json.dumps(entry, indent=1))
                 print(f"{entry['bench']:28s} {corner:11s} {entry['status']:7s} {entry['cpu_s']:8.1f} s", flush=True)
 
-    wanted = {deck.stem for deck in decks} | (set() if args.no_tuning else {"tuning"})
+    if args.loops:
+        wanted = {"loop"}
+    else:
+        wanted = {deck.stem for deck in decks} | (set() if args.no_tuning else {"tuning"})
     records = []
     for path in sorted(saved.glob("*.json")):
         entry = json.loads(path.read_text())

@@ -37,7 +37,7 @@ DETECTOR_STEP   = 2e-12
 DETECTOR_EDGE   = 20e-12    # corners on whole picoseconds, as breakpoints a fraction of a step apart stall the run
 LIMIT_PERIOD    = 1.2e-9    # comparison period with the large offsets
 FINE_PERIOD     = 0.6e-9
-FINE_OFFSETS    = tuple(offset * 1e-12 for offset in (1, 4, 8, 12, 16, 20, 25, 32, 40, 50))
+FINE_OFFSETS    = tuple(offset * 1e-12 for offset in (1, 4, 8, 10, *range(11, 22), 23, 26, 32, 40, 50))
 DETECTOR_FIRST  = 2.0e-9    # first ref_pd edge; the early fb_pd edge before it must find the flops armed
 RESET_RELEASE   = 1.0e-9    # pd_reset_n rises
 HIGH_TIME       = 250e-12   # detector input pulses, short so that large offsets each way do not collide
@@ -611,31 +611,53 @@ def line_check(runner, grid, delays, levels, bias):
     return worst_pct
 
 
-def running_line(runner, coarse, band, vctrl, period):
+def running_line(runner, coarse, band, vctrl, period, start=None, step=RUNNING_STEP):
     """Whole line with its own bias generator, started at one edge a period as the canceller starts it at arm:
-    the delays of each edge from tap 0 to tap 8 and from line_in to tap 0, first edge first."""
+    the delays of each edge from tap 0 to tap 8 and from line_in to tap 0, first edge first. The line starts
+    from its DC point, or with start, (apply, entry, reset coarse, reset band) in seconds and codes, as the
+    loop run starts it: every node from 0 V, the reset code until apply, then the code, and the first line_in
+    edge at entry. The bias generator's 3.5 pF fine-code node and the idle band capacitors are still settling
+    then, which moves the first edges by 1 to 2 ps."""
     vdd = runner.vdd
-    first, second = bits(coarse, 2)
-    switches = " ".join(bits(band))
+    sources = []
+
+    def wired(name, now, before):
+        if start is None or now == before:
+            return now
+        volts = {"vdd": vdd, "0": 0}
+        sources.append(f"v{name} {name} 0 pwl(0 {volts[before]} {start[0]:.6g} {volts[before]} "
+                       f"{start[0] + 20e-12:.6g} {volts[now]})")
+        return name
+
+    reset_coarse, reset_band = (start[2], start[3]) if start else (coarse, band)
+    first, second = (wired(f"coarse{bit}", now, before)
+                     for bit, (now, before) in enumerate(zip(bits(coarse, 2), bits(reset_coarse, 2))))
+    switches = " ".join(wired(f"band{bit}", now, before)
+                        for bit, (now, before) in enumerate(zip(bits(band), bits(reset_band))))
+    begin = start[1] if start else LINE_START
     high = period / 2 - EDGE
-    body = [f"vsupply vdd 0 {vdd}", f"vcontrol vctrl 0 {vctrl:.6f}",
+    body = [f"vsupply vdd 0 {vdd}", f"vcontrol vctrl 0 {vctrl:.6f}", *sources,
             f"xbias vctrl vdd {first} {second} 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh vqlow vqhigh vdd 0 bias_generator",
-            f"vsource source 0 pulse(0 {vdd} {LINE_START:.4g} {EDGE:.4g} {EDGE:.4g} {high:.6g} {period:.6g})",
+            f"vsource source 0 pulse(0 {vdd} {begin:.6g} {EDGE:.4g} {EDGE:.4g} {high:.6g} {period:.6g})",
             f"rsource source line_in {SOURCE_OHMS}",
             "cw_line_in line_in 0 {1.0f*cap_scale*wire_scale}",
             "cw_vbn vbn 0 {2.0f*cap_scale*wire_scale}", "cw_vbp vbp 0 {2.0f*cap_scale*wire_scale}",
             f"xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp {switches} vdd 0 delay_line"]
     body += [tap_loads(f"tap{tap}").strip() for tap in range(9)]
+    # edges counted from just before the first line_in edge, past the power-up of a started run
+    after = f" td={begin - period / 4:.6g}" if start else ""
     for k in range(1, RUNNING_EDGES + 1):
-        body += [f".meas tran line{k} trig v(tap0) val={vdd / 2} rise={k} targ v(tap8) val={vdd / 2} rise={k}",
-                 f".meas tran input{k} trig v(line_in) val={vdd / 2} rise={k} targ v(tap0) val={vdd / 2} rise={k}"]
+        body += [f".meas tran line{k} trig v(tap0) val={vdd / 2} rise={k}{after} targ v(tap8) val={vdd / 2} rise={k}{after}",
+                 f".meas tran input{k} trig v(line_in) val={vdd / 2} rise={k}{after} targ v(tap0) val={vdd / 2} rise={k}{after}"]
     body += [".option method=trap",
-             f".tran 1p {LINE_START + (RUNNING_EDGES + 1.5) * period:.4g} 0 {RUNNING_STEP:.3g}"]
-    text, cpu = runner.run(f"running_line_c{coarse}_b{band}", "\n".join(body), levels=["spice/delay_line.sp"])
+             f".tran 1p {begin + (RUNNING_EDGES + 1.5) * period:{'.6g' if start else '.4g'}} 0 {step:.3g}"
+             + (" uic" if start else "")]
+    name = f"running_line_c{coarse}_b{band}" + ("_started" if start else "")
+    text, cpu = runner.run(name, "\n".join(body), levels=["spice/delay_line.sp"])
     found = figures(text, [f"{kind}{k}" for kind in ("line", "input") for k in range(1, RUNNING_EDGES + 1)])
     line = [found[f"line{k}"] for k in range(1, RUNNING_EDGES + 1)]
     entry = [found[f"input{k}"] for k in range(1, RUNNING_EDGES + 1)]
-    print(f"running line: coarse {coarse}, band {band}, vctrl {vctrl:.4f} V, {RUNNING_EDGES} edges at "
+    print(f"running line{' from the loop start' if start else ''}: coarse {coarse}, band {band}, vctrl {vctrl:.4f} V, {RUNNING_EDGES} edges at "
           f"{period * 1e12:.1f} ps, tap 0 to tap 8: " + " ".join(f"{delay * 1e12:.1f}" for delay in line)
           + " ps; line_in to tap 0: " + " ".join(f"{delay * 1e12:.2f}" for delay in entry) + f" ps; cpu {cpu:.1f} s")
     return line, entry
@@ -1097,6 +1119,20 @@ def detector_reduce(text, vdd):
             "sides": tuple(sides)}
 
 
+def window_edges(sides):
+    """(late, early) window edges as positive offsets from the flips of the late sweep (tap 8 later, positive) and
+    the early sweep (negative), in that order."""
+    try:
+        late_flip, early_flip = (float(side) for side in sides)
+    except (TypeError, ValueError):
+        raise BlockError(f"window sides {sides!r} are not two numbers") from None
+    if not (math.isfinite(late_flip) and math.isfinite(early_flip)):
+        raise BlockError("a window side is not finite")
+    if not (late_flip > 0 > early_flip):
+        raise BlockError(f"window edges {late_flip * 1e12:+.1f}/{early_flip * 1e12:+.1f} ps do not enclose zero")
+    return late_flip, -early_flip
+
+
 def along_delay(measured, delay):
     """A detector figure at a cell delay, linear between the measured codes' cell delays and held beyond them."""
     known = sorted(measured)
@@ -1133,11 +1169,14 @@ def detector(runner, grid, bias, delays, levels):
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         results = dict(zip(codes, pool.map(one, codes)))
-    ratio, window = {}, {}
+    ratio, late, early = {}, {}, {}
     for (coarse, band), result in results.items():
         cell = float(delays[coarse][band][middle])
         ratio[cell] = result["limit"] / cell
-        window[cell] = result["window"]
+        try:
+            late[cell], early[cell] = window_edges(result["sides"])
+        except BlockError as error:
+            raise BlockError(f"detector at coarse {coarse}, band {band}: {error}") from None
         print(f"detector: coarse {coarse}, band {band:2d} at vmid (T {CELLS_IN_LINE * cell * 1e12:.0f} ps): "
               f"pulse limit {result['limit'] * 1e12:.1f} ps ({ratio[cell]:.2f} of T/8), "
               f"overlap {result['overlap'] * 1e12:.1f} ps, window +{result['sides'][0] * 1e12:.1f}/"
@@ -1146,8 +1185,9 @@ def detector(runner, grid, bias, delays, levels):
           f"cpu {sum(r['cpu'] for r in results.values()):.1f} s")
 
     limit = {(c, b): np.array([along_delay(ratio, d) * d for d in delays[c][b]]) for c in COARSE_STEPS for b in BANDS}
-    windows = {(c, b): along_delay(window, float(delays[c][b][middle])) for c in COARSE_STEPS for b in BANDS}
-    return {"limit": limit, "window": windows,
+    windows = {side: {(c, b): along_delay(edges, float(delays[c][b][middle])) for c in COARSE_STEPS for b in BANDS}
+               for side, edges in (("late", late), ("early", early))}
+    return {"limit": limit, "window_late": windows["late"], "window_early": windows["early"],
             "overlap": float(np.mean([r["overlap"] for r in results.values()])),
             "late": float(np.mean([r["late"] for r in results.values()]))}
 
@@ -1649,17 +1689,24 @@ def write_params(env, folder, needs="model", path=None, command=None, points=con
     starts = [("line_start_pct", None, None, [0.0]), ("tap0_start_ps", None, None, [0.0])]
     for coarse in COARSE_STEPS:
         curves += [("pulse_limit_ps", coarse, band, found["limit"][(coarse, band)] * 1e12) for band in BANDS]
+    for side in ("early", "late"):
+        edges = found[f"window_{side}"]
+        for coarse in COARSE_STEPS:
+            curves += [(f"window_{side}_ps", coarse, band, np.full(len(grid), edges[(coarse, band)] * 1e12))
+                       for band in BANDS]
     for coarse in COARSE_STEPS:
-        curves += [("window_ps", coarse, band, np.full(len(grid), found["window"][(coarse, band)] * 1e12))
-                   for band in BANDS]
+        narrow = [min(found["window_early"][(coarse, band)], found["window_late"][(coarse, band)]) for band in BANDS]
+        curves += [("window_ps", coarse, band, np.full(len(grid), narrow[band] * 1e12)) for band in BANDS]
 
     comments = [f"Halm loop model parameters at {env['SIGNOFF_CORNER']}, generated by benches/loop/blocks.py"
                 + (f" ({command})" if command else ""),
                 f"corner {env['SIGNOFF_CORNER']} at {vdd} V, schematic cells",
                 "delay_ps is 8 cell delays, each cell measured between a driving and a load cell",
-                "pulse_limit_ps and window_ps are measured at vmid on the codes the search picks at "
+                "pulse_limit_ps and the window edges are measured at vmid on the codes the search picks at "
                 f"{' and '.join(map(str, DETECTOR_GHZ))} GHz; other codes follow their cell delay",
-                "pulse_limit_ps is the cell delay times the measured limit ratio, window_ps is held over the grid",
+                "pulse_limit_ps is the cell delay times the measured limit ratio, the window edges are held over the grid",
+                "window_early_ps and window_late_ps are the edge offsets (tap 8 early and late) at which window "
+                "falls, window_ps the narrower of the two for readers that take one symmetric window",
                 "c_loop_ff includes the pump, the bias generator input and the vctrl wire",
                 "line_start_pct and tap0_start_ps, the excess delays of the first edges after arm, are not measured "
                 "here and are 0",

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 LEVELS = ["spice/delay_line.sp", "spice/edge_combiner.sp", "spice/halm_top.sp"]
 MODEL = ROOT / "build" / "model" / "halm_model"
+REF_START = 0.5e-9   # first reference edge, ref_start of loop.sp
 
 # ----------------------------------------------------------------------------
 # run settings
@@ -26,11 +27,17 @@ MODEL = ROOT / "build" / "model" / "halm_model"
 REF_GHZ         = 1.2      # reference frequency of this bench
 PRESET_TARGET   = 30e-12   # first error D(c, b, vmid) - T sought when the code is chosen
 LOCK_COUNT      = 4        # shortest lock count of the logic
-AFTER_PERIODS   = 10       # reference periods run after out_en, wire_scale 1
+STEP_PS         = 12       # reference period step in lock, wire_scale 1
+STEP_AFTER      = 10       # reference periods from out_en to the step
+STEP_PERIODS    = 30       # reference periods of the lengthened period
+END_PERIODS     = 30       # reference periods after the period is restored
+STEP_LEAD       = 5        # reference periods by which out_en must precede the step
 WIRE2_PERIODS   = 40       # reference periods run after pump_en, wire_scale 2
 STOP_PERIODS    = 150      # reference periods at which a run that never raises out_en ends
+STOP_STEPS      = 260      # transient end, wire_scale 1, beyond the end of the steps
 STOP_WIRE2      = 100
 MAX_STEPS       = (3e-12, 2e-12)   # largest steps, tried in turn while ngspice finds the step too small
+STEPPED_STEPS   = {"ff": (2e-12,)}   # the same for the stepped runs at wire_scale 1, by corner
 LOCK_MARGIN     = 2        # reference periods after out_en before the lock window opens
 SETTLE_COUNT    = 10       # comparisons judged for a settled error
 SETTLE_BOUND    = 2e-12    # the step comparison runs until the transistor error stays within this
@@ -75,14 +82,15 @@ def check_log(text, returncode, log):
 # ----------------------------------------------------------------------------
 # model and logic
 # ----------------------------------------------------------------------------
-def model_step(params, coarse, band, vctrl, comparisons):
-    if not MODEL.exists():
-        done = subprocess.run(["make", "-s", "-C", str(ROOT), str(MODEL.relative_to(ROOT))],
-                              capture_output=True, text=True)
-        if done.returncode or not MODEL.exists():
-            raise BenchError(f"cannot build {MODEL}: {(done.stdout + done.stderr).strip()[-300:]}")
+def model_step(params, coarse, band, vctrl, comparisons, changes=()):
+    # make runs every time, because a model built before a change of the parameter records refuses the new file
+    done = subprocess.run(["make", "-s", "-C", str(ROOT), str(MODEL.relative_to(ROOT))], capture_output=True, text=True)
+    if done.returncode or not MODEL.exists():
+        raise BenchError(f"cannot build {MODEL}: {(done.stdout + done.stderr).strip()[-300:]}")
     command = [str(MODEL), "step", str(params), "--coarse", str(coarse), "--band", str(band),
                "--ref-ghz", f"{REF_GHZ:g}", "--vctrl", f"{vctrl:.6f}", "--comparisons", str(comparisons)]
+    if changes:
+        command += ["--period-changes", ",".join(f"{k}:{ps:+g}" for k, ps in changes)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
         raise BenchError(f"halm_model step failed: {(done.stdout + done.stderr).strip()[-300:]}")
@@ -107,17 +115,18 @@ def compile_logic(folder, coarse, band, preset_hold):
 # ----------------------------------------------------------------------------
 # transistor run
 # ----------------------------------------------------------------------------
-def loop_run(folder, env, settings, deck=None, names=NAMES):
-    """The transistor run, at the first of MAX_STEPS with which ngspice finishes. A 4 ps largest step moved
-    the settled error at ff with doubled loads by 2.8 ps against 2 ps, and at ff it stopped with the time step
-    too small 5 ns into the run; 3 ps ran through at every corner tried. deck replaces the text of loop.sp."""
+def loop_run(folder, env, settings, deck=None, names=NAMES, steps=MAX_STEPS):
+    """The transistor run, at the first of steps, the largest time steps, with which ngspice finishes. A 4 ps
+    largest step moved the settled error at ff with doubled loads by 2.8 ps against 2 ps, and stopped at ff
+    with the time step too small 5 ns into the run. 3 ps runs through at tt and ss, and at ff the stepped run
+    stalled at 3 ps, so it starts there at 2 ps (STEPPED_STEPS). deck replaces the text of loop.sp."""
     if deck is None:
         shutil.copy(HERE / "loop.sp", folder / "loop.sp")
     else:
         (folder / "loop.sp").write_text(deck)
     log = folder / "loop.log"
     spent = 0.0
-    for step in MAX_STEPS:
+    for step in steps:
         setup = [f"* loop_setup.sp  Corner, cells and settings of the loop run at {env['SIGNOFF_CORNER']}",
                  f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
         setup += [f".include {ROOT / level}" for level in LEVELS]
@@ -129,13 +138,36 @@ def loop_run(folder, env, settings, deck=None, names=NAMES):
             _, status, usage = os.wait4(process.pid, 0)
         spent += usage.ru_utime + usage.ru_stime
         text = log.read_text(errors="replace")
-        if "Timestep too small" in text and step != MAX_STEPS[-1]:
+        if "Timestep too small" in text and step != steps[-1]:
             print(f"loop run: ngspice stalled with a {step * 1e12:g} ps largest step, run again smaller "
                   f"({usage.ru_utime + usage.ru_stime:.1f} CPU-s spent)")
             continue
         check_log(text, os.waitstatus_to_exitcode(status), log)
-        print(f"loop run: {step * 1e12:g} ps largest step")
+        print(f"loop run: {step * 1e12:g} ps largest step, {usage.ru_utime + usage.ru_stime:.1f} CPU-s")
         return measure.read_waves(folder / "waves.txt", names), text, spent
+
+
+def step_times(text, period):
+    """(step time, restore time) from the deck's log: the reference edge at which the period lengthens,
+    and its return after STEP_PERIODS long periods."""
+    found = re.search(r"^period step at reference edge (\d+)\s*$", text, re.M)
+    back = re.search(r"^period restored after (\d+) long periods\s*$", text, re.M)
+    ended = re.search(r"^run ended at ", text, re.M)
+    if not (found and back and ended):
+        raise BenchError("the deck's log does not show both period steps and the end of the run")
+    if int(back[1]) != STEP_PERIODS:
+        raise BenchError(f"the deck restored the period after {back[1]} long periods, not {STEP_PERIODS}")
+    step = REF_START + int(found[1]) * period
+    return step, step + STEP_PERIODS * (period + STEP_PS * 1e-12)
+
+
+def part_cpu(text):
+    """Analysis time of each part of a stepped run, from the deck's successive rusage lines."""
+    totals = [float(x) for x in re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", text, re.M)]
+    if len(totals) < 4:
+        raise BenchError(f"the deck's log holds {len(totals)} analysis times, 4 needed")
+    names = ("reset to out_en", "out_en to the step", "lengthened period", "restored period")
+    return dict(zip(names, np.diff([0.0] + totals[:4])))
 
 
 def analyse(waves, vdd, period):
@@ -237,20 +269,63 @@ def static_phase(run):
     return figures
 
 
-def agreement(params_path, coarse, band, run, figures):
-    """The model on the transistors' step, both started at the logic's vmid preset on the same code."""
+def agreement(params_path, coarse, band, run, figures, starts):
+    """The model on the transistors' edges, both started at the logic's vmid preset on the same code, with the
+    period lengthened and restored at the same comparisons."""
     errors = run["errors"]
-    model_errors, _ = model_step(params_path, coarse, band, run["vctrl_start"], len(errors) + 5)
+    changes = [(starts[0] + 1, STEP_PS), (starts[1] + 1, -STEP_PS)]
+    model_errors, _ = model_step(params_path, coarse, band, run["vctrl_start"], len(errors) + 5, changes)
     figures["model_offset_ps"] = (model_errors[0] - errors[0]) * 1e12
-    try:
-        figures["step_error_pct"], compared = measure.step_error_pct(errors, model_errors, SETTLE_BOUND)
-    except measure.MeasureError as error:
-        print(f"step_error_pct not given: {error}")
-        return model_errors
     print(f"model started at {run['vctrl_start']:.4f} V, the transistors' vctrl at the first comparison: first "
-          f"error {model_errors[0] * 1e12:+.2f} ps against {errors[0] * 1e12:+.2f} ps; agreement over {compared} "
-          f"comparisons")
+          f"error {model_errors[0] * 1e12:+.2f} ps against {errors[0] * 1e12:+.2f} ps")
+    try:
+        parts = measure.step_parts(errors, model_errors, starts, SETTLE_BOUND)
+    except measure.MeasureError as error:
+        print(f"step_error_pct and gain_error_pct not given: {error}")
+        return model_errors
+    for part in parts:
+        line = (f"{part['name']}: first error {part['first_ps']:+.2f} ps, step_error_pct {part['pct']:.2f} over "
+                f"{part['compared']} comparisons")
+        if "gain_pct" in part:
+            line += (f"; a_transistor {part['a_transistor']:.4f}, a_model {part['a_model']:.4f} over "
+                     f"{measure.FIT_COUNT} comparisons, settled offsets {part['offset_transistor_ps']:+.2f} and "
+                     f"{part['offset_model_ps']:+.2f} ps, gain error {part['gain_pct']:.2f}%")
+        print(line)
+    for part in parts:
+        figures[f"step_error_{part['name']}_pct"] = part["pct"]
+        if "gain_pct" in part:
+            figures[f"a_transistor_{part['name']}"] = part["a_transistor"]
+            figures[f"a_model_{part['name']}"] = part["a_model"]
+    figures["step_error_pct"] = measure.worst_part(parts, "pct")["pct"]
+    figures["gain_error_pct"] = measure.worst_part(parts, "gain_pct")["gain_pct"]
     return model_errors
+
+
+def period_steps(waves, text, run, period):
+    """First comparison of each period step, after the checks that out_en led the step and that the run
+    reached its end. The CPU of each part of the run is printed."""
+    step, back = step_times(text, period)
+    lead = (step - run["out_en"]) / period
+    if lead < STEP_LEAD:
+        raise BenchError(f"out_en rose {lead:.1f} reference periods before the period step, {STEP_LEAD} needed")
+    end = back + END_PERIODS * period
+    if waves["time"][-1] < end - period / 2:
+        raise BenchError(f"the run ended at {waves['time'][-1] * 1e9:.2f} ns, before the end of the steps at "
+                         f"{end * 1e9:.2f} ns")
+    starts = measure.part_starts(run["tap0"][run["partners"]], [(step, period + STEP_PS * 1e-12), (back, period)])
+    print(f"period step: out_en at {run['out_en'] * 1e9:.2f} ns, {lead:.1f} periods before the step at "
+          f"{step * 1e9:.3f} ns (comparison {starts[0]}), restored at {back * 1e9:.3f} ns (comparison {starts[1]}), "
+          f"run ended at {waves['time'][-1] * 1e9:.2f} ns")
+    parts = part_cpu(text)
+    print("loop run CPU by part (ngspice analysis time): " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu in parts.items()))
+    return starts
+
+
+def before_step(run, starts):
+    """The run's comparisons up to the period step, on which lock, static phase, power and duty are given."""
+    if not starts:
+        return run
+    return {**run, "errors": run["errors"][:starts[0]], "partners": run["partners"][:starts[0]]}
 
 
 def wire2_params(env, folder):
@@ -303,8 +378,9 @@ def running_code(blocks, env, folder, params, params_path, period):
         settled, excess = measure.line_start(line)
         entered, entry_pct = measure.line_start(entry)
         arrival = [entered * pct / 100 * 1e12 for pct in entry_pct]
-        measured[(coarse, band)] = (settled / measure.line_delay(params, coarse, band, vmid), excess, arrival)
-    ratio, excess, arrival = measured[(coarse, band)]
+        measured[(coarse, band)] = (settled / measure.line_delay(params, coarse, band, vmid), excess, arrival,
+                                    entry[0])
+    ratio, excess, arrival, entry_delay = measured[(coarse, band)]
     blocks.put_running_code(params_path, coarse, band, ratio, excess, arrival,
                             f"delay_ps of coarse {coarse} band {band} is scaled by {ratio:.5f} to the whole line "
                             f"running at {1e-9 / period:g} GHz at vmid; line_start_pct and tap0_start_ps of that "
@@ -312,16 +388,56 @@ def running_code(blocks, env, folder, params, params_path, period):
     print(f"running line: coarse {coarse} band {band} runs {100 * (ratio - 1):+.2f}% against the block curves; "
           f"first edges after arm " + " ".join(f"{x:+.2f}" for x in excess[:4]) + " % from tap 0 to tap 8, "
           + " ".join(f"{x:+.2f}" for x in arrival[:4]) + f" ps late at tap 0; cpu {runner.cpu_s:.1f} s")
-    return coarse, band
+    return coarse, band, entry_delay
 
 
-def write_errors(path, run, waves, model_errors):
+def started_code(env, folder, params_path, coarse, band, run, text, entry_delay, period):
+    """The chosen code's line run again from the loop run's own start, and its curve and start excess in
+    the parameter file replaced by what that run shows. The loop run starts every node at 0 V with the
+    sequencer's reset code, so at arm the bias generator's fine-code node and the idle band capacitors
+    still move, and its first edges differ from those of a line started from its DC point. The line runs at
+    the loop run's own largest step."""
+    codes = [(float(t) * 1e-12, int(c), int(b)) for t, c, b in
+             re.findall(r"^loop_logic: (\d+) ps code coarse (\d+) band (\d+)\s*$", text, re.M)]
+    applied = [entry for entry in codes if entry[0] < run["arm"]]
+    if not applied or applied[-1][1:] != (coarse, band):
+        raise BenchError(f"the logic's log does not show coarse {coarse} band {band} applied before arm")
+    reset = applied[0][1:]
+    entry = run["tap0"][0] - entry_delay
+    params = measure.read_params(params_path)
+    vmid = measure.param_value(params, "vmid")
+    runner = blocks.Runner(env, folder)
+    setup = (folder / "loop_setup.sp").read_text()
+    found = re.search(r"^\.param max_step = ([0-9.eE+-]+)\s*$", setup, re.M)
+    if not found:
+        raise BenchError("loop_setup.sp does not give the loop run's largest step")
+    line, arrivals = blocks.running_line(runner, coarse, band, vmid, period, start=(applied[-1][0], entry, *reset),
+                                         step=float(found[1]))
+    settled, excess = measure.line_start(line)
+    entered, entry_pct = measure.line_start(arrivals)
+    arrival = [entered * pct / 100 * 1e12 for pct in entry_pct]
+    ratio = settled / measure.line_delay(params, coarse, band, vmid)
+    blocks.put_running_code(params_path, coarse, band, ratio, excess, arrival,
+                            f"delay_ps of coarse {coarse} band {band} is scaled again by {ratio:.5f} to the line "
+                            f"started as in the loop run (reset code {reset[0]},{reset[1]} from 0 V, this code "
+                            f"from {applied[-1][0] * 1e9:.2f} ns, first edge at {entry * 1e9:.2f} ns), with "
+                            f"that run's start after arm; from loop.py")
+    partner = run["partners"][0]
+    own = run["errors"][0] + run["tap0"][partner] - run["tap0"][partner - 1]
+    print(f"started line: reset code {reset[0]},{reset[1]} from 0 V, coarse {coarse} band {band} from "
+          f"{applied[-1][0] * 1e9:.2f} ns: {100 * (ratio - 1):+.3f}% against the line started from its DC point, "
+          f"first edge {line[0] * 1e12:.2f} ps from tap 0 to tap 8 against {own * 1e12:.2f} ps for the first "
+          f"compared edge of the loop run; cpu {runner.cpu_s:.1f} s")
+
+
+def write_errors(path, run, waves, model_errors, starts=()):
     cycles = np.interp(run["tap0"][run["partners"]], waves["time"], waves["vctrl"])
     with open(path, "w") as handle:
-        handle.write("cycle error_ps vctrl_v model_error_ps\n")
+        handle.write("cycle error_ps vctrl_v model_error_ps part\n")
         for index, (error, volts) in enumerate(zip(run["errors"], cycles)):
             model = f"{model_errors[index] * 1e12:.4f}" if model_errors is not None and index < len(model_errors) else "nan"
-            handle.write(f"{index} {error * 1e12:.4f} {volts:.6f} {model}\n")
+            part = sum(index >= start for start in starts)
+            handle.write(f"{index} {error * 1e12:.4f} {volts:.6f} {model} {part}\n")
 
 
 # ----------------------------------------------------------------------------
@@ -345,7 +461,7 @@ def main():
         raise BenchError(f"block measurements: {error}") from None
     params = measure.read_params(params_path)
     try:
-        coarse, band = running_code(blocks, env, folder, params, params_path, period)
+        coarse, band, entry_delay = running_code(blocks, env, folder, params, params_path, period)
     except blocks.BlockError as error:
         raise BenchError(f"running line: {error}") from None
     params = measure.read_params(params_path)
@@ -357,7 +473,7 @@ def main():
     print(f"code: coarse {coarse}, band {band}, first error {predicted * 1e12:+.1f} ps at vmid on the running line")
 
     # at doubled wire loads the run starts where the running line's delay equals T
-    settings = {"ref_ghz": REF_GHZ}
+    settings = {"ref_ghz": REF_GHZ, "ref_start": f"{REF_START:.6g}"}
     if doubled:
         start = measure.vctrl_for_delay(params, coarse, band, period, vmid)
         settings.update(vctrl_start=f"{start:.6f}", end_on_pump=1, after_periods=WIRE2_PERIODS,
@@ -366,24 +482,37 @@ def main():
               f"line gives T; the bench holds the logic's preset_mid off; the run ends "
               f"{WIRE2_PERIODS} reference periods after pump_en and gives the static phase error alone")
     else:
-        settings.update(after_periods=AFTER_PERIODS, stop_time=f"{STOP_PERIODS * period:.6g}")
-        print(f"the logic presets vctrl to vmid; the run ends {AFTER_PERIODS} reference periods after out_en, "
-              f"or at {STOP_PERIODS} reference periods")
+        settings.update(unlocked_time=f"{STOP_PERIODS * period:.6g}", stop_time=f"{STOP_STEPS * period:.6g}",
+                        step_ps=STEP_PS, step_after=STEP_AFTER, step_periods=STEP_PERIODS, end_periods=END_PERIODS)
+        print(f"the logic presets vctrl to vmid; at the first reference edge {STEP_AFTER} periods after out_en the "
+              f"period lengthens by {STEP_PS} ps for {STEP_PERIODS} periods, and the run ends {END_PERIODS} periods "
+              f"after its return, or at {STOP_PERIODS} reference periods without out_en; ngspice stops at out_en "
+              f"and alters the reference source's pulse there, so the step follows the transistors' own out_en")
     compile_logic(folder, coarse, band, doubled)
 
-    waves, text, loop_cpu = loop_run(folder, env, settings)
+    steps = MAX_STEPS if doubled else STEPPED_STEPS.get(env["SIGNOFF_CORNER"], MAX_STEPS)
+    waves, text, loop_cpu = loop_run(folder, env, settings, steps=steps)
     run = analyse(waves, vdd, period)
-    figures = static_phase(run) if doubled else report(waves, vdd, period, run, ("vlow", "vhigh"))
+    starts = []
+    if not doubled and run["out_en"] is not None:
+        starts = period_steps(waves, text, run, period)
+    figures = static_phase(run) if doubled else report(waves, vdd, period, before_step(run, starts), ("vlow", "vhigh"))
     print(f"closed loop: pump_en at {run['pump_on'] * 1e9:.2f} ns, vctrl {run['vctrl_start']:.4f} V at the first "
           f"comparison, out_en " + (f"at {run['out_en'] * 1e9:.2f} ns" if run["out_en"] is not None else "never"))
 
-    # the model on the same step
+    # the model on the same edges
     model_errors = None
     if doubled:
         print("step_error_pct is not given at doubled wire loads, whose run starts near lock")
+    elif starts:
+        try:
+            started_code(env, folder, params_path, coarse, band, run, text, entry_delay, period)
+        except blocks.BlockError as error:
+            raise BenchError(f"started line: {error}") from None
+        model_errors = agreement(params_path, coarse, band, run, figures, starts)
     else:
-        model_errors = agreement(params_path, coarse, band, run, figures)
-    write_errors(folder / "errors.txt", run, waves, model_errors)
+        print("out_en never rose, so the run has no period steps: step_error_pct and gain_error_pct not given")
+    write_errors(folder / "errors.txt", run, waves, model_errors, starts)
 
     done = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures.update(coarse=coarse, band=band, loop_cpu_s=loop_cpu, cpu_s=done.ru_utime + done.ru_stime)

@@ -17,14 +17,28 @@ Halm transistor loop with the control logic through d_cosim
 .param end_on_pump   = 0
 .param stop_time     = 150n
 .param max_step      = 3p
+.param unlocked_time = 125n
+.param step_ps       = 12
+.param step_after    = 10
+.param step_periods  = 30
+.param end_periods   = 30
 
 * corner, cells and the settings of this run, written by loop.py; they override the lines above
 .include loop_setup.sp
 
 .param ref_period = {1n / ref_ghz}
-.csparam after_time = {after_periods * ref_period}
-.csparam pump_end   = {end_on_pump}
-.csparam half_vdd   = {vdd / 2}
+.csparam after_time  = {after_periods * ref_period}
+.csparam pump_end    = {end_on_pump}
+.csparam half_vdd    = {vdd / 2}
+.csparam supply_v    = {vdd}
+.csparam ref_per     = {ref_period}
+.csparam long_per    = {ref_period + step_ps * 1p}
+.csparam first_rise  = {ref_start}
+.csparam edge        = {ref_edge}
+.csparam unlocked    = {unlocked_time}
+.csparam step_wait   = {step_after}
+.csparam step_count  = {step_periods}
+.csparam end_count   = {end_periods}
 
 * ----------------------------------------------------------------------------
 * analog top level
@@ -88,27 +102,60 @@ save v(xtop.tap0) v(xtop.tap8) v(xtop.ref_pd) v(xtop.fb_pd) v(clk_out) v(xtop.vc
 +    v(xtop.vlow) v(xtop.vmid) v(xtop.vhigh) v(clk_logic) v(late) v(window) v(ref_lost)
 +    v(preset_mid) v(pump_en) v(arm) v(out_en) i(vsupply)
 
-* run to out_en (or pump_en with end_on_pump set), then a fixed span after it
 if pump_end > 0
+* wire_scale 2: run to pump_en, then a fixed span after it
   stop when v(pump_en) > $&half_vdd
+  run
+  let mark_time = time[length(time) - 1]
+  if v(pump_en)[length(time) - 1] > half_vdd
+    echo stop signal rose at $&mark_time s
+    let end_time = mark_time + after_time
+    delete all
+    stop when time > $&end_time
+    resume
+  else
+    echo stop signal never rose
+  end
 else
+* wire_scale 1: run to out_en, then two reference period steps
+* The pulse source is altered in a low phase with its delay on the next rising
+* edge, so the edge before the change keeps its place and the new period starts
+* there. The analysis time is printed after each part.
   stop when v(out_en) > $&half_vdd
-end
-run
-let mark_time = time[length(time) - 1]
-if pump_end > 0
-  let mark_now = v(pump_en)[length(time) - 1]
-else
-  let mark_now = v(out_en)[length(time) - 1]
-end
-if mark_now > half_vdd
-  echo stop signal rose at $&mark_time s
-  let end_time = mark_time + after_time
-  delete all
-  stop when time > $&end_time
-  resume
-else
-  echo stop signal never rose
+  stop when time > $&unlocked
+  run
+  rusage time
+  let mark_time = time[length(time) - 1]
+  if v(out_en)[length(time) - 1] > half_vdd
+    echo stop signal rose at $&mark_time s
+    let step_edge  = ceil((mark_time + step_wait * ref_per - first_rise) / ref_per)
+    let step_time  = first_rise + step_edge * ref_per
+    let long_high  = long_per / 2 - edge
+    let short_high = ref_per / 2 - edge
+    let back_time  = step_time + step_count * long_per
+    let end_time   = back_time + end_count * ref_per
+    let pause_time = step_time - ref_per / 4
+    delete all
+    stop when time > $&pause_time
+    resume
+    rusage time
+    alter @vsource[pulse] = [ 0 $&supply_v $&step_time $&edge $&edge $&long_high $&long_per ]
+    echo period step at reference edge $&step_edge
+    let pause_time = back_time - ref_per / 4
+    delete all
+    stop when time > $&pause_time
+    resume
+    rusage time
+    alter @vsource[pulse] = [ 0 $&supply_v $&back_time $&edge $&edge $&short_high $&ref_per ]
+    echo period restored after $&step_count long periods
+    delete all
+    stop when time > $&end_time
+    resume
+    rusage time
+    echo run ended at $&end_time s
+  else
+    echo stop signal never rose
+  end
 end
 
 wrdata waves.txt v(xtop.tap0) v(xtop.tap8) v(xtop.ref_pd) v(xtop.fb_pd) v(clk_out) v(xtop.vctrl)

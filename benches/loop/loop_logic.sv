@@ -76,6 +76,8 @@ module loop_logic #(
     $display("loop_logic: %0t ps arm %b pump_en %b preset_mid %b out_en %b lock %b cal_fail %b ref_lost %b chosen 0x%02h",
              $time, arm, pump_en, preset_mid, out_en, lock, cal_fail, ref_lost, reg_rdata);
 
+  always @(coarse or band)
+    $display("loop_logic: %0t ps code coarse %0d band %0d", $time, coarse, band);
   always @(fine or drift_low or drift_high)
     $display("loop_logic: %0t ps fine %0d drift_low %b drift_high %b track_limit %b",
              $time, fine, drift_low, drift_high, logic_core.registers.track_limit);

@@ -251,6 +251,130 @@ def step_error_pct(transistor, model, bound=2e-12):
     return 100 * float(np.max(difference)) / abs(transistor[0]), last
 
 
+# ----------------------------------------------------------------------------
+# reference period steps
+# ----------------------------------------------------------------------------
+FIT_COUNT       = 25   # comparisons of each step that the decay is fitted to
+REFERENCE_COUNT = 3    # comparisons before a step whose mean is that step's zero
+FIT_SPREAD      = 0.15 # largest rms misfit of a decay, as a share of its first error
+
+
+def part_starts(compared_tap0, changes):
+    """Index of the first comparison of each period change, given as (time of the reference edge that starts
+    the new period, new period). It is the first comparison whose tap-0 edge comes one new period or more
+    after that reference edge, and it must come within half a period of that, so that no edge is lost."""
+    compared = np.asarray(compared_tap0, float)
+    if compared.ndim != 1 or compared.size < 2 or not np.all(np.isfinite(compared)):
+        raise MeasureError("the compared tap-0 edges must be two finite times or more")
+    if np.any(np.diff(compared) <= 0):
+        raise MeasureError("the compared tap-0 edges do not increase")
+    starts = []
+    for time, period in changes:
+        if not (math.isfinite(time) and math.isfinite(period) and period > 0):
+            raise MeasureError(f"period change at {time} s to {period} s is not a time and a positive period")
+        later = np.flatnonzero(compared > time + period)
+        if len(later) == 0:
+            raise MeasureError(f"no comparison after the period change at {time * 1e9:.3f} ns")
+        index = int(later[0])
+        if index == 0:
+            raise MeasureError(f"the period change at {time * 1e9:.3f} ns comes before the first comparison")
+        if compared[index] > time + 1.5 * period:
+            raise MeasureError(f"the first tap-0 edge after the period change at {time * 1e9:.3f} ns comes "
+                               f"{(compared[index] - time) * 1e12:.1f} ps after it, an edge is missing")
+        starts.append(index)
+    if np.any(np.diff(starts) <= 0):
+        raise MeasureError("the period changes are not in time order")
+    return starts
+
+
+def decay_fit(errors, count=FIT_COUNT, bound=2e-12):
+    """(a, first, offset) of e_k = first * (1 - a)^(k - 1) + offset fitted by least squares to the first count
+    errors of a step. The first error must lie outside bound and the fit must follow the errors."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise MeasureError("a step response must be finite numbers")
+    if count < 5 or len(errors) < count:
+        raise MeasureError(f"a decay fit needs {max(count, 5)} comparisons, the step has {len(errors)}")
+    errors = errors[:count]
+    k = np.arange(count)
+
+    def solve(a):
+        basis = np.column_stack([(1 - a) ** k, np.ones(count)])
+        coefficients = np.linalg.lstsq(basis, errors, rcond=None)[0]
+        return float(np.sum((basis @ coefficients - errors) ** 2)), coefficients
+
+    grid = np.geomspace(1e-3, 0.9, 400)
+    sums = [solve(a)[0] for a in grid]
+    best = int(np.argmin(sums))
+    if best in (0, len(grid) - 1):
+        raise MeasureError(f"no decay between a = {grid[0]:g} and {grid[-1]:g} fits the step")
+
+    # golden-section search between the grid neighbours
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(left)[0] < solve(right)[0]:
+            high = right
+        else:
+            low = left
+    a = (low + high) / 2
+    residual, (first, offset) = solve(a)
+    if abs(errors[0] - offset) <= bound:
+        raise MeasureError(f"the step moves the error by only {abs(errors[0] - offset) * 1e12:.2f} ps, "
+                           f"within the {bound * 1e12:.0f} ps bound")
+    spread = math.sqrt(residual / count)
+    if spread > FIT_SPREAD * abs(first):
+        raise MeasureError(f"the step is not a decay: rms misfit {spread * 1e12:.2f} ps on a first error of "
+                           f"{first * 1e12:.2f} ps")
+    return float(a), float(first), float(offset)
+
+
+def gain_error_pct(a_model, a_transistor):
+    """|a_model / a_transistor - 1| in percent."""
+    for name, value in (("model", a_model), ("transistor", a_transistor)):
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"the {name} loop gain {value} is not a positive number")
+    return 100 * abs(a_model / a_transistor - 1)
+
+
+def step_parts(transistor, model, starts, bound=2e-12, count=FIT_COUNT):
+    """Agreement of the acquisition and of each period step. The acquisition is compared as it stands. Each
+    step is taken from the mean of the REFERENCE_COUNT comparisons before it, in each sequence on its own,
+    so that its first error is the step; it is compared until the transistor error stays within bound of that
+    zero, and its decay is fitted to its first count comparisons in both sequences."""
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    if transistor.ndim != 1 or model.ndim != 1 or not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasureError("the error sequences must be finite numbers")
+    if len(model) < len(transistor):
+        raise MeasureError(f"the model gave {len(model)} comparisons, {len(transistor)} needed")
+    if not starts or list(starts) != sorted(set(starts)) or starts[0] <= REFERENCE_COUNT or starts[-1] >= len(transistor):
+        raise MeasureError(f"step starts {list(starts)} do not lie in order inside {len(transistor)} comparisons")
+    ends = list(starts[1:]) + [len(transistor)]
+    parts = []
+    pct, compared = step_error_pct(transistor[:starts[0]], model[:starts[0]], bound)
+    parts.append({"name": "acquisition", "first_ps": transistor[0] * 1e12, "pct": pct, "compared": compared})
+    for number, (start, end) in enumerate(zip(starts, ends), start=1):
+        zero_t = float(np.mean(transistor[start - REFERENCE_COUNT:start]))
+        zero_m = float(np.mean(model[start - REFERENCE_COUNT:start]))
+        own_t, own_m = transistor[start:end] - zero_t, model[start:end] - zero_m
+        pct, compared = step_error_pct(own_t, own_m, bound)
+        a_t, first_t, offset_t = decay_fit(transistor[start:end], count, bound)
+        a_m, first_m, offset_m = decay_fit(model[start:end], count, bound)
+        parts.append({"name": f"step{number}", "first_ps": own_t[0] * 1e12, "pct": pct, "compared": compared,
+                      "a_transistor": a_t, "a_model": a_m, "offset_transistor_ps": offset_t * 1e12,
+                      "offset_model_ps": offset_m * 1e12, "gain_pct": gain_error_pct(a_m, a_t)})
+    return parts
+
+
+def worst_part(parts, key):
+    """The part with the largest value of key, among those that have it."""
+    having = [part for part in parts if key in part]
+    if not having:
+        raise MeasureError(f"no part gives {key}")
+    return max(having, key=lambda part: part[key])
+
+
 def read_model_step(text):
     """(errors in s, vctrl in V) from the lines 'comparison k error_ps X vctrl_v Y' of halm_model step,
     counted from 0 or 1."""

@@ -1,14 +1,10 @@
 # ----------------------------------------------------------------------------
-# jitter.py  Output edge timing and per-seed mismatch netlists
+# jitter.py  Output edge timing against the reference grid
 # ----------------------------------------------------------------------------
-import hashlib
 import math
-import re
-from pathlib import Path
 
 import numpy as np
 
-SIGMA_VT      = 20e-3     # threshold sigma of a one-fin device, V
 EDGES_PERIOD  = 8         # output edges a reference period, rising and falling
 GRID_SLACK    = 0.25      # largest distance of an edge from its grid slot, in slots
 STEP_SLACK    = 0.5       # an interval may differ from T/8 by this share of T/8
@@ -16,141 +12,6 @@ STEP_SLACK    = 0.5       # an interval may differ from T/8 by this share of T/8
 
 class JitterError(Exception):
     pass
-
-
-# ----------------------------------------------------------------------------
-# netlist reading
-# ----------------------------------------------------------------------------
-class Subcircuit:
-    def __init__(self, name, header, lines):
-        self.name = name
-        self.header = header
-        self.lines = lines
-
-
-def logical_lines(text):
-    """Lines with continuations joined and comments removed."""
-    lines = []
-    for raw in text.split("\n"):
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise JitterError(f"continuation with no line before it: '{raw[:60]}'")
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def read_library(texts):
-    """Subcircuits of one or more netlists by lower-case name; nested definitions are refused."""
-    library = {}
-    for text in texts:
-        current = None
-        for line in logical_lines(text):
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                if current is not None:
-                    raise JitterError(f"subcircuit {words[1]} is defined inside {current.name}")
-                if len(words) < 2:
-                    raise JitterError("a .subckt line without a name")
-                current = Subcircuit(words[1], " ".join(words[2:]), [])
-            elif keyword == ".ends":
-                if current is None:
-                    raise JitterError(".ends without .subckt")
-                if current.name.lower() in library:
-                    raise JitterError(f"subcircuit {current.name} is defined twice")
-                library[current.name.lower()] = current
-                current = None
-            elif current is not None:
-                current.lines.append(line)
-        if current is not None:
-            raise JitterError(f"subcircuit {current.name} has no .ends")
-    if not library:
-        raise JitterError("no subcircuit in the netlist")
-    return library
-
-
-def instance_target(words):
-    """Index of the subcircuit name on an instance line: the last word that is not a parameter."""
-    plain = [index for index, word in enumerate(words) if "=" not in word]
-    if len(plain) < 2:
-        raise JitterError(f"instance line without a subcircuit: '{' '.join(words)[:60]}'")
-    return plain[-1]
-
-
-def seed_generator(seed):
-    digest = hashlib.sha256(seed.encode()).digest()
-    return np.random.default_rng(int.from_bytes(digest[:8], "little"))
-
-
-def fin_count(words):
-    for word in words:
-        match = re.fullmatch(r"(?i)nfin=(\d+)", word)
-        if match:
-            return int(match[1])
-    raise JitterError(f"device without nfin: '{' '.join(words)[:60]}'")
-
-
-# ----------------------------------------------------------------------------
-# mismatch netlist
-# ----------------------------------------------------------------------------
-def mismatch_netlist(library, instances, seed, sigma=SIGMA_VT):
-    """Copies every subcircuit below the given instance lines once for each instance path, so that no two
-    instances share a definition, and gives every N device its own delvtrand (Gaussian, sigma over the square
-    root of its fin count, drawn in netlist order from the seed). seed None writes the copies without draws.
-    Returns (definitions, instance lines, devices), devices as (path, fins, delvtrand or None)."""
-    generator = seed_generator(seed) if seed is not None else None
-    definitions, devices = [], []
-
-    def copy(subcircuit, path):
-        name = f"{subcircuit.name}_{'_'.join(path)}"
-        body = []
-        for line in subcircuit.lines:
-            words = line.split()
-            kind = words[0][0].lower()
-            if kind == "x":
-                body.append(rename(words, path))
-            elif kind == "n":
-                if any(word.lower().startswith("delvtrand=") for word in words):
-                    raise JitterError(f"{'.'.join(path)}.{words[0]} already carries a delvtrand")
-                fins = fin_count(words)
-                value = None
-                if generator is not None:
-                    value = sigma / math.sqrt(fins) * float(generator.standard_normal())
-                    words = words + [f"delvtrand={value:.6e}"]
-                devices.append((".".join(path + [words[0].lower()]), fins, value))
-                body.append(" ".join(words))
-            else:
-                body.append(line)
-        definitions.append("\n".join([f".subckt {name} {subcircuit.header}".rstrip(), *body, f".ends {name}"]))
-        return name
-
-    def rename(words, path):
-        index = instance_target(words)
-        target = library.get(words[index].lower())
-        if target is None:
-            raise JitterError(f"instance {words[0]} of unknown subcircuit {words[index]}")
-        label = words[0].lower()
-        label = label[1:] if label.startswith("x") else label
-        words = list(words)
-        words[index] = copy(target, path + [label])
-        return " ".join(words)
-
-    lines = [rename(line.split(), []) for line in instances]
-    if generator is not None and not devices:
-        raise JitterError("no N device below the instances, so no mismatch was drawn")
-    return "\n\n".join(definitions) + "\n", lines, devices
-
-
-def write_mismatch_netlist(path, library, instances, seed, sigma=SIGMA_VT):
-    definitions, lines, devices = mismatch_netlist(library, instances, seed, sigma)
-    label = f"seed {seed}, delvtrand sigma {sigma * 1e3:g} mV / sqrt(nfin)" if seed else "no mismatch"
-    Path(path).write_text(f"* {Path(path).name}  Uniquified cells, {label}\n\n" + definitions)
-    return lines, devices
 
 
 # ----------------------------------------------------------------------------
@@ -183,8 +44,8 @@ def output_edges(rises, falls, start, periods, period):
 
 
 def set_to_period(edges, period, delay):
-    """Output edges as they would stand with the line delay set from delay to exactly T. The cells scale
-    together, so the edge of tap k moves by k/8 of T - D; edges[0] is tap 1's."""
+    """Output edges as they would stand with the line delay set from delay to period (T, or T plus a settled
+    error). The cells scale together, so the edge of tap k moves by k/8 of period - D; edges[0] is tap 1's."""
     edges = np.asarray(edges, float)
     if edges.ndim != 1 or edges.size < EDGES_PERIOD + 1:
         raise JitterError(f"{edges.size} output edges are not a reference period")
@@ -268,3 +129,24 @@ def worst_seed(figures):
             raise JitterError(f"seed {seed} has no figure")
     seed = max(figures, key=lambda name: figures[name])
     return seed, figures[seed]
+
+
+# ----------------------------------------------------------------------------
+# loop blocks carried as a slot pattern
+# ----------------------------------------------------------------------------
+def slot_shift(reference, loaded, period):
+    """Mean shift of each of the eight output slots in a run with more blocks against the same case without
+    them, with the common shift taken out; slot 0 is tap 1's rise."""
+    shift = paired_shift(reference, loaded, period)
+    if shift.size < EDGES_PERIOD + 1:
+        raise JitterError(f"{shift.size} paired edges do not make a reference period")
+    slots = np.array([shift[slot::EDGES_PERIOD].mean() for slot in range(EDGES_PERIOD)])
+    return slots - slots.mean()
+
+
+def add_slot_shift(edges, slots):
+    """Edges moved by the shift of their slot; edges[0] is tap 1's rise."""
+    edges, slots = np.asarray(edges, float), np.asarray(slots, float)
+    if slots.shape != (EDGES_PERIOD,) or not np.all(np.isfinite(slots)):
+        raise JitterError(f"a slot pattern needs {EDGES_PERIOD} finite values, not {slots.size}")
+    return edges + slots[np.arange(edges.size) % EDGES_PERIOD]

@@ -3,9 +3,13 @@
 # ----------------------------------------------------------------------------
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
+import measure  # noqa: E402
 
 CELLS_IN_LINE = 8         # active cells; the dummy input cell 0 also lies in every output path
 EDGES         = 8         # output edges a reference period
@@ -22,14 +26,11 @@ class NoiseError(Exception):
 # edges
 # ----------------------------------------------------------------------------
 def crossings(time, volts, level, rising=True):
-    """Times at which volts crosses level in one direction, linearly interpolated."""
-    time, volts = np.asarray(time, float), np.asarray(volts, float)
-    if time.shape != volts.shape or time.size < 2:
-        raise NoiseError("crossings need two equal vectors of two points or more")
-    over = volts - level if rising else level - volts
-    index = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0))
-    share = -over[index] / (over[index + 1] - over[index])
-    return time[index] + share * (time[index + 1] - time[index])
+    """The loop bench's crossing search, with its errors raised as this bench's own."""
+    try:
+        return measure.crossings(time, volts, level, rising)
+    except measure.MeasureError as error:
+        raise NoiseError(str(error)) from None
 
 
 def edge_table(edges, starts, period, offset, name):

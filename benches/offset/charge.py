@@ -190,3 +190,75 @@ def worst_case(results):
         raise ChargeError(f"no static phase error for {', '.join(map(str, failed))}")
     name = max(results, key=lambda key: abs(results[key]))
     return name, results[name]
+
+
+# ----------------------------------------------------------------------------
+# lock window
+# ----------------------------------------------------------------------------
+def input_offsets(time, ref_pd, fb_pd, starts, period, vdd):
+    """fb_pd rise minus ref_pd rise in each cycle, the edge offset that the detector itself sees."""
+    rises = {name: measure.crossings(time, volts, vdd / 2) for name, volts in (("ref_pd", ref_pd), ("fb_pd", fb_pd))}
+    found = []
+    for start in np.asarray(starts, float):
+        edges = {}
+        for name, times in rises.items():
+            inside = times[(times > start) & (times < start + period)]
+            if inside.size != 1:
+                raise ChargeError(f"{name} rises {inside.size} times in the cycle from {start * 1e9:.3f} ns")
+            edges[name] = inside[0]
+        found.append(edges["fb_pd"] - edges["ref_pd"])
+    return np.array(found)
+
+
+def flip_point(offsets, flags):
+    """Offset at which a window reading flips from inside (1) to outside (0), midway between the last
+    inside and the first outside reading. The offsets must step away from the window's middle, rising
+    for the late edge or falling for the early one, because the samplers carry history."""
+    offsets, flags = np.asarray(offsets, float), np.asarray(flags)
+    if offsets.ndim != 1 or offsets.shape != flags.shape or offsets.size < 2:
+        raise ChargeError("a flip needs two readings or more, one offset each")
+    if not np.all(np.isfinite(offsets)):
+        raise ChargeError("a window sweep holds an offset that is not finite")
+    if not np.all((flags == 0) | (flags == 1)):
+        raise ChargeError("a window reading is neither 0 nor 1")
+    steps = np.diff(offsets)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ChargeError("a window sweep must step one way")
+    if flags[0] != 1:
+        raise ChargeError(f"the window sweep starts outside, at {offsets[0] * 1e12:+.1f} ps")
+    changes = np.flatnonzero(np.diff(flags) != 0)
+    if len(changes) != 1:
+        raise ChargeError(f"the window reading flips {len(changes)} times from {offsets[0] * 1e12:+.1f} to "
+                          f"{offsets[-1] * 1e12:+.1f} ps, not once")
+    index = changes[0]
+    return float(0.5 * (offsets[index] + offsets[index + 1]))
+
+
+def inside_count(reads):
+    """Seeds whose window reads inside (1) on both sides of their settled error; reads maps a seed to its
+    (early side, late side) readings. A missing or garbled reading fails the count."""
+    reads = dict(reads)
+    if not reads:
+        raise ChargeError("no seed to count")
+    count = 0
+    for name, pair in reads.items():
+        try:
+            early, late = pair
+        except (TypeError, ValueError):
+            raise ChargeError(f"{name}: a window read needs one reading each side") from None
+        for value in (early, late):
+            if isinstance(value, bool) or value not in (0, 1):
+                raise ChargeError(f"{name}: window reading {value!r} is neither 0 nor 1")
+        count += int(early == 1 and late == 1)
+    return count
+
+
+def spread(values):
+    """Sample standard deviation of the seeds' figures; every one must be a finite number."""
+    values = list(values)
+    if len(values) < 2:
+        raise ChargeError("a spread needs two values or more")
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+           for value in values):
+        raise ChargeError("a spread holds a value that is not a finite number")
+    return float(np.std(values, ddof=1))

@@ -9,6 +9,9 @@ import numpy as np
 
 SIGMA_V = 0.020     # threshold sigma of a one-fin device, divided by sqrt(nfin)
 
+# the fixed mismatch sample of every seeded bench
+SEEDS   = ("alder", "birch", "cedar", "hazel", "larch", "maple", "rowan", "spruce", "willow", "yew")
+
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "mismatch"))
 import mismatch  # noqa: E402
-from mismatch import BenchError, blocks, jitter, measure  # noqa: E402
+from mismatch import BenchError, blocks, draws, jitter, measure  # noqa: E402
 from jitter import JitterError  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -80,12 +80,14 @@ def main():
     runner = blocks.Runner(env, folder)
     vdd = runner.vdd
     vmid = 0.5 * vdd
-    library = jitter.read_library([Path(env["SIGNOFF_NETLIST"]).read_text()]
-                                  + [(ROOT / level).read_text() for level in mismatch.LEVELS])
-    print(f"supply bench at {corner}: delay line with its bias generator, edge combiner, tap-0 dummy pulse "
-          f"generator and output driver into {mismatch.SAMPLER * 1e15:g} fF, no mismatch, cells from "
-          f"{env['SIGNOFF_NETLIST']}, reference {mismatch.REF_GHZ} GHz through {mismatch.SOURCE_OHMS} ohm, "
-          f"largest step {mismatch.MAX_STEP * 1e12:g} ps")
+    text, added = mismatch.cell_text(env, mismatch.leaf_cells(mismatch.BLOCKS))
+    print(f"supply bench at {corner}: delay line with its bias generator, the canceller on tap 0 and tap 8 driving "
+          f"line_in, edge combiner, tap-0 dummy pulse generator and output driver into "
+          f"{mismatch.SAMPLER * 1e15:g} fF, wire loads of halm_top, no mismatch, cells from {env['SIGNOFF_NETLIST']}, "
+          f"reference {mismatch.REF_GHZ} GHz through {mismatch.SOURCE_OHMS} ohm into the canceller, largest step "
+          f"{mismatch.MAX_STEP * 1e12:g} ps")
+    if added:
+        print(f"note: {', '.join(added)} not in the run's netlist, so read from their schematics in spice/")
     print(f"code: coarse {coarse}, band {band}, the code the loop bench chooses at {corner} and "
           f"{mismatch.REF_GHZ} GHz")
     print(f"ripple: {RIPPLE_PP * 1e3:g} mV peak to peak at {RIPPLE_HZ / 1e6:g} MHz on the one supply source of "
@@ -93,7 +95,7 @@ def main():
           "correction of the ripple is not included")
 
     # line delay set to T without ripple
-    netlist, lines, _ = mismatch.case_netlist(folder, library, (coarse, band), None)
+    netlist, lines, _ = mismatch.case_netlist(folder, text, (coarse, band), None)
     step = mismatch.SLOPE_STEP
     first, cpu_first, low = mismatch.single_edge(runner, "single_mid", netlist, lines, vmid, period)
     second, cpu_second, high = mismatch.single_edge(runner, "single_up", netlist, lines, vmid + step, period)
@@ -154,6 +156,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, JitterError, blocks.BlockError, measure.MeasureError) as error:
+    except (BenchError, JitterError, blocks.BlockError, measure.MeasureError, draws.DrawError) as error:
         print(f"supply bench stopped: {error}")
         sys.exit(1)

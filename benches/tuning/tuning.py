@@ -33,6 +33,11 @@ DRIVERS     = 1         # cells before the measured one
 LINE_BANDS  = {0: 0, 3: 15}   # whole-line check at the two ends of the range
 AGREEMENT   = 3.0       # largest whole-line disagreement, %
 
+# At ss and -40 C some operating points fail from zero volts. ngspice then takes them from a transient with
+# every source ramped, which runs only where Newton, gmin and source stepping have all failed. The fine code's
+# RC at kref (about 0.4 us) has not settled by the end of the ramp, so every deck that needed one is named.
+RAMPED_START = "optran 1 1 1 10p 10n 3n"
+
 # fixed-control runs: drift, supply and fine code
 TRACK_BAND  = 8         # drift and supply, one band a coarse step
 FINE_BAND   = 0         # fine code sweep, the fastest band of each coarse step
@@ -56,19 +61,40 @@ def environment():
     return {name: os.environ[name] for name in wanted}
 
 
+def with_ramped_start(body):
+    """The deck body with RAMPED_START as the first line of its control section."""
+    found = re.search(r"(?m)^\.control[ \t]*$", body)
+    if not found:
+        raise TuningError("deck has no .control section for the ramped start")
+    return body[:found.end()] + "\n" + RAMPED_START + body[found.end():]
+
+
+def ramped_starts(text):
+    """Operating points that ngspice took from the ramped transient, by the log."""
+    started = len(re.findall(r"(?m)^\s*Note: Transient op started", text))
+    finished = len(re.findall(r"(?m)^\s*Note: Transient op finished successfully", text))
+    if started != finished:
+        raise TuningError(f"{started} ramped starts began and {finished} finished")
+    return finished
+
+
 def spice(folder, name, body, env, header=None):
     """Run one deck in ngspice and return its log; any failure stops the bench."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(f"* {name} at {env['SIGNOFF_CORNER']}\n"
                     f".include {header or env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-                    f".include {LINE}\n" + body + "\n.end\n")
+                    f".include {LINE}\n" + with_ramped_start(body) + "\n.end\n")
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     found = [line.strip() for line in text.split("\n") if FAILED.search(line)]
     if done.returncode or found:
         raise TuningError(f"ngspice failed in {log}: {found[0][:120] if found else f'exit code {done.returncode}'}")
+    ramped = ramped_starts(text)
+    if ramped:
+        print(f"{name}: no DC operating point from zero volts, {ramped} taken from the ramped start "
+              f"({RAMPED_START})", flush=True)
     return text
 
 
