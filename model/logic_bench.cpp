@@ -70,13 +70,18 @@ struct Run {
     double period = system.period_ps();
     double delay  = system.line_delay_ps();
     double error  = system.loop().last_error_ps();
-    double window = params.curve("window_ps", state.controls.coarse, state.controls.band, system.loop().line_v());
+    int coarse = state.controls.coarse, band = state.controls.band;
+    double line_v = system.loop().line_v();
+    // the window's two edges, as the loop reads them: tap 8 early by less than early, late by less than late
+    double early = interpolate(params.grid(), params.window_points(false, coarse, band), line_v);
+    double late  = interpolate(params.grid(), params.window_points(true, coarse, band), line_v);
     if (!state.out_en) return "out_en low";
     if (!state.lock) return "lock low with out_en high";
     if (state.cal_fail) return "cal_fail high with out_en high";
     if (is_false_lock(params, delay, period, system.loop().vctrl()))
       return format("false lock: D - T %.1f ps, vctrl %.4f V", delay - period, system.loop().vctrl());
-    if (std::fabs(error) >= window) return format("error %.2f ps outside the window at lock", error);
+    if (error <= -early || error >= late)
+      return format("error %.2f ps outside the window (-%.2f, %.2f) ps at lock", error, early, late);
     if (!window_passes(params, {state.controls.coarse, state.controls.band}, period))
       return "locked in a code whose window excludes T";
     int chosen = system.read_register(reg_chosen);
