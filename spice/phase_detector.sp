@@ -192,18 +192,22 @@ Ndbp   dnb    vss  pumpd vdd pmos_lvt l=20n nfin=3 ; matches output inverter
 xclr   pd_reset_n clr           vdd vss phase_detector_inv
 
 * sign sampler, dn clocks up
-* The clock path is two inverters longer than the data path, which cancels
-* the sampler setup time. The clock is high only while qd is, and the reset
-* ends that pulse about 40 ps after qd rises at ss. The clock rise and the
-* output pull-up are widened so that late settles within the pulse.
+* The data path copies the clock chain gate for gate, so that the two
+* delays cancel at every corner and the sampler's setup time alone sets the
+* flip point. The clock is high only while qd is, and the reset ends that
+* pulse about 40 ps after qd rises at ss. The sampler takes the window
+* samplers' sizes: with one-fin clock devices its master latch stayed open
+* some 9 ps past the clock's rise, and late read 1 with fb_pd up to 8.5 ps
+* early at ss.
 xsgd1  qu     sgd1              vdd vss phase_detector_inv                   ; one fin, light load on qu
-xsgd2  sgd1   sgd               vdd vss phase_detector_inv nfin_n=3 nfin_p=3 ; data edge keeps up with the faster clock
-Csgd   sgd    vss  {0.1f*cap_scale}                                          ; centres the flip point, about 1 ps
+xsgd2  sgd1   sgd2              vdd vss phase_detector_inv                   ; copies xsgc2
+xsgd3  sgd2   sgd3              vdd vss phase_detector_inv nfin_n=2 nfin_p=1 ; copies xsgc3
+xsgd4  sgd3   sgd               vdd vss phase_detector_inv nfin_n=1 nfin_p=3 ; copies xsgc4
 xsgc1  qd     sgc1              vdd vss phase_detector_inv                   ; one fin, light load on qd
 xsgc2  sgc1   sgc2              vdd vss phase_detector_inv                   ; delay
 xsgc3  sgc2   sgc3              vdd vss phase_detector_inv nfin_n=2 nfin_p=1 ; fast fall for the clock rise
 xsgc4  sgc3   sgc               vdd vss phase_detector_inv nfin_n=1 nfin_p=3 ; fast clock rise, slow fall stretches the pulse
-xsign  sgd    sgc  clr pd_reset_n late vdd vss phase_detector_sampler unit=1 pair=6 ; pull-up sets late inside the clock pulse
+xsign  sgd    sgc  clr pd_reset_n late vdd vss phase_detector_sampler unit=4 pair=8 ; window samplers' sizes: the master closes at the clock's rise
 
 * window samplers, each sees the other edge delayed by the window
 * Each sampler reads one (inside) while its own edge comes first, or the

@@ -453,6 +453,50 @@ def test_running_code_with_a_ratio_far_from_one_is_an_error(tmp_path):
         blocks.put_running_code(path, 3, 15, 2.5, [0.5], [0.1], "note")
 
 
+def test_running_points_replace_the_curve_and_scale_the_points_further_out(tmp_path):
+    # curve 1500 1450 1300 1150 1100 ps; the running line reads 1140 ps at grid point 3
+    path = sample_file(tmp_path / "params.txt")
+    blocks.put_running_points(path, 3, 15, {3: 1140e-12}, 1, "points note")
+    records = blocks.read_params(path)
+    assert records["curve"][("delay_ps", 3, 15)] == pytest.approx([1500, 1450, 1300, 1140, 1100 * 1140 / 1150], abs=0.01)
+    assert records["comments"][-1] == "points note"
+    assert records["curve"][("leak_na", "*", "*")][0] == 99
+
+
+def test_running_points_below_vmid_scale_the_lower_points(tmp_path):
+    path = sample_file(tmp_path / "params.txt")
+    blocks.put_running_points(path, 3, 15, {1: 1470e-12}, -1, "note")
+    assert blocks.read_params(path)["curve"][("delay_ps", 3, 15)] == pytest.approx(
+        [1500 * 1470 / 1450, 1470, 1300, 1150, 1100], abs=0.01)
+
+
+def test_running_points_on_two_points_scale_with_the_outermost(tmp_path):
+    path = sample_file(tmp_path / "params.txt")
+    blocks.put_running_points(path, 3, 15, {3: 1140e-12, 2: 1310e-12}, 1, "note")
+    assert blocks.read_params(path)["curve"][("delay_ps", 3, 15)] == pytest.approx(
+        [1500, 1450, 1310, 1140, 1100 * 1140 / 1150], abs=0.01)
+
+
+@pytest.mark.parametrize("points, side", [
+    ({3: 1310e-12}, 1),             # above grid point 2, so the curve rises
+    ({3: float("nan")}, 1),
+    ({3: 2 * 1150e-12 * 1.01}, 1),  # twice the curve's
+    ({7: 1140e-12}, 1),             # no such grid point
+    ({}, 1),
+    ({3: 1140e-12}, 0),
+])
+def test_running_points_that_cannot_stand_are_errors(tmp_path, points, side):
+    path = sample_file(tmp_path / "params.txt")
+    with pytest.raises(BlockError):
+        blocks.put_running_points(path, 3, 15, points, side, "note")
+
+
+def test_running_points_of_a_code_with_no_curve_are_an_error(tmp_path):
+    path = sample_file(tmp_path / "params.txt")
+    with pytest.raises(BlockError):
+        blocks.put_running_points(path, 2, 15, {3: 1140e-12}, 1, "note")
+
+
 # ----------------------------------------------------------------------------
 # ladder levels
 # ----------------------------------------------------------------------------
@@ -763,3 +807,104 @@ def test_drift_figures_are_passed_on_and_a_stopped_run_leaves_them_out():
     found, missing = model_bench.model_figures(stopped, names)
     assert found == {}
     assert missing["drift_restarts"].startswith("drift_restarts unmeasured")
+
+
+# ----------------------------------------------------------------------------
+# block measurements shared by the loop and model benches
+# ----------------------------------------------------------------------------
+def shared_env(tmp_path, name, netlist="* The cells of bench loop\n.subckt a x\n.ends\n"):
+    (tmp_path / "header.spice").write_text("* tt\n.temp 25\n")
+    (tmp_path / f"{name}.spice").write_text(netlist)
+    folder = tmp_path / name
+    folder.mkdir()
+    return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / f"{name}.spice"),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_DIR": str(folder)}, folder
+
+
+@pytest.fixture
+def measured(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(env, folder, needs="model", **_):
+        assert needs == "model"
+        calls.append(Path(folder).name)
+        target = Path(folder) / "params.txt"
+        target.write_text(f"measured in {Path(folder).name}\n")
+        return target
+
+    monkeypatch.setattr(blocks, "write_params", fake)
+    monkeypatch.setattr(blocks, "SHARED_PARAMS", tmp_path / "shared")
+    return calls
+
+
+def test_shared_params_are_measured_once_and_taken_by_the_other_bench(tmp_path, measured):
+    loop_env, loop_folder = shared_env(tmp_path, "loop")
+    model_env, model_folder = shared_env(tmp_path, "model", "* The cells of bench model\n.subckt a x\n.ends\n")
+    first = blocks.shared_params(loop_env, loop_folder)
+    second = blocks.shared_params(model_env, model_folder)
+    assert measured == ["loop"]
+    assert second == model_folder / "params.txt"
+    assert first.read_text() == second.read_text() == "measured in loop\n"
+
+
+def test_shared_params_of_another_netlist_are_measured_again(tmp_path, measured):
+    loop_env, loop_folder = shared_env(tmp_path, "loop")
+    model_env, model_folder = shared_env(tmp_path, "model", "* The cells of bench model\n.subckt a y\n.ends\n")
+    blocks.shared_params(loop_env, loop_folder)
+    assert blocks.shared_params(model_env, model_folder).read_text() == "measured in model\n"
+    assert measured == ["loop", "model"]
+
+
+def test_shared_params_of_another_corner_are_measured_again(tmp_path, measured):
+    loop_env, loop_folder = shared_env(tmp_path, "loop")
+    model_env, model_folder = shared_env(tmp_path, "model")
+    blocks.shared_params(loop_env, loop_folder)
+    blocks.shared_params({**model_env, "SIGNOFF_CORNER": "ss"}, model_folder)
+    assert measured == ["loop", "model"]
+
+
+def test_shared_params_after_a_failed_measurement_are_measured_again(tmp_path, monkeypatch, measured):
+    loop_env, loop_folder = shared_env(tmp_path, "loop")
+    model_env, model_folder = shared_env(tmp_path, "model")
+
+    def failing(env, folder, needs="model", **_):
+        raise BlockError("no operating point")
+
+    real = blocks.write_params
+    monkeypatch.setattr(blocks, "write_params", failing)
+    with pytest.raises(BlockError):
+        blocks.shared_params(loop_env, loop_folder)
+    monkeypatch.setattr(blocks, "write_params", real)
+    assert blocks.shared_params(model_env, model_folder).read_text() == "measured in model\n"
+    assert measured == ["model"]
+
+
+def test_shared_params_with_a_missing_netlist_are_an_error(tmp_path, measured):
+    loop_env, loop_folder = shared_env(tmp_path, "loop")
+    with pytest.raises(OSError):
+        blocks.shared_params({**loop_env, "SIGNOFF_NETLIST": str(tmp_path / "none.spice")}, loop_folder)
+    assert measured == []
+
+
+def test_shared_params_wait_while_the_other_bench_measures(tmp_path, monkeypatch):
+    import threading
+    import time
+    calls = []
+
+    def slow(env, folder, needs="model", **_):
+        calls.append(Path(folder).name)
+        time.sleep(0.3)
+        target = Path(folder) / "params.txt"
+        target.write_text("slow\n")
+        return target
+
+    monkeypatch.setattr(blocks, "write_params", slow)
+    monkeypatch.setattr(blocks, "SHARED_PARAMS", tmp_path / "shared")
+    loop_env, loop_folder = shared_env(tmp_path, "loop")
+    model_env, model_folder = shared_env(tmp_path, "model")
+    first = threading.Thread(target=blocks.shared_params, args=(loop_env, loop_folder))
+    first.start()
+    time.sleep(0.05)
+    assert blocks.shared_params(model_env, model_folder).read_text() == "slow\n"
+    first.join()
+    assert calls == ["loop"]

@@ -1,9 +1,12 @@
 # ----------------------------------------------------------------------------
 # blocks.py  Block measurements and the loop model parameter file
 # ----------------------------------------------------------------------------
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -13,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+SHARED_PARAMS = ROOT / "build" / "block_params"   # parameter files shared by the loop and model benches
 sys.path.insert(0, str(ROOT / "benches"))
 import conditions  # noqa: E402
 
@@ -26,7 +30,7 @@ PARALLEL        = 2         # ngspice processes at a time
 SOURCE_OHMS     = 50
 GATE_OHMS       = 1000      # output resistance of the canceller's gates that drive ref_pd and fb_pd
 EDGE            = 25e-12    # bench source edges, 0 to 100%
-LINE_STEP       = 10e-12    # largest step of the line transients, 0.2 ps from a 5 ps step
+LINE_STEP       = 5e-12     # largest step of the line transients; at 10 ps ngspice stalled in 21 and 47 of 36 cell runs at tt and ff, each stall costing more than a 5 ps run
 LINE_START      = 20e-12    # source edge into the driving cells
 CELLS_IN_LINE   = 8
 CHECK_BAND      = 8         # band of the whole-line check
@@ -611,7 +615,7 @@ def line_check(runner, grid, delays, levels, bias):
     return worst_pct
 
 
-def running_line(runner, coarse, band, vctrl, period, start=None, step=RUNNING_STEP):
+def running_line(runner, coarse, band, vctrl, period, start=None, step=RUNNING_STEP, name=None):
     """Whole line with its own bias generator, started at one edge a period as the canceller starts it at arm:
     the delays of each edge from tap 0 to tap 8 and from line_in to tap 0, first edge first. The line starts
     from its DC point, or with start, (apply, entry, reset coarse, reset band) in seconds and codes, as the
@@ -652,7 +656,7 @@ def running_line(runner, coarse, band, vctrl, period, start=None, step=RUNNING_S
     body += [".option method=trap",
              f".tran 1p {begin + (RUNNING_EDGES + 1.5) * period:{'.6g' if start else '.4g'}} 0 {step:.3g}"
              + (" uic" if start else "")]
-    name = f"running_line_c{coarse}_b{band}" + ("_started" if start else "")
+    name = name or f"running_line_c{coarse}_b{band}" + ("_started" if start else "")
     text, cpu = runner.run(name, "\n".join(body), levels=["spice/delay_line.sp"])
     found = figures(text, [f"{kind}{k}" for kind in ("line", "input") for k in range(1, RUNNING_EDGES + 1)])
     line = [found[f"line{k}"] for k in range(1, RUNNING_EDGES + 1)]
@@ -680,6 +684,47 @@ def put_running_code(path, coarse, band, ratio, excess, entry, note):
     starts = [(name, code(c), code(b), numbers) for (name, c, b), numbers in records["start"].items()
               if (c, b) != (coarse, band)]
     starts += [("line_start_pct", coarse, band, excess), ("tap0_start_ps", coarse, band, entry)]
+    sections = [{"name": part["name"], "vdd": part["vdd"], "temp": part["temp"], "grid": part["grid"],
+                 "comments": part["comments"],
+                 "values": [(name, code(c), code(b), x) for (name, c, b), x in part["value"].items()],
+                 "curves": [(name, code(c), code(b), x) for (name, c, b), x in part["curve"].items()]}
+                for part in records["conditions"]]
+    write_file(path, records["comments"] + [note], records["corner"], records["grid"], values, curves, starts,
+               sections)
+
+
+def put_running_points(path, coarse, band, points, side, note):
+    """Rewrites a parameter file with grid points of one code's delay curve replaced by the running line's
+    delay there; points maps grid indices to delays in seconds, all on one side of the unchanged points, side
+    +1 above them and -1 below. The grid points further out on that side are scaled by the ratio of running
+    line to curve at the outermost point. The curve must stay falling in vctrl."""
+    records = read_params(path)
+    key = ("delay_ps", coarse, band)
+    if key not in records["curve"]:
+        raise BlockError(f"{path}: no delay_ps curve of coarse {coarse} band {band}")
+    curve = np.array(records["curve"][key], float)
+    if side not in (1, -1) or not points:
+        raise BlockError(f"running-line points {sorted(points)} on side {side}: need points and a side of +1 or -1")
+    outer = max(points) if side > 0 else min(points)
+    further = [index for index in range(len(curve)) if (index - outer) * side > 0]
+    ratio = points[outer] * 1e12 / curve[outer] if 0 <= outer < len(curve) else None
+    for index, delay in points.items():
+        if not 0 <= index < len(curve):
+            raise BlockError(f"grid point {index} is outside the {len(curve)} points of the curve")
+        if not (math.isfinite(delay) and 0.5 < delay * 1e12 / curve[index] < 2):
+            raise BlockError(f"running-line delay {delay} at grid point {index} is not near the curve's "
+                             f"{curve[index]:.1f} ps")
+        curve[index] = delay * 1e12
+    curve[further] *= ratio
+    if np.any(np.diff(curve) >= 0):
+        raise BlockError(f"delay_ps of coarse {coarse} band {band} does not fall in vctrl with the running-line "
+                         f"points: " + " ".join(f"{x:.1f}" for x in curve))
+    def code(word):
+        return None if word == "*" else word
+    values = [(name, code(c), code(b), x) for (name, c, b), x in records["value"].items()]
+    curves = [(name, code(c), code(b), curve if (name, c, b) == key else numbers)
+              for (name, c, b), numbers in records["curve"].items()]
+    starts = [(name, code(c), code(b), numbers) for (name, c, b), numbers in records["start"].items()]
     sections = [{"name": part["name"], "vdd": part["vdd"], "temp": part["temp"], "grid": part["grid"],
                  "comments": part["comments"],
                  "values": [(name, code(c), code(b), x) for (name, c, b), x in part["value"].items()],
@@ -1629,6 +1674,42 @@ def extremes(env, folder, corner, points=conditions.EXTREMES, also=()):
 # ----------------------------------------------------------------------------
 # measurement run
 # ----------------------------------------------------------------------------
+def measurement_key(env):
+    """Digest of all that the block measurements of a corner depend on: the corner header and the cells'
+    netlist without their comment lines, every deck of spice/, and the scripts that measure."""
+    digest = hashlib.sha256()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        lines = Path(env[name]).read_text().splitlines()
+        digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
+    sources = sorted((ROOT / "spice").glob("*.sp")) + sorted((ROOT / "benches" / "loop").glob("*.py"))
+    for path in sources + [ROOT / "benches" / "conditions.py"]:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    digest.update(f"{env['SIGNOFF_CORNER']} {env['SIGNOFF_VDD']}".encode())
+    return digest.hexdigest()[:16]
+
+
+def shared_params(env, folder):
+    """The parameter file of write_params(env, folder, 'model'), measured once a corner for the loop and model
+    benches: the first bench to come measures in its own folder and leaves the file in build/block_params,
+    under a key of all that the measurements depend on; the other waits while it measures and takes the
+    file. The measurements' decks and logs stay in the folder of the bench that ran them."""
+    place = SHARED_PARAMS / f"{env['SIGNOFF_CORNER']}-{measurement_key(env)}"
+    place.mkdir(parents=True, exist_ok=True)
+    stored, source = place / "params.txt", place / "measured_in.txt"
+    with open(place / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists() and source.exists():
+            target = Path(folder) / "params.txt"
+            shutil.copyfile(stored, target)
+            print(f"block measurements: the parameter file of {source.read_text().strip()}, taken from {stored}")
+            return target
+        path = write_params(env, folder, "model")
+        shutil.copyfile(path, place / "params.part")
+        os.replace(place / "params.part", stored)
+        source.write_text(f"{Path(folder).resolve()}\n")
+        return path
+
+
 def write_params(env, folder, needs="model", path=None, command=None, points=conditions.EXTREMES, also=()):
     """Measures every block at the corner of the run and writes the model parameter file; returns its path.
     needs 'model' adds the supply and temperature conditions of points (the four extremes unless given) and the

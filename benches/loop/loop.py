@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,6 +43,7 @@ LOCK_MARGIN     = 2        # reference periods after out_en before the lock wind
 SETTLE_COUNT    = 10       # comparisons judged for a settled error
 SETTLE_BOUND    = 2e-12    # the step comparison runs until the transistor error stays within this
 RUNNING_TRIES   = 3        # running-line measurements while the code is chosen
+RUNNING_POINTS  = 2        # grid points past vmid where the running line replaces the chosen code's curve
 WIRE2_GRID      = (0.34, 0.42, 0.50, 0.58, 0.66)   # of vdd, wire_scale 2: vlow to vhigh only
 
 NAMES = ["tap0", "tap8", "ref_pd", "fb_pd", "clk_out", "vctrl", "vlow", "vmid", "vhigh", "clk_logic", "late",
@@ -391,6 +393,40 @@ def running_code(blocks, env, folder, params, params_path, period):
     return coarse, band, entry_delay
 
 
+def running_points(env, folder, params_path, coarse, band, first_error, period):
+    """The chosen code's delay at the RUNNING_POINTS grid points past vmid on the side where the loop heads,
+    from the whole line running at one edge a period, in place of the block curve's. The block curves come
+    from single cells on a quiet bias, whose delay bends with vctrl otherwise than the running line's: scaled
+    to the running line at vmid, the curve of coarse 2 band 1 at ss still read 18 ps slow 46 mV above it, where
+    the loop locks, and its slope there 1.5 times the line's. A positive first error (tap 8 late) makes the
+    pump raise vctrl, which shortens the line."""
+    params = measure.read_params(params_path)
+    grid = params["grid"]
+    middle = int(np.argmin(np.abs(grid - measure.param_value(params, "vmid"))))
+    side = 1 if first_error > 0 else -1
+    indices = [middle + side * k for k in range(1, RUNNING_POINTS + 1) if 0 < middle + side * k < len(grid) - 1]
+    if not indices:
+        raise blocks.BlockError(f"no grid point lies past vmid on the side of a {first_error * 1e12:+.1f} ps error")
+    runner = blocks.Runner(env, folder)
+
+    def one(index):
+        line, _ = blocks.running_line(runner, coarse, band, float(grid[index]), period,
+                                      name=f"running_line_c{coarse}_b{band}_p{index:02d}")
+        return measure.line_start(line)[0]
+
+    with ThreadPoolExecutor(len(indices)) as pool:
+        points = dict(zip(indices, pool.map(one, indices)))
+    before = {index: measure.line_delay(params, coarse, band, float(grid[index])) for index in indices}
+    blocks.put_running_points(params_path, coarse, band, points, side,
+                              f"delay_ps of coarse {coarse} band {band} at grid points "
+                              + ", ".join(f"{grid[i]:.4f} V" for i in indices)
+                              + f" is the whole line's, running at {1e-9 / period:g} GHz, and the points further "
+                              f"out are scaled with the outermost; from loop.py")
+    print(f"running line at the lock side: coarse {coarse} band {band}, "
+          + ", ".join(f"{grid[i]:.4f} V {points[i] * 1e12:.1f} ps (curve {before[i] * 1e12:.1f} ps)" for i in indices)
+          + f"; cpu {runner.cpu_s:.1f} s")
+
+
 def started_code(env, folder, params_path, coarse, band, run, text, entry_delay, period):
     """The chosen code's line run again from the loop run's own start, and its curve and start excess in
     the parameter file replaced by what that run shows. The loop run starts every node at 0 V with the
@@ -456,7 +492,7 @@ def main():
 
     # block measurements and the code of the step
     try:
-        params_path = wire2_params(env, folder) if doubled else blocks.write_params(env, folder, needs="loop")
+        params_path = wire2_params(env, folder) if doubled else blocks.shared_params(env, folder)
     except blocks.BlockError as error:
         raise BenchError(f"block measurements: {error}") from None
     params = measure.read_params(params_path)
@@ -471,6 +507,12 @@ def main():
     late = arrival[0] - (arrival[1] if len(arrival) > 1 else 0)
     predicted = measure.line_delay(params, coarse, band, vmid) * (1 + excess[0] / 100) + late * 1e-12 - period
     print(f"code: coarse {coarse}, band {band}, first error {predicted * 1e12:+.1f} ps at vmid on the running line")
+    if not doubled:
+        try:
+            running_points(env, folder, params_path, coarse, band, predicted, period)
+        except blocks.BlockError as error:
+            raise BenchError(f"running line at the lock side: {error}") from None
+        params = measure.read_params(params_path)
 
     # at doubled wire loads the run starts where the running line's delay equals T
     settings = {"ref_ghz": REF_GHZ, "ref_start": f"{REF_START:.6g}"}

@@ -126,7 +126,7 @@ def main(argv=None):
         folder = Path(env["SIGNOFF_DIR"])
         print(f"model bench at {env['SIGNOFF_CORNER']}: block measurements from {env['SIGNOFF_NETLIST']}")
 
-        params = blocks.write_params(env, folder, "model")
+        params = blocks.shared_params(env, folder)
         figures, missing, build_cpu = run_model(folder, params, env["SIGNOFF_CORNER"])
     except (BenchError, blocks.BlockError) as error:
         print(f"model bench stopped: {error}")

@@ -1,0 +1,21 @@
+# Model loop gain differed from the transistors' on the period steps
+
+The loop bench fits e_k = e_1·(1 − a)^(k − 1) + offset to the first 25 comparisons after each 12 ps period step, on the transistors and on the model, and gain_error_pct is |a_model/a_transistor − 1|, worst of the two steps (architecture section 7). The row allows 20%. Step 1 lengthens the period, so tap 8 comes early and the pump lowers vctrl; step 2 restores it.
+
+The loop bench runs of the tree with the matched detector, the tap buffer and the sign-sampler change (signoff sim loop at tt, ss and ff, schematic) gave the figures of the first line of the table. At ss the transistors' fitted decay was 0.047 and 0.056, the model's 0.087 and 0.076.
+
+Cause: the model locked 16 mV above the transistors at ss (0.395 against 0.379 V), on a curve that was wrong there. The chosen code's curve is the block curve of single cells on a quiet bias, scaled to the running line at vmid only. At 0.379 V, 46 mV above vmid, the scaled curve read 852.7 ps where the whole line running at 1.2 GHz reads 834.4 ps, and its slope at the model's lock point was 1.3 ps/mV against 0.9 ps/mV for the line near the transistors' lock point. The running line, run at 0.3325, 0.3675, 0.3789 and 0.3950 V on coarse 2 band 1 at ss, reads 881.0, 844.6, 834.4 and 821.8 ps, a slope that falls smoothly from 1.04 to 0.78 ps/mV. A slower start of the transistors' response, which the free offset of the fit turns into a lower decay, adds to it.
+
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| 0 | (the runs above) | 19.0% | 86.8% | 29.6% |
+| 1 | the line sees the bias averaged over the edge's way from tap 0 to tap 8 (vctrl + (bias − vctrl)·(τ_b/D)·(1 − e^(−D/τ_b))) in place of the bias one period on | 20.0% | 80.3% | 30.0% |
+| 2 | the chosen code's curve at the two grid points past vmid on the lock side is the running line's, and the points further out are scaled with the outer one (attempt 1 kept) | 22.3% | 12.3% | 24.0% |
+| 3 | as 2, with the architecture's one-period bias lag (attempt 1 undone) | 25.0% | 5.5% | 23.7% |
+| 4 | as 3, each decay fitted with its offset held at the part's own settled error (mean of its last three comparisons) in place of a free offset; analysis only | 20.0% | 6.1% | 27.4% |
+
+Attempts 1 to 4 were judged on the transistor error sequences of the runs of attempt 0, with the model run again on their parameter files, changed as the table says; for attempts 2 to 4 the running line was run at the two grid points with the run's own deck. Attempt 3 is what the loop bench now does (function running_points in benches/loop/loop.py). It also brings the acquisition at ss from 21.6% to 3.3% of step_error_pct (row model_agreement), because the model now locks where the transistors lock: 0.3728 against 0.3726 V at tt.
+
+What is left is an asymmetry that the model does not have. On transistors the step that raises vctrl decays faster than the step that lowers it: 0.115 against 0.077 at tt and 0.20 against 0.17 at ff, where the model of attempt 3 gives 0.098 and 0.096, and 0.153 and 0.154. At tt the pump moved vctrl by 0.083 mV a picosecond of error on the rising step and 0.077 on the falling one, against 0.072 and 0.073 in the model of attempt 2. The model's pump currents are the DC currents of the up and down pumps at each vctrl. Scaling them in the parameter file of attempt 3 by those ratios (1.16 up, 1.06 down at tt) moved the model's settled error by 2 ps and made step 1 worse (31.9%), so the difference is not a plain current error. The pump's charge per picosecond of short pulses, and a part of the loop capacitance that may lie behind a resistance, were not measured.
+
+The row stays open in signoff/pending with the figures of the CI run.
