@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIG  := signoff/halm.toml
 BLOCKS  := $(wildcard benches/blocks/*_tb.sp)
 
-.PHONY: all deps test logic-params loop loop-behavioural loop-swap blocks ref-lost-gap drift-monitor-seeds signoff plots wire-loads datasheet clean
+.PHONY: all deps test logic-params loop loop-behavioural loop-swap blocks ref-lost-gap drift-monitor-seeds window-sigma signoff plots wire-loads datasheet clean
 
 all: test
 
@@ -65,6 +65,16 @@ ref-lost-gap:
 # drift monitor offsets over the ten mismatch seeds at ss, outside CI
 drift-monitor-seeds: deps
 	$(PYTHON) benches/blocks/drift_monitor_seeds.py --corner ss
+
+# the offset bench with the detector edges of every seed and their spread, at
+# ss and ff, outside CI; each run's log is build/window_sigma/CORNER.log
+window-sigma: deps
+	rm -rf build/window_sigma && mkdir -p build/window_sigma
+	for corner in ss ff; do \
+	  HALM_WINDOW_EDGES=1 signoff sim $(CONFIG) offset --corner $$corner -j 1 --out build/window_sigma/$$corner \
+	    > build/window_sigma/$$corner.log 2>&1 || echo "window-sigma: offset at $$corner failed, see build/window_sigma/$$corner.log"; \
+	done
+	grep -h "window_sigma\|window_seeds\|cpu_s" build/window_sigma/*/spec/offset/*/command.log
 
 # every configuration, as CI runs it
 signoff:

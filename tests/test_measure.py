@@ -844,3 +844,23 @@ def test_a_garbled_start_record_is_an_error(tmp_path):
     (tmp_path / "params.txt").write_text(text)
     with pytest.raises(MeasureError):
         measure.read_params(tmp_path / "params.txt")
+
+
+def test_a_condition_section_is_left_out_of_the_corner_records(tmp_path):
+    # the condition's own vmid and curve must not replace the corner's
+    text = ((CASES / "loop_params.txt").read_text()
+            + "condition v665_tm40 0.665 -40\nvalue vmid * * 0.3325\ngrid 0.0 0.2 0.3325 0.4 0.665\n"
+            + "curve delay_ps 1 5 1 2 3 4 5\n")
+    (tmp_path / "params.txt").write_text(text)
+    params = measure.read_params(tmp_path / "params.txt")
+    assert measure.param_value(params, "vmid") == pytest.approx(0.35)
+    assert params["grid"] == pytest.approx([0.0, 0.25, 0.35, 0.45, 0.7])
+    assert params["curves"][("delay_ps", "1", "5")] == pytest.approx([1400, 1000, 860, 700, 500])
+
+
+def test_a_garbled_record_before_a_condition_is_an_error(tmp_path):
+    text = ((CASES / "loop_params.txt").read_text() + "valeu vmid * * 0.3\n"
+            + "condition v665_tm40 0.665 -40\nvalue vmid * * 0.3325\n")
+    (tmp_path / "params.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_params(tmp_path / "params.txt")

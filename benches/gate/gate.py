@@ -36,6 +36,10 @@ CASE_SETS      = ("ci", "all")
 RETURN_PHASE   = 0.37      # returning rises lie this share of a period off the old grid
 MAX_STEP       = 4e-12
 RETRY_STEPS    = (2e-12,)  # after a stall the whole run is repeated at this; at ff 3 ps stalled too
+# At ff the trapezoidal rule stalled at 4 ps (3.46 ns) and at 2 ps (56.5 ns) in the CI run of 96020aa, and
+# Gear's rule ran through at 2 ps, so a default run at ff starts there.
+CORNER_TRIES   = {"ff": ((2e-12, "gear"),)}
+DECK_OPTION    = ".option method=trap klu"
 REF_EDGE       = 30e-12
 REF_START      = 0.5e-9
 RESET_END      = 2e-9
@@ -335,7 +339,7 @@ def stop_bound(cases, period):
     return total + SETTLE * period
 
 
-def gate_run(folder, env, settings, cases, period, vdd, await_last=True):
+def gate_run(folder, env, settings, cases, period, vdd, await_last=True, method="trap"):
     setup = [f"* gate_setup.sp  Corner, cells and settings of the gate run at {env['SIGNOFF_CORNER']}",
              f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
     setup += [f".include {ROOT / level}" for level in LEVELS]
@@ -346,7 +350,10 @@ def gate_run(folder, env, settings, cases, period, vdd, await_last=True):
     marks = folder / "cpu_marks.txt"
     if marks.exists():
         marks.unlink()
-    shutil.copy(HERE / "gate.sp", folder / "gate.sp")
+    deck = (HERE / "gate.sp").read_text()
+    if DECK_OPTION not in deck:
+        raise BenchError(f"gate.sp has no line '{DECK_OPTION}'")
+    (folder / "gate.sp").write_text(deck.replace(DECK_OPTION, f".option method={method} klu"))
 
     # ngspice's stderr goes to a file of its own. Its unbuffered messages once
     # landed inside a buffered gate_ready line and split it, so the case read as
@@ -489,16 +496,19 @@ def main(arguments):
     # ngspice stalls now and then on a step the circuit does not need, so a
     # stalled run is repeated whole at a smaller largest step
     run_cpu = 0.0
-    tries = [max_step] + [step for step in RETRY_STEPS if step < max_step]
-    for step in tries:
+    tries = [(max_step, "trap")] + [(step, "trap") for step in RETRY_STEPS if step < max_step]
+    if step_source == "default":
+        tries = list(CORNER_TRIES.get(corner, tries))
+    for step, method in tries:
         settings["max_step"] = f"{step:.6g}"
+        print(f"run: largest step {step * 1e12:g} ps, integration method {method}")
         try:
-            text, spent = gate_run(folder, env, settings, cases, period, vdd, case_set != "ci")
+            text, spent = gate_run(folder, env, settings, cases, period, vdd, case_set != "ci", method)
             run_cpu += spent
             break
         except StepError as error:
             run_cpu += error.cpu
-            if step == tries[-1]:
+            if (step, method) == tries[-1]:
                 raise
             print(f"run at a largest step of {step * 1e12:g} ps: {error}, {error.cpu:.0f} CPU-s spent; "
                   f"repeated at a smaller step")
@@ -529,7 +539,7 @@ def main(arguments):
     worst_hold = loss.worst(holds, key=lambda entry: entry[1])
     worst_pulse = loss.worst(pulses, key=lambda entry: -entry[1])
     print(f"worst hold: {worst_hold[0]}; narrowest pulse: {worst_pulse[0]}; code coarse {coarse} band {band}, "
-          f"vctrl start {vctrl:.4f} V; largest step {max_step * 1e12:g} ps; ngspice run cpu {run_cpu:.0f} s, start point "
+          f"vctrl start {vctrl:.4f} V; largest step {max_step * 1e12:g} ps ({method}); ngspice run cpu {run_cpu:.0f} s, start point "
           f"cpu {runner.cpu_s:.0f} s")
 
     done = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -38,7 +38,7 @@ STOP_PERIODS    = 150      # reference periods at which a run that never raises 
 STOP_STEPS      = 260      # transient end, wire_scale 1, beyond the end of the steps
 STOP_WIRE2      = 100
 MAX_STEPS       = (3e-12, 2e-12)   # largest steps, tried in turn while ngspice finds the step too small
-STEPPED_STEPS   = {"ff": (2e-12,)}   # the same for the stepped runs at wire_scale 1, by corner
+STEPPED_STEPS   = {"ff": (2e-12,)}   # the same by corner, where 3 ps has stalled in every run
 LOCK_MARGIN     = 2        # reference periods after out_en before the lock window opens
 SETTLE_COUNT    = 10       # comparisons judged for a settled error
 SETTLE_BOUND    = 2e-12    # the step comparison runs until the transistor error stays within this
@@ -120,8 +120,8 @@ def compile_logic(folder, coarse, band, preset_hold):
 def loop_run(folder, env, settings, deck=None, names=NAMES, steps=MAX_STEPS):
     """The transistor run, at the first of steps, the largest time steps, with which ngspice finishes. A 4 ps
     largest step moved the settled error at ff with doubled loads by 2.8 ps against 2 ps, and stopped at ff
-    with the time step too small 5 ns into the run. 3 ps runs through at tt and ss, and at ff the stepped run
-    stalled at 3 ps, so it starts there at 2 ps (STEPPED_STEPS). deck replaces the text of loop.sp."""
+    with the time step too small 5 ns into the run. 3 ps runs through at tt and ss, and at ff both runs
+    stalled at 3 ps (248 CPU-s lost at doubled loads), so they start there at 2 ps (STEPPED_STEPS). deck replaces the text of loop.sp."""
     if deck is None:
         shutil.copy(HERE / "loop.sp", folder / "loop.sp")
     else:
@@ -532,7 +532,7 @@ def main():
               f"and alters the reference source's pulse there, so the step follows the transistors' own out_en")
     compile_logic(folder, coarse, band, doubled)
 
-    steps = MAX_STEPS if doubled else STEPPED_STEPS.get(env["SIGNOFF_CORNER"], MAX_STEPS)
+    steps = STEPPED_STEPS.get(env["SIGNOFF_CORNER"], MAX_STEPS)
     waves, text, loop_cpu = loop_run(folder, env, settings, steps=steps)
     run = analyse(waves, vdd, period)
     starts = []

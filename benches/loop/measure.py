@@ -406,7 +406,9 @@ def read_model_step(text):
 # model parameter file
 # ----------------------------------------------------------------------------
 def read_params(path):
-    """Records of a model parameter file: {'corner', 'values', 'grid', 'curves'} keyed by (name, coarse, band)."""
+    """Records of a model parameter file: {'corner', 'values', 'grid', 'curves'} keyed by (name, coarse, band).
+    Only the corner's own records are read: those after the first condition record belong to a supply and
+    temperature condition."""
     try:
         with open(path) as handle:
             lines = handle.read().split("\n")
@@ -420,6 +422,8 @@ def read_params(path):
         if not words or words[0].startswith("#"):
             continue
         kind = words[0]
+        if kind == "condition":
+            break
         try:
             if kind == "corner" and len(words) == 2:
                 params["corner"] = words[1]

@@ -45,7 +45,8 @@ SETTLED        = 1e-12     # largest change of the line delay over the last two 
 KICK_STEP      = 2e-12
 FIRST_PERIOD   = 1         # first period read; the driver's enable has passed its synchroniser by then
 SETTLE_PERIODS = 5
-LINE_CHARGE    = 1e-15
+LINE_CHARGE    = 2e-15     # the repeated kick read 0.875 of linear at 0.5 fC, 0.89 at 1 fC and 0.98 at 2 fC: some 0.05 ps of
+                           # each reading does not scale with the kick
 OUTPUT_CHARGE  = 0.06e-15
 KICK_RAMP      = 0.5e-12   # corners of a kick, which hold the step under 1 ps across it
 FLOOR_SHARE    = 0.1       # largest measurement floor against the largest shift of a class
@@ -53,7 +54,8 @@ LINEAR_SHARE   = 0.1
 
 # Kick windows (ps) against the predicted tap edge of the kicked cell or output edge, from the start of the
 # node's ramp to the quiet part after the next stage has switched.
-MID_PHASES     = np.linspace(-200, -20, 9)
+MID_PHASES     = np.linspace(-200, 2.5, 10)   # the mid edge lies some 65 ps after the predicted tap edge; ending at
+                                             # -20 ps left 10 to 11% of the peak at the late end
 OUT_PHASES     = np.linspace(-150, 15, 11)
 CHECK_INDEX    = 5         # mid phase whose kick is repeated at twice and at minus the charge
 CHECKS         = {4: 2.0, 9: -1.0}   # places of the repeats in the mid plan
@@ -69,7 +71,7 @@ OUTPUT_KICKS   = [("latch_rise", "q", 3, [-53, -23, -4, 4, 11, 19, 33]),
 # no line kick reaches, because a kicked tap edge also changes the combiner's delay through its slope.
 MID_CELLS      = (1, 2)
 OUT_CELLS      = (5, 6)
-FLOOR_CELLS    = (4, 8)
+FLOOR_CELLS    = (8,)      # cell 4 drives cell 5, whose out kicks reach it (0.19 ps at 1 fC)
 
 # noise analysis
 NOISE_SWEEP    = "dec 10 1k 10g"

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # offset.py  Static phase error and lock window under mismatch, ten seeds
 # ----------------------------------------------------------------------------
+import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -59,6 +60,7 @@ NOMINAL_STEP     = 1e-12
 SEED_BELOW       = 3e-12      # each seed's edges, swept across the nominal edge in 1 ps steps
 SEED_ABOVE       = 3e-12
 SEED_STEP        = 1e-12
+EDGES_VARIABLE   = "HALM_WINDOW_EDGES"   # set to 1 for the detector edges of every seed
 
 # The loop runs of each corner at 1.2 GHz give the code, the settled vctrl and
 # the tap edges (0 to 100%, 1.25 times the 10 to 90% time) and high time.
@@ -392,10 +394,14 @@ def nominal_window(runner, text, nodeset):
     return found
 
 
-def seed_window(runner, text, case, nodeset, result, nominal):
-    """One seed's window read 2 ps either side of its own e0, and its detector's edges swept across the nominal
-    ones."""
+def seed_window(runner, text, case, nodeset, result, nominal, edges=True):
+    """One seed's window read 2 ps either side of its own e0, and, with edges, its detector's edges swept across
+    the nominal ones."""
     reads, cpu = window_reads(runner, text, case, nodeset, result)
+    if not edges:
+        print(f"{case}: window at e0 {result['e0'] * 1e12:+.2f} ps -2/+2 ps reads {reads[0]}/{reads[1]}, "
+              f"cpu {cpu:.1f} s", flush=True)
+        return {"reads": reads}
     netlist, names = case_netlist(runner, text, case)
     reach = np.arange(-SEED_BELOW, SEED_ABOVE + SEED_STEP / 2, SEED_STEP)
 
@@ -414,6 +420,9 @@ def seed_window(runner, text, case, nodeset, result, nominal):
 # main
 # ----------------------------------------------------------------------------
 def main():
+    # The detector edges of every seed, which give the flip points' spread, take about half the bench's CPU
+    # time and judge no row, so CI leaves them out and make window-sigma runs them.
+    edges = os.environ.get(EDGES_VARIABLE, "") == "1"
     env = blocks.environment("offset")
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -459,8 +468,8 @@ def main():
                 return job, nominal_window(runner, text, nodeset), None
             if kind == "case":
                 return job, run_case(runner, text, case, nodeset), None
-            return job, seed_window(runner, text, case, nodeset, results[("case", case)], results[("window", None)]), \
-                None
+            return job, seed_window(runner, text, case, nodeset, results[("case", case)], results[("window", None)],
+                                    edges), None
         except (BenchError, blocks.BlockError, charge.ChargeError, draws.DrawError) as error:
             return job, None, str(error)
 
@@ -491,7 +500,8 @@ def main():
         if ("seed", name) in results:
             found = results[("seed", name)]
             print(f"window_{name}_at_e0 = {found['reads'][0]} {found['reads'][1]}")
-            print(f"window_{name}_edges_ps = {found['late'] * 1e12:.2f} {-found['early'] * 1e12:.2f}")
+            if edges:
+                print(f"window_{name}_edges_ps = {found['late'] * 1e12:.2f} {-found['early'] * 1e12:.2f}")
     if failures:
         raise BenchError(f"{len(failures)} part(s) failed: "
                          + ", ".join(f"{case or 'nominal'} {kind}" for kind, case in failures))
@@ -500,7 +510,6 @@ def main():
     name, value = charge.worst_case(seeds)
     inside = int(all(results[("case", name)]["window"] for name in SEEDS))
     reads = {name: results[("seed", name)]["reads"] for name in SEEDS}
-    edges = {side: [results[("seed", name)][side] for name in SEEDS] for side in ("late", "early")}
     window = results[("window", None)]
     print(f"worst seed {name}: e0 {value * 1e12:+.3f} ps")
     print(f"spe_nominal_ps = {abs(results[('case', None)]['e0']) * 1e12:.3f}")
@@ -508,11 +517,16 @@ def main():
     print(f"window_inside_all = {inside}")
     print(f"window_late_ps = {window['late'] * 1e12:.2f}")
     print(f"window_early_ps = {window['early'] * 1e12:.2f}")
-    for side in ("late", "early"):
-        print(f"window_{side}_seeds_min_ps = {min(edges[side]) * 1e12:.2f}")
-        print(f"window_{side}_seeds_max_ps = {max(edges[side]) * 1e12:.2f}")
-        print(f"window_sigma_{side}_ps = {charge.spread(edges[side]) * 1e12:.3f}")
-    print(f"window_sigma_ps = {max(charge.spread(edges[side]) for side in edges) * 1e12:.3f}")
+    if edges:
+        found = {side: [results[("seed", name)][side] for name in SEEDS] for side in ("late", "early")}
+        for side in ("late", "early"):
+            print(f"window_{side}_seeds_min_ps = {min(found[side]) * 1e12:.2f}")
+            print(f"window_{side}_seeds_max_ps = {max(found[side]) * 1e12:.2f}")
+            print(f"window_sigma_{side}_ps = {charge.spread(found[side]) * 1e12:.3f}")
+        print(f"window_sigma_ps = {max(charge.spread(found[side]) for side in found) * 1e12:.3f}")
+    else:
+        print(f"window edges of each seed and their spread: not run ({EDGES_VARIABLE}=1, as make window-sigma sets, "
+              f"runs them)")
     print(f"window_seeds = {charge.inside_count(reads)}")
     print(f"seeds = {len(seeds)}")
 
