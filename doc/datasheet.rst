@@ -204,25 +204,25 @@ reference present at each start.
 
 vdd feeds the whole IP. The bias generator holds a resistor at a fixed fraction
 of vdd, so its reference current follows the supply and a starved cell's delay
-follows R·C. At a fixed vctrl the line delay moves 0.062%/mV at tt, 0.117%/mV
-at ss and 0.064%/mV at ff (tuning bench, worst code, schematic). The supply
+follows R·C. At a fixed vctrl the line delay moves 0.024%/mV at tt, 0.111%/mV
+at ss and 0.058%/mV at ff (tuning bench, worst code, schematic, .ci/run of
+6dd7a91). The supply
 bench holds vctrl and applies 7 mV peak to peak at 100 MHz, and meets the
-stretch row supply_jitter at tt with 4.53 ps (section 5 gives the CI figure).
+stretch row supply_jitter at tt with 5.06 ps (.ci/run of 6dd7a91).
 Power in lock at 4.8 GHz is given by the row power at tt. The loop bench gives
-3.01 mW at ss and 4.78 mW at ff in the whole signoff run of 4afa7f8
-(schematic).
+3.01 mW at ss and FF_POWER mW at ff in the .ci/run of CI_COMMIT (schematic).
 
 Slower drift of supply and temperature is tracked in lock. The drift monitor
 compares vctrl with vqlow and vqhigh, a quarter of the span inside vlow and
-vhigh, and the logic moves the fine code one step of 0.28 to 0.48% of the line
-delay at a time (tuning bench, whole signoff run of 4afa7f8, schematic), each
+vhigh, and the logic moves the fine code one step of 0.29 to 0.51% of the line
+delay at a time (tuning bench, .ci/run of 6dd7a91, schematic), each
 step reaching the line as a ramp with a time constant of 128 to 479 ns
 (bias_fine_tb with scripts/ngrun on 2026-12-21, schematic). One step in 40
 logic cycles lets tracking follow about 2% of the delay a microsecond, a figure
 worked out from those steps and not simulated. In the model's drift runs
 (linear ramps of 20 µs between the four corners of 0.665 to 0.735 V and -40 to
-105 °C, whole signoff run of 4afa7f8) no run lowered out_en or restarted the
-search, and vctrl stayed at least 14.4% of the span from vlow and vhigh (rows
+105 °C, .ci/run of 6dd7a91) no run lowered out_en or restarted the
+search, and vctrl stayed at least 17.8% of the span from vlow and vhigh (rows
 drift_hold and drift_margin, model). At either end of the fine code track_limit is
 set, and software can schedule a new calibration.
 
@@ -265,8 +265,8 @@ window high, and out_en and lock then rise. If lock is not declared within
 cal_fail. The lock time from reset release is given by the row lock_time
 (model, worst over the 64-point start grid at each of 0.8, 1.0 and 1.2 GHz).
 On transistors the loop bench, which bypasses the search and sets a lock count
-of 4, raises out_en 8, 6 and 6 logic cycles after pump_en at tt, ss and ff
-(schematic).
+of 4, raises out_en 9, 11 and FF_CYCLES logic cycles after pump_en at tt, ss and ff
+(schematic, .ci/run of CI_COMMIT).
 
 Four consecutive logic cycles with window low declare loss of lock, which
 lowers out_en and restarts the search. A write of 0 to enable stops the loop.

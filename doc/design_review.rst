@@ -303,21 +303,39 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - fatal
      - Window 13 to 20 ps with mismatch included, samplers sized for
        matching, both window edges in the model.
-     - Not built: offset bench row lock_detect_seeds (pending).
+     - Offset bench at ss and ff in the .ci/run of 6dd7a91 (schematic):
+       every seed reads inside 2 ps either side of its own settled error
+       (row lock_detect_seeds, 10 of 10 at both), nominal edges +14.5 and
+       -14.5 ps at ss and +14.5 and -15.5 ps at ff at 1.2 GHz. The flip
+       points' sigma over the seeds was 1.04 ps at ss and 0.70 ps at ff in
+       the offset bench of the .ci/run of 96020aa (make window-sigma runs
+       it since). The model takes window_early_ps and window_late_ps. The
+       window tracks T and reaches 22.0 ps at ss and 24.5 ps at ff on the
+       0.8 GHz codes, above the 20 ps target (pending offset_window).
    * - R23
      - The deterministic jitter figure sets tap 8 to T, not to each part's
        own settled error, and leaves out the canceller's load on the taps.
      - serious
      - dj_pp_ps with each seed's own settled error and every tap load of
        halm_top.
-     - Not built: pending mismatch_tap_loads; the mismatch bench still sets
-       tap 8 to T.
+     - Mismatch bench at ss in the .ci/run of 6dd7a91 (schematic): each
+       seed's line at T plus its own settled error from the same draws,
+       with the canceller driving line_in and every wire load of halm_top,
+       and the detector and pump on the nominal line and the worst seed:
+       dj_pp_ps 3.23 ps, 3.82 ps with doubled wire loads (rows det_jitter
+       and det_jitter_wire2). The eighth interval's shortening in the top
+       comes from the canceller's gates and the detector's and pump's kicks
+       on vbn and vbp (doc/failures/mismatch_tap_loads.md).
    * - R24
      - step_error_pct does not depend on the step's size, so a model with
        50% too much loop gain passes.
      - serious
      - gain_error_pct judged beside step_error_pct on period steps.
-     - Not built: row model_gain (pending).
+     - Loop bench at tt, ss and ff in the .ci/run of 6dd7a91 (schematic):
+       12 ps period steps in lock, gain_error_pct 20.97% at tt, 11.76% at ss
+       and FFGAIN at ff, against 20% (row model_gain, pending at tt and ff
+       after five recorded attempts, doc/failures/model_gain.md);
+       step_error_pct 13.99, 13.32 and FFSTEP% (row model_agreement).
    * - R25
      - A sudden fine step keeps window low past the loss count on a part
        whose settled error lies near a window edge.
@@ -326,22 +344,32 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
        logic cycles between steps.
      - bias_fine_tb: one step's time constant 200 to 340 ns at tt, 288 to
        479 ns at ss, 128 to 219 ns at ff (schematic). Model bench drift runs
-       with that ramp (rows drift_hold and drift_margin). The 2 ps margin of
-       every seed's window is not built (pending lock_detect_seeds).
+       with that ramp (rows drift_hold and drift_margin). Every seed's window
+       reads inside 2 ps either side of its settled error at ss and ff
+       (row lock_detect_seeds, offset bench in the .ci/run of 6dd7a91).
    * - R26
      - With each part's own offset counted the jitter budget does not
        close.
      - serious
      - Line pattern 6 ps or less and static error under mismatch 4 ps or
        less by sizing for matching.
-     - Not built: the offset bench gives a worst static error of 8.5 ps at
-       ss (stretch row static_phase_mismatch).
+     - Offset and mismatch benches at ss in the .ci/run of 6dd7a91
+       (schematic): worst static error 2.48 ps (seed spruce; row
+       static_phase_mismatch), and 3.12 ps with doubled wire loads; line and
+       combiner pattern at T 4.10 ps, and 5.57 ps with doubled wire loads,
+       after the tap buffers were widened
+       (doc/failures/mismatch_tap_buffer_pattern.md) and the canceller's
+       gates, the detector's inputs and the pump's sources sized for
+       matching (doc/failures/offset_matching.md).
    * - R27
      - A reference phase step reaches a DLL's loop as one comparison, equal
        in model and transistors by construction.
      - serious
      - Period steps of 12 ps in lock.
-     - Not built: row model_gain (pending).
+     - The loop bench lengthens the period by 12 ps ten periods after
+       out_en and restores it 30 periods later, at every corner, and the
+       model runs the same periods. tests/test_measure.py shows that a
+       response with 1.5 times the loop gain fails gain_error_pct (50%).
    * - R28
      - vlow, vmid, vhigh and the monitor's levels are fractions of vdd, so
        a drift model that moves only the line's delay misjudges the margin.

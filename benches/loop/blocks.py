@@ -667,6 +667,22 @@ def running_line(runner, coarse, band, vctrl, period, start=None, step=RUNNING_S
     return line, entry
 
 
+def rewrite_records(path, records, note, curves, starts):
+    """Writes the records of a parameter file back with note added to its comments and the corner's curves
+    and starts replaced by curves and starts, dictionaries keyed as read_params keys them."""
+    def code(word):
+        return None if word == "*" else word
+    values = [(name, code(c), code(b), x) for (name, c, b), x in records["value"].items()]
+    sections = [{"name": part["name"], "vdd": part["vdd"], "temp": part["temp"], "grid": part["grid"],
+                 "comments": part["comments"],
+                 "values": [(name, code(c), code(b), x) for (name, c, b), x in part["value"].items()],
+                 "curves": [(name, code(c), code(b), x) for (name, c, b), x in part["curve"].items()]}
+                for part in records["conditions"]]
+    write_file(path, records["comments"] + [note], records["corner"], records["grid"], values,
+               [(name, code(c), code(b), x) for (name, c, b), x in curves.items()],
+               [(name, code(c), code(b), x) for (name, c, b), x in starts.items()], sections)
+
+
 def put_running_code(path, coarse, band, ratio, excess, entry, note):
     """Rewrites a parameter file with the delay curve of one code scaled to the running line, and that code's
     start after arm: the excess of the line delay (percent) and of the arrival at tap 0 (ps), edge by edge."""
@@ -676,21 +692,10 @@ def put_running_code(path, coarse, band, ratio, excess, entry, note):
         raise BlockError(f"{path}: no delay_ps curve of coarse {coarse} band {band}")
     if not (0.5 < ratio < 2):
         raise BlockError(f"running-line ratio {ratio} is not near 1")
-    def code(word):
-        return None if word == "*" else word
-    values = [(name, code(c), code(b), x) for (name, c, b), x in records["value"].items()]
-    curves = [(name, code(c), code(b), numbers * (ratio if (name, c, b) == key else 1))
-              for (name, c, b), numbers in records["curve"].items()]
-    starts = [(name, code(c), code(b), numbers) for (name, c, b), numbers in records["start"].items()
-              if (c, b) != (coarse, band)]
-    starts += [("line_start_pct", coarse, band, excess), ("tap0_start_ps", coarse, band, entry)]
-    sections = [{"name": part["name"], "vdd": part["vdd"], "temp": part["temp"], "grid": part["grid"],
-                 "comments": part["comments"],
-                 "values": [(name, code(c), code(b), x) for (name, c, b), x in part["value"].items()],
-                 "curves": [(name, code(c), code(b), x) for (name, c, b), x in part["curve"].items()]}
-                for part in records["conditions"]]
-    write_file(path, records["comments"] + [note], records["corner"], records["grid"], values, curves, starts,
-               sections)
+    curves = {name: numbers * (ratio if name == key else 1) for name, numbers in records["curve"].items()}
+    starts = {name: numbers for name, numbers in records["start"].items() if name[1:] != (coarse, band)}
+    starts.update({("line_start_pct", coarse, band): excess, ("tap0_start_ps", coarse, band): entry})
+    rewrite_records(path, records, note, curves, starts)
 
 
 def put_running_points(path, coarse, band, points, side, note):
@@ -719,19 +724,8 @@ def put_running_points(path, coarse, band, points, side, note):
     if np.any(np.diff(curve) >= 0):
         raise BlockError(f"delay_ps of coarse {coarse} band {band} does not fall in vctrl with the running-line "
                          f"points: " + " ".join(f"{x:.1f}" for x in curve))
-    def code(word):
-        return None if word == "*" else word
-    values = [(name, code(c), code(b), x) for (name, c, b), x in records["value"].items()]
-    curves = [(name, code(c), code(b), curve if (name, c, b) == key else numbers)
-              for (name, c, b), numbers in records["curve"].items()]
-    starts = [(name, code(c), code(b), numbers) for (name, c, b), numbers in records["start"].items()]
-    sections = [{"name": part["name"], "vdd": part["vdd"], "temp": part["temp"], "grid": part["grid"],
-                 "comments": part["comments"],
-                 "values": [(name, code(c), code(b), x) for (name, c, b), x in part["value"].items()],
-                 "curves": [(name, code(c), code(b), x) for (name, c, b), x in part["curve"].items()]}
-                for part in records["conditions"]]
-    write_file(path, records["comments"] + [note], records["corner"], records["grid"], values, curves, starts,
-               sections)
+    curves = {name: curve if name == key else numbers for name, numbers in records["curve"].items()}
+    rewrite_records(path, records, note, curves, dict(records["start"]))
 
 
 # ----------------------------------------------------------------------------
@@ -1074,18 +1068,24 @@ def detector_sequence():
     return np.array(times), np.array(offsets), kinds
 
 
+def pulse_points(edges, vdd, high, edge_time=DETECTOR_EDGE):
+    """PWL points of a pulse train from 0 V: a pulse of high seconds at each edge, with edge_time corners
+    centred on the edge and on its fall, on whole picoseconds."""
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{(edge - edge_time / 2) * 1e12:.0f}p 0", f"{(edge + edge_time / 2) * 1e12:.0f}p {vdd}",
+                   f"{(edge + high - edge_time / 2) * 1e12:.0f}p {vdd}",
+                   f"{(edge + high + edge_time / 2) * 1e12:.0f}p 0"]
+    return " ".join(points)
+
+
 def detector_deck(vdd, vbn, vbp, band):
     """One detector on ideal bias sources set to the bias generator's operating point, driven with ref_pd and
     fb_pd edges at the offsets of detector_sequence."""
     times, offsets, kinds = detector_sequence()
 
     def pulses(edges):
-        points = ["0 0"]
-        for edge in edges:
-            points += [f"{(edge - DETECTOR_EDGE / 2) * 1e12:.0f}p 0", f"{(edge + DETECTOR_EDGE / 2) * 1e12:.0f}p {vdd}",
-                       f"{(edge + HIGH_TIME - DETECTOR_EDGE / 2) * 1e12:.0f}p {vdd}",
-                       f"{(edge + HIGH_TIME + DETECTOR_EDGE / 2) * 1e12:.0f}p 0"]
-        return " ".join(points)
+        return pulse_points(edges, vdd, HIGH_TIME)
 
     lines = [
         # The operating point fails at ff, so the detector powers up from zero

@@ -37,8 +37,11 @@ WIRE2_PERIODS   = 40       # reference periods run after pump_en, wire_scale 2
 STOP_PERIODS    = 150      # reference periods at which a run that never raises out_en ends
 STOP_STEPS      = 260      # transient end, wire_scale 1, beyond the end of the steps
 STOP_WIRE2      = 100
-MAX_STEPS       = (3e-12, 2e-12)   # largest steps, tried in turn while ngspice finds the step too small
-STEPPED_STEPS   = {"ff": (2e-12,)}   # the same by corner, where 3 ps has stalled in every run
+MAX_STEPS       = ((3e-12, "trap"), (2e-12, "trap"))   # largest steps and methods, tried in turn while ngspice
+                                                      # finds the step too small
+STEPPED_STEPS   = {"ff": ((2e-12, "gear"),)}   # the same by corner: at ff 3 ps stalled in every run, and 2 ps on the
+                                               # trapezoidal rule 40.7 ns into the run in the CI run of 6dd7a91
+DECK_OPTION     = ".option method=trap"
 LOCK_MARGIN     = 2        # reference periods after out_en before the lock window opens
 SETTLE_COUNT    = 10       # comparisons judged for a settled error
 SETTLE_BOUND    = 2e-12    # the step comparison runs until the transistor error stays within this
@@ -121,14 +124,15 @@ def loop_run(folder, env, settings, deck=None, names=NAMES, steps=MAX_STEPS):
     """The transistor run, at the first of steps, the largest time steps, with which ngspice finishes. A 4 ps
     largest step moved the settled error at ff with doubled loads by 2.8 ps against 2 ps, and stopped at ff
     with the time step too small 5 ns into the run. 3 ps runs through at tt and ss, and at ff both runs
-    stalled at 3 ps (248 CPU-s lost at doubled loads), so they start there at 2 ps (STEPPED_STEPS). deck replaces the text of loop.sp."""
-    if deck is None:
-        shutil.copy(HERE / "loop.sp", folder / "loop.sp")
-    else:
-        (folder / "loop.sp").write_text(deck)
+    stalled at 3 ps (248 CPU-s lost at doubled loads) and the stepped run at 2 ps on the trapezoidal rule, so
+    they run there at 2 ps on Gear's rule (STEPPED_STEPS). deck replaces the text of loop.sp."""
+    deck_text = (HERE / "loop.sp").read_text() if deck is None else deck
+    if DECK_OPTION not in deck_text:
+        raise BenchError(f"the loop deck has no line '{DECK_OPTION}'")
     log = folder / "loop.log"
     spent = 0.0
-    for step in steps:
+    for step, method in steps:
+        (folder / "loop.sp").write_text(deck_text.replace(DECK_OPTION, f".option method={method}"))
         setup = [f"* loop_setup.sp  Corner, cells and settings of the loop run at {env['SIGNOFF_CORNER']}",
                  f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
         setup += [f".include {ROOT / level}" for level in LEVELS]
@@ -140,12 +144,12 @@ def loop_run(folder, env, settings, deck=None, names=NAMES, steps=MAX_STEPS):
             _, status, usage = os.wait4(process.pid, 0)
         spent += usage.ru_utime + usage.ru_stime
         text = log.read_text(errors="replace")
-        if "Timestep too small" in text and step != steps[-1]:
+        if "Timestep too small" in text and (step, method) != steps[-1]:
             print(f"loop run: ngspice stalled with a {step * 1e12:g} ps largest step, run again smaller "
                   f"({usage.ru_utime + usage.ru_stime:.1f} CPU-s spent)")
             continue
         check_log(text, os.waitstatus_to_exitcode(status), log)
-        print(f"loop run: {step * 1e12:g} ps largest step, {usage.ru_utime + usage.ru_stime:.1f} CPU-s")
+        print(f"loop run: {step * 1e12:g} ps largest step, method {method}, {usage.ru_utime + usage.ru_stime:.1f} CPU-s")
         return measure.read_waves(folder / "waves.txt", names), text, spent
 
 

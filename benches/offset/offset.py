@@ -317,12 +317,7 @@ def detector_deck(names, vdd, vbn, vbp, setting, offsets):
     times = DETECTOR_FIRST + DETECTOR_PERIOD * np.arange(len(offsets))
 
     def pulses(edges):
-        points = ["0 0"]
-        for edge in edges:
-            points += [f"{(edge - DETECTOR_EDGE / 2) * 1e12:.0f}p 0", f"{(edge + DETECTOR_EDGE / 2) * 1e12:.0f}p {vdd}",
-                       f"{(edge + DETECTOR_HIGH - DETECTOR_EDGE / 2) * 1e12:.0f}p {vdd}",
-                       f"{(edge + DETECTOR_HIGH + DETECTOR_EDGE / 2) * 1e12:.0f}p 0"]
-        return " ".join(points)
+        return blocks.pulse_points(edges, vdd, DETECTOR_HIGH, DETECTOR_EDGE)
 
     band = [f"{vdd if setting.band >> bit & 1 else 0}" for bit in range(4)]
     lines = [

@@ -1,0 +1,16 @@
+# CI over its 200 CPU-minutes
+
+The `.ci/run` of 5345f35 took 171.1 CPU-minutes. The period steps of the loop bench, the offset bench at ff beside ss with each seed's window read at its own settled error, the mismatch bench with every top load, each seed's own settled error and the detector and pump in two of its cases, and the kick run of the noise bench widened by the resized line raised that. The benches of the `.ci/run` of 96020aa took about 150 CPU-minutes without the three loop runs at wire_scale 1 (which stopped at once, doc/failures/loop_shared_params.md), the gate bench at ff and the noise bench, which failed; with those at the cost of their earlier runs, an estimate, the run came to some 248 CPU-minutes.
+
+Changes made, each with what it saved in CPU time as measured or as its bench prints it:
+
+| Change | Saving |
+|---|---|
+| The loop and model benches of a corner share one set of block measurements (blocks.shared_params) | 4 to 12 CPU-minutes a corner, the loop bench's measurements in the runs before |
+| The line cells are measured at a 5 ps largest step, where 10 ps stalled in 21 and 47 of 36 runs at tt and ff | line cells 345 to 148 CPU-s at tt and 577 to about 300 at ff, 113 to 209 at ss |
+| Each seed's detector edges in the offset bench run in make window-sigma alone | offset bench 500 and 663 CPU-s at ss and ff in the CI run of 96020aa, 290 and 346 in that of 6dd7a91 |
+| The loop runs at ff start at 2 ps, where 3 ps stalled in every run | 235 to 248 CPU-s a doubled-load run at ff |
+
+Running four benches at a time in place of eight (`signoff run -j 4`) did not lower the CPU time: the model bench took 520, 521 and 729 CPU-s at tt, ss and ff with four (6dd7a91) against 431, 435 and 631 with eight (96020aa), so CI runs them eight at a time again.
+
+The benches of the `.ci/run` of 6dd7a91 took 183 CPU-minutes without the loop run at ff (which stalled) and without the canceller and pump decks, the planted faults, the tests and the builds. The total of the final CI run stands in the README, section 5, and in signoff/pending (ci_cpu). No check was dropped to meet the budget, and the budget is not met.
