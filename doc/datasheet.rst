@@ -155,7 +155,10 @@ clk_out, beside the sampler                      2.0 fF
 ===============================================  =======
 
 Mismatch is a Gaussian threshold offset on every transistor, 20 mV divided by
-the square root of its fin count, drawn from ten named fixed seeds at ss.
+the square root of its fin count, drawn from ten named fixed seeds at ss (and
+at ff for the lock window). A seed draws the same offsets in the offset and
+mismatch benches, and each seed's deterministic jitter is taken with its line
+set to T plus that seed's own settled phase error.
 
 5. Specification rows
 =====================
@@ -179,10 +182,13 @@ The reference-loss rows of the gate bench come from its CI case set (power-up
 with the latch output high, three missing edges at ss and ff, and a 20 ns
 stop held low with its return), and those of the model from every stop and
 missing-edge case at every corner (doc/reference_loss.rst and the README,
-section 3.7). The whole case set also ran on transistors outside CI, on
-2026-12-21 with make gate-sweep, every case at tt and ss and every case but
-the two 1 us stops at ff. Its worst figures were a hold of 1.32 periods and a
-narrowest enabled phase of 44.08% (schematic).
+section 3.7). At ff the gate bench runs at a 2 ps step on
+Gear's rule, where the trapezoidal rule stalled. The whole case set also ran
+on transistors outside CI, on 2026-12-21 with make gate-sweep, every case at
+tt and ss and every case but the two 1 us stops at ff, before the detector,
+canceller and pump were sized for matching and the tap buffers widened. Its
+worst figures were a hold of 1.32 periods and a narrowest enabled phase of
+44.08% (schematic).
 
 .. include:: datasheet_rows.rst
 
@@ -312,9 +318,10 @@ The dashed lines mark 3.2 and 4.8 GHz and the dotted lines vlow and vhigh.
 7.2 Lock transient
 ------------------
 
-The lock transient shows the static phase error tap8(k) - tap0(k+1) and
-vctrl after the logic's vmid preset, from the loop bench at tt on the
-schematic, with the model on the same step.
+The lock transient shows the phase error tap8(k) - tap0(k+1) after the
+logic's vmid preset and through the two 12 ps period steps in lock, from the
+loop bench at tt on the schematic in the .ci/run of CI_COMMIT, with the model
+on the same steps.
 
 .. figure:: plots/lock_transient.png
 

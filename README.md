@@ -293,19 +293,19 @@ The fast-corner hold slack comes from the hold buffers that the flow inserts on 
 
 ### 3.9 Planted faults
 
-Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results marked CI are from the faults check of the `.ci/run` of commit 0e4a26d.
+Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results marked CI are from the faults check of the `.ci/run` of commit 6dd7a91.
 
 | Fault | Patch | Row | Runs | Result |
 |---|---|---|---|---|
 | The band search skips the window check | faults/window_check.patch | logic_bench | CI | caught: logic.failures 2 |
-| The flow drops hold repair | faults/hold_repair.patch | flow_hold_fast | CI | caught: hold_slack_fast_ps -24.86 |
+| The flow drops hold repair | faults/hold_repair.patch | flow_hold_fast | CI | caught: hold_slack_fast_ps -25.95 |
 | The canceller passes the first edge | faults/canceller_first_edge.patch | canceller_edges | CI | caught: dropped_tap0_edges 0 at tt, ss and ff |
 | The same patch | faults/canceller_first_edge.patch | start_grid | with --release only | caught in a whole `signoff run` of an earlier tree, made before this entry moved to the release: grid_points 16 at tt, ss and ff, false_locks 0 |
-| The error amplifier's inputs are swapped | faults/error_amp.patch | pump_match | CI | caught: match_pct 58.3 to 72.7 at tt, ss and ff |
+| The error amplifier's inputs are swapped | faults/error_amp.patch | pump_match | CI | caught: match_pct 60.3 to 74.7 at tt, ss and ff |
 
-The canceller fault was planned to show as false locks in the model. It does not: the model's detector, handed tap 0 and tap 8 of the same edge, keeps that pairing while the line is faster than a period, so late reads 1 on every sample and window never rises. The band search then walks to the fastest code and fails its fast-limit check, and every start ends in cal_fail. No run declares lock, so false_locks stays 0, and on the model the fault is caught by start_grid instead, which counts the start points that end as expected (16 of 64 with the fault, the 16 that must end in cal_fail). That entry's three model runs take about 15 CPU-minutes, which the CI budget does not hold, so it runs only with --release (signoff/pending, fault_canceller_model). In CI the same patch is caught by the canceller deck, whose dropped-edge count falls from 1 to 0.
+Both circuit patches were made again on the canceller and pump as sized for matching, and each still applies and is caught. The canceller fault was planned to show as false locks in the model. It does not: the model's detector, handed tap 0 and tap 8 of the same edge, keeps that pairing while the line is faster than a period, so late reads 1 on every sample and window never rises. The band search then walks to the fastest code and fails its fast-limit check, and every start ends in cal_fail. No run declares lock, so false_locks stays 0, and on the model the fault is caught by start_grid instead, which counts the start points that end as expected (16 of 64 with the fault, the 16 that must end in cal_fail). That entry's three model runs take about 15 CPU-minutes, which the CI budget does not hold, so it runs only with --release (signoff/pending, fault_canceller_model). In CI the same patch is caught by the canceller deck, whose dropped-edge count falls from 1 to 0.
 
-With the error amplifier's inputs swapped, the trim loop that matches the up and down currents has positive feedback, so trim runs to a rail and the up current misses the down current by 58 to 73% over vlow to vhigh. An earlier entry aimed at static_phase crashed the faulted loop bench in its pump measurement, because the transient operating point failed with the trim loop bistable; that was no catch, so the fault is aimed at the pump deck, which measures the current match directly.
+With the error amplifier's inputs swapped, the trim loop that matches the up and down currents has positive feedback, so trim runs to a rail and the up current misses the down current by 60 to 75% over vlow to vhigh. An earlier entry aimed at static_phase crashed the faulted loop bench in its pump measurement, because the transient operating point failed with the trim loop bistable; that was no catch, so the fault is aimed at the pump deck, which measures the current match directly.
 
 ### 3.10 Crossings
 
@@ -378,6 +378,6 @@ The other targets are listed in the next table.
 
 ## 5. Sign-off
 
-`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The whole signoff run of 4afa7f8 on 2026-12-21 met every binding row that its benches print except the mismatch rows, whose bench still ran on the loop codes of the earlier bias generator (commit e394218 gave it the new ones, and its runs of that day give 6.06 and 6.22 ps), and model_agreement at ff (22.3% against 20%), which now stands in signoff/pending. The four faults planted in CI were caught. Rows that no bench prints yet (model_gain, lock_detect_seeds), the bias generator's own targets (bias_drift, bias_supply, fine_step_low, fine_step_high) and the other open parts stand in signoff/pending, which CI prints, so no run is signed off. Nor does CI cover the canceller fault's entry on the model, which is planted only with `signoff run --release`. No analog block is drawn, so no figure comes from an extracted layout.
+`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit CI4_COMMIT met every binding row that its benches print but five, which stand in signoff/pending with their figures: model_gain (CI4_GAIN), and the bias generator's own targets bias_drift, bias_supply, fine_step_low and fine_step_high. The four faults planted in CI were caught, each by a figure. The other open parts of the specification stand in signoff/pending too, which CI prints, so no run is signed off. Nor does CI cover the canceller fault's entry on the model, which is planted only with `signoff run --release`. No analog block is drawn, so no figure comes from an extracted layout.
 
-CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The `.ci/run` of commit 5345f35 on a clean clone with an empty HOME ended SIGNOFF OPEN with exit 0 in 1895 s on 8 cores and 171.1 CPU-minutes, against the budget of 200. Every figure it printed equals that of the runs named in section 3 but the flow's, which section 3.8 gives after the drift flags were made false paths, and the seven rows it left open are all in signoff/pending (model_agreement at ff, model_gain, lock_detect_seeds, bias_drift, bias_supply, fine_step_low and fine_step_high). In the whole signoff run of 4afa7f8, made on a machine that other jobs shared, the benches took, in CPU-minutes: loop 75 (13.1, 15.1 and 20.3 at tt, ss and ff, the last with a stalled 3 ps run repeated at 2 ps, and 8.2 to 9.6 with doubled wire loads), gate 31 (7.1, 10.6 and 13.2 at tt, ss and ff), model 20 (drift runs included), tuning 13.3, offset 5.0, noise 1.8, supply 3.4 and flow 5.6; the mismatch bench took 13.0 and 13.3 in its own runs of e394218. The loop, tuning, supply and mismatch benches are over their lines (signoff/pending, loop_cpu, wire2_cpu, tuning_cpu, supply_cpu, mismatch_cpu). Runs of unchanged benches have differed by up to 25% in CPU time between runs, and more on a loaded machine.
+CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The `.ci/run` of commit CI4_COMMIT on a clean clone with an empty HOME ended SIGNOFF OPEN with exit 0 in CI4_WALL s on 8 cores and CI4_CPU CPU-minutes, over the budget of 200 (signoff/pending, ci_cpu; doc/failures/ci_cpu.md). CI4_BENCHES Runs of unchanged benches have differed by up to 25% in CPU time between runs, and more on a loaded machine.
