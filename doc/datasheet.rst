@@ -212,22 +212,22 @@ vdd feeds the whole IP. The bias generator holds a resistor at a fixed fraction
 of vdd, so its reference current follows the supply and a starved cell's delay
 follows R·C. At a fixed vctrl the line delay moves 0.024%/mV at tt, 0.111%/mV
 at ss and 0.058%/mV at ff (tuning bench, worst code, schematic, .ci/run of
-6dd7a91). The supply
+1c40b64). The supply
 bench holds vctrl and applies 7 mV peak to peak at 100 MHz, and meets the
-stretch row supply_jitter at tt with 5.06 ps (.ci/run of 6dd7a91).
+stretch row supply_jitter at tt with 5.06 ps (.ci/run of 1c40b64).
 Power in lock at 4.8 GHz is given by the row power at tt. The loop bench gives
-3.01 mW at ss and FF_POWER mW at ff in the .ci/run of CI_COMMIT (schematic).
+3.01 mW at ss and 4.83 mW at ff in the .ci/run of 1c40b64 (schematic).
 
 Slower drift of supply and temperature is tracked in lock. The drift monitor
 compares vctrl with vqlow and vqhigh, a quarter of the span inside vlow and
 vhigh, and the logic moves the fine code one step of 0.29 to 0.51% of the line
-delay at a time (tuning bench, .ci/run of 6dd7a91, schematic), each
+delay at a time (tuning bench, .ci/run of 1c40b64, schematic), each
 step reaching the line as a ramp with a time constant of 128 to 479 ns
 (bias_fine_tb with scripts/ngrun on 2026-12-21, schematic). One step in 40
 logic cycles lets tracking follow about 2% of the delay a microsecond, a figure
 worked out from those steps and not simulated. In the model's drift runs
 (linear ramps of 20 µs between the four corners of 0.665 to 0.735 V and -40 to
-105 °C, .ci/run of 6dd7a91) no run lowered out_en or restarted the
+105 °C, .ci/run of 1c40b64) no run lowered out_en or restarted the
 search, and vctrl stayed at least 17.8% of the span from vlow and vhigh (rows
 drift_hold and drift_margin, model). At either end of the fine code track_limit is
 set, and software can schedule a new calibration.
@@ -271,8 +271,8 @@ window high, and out_en and lock then rise. If lock is not declared within
 cal_fail. The lock time from reset release is given by the row lock_time
 (model, worst over the 64-point start grid at each of 0.8, 1.0 and 1.2 GHz).
 On transistors the loop bench, which bypasses the search and sets a lock count
-of 4, raises out_en 9, 11 and FF_CYCLES logic cycles after pump_en at tt, ss and ff
-(schematic, .ci/run of CI_COMMIT).
+of 4, raises out_en 9, 11 and 6 logic cycles after pump_en at tt, ss and ff
+(schematic, .ci/run of 1c40b64).
 
 Four consecutive logic cycles with window low declare loss of lock, which
 lowers out_en and restarts the search. A write of 0 to enable stops the loop.
@@ -320,7 +320,7 @@ The dashed lines mark 3.2 and 4.8 GHz and the dotted lines vlow and vhigh.
 
 The lock transient shows the phase error tap8(k) - tap0(k+1) after the
 logic's vmid preset and through the two 12 ps period steps in lock, from the
-loop bench at tt on the schematic in the .ci/run of CI_COMMIT, with the model
+loop bench at tt on the schematic in the .ci/run of 1c40b64, with the model
 on the same steps.
 
 .. figure:: plots/lock_transient.png

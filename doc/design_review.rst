@@ -303,7 +303,7 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - fatal
      - Window 13 to 20 ps with mismatch included, samplers sized for
        matching, both window edges in the model.
-     - Offset bench at ss and ff in the .ci/run of 6dd7a91 (schematic):
+     - Offset bench at ss and ff in the .ci/run of 1c40b64 (schematic):
        every seed reads inside 2 ps either side of its own settled error
        (row lock_detect_seeds, 10 of 10 at both), nominal edges +14.5 and
        -14.5 ps at ss and +14.5 and -15.5 ps at ff at 1.2 GHz. The flip
@@ -318,7 +318,7 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - serious
      - dj_pp_ps with each seed's own settled error and every tap load of
        halm_top.
-     - Mismatch bench at ss in the .ci/run of 6dd7a91 (schematic): each
+     - Mismatch bench at ss in the .ci/run of 1c40b64 (schematic): each
        seed's line at T plus its own settled error from the same draws,
        with the canceller driving line_in and every wire load of halm_top,
        and the detector and pump on the nominal line and the worst seed:
@@ -331,11 +331,11 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
        50% too much loop gain passes.
      - serious
      - gain_error_pct judged beside step_error_pct on period steps.
-     - Loop bench at tt, ss and ff in the .ci/run of 6dd7a91 (schematic):
+     - Loop bench at tt, ss and ff in the .ci/run of 1c40b64 (schematic):
        12 ps period steps in lock, gain_error_pct 20.97% at tt, 11.76% at ss
-       and FFGAIN at ff, against 20% (row model_gain, pending at tt and ff
+       and 19.80% at ff, against 20% (row model_gain, pending at tt
        after five recorded attempts, doc/failures/model_gain.md);
-       step_error_pct 13.99, 13.32 and FFSTEP% (row model_agreement).
+       step_error_pct 13.99, 13.32 and 13.97% (row model_agreement, met).
    * - R25
      - A sudden fine step keeps window low past the loss count on a part
        whose settled error lies near a window edge.
@@ -346,14 +346,14 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
        479 ns at ss, 128 to 219 ns at ff (schematic). Model bench drift runs
        with that ramp (rows drift_hold and drift_margin). Every seed's window
        reads inside 2 ps either side of its settled error at ss and ff
-       (row lock_detect_seeds, offset bench in the .ci/run of 6dd7a91).
+       (row lock_detect_seeds, offset bench in the .ci/run of 1c40b64).
    * - R26
      - With each part's own offset counted the jitter budget does not
        close.
      - serious
      - Line pattern 6 ps or less and static error under mismatch 4 ps or
        less by sizing for matching.
-     - Offset and mismatch benches at ss in the .ci/run of 6dd7a91
+     - Offset and mismatch benches at ss in the .ci/run of 1c40b64
        (schematic): worst static error 2.48 ps (seed spruce; row
        static_phase_mismatch), and 3.12 ps with doubled wire loads; line and
        combiner pattern at T 4.10 ps, and 5.57 ps with doubled wire loads,

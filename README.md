@@ -68,28 +68,28 @@ Every figure below names the bench that made it and comes from one of three sour
 
 ### 3.1 Transistor loop
 
-The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again. The chosen code's curve then takes the running line's delay at vmid and at the two grid points past vmid on the side where the loop heads, and the excess of its first edges after arm, first from a line started at its DC point and then from one started as the loop run starts it. Ten reference periods after out_en the reference period lengthens by 12 ps, 30 periods later it returns, and the run ends 30 periods after that; ngspice stops at out_en and alters the reference source there, so the steps follow the transistors' own out_en. The model runs the same periods from the transistors' vctrl at the first comparison. The block measurements of a corner are made once for the loop and model benches, by whichever comes first, and shared (doc/failures/loop_shared_params.md). The runs at wire_scale 2 measure only the cell curves from vlow to vhigh, choose the code the same way, start vctrl where that code's curve scaled to the running line gives T, and give the static phase error alone. Every run uses a 3 ps largest step, 2 ps at ff, where 3 ps stalled in every run (doc/failures/loop_step_size.md). The figures below are from the `.ci/run` of commit 6dd7a91 (schematic).
+The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again. The chosen code's curve then takes the running line's delay at vmid and at the two grid points past vmid on the side where the loop heads, and the excess of its first edges after arm, first from a line started at its DC point and then from one started as the loop run starts it. Ten reference periods after out_en the reference period lengthens by 12 ps, 30 periods later it returns, and the run ends 30 periods after that; ngspice stops at out_en and alters the reference source there, so the steps follow the transistors' own out_en. The model runs the same periods from the transistors' vctrl at the first comparison. The block measurements of a corner are made once for the loop and model benches, by whichever comes first, and shared (doc/failures/loop_shared_params.md). The runs at wire_scale 2 measure only the cell curves from vlow to vhigh, choose the code the same way, start vctrl where that code's curve scaled to the running line gives T, and give the static phase error alone. Every run uses a 3 ps largest step, 2 ps at ff, where 3 ps stalled in every run (doc/failures/loop_step_size.md). The figures below are from the `.ci/run` of commit 1c40b64 (schematic).
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
-| Coarse step, band | 3, 9 | 3, 3 | FF_CODE | 3, 9 | 3, 3 | FF2_CODE | |
-| locked | 1 | 1 | FF_LOCKED | | | | 1 |
-| static_phase_ps, tap8(k) - tap0(k+1) | 1.18 | 1.21 | FF_SPE | 1.36 | 1.20 | FF2_SPE | at most 10 |
-| First error (wire 1 at the vmid preset, wire 2 at the start where the curve gives T) | +31.3 ps | +47.0 ps | FF_FIRST | -14.0 ps | +2.2 ps | FF2_FIRST | |
-| Logic cycles from pump_en to out_en | 9 | 11 | FF_CYCLES | | | | |
-| power_mw in lock | 4.18 | 3.01 | FF_POWER | | | | at most 20 (tt) |
-| duty_pct | 50.7 | 49.6 | FF_DUTY | | | | 48 to 52 (stretch) |
-| vctrl in lock | 0.373 V | 0.380 V | FF_VCTRL | | | | vlow to vhigh |
-| step_error_pct, worst of the acquisition and the two steps | 13.99 | 13.32 | FF_STEP | | | | at most 20 |
-| gain_error_pct, worst of the two steps | 20.97 | 11.76 | FF_GAIN | | | | at most 20 |
-| Fitted decay a, step 1 and step 2, transistors | 0.077, 0.115 | 0.035, 0.047 | FF_AT | | | | |
-| Fitted decay a, step 1 and step 2, model | 0.093, 0.095 | 0.039, 0.049 | FF_AM | | | | |
-| model_offset_ps, model's first error less the transistors' | -0.28 | -0.38 | FF_OFFSET | | | | |
-| CPU time of the closed-loop run / whole bench (s) | 806 / 966 | 850 / 991 | FF_CPU | 393 / 567 | 332 / 456 | FF2_CPU | |
+| Coarse step, band | 3, 9 | 3, 3 | 2, 13 | 3, 9 | 3, 3 | 2, 13 | |
+| locked | 1 | 1 | 1 | | | | 1 |
+| static_phase_ps, tap8(k) - tap0(k+1) | 1.18 | 1.21 | 0.97 | 1.36 | 1.20 | 0.53 | at most 10 |
+| First error (wire 1 at the vmid preset, wire 2 at the start where the curve gives T) | +31.3 ps | +47.0 ps | +9.9 ps | -14.0 ps | +2.2 ps | -36.8 ps | |
+| Logic cycles from pump_en to out_en | 9 | 11 | 6 | | | | |
+| power_mw in lock | 4.18 | 3.01 | 4.83 | | | | at most 20 (tt) |
+| duty_pct | 50.7 | 49.6 | 51.1 | | | | 48 to 52 (stretch) |
+| vctrl in lock | 0.373 V | 0.380 V | 0.377 V | | | | vlow to vhigh |
+| step_error_pct, worst of the acquisition and the two steps | 13.99 | 13.32 | 13.97 | | | | at most 20 |
+| gain_error_pct, worst of the two steps | 20.97 | 11.76 | 19.80 | | | | at most 20 |
+| Fitted decay a, step 1 and step 2, transistors | 0.077, 0.115 | 0.035, 0.047 | 0.172, 0.189 | | | | |
+| Fitted decay a, step 1 and step 2, model | 0.093, 0.095 | 0.039, 0.049 | 0.153, 0.151 | | | | |
+| model_offset_ps, model's first error less the transistors' | -0.28 | -0.38 | -0.92 | | | | |
+| CPU time of the closed-loop run / whole bench (s) | 846 / 1003 | 845 / 992 | 1148 / 1311 | 442 / 633 | 411 / 611 | 518 / 685 | |
 
-The eight output intervals in lock are 105.5, 103.7, 105.1, 103.1, 105.7, 103.8, 106.1 and 100.4 ps at tt, 103.1, 105.9, 102.8, 105.7, 103.4, 106.1, 104.3 and 102.1 ps at ss, and FF_INTERVALS ps at ff. The alternation of 2 to 5 ps is the latch's rise and fall delay difference, which also sets the duty cycle. The eighth interval is 2 to 3 ps shorter than the other even intervals at tt and ff. The canceller's gates on tap 0 and tap 8 and the kicks of the detector and pump on vbn and vbp cause it, and the mismatch bench now carries all of them (doc/failures/mismatch_tap_loads.md).
+The eight output intervals in lock are 105.5, 103.7, 105.1, 103.1, 105.7, 103.8, 106.1 and 100.4 ps at tt, 103.1, 105.9, 102.8, 105.7, 103.4, 106.1, 104.3 and 102.1 ps at ss, and 106.8, 103.0, 106.0, 101.9, 106.9, 103.1, 106.4 and 99.2 ps at ff. The alternation of 2 to 5 ps is the latch's rise and fall delay difference, which also sets the duty cycle. The eighth interval is 2.7 to 4.0 ps shorter than the other even intervals at every corner. The canceller's gates on tap 0 and tap 8 and the kicks of the detector and pump on vbn and vbp cause it, and the mismatch bench now carries all of them (doc/failures/mismatch_tap_loads.md).
 
-The model agrees with the transistors within 20% comparison by comparison at every corner (row model_agreement), but its fitted loop gain misses the 20% of row model_gain at tt (20.97%) and ff (FF_GAIN). On transistors the step that raises vctrl decays faster than the one that lowers it (0.115 against 0.077 at tt), while the model's two steps decay alike. The model's pump currents are the DC currents of the up and down pumps, and the pump's charge for short pulses was not measured. doc/failures/model_gain.md gives the five recorded attempts, the last two of which stand in the bench, and doc/failures/model_agreement.md those on the acquisition.
+The model agrees with the transistors within 20% comparison by comparison at every corner (row model_agreement), but its fitted loop gain misses the 20% of row model_gain at tt (20.97%); ff meets it with 19.80%. On transistors the step that raises vctrl decays faster than the one that lowers it (0.115 against 0.077 at tt), while the model's two steps decay alike. The model's pump currents are the DC currents of the up and down pumps, and the pump's charge for short pulses was not measured. doc/failures/model_gain.md gives the five recorded attempts, the last two of which stand in the bench, and doc/failures/model_agreement.md those on the acquisition.
 
 The lock transient of the tt run is shown below with the model on the same steps (made by `make plots` from the bench's errors.txt). vctrl is sampled at each tap-0 edge.
 
@@ -97,7 +97,7 @@ The lock transient of the tt run is shown below with the model on the same steps
 
 ### 3.2 Tuning range
 
-The tuning bench (`tuning`) measures one delay cell between a driving and a load cell on the bias generator, for every coarse step and band at vlow, vmid, vhigh and both rails, and checks the whole line on one band a coarse step. The figures below are from the tuning bench in the `.ci/run` of commit 6dd7a91 (schematic, wire_scale 1 and 2), with the tap buffers widened for matching (section 3.4).
+The tuning bench (`tuning`) measures one delay cell between a driving and a load cell on the bias generator, for every coarse step and band at vlow, vmid, vhigh and both rails, and checks the whole line on one band a coarse step. The figures below are from the tuning bench in the `.ci/run` of commit 1c40b64 (schematic, wire_scale 1 and 2), with the tap buffers widened for matching (section 3.4).
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
@@ -108,7 +108,7 @@ The tuning bench (`tuning`) measures one delay cell between a driving and a load
 | Least overlap of adjacent coarse steps (%) | 138.2 | 143.6 | 131.9 | 136.9 | 142.0 | 129.2 | |
 | Least delay span of a coarse step over its bands | 3.29 | 3.21 | 3.24 | 3.29 | 3.19 | 3.22 | |
 | Whole line against 8 cells, largest difference (%) | 1.51 | 1.01 | 2.30 | 1.51 | 1.02 | 1.92 | |
-| CPU time (s) | 130 | 122 | 104 | 130 | 120 | 103 | |
+| CPU time (s) | 152 | 151 | 124 | 150 | 147 | 131 | |
 
 Doubling every wire load moves the range ends by less than 1% and the band overlap by at most 0.5 points, because the wire loads are under 1% of a cell node. With the reference at k·vdd/R the corner spread of the delay is that of R·C, so the ss overlap of 7.90% lies under the 12% design target and the ff window ratio of 1.456 over the 1.40 target, both inside their rows (doc/failures/bias_window_overlap_corners.md).
 
@@ -116,7 +116,7 @@ Doubling every wire load moves the range ends by less than 1% and the band overl
 
 ### 3.3 Loop model and logic
 
-The model bench (`model`) measures the blocks at the run's corner (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out, and the tap-0 edges the canceller drops after arm) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. It then runs the reference-loss cases of section 3.7 and the drift runs of section 3.11 on the model. The line cells are measured at a 5 ps largest step, because at 10 ps ngspice stalled in 21 and 47 of the 36 cell runs at tt and ff and each stall cost more than a 5 ps run. The figures below are from the `.ci/run` of commit 6dd7a91 (model, fitted to the block measurements of the same run).
+The model bench (`model`) measures the blocks at the run's corner (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out, and the tap-0 edges the canceller drops after arm) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. It then runs the reference-loss cases of section 3.7 and the drift runs of section 3.11 on the model. The line cells are measured at a 5 ps largest step, because at 10 ps ngspice stalled in 21 and 47 of the 36 cell runs at tt and ff and each stall cost more than a 5 ps run. The figures below are from the `.ci/run` of commit 1c40b64 (model, fitted to the block measurements of the same run).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -130,7 +130,7 @@ The model bench (`model`) measures the blocks at the run's corner (line delay of
 | loss_hold_periods, worst of the loss cases | 1.00 | 1.00 | 1.00 | at most 16 |
 | loss_min_pulse_pct, worst of the loss cases | 45.85 | 47.83 | 45.60 | at least 40 |
 | Canceller's dropped tap-0 edges after arm (tap0_dropped, transistors) | 1 | 1 | 1 | |
-| CPU time, block measurements and drift runs included (s) | 520 | 521 | 729 | |
+| CPU time, block measurements and drift runs included (s) | 646 | 624 | 788 | |
 
 The model interpolates every curve between its grid points with a monotone cubic. The largest loop gain, 0.166 at ff, lies above the 0.15 of the gain budget and gives 31.6 MHz against the 40 MHz limit: on the new bias the line's control gain at ff is 1.4 to 1.5 times steeper while the pump current is 0.88 times (doc/failures/bias_loop_gain_ff.md). The least, 0.032 at tt and 0.036 at ff, is that of codes whose lock point lies near vhigh, where the line's delay curve flattens, below the 0.04 of the budget. The sign sampler's data path now copies its clock chain, and the sampler has the window samplers' sizes, so its flip point lies within 2.5 ps of zero at every corner (-9.0 ps at ss before, doc/failures/detector_sign_pulse.md). The window tracks T, so on the 0.8 GHz codes it exceeds the 20 ps design target at ss and ff, and on the 1.2 GHz code at ff it lies under the 13 ps one (signoff/pending, offset_window).
 
@@ -140,7 +140,7 @@ The logic bench (`logic`) closes the Verilated logic around the model with the t
 
 ### 3.4 Jitter, mismatch and supply
 
-The mismatch bench (`mismatch`) runs the delay line with its bias generator, the edge combiner and the output driver into the 20 fF sampler at ss, once with no mismatch and once for each of ten named seeds, with the canceller on tap 0 and tap 8 driving line_in from the reference and every wire load of halm_top. Every transistor of those blocks carries its own threshold offset (delvtrand, Gaussian, 20 mV over the square root of its fin count), written by the same module as the offset bench's, so a seed draws the same offsets in both. Each seed's settled phase error e0 comes first, from the offset bench's circuit with that seed's canceller, detector and pump, and vctrl is then set by search on the running line at 1.2 GHz, on the loop bench's code, until tap 8 lies within 2 ps of T + e0 after tap 0. The detector and pump, which kick vbn and vbp at each comparison, run on the nominal line and on the worst seed, and the slot pattern they add on the nominal line is added to the other seeds. dj_pp_ps is the peak-to-peak time-interval error of clk_out's rising edges over four reference periods against a grid of exactly T/8, worst seed, so a part's own static phase error is counted in its jitter. The offset bench (`offset`) runs the canceller, detector, pump with its bias generator and the loop capacitor at ss and ff over the same ten seeds, finds the tap-8 offset e0 at which the pump's net charge a cycle is zero, and reads the window sampler 2 ps either side of it (row lock_detect_seeds). In CI it does not sweep each seed's detector edges; `make window-sigma` runs them and prints their spread. The noise bench (`noise`) and the supply bench (`supply`) run at tt. The figures below are from the `.ci/run` of commit 6dd7a91 (schematic) but where a row names another run.
+The mismatch bench (`mismatch`) runs the delay line with its bias generator, the edge combiner and the output driver into the 20 fF sampler at ss, once with no mismatch and once for each of ten named seeds, with the canceller on tap 0 and tap 8 driving line_in from the reference and every wire load of halm_top. Every transistor of those blocks carries its own threshold offset (delvtrand, Gaussian, 20 mV over the square root of its fin count), written by the same module as the offset bench's, so a seed draws the same offsets in both. Each seed's settled phase error e0 comes first, from the offset bench's circuit with that seed's canceller, detector and pump, and vctrl is then set by search on the running line at 1.2 GHz, on the loop bench's code, until tap 8 lies within 2 ps of T + e0 after tap 0. The detector and pump, which kick vbn and vbp at each comparison, run on the nominal line and on the worst seed, and the slot pattern they add on the nominal line is added to the other seeds. dj_pp_ps is the peak-to-peak time-interval error of clk_out's rising edges over four reference periods against a grid of exactly T/8, worst seed, so a part's own static phase error is counted in its jitter. The offset bench (`offset`) runs the canceller, detector, pump with its bias generator and the loop capacitor at ss and ff over the same ten seeds, finds the tap-8 offset e0 at which the pump's net charge a cycle is zero, and reads the window sampler 2 ps either side of it (row lock_detect_seeds). In CI it does not sweep each seed's detector edges; `make window-sigma` runs them and prints their spread. The noise bench (`noise`) and the supply bench (`supply`) run at tt. The figures below are from the `.ci/run` of commit 1c40b64 (schematic) but where a row names another run.
 
 | Figure | Value | Corner | Limit |
 |---|---|---|---|
@@ -168,28 +168,28 @@ The supply bench holds vctrl at its value without ripple, so the loop's own corr
 
 ### 3.5 Wire loads doubled
 
-The analog blocks stay schematics, so the layout step is the rerun of range, static phase error and deterministic jitter with every wire load doubled (wire_scale 2). The table below gives each row's value and margin to its limit at both wire loads, at every corner its rows name, and how far the margin moved. doc/wire_loads.py generates it, with the plot below, from the values.csv of the `.ci/run` of commit 7afdb0a, all on the schematic.
+The analog blocks stay schematics, so the layout step is the rerun of range, static phase error and deterministic jitter with every wire load doubled (wire_scale 2). The table below gives each row's value and margin to its limit at both wire loads, at every corner its rows name, and how far the margin moved. doc/wire_loads.py generates it, with the plot below, from the values.csv of the `.ci/run` of commit 1c40b64, all on the schematic.
 
 | Row | Corner | Limit | wire_scale 1 | Margin | wire_scale 2 | Margin | Margin moved |
 |---|---|---|---|---|---|---|---|
-| range_low | tt | at most 3.2 | 1.486 | 1.714 | 1.486 | 1.714 | +0.0% |
-| range_low | ss | at most 3.2 | 0.8663 | 2.334 | 0.8665 | 2.333 | -0.0% |
-| range_low | ff | at most 3.2 | 2.724 | 0.476 | 2.721 | 0.479 | +0.6% |
-| range_high | tt | at least 4.8 | 9.738 | 4.938 | 9.663 | 4.863 | -1.5% |
-| range_high | ss | at least 4.8 | 5.815 | 1.015 | 5.772 | 0.972 | -4.2% |
-| range_high | ff | at least 4.8 | 16.72 | 11.92 | 16.62 | 11.82 | -0.8% |
-| band_overlap | tt | at least 5 | 16.17 | 11.17 | 16.33 | 11.33 | +1.4% |
-| band_overlap | ss | at least 5 | 14.32 | 9.32 | 14.58 | 9.58 | +2.8% |
-| band_overlap | ff | at least 5 | 17.06 | 12.06 | 16.16 | 11.16 | -7.5% |
-| band_window | tt | at most 1.5 | 1.355 | 0.145 | 1.355 | 0.145 | +0.0% |
-| band_window | ss | at most 1.5 | 1.384 | 0.116 | 1.384 | 0.116 | +0.0% |
-| band_window | ff | at most 1.5 | 1.323 | 0.177 | 1.324 | 0.176 | -0.6% |
-| static_phase | tt | at most 10 | 0.6873 | 9.313 | 0.6064 | 9.394 | +0.9% |
-| static_phase | ss | at most 10 | 0.6186 | 9.381 | 0.939 | 9.061 | -3.4% |
-| static_phase | ff | at most 10 | 0.1425 | 9.858 | 0.04655 | 9.953 | +1.0% |
-| det_jitter | ss | at most 10 | 8.005 | 1.995 | 9.359 | 0.641 | -67.9% |
+| range_low | tt | at most 3.2 | 1.485 | 1.715 | 1.485 | 1.715 | +0.0% |
+| range_low | ss | at most 3.2 | 1.058 | 2.142 | 1.058 | 2.142 | +0.0% |
+| range_low | ff | at most 3.2 | 2.231 | 0.969 | 2.231 | 0.969 | +0.0% |
+| range_high | tt | at least 4.8 | 10.01 | 5.21 | 9.964 | 5.164 | -0.9% |
+| range_high | ss | at least 4.8 | 6.45 | 1.65 | 6.403 | 1.603 | -2.8% |
+| range_high | ff | at least 4.8 | 15.98 | 11.18 | 15.83 | 11.03 | -1.3% |
+| band_overlap | tt | at least 5 | 15.77 | 10.77 | 16.24 | 11.24 | +4.4% |
+| band_overlap | ss | at least 5 | 7.895 | 2.895 | 7.939 | 2.939 | +1.5% |
+| band_overlap | ff | at least 5 | 21.55 | 16.55 | 21.49 | 16.49 | -0.4% |
+| band_window | tt | at most 1.5 | 1.373 | 0.127 | 1.373 | 0.127 | +0.0% |
+| band_window | ss | at most 1.5 | 1.303 | 0.197 | 1.305 | 0.195 | -1.0% |
+| band_window | ff | at most 1.5 | 1.456 | 0.044 | 1.456 | 0.044 | +0.0% |
+| static_phase | tt | at most 10 | 1.183 | 8.817 | 1.365 | 8.635 | -2.1% |
+| static_phase | ss | at most 10 | 1.212 | 8.788 | 1.2 | 8.8 | +0.1% |
+| static_phase | ff | at most 10 | 0.9684 | 9.032 | 0.5315 | 9.469 | +4.8% |
+| det_jitter | ss | at most 10 | 3.232 | 6.768 | 3.821 | 6.179 | -8.7% |
 
-The margin of det_jitter shrinks by two thirds, from 2.0 to 0.6 ps, because the doubled loads slow the tap buffers' and the combiner's edges, so that the same threshold offsets give larger time errors (doc/failures/jitter_wire_loads.md). Every other margin moves by less than 8%.
+The margin of det_jitter shrinks by 8.7%, from 6.77 to 6.18 ps, because the doubled loads slow the tap buffers' and the combiner's edges, so that the same threshold offsets give larger time errors (doc/failures/jitter_wire_loads.md). Every other margin moves by less than 5%.
 
 ![Margins with wire loads doubled](doc/plots/wire_loads.png)
 
@@ -220,7 +220,7 @@ The block benches in benches/blocks/ give the figures below, run with scripts/ng
 | ref_lost to clk_out low | 39.4 ps | | | output_driver_tb |
 | Divider duty at 1.2 GHz | 50.1% | | | tspc_divider_tb |
 
-The canceller and pump block benches are also plain decks of the sign-off run (benches canceller and pump, at tt, ss and ff), and signoff/halm.toml holds three rows of the project's own for them. canceller_edges counts the tap-0 edges that reach no detector edge after arm and after the reference returns, and must be exactly 1. pump_match is the up against down current, worst over vlow to vhigh at 15, 40, 75 and 110 µA, and must be at most 2%. pump_compliance counts the pump settings whose compliance does not span 0.32 to 0.68 of vdd, and must be 0. The two circuit faults are aimed at these rows (section 3.9). scripts/ngrun adds its corner header to a deck that has none, so the same decks also run outside signoff. The next table gives their figures from the `.ci/run` of commit 6dd7a91 (schematic), after the pump's strings were lengthened at their rail ends, its buffer and drivers widened and its down sources sized for matching (doc/failures/pump_switch_skew.md), and the canceller's gates widened (doc/failures/offset_matching.md).
+The canceller and pump block benches are also plain decks of the sign-off run (benches canceller and pump, at tt, ss and ff), and signoff/halm.toml holds three rows of the project's own for them. canceller_edges counts the tap-0 edges that reach no detector edge after arm and after the reference returns, and must be exactly 1. pump_match is the up against down current, worst over vlow to vhigh at 15, 40, 75 and 110 µA, and must be at most 2%. pump_compliance counts the pump settings whose compliance does not span 0.32 to 0.68 of vdd, and must be 0. The two circuit faults are aimed at these rows (section 3.9). scripts/ngrun adds its corner header to a deck that has none, so the same decks also run outside signoff. The next table gives their figures from the `.ci/run` of commit 1c40b64 (schematic), after the pump's strings were lengthened at their rail ends, its buffer and drivers widened and its down sources sized for matching (doc/failures/pump_switch_skew.md), and the canceller's gates widened (doc/failures/offset_matching.md).
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -228,7 +228,7 @@ The canceller and pump block benches are also plain decks of the sign-off run (b
 | pump_match, worst of the four currents | 0.229% | 0.358% | 0.216% | at most 2% |
 | pump_compliance | 0 | 0 | 0 | 0 |
 
-The window figures come from the model bench's detector measurement in the `.ci/run` of commit 6dd7a91, whose offset steps are 1 ps near the edges, after the window delay and samplers were sized for matching (doc/failures/window_matching.md). The detector block bench measured the pulse limit and overlap before the detector's flip-flops and window path were widened, and was not rerun since; the model bench's measurement gives an overlap of 21.0, 28.3 and 16.3 ps at tt, ss and ff. No bench has measured the detector with doubled wire loads since the window was resized (signoff/pending, detector_wire2). The receiver, pulse generator, latch, output driver and divider figures are from the block benches of the first loop, whose circuits have not changed since.
+The window figures come from the model bench's detector measurement in the `.ci/run` of commit 1c40b64, whose offset steps are 1 ps near the edges, after the window delay and samplers were sized for matching (doc/failures/window_matching.md). The detector block bench measured the pulse limit and overlap before the detector's flip-flops and window path were widened, and was not rerun since; the model bench's measurement gives an overlap of 21.0, 28.3 and 16.3 ps at tt, ss and ff. No bench has measured the detector with doubled wire loads since the window was resized (signoff/pending, detector_wire2). The receiver, pulse generator, latch, output driver and divider figures are from the block benches of the first loop, whose circuits have not changed since.
 
 ### 3.7 Reference loss
 
@@ -236,7 +236,7 @@ When the reference stops, the line drains within about one period and the latch 
 
 The model bench runs every case on the model at each corner: stops of 5 ns, 20 ns and 1 µs with the reference held high and held low, each returning 0.37 of a period off the old grid, and one, two and three missing edges. The gate bench (`gate`) runs the transistor top with the logic in Icarus through d_cosim. In CI it runs power-up with the latch output q high, three missing edges at ss and ff, and a 20 ns stop held low with the return, and stops once the logic has restarted, without waiting for the relock. `make gate-sweep CORNER=... PART=... CASES=...` runs the whole case set, or a list of its cases, on transistors outside CI with every relock, each part in a copy of the tree of its own, and doc/reference_loss.rst records those runs. On 2026-12-21 every case ran with its relock at tt and ss, and at ff every case but the two 1 µs stops, which did not finish (a 1 µs part at ff needs about 7,100 CPU-seconds and 10.5 GB at a 2 ps step). hold_periods is the time from the last reference edge to the last fall of clk_out, in nominal periods, and min_pulse_pct the narrowest high or low phase of clk_out while out_en is high, as a share of T/4.
 
-The worst figures at each corner are set side by side below: the model from the model bench, the transistors from the gate bench's CI case set (schematic), both from the `.ci/run` of commit 6dd7a91. At ff the gate bench now runs at a 2 ps step on Gear's rule, because the trapezoidal rule stalled at 4 ps and at 2 ps (doc/failures/gate_ff_stall.md); tt and ss keep the trapezoidal rule at 4 ps.
+The worst figures at each corner are set side by side below: the model from the model bench, the transistors from the gate bench's CI case set (schematic), both from the `.ci/run` of commit 1c40b64. At ff the gate bench now runs at a 2 ps step on Gear's rule, because the trapezoidal rule stalled at 4 ps and at 2 ps (doc/failures/gate_ff_stall.md); tt and ss keep the trapezoidal rule at 4 ps.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -248,7 +248,7 @@ The worst figures at each corner are set side by side below: the model from the 
 | hold_periods, gate sweep, whole set (ff without the 1 µs stops) | 1.32 | 1.31 | 1.27 | at most 16 |
 | min_pulse_pct, gate sweep, whole set (ff without the 1 µs stops) | 48.07 | 45.34 | 44.08 | at least 40 |
 | ref_lost after the last edge, gate bench | 5.44 ns | 7.07 ns | 3.93 ns | 3 to 9 ns (target) |
-| Gate bench CPU time (s) | 358 | 584 | 864 | |
+| Gate bench CPU time (s) | 386 | 704 | 988 | |
 
 The missing-edge cases are set side by side below (narrowest phase of clk_out in percent of T/4; the model columns come from the model bench in the `.ci/run` of commit 7afdb0a, and the gate columns from the transistor gate sweep of 2026-12-21, doc/reference_loss.rst).
 
@@ -258,7 +258,7 @@ The missing-edge cases are set side by side below (narrowest phase of clk_out in
 | 2 | 46.85 | 47.55 | 45.8 | 45.92 | 44.1 |
 | 3 | 46.80 | 47.50 | 45.9 | 45.90 | 44.1 |
 
-In the gate sweep of 2026-12-21 the model's narrowest phase after missing edges lay 1.4 to 2.1 points above the transistors', and both stayed above 44%. In the `.ci/run` of commit 6dd7a91 three missing edges gave 45.8% at ss and 42.4% at ff on the gate bench (Gear's rule at ff), against 47.83 and 45.60% in the model; the design's changes since the sweep and the change of integration method at ff were not separated. In the model the hold is one period in every stop, because the line drains (tap 8 of the last edge) long before ref_lost rises. On transistors the output stops about 1.3 reference periods after the last reference rise, so a stop held high holds 1.27 to 1.32 periods, and one held low, which ends on a fall, half a period less. A 5 ns stop returns before the model's time-out at tt and ss, so the model keeps lock through it there. On transistors ref_lost rises 5.44 to 5.46 ns after the last edge at tt and 3.93 to 3.95 ns at ff, before a 5 ns stop returns, so the logic restarts and relocks, and only at ss (7.07 ns) does the loop keep lock through it. The model relocks 0.35 µs (tt), 0.52 µs (ss) and 0.38 µs (ff) after a return; the transistors relocked 40.1 to 43.4 ns (tt), 72.6 to 73.9 ns (ss) and 49.7 to 50.1 ns (ff) after a return in the gate sweep, with the search bypassed by its registers.
+In the gate sweep of 2026-12-21 the model's narrowest phase after missing edges lay 1.4 to 2.1 points above the transistors', and both stayed above 44%. In the `.ci/run` of commit 1c40b64 three missing edges gave 45.8% at ss and 42.4% at ff on the gate bench (Gear's rule at ff), against 47.83 and 45.60% in the model; the design's changes since the sweep and the change of integration method at ff were not separated. In the model the hold is one period in every stop, because the line drains (tap 8 of the last edge) long before ref_lost rises. On transistors the output stops about 1.3 reference periods after the last reference rise, so a stop held high holds 1.27 to 1.32 periods, and one held low, which ends on a fall, half a period less. A 5 ns stop returns before the model's time-out at tt and ss, so the model keeps lock through it there. On transistors ref_lost rises 5.44 to 5.46 ns after the last edge at tt and 3.93 to 3.95 ns at ff, before a 5 ns stop returns, so the logic restarts and relocks, and only at ss (7.07 ns) does the loop keep lock through it. The model relocks 0.35 µs (tt), 0.52 µs (ss) and 0.38 µs (ff) after a return; the transistors relocked 40.1 to 43.4 ns (tt), 72.6 to 73.9 ns (ss) and 49.7 to 50.1 ns (ff) after a return in the gate sweep, with the search bypassed by its registers.
 
 The reference gap sweep (`make ref-lost-gap`, benches/blocks/ref_lost_gap_tb.sp, outside CI) runs the transistor activity detector with the real receivers of ref_lost, the canceller and the output driver, while the reference runs six cycles at 1.2 GHz, stops high or low and returns after a gap. For each receiver it finds, to 0.25 ps, the shortest gap at which that receiver takes the loss. For the logic this is ref_lost crossing vdd/2, where the sense bridge of the d_cosim benches reads it; for the canceller it is its enable flip-flop cleared, and for the driver its synchroniser cleared. The next table gives each of these gaps less the time-out, which is the gap at which ref_lost crosses vdd/2 when the reference never returns. It is from `make ref-lost-gap`, run from 14:48 to 15:47 UTC on 2026-12-21 (schematic, 757, 769 and 588 CPU-seconds at tt, ss and ff).
 
@@ -293,7 +293,7 @@ The fast-corner hold slack comes from the hold buffers that the flow inserts on 
 
 ### 3.9 Planted faults
 
-Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results marked CI are from the faults check of the `.ci/run` of commit 6dd7a91.
+Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results marked CI are from the faults check of the `.ci/run` of commit 1c40b64.
 
 | Fault | Patch | Row | Runs | Result |
 |---|---|---|---|---|
@@ -313,7 +313,7 @@ With the error amplifier's inputs swapped, the trim loop that matches the up and
 
 ### 3.11 Drift tracking
 
-Supply and temperature move after the band is chosen. The bias generator takes its reference current from an amplifier that holds a resistor at a fixed fraction of the supply, so a starved cell's delay follows R·C rather than the supply, and what remains is tracked in lock by the fine code (section 2). The tuning bench prints the bias generator's own figures at every corner on the delay of one cell times 8 (drift_pct over the corner's condition and the four extremes 0.665 and 0.735 V by -40 and 105 °C at a fixed vctrl, supply_pct_per_mv from the corner's supply ±10 mV at a fixed vctrl, and the fine step over codes 0 to 63). bias_fine_tb steps the fine code by one and gives the time constant of the starver current. The drift monitor's block deck (drift_monitor_tb) sweeps vctrl slowly through each level at the corner and at the four extremes on its process, and `make drift-monitor-seeds` runs the ten mismatch seeds at ss. The figures below are schematic, from the `.ci/run` of commit 6dd7a91 for the tuning bench, from `scripts/ngrun` on 2026-12-21 for the block decks, and from `make drift-monitor-seeds` on 2026-12-22 for the seeds.
+Supply and temperature move after the band is chosen. The bias generator takes its reference current from an amplifier that holds a resistor at a fixed fraction of the supply, so a starved cell's delay follows R·C rather than the supply, and what remains is tracked in lock by the fine code (section 2). The tuning bench prints the bias generator's own figures at every corner on the delay of one cell times 8 (drift_pct over the corner's condition and the four extremes 0.665 and 0.735 V by -40 and 105 °C at a fixed vctrl, supply_pct_per_mv from the corner's supply ±10 mV at a fixed vctrl, and the fine step over codes 0 to 63). bias_fine_tb steps the fine code by one and gives the time constant of the starver current. The drift monitor's block deck (drift_monitor_tb) sweeps vctrl slowly through each level at the corner and at the four extremes on its process, and `make drift-monitor-seeds` runs the ten mismatch seeds at ss. The figures below are schematic, from the `.ci/run` of commit 1c40b64 for the tuning bench, from `scripts/ngrun` on 2026-12-21 for the block decks, and from `make drift-monitor-seeds` on 2026-12-22 for the seeds.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
@@ -327,14 +327,14 @@ Supply and temperature move after the band is chosen. The bias generator takes i
 
 The coarse steps 0 to 2 drift by 1.0 to 2.5% at every corner. Coarse step 3 runs the most current, and its cells, limited by their band switches, slow when hot, so it misses the 4% target at every corner. At ss its supply sensitivity misses 0.08%/mV for the same reason, and the fine step spreads with how closely the line follows its current at each corner. Each target has three recorded attempts in doc/failures/ and stays in signoff/pending (bias_drift, bias_supply, fine_step_low, fine_step_high). The monitor responds 6 to 23 ns after a 10 mV step (drift_monitor_tb, schematic), which is two to seven logic cycles and delays a fine step by that much beyond the tracker's count of eight.
 
-The model bench measures, at each of the four extremes on the corner's process and passive scales, the ladder levels, the monitor's switching levels, the pump currents, the fine step and the line curves of the codes the search can visit there, and interpolates each linearly along a ramp (design review R28). Each drift run locks from reset with the logic's own search at one extreme and at 0.8, 1.0 or 1.2 GHz, ramps linearly to another extreme over 20 µs and holds there for 2 µs, with tracking on: 12 ordered pairs at each frequency, 36 runs a corner. The figures below are from the `.ci/run` of commit 6dd7a91 (model on schematic block curves).
+The model bench measures, at each of the four extremes on the corner's process and passive scales, the ladder levels, the monitor's switching levels, the pump currents, the fine step and the line curves of the codes the search can visit there, and interpolates each linearly along a ramp (design review R28). Each drift run locks from reset with the logic's own search at one extreme and at 0.8, 1.0 or 1.2 GHz, ramps linearly to another extreme over 20 µs and holds there for 2 µs, with tracking on: 12 ordered pairs at each frequency, 36 runs a corner. The figures below are from the `.ci/run` of commit 1c40b64 (model on schematic block curves).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | drift_restarts, runs in which out_en fell or the search restarted | 0 | 0 | 0 | 0 |
 | drift_margin_pct, least distance of vctrl from vlow or vhigh, % of the span | 19.07 | 19.36 | 17.81 | at least 10 |
 | Most fine steps in one run | 29 | 31 | 8 | |
-| CPU time of the whole model bench, block measurements included (s) | 520 | 521 | 729 | 480 |
+| CPU time of the whole model bench, block measurements included (s) | 646 | 624 | 788 | 480 |
 
 At ss the run from 0.735 V and -40 °C to 0.665 V and 105 °C uses 31 of the 31 codes above the middle code, so little of the fine range is left in that direction. The model's pump currents are measured at fine code 32 only.
 
@@ -370,6 +370,8 @@ The other targets are listed in the next table.
 | `make flow`, `make flow-plot` | The logic through the stock OpenROAD flow, and doc/plots/routed_logic.png from its GDS |
 | `make gate-sweep CORNER=ss` | The gate bench's whole case set at one corner, outside CI |
 | `make crossings` | Block benches and the tuning bench at the crossing corners, outside CI |
+| `make crossing-loops` | The transistor loop bench at ss, -40 °C and ff, 105 °C, 0.665 V, outside CI |
+| `make window-sigma` | The offset bench at ss and ff with each seed's detector edges and their spread, outside CI |
 | `make drift-ramp`, `make drift-ramp DRIFT_MODE=model` | The transistor top through a supply ramp in lock at tt beside the model, or the model alone, outside CI |
 | `make drift-monitor-seeds` | The drift monitor's offsets over the ten mismatch seeds at ss, outside CI |
 | `make drift-plot DRIFT_RUN=...` | doc/plots/drift_run.png from a model bench run's worst drift run |
@@ -378,6 +380,6 @@ The other targets are listed in the next table.
 
 ## 5. Sign-off
 
-`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit CI4_COMMIT met every binding row that its benches print but five, which stand in signoff/pending with their figures: model_gain (CI4_GAIN), and the bias generator's own targets bias_drift, bias_supply, fine_step_low and fine_step_high. The four faults planted in CI were caught, each by a figure. The other open parts of the specification stand in signoff/pending too, which CI prints, so no run is signed off. Nor does CI cover the canceller fault's entry on the model, which is planted only with `signoff run --release`. No analog block is drawn, so no figure comes from an extracted layout.
+`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 1c40b64 met every binding row that its benches print but five, which stand in signoff/pending with their figures: model_gain (20.97% at tt), and the bias generator's own targets bias_drift, bias_supply, fine_step_low and fine_step_high. The four faults planted in CI were caught, each by a figure. The other open parts of the specification stand in signoff/pending too, which CI prints, so no run is signed off. Nor does CI cover the canceller fault's entry on the model, which is planted only with `signoff run --release`. No analog block is drawn, so no figure comes from an extracted layout.
 
-CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The `.ci/run` of commit CI4_COMMIT on a clean clone with an empty HOME ended SIGNOFF OPEN with exit 0 in CI4_WALL s on 8 cores and CI4_CPU CPU-minutes, over the budget of 200 (signoff/pending, ci_cpu; doc/failures/ci_cpu.md). CI4_BENCHES Runs of unchanged benches have differed by up to 25% in CPU time between runs, and more on a loaded machine.
+CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The `.ci/run` of commit 1c40b64 on a clean clone with an empty HOME ended SIGNOFF OPEN with exit 0 in 2431 s on 8 cores and 228.4 CPU-minutes, over the budget of 200 (signoff/pending, ci_cpu; doc/failures/ci_cpu.md). Its benches took, in CPU-minutes: loop 87.3 (16.7, 16.5 and 21.8 at tt, ss and ff, and 10.6, 10.2 and 11.4 with doubled wire loads), gate 34.6, model 34.3 (the block measurements of the loop bench included), mismatch 28.2, tuning 14.2, offset 9.9, flow 4.7, supply 3.4 and noise 1.8; the rest is the canceller and pump decks, the planted faults, the tests and the builds. Every bench but the noise, logic and flow benches is over its CPU line of the architecture (signoff/pending, loop_cpu, wire2_cpu, model_cpu, gate_cpu, mismatch_cpu, tuning_cpu, offset_cpu, supply_cpu). Runs of unchanged benches have differed by up to 25% in CPU time between runs, and more on a loaded machine.

@@ -2,19 +2,19 @@
 
 | Row | Corner | Limit | wire_scale 1 | Margin | wire_scale 2 | Margin | Margin moved |
 |---|---|---|---|---|---|---|---|
-| range_low | tt | at most 3.2 | 1.486 | 1.714 | 1.486 | 1.714 | +0.0% |
-| range_low | ss | at most 3.2 | 0.8663 | 2.334 | 0.8665 | 2.333 | -0.0% |
-| range_low | ff | at most 3.2 | 2.724 | 0.476 | 2.721 | 0.479 | +0.6% |
-| range_high | tt | at least 4.8 | 9.738 | 4.938 | 9.663 | 4.863 | -1.5% |
-| range_high | ss | at least 4.8 | 5.815 | 1.015 | 5.772 | 0.972 | -4.2% |
-| range_high | ff | at least 4.8 | 16.72 | 11.92 | 16.62 | 11.82 | -0.8% |
-| band_overlap | tt | at least 5 | 16.17 | 11.17 | 16.33 | 11.33 | +1.4% |
-| band_overlap | ss | at least 5 | 14.32 | 9.32 | 14.58 | 9.58 | +2.8% |
-| band_overlap | ff | at least 5 | 17.06 | 12.06 | 16.16 | 11.16 | -7.5% |
-| band_window | tt | at most 1.5 | 1.355 | 0.145 | 1.355 | 0.145 | +0.0% |
-| band_window | ss | at most 1.5 | 1.384 | 0.116 | 1.384 | 0.116 | +0.0% |
-| band_window | ff | at most 1.5 | 1.323 | 0.177 | 1.324 | 0.176 | -0.6% |
-| static_phase | tt | at most 10 | 0.6873 | 9.313 | 0.6064 | 9.394 | +0.9% |
-| static_phase | ss | at most 10 | 0.6186 | 9.381 | 0.939 | 9.061 | -3.4% |
-| static_phase | ff | at most 10 | 0.1425 | 9.858 | 0.04655 | 9.953 | +1.0% |
-| det_jitter | ss | at most 10 | 8.005 | 1.995 | 9.359 | 0.641 | -67.9% |
+| range_low | tt | at most 3.2 | 1.485 | 1.715 | 1.485 | 1.715 | +0.0% |
+| range_low | ss | at most 3.2 | 1.058 | 2.142 | 1.058 | 2.142 | +0.0% |
+| range_low | ff | at most 3.2 | 2.231 | 0.969 | 2.231 | 0.969 | +0.0% |
+| range_high | tt | at least 4.8 | 10.01 | 5.21 | 9.964 | 5.164 | -0.9% |
+| range_high | ss | at least 4.8 | 6.45 | 1.65 | 6.403 | 1.603 | -2.8% |
+| range_high | ff | at least 4.8 | 15.98 | 11.18 | 15.83 | 11.03 | -1.3% |
+| band_overlap | tt | at least 5 | 15.77 | 10.77 | 16.24 | 11.24 | +4.4% |
+| band_overlap | ss | at least 5 | 7.895 | 2.895 | 7.939 | 2.939 | +1.5% |
+| band_overlap | ff | at least 5 | 21.55 | 16.55 | 21.49 | 16.49 | -0.4% |
+| band_window | tt | at most 1.5 | 1.373 | 0.127 | 1.373 | 0.127 | +0.0% |
+| band_window | ss | at most 1.5 | 1.303 | 0.197 | 1.305 | 0.195 | -1.0% |
+| band_window | ff | at most 1.5 | 1.456 | 0.044 | 1.456 | 0.044 | +0.0% |
+| static_phase | tt | at most 10 | 1.183 | 8.817 | 1.365 | 8.635 | -2.1% |
+| static_phase | ss | at most 10 | 1.212 | 8.788 | 1.2 | 8.8 | +0.1% |
+| static_phase | ff | at most 10 | 0.9684 | 9.032 | 0.5315 | 9.469 | +4.8% |
+| det_jitter | ss | at most 10 | 3.232 | 6.768 | 3.821 | 6.179 | -8.7% |

@@ -13,4 +13,4 @@ Changes made, each with what it saved in CPU time as measured or as its bench pr
 
 Running four benches at a time in place of eight (`signoff run -j 4`) did not lower the CPU time: the model bench took 520, 521 and 729 CPU-s at tt, ss and ff with four (6dd7a91) against 431, 435 and 631 with eight (96020aa), so CI runs them eight at a time again.
 
-The benches of the `.ci/run` of 6dd7a91 took 183 CPU-minutes without the loop run at ff (which stalled) and without the canceller and pump decks, the planted faults, the tests and the builds. The total of the final CI run stands in the README, section 5, and in signoff/pending (ci_cpu). No check was dropped to meet the budget, and the budget is not met.
+The benches of the `.ci/run` of 6dd7a91 took 183 CPU-minutes without the loop run at ff (which stalled) and without the canceller and pump decks, the planted faults, the tests and the builds. The `.ci/run` of 1c40b64, with both loop runs at ff on Gear's rule (1148 CPU-s for the closed-loop run at wire_scale 1, against 948 on the trapezoidal rule before), took 228.4 CPU-minutes in 2431 s, its benches 218.4. No check was dropped to meet the budget, and the budget is not met (signoff/pending, ci_cpu). CPU times of unchanged benches moved by up to 50% between the CI runs of this tree (the model bench at tt took 431, 520 and 646 CPU-s in three of them).

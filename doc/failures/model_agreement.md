@@ -12,7 +12,7 @@ The loop bench compares the model with the transistor loop at a 1.2 GHz referenc
 | 6 | as 5, the chosen code's curve and start taken from its line started as the loop run starts it | 4.2% | 5.6% | 10.2% |
 | 7 | as 6, after the matched detector, the tap buffer and the sign-sampler change; no change to the comparison | 14.8% | 21.6% | 17.6% |
 | 8 | as 7, the chosen code's curve at the two grid points past vmid on the lock side taken from the running line | 12.8% | 16.1% | 11.6% |
-| 9 | as 8, with every block curve measured at a 5 ps largest step, and the loop at ff on Gear's rule; the loop bench in CI | 13.99% | 13.32% | FF_STEP |
+| 9 | as 8, with every block curve measured at a 5 ps largest step, and the loop at ff on Gear's rule; the loop bench in CI | 13.99% | 13.32% | 13.97% |
 
 Attempts 1 and 2 ran on cell curves, which read the running line 11 to 13 ps slow (see the note on the running line delay), so the chosen codes gave first errors of only 6 to 12 ps at ss and ff and the model's error was mostly that offset. Attempt 2 hid the offset by moving the model's start and left the first three comparisons unexplained (see the note on the first cycles after arm).
 
@@ -24,4 +24,4 @@ Attempt 5 kept the acquisition as the worst part. At tt the steps read 3.5 and 4
 
 Attempt 7 is the loop bench at tt, ss and ff on the tree with the detector and pump sized for matching, the widened tap buffer and the sign sampler's change. The ss acquisition started from +56.5 ps on coarse 2 band 1, and the model locked 16 mV above the transistors because the block curve, scaled at vmid, read 18 ps slow at the lock point (see the note on the model's loop gain). Attempt 8 replaces the curve at the two grid points past vmid on the lock side with the running line's delay there; its figures were taken on the transistor runs of attempt 7 with the model run again, and the acquisition at ss fell to 3.3%. The worst parts are now step 2 at tt, step 1 at ss and the acquisition at ff. The figures of the CI run stand in the README.
 
-Attempt 9 is the loop bench as it stands, in the `.ci/run` of CI4_COMMIT (schematic), and meets the row at every corner.
+Attempt 9 is the loop bench as it stands, in the `.ci/run` of 1c40b64 (schematic), and meets the row at every corner.

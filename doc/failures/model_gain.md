@@ -13,10 +13,10 @@ Cause: the model locked 16 mV above the transistors at ss (0.395 against 0.379 V
 | 2 | the chosen code's curve at the two grid points past vmid on the lock side is the running line's, and the points further out are scaled with the outer one (attempt 1 kept) | 22.3% | 12.3% | 24.0% |
 | 3 | as 2, with the architecture's one-period bias lag (attempt 1 undone) | 25.0% | 5.5% | 23.7% |
 | 4 | as 3, each decay fitted with its offset held at the part's own settled error (mean of its last three comparisons) in place of a free offset; analysis only | 20.0% | 6.1% | 27.4% |
-| 5 | as 3, with every block curve measured at a 5 ps largest step in place of 10 ps; the loop bench as it now stands | 21.3% | 12.1% | not finished |
+| 5 | as 3, with every block curve measured at a 5 ps largest step in place of 10 ps, and the loop at ff on Gear's rule; the loop bench as it now stands | 21.0% | 11.8% | 19.8% |
 
-Attempts 1 to 4 were judged on the transistor error sequences of the runs of attempt 0, with the model run again on their parameter files, changed as the table says; for attempts 2 to 4 the running line was run at the two grid points with the run's own deck. Attempt 5 is the loop bench itself, run whole at tt and ss (signoff sim loop of the tree of 96020aa; the ff run was stopped to free the machine for CI). At 10 ps ngspice stalled in many cell runs at tt and ff, and at 5 ps the scaled cell curve lay within 0.1 to 1% of the running line at the two lock-side points. Attempts 3 and 5 are what the loop bench now does (function running_points in benches/loop/loop.py). It also brings the acquisition at ss from 21.6% to 3.3% of step_error_pct (row model_agreement), because the model now locks where the transistors lock: 0.3728 against 0.3726 V at tt.
+Attempts 1 to 4 were judged on the transistor error sequences of the runs of attempt 0, with the model run again on their parameter files, changed as the table says; for attempts 2 to 4 the running line was run at the two grid points with the run's own deck. Attempt 5 is the loop bench itself: 21.3% at tt and 12.1% at ss in signoff sim loop of the tree of 96020aa, and 20.97%, 11.76% and 19.80% at tt, ss and ff in the `.ci/run` of 1c40b64, where both loop runs at ff use Gear's rule (doc/failures/loop_step_size.md). At 10 ps ngspice stalled in many cell runs at tt and ff, and at 5 ps the scaled cell curve lay within 0.1 to 1% of the running line at the two lock-side points. Attempts 3 and 5 are what the loop bench now does (function running_points in benches/loop/loop.py). It also brings the acquisition at ss from 21.6% to 3.3% of step_error_pct (row model_agreement), because the model now locks where the transistors lock: 0.3728 against 0.3726 V at tt.
 
 What is left is an asymmetry that the model does not have. On transistors the step that raises vctrl decays faster than the step that lowers it: 0.115 against 0.077 at tt and 0.20 against 0.17 at ff, where the model of attempt 3 gives 0.098 and 0.096, and 0.153 and 0.154. At tt the pump moved vctrl by 0.083 mV a picosecond of error on the rising step and 0.077 on the falling one, against 0.072 and 0.073 in the model of attempt 2. The model's pump currents are the DC currents of the up and down pumps at each vctrl. Scaling them in the parameter file of attempt 3 by those ratios (1.16 up, 1.06 down at tt) moved the model's settled error by 2 ps and made step 1 worse (31.9%), so the difference is not a plain current error. The pump's charge per picosecond of short pulses, and a part of the loop capacitance that may lie behind a resistance, were not measured.
 
-The row stays open in signoff/pending with the figures of the CI run.
+The row stays open in signoff/pending at tt, with the figures of the CI run.
