@@ -196,9 +196,8 @@ xclr   pd_reset_n clr           vdd vss phase_detector_inv
 * delays cancel at every corner and the sampler's setup time alone sets the
 * flip point. The clock is high only while qd is, and the reset ends that
 * pulse about 40 ps after qd rises at ss. The sampler takes the window
-* samplers' sizes: with one-fin clock devices its master latch stayed open
-* some 9 ps past the clock's rise, and late read 1 with fb_pd up to 8.5 ps
-* early at ss.
+* samplers' sizes: with one-fin devices late read 1 with the data rising up
+* to 9 ps after the clock, and with fb_pd up to 8.5 ps early at ss.
 xsgd1  qu     sgd1              vdd vss phase_detector_inv                   ; one fin, light load on qu
 xsgd2  sgd1   sgd2              vdd vss phase_detector_inv                   ; copies xsgc2
 xsgd3  sgd2   sgd3              vdd vss phase_detector_inv nfin_n=2 nfin_p=1 ; copies xsgc3
@@ -258,6 +257,8 @@ Cw_pumpu pumpu vss {0.15f*cap_scale*wire_scale}
 Cw_pumpd pumpd vss {0.15f*cap_scale*wire_scale}
 Cw_clr   clr   vss {0.15f*cap_scale*wire_scale}
 Cw_sgd1  sgd1  vss {0.15f*cap_scale*wire_scale}
+Cw_sgd2  sgd2  vss {0.15f*cap_scale*wire_scale}
+Cw_sgd3  sgd3  vss {0.15f*cap_scale*wire_scale}
 Cw_sgd   sgd   vss {0.15f*cap_scale*wire_scale}
 Cw_sgc1  sgc1  vss {0.15f*cap_scale*wire_scale}
 Cw_sgc2  sgc2  vss {0.15f*cap_scale*wire_scale}
