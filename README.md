@@ -382,4 +382,4 @@ The other targets are listed in the next table.
 
 `signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 1c40b64 met every binding row that its benches print but five, which stand in signoff/pending with their figures: model_gain (20.97% at tt), and the bias generator's own targets bias_drift, bias_supply, fine_step_low and fine_step_high. The four faults planted in CI were caught, each by a figure. The other open parts of the specification stand in signoff/pending too, which CI prints, so no run is signed off. Nor does CI cover the canceller fault's entry on the model, which is planted only with `signoff run --release`. No analog block is drawn, so no figure comes from an extracted layout.
 
-CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The `.ci/run` of commit 1c40b64 on a clean clone with an empty HOME ended SIGNOFF OPEN with exit 0 in 2431 s on 8 cores and 228.4 CPU-minutes, over the budget of 200 (signoff/pending, ci_cpu; doc/failures/ci_cpu.md). Its benches took, in CPU-minutes: loop 87.3 (16.7, 16.5 and 21.8 at tt, ss and ff, and 10.6, 10.2 and 11.4 with doubled wire loads), gate 34.6, model 34.3 (the block measurements of the loop bench included), mismatch 28.2, tuning 14.2, offset 9.9, flow 4.7, supply 3.4 and noise 1.8; the rest is the canceller and pump decks, the planted faults, the tests and the builds. Every bench but the noise, logic and flow benches is over its CPU line of the architecture (signoff/pending, loop_cpu, wire2_cpu, model_cpu, gate_cpu, mismatch_cpu, tuning_cpu, offset_cpu, supply_cpu). Runs of unchanged benches have differed by up to 25% in CPU time between runs, and more on a loaded machine.
+CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The `.ci/run` of commit 1c40b64 on a clean clone with an empty HOME ended SIGNOFF OPEN with exit 0 in 2431 s on 8 cores and 228.4 CPU-minutes, over the budget of 200 (signoff/pending, ci_cpu; doc/failures/ci_cpu.md). Its benches took, in CPU-minutes: loop 87.3 (16.7, 16.5 and 21.8 at tt, ss and ff, and 10.6, 10.2 and 11.4 with doubled wire loads), gate 34.6, model 34.3 (the block measurements of the loop bench included), mismatch 28.2, tuning 14.2, offset 9.9, flow 4.7, supply 3.4 and noise 1.8; the rest is the canceller and pump decks, the planted faults, the tests and the builds. Every bench but the noise, logic and flow benches is over its CPU line of the architecture (signoff/pending, loop_cpu, wire2_cpu, model_cpu, gate_cpu, mismatch_cpu, tuning_cpu, offset_cpu, supply_cpu). Runs of unchanged benches have differed by up to 50% in CPU time between runs, and more on a loaded machine. After that run, commit 37eff85 gave the sign sampler's two new data-path nets (sgd2, sgd3) their 0.15 fF wire loads, which the change of its data path had left out; no `.ci/run` of that commit was completed, so the figures above are of the circuit without those two loads.
