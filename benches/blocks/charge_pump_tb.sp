@@ -106,6 +106,8 @@ alterparam icp = 75u
 reset
 op
 print v(vcp_n) v(vcp_p) v(xsource.nbias) v(xsource.trim) v(xsource.replica) v(xsource.steer)
-rusage time
+* CPU time from the operating system; ngspice's rusage is wall-clock time here.
+* The path is that of signoff's run folder, build/signoff/NAME/spec/BENCH/CORNER.
+shell sh ../../../../../../scripts/ngspice_cpu.sh
 .endc
 .end
