@@ -192,16 +192,20 @@ Ndbp   dnb    vss  pumpd vdd pmos_lvt l=20n nfin=3 ; matches output inverter
 xclr   pd_reset_n clr           vdd vss phase_detector_inv
 
 * sign sampler, dn clocks up
-* The data path copies the clock chain gate for gate, so that the two
-* delays cancel at every corner and the sampler's setup time alone sets the
-* flip point. The clock is high only while qd is, and the reset ends that
-* pulse about 40 ps after qd rises at ss. The sampler takes the window
-* samplers' sizes: with one-fin devices late read 1 with the data rising up
-* to 9 ps after the clock, and with fb_pd up to 8.5 ps early at ss.
+* The data path follows the clock chain gate for gate and carries the same
+* wire loads, so the two delays track at every corner. Its three inner
+* stages are widened on the edges that carry a rising qu, so that the data
+* leads the clock by the master's setup time and late flips within 1 ps of
+* zero at tt, ss and ff (sign_sampler_tb, schematic). With equal stages it
+* lay at +4.5 to +8.5 ps.
+* The clock is high only while qd is, and the reset ends that pulse about
+* 40 ps after qd rises at ss. The sampler takes the window samplers' sizes:
+* with one-fin devices late read 1 with the data rising up to 9 ps after
+* the clock, and with fb_pd up to 8.5 ps early at ss.
 xsgd1  qu     sgd1              vdd vss phase_detector_inv                   ; one fin, light load on qu
-xsgd2  sgd1   sgd2              vdd vss phase_detector_inv                   ; copies xsgc2
-xsgd3  sgd2   sgd3              vdd vss phase_detector_inv nfin_n=2 nfin_p=1 ; copies xsgc3
-xsgd4  sgd3   sgd               vdd vss phase_detector_inv nfin_n=1 nfin_p=3 ; copies xsgc4
+xsgd2  sgd1   sgd2              vdd vss phase_detector_inv nfin_n=1 nfin_p=3 ; fast rise, leads xsgc2
+xsgd3  sgd2   sgd3              vdd vss phase_detector_inv nfin_n=4 nfin_p=1 ; fast fall, leads xsgc3
+xsgd4  sgd3   sgd               vdd vss phase_detector_inv nfin_n=1 nfin_p=6 ; fast rise into the master, leads xsgc4
 xsgc1  qd     sgc1              vdd vss phase_detector_inv                   ; one fin, light load on qd
 xsgc2  sgc1   sgc2              vdd vss phase_detector_inv                   ; delay
 xsgc3  sgc2   sgc3              vdd vss phase_detector_inv nfin_n=2 nfin_p=1 ; fast fall for the clock rise
