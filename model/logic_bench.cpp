@@ -194,7 +194,7 @@ std::vector<FineStep> fine_steps(const std::vector<Cycle>& trace, size_t from = 
 }
 
 // A tracking step moves the code by one and leaves lock, out_en and every other output as they were.
-// A return to 32 happens only with the loop open.
+// A return to 32 happens only with the loop open, when the enable bit is cleared.
 std::string step_fault(const std::vector<Cycle>& trace, size_t from = 1) {
   for (size_t index = std::max<size_t>(from, 1); index < trace.size(); ++index) {
     const Cycle& before = trace[index - 1];
@@ -840,46 +840,84 @@ Result tracking_disabled(const Params& base) {
   return finish(run, fault, "no step in 300 cycles disabled, 2 steps enabled, code held at 34");
 }
 
-// After a loss of lock and after a lost reference, the search and the relock run at fine 32.
-Result fine_restart(const Params& base) {
+// forced drift_high until the tracker has stepped the code to the given value
+std::string track_to(Run& run, int code) {
+  run.system.force_drift(false, true);
+  run.run_until([&](const LogicState& state) { return state.controls.fine == code; }, 2.0);
+  run.system.force_drift(false, false);
+  run.system.run_logic_cycles(4);
+  if (run.system.state().controls.fine != code) return "no steps to " + std::to_string(code);
+  return "";
+}
+
+// empty when every trial from the trace index on ran at the code and the loop relocked on it
+std::string relock_on(Run& run, size_t from, int code, const std::string& after) {
+  if (!run.wait_out_en()) return "no relock after " + after;
+  const auto& trace = run.system.trace();
+  bool trials_seen = false;
+  for (size_t index = from; index < trace.size(); ++index) {
+    const Controls& controls = trace[index].state.controls;
+    if (controls.arm && !controls.pump_en) trials_seen = true;
+    if (controls.fine != code)
+      return "fine " + std::to_string(controls.fine) + " at logic cycle " + std::to_string(trace[index].number) +
+             " after " + after;
+  }
+  if (!trials_seen) return "no search after " + after;
+  if (run.system.read_register(reg_fine) != code) return "fine register off " + std::to_string(code) + " after " + after;
+  return run.lock_fault();
+}
+
+// The tracked code is kept through a loss of lock and a lost reference, so the search and the relock
+// run on it.
+Result fine_kept(const Params& base) {
   Run run(base, 1e3);
   run.start_tracking(Start{});
   if (!run.wait_out_en()) return finish(run, "no first lock", "");
-  std::string fault;
-  auto tracked_to = [&](int code) {
-    run.system.force_drift(false, true);
-    run.run_until([&](const LogicState& state) { return state.controls.fine == code; }, 2.0);
-    run.system.force_drift(false, false);
-    run.system.run_logic_cycles(4);
-    if (fault.empty() && run.system.state().controls.fine != code) fault = "no steps to " + std::to_string(code);
-  };
-  auto relock_at_middle = [&](size_t from, const std::string& after) {
-    if (fault.empty() && !run.wait_out_en()) fault = "no relock after " + after;
-    const auto& trace = run.system.trace();
-    for (size_t index = from; index < trace.size() && fault.empty(); ++index) {
-      const Controls& controls = trace[index].state.controls;
-      if (controls.arm && !controls.pump_en && controls.fine != 32)
-        fault = "trial at fine " + std::to_string(controls.fine) + " after " + after;
-    }
-    if (fault.empty() && run.system.state().controls.fine != 32) fault = "relock off fine 32 after " + after;
-    if (fault.empty() && run.system.read_register(reg_fine) != 32) fault = "fine register off 32 after " + after;
-  };
+  std::string fault = track_to(run, 37);
 
-  tracked_to(37);
   size_t loss = run.system.trace().size();
   run.system.set_period(1250);
   run.run_until([](const LogicState& state) { return !state.out_en; }, 1.0);
   if (fault.empty() && run.system.state().out_en) fault = "no loss after the period step";
-  relock_at_middle(loss, "the loss of lock");
+  if (fault.empty()) fault = relock_on(run, loss, 37, "the loss of lock");
 
   run.system.run_logic_cycles(8);
-  tracked_to(35);
+  if (fault.empty()) fault = track_to(run, 39);
   size_t lost = run.system.trace().size();
   run.system.stop_reference(20e3 + 0.37e3);
-  relock_at_middle(lost, "the lost reference");
+  if (fault.empty() && !run.system.ref_lost()) fault = "ref_lost did not rise in the stop";
+  if (fault.empty()) fault = relock_on(run, lost, 39, "the lost reference");
   if (fault.empty()) fault = step_fault(run.system.trace());
-  if (fault.empty()) fault = run.lock_fault();
-  return finish(run, fault, "fine 37 and 35 back to 32 through the search");
+  return finish(run, fault, "fine 37 kept through a loss of lock, 39 through a lost reference");
+}
+
+// A cleared enable bit returns the code to 32, and the search after the new enable runs there.
+Result fine_new_enable(const Params& base) {
+  Run run(base, 1e3);
+  run.start_tracking(Start{});
+  if (!run.wait_out_en()) return finish(run, "no first lock", "");
+  std::string fault = track_to(run, 38);
+
+  size_t cleared = run.system.trace().size();
+  run.system.write_register(reg_control, control_tracking);
+  run.system.run_logic_cycles(16);
+  LogicState idle = run.system.state();
+  if (fault.empty() && (idle.out_en || idle.controls.arm || idle.controls.pump_en)) fault = "loop running with enable clear";
+  if (fault.empty() && idle.controls.fine != 32) fault = "fine " + std::to_string(idle.controls.fine) + " with enable clear";
+  if (fault.empty()) {
+    const auto& trace = run.system.trace();
+    for (size_t index = cleared; index < trace.size(); ++index)
+      if (trace[index].state.out_en && trace[index].state.controls.fine != 38) {
+        fault = "fine moved before out_en fell";
+        break;
+      }
+  }
+
+  size_t enabled = run.system.trace().size();
+  run.system.write_register(reg_control, control_enable | control_tracking);
+  if (fault.empty()) fault = relock_on(run, enabled, 32, "the new enable");
+  if (fault.empty()) fault = step_fault(run.system.trace());
+  return finish(run, fault, "fine 38 back to 32 with enable clear, search and relock at 32");
 }
 
 // Steps up and down at three frequencies with out_en high in every cycle from lock on.
@@ -981,7 +1019,8 @@ int main(int argc, char** argv) {
       {"drift_alternating",    drift_alternating},
       {"no_step_before_lock",  no_step_before_lock},
       {"tracking_disabled",    tracking_disabled},
-      {"fine_restart",         fine_restart},
+      {"fine_kept",            fine_kept},
+      {"fine_new_enable",      fine_new_enable},
       {"steps_keep_output",    steps_keep_output},
       {"steps_keep_loss_count", steps_keep_loss_count},
   };

@@ -83,7 +83,7 @@ module halm_logic (
   halm_tracker tracker (
     .clk(clk_logic), .rst_n(sequencer_rst_n), .code_rst_n(register_rst_n),
     .drift_low(drift_low_sync), .drift_high(drift_high_sync),
-    .lock, .pump_en, .tracking, .fine, .limit
+    .enable, .lock, .pump_en, .tracking, .fine, .limit
   );
 
 endmodule

@@ -7,6 +7,7 @@ module halm_tracker (
   input  logic       code_rst_n,
   input  logic       drift_low,
   input  logic       drift_high,
+  input  logic       enable,
   input  logic       lock,
   input  logic       pump_en,
   input  logic       tracking,
@@ -64,12 +65,14 @@ module halm_tracker (
   // --------------------------------------------------------------------------
   // fine code
   // --------------------------------------------------------------------------
-  // The code sits at its middle whenever the loop is open, so every search and
-  // every acquisition start from 32. Like the band it is held through a lost
-  // reference and cleared by the register reset only.
+  // The tracked code is kept through a loss of lock and a lost reference, so
+  // the search that follows runs on a settled line rather than on a bias
+  // still ramping back from a far code (128 to 479 ns). The register reset
+  // returns it to the middle, and so does a cleared enable bit once the loop
+  // has opened, so a new enable starts from 32.
   always_ff @(posedge clk or negedge code_rst_n)
     if (!code_rst_n)                           fine <= FINE_MIDDLE;
-    else if (!pump_en)                         fine <= FINE_MIDDLE;
+    else if (!enable && !pump_en)              fine <= FINE_MIDDLE;
     else if (step_up && fine != FINE_TOP)      fine <= fine + 6'd1;
     else if (step_down && fine != FINE_BOTTOM) fine <= fine - 6'd1;
 
