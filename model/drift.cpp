@@ -16,6 +16,7 @@ namespace halm {
 namespace {
 
 constexpr long trace_every = 4;  // edges between trace samples
+constexpr double return_phase = 0.37;  // of a period, so the edges return off the old grid
 
 std::string ghz_text(double ghz) {
   char text[16];
@@ -191,6 +192,131 @@ RampResult run_ramp(const Params& params, const RampSettings& settings, std::vec
   } catch (const ParamError& error) {
     result.error = error.what();
   }
+  return result;
+}
+
+// ----------------------------------------------------------------------------
+// restart far from the middle fine code
+// ----------------------------------------------------------------------------
+std::string RestartCase::name() const { return (window_loss ? "window_" : "stop_") + ghz_text(ref_ghz); }
+
+std::vector<RestartCase> restart_cases(const std::vector<double>& ref_ghz) {
+  std::vector<RestartCase> cases;
+  for (bool window_loss : {false, true})
+    for (double ghz : ref_ghz) cases.push_back(RestartCase{window_loss, ghz});
+  return cases;
+}
+
+RestartResult run_restart(const Params& params, const RestartCase& restart) {
+  RestartResult result;
+  double period = 1e3 / restart.ref_ghz;
+  auto scaled = [&params](double scale) {
+    Params copy = params;
+    copy.map_curve("delay_ps", [scale](int, int, double, double delay) { return delay * scale; });
+    return copy;
+  };
+
+  System system(params, period, 0);
+  try {
+    Condition own = params.own_condition();
+    Params slow = scaled(restart_slowdown);
+    Condition slow_at = slow.own_condition();
+
+    // search and lock at the corner's own condition
+    Start start;
+    start.period_ps = period;
+    start.tracking  = true;
+    start_at(system, own, start);
+    long lock_edges = static_cast<long>(drift_lock_limit_us * 1e6 / period);
+    if (!system.run_until([&] { return system.state().out_en || system.state().cal_fail; }, lock_edges) ||
+        !system.state().out_en) {
+      result.error = "no lock at the start";
+      result.edges = system.edges();
+      return result;
+    }
+    result.lock_us = (system.time_ps() - system.release_ps()) * 1e-6;
+    result.code    = {system.state().controls.coarse, system.state().controls.band};
+
+    // slowing line until the code reaches its minimum, then held there
+    double ramp_start = system.next_edge_ps();
+    double ramp_span  = restart_ramp_us * 1e6;
+    system.set_ramp(Ramp{&own, &slow_at, ramp_start, ramp_span});
+    long ramp_edges = static_cast<long>(restart_ramp_us * 1e6 / period);
+    bool reached = system.run_until([&] {
+      return !system.state().out_en || system.state().controls.fine >= restart_fine_min;
+    }, ramp_edges);
+    if (!system.state().out_en) {
+      result.error = "out_en fell during the drift";
+    } else if (!reached) {
+      result.error = "the fine code stayed below " + std::to_string(restart_fine_min);
+    }
+    if (!result.error.empty()) {
+      result.edges = system.edges();
+      return result;
+    }
+
+    // A blend of two conditions on one grid is the own curves scaled by the blend, so the line is
+    // held by a copy at that scale.
+    double weight = std::clamp((system.time_ps() - ramp_start) / ramp_span, 0.0, 1.0);
+    Params held = scaled(1 + weight * (restart_slowdown - 1));
+    Condition held_at = held.own_condition();
+    system.set_ramp(Ramp{&held_at, &held_at, 0, 1});
+    long settle_edges = static_cast<long>(restart_settle_us * 1e6 / period);
+    for (long edge = 0; edge < settle_edges && system.state().out_en; ++edge) system.step();
+    if (!system.state().out_en) {
+      result.error = "out_en fell while the line was held";
+      result.edges = system.edges();
+      return result;
+    }
+    result.fine_event = system.state().controls.fine;
+
+    // the event
+    double from_ps = 0;
+    if (restart.window_loss) {
+      system.loop().window_stuck_low = true;
+      long loss_edges = static_cast<long>(0.5e6 / period);
+      bool lost = system.run_until([&] { return !system.state().out_en; }, loss_edges);
+      system.loop().window_stuck_low = false;
+      if (!lost) {
+        result.error = "no loss of lock with the window held low";
+        result.edges = system.edges();
+        return result;
+      }
+      from_ps = system.time_ps();
+    } else {
+      system.stop_reference(restart_stop_ns * 1e3 + return_phase * period);
+      if (!system.ref_lost()) {
+        result.error = "ref_lost did not rise in the stop";
+        result.edges = system.edges();
+        return result;
+      }
+      from_ps = system.next_edge_ps();
+    }
+
+    // relock, then watch out_en
+    long relock_edges = static_cast<long>(restart_relock_limit_us * 1e6 / period);
+    result.relocked = system.run_until([&] {
+      if (system.state().cal_fail) result.cal_fail = true;
+      return system.state().out_en;
+    }, relock_edges);
+    if (result.relocked) {
+      result.relock_us   = (system.time_ps() - from_ps) * 1e-6;
+      result.code_relock = {system.state().controls.coarse, system.state().controls.band};
+      result.fine_relock = system.state().controls.fine;
+      long watch_edges = static_cast<long>(restart_watch_us * 1e6 / period);
+      bool was_high = true;
+      for (long edge = 0; edge < watch_edges; ++edge) {
+        system.step();
+        LogicState state = system.state();
+        if (was_high && !state.out_en) ++result.out_en_falls;
+        if (state.cal_fail) result.cal_fail = true;
+        was_high = state.out_en;
+      }
+    }
+  } catch (const ParamError& error) {
+    result.error = error.what();
+  }
+  result.edges = system.edges();
   return result;
 }
 

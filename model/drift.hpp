@@ -91,4 +91,40 @@ struct RampResult {
 
 RampResult run_ramp(const Params& params, const RampSettings& settings, std::vector<DriftSample>* trace = nullptr);
 
+// A restart after the tracker has carried the fine code far from 32: the line slows at a fixed control
+// voltage, as by a drift of R*C, until the code reaches restart_fine_min, then the lock is lost.
+constexpr int    restart_fine_min  = 60;
+constexpr double restart_slowdown  = 1.3;   // line delay at the end of the ramp, share of its own
+constexpr double restart_ramp_us   = 30.0;
+constexpr double restart_settle_us = 2.0;   // held where the code reached its minimum, before the event
+constexpr double restart_stop_ns   = 20.0;
+constexpr double restart_relock_limit_us = 8.0;
+constexpr double restart_watch_us  = 4.0;   // after the relock
+
+struct RestartCase {
+  bool   window_loss = false;  // lock lost through a window held low, or else a 20 ns reference stop
+  double ref_ghz     = 1.0;
+
+  std::string name() const;
+};
+
+// both events at each reference frequency
+std::vector<RestartCase> restart_cases(const std::vector<double>& ref_ghz);
+
+struct RestartResult {
+  std::string error;           // the case never reached its event
+  double lock_us      = 0;
+  Code   code         = {0, 0};
+  int    fine_event   = fine_middle;
+  bool   relocked     = false;
+  double relock_us    = 0;     // from the return, or from out_en's fall on a window loss
+  Code   code_relock  = {0, 0};
+  int    fine_relock  = fine_middle;
+  long   out_en_falls = 0;     // within restart_watch_us of the relock
+  bool   cal_fail     = false; // at any time from the event on
+  long   edges        = 0;
+};
+
+RestartResult run_restart(const Params& params, const RestartCase& restart);
+
 }  // namespace halm

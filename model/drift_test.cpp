@@ -180,6 +180,29 @@ void test_ramp() {
   check(refused, "a condition the file does not hold is refused");
 }
 
+// A line slowed until the code passes 60 relocks on that code after a stop and after a window loss, with
+// out_en held after the relock; a period that no code reaches stops the case before its event.
+void test_restart() {
+  Params params = Params::parse(parameters());
+  std::vector<RestartCase> cases = restart_cases({0.8, 1e3 / period_ps});
+  check(cases.size() == 4 && cases.front().name() == "stop_0g8" && !cases.front().window_loss &&
+        cases.back().window_loss, "a stop and a window loss at each frequency");
+  for (bool window_loss : {false, true}) {
+    RestartResult result = run_restart(params, RestartCase{window_loss, 1e3 / period_ps});
+    std::string what = window_loss ? "window loss: " : "stop: ";
+    check(result.error.empty(), what + "reaches its event: " + result.error);
+    check(result.fine_event >= restart_fine_min && result.fine_event <= 63, what + "fine " +
+          std::to_string(result.fine_event) + " at the event");
+    check(result.relocked && result.relock_us > 0.1 && result.relock_us < 1.5, what + "relock " +
+          std::to_string(result.relock_us) + " us");
+    check(result.fine_relock == result.fine_event, what + "relock on the kept code");
+    check(result.out_en_falls == 0 && !result.cal_fail, what + "out_en held and no cal_fail after the relock");
+  }
+
+  RestartResult slow = run_restart(params, RestartCase{false, 0.3});
+  check(slow.error == "no lock at the start", "a period no code reaches stops the case before its event");
+}
+
 }  // namespace
 
 int main() {
@@ -189,6 +212,7 @@ int main() {
   test_unmeasured();
   test_runs();
   test_ramp();
+  test_restart();
   std::printf("checks = %d\nfailures = %d\n", checks, failures);
   return failures ? 1 : 0;
 }

@@ -34,6 +34,7 @@ int usage() {
                "                  [--period-changes K:PS[,K:PS...]] [--pump-scale S]\n"
                "       halm_model loss PARAMS --ref-ghz F --timeout-high-ns H --timeout-low-ns L\n"
                "       halm_model drift PARAMS [--trace FILE]\n"
+               "       halm_model restart PARAMS\n"
                "       halm_model ramp PARAMS --from NAME --to NAME --ref-ghz F --coarse C --band B\n"
                "                  --ramp-start-us S --ramp-us U --end-us E [--trace FILE]\n";
   return 2;
@@ -405,6 +406,56 @@ int run_drift_mode(const Params& params, const std::map<std::string, std::string
 }
 
 // ----------------------------------------------------------------------------
+// restart after a long drift
+// ----------------------------------------------------------------------------
+// A case that never reached its event leaves every figure unknown, and one that never relocked the
+// relock time and the falls after it.
+int run_restart_mode(const Params& params) {
+  double cpu_start = cpu_seconds();
+  long stopped = 0, unlocked = 0, failed = 0;
+  Extremes relock, falls;
+  for (const RestartCase& restart : restart_cases(reference_ghz)) {
+    RestartResult result = run_restart(params, restart);
+    if (!result.error.empty()) {
+      ++stopped;
+      std::printf("restart case %-10s stopped: %s\n", restart.name().c_str(), result.error.c_str());
+      continue;
+    }
+    if (result.cal_fail) ++failed;
+    if (!result.relocked) {
+      ++unlocked;
+      std::printf("restart case %-10s ref_ghz %.1f lock_us %.3f code %d,%d fine %d no relock within %.1f us, "
+                  "cal_fail %s\n", restart.name().c_str(), restart.ref_ghz, result.lock_us, result.code.coarse,
+                  result.code.band, result.fine_event, restart_relock_limit_us, result.cal_fail ? "yes" : "no");
+      continue;
+    }
+    relock.add(result.relock_us);
+    falls.add(static_cast<double>(result.out_en_falls));
+    std::printf("restart case %-10s ref_ghz %.1f lock_us %.3f code %d,%d fine %d relock_us %.3f code %d,%d "
+                "fine %d out_en_falls %ld cal_fail %s\n", restart.name().c_str(), restart.ref_ghz, result.lock_us,
+                result.code.coarse, result.code.band, result.fine_event, result.relock_us, result.code_relock.coarse,
+                result.code_relock.band, result.fine_relock, result.out_en_falls, result.cal_fail ? "yes" : "no");
+  }
+
+  if (stopped) {
+    std::printf("restart_out_en_falls unmeasured: %ld cases stopped before their event\n", stopped);
+    std::printf("restart_relock_us unmeasured: %ld cases stopped before their event\n", stopped);
+    std::printf("restart_cal_fail unmeasured: %ld cases stopped before their event\n", stopped);
+  } else {
+    if (unlocked || !relock.any) {
+      std::printf("restart_out_en_falls unmeasured: %ld cases did not relock\n", unlocked);
+      std::printf("restart_relock_us unmeasured: %ld cases did not relock\n", unlocked);
+    } else {
+      std::printf("restart_out_en_falls = %.0f\n", falls.high);
+      std::printf("restart_relock_us = %.4f\n", relock.high);
+    }
+    std::printf("restart_cal_fail = %ld\n", failed);
+  }
+  std::printf("restart_cpu_s = %.2f\n", cpu_seconds() - cpu_start);
+  return 0;
+}
+
+// ----------------------------------------------------------------------------
 // one supply ramp on a bypassed code
 // ----------------------------------------------------------------------------
 double number_option(const std::map<std::string, std::string>& options, const std::string& name) {
@@ -486,6 +537,7 @@ int main(int argc, char** argv) {
     if (command == "step") return run_step(params, options);
     if (command == "loss") return run_loss_cases(params, options);
     if (command == "drift") return run_drift_mode(params, options);
+    if (command == "restart" && options.empty()) return run_restart_mode(params);
     if (command == "ramp") return run_ramp_mode(params, options);
   } catch (const ParamError& error) {
     std::cerr << "halm_model: " << error.what() << "\n";

@@ -18,6 +18,7 @@ FIGURES = {
     "bandwidth": ["bandwidth_mhz", "loop_gain_min", "loop_gain_max"],
     "loss": ["loss_hold_periods", "loss_min_pulse_pct"],
     "drift": ["drift_restarts", "drift_margin_pct", "drift_fine_steps_max"],
+    "restart": ["restart_out_en_falls", "restart_relock_us", "restart_cal_fail"],
 }
 DRIFT_LINES = ("drift condition", "drift run", "drift fine steps", "drift worst run", "drift trace")
 LOSS_GHZ = {"tt": 1.2, "ss": 0.8, "ff": 1.2}   # reference of the loss cases at each corner
