@@ -277,8 +277,10 @@ int run_loss_cases(const Params& params, const std::map<std::string, std::string
     LossResult result = run_loss(params, loss, period, timeouts);
     if (!result.fault.empty()) {
       ++faults;
-      std::printf("loss case %-13s ref_ghz %.2f gap_ns %.3f failed: %s\n", loss.name.c_str(), ghz,
-                  result.gap_ps * 1e-3, result.fault.c_str());
+      char held[48] = "";
+      if (result.has_hold) std::snprintf(held, sizeof held, " (hold_periods %.3f)", result.hold_periods);
+      std::printf("loss case %-13s ref_ghz %.2f gap_ns %.3f failed: %s%s\n", loss.name.c_str(), ghz,
+                  result.gap_ps * 1e-3, result.fault.c_str(), held);
       continue;
     }
     char held[32] = "-";

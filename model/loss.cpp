@@ -83,6 +83,7 @@ LossResult run_loss(const Params& params, const LossCase& loss, double period_ps
   long returned = 0, since_rise = 0;
   bool was_high = system.state().out_en;
   result.out_en_fell = !was_high;
+  double enable_ps   = was_high ? return_ps : -1;
   long limit = static_cast<long>(return_limit_us * 1e6 / period_ps);
   while (true) {
     system.step();
@@ -93,6 +94,7 @@ LossResult run_loss(const Params& params, const LossCase& loss, double period_ps
     if (high && !was_high) {
       since_rise = 0;
       result.relock_us = (system.time_ps() - return_ps) * 1e-6;
+      if (enable_ps < 0) enable_ps = system.time_ps();
     }
     was_high = high;
     if (high && returned >= after_edges && since_rise >= final_edges) break;
@@ -104,29 +106,27 @@ LossResult run_loss(const Params& params, const LossCase& loss, double period_ps
   system.output().advance(system.time_ps());
 
   // figures
+  // The hold and the edges while ref_lost was high run to the first rise of out_en after the return,
+  // so the search's trials, which run the line and the latch, show through a gate that does not close.
   std::vector<Crossing> crossings(system.output().crossings().begin() + first_crossing,
                                   system.output().crossings().end());
   result.crossings = static_cast<long>(crossings.size());
   try {
-    result.min_pulse_pct = 100 * narrowest_phase_ps(crossings) / (period_ps / 4);
+    StopFigures figures = stop_figures(crossings, last_edge_ps, result.ref_lost ? lost_ps : -1, enable_ps);
+    result.min_pulse_pct = 100 * figures.narrowest_ps / (period_ps / 4);
+    result.edges_lost    = figures.edges_lost;
     if (!loss.missing_edges) {
       result.has_hold     = true;
-      result.hold_periods = hold_ps(crossings, last_edge_ps, return_ps) / period_ps;
+      result.hold_periods = figures.hold_ps / period_ps;
     }
   } catch (const std::invalid_argument& error) {
     result.fault = std::string("output crossings: ") + error.what();
     return result;
   }
 
-  // loss sequence: with ref_lost, clk_out stays low from the stop until out_en has risen again
-  if (result.ref_lost) {
-    for (const Crossing& crossing : crossings)
-      if (crossing.rising && crossing.time_ps > lost_ps &&
-          crossing.time_ps < return_ps + result.relock_us * 1e6) {
-        result.fault = "clk_out rose between ref_lost and the new out_en";
-        break;
-      }
-  }
+  // with ref_lost, clk_out stays low from the stop until out_en has risen again
+  if (result.edges_lost)
+    result.fault = "clk_out moved " + std::to_string(result.edges_lost) + " times between ref_lost and the new out_en";
   return result;
 }
 

@@ -35,6 +35,7 @@ struct LossResult {
   double hold_periods   = 0;
   double min_pulse_pct  = 0;
   long   crossings      = 0;
+  long   edges_lost     = 0;  // clk_out edges between ref_lost and the first rise of out_en after the return
 };
 
 // Locks from a normal start-up, runs the case, and goes on until out_en is high again and 512 edges

@@ -694,14 +694,57 @@ void test_pulse_widths() {
   check(throws([] { narrowest_phase_ps({{0, true}, {50, true}}); }), "two rises in a row are an error");
   check(throws([] { narrowest_phase_ps(crossing_list({0, 50, 40})); }), "time going back is an error");
 
-  // last reference edge at 1000 ps, return at 9000 ps
+  // last reference edge at 1000 ps, out_en high again at 9000 ps
   std::vector<Crossing> stop = crossing_list({900, 950, 1900, 1950});
   check_near(hold_ps(stop, 1000, 9000), 950, 1e-12, "hold to the last fall");
   check_near(hold_ps(crossing_list({900, 950, 1900, 1950, 9100, 9150}), 1000, 9000), 950, 1e-12,
-             "crossings after the return are left out");
-  check_near(hold_ps(crossing_list({900, 950, 1900}), 1000, 9000), 8000, 1e-12, "high at the return holds all");
-  check(throws([&] { hold_ps(crossing_list({9100, 9150}), 1000, 9000); }), "no crossing before the return");
-  check(throws([&] { hold_ps(stop, 9000, 1000); }), "a return before the last edge is an error");
+             "crossings after out_en rose are left out");
+  check_near(hold_ps(crossing_list({900, 950, 1900, 1950, 5000, 5030}), 1000, 9000), 4030, 1e-12,
+             "a pulse before out_en rose extends the hold");
+  check_near(hold_ps(crossing_list({900, 950, 1900}), 1000, 9000), 8000, 1e-12, "high at the end holds all");
+  check(throws([&] { hold_ps(crossing_list({9100, 9150}), 1000, 9000); }), "no crossing before the end");
+  check(throws([&] { hold_ps(stop, 9000, 1000); }), "an end before the last edge is an error");
+
+  std::vector<Crossing> late = crossing_list({900, 950, 6000, 6040, 7000, 7040});
+  check(crossings_between(late, 5000, 9000) == 4, "four edges while ref_lost was high");
+  check(crossings_between(late, 6000, 7000) == 1, "edges on either time are left out");
+  check(crossings_between(late, 7100, 9000) == 0, "no edge after the last");
+}
+
+// The line runs at D = 800 ps and T = 1000 ps, stops after its edge at 2000 ps, and ref_lost rises at
+// 7000 ps. The reference returns at 20000 ps, a search trial runs the line from 21000 to 24000 ps with
+// arm low at 25000 ps, and the loop runs from 30000 ps with out_en high again at 32000 ps.
+std::vector<Crossing> stop_run(bool enable_stuck) {
+  Output output;
+  output.set_arm(0, true);
+  output.set_out_en(0, true);
+  for (int edge = 0; edge <= 2; ++edge) output.line_edge(1000 * edge, 800);
+  if (!enable_stuck) output.set_out_en(7000, false);
+  output.set_arm(7000, false);
+  output.set_ref_lost(7000, true);
+  output.set_ref_lost(20000, false);
+  output.set_arm(21000, true);
+  for (int edge = 21; edge <= 24; ++edge) output.line_edge(1000 * edge, 800);
+  output.set_arm(25000, false);
+  output.set_arm(30000, true);
+  for (int edge = 30; edge <= 40; ++edge) output.line_edge(1000 * edge, 800);
+  output.set_out_en(32000, true);
+  output.advance(42000);
+  return output.crossings();
+}
+
+void test_stop_figures() {
+  StopFigures gated = stop_figures(stop_run(false), 2000, 7000, 32000);
+  check_near(gated.hold_ps, 800, 1e-9, "a working gate holds from tap 8 of the last edge");
+  check(gated.edges_lost == 0, "a working gate is quiet while the search runs");
+  check_near(gated.narrowest_ps, 100, 1e-9, "every phase is D/8 or wider");
+
+  StopFigures stuck = stop_figures(stop_run(true), 2000, 7000, 32000);
+  check(stuck.edges_lost > 0, "an enable stuck high passes the search trial: " + std::to_string(stuck.edges_lost));
+  check(stuck.hold_ps > 20000, "an enable stuck high holds past the trial: " + std::to_string(stuck.hold_ps));
+
+  StopFigures kept = stop_figures(stop_run(true), 2000, -1, 32000);
+  check(kept.edges_lost == 0, "no ref_lost, no edge count");
 }
 
 // One edge with D = 800 ps gives taps every 100 ps: the latch is high from tap 1 to 2, 3 to 4 and so on.
@@ -780,6 +823,7 @@ int main() {
   test_monitor();
   test_margin();
   test_pulse_widths();
+  test_stop_figures();
   test_output();
   test_extremes();
   std::printf("checks = %d\nfailures = %d\n", checks, failures);

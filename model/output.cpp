@@ -85,15 +85,30 @@ double narrowest_phase_ps(const std::vector<Crossing>& crossings) {
   return narrowest;
 }
 
-double hold_ps(const std::vector<Crossing>& crossings, double last_edge_ps, double return_ps) {
-  if (!(return_ps > last_edge_ps)) throw std::invalid_argument("the return must follow the last edge");
+double hold_ps(const std::vector<Crossing>& crossings, double last_edge_ps, double end_ps) {
+  if (!(end_ps > last_edge_ps)) throw std::invalid_argument("the end of the hold must follow the last edge");
   check_order(crossings);
   auto after = std::find_if(crossings.begin(), crossings.end(),
-                            [&](const Crossing& crossing) { return crossing.time_ps >= return_ps; });
-  if (after == crossings.begin()) throw std::invalid_argument("no crossing before the return");
+                            [&](const Crossing& crossing) { return crossing.time_ps >= end_ps; });
+  if (after == crossings.begin()) throw std::invalid_argument("no crossing before the end of the hold");
   const Crossing& last = *(after - 1);
-  if (last.rising) return return_ps - last_edge_ps;
-  return last.time_ps - last_edge_ps;
+  if (last.rising) return end_ps - last_edge_ps;
+  return std::max(last.time_ps - last_edge_ps, 0.0);
+}
+
+long crossings_between(const std::vector<Crossing>& crossings, double from_ps, double to_ps) {
+  return std::count_if(crossings.begin(), crossings.end(), [&](const Crossing& crossing) {
+    return crossing.time_ps > from_ps && crossing.time_ps < to_ps;
+  });
+}
+
+StopFigures stop_figures(const std::vector<Crossing>& crossings, double last_edge_ps, double lost_ps,
+                         double enable_ps) {
+  StopFigures figures;
+  figures.hold_ps      = hold_ps(crossings, last_edge_ps, enable_ps);
+  figures.edges_lost   = lost_ps >= 0 ? crossings_between(crossings, lost_ps, enable_ps) : 0;
+  figures.narrowest_ps = narrowest_phase_ps(crossings);
+  return figures;
 }
 
 }  // namespace halm

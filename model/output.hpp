@@ -57,8 +57,23 @@ class Output {
 // narrowest high or low phase between two consecutive crossings; needs two crossings or more
 double narrowest_phase_ps(const std::vector<Crossing>& crossings);
 
-// time from the last reference edge to the last falling crossing before the return, with clk_out low
-// from there to the return; clk_out still high at the return holds for the whole stop
-double hold_ps(const std::vector<Crossing>& crossings, double last_edge_ps, double return_ps);
+// time from the last reference edge to the last crossing before end_ps, with clk_out low from there to
+// end_ps; clk_out still high at end_ps holds for the whole span
+double hold_ps(const std::vector<Crossing>& crossings, double last_edge_ps, double end_ps);
+
+// crossings strictly between two times
+long crossings_between(const std::vector<Crossing>& crossings, double from_ps, double to_ps);
+
+// Figures of one reference stop. The hold runs to the first rise of out_en after the return (or to the
+// return when out_en stayed high), so a gate that passes the restarting line shows. Every phase of the
+// list counts, whatever out_en did. lost_ps is negative when ref_lost did not rise.
+struct StopFigures {
+  double hold_ps       = 0;
+  long   edges_lost    = 0;  // clk_out edges after ref_lost rose and before out_en rose again
+  double narrowest_ps  = 0;
+};
+
+StopFigures stop_figures(const std::vector<Crossing>& crossings, double last_edge_ps, double lost_ps,
+                         double enable_ps);
 
 }  // namespace halm
