@@ -94,8 +94,8 @@ RampResult run_ramp(const Params& params, const RampSettings& settings, std::vec
 // A restart after the tracker has carried the fine code far from 32: the line slows at a fixed control
 // voltage, as by a drift of R*C, until the code reaches restart_fine_min, then the lock is lost.
 constexpr int    restart_fine_min  = 60;
-constexpr double restart_slowdown  = 1.3;   // line delay at the end of the ramp, share of its own
-constexpr double restart_ramp_us   = 30.0;
+constexpr double restart_slowdown  = 1.8;   // line delay at the end of the ramp, share of its own
+constexpr double restart_ramp_us   = 80.0;  // 1% of the delay a microsecond
 constexpr double restart_settle_us = 2.0;   // held where the code reached its minimum, before the event
 constexpr double restart_stop_ns   = 20.0;
 constexpr double restart_relock_limit_us = 8.0;
