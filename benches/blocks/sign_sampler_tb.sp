@@ -7,10 +7,11 @@ Sign sampler testbench: flip point of late against the edge offset
 * ----------------------------------------------------------------------------
 * settings
 * ----------------------------------------------------------------------------
-* fb_pd runs at a period 1 ps longer than ref_pd, so comparison k sees tap 8
-* late by first + k ps. Every edge corner lies on a whole picosecond.
+* fb_pd runs at a period longer than ref_pd by step, so comparison k sees
+* tap 8 late by first + k*step. Every edge corner lies on a whole picosecond.
 .param tref     = 600p
 .param first    = -8p
+.param step     = 1p
 .param tstart   = 3n
 .param coarse   = 3
 .param band     = 8
@@ -41,7 +42,7 @@ xbias  vctrl en coarse0 coarse1 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhig
 * ----------------------------------------------------------------------------
 * the canceller's gates drive ref_pd and fb_pd through about 1 kohm
 Vref   refs      0 PULSE(0 {vdd} {tstart} 20p 20p 250p {tref})
-Vfb    fbs       0 PULSE(0 {vdd} {tstart+first} 20p 20p 250p {tref+1p})
+Vfb    fbs       0 PULSE(0 {vdd} {tstart+first} 20p 20p 250p {tref+step})
 Vrst   rsts      0 PWL(0 0 1n 0 1.02n {vdd})
 Rref   refs      ref_pd     1k
 Rfb    fbs       fb_pd      1k
@@ -88,53 +89,73 @@ echo "vbn = $&v(vbn)"
 echo "vbp = $&v(vbp)"
 
 * ============================================================================
-* offsets from -8 to +17 ps
+* offsets from -8 to +17 ps, rising and then falling
 * ============================================================================
-tran 1p 18.6n 0 2p
-
-* vectors made before the transient stay in the operating point's plot
-let count = 26
-let below = -100
-let above = 100
-let flips = 0
-let previous = -1
-let k = 0
-while k < count
-  let ts = 3n + k*600p + 360p
-  meas tran latek find v(late) at=$&ts
-  let offset = -8 + k
-  let level = latek/$supply
-  if level > 0.2
-    if level < 0.8
-      echo "late_between_levels at $&offset ps"
-      let flips = flips + 10
-    end
-  end
-  let bit = 0
-  if level >= 0.5
-    let bit = 1
-  end
-  echo "offset_ps = $&offset late = $&bit"
-  if previous >= 0
-    if bit <> previous
-      let flips = flips + 1
-    end
-  end
-  let previous = bit
-  if bit = 0
-    let below = offset
+* The slave's keeper holds the last reading, so each sweep direction gives its
+* own flip point. Rising, every comparison near the flip follows one read 0,
+* as the first samples of a search trial do after the clear.
+foreach direction 1 -1
+  if $direction = 1
+    alterparam first = -8p
+    alterparam step = 1p
+    set name = "rising"
   else
-    if above = 100
-      let above = offset
-    end
+    alterparam first = 17p
+    alterparam step = -1p
+    set name = "falling"
   end
-  let k = k + 1
+  reset
+  tran 1p 18.6n 0 2p
+
+  * vectors made before the transient stay in the operating point's plot
+  let count = 26
+  let below = -100
+  let above = 100
+  let flips = 0
+  let previous = -1
+  let k = 0
+  while k < count
+    let ts = 3n + k*600p + 360p
+    meas tran latek find v(late) at=$&ts
+    let offset = -8 + k
+    if $direction = -1
+      let offset = 17 - k
+    end
+    let level = latek/$supply
+    if level > 0.2
+      if level < 0.8
+        echo "late_between_levels at $&offset ps"
+        let flips = flips + 10
+      end
+    end
+    let bit = 0
+    if level >= 0.5
+      let bit = 1
+    end
+    echo "$name offset_ps = $&offset late = $&bit"
+    if previous >= 0
+      if bit <> previous
+        let flips = flips + 1
+      end
+    end
+    let previous = bit
+    if bit = 0
+      if offset > below
+        let below = offset
+      end
+    else
+      if offset < above
+        let above = offset
+      end
+    end
+    let k = k + 1
+  end
+  let flip = (below + above)/2
+  echo "late_flips_$name = $&flips"
+  echo "late_zero_max_ps_$name = $&below"
+  echo "late_one_min_ps_$name = $&above"
+  echo "d_late_ps_$name = $&flip"
 end
-let flip = (below + above)/2
-echo "late_flips = $&flips"
-echo "late_zero_max_ps = $&below"
-echo "late_one_min_ps = $&above"
-echo "d_late_ps = $&flip"
 rusage totalcputime
 .endc
 .end
