@@ -1,6 +1,6 @@
 # Sign sampler's flip point moved late with its data-path wire loads
 
-The sign sampler's data path copies its clock chain gate for gate, so that the two delays track over corners and the sampler's setup time alone is left. When the data path's nets sgd2 and sgd3 got their 0.15 fF wire loads, the two paths carried the same loads up to their ends, and the flip point of late moved late: +5.5, +8.5 and +4.5 ps at tt, ss and ff in the deck below, against +2.5, 0.0 and +2.5 ps in the detector deck of doc/failures/detector_sign_pulse.md before those loads. The copy had been 0.3 fF lighter, and that had hidden the master's setup time. The band search's fast-end check passes while late is in the minority, so with this offset a band whose tap 8 at vhigh was up to 8.5 ps late could pass and lock beyond the pump's compliance with tracking off.
+The sign sampler's data path copies its clock chain gate for gate, so that the two delays track over corners and the sampler's setup time alone is left. When the data path's nets sgd2 and sgd3 got their 0.15 fF wire loads, the two paths carried the same loads up to their ends, and the flip point of late moved to +5.5, +8.5 and +4.5 ps at tt, ss and ff in the deck below, against +2.5, 0.0 and +2.5 ps in the detector deck of doc/failures/detector_sign_pulse.md before those loads. The copy had been 0.3 fF lighter, and that had hidden the master's setup time. The band search's fast-end check passes while late is in the minority, so with this offset a band whose tap 8 at vhigh was up to 8.5 ps late could pass and lock beyond the pump's compliance with tracking off.
 
 Fix: the data path's three inner stages are widened on the edges that a rising qu drives (xsgd2 pull-up 1 to 3 fins, xsgd3 pull-down 2 to 4 fins, xsgd4 pull-up 3 to 6 fins), so that the data leads the clock by the setup time at every corner. xsgd1 keeps one fin, as xsgc1 does on qd, so qu and qd keep equal loads. Every net keeps its wire load.
 
