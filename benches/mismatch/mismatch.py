@@ -38,7 +38,7 @@ UPPER_STEP       = 40e-3     # nominal single edge above the nominal lock point,
 RUNNING_RATIOS   = {"ss": 1.002, "tt": 0.9965}   # settled running line over a single edge, measured here
 FULL_TRIES       = 4         # line runs a case at most; seeds far from vzero sit where the curve flattens
 OP_NUDGE         = 0.1e-3    # control-voltage step of a run repeated after a failed operating point
-LINE_START       = 500e-12   # ref falls here and opens the line gate, whose flop needs up to T/2 to arm
+LINE_START       = 150e-12   # ref falls here, after arm, and opens the line gate for the next rise
 OUTPUT_LATENCY   = 0.6e-9    # from a line edge to its closing output rise; 0.45 ns cut it off at wire_scale 2
 ARM_TIME         = 20e-12
 EDGE             = 25e-12
@@ -257,11 +257,11 @@ def single_edge(runner, name, netlist, lines, vctrl, period):
     return blocks.figures(text, ["single"])["single"], cpu, vctrl
 
 
-def line_run(runner, name, netlist, lines, vctrl, period, periods=MEASURED_PERIODS, supply=None):
+def line_run(runner, name, netlist, lines, vctrl, period, periods=MEASURED_PERIODS, supply=None, settle=SETTLE_EDGES):
     """The running line of one case: tap 0 to tap 8 of every edge, vlow and vhigh, and the output edges of the
-    measured periods after SETTLE_EDGES edges."""
+    measured periods after settle edges."""
     half = runner.vdd / 2
-    edges = SETTLE_EDGES + periods
+    edges = settle + periods
     measures = [f".meas tran line{k} trig v(tap0) val={half} rise={k} targ v(tap8) val={half} rise={k}"
                 for k in range(1, edges + 1)]
     measures += [".meas tran vlow_level avg v(vlow)", ".meas tran vhigh_level avg v(vhigh)"]
@@ -278,7 +278,7 @@ def line_run(runner, name, netlist, lines, vctrl, period, periods=MEASURED_PERIO
     tap1 = measure.crossings(time, data["tap1"], half)
     if len(tap1) < edges:
         raise JitterError(f"{name}: {len(tap1)} tap-1 edges, {edges} expected")
-    start = tap1[SETTLE_EDGES]
+    start = tap1[settle]
     rises = measure.crossings(time, data["clk_out"], half)
     falls = measure.crossings(time, data["clk_out"], half, rising=False)
     output = jitter.output_edges(rises, falls, start, periods, period)
@@ -287,20 +287,23 @@ def line_run(runner, name, netlist, lines, vctrl, period, periods=MEASURED_PERIO
     lag = output[0] - start
     if not 0 < lag < 2 * period / 8:
         raise JitterError(f"{name}: first output rise {lag * 1e12:.1f} ps after tap 1")
-    return {"vctrl": vctrl, "delays": delays, "delay": float(delays[SETTLE_EDGES:].mean()), "edges": output,
+    return {"vctrl": vctrl, "delays": delays, "delay": float(delays[settle:].mean()), "edges": output,
             "lag": lag, "vlow": found["vlow_level"], "vhigh": found["vhigh_level"], "cpu": cpu}
 
 
-def set_line(runner, tag, netlist, lines, period, guess, slope, periods=MEASURED_PERIODS, supply=None, target=None):
+def set_line(runner, tag, netlist, lines, period, guess, slope, periods=MEASURED_PERIODS, supply=None, target=None,
+             single=None, settle=SETTLE_EDGES):
     """Runs the line until the mean delay from tap 0 to tap 8 over the measured edges lies within
     LINE_TOLERANCE of the target (T unless given): the next vctrl from the given slope after one run, by secant
-    after two."""
+    after two. single, a (vctrl, delay) point of a single edge near the guess, lets a first miss be corrected
+    by one more single edge at the missed voltage, far cheaper than a running line: the secant of the two single
+    edges gives the local slope, and the missed run's ratio to its single edge the target."""
     target = period if target is None else target
     tried, runs, vctrl, cpu = [], [], guess, 0.0
     for attempt in range(1, FULL_TRIES + 1):
         if not 0 < vctrl < runner.vdd:
             break
-        run = line_run(runner, f"{tag}_run{attempt}", netlist, lines, vctrl, period, periods, supply)
+        run = line_run(runner, f"{tag}_run{attempt}", netlist, lines, vctrl, period, periods, supply, settle)
         cpu += run["cpu"]
         vctrl = run["vctrl"]
         tried.append((vctrl, run["delay"]))
@@ -308,6 +311,13 @@ def set_line(runner, tag, netlist, lines, period, guess, slope, periods=MEASURED
         if abs(run["delay"] - target) <= LINE_TOLERANCE:
             run.update(tried=tried, cpu=cpu, target=target)
             return run
+        if single is not None and len(tried) == 1:
+            edge, spent, ran = single_edge(runner, f"{tag}_single_miss", netlist, lines, vctrl, period)
+            cpu += spent
+            vctrl = refined_guess(single, (ran, edge), run["delay"], target)
+            print(f"{tag}: run 1 at {ran:.5f} V gave {run['delay'] * 1e12:.2f} ps against {target * 1e12:.2f} ps, "
+                  f"single edge there {edge * 1e12:.2f} ps; next run at {vctrl:.5f} V")
+            continue
         gain = slope
         if len(tried) >= 2:
             gain = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
@@ -329,6 +339,20 @@ def set_line(runner, tag, netlist, lines, period, guess, slope, periods=MEASURED
     raise JitterError(f"{tag}: tap 8 missed {target * 1e12:.2f} ps by more than {REACH_TOLERANCE * 1e12:g} ps after "
                       f"{len(tried)} runs" + (f": {tried_text}" if tried else f", and vctrl {vctrl:.4f} V lies outside "
                                               "the supply"))
+
+
+def refined_guess(earlier, missed, running, target):
+    """Control voltage for a second running line: along the secant of two single edges, (vctrl, delay) earlier
+    and at the missed run's vctrl, to the target scaled by the missed run's ratio of running to single delay."""
+    (v1, d1), (v2, d2) = earlier, missed
+    if abs(v2 - v1) < 1e-4:
+        raise JitterError(f"single edges at {v1:.5f} and {v2:.5f} V are too close for a slope")
+    if not all(value > 0 for value in (d1, d2, running, target)):
+        raise JitterError("single-edge and running delays must be positive")
+    gain = (d2 - d1) / (v2 - v1)
+    if not gain < 0:
+        raise JitterError(f"the single edge does not speed up with vctrl ({gain * 1e12 / 1e3:+.3f} ps/mV)")
+    return v2 + (target * d2 / running - d2) / gain
 
 
 def figures_of(run, period, target=None, slots=None):
@@ -391,15 +415,23 @@ def settled_errors(env, folder, text):
     as its line, and the CPU time it took."""
     runner = blocks.Runner(env, folder)
     folder.mkdir(parents=True, exist_ok=True)
+    setting = offset.Setting(runner.corner)
+    code = (setting.coarse, setting.band)
+    try:
+        control = offset.settled_control(runner, text, code, 1e-9 / offset.REF_GHZ)
+    except (offset.BenchError, blocks.BlockError) as error:
+        raise BenchError(f"settled control voltage of the offset bench's circuit: {error}") from None
+    setting.vctrl = control["vctrl"]
+    print("offset bench's settled control: " + offset.control_text(code, 1e-9 / offset.REF_GHZ, control))
     nominal_text, names, _ = draws.write(text, offset.INSTANCES, None)
     nominal = folder / "cells_nominal.spice"
     nominal.write_text(nominal_text)
-    nodeset = offset.operating_point(runner, names, nominal)
+    nodeset = offset.operating_point(runner, names, nominal, setting)
     cases = [None, *SEEDS]
 
     def one(case):
         try:
-            return offset.run_case(runner, text, case, nodeset)
+            return offset.run_case(runner, text, case, nodeset, setting)
         except (offset.BenchError, charge.ChargeError, blocks.BlockError, draws.DrawError) as error:
             raise BenchError(f"settled error of {case or 'nominal'}: {error}") from None
 
@@ -512,7 +544,7 @@ def main():
         if not local < 0:
             raise JitterError(f"{seed}: the single edge does not speed up with vctrl")
         guess = nearer + (own / ratio - second) / local
-        run = set_line(runner, seed, netlist, lines, period, guess, local * ratio, target=own)
+        run = set_line(runner, seed, netlist, lines, period, guess, local * ratio, target=own, single=(nearer, second))
         run.update(figures_of(run, period, own, slots), pattern=figures_of(run, period, None, slots)["dj"],
                    single=single, devices=len(record), shift=shift, cpu=run["cpu"] + cpu + cpu_second, target=own)
         return run

@@ -489,7 +489,7 @@ def main():
           "densities from .noise at the bias points of the cycle, shaped by a first-order loop model")
 
     grid = np.array([vdd * fraction for fraction in blocks.GRID_FRACTIONS])
-    levels, _ = blocks.bias_table(runner, grid)
+    levels, _ = blocks.bias_table(runner, grid, (coarse,))
     found = search(runner, coarse, band, levels["vmid"])
     lock = found["lock"]
     if not levels["vlow"] < lock < levels["vhigh"]:
@@ -497,7 +497,7 @@ def main():
     vbn, vbp = found["vbn"], found["vbp"]
 
     # loop gain on the chosen code
-    pump, _, _ = blocks.pump_curves(runner, grid)
+    pump, _, _ = blocks.pump_curves(runner, grid, (coarse,))
     current = 0.5 * float(np.interp(lock, grid, pump[coarse][0]) + np.interp(lock, grid, pump[coarse][1]))
     capacitance = blocks.loop_capacitance(runner, levels)[band]
     gain = current * abs(found["slope"]) / capacitance

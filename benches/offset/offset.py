@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # offset.py  Static phase error and lock window under mismatch, ten seeds
 # ----------------------------------------------------------------------------
+import math
 import os
 import resource
 import sys
@@ -42,11 +43,25 @@ TEST_SHIFT       = 0.05       # delvtrand of the model check
 
 # operating point from a transient with the supplies ramped
 RAMP_STEP        = 2e-12
-RAMP_STOP        = 10e-9
+RAMP_STOP        = 4e-9
 RAMP_TIME        = 3e-9
+
+# settled control voltage: single edges through the nominal line on its bias generator
+LINE_START       = 20e-12
+LINE_EDGE        = 25e-12
+LINE_STEP        = 4e-12
+LINE_TOLERANCE   = 2e-12      # tap 0 to tap 8 against T
+LINE_FIRST_MOVE  = 30e-3      # second control voltage, from vmid toward T
+LINE_RUNS        = 5
+LINE_LEVELS      = ["spice/delay_line.sp"]
 
 # lock window
 WINDOW_MARGIN    = 2e-12      # each seed must read inside this far either side of its own e0
+READ_MARGIN      = WINDOW_MARGIN + CHECK_TOLERANCE   # read either side of the check, which lies this near e0
+WINDOW_SIGMAS    = 3
+WINDOW_CAP       = 0.02       # share of T
+SWEEP_FROM       = 0.010      # the nominal window edges are swept over this span of T
+SWEEP_TO         = 0.026
 DETECTOR_FIRST   = 2.0e-9     # detector alone: first comparison, after the power-up and the reset release
 DETECTOR_RESET   = 1.0e-9
 DETECTOR_PERIOD  = 0.6e-9
@@ -54,21 +69,28 @@ DETECTOR_HIGH    = 250e-12
 DETECTOR_EDGE    = 20e-12
 DETECTOR_LEAD    = 0.3        # a comparison is read from this share of a period before its ref_pd edge
 DETECTOR_READ    = 0.6        # and its window this share after
-NOMINAL_FROM     = 8e-12      # the nominal detector's edges, swept outward in 1 ps steps
-NOMINAL_TO       = 24e-12
 NOMINAL_STEP     = 1e-12
 SEED_BELOW       = 3e-12      # each seed's edges, swept across the nominal edge in 1 ps steps
 SEED_ABOVE       = 3e-12
 SEED_STEP        = 1e-12
 EDGES_VARIABLE   = "HALM_WINDOW_EDGES"   # set to 1 for the detector edges of every seed
 
-# The loop runs of each corner at 1.2 GHz give the code, the settled vctrl and
-# the tap edges (0 to 100%, 1.25 times the 10 to 90% time) and high time.
+# The loop bench's codes at 1.2 GHz, with the tap edges (0 to 100%, 1.25
+# times the 10 to 90% time) and high time of its runs, and the codes that the
+# band search rule picks at 0.8 GHz on the tuning bench's curves.
+SLOW_GHZ = 0.8
 CORNERS = {
-    #       coarse band vctrl above vmid tap edge  tap high
-    "tt": (3,     9,   23.5e-3,         13e-12,   398e-12),
-    "ss": (3,     3,   51.6e-3,         19e-12,   382e-12),
-    "ff": (2,     13,  9.6e-3,          9.4e-12,  407e-12),
+    #       coarse band  slow code  tap edge  tap high
+    "tt": (3,     9,    (3, 15),   13e-12,   398e-12),
+    "ss": (3,     3,    (3, 8),    19e-12,   382e-12),
+    "ff": (2,     13,   (1, 13),   9.4e-12,  407e-12),
+}
+
+# Flip-point sigma over the seeds from the seeds' detector edges, which CI
+# leaves out; a run with HALM_WINDOW_EDGES=1 uses its own.
+WINDOW_SIGMA = {
+    "ss": (1.04e-12, "offset bench with the seeds' edges in the CI run of 96020aa"),
+    "ff": (0.70e-12, "offset bench with the seeds' edges in the CI run of 96020aa"),
 }
 
 # the slow corner's code, which the mismatch bench compares with its own
@@ -87,10 +109,11 @@ class BenchError(Exception):
 
 
 class Setting:
-    def __init__(self, corner):
+    def __init__(self, corner, vctrl=None):
         if corner not in CORNERS:
             raise BenchError(f"no loop code for corner {corner} (known: {', '.join(CORNERS)})")
-        self.coarse, self.band, self.vctrl_above_vmid, self.tap_edge, self.tap_high = CORNERS[corner]
+        self.coarse, self.band, self.slow_code, self.tap_edge, self.tap_high = CORNERS[corner]
+        self.vctrl = vctrl
 
 
 # ----------------------------------------------------------------------------
@@ -142,6 +165,8 @@ def ramp(edges, highs, vdd, edge_time):
 
 
 def deck(names, offsets, vdd, analysis, setting):
+    if setting.vctrl is None:
+        raise BenchError("no control voltage to hold vctrl at")
     period = 1e-9 / REF_GHZ
     edges, offsets = schedule(offsets)
     tap0 = np.concatenate([[ENABLE_EDGE], edges])
@@ -154,7 +179,7 @@ def deck(names, offsets, vdd, analysis, setting):
             [f"band{bit}" for bit in range(4) if not band >> bit & 1]
     lines = [
         f"vsupply vdd 0 {vdd}",
-        f"vhold vctrl 0 {{0.5*vdd + {setting.vctrl_above_vmid}}}",
+        f"vhold vctrl 0 {setting.vctrl:.6f}",
         f"varm arm 0 pwl(0 0 {ARM_TIME * 1e12:.0f}p 0 {(ARM_TIME + REF_EDGE) * 1e12:.0f}p {vdd})",
         f"vref source 0 pulse({vdd} 0 {REF_FALL - REF_EDGE / 2:.4g} {REF_EDGE:.3g} {REF_EDGE:.3g} "
         f"{period / 2 - REF_EDGE:.6g} {period:.6g})",
@@ -189,7 +214,7 @@ def deck(names, offsets, vdd, analysis, setting):
     return "\n".join(lines), edges
 
 
-def operating_point(runner, names, netlist):
+def operating_point(runner, names, netlist, setting):
     """Node voltages of the nominal circuit at the start of a run, as .nodeset lines. Every run starts from
     them because the operating point from scratch takes about 3000 iterations, and from them under ten."""
     dump = runner.folder / "operating_point.txt"
@@ -200,7 +225,7 @@ def operating_point(runner, names, netlist):
     # transient fallback, so the point is taken from a supply ramp.
     start = f"optran 0 0 0 {RAMP_STEP:.3g} {RAMP_STOP:.3g} {RAMP_TIME:.3g}"
     body, _ = deck(names, [], runner.vdd, [".control", "set numdgt=12", start, "op", f"print all > {dump.name}",
-                                           ".endc"], Setting(runner.corner))
+                                           ".endc"], setting)
     runner.run("operating_point", body, levels=[str(netlist)])
     nodes = charge.node_voltages(dump)
     path = runner.folder / "nodeset.spice"
@@ -210,7 +235,7 @@ def operating_point(runner, names, netlist):
     return path
 
 
-def measure_run(runner, label, names, netlists, offsets):
+def measure_run(runner, label, names, netlists, offsets, setting):
     """Charge into vctrl of every comparison after the lead ones, the window reading after each, and the edge
     offset at the detector inputs."""
     vdd = runner.vdd
@@ -223,7 +248,7 @@ def measure_run(runner, label, names, netlists, offsets):
     analysis = [".option method=trap", f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g}",
                 ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
                 f"wrdata {waves.name} i(vhold) v(ref_pd) v(fb_pd) v(window)", ".endc"]
-    body, edges = deck(names, offsets, vdd, analysis, Setting(runner.corner))
+    body, edges = deck(names, offsets, vdd, analysis, setting)
     _, cpu = runner.run(label, body, levels=[str(path) for path in netlists])
     found = charge.read_run(waves, NAMES)
     time = found["time"]
@@ -252,14 +277,16 @@ def case_netlist(runner, text, case):
 # ----------------------------------------------------------------------------
 # one case
 # ----------------------------------------------------------------------------
-def run_case(runner, text, case, nodeset):
+def run_case(runner, text, case, nodeset, setting, reads=False):
     """Zero of the pump charge against tap-8 offset for one seed (None for no mismatch): e0 in seconds, the
-    charge slope, the window reading at e0, and the canceller's skew (detector-input offset minus tap offset)."""
+    charge slope, the window reading at e0, and the canceller's skew (detector-input offset minus tap offset).
+    With reads, each check run goes on to read the window READ_MARGIN either side of its check offset, so that
+    the accepted check also gives the seed's window either side of its e0."""
     label = case or "nominal"
     netlist, names = case_netlist(runner, text, case)
 
     offsets = [SWEEP_OFFSETS[0]] * LEAD_CYCLES + [x for x in SWEEP_OFFSETS for _ in range(HOLD_CYCLES)]
-    charges, _, cpu, inputs = measure_run(runner, f"{label}_sweep", names, [netlist, nodeset], offsets)
+    charges, _, cpu, inputs = measure_run(runner, f"{label}_sweep", names, [netlist, nodeset], offsets, setting)
     swept, means, _ = charge.offset_charges(offsets[LEAD_CYCLES:], charges)
     skews = list(inputs - np.asarray(offsets[LEAD_CYCLES:]))
     points = list(zip(swept, means))
@@ -272,45 +299,136 @@ def run_case(runner, text, case, nodeset):
             raise BenchError(f"{label}: zero guessed at {guess * 1e12:+.1f} ps, beyond {SEARCH_LIMIT * 1e12:.0f} ps")
         check = round(guess * 1e15) / 1e15
         offsets = [check] * (LEAD_CYCLES + HOLD_CYCLES)
+        if reads:
+            offsets += [check - READ_MARGIN, check + READ_MARGIN]
         charges, window, spent, inputs = measure_run(runner, f"{label}_check{attempt + 1}", names,
-                                                     [netlist, nodeset], offsets)
+                                                     [netlist, nodeset], offsets, setting)
         cpu += spent
-        skews += list(inputs - check)
-        residual = float(np.mean(charges))
+        skews += list(inputs[:HOLD_CYCLES] - check)
+        residual = float(np.mean(charges[:HOLD_CYCLES]))
+        held = window[:HOLD_CYCLES]
         points.append((check, residual))
-        notes.append(f"check at {check * 1e12:+.2f} ps {residual * 1e15:+.4f} fC, window "
-                     + "".join(map(str, window)))
+        notes.append(f"check at {check * 1e12:+.2f} ps {residual * 1e15:+.4f} fC, window " + "".join(map(str, held)))
         if np.any([q <= 0 for _, q in points]) and np.any([q >= 0 for _, q in points]):
             found = charge.zero(*zip(*points))
             if abs(found - check) <= CHECK_TOLERANCE:
-                inside = int(np.all(window == 1))
+                inside = int(np.all(held == 1))
                 skew = float(np.mean(skews))
+                result = {"e0": found, "slope": gain, "window": inside, "skew": skew}
+                if reads:
+                    result["reads"] = (int(window[HOLD_CYCLES]), int(window[HOLD_CYCLES + 1]))
+                    notes.append(f"window at {(check - READ_MARGIN) * 1e12:+.2f} and {(check + READ_MARGIN) * 1e12:+.2f}"
+                                 f" ps reads {result['reads'][0]}/{result['reads'][1]}")
                 print(f"{label}: {'; '.join(notes)}; e0 {found * 1e12:+.2f} ps, slope {gain * 1e3:.4f} fC/ps, "
                       f"window {'inside' if inside else 'OUTSIDE'}, canceller skew {skew * 1e12:+.2f} ps, "
                       f"cpu {cpu:.1f} s", flush=True)
-                return {"e0": found, "slope": gain, "window": inside, "skew": skew}
+                return result
         guess = charge.next_offset(*zip(*points), CHECK_TOLERANCE / 2)
     raise BenchError(f"{label}: no check run within {CHECK_TOLERANCE * 1e12:.1f} ps of a bracketed zero "
                      f"({'; '.join(notes)})")
 
 
 # ----------------------------------------------------------------------------
+# settled control voltage
+# ----------------------------------------------------------------------------
+def line_cells(text):
+    """Schematic files of the line's leaf cells that the run's netlist lacks, so that the bench can run the line
+    whatever cells its configuration lists."""
+    known = draws.parse(text)
+    return [f"spice/{cell}.sp" for cell in ("delay_cell",) if cell not in known]
+
+
+def line_deck(vdd, coarse, band, vctrl, period):
+    """One rising edge into the resting nominal line on the bias generator at fine code 32, every tap loaded as
+    in halm_top."""
+    taps = " ".join(f"tap{tap}" for tap in range(9))
+    stop = LINE_START + LINE_EDGE + 1.3 * period + 100e-12
+    half = vdd / 2
+    lines = [
+        f"vsupply vdd 0 {vdd}",
+        f"vcontrol vctrl 0 {vctrl:.6f}",
+        f"xbias vctrl vdd {' '.join(blocks.bits(coarse, 2))} 0 0 0 0 0 vdd vbn vbp vcp_n vcp_p vmid vlow vhigh "
+        "vqlow vqhigh vdd 0 bias_generator",
+        f"vsource source 0 pwl(0 0 {LINE_START:.4g} 0 {LINE_START + LINE_EDGE:.4g} {vdd})",
+        f"rsource source line_in {SOURCE_OHMS}",
+        f"xline line_in {taps} vbn vbp {' '.join(blocks.bits(band))} vdd 0 delay_line",
+        *[blocks.tap_loads(f"tap{tap}").strip() for tap in range(9)],
+        *[f"cw_{net} {net} 0 {{2.0f*cap_scale*wire_scale}}" for net in ("vctrl", "vbn", "vbp")],
+        *[f"cw_{net} {net} 0 {{1.0f*cap_scale*wire_scale}}" for net in ("line_in",)],
+        *[f"cw_{net} {net} 0 {{0.15f*cap_scale*wire_scale}}"
+          for net in ("vcp_n", "vcp_p", "vmid", "vlow", "vhigh", "vqlow", "vqhigh")],
+        f".meas tran delay trig v(tap0) val={half} rise=1 targ v(tap8) val={half} rise=1",
+        *[f".meas tran {net}_rest find v({net}) at=1p" for net in ("vbn", "vbp", "vlow", "vhigh")],
+        ".option method=trap klu",
+        f".tran 1p {stop:.6g} 0 {LINE_STEP:.3g}",
+    ]
+    return "\n".join(lines)
+
+
+def next_control(points, target, move):
+    """Next control voltage of the search for a line delay of target: move toward it after one point, then the
+    secant through the two points nearest the target, the pair either side of it when there is one. The line
+    must speed up as vctrl rises."""
+    points = sorted((float(volts), float(delay)) for volts, delay in points)
+    if not points or not all(np.isfinite(points).ravel()):
+        raise BenchError("the control voltage search has no finite point")
+    if len(set(volts for volts, _ in points)) != len(points):
+        raise BenchError("the control voltage search ran one voltage twice")
+    if len(points) == 1:
+        volts, delay = points[0]
+        return volts + move if delay > target else volts - move
+    delays = np.array([delay for _, delay in points])
+    if np.any(np.diff(delays) >= 0):
+        raise BenchError("the line does not speed up with vctrl: " + ", ".join(
+            f"{volts:.4f} V {delay * 1e12:.2f} ps" for volts, delay in points))
+    slow = [point for point in points if point[1] >= target]
+    fast = [point for point in points if point[1] < target]
+    if slow and fast:
+        pair = [slow[-1], fast[0]]
+    else:
+        pair = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    (v1, d1), (v2, d2) = pair
+    return v1 + (target - d1) * (v2 - v1) / (d2 - d1)
+
+
+def settled_control(runner, text, code, period):
+    """Control voltage at which one edge through the nominal line takes T from tap 0 to tap 8 on a code, found
+    by single edges from vmid, with the bias there. A running line settles a few picoseconds faster than a
+    single edge, so the voltage lies a few mV above the loop's."""
+    coarse, band = code
+    levels = LINE_LEVELS + line_cells(text)
+    vdd = runner.vdd
+    points, cpu, volts = [], 0.0, vdd / 2
+    for attempt in range(1, LINE_RUNS + 1):
+        label = f"line_c{coarse}_b{band}_{attempt}"
+        found, spent = runner.run(label, line_deck(vdd, coarse, band, volts, period), levels)
+        cpu += spent
+        found = blocks.figures(found, ["delay", "vbn_rest", "vbp_rest", "vlow_rest", "vhigh_rest"])
+        points.append((volts, found["delay"]))
+        if abs(found["delay"] - period) <= LINE_TOLERANCE:
+            if not found["vlow_rest"] < volts < found["vhigh_rest"]:
+                raise BenchError(f"coarse {coarse} band {band} reaches T at {volts:.4f} V, outside vlow "
+                                 f"{found['vlow_rest']:.4f} V to vhigh {found['vhigh_rest']:.4f} V")
+            return {"vctrl": volts, "delay": found["delay"], "bias": (found["vbn_rest"], found["vbp_rest"]),
+                    "points": points, "cpu": cpu, "vlow": found["vlow_rest"], "vhigh": found["vhigh_rest"]}
+        volts = next_control(points, period, LINE_FIRST_MOVE)
+        if not 0 < volts < vdd:
+            break
+    raise BenchError(f"coarse {coarse} band {band}: no single edge within {LINE_TOLERANCE * 1e12:g} ps of "
+                     f"{period * 1e12:.1f} ps after " + ", ".join(f"{v:.4f} V {d * 1e12:.2f} ps" for v, d in points))
+
+
+def control_text(code, period, found):
+    return (f"coarse {code[0]} band {code[1]} at T {period * 1e12:.1f} ps: single edge "
+            + ", ".join(f"{volts:.4f} V {delay * 1e12:.2f} ps" for volts, delay in found["points"])
+            + f"; vctrl {found['vctrl']:.4f} V (vlow {found['vlow']:.4f}, vhigh {found['vhigh']:.4f} V), vbn "
+            f"{found['bias'][0]:.4f} V, vbp {found['bias'][1]:.4f} V, cpu {found['cpu']:.1f} s")
+
+
+# ----------------------------------------------------------------------------
 # lock window
 # ----------------------------------------------------------------------------
-def window_reads(runner, text, case, nodeset, result):
-    """The window of one seed read 2 ps either side of its own e0, after one lead comparison near e0."""
-    netlist, names = case_netlist(runner, text, case)
-    e0 = result["e0"]
-
-    # The lead comparison is dropped, so it sits on a whole picosecond. Tap-8
-    # corners a fraction of a picosecond from tap 0's can stall ngspice at ff.
-    lead = round(e0 * 1e12) * 1e-12
-    offsets = [lead] * LEAD_CYCLES + [e0 - WINDOW_MARGIN, e0 + WINDOW_MARGIN]
-    _, window, cpu, _ = measure_run(runner, f"{case}_window", names, [netlist, nodeset], offsets)
-    return (int(window[0]), int(window[1])), cpu
-
-
-def detector_deck(names, vdd, vbn, vbp, setting, offsets):
+def detector_deck(names, vdd, vbn, vbp, band, offsets):
     """The detector alone on the bias of the nominal operating point, its inputs driven through the canceller
     gates' output resistance. It powers up from zero, because its operating point fails at ff, and pd_reset_n
     clears it while its starved stages settle."""
@@ -319,12 +437,12 @@ def detector_deck(names, vdd, vbn, vbp, setting, offsets):
     def pulses(edges):
         return blocks.pulse_points(edges, vdd, DETECTOR_HIGH, DETECTOR_EDGE)
 
-    band = [f"{vdd if setting.band >> bit & 1 else 0}" for bit in range(4)]
+    bits = [f"{vdd if band >> bit & 1 else 0}" for bit in range(4)]
     lines = [
         f"vsupply vdd 0 pwl(0 0 0.5n {vdd})",
         f"vreset pd_reset_n 0 pwl(0 0 {DETECTOR_RESET:.4g} 0 {DETECTOR_RESET + REF_EDGE:.4g} {vdd})",
         f"vbias_n vbn 0 {vbn:.9f}", f"vbias_p vbp 0 {vbp:.9f}",
-        *[f"vband{bit} band{bit} 0 {level}" for bit, level in enumerate(band)],
+        *[f"vband{bit} band{bit} 0 {level}" for bit, level in enumerate(bits)],
         f"vref sref 0 pwl({pulses(times)})", f"vfb sfb 0 pwl({pulses(times + np.asarray(offsets))})",
         f"rref sref ref_pd {blocks.GATE_OHMS}", f"rfb sfb fb_pd {blocks.GATE_OHMS}",
         "cw_ref ref_pd 0 {1.0f*cap_scale*wire_scale}", "cw_fb fb_pd 0 {1.0f*cap_scale*wire_scale}",
@@ -337,11 +455,11 @@ def detector_deck(names, vdd, vbn, vbp, setting, offsets):
     return "\n".join(lines), times
 
 
-def detector_sweep(runner, label, netlist, names, setting, bias, late_side, early_side):
+def detector_sweep(runner, label, netlist, names, band, bias, late_side, early_side):
     """Window flip points as detector-input offsets, each edge swept outward from a comparison at zero."""
     vdd = runner.vdd
     offsets = [0.0, *late_side, 0.0, *[-offset for offset in early_side]]
-    body, times = detector_deck(names, vdd, *bias, setting, offsets)
+    body, times = detector_deck(names, vdd, *bias, band, offsets)
     waves = runner.folder / f"{label}.txt"
     if waves.exists():
         waves.unlink()
@@ -378,37 +496,58 @@ def detector_bias(nodeset):
     return found["vbn"], found["vbp"]
 
 
-def nominal_window(runner, text, nodeset):
-    """Window edges of the detector without mismatch, in 1 ps steps."""
+def sweep_offsets(period, start=SWEEP_FROM, stop=SWEEP_TO, step=NOMINAL_STEP):
+    """Offsets of a nominal window sweep on whole picoseconds, over a span given as shares of T, because the
+    window follows T."""
+    if not (period > 0 and 0 < start < stop and step > 0):
+        raise BenchError(f"no window sweep from {start} to {stop} of a {period} s period")
+    first = math.ceil(start * period / step - 1e-9)
+    last = math.floor(stop * period / step + 1e-9)
+    return np.arange(first, last + 1) * step
+
+
+def window_at(runner, text, label, band, bias, period):
+    """Window edges of the detector without mismatch on a code's band and bias, in 1 ps steps."""
     netlist, names = case_netlist(runner, text, None)
-    steps = np.arange(NOMINAL_FROM, NOMINAL_TO + NOMINAL_STEP / 2, NOMINAL_STEP)
-    found = detector_sweep(runner, "nominal_window", netlist, names, Setting(runner.corner), detector_bias(nodeset),
-                           steps, steps)
-    print(f"nominal window: late edge +{found['late'] * 1e12:.2f} ps, early edge -{found['early'] * 1e12:.2f} ps "
-          f"at the detector inputs, cpu {found['cpu']:.1f} s", flush=True)
+    steps = sweep_offsets(period)
+    found = detector_sweep(runner, label, netlist, names, band, bias, steps, steps)
+    found["period"] = period
+    print(f"{label}: late edge +{found['late'] * 1e12:.2f} ps, early edge -{found['early'] * 1e12:.2f} ps at the "
+          f"detector inputs (swept {steps[0] * 1e12:.0f} to {steps[-1] * 1e12:.0f} ps), "
+          f"{100 * max(found['late'], found['early']) / period:.3f}% of T {period * 1e12:.1f} ps, "
+          f"cpu {found['cpu']:.1f} s", flush=True)
     return found
 
 
-def seed_window(runner, text, case, nodeset, result, nominal, edges=True):
-    """One seed's window read 2 ps either side of its own e0, and, with edges, its detector's edges swept across
-    the nominal ones."""
-    reads, cpu = window_reads(runner, text, case, nodeset, result)
-    if not edges:
-        print(f"{case}: window at e0 {result['e0'] * 1e12:+.2f} ps -2/+2 ps reads {reads[0]}/{reads[1]}, "
-              f"cpu {cpu:.1f} s", flush=True)
-        return {"reads": reads}
+def seed_edges(runner, text, case, band, bias, nominal):
+    """One seed's detector edges swept across the nominal ones."""
     netlist, names = case_netlist(runner, text, case)
     reach = np.arange(-SEED_BELOW, SEED_ABOVE + SEED_STEP / 2, SEED_STEP)
 
     # Whole picoseconds, because breakpoints a fraction of a step apart can stall ngspice.
     late = np.round((nominal["late"] + reach) * 1e12) * 1e-12
     early = np.round((nominal["early"] + reach) * 1e12) * 1e-12
-    found = detector_sweep(runner, f"{case}_edges", netlist, names, Setting(runner.corner), detector_bias(nodeset),
-                           late, early)
-    found["reads"] = reads
-    print(f"{case}: window at e0 {result['e0'] * 1e12:+.2f} ps -2/+2 ps reads {reads[0]}/{reads[1]}, detector edges "
-          f"+{found['late'] * 1e12:.1f}/-{found['early'] * 1e12:.1f} ps, cpu {cpu + found['cpu']:.1f} s", flush=True)
+    found = detector_sweep(runner, f"{case}_edges", netlist, names, band, bias, late, early)
+    print(f"{case}: detector edges +{found['late'] * 1e12:.1f}/-{found['early'] * 1e12:.1f} ps, "
+          f"cpu {found['cpu']:.1f} s", flush=True)
     return found
+
+
+def window_budget(late, early, period, sigma, e0_worst, sigmas=WINDOW_SIGMAS, margin=WINDOW_MARGIN,
+                  cap=WINDOW_CAP):
+    """The lock window against its budget: each edge at least sigmas times the flip points' sigma plus the worst
+    seed's |e0| plus margin (the floor), and at most cap times T. The nearer edge is held to the floor and the
+    farther to the cap."""
+    values = (late, early, period, sigma, e0_worst)
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values):
+        raise BenchError("a window budget term is not a finite number")
+    if not (late > 0 and early > 0 and period > 0 and sigma >= 0):
+        raise BenchError(f"window edges {late}, {early}, period {period} and sigma {sigma} must be positive")
+    floor = sigmas * sigma + abs(e0_worst) + margin
+    ceiling = cap * period
+    return {"floor": floor, "cap": ceiling, "share_pct": 100 * max(late, early) / period,
+            "floor_margin": min(late, early) - floor, "cap_margin": ceiling - max(late, early)}
 
 
 # ----------------------------------------------------------------------------
@@ -423,14 +562,15 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     runner = blocks.Runner(env, folder)
     setting = Setting(runner.corner)
+    period, slow_period = 1e-9 / REF_GHZ, 1e-9 / SLOW_GHZ
     try:
         text = Path(env["SIGNOFF_NETLIST"]).read_text()
     except OSError as error:
         raise BenchError(f"netlist unreadable: {error}") from None
 
     print(f"offset bench at {runner.corner}, {runner.vdd} V: canceller, detector, pump with its bias generator and "
-          f"the loop capacitor on coarse {setting.coarse} band {setting.band}, vctrl held "
-          f"{setting.vctrl_above_vmid * 1e3:.1f} mV above vmid, arm released, pump_en high")
+          f"the loop capacitor on coarse {setting.coarse} band {setting.band}, the code the band search chooses at "
+          f"{REF_GHZ} GHz, vctrl held where a single edge through the nominal line takes T, arm released, pump_en high")
     print(f"stimulus: ref at {REF_GHZ} GHz through {SOURCE_OHMS} ohm with {REF_EDGE * 1e12:.0f} ps edges; tap 0 and "
           f"tap 8 from sources with {setting.tap_edge * 1e12:.1f} ps edges (0 to 100%) and "
           f"{setting.tap_high * 1e12:.0f} ps high, tap 8 offset by e; a {ENABLE_HIGH * 1e12:.0f} ps tap-0 pulse sets "
@@ -440,35 +580,52 @@ def main():
           f"the first comparison dropped, then e = "
           + ", ".join(f"{x * 1e12:+.0f}" for x in SWEEP_OFFSETS)
           + f" ps, zero by interpolation and check runs at it")
-    print(f"window: read {WINDOW_MARGIN * 1e12:.0f} ps either side of each seed's e0 in the same circuit; edges from "
-          f"the detector alone with its own draws on the nominal vbn and vbp, driven through {blocks.GATE_OHMS} ohm "
-          f"every {DETECTOR_PERIOD * 1e9:.1f} ns and swept outward from zero offset at its inputs, nominal in "
-          f"{NOMINAL_STEP * 1e12:.0f} ps steps, seeds in {SEED_STEP * 1e12:.0f} ps steps from "
-          f"{SEED_BELOW * 1e12:.0f} ps inside to {SEED_ABOVE * 1e12:.0f} ps outside the nominal edges")
+    print(f"window: each seed's check run goes on to read it {READ_MARGIN * 1e12:.1f} ps either side of the check, "
+          f"which lies within {CHECK_TOLERANCE * 1e12:.1f} ps of e0, so both reads lie at least "
+          f"{WINDOW_MARGIN * 1e12:.0f} ps from e0; nominal edges from the detector alone on the nominal vbn and vbp, "
+          f"driven through {blocks.GATE_OHMS} ohm every {DETECTOR_PERIOD * 1e9:.1f} ns and swept outward from zero "
+          f"offset in {NOMINAL_STEP * 1e12:.0f} ps steps over {100 * SWEEP_FROM:g} to {100 * SWEEP_TO:g}% of T, on "
+          f"the {REF_GHZ} GHz code and on coarse {setting.slow_code[0]} band {setting.slow_code[1]}, the code the "
+          f"search chooses at {SLOW_GHZ} GHz")
     print(f"mismatch: every transistor of the five blocks (every instance its own copy of its cells) gets a "
           f"delvtrand drawn from a Gaussian of sigma {draws.SIGMA_V * 1e3:.0f} mV / sqrt(nfin), fixed by the seed "
           f"name and the device path; seeds {', '.join(SEEDS)}", flush=True)
     model_check(runner)
+    missing = line_cells(text)
+    if missing:
+        print(f"note: {', '.join(missing)} not in the run's netlist, so the line reads them from their schematics")
+
+    # settled control voltage of both codes
+    codes = {period: (setting.coarse, setting.band), slow_period: setting.slow_code}
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        controls = dict(zip(codes, pool.map(lambda item: settled_control(runner, text, item[1], item[0]),
+                                            codes.items())))
+    for each, code in codes.items():
+        print("settled control: " + control_text(code, each, controls[each]), flush=True)
+    setting.vctrl = controls[period]["vctrl"]
+
     nominal_text, names, _ = draws.write(text, INSTANCES, None)
     nominal = folder / "cells_nominal.spice"
     nominal.write_text(nominal_text)
-    nodeset = operating_point(runner, names, nominal)
-
+    nodeset = operating_point(runner, names, nominal, setting)
+    bias = detector_bias(nodeset)
     results, failures = {}, {}
 
     def attempt(job):
         kind, case = job
         try:
             if kind == "window":
-                return job, nominal_window(runner, text, nodeset), None
+                return job, window_at(runner, text, "nominal_window", setting.band, bias, period), None
+            if kind == "slow_window":
+                return job, window_at(runner, text, "slow_window", setting.slow_code[1], controls[slow_period]["bias"],
+                                      slow_period), None
             if kind == "case":
-                return job, run_case(runner, text, case, nodeset), None
-            return job, seed_window(runner, text, case, nodeset, results[("case", case)], results[("window", None)],
-                                    edges), None
+                return job, run_case(runner, text, case, nodeset, setting, reads=case is not None), None
+            return job, seed_edges(runner, text, case, setting.band, bias, results[("window", None)]), None
         except (BenchError, blocks.BlockError, charge.ChargeError, draws.DrawError) as error:
             return job, None, str(error)
 
-    first = [("window", None), ("case", None)] + [("case", seed) for seed in SEEDS]
+    first = [("window", None), ("slow_window", None), ("case", None)] + [("case", seed) for seed in SEEDS]
     with ThreadPoolExecutor(PARALLEL) as pool:
         for job, result, error in pool.map(attempt, first):
             if error:
@@ -476,12 +633,12 @@ def main():
                 print(f"{job[1] or 'nominal'} {job[0]}: FAILED: {error}", flush=True)
             else:
                 results[job] = result
-        if ("window", None) in results:
-            later = [("seed", seed) for seed in SEEDS if ("case", seed) in results]
+        if edges and ("window", None) in results:
+            later = [("seed", seed) for seed in SEEDS]
             for job, result, error in pool.map(attempt, later):
                 if error:
                     failures[job] = error
-                    print(f"{job[1]} window: FAILED: {error}", flush=True)
+                    print(f"{job[1]} edges: FAILED: {error}", flush=True)
                 else:
                     results[job] = result
 
@@ -491,12 +648,12 @@ def main():
             print(f"e0_{name or 'nominal'}_ps = {result['e0'] * 1e12:.3f}")
             print(f"slope_{name or 'nominal'}_fc_per_ps = {result['slope'] * 1e3:.5f}")
             print(f"window_{name or 'nominal'} = {result['window']}")
+            if name is not None:
+                print(f"window_{name}_at_e0 = {result['reads'][0]} {result['reads'][1]}")
     for name in SEEDS:
-        if ("seed", name) in results:
+        if edges and ("seed", name) in results:
             found = results[("seed", name)]
-            print(f"window_{name}_at_e0 = {found['reads'][0]} {found['reads'][1]}")
-            if edges:
-                print(f"window_{name}_edges_ps = {found['late'] * 1e12:.2f} {-found['early'] * 1e12:.2f}")
+            print(f"window_{name}_edges_ps = {found['late'] * 1e12:.2f} {-found['early'] * 1e12:.2f}")
     if failures:
         raise BenchError(f"{len(failures)} part(s) failed: "
                          + ", ".join(f"{case or 'nominal'} {kind}" for kind, case in failures))
@@ -504,24 +661,51 @@ def main():
     seeds = {name: results[("case", name)]["e0"] for name in SEEDS}
     name, value = charge.worst_case(seeds)
     inside = int(all(results[("case", name)]["window"] for name in SEEDS))
-    reads = {name: results[("seed", name)]["reads"] for name in SEEDS}
-    window = results[("window", None)]
+    reads = {name: results[("case", name)]["reads"] for name in SEEDS}
+    window, slow = results[("window", None)], results[("slow_window", None)]
     print(f"worst seed {name}: e0 {value * 1e12:+.3f} ps")
+    print(f"vctrl_v = {controls[period]['vctrl']:.5f}")
+    print(f"vctrl_slow_v = {controls[slow_period]['vctrl']:.5f}")
     print(f"spe_nominal_ps = {abs(results[('case', None)]['e0']) * 1e12:.3f}")
     print(f"spe_worst_ps = {abs(value) * 1e12:.3f}")
     print(f"window_inside_all = {inside}")
     print(f"window_late_ps = {window['late'] * 1e12:.2f}")
     print(f"window_early_ps = {window['early'] * 1e12:.2f}")
+    print(f"window_slow_late_ps = {slow['late'] * 1e12:.2f}")
+    print(f"window_slow_early_ps = {slow['early'] * 1e12:.2f}")
+    sigma, source = WINDOW_SIGMA.get(runner.corner, (None, None))
     if edges:
         found = {side: [results[("seed", name)][side] for name in SEEDS] for side in ("late", "early")}
         for side in ("late", "early"):
             print(f"window_{side}_seeds_min_ps = {min(found[side]) * 1e12:.2f}")
             print(f"window_{side}_seeds_max_ps = {max(found[side]) * 1e12:.2f}")
             print(f"window_sigma_{side}_ps = {charge.spread(found[side]) * 1e12:.3f}")
-        print(f"window_sigma_ps = {max(charge.spread(found[side]) for side in found) * 1e12:.3f}")
+        sigma, source = max(charge.spread(found[side]) for side in found), "this run"
+        print(f"window_sigma_ps = {sigma * 1e12:.3f}")
     else:
         print(f"window edges of each seed and their spread: not run ({EDGES_VARIABLE}=1, as make window-sigma sets, "
               f"runs them)")
+
+    # lock window budget
+    if sigma is None:
+        print(f"window budget: no flip-point sigma is recorded at {runner.corner}, so the floor is not evaluated; "
+              f"the window is {window_budget(window['late'], window['early'], period, 0.0, 0.0)['share_pct']:.3f}% "
+              f"of T at {REF_GHZ} GHz")
+    else:
+        print(f"window budget: floor = {WINDOW_SIGMAS} x flip-point sigma {sigma * 1e12:.2f} ps ({source}) + worst "
+              f"seed's |e0| {abs(value) * 1e12:.2f} ps ({name}, this run, {REF_GHZ} GHz code) + "
+              f"{WINDOW_MARGIN * 1e12:.0f} ps; cap = {100 * WINDOW_CAP:g}% of T (this run's reference); at "
+              f"{SLOW_GHZ} GHz the sigma and e0 of the {REF_GHZ} GHz code stand in")
+        for label, found, each in (("", window, period), ("slow_", slow, slow_period)):
+            budget = window_budget(found["late"], found["early"], each, sigma, value)
+            print(f"at {1e-9 / each:g} GHz: edges +{found['late'] * 1e12:.2f}/-{found['early'] * 1e12:.2f} ps, "
+                  f"{budget['share_pct']:.3f}% of T {each * 1e12:.1f} ps; floor {budget['floor'] * 1e12:.2f} ps, "
+                  f"cap {budget['cap'] * 1e12:.2f} ps; "
+                  + ("within its budget" if min(budget["floor_margin"], budget["cap_margin"]) >= 0 else "OUTSIDE its budget"))
+            print(f"window_{label}share_pct = {budget['share_pct']:.3f}")
+            print(f"window_{label}floor_margin_ps = {budget['floor_margin'] * 1e12:.2f}")
+            print(f"window_{label}cap_margin_ps = {budget['cap_margin'] * 1e12:.2f}")
+        print(f"window_floor_ps = {window_budget(window['late'], window['early'], period, sigma, value)['floor'] * 1e12:.2f}")
     print(f"window_seeds = {charge.inside_count(reads)}")
     print(f"seeds = {len(seeds)}")
 

@@ -18,6 +18,7 @@ from jitter import JitterError  # noqa: E402
 RIPPLE_PP       = 7e-3      # V peak to peak
 RIPPLE_HZ       = 100e6
 RIPPLE_PERIODS  = 12        # reference periods in one ripple period at 1.2 GHz
+SETTLE_EDGES    = 4         # the line at tt holds its delay within 0.02 ps from the fourth edge
 
 
 BIAS_SUPPLY     = "vdd_bias"
@@ -107,14 +108,15 @@ def main():
     print(f"single edge: tap 0 to tap 8 {first * 1e12:.2f} ps at {low:.4f} V, {second * 1e12:.2f} ps at "
           f"{high:.4f} V; first running guess {guess:.5f} V; cpu {cpu_first + cpu_second:.1f} s")
     clean = mismatch.set_line(runner, "clean", netlist, lines, period, guess, slope * ratio,
-                              periods=RIPPLE_PERIODS)
+                              periods=RIPPLE_PERIODS, settle=SETTLE_EDGES)
     vctrl = clean["vctrl"]
     print(f"without ripple: vctrl {vctrl:.5f} V after {len(clean['tried'])} run(s) ("
           + ", ".join(f"{v:.5f} V {d * 1e12:.2f} ps" for v, d in clean["tried"])
           + f"), tap 0 to tap 8 by edge " + mismatch.row(clean["delays"]) + " ps")
 
     # the same run with ripple
-    rippled = mismatch.line_run(runner, "ripple", netlist, lines, vctrl, period, RIPPLE_PERIODS, ripple_source(vdd))
+    rippled = mismatch.line_run(runner, "ripple", netlist, lines, vctrl, period, RIPPLE_PERIODS, ripple_source(vdd),
+                                SETTLE_EDGES)
     reference = jitter.rising_of(clean["edges"])
     moved = jitter.rising_of(rippled["edges"])
     shift = jitter.paired_shift(reference, moved, period)
@@ -125,11 +127,11 @@ def main():
     shares, cpu_split = {}, 0.0
     for part in ("bias", "cells"):
         run = mismatch.line_run(runner, f"ripple_{part}", netlist, split_lines, vctrl, period, RIPPLE_PERIODS,
-                                split_sources(vdd, part))
+                                split_sources(vdd, part), SETTLE_EDGES)
         shares[part] = jitter.paired_shift(reference, jitter.rising_of(run["edges"]), period)
         cpu_split += run["cpu"]
-    print(f"measured: {len(shift)} rising edges of clk_out over reference edges {mismatch.SETTLE_EDGES + 1} to "
-          f"{mismatch.SETTLE_EDGES + RIPPLE_PERIODS} (one ripple period), each against the same edge without ripple")
+    print(f"measured: {len(shift)} rising edges of clk_out over reference edges {SETTLE_EDGES + 1} to "
+          f"{SETTLE_EDGES + RIPPLE_PERIODS} (one ripple period), each against the same edge without ripple")
     print("shift by reference period, ps: whole, bias generator alone, cells alone")
     for index in range(0, len(shift), 4):
         print("  " + mismatch.row(shift[index:index + 4]) + "   " + mismatch.row(shares["bias"][index:index + 4])

@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -78,6 +79,17 @@ def ramped_starts(text):
     return finished
 
 
+# CPU seconds of the ngspice runs by part, from each child's own rusage
+PART_CPU = {}
+PART_LOCK = threading.Lock()
+
+
+def part_of(name):
+    if re.match(r"v\d+_t[pm]\d+$", name):
+        return "extremes"
+    return re.sub(r"_c\d.*$", "", name)
+
+
 def spice(folder, name, body, env, header=None):
     """Run one deck in ngspice and return its log; any failure stops the bench."""
     deck = folder / f"{name}.sp"
@@ -86,11 +98,16 @@ def spice(folder, name, body, env, header=None):
                     f".include {header or env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
                     f".include {LINE}\n" + with_ramped_start(body) + "\n.end\n")
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    with PART_LOCK:
+        part = part_of(name)
+        PART_CPU[part] = PART_CPU.get(part, 0.0) + usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     found = [line.strip() for line in text.split("\n") if FAILED.search(line)]
-    if done.returncode or found:
-        raise TuningError(f"ngspice failed in {log}: {found[0][:120] if found else f'exit code {done.returncode}'}")
+    if returncode or found:
+        raise TuningError(f"ngspice failed in {log}: {found[0][:120] if found else f'exit code {returncode}'}")
     ramped = ramped_starts(text)
     if ramped:
         print(f"{name}: no DC operating point from zero volts, {ramped} taken from the ramped start "
@@ -527,7 +544,9 @@ def main():
     result["fine_step_min_pct"] = min(steps)
     result["fine_step_max_pct"] = max(steps)
     result["line_disagreement_max_pct"] = max(disagreements)
-    result["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    result["cpu_s"] = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    print("cpu by part: " + ", ".join(f"{part} {seconds:.1f} s" for part, seconds in PART_CPU.items()))
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     if max(disagreements) > AGREEMENT:
