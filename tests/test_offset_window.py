@@ -157,3 +157,131 @@ def test_each_corner_has_its_own_loop_code():
 def test_unknown_corner_is_an_error():
     with pytest.raises(offset.BenchError):
         offset.Setting("nokit")
+
+
+def test_each_corner_has_a_code_for_the_slowest_reference():
+    assert offset.Setting("ss").slow_code == (3, 8)
+    assert offset.Setting("ff").slow_code == (1, 13)
+    assert all(offset.Setting(corner).slow_code != (offset.Setting(corner).coarse, offset.Setting(corner).band)
+               for corner in offset.CORNERS)
+
+
+# ----------------------------------------------------------------------------
+# window budget
+# ----------------------------------------------------------------------------
+def test_budget_of_a_known_window():
+    found = offset.window_budget(14.5 * PS, 15.5 * PS, 833.33 * PS, 1.0 * PS, -2.5 * PS)
+    assert found["floor"] == pytest.approx(7.5 * PS)
+    assert found["cap"] == pytest.approx(16.6666 * PS)
+    assert found["share_pct"] == pytest.approx(1.86, abs=0.001)
+    assert found["floor_margin"] == pytest.approx(7.0 * PS)
+    assert found["cap_margin"] == pytest.approx(1.1666 * PS)
+
+
+@pytest.mark.parametrize("late, early", [(12 * PS, 18 * PS), (18 * PS, 12 * PS)])
+def test_the_nearer_edge_meets_the_floor_and_the_farther_the_cap(late, early):
+    found = offset.window_budget(late, early, 833.33 * PS, 1.0 * PS, 1.0 * PS)
+    assert found["floor_margin"] == pytest.approx(6.0 * PS)
+    assert found["cap_margin"] == pytest.approx(-1.3333 * PS)
+
+
+def test_sigma_counts_three_times_and_e0_by_its_magnitude():
+    once = offset.window_budget(15 * PS, 15 * PS, 1250 * PS, 1.0 * PS, 2.0 * PS)
+    twice = offset.window_budget(15 * PS, 15 * PS, 1250 * PS, 2.0 * PS, -2.0 * PS)
+    assert twice["floor"] - once["floor"] == pytest.approx(3.0 * PS)
+    assert once["cap"] == pytest.approx(25 * PS)
+
+
+@pytest.mark.parametrize("late, early, period, sigma, e0", [
+    (float("nan"), 15 * PS, 833 * PS, 1 * PS, 0.0), (-15 * PS, 15 * PS, 833 * PS, 1 * PS, 0.0),
+    (15 * PS, 15 * PS, 0.0, 1 * PS, 0.0), (15 * PS, 15 * PS, 833 * PS, -1 * PS, 0.0),
+    (15 * PS, 15 * PS, 833 * PS, True, 0.0), (15 * PS, "15", 833 * PS, 1 * PS, 0.0)])
+def test_garbled_budget_terms_are_errors(late, early, period, sigma, e0):
+    with pytest.raises(offset.BenchError):
+        offset.window_budget(late, early, period, sigma, e0)
+
+
+def test_window_sweeps_follow_t_on_whole_picoseconds():
+    fast = offset.sweep_offsets(1e-9 / 1.2)
+    slow = offset.sweep_offsets(1e-9 / 0.8)
+    assert fast / PS == pytest.approx(np.arange(9, 22))
+    assert slow / PS == pytest.approx(np.arange(13, 33))
+
+
+def test_a_garbled_sweep_span_is_an_error():
+    with pytest.raises(offset.BenchError):
+        offset.sweep_offsets(833 * PS, 0.02, 0.01)
+    with pytest.raises(offset.BenchError):
+        offset.sweep_offsets(-833 * PS)
+
+
+# ----------------------------------------------------------------------------
+# settled control voltage
+# ----------------------------------------------------------------------------
+def line(volts):
+    """A line of 900 ps at 0.35 V that speeds up by 1 ps/mV."""
+    return 900 * PS - (volts - 0.35) * 1e3 * PS
+
+
+def test_the_search_moves_toward_t_after_one_point():
+    assert offset.next_control([(0.35, line(0.35))], 833 * PS, 0.03) == pytest.approx(0.38)
+    assert offset.next_control([(0.35, line(0.35))], 950 * PS, 0.03) == pytest.approx(0.32)
+
+
+def test_the_search_lands_on_t_of_a_straight_line_in_either_order():
+    points = [(0.35, line(0.35)), (0.38, line(0.38)), (0.30, line(0.30))]
+    assert offset.next_control(points, 833 * PS, 0.03) == pytest.approx(0.417)
+    assert offset.next_control(points[::-1], 833 * PS, 0.03) == pytest.approx(0.417)
+
+
+def test_the_search_takes_the_pair_either_side_of_t():
+    bent = [(0.30, 950 * PS), (0.38, 840 * PS), (0.42, 820 * PS)]
+    assert offset.next_control(bent, 833 * PS, 0.03) == pytest.approx(0.38 + 7 / 20 * 0.04)
+
+
+@pytest.mark.parametrize("points", [[], [(0.35, 900 * PS), (0.38, 910 * PS)], [(0.35, 900 * PS), (0.35, 880 * PS)],
+                                    [(0.35, float("nan"))]])
+def test_a_garbled_search_is_an_error(points):
+    with pytest.raises(offset.BenchError):
+        offset.next_control(points, 833 * PS, 0.03)
+
+
+# ----------------------------------------------------------------------------
+# window reads in the check run
+# ----------------------------------------------------------------------------
+def fake_case(monkeypatch, e0, late, early):
+    """run_case on a pump whose charge is 0.05 fC/ps times (e - e0) and a window open from -early to +late."""
+    seen = []
+
+    def measure(runner, label, names, netlists, offsets, setting):
+        kept = np.asarray(offsets[offset.LEAD_CYCLES:], float)
+        seen.append(list(kept))
+        charges = 0.05e-15 / PS * (kept - e0)
+        window = ((kept > -early) & (kept < late)).astype(int)
+        return charges, window, 1.0, kept
+
+    monkeypatch.setattr(offset, "measure_run", measure)
+    monkeypatch.setattr(offset, "case_netlist", lambda runner, text, case: (None, None))
+    return seen
+
+
+def test_check_run_reads_the_window_either_side_of_e0(monkeypatch):
+    seen = fake_case(monkeypatch, 1.3 * PS, 14 * PS, 14 * PS)
+    found = offset.run_case(None, "", "alder", None, None, reads=True)
+    assert found["e0"] == pytest.approx(1.3 * PS, abs=0.01 * PS)
+    assert found["reads"] == (1, 1)
+    check = seen[-1][0]
+    assert seen[-1][1:] == pytest.approx([check - offset.READ_MARGIN, check + offset.READ_MARGIN])
+
+
+@pytest.mark.parametrize("late, early, reads", [(3.5 * PS, 14 * PS, (1, 0)), (14 * PS, 0.5 * PS, (0, 1))])
+def test_a_window_edge_near_e0_reads_outside_on_its_own_side(monkeypatch, late, early, reads):
+    fake_case(monkeypatch, 1.3 * PS, late, early)
+    assert offset.run_case(None, "", "alder", None, None, reads=True)["reads"] == reads
+
+
+def test_a_case_without_reads_runs_no_extra_comparison(monkeypatch):
+    seen = fake_case(monkeypatch, -2.0 * PS, 14 * PS, 14 * PS)
+    found = offset.run_case(None, "", None, None, None)
+    assert "reads" not in found
+    assert all(len(offsets) == offset.HOLD_CYCLES for offsets in seen[1:])

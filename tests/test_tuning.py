@@ -304,3 +304,31 @@ def test_ramped_starts_are_counted_from_the_log():
 def test_an_unfinished_ramped_start_fails():
     with pytest.raises(TuningError):
         tuning.ramped_starts(RAMPED_LOG.replace("Note: Transient op finished successfully\n", ""))
+
+
+# ----------------------------------------------------------------------------
+# stop times of the faster levels
+# ----------------------------------------------------------------------------
+def test_arrival_shares_are_taken_against_vss():
+    arrivals = {"vss": 500e-12, "vlow": 480e-12, "vmid": 400e-12, "vhigh": 360e-12, "vdd": 350e-12}
+    shares = curves.arrival_shares(arrivals)
+    assert shares == pytest.approx({"vss": 1.0, "vlow": 0.96, "vmid": 0.8, "vhigh": 0.72, "vdd": 0.7})
+
+
+@pytest.mark.parametrize("arrivals", [{"vss": 500e-12, "vlow": 480e-12},
+                                      {"vss": 500e-12, "vlow": 480e-12, "vmid": -1.0, "vhigh": 3e-10, "vdd": 3e-10},
+                                      {"vss": float("nan"), "vlow": 4e-10, "vmid": 4e-10, "vhigh": 3e-10, "vdd": 3e-10}])
+def test_missing_or_bad_arrivals_fail(arrivals):
+    with pytest.raises(TuningError):
+        curves.arrival_shares(arrivals)
+
+
+def test_each_faster_level_stops_at_its_share_of_the_vss_arrival():
+    shares = {"vss": 1.0, "vlow": 0.96, "vmid": 0.8, "vhigh": 0.72, "vdd": 0.7}
+    deck = tuning.cell_deck(0.7, 1, 5, "", 0.35, 600e-12, 5e-12, shares)
+    assert "tran 1e-12 6e-10 0 5e-12" in deck
+    for level in ("vlow", "vmid", "vhigh", "vdd"):
+        assert f"let value = arrival*{1.02 * min(1.0, 1.05 * shares[level]):.4f} + 20p" in deck
+        assert f"tran 1e-12 $end_{level} 0 5e-12" in deck
+    first = tuning.cell_deck(0.7, 1, 0, "", 0.35, 600e-12, 5e-12)
+    assert first.count("let value = arrival*1.0200 + 20p") == 4

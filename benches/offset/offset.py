@@ -43,7 +43,7 @@ TEST_SHIFT       = 0.05       # delvtrand of the model check
 
 # operating point from a transient with the supplies ramped
 RAMP_STEP        = 2e-12
-RAMP_STOP        = 4e-9
+RAMP_STOP        = 10e-9
 RAMP_TIME        = 3e-9
 
 # settled control voltage: single edges through the nominal line on its bias generator

@@ -122,6 +122,15 @@ def figures(curves):
     }
 
 
+def arrival_shares(arrivals):
+    """Each level's arrival time over that at vss; every arrival must be a positive number."""
+    if set(arrivals) != set(LEVELS):
+        raise TuningError(f"arrivals of {sorted(arrivals)}, not of every level")
+    values = positive([arrivals[level] for level in LEVELS], "arrival times")
+    slowest = values[LEVELS.index("vss")]
+    return {level: value / slowest for level, value in zip(LEVELS, values)}
+
+
 def disagreement_pct(cell_line, whole_line):
     """Eight single-cell delays against the whole line, as a share of the whole line."""
     if not whole_line > 0:

@@ -29,6 +29,7 @@ STEP        = 1e-12     # print step; the solver may go finer
 MAX_STEP    = 3e-12     # whole line, and the first band of a coarse step
 STEP_SHARE  = 110       # later bands: time step limit of 1/STEP_SHARE of the arrival, plus 2 ps
 FIRST_STOP  = 1.2e-9    # first band of a coarse step, before any delay is known
+SHARE_MARGIN = 1.05     # a level's stop over its share of the vss arrival in the band before; shares moved 2.6% at most
 PARALLEL    = 2
 DRIVERS     = 1         # cells before the measured one
 LINE_BANDS  = {0: 0, 3: 15}   # whole-line check at the two ends of the range
@@ -218,22 +219,24 @@ def nodeset_card(values, band, scale=1.0):
     return ".nodeset\n" + "\n".join(lines) + "\n"
 
 
-def cell_deck(vdd, coarse, band, start_points, vmid, slow_end, limit):
+def cell_deck(vdd, coarse, band, start_points, vmid, slow_end, limit, shares=None):
     """Driving cell, the measured cell and a load cell, one band at five levels. vss, the
-    slowest level, runs first, and its crossing sets the stop time of the others."""
+    slowest level, runs first, and its crossing sets the stop time of the others: each
+    level's own share of it in the band before (shares), or all of it in a first band."""
     start, end = f"tap{DRIVERS - 1}", f"tap{DRIVERS}"
     body = cell_chain(vdd, coarse) + start_points
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
              band_commands(vdd, band), f"alter vcontrol = {vmid:.5f}", level_setup()]
     for level in LEVELS:
-        end_time = f"{slow_end:.4g}" if level == "vss" else "$fastend"
+        end_time = f"{slow_end:.4g}" if level == "vss" else f"$end_{level}"
         lines += [f"alter vcontrol = {control_value(vdd, level)}",
                   f"tran {STEP:.3g} {end_time} 0 {limit:.4g}",
                   f"wrdata cell_c{coarse}_b{band:02d}_{level}.txt v({start}) v({end})"]
         if level == "vss":
-            lines += [f"meas tran arrival when v({end})={vdd / 2} rise=1",
-                      "let value = arrival*1.02 + 20p",
-                      'set fastend = "$&value"']
+            lines.append(f"meas tran arrival when v({end})={vdd / 2} rise=1")
+            for other in LEVELS[1:]:
+                share = 1.0 if shares is None else min(1.0, SHARE_MARGIN * shares[other])
+                lines += [f"let value = arrival*{1.02 * share:.4f} + 20p", f'set end_{other} = "$&value"']
     lines += ["rusage time", ".endc"]
     return body + "\n".join(lines)
 
@@ -241,21 +244,22 @@ def cell_deck(vdd, coarse, band, start_points, vmid, slow_end, limit):
 def cell_curves(folder, vdd, coarse, env, values):
     """Bands in order, each in its own run. A band's vss arrival sets the stop time and the
     time step limit of the next, so slow bands cost no more steps than fast ones."""
-    slow_end, limit = FIRST_STOP, MAX_STEP
+    slow_end, limit, shares = FIRST_STOP, MAX_STEP, None
     result = {}
     for band in range(curves.BANDS):
-        deck = cell_deck(vdd, coarse, band, nodeset_card(values, band), values["vmid"], slow_end, limit)
+        deck = cell_deck(vdd, coarse, band, nodeset_card(values, band), values["vmid"], slow_end, limit, shares)
         text = spice(folder, f"cell_c{coarse}_b{band:02d}", deck, env)
-        delays = []
+        delays, arrivals = [], {}
         for level in LEVELS:
             path = folder / f"cell_c{coarse}_b{band:02d}_{level}.txt"
             waves = curves.read_waves(path)
             path.unlink()
             start, end = waves[f"v(tap{DRIVERS - 1})"], waves[f"v(tap{DRIVERS})"]
             delays.append(curves.CELLS * curves.edge_delay(waves["time"], start, end, vdd / 2))
-            if level == "vss":
-                arrival = curves.crossing(waves["time"], end, vdd / 2)
+            arrivals[level] = curves.crossing(waves["time"], end, vdd / 2)
         result[(coarse, band)] = delays
+        arrival = arrivals["vss"]
+        shares = curves.arrival_shares(arrivals)
         slow_end, limit = arrival * 1.2 + 40e-12, arrival / STEP_SHARE + 2e-12
     volts = [0.0, echoed(text, "level_vlow"), echoed(text, "level_vmid"), echoed(text, "level_vhigh"), vdd]
     return volts, result
@@ -436,7 +440,8 @@ ctap8 tap8 0 {2f*cap_scale}
 
 
 def line_delay(folder, vdd, coarse, band, expected, env):
-    stop = START + EDGE + 1.6 * expected + 200e-12
+    # the whole line has run 0.5 to 1.5% slower than eight cells
+    stop = START + EDGE + 1.15 * expected + 100e-12
     spice(folder, f"line_c{coarse}", line_deck(vdd, coarse, band, stop), env)
     waves = curves.read_waves(folder / f"line_c{coarse}_b{band:02d}.txt")
     return curves.edge_delay(waves["time"], waves["v(tap0)"], waves["v(tap8)"], vdd / 2)
