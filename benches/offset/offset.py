@@ -89,8 +89,8 @@ CORNERS = {
 # Flip-point sigma over the seeds from the seeds' detector edges, which CI
 # leaves out; a run with HALM_WINDOW_EDGES=1 uses its own.
 WINDOW_SIGMA = {
-    "ss": (1.04e-12, "offset bench with the seeds' edges in the CI run of 96020aa"),
-    "ff": (0.70e-12, "offset bench with the seeds' edges in the CI run of 96020aa"),
+    "ss": (0.955e-12, "make window-sigma of commit dc5905a"),
+    "ff": (0.702e-12, "make window-sigma of commit dc5905a"),
 }
 
 # the slow corner's code, which the mismatch bench compares with its own

@@ -1,6 +1,6 @@
 # CPU of the benches that start from a preset code
 
-The mismatch, offset, noise, supply and tuning benches took 14.2 and 14.0, 4.7 and 5.2, 1.8, 3.4 and 2.1 to 2.5 CPU-minutes a run in the `.ci/run` of 1c40b64, against lines of 6, 4, 1.5, 2 and 1.5 in the architecture's CPU table. Each bench was run once at its CI corners before and after the changes below, with `signoff sim` on the schematic. The runs before were made on a machine shared with about six other ngspice processes, and the runs after with about ten, so the CPU time of the same deck rose by 10 to 20% between them. Each saving below is therefore also given as the simulated time or the number of decks that it removes.
+The mismatch, offset, noise, supply and tuning benches took 14.2 and 14.0, 4.7 and 5.2, 1.8, 3.4 and 2.1 to 2.5 CPU-minutes a run in the `.ci/run` of 1c40b64, against lines of 6, 4, 1.5, 2 and 1.5 in the architecture's CPU table. Each bench was run once at its CI corners before and after the changes below, with `signoff sim` on the schematic. The runs before were made on the shared 8-core machine at a load average of 3 to 6, and the runs after at about 10, and the CPU time of the same decks rose by 10 to 20% between them. Each saving below is therefore also given as the simulated time or the number of decks that it removes.
 
 ## 1. Where the CPU goes
 
@@ -43,10 +43,13 @@ The table below gives cpu_s of the runs after the changes next to those before. 
 | Bench, corner | Before | After | Line of the architecture |
 |---|---|---|---|
 | mismatch, ss | 895.6 | 796.5 | 360 |
+| mismatch, ss, wire_scale 2 | 840 (CI run of 1c40b64) | 804.7 | 360 |
 | offset, ss | 270.1 | 289.4 | 240 |
 | offset, ff | 345.6 | 393.5 | 240 |
 | supply, tt | 255.8 | 162.3 | 120 |
 | noise, tt | 112.3 | 96.6 | 90 |
 | tuning, tt, wire_scale 1 and 2 | 114.0, 112.6 | 113.3, 114.7 | 90 |
+| tuning, ss, wire_scale 1 and 2 | 116.4, 112.9 | 98.7, 98.1 | 90 |
+| tuning, ff, wire_scale 1 and 2 | 87.2, 87.3 | 80.5, 80.0 | 90 |
 
-No bench reaches its line. The mismatch bench's seeds need one 14-edge line run each at 200 steps a period, with the line still settling over ten of those edges, and the offset bench now carries the window at 0.8 GHz.
+Only the tuning bench at ff is under its line. The mismatch bench's seeds need one 14-edge line run each at 200 steps a period, with the line still settling over ten of those edges, and the offset bench now carries the window at 0.8 GHz.
