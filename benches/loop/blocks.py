@@ -1,12 +1,9 @@
 # ----------------------------------------------------------------------------
 # blocks.py  Block measurements and the loop model parameter file
 # ----------------------------------------------------------------------------
-import fcntl
-import hashlib
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import threading
@@ -16,7 +13,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-SHARED_PARAMS = ROOT / "build" / "block_params"   # parameter files shared by the loop and model benches
 sys.path.insert(0, str(ROOT / "benches"))
 import conditions  # noqa: E402
 
@@ -24,6 +20,7 @@ import conditions  # noqa: E402
 # settings
 # ----------------------------------------------------------------------------
 GRID_FRACTIONS  = (0.0, 0.25, 0.36, 0.43, 0.50, 0.57, 0.64, 0.75, 1.0)
+LOOP_FRACTIONS  = GRID_FRACTIONS[1:-1]   # loop bench: vlow to vhigh and one point beyond each
 COARSE_STEPS    = (0, 1, 2, 3)
 BANDS           = tuple(range(16))
 PARALLEL        = 2         # ngspice processes at a time
@@ -1194,12 +1191,14 @@ def search_code(delays, low, middle, period):
     raise BlockError(f"no coarse step reaches a period of {period * 1e12:.0f} ps")
 
 
-def detector(runner, grid, bias, delays, levels):
-    """Detector figures at vmid on the codes that lock at the fastest and slowest reference; the pulse limit and
-    window of every other code follow its cell delay, as the detector's starved stages are built to."""
+def detector(runner, grid, bias, delays, levels, codes=None):
+    """Detector figures at vmid on the given codes, or else on the codes that lock at the fastest and slowest
+    reference; the pulse limit and window of every other code follow its cell delay, as the detector's starved
+    stages are built to."""
     middle = int(np.argmin(np.abs(grid - levels["vmid"])))
     low = int(np.argmin(np.abs(grid - levels["vlow"])))
-    codes = [search_code(delays, low, middle, 1e-9 / ghz) for ghz in DETECTOR_GHZ]
+    if codes is None:
+        codes = [search_code(delays, low, middle, 1e-9 / ghz) for ghz in DETECTOR_GHZ]
 
     def one(code):
         coarse, band = code
@@ -1674,42 +1673,6 @@ def extremes(env, folder, corner, points=conditions.EXTREMES, also=()):
 # ----------------------------------------------------------------------------
 # measurement run
 # ----------------------------------------------------------------------------
-def measurement_key(env):
-    """Digest of all that the block measurements of a corner depend on: the corner header and the cells'
-    netlist without their comment lines, every deck of spice/, and the scripts that measure."""
-    digest = hashlib.sha256()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        lines = Path(env[name]).read_text().splitlines()
-        digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
-    sources = sorted((ROOT / "spice").glob("*.sp")) + sorted((ROOT / "benches" / "loop").glob("*.py"))
-    for path in sources + [ROOT / "benches" / "conditions.py"]:
-        digest.update(path.name.encode() + b"\0" + path.read_bytes())
-    digest.update(f"{env['SIGNOFF_CORNER']} {env['SIGNOFF_VDD']}".encode())
-    return digest.hexdigest()[:16]
-
-
-def shared_params(env, folder):
-    """The parameter file of write_params(env, folder, 'model'), measured once a corner for the loop and model
-    benches: the first bench to come measures in its own folder and leaves the file in build/block_params,
-    under a key of all that the measurements depend on; the other waits while it measures and takes the
-    file. The measurements' decks and logs stay in the folder of the bench that ran them."""
-    place = SHARED_PARAMS / f"{env['SIGNOFF_CORNER']}-{measurement_key(env)}"
-    place.mkdir(parents=True, exist_ok=True)
-    stored, source = place / "params.txt", place / "measured_in.txt"
-    with open(place / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.exists() and source.exists():
-            target = Path(folder) / "params.txt"
-            shutil.copyfile(stored, target)
-            print(f"block measurements: the parameter file of {source.read_text().strip()}, taken from {stored}")
-            return target
-        path = write_params(env, folder, "model")
-        shutil.copyfile(path, place / "params.part")
-        os.replace(place / "params.part", stored)
-        source.write_text(f"{Path(folder).resolve()}\n")
-        return path
-
-
 def write_params(env, folder, needs="model", path=None, command=None, points=conditions.EXTREMES, also=()):
     """Measures every block at the corner of the run and writes the model parameter file; returns its path.
     needs 'model' adds the supply and temperature conditions of points (the four extremes unless given) and the
@@ -1805,3 +1768,82 @@ def write_params(env, folder, needs="model", path=None, command=None, points=con
     write_file(target, comments, env["SIGNOFF_CORNER"], grid, values, curves, starts, sections)
     print(f"parameter file: {target}, block measurements at the corner cpu {runner.cpu_s:.1f} s")
     return target
+
+
+# ----------------------------------------------------------------------------
+# loop bench parameter file
+# ----------------------------------------------------------------------------
+def line_file(env, folder, fractions, comments):
+    """Ladder levels and the line curves of every code on a grid of fractions of the supply that spans vlow to
+    vhigh, written as a parameter file of those records alone. Returns its path and what was measured, for
+    loop_params."""
+    runner = Runner(env, folder)
+    grid = np.array([runner.vdd * fraction for fraction in fractions])
+    levels, bias = bias_table(runner, grid)
+    if not (grid[0] < levels["vlow"] and levels["vhigh"] < grid[-1]):
+        raise BlockError(f"vlow {levels['vlow']:.4f} V and vhigh {levels['vhigh']:.4f} V lie outside the grid "
+                         f"{grid[0]:.4f} to {grid[-1]:.4f} V")
+    delays = line_cells(runner, grid, bias)
+    values = [("vdd", None, None, runner.vdd)] + [(name, None, None, levels[name]) for name in ("vlow", "vmid", "vhigh")]
+    curves = [("delay_ps", coarse, band, CELLS_IN_LINE * delays[coarse][band] * 1e12)
+              for coarse in COARSE_STEPS for band in BANDS]
+    starts = [("line_start_pct", None, None, [0.0]), ("tap0_start_ps", None, None, [0.0])]
+    path = write_file(Path(folder) / "params.txt", comments, env["SIGNOFF_CORNER"], grid, values, curves, starts)
+    print(f"parameter file: {path}, ladder levels and line curves, cpu {runner.cpu_s:.1f} s")
+    return path, {"runner": runner, "grid": grid, "levels": levels, "bias": bias, "delays": delays}
+
+
+def loop_params(path, measured, coarse, band):
+    """The loop bench's block measurements at the corner's own condition, for the step on one code, added to
+    the line file at path (whose curves and starts are kept): pump currents, loop capacitance, bias lag,
+    activity time-out, canceller, the detector on that code, fine step, fine ramp and drift monitor."""
+    runner, grid, levels, bias, delays = (measured[name] for name in ("runner", "grid", "levels", "bias", "delays"))
+    before = runner.cpu_s
+    middle = int(np.argmin(np.abs(grid - levels["vmid"])))
+
+    pump, leak_on, _ = pump_curves(runner, grid)
+    capacitance = loop_capacitance(runner, levels)
+    tau = bias_lag(runner, levels)
+    timeout = activity_timeout(runner)
+    dropped = canceller_edges(runner)
+    found = detector(runner, grid, bias, delays, levels, codes=[(coarse, band)])
+    codes = fine_codes([(coarse, band)], [(c, b) for c in COARSE_STEPS for b in BANDS])
+    fine = fine_step(runner, levels, codes, {(c, b): float(delays[c][b][middle]) for c, b in codes})
+    fine_tau = fine_ramp(runner, levels, coarse)
+    monitor = monitor_levels(runner, levels)
+
+    # records
+    records = read_params(path)
+    kept = [(name, record_code(c), record_code(b), x) for (name, c, b), x in records["value"].items()]
+    values = kept + [(level, None, None, levels[level]) for level in ("vqlow", "vqhigh")]
+    values += [("tau_b_ps", None, None, tau * 1e12), ("timeout_ns", None, None, timeout * 1e9),
+               ("late_offset_ps", None, None, found["late"] * 1e12), ("overlap_ps", None, None, found["overlap"] * 1e12),
+               ("tap0_dropped", None, None, dropped), ("fine_tau_ns", None, None, fine_tau * 1e9)]
+    values += [("fine_step_pct", c, None, step) for c, step in fine.items()]
+    values += [(f"drift_{event}_v", None, None, monitor[event]) for event in MONITOR_EVENTS]
+    values += [("c_loop_ff", None, b, capacitance[b] * 1e15) for b in BANDS]
+    curves = [(name, record_code(c), record_code(b), x) for (name, c, b), x in records["curve"].items()]
+    for c in COARSE_STEPS:
+        curves += [("iup_ua", c, None, pump[c][0] * 1e6), ("idn_ua", c, None, pump[c][1] * 1e6)]
+    curves.append(("leak_na", None, None, leak_on[coarse] * 1e9))
+    for c in COARSE_STEPS:
+        for b in BANDS:
+            curves.append(("pulse_limit_ps", c, b, found["limit"][(c, b)] * 1e12))
+            for side in ("early", "late"):
+                curves.append((f"window_{side}_ps", c, b, np.full(len(grid), found[f"window_{side}"][(c, b)] * 1e12)))
+    starts = [(name, record_code(c), record_code(b), x) for (name, c, b), x in records["start"].items()]
+    comments = records["comments"] + [
+        f"the blocks below were measured for the step on coarse {coarse} band {band}, at the corner's own condition",
+        f"pulse_limit_ps and the window edges are measured at vmid on coarse {coarse} band {band}; other codes "
+        "follow their cell delay",
+        "c_loop_ff includes the pump, the bias generator input and the vctrl wire; leak_na is that of coarse "
+        f"{coarse} with the pump enabled and idle",
+        f"fine_step_pct of a coarse step is from chains at vmid on fine codes {', '.join(map(str, FINE_CODES))}, on "
+        f"coarse {coarse} band {band} or band {FINE_BAND} of another coarse step; fine_tau_ns is that of coarse {coarse}"]
+    write_file(path, comments, records["corner"], records["grid"], values, curves, starts)
+    print(f"parameter file: {path}, block measurements of the step, cpu {runner.cpu_s - before:.1f} s")
+    return Path(path)
+
+
+def record_code(word):
+    return None if word == "*" else word

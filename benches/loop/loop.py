@@ -31,7 +31,10 @@ LOCK_COUNT      = 4        # shortest lock count of the logic
 STEP_PS         = 12       # reference period step in lock, wire_scale 1
 STEP_AFTER      = 10       # reference periods from out_en to the step
 STEP_PERIODS    = 30       # reference periods of the lengthened period
-END_PERIODS     = 30       # reference periods after the period is restored
+END_PERIODS     = 28       # fewest reference periods after the period is restored: the gain fit's comparisons
+END_LIMIT       = 120      # most reference periods after the period is restored
+END_MARGIN      = 1.15     # the model's loop gain over the slowest transistor gain the run's end allows for
+MODEL_STEP_AT   = 100      # comparison of the model's own period step, well after its acquisition
 STEP_LEAD       = 5        # reference periods by which out_en must precede the step
 WIRE2_PERIODS   = 40       # reference periods run after pump_en, wire_scale 2
 STOP_PERIODS    = 150      # reference periods at which a run that never raises out_en ends
@@ -208,14 +211,13 @@ def analyse(waves, vdd, period):
     return result
 
 
-def report(waves, vdd, period, run, levels_from_run):
+def report(waves, vdd, period, run, levels_from_run, settled):
     time = waves["time"]
     half = vdd / 2
     errors, partners, tap0 = run["errors"], run["partners"], run["tap0"]
     rises = measure.crossings(time, waves["clk_out"], half)
     falls = measure.crossings(time, waves["clk_out"], half, rising=False)
-    figures = {"first_error_ps": errors[0] * 1e12, "static_phase_ps": abs(errors[-1]) * 1e12,
-               "comparisons": len(errors)}
+    figures = {"first_error_ps": errors[0] * 1e12, "comparisons": len(errors)}
     if run["out_en"] is None:
         print("out_en never rose: the run is not locked, and duty, intervals and power are not given")
         figures["locked"] = 0
@@ -232,7 +234,9 @@ def report(waves, vdd, period, run, levels_from_run):
     window = (time >= start) & (time <= end)
     marks = tap0[(tap0 >= start) & (tap0 <= end)]
     counts = measure.edges_per_period(marks, rises)
-    settled, step, worst, _ = measure.lock_verdict(errors, partners, tap0, rises, min(SETTLE_COUNT, len(opened) - 1))
+    # the run's error must have settled by its end, and stay in bound with four rises a period here
+    held, step, worst, _ = measure.lock_verdict(errors, partners, tap0, rises, min(SETTLE_COUNT, len(opened) - 1),
+                                                step=float("inf"))
 
     # a loop held at the edge of the pump's compliance is stuck, not locked
     vctrl_lock = float(np.mean(waves["vctrl"][window]))
@@ -244,7 +248,7 @@ def report(waves, vdd, period, run, levels_from_run):
           f"within vlow {vlow:.4f} and vhigh {vhigh:.4f} V: {'yes' if inside else 'no'}")
 
     figures.update({
-        "locked": int(measure.loop_locked(True, settled, counts, vctrl_lock, vlow, vhigh)),
+        "locked": int(measure.loop_locked(True, held and settled, counts, vctrl_lock, vlow, vhigh)),
         "power_mw": measure.mean_power(time, waves["supply"], vdd, start, end) * 1e3,
         "vctrl_lock_v": vctrl_lock,
         "worst_step_ps": step * 1e12,
@@ -260,19 +264,56 @@ def report(waves, vdd, period, run, levels_from_run):
 
 
 def static_phase(run):
-    """Static phase error of a run that starts near lock, given only once the error has settled."""
+    """Static phase error of a run that starts near lock: its fitted asymptote and its last reading, given only
+    once the decay has settled."""
     errors = run["errors"]
     figures = {"first_error_ps": errors[0] * 1e12, "comparisons": len(errors)}
-    if len(errors) < SETTLE_COUNT + 1:
-        print(f"only {len(errors)} comparisons after pump_en: static phase error not given")
+    try:
+        fit = measure.settled_error(errors)
+    except measure.MeasureError as error:
+        print(f"static phase error not given: {error}")
         return figures
-    step = float(np.max(np.abs(np.diff(errors[-SETTLE_COUNT - 1:]))))
-    print(f"last {SETTLE_COUNT} comparisons: worst step {step * 1e12:.3f} ps, error {errors[-1] * 1e12:+.3f} ps")
-    if step >= 0.5e-12:
+    print_settled("run", fit)
+    figures["settled_run_ps"] = fit["offset"] * 1e12
+    if not fit["settled"]:
         print("the error has not settled: static phase error not given")
         return figures
-    figures["static_phase_ps"] = abs(errors[-1]) * 1e12
+    figures["static_phase_ps"] = measure.static_phase_error([fit], errors[-1]) * 1e12
     return figures
+
+
+def print_settled(name, fit):
+    decay = f"a {fit['a']:.4f}" if fit["a"] is not None else "no decay"
+    print(f"settled error, {name}: {fit['offset'] * 1e12:+.3f} ps over {fit['count']} comparisons ({decay}, "
+          f"{fit['remaining'] * 1e12:.3f} ps of the decay left at the last one: "
+          f"{'settled' if fit['settled'] else 'not settled'})")
+
+
+def settled_parts(errors, starts):
+    """Fitted asymptotes of the acquisition and of the two period steps."""
+    edges = [0, *starts, len(errors)]
+    fits = {}
+    for name, begin, end in zip(("acquisition", "step1", "step2"), edges[:-1], edges[1:]):
+        fits[name] = measure.settled_error(errors[begin:end])
+        print_settled(name, fits[name])
+    return fits
+
+
+def end_periods(params_path, coarse, band):
+    """Reference periods after the period is restored, enough for the second step to settle: the model's
+    own period steps on this code give its loop gain, lowered by END_MARGIN."""
+    changes = [(MODEL_STEP_AT, STEP_PS), (MODEL_STEP_AT + STEP_PERIODS, -STEP_PS)]
+    errors, _ = model_step(params_path, coarse, band, measure.param_value(measure.read_params(params_path), "vmid"),
+                           MODEL_STEP_AT + STEP_PERIODS + END_LIMIT, changes)
+    fit = measure.settled_error(errors[MODEL_STEP_AT + STEP_PERIODS:])
+    if fit["a"] is None:
+        raise BenchError("the model's second period step shows no decay")
+    needed = measure.comparisons_to_settle(STEP_PS * 1e-12, fit["a"] / END_MARGIN)
+    periods = min(max(needed + 1, END_PERIODS), END_LIMIT)
+    print(f"run end: the model's second period step decays with a = {fit['a']:.4f}; at a {fit['a'] / END_MARGIN:.4f} "
+          f"a {STEP_PS} ps step leaves less than {measure.SETTLED_BOUND * 1e12:g} ps after {needed} comparisons, so "
+          f"the run ends {periods} reference periods after the period is restored")
+    return periods
 
 
 def agreement(params_path, coarse, band, run, figures, starts):
@@ -307,14 +348,14 @@ def agreement(params_path, coarse, band, run, figures, starts):
     return model_errors
 
 
-def period_steps(waves, text, run, period):
+def period_steps(waves, text, run, period, ending):
     """First comparison of each period step, after the checks that out_en led the step and that the run
     reached its end. The CPU of each part of the run is printed."""
     step, back = step_times(text, period)
     lead = (step - run["out_en"]) / period
     if lead < STEP_LEAD:
         raise BenchError(f"out_en rose {lead:.1f} reference periods before the period step, {STEP_LEAD} needed")
-    end = back + END_PERIODS * period
+    end = back + ending * period
     if waves["time"][-1] < end - period / 2:
         raise BenchError(f"the run ended at {waves['time'][-1] * 1e9:.2f} ns, before the end of the steps at "
                          f"{end * 1e9:.2f} ns")
@@ -336,24 +377,21 @@ def before_step(run, starts):
 
 def wire2_params(env, folder):
     """Parameter file of a doubled-load run, which needs only the code of the step and the control voltage at
-    which the line delay equals T: the bias levels and the cell curves from just below vlow to just above
+    which the line delay equals T: the ladder levels and the cell curves from just below vlow to just above
     vhigh. The pump, detector, loop capacitor and bias lag are not measured, and no model runs."""
-    runner = blocks.Runner(env, folder)
-    grid = np.array([runner.vdd * fraction for fraction in WIRE2_GRID])
-    levels, bias = blocks.bias_table(runner, grid)
-    if not (grid[0] < levels["vlow"] and levels["vhigh"] < grid[-1]):
-        raise BenchError(f"vlow {levels['vlow']:.4f} V and vhigh {levels['vhigh']:.4f} V lie outside the grid "
-                         f"{grid[0]:.4f} to {grid[-1]:.4f} V")
-    delays = blocks.line_cells(runner, grid, bias)
-    values = [("vdd", None, None, runner.vdd)] + [(name, None, None, levels[name]) for name in ("vlow", "vmid", "vhigh")]
-    curves = [("delay_ps", coarse, band, blocks.CELLS_IN_LINE * delays[coarse][band] * 1e12)
-              for coarse in blocks.COARSE_STEPS for band in blocks.BANDS]
-    starts = [("line_start_pct", None, None, [0.0]), ("tap0_start_ps", None, None, [0.0])]
     comments = [f"Halm line curves at {env['SIGNOFF_CORNER']}, wire_scale 2, generated by benches/loop/loop.py",
                 "delay_ps is 8 cell delays, each cell measured between a driving and a load cell"]
-    path = blocks.write_file(folder / "params.txt", comments, env["SIGNOFF_CORNER"], grid, values, curves, starts)
-    print(f"parameter file: {path}, line curves only, cpu {runner.cpu_s:.1f} s")
+    path, _ = blocks.line_file(env, folder, WIRE2_GRID, comments)
     return path
+
+
+def loop_params(env, folder):
+    """Line file of a wire_scale 1 run, to which blocks.loop_params adds the rest once the code is chosen."""
+    comments = [f"Halm loop model parameters at {env['SIGNOFF_CORNER']} for the loop bench's step, generated by "
+                "benches/loop/loop.py and benches/loop/blocks.py, schematic cells",
+                "delay_ps is 8 cell delays, each cell measured between a driving and a load cell",
+                "line_start_pct and tap0_start_ps are 0 but on the chosen code, whose start is the running line's"]
+    return blocks.line_file(env, folder, blocks.LOOP_FRACTIONS, comments)
 
 
 def running_code(blocks, env, folder, params, params_path, period):
@@ -496,7 +534,10 @@ def main():
 
     # block measurements and the code of the step
     try:
-        params_path = wire2_params(env, folder) if doubled else blocks.shared_params(env, folder)
+        if doubled:
+            params_path = wire2_params(env, folder)
+        else:
+            params_path, measured = loop_params(env, folder)
     except blocks.BlockError as error:
         raise BenchError(f"block measurements: {error}") from None
     params = measure.read_params(params_path)
@@ -504,6 +545,11 @@ def main():
         coarse, band, entry_delay = running_code(blocks, env, folder, params, params_path, period)
     except blocks.BlockError as error:
         raise BenchError(f"running line: {error}") from None
+    if not doubled:
+        try:
+            blocks.loop_params(params_path, measured, coarse, band)
+        except blocks.BlockError as error:
+            raise BenchError(f"block measurements: {error}") from None
     params = measure.read_params(params_path)
     vmid = measure.param_value(params, "vmid")
     excess = params["starts"][("line_start_pct", str(coarse), str(band))]
@@ -528,10 +574,12 @@ def main():
               f"line gives T; the bench holds the logic's preset_mid off; the run ends "
               f"{WIRE2_PERIODS} reference periods after pump_en and gives the static phase error alone")
     else:
-        settings.update(unlocked_time=f"{STOP_PERIODS * period:.6g}", stop_time=f"{STOP_STEPS * period:.6g}",
-                        step_ps=STEP_PS, step_after=STEP_AFTER, step_periods=STEP_PERIODS, end_periods=END_PERIODS)
+        ending = end_periods(params_path, coarse, band)
+        settings.update(unlocked_time=f"{STOP_PERIODS * period:.6g}",
+                        stop_time=f"{(STOP_STEPS + ending - END_PERIODS) * period:.6g}",
+                        step_ps=STEP_PS, step_after=STEP_AFTER, step_periods=STEP_PERIODS, end_periods=ending)
         print(f"the logic presets vctrl to vmid; at the first reference edge {STEP_AFTER} periods after out_en the "
-              f"period lengthens by {STEP_PS} ps for {STEP_PERIODS} periods, and the run ends {END_PERIODS} periods "
+              f"period lengthens by {STEP_PS} ps for {STEP_PERIODS} periods, and the run ends {ending} periods "
               f"after its return, or at {STOP_PERIODS} reference periods without out_en; ngspice stops at out_en "
               f"and alters the reference source's pulse there, so the step follows the transistors' own out_en")
     compile_logic(folder, coarse, band, doubled)
@@ -541,8 +589,23 @@ def main():
     run = analyse(waves, vdd, period)
     starts = []
     if not doubled and run["out_en"] is not None:
-        starts = period_steps(waves, text, run, period)
-    figures = static_phase(run) if doubled else report(waves, vdd, period, before_step(run, starts), ("vlow", "vhigh"))
+        starts = period_steps(waves, text, run, period, ending)
+    fits = {}
+    if not doubled and starts:
+        try:
+            fits = settled_parts(run["errors"], starts)
+        except measure.MeasureError as error:
+            print(f"settled errors not given: {error}")
+    settled = bool(fits) and fits["step2"]["settled"]
+    figures = static_phase(run) if doubled else report(waves, vdd, period, before_step(run, starts), ("vlow", "vhigh"),
+                                                       settled)
+    if fits:
+        for name, fit in fits.items():
+            figures[f"settled_{name}_ps"] = fit["offset"] * 1e12
+        if settled:
+            figures["static_phase_ps"] = measure.static_phase_error(list(fits.values()), run["errors"][-1]) * 1e12
+        else:
+            print("the second period step has not settled by the end of the run: static phase error not given")
     print(f"closed loop: pump_en at {run['pump_on'] * 1e9:.2f} ns, vctrl {run['vctrl_start']:.4f} V at the first "
           f"comparison, out_en " + (f"at {run['out_en'] * 1e9:.2f} ns" if run["out_en"] is not None else "never"))
 

@@ -367,6 +367,80 @@ def step_parts(transistor, model, starts, bound=2e-12, count=FIT_COUNT):
     return parts
 
 
+# ----------------------------------------------------------------------------
+# settled error
+# ----------------------------------------------------------------------------
+SETTLED_BOUND = 0.2e-12   # largest remainder of the decay at the last comparison of a settled part
+SETTLED_COUNT = 10        # fewest comparisons a part is fitted on
+FLAT_SPREAD   = 0.4e-12   # a part whose errors all lie within this has no decay to fit
+
+
+def settled_error(errors, bound=SETTLED_BOUND):
+    """Fitted asymptote of one part of a run: e_k = offset + first * (1 - a)^k by least squares over all its
+    comparisons, and what remains of the decay at the last one, |first| * (1 - a)^(n - 1). The part has settled
+    when that remainder is under bound. A part that keeps drifting without a decay it can be fitted to is an
+    error, and so is one that is not a decay."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise MeasureError("a part of a run must be finite numbers")
+    if len(errors) < SETTLED_COUNT:
+        raise MeasureError(f"a settled error needs {SETTLED_COUNT} comparisons, the part has {len(errors)}")
+    count = len(errors)
+    if np.ptp(errors) <= FLAT_SPREAD:
+        offset = float(np.mean(errors[count // 2:]))
+        remaining = float(np.max(np.abs(errors[count // 2:] - offset)))
+        return {"offset": offset, "a": None, "first": float(errors[0] - offset), "remaining": remaining,
+                "settled": bool(remaining < bound), "count": count}
+    k = np.arange(count)
+
+    def solve(a):
+        basis = np.column_stack([(1 - a) ** k, np.ones(count)])
+        coefficients = np.linalg.lstsq(basis, errors, rcond=None)[0]
+        return float(np.sum((basis @ coefficients - errors) ** 2)), coefficients
+
+    grid = np.geomspace(1e-3, 0.95, 500)
+    sums = [solve(a)[0] for a in grid]
+    best = int(np.argmin(sums))
+    if best == 0:
+        raise MeasureError("the error still drifts with no decay that the comparisons can fit")
+    low, high = grid[best - 1], grid[min(best + 1, len(grid) - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(left)[0] < solve(right)[0]:
+            high = right
+        else:
+            low = left
+    a = (low + high) / 2
+    residual, (first, offset) = solve(a)
+    spread = math.sqrt(residual / count)
+    if spread > max(FIT_SPREAD * abs(first), bound):
+        raise MeasureError(f"the part is not a decay: rms misfit {spread * 1e12:.2f} ps on a first error of "
+                           f"{first * 1e12:.2f} ps")
+    remaining = abs(first) * (1 - a) ** (count - 1)
+    return {"offset": float(offset), "a": float(a), "first": float(first), "remaining": float(remaining),
+            "settled": bool(remaining < bound), "count": count}
+
+
+def static_phase_error(fits, last):
+    """Static phase error of a run: the largest magnitude of the parts' fitted asymptotes and of its last
+    reading."""
+    if not fits:
+        raise MeasureError("no part to take the static phase error from")
+    if last is None or not math.isfinite(last):
+        raise MeasureError("the last reading is not a number")
+    return max([abs(fit["offset"]) for fit in fits] + [abs(last)])
+
+
+def comparisons_to_settle(first, a, bound=SETTLED_BOUND):
+    """Comparisons after which a decay of per-comparison gain a from first leaves less than bound."""
+    if not (a is not None and math.isfinite(a) and 0 < a < 1):
+        raise MeasureError(f"loop gain {a} is not between 0 and 1")
+    if abs(first) <= bound:
+        return 1
+    return int(math.ceil(math.log(bound / abs(first)) / math.log(1 - a))) + 1
+
+
 def worst_part(parts, key):
     """The part with the largest value of key, among those that have it."""
     having = [part for part in parts if key in part]

@@ -21,7 +21,7 @@ FIGURES = {
 }
 DRIFT_LINES = ("drift condition", "drift run", "drift fine steps", "drift worst run", "drift trace")
 LOSS_GHZ = {"tt": 1.2, "ss": 0.8, "ff": 1.2}   # reference of the loss cases at each corner
-CPU_LINE = 8                                  # CPU-minutes a corner in the CI budget
+CPU_LINE = 7                                  # CPU-minutes a corner in the CI budget
 
 
 class BenchError(Exception):
@@ -126,7 +126,7 @@ def main(argv=None):
         folder = Path(env["SIGNOFF_DIR"])
         print(f"model bench at {env['SIGNOFF_CORNER']}: block measurements from {env['SIGNOFF_NETLIST']}")
 
-        params = blocks.shared_params(env, folder)
+        params = blocks.write_params(env, folder, "model")
         figures, missing, build_cpu = run_model(folder, params, env["SIGNOFF_CORNER"])
     except (BenchError, blocks.BlockError) as error:
         print(f"model bench stopped: {error}")
