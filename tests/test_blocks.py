@@ -807,3 +807,91 @@ def test_drift_figures_are_passed_on_and_a_stopped_run_leaves_them_out():
     found, missing = model_bench.model_figures(stopped, names)
     assert found == {}
     assert missing["drift_restarts"].startswith("drift_restarts unmeasured")
+
+
+# ----------------------------------------------------------------------------
+# loop bench parameter file
+# ----------------------------------------------------------------------------
+def stand_in_blocks(monkeypatch, vdd=0.7):
+    """Every block measurement of the loop bench replaced by a known answer, so that the writer runs without
+    ngspice; line delays fall with vctrl and rise with the band."""
+    levels = {"vlow": 0.36 * vdd, "vqlow": 0.43 * vdd, "vmid": 0.50 * vdd, "vqhigh": 0.57 * vdd, "vhigh": 0.64 * vdd}
+
+    def bias_table(runner, grid, coarse_steps=blocks.COARSE_STEPS, name="bias_levels"):
+        return dict(levels), {c: [(0.3, 0.4)] * len(grid) for c in coarse_steps}
+
+    def line_cells(runner, grid, bias, coarse_steps=blocks.COARSE_STEPS):
+        speed = 1 + 0.8 * (np.asarray(grid) - grid[0]) / vdd
+        return {c: np.array([(140 - 25 * c + 6 * b) * PS / speed for b in blocks.BANDS]) for c in coarse_steps}
+
+    def detector(runner, grid, bias, delays, levels, codes=None):
+        assert len(codes) == 1
+        limit = {(c, b): np.full(len(grid), 110 * PS) for c in blocks.COARSE_STEPS for b in blocks.BANDS}
+        edge = {(c, b): 14.5 * PS for c in blocks.COARSE_STEPS for b in blocks.BANDS}
+        return {"limit": limit, "window_late": edge, "window_early": dict(edge), "overlap": 21 * PS, "late": 2.5 * PS}
+
+    current = {c: (np.full(7, 40e-6), np.full(7, 41e-6)) for c in blocks.COARSE_STEPS}
+    answers = {
+        "bias_table": bias_table, "line_cells": line_cells, "detector": detector,
+        "pump_curves": lambda runner, grid: (current, {c: np.full(len(grid), -1e-12) for c in blocks.COARSE_STEPS},
+                                             {c: np.zeros(len(grid)) for c in blocks.COARSE_STEPS}),
+        "loop_capacitance": lambda runner, levels: {b: (380 + 40 * b) * 1e-15 for b in blocks.BANDS},
+        "bias_lag": lambda runner, levels: 650e-12,
+        "activity_timeout": lambda runner: 5.45e-9,
+        "canceller_edges": lambda runner: 1,
+        "fine_step": lambda runner, levels, codes, cells: {c: 0.39 for c, _ in codes},
+        "fine_ramp": lambda runner, levels, coarse: 375e-9,
+        "monitor_levels": lambda runner, levels: {"high_on": 0.401, "high_off": 0.397, "low_on": 0.299, "low_off": 0.303},
+    }
+    for name, answer in answers.items():
+        monkeypatch.setattr(blocks, name, answer)
+
+
+def test_loop_parameter_writer_reads_nothing_under_build(tmp_path, monkeypatch):
+    stand_in_blocks(monkeypatch)
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt"}
+    opened = []
+    watching = [True]
+
+    def audit(event, arguments):
+        if watching[0] and event == "open" and isinstance(arguments[0], (str, Path)):
+            opened.append(Path(arguments[0]).resolve())
+
+    sys.addaudithook(audit)
+    try:
+        path, measured = blocks.line_file(env, tmp_path, blocks.LOOP_FRACTIONS, ["stand-in"])
+        blocks.loop_params(path, measured, 3, 9)
+    finally:
+        watching[0] = False
+    assert opened, "the writer opened no file at all"
+    build = (ROOT / "build").resolve()
+    foreign = [path for path in opened if build in path.parents and tmp_path.resolve() not in path.parents]
+    assert foreign == []
+    assert all(tmp_path.resolve() in path.parents for path in opened)
+
+    records = blocks.read_params(path)
+    assert records["value"][("c_loop_ff", "*", 9)] == pytest.approx(740)
+    assert records["value"][("fine_step_pct", 2, "*")] == pytest.approx(0.39)
+    assert records["curve"][("delay_ps", 3, 9)][3] == pytest.approx(8 * (65 + 54) / 1.2, rel=1e-4)
+    assert ("iup_ua", 0, "*") in records["curve"] and ("window_late_ps", 1, 15) in records["curve"]
+    assert len(records["grid"]) == len(blocks.LOOP_FRACTIONS)
+
+
+def test_loop_parameter_writer_keeps_the_chosen_code_s_running_line(tmp_path, monkeypatch):
+    stand_in_blocks(monkeypatch)
+    env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt"}
+    path, measured = blocks.line_file(env, tmp_path, blocks.LOOP_FRACTIONS, ["stand-in"])
+    before = blocks.read_params(path)["curve"][("delay_ps", 3, 9)]
+    blocks.put_running_code(path, 3, 9, 1.02, [3.0, 1.0], [2.0, 0.5], "running line")
+    blocks.loop_params(path, measured, 3, 9)
+    records = blocks.read_params(path)
+    assert records["curve"][("delay_ps", 3, 9)] == pytest.approx(1.02 * before)
+    assert records["start"][("line_start_pct", 3, 9)] == pytest.approx([3.0, 1.0])
+    assert records["curve"][("delay_ps", 3, 8)][3] == pytest.approx(8 * (65 + 48) / 1.2, rel=1e-4)
+
+
+def test_loop_parameter_writer_refuses_a_grid_without_vlow_and_vhigh(tmp_path, monkeypatch):
+    stand_in_blocks(monkeypatch)
+    with pytest.raises(BlockError):
+        blocks.line_file({"SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt"}, tmp_path, (0.40, 0.50, 0.60), ["stand-in"])

@@ -864,3 +864,114 @@ def test_a_garbled_record_before_a_condition_is_an_error(tmp_path):
     (tmp_path / "params.txt").write_text(text)
     with pytest.raises(MeasureError):
         measure.read_params(tmp_path / "params.txt")
+
+
+# ----------------------------------------------------------------------------
+# settled error
+# ----------------------------------------------------------------------------
+def loop_decay(first, a, offset, count):
+    return first * (1 - a) ** np.arange(count) + offset
+
+
+def test_slow_decay_cut_short_is_read_at_its_asymptote_and_not_settled():
+    fit = measure.settled_error(loop_decay(47 * PS, 0.035, 1.2 * PS, 54))
+    assert fit["offset"] == pytest.approx(1.2 * PS, abs=0.2 * PS)
+    assert fit["a"] == pytest.approx(0.035, rel=0.02)
+    assert not fit["settled"]
+    assert fit["remaining"] == pytest.approx(47 * PS * 0.965 ** 53, rel=0.05)
+
+
+def test_last_reading_of_a_slow_decay_cut_short_lies_far_from_its_asymptote():
+    errors = loop_decay(47 * PS, 0.035, 1.2 * PS, 54)
+    assert errors[-1] - 1.2 * PS > 5 * PS
+
+
+def test_clean_decay_gives_its_offset_and_settles():
+    fit = measure.settled_error(loop_decay(12 * PS, 0.1, 1.5 * PS, 80))
+    assert fit["offset"] == pytest.approx(1.5 * PS, abs=0.01 * PS)
+    assert fit["settled"]
+
+
+def test_decay_of_the_other_sign_gives_the_other_offset():
+    fit = measure.settled_error(loop_decay(-12 * PS, 0.1, -1.5 * PS, 80))
+    assert fit["offset"] == pytest.approx(-1.5 * PS, abs=0.01 * PS)
+    assert fit["first"] < 0
+
+
+def test_offset_twice_as_large_is_read_twice_as_large():
+    assert measure.settled_error(loop_decay(12 * PS, 0.1, 3.0 * PS, 80))["offset"] == pytest.approx(3.0 * PS, abs=0.01 * PS)
+
+
+def test_settled_test_judges_the_remainder_against_0_2_ps():
+    assert measure.settled_error(loop_decay(12 * PS, 0.05, 1 * PS, 90))["settled"]        # 0.12 ps left
+    assert not measure.settled_error(loop_decay(12 * PS, 0.05, 1 * PS, 70))["settled"]    # 0.33 ps left
+
+
+def test_flat_part_is_settled_at_its_mean():
+    rng = np.random.default_rng(3)
+    fit = measure.settled_error(0.9 * PS + rng.normal(0, 0.03 * PS, 40))
+    assert fit["offset"] == pytest.approx(0.9 * PS, abs=0.05 * PS)
+    assert fit["a"] is None and fit["settled"]
+
+
+def test_error_that_still_drifts_is_refused():
+    with pytest.raises(MeasureError):
+        measure.settled_error(np.linspace(20, 10, 50) * PS)
+
+
+def test_part_that_is_not_a_decay_is_refused():
+    with pytest.raises(MeasureError):
+        measure.settled_error(np.tile([10 * PS, -10 * PS], 25))
+
+
+def test_part_too_short_is_refused():
+    with pytest.raises(MeasureError):
+        measure.settled_error(loop_decay(12 * PS, 0.1, 1 * PS, 9))
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_garbled_part_is_refused(bad):
+    errors = loop_decay(12 * PS, 0.1, 1 * PS, 40)
+    errors[7] = bad
+    with pytest.raises(MeasureError):
+        measure.settled_error(errors)
+
+
+def test_part_of_two_columns_is_refused():
+    with pytest.raises(MeasureError):
+        measure.settled_error(np.ones((20, 2)) * PS)
+
+
+def fits_of(*offsets):
+    return [{"offset": offset * PS} for offset in offsets]
+
+
+@pytest.mark.parametrize("offsets", [(4.56, -1.70, 1.21), (1.21, -1.70, 4.56), (-4.56, 1.70, 1.21)])
+def test_static_phase_error_takes_the_largest_asymptote_in_any_place(offsets):
+    assert measure.static_phase_error(fits_of(*offsets), 0.5 * PS) == pytest.approx(4.56 * PS)
+
+
+@pytest.mark.parametrize("last", [3.0, -3.0])
+def test_static_phase_error_takes_a_larger_last_reading(last):
+    assert measure.static_phase_error(fits_of(1.0, -2.0, 0.5), last * PS) == pytest.approx(3.0 * PS)
+
+
+def test_static_phase_error_without_parts_or_a_last_reading_is_an_error():
+    with pytest.raises(MeasureError):
+        measure.static_phase_error([], 1 * PS)
+    with pytest.raises(MeasureError):
+        measure.static_phase_error(fits_of(1.0), float("nan"))
+
+
+def test_comparisons_to_settle_follow_the_loop_gain():
+    slow = measure.comparisons_to_settle(12 * PS, 0.047)
+    fast = measure.comparisons_to_settle(12 * PS, 0.094)
+    assert 12 * PS * (1 - 0.047) ** (slow - 1) < 0.2 * PS <= 12 * PS * (1 - 0.047) ** (slow - 2)
+    assert fast < slow / 1.8
+    assert measure.comparisons_to_settle(-12 * PS, 0.047) == slow
+
+
+@pytest.mark.parametrize("a", [0.0, 1.0, -0.1, float("nan"), None])
+def test_comparisons_to_settle_need_a_loop_gain_between_0_and_1(a):
+    with pytest.raises(MeasureError):
+        measure.comparisons_to_settle(12 * PS, a)
