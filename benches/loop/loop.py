@@ -36,10 +36,10 @@ END_LIMIT       = 120      # most reference periods after the period is restored
 END_MARGIN      = 1.15     # the model's loop gain over the slowest transistor gain the run's end allows for
 MODEL_STEP_AT   = 100      # comparison of the model's own period step, well after its acquisition
 STEP_LEAD       = 5        # reference periods by which out_en must precede the step
-WIRE2_PERIODS   = 40       # reference periods run after pump_en, wire_scale 2
+WIRE2_PERIODS   = 60       # reference periods run after pump_en, wire_scale 2: a 14 ps start error at a = 0.11 needs 39 comparisons to settle
 STOP_PERIODS    = 150      # reference periods at which a run that never raises out_en ends
 STOP_STEPS      = 260      # transient end, wire_scale 1, beyond the end of the steps
-STOP_WIRE2      = 100
+STOP_WIRE2      = 120
 MAX_STEPS       = ((3e-12, "trap"), (2e-12, "trap"))   # largest steps and methods, tried in turn while ngspice
                                                       # finds the step too small
 STEPPED_STEPS   = {"ff": ((2e-12, "gear"),)}   # the same by corner: at ff 3 ps stalled in every run, and 2 ps on the
