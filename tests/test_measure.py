@@ -975,3 +975,36 @@ def test_comparisons_to_settle_follow_the_loop_gain():
 def test_comparisons_to_settle_need_a_loop_gain_between_0_and_1(a):
     with pytest.raises(MeasureError):
         measure.comparisons_to_settle(12 * PS, a)
+
+
+def wire2_errors(corner):
+    return np.loadtxt(CASES / f"loop_wire2_errors_{corner}.txt", comments="#") * PS
+
+
+def test_doubled_load_run_at_tt_settles_from_its_largest_error():
+    errors = wire2_errors("tt")
+    start = measure.decay_start(errors)
+    assert start == 1
+    fit = measure.settled_error(errors[start:])
+    assert fit["settled"]
+    assert fit["offset"] == pytest.approx(-1.37 * PS, abs=0.05 * PS)
+
+
+def test_doubled_load_run_at_ss_swings_first_and_is_not_settled():
+    errors = wire2_errors("ss")
+    with pytest.raises(MeasureError):
+        measure.settled_error(errors)
+    start = measure.decay_start(errors)
+    assert start == 12
+    assert not measure.settled_error(errors[start:])["settled"]
+
+
+@pytest.mark.parametrize("errors", [[1.0, -3.0, 2.0], [-3.0, 1.0, 2.0], [1.0, 2.0, -3.0]])
+def test_decay_starts_at_the_largest_error_of_either_sign_in_any_place(errors):
+    assert measure.decay_start(np.array(errors) * PS) == errors.index(-3.0)
+
+
+@pytest.mark.parametrize("errors", [[], [1.0, np.nan], [[1.0, 2.0]]])
+def test_decay_start_of_garbled_errors_is_an_error(errors):
+    with pytest.raises(MeasureError):
+        measure.decay_start(np.array(errors) * PS)

@@ -36,10 +36,10 @@ END_LIMIT       = 120      # most reference periods after the period is restored
 END_MARGIN      = 1.15     # the model's loop gain over the slowest transistor gain the run's end allows for
 MODEL_STEP_AT   = 100      # comparison of the model's own period step, well after its acquisition
 STEP_LEAD       = 5        # reference periods by which out_en must precede the step
-WIRE2_PERIODS   = 60       # reference periods run after pump_en, wire_scale 2: a 14 ps start error at a = 0.11 needs 39 comparisons to settle
+WIRE2_PERIODS   = 40       # reference periods run after pump_en, wire_scale 2
 STOP_PERIODS    = 150      # reference periods at which a run that never raises out_en ends
 STOP_STEPS      = 260      # transient end, wire_scale 1, beyond the end of the steps
-STOP_WIRE2      = 120
+STOP_WIRE2      = 100
 MAX_STEPS       = ((3e-12, "trap"), (2e-12, "trap"))   # largest steps and methods, tried in turn while ngspice
                                                       # finds the step too small
 STEPPED_STEPS   = {"ff": ((2e-12, "gear"),)}   # the same by corner: at ff 3 ps stalled in every run, and 2 ps on the
@@ -264,16 +264,17 @@ def report(waves, vdd, period, run, levels_from_run, settled):
 
 
 def static_phase(run):
-    """Static phase error of a run that starts near lock: its fitted asymptote and its last reading, given only
-    once the decay has settled."""
+    """Static phase error of a run that starts near lock: the fitted asymptote of its decay from the largest
+    error on, and its last reading, given only once the decay has settled."""
     errors = run["errors"]
     figures = {"first_error_ps": errors[0] * 1e12, "comparisons": len(errors)}
     try:
-        fit = measure.settled_error(errors)
+        start = measure.decay_start(errors)
+        fit = measure.settled_error(errors[start:])
     except measure.MeasureError as error:
         print(f"static phase error not given: {error}")
         return figures
-    print_settled("run", fit)
+    print_settled(f"run from comparison {start}", fit)
     figures["settled_run_ps"] = fit["offset"] * 1e12
     if not fit["settled"]:
         print("the error has not settled: static phase error not given")

@@ -422,6 +422,15 @@ def settled_error(errors, bound=SETTLED_BOUND):
             "settled": bool(remaining < bound), "count": count}
 
 
+def decay_start(errors):
+    """Index of the largest error, from which a run started near lock decays: before it the line's start
+    after arm and the bias lag swing the error, which is no part of the loop's decay."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise MeasureError("a run's errors must be finite numbers")
+    return int(np.argmax(np.abs(errors)))
+
+
 def static_phase_error(fits, last):
     """Static phase error of a run: the largest magnitude of the parts' fitted asymptotes and of its last
     reading."""

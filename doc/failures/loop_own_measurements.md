@@ -20,7 +20,7 @@ Fix: each part of the run (the acquisition and the two period steps) is fitted w
 
 The run now ends once the second step has settled. Before the transistor run the bench runs the model's own period steps on the chosen code, fits their decay and ends the run after the comparisons that a 12 ps step needs to fall under 0.2 ps at that gain divided by 1.15, at least 28 (the gain fit takes 25) and at most 120 periods after the period is restored. The model's decay lay within 11% of the transistors' at ss in the runs of 1c40b64.
 
-In the runs below the acquisition had not settled at ss (0.75 ps left) nor had the first step at tt and ss (0.97 and 4.09 ps left), so their offsets come from the fit alone. The second step settled at every corner.
+In the runs below the acquisition had not settled at ss and ff (0.75 and 0.36 ps left) nor had the first step at tt and ss (0.97 and 4.09 ps left), so their offsets come from the fit alone. The second step settled at every corner. At ff the static phase error is the last reading (0.94 ps), at tt and ss the first step's fitted offset. The fits over the whole part differ from the 25-comparison fits of the gain figure (at ss +2.68 against +4.56 ps for the first step), which shows how far an offset extrapolated from an unsettled part can be trusted.
 
 ## 3. Figures
 
@@ -28,20 +28,20 @@ The figures are from `signoff sim signoff/halm.toml loop` and `model` on the tre
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Coarse step, band | 3, 9 | 3, 3 | FF_CODE |
-| locked | 1 | 1 | FF_LOCKED |
-| Settled error of the acquisition, step 1 and step 2 (ps) | +0.15, +1.45, +0.88 | +0.60, +2.68, +0.11 | FF_SETTLED |
-| static_phase_ps (1c40b64, last reading) | 1.45 (1.18) | 2.68 (1.21) | FF_STATIC (0.97) |
+| Coarse step, band | 3, 9 | 3, 3 | 2, 13 |
+| locked | 1 | 1 | 1 |
+| Settled error of the acquisition, step 1 and step 2 (ps) | +0.15, +1.45, +0.88 | +0.60, +2.68, +0.11 | -0.47, +0.29, +0.55 |
+| static_phase_ps (1c40b64, last reading) | 1.45 (1.18) | 2.68 (1.21) | 0.94 (0.97) |
 | Periods after the period is restored | 47 | 97 | 30 |
-| step_error_pct | 13.99 | 13.33 | FF_STEP |
-| gain_error_pct | 20.95 | 11.75 | FF_GAIN |
-| power_mw, duty_pct | 4.18, 50.67 | 3.01, 49.60 | FF_POWER |
-| Closed-loop run (CPU-s) | 889 (846) | 1161 (845) | FF_RUN (1148) |
-| Whole bench (CPU-s) | 1222 (1003) | 1491 (992) | FF_CPU (1311) |
+| step_error_pct | 13.99 | 13.33 | 13.97 |
+| gain_error_pct | 20.95 | 11.75 | 19.79 |
+| power_mw, duty_pct | 4.18, 50.67 | 3.01, 49.60 | 4.83, 51.12 |
+| Closed-loop run (CPU-s) | 889 (846) | 1161 (845) | 943 (1148) |
+| Whole bench (CPU-s) | 1222 (1003) | 1491 (992) | 1452 (1311) |
 
 The 1c40b64 loop bench took its block measurements from the model bench; its figures in brackets therefore leave out some 200 CPU-s that the loop bench now spends on its own.
 
-WIRE2_LINE
+The doubled-load run at tt (40 periods after pump_en, c7803e3) started 14.0 ps off and took 480 CPU-s, 345 of them in the closed-loop run (633 and 442 in the `.ci/run` of 1c40b64). Fitted from its first comparison it left 0.245 ps of its decay and was refused. Its first comparisons swing with the line's start after arm and the bias lag, which are no part of the loop's decay, so the fit now starts at the largest error. On that run's errors the bench's reading then gives a settled error of -1.37 ps with 0.13 ps left, and static_phase_ps 1.37 (1.36 in 1c40b64); this is the run's own error sequence read again, not a new run. At ss a run of 60 periods after pump_en (884801f, 629 CPU-s) swings from +2.2 to -2.5 ps in its first 12 comparisons and then decays with a = 0.026, leaving 0.90 ps after 57 comparisons: it is refused as not settled, and it would need about 100 more comparisons. A second tt run of 60 periods was stopped by a signal (exit -15) before it ended and gave no figure. The doubled-load runs are back at 40 periods. Both error sequences are test cases.
 
 The model bench's figures are unchanged at tt against a rerun of 0aea704 (false_locks 0, grid_points 64, lock_time_us 0.529, bandwidth_mhz 22.35, loss_hold_periods 1, loss_min_pulse_pct 45.85, drift_restarts 0, drift_margin_pct 19.07). It took 402, 388 and 585 CPU-s at tt, ss and ff, against 410 at tt in the rerun and 646, 624 and 788 in the `.ci/run` of 1c40b64, where it also measured for the loop bench.
 
