@@ -43,7 +43,7 @@ The 1c40b64 loop bench took its block measurements from the model bench; its fig
 
 The doubled-load run at tt (40 periods after pump_en, c7803e3) started 14.0 ps off and took 480 CPU-s, 345 of them in the closed-loop run (633 and 442 in the `.ci/run` of 1c40b64). Fitted from its first comparison it left 0.245 ps of its decay and was refused. Its first comparisons swing with the line's start after arm and the bias lag, which are no part of the loop's decay, so the fit now starts at the largest error. On that run's errors the bench's reading then gives a settled error of -1.37 ps with 0.13 ps left, and static_phase_ps 1.37 (1.36 in 1c40b64); this is the run's own error sequence read again, not a new run. At ss a run of 60 periods after pump_en (884801f, 629 CPU-s) swings from +2.2 to -2.5 ps in its first 12 comparisons and then decays with a = 0.026, leaving 0.90 ps after 57 comparisons: it is refused as not settled, and it would need about 100 more comparisons. A second tt run of 60 periods was stopped by a signal (exit -15) before it ended and gave no figure. The doubled-load runs are back at 40 periods. Both error sequences are test cases.
 
-The model bench's figures are unchanged at tt against a rerun of 0aea704 (false_locks 0, grid_points 64, lock_time_us 0.529, bandwidth_mhz 22.35, loss_hold_periods 1, loss_min_pulse_pct 45.85, drift_restarts 0, drift_margin_pct 19.07). It took 402, 388 and 585 CPU-s at tt, ss and ff, against 410 at tt in the rerun and 646, 624 and 788 in the `.ci/run` of 1c40b64, where it also measured for the loop bench.
+The model bench's figures are unchanged at tt against a rerun of 0aea704 (false_locks 0, grid_points 64, lock_time_us 0.529, bandwidth_mhz 22.35, loss_hold_periods 1, loss_min_pulse_pct 45.85, drift_restarts 0, drift_margin_pct 19.07). At ss and ff it gave false_locks 0, grid_points 64, lock_time_us 0.529 and 0.619, bandwidth_mhz 13.54 and 31.65, loss_min_pulse_pct 47.83 and 45.60, drift_restarts 0 and drift_margin_pct 19.36 and 17.81. It took 402, 388 and 585 CPU-s at tt, ss and ff, against 410 at tt in the rerun and 646, 624 and 788 in the `.ci/run` of 1c40b64, where it also measured for the loop bench.
 
 ## 4. CPU
 
@@ -51,6 +51,6 @@ The CPU lines of the architecture, 13 CPU-minutes for the loop at wire_scale 1, 
 
 | Change | CPU |
 |---|---|
-| The loop bench measures its own blocks (line curves on 7 points in place of 9, no line check, no extremes, the detector on one code) | +202 CPU-s at tt and +200 at ss, against 267 and 143 CPU-s for the model bench's measurements at the corner and at the extremes (tt, rerun of 0aea704) |
+| The loop bench measures its own blocks (line curves on 7 points in place of 9, no line check, no extremes, the detector on one code) | +202, +200 and +359 CPU-s at tt, ss and ff (the bias lag needs a power-up run at ff), against 267 and 143 CPU-s for the model bench's measurements at the corner and at the extremes (tt, rerun of 0aea704) |
 | The run ends once the second step has settled by the new test | +17, +67 and 0 reference periods at tt, ss and ff (about +100, +400 and 0 CPU-s) |
 | The model bench measures only for itself | none; it measured for both benches before |
