@@ -45,14 +45,13 @@ def output(periods, high_share, start=0.0):
 def test_narrowest_pulse_of_a_known_clock():
     rises, falls = output(6, 0.45, start=100 * PS)
     falls[9] = rises[9] + 0.30 * T / 4
-    spans = [(0.0, 10 * T)]
-    pct = loss.narrowest_pct(loss.phases(rises, falls), spans, 0.0, 10 * T, T)
+    pct = loss.narrowest_pct(loss.phases(rises, falls), 0.0, 10 * T, T)
     assert pct == pytest.approx(30.0, abs=0.01)
 
 
 def test_narrowest_low_phase_counts_too():
     rises, falls = output(6, 0.62, start=100 * PS)
-    pct = loss.narrowest_pct(loss.phases(rises, falls), [(0.0, 10 * T)], 0.0, 10 * T, T)
+    pct = loss.narrowest_pct(loss.phases(rises, falls), 0.0, 10 * T, T)
     assert pct == pytest.approx(38.0, abs=0.01)
 
 
@@ -64,28 +63,38 @@ def test_narrowest_from_sampled_waveform():
     volts = square(time, rises, falls)
     found_rises = loss.crossings(time, volts, VDD / 2)
     found_falls = loss.crossings(time, volts, VDD / 2, rising=False)
-    pct = loss.narrowest_pct(loss.phases(found_rises, found_falls), [(0.0, 3 * T)], 0.0, 3 * T, T)
+    pct = loss.narrowest_pct(loss.phases(found_rises, found_falls), 0.0, 3 * T, T)
     assert pct == pytest.approx(42.0, abs=0.05)
 
 
-def test_pulses_outside_the_enabled_span_do_not_count():
+def test_runt_outside_out_en_counts():
+    time = np.arange(0, 8 * T, 0.5 * PS)
     rises, falls = output(6, 0.5, start=100 * PS)
     falls[2] = rises[2] + 0.1 * T / 4
-    spans = [(T, 7 * T)]
-    pct = loss.narrowest_pct(loss.phases(rises, falls), spans, 0.0, 10 * T, T)
+    clock = square(time, rises, falls)
+    enable = np.where(time > 3 * T, VDD, 0.0)
+    found = loss.phases(loss.crossings(time, clock, VDD / 2), loss.crossings(time, clock, VDD / 2, rising=False))
+    assert loss.enabled_spans(time, enable, VDD / 2)[0][0] > rises[3]
+    assert loss.narrowest_pct(found, 0.0, 8 * T, T) == pytest.approx(10.0, abs=0.05)
+
+
+def test_phases_of_another_window_do_not_count():
+    rises, falls = output(6, 0.5, start=100 * PS)
+    falls[2] = rises[2] + 0.1 * T / 4
+    pct = loss.narrowest_pct(loss.phases(rises, falls), 2 * T, 10 * T, T)
     assert pct == pytest.approx(50.0, abs=0.01)
 
 
 def test_a_gap_is_not_a_narrow_pulse():
     rises, falls = output(6, 0.5, start=100 * PS)
     keep = (rises < 2 * T) | (rises > 3 * T)
-    pct = loss.narrowest_pct(loss.phases(rises[keep], falls[keep]), [(0.0, 10 * T)], 0.0, 10 * T, T)
+    pct = loss.narrowest_pct(loss.phases(rises[keep], falls[keep]), 0.0, 10 * T, T)
     assert pct == pytest.approx(50.0, abs=0.01)
 
 
-def test_no_enabled_pulse_gives_none():
+def test_no_pulse_gives_none():
     rises, falls = output(2, 0.5)
-    assert loss.narrowest_pct(loss.phases(rises, falls), [], 0.0, 10 * T, T) is None
+    assert loss.narrowest_pct(loss.phases(rises, falls), 20 * T, 30 * T, T) is None
 
 
 def test_swapped_edges_do_not_alternate():
@@ -97,33 +106,77 @@ def test_swapped_edges_do_not_alternate():
 # ----------------------------------------------------------------------------
 # hold
 # ----------------------------------------------------------------------------
-def test_hold_counts_from_the_last_reference_edge():
+def stopped_output(last_fall):
+    """Reference edges every period up to 10 T, then an output that drains to a fall at last_fall."""
     reference = T * np.arange(11)
     rises, falls = output(10, 0.5, start=60 * PS)
-    rises = np.append(rises, 10 * T + 0.3 * T)
-    falls = np.append(falls, 10 * T + 0.9 * T)
-    hold = loss.hold_periods(reference, rises, falls, 10 * T + 50 * PS, 40 * T, T)
+    return reference, np.append(rises, 10 * T + 0.3 * T), np.append(falls, last_fall)
+
+
+def test_hold_of_a_known_waveform():
+    time = np.arange(0, 60 * T, 1 * PS)
+    reference, rises, falls = stopped_output(10 * T + 0.9 * T)
+    volts = square(time, rises, falls)
+    found_rises = loss.crossings(time, volts, VDD / 2)
+    found_falls = loss.crossings(time, volts, VDD / 2, rising=False)
+    hold = loss.hold_periods(reference, found_rises, found_falls, 10 * T + 50 * PS, 16 * T, 50 * T, T)
+    assert hold == pytest.approx(0.9, abs=1e-3)
+
+
+def test_hold_ends_at_the_last_fall_before_ref_lost():
+    reference, rises, falls = stopped_output(10 * T + 1.8 * T)
+    hold = loss.hold_periods(reference, rises, falls, 10 * T + 50 * PS, 16 * T, 50 * T, T)
+    assert hold == pytest.approx(1.8, abs=1e-6)
+
+
+def test_edge_after_ref_lost_fails_the_hold():
+    reference, rises, falls = stopped_output(10 * T + 0.9 * T)
+    rises, falls = np.append(rises, 40 * T), np.append(falls, 40 * T + 0.12 * T)
+    assert math.isinf(loss.hold_periods(reference, rises, falls, 10 * T + 50 * PS, 16 * T, 50 * T, T))
+    assert list(loss.leaked_edges(rises, falls, 16 * T, 50 * T)) == pytest.approx([40 * T, 40.12 * T])
+
+
+def test_edge_after_the_relock_is_not_a_leak():
+    reference, rises, falls = stopped_output(10 * T + 0.9 * T)
+    rises, falls = np.append(rises, 52 * T), np.append(falls, 52 * T + 0.12 * T)
+    hold = loss.hold_periods(reference, rises, falls, 10 * T + 50 * PS, 16 * T, 50 * T, T)
     assert hold == pytest.approx(0.9, abs=1e-6)
 
 
-def test_hold_of_an_output_high_at_the_return_is_infinite():
+def test_single_rise_after_ref_lost_fails_the_hold():
+    reference, rises, falls = stopped_output(10 * T + 0.9 * T)
+    rises = np.append(rises, 30 * T)
+    assert math.isinf(loss.hold_periods(reference, rises, falls, 10 * T + 50 * PS, 16 * T, 50 * T, T))
+
+
+def test_edge_without_ref_lost_counts_up_to_the_return():
+    reference, rises, falls = stopped_output(10 * T + 0.9 * T)
+    rises, falls = np.append(rises, 15 * T), np.append(falls, 15.5 * T)
+    hold = loss.hold_periods(reference, rises, falls, 10 * T + 50 * PS, None, 20 * T, T)
+    assert hold == pytest.approx(5.5, abs=1e-6)
+
+
+def test_hold_of_an_output_high_at_the_end_is_infinite():
     reference = T * np.arange(11)
     rises, falls = output(10, 0.5, start=60 * PS)
     rises = np.append(rises, 10 * T + 0.3 * T)
-    assert math.isinf(loss.hold_periods(reference, rises, falls, 10 * T + 50 * PS, 40 * T, T))
+    assert math.isinf(loss.hold_periods(reference, rises, falls, 10 * T + 50 * PS, None, 40 * T, T))
 
 
 def test_hold_with_rise_and_fall_swapped_reads_high():
-    reference = T * np.arange(11)
-    rises, falls = output(10, 0.5, start=60 * PS)
-    rises = np.append(rises, 10 * T + 0.3 * T)
-    falls = np.append(falls, 10 * T + 0.9 * T)
-    assert math.isinf(loss.hold_periods(reference, falls, rises, 10 * T + 50 * PS, 40 * T, T))
+    reference, rises, falls = stopped_output(10 * T + 0.9 * T)
+    assert math.isinf(loss.hold_periods(reference, falls, rises, 10 * T + 50 * PS, 16 * T, 40 * T, T))
 
 
 def test_hold_needs_an_edge_before_the_stop():
     with pytest.raises(LossError):
-        loss.hold_periods([5 * T], [], [], 2 * T, 40 * T, T)
+        loss.hold_periods([5 * T], [], [], 2 * T, None, 40 * T, T)
+
+
+def test_ref_lost_outside_the_stop_fails():
+    reference, rises, falls = stopped_output(10 * T + 0.9 * T)
+    with pytest.raises(LossError):
+        loss.hold_periods(reference, rises, falls, 10 * T + 50 * PS, 60 * T, 50 * T, T)
 
 
 # ----------------------------------------------------------------------------
@@ -283,17 +336,84 @@ def test_failed_case_in_the_log_stops_the_bench():
 
 
 def test_case_lines_are_read():
-    starts, ready = gate.read_cases("gate_case stop_5ns_high 1.1e-07 1.157e-07\ngate_ready stop_5ns_high 1.6e-07\n")
+    starts, ready, leak = gate.read_cases("gate_case stop_5ns_high 1.1e-07 1.157e-07\n"
+                                          "gate_ready stop_5ns_high 1.6e-07\n")
     assert starts["stop_5ns_high"] == (1.1e-07, 1.157e-07)
     assert ready["stop_5ns_high"] == 1.6e-07
+    assert leak is None
 
 
 def test_split_ready_line_leaves_its_case_unfinished():
     text = ("gate_case stop_5ns_low 1.52892E-07 1.58617E-07\n"
             "gate_ready stop_5ns_low 2.037: condition met: stop  when time > 2.1205e-07\n8689E-07\n")
-    starts, ready = gate.read_cases(text)
+    starts, ready, _ = gate.read_cases(text)
     assert "stop_5ns_low" in starts
     assert "stop_5ns_low" not in ready
+    with pytest.raises(gate.BenchError):
+        gate.cases_run(gate.case_list("tt", "stop_5ns_low"), starts, ready, None)
+
+
+def test_leak_ends_the_cases_run():
+    cases = gate.case_list("ss", "ci")
+    starts, ready, leak = gate.read_cases("gate_case power_up_q_high 0 0 6.9e-08\n"
+                                          "gate_case missing_3 7.2e-08 7.6e-08\ngate_ready missing_3 8.6e-08\n"
+                                          "gate_case stop_20ns_low 9e-08 1.1e-07\ngate_leak stop_20ns_low 1.3e-07\n")
+    assert leak == ("stop_20ns_low", 1.3e-07)
+    assert [name for name, *_ in gate.cases_run(cases, starts, ready, leak)] == [name for name, *_ in cases]
+    power_up = gate.read_cases("gate_leak power_up_q_high 3.1e-08\ngate_case power_up_q_high 0 0 3.1e-08\n")
+    assert [name for name, *_ in gate.cases_run(cases, *power_up)] == ["power_up_q_high"]
+
+
+@pytest.mark.parametrize("text", ["gate_leak stop_20ns_low\n", "gate_leak stop_20ns_low 1e-7 x\n",
+                                  "gate_leak missing_3 1e-7\ngate_leak stop_20ns_low 1.2e-7\n"])
+def test_garbled_or_double_leak_fails(text):
+    cases = gate.case_list("ss", "ci")
+    try:
+        starts, ready, leak = gate.read_cases(text)
+    except gate.BenchError:
+        return
+    with pytest.raises(gate.BenchError):
+        gate.cases_run(cases, starts, ready, leak)
+
+
+def test_leak_in_a_case_not_run_fails():
+    with pytest.raises(gate.BenchError):
+        gate.cases_run(gate.case_list("tt", "ci"), {}, {}, ("missing_3", 1e-7))
+
+
+def test_reported_figures_without_a_leak():
+    results = [("power_up_q_high", None, 48.9, ""), ("stop_20ns_low", 0.80, 49.5, ""), ("stop_5ns_high", 1.32, 47.1, "")]
+    for order in (results, results[::-1]):
+        assert gate.reported(order, None) == [("hold_periods", 1.32, "stop_5ns_high"),
+                                              ("min_pulse_pct", 47.1, "stop_5ns_high")]
+
+
+def test_leak_in_a_stop_reports_a_failing_hold_alone():
+    results = [("power_up_q_high", None, 48.9, ""), ("stop_20ns_low", math.inf, 49.5, "")]
+    assert gate.reported(results, ("stop_20ns_low", 1.3e-7)) == [("hold_periods", 1e9, "stop_20ns_low")]
+
+
+def test_leak_at_power_up_reports_a_zero_pulse_alone():
+    results = [("power_up_q_high", None, 0.0, "")]
+    assert gate.reported(results, ("power_up_q_high", 3.1e-8)) == [("min_pulse_pct", 0.0, "power_up_q_high")]
+
+
+def test_leak_that_no_figure_shows_fails():
+    with pytest.raises(gate.BenchError):
+        gate.reported([("power_up_q_high", None, 48.9, ""), ("stop_20ns_low", 0.8, 49.5, "")],
+                      ("stop_20ns_low", 1.3e-7))
+    with pytest.raises(gate.BenchError):
+        gate.reported([("power_up_q_high", None, 48.9, "")], ("power_up_q_high", 3.1e-8))
+
+
+def test_output_is_watched_from_ref_lost_to_the_relock():
+    text = gate.control_section(gate.case_list("tt", "ci"), T, VDD)
+    lines = [line.strip() for line in text.split("\n")]
+    lost = lines.index("let watch = 1")
+    ready = next(index for index, line in enumerate(lines) if line.startswith("echo \"gate_ready"))
+    watches = [index for index, line in enumerate(lines) if line == f"stop when v(clk_out) > {VDD / 2:.6g}"]
+    assert watches[0] < lost
+    assert sum(lost < index < ready for index in watches) == 3
 
 
 def test_garbled_cpu_marks_fail(tmp_path):

@@ -32,6 +32,7 @@ MISSING_EDGES  = (1, 2, 3)
 CI_MISSING     = (3,)      # the model's narrowest of the three
 STOPS          = (5e-9, 20e-9, 1e-6)
 CI_STOPS       = ((20e-9, "low"),)
+CI_RELOCK      = ("tt",)   # corners whose ci run awaits the relock, search included, after the stop
 CASE_SETS      = ("ci", "all")
 RETURN_PHASE   = 0.37      # returning rises lie this share of a period off the old grid
 MAX_STEP       = 4e-12
@@ -47,7 +48,7 @@ LOCK_COUNT     = 4
 SETTLE         = 3         # reference periods after out_en before the next case starts
 RECOVER        = 12        # reference periods after a return before out_en is awaited
 LOCK_BOUND     = 160       # reference periods from power-up to out_en
-RELOCK_BOUND   = 140       # reference periods from a return to out_en
+RELOCK_BOUND   = 240       # reference periods from a return to out_en, window check of the band included
 PAUSE_AFTER    = 100e-12   # the source is altered this long after the edge that starts a case
 PROBE          = (0.42, 0.50, 0.58)   # control voltages of the cell probe, shares of vdd
 CODE_SPAN      = 0.10      # a coarse step is kept if one band lies within this share of T at mid-rail
@@ -176,14 +177,14 @@ def choose_start(runner, period):
     levels, bias = blocks.bias_table(runner, grid)
     middle = PROBE.index(0.50)
 
-    # one ngspice at a time, so the bench holds one core throughout
-    mid_rail = {coarse: cell_delays(runner, vdd, *bias[coarse][middle], f"cells_c{coarse}_mid")
-                for coarse in blocks.COARSE_STEPS}
-    kept = [coarse for coarse in blocks.COARSE_STEPS
-            if np.min(np.abs(mid_rail[coarse] / period - 1)) <= CODE_SPAN]
-    if not kept:
+    # fastest coarse step first, and the first one kept ends the probe; one ngspice at a time
+    mid_rail = {}
+    for coarse in sorted(blocks.COARSE_STEPS, reverse=True):
+        mid_rail[coarse] = cell_delays(runner, vdd, *bias[coarse][middle], f"cells_c{coarse}_mid")
+        if np.min(np.abs(mid_rail[coarse] / period - 1)) <= CODE_SPAN:
+            break
+    else:
         raise BenchError(f"no coarse step has a band within {100 * CODE_SPAN:.0f}% of T at mid-rail")
-    coarse = max(kept)
 
     outer = [cell_delays(runner, vdd, *bias[coarse][point], f"cells_c{coarse}_p{point}") for point in (0, 2)]
     curves = np.stack([outer[0], mid_rail[coarse], outer[1]], axis=1)
@@ -198,7 +199,8 @@ def choose_start(runner, period):
     if not found:
         raise BenchError(f"no band of coarse step {coarse} reaches T between {grid[0]:.3f} and {grid[-1]:.3f} V")
     _, band, volts = min(found)
-    print(f"start: cells of every coarse step at {grid[middle]:.3f} V, coarse {coarse} kept; band {band} "
+    print(f"start: cells of coarse " + ", ".join(str(step) for step in mid_rail) + f" at {grid[middle]:.3f} V, "
+          f"coarse {coarse} kept; band {band} "
           f"reaches T = {period * 1e12:.1f} ps at {volts:.4f} V on its cell curve "
           + " ".join(f"{d * 1e12:.1f}" for d in curves[band]) + f" ps at " + " ".join(f"{v:.3f}" for v in grid)
           + f" V; vmid {levels['vmid']:.4f} V; cpu {runner.cpu_s:.1f} s")
@@ -211,15 +213,18 @@ def choose_start(runner, period):
 def control_section(cases, period, vdd, await_last=True):
     """ngspice commands that run the cases one after another. Each case starts after out_en has risen and
     SETTLE periods have passed, by altering the reference source a little after a reference edge. Without
-    await_last the run ends RECOVER + SETTLE periods after the last case's return, with out_en still low."""
+    await_last the run ends RECOVER + SETTLE periods after the last case's return, with out_en still low.
+    An output rise while the gate must hold clk_out low (before the first out_en, or after ref_lost and
+    before the relock) ends the run there, since it already decides the case."""
     half = vdd / 2
     high_time = period / 2 - REF_EDGE
+    last_level = f"v(clk_out)[length(time) - 1] > {half:.6g}"
     lines = ["* gate_control.sp  Case sequence of the reference-loss run, written by gate.py", ".control",
              "set num_threads=1",
              "* ngspice lowers trtol to 1 when XSPICE devices are present; 7 is kept as in the loop bench",
              "set xtrtol=7", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
              "save " + " ".join(SAVED),
-             "let failed = 0",
+             "let failed = 0", "let leaked = 0", "let watch = 0",
              f"let rise_grid = {REF_START:.6g}",
              "shell sh cpu_mark.sh start"]
 
@@ -229,24 +234,45 @@ def control_section(cases, period, vdd, await_last=True):
         return ["let now = time[length(time) - 1]", f"if now < {target} - 1e-11",
                 f"  echo \"gate_fail {what}: the transient ended at $&now s\"", "  let failed = 1", "end"]
 
+    def watched(what):
+        """Output watch while ref_lost has been seen in this case: a stop on an output rise, and the check
+        that names it after the resume."""
+        before = ["if watch > 0.5", f"  stop when v(clk_out) > {half:.6g}", "end"]
+        after = ["let now = time[length(time) - 1]", "if watch > 0.5", f"  if {last_level}",
+                 f"    echo \"gate_leak {what} $&now\"", "    let leaked = 1", "  end", "end"]
+        return before, after
+
+    def resume_to(target, what, mark=None):
+        before, after = watched(what)
+        block = ["delete all"] + before + [f"stop when time > ${target}", "resume"] + after
+        block += ["if leaked < 0.5"] + [f"  {line}" for line in reached(target.lstrip("&"), what)] + ["end"]
+        return block + ([f"shell sh cpu_mark.sh {mark}"] if mark else [])
+
     def wait_out_en(bound_expression, what):
-        return ["delete all", f"let bound = {bound_expression}", f"stop when v(out_en) > {half:.6g}",
-                "stop when time > $&bound", "resume", "let now = time[length(time) - 1]",
-                f"if v(out_en)[length(time) - 1] < {half:.6g}",
-                f"  echo \"gate_fail {what}: out_en low at $&now s\"", "  let failed = 1", "end"]
+        before, after = watched(what)
+        return (["delete all", f"let bound = {bound_expression}"] + before
+                + [f"stop when v(out_en) > {half:.6g}", "stop when time > $&bound", "resume"] + after
+                + [f"if leaked < 0.5 & v(out_en)[length(time) - 1] < {half:.6g}",
+                   f"  echo \"gate_fail {what}: out_en low at $&now s\"", "  let failed = 1", "end"])
 
     def guarded(steps):
-        """Each step runs only while no earlier one has failed."""
+        """Each step runs only while no earlier one has failed or leaked."""
         block = []
         for step in steps:
-            block += ["if failed < 0.5"] + [f"  {line}" for line in step] + ["end"]
+            block += ["if failed + leaked < 0.5"] + [f"  {line}" for line in step] + ["end"]
         return block
 
-    # power-up and first lock
-    lines += ["delete all", f"stop when v(out_en) > {half:.6g}", f"stop when time > {LOCK_BOUND * period:.6g}", "run",
+    # power-up and first lock; an output rise before out_en ends the run
+    lines += ["delete all", f"stop when v(out_en) > {half:.6g}", f"stop when v(clk_out) > {half:.6g}",
+              f"stop when time > {LOCK_BOUND * period:.6g}", "run",
               "let now = time[length(time) - 1]",
               f"if v(out_en)[length(time) - 1] < {half:.6g}",
-              "  echo \"gate_fail power_up_q_high: out_en low at $&now s\"", "  let failed = 1", "end",
+              f"  if {last_level}",
+              "    echo \"gate_leak power_up_q_high $&now\"", "    let leaked = 1",
+              "  else",
+              "    echo \"gate_fail power_up_q_high: out_en low at $&now s\"", "    let failed = 1",
+              "  end",
+              "end",
               "echo \"gate_case power_up_q_high 0 0 $&now\"", "shell sh cpu_mark.sh power_up_q_high"]
 
     for name, kind, value, level in cases:
@@ -256,7 +282,8 @@ def control_section(cases, period, vdd, await_last=True):
 
         # the edge that starts the case: a rise for a stop held high, a fall otherwise
         offset = 0.0 if level == "high" else period / 2
-        step = [f"let begin = now + {SETTLE * period:.6g}",
+        step = ["let watch = 0",
+                f"let begin = now + {SETTLE * period:.6g}",
                 f"let k = ceil((begin - rise_grid - {offset:.6g}) / {period:.6g})",
                 f"let t_edge = rise_grid + {offset:.6g} + k * {period:.6g}",
                 f"let t_pause = t_edge + {PAUSE_AFTER:.6g}",
@@ -277,27 +304,26 @@ def control_section(cases, period, vdd, await_last=True):
                     f"let rise_grid = t_return + {period / 2 if level == 'high' else 0.0:.6g}"]
         steps.append(step + [f"echo \"gate_case {name} $&t_edge $&t_return\""])
 
-        # marks along the stop show where its CPU time goes
+        # marks along the stop show where its CPU time goes; from ref_lost on the output is watched
         if kind == "stop":
             steps.append(["delete all", f"stop when v(ref_lost) > {half:.6g}", "stop when time > $&t_return", "resume",
                           f"if v(ref_lost)[length(time) - 1] < {half:.6g}"]
                          + [f"  {line}" for line in reached("t_return", name)]
-                         + ["end", f"shell sh cpu_mark.sh {name}_lost"])
-            steps.append(["delete all", "stop when time > $&t_return", "resume"] + reached("t_return", name)
-                         + [f"shell sh cpu_mark.sh {name}_return"])
+                         + ["else", "  let watch = 1", "end", f"shell sh cpu_mark.sh {name}_lost"])
+            steps.append(resume_to("&t_return", name, f"{name}_return"))
 
         # return, then out_en again
-        steps.append(["delete all", f"let t_recovered = t_return + {RECOVER * period:.6g}",
-                      "stop when time > $&t_recovered", "resume"] + reached("t_recovered", name))
+        steps.append([f"let t_recovered = t_return + {RECOVER * period:.6g}"] + resume_to("&t_recovered", name))
         if await_last or name != cases[-1][0]:
             steps.append(wait_out_en(f"t_return + {RELOCK_BOUND * period:.6g}", name)
-                         + [f"echo \"gate_ready {name} $&now\"", f"shell sh cpu_mark.sh {name}"])
+                         + ["if leaked < 0.5", f"  echo \"gate_ready {name} $&now\"", "end",
+                            f"shell sh cpu_mark.sh {name}"])
         else:
             steps.append([f"echo \"gate_ready {name} $&now\"", f"shell sh cpu_mark.sh {name}"])
         lines += ["", f"* {name}"] + guarded(steps)
 
     lines += ["", "* the last case runs SETTLE periods past its out_en",
-              "if failed < 0.5", f"  let t_end = now + {SETTLE * period:.6g}", "  delete all",
+              "if failed + leaked < 0.5", f"  let t_end = now + {SETTLE * period:.6g}", "  delete all",
               "  stop when time > $&t_end", "  resume", "end",
               "wrdata waves.txt " + " ".join(SAVED), "shell sh cpu_mark.sh end", "rusage", ".endc"]
     return "\n".join(lines) + "\n"
@@ -396,25 +422,46 @@ def read_marks(path):
 
 
 def read_cases(text):
-    """{name: (start edge, return)} and {name: time out_en was high again} from the run's log."""
-    starts, ready = {}, {}
+    """{name: (start edge, return)}, {name: time out_en was high again} and the output rise that ended the
+    run, as (case, time) or None, from the run's log."""
+    starts, ready, leak = {}, {}, None
     for line in text.split("\n"):
         words = line.split()
         if words[:1] == ["gate_case"] and len(words) == 4:
             starts[words[1]] = (float(words[2]), float(words[3]))
         elif words[:1] == ["gate_ready"] and len(words) == 3:
             ready[words[1]] = float(words[2])
+        elif words[:1] == ["gate_leak"] and len(words) == 3:
+            if leak is not None:
+                raise BenchError("the run names two output rises that should have ended it")
+            leak = (words[1], float(words[2]))
         elif words[:1] == ["gate_fail"]:
             raise BenchError(" ".join(words[1:]))
-    return starts, ready
+    return starts, ready, leak
+
+
+def cases_run(cases, starts, ready, leak):
+    """The cases the run completed, up to and including the one in which the output leaked."""
+    done = []
+    for case in cases:
+        name = case[0]
+        if leak is not None and name == leak[0]:
+            return done + [case]
+        if name != "power_up_q_high" and (name not in starts or name not in ready):
+            raise BenchError(f"the run ended before case {name} was done")
+        done.append(case)
+    if leak is not None:
+        raise BenchError(f"the run names an output rise in {leak[0]}, which is not one of its cases")
+    return done
 
 
 # ----------------------------------------------------------------------------
 # figures
 # ----------------------------------------------------------------------------
 def case_figures(waves, cases, starts, ready, period, vdd, awaited_last=True):
-    """(name, hold periods or None, narrowest pulse % or None, note) of every case. A case's pulses are
-    those from its start edge to the next case's start edge, taken while out_en is high."""
+    """(name, hold periods or None, narrowest pulse % or None, note) of every case. A case's phases are
+    those that begin between its start edge and the next case's start edge, whatever out_en does. The hold
+    of a stop runs to the new out_en when ref_lost rose, else to the return."""
     time = waves["time"]
     half = vdd / 2
     rises = loss.crossings(time, waves["clk_out"], half)
@@ -427,41 +474,70 @@ def case_figures(waves, cases, starts, ready, period, vdd, awaited_last=True):
     enabled = loss.crossings(time, waves["out_en"], half)
     disabled = loss.crossings(time, waves["out_en"], half, rising=False)
 
-    def relock(name):
-        """When out_en rose again after the return, or a note that it never fell."""
-        edge, back = starts[name]
-        if not np.any((disabled > edge) & (disabled <= ready[name])):
-            return "out_en stayed high"
-        if not awaited_last and name == cases[-1][0]:
-            return "out_en not awaited"
-        again = enabled[(enabled > back) & (enabled <= ready[name] + period)]
-        return f"out_en high again {(again[0] - back) * 1e9:.2f} ns after the return" if len(again) else "out_en low"
-
     names = [name for name, *_ in cases]
     bounds = [0.0] + [starts[name][0] for name in names[1:]] + [float(time[-1])]
     results = []
     for index, (name, kind, value, level) in enumerate(cases):
         start, end = bounds[index], bounds[index + 1]
-        narrowest = loss.narrowest_pct(clock, spans, start, end, period)
+        narrowest = loss.narrowest_pct(clock, start, end, period)
         hold, note = None, ""
         if kind == "power_up":
             first_on = spans[0][0] if spans else float(time[-1])
             early = rises[rises < first_on]
-            note = f"out_en at {first_on * 1e9:.2f} ns, {len(early)} output rises before it"
+            note = (f"out_en at {first_on * 1e9:.2f} ns" if spans else "out_en never rose") \
+                + f", {len(early)} output rises before it"
             if len(early):
                 narrowest = 0.0
         elif kind == "stop":
             edge, back = starts[name]
-            hold = loss.hold_periods(reference, rises, falls, edge + 0.5 * PAUSE_AFTER, back, period)
             rose = lost[(lost > edge) & (lost < back)]
+            lost_at = float(rose[0]) if len(rose) else None
+            again = enabled[(enabled > back) & (enabled <= end)]
+            if lost_at is None:
+                hold_end, relock = back, "out_en stayed high" if not np.any((disabled > edge) & (disabled <= end)) \
+                    else "out_en fell without ref_lost"
+            elif len(again):
+                hold_end, relock = float(again[0]), f"out_en high again {(again[0] - back) * 1e9:.2f} ns after the return"
+            else:
+                hold_end = end
+                relock = "out_en not awaited" if not awaited_last and name == names[-1] else "out_en low"
+            hold = loss.hold_periods(reference, rises, falls, edge + 0.5 * PAUSE_AFTER, lost_at, hold_end, period)
+            leaked = loss.leaked_edges(rises, falls, lost_at, hold_end)
             note = (f"held {level}, returned {(back - edge) * 1e9:.3f} ns after the last edge, ref_lost "
-                    + (f"rose after {(rose[0] - edge) * 1e9:.2f} ns" if len(rose) else "never rose")
-                    + f", {relock(name)}")
+                    + (f"rose after {(lost_at - edge) * 1e9:.2f} ns" if lost_at is not None else "never rose")
+                    + f", {relock}"
+                    + (f", {len(leaked)} output edges after ref_lost, the first {(leaked[0] - lost_at) * 1e9:.2f} ns "
+                       f"after it" if len(leaked) else ""))
         else:
             edge, back = starts[name]
-            note = f"{value} missing rise{'s' if value > 1 else ''}, {relock(name)}"
+            kept = not np.any((disabled > edge) & (disabled <= end))
+            note = f"{value} missing rise{'s' if value > 1 else ''}, " + ("out_en stayed high" if kept else "out_en fell")
         results.append((name, hold, narrowest, note))
     return results
+
+
+def reported(results, leak):
+    """[(figure, value, case)] to print. A run that an output rise ended gives the figure that rise
+    decides, the hold of its stop or the 0% of an output before the first out_en, and leaves the other
+    unmeasured."""
+    holds = [(name, hold) for name, hold, _, _ in results if hold is not None]
+    pulses = [(name, pct) for name, _, pct, _ in results if pct is not None]
+    figures = []
+    if leak is None or leak[0] != "power_up_q_high":
+        if not holds:
+            raise BenchError("no stop gave a hold time")
+        name, hold = loss.worst(holds, key=lambda entry: entry[1])
+        if leak is not None and math.isfinite(hold):
+            raise BenchError(f"the output rose in {leak[0]} with the gate closed, yet no hold failed")
+        figures.append(("hold_periods", hold if math.isfinite(hold) else 1e9, name))
+    if leak is None or leak[0] == "power_up_q_high":
+        if not pulses:
+            raise BenchError("no case gave an output pulse")
+        name, pct = loss.worst(pulses, key=lambda entry: -entry[1])
+        if leak is not None and pct != 0:
+            raise BenchError("the output rose before the first out_en, yet the power-up gave a pulse figure")
+        figures.append(("min_pulse_pct", pct, name))
+    return figures
 
 
 def main(arguments):
@@ -488,6 +564,9 @@ def main(arguments):
         raise BenchError(f"start point: {error}") from None
     compile_logic(folder, coarse, band)
 
+    awaited = case_set != "ci" or corner in CI_RELOCK
+    print("the last relock is " + ("awaited" if awaited else "not awaited, the run ends "
+                                   f"{RECOVER + SETTLE} periods after the last return"))
     stop_time = stop_bound(cases, period)
     settings = {"ref_period": f"{period:.9g}", "ref_start": f"{REF_START:.6g}", "ref_edge": f"{REF_EDGE:.6g}",
                 "reset_end": f"{RESET_END:.6g}", "source_ohms": blocks.SOURCE_OHMS, "sampler": "20f",
@@ -503,7 +582,7 @@ def main(arguments):
         settings["max_step"] = f"{step:.6g}"
         print(f"run: largest step {step * 1e12:g} ps, integration method {method}")
         try:
-            text, spent = gate_run(folder, env, settings, cases, period, vdd, case_set != "ci", method)
+            text, spent = gate_run(folder, env, settings, cases, period, vdd, awaited, method)
             run_cpu += spent
             break
         except StepError as error:
@@ -514,38 +593,33 @@ def main(arguments):
                   f"repeated at a smaller step")
     max_step = step
 
-    starts, ready = read_cases(text)
-    missing = [name for name, *_ in cases[1:] if name not in starts or name not in ready]
-    if missing:
-        raise BenchError(f"the run ended before case {missing[0]} was done")
+    starts, ready, leak = read_cases(text)
+    ran = cases_run(cases, starts, ready, leak)
     waves = blocks.read_columns(folder / "waves.txt", len(NAMES))
     waves = dict(zip(["time", *NAMES], waves))
 
     marks = dict(read_marks(folder / "cpu_marks.txt"))
-    results = case_figures(waves, cases, starts, ready, period, vdd, case_set != "ci")
+    results = case_figures(waves, ran, starts, ready, period, vdd, awaited)
     previous = marks.get("start", 0.0)
     for name, hold, narrowest, note in results:
         spent = marks.get(name)
         cost = f"cpu {spent - previous:.0f} s" if spent is not None else "cpu not marked"
         previous = spent if spent is not None else previous
         shown = "hold " + ("-" if hold is None else "never held low" if math.isinf(hold) else f"{hold:.2f} periods")
-        pulse = "no enabled pulse" if narrowest is None else f"narrowest pulse {narrowest:.1f}%"
+        pulse = "no output pulse" if narrowest is None else f"narrowest pulse {narrowest:.1f}%"
         print(f"case {name}: {shown}, {pulse}; {note}; {cost}")
 
-    holds = [(name, hold) for name, hold, _, _ in results if hold is not None]
-    pulses = [(name, pct) for name, _, pct, _ in results if pct is not None]
-    if not holds or not pulses:
-        raise BenchError("no stop gave a hold time, or no case gave an enabled pulse")
-    worst_hold = loss.worst(holds, key=lambda entry: entry[1])
-    worst_pulse = loss.worst(pulses, key=lambda entry: -entry[1])
-    print(f"worst hold: {worst_hold[0]}; narrowest pulse: {worst_pulse[0]}; code coarse {coarse} band {band}, "
-          f"vctrl start {vctrl:.4f} V; largest step {max_step * 1e12:g} ps ({method}); ngspice run cpu {run_cpu:.0f} s, start point "
-          f"cpu {runner.cpu_s:.0f} s")
+    if leak is not None:
+        print(f"clk_out rose at {leak[1] * 1e9:.3f} ns in {leak[0]} while the gate had to hold it low, so the run "
+              f"ended there; " + (", ".join(name for name, *_ in cases[len(ran):]) or "no case") + " not run")
+    figures = reported(results, leak)
+    print("; ".join(f"{figure} from {name}" for figure, _, name in figures) + f"; code coarse {coarse} band {band}, "
+          f"vctrl start {vctrl:.4f} V; largest step {max_step * 1e12:g} ps ({method}); ngspice run cpu "
+          f"{run_cpu:.0f} s, start point cpu {runner.cpu_s:.0f} s")
 
     done = resource.getrusage(resource.RUSAGE_CHILDREN)
-    hold_value = worst_hold[1] if math.isfinite(worst_hold[1]) else 1e9
-    print(f"hold_periods = {hold_value:.6g}")
-    print(f"min_pulse_pct = {worst_pulse[1]:.6g}")
+    for figure, value, _ in figures:
+        print(f"{figure} = {value:.6g}")
     print(f"cases = {len(results)}")
     print(f"cpu_s = {done.ru_utime + done.ru_stime:.6g}")
 

@@ -56,25 +56,35 @@ def phases(rises, falls):
 # ----------------------------------------------------------------------------
 # figures
 # ----------------------------------------------------------------------------
-def narrowest_pct(clock_phases, spans, start, end, period):
+def narrowest_pct(clock_phases, start, end, period):
     """Narrowest phase, as a percentage of the output period T/4, among the phases that begin in
-    [start, end) and lie wholly inside one enabled span; None when there is none."""
+    [start, end), whatever out_en does; None when there is none."""
     if not period > 0:
         raise LossError("the reference period must be positive")
-    widths = [phase_end - phase_start for phase_start, phase_end, _ in clock_phases
-              if start <= phase_start < end
-              and any(low <= phase_start and phase_end <= high for low, high in spans)]
+    widths = [phase_end - phase_start for phase_start, phase_end, _ in clock_phases if start <= phase_start < end]
     if not widths:
         return None
     return 100 * min(widths) / (period / 4)
 
 
-def hold_periods(reference_edges, rises, falls, stop_start, stop_end, period):
-    """Time from the last reference edge at or before stop_start to the last fall of clk_out before
-    stop_end, in reference periods. An output still high at stop_end was never held low, which gives
+def leaked_edges(rises, falls, lost, end):
+    """Output edges after ref_lost rose and up to end, when the gate must hold clk_out low."""
+    if lost is None:
+        return np.array([])
+    edges = np.sort(np.concatenate([np.asarray(rises, float), np.asarray(falls, float)]))
+    return edges[(edges > lost) & (edges <= end)]
+
+
+def hold_periods(reference_edges, rises, falls, stop_start, lost, end, period):
+    """Time from the last reference edge at or before stop_start to the last clk_out edge, in reference
+    periods, with clk_out low from that edge up to end. end is the new out_en after a loss, the return
+    when no loss was declared, or the end of the record when the relock was not awaited; lost is the
+    rise of ref_lost, or None. An output edge after lost, or an output still high at end, gives
     infinity."""
-    if not period > 0 or not stop_start < stop_end:
+    if not period > 0 or not stop_start < end:
         raise LossError("a stop needs a positive period and an end after its start")
+    if lost is not None and not stop_start < lost <= end:
+        raise LossError(f"ref_lost at {lost * 1e9:.3f} ns lies outside the stop")
     reference_edges = np.asarray(reference_edges, float)
     before = reference_edges[reference_edges <= stop_start]
     if len(before) == 0:
@@ -82,10 +92,12 @@ def hold_periods(reference_edges, rises, falls, stop_start, stop_end, period):
     last = float(before[-1])
     rises, falls = np.asarray(rises, float), np.asarray(falls, float)
     phases(rises, falls)
+    if len(leaked_edges(rises, falls, lost, end)):
+        return math.inf
 
-    # high when the edges return
-    after_rises = rises[(rises > last) & (rises <= stop_end)]
-    after_falls = falls[(falls > last) & (falls <= stop_end)]
+    # high at the end of the hold
+    after_rises = rises[(rises > last) & (rises <= end)]
+    after_falls = falls[(falls > last) & (falls <= end)]
     if len(after_rises) and (not len(after_falls) or after_rises[-1] > after_falls[-1]):
         return math.inf
     if len(after_falls):
