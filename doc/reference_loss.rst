@@ -15,7 +15,9 @@ coarse step at vmid, and the kept coarse step is timed again at two more
 control voltages. vctrl then starts by .ic where the chosen band's cell delay
 equals T. The logic wrapper writes the band override, search bypass and a lock
 count of 4 through the register port and holds preset_mid off until the first
-pump_en. The output latch powers up with q high, and the supply ramps from 0 to
+pump_en. Once out_en has risen it writes search bypass off with the override
+kept, so every restart after a loss runs the window check of the overridden
+band before the entry and the relock. The output latch powers up with q high, and the supply ramps from 0 to
 vdd over 0.3 ns.
 
 The run settings are listed in the next table.
@@ -29,7 +31,7 @@ Output load                20 fF sampler
 Largest time step          4 ps, then 2 ps after a stalled run
 Case start                 3 reference periods after out_en has risen
 Return phase               0.37 T off the grid of the last edges
-Wait after a return        12 reference periods, then out_en within 140
+Wait after a return        12 reference periods, then out_en within 240
 Bound on the first lock    160 reference periods
 =========================  ==============================================
 
@@ -56,8 +58,9 @@ listed  ``GATE_CASES=stop_1us_low,missing_2`` or the   the named cases of the co
         same list after ``--cases``                    order given
 ======  =============================================  ====================================================
 
-In the ci set the run ends 15 reference periods after the return of the stop,
-so its relock to out_en is not awaited. In the whole set and in a list every
+In the ci set at ss and ff the run ends 15 reference periods after the return
+of the stop, so its relock to out_en is not awaited. At tt the ci set awaits
+it, through the window check. In the whole set and in a list every
 relock is awaited, the last one included. Every run starts from reset, so the
 power-up always runs first, and a list may name power_up_q_high only as its
 first item. A list that names a case the corner's whole set does not hold (a
@@ -91,14 +94,20 @@ MAX_STEP  (none)   largest time step in seconds, passed as GATE_MAX_STEP
 ==========
 
 hold_periods is the time from the last reference edge before a stop to the
-last falling edge of clk_out after which clk_out stays low through the stop,
-in nominal reference periods. min_pulse_pct is the narrowest high or low
-phase of clk_out between two vdd/2 crossings while out_en is high, as a
-percentage of T/4. A missing output period is a gap, not a narrow pulse. Both
-are the worst over the cases of the corner. The specification requires the
-output held low within 16 nominal reference periods and no pulse narrower than
-40% of an output period. An output still high at the return is printed as a
-hold of 1e9 periods.
+last edge of clk_out, in nominal reference periods, where clk_out must stay low
+from that edge up to the new out_en. When ref_lost does not rise in the stop
+the hold ends at the return, and when the relock is not awaited it ends with
+the run. min_pulse_pct is the narrowest high or low phase of clk_out between
+two vdd/2 crossings, whatever out_en does, as a percentage of T/4. A missing
+output period is a gap, not a narrow pulse. Both are the worst over the cases
+of the corner. The specification requires the output held low within 16
+nominal reference periods and no pulse narrower than 40% of an output period.
+
+An output edge after the rise of ref_lost and before the new out_en, or an
+output still high at the end of the hold, is printed as a hold of 1e9 periods.
+An output rise before the first out_en gives 0%. The run stops at the first
+output rise in either span, because that rise decides the figure, and the
+bench then prints only the figure it decides.
 
 4. Runs
 =======
