@@ -51,10 +51,12 @@ module gate_logic #(
   // second write and the lock count in the third, which lands during the
   // entry, well before the count is read.
   //
-  // The power-up bypasses the search. Once out_en has risen, search bypass is
-  // written off with the band override kept, so every restart after a loss
+  // The power-up bypasses the search. Once the first entry has raised pump_en,
+  // search bypass is written off with the band override kept, so every restart
   // runs the window check of the overridden band before it relocks. The
-  // register block keeps this through a loss.
+  // register block keeps this through a loss. The write waits for no out_en,
+  // because a case starts three periods after out_en and a stopped reference
+  // stops clk_logic with the write still pending.
   always_ff @(posedge clk_logic or negedge rst_n)
     if (!rst_n)              rises <= 0;
     else if (rises != 4'd15) rises <= rises + 1;
@@ -65,7 +67,7 @@ module gate_logic #(
       reg_addr   <= 0;
       reg_wdata  <= 0;
       search_set <= 0;
-    end else if (out_en && !search_set) begin
+    end else if (!first_entry && !search_set) begin
       reg_we     <= 1;
       reg_addr   <= 3'd0;
       reg_wdata  <= 8'b0000_1011;
