@@ -10,15 +10,16 @@ The gate bench (benches/gate/gate.py) runs the transistor top level
 control logic through d_cosim, at the cells and corner header that signoff
 supplies. Before the run the bench picks the code and the starting control
 voltage from short block runs. The bias generator is swept in DC, one delay
-cell between a driving and a load cell is timed for the 16 bands of every
-coarse step at vmid, and the kept coarse step is timed again at two more
-control voltages. vctrl then starts by .ic where the chosen band's cell delay
-equals T. The logic wrapper writes the band override, search bypass and a lock
-count of 4 through the register port and holds preset_mid off until the first
-pump_en. Once out_en has risen it writes search bypass off with the override
-kept, so every restart after a loss runs the window check of the overridden
-band before the entry and the relock. The output latch powers up with q high, and the supply ramps from 0 to
-vdd over 0.3 ns.
+cell between a driving and a load cell is timed for the 16 bands of each
+coarse step at vmid, from the fastest step down until one has a band within
+10% of T, and the kept coarse step is timed again at two more control
+voltages. vctrl then starts by .ic where the chosen band's cell delay equals T.
+The logic wrapper writes the band override, enable with search bypass, and a
+lock count of 4 through the register port, and holds preset_mid off until the
+first pump_en. Once that first entry has started it writes search bypass off
+with the override kept, so every restart after a loss runs the window check
+of the overridden band before the entry and the relock. The output latch
+powers up with q high, and the supply ramps from 0 to vdd over 0.3 ns.
 
 The run settings are listed in the next table.
 
@@ -28,7 +29,8 @@ Setting                    Value
 Reference                  1.2 GHz at tt and ff, 0.8 GHz at ss
 Reference edges            30 ps, through 50 ohm
 Output load                20 fF sampler
-Largest time step          4 ps, then 2 ps after a stalled run
+Largest time step          4 ps, then 2 ps after a stalled run at ss;
+                           2 ps on Gear's rule at tt and ff
 Case start                 3 reference periods after out_en has risen
 Return phase               0.37 T off the grid of the last edges
 Wait after a return        12 reference periods, then out_en within 240
