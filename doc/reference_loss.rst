@@ -29,8 +29,8 @@ Setting                    Value
 Reference                  1.2 GHz at tt and ff, 0.8 GHz at ss
 Reference edges            30 ps, through 50 ohm
 Output load                20 fF sampler
-Largest time step          4 ps, then 2 ps after a stalled run at ss;
-                           2 ps on Gear's rule at tt and ff
+Largest time step          4 ps, then 2 ps after a stalled run;
+                           2 ps on Gear's rule at ff
 Case start                 3 reference periods after out_en has risen
 Return phase               0.37 T off the grid of the last edges
 Wait after a return        12 reference periods, then out_en within 240
@@ -60,8 +60,8 @@ listed  ``GATE_CASES=stop_1us_low,missing_2`` or the   the named cases of the co
         same list after ``--cases``                    order given
 ======  =============================================  ====================================================
 
-In the ci set at ss and ff the run ends 15 reference periods after the return
-of the stop, so its relock to out_en is not awaited. At tt the ci set awaits
+In the ci set at tt and ff the run ends 15 reference periods after the return
+of the stop, so its relock to out_en is not awaited. At ss the ci set awaits
 it, through the window check. In the whole set and in a list every
 relock is awaited, the last one included. Every run starts from reset, so the
 power-up always runs first, and a list may name power_up_q_high only as its

@@ -32,16 +32,14 @@ MISSING_EDGES  = (1, 2, 3)
 CI_MISSING     = (3,)      # the model's narrowest of the three
 STOPS          = (5e-9, 20e-9, 1e-6)
 CI_STOPS       = ((20e-9, "low"),)
-CI_RELOCK      = ("tt",)   # corners whose ci run awaits the relock, search included, after the stop
+CI_RELOCK      = ("ss",)   # corners whose ci run awaits the relock, search included, after the stop
 CASE_SETS      = ("ci", "all")
 RETURN_PHASE   = 0.37      # returning rises lie this share of a period off the old grid
 MAX_STEP       = 4e-12
 RETRY_STEPS    = (2e-12,)  # after a stall the whole run is repeated at this; at ff 3 ps stalled too
 # At ff the trapezoidal rule stalled at 4 ps (3.46 ns) and at 2 ps (56.5 ns) in the CI run of 96020aa, and
-# Gear's rule ran through at 2 ps, so a default run at ff starts there. At tt the window check after the
-# return stalled the trapezoidal rule at 4 ps (101.0 ns, in the fast check) and Gear's rule at 4 ps
-# (26.6 ns), and Gear's rule ran through at 2 ps.
-CORNER_TRIES   = {"ff": ((2e-12, "gear"),), "tt": ((2e-12, "gear"),)}
+# Gear's rule ran through at 2 ps, so a default run at ff starts there.
+CORNER_TRIES   = {"ff": ((2e-12, "gear"),)}
 DECK_OPTION    = ".option method=trap klu"
 REF_EDGE       = 30e-12
 REF_START      = 0.5e-9

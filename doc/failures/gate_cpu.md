@@ -10,12 +10,12 @@ Changes made, each with what it saved as the bench prints it:
 | The logic wrapper writes enable before the lock count, so the entry starts one logic cycle sooner | out_en 46.42 to 43.09 ns at tt and 69.36 to 64.36 ns at ss, none at ff (46.40 ns); power-up 244 to 197 CPU-s at tt on the trapezoidal rule at 4 ps |
 | A run stops at the first output rise while the gate must hold clk_out low | the driver_enable fault runs 105, 139 and 188 CPU-s at tt, ss and ff in place of whole runs |
 
-The relock after the return, through the window check, adds some 120 ns at tt, and at tt it needs Gear's rule at 2 ps (doc/failures/gate_tt_relock_stall.md). The figures are listed in the next table, before from the `.ci/run` of 1c40b64 and after from `signoff sim signoff/halm.toml gate --corner CORNER` on this tree (schematic). The old bench rerun at tt on this tree took 400 CPU-s for the same figures.
+The relock after the return, through the window check, is awaited at ss, where it adds 177 ns and about 790 CPU-s. At tt it needed Gear's rule at 2 ps and 1532 CPU-s (doc/failures/gate_tt_relock_stall.md), so ss was chosen. The figures are listed in the next table, before from the `.ci/run` of 1c40b64 and after from `signoff sim signoff/halm.toml gate --corner CORNER` on this tree (schematic). The old bench rerun at tt on this tree took 400 CPU-s for the same figures.
 
 | Corner | hold_periods before | after | min_pulse_pct before | after | cpu_s before | after |
 |---|---|---|---|---|---|---|
-| tt | 0.80 | 0.805 | 49.13 | 48.77 | 386 | 1532 (relock awaited, 88 of them in a stalled 4 ps start that the bench now skips) |
-| ss | 0.79 | 0.791 | 45.85 | 45.85 | 704 | 517 |
+| tt | 0.80 | 0.804 | 49.13 | 49.13 | 386 | 342 |
+| ss | 0.79 | 0.791 | 45.85 | 45.85 | 704 | 1307 (relock awaited; 517 without it) |
 | ff | 0.76 | 0.759 | 42.35 | 42.35 | 988 | 752 |
 
-The line of 5 CPU-minutes a corner is not met at any corner. No row, corner or case left CI, and no step was coarsened.
+The line of 5 CPU-minutes a corner is met at tt only. The three corners together take 2401 CPU-s against 2078 before. No row, corner or case left CI, and no step was coarsened.
