@@ -74,6 +74,7 @@ std::string parameters(double hot_scale = 1.05, int hot_last_coarse = coarse_ste
        << grid_line(0.7) << curves(0.7, 1)
        << "curve leak_na * * 0 0 0 0 0\ncurve pulse_limit_ps * * 120 120 120 120 120\n"
        << "curve window_ps * * 15 15 15 15 15\nstart line_start_pct * * 0\nstart tap0_start_ps * * 0\n"
+       << "charge_errors -40 0 40\ncharge * 0.35 -2 0 2\n"
        << "condition cold 0.7 -40\n" << grid_line(0.7) << levels() << curves(0.7, 1)
        << "condition hot 0.7 105\n" << grid_line(0.7) << levels() << curves(0.7, hot_scale, 0, hot_last_coarse);
   return text.str();

@@ -186,7 +186,8 @@ std::vector<std::pair<long, double>> period_changes(const std::string& text) {
   return changes;
 }
 
-// The parameter text with every pump current curve scaled, at each condition, for the gain check of the fit.
+// The parameter text with every pump current curve and charge row scaled, at each condition, for the gain
+// check of the fit.
 std::string pump_scaled(const std::string& path, const std::string& scale_text) {
   char* end    = nullptr;
   double scale = std::strtod(scale_text.c_str(), &end);
@@ -206,6 +207,17 @@ std::string pump_scaled(const std::string& path, const std::string& scale_text) 
       out.precision(9);
       for (double current; words >> current;) out << " " << current * scale;
       if (!words.eof()) throw ParamError(path + ": pump curve not understood: " + line.substr(0, 60));
+      line = out.str();
+      ++scaled;
+    } else if (kind == "charge") {
+      std::ostringstream out;
+      out << kind << " " << name << " " << coarse;  // coarse step and control voltage
+      out.precision(9);
+      double charge = std::strtod(band.c_str(), &end);
+      if (band.empty() || *end) throw ParamError(path + ": charge row not understood: " + line.substr(0, 60));
+      out << " " << charge * scale;
+      for (double more; words >> more;) out << " " << more * scale;
+      if (!words.eof()) throw ParamError(path + ": charge row not understood: " + line.substr(0, 60));
       line = out.str();
       ++scaled;
     }
@@ -250,6 +262,8 @@ int run_step(const Params& params, const std::map<std::string, std::string>& opt
     if (!comparison.made) continue;
     ++made;
     std::printf("comparison %ld error_ps %.4f vctrl_v %.6f\n", made, comparison.error_ps, comparison.vctrl_v);
+    std::printf("charge %ld measured_fc %.5f dc_estimate_fc %.5f\n", made, loop.last_charge_fc(),
+                loop.last_dc_charge_fc());
   }
   if (next != changes.size()) throw ParamError("step: a period change lies beyond the last comparison");
   return 0;

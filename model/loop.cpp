@@ -19,6 +19,7 @@ Pulses detector_pulses(double error_ps, double overlap_ps, double limit_ps) {
 Loop::Loop(const Params& params)
     : grid_(&params.grid()),
       leak_(&params.curve_points("leak_na", any_code, any_code)),
+      charge_errors_(&params.charge_errors()),
       tau_b_ps_(params.value("tau_b_ps")),
       fine_tau_ps_(params.value("fine_tau_ns") * 1e3),
       late_offset_ps_(params.value("late_offset_ps")),
@@ -35,6 +36,58 @@ Loop::Loop(const Params& params)
                                         &params.start_points("tap0_start_ps", coarse, band)};
   }
   for (int band = 0; band < bands; ++band) capacitance_ff_[band] = params.value("c_loop_ff", any_code, band);
+  for (int coarse = 0; coarse < coarse_steps; ++coarse) charge_rows_[coarse] = params.charge_rows(coarse);
+}
+
+// ----------------------------------------------------------------------------
+// charge per comparison
+// ----------------------------------------------------------------------------
+double Loop::dc_charge_fc(int coarse, double error_ps, double volts, double overlap_ps, double limit_ps) const {
+  Pulses pulses = detector_pulses(error_ps, overlap_ps, limit_ps);
+  return (blend_.pump_up_ua(coarse, volts) * pulses.up_ps - blend_.pump_down_ua(coarse, volts) * pulses.down_ps) * 1e-3;
+}
+
+double Loop::own_current_ua(int coarse, double volts) const {
+  return interpolate(*own_.grid, *own_.pump_up[coarse], volts) + interpolate(*own_.grid, *own_.pump_down[coarse], volts);
+}
+
+// A row is linear between its errors. Beyond them it goes on from its end value with the DC estimate's
+// change, so the pulse limit still caps large errors. It is then carried to vctrl and the condition by the
+// ratio of the summed up and dn currents there to those at the row's own voltage.
+double Loop::row_charge_fc(const ChargeRow& row, int coarse, double error_ps, double volts, double overlap_ps,
+                           double limit_ps) const {
+  const std::vector<double>& errors = *charge_errors_;
+  double charge;
+  if (error_ps < errors.front() || error_ps > errors.back()) {
+    bool below = error_ps < errors.front();
+    double end = below ? errors.front() : errors.back();
+    auto own_dc = [&](double error) {
+      Pulses pulses = detector_pulses(error, overlap_ps, limit_ps);
+      return (interpolate(*own_.grid, *own_.pump_up[coarse], row.volts) * pulses.up_ps -
+              interpolate(*own_.grid, *own_.pump_down[coarse], row.volts) * pulses.down_ps) * 1e-3;
+    };
+    charge = (below ? row.fc.front() : row.fc.back()) + own_dc(error_ps) - own_dc(end);
+  } else {
+    size_t upper = std::upper_bound(errors.begin(), errors.end(), error_ps) - errors.begin();
+    size_t k = std::clamp<size_t>(upper, 1, errors.size() - 1) - 1;
+    double t = (error_ps - errors[k]) / (errors[k + 1] - errors[k]);
+    charge = row.fc[k] + t * (row.fc[k + 1] - row.fc[k]);
+  }
+  double current = blend_.pump_up_ua(coarse, volts) + blend_.pump_down_ua(coarse, volts);
+  return charge * current / own_current_ua(coarse, row.volts);
+}
+
+double Loop::charge_fc(int coarse, double error_ps, double volts, double overlap_ps, double limit_ps) const {
+  const std::vector<const ChargeRow*>& rows = charge_rows_[coarse];
+  auto upper = std::upper_bound(rows.begin(), rows.end(), volts,
+                                [](double at, const ChargeRow* row) { return at < row->volts; });
+  if (upper == rows.begin()) return row_charge_fc(*rows.front(), coarse, error_ps, volts, overlap_ps, limit_ps);
+  if (upper == rows.end()) return row_charge_fc(*rows.back(), coarse, error_ps, volts, overlap_ps, limit_ps);
+  const ChargeRow& low  = **(upper - 1);
+  const ChargeRow& high = **upper;
+  double t = (volts - low.volts) / (high.volts - low.volts);
+  return (1 - t) * row_charge_fc(low, coarse, error_ps, volts, overlap_ps, limit_ps) +
+         t * row_charge_fc(high, coarse, error_ps, volts, overlap_ps, limit_ps);
 }
 
 void Loop::start(double vctrl_v, double line_v) {
@@ -85,7 +138,7 @@ Comparison Loop::edge(double time_ps, const Controls& controls, bool ref_lost) {
   // one edge. If it comes later, the set flip-flop swallows the next tap 0 and the pairing returns to
   // tap 8 of edge k against tap 0 of edge k+1.
   Comparison result;
-  double charge_ac = 0;
+  double charge_fc_now = 0;
   bool swallowed   = false;
   if (open && pending_) {
     result = entry_;
@@ -107,9 +160,10 @@ Comparison Loop::edge(double time_ps, const Controls& controls, bool ref_lost) {
               error < at(code.window_late, result.line_v);
 
     if (controls.pump_en) {
-      Pulses pulses = detector_pulses(error, code.overlap, at(code.limit, result.line_v));
-      charge_ac = blend_.pump_up_ua(controls.coarse, vctrl_) * pulses.up_ps -
-                  blend_.pump_down_ua(controls.coarse, vctrl_) * pulses.down_ps;
+      double limit    = at(code.limit, result.line_v);
+      last_charge_    = charge_fc(controls.coarse, error, vctrl_, code.overlap, limit);
+      last_dc_charge_ = dc_charge_fc(controls.coarse, error, vctrl_, code.overlap, limit);
+      charge_fc_now   = last_charge_;
     }
   }
 
@@ -124,7 +178,7 @@ Comparison Loop::edge(double time_ps, const Controls& controls, bool ref_lost) {
   else if (controls.preset_slow)
     vctrl_ = blend_.level(level_vlow);
   else
-    vctrl_ += charge_ac * 1e-3 / capacitance_ff + at(leak_, vctrl_) * interval * 1e-6 / capacitance_ff;
+    vctrl_ += charge_fc_now / capacitance_ff + at(leak_, vctrl_) * interval * 1e-6 / capacitance_ff;
   vctrl_ = std::clamp(vctrl_, 0.0, blend_.level(level_vdd));
   monitor();
 

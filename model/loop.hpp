@@ -67,6 +67,13 @@ class Loop {
   double line_delay_ps(const Controls& controls) const;
   double fine_seen() const { return fine_seen_; }
 
+  // Charge of one comparison on the loop capacitor (fC): the measured curve of the coarse step, scaled in
+  // vctrl and condition by the pump current, and the DC estimate I_up·w_up − I_dn·w_dn, kept as a check.
+  double charge_fc(int coarse, double error_ps, double volts, double overlap_ps, double limit_ps) const;
+  double dc_charge_fc(int coarse, double error_ps, double volts, double overlap_ps, double limit_ps) const;
+  double last_charge_fc() const    { return last_charge_; }
+  double last_dc_charge_fc() const { return last_dc_charge_; }
+
   // drift monitor after the last edge
   bool drift_low() const  { return drift_low_; }
   bool drift_high() const { return drift_high_; }
@@ -92,7 +99,13 @@ class Loop {
 
   const std::vector<double>* grid_;
   CodeCurves codes_[coarse_steps][bands];
+  double row_charge_fc(const ChargeRow& row, int coarse, double error_ps, double volts, double overlap_ps,
+                       double limit_ps) const;
+  double own_current_ua(int coarse, double volts) const;
+
   const std::vector<double>* leak_;
+  const std::vector<double>* charge_errors_;
+  std::vector<const ChargeRow*> charge_rows_[coarse_steps];
   double capacitance_ff_[bands];
   double tau_b_ps_, fine_tau_ps_, late_offset_ps_;
   long   tap0_dropped_;
@@ -118,6 +131,8 @@ class Loop {
   bool   late_       = false;
   bool   window_     = false;
   double last_error_ = 0;
+  double last_charge_    = 0;
+  double last_dc_charge_ = 0;
 };
 
 }  // namespace halm

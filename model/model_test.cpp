@@ -69,7 +69,8 @@ std::string good_file(double tau_b_ps = 1e-3, double limit_ps = 1e6, double leak
        << "curve leak_na * * " << leak_na << " " << leak_na << " " << leak_na << "\n"
        << "curve pulse_limit_ps * * " << limit_ps << " " << limit_ps << " " << limit_ps << "\n"
        << "curve window_ps * * 15 15 15\n"
-       << "start line_start_pct * * 0\nstart tap0_start_ps * * 0\n";
+       << "start line_start_pct * * 0\nstart tap0_start_ps * * 0\n"
+       << "charge_errors -40 0 40\ncharge * 0.35 -2 0 2\n";
   return text.str();
 }
 
@@ -214,6 +215,104 @@ void test_constant_gain() {
     ++made;
   }
   check_near(first, 20, 1e-9, "first error D(vmid) - T");
+}
+
+// ----------------------------------------------------------------------------
+// charge per comparison
+// ----------------------------------------------------------------------------
+// The per-comparison decay of a step from vmid, from the errors' ratio over comparisons 5 to 15.
+double fitted_gain(const Params& params) {
+  Loop loop(params);
+  Controls controls;
+  controls.arm = controls.pump_en = true;
+  loop.start(0.35, 0.35);
+  std::vector<double> errors;
+  for (int edge = 0; errors.size() < 16; ++edge) {
+    Comparison comparison = loop.edge(edge * 830.0, controls, false);
+    if (comparison.made) errors.push_back(comparison.error_ps);
+  }
+  return 1 - std::pow(errors[15] / errors[5], 0.1);
+}
+
+void test_charge_reader() {
+  std::string good = good_file();
+  std::string rows = "charge_errors -40 0 40\ncharge * 0.35 -2 0 2\n";
+  check(rejects(replace(good, rows, ""), "no charge_errors"), "a file without charge records");
+  check(rejects(replace(good, rows, "charge_errors -40 0 40\n"), "no charge row for coarse 0"), "no charge row");
+  check(rejects(replace(good, rows, "charge_errors -40 0 40\ncharge 3 0.35 -2 0 2\n"), "no charge row for coarse 0"),
+        "a row of one coarse step leaves the others without");
+  check(rejects(replace(good, rows, "charge * 0.35 -2 0 2\ncharge_errors -40 0 40\n"), "before the charge_errors"),
+        "a row before its error axis");
+  check(rejects(replace(good, rows, "charge_errors -40 0 40\ncharge * 0.35 -2 0\n"), "3 charges"), "a short row");
+  check(rejects(replace(good, rows, "charge_errors -40 0 40\ncharge * 0.35 -2 0 2 4\n"), "3 charges"), "a long row");
+  check(rejects(replace(good, rows, "charge_errors -40 0 40\ncharge * 0.35 -2 O 2\n"), "not a number"),
+        "a garbled charge");
+  check(rejects(replace(good, rows, "charge_errors -40 40 0\ncharge * 0.35 -2 2 0\n"), "do not increase"),
+        "errors out of order");
+  check(rejects(replace(good, rows, "charge_errors 0\ncharge * 0.35 0\n"), "two errors or more"), "one error");
+  check(rejects(replace(good, rows, rows + "charge * 0.35 -2 0 2\n"), "a second charge row"), "a row given twice");
+  check(rejects(replace(good, rows, rows + "charge_errors -40 0 40\n"), "a second charge_errors"), "two error axes");
+  check(rejects(replace(good, rows, "charge_errors -40 0 40\ncharge 4 0.35 -2 0 2\n"), "beyond 3"), "coarse 4");
+  Params params = Params::parse(replace(good, rows, rows + "charge 2 0.40 -1 0 1\ncharge 2 0.30 -3 0 3\n"));
+  auto own = params.charge_rows(2);
+  check(own.size() == 2 && own[0]->volts < own[1]->volts, "a coarse step's own rows, rising in vctrl");
+  check(params.charge_rows(1).size() == 1 && params.charge_rows(1)[0]->coarse == any_code, "others take '*'");
+}
+
+void test_charge() {
+  const double vmid = 0.35, overlap = 0, limit = 1e6, capacitance = 500;
+
+  // The good file's charge equals its DC estimate, 50 uA times the net width.
+  Params plain = Params::parse(good_file());
+  Loop loop(plain);
+  for (double error : {-60.0, -40.0, -12.0, 0.0, 7.0, 40.0, 90.0})
+    check_near(loop.charge_fc(0, error, vmid, overlap, limit), 0.05 * error, 1e-12,
+               "charge at " + std::to_string(error) + " ps, inside and beyond the errors");
+
+  // The loop takes the measured charge, not the DC estimate: twice the charge on the up side, half on the
+  // dn side, linear between the errors.
+  std::string rows = "charge_errors -40 0 40\ncharge * 0.35 -2 0 2\n";
+  Params skewed = Params::parse(replace(good_file(), rows, "charge_errors -40 0 40\ncharge * 0.35 -1 0 4\n"));
+  Loop uneven(skewed);
+  check_near(uneven.charge_fc(1, 10, vmid, overlap, limit), 1.0, 1e-12, "up side, a quarter of the way");
+  check_near(uneven.charge_fc(1, -20, vmid, overlap, limit), -0.5, 1e-12, "dn side, half of the way");
+  check_near(uneven.charge_fc(1, 60, vmid, overlap, limit), 5.0, 1e-12, "beyond 40 ps, on by the DC slope");
+  check_near(uneven.dc_charge_fc(1, 10, vmid, overlap, limit), 0.5, 1e-12, "the DC estimate beside it");
+  Controls controls;
+  controls.arm = controls.pump_en = true;
+  uneven.start(vmid, vmid);
+  uneven.edge(0, controls, false);
+  Comparison first = uneven.edge(830, controls, false);
+  check(first.made && std::fabs(first.error_ps - 20) < 1e-9, "the first error is D(vmid) - T");
+  check_near(uneven.vctrl() - vmid, 2.0 / capacitance, 1e-12, "vctrl moves by the measured charge over C");
+  check_near(uneven.last_dc_charge_fc(), 1.0, 1e-12, "the DC estimate is kept beside it");
+
+  // Rows at two voltages are blended in vctrl, and a row is carried to another vctrl by the pump current.
+  std::string two = "charge_errors -40 0 40\ncharge * 0.30 -2 0 2\ncharge * 0.40 -4 0 4\n";
+  Params two_rows = Params::parse(replace(good_file(), rows, two));
+  Loop blended(two_rows);
+  check_near(blended.charge_fc(0, 40, 0.375, overlap, limit), 3.5, 1e-12, "three quarters of the way to 0.4 V");
+  check_near(blended.charge_fc(0, 40, 0.45, overlap, limit), 4.0, 1e-12, "held beyond the last row");
+  std::string sloped = replace(replace(good_file(), "curve iup_ua * * 50 50 50", "curve iup_ua * * 50 50 60"),
+                               "curve idn_ua * * 50 50 50", "curve idn_ua * * 50 50 60");
+  Params sloped_pump = Params::parse(sloped);
+  Loop carried(sloped_pump);
+  double current = interpolate({0, 0.35, 0.7}, {50, 50, 60}, 0.525);
+  check(current > 51, "the pump current rises above vmid");
+  check_near(carried.charge_fc(0, 40, 0.525, overlap, limit), 2.0 * current / 50, 1e-9,
+             "carried from the row's vctrl by the current");
+
+  // A charge 1.5 times the measured one gives 1.5 times the per-comparison decay, a gain error of 50%
+  // against the 20% of the gain row; scaling only the DC currents moves nothing.
+  double gain = fitted_gain(plain);
+  Params larger = Params::parse(good_file());
+  larger.scale_charge(1.5);
+  check_near(gain, 0.1, 0.002, "the good file decays by a = 0.1");
+  check_near(fitted_gain(larger) / gain, 1.5, 0.02, "1.5 times the charge, 1.5 times the decay");
+  check(std::fabs(fitted_gain(larger) / gain - 1) > 0.2, "1.5 times the loop gain fails a 20% gain error");
+  Params currents = Params::parse(replace(replace(good_file(), "curve iup_ua * * 50 50 50", "curve iup_ua * * 75 75 75"),
+                                          "curve idn_ua * * 50 50 50", "curve idn_ua * * 75 75 75"));
+  check_near(fitted_gain(currents), gain, 1e-9, "the DC currents alone leave the decay");
 }
 
 void test_canceller() {
@@ -768,6 +867,8 @@ int main() {
   test_interpolation();
   test_pulses();
   test_constant_gain();
+  test_charge_reader();
+  test_charge();
   test_canceller();
   test_window();
   test_canceller_count();

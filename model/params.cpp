@@ -253,6 +253,31 @@ Params Params::parse(const std::string& text, const std::string& source) {
       if (curve && section) section_lines.emplace_back(params.sections_.size() - 1, key, number);
       else if (curve) curve_lines.emplace_back(key, number);
 
+    } else if (kind == "charge_errors") {
+      if (section) throw ParamError(where + ": charge records belong before the first condition");
+      if (!params.charge_errors_.empty()) throw ParamError(where + ": a second charge_errors line");
+      if (words.size() < 3) throw ParamError(where + ": charge_errors needs two errors or more");
+      for (size_t index = 1; index < words.size(); ++index)
+        params.charge_errors_.push_back(parse_number(words[index], where));
+      for (size_t index = 1; index < params.charge_errors_.size(); ++index)
+        if (params.charge_errors_[index] <= params.charge_errors_[index - 1])
+          throw ParamError(where + ": charge_errors do not increase at point " + std::to_string(index));
+
+    } else if (kind == "charge") {
+      if (section) throw ParamError(where + ": charge records belong before the first condition");
+      if (params.charge_errors_.empty()) throw ParamError(where + ": a charge row before the charge_errors line");
+      if (words.size() != 3 + params.charge_errors_.size())
+        throw ParamError(where + ": charge takes C VOLTS and " + std::to_string(params.charge_errors_.size()) +
+                         " charges, one an error, not " + std::to_string(words.size() < 3 ? 0 : words.size() - 3));
+      ChargeRow row;
+      row.coarse = parse_code(words[1], coarse_steps, where);
+      row.volts  = parse_number(words[2], where);
+      for (size_t index = 3; index < words.size(); ++index) row.fc.push_back(parse_number(words[index], where));
+      for (const ChargeRow& other : params.charge_rows_)
+        if (other.coarse == row.coarse && other.volts == row.volts)
+          throw ParamError(where + ": a second charge row of coarse " + words[1] + " at " + words[2] + " V");
+      params.charge_rows_.push_back(row);
+
     } else {
       throw ParamError(where + ": unknown record '" + kind + "'");
     }
@@ -327,6 +352,10 @@ void Params::check_complete(const std::string& source) const {
     for (double point : points)
       if (std::get<0>(key) == "line_start_pct" && !(point > -100))
         throw ParamError(source + ": " + std::get<0>(key) + " must stay above -100%");
+
+  if (charge_errors_.empty()) throw ParamError(source + ": no charge_errors line");
+  for (int coarse = 0; coarse < coarse_steps; ++coarse)
+    if (charge_rows(coarse).empty()) throw ParamError(source + ": no charge row for coarse " + std::to_string(coarse));
 
   Condition own = own_condition();
   check_levels(own.level, source);
@@ -463,6 +492,23 @@ double Params::curve(const std::string& name, int coarse, int band, double volts
 
 double Params::curve_slope(const std::string& name, int coarse, int band, double volts) const {
   return interpolate_slope(grid_, curve_points(name, coarse, band), volts);
+}
+
+// A coarse step's own rows, or the '*' rows where it has none.
+std::vector<const ChargeRow*> Params::charge_rows(int coarse) const {
+  std::vector<const ChargeRow*> rows;
+  for (int wanted : {coarse, any_code}) {
+    for (const ChargeRow& row : charge_rows_)
+      if (row.coarse == wanted) rows.push_back(&row);
+    if (!rows.empty()) break;
+  }
+  std::sort(rows.begin(), rows.end(), [](const ChargeRow* a, const ChargeRow* b) { return a->volts < b->volts; });
+  return rows;
+}
+
+void Params::scale_charge(double factor) {
+  for (ChargeRow& row : charge_rows_)
+    for (double& charge : row.fc) charge *= factor;
 }
 
 void Params::set_constant_curve(const std::string& name, double level) {

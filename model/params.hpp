@@ -49,6 +49,13 @@ struct Condition {
   const std::vector<double>* pump_down[coarse_steps]    = {};
 };
 
+// detector and pump charge per comparison of one coarse step at one control voltage, fC at each charge error
+struct ChargeRow {
+  int    coarse = any_code;
+  double volts  = 0;
+  std::vector<double> fc;
+};
+
 class Params {
  public:
   static Params read_file(const std::string& path);
@@ -83,7 +90,12 @@ class Params {
     return curve("delay_ps", coarse, band, volts);
   }
 
+  // charge per comparison: the error axis in ps and the rows of a coarse step, rising in vctrl
+  const std::vector<double>& charge_errors() const { return charge_errors_; }
+  std::vector<const ChargeRow*> charge_rows(int coarse) const;
+
   // altered copies for the logic bench
+  void scale_charge(double factor);
   void set_constant_curve(const std::string& name, double level);
   void set_value(const std::string& name, double number);
   void map_curve(const std::string& name, const std::function<double(int, int, double, double)>& change);
@@ -112,6 +124,8 @@ class Params {
   std::map<Key, std::vector<double>> curves_;
   std::map<Key, std::vector<double>> starts_;
   std::vector<Section> sections_;
+  std::vector<double> charge_errors_;
+  std::vector<ChargeRow> charge_rows_;
 };
 
 // the levels that hold at every condition: vlow < vqlow < vmid < vqhigh < vhigh within the supply,

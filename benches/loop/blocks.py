@@ -346,11 +346,30 @@ def record_lines(grid, values, curves, where=""):
     return lines
 
 
-def write_file(path, comments, corner, grid, values, curves, starts=(), sections=()):
+def charge_lines(charge):
+    """The charge records: the error axis in ps, then one row a coarse step and control voltage in fC."""
+    errors = np.asarray(charge.get("errors", ()), float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)) or np.any(np.diff(errors) <= 0):
+        raise BlockError("the charge errors must hold two or more increasing values")
+    lines = ["charge_errors " + " ".join(f"{error:g}" for error in errors)]
+    rows = sorted(charge.get("rows", ()), key=lambda row: (-1 if row[0] is None else row[0], row[1]))
+    if not rows:
+        raise BlockError("no charge row")
+    for coarse, volts, numbers in rows:
+        numbers = np.asarray(numbers, float)
+        if numbers.shape != errors.shape or not np.all(np.isfinite(numbers)) or not math.isfinite(volts):
+            raise BlockError(f"charge row of coarse {code_text(coarse)} at {volts} V must hold one finite number "
+                             f"an error, {errors.size}")
+        lines.append(f"charge {code_text(coarse):>2} {volts:.5f} " + " ".join(f"{number:.6g}" for number in numbers))
+    return lines
+
+
+def write_file(path, comments, corner, grid, values, curves, starts=(), sections=(), charge=None):
     """Writes the model parameter file: values are (name, C, B, number), curves (name, C, B, list), starts
     (name, C, B, list of one number an edge); C and B are codes or None for '*'. Each section is a supply and
     temperature condition, a dict of name, vdd, temp, grid, values, curves and comments, written after the
-    corner's records."""
+    corner's records. charge holds the detector and pump's charge per comparison, {'errors': ps, 'rows':
+    [(C, volts, fC an error)]}."""
     if not re.fullmatch(r"\w+", corner or ""):
         raise BlockError(f"corner name '{corner}' is not one word")
     lines = [f"# {line}" for line in comments] + [f"corner {corner}"] + record_lines(grid, values, curves)
@@ -360,6 +379,8 @@ def write_file(path, comments, corner, grid, values, curves, starts=(), sections
             raise BlockError(f"start {name} {code_text(coarse)} {code_text(band)} needs one finite number an edge")
         lines.append(f"start {name:<15} {code_text(coarse):>2} {code_text(band):>2} "
                      + " ".join(f"{number:.5g}" for number in numbers))
+    if charge:
+        lines += charge_lines(charge)
     names = [section["name"] for section in sections]
     if len(set(names)) != len(names):
         raise BlockError(f"conditions named twice: {', '.join(names)}")
@@ -384,7 +405,8 @@ def read_params(path):
         text = Path(path).read_text()
     except OSError as error:
         raise BlockError(f"no parameter file: {error}") from None
-    records = {"corner": None, "grid": None, "value": {}, "curve": {}, "start": {}, "comments": [], "conditions": []}
+    records = {"corner": None, "grid": None, "value": {}, "curve": {}, "start": {}, "comments": [], "conditions": [],
+               "charge": None}
 
     def code(word, number):
         if word == "*":
@@ -417,6 +439,13 @@ def read_params(path):
                 place["grid"] = np.array([float(word) for word in words[1:]])
             elif words[0] == "value" and len(words) == 5:
                 place["value"][(words[1], code(words[2], number), code(words[3], number))] = float(words[4])
+            elif words[0] == "charge_errors" and len(words) > 2 and place is records:
+                records["charge"] = records["charge"] or {"errors": None, "rows": []}
+                records["charge"]["errors"] = np.array([float(word) for word in words[1:]])
+            elif words[0] == "charge" and len(words) > 3 and place is records and records["charge"]:
+                coarse = code(words[1], number)
+                records["charge"]["rows"].append((None if coarse == "*" else coarse, float(words[2]),
+                                                  np.array([float(word) for word in words[3:]])))
             elif len(words) > 4 and (words[0] == "curve" or (words[0] == "start" and place is records)):
                 place[words[0]][(words[1], code(words[2], number), code(words[3], number))] = \
                     np.array([float(word) for word in words[4:]])
@@ -439,6 +468,11 @@ def read_params(path):
                                                 for x in numbers]
         if not all(math.isfinite(x) for x in every):
             raise BlockError(f"{path}: a value{where} is not finite")
+    if records["charge"]:
+        try:
+            charge_lines(records["charge"])
+        except BlockError as error:
+            raise BlockError(f"{path}: {error}") from None
     return records
 
 
@@ -680,7 +714,7 @@ def rewrite_records(path, records, note, curves, starts):
                 for part in records["conditions"]]
     write_file(path, records["comments"] + [note], records["corner"], records["grid"], values,
                [(name, code(c), code(b), x) for (name, c, b), x in curves.items()],
-               [(name, code(c), code(b), x) for (name, c, b), x in starts.items()], sections)
+               [(name, code(c), code(b), x) for (name, c, b), x in starts.items()], sections, records["charge"])
 
 
 def put_running_code(path, coarse, band, ratio, excess, entry, note):
@@ -1733,6 +1767,8 @@ def write_params(env, folder, needs="model", path=None, command=None, points=con
     timeout = activity_timeout(runner)
     dropped = canceller_edges(runner)
     found = detector(runner, grid, bias, delays, levels)
+    import charge  # charge.py builds on this module
+    charges = charge.records(charge.measure(runner, levels, capacitance, pump, grid, found))
 
     # fine code and drift monitor at the corner, then the extremes
     middle = int(np.argmin(np.abs(grid - levels["vmid"])))
@@ -1797,11 +1833,14 @@ def write_params(env, folder, needs="model", path=None, command=None, points=con
                 f"fine_tau_ns is the starver current's time constant after a fine step from {FINE_RAMP_CODES[0]} to "
                 f"{FINE_RAMP_CODES[1]} at vmid, measured here only and used at every condition",
                 "drift_*_v are the vctrl levels at which the drift monitor's flags rise (on) and fall (off), from "
-                "DC sweeps up and down on this condition's vqlow and vqhigh"]
+                "DC sweeps up and down on this condition's vqlow and vqhigh",
+                "charge is the charge in fC that the detector and pump put on the loop capacitor for one comparison "
+                "at each of charge_errors (ps, tap 8 late positive), from a transient at vmid with the leakage "
+                "between comparisons taken out; iup_ua and idn_ua times the pulse widths are the DC estimate"]
     comments.append("each condition below holds what was measured at that supply and temperature; every other "
                     "parameter is the corner's own" if sections else
                     "no supply and temperature extremes are measured for this file")
     target = Path(path) if path else folder / "params.txt"
-    write_file(target, comments, env["SIGNOFF_CORNER"], grid, values, curves, starts, sections)
+    write_file(target, comments, env["SIGNOFF_CORNER"], grid, values, curves, starts, sections, charges)
     print(f"parameter file: {target}, block measurements at the corner cpu {runner.cpu_s:.1f} s")
     return target

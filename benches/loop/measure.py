@@ -415,7 +415,8 @@ def read_params(path):
     except OSError as error:
         raise MeasureError(f"no parameter file: {error}") from None
 
-    params = {"corner": None, "values": {}, "grid": None, "curves": {}, "starts": {}}
+    params = {"corner": None, "values": {}, "grid": None, "curves": {}, "starts": {}, "charge_errors": None,
+              "charge": {}}
     raw_curves = []
     for number, line in enumerate(lines, start=1):
         words = line.split()
@@ -433,6 +434,14 @@ def read_params(path):
                 params["grid"] = np.array([float(word) for word in words[1:]])
             elif kind == "start" and len(words) >= 5:
                 params["starts"][(words[1], words[2], words[3])] = np.array([float(word) for word in words[4:]])
+            elif kind == "charge_errors" and len(words) >= 3 and params["charge_errors"] is None:
+                params["charge_errors"] = np.array([float(word) for word in words[1:]])
+            elif kind == "charge" and len(words) >= 4 and params["charge_errors"] is not None:
+                numbers = np.array([float(word) for word in words[3:]])
+                if numbers.shape != params["charge_errors"].shape:
+                    raise MeasureError(f"{path}:{number}: a charge row of {numbers.size} points, "
+                                       f"{params['charge_errors'].size} errors")
+                params["charge"][(words[1], float(words[2]))] = numbers
             elif kind == "curve" and len(words) >= 5:
                 raw_curves.append((number, (words[1], words[2], words[3]), np.array([float(word) for word in words[4:]])))
             else:
@@ -453,6 +462,9 @@ def read_params(path):
         params["curves"][key] = values
     if any(not np.all(np.isfinite(values)) for values in params["starts"].values()):
         raise MeasureError(f"{path}: a start record is not finite")
+    charge = [params["charge_errors"]] + list(params["charge"].values()) if params["charge_errors"] is not None else []
+    if any(not np.all(np.isfinite(numbers)) for numbers in charge):
+        raise MeasureError(f"{path}: a charge record is not finite")
     if any(not math.isfinite(value) for value in params["values"].values()):
         raise MeasureError(f"{path}: a value is not finite")
     return params
