@@ -1767,12 +1767,15 @@ def write_params(env, folder, needs="model", path=None, command=None, points=con
     timeout = activity_timeout(runner)
     dropped = canceller_edges(runner)
     found = detector(runner, grid, bias, delays, levels)
-    import charge  # charge.py builds on this module
-    charges = charge.records(charge.measure(runner, levels, capacitance, pump, grid, found))
 
     # fine code and drift monitor at the corner, then the extremes
     middle = int(np.argmin(np.abs(grid - levels["vmid"])))
     codes = condition_codes(delays, grid, levels)
+
+    # The loop closes only on the coarse steps the search keeps and on the loop bench's, so only they are swept.
+    import charge  # charge.py builds on this module
+    kept = charge.swept_coarse(delays, grid, levels, {coarse for coarse, _ in codes.values()})
+    charges, carried = charge.records(charge.measure(runner, levels, capacitance, pump, grid, found, kept), pump, grid)
     every = fine_codes(codes.values(), [(coarse, band) for coarse in COARSE_STEPS for band in BANDS])
     fine = fine_step(runner, levels, every, {(c, b): float(delays[c][b][middle]) for c, b in every})
     fine_tau = fine_ramp(runner, levels, codes[SEARCH_GHZ[len(SEARCH_GHZ) // 2]][0])
@@ -1836,7 +1839,10 @@ def write_params(env, folder, needs="model", path=None, command=None, points=con
                 "DC sweeps up and down on this condition's vqlow and vqhigh",
                 "charge is the charge in fC that the detector and pump put on the loop capacitor for one comparison "
                 "at each of charge_errors (ps, tap 8 late positive), from a transient at vmid with the leakage "
-                "between comparisons taken out; iup_ua and idn_ua times the pulse widths are the DC estimate"]
+                "between comparisons taken out; iup_ua and idn_ua times the pulse widths are the DC estimate",
+                "charge is swept on coarse " + ", ".join(map(str, kept)) + ", the steps the search keeps at "
+                + ", ".join(f"{ghz:g}" for ghz in SEARCH_GHZ) + " GHz and the loop bench's"
+                + ("; " + ", ".join(carried) if carried else "")]
     comments.append("each condition below holds what was measured at that supply and temperature; every other "
                     "parameter is the corner's own" if sections else
                     "no supply and temperature extremes are measured for this file")

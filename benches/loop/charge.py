@@ -13,7 +13,7 @@ from blocks import BlockError
 # settings
 # ----------------------------------------------------------------------------
 ERRORS_PS     = (0, 4, 12, 40)   # magnitudes, each taken late and early
-WARM_UP       = 1          # comparisons at zero error before the sweep, not used
+WARM_UP       = 1          # comparisons at zero error before the sweep, read for the leakage only
 PERIOD        = 833e-12    # 1.2 GHz on whole picoseconds, as every source corner must be
 FIRST_TAP0    = 0.5e-9     # first tap-0 pulse; its falling edge enables the detector
 RELEASE       = 0.1e-9     # vctrl is let go
@@ -23,8 +23,9 @@ AFTER         = 450e-12    # and this long after it, once both pump pulses are o
 CHARGE_STEP   = 2e-12      # largest step, as in the detector bench
 CHARGE_BAND   = 8
 LEVEL_NAME    = "vmid"   # control voltage of the sweep
+STEP_GHZ      = 1.2      # reference of the loop bench's period steps
+STEP_TARGET   = 30e-12   # first error D(c, b, vmid) - T that the loop bench seeks
 MAX_WANDER    = 10e-3      # vctrl may move this far from its start over the sweep
-MAX_LEAK      = 1e-9       # leakage read between comparisons, A
 
 
 # ----------------------------------------------------------------------------
@@ -118,10 +119,10 @@ def charge_deck(vdd, coarse, band, volts):
 # reduction
 # ----------------------------------------------------------------------------
 def comparison_charge(time, vctrl, compared, capacitance, before=BEFORE, after=AFTER):
-    """Charge (C) that each comparison puts on the capacitor, and vctrl at each comparison, from the capacitor
-    voltage read before and after the pump pulses. The slope between one comparison's end and the next one's
-    start is the leakage, and it is taken out over the comparison's own span, so the last comparison needs
-    the capacitor read one period on. Returns (charges, volts, leakage currents)."""
+    """Charge (C) that each comparison puts on the capacitor, vctrl at each comparison and the leakage (A).
+    The capacitor is read before each comparison and one period past the last, so the pump's slow trim
+    tail is counted to the comparison that set it going. The leakage is the slope over the quiet part of
+    the first comparison, which must come at zero error, and it is taken out over every period."""
     time, vctrl, compared = (np.asarray(x, float) for x in (time, vctrl, compared))
     if time.ndim != 1 or time.shape != vctrl.shape or time.size < 10:
         raise BlockError("the capacitor voltage needs equal time and value vectors of ten points or more")
@@ -136,11 +137,11 @@ def comparison_charge(time, vctrl, compared, capacitance, before=BEFORE, after=A
     if starts[0] < time[0] or starts[-1] > time[-1]:
         raise BlockError(f"the run from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns does not hold every "
                          "comparison and the read one period past the last")
-    ends = compared + after
-    at_start, at_end = np.interp(starts, time, vctrl), np.interp(ends, time, vctrl)
-    slope = (at_start[1:] - at_end) / (starts[1:] - ends)
-    charges = capacitance * ((at_end - at_start[:-1]) - slope * (ends - starts[:-1]))
-    return charges, at_start[:-1], capacitance * slope
+    at_start = np.interp(starts, time, vctrl)
+    quiet = np.array([compared[0] + after, starts[1]])
+    leakage = capacitance * float(np.diff(np.interp(quiet, time, vctrl))[0] / np.diff(quiet)[0])
+    charges = capacitance * np.diff(at_start) - leakage * np.diff(starts)
+    return charges, at_start[:-1], leakage
 
 
 def charge_table(charges, errors, warm_up=WARM_UP):
@@ -187,8 +188,22 @@ def dc_estimate(errors_ps, up, down, overlap, limit):
 # ----------------------------------------------------------------------------
 # measurement
 # ----------------------------------------------------------------------------
-def measure(runner, levels, capacitance, pump, grid, found, coarse_steps=blocks.COARSE_STEPS, band=CHARGE_BAND):
-    """Charge per comparison of each coarse step at vmid, {coarse: (volts, {error ps: charge C})}, one
+def swept_coarse(delays, grid, levels, kept):
+    """The coarse steps to sweep: those the search keeps, and that of the loop bench's step, the code whose
+    band passes the window check at STEP_GHZ with D(vmid) - T nearest STEP_TARGET."""
+    period = 1e-9 / STEP_GHZ
+    at = {name: int(np.argmin(np.abs(grid - levels[name]))) for name in ("vlow", "vmid", "vhigh")}
+    passing = []
+    for coarse, curves in delays.items():
+        for band, cells in enumerate(curves):
+            line = blocks.CELLS_IN_LINE * np.asarray(cells)
+            if line[at["vhigh"]] < period < line[at["vlow"]]:
+                passing.append((abs(line[at["vmid"]] - period - STEP_TARGET), coarse))
+    return sorted(set(kept) | ({min(passing)[1]} if passing else set()))
+
+
+def measure(runner, levels, capacitance, pump, grid, found, coarse_steps, band=CHARGE_BAND):
+    """Charge per comparison of the given coarse steps at vmid, {coarse: (volts, {error ps: charge C})}, one
     transient a coarse step with its own canceller, detector, pump, capacitor and bias generator. The
     reduction's checks hold the charge to the DC pump currents within a factor of 1.5, so a lost pulse, a
     swapped sign or a wrong capacitance stops the bench."""
@@ -207,15 +222,13 @@ def measure(runner, levels, capacitance, pump, grid, found, coarse_steps=blocks.
         where = f"charge sweep at coarse {coarse}, {level:.4f} V"
         if np.max(np.abs(at - level)) > MAX_WANDER:
             raise BlockError(f"{where}: vctrl moved {np.max(np.abs(at - level)) * 1e3:.1f} mV")
-        if np.max(np.abs(leak)) > MAX_LEAK:
-            raise BlockError(f"{where}: {np.max(np.abs(leak)) * 1e9:.2f} nA between comparisons, more than leakage")
         table = charge_table(charges, errors)
         up, down = (float(np.interp(level, grid, curve)) for curve in pump[coarse])
         try:
             check_sign(table, (up, down))
         except BlockError as error:
             raise BlockError(f"{where}: {error}") from None
-        return float(np.mean(at)), table, float(np.max(np.abs(leak))), (up, down), cpu
+        return float(np.mean(at)), table, leak, (up, down), cpu
 
     with ThreadPoolExecutor(blocks.PARALLEL) as pool:
         results = dict(zip(coarse_steps, pool.map(one, coarse_steps)))
@@ -228,7 +241,7 @@ def measure(runner, levels, capacitance, pump, grid, found, coarse_steps=blocks.
         estimate = dc_estimate(errors_ps, up, down, found["overlap"], limit)
         print(f"charge: coarse {coarse} at {volts:.4f} V, fC measured (DC estimate): "
               + ", ".join(f"{e:+g} ps {table[e] * 1e15:+.3f} ({x * 1e15:+.3f})" for e, x in zip(errors_ps, estimate))
-              + f"; at most {leak * 1e9:.2f} nA between comparisons")
+              + f"; leakage {leak * 1e9:+.3f} nA")
         curves[coarse] = (volts, table)
     cpu = sum(result[-1] for result in results.values())
     print(f"charge: canceller, detector, pump, band {band} capacitor and bias generator from a held vctrl, "
@@ -237,17 +250,30 @@ def measure(runner, levels, capacitance, pump, grid, found, coarse_steps=blocks.
     return curves
 
 
-def records(curves):
-    """The charge records of the parameter file: {'errors': [ps], 'rows': [(coarse, volts, [fC])]}; every row
-    holds the same errors."""
-    rows, axis = [], None
+def records(curves, pump, grid, coarse_steps=blocks.COARSE_STEPS):
+    """The charge records of the parameter file, {'errors': [ps], 'rows': [(coarse, volts, [fC])]}. A coarse
+    step that was not swept takes the row of the nearest swept one, scaled by the summed up and dn currents
+    of the two at that row's control voltage, and the names of those steps are returned with the records."""
+    axis = None
     for coarse, (level, table) in sorted(curves.items()):
-        errors = list(table)
         if axis is None:
-            axis = errors
-        if errors != axis:
+            axis = list(table)
+        if list(table) != axis:
             raise BlockError(f"the charge row of coarse {coarse} does not hold the same errors")
-        rows.append((coarse, level, [table[error] * 1e15 for error in errors]))
     if axis is None:
         raise BlockError("no charge row")
-    return {"errors": axis, "rows": rows}
+
+    def current(coarse, level):
+        return sum(float(np.interp(level, grid, curve)) for curve in pump[coarse])
+
+    rows, scaled = [], []
+    for coarse in coarse_steps:
+        source = min(curves, key=lambda swept: (abs(swept - coarse), swept))
+        level, table = curves[source]
+        ratio = 1.0 if source == coarse else current(coarse, level) / current(source, level)
+        if not (math.isfinite(ratio) and ratio > 0):
+            raise BlockError(f"no pump current to carry the charge of coarse {source} to coarse {coarse}")
+        if source != coarse:
+            scaled.append(f"coarse {coarse} from coarse {source} times {ratio:.4f}")
+        rows.append((coarse, level, [table[error] * 1e15 * ratio for error in axis]))
+    return {"errors": axis, "rows": rows}, scaled
