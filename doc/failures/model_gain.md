@@ -19,4 +19,26 @@ Attempts 1 to 4 were judged on the transistor error sequences of the runs of att
 
 What is left is an asymmetry that the model does not have. On transistors the step that raises vctrl decays faster than the step that lowers it: 0.115 against 0.077 at tt and 0.20 against 0.17 at ff, where the model of attempt 3 gives 0.098 and 0.096, and 0.153 and 0.154. At tt the pump moved vctrl by 0.083 mV a picosecond of error on the rising step and 0.077 on the falling one, against 0.072 and 0.073 in the model of attempt 2. The model's pump currents are the DC currents of the up and down pumps at each vctrl. Scaling them in the parameter file of attempt 3 by those ratios (1.16 up, 1.06 down at tt) moved the model's settled error by 2 ps and made step 1 worse (31.9%), so the difference is not a plain current error. The pump's charge per picosecond of short pulses, and a part of the loop capacitance that may lie behind a resistance, were not measured.
 
-The row stays open in signoff/pending at tt, with the figures of the CI run.
+The row stayed open in signoff/pending at tt, with the figures of the CI run.
+
+## Attempts on the measured charge
+
+Design review R33 asked for the charge that the detector and pump put on the loop capacitor for one comparison, measured from a transient, in place of the DC currents times the pulse widths. The model bench now measures it (benches/loop/charge.py) on a copy of the canceller, detector, pump, band 8 loop capacitor and bias generator with their top-level wire loads, vctrl held at vmid through the operating point by a bench switch and let go before arm. The comparisons come 833 ps apart at errors of 0, ±4, ±12 and ±40 ps, taken late and early in turn, and each charge is the capacitor's change over one period times c_loop_ff, less the leakage read between the first two comparisons. The model takes Q(e, v) for the comparison, linear between the measured errors, continued beyond ±40 ps by the DC estimate's change so that the pulse limit still acts, and carried to another vctrl or supply and temperature condition by the summed up and dn currents. The DC estimate is printed beside it by `halm_model step`.
+
+At tt the sweep gives, on coarse 3 at 0.3506 V, the table below (`signoff sim signoff/halm.toml loop --corner tt` of the tree of e053837, schematic). The measured charge is 6 to 12% above the DC estimate on both sides, and the two sides agree within 2%, so the pump gives no asymmetry that the model lacked.
+
+| Error (ps) | -40 | -12 | -4 | 0 | +4 | +12 | +40 |
+|---|---|---|---|---|---|---|---|
+| Measured (fC) | -2.114 | -0.679 | -0.242 | +0.005 | +0.230 | +0.690 | +2.133 |
+| DC estimate (fC) | -2.052 | -0.615 | -0.204 | +0.001 | +0.207 | +0.618 | +2.056 |
+
+| Attempt | Change | gain_error_pct at tt | a step 1, step 2, transistors | a step 1, step 2, model | step_error_pct at tt |
+|---|---|---|---|---|---|
+| 5 | DC currents (attempt 5 above, for comparison) | 20.95% | 0.0771, 0.1149 | 0.0933, 0.0954 | 13.98% |
+| 6 | measured charge at vmid, carried in vctrl by the pump current; the loop bench as it now stands | 35.54% | 0.0771, 0.1149 | 0.1045, 0.1060 | 9.78% |
+| 7 | as 6, with rows measured at vqlow, vmid and vqhigh (0.301, 0.350 and 0.399 V) and interpolated in vctrl | 38.06% | 0.0771, 0.1149 | 0.1065, 0.1051 | 10.68% |
+| 8 | as 6, with the errors taken in runs of one sign that fall towards zero (+40, +12, +4, 0, then -40, -12, -4, 0), as in a step response, at 0.352 and 0.375 V | 42.57% | 0.0771, 0.1149 | 0.1099, 0.1088 | 12.19% |
+
+Attempt 6 is that run of the tree of e053837 (1273 CPU-seconds, of which 744 in the closed loop and 26.7 in the charge sweep). Attempts 5, 7 and 8 ran the model again (the model's own step, with the rows of the attempt in the parameter file) on the transistor errors of the run of 0aea704 with the same code (coarse 3 band 9, first error +31.26 ps), whose 104 transistor errors agree with those of attempt 6 within 0.0001 ps; the rows of attempts 7 and 8 came from the same deck at tt, run on its own. Attempt 5 there reproduces the 20.97% of the CI run.
+
+Every attempt moves both model decays up together, and none separates them. The transistors' response shows why. Before step 1 the settled error is +1.15 ps; during the longer period it settles near +0.1 ps, and after step 2 it returns to +1.13 ps. The transistor step 1 also barely moves on its second comparison (-10.53, then -10.43 ps) where the model's moves by 0.8 ps at once. A static error that shifts by 1 ps with the period, and a delayed first response, are effects of the line and its bias, not of the charge per comparison: the sweep's zero-charge error moves by less than 0.1 ps between 0.35 and 0.375 V. With its free offset, the decay fit of step 1 reads the shift as a settled offset of +2.13 ps and a slow decay of 0.077. The charge model stays in the bench because the review asked for it and because it brings step_error_pct at tt from 13.98% to 9.78%, but row model_gain stays open at tt, now at 35.54%.

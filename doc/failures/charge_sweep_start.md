@@ -1,0 +1,11 @@
+# Charge sweep started from initial conditions set the pump's trim loop ringing
+
+The first charge sweep started the canceller, detector, pump, capacitor and bias generator from initial conditions, with vctrl set to 0.35 V and every other node at 0 V. At the first instant vctrl jumped by 3.7 mV, and the first comparisons at zero error put -1.5, -1.3 and -1.2 fC on the capacitor, more than a 12 ps error gives. The capacitor still moved by up to 220 nA between comparisons, and that current rang with a period of about 3 ns for some 5 ns. A second try set every node of the bias generator, pump and capacitor from their operating point with vctrl held, but the transistors' internal drain and source nodes, which cannot be named in an initial condition, still started at 0 V and gave a 1 mV kick with the same ringing. The pump's trim loop (the replica, its 200 fF node and the error amplifier) is slow and underdamped, so it carries such a kick over several comparisons.
+
+Fix: the sweep now starts from the whole circuit's operating point with vctrl held at its start voltage by an ideal bench switch, which opens 100 ps into the run, before arm rises. The zero-error comparisons then put +0.005 fC on the capacitor and the leakage reads 0.97 nA at tt. The operating point converged at tt and ss; where it does not, the bench stops with the log's message.
+
+Between comparisons the capacitor still moves by up to 8 nA after a 40 ps error, the trim loop's tail. The leakage is therefore read once, over the quiet part of the first comparison at zero error, and each charge is the change over its whole period, so the tail counts to the comparison that caused it.
+
+## CPU
+
+The sweep on every coarse step at vmid took 124.7 CPU-seconds at tt on a loaded machine. Only the coarse steps that close the loop (those the search keeps at 0.8, 1.0 and 1.2 GHz and the loop bench's own) are now swept, and the other rows are carried from the nearest swept one by the pump current. At tt that is coarse 3 alone, 26.7 CPU-seconds, which saved 98 CPU-seconds a model and loop bench run. A 5 ps largest step in place of 2 ps moved the charge at ±4 ps by up to 12% and saved no CPU time, so the sweep keeps 2 ps.
