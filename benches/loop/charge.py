@@ -18,6 +18,8 @@ PERIOD        = 833e-12    # 1.2 GHz on whole picoseconds, as every source corne
 FIRST_TAP0    = 0.5e-9     # first tap-0 pulse; its falling edge enables the detector
 RELEASE       = 0.1e-9     # vctrl is let go
 ARM_RISE      = 0.2e-9
+POWER_SETTLE  = 8e-9       # held vctrl after a power-up, where the operating point fails; the bias settles in 4.9 ns at ss
+POWER_RAMP    = 0.5e-9
 BEFORE        = 150e-12    # vctrl is read this long before each tap-0 edge
 AFTER         = 450e-12    # and this long after it, once both pump pulses are over
 CHARGE_STEP   = 2e-12      # largest step, as in the detector bench
@@ -40,12 +42,12 @@ def sweep_errors():
     return np.array(order)
 
 
-def tap_edges():
+def tap_edges(delay=0.0):
     """(tap-0 rising edges, tap-8 rising edges, comparison edges). The first tap-0 pulse only enables the
     detector; tap 8 of each later comparison sits at its error from that comparison's tap 0."""
     errors = sweep_errors()
-    compared = FIRST_TAP0 + PERIOD * np.arange(1, len(errors) + 1)
-    return np.concatenate([[FIRST_TAP0], compared]), compared + errors, compared
+    compared = delay + FIRST_TAP0 + PERIOD * np.arange(1, len(errors) + 1)
+    return np.concatenate([[delay + FIRST_TAP0], compared]), compared + errors, compared
 
 
 def pulses(edges, vdd):
@@ -86,32 +88,37 @@ def copy_lines(index, coarse, band):
     return lines
 
 
-def circuit_lines(vdd, coarse, band, count):
-    tap0, tap8, _ = tap_edges()
-    lines = [f"vsupply vdd 0 {vdd}",
-             f"varm arm 0 pwl(0 0 {ARM_RISE * 1e12:.0f}p 0 {(ARM_RISE + blocks.EDGE) * 1e12:.0f}p {vdd})",
+def circuit_lines(vdd, coarse, band, count, delay=0.0):
+    tap0, tap8, _ = tap_edges(delay)
+    arm = delay + ARM_RISE
+    supply = f"pwl(0 0 {POWER_RAMP * 1e12:.0f}p {vdd})" if delay else f"{vdd}"
+    lines = [f"vsupply vdd 0 {supply}",
+             f"varm arm 0 pwl(0 0 {arm * 1e12:.0f}p 0 {(arm + blocks.EDGE) * 1e12:.0f}p {vdd})",
              f"vsource0 source0 0 pwl({pulses(tap0, vdd)})", f"vsource8 source8 0 pwl({pulses(tap8, vdd)})"]
     for index in range(count):
         lines += copy_lines(index, coarse, band)
     return lines
 
 
-def charge_deck(vdd, coarse, band, volts):
+def charge_deck(vdd, coarse, band, volts, powered=False):
     """The sweep from its DC point with each vctrl held at its start voltage and released before arm rises.
     The hold is an ideal bench switch, so the capacitor starts at its voltage with every node of the pump
     settled: started from initial conditions, the devices' internal nodes kicked vctrl by 1 mV and set the
     pump's trim loop ringing for some 5 ns. Arm then rises, the first tap-0 pulse enables the detectors and
-    each later tap-0 edge is compared with a tap-8 edge at the sweep's errors."""
-    _, _, compared = tap_edges()
-    lines = circuit_lines(vdd, coarse, band, len(volts))
-    lines += [f"vrelease release 0 pwl(0 1 {RELEASE * 1e12:.0f}p 1 {RELEASE * 1e12 + 1:.0f}p 0)",
+    each later tap-0 edge is compared with a tap-8 edge at the sweep's errors. Where the operating point
+    fails (powered), the circuit powers up from 0 V instead and vctrl is held through POWER_SETTLE."""
+    delay = POWER_SETTLE if powered else 0.0
+    _, _, compared = tap_edges(delay)
+    lines = circuit_lines(vdd, coarse, band, len(volts), delay)
+    release = delay + RELEASE
+    lines += [f"vrelease release 0 pwl(0 1 {release * 1e12:.0f}p 1 {release * 1e12 + 1:.0f}p 0)",
               ".model hold sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
     for index, level in enumerate(volts):
         lines += [f"vhold{index} held{index} 0 {level:.6f}", f"shold{index} held{index} vctrl{index} release 0 hold"]
     stop = compared[-1] + PERIOD - BEFORE / 2
     probes = " ".join(f"v(vctrl{index})" for index in range(len(volts)))
     lines += [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.6e} 0 {CHARGE_STEP:.3g}", f"wrdata charge_c{coarse}.txt {probes}", ".endc"]
+              f"tran 1p {stop:.6e} 0 {CHARGE_STEP:.3g}" + (" uic" if powered else ""), f"wrdata charge_c{coarse}.txt {probes}", ".endc"]
     return "\n".join(lines)
 
 
@@ -209,14 +216,21 @@ def measure(runner, levels, capacitance, pump, grid, found, coarse_steps, band=C
     swapped sign or a wrong capacitance stops the bench."""
     vdd = runner.vdd
     level = levels[LEVEL_NAME]
-    _, _, compared = tap_edges()
     errors = sweep_errors()
 
     def one(coarse):
         path = runner.folder / f"charge_c{coarse}.txt"
         if path.exists():
             path.unlink()
-        _, cpu = runner.run(f"charge_c{coarse}", charge_deck(vdd, coarse, band, [level]))
+        powered = False
+        try:
+            _, cpu = runner.run(f"charge_c{coarse}", charge_deck(vdd, coarse, band, [level]))
+        except BlockError as error:
+            print(f"charge sweep at coarse {coarse}: {error}; run again from a power-up with "
+                  f"vctrl held for {POWER_SETTLE * 1e9:g} ns")
+            powered = True
+            _, cpu = runner.run(f"charge_c{coarse}", charge_deck(vdd, coarse, band, [level], powered))
+        _, _, compared = tap_edges(POWER_SETTLE if powered else 0.0)
         time, vctrl = blocks.read_columns(path, 1)
         charges, at, leak = comparison_charge(time, vctrl, compared, capacitance[band])
         where = f"charge sweep at coarse {coarse}, {level:.4f} V"

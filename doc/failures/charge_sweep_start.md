@@ -2,7 +2,7 @@
 
 The first charge sweep started the canceller, detector, pump, capacitor and bias generator from initial conditions, with vctrl set to 0.35 V and every other node at 0 V. At the first instant vctrl jumped by 3.7 mV, and the first comparisons at zero error put -1.5, -1.3 and -1.2 fC on the capacitor, more than a 12 ps error gives. The capacitor still moved by up to 220 nA between comparisons, and that current rang with a period of about 3 ns for some 5 ns. A second try set every node of the bias generator, pump and capacitor from their operating point with vctrl held, but the transistors' internal drain and source nodes, which cannot be named in an initial condition, still started at 0 V and gave a 1 mV kick with the same ringing. The pump's trim loop (the replica, its 200 fF node and the error amplifier) is slow and underdamped, so it carries such a kick over several comparisons.
 
-Fix: the sweep now starts from the whole circuit's operating point with vctrl held at its start voltage by an ideal bench switch, which opens 100 ps into the run, before arm rises. The zero-error comparisons then put +0.005 fC on the capacitor and the leakage reads 0.97 nA at tt. The operating point converged at tt and ss; where it does not, the bench stops with the log's message.
+Fix: the sweep now starts from the whole circuit's operating point with vctrl held at its start voltage by an ideal bench switch, which opens 100 ps into the run, before arm rises. The zero-error comparisons then put +0.005 fC on the capacitor and the leakage reads 0.97 nA at tt. The operating point converged at tt and ss. At ff (-40 °C) it fails, as the detector's and canceller's do (ngspice: transient op failed), so the sweep there powers up from 0 V with initial conditions and holds vctrl through the switch for 8 ns, past the bias generator's settling and the trim loop's ringing, before it lets go. Run on its own at ff on coarse 3 at 0.3675 V, that start gave -0.06 fC at zero error, +0.927 and -0.980 fC at ±12 ps and a leakage of -0.01 nA, in 36.7 CPU-seconds.
 
 Between comparisons the capacitor still moves by up to 8 nA after a 40 ps error, the trim loop's tail. The leakage is therefore read once, over the quiet part of the first comparison at zero error, and each charge is the change over its whole period, so the tail counts to the comparison that caused it.
 
