@@ -1773,7 +1773,7 @@ def write_params(env, folder, needs="model", path=None, command=None, points=con
     codes = condition_codes(delays, grid, levels)
 
     # The loop closes only on the coarse steps the search keeps and on the loop bench's, so only they are swept.
-    import charge  # charge.py builds on this module
+    import pump_charge as charge  # pump_charge.py builds on this module
     kept = charge.swept_coarse(delays, grid, levels, {coarse for coarse, _ in codes.values()})
     charges, carried = charge.records(charge.measure(runner, levels, capacitance, pump, grid, found, kept), pump, grid)
     every = fine_codes(codes.values(), [(coarse, band) for coarse in COARSE_STEPS for band in BANDS])

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# charge.py  Detector and pump charge per comparison against phase error
+# pump_charge.py  Detector and pump charge per comparison against phase error
 # ----------------------------------------------------------------------------
 import math
 from concurrent.futures import ThreadPoolExecutor

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_charge.py  Charge per comparison of the detector and pump
+# test_pump_charge.py  Charge per comparison of the detector and pump
 # ----------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 import blocks  # noqa: E402
-import charge  # noqa: E402
+import pump_charge as charge  # noqa: E402
 from blocks import BlockError  # noqa: E402
 
 PS = 1e-12

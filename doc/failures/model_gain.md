@@ -23,7 +23,7 @@ The row stayed open in signoff/pending at tt, with the figures of the CI run.
 
 ## Attempts on the measured charge
 
-Design review R33 asked for the charge that the detector and pump put on the loop capacitor for one comparison, measured from a transient, in place of the DC currents times the pulse widths. The model bench now measures it (benches/loop/charge.py) on a copy of the canceller, detector, pump, band 8 loop capacitor and bias generator with their top-level wire loads, vctrl held at vmid through the operating point by a bench switch and let go before arm. The comparisons come 833 ps apart at errors of 0, ±4, ±12 and ±40 ps, taken late and early in turn, and each charge is the capacitor's change over one period times c_loop_ff, less the leakage read between the first two comparisons. The model takes Q(e, v) for the comparison, linear between the measured errors, continued beyond ±40 ps by the DC estimate's change so that the pulse limit still acts, and carried to another vctrl or supply and temperature condition by the summed up and dn currents. The DC estimate is printed beside it by `halm_model step`.
+Design review R33 asked for the charge that the detector and pump put on the loop capacitor for one comparison, measured from a transient, in place of the DC currents times the pulse widths. The model bench now measures it (benches/loop/pump_charge.py) on a copy of the canceller, detector, pump, band 8 loop capacitor and bias generator with their top-level wire loads, vctrl held at vmid through the operating point by a bench switch and let go before arm. The comparisons come 833 ps apart at errors of 0, ±4, ±12 and ±40 ps, taken late and early in turn, and each charge is the capacitor's change over one period times c_loop_ff, less the leakage read between the first two comparisons. The model takes Q(e, v) for the comparison, linear between the measured errors, continued beyond ±40 ps by the DC estimate's change so that the pulse limit still acts, and carried to another vctrl or supply and temperature condition by the summed up and dn currents. The DC estimate is printed beside it by `halm_model step`.
 
 At tt the sweep gives, on coarse 3 at 0.3506 V, the table below (`signoff sim signoff/halm.toml loop --corner tt` of the tree of e053837, schematic). The measured charge is 6 to 12% above the DC estimate on both sides, and the two sides agree within 2%, so the pump gives no asymmetry that the model lacked.
 
