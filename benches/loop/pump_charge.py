@@ -12,21 +12,21 @@ from blocks import BlockError
 # ----------------------------------------------------------------------------
 # settings
 # ----------------------------------------------------------------------------
-ERRORS_PS     = (0, 4, 12, 40)   # magnitudes, each taken late and early
+ERRORS_PS     = (0, 4, 12, 40)  # magnitudes, each taken late and early
 WARM_UP       = 1          # comparisons at zero error before the sweep, read for the leakage only
 PERIOD        = 833e-12    # 1.2 GHz on whole picoseconds, as every source corner must be
 FIRST_TAP0    = 0.5e-9     # first tap-0 pulse; its falling edge enables the detector
 RELEASE       = 0.1e-9     # vctrl is let go
 ARM_RISE      = 0.2e-9
-POWER_SETTLE  = 8e-9       # held vctrl after a power-up, where the operating point fails; the bias settles in 4.9 ns at ss
+POWER_SETTLE  = 8e-9       # vctrl held after a power-up where the operating point fails; the bias settles in 4.9 ns at ss
 POWER_RAMP    = 0.5e-9
 BEFORE        = 150e-12    # vctrl is read this long before each tap-0 edge
 AFTER         = 450e-12    # and this long after it, once both pump pulses are over
 CHARGE_STEP   = 2e-12      # largest step, as in the detector bench
 CHARGE_BAND   = 8
-LEVEL_NAME    = "vmid"   # control voltage of the sweep
-STEP_GHZ      = 1.2      # reference of the loop bench's period steps
-STEP_TARGET   = 30e-12   # first error D(c, b, vmid) - T that the loop bench seeks
+LEVEL_NAME    = "vmid"     # control voltage of the sweep
+STEP_GHZ      = 1.2        # reference of the loop bench's period steps
+STEP_TARGET   = 30e-12     # first error D(c, b, vmid) - T that the loop bench seeks
 MAX_WANDER    = 10e-3      # vctrl may move this far from its start over the sweep
 
 
