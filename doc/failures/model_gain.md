@@ -45,4 +45,4 @@ Every attempt moves both model decays up together, and none separates them. The 
 
 At ss the loop bench of the tree of cbc4f41 with the charge model (`signoff sim signoff/halm.toml loop --corner ss`, schematic, 1320 CPU-seconds, 25.6 in the charge sweep) gives gain_error_pct 18.95%, against 11.76% in the CI run of 1c40b64, with a of 0.0346 and 0.0468 on transistors and 0.0412 and 0.0554 in the model, and step_error_pct 4.90% against 13.32%. There the measured charge on coarse 3 at 0.3329 V is 16% above the DC estimate at +12 ps and 8% above it at -12 ps (+0.523 and -0.479 fC).
 
-At ff the loop bench of the tree of 69ce06d (`signoff sim signoff/halm.toml loop --corner ff`, schematic, 2136 CPU-seconds, 1079 in the closed loop) gives gain_error_pct 9.70%, against 19.80% in the CI run, with a of 0.1725 and 0.1886 on transistors and 0.1663 and 0.1703 in the model, and step_error_pct 16.07% (the acquisition) against 13.97%. Row model_gain is therefore met at ss and ff and missed at tt, where the charge model moved it from 20.97% to 35.54%.
+At ff the loop bench of the tree of 23c0b13 (`signoff sim signoff/halm.toml loop --corner ff`, schematic, 2136 CPU-seconds, 1079 in the closed loop) gives gain_error_pct 9.70%, against 19.80% in the CI run, with a of 0.1725 and 0.1886 on transistors and 0.1663 and 0.1703 in the model, and step_error_pct 16.07% (the acquisition) against 13.97%. Row model_gain is therefore met at ss and ff and missed at tt, where the charge model moved it from 20.97% to 35.54%.
