@@ -846,6 +846,14 @@ def stand_in_blocks(monkeypatch, vdd=0.7):
     for name, answer in answers.items():
         monkeypatch.setattr(blocks, name, answer)
 
+    # charge per comparison: 2 fC for 40 ps either way, in proportion to the error
+    import pump_charge
+
+    def charge(runner, levels, capacitance, pump, grid, found, coarse_steps, band=8):
+        errors = sorted({round(e * 1e12, 3) for e in pump_charge.sweep_errors()})
+        return {c: (levels["vmid"], {e: 0.05e-15 * e for e in errors}) for c in coarse_steps}
+    monkeypatch.setattr(pump_charge, "measure", charge)
+
 
 def test_loop_parameter_writer_reads_nothing_under_build(tmp_path, monkeypatch):
     stand_in_blocks(monkeypatch)
@@ -876,6 +884,9 @@ def test_loop_parameter_writer_reads_nothing_under_build(tmp_path, monkeypatch):
     assert records["curve"][("delay_ps", 3, 9)][3] == pytest.approx(8 * (65 + 54) / 1.2, rel=1e-4)
     assert ("iup_ua", 0, "*") in records["curve"] and ("window_late_ps", 1, 15) in records["curve"]
     assert len(records["grid"]) == len(blocks.LOOP_FRACTIONS)
+    rows = {coarse: charges for coarse, _, charges in records["charge"]["rows"]}
+    assert sorted(rows) == list(blocks.COARSE_STEPS)
+    assert rows[3][list(records["charge"]["errors"]).index(40)] == pytest.approx(2.0)
 
 
 def test_loop_parameter_writer_keeps_the_chosen_code_s_running_line(tmp_path, monkeypatch):

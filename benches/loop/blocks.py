@@ -1856,6 +1856,9 @@ def loop_params(path, measured, coarse, band):
     fine = fine_step(runner, levels, codes, {(c, b): float(delays[c][b][middle]) for c, b in codes})
     fine_tau = fine_ramp(runner, levels, coarse)
     monitor = monitor_levels(runner, levels)
+    import pump_charge as charge  # pump_charge.py builds on this module
+    charges, carried = charge.records(charge.measure(runner, levels, capacitance, pump, grid, found, [coarse]),
+                                      pump, grid)
 
     # records
     records = read_params(path)
@@ -1884,8 +1887,10 @@ def loop_params(path, measured, coarse, band):
         "c_loop_ff includes the pump, the bias generator input and the vctrl wire; leak_na is that of coarse "
         f"{coarse} with the pump enabled and idle",
         f"fine_step_pct of a coarse step is from chains at vmid on fine codes {', '.join(map(str, FINE_CODES))}, on "
-        f"coarse {coarse} band {band} or band {FINE_BAND} of another coarse step; fine_tau_ns is that of coarse {coarse}"]
-    write_file(path, comments, records["corner"], records["grid"], values, curves, starts)
+        f"coarse {coarse} band {band} or band {FINE_BAND} of another coarse step; fine_tau_ns is that of coarse {coarse}",
+        f"charge is the charge in fC a comparison at each of charge_errors (ps), swept at vmid on coarse {coarse}"
+        + ("; " + ", ".join(carried) if carried else "")]
+    write_file(path, comments, records["corner"], records["grid"], values, curves, starts, charge=charges)
     print(f"parameter file: {path}, block measurements of the step, cpu {runner.cpu_s - before:.1f} s")
     return Path(path)
 
