@@ -103,9 +103,10 @@ The status bits lock, cal_fail and searching belong to the sequencer and are
 cleared by a reference loss as well as by rst_n. lost_seen is set once
 clk_logic runs again after a loss, and a set wins over a clear written in the
 same cycle, and track_limit likewise. The chosen code is held through a loss
-and changes only when the sequencer applies a new code. The fine code returns
-to 32 on the first logic clock with pump_en low, so every search and every
-acquisition starts from the middle code.
+and changes only when the sequencer applies a new code. The fine code is kept
+through a loss of lock and a lost reference, so the search that follows runs on
+a settled line. It returns to 32 on rst_n and on the first logic clock with
+both enable and pump_en low, so a new enable starts from the middle code.
 
 Bypass applies a code without the window check. Such a code can lock at twice
 the reference period, so bypass is meant for characterisation only. An

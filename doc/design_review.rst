@@ -14,8 +14,9 @@ specification added cases C1 to C6. After the first transistor loop the
 revised plan was read once more by one independent reviewer, which added R15
 to R19. The built design was then read at every corner, with tuning curves
 measured at the supply and temperature extremes, which added R20 to R24, and
-the revised plan once more by hand, which added R25 to R29. Nothing else in
-these reviews was simulated.
+the revised plan once more by hand, which added R25 to R29. A whole sign-off
+run of 0aea704 and its logs were then read, which added R30 to R36. Nothing
+else in these reviews was simulated.
 The plan was corrected for every finding, and the table below names the run
 that now covers each one, or the row of signoff/pending that stands for it
 until that run exists.
@@ -389,3 +390,71 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
        section 5). The model bench with its drift runs took 393, 376 and
        427 CPU-s at tt, ss and ff in the signoff run of 4afa7f8, under its
        8-minute line.
+   * - R30
+     - The loop and model benches of a corner shared one parameter file under
+       build/, the second waiting on a lock for the first, so a wrong block
+       measurement agreed with itself.
+     - serious
+     - Each bench measures its own blocks; the loop bench measures what its
+       step needs at the corner's own condition.
+     - The shared file and its lock are removed. tests/test_blocks.py runs the
+       loop bench's parameter writer in an empty folder and shows that it opens
+       nothing else under build/. Loop and model benches in the .ci/run of
+       70d0910.
+   * - R31
+     - At 200 CPU-minutes a 2-core machine needs over 100 minutes against the
+       120 at which CI stops, and a bench beside another runs at half speed.
+     - serious
+     - A budget of 150 CPU-minutes, each bench's time limit at least twice its
+       CPU time, benches not about acquisition started from the preset code.
+     - .ci/run prints each bench run's cpu_s and the total against 150. Not
+       met: the .ci/run of 70d0910 took more (README, section 5; signoff/pending,
+       ci_cpu and the per-bench rows). The two-core rehearsal was not run.
+   * - R32
+     - The window tracks T, so no sizing holds it within 13 to 20 ps over 0.8
+       to 1.2 GHz.
+     - serious
+     - The window is a share of T, between three sigma of the flip points plus
+       the worst settled error plus 2 ps and 2% of T.
+     - Offset bench at ss and ff, with the window at 1.2 GHz and on the 0.8 GHz
+       code (signoff/pending, offset_window; doc/failures/window_share.md).
+   * - R33
+     - The model's detector and pump used DC currents times pulse width, and
+       gain_error_pct read 20.97% at tt.
+     - serious
+     - The model takes the measured charge per comparison against phase error,
+       both signs, at vmid, from a transient sweep of the detector, pump and
+       loop capacitor.
+     - Model and loop benches (benches/loop/pump_charge.py). Not met at tt:
+       the measured charge is within 6 to 16% of the DC estimate and alike on
+       both sides (signoff/pending, model_gain; doc/failures/model_gain.md).
+   * - R34
+     - The tracker returned the fine code to 32 whenever pump_en was low, so a
+       search after tracking ran on a line still ramping back.
+     - serious
+     - The tracked fine code is kept through restarts and a lost reference,
+       and returns to 32 on rst_n or a new enable.
+     - Model restart cases (rows restart_out_en, restart_relock,
+       restart_cal_fail); logic bench cases fine_kept and fine_new_enable. The
+       old logic also passed the model cases (doc/failures/tracker_fine_restart.md).
+   * - R35
+     - The loss rows could not see the output gate, so a driver with its enable
+       stuck high passed both.
+     - serious
+     - The hold runs to the new out_en with clk_out quiet, any edge between
+       ref_lost and the relock fails, every phase counts, and one corner runs
+       the relock on transistors.
+     - Gate bench with the relock awaited at ss; model hold measured the same
+       way; planted fault driver_enable caught by loss_pulse at every corner
+       (doc/failures/gate_hold_blind.md, model_loss_hold.md).
+   * - R36
+     - At ss the static phase error was read after 54 comparisons while the
+       error still fell.
+     - serious
+     - The static phase error is the fitted asymptote of the acquisition and
+       of each period step, with a settled test of 0.2 ps on the remaining
+       decay.
+     - tests/test_measure.py cuts a decay with a = 0.035 from +47 ps at 54
+       comparisons; the loop bench prints the three settled errors. The
+       doubled-load run at ss is refused by the test (signoff/pending,
+       static_phase_wire2).

@@ -49,7 +49,7 @@ The levels delay_line, edge_combiner and halm_top only instantiate leaves and ca
 
 The logic runs on clk_logic, the reference divided by four. After reset release it idles, with vctrl held at vmid, until the enable bit is written. It then keeps the fastest coarse step whose band 14 at vlow reads late, binary-searches the sixteen bands at vmid, and checks the chosen band at vhigh (tap 8 must be early) and at vlow (tap 8 must be late). A trial takes 11 logic cycles and votes on four fresh late samples. In the closed loop vctrl is preset to vmid, the canceller is re-armed and pump_en rises. Lock is declared after the lock count of consecutive window-high cycles, and out_en then rises. A 256-cycle time-out retries the search once and then sets cal_fail. Four window-low cycles in lock restart the search. On every stop out_en falls first, and arm, band and coarse hold two more cycles so the output driver has closed. ref_lost resets the sequencer at once, with clk_logic stopped, and its release passes a two-flip-flop synchroniser.
 
-In lock, with the tracking bit set, the drift monitor's flags pass two-flip-flop synchronisers, and 8 consecutive logic cycles of drift_high raise the fine code by one (more current, a faster line) and of drift_low lower it. The tracker then waits 32 logic cycles before it counts again. A step asked for beyond code 0 or 63 is refused and sets track_limit. The bias generator turns each step into a ramp with a time constant of 128 to 479 ns over corners and coarse steps (bias_fine_tb with scripts/ngrun on 2026-12-21, schematic), so the loop follows it with a small phase excursion and out_en stays high. The fine code returns to 32 whenever pump_en is low, so every search starts from the middle code.
+In lock, with the tracking bit set, the drift monitor's flags pass two-flip-flop synchronisers, and 8 consecutive logic cycles of drift_high raise the fine code by one (more current, a faster line) and of drift_low lower it. The tracker then waits 32 logic cycles before it counts again. A step asked for beyond code 0 or 63 is refused and sets track_limit. The bias generator turns each step into a ramp with a time constant of 128 to 479 ns over corners and coarse steps (bias_fine_tb with scripts/ngrun on 2026-12-21, schematic), so the loop follows it with a small phase excursion and out_en stays high. The tracked fine code is kept through a loss of lock and a lost reference, so a search after tracking runs on a settled line. It returns to 32 on rst_n, and once the loop has opened with the enable bit clear, so a new enable starts from the middle code.
 
 The registers are listed in the next table. They are written on the rising edge of clk_logic and are reset by rst_n only.
 
@@ -60,7 +60,7 @@ The registers are listed in the next table. They are written on the rising edge 
 | 2 | lock | [4:0] lock count, reset value 16, values below 4 act as 4 |
 | 3 | status, read only | [0] lock, [1] cal_fail, [2] searching, [3] ref_lost seen, [4] track_limit (both sticky, a write of 1 clears each) |
 | 4 | chosen, read only | [3:0] band, [5:4] coarse |
-| 5 | fine, read only | [5:0] fine code |
+| 5 | fine, read only | [5:0] fine code, kept through a loss, 32 after reset and after the loop opens with enable clear |
 
 ## 3. Results
 
@@ -68,7 +68,7 @@ Every figure below names the bench that made it and comes from one of three sour
 
 ### 3.1 Transistor loop
 
-The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again. The chosen code's curve then takes the running line's delay at vmid and at the two grid points past vmid on the side where the loop heads, and the excess of its first edges after arm, first from a line started at its DC point and then from one started as the loop run starts it. Ten reference periods after out_en the reference period lengthens by 12 ps, 30 periods later it returns, and the run ends 30 periods after that; ngspice stops at out_en and alters the reference source there, so the steps follow the transistors' own out_en. The model runs the same periods from the transistors' vctrl at the first comparison. The block measurements of a corner are made once for the loop and model benches, by whichever comes first, and shared (doc/failures/loop_shared_params.md). The runs at wire_scale 2 measure only the cell curves from vlow to vhigh, choose the code the same way, start vctrl where that code's curve scaled to the running line gives T, and give the static phase error alone. Every run uses a 3 ps largest step, 2 ps at ff, where 3 ps stalled in every run (doc/failures/loop_step_size.md). The figures below are from the `.ci/run` of commit 1c40b64 (schematic).
+The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again. The chosen code's curve then takes the running line's delay at vmid and at the two grid points past vmid on the side where the loop heads, and the excess of its first edges after arm, first from a line started at its DC point and then from one started as the loop run starts it. Ten reference periods after out_en the reference period lengthens by 12 ps, 30 periods later it returns, and the run ends 30 periods after that; ngspice stops at out_en and alters the reference source there, so the steps follow the transistors' own out_en. The model runs the same periods from the transistors' vctrl at the first comparison. Each bench measures its own blocks: the loop bench measures, at its corner's own condition, the ladder levels and line curves on seven control voltages, then the pump, loop capacitance, bias lag, activity time-out, canceller, the detector on the chosen code, the fine step and ramp, the drift monitor and the charge per comparison, and reads no file that another bench wrote (doc/failures/loop_own_measurements.md). The runs at wire_scale 2 measure only the cell curves from vlow to vhigh, choose the code the same way, start vctrl where that code's curve scaled to the running line gives T, and give the static phase error alone. Every run uses a 3 ps largest step, 2 ps at ff, where 3 ps stalled in every run (doc/failures/loop_step_size.md). The figures below are from the `.ci/run` of commit 1c40b64 (schematic).
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
