@@ -287,6 +287,34 @@ def part_starts(compared_tap0, changes):
     return starts
 
 
+def least_squares_decay(errors, largest, points):
+    """(a, residual, (first, offset), grid index, points) of e_k = first * (1 - a)^k + offset by least squares:
+    a on a geometric grid from 0.001 to largest, then a golden-section search between the best point's
+    neighbours. The caller judges a best point at either end of the grid."""
+    count = len(errors)
+    k = np.arange(count)
+
+    def solve(a):
+        basis = np.column_stack([(1 - a) ** k, np.ones(count)])
+        coefficients = np.linalg.lstsq(basis, errors, rcond=None)[0]
+        return float(np.sum((basis @ coefficients - errors) ** 2)), coefficients
+
+    grid = np.geomspace(1e-3, largest, points)
+    sums = [solve(a)[0] for a in grid]
+    best = int(np.argmin(sums))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, points - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(left)[0] < solve(right)[0]:
+            high = right
+        else:
+            low = left
+    a = (low + high) / 2
+    residual, coefficients = solve(a)
+    return float(a), residual, coefficients, best, points
+
+
 def decay_fit(errors, count=FIT_COUNT, bound=2e-12):
     """(a, first, offset) of e_k = first * (1 - a)^(k - 1) + offset fitted by least squares to the first count
     errors of a step. The first error must lie outside bound and the fit must follow the errors."""
@@ -296,30 +324,9 @@ def decay_fit(errors, count=FIT_COUNT, bound=2e-12):
     if count < 5 or len(errors) < count:
         raise MeasureError(f"a decay fit needs {max(count, 5)} comparisons, the step has {len(errors)}")
     errors = errors[:count]
-    k = np.arange(count)
-
-    def solve(a):
-        basis = np.column_stack([(1 - a) ** k, np.ones(count)])
-        coefficients = np.linalg.lstsq(basis, errors, rcond=None)[0]
-        return float(np.sum((basis @ coefficients - errors) ** 2)), coefficients
-
-    grid = np.geomspace(1e-3, 0.9, 400)
-    sums = [solve(a)[0] for a in grid]
-    best = int(np.argmin(sums))
-    if best in (0, len(grid) - 1):
-        raise MeasureError(f"no decay between a = {grid[0]:g} and {grid[-1]:g} fits the step")
-
-    # golden-section search between the grid neighbours
-    low, high = grid[best - 1], grid[best + 1]
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if solve(left)[0] < solve(right)[0]:
-            high = right
-        else:
-            low = left
-    a = (low + high) / 2
-    residual, (first, offset) = solve(a)
+    a, residual, (first, offset), best, points = least_squares_decay(errors, 0.9, 400)
+    if best in (0, points - 1):
+        raise MeasureError("no decay between a = 0.001 and 0.9 fits the step")
     if abs(errors[0] - offset) <= bound:
         raise MeasureError(f"the step moves the error by only {abs(errors[0] - offset) * 1e12:.2f} ps, "
                            f"within the {bound * 1e12:.0f} ps bound")
@@ -391,28 +398,9 @@ def settled_error(errors, bound=SETTLED_BOUND):
         remaining = float(np.max(np.abs(errors[count // 2:] - offset)))
         return {"offset": offset, "a": None, "first": float(errors[0] - offset), "remaining": remaining,
                 "settled": bool(remaining < bound), "count": count}
-    k = np.arange(count)
-
-    def solve(a):
-        basis = np.column_stack([(1 - a) ** k, np.ones(count)])
-        coefficients = np.linalg.lstsq(basis, errors, rcond=None)[0]
-        return float(np.sum((basis @ coefficients - errors) ** 2)), coefficients
-
-    grid = np.geomspace(1e-3, 0.95, 500)
-    sums = [solve(a)[0] for a in grid]
-    best = int(np.argmin(sums))
+    a, residual, (first, offset), best, _ = least_squares_decay(errors, 0.95, 500)
     if best == 0:
         raise MeasureError("the error still drifts with no decay that the comparisons can fit")
-    low, high = grid[best - 1], grid[min(best + 1, len(grid) - 1)]
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if solve(left)[0] < solve(right)[0]:
-            high = right
-        else:
-            low = left
-    a = (low + high) / 2
-    residual, (first, offset) = solve(a)
     spread = math.sqrt(residual / count)
     if spread > max(FIT_SPREAD * abs(first), bound):
         raise MeasureError(f"the part is not a decay: rms misfit {spread * 1e12:.2f} ps on a first error of "
