@@ -496,27 +496,3 @@ def test_a_line_that_saturates_near_its_target_gives_its_nearest_run(tmp_path, c
     far = StandIn(tmp_path, clean_waves, delay=flattening(5 * PS))
     with pytest.raises(JitterError):
         mismatch.set_line(far, "case", "cells.sp", [], T, 0.38, -1.0e-9)
-
-
-# ----------------------------------------------------------------------------
-# second running line after a miss
-# ----------------------------------------------------------------------------
-def test_a_miss_is_corrected_along_the_single_edges_to_the_scaled_target():
-    # single edges of 900 ps at 0.40 V and 880 ps at 0.42 V; the running line ran 1% fast at 0.42 V
-    guess = mismatch.refined_guess((0.40, 900e-12), (0.42, 880e-12), 0.99 * 880e-12, 850e-12)
-    assert guess == pytest.approx(0.42 + (850 / 0.99 - 880) / -1000, abs=1e-6)
-
-
-def test_the_correction_runs_the_right_way_in_either_order():
-    ahead = mismatch.refined_guess((0.44, 860e-12), (0.42, 880e-12), 880e-12, 870e-12)
-    behind = mismatch.refined_guess((0.40, 900e-12), (0.42, 880e-12), 880e-12, 890e-12)
-    assert ahead == pytest.approx(0.43)
-    assert behind == pytest.approx(0.41)
-
-
-@pytest.mark.parametrize("earlier, missed, running", [((0.42, 900e-12), (0.42, 880e-12), 880e-12),
-                                                      ((0.40, 860e-12), (0.42, 880e-12), 880e-12),
-                                                      ((0.40, 900e-12), (0.42, 880e-12), -880e-12)])
-def test_a_correction_without_a_falling_slope_is_an_error(earlier, missed, running):
-    with pytest.raises(JitterError):
-        mismatch.refined_guess(earlier, missed, running, 850e-12)

@@ -292,12 +292,10 @@ def line_run(runner, name, netlist, lines, vctrl, period, periods=MEASURED_PERIO
 
 
 def set_line(runner, tag, netlist, lines, period, guess, slope, periods=MEASURED_PERIODS, supply=None, target=None,
-             single=None, settle=SETTLE_EDGES):
+             settle=SETTLE_EDGES):
     """Runs the line until the mean delay from tap 0 to tap 8 over the measured edges lies within
     LINE_TOLERANCE of the target (T unless given): the next vctrl from the given slope after one run, by secant
-    after two. single, a (vctrl, delay) point of a single edge near the guess, lets a first miss be corrected
-    by one more single edge at the missed voltage, far cheaper than a running line: the secant of the two single
-    edges gives the local slope, and the missed run's ratio to its single edge the target."""
+    after two."""
     target = period if target is None else target
     tried, runs, vctrl, cpu = [], [], guess, 0.0
     for attempt in range(1, FULL_TRIES + 1):
@@ -311,13 +309,6 @@ def set_line(runner, tag, netlist, lines, period, guess, slope, periods=MEASURED
         if abs(run["delay"] - target) <= LINE_TOLERANCE:
             run.update(tried=tried, cpu=cpu, target=target)
             return run
-        if single is not None and len(tried) == 1:
-            edge, spent, ran = single_edge(runner, f"{tag}_single_miss", netlist, lines, vctrl, period)
-            cpu += spent
-            vctrl = refined_guess(single, (ran, edge), run["delay"], target)
-            print(f"{tag}: run 1 at {ran:.5f} V gave {run['delay'] * 1e12:.2f} ps against {target * 1e12:.2f} ps, "
-                  f"single edge there {edge * 1e12:.2f} ps; next run at {vctrl:.5f} V")
-            continue
         gain = slope
         if len(tried) >= 2:
             gain = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
@@ -339,20 +330,6 @@ def set_line(runner, tag, netlist, lines, period, guess, slope, periods=MEASURED
     raise JitterError(f"{tag}: tap 8 missed {target * 1e12:.2f} ps by more than {REACH_TOLERANCE * 1e12:g} ps after "
                       f"{len(tried)} runs" + (f": {tried_text}" if tried else f", and vctrl {vctrl:.4f} V lies outside "
                                               "the supply"))
-
-
-def refined_guess(earlier, missed, running, target):
-    """Control voltage for a second running line: along the secant of two single edges, (vctrl, delay) earlier
-    and at the missed run's vctrl, to the target scaled by the missed run's ratio of running to single delay."""
-    (v1, d1), (v2, d2) = earlier, missed
-    if abs(v2 - v1) < 1e-4:
-        raise JitterError(f"single edges at {v1:.5f} and {v2:.5f} V are too close for a slope")
-    if not all(value > 0 for value in (d1, d2, running, target)):
-        raise JitterError("single-edge and running delays must be positive")
-    gain = (d2 - d1) / (v2 - v1)
-    if not gain < 0:
-        raise JitterError(f"the single edge does not speed up with vctrl ({gain * 1e12 / 1e3:+.3f} ps/mV)")
-    return v2 + (target * d2 / running - d2) / gain
 
 
 def figures_of(run, period, target=None, slots=None):
@@ -544,7 +521,7 @@ def main():
         if not local < 0:
             raise JitterError(f"{seed}: the single edge does not speed up with vctrl")
         guess = nearer + (own / ratio - second) / local
-        run = set_line(runner, seed, netlist, lines, period, guess, local * ratio, target=own, single=(nearer, second))
+        run = set_line(runner, seed, netlist, lines, period, guess, local * ratio, target=own)
         run.update(figures_of(run, period, own, slots), pattern=figures_of(run, period, None, slots)["dj"],
                    single=single, devices=len(record), shift=shift, cpu=run["cpu"] + cpu + cpu_second, target=own)
         return run
