@@ -68,36 +68,44 @@ Every figure below names the bench that made it and comes from one of three sour
 
 ### 3.1 Transistor loop
 
-The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again. The chosen code's curve then takes the running line's delay at vmid and at the two grid points past vmid on the side where the loop heads, and the excess of its first edges after arm, first from a line started at its DC point and then from one started as the loop run starts it. Ten reference periods after out_en the reference period lengthens by 12 ps, 30 periods later it returns, and the run ends 30 periods after that; ngspice stops at out_en and alters the reference source there, so the steps follow the transistors' own out_en. The model runs the same periods from the transistors' vctrl at the first comparison. Each bench measures its own blocks: the loop bench measures, at its corner's own condition, the ladder levels and line curves on seven control voltages, then the pump, loop capacitance, bias lag, activity time-out, canceller, the detector on the chosen code, the fine step and ramp, the drift monitor and the charge per comparison, and reads no file that another bench wrote (doc/failures/loop_own_measurements.md). The runs at wire_scale 2 measure only the cell curves from vlow to vhigh, choose the code the same way, start vctrl where that code's curve scaled to the running line gives T, and give the static phase error alone. Every run uses a 3 ps largest step, 2 ps at ff, where 3 ps stalled in every run (doc/failures/loop_step_size.md). The figures below are from the `.ci/run` of commit 1c40b64 (schematic).
+The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again. The chosen code's curve then takes the running line's delay at vmid and at the two grid points past vmid on the side where the loop heads, and the excess of its first edges after arm, first from a line started at its DC point and then from one started as the loop run starts it. Ten reference periods after out_en the reference period lengthens by 12 ps, and 30 periods later it returns; ngspice stops at out_en and alters the reference source there, so the steps follow the transistors' own out_en. The run ends once step 2 has settled. Before the transistor run the bench runs the model's own period steps on the chosen code and ends the run after the comparisons that a 12 ps step needs to fall under 0.2 ps at the model's decay divided by 1.15 (43, 82 and 28 periods after the return at tt, ss and ff). The model runs the same periods from the transistors' vctrl at the first comparison. The loop and model benches share nothing: the loop bench measures, at its corner's own condition, the ladder levels and line curves on seven control voltages, then the pump, loop capacitance, bias lag, activity time-out, canceller, the detector on the chosen code, the fine step and ramp, the drift monitor and the charge per comparison, and reads no file that another bench wrote (doc/failures/loop_own_measurements.md).
+
+Each part of the run (the acquisition and the two period steps) is fitted with e_k = offset + first·(1 − a)^k over all its comparisons. A part has settled when first·(1 − a)^(n − 1), what remains of its decay at its last comparison, is under 0.2 ps. static_phase_ps is the largest magnitude of the three fitted offsets (settled_acquisition_ps, settled_step1_ps and settled_step2_ps in the loop log) and of the last reading, and it is given only once step 2 has settled. The lock verdict applies the same test to step 2. The runs at wire_scale 2 measure only the cell curves from vlow to vhigh, choose the code the same way, start vctrl where that code's curve scaled to the running line gives T, and give the static phase error alone. They fit their one part from its largest error, because the first comparisons swing with the line's start after arm and the bias lag. Every run uses a 3 ps largest step, 2 ps on Gear's rule at ff, where 3 ps stalled in every run (doc/failures/loop_step_size.md). The figures below are from the `.ci/run` of commit 70d0910, on the schematic and, in the wire 2 columns, on the schematic with every wire load doubled.
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
 | Coarse step, band | 3, 9 | 3, 3 | 2, 13 | 3, 9 | 3, 3 | 2, 13 | |
 | locked | 1 | 1 | 1 | | | | 1 |
-| static_phase_ps, tap8(k) - tap0(k+1) | 1.18 | 1.21 | 0.97 | 1.36 | 1.20 | 0.53 | at most 10 |
+| static_phase_ps, tap8(k) - tap0(k+1) | 1.46 | 2.69 | 0.94 | 1.37 | none (not settled) | 0.53 | at most 10 |
+| Fitted offset, acquisition, step 1 and step 2 (ps) | +0.15, +1.46, +0.82 | +0.60, +2.69, +0.09 | -0.46, +0.30, +0.49 | -1.37 | +2.07 | -0.47 | |
+| Decay left at the last comparison, acquisition, step 1 and step 2 (ps) | 0.17, 0.98, 0.03 | 0.75, 4.10, 0.07 | 0.36, 0.04, 0.06 | 0.13 | 3.25 | 0.003 | under 0.2 |
 | First error (wire 1 at the vmid preset, wire 2 at the start where the curve gives T) | +31.3 ps | +47.0 ps | +9.9 ps | -14.0 ps | +2.2 ps | -36.8 ps | |
 | Logic cycles from pump_en to out_en | 9 | 11 | 6 | | | | |
+| Periods after the period is restored | 43 | 82 | 28 | | | | |
 | power_mw in lock | 4.18 | 3.01 | 4.83 | | | | at most 20 (tt) |
 | duty_pct | 50.7 | 49.6 | 51.1 | | | | 48 to 52 (stretch) |
 | vctrl in lock | 0.373 V | 0.380 V | 0.377 V | | | | vlow to vhigh |
-| step_error_pct, worst of the acquisition and the two steps | 13.99 | 13.32 | 13.97 | | | | at most 20 |
-| gain_error_pct, worst of the two steps | 20.97 | 11.76 | 19.80 | | | | at most 20 |
+| step_error_pct, worst of the acquisition and the two steps | 9.71 | 4.91 | 16.04 | | | | at most 20 |
+| gain_error_pct, worst of the two steps | 35.46 | 19.15 | 9.93 | | | | at most 20 |
 | Fitted decay a, step 1 and step 2, transistors | 0.077, 0.115 | 0.035, 0.047 | 0.172, 0.189 | | | | |
-| Fitted decay a, step 1 and step 2, model | 0.093, 0.095 | 0.039, 0.049 | 0.153, 0.151 | | | | |
+| Fitted decay a, step 1 and step 2, model | 0.104, 0.106 | 0.041, 0.055 | 0.167, 0.170 | | | | |
+| Charge per comparison at +12 and -12 ps, measured (DC estimate), fC | +0.690 (+0.618), -0.679 (-0.615) | +0.523 (+0.449), -0.478 (-0.445) | +0.679 (+0.642), -0.723 (-0.640) | | | | |
 | model_offset_ps, model's first error less the transistors' | -0.28 | -0.38 | -0.92 | | | | |
-| CPU time of the closed-loop run / whole bench (s) | 846 / 1003 | 845 / 992 | 1148 / 1311 | 442 / 633 | 411 / 611 | 518 / 685 | |
+| CPU time of the closed-loop run / whole bench (s) | 880 / 1252 | 1121 / 1508 | 1013 / 1636 | 380 / 524 | 357 / 485 | 546 / 689 | |
+
+Step 1 had not settled at tt and ss (0.98 and 4.10 ps of its decay left), nor had the acquisition at ss and ff, so the static phase error at tt and ss is step 1's offset from the fit alone. At ff it is the last reading. Step 2 settled at every corner. The doubled-load run at ss, fitted from its largest error at comparison 12, decayed with a = 0.015 and still had 3.25 ps of its decay left after 25 comparisons, so it gives no static phase error (signoff/pending, static_phase_wire2). With one run of the row giving no value, the run's values.csv holds no value of static_phase_wire2 at any corner, and the tt and ff figures above are read from the bench logs.
 
 The eight output intervals in lock are 105.5, 103.7, 105.1, 103.1, 105.7, 103.8, 106.1 and 100.4 ps at tt, 103.1, 105.9, 102.8, 105.7, 103.4, 106.1, 104.3 and 102.1 ps at ss, and 106.8, 103.0, 106.0, 101.9, 106.9, 103.1, 106.4 and 99.2 ps at ff. The alternation of 2 to 5 ps is the latch's rise and fall delay difference, which also sets the duty cycle. The eighth interval is 2.7 to 4.0 ps shorter than the other even intervals at every corner. The canceller's gates on tap 0 and tap 8 and the kicks of the detector and pump on vbn and vbp cause it, and the mismatch bench now carries all of them (doc/failures/mismatch_tap_loads.md).
 
-The model agrees with the transistors within 20% comparison by comparison at every corner (row model_agreement), but its fitted loop gain misses the 20% of row model_gain at tt (20.97%); ff meets it with 19.80%. On transistors the step that raises vctrl decays faster than the one that lowers it (0.115 against 0.077 at tt), while the model's two steps decay alike. The model's pump currents are the DC currents of the up and down pumps, and the pump's charge for short pulses was not measured. doc/failures/model_gain.md gives the five recorded attempts, the last two of which stand in the bench, and doc/failures/model_agreement.md those on the acquisition.
+The model's detector and pump use the charge that one comparison puts on the loop capacitor, measured in a transient by the loop and model benches (benches/loop/pump_charge.py, lines "charge:" in both logs), with the DC estimate of the pump currents times the pulse widths printed beside it. At ±12 ps the measured charge lies 6 to 16% above the DC estimate. The model agrees with the transistors within 20% comparison by comparison at every corner (row model_agreement). Its fitted loop gain meets the 20% of row model_gain at ss (19.15%) and ff (9.93%), and misses it at tt with 35.46%, against 20.97% on the DC currents in the `.ci/run` of commit 1c40b64. On transistors the step that raises vctrl decays faster than the one that lowers it (0.115 against 0.077 at tt), while the model's two steps decay alike (0.106 and 0.104), and the measured charge is alike on both sides, so the difference does not come from the pump's charge. doc/failures/model_gain.md gives the eight recorded attempts, and doc/failures/model_agreement.md those on the acquisition.
 
-The lock transient of the tt run is shown below with the model on the same steps (made by `make plots` from the bench's errors.txt). vctrl is sampled at each tap-0 edge.
+The lock transient of the tt run is shown below with the model on the same steps (made by `make plots` from the bench's errors.txt in the `.ci/run` of commit 70d0910, schematic). vctrl is sampled at each tap-0 edge.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
 ### 3.2 Tuning range
 
-The tuning bench (`tuning`) measures one delay cell between a driving and a load cell on the bias generator, for every coarse step and band at vlow, vmid, vhigh and both rails, and checks the whole line on one band a coarse step. The figures below are from the tuning bench in the `.ci/run` of commit 1c40b64 (schematic, wire_scale 1 and 2), with the tap buffers widened for matching (section 3.4).
+The tuning bench (`tuning`) measures one delay cell between a driving and a load cell on the bias generator, for every coarse step and band at vlow, vmid, vhigh and both rails, and checks the whole line on one band a coarse step. The figures below are from the tuning bench in the `.ci/run` of commit 70d0910 (schematic, wire_scale 1 and 2), with the tap buffers widened for matching (section 3.4). They equal those of the `.ci/run` of commit 1c40b64 to the last digit printed, and only the CPU time moved.
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
@@ -108,7 +116,7 @@ The tuning bench (`tuning`) measures one delay cell between a driving and a load
 | Least overlap of adjacent coarse steps (%) | 138.2 | 143.6 | 131.9 | 136.9 | 142.0 | 129.2 | |
 | Least delay span of a coarse step over its bands | 3.29 | 3.21 | 3.24 | 3.29 | 3.19 | 3.22 | |
 | Whole line against 8 cells, largest difference (%) | 1.51 | 1.01 | 2.30 | 1.51 | 1.02 | 1.92 | |
-| CPU time (s) | 152 | 151 | 124 | 150 | 147 | 131 | |
+| CPU time (s) | 101 | 101 | 81 | 101 | 100 | 81 | |
 
 Doubling every wire load moves the range ends by less than 1% and the band overlap by at most 0.5 points, because the wire loads are under 1% of a cell node. With the reference at k·vdd/R the corner spread of the delay is that of R·C, so the ss overlap of 7.90% lies under the 12% design target and the ff window ratio of 1.456 over the 1.40 target, both inside their rows (doc/failures/bias_window_overlap_corners.md).
 
@@ -116,7 +124,7 @@ Doubling every wire load moves the range ends by less than 1% and the band overl
 
 ### 3.3 Loop model and logic
 
-The model bench (`model`) measures the blocks at the run's corner (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out, and the tap-0 edges the canceller drops after arm) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. It then runs the reference-loss cases of section 3.7 and the drift runs of section 3.11 on the model. The line cells are measured at a 5 ps largest step, because at 10 ps ngspice stalled in 21 and 47 of the 36 cell runs at tt and ff and each stall cost more than a 5 ps run. The figures below are from the `.ci/run` of commit 1c40b64 (model, fitted to the block measurements of the same run).
+The model bench (`model`) measures the blocks at the run's corner for itself (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out, the tap-0 edges the canceller drops after arm, and the charge per comparison) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. It then runs the reference-loss cases of section 3.7, the restart cases below and the drift runs of section 3.11 on the model. The line cells are measured at a 5 ps largest step, because at 10 ps ngspice stalled in 21 and 47 of the 36 cell runs at tt and ff and each stall cost more than a 5 ps run. The figures below are from the `.ci/run` of commit 70d0910 (model, fitted to the block measurements of the same run).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -125,50 +133,58 @@ The model bench (`model`) measures the blocks at the run's corner (line delay of
 | lock_time_us, worst from reset release to out_en | 0.529 | 0.529 | 0.624 | at most 1.5 |
 | bandwidth_mhz, worst code and frequency | 22.4 | 13.5 | 31.6 | at most 40 |
 | Loop gain a, least and largest over codes and frequencies | 0.032 to 0.117 | 0.040 to 0.074 | 0.036 to 0.166 | |
-| Sign sampler's flip point (late_offset_ps), tap 8 late positive | +2.5 ps | 0.0 ps | +2.5 ps | |
+| Sign sampler's flip point (late_offset_ps), tap 8 late positive | 0.0 ps | -2.5 ps | 0.0 ps | |
 | Window edges at vmid, 1.2 and 0.8 GHz codes | ±14.5 and ±19.5 ps | ±14.5 and ±22.0 ps | ±12.5 and ±24.5 ps | |
 | loss_hold_periods, worst of the loss cases | 1.00 | 1.00 | 1.00 | at most 16 |
-| loss_min_pulse_pct, worst of the loss cases | 45.85 | 47.83 | 45.60 | at least 40 |
+| loss_min_pulse_pct, worst of the loss cases | 45.81 | 47.87 | 45.55 | at least 40 |
+| restart_out_en_falls, worst restart case | 0 | 0 | 0 | 0 |
+| restart_relock_us, worst restart case | 0.515 | 0.520 | 0.630 | at most 1.5 |
+| restart_cal_fail, restart cases | 0 | 0 | 0 | 0 |
 | Canceller's dropped tap-0 edges after arm (tap0_dropped, transistors) | 1 | 1 | 1 | |
-| CPU time, block measurements and drift runs included (s) | 646 | 624 | 788 | |
+| CPU time, block measurements and drift runs included (s) | 456 | 464 | 952 | |
 
-The model interpolates every curve between its grid points with a monotone cubic. The largest loop gain, 0.166 at ff, lies above the 0.15 of the gain budget and gives 31.6 MHz against the 40 MHz limit: on the new bias the line's control gain at ff is 1.4 to 1.5 times steeper while the pump current is 0.88 times (doc/failures/bias_loop_gain_ff.md). The least, 0.032 at tt and 0.036 at ff, is that of codes whose lock point lies near vhigh, where the line's delay curve flattens, below the 0.04 of the budget. The sign sampler's data path now copies its clock chain, and the sampler has the window samplers' sizes, so its flip point lies within 2.5 ps of zero at every corner (-9.0 ps at ss before, doc/failures/detector_sign_pulse.md). The window tracks T, so on the 0.8 GHz codes it exceeds the 20 ps design target at ss and ff, and on the 1.2 GHz code at ff it lies under the 13 ps one (signoff/pending, offset_window).
+The model interpolates every curve between its grid points with a monotone cubic. The largest loop gain, 0.166 at ff, lies above the 0.15 of the gain budget and gives 31.6 MHz against the 40 MHz limit: on the new bias the line's control gain at ff is 1.4 to 1.5 times steeper while the pump current is 0.88 times (doc/failures/bias_loop_gain_ff.md). The least, 0.032 at tt and 0.036 at ff, is that of codes whose lock point lies near vhigh, where the line's delay curve flattens, below the 0.04 of the budget. The sign sampler's data path copies its clock chain, and its inner stages were widened on the edges that a rising qu drives, so that with the wire loads of its own nets late flips within 1 ps of zero on a rising sweep at every corner (sign_sampler_tb, doc/failures/detector_sign_wire_loads.md). The model bench's measurement sweeps toward negative offsets after readings of 1, which the sampler's keeper holds, and so reads -2.5 ps at ss (signoff/pending, sign_sampler). The window tracks T, and its budget is a share of T, which the offset bench checks at ss and ff (section 3.4, doc/failures/window_share.md).
 
-The 64 points at each frequency are every combination of four start voltages of vctrl (0, vdd/3, 2vdd/3 and vdd), the four phases of the divider against the reference, and four starts: a search with the bias lag settled, a search with the lag at the far rail, an override at the code the search would choose, and an override whose window excludes T, which must end in cal_fail. The transistor loop simulates about 0.17 reference cycles a CPU-second at its 3 ps step and the model 1.1 to 2.3 million (model_cycles_per_cpu_s), so the model runs some ten million times faster.
+The 64 points at each frequency are every combination of four start voltages of vctrl (0, vdd/3, 2vdd/3 and vdd), the four phases of the divider against the reference, and four starts: a search with the bias lag settled, a search with the lag at the far rail, an override at the code the search would choose, and an override whose window excludes T, which must end in cal_fail. The transistor loop simulates about 0.13 to 0.18 reference cycles a CPU-second at its 2 and 3 ps steps and the model 1.5 to 2.1 million (model_cycles_per_cpu_s), so the model runs some ten million times faster.
 
-The logic bench (`logic`) closes the Verilated logic around the model with the tt parameters in benches/logic/params_tt.txt, which `make logic-params` generates from the model bench's measurement step. It runs 23 cases and reports no failure: lock at 0.8, 1.0 and 1.2 GHz, no code can reach T (cal_fail, out_en low), window never rises (one retry, then cal_fail), consecutive trials of opposite sign, reference loss with the clock stopped and return at a new phase, an overridden band that fails the window check, a window check that moves one band, a gap between two bands (cal_fail), bypass, loss of lock and relock, stop sequencing (out_en falls first, arm and the code hold two cycles, also checked in every other case), a short ref_lost that restarts the search, T within 2 ps of D(c, 15, vlow) with a late sampler that reads each way (36 runs lock, none ends in cal_fail), and eight tracking cases (steps up and down, holding at each end with track_limit set and cleared, no step while drift_low and drift_high alternate faster than the count, no step during the search or before lock, tracking disabled by its bit, the fine code back at 32 after a loss of lock and after a lost reference, out_en and the loss count kept through steps at 0.8, 1.0 and 1.2 GHz). The Icarus reset test reports no unknown output over about 5,000 cycles, including ref_lost rising while clk_logic is stopped. Verilator lint is clean, and Yosys maps the logic with no latch.
+The restart cases lock at the corner's own condition, slow the line at a fixed control voltage by 1% of its delay a microsecond until the tracker has carried the fine code to 60 or more, hold it there for 2 µs, and then stop the reference for 20 ns or hold window low until lock is lost. They run at 0.8, 1.0 and 1.2 GHz and watch out_en for 4 µs after the relock. The tracked code is kept through both, so the search after the restart runs on a settled line (doc/failures/tracker_fine_restart.md). The model bench at ff took 952 CPU-s, 308 of them in the charge sweep, whose operating point failed on all three coarse steps it measures there and which powered up again with vctrl held for each (signoff/pending, charge_sweep).
+
+The logic bench (`logic`) closes the Verilated logic around the model with the tt parameters in benches/logic/params_tt.txt, which `make logic-params` generates from the model bench's measurement step. It runs 24 cases and reports no failure: lock at 0.8, 1.0 and 1.2 GHz, no code can reach T (cal_fail, out_en low), window never rises (one retry, then cal_fail), consecutive trials of opposite sign, reference loss with the clock stopped and return at a new phase, an overridden band that fails the window check, a window check that moves one band, a gap between two bands (cal_fail), bypass, loss of lock and relock, stop sequencing (out_en falls first, arm and the code hold two cycles, also checked in every other case), a short ref_lost that restarts the search, T within 2 ps of D(c, 15, vlow) with a late sampler that reads each way (36 runs lock, none ends in cal_fail), and nine tracking cases (steps up and down, holding at each end with track_limit set and cleared, no step while drift_low and drift_high alternate faster than the count, no step during the search or before lock, tracking disabled by its bit, the fine code kept through a loss of lock and through a lost reference (fine_kept), the code back at 32 with enable clear and a relock there (fine_new_enable), out_en and the loss count kept through steps at 0.8, 1.0 and 1.2 GHz). The Icarus reset test reports no unknown output over about 5,000 cycles, including ref_lost rising while clk_logic is stopped. Verilator lint is clean, and Yosys maps the logic with no latch.
 
 ### 3.4 Jitter, mismatch and supply
 
-The mismatch bench (`mismatch`) runs the delay line with its bias generator, the edge combiner and the output driver into the 20 fF sampler at ss, once with no mismatch and once for each of ten named seeds, with the canceller on tap 0 and tap 8 driving line_in from the reference and every wire load of halm_top. Every transistor of those blocks carries its own threshold offset (delvtrand, Gaussian, 20 mV over the square root of its fin count), written by the same module as the offset bench's, so a seed draws the same offsets in both. Each seed's settled phase error e0 comes first, from the offset bench's circuit with that seed's canceller, detector and pump, and vctrl is then set by search on the running line at 1.2 GHz, on the loop bench's code, until tap 8 lies within 2 ps of T + e0 after tap 0. The detector and pump, which kick vbn and vbp at each comparison, run on the nominal line and on the worst seed, and the slot pattern they add on the nominal line is added to the other seeds. dj_pp_ps is the peak-to-peak time-interval error of clk_out's rising edges over four reference periods against a grid of exactly T/8, worst seed, so a part's own static phase error is counted in its jitter. The offset bench (`offset`) runs the canceller, detector, pump with its bias generator and the loop capacitor at ss and ff over the same ten seeds, finds the tap-8 offset e0 at which the pump's net charge a cycle is zero, and reads the window sampler 2 ps either side of it (row lock_detect_seeds). In CI it does not sweep each seed's detector edges; `make window-sigma` runs them and prints their spread. The noise bench (`noise`) and the supply bench (`supply`) run at tt. The figures below are from the `.ci/run` of commit 1c40b64 (schematic) but where a row names another run.
+The mismatch bench (`mismatch`) runs the delay line with its bias generator, the edge combiner and the output driver into the 20 fF sampler at ss, once with no mismatch and once for each of ten named seeds, with the canceller on tap 0 and tap 8 driving line_in from the reference and every wire load of halm_top. Every transistor of those blocks carries its own threshold offset (delvtrand, Gaussian, 20 mV over the square root of its fin count), written by the same module as the offset bench's, so a seed draws the same offsets in both. Each seed's settled phase error e0 comes first, from the offset bench's circuit with that seed's canceller, detector and pump, and vctrl is then set by search on the running line at 1.2 GHz, on the loop bench's code, until tap 8 lies within 2 ps of T + e0 after tap 0. The detector and pump, which kick vbn and vbp at each comparison, run on the nominal line and on the worst seed, and the slot pattern they add on the nominal line is added to the other seeds. dj_pp_ps is the peak-to-peak time-interval error of clk_out's rising edges over four reference periods against a grid of exactly T/8, worst seed, so a part's own static phase error is counted in its jitter. The offset bench (`offset`) runs the canceller, detector, pump with its bias generator and the loop capacitor at ss and ff over the same ten seeds, finds the tap-8 offset e0 at which the pump's net charge a cycle is zero, and reads the window sampler at least 2 ps either side of it (row lock_detect_seeds). It finds its own control voltage, at which one edge through the nominal line takes T, on the 1.2 GHz code and on the code the search picks at 0.8 GHz, and sweeps the nominal detector on both. The window's budget is a share of T: each edge at least three sigma of the seeds' flip points plus the worst seed's |e0| plus 2 ps, and at most 2% of T (doc/failures/window_share.md). In CI it does not sweep each seed's detector edges, so the sigma is that of `make window-sigma` on commit dc5905a, which runs them and prints their spread. The noise bench (`noise`) and the supply bench (`supply`) run at tt. The mismatch, offset, supply, noise and tuning benches were trimmed for CPU time (doc/failures/preset_bench_cpu.md). The figures below are from the `.ci/run` of commit 70d0910 (schematic) but where a row names another run.
 
 | Figure | Value | Corner | Limit |
 |---|---|---|---|
 | dj_pp_ps, worst of ten seeds (seed cedar), line at T + e0 | 3.23 | ss | at most 10 |
-| dj_pp_ps with every wire load doubled | 3.82 | ss, wire 2 | at most 10 |
-| Time-interval error with no mismatch, line at T + e0 | 0.96 | ss | |
-| Line and combiner pattern at T, worst seed, and with doubled wire loads | 4.10, 5.57 | ss | at most 6 (budget, architecture section 4) |
-| spe_worst_ps, static phase error at zero net pump charge, worst seed (spruce) | 2.48 | ss | at most 10 (stretch), 4 (budget) |
-| The same, worst seed (hazel) | 2.13 | ff | |
-| The same with doubled wire loads, from the mismatch bench | 3.12 | ss, wire 2 | |
-| window_seeds, seeds whose window reads inside 2 ps either side of their own e0 | 10 of 10 | ss and ff | at least 10 |
-| Nominal window edges at the detector inputs, late and early | 14.5, 14.5 ps; 14.5, 15.5 ps | ss; ff | 13 to 20 ps (design target) |
-| Flip points' sigma over the seeds (offset bench of the `.ci/run` of 96020aa) | 1.04 ps; 0.70 ps | ss; ff | at most 1.5 ps (design target) |
+| dj_pp_ps with every wire load doubled | none (bench stopped) | ss, wire 2 | at most 10 |
+| Time-interval error with no mismatch, line at T + e0 | 0.89 | ss | |
+| Line and combiner pattern at T, worst seed (larch) | 4.10 | ss | at most 6 (budget, architecture section 4) |
+| spe_worst_ps, static phase error at zero net pump charge, worst seed (spruce) | 2.52 | ss | at most 10 (stretch), 4 (budget) |
+| The same, worst seed (hazel) | 2.09 | ff | |
+| The same with doubled wire loads, from the mismatch bench (spruce) | 3.14 | ss, wire 2 | |
+| window_seeds, seeds whose window reads inside their own e0 ± 2 ps | 10 of 10 | ss and ff | at least 10 |
+| Nominal window edges at 1.2 GHz, late and early, and share of T | 14.5, 14.5 ps, 1.740%; 15.5, 15.5 ps, 1.860% | ss; ff | at most 2% of T |
+| Nominal window edges at 0.8 GHz, and share of T | 21.5, 21.5 ps, 1.720%; 23.5, 23.5 ps, 1.880% | ss; ff | at most 2% of T |
+| Floor of the window, three sigma plus the largest seed error plus 2 ps | 7.39 ps; 6.20 ps | ss; ff | |
+| Margin to the cap at 1.2 and 0.8 GHz | 2.16, 3.50 ps; 1.17, 1.50 ps | ss; ff | at least 0 |
+| Flip points' sigma over the seeds (`make window-sigma` of dc5905a) | 0.96 ps; 0.70 ps | ss; ff | |
 | rj_rms_ps, 10 kHz to 400 MHz at 4.8 GHz (estimate) | 0.52 | tt | at most 4 |
-| sij_pp_ps, 7 mV peak-to-peak ripple at 100 MHz, vctrl held | 5.06 | tt | at most 6 (stretch) |
-| sij_pp_ps with the ripple on the bias generator alone, and on the cells alone | 2.83, 3.32 | tt | |
+| sij_pp_ps, 7 mV peak-to-peak ripple at 100 MHz, vctrl held | 5.21 | tt | at most 6 (stretch) |
+| sij_pp_ps with the ripple on the bias generator alone, and on the cells alone | 2.79, 3.28 | tt | |
 
-With no mismatch and the detector and pump in the run the eight output intervals at T + e0 are 102.50, 106.13, 102.43, 105.70, 102.76, 106.29, 103.97 and 103.53 ps at ss, and those of the worst seed (cedar) 103.23, 105.03, 102.95, 104.56, 103.01, 103.12, 106.50 and 104.91 ps. The line pattern was 6.74 ps on seed cedar before the tap buffers were widened from 3/2 to 24/16 fins, whose threshold draws set most of it (doc/failures/mismatch_tap_buffer_pattern.md), and the worst seed's static error 8.46 ps before the canceller's gates, the detector inputs and the pump sources were sized for matching (doc/failures/offset_matching.md).
+With no mismatch and the detector and pump in the run the eight output intervals at T + e0 are 102.48, 106.12, 102.42, 105.69, 102.75, 106.27, 103.96 and 103.62 ps at ss, and those of the worst seed (cedar) 103.23, 105.03, 102.95, 104.56, 103.01, 103.12, 106.51 and 104.90 ps. Seeds spruce and yew reach T + e0 on the loop bench's code only above vhigh, where the band search would pick another band, and their figures are taken on that code. With every wire load doubled the bench found each seed's settled error (worst spruce, -3.14 ps) and then stopped in spruce's fourth line run, at 0.590 V, where ngspice found no transient operating point, so det_jitter_wire2 has no value in this run. The line pattern was 6.74 ps on seed cedar before the tap buffers were widened from 3/2 to 24/16 fins, whose threshold draws set most of it (doc/failures/mismatch_tap_buffer_pattern.md), and the worst seed's static error 8.46 ps before the canceller's gates, the detector inputs and the pump sources were sized for matching (doc/failures/offset_matching.md).
 
 Random jitter is an estimate from simulated sensitivities and device noise, not a noise transient, because ngspice devices are silent in transient. The impulse sensitivity of the cells, the latch and the driver comes from 50 small charge kicks in one transient, the device noise from .noise at the bias points of the cycle, and the loop's shaping from the loop gain measured in the same bench (a = 0.098 at tt). By source the estimate is 0.50 ps from the bias generator, 0.11 ps from line thermal noise, 0.07 ps from the pump, 0.03 ps from the latch, 0.02 ps from the driver and 0.004 ps from line flicker noise. The line is kicked with 2 fC at ten phases of its mid node, and cell 8 gives the floor (doc/failures/noise_kick_floor.md). The reference receiver, the canceller's gates, the detector's delay noise, the pulse generators and the tap buffers are not in the estimate (signoff/pending, noise_sources).
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 
-The supply bench holds vctrl at its value without ripple, so the loop's own correction of the ripple is not included. With the bias generator's reference at k·vdd/R the stretch row supply_jitter is met. The runs with the ripple on the bias generator alone and on the cells alone carry the bias generator's vbp to the cells at the same distance below their own supply (doc/failures/supply_split_vbp.md). Every seed's window reads inside 2 ps either side of its own settled error at ss and ff, after the window path was sized for matching (doc/failures/window_matching.md). The window tracks T, so it cannot also lie within 13 to 20 ps over the whole reference range with mismatch margin (signoff/pending, offset_window).
+The supply bench holds vctrl at its value without ripple, so the loop's own correction of the ripple is not included. With the bias generator's reference at k·vdd/R the stretch row supply_jitter is met. The runs with the ripple on the bias generator alone and on the cells alone carry the bias generator's vbp to the cells at the same distance below their own supply (doc/failures/supply_split_vbp.md). Every seed's window reads inside 2 ps either side of its own settled error at ss and ff, after the window path was sized for matching (doc/failures/window_matching.md). Both corners meet the window's budget at both references, but the cap leaves 1.17 ps at ff and 1.2 GHz, about one sweep step, no seed runs on the 0.8 GHz code, and tt is not run (signoff/pending, offset_window).
 
 ### 3.5 Wire loads doubled
 
-The analog blocks stay schematics, so the layout step is the rerun of range, static phase error and deterministic jitter with every wire load doubled (wire_scale 2). The table below gives each row's value and margin to its limit at both wire loads, at every corner its rows name, and how far the margin moved. doc/wire_loads.py generates it, with the plot below, from the values.csv of the `.ci/run` of commit 1c40b64, all on the schematic.
+The analog blocks stay schematics, so the layout step is the rerun of range, static phase error and deterministic jitter with every wire load doubled (wire_scale 2). doc/wire_loads.py generates a table of each row's value and margin at both wire loads, with the plot below, from the values.csv of a sign-off run. It stops on a row pair of which the doubled row has no value at any corner, and the values.csv of the `.ci/run` of commit 70d0910 holds none of static_phase_wire2 or det_jitter_wire2. doc/wire_loads.md and doc/plots/wire_loads.png therefore still give the `.ci/run` of commit 1c40b64. The next table gives the same comparison for the `.ci/run` of commit 70d0910, all on the schematic, with the static phase errors at doubled loads read from the loop bench's logs.
 
 | Row | Corner | Limit | wire_scale 1 | Margin | wire_scale 2 | Margin | Margin moved |
 |---|---|---|---|---|---|---|---|
@@ -184,14 +200,14 @@ The analog blocks stay schematics, so the layout step is the rerun of range, sta
 | band_window | tt | at most 1.5 | 1.373 | 0.127 | 1.373 | 0.127 | +0.0% |
 | band_window | ss | at most 1.5 | 1.303 | 0.197 | 1.305 | 0.195 | -1.0% |
 | band_window | ff | at most 1.5 | 1.456 | 0.044 | 1.456 | 0.044 | +0.0% |
-| static_phase | tt | at most 10 | 1.183 | 8.817 | 1.365 | 8.635 | -2.1% |
-| static_phase | ss | at most 10 | 1.212 | 8.788 | 1.2 | 8.8 | +0.1% |
-| static_phase | ff | at most 10 | 0.9684 | 9.032 | 0.5315 | 9.469 | +4.8% |
-| det_jitter | ss | at most 10 | 3.232 | 6.768 | 3.821 | 6.179 | -8.7% |
+| static_phase | tt | at most 10 | 1.456 | 8.544 | 1.375 | 8.625 | +1.0% |
+| static_phase | ss | at most 10 | 2.687 | 7.313 | none (not settled) | | |
+| static_phase | ff | at most 10 | 0.944 | 9.056 | 0.532 | 9.468 | +4.5% |
+| det_jitter | ss | at most 10 | 3.23 | 6.77 | none (bench stopped) | | |
 
-The margin of det_jitter shrinks by 8.7%, from 6.77 to 6.18 ps, because the doubled loads slow the tap buffers' and the combiner's edges, so that the same threshold offsets give larger time errors (doc/failures/jitter_wire_loads.md). Every other margin moves by less than 5%.
+The range rows are those of the `.ci/run` of commit 1c40b64 to the last digit. The doubled-load loop run at ss had not settled after 40 periods (section 3.1), and the mismatch bench with doubled loads stopped in a seed's line run (section 3.4), so neither row has a doubled-load figure in this run. In the `.ci/run` of commit 1c40b64 the margin of det_jitter shrank by 8.7% with doubled loads, from 6.77 to 6.18 ps, because the doubled loads slow the tap buffers' and the combiner's edges, so that the same threshold offsets give larger time errors (doc/failures/jitter_wire_loads.md). Every margin that this run gives at both wire loads moves by less than 5%.
 
-![Margins with wire loads doubled](doc/plots/wire_loads.png)
+![Margins with wire loads doubled, .ci/run of commit 1c40b64](doc/plots/wire_loads.png)
 
 ### 3.6 Block benches
 
@@ -220,7 +236,7 @@ The block benches in benches/blocks/ give the figures below, run with scripts/ng
 | ref_lost to clk_out low | 39.4 ps | | | output_driver_tb |
 | Divider duty at 1.2 GHz | 50.1% | | | tspc_divider_tb |
 
-The canceller and pump block benches are also plain decks of the sign-off run (benches canceller and pump, at tt, ss and ff), and signoff/halm.toml holds three rows of the project's own for them. canceller_edges counts the tap-0 edges that reach no detector edge after arm and after the reference returns, and must be exactly 1. pump_match is the up against down current, worst over vlow to vhigh at 15, 40, 75 and 110 µA, and must be at most 2%. pump_compliance counts the pump settings whose compliance does not span 0.32 to 0.68 of vdd, and must be 0. The two circuit faults are aimed at these rows (section 3.9). scripts/ngrun adds its corner header to a deck that has none, so the same decks also run outside signoff. The next table gives their figures from the `.ci/run` of commit 1c40b64 (schematic), after the pump's strings were lengthened at their rail ends, its buffer and drivers widened and its down sources sized for matching (doc/failures/pump_switch_skew.md), and the canceller's gates widened (doc/failures/offset_matching.md).
+The canceller and pump block benches are also plain decks of the sign-off run (benches canceller and pump, at tt, ss and ff), and signoff/halm.toml holds three rows of the project's own for them. canceller_edges counts the tap-0 edges that reach no detector edge after arm and after the reference returns, and must be exactly 1. pump_match is the up against down current, worst over vlow to vhigh at 15, 40, 75 and 110 µA, and must be at most 2%. pump_compliance counts the pump settings whose compliance does not span 0.32 to 0.68 of vdd, and must be 0. The two circuit faults are aimed at these rows (section 3.9). scripts/ngrun adds its corner header to a deck that has none, so the same decks also run outside signoff. The next table gives their figures from the `.ci/run` of commit 70d0910 (schematic), after the pump's strings were lengthened at their rail ends, its buffer and drivers widened and its down sources sized for matching (doc/failures/pump_switch_skew.md), and the canceller's gates widened (doc/failures/offset_matching.md).
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -228,7 +244,7 @@ The canceller and pump block benches are also plain decks of the sign-off run (b
 | pump_match, worst of the four currents | 0.229% | 0.358% | 0.216% | at most 2% |
 | pump_compliance | 0 | 0 | 0 | 0 |
 
-The window figures come from the model bench's detector measurement in the `.ci/run` of commit 1c40b64, whose offset steps are 1 ps near the edges, after the window delay and samplers were sized for matching (doc/failures/window_matching.md). The detector block bench measured the pulse limit and overlap before the detector's flip-flops and window path were widened, and was not rerun since; the model bench's measurement gives an overlap of 21.0, 28.3 and 16.3 ps at tt, ss and ff. No bench has measured the detector with doubled wire loads since the window was resized (signoff/pending, detector_wire2). The receiver, pulse generator, latch, output driver and divider figures are from the block benches of the first loop, whose circuits have not changed since.
+The window figures come from the model bench's detector measurement in the `.ci/run` of commit 70d0910, whose offset steps are 1 ps near the edges, after the window delay and samplers were sized for matching (doc/failures/window_matching.md). The detector block bench measured the pulse limit and overlap before the detector's flip-flops and window path were widened, and was not rerun since; the model bench's measurement gives an overlap of 21.0, 28.3 and 16.3 ps at tt, ss and ff. No bench has measured the detector with doubled wire loads since the window was resized (signoff/pending, detector_wire2). The receiver, pulse generator, latch, output driver and divider figures are from the block benches of the first loop, whose circuits have not changed since.
 
 ### 3.7 Reference loss
 
