@@ -250,31 +250,33 @@ The window figures come from the model bench's detector measurement in the `.ci/
 
 When the reference stops, the line drains within about one period and the latch comes to rest low, so clk_out is held low long before the activity detector raises ref_lost (3 to 9 ns). ref_lost then resets the logic, disarms the canceller and gates the output. When edges return, the logic restarts and the output gate opens again only after lock, while the latch output is low. A missing edge costs one width-limited pump pulse.
 
-The model bench runs every case on the model at each corner: stops of 5 ns, 20 ns and 1 µs with the reference held high and held low, each returning 0.37 of a period off the old grid, and one, two and three missing edges. The gate bench (`gate`) runs the transistor top with the logic in Icarus through d_cosim. In CI it runs power-up with the latch output q high, three missing edges at ss and ff, and a 20 ns stop held low with the return, and stops once the logic has restarted, without waiting for the relock. `make gate-sweep CORNER=... PART=... CASES=...` runs the whole case set, or a list of its cases, on transistors outside CI with every relock, each part in a copy of the tree of its own, and doc/reference_loss.rst records those runs. On 2026-12-21 every case ran with its relock at tt and ss, and at ff every case but the two 1 µs stops, which did not finish (a 1 µs part at ff needs about 7,100 CPU-seconds and 10.5 GB at a 2 ps step). hold_periods is the time from the last reference edge to the last fall of clk_out, in nominal periods, and min_pulse_pct the narrowest high or low phase of clk_out while out_en is high, as a share of T/4.
+The model bench runs every case on the model at each corner: stops of 5 ns, 20 ns and 1 µs with the reference held high and held low, each returning 0.37 of a period off the old grid, and one, two and three missing edges. The gate bench (`gate`) runs the transistor top with the logic in Icarus through d_cosim. In CI it runs power-up with the latch output q high, three missing edges at ss and ff, and a 20 ns stop held low with the return. At ss it awaits the relock after the return, through the window check of the overridden band, because the bench writes search bypass off once the first entry has started; at tt and ff the run ends 15 periods after the return (doc/failures/gate_cpu.md). `make gate-sweep CORNER=... PART=... CASES=...` runs the whole case set, or a list of its cases, on transistors outside CI with every relock, each part in a copy of the tree of its own, and doc/reference_loss.rst records those runs. On 2026-12-21 every case ran with its relock at tt and ss, and at ff every case but the two 1 µs stops, which did not finish (a 1 µs part at ff needs about 7,100 CPU-seconds and 10.5 GB at a 2 ps step). hold_periods is the time from the last reference edge to the last clk_out edge before the new out_en, in nominal periods, and clk_out must stay low from that edge up to the new out_en. When the relock is not awaited the hold ends at the end of the record. Any clk_out edge between the rise of ref_lost and the new out_en gives a hold of 1e9 periods, which fails loss_hold. min_pulse_pct is the narrowest high or low phase of clk_out over the case, whatever out_en does, as a share of T/4, and an output rise before the first out_en gives 0%. The run stops at the first output rise while the gate must hold clk_out low, because that rise decides the figure. The earlier reading, to the last fall of clk_out and over phases inside out_en alone, could not see a gate whose enable stayed high (doc/failures/gate_hold_blind.md). The model's hold is measured the same way, to the first rise of out_en after the return with clk_out quiet, and its figures did not move (doc/failures/model_loss_hold.md).
 
-The worst figures at each corner are set side by side below: the model from the model bench, the transistors from the gate bench's CI case set (schematic), both from the `.ci/run` of commit 1c40b64. At ff the gate bench now runs at a 2 ps step on Gear's rule, because the trapezoidal rule stalled at 4 ps and at 2 ps (doc/failures/gate_ff_stall.md); tt and ss keep the trapezoidal rule at 4 ps.
+The worst figures at each corner are set side by side below: the model from the model bench, the transistors from the gate bench's CI case set (schematic), both from the `.ci/run` of commit 70d0910. At ff the gate bench runs at a 2 ps step on Gear's rule, because the trapezoidal rule stalled at 4 ps and at 2 ps (doc/failures/gate_ff_stall.md). tt and ss start on the trapezoidal rule at 4 ps. In this run the time step collapsed at tt at 46.7 ns, after 212 CPU-s, and the bench repeated the run at 2 ps.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Reference | 1.2 GHz | 0.8 GHz | 1.2 GHz | |
 | loss_hold_periods, model, every stop | 1.00 | 1.00 | 1.00 | at most 16 |
 | hold_periods, gate bench, 20 ns stop held low | 0.80 | 0.79 | 0.76 | at most 16 |
-| loss_min_pulse_pct, model, every case | 45.85 | 47.83 | 45.60 | at least 40 |
-| min_pulse_pct, gate bench, CI case set | 49.13 | 45.85 | 42.35 | at least 40 |
+| loss_min_pulse_pct, model, every case | 45.81 | 47.87 | 45.55 | at least 40 |
+| min_pulse_pct, gate bench, CI case set | 48.76 | 45.85 | 42.36 | at least 40 |
 | hold_periods, gate sweep, whole set (ff without the 1 µs stops) | 1.32 | 1.31 | 1.27 | at most 16 |
 | min_pulse_pct, gate sweep, whole set (ff without the 1 µs stops) | 48.07 | 45.34 | 44.08 | at least 40 |
 | ref_lost after the last edge, gate bench | 5.44 ns | 7.07 ns | 3.93 ns | 3 to 9 ns (target) |
-| Gate bench CPU time (s) | 386 | 704 | 988 | |
+| Relock after the 20 ns stop's return, gate bench | not awaited | 177.6 ns | not awaited | |
+| Relock after a return, model | 0.34 µs | 0.53 µs | 0.35 µs | |
+| Gate bench CPU time (s) | 770 | 1268 | 762 | |
 
-The missing-edge cases are set side by side below (narrowest phase of clk_out in percent of T/4; the model columns come from the model bench in the `.ci/run` of commit 7afdb0a, and the gate columns from the transistor gate sweep of 2026-12-21, doc/reference_loss.rst).
+The missing-edge cases are set side by side below (narrowest phase of clk_out in percent of T/4; the model columns come from the model bench in the `.ci/run` of commit 70d0910, and the gate columns from the transistor gate sweep of 2026-12-21, doc/reference_loss.rst).
 
 | Missing edges | Model tt | Model ss | Gate ss | Model ff | Gate ff |
 |---|---|---|---|---|---|
-| 1 | 47.04 | 47.69 | 45.6 | 46.01 | 44.6 |
-| 2 | 46.85 | 47.55 | 45.8 | 45.92 | 44.1 |
-| 3 | 46.80 | 47.50 | 45.9 | 45.90 | 44.1 |
+| 1 | 46.20 | 48.01 | 45.6 | 45.72 | 44.6 |
+| 2 | 45.92 | 47.90 | 45.8 | 45.58 | 44.1 |
+| 3 | 45.84 | 47.88 | 45.9 | 45.55 | 44.1 |
 
-In the gate sweep of 2026-12-21 the model's narrowest phase after missing edges lay 1.4 to 2.1 points above the transistors', and both stayed above 44%. In the `.ci/run` of commit 1c40b64 three missing edges gave 45.8% at ss and 42.4% at ff on the gate bench (Gear's rule at ff), against 47.83 and 45.60% in the model; the design's changes since the sweep and the change of integration method at ff were not separated. In the model the hold is one period in every stop, because the line drains (tap 8 of the last edge) long before ref_lost rises. On transistors the output stops about 1.3 reference periods after the last reference rise, so a stop held high holds 1.27 to 1.32 periods, and one held low, which ends on a fall, half a period less. A 5 ns stop returns before the model's time-out at tt and ss, so the model keeps lock through it there. On transistors ref_lost rises 5.44 to 5.46 ns after the last edge at tt and 3.93 to 3.95 ns at ff, before a 5 ns stop returns, so the logic restarts and relocks, and only at ss (7.07 ns) does the loop keep lock through it. The model relocks 0.35 µs (tt), 0.52 µs (ss) and 0.38 µs (ff) after a return; the transistors relocked 40.1 to 43.4 ns (tt), 72.6 to 73.9 ns (ss) and 49.7 to 50.1 ns (ff) after a return in the gate sweep, with the search bypassed by its registers.
+The model's narrowest phase after missing edges lies 1.1 to 2.4 points above the transistors' of the gate sweep of 2026-12-21, and both stay above 44%. In the `.ci/run` of commit 70d0910 three missing edges gave 45.85% at ss and 42.36% at ff on the gate bench (Gear's rule at ff), against 47.88 and 45.55% in the model; the design's changes since the sweep and the change of integration method at ff were not separated. In the model the hold is one period in every stop, because the line drains (tap 8 of the last edge) long before ref_lost rises. On transistors the output stops about 1.3 reference periods after the last reference rise, so a stop held high holds 1.27 to 1.32 periods, and one held low, which ends on a fall, half a period less. A 5 ns stop returns before the model's time-out at tt and ss, so the model keeps lock through it there. On transistors ref_lost rises 5.44 to 5.46 ns after the last edge at tt and 3.93 to 3.95 ns at ff, before a 5 ns stop returns, so the logic restarts and relocks, and only at ss (7.07 ns) does the loop keep lock through it. The model relocks 0.34 µs (tt), 0.53 µs (ss) and 0.35 µs (ff) after a return; the transistors relocked 40.1 to 43.4 ns (tt), 72.6 to 73.9 ns (ss) and 49.7 to 50.1 ns (ff) after a return in the gate sweep, with the search bypassed by its registers.
 
 The reference gap sweep (`make ref-lost-gap`, benches/blocks/ref_lost_gap_tb.sp, outside CI) runs the transistor activity detector with the real receivers of ref_lost, the canceller and the output driver, while the reference runs six cycles at 1.2 GHz, stops high or low and returns after a gap. For each receiver it finds, to 0.25 ps, the shortest gap at which that receiver takes the loss. For the logic this is ref_lost crossing vdd/2, where the sense bridge of the d_cosim benches reads it; for the canceller it is its enable flip-flop cleared, and for the driver its synchroniser cleared. The next table gives each of these gaps less the time-out, which is the gap at which ref_lost crosses vdd/2 when the reference never returns. It is from `make ref-lost-gap`, run from 14:48 to 15:47 UTC on 2026-12-21 (schematic, 757, 769 and 588 CPU-seconds at tt, ss and ff).
 
@@ -291,17 +293,17 @@ At every corner the logic takes the loss first, then the driver, then the cancel
 
 ### 3.8 Logic through the flow
 
-The flow bench (`flow`) takes rtl/ through the stock OpenROAD flow on the ASAP7 cells (flow/config.mk, flow/constraint.sdc). Synthesis uses the slow Liberty, and repair sees the slow and fast corners with a 20 ps hold margin. clk_logic is constrained at 300 MHz (the 1.2 GHz reference divided by four), the register port has input and output delays against it, and late, window, drift_low, drift_high, rst_n and ref_lost are false paths into their synchronisers. Every corner has a 5% early and late derate. The bench then times the routed design with its parasitics in OpenROAD, one corner's Liberty at a time. The figures below are from `signoff sim signoff/halm.toml flow` on the tree of commit adc0747 on 2026-12-21 (routed logic).
+The flow bench (`flow`) takes rtl/ through the stock OpenROAD flow on the ASAP7 cells (flow/config.mk, flow/constraint.sdc). Synthesis uses the slow Liberty, and repair sees the slow and fast corners with a 20 ps hold margin. clk_logic is constrained at 300 MHz (the 1.2 GHz reference divided by four), the register port has input and output delays against it, and late, window, drift_low, drift_high, rst_n and ref_lost are false paths into their synchronisers. Every corner has a 5% early and late derate. The bench then times the routed design with its parasitics in OpenROAD, one corner's Liberty at a time. The figures below are from the flow bench in the `.ci/run` of commit 70d0910 (routed logic).
 
 | Figure | Value | Limit |
 |---|---|---|
 | route_violations after detailed routing | 0 | 0 |
-| setup_slack_slow_ps | 969.3 | at least 0 |
-| hold_slack_slow_ps | 36.0 | at least 0 |
-| setup_slack_fast_ps | 1161.0 | at least 0 |
-| hold_slack_fast_ps | 21.8 | at least 0 |
-| Cells (tap and tie cells included) and area | 1049, 114.2 µm² | |
-| CPU time of the flow and the timing runs | 307 s | |
+| setup_slack_slow_ps | 985.5 | at least 0 |
+| hold_slack_slow_ps | 41.7 | at least 0 |
+| setup_slack_fast_ps | 1163.9 | at least 0 |
+| hold_slack_fast_ps | 27.0 | at least 0 |
+| Cells (tap and tie cells included) and area | 1062, 116.2 µm² | |
+| CPU time of the flow and the timing runs | 234 s | |
 
 The fast-corner hold slack comes from the hold buffers that the flow inserts on the register port's inputs, whose data leaves the port 20 ps after the clock edge while the clock reaches the registers about 58 ps after the port.
 
@@ -309,19 +311,22 @@ The fast-corner hold slack comes from the hold buffers that the flow inserts on 
 
 ### 3.9 Planted faults
 
-Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results marked CI are from the faults check of the `.ci/run` of commit 1c40b64.
+Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results marked CI are from the faults check of the `.ci/run` of commit 70d0910, which caught all five.
 
 | Fault | Patch | Row | Runs | Result |
 |---|---|---|---|---|
 | The band search skips the window check | faults/window_check.patch | logic_bench | CI | caught: logic.failures 2 |
-| The flow drops hold repair | faults/hold_repair.patch | flow_hold_fast | CI | caught: hold_slack_fast_ps -25.95 |
+| The flow drops hold repair | faults/hold_repair.patch | flow_hold_fast | CI | caught: hold_slack_fast_ps -25.07 |
 | The canceller passes the first edge | faults/canceller_first_edge.patch | canceller_edges | CI | caught: dropped_tap0_edges 0 at tt, ss and ff |
 | The same patch | faults/canceller_first_edge.patch | start_grid | with --release only | caught in a whole `signoff run` of an earlier tree, made before this entry moved to the release: grid_points 16 at tt, ss and ff, false_locks 0 |
 | The error amplifier's inputs are swapped | faults/error_amp.patch | pump_match | CI | caught: match_pct 60.3 to 74.7 at tt, ss and ff |
+| The output driver's enable is tied high | faults/driver_enable.patch | loss_pulse | CI | caught: min_pulse_pct 0 at tt, ss and ff |
 
-Both circuit patches were made again on the canceller and pump as sized for matching, and each still applies and is caught. The canceller fault was planned to show as false locks in the model. It does not: the model's detector, handed tap 0 and tap 8 of the same edge, keeps that pairing while the line is faster than a period, so late reads 1 on every sample and window never rises. The band search then walks to the fastest code and fails its fast-limit check, and every start ends in cal_fail. No run declares lock, so false_locks stays 0, and on the model the fault is caught by start_grid instead, which counts the start points that end as expected (16 of 64 with the fault, the 16 that must end in cal_fail). That entry's three model runs take about 15 CPU-minutes, which the CI budget does not hold, so it runs only with --release (signoff/pending, fault_canceller_model). In CI the same patch is caught by the canceller deck, whose dropped-edge count falls from 1 to 0.
+The canceller and pump patches were made again on the blocks as sized for matching, and each still applies and is caught. The canceller fault was planned to show as false locks in the model. It does not: the model's detector, handed tap 0 and tap 8 of the same edge, keeps that pairing while the line is faster than a period, so late reads 1 on every sample and window never rises. The band search then walks to the fastest code and fails its fast-limit check, and every start ends in cal_fail. No run declares lock, so false_locks stays 0, and on the model the fault is caught by start_grid instead, which counts the start points that end as expected (16 of 64 with the fault, the 16 that must end in cal_fail). That entry's three model runs take about 15 CPU-minutes, which the CI budget does not hold, so it runs only with --release (signoff/pending, fault_canceller_model). In CI the same patch is caught by the canceller deck, whose dropped-edge count falls from 1 to 0.
 
 With the error amplifier's inputs swapped, the trim loop that matches the up and down currents has positive feedback, so trim runs to a rail and the up current misses the down current by 60 to 75% over vlow to vhigh. An earlier entry aimed at static_phase crashed the faulted loop bench in its pump measurement, because the transient operating point failed with the trim loop bistable; that was no catch, so the fault is aimed at the pump deck, which measures the current match directly.
+
+The driver_enable patch ties the data input of the output driver's enable synchroniser to vdd, so clk_out follows the latch from the first arm. The gate bench sees an output rise before the first out_en in the power-up case at every corner, stops there and gives min_pulse_pct 0, which fails loss_pulse. The fault is caught by that early rise, and no transistor run shows an edge leaking through a stop (signoff/pending, gate_leak). Its three gate runs took 2.0, 2.3 and 3.6 CPU-minutes at tt, ss and ff.
 
 ### 3.10 Crossings
 
@@ -396,6 +401,24 @@ The other targets are listed in the next table.
 
 ## 5. Sign-off
 
-`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 1c40b64 met every binding row that its benches print but five, which stand in signoff/pending with their figures: model_gain (20.97% at tt), and the bias generator's own targets bias_drift, bias_supply, fine_step_low and fine_step_high. The four faults planted in CI were caught, each by a figure. The other open parts of the specification stand in signoff/pending too, which CI prints, so no run is signed off. Nor does CI cover the canceller fault's entry on the model, which is planted only with `signoff run --release`. No analog block is drawn, so no figure comes from an extracted layout.
+`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 70d0910 ended SIGNOFF FAIL, with 41 of the 48 items of its spec check passed. Row det_jitter_wire2 gave no value, because the mismatch bench with doubled wire loads stopped in a seed's line run (section 3.4), and signoff counted that as an error. Six rows failed and stand in signoff/pending with their figures: static_phase_wire2 (no value at ss, where the doubled-load run had not settled), model_gain (35.46% at tt), and the bias generator's own targets bias_drift (4.41, 4.18 and 5.69% at tt, ss and ff), bias_supply (0.111%/mV at ss), fine_step_low (0.292% at ss) and fine_step_high (0.409% at tt and 0.514% at ff). The five faults planted in CI were caught, each by a figure. The other open parts of the specification stand in signoff/pending too, so no run is signed off. Nor does CI cover the canceller fault's entry on the model, which is planted only with `signoff run --release`. No analog block is drawn, so no figure comes from an extracted layout.
 
-CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and prints its wall and CPU time. The `.ci/run` of commit 1c40b64 on a clean clone with an empty HOME ended SIGNOFF OPEN with exit 0 in 2431 s on 8 cores and 228.4 CPU-minutes, over the budget of 200 (signoff/pending, ci_cpu; doc/failures/ci_cpu.md). Its benches took, in CPU-minutes: loop 87.3 (16.7, 16.5 and 21.8 at tt, ss and ff, and 10.6, 10.2 and 11.4 with doubled wire loads), gate 34.6, model 34.3 (the block measurements of the loop bench included), mismatch 28.2, tuning 14.2, offset 9.9, flow 4.7, supply 3.4 and noise 1.8; the rest is the canceller and pump decks, the planted faults, the tests and the builds. Every bench but the noise, logic and flow benches is over its CPU line of the architecture (signoff/pending, loop_cpu, wire2_cpu, model_cpu, gate_cpu, mismatch_cpu, tuning_cpu, offset_cpu, supply_cpu). Runs of unchanged benches have differed by up to 50% in CPU time between runs, and more on a loaded machine. After that run, commit 37eff85 gave the sign sampler's two new data-path nets (sgd2, sgd3) their 0.15 fF wire loads, which the change of its data path had left out; no `.ci/run` of that commit was completed, so the figures above are of the circuit without those two loads.
+CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and the cpu_s of every bench run in a table, and prints its wall time and its CPU-minutes against a budget of 150. The `.ci/run` of commit 70d0910 ran on a clean clone and stopped with exit 1 when `signoff run` returned its failure, because the script ends at the first command that fails. It therefore printed neither signoff/pending nor the CPU table nor its own totals. The wall and CPU time below come from the shell's `time` around the script in its log (real 49m46s, user 252m31s, sys 1m49s), and the CPU of each bench run from scripts/cpu_table.py, run afterwards on the run's folder. The run took 2986 s on 8 cores and 254.3 CPU-minutes, over the budget of 150 CPU-minutes (signoff/pending, ci_cpu; doc/failures/ci_cpu.md).
+
+The bench runs took 237.7 CPU-minutes by their own cpu_s, as listed in the next table.
+
+| Bench | CPU-minutes | By run |
+|---|---|---|
+| loop | 101.6 | 20.9, 25.1 and 27.3 at tt, ss and ff, and 8.7, 8.1 and 11.5 with doubled wire loads |
+| gate | 46.7 | 12.8, 21.1 and 12.7 at tt, ss and ff |
+| model | 31.2 | 7.6, 7.7 and 15.9 at tt, ss and ff |
+| mismatch | 13.8 | ss; the run with doubled wire loads stopped before it printed its CPU time |
+| offset | 11.9 | 5.2 and 6.7 at ss and ff |
+| tuning | 9.4 | 1.4 to 1.7 a run, six runs |
+| flow | 3.9 | |
+| supply | 2.9 | |
+| noise | 1.9 | |
+| canceller and pump decks | 1.7 | |
+| planted faults | 12.8 | driver_enable 8.0, hold_repair 4.4, window_check 0.4; the faulted canceller and pump decks print none |
+
+The rest of the 254.3 CPU-minutes is the tests, the builds and the mismatch run with doubled wire loads. A two-core rehearsal (`taskset -c 0,1 bash .ci/run`) was not run, because at 254 CPU-minutes it would need more than 127 minutes on two cores and would not finish within the 120 minutes at which CI stops. Every bench but the logic and flow benches, and the tuning bench at ff, is over its CPU line of the architecture (signoff/pending, loop_cpu, wire2_cpu, model_cpu, gate_cpu, mismatch_cpu, tuning_cpu, offset_cpu, supply_cpu, noise_cpu). Runs of unchanged benches have differed by up to 50% in CPU time between runs, and more on a loaded machine. After that run, commit d40bf33 took back the mismatch bench's single-edge correction of a missed line run, which had driven seed spruce past vhigh with doubled wire loads. No `.ci/run` of that commit was completed, so det_jitter_wire2 has no figure yet.
