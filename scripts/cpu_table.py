@@ -20,7 +20,8 @@ def bench_cpu(folder):
     if not folder.is_dir():
         raise TableError(f"no sign-off run folder {folder}")
     found = {}
-    for log in sorted(path for name in LOGS for path in folder.rglob(name)):
+    # a bench log lies in spec/BENCH/CORNER; a planted fault's rerun nests such a folder under faults/
+    for log in sorted(path for name in LOGS for path in folder.rglob(name) if path.parent.parent.parent.name == "spec"):
         printed = CPU.findall(log.read_text(errors="replace"))
         where = str(log.parent.relative_to(folder))
         if where in found:

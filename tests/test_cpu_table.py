@@ -26,6 +26,13 @@ def test_known_runs(tmp_path):
     assert "10.00" in text and "0.51" in text and "10.51 of a budget of 150" in text
 
 
+def test_fault_reruns_counted_and_signoff_logs_left_out(tmp_path):
+    write(tmp_path, "faults/driver_enable", "signoff 1.6c: halm\n", "run.log")
+    write(tmp_path, "faults/driver_enable/run/spec/gate/tt", "cpu_s = 120\n")
+    write(tmp_path, "spec/gate/tt", "cpu_s = 60\n")
+    assert cpu_table.bench_cpu(tmp_path) == {"faults/driver_enable/run/spec/gate/tt": 120.0, "spec/gate/tt": 60.0}
+
+
 def test_last_line_counts(tmp_path):
     write(tmp_path, "spec/gate/ff", "cpu_s = 5\nrun again\ncpu_s = 120\n")
     assert cpu_table.bench_cpu(tmp_path) == {"spec/gate/ff": 120.0}

@@ -107,7 +107,10 @@ reset
 op
 print v(vcp_n) v(vcp_p) v(xsource.nbias) v(xsource.trim) v(xsource.replica) v(xsource.steer)
 * CPU time from the operating system; ngspice's rusage is wall-clock time here.
-* The path is that of signoff's run folder, build/signoff/NAME/spec/BENCH/CORNER.
+* The paths are those of signoff's run folders, build/signoff/NAME/spec/BENCH/CORNER
+* and, for a planted fault, build/signoff/NAME/faults/FAULT/run/spec/BENCH/CORNER;
+* the one that does not apply prints a 'cannot open' note and nothing else.
 shell sh ../../../../../../scripts/ngspice_cpu.sh
+shell sh ../../../../../../../../../scripts/ngspice_cpu.sh
 .endc
 .end

@@ -139,7 +139,10 @@ meas tran disarm_fb_pd_max      max v(fb_pd)      from=15.7n to=17.5n
 meas tran disarm_pd_reset_n_max max v(pd_reset_n) from=15.7n to=17.5n
 meas tran armed_pd_reset_n      find v(pd_reset_n) at=9.4n
 * CPU time from the operating system; ngspice's rusage is wall-clock time here.
-* The path is that of signoff's run folder, build/signoff/NAME/spec/BENCH/CORNER.
+* The paths are those of signoff's run folders, build/signoff/NAME/spec/BENCH/CORNER
+* and, for a planted fault, build/signoff/NAME/faults/FAULT/run/spec/BENCH/CORNER;
+* the one that does not apply prints a 'cannot open' note and nothing else.
 shell sh ../../../../../../scripts/ngspice_cpu.sh
+shell sh ../../../../../../../../../scripts/ngspice_cpu.sh
 .endc
 .end

@@ -14,3 +14,7 @@ Changes made, each with what it saved in CPU time as measured or as its bench pr
 Running four benches at a time in place of eight (`signoff run -j 4`) did not lower the CPU time: the model bench took 520, 521 and 729 CPU-s at tt, ss and ff with four (6dd7a91) against 431, 435 and 631 with eight (96020aa), so CI runs them eight at a time again.
 
 The benches of the `.ci/run` of 6dd7a91 took 183 CPU-minutes without the loop run at ff (which stalled) and without the canceller and pump decks, the planted faults, the tests and the builds. The `.ci/run` of 1c40b64, with both loop runs at ff on Gear's rule (1148 CPU-s for the closed-loop run at wire_scale 1, against 948 on the trapezoidal rule before), took 228.4 CPU-minutes in 2431 s, its benches 218.4. No check was dropped to meet the budget, and the budget is not met (signoff/pending, ci_cpu). CPU times of unchanged benches moved by up to 50% between the CI runs of this tree (the model bench at tt took 431, 520 and 646 CPU-s in three of them).
+
+## Over 150 CPU-minutes
+
+The budget became 150 CPU-minutes so that a 2-core machine finishes within the 120 minutes at which CI stops. The `.ci/run` of 70d0910 on a clean clone took 254.3 CPU-minutes in 2986 s on 8 cores, its bench runs 237.7 by their own cpu_s lines. It rose from 228.4 because the loop bench now makes its own block measurements (202 to 359 CPU-s a corner), the settled test runs the loop until the second period step has settled, the gate bench awaits the relock through the window check at ss (about 790 CPU-s) and its driver_enable fault runs at every corner, and the charge sweep runs twice at ff from a power-up. The cuts made in the mismatch, supply, noise and tuning benches saved 5 to 35% of their own time (doc/failures/preset_bench_cpu.md), the gate bench's start from the preset code and its earlier enable about 45 CPU-s at tt (doc/failures/gate_cpu.md). The per-bench lines of Halm architecture, section 6 are missed by every bench but the decks, the logic bench and the flow. The budget is not met, and the two-core rehearsal was not run (signoff/pending, ci_cpu and two_core).
