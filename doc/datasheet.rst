@@ -181,15 +181,37 @@ pending entry noise_sources below states.
 
 The reference-loss rows of the gate bench come from its CI case set (power-up
 with the latch output high, three missing edges at ss and ff, and a 20 ns
-stop held low with its return), and those of the model from every stop and
-missing-edge case at every corner (doc/reference_loss.rst and the README,
-section 3.7). At ff the gate bench runs at a 2 ps step on
-Gear's rule, where the trapezoidal rule stalled. The whole case set also ran
+stop held low with its return, whose relock is awaited at ss), and those of
+the model from every stop and missing-edge case at every corner
+(doc/reference_loss.rst and the README, section 3.7). The hold runs from the
+last reference edge to the last clk_out edge before the new out_en, and any
+clk_out edge between the rise of ref_lost and the relock fails loss_hold. The
+narrowest pulse counts every phase of clk_out, whatever out_en does. At ff
+the gate bench runs at a 2 ps step on Gear's rule, where the trapezoidal rule
+stalled. The whole case set also ran
 on transistors outside CI, on 2026-12-21 with make gate-sweep, every case at
 tt and ss and every case but the two 1 us stops at ff, before the detector,
 canceller and pump were sized for matching and the tap buffers widened. Its
 worst figures were a hold of 1.32 periods and a narrowest enabled phase of
 44.08% (schematic).
+
+The static phase error of the transistor loop is the largest magnitude of the
+settled errors fitted to the acquisition and to the two period steps, and of
+the last reading, and it is given once the second step has settled, that is,
+once less than 0.2 ps of its fitted decay remains. The runs with doubled wire
+loads fit their one part from its largest error. In the .ci/run of 70d0910
+the doubled-load run at ss had not settled, so it gave no value, and the
+run's values hold no value of static_phase_wire2 at any corner. The loop
+bench printed 1.37 ps at tt and 0.53 ps at ff with doubled loads (schematic).
+The mismatch bench with doubled loads stopped in a seed's line run, so
+det_jitter_wire2 has no value either (README, sections 3.1 and 3.4).
+
+The project's own rows of signoff/halm.toml (canceller_edges, pump_match,
+pump_compliance, bias_drift, bias_supply, fine_step_low, fine_step_high,
+restart_out_en, restart_relock and restart_cal_fail) are not in the tables
+below, which doc/datasheet.py builds from signoff/halm.limits.toml alone. The
+README gives their figures in sections 3.3, 3.6 and 3.11, and in section 5
+those of the bias rows that failed in the .ci/run of 70d0910.
 
 .. include:: datasheet_rows.rst
 
@@ -213,23 +235,23 @@ vdd feeds the whole IP. The bias generator holds a resistor at a fixed fraction
 of vdd, so its reference current follows the supply and a starved cell's delay
 follows R·C. At a fixed vctrl the line delay moves 0.024%/mV at tt, 0.111%/mV
 at ss and 0.058%/mV at ff (tuning bench, worst code, schematic, .ci/run of
-1c40b64). The supply
+70d0910). The supply
 bench holds vctrl and applies 7 mV peak to peak at 100 MHz, and meets the
-stretch row supply_jitter at tt with 5.06 ps (.ci/run of 1c40b64).
+stretch row supply_jitter at tt with 5.21 ps (.ci/run of 70d0910, schematic).
 Power in lock at 4.8 GHz is given by the row power at tt. The loop bench gives
-3.01 mW at ss and 4.83 mW at ff in the .ci/run of 1c40b64 (schematic).
+3.01 mW at ss and 4.83 mW at ff in the .ci/run of 70d0910 (schematic).
 
 Slower drift of supply and temperature is tracked in lock. The drift monitor
 compares vctrl with vqlow and vqhigh, a quarter of the span inside vlow and
 vhigh, and the logic moves the fine code one step of 0.29 to 0.51% of the line
-delay at a time (tuning bench, .ci/run of 1c40b64, schematic), each
+delay at a time (tuning bench, .ci/run of 70d0910, schematic), each
 step reaching the line as a ramp with a time constant of 128 to 479 ns
 (bias_fine_tb with scripts/ngrun on 2026-12-21, schematic). One step in 40
 logic cycles lets tracking follow about 2% of the delay a microsecond, a figure
 worked out from those steps and not simulated. In the model's drift runs
 (linear ramps of 20 µs between the four corners of 0.665 to 0.735 V and -40 to
-105 °C, .ci/run of 1c40b64) no run lowered out_en or restarted the
-search, and vctrl stayed at least 17.8% of the span from vlow and vhigh (rows
+105 °C, .ci/run of 70d0910) no run lowered out_en or restarted the
+search, and vctrl stayed at least 16.0% of the span from vlow and vhigh (rows
 drift_hold and drift_margin, model). At either end of the fine code track_limit is
 set, and software can schedule a new calibration.
 
@@ -273,7 +295,7 @@ cal_fail. The lock time from reset release is given by the row lock_time
 (model, worst over the 64-point start grid at each of 0.8, 1.0 and 1.2 GHz).
 On transistors the loop bench, which bypasses the search and sets a lock count
 of 4, raises out_en 9, 11 and 6 logic cycles after pump_en at tt, ss and ff
-(schematic, .ci/run of 1c40b64).
+(schematic, .ci/run of 70d0910).
 
 Four consecutive logic cycles with window low declare loss of lock, which
 lowers out_en and restarts the search. A write of 0 to enable stops the loop.
@@ -299,8 +321,10 @@ override, or straight with the closed loop when bypass is set, and the first
 edge is dropped again. The registers, including the code, keep their
 contents, and lost_seen reads 1 until it is cleared. clk_out is held low
 within about one reference period of the last edge, because the line drains
-before ref_lost rises, and every enabled output phase through the loss cases
-stays above 44% of an output period (rows loss_hold and loss_pulse, section 5).
+before ref_lost rises, and it stays low until out_en rises again after the
+relock. Every output phase through the loss cases, whether out_en is high or
+not, stays above 42% of an output period (rows loss_hold and loss_pulse,
+section 5).
 
 7. Plots
 ========
@@ -321,7 +345,7 @@ The dashed lines mark 3.2 and 4.8 GHz and the dotted lines vlow and vhigh.
 
 The lock transient shows the phase error tap8(k) - tap0(k+1) after the
 logic's vmid preset and through the two 12 ps period steps in lock, from the
-loop bench at tt on the schematic in the .ci/run of 1c40b64, with the model
+loop bench at tt on the schematic in the .ci/run of 70d0910, with the model
 on the same steps.
 
 .. figure:: plots/lock_transient.png
@@ -345,7 +369,9 @@ not a noise transient.
 The wire-load plot compares the margins of the range, static phase and
 deterministic jitter rows, as a share of their limits, at wire_scale 1 and 2.
 It is made by doc/wire_loads.py from the values of the sign-off runs on the
-schematic.
+schematic. The plot is that of the .ci/run of 1c40b64, because the values of
+the .ci/run of 70d0910 hold no doubled-load value of static_phase_wire2 or
+det_jitter_wire2 and the script stops on such a row.
 
 .. figure:: plots/wire_loads.png
 

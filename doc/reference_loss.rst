@@ -139,6 +139,32 @@ The ``.ci/run`` of commit 7afdb0a ran the present bench at the three corners
 with the same figures as runs 6 to 8, in 373, 601 and 865 CPU-s; at ff it
 stalled at 4 ps and went straight to 2 ps.
 
+The ``.ci/run`` of commit 70d0910 ran the ci set with the hold read to the new
+out_en, every output phase counted and the relock awaited at ss. Its cases are
+listed in the next table (schematic). At tt the time step collapsed at
+46.7 ns on the 4 ps run, after 212 CPU-s, and the run was repeated at 2 ps on
+the trapezoidal rule; ff ran at 2 ps on Gear's rule.
+
+======  ===============  ====  =========  =============  ================  =======
+Corner  Case             Hold  Narrowest  ref_lost (ns)  Relock (ns)       CPU (s)
+======  ===============  ====  =========  =============  ================  =======
+tt      power_up_q_high        48.8                      out_en at 43.09   327
+tt      stop_20ns_low    0.80  49.4       5.44           not awaited       192
+ss      power_up_q_high        49.4                      out_en at 64.36   255
+ss      missing_3              45.8                      stayed high       109
+ss      stop_20ns_low    0.79  49.1       7.07           177.61            866
+ff      power_up_q_high        47.8                      out_en at 46.40   357
+ff      missing_3              42.4                      stayed high       144
+ff      stop_20ns_low    0.76  48.9       3.93           not awaited       198
+======  ===============  ====  =========  =============  ================  =======
+
+The bench gave hold_periods 0.804, 0.791 and 0.759 and min_pulse_pct 48.76,
+45.85 and 42.36 at tt, ss and ff, in 770, 1268 and 762 CPU-s. At ss no
+clk_out edge came between the rise of ref_lost and the new out_en. With the
+planted fault driver_enable, which ties the enable of the output driver high,
+clk_out rose before the first out_en in the power-up case at every corner, and
+each run stopped there with min_pulse_pct 0 after 122, 140 and 219 CPU-s.
+
 Run 2 measured its figures, but signoff did not record them because the bench
 repeated ngspice's stall message in its output. The bench now words it
 differently. Run 6 stalled at 4 ps (3.46 ns) and at 3 ps (33.2 ns) before the
