@@ -97,7 +97,7 @@ Step 1 had not settled at tt and ss (0.98 and 4.10 ps of its decay left), nor ha
 
 The eight output intervals in lock are 105.5, 103.7, 105.1, 103.1, 105.7, 103.8, 106.1 and 100.4 ps at tt, 103.1, 105.9, 102.8, 105.7, 103.4, 106.1, 104.3 and 102.1 ps at ss, and 106.8, 103.0, 106.0, 101.9, 106.9, 103.1, 106.4 and 99.2 ps at ff. The alternation of 2 to 5 ps is the latch's rise and fall delay difference, which also sets the duty cycle. The eighth interval is 2.7 to 4.0 ps shorter than the other even intervals at every corner. The canceller's gates on tap 0 and tap 8 and the kicks of the detector and pump on vbn and vbp cause it, and the mismatch bench now carries all of them (doc/failures/mismatch_tap_loads.md).
 
-The model's detector and pump use the charge that one comparison puts on the loop capacitor, measured in a transient by the loop and model benches (benches/loop/pump_charge.py, lines "charge:" in both logs), with the DC estimate of the pump currents times the pulse widths printed beside it. At ±12 ps the measured charge lies 6 to 16% above the DC estimate. The model agrees with the transistors within 20% comparison by comparison at every corner (row model_agreement). Its fitted loop gain meets the 20% of row model_gain at ss (19.15%) and ff (9.93%), and misses it at tt with 35.46%, against 20.97% on the DC currents in the `.ci/run` of commit 1c40b64. On transistors the step that raises vctrl decays faster than the one that lowers it (0.115 against 0.077 at tt), while the model's two steps decay alike (0.106 and 0.104), and the measured charge is alike on both sides, so the difference does not come from the pump's charge. doc/failures/model_gain.md gives the eight recorded attempts, and doc/failures/model_agreement.md those on the acquisition.
+The model's detector and pump use the charge that one comparison puts on the loop capacitor, measured in a transient by the loop and model benches (benches/loop/pump_charge.py, lines "charge:" in both logs), with the DC estimate of the pump currents times the pulse widths printed beside it. At ±12 ps the measured charge lies 6 to 17% above the DC estimate. The model agrees with the transistors within 20% comparison by comparison at every corner (row model_agreement). Its fitted loop gain meets the 20% of row model_gain at ss (19.15%) and ff (9.93%), and misses it at tt with 35.46%, against 20.97% on the DC currents in the `.ci/run` of commit 1c40b64. On transistors the step that raises vctrl decays faster than the one that lowers it (0.115 against 0.077 at tt), while the model's two steps decay alike (0.106 and 0.104). At tt the measured charge lies alike above the DC estimate on both sides (12 and 10% at ±12 ps), so the difference does not come from the pump's charge. doc/failures/model_gain.md gives the eight recorded attempts, and doc/failures/model_agreement.md those on the acquisition.
 
 The lock transient of the tt run is shown below with the model on the same steps (made by `make plots` from the bench's errors.txt in the `.ci/run` of commit 70d0910, schematic). vctrl is sampled at each tap-0 edge.
 
@@ -153,7 +153,7 @@ The logic bench (`logic`) closes the Verilated logic around the model with the t
 
 ### 3.4 Jitter, mismatch and supply
 
-The mismatch bench (`mismatch`) runs the delay line with its bias generator, the edge combiner and the output driver into the 20 fF sampler at ss, once with no mismatch and once for each of ten named seeds, with the canceller on tap 0 and tap 8 driving line_in from the reference and every wire load of halm_top. Every transistor of those blocks carries its own threshold offset (delvtrand, Gaussian, 20 mV over the square root of its fin count), written by the same module as the offset bench's, so a seed draws the same offsets in both. Each seed's settled phase error e0 comes first, from the offset bench's circuit with that seed's canceller, detector and pump, and vctrl is then set by search on the running line at 1.2 GHz, on the loop bench's code, until tap 8 lies within 2 ps of T + e0 after tap 0. The detector and pump, which kick vbn and vbp at each comparison, run on the nominal line and on the worst seed, and the slot pattern they add on the nominal line is added to the other seeds. dj_pp_ps is the peak-to-peak time-interval error of clk_out's rising edges over four reference periods against a grid of exactly T/8, worst seed, so a part's own static phase error is counted in its jitter. The offset bench (`offset`) runs the canceller, detector, pump with its bias generator and the loop capacitor at ss and ff over the same ten seeds, finds the tap-8 offset e0 at which the pump's net charge a cycle is zero, and reads the window sampler at least 2 ps either side of it (row lock_detect_seeds). It finds its own control voltage, at which one edge through the nominal line takes T, on the 1.2 GHz code and on the code the search picks at 0.8 GHz, and sweeps the nominal detector on both. The window's budget is a share of T: each edge at least three sigma of the seeds' flip points plus the worst seed's |e0| plus 2 ps, and at most 2% of T (doc/failures/window_share.md). In CI it does not sweep each seed's detector edges, so the sigma is that of `make window-sigma` on commit dc5905a, which runs them and prints their spread. The noise bench (`noise`) and the supply bench (`supply`) run at tt. The mismatch, offset, supply, noise and tuning benches were trimmed for CPU time (doc/failures/preset_bench_cpu.md). The figures below are from the `.ci/run` of commit 70d0910 (schematic) but where a row names another run.
+The mismatch bench (`mismatch`) runs the delay line with its bias generator, the edge combiner and the output driver into the 20 fF sampler at ss, once with no mismatch and once for each of ten named seeds, with the canceller on tap 0 and tap 8 driving line_in from the reference and every wire load of halm_top. Every transistor of those blocks carries its own threshold offset (delvtrand, Gaussian, 20 mV over the square root of its fin count), written by the same module as the offset bench's, so a seed draws the same offsets in both. Each seed's settled phase error e0 comes first, from the offset bench's circuit with that seed's canceller, detector and pump, and vctrl is then set by search on the running line at 1.2 GHz, on the loop bench's code, until tap 8 lies within 2 ps of T + e0 after tap 0. The detector and pump, which kick vbn and vbp at each comparison, run on the nominal line and on the worst seed, and the slot pattern they add on the nominal line is added to the other seeds. dj_pp_ps is the peak-to-peak time-interval error of clk_out's rising edges over four reference periods against a grid of exactly T/8, worst seed, so a part's own static phase error is counted in its jitter. The offset bench (`offset`) runs the canceller, detector, pump with its bias generator and the loop capacitor at ss and ff over the same ten seeds, finds the tap-8 offset e0 at which the pump's net charge a cycle is zero, and reads the window sampler at least 2 ps either side of it (row lock_detect_seeds). It finds its own control voltage, at which one edge through the nominal line takes T, on the 1.2 GHz code and on the code the search picks at 0.8 GHz, and sweeps the nominal detector on both. The window's budget is a share of T: each edge at least three sigma of the seeds' flip points plus the worst seed's |e0| plus 2 ps, and at most 2% of T (doc/failures/window_share.md). In CI the offset bench does not sweep each seed's detector edges, so the sigma is that of `make window-sigma` on commit dc5905a, which runs them and prints their spread. The noise bench (`noise`) and the supply bench (`supply`) run at tt. The mismatch, offset, supply, noise and tuning benches were trimmed for CPU time (doc/failures/preset_bench_cpu.md). The figures below are from the `.ci/run` of commit 70d0910 (schematic) but where a row names another run.
 
 | Figure | Value | Corner | Limit |
 |---|---|---|---|
