@@ -204,7 +204,9 @@ the doubled-load run at ss had not settled, so it gave no value, and the
 run's values hold no value of static_phase_wire2 at any corner. The loop
 bench printed 1.37 ps at tt and 0.53 ps at ff with doubled loads (schematic).
 The mismatch bench with doubled loads stopped in a seed's line run, so
-det_jitter_wire2 has no value either (README, sections 3.1 and 3.4).
+det_jitter_wire2 has no value either (README, sections 3.1 and 3.4). With that
+run's correction taken back (c3b4d49), the bench alone gave 3.83 ps at ss with
+doubled loads (schematic).
 
 The project's own rows of signoff/halm.toml (canceller_edges, pump_match,
 pump_compliance, bias_drift, bias_supply, fine_step_low, fine_step_high,
