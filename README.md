@@ -401,7 +401,7 @@ The other targets are listed in the next table.
 
 ## 5. Sign-off
 
-`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 70d0910 ended SIGNOFF FAIL, with 41 of the 48 items of its spec check passed. Row det_jitter_wire2 gave no value, because the mismatch bench with doubled wire loads stopped in a seed's line run (section 3.4), and signoff counted that as an error. The cause was a correction of a missed line run that drove seed spruce beyond vhigh. It was taken back in c3b4d49, after which the bench alone (`signoff sim signoff/halm.toml mismatch --corner ss --at wire_scale=2`) gave dj_pp_ps 3.83 ps in 947.5 CPU-s, worst pattern 5.57 ps (larch). No whole `.ci/run` was made after that change. Six rows failed and stand in signoff/pending with their figures: static_phase_wire2 (no value at ss, where the doubled-load run had not settled), model_gain (35.46% at tt), and the bias generator's own targets bias_drift (4.41, 4.18 and 5.69% at tt, ss and ff), bias_supply (0.111%/mV at ss), fine_step_low (0.292% at ss) and fine_step_high (0.409% at tt and 0.514% at ff). The five faults planted in CI were caught, each by a figure. The other open parts of the specification stand in signoff/pending too, so no run is signed off. Nor does CI cover the canceller fault's entry on the model, which is planted only with `signoff run --release`. No analog block is drawn, so no figure comes from an extracted layout.
+`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 70d0910 ended SIGNOFF FAIL, with 41 of the 48 items of its spec check passed. Row det_jitter_wire2 gave no value, because the mismatch bench with doubled wire loads stopped in a seed's line run (section 3.4), and signoff counted that as an error. The cause was a correction of a missed line run that drove seed spruce beyond vhigh. It was taken back in c3b4d49, after which the bench alone (`signoff sim signoff/halm.toml mismatch --corner ss --at wire_scale=2`) gave dj_pp_ps 3.83 ps in 947.5 CPU-s, worst pattern 5.57 ps (larch). The `.ci/run` of f3768ad on a clean clone with an empty HOME, made after that change, ended SIGNOFF OPEN with exit 0 in 3293 s on 8 cores and 283.9 CPU-minutes (bench runs 281.8 by their cpu_s: loop 110.2, gate 47.2 and 9.2 for the driver_enable fault, model 40.6, mismatch 28.3, tuning 15.7, offset 11.8, flow 9.0 with its fault). Only static_phase_wire2 and model_gain among the loop rows, and the four bias rows, failed, all in signoff/pending; det_jitter_wire2 was met, and the five faults were caught. The figures of this section and of section 3 are those of the run of 70d0910 unless named otherwise. Six rows failed and stand in signoff/pending with their figures: static_phase_wire2 (no value at ss, where the doubled-load run had not settled), model_gain (35.46% at tt), and the bias generator's own targets bias_drift (4.41, 4.18 and 5.69% at tt, ss and ff), bias_supply (0.111%/mV at ss), fine_step_low (0.292% at ss) and fine_step_high (0.409% at tt and 0.514% at ff). The five faults planted in CI were caught, each by a figure. The other open parts of the specification stand in signoff/pending too, so no run is signed off. Nor does CI cover the canceller fault's entry on the model, which is planted only with `signoff run --release`. No analog block is drawn, so no figure comes from an extracted layout.
 
 CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and the cpu_s of every bench run in a table, and prints its wall time and its CPU-minutes against a budget of 150. The `.ci/run` of commit 70d0910 ran on a clean clone and stopped with exit 1 when `signoff run` returned its failure, because the script ends at the first command that fails. It therefore printed neither signoff/pending nor the CPU table nor its own totals. The script now prints both whatever the verdict and then exits with signoff's code. The wall and CPU time below come from the shell's `time` around the script in its log (real 49m46s, user 252m31s, sys 1m49s), and the CPU of each bench run from scripts/cpu_table.py, run afterwards on the run's folder. The run took 2986 s on 8 cores and 254.3 CPU-minutes, over the budget of 150 CPU-minutes (signoff/pending, ci_cpu; doc/failures/ci_cpu.md).
 
