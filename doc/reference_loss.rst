@@ -29,11 +29,12 @@ Setting                    Value
 Reference                  1.2 GHz at tt and ff, 0.8 GHz at ss
 Reference edges            30 ps, through 50 ohm
 Output load                20 fF sampler
-Largest time step          4 ps, then 2 ps after a stalled run;
-                           2 ps on Gear's rule at ff
+Largest time step          4 ps at ss and 3 ps at tt, each then 2 ps after
+                           a stalled run; 2 ps on Gear's rule at ff
 Case start                 3 reference periods after out_en has risen
 Return phase               0.37 T off the grid of the last edges
-Wait after a return        12 reference periods, then out_en within 240
+Wait after a return        12 reference periods after a stop, 6 after
+                           missing edges, then out_en within 240
 Bound on the first lock    160 reference periods
 =========================  ==============================================
 
@@ -60,7 +61,7 @@ listed  ``GATE_CASES=stop_1us_low,missing_2`` or the   the named cases of the co
         same list after ``--cases``                    order given
 ======  =============================================  ====================================================
 
-In the ci set at tt and ff the run ends 15 reference periods after the return
+In the ci set at tt and ff the run ends 3 reference periods after the return
 of the stop, so its relock to out_en is not awaited. At ss the ci set awaits
 it, through the window check. In the whole set and in a list every
 relock is awaited, the last one included. Every run starts from reset, so the
@@ -69,9 +70,10 @@ first item. A list that names a case the corner's whole set does not hold (a
 missing edge at tt, for example), holds an empty item or names a case twice
 stops the bench before any simulation.
 
-The largest time step is 4 ps unless ``--max-step`` or GATE_MAX_STEP gives
-another, which must lie between 0.5 and 4 ps. A stalled run is repeated at
-2 ps only when it started above 2 ps.
+The largest time step is that of the settings table unless ``--max-step`` or
+GATE_MAX_STEP gives another, which must lie between 0.5 and 4 ps and is then
+taken on the trapezoidal rule. A stalled run is repeated at 2 ps only when it
+started above 2 ps.
 
 ``make gate-sweep CORNER=tt|ss|ff`` (benches/gate/gate.mk) runs the whole set
 through ``signoff sim signoff/halm.toml gate`` in a copy of the tree under
@@ -108,8 +110,9 @@ nominal reference periods and no pulse narrower than 40% of an output period.
 An output edge after the rise of ref_lost and before the new out_en, or an
 output still high at the end of the hold, is printed as a hold of 1e9 periods.
 An output rise before the first out_en gives 0%. The run stops at the first
-output rise in either span, because that rise decides the figure, and the
-bench then prints only the figure it decides.
+output rise in either span, because that rise already fails the gate. Both
+figures are then printed as failed, a hold of 1e9 periods and 0%, since the
+cases after the rise were not run.
 
 4. Runs
 =======

@@ -388,14 +388,16 @@ def test_reported_figures_without_a_leak():
                                               ("min_pulse_pct", 47.1, "stop_5ns_high")]
 
 
-def test_leak_in_a_stop_reports_a_failing_hold_alone():
+def test_leak_in_a_stop_fails_both_figures():
     results = [("power_up_q_high", None, 48.9, ""), ("stop_20ns_low", math.inf, 49.5, "")]
-    assert gate.reported(results, ("stop_20ns_low", 1.3e-7)) == [("hold_periods", 1e9, "stop_20ns_low")]
+    assert gate.reported(results, ("stop_20ns_low", 1.3e-7)) == [("hold_periods", 1e9, "stop_20ns_low"),
+                                                                 ("min_pulse_pct", 0.0, "stop_20ns_low")]
 
 
-def test_leak_at_power_up_reports_a_zero_pulse_alone():
+def test_leak_at_power_up_fails_both_figures():
     results = [("power_up_q_high", None, 0.0, "")]
-    assert gate.reported(results, ("power_up_q_high", 3.1e-8)) == [("min_pulse_pct", 0.0, "power_up_q_high")]
+    assert gate.reported(results, ("power_up_q_high", 3.1e-8)) == [("hold_periods", 1e9, "power_up_q_high"),
+                                                                   ("min_pulse_pct", 0.0, "power_up_q_high")]
 
 
 def test_leak_that_no_figure_shows_fails():
@@ -404,6 +406,40 @@ def test_leak_that_no_figure_shows_fails():
                       ("stop_20ns_low", 1.3e-7))
     with pytest.raises(gate.BenchError):
         gate.reported([("power_up_q_high", None, 48.9, "")], ("power_up_q_high", 3.1e-8))
+    with pytest.raises(gate.BenchError):
+        gate.reported([("power_up_q_high", None, 0.0, "")], ("stop_20ns_low", 1.3e-7))
+
+
+def test_figures_need_a_stop_and_a_pulse():
+    with pytest.raises(gate.BenchError):
+        gate.reported([("power_up_q_high", None, 48.9, "")], None)
+    with pytest.raises(gate.BenchError):
+        gate.reported([("power_up_q_high", None, None, ""), ("stop_20ns_low", 0.8, None, "")], None)
+
+
+def resume_targets(text):
+    """Targets of the t_recovered waypoints, in case order."""
+    return [float(line.split("+")[1]) for line in text.split("\n") if line.strip().startswith("let t_recovered")]
+
+
+def test_waits_after_a_return():
+    ended = gate.control_section(gate.case_list("ff", "ci"), T, VDD, await_last=False)
+    awaited = gate.control_section(gate.case_list("ff", "ci"), T, VDD)
+    assert resume_targets(ended) == pytest.approx([gate.AFTER_MISSING * T, gate.OPEN_TAIL * T], rel=1e-5)
+    assert resume_targets(awaited) == pytest.approx([gate.AFTER_MISSING * T, gate.RECOVER * T], rel=1e-5)
+    assert gate.OPEN_TAIL < gate.AFTER_MISSING < gate.RECOVER
+
+
+def test_open_run_ends_at_its_tail():
+    cases = gate.case_list("tt", "ci")
+    ended = gate.control_section(cases, T, VDD, await_last=False)
+    awaited = gate.control_section(cases, T, VDD)
+    assert "let t_end" not in ended
+    assert "let t_end" in awaited
+    lines = [line.strip() for line in ended.split("\n")]
+    assert lines.index("echo \"gate_ready stop_20ns_low $&now\"") < lines.index("wrdata waves.txt " + " ".join(gate.SAVED))
+    power_up = gate.control_section(cases[:1], T, VDD, await_last=False)
+    assert "let t_end" in power_up
 
 
 def test_output_is_watched_from_ref_lost_to_the_relock():

@@ -38,8 +38,9 @@ RETURN_PHASE   = 0.37      # returning rises lie this share of a period off the 
 MAX_STEP       = 4e-12
 RETRY_STEPS    = (2e-12,)  # after a stall the whole run is repeated at this; at ff 3 ps stalled too
 # At ff the trapezoidal rule stalled at 4 ps (3.46 ns) and at 2 ps (56.5 ns) in the CI run of 96020aa, and
-# Gear's rule ran through at 2 ps, so a default run at ff starts there.
-CORNER_TRIES   = {"ff": ((2e-12, "gear"),)}
+# Gear's rule at 3 ps 1.8 ns after the first arm, so a default run at ff starts on Gear's rule at 2 ps. At tt
+# the 4 ps run stalled 0.8 ns into the stop in the CI runs of 70d0910 and f3768ad, and 3 ps ran through.
+CORNER_TRIES   = {"ff": ((2e-12, "gear"),), "tt": ((3e-12, "trap"), (2e-12, "trap"))}
 DECK_OPTION    = ".option method=trap klu"
 REF_EDGE       = 30e-12
 REF_START      = 0.5e-9
@@ -47,6 +48,8 @@ RESET_END      = 2e-9
 LOCK_COUNT     = 4
 SETTLE         = 3         # reference periods after out_en before the next case starts
 RECOVER        = 12        # reference periods after a return before out_en is awaited
+AFTER_MISSING  = 6         # the same after missing edges, whose narrowest phase comes 1 to 4 periods after the return
+OPEN_TAIL      = 3         # reference periods after the last return when that relock is not awaited
 LOCK_BOUND     = 160       # reference periods from power-up to out_en
 RELOCK_BOUND   = 240       # reference periods from a return to out_en, window check of the band included
 PAUSE_AFTER    = 100e-12   # the source is altered this long after the edge that starts a case
@@ -213,7 +216,7 @@ def choose_start(runner, period):
 def control_section(cases, period, vdd, await_last=True):
     """ngspice commands that run the cases one after another. Each case starts after out_en has risen and
     SETTLE periods have passed, by altering the reference source a little after a reference edge. Without
-    await_last the run ends RECOVER + SETTLE periods after the last case's return, with out_en still low.
+    await_last the run ends OPEN_TAIL periods after the last stop's return, with out_en still low.
     An output rise while the gate must hold clk_out low (before the first out_en, or after ref_lost and
     before the relock) ends the run there, since it already decides the case."""
     half = vdd / 2
@@ -313,8 +316,10 @@ def control_section(cases, period, vdd, await_last=True):
             steps.append(resume_to("&t_return", name, f"{name}_return"))
 
         # return, then out_en again
-        steps.append([f"let t_recovered = t_return + {RECOVER * period:.6g}"] + resume_to("&t_recovered", name))
-        if await_last or name != cases[-1][0]:
+        open_end = not await_last and name == cases[-1][0]
+        recover = OPEN_TAIL if open_end else AFTER_MISSING if kind == "missing" else RECOVER
+        steps.append([f"let t_recovered = t_return + {recover * period:.6g}"] + resume_to("&t_recovered", name))
+        if not open_end:
             steps.append(wait_out_en(f"t_return + {RELOCK_BOUND * period:.6g}", name)
                          + ["if leaked < 0.5", f"  echo \"gate_ready {name} $&now\"", "end",
                             f"shell sh cpu_mark.sh {name}"])
@@ -322,10 +327,11 @@ def control_section(cases, period, vdd, await_last=True):
             steps.append([f"echo \"gate_ready {name} $&now\"", f"shell sh cpu_mark.sh {name}"])
         lines += ["", f"* {name}"] + guarded(steps)
 
-    lines += ["", "* the last case runs SETTLE periods past its out_en",
-              "if failed + leaked < 0.5", f"  let t_end = now + {SETTLE * period:.6g}", "  delete all",
-              "  stop when time > $&t_end", "  resume", "end",
-              "wrdata waves.txt " + " ".join(SAVED), "shell sh cpu_mark.sh end", "rusage", ".endc"]
+    if await_last or cases[-1][1] == "power_up":
+        lines += ["", "* the last case runs SETTLE periods past its out_en",
+                  "if failed + leaked < 0.5", f"  let t_end = now + {SETTLE * period:.6g}", "  delete all",
+                  "  stop when time > $&t_end", "  resume", "end"]
+    lines += ["wrdata waves.txt " + " ".join(SAVED), "shell sh cpu_mark.sh end", "rusage", ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -517,27 +523,28 @@ def case_figures(waves, cases, starts, ready, period, vdd, awaited_last=True):
 
 
 def reported(results, leak):
-    """[(figure, value, case)] to print. A run that an output rise ended gives the figure that rise
-    decides, the hold of its stop or the 0% of an output before the first out_en, and leaves the other
-    unmeasured."""
+    """[(figure, value, case)] to print. An output rise while the gate must hold clk_out low ends the run,
+    and both figures then fail, as a hold of 1e9 periods and a 0% pulse: that rise already breaks the gate,
+    and the cases after it were not run. The case it ended must show the rise in its own figure."""
+    if leak is not None:
+        found = {name: (hold, pct) for name, hold, pct, _ in results}
+        if leak[0] not in found:
+            raise BenchError(f"the output rose in {leak[0]}, which gave no figures")
+        hold, pct = found[leak[0]]
+        shown = pct == 0 if leak[0] == "power_up_q_high" else hold is not None and math.isinf(hold)
+        if not shown:
+            raise BenchError(f"the output rose in {leak[0]} with the gate closed, yet its figure does not show it")
+        return [("hold_periods", 1e9, leak[0]), ("min_pulse_pct", 0.0, leak[0])]
+
     holds = [(name, hold) for name, hold, _, _ in results if hold is not None]
     pulses = [(name, pct) for name, _, pct, _ in results if pct is not None]
-    figures = []
-    if leak is None or leak[0] != "power_up_q_high":
-        if not holds:
-            raise BenchError("no stop gave a hold time")
-        name, hold = loss.worst(holds, key=lambda entry: entry[1])
-        if leak is not None and math.isfinite(hold):
-            raise BenchError(f"the output rose in {leak[0]} with the gate closed, yet no hold failed")
-        figures.append(("hold_periods", hold if math.isfinite(hold) else 1e9, name))
-    if leak is None or leak[0] == "power_up_q_high":
-        if not pulses:
-            raise BenchError("no case gave an output pulse")
-        name, pct = loss.worst(pulses, key=lambda entry: -entry[1])
-        if leak is not None and pct != 0:
-            raise BenchError("the output rose before the first out_en, yet the power-up gave a pulse figure")
-        figures.append(("min_pulse_pct", pct, name))
-    return figures
+    if not holds:
+        raise BenchError("no stop gave a hold time")
+    if not pulses:
+        raise BenchError("no case gave an output pulse")
+    hold_name, hold = loss.worst(holds, key=lambda entry: entry[1])
+    pulse_name, pct = loss.worst(pulses, key=lambda entry: -entry[1])
+    return [("hold_periods", hold if math.isfinite(hold) else 1e9, hold_name), ("min_pulse_pct", pct, pulse_name)]
 
 
 def main(arguments):
@@ -566,7 +573,7 @@ def main(arguments):
 
     awaited = case_set != "ci" or corner in CI_RELOCK
     print("the last relock is " + ("awaited" if awaited else "not awaited, the run ends "
-                                   f"{RECOVER + SETTLE} periods after the last return"))
+                                   f"{OPEN_TAIL} periods after the last return"))
     stop_time = stop_bound(cases, period)
     settings = {"ref_period": f"{period:.9g}", "ref_start": f"{REF_START:.6g}", "ref_edge": f"{REF_EDGE:.6g}",
                 "reset_end": f"{RESET_END:.6g}", "source_ohms": blocks.SOURCE_OHMS, "sampler": "20f",
@@ -611,7 +618,8 @@ def main(arguments):
 
     if leak is not None:
         print(f"clk_out rose at {leak[1] * 1e9:.3f} ns in {leak[0]} while the gate had to hold it low, so the run "
-              f"ended there; " + (", ".join(name for name, *_ in cases[len(ran):]) or "no case") + " not run")
+              f"ended there and both figures fail; " + (", ".join(name for name, *_ in cases[len(ran):]) or "no case")
+              + " not run")
     figures = reported(results, leak)
     print("; ".join(f"{figure} from {name}" for figure, _, name in figures) + f"; code coarse {coarse} band {band}, "
           f"vctrl start {vctrl:.4f} V; largest step {max_step * 1e12:g} ps ({method}); ngspice run cpu "
