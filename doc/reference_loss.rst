@@ -168,6 +168,31 @@ planted fault driver_enable, which ties the enable of the output driver high,
 clk_out rose before the first out_en in the power-up case at every corner, and
 each run stopped there with min_pulse_pct 0 after 122, 140 and 219 CPU-s.
 
+The present ci set, which ends the runs at tt and ff 3 periods after the
+return, waits 6 periods after missing edges and starts tt at 3 ps, was run
+with ``signoff sim signoff/halm.toml gate --corner CORNER`` on the tree of
+commit 7613c14. Its cases are listed in the next table (schematic).
+
+======  ===============  ====  =========  =============  ================  =======
+Corner  Case             Hold  Narrowest  ref_lost (ns)  Relock (ns)       CPU (s)
+======  ===============  ====  =========  =============  ================  =======
+tt      power_up_q_high        49.2                      out_en at 43.09   250
+tt      stop_20ns_low    0.80  49.3       5.44           not awaited       122
+ss      power_up_q_high        49.4                      out_en at 64.36   268
+ss      missing_3              45.8                      stayed high       82
+ss      stop_20ns_low    0.79  49.1       7.07           177.61            914
+ff      power_up_q_high        47.8                      out_en at 46.40   413
+ff      missing_3              42.4                      stayed high       85
+ff      stop_20ns_low    0.76  49.0       3.93           not awaited       154
+======  ===============  ====  =========  =============  ================  =======
+
+The bench gave hold_periods 0.804, 0.792 and 0.762 and min_pulse_pct 49.16,
+45.85 and 42.36 at tt, ss and ff, in 393, 1298 and 709 CPU-s. At ss no clk_out
+edge came between the rise of ref_lost and the new out_en. With driver_enable
+planted, each run stopped at the same output rise as before, at 24.62, 36.66
+and 24.56 ns, and printed hold_periods 1e9 and min_pulse_pct 0, in 112, 139
+and 212 CPU-s.
+
 Run 2 measured its figures, but signoff did not record them because the bench
 repeated ngspice's stall message in its output. The bench now words it
 differently. Run 6 stalled at 4 ps (3.46 ns) and at 3 ps (33.2 ns) before the
