@@ -35,7 +35,7 @@ The logic sets the length of the two long spans, each counted in logic cycles of
 | A default run at tt starts on the trapezoidal rule at 3 ps, with 2 ps after a stall. At 4 ps it stalled 0.8 ns into the stop in the CI runs of 70d0910 and f3768ad, after 212 and 205 CPU-s, and the whole run was repeated at 2 ps | tt 776 to 393 CPU-s |
 | An output rise while the gate must hold clk_out low still ends the run, but both figures are printed as failed (a hold of 1e9 periods and 0%), where the bench printed the decided figure alone and left the other row without a value | none; the driver_enable fault now fails loss_hold and loss_pulse with a figure each |
 
-Two other settings were tried and not kept. Gear's rule at 3 ps at ff stalled at 24.857 ns, 1.8 ns after the first arm (110 CPU-s), so ff stays at 2 ps. The relock awaited at tt on the trapezoidal rule at 3 ps had not reached out_en 757 CPU-s after the return and was stopped there. The whole relock at ss takes about 800 CPU-s, and the ss run without it about 470, so moving the relock to tt would have saved at most about 70 CPU-s while taking on the stalls seen at tt, and the relock stays at ss.
+Two other settings were tried and not kept. Gear's rule at ff stalled at 3 ps at 24.857 ns, 1.8 ns after the first arm (110 CPU-s), and at 2.5 ps at 49.98 ns (339 CPU-s), so ff stays at 2 ps. The relock awaited at tt on the trapezoidal rule at 3 ps had not reached out_en 757 CPU-s after the return and was stopped there. The whole relock at ss takes about 800 CPU-s, and the ss run without it about 470, so moving the relock to tt would have saved at most about 70 CPU-s while taking on the stalls seen at tt, and the relock stays at ss.
 
 ## Second round: figures
 
