@@ -235,3 +235,44 @@ def test_results_round_trip(tmp_path):
 def test_read_results_rejects_bad_files(name):
     with pytest.raises(NoiseError):
         random_jitter.read_results(CASES / name)
+
+
+# ----------------------------------------------------------------------------
+# kick plan
+# ----------------------------------------------------------------------------
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+import noise  # noqa: E402
+
+
+def kicked_periods(kicks):
+    found = {}
+    for kind, _, period, _, _, place in kicks:
+        found.setdefault((kind in ("mid", "out"), place), []).append(period)
+    return found
+
+
+def test_kick_plan_stays_in_the_method_range_and_reads_clean_neighbours():
+    kicks = noise.kick_plan(100 * PS)
+    assert 20 <= len(kicks) <= 50
+    for quantity, periods in kicked_periods(kicks).items():
+        periods = sorted(periods)
+        assert all(later - earlier >= 2 for earlier, later in zip(periods, periods[1:])), quantity
+        assert periods[0] >= noise.SETTLE_PERIODS
+    assert max(kick[2] for kick in kicks) + 2 == 18
+
+
+def test_output_floor_has_a_clean_period_before_the_first_output_kick():
+    kicks = noise.kick_plan(100 * PS)
+    for edge in (kick[2] for kick in noise.OUTPUT_KICKS):
+        periods = kicked_periods(kicks)[(False, edge)]
+        floor = noise.SETTLE_PERIODS - 2
+        assert floor + 1 < min(periods)
+
+
+def test_first_cell_of_each_line_pair_is_kicked_in_the_output_kick_periods():
+    kicks = noise.kick_plan(100 * PS)
+    output_periods = {kick[2] for kick in kicks if kick[0] not in ("mid", "out")}
+    for kind, cells in (("mid", noise.MID_CELLS), ("out", noise.OUT_CELLS)):
+        for kick in kicks:
+            if kick[0] == kind:
+                assert (kick[5] == cells[0]) == (kick[2] in output_periods)

@@ -332,3 +332,63 @@ def test_each_faster_level_stops_at_its_share_of_the_vss_arrival():
         assert f"tran 1e-12 $end_{level} 0 5e-12" in deck
     first = tuning.cell_deck(0.7, 1, 0, "", 0.35, 600e-12, 5e-12)
     assert first.count("let value = arrival*1.0200 + 20p") == 4
+
+
+# ----------------------------------------------------------------------------
+# transients that end at their edge
+# ----------------------------------------------------------------------------
+def test_arrival_stop_names_every_node_at_half_its_supply():
+    assert tuning.arrival_stop([("tap1", 0.7)]) == "stop when v(tap1) > 0.35"
+    assert tuning.arrival_stop([("tap1_low", 0.69), ("tap1_high", 0.71)]) == \
+        "stop when v(tap1_low) > 0.345 when v(tap1_high) > 0.355"
+    with pytest.raises(TuningError):
+        tuning.arrival_stop([])
+
+
+def test_every_transient_of_a_cell_deck_ends_at_the_measured_tap():
+    deck = tuning.cell_deck(0.7, 1, 5, "", 0.35, 600e-12, 5e-12)
+    control = deck[deck.index(".control"):]
+    assert control.count("stop when") == 1
+    assert control.index("stop when v(tap1) > 0.35") < control.index("tran ")
+    copies = tuning.copies_deck([("_low", 0.69, 32), ("_high", 0.71, 32)], 0.35, 8, [0, 3], [1e-9, 6e-10],
+                                {"vbn": 0.4}, 1.0)
+    assert "stop when v(tap1_low) > 0.345 when v(tap1_high) > 0.355" in copies
+    assert tuning.line_deck(0.7, 0, 0, 1.2e-9).count("stop when v(tap8) > 0.35") == 1
+
+
+# ----------------------------------------------------------------------------
+# fine-code operating points
+# ----------------------------------------------------------------------------
+BIAS_VALUES = {"vbn": 0.43, "xbias.kref": 0.349, **{f"xbias.up{bit}": 0.69 for bit in range(5)},
+               "xbias.up5": 0.349, **{f"xbias.dn{bit}": 0.348 for bit in range(5)}, "xbias.dn5": 0.0}
+
+
+def test_switch_nodes_follow_each_bit_of_the_code():
+    values = tuning.switch_values(BIAS_VALUES, 0.7, 0b100001)
+    assert values["xbias.up0"] == values["xbias.up5"] == 0.349
+    assert values["xbias.dn0"] == values["xbias.dn5"] == 0.0
+    for bit in range(1, 5):
+        assert values[f"xbias.up{bit}"] == 0.7 and values[f"xbias.dn{bit}"] == 0.349
+    assert values["vbn"] == 0.43
+    low = tuning.switch_values(BIAS_VALUES, 0.7, 0)
+    assert low["xbias.up5"] == 0.7 and low["xbias.dn5"] == 0.349
+    assert BIAS_VALUES["xbias.up5"] == 0.349
+
+
+@pytest.mark.parametrize("missing", ["xbias.kref", "xbias.up3", "xbias.dn0"])
+def test_switch_nodes_need_every_node(missing):
+    with pytest.raises(TuningError):
+        tuning.switch_values({name: value for name, value in BIAS_VALUES.items() if name != missing}, 0.7, 5)
+
+
+def test_fine_deck_gives_each_code_its_own_copy_and_switch_nodes():
+    deck = tuning.fine_deck(0.7, 0.35, 2, BIAS_VALUES, range(4, 6))
+    assert deck.count("bias_generator") == 2
+    assert "vfine2_f04 fine2_f04 0 0.7" in deck and "vfine2_f05 fine2_f05 0 0.7" in deck
+    assert "vfine0_f04 fine0_f04 0 0" in deck and "vfine0_f05 fine0_f05 0 0.7" in deck
+    assert "+ v(xbias_f04.up2)=0.34900" in deck and "+ v(xbias_f04.dn2)=0.00000" in deck
+    assert "+ v(xbias_f05.up1)=0.70000" in deck and "+ v(xbias_f05.dn1)=0.34900" in deck
+    control = deck[deck.index(".control"):]
+    assert control.count("\nop\n") == 1 and "option reltol=1e-5" in control
+    assert 'echo "current_f04 = $&sink $&source" >> currents_c2.txt' in control
+    assert "let sink = i(vdrain_n_f05)" in control

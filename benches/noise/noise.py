@@ -61,11 +61,12 @@ CHECK_INDEX    = 5         # mid phase whose kick is repeated at twice and at mi
 CHECKS         = {4: 2.0, 9: -1.0}   # places of the repeats in the mid plan
 
 # The latch and driver windows reach back over the hold before each edge, where a weak keeper restores
-# the node slowly, and are packed around the edge itself.
-OUTPUT_KICKS   = [("latch_rise", "q", 3, [-53, -23, -4, 4, 11, 19, 33]),
-                  ("latch_fall", "q", 4, [-23, 0, 8, 13, 18, 23, 29]),
-                  ("driver_fall", "xdriver.out_n", 7, [-15, 8, 16, 21, 26, 31, 37]),
-                  ("driver_rise", "xdriver.out_n", 8, [-45, -15, 3, 12, 19, 26, 34])]
+# the node slowly, and are packed around the edge itself. Six kicks a class end with the line kicks; a
+# seventh, further back over the hold, read under 3% of the peak and took one more period.
+OUTPUT_KICKS   = [("latch_rise", "q", 3, [-23, -4, 4, 11, 19, 33]),
+                  ("latch_fall", "q", 4, [0, 8, 13, 18, 23, 29]),
+                  ("driver_fall", "xdriver.out_n", 7, [8, 16, 21, 26, 31, 37]),
+                  ("driver_rise", "xdriver.out_n", 8, [-15, 3, 12, 19, 26, 34])]
 
 # Line kicks go into cells 1 and 2 (mid) and 5 and 6 (out) by turns, and output kicks onto edges that
 # no line kick reaches, because a kicked tap edge also changes the combiner's delay through its slope.

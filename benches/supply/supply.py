@@ -18,7 +18,7 @@ from jitter import JitterError  # noqa: E402
 RIPPLE_PP       = 7e-3      # V peak to peak
 RIPPLE_HZ       = 100e6
 RIPPLE_PERIODS  = 12        # reference periods in one ripple period at 1.2 GHz
-SETTLE_EDGES    = 4         # the line at tt holds its delay within 0.02 ps from the fourth edge
+SETTLE_EDGES    = 3         # the line at tt holds its delay within 0.02 ps from the fourth edge
 
 
 BIAS_SUPPLY     = "vdd_bias"

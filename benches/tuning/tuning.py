@@ -44,8 +44,11 @@ RAMPED_START = "optran 1 1 1 10p 10n 3n"
 TRACK_BAND  = 8         # drift and supply, one band a coarse step
 FINE_BAND   = 0         # fine code sweep, the fastest band of each coarse step
 FINE_MIDDLE = 32
+FINE_BITS   = 6
+FINE_GROUP  = 4         # fine codes in one operating point; each .nodeset line costs a pass over every node
 FINE_POINTS = (0, 32, 63)   # fine codes whose delay is simulated; the others follow from their currents
 SUPPLY_MV   = 10
+FIXED_WIRE_SCALE = 1.0  # the drift, supply and fine-code rows are set at the corner's own wire loads
 STOP_MARGIN = 1.3       # stop time over the expected arrival
 
 FAILED = re.compile(r"simulation\(s\) aborted|Timestep too small|^\s*Error|error:|Unable to open|"
@@ -128,7 +131,7 @@ def echoed(text, name):
 # ----------------------------------------------------------------------------
 def supplies(vdd, coarse, fine=FINE_MIDDLE):
     bits = "".join(f"vcoarse{bit} coarse{bit} 0 {vdd if coarse >> bit & 1 else 0}\n" for bit in range(2))
-    bits += "".join(f"vfine{bit} fine{bit} 0 {vdd if fine >> bit & 1 else 0}\n" for bit in range(6))
+    bits += "".join(f"vfine{bit} fine{bit} 0 {vdd if fine >> bit & 1 else 0}\n" for bit in range(FINE_BITS))
     return f"""
 vsupply vdd 0 {vdd}
 vcontrol vctrl 0 0
@@ -160,11 +163,6 @@ def level_setup():
 
 def band_commands(vdd, band):
     return "\n".join(f"alter vband{bit} = {vdd if band >> bit & 1 else 0}" for bit in range(4))
-
-
-def code_commands(vdd, coarse, fine):
-    return "\n".join([f"alter vcoarse{bit} = {vdd if coarse >> bit & 1 else 0}" for bit in range(2)]
-                     + [f"alter vfine{bit} = {vdd if fine >> bit & 1 else 0}" for bit in range(6)])
 
 
 def control_value(vdd, level):
@@ -219,6 +217,15 @@ def nodeset_card(values, band, scale=1.0):
     return ".nodeset\n" + "\n".join(lines) + "\n"
 
 
+def arrival_stop(ends):
+    """A breakpoint that ends every later transient of the run at the first accepted time point past the
+    rise of each (node, supply) to half its supply. The points up to there are those of a run to the full
+    stop time, so the crossings read the same; the stop times stay as upper limits."""
+    if not ends:
+        raise TuningError("no node to stop the transient on")
+    return "stop " + " ".join(f"when v({node}) > {supply / 2:.6g}" for node, supply in ends)
+
+
 def cell_deck(vdd, coarse, band, start_points, vmid, slow_end, limit, shares=None):
     """Driving cell, the measured cell and a load cell, one band at five levels. vss, the
     slowest level, runs first, and its crossing sets the stop time of the others: each
@@ -226,7 +233,8 @@ def cell_deck(vdd, coarse, band, start_points, vmid, slow_end, limit, shares=Non
     start, end = f"tap{DRIVERS - 1}", f"tap{DRIVERS}"
     body = cell_chain(vdd, coarse) + start_points
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-             band_commands(vdd, band), f"alter vcontrol = {vmid:.5f}", level_setup()]
+             band_commands(vdd, band), f"alter vcontrol = {vmid:.5f}", level_setup(),
+             arrival_stop([(end, vdd)])]
     for level in LEVELS:
         end_time = f"{slow_end:.4g}" if level == "vss" else f"$end_{level}"
         lines += [f"alter vcontrol = {control_value(vdd, level)}",
@@ -306,7 +314,8 @@ def copies_deck(copies, vctrl, band, coarse_steps, stops, values, scale):
         body.append(suffixed(cell_chain(vdd, coarse_steps[0], fine), suffix))
         body.append(renamed_card(values, band, suffix, scale * vdd))
     ends = [f"v(tap{DRIVERS - 1}{suffix}) v(tap{DRIVERS}{suffix})" for suffix, _, _ in copies]
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             arrival_stop([(f"tap{DRIVERS}{suffix}", vdd) for suffix, vdd, _ in copies])]
     for suffix, vdd, _ in copies:
         lines += [f"alter vcontrol{suffix} = {vctrl:.5f}"]
         lines += [f"alter vband{bit}{suffix} = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
@@ -388,22 +397,47 @@ BIAS_NETS = {"vctrl", "en", "vdd", "vbn", "vbp", "vcp_n", "vcp_p", "vmid", "vlow
              "coarse0", "coarse1", "fine0", "fine1", "fine2", "fine3", "fine4", "fine5"}
 
 
-def fine_deck(vdd, vctrl, coarse, values):
-    """The bias generator alone, with replica starvers at vdd/2, at every fine code of one coarse step.
-    It starts from the cell chain's operating point at the middle code."""
+def switch_values(values, vdd, fine):
+    """Node voltages of the bias generator with its fine-code switch nodes set for one code: a closed switch
+    holds its node at its rail, and an open one leaves it at kref."""
+    if "xbias.kref" not in values:
+        raise TuningError("no kref among the operating point's nodes")
+    result = dict(values)
+    for bit in range(FINE_BITS):
+        for node in (f"xbias.up{bit}", f"xbias.dn{bit}"):
+            if node not in values:
+                raise TuningError(f"no {node} among the operating point's nodes")
+        high = fine >> bit & 1
+        result[f"xbias.up{bit}"] = values["xbias.kref"] if high else vdd
+        result[f"xbias.dn{bit}"] = 0.0 if high else values["xbias.kref"]
+    return result
+
+
+def fine_deck(vdd, vctrl, coarse, values, codes):
+    """The bias generator alone, with replica starvers at vdd/2, one copy at each of the given fine codes of
+    one coarse step, all in one operating point. Each copy starts from the cell chain's operating point at
+    the middle code with its own switch nodes set, as a .nodeset left at another code's switches stalls
+    Newton and every code then fell back on gmin stepping."""
     kept = {name: value for name, value in values.items() if name in BIAS_NETS or name.startswith("xbias.")}
-    body = supplies(vdd, coarse, FINE_MIDDLE) + f"""
-vdrain_n drain_n 0 {vdd / 2:.5f}
-nreplica_n drain_n vbn 0 0 nmos_lvt l=40n nfin=192
-vdrain_p drain_p 0 {vdd / 2:.5f}
-nreplica_p drain_p vbp vdd vdd pmos_lvt l=40n nfin=288
-""" + nodeset_card(kept, 0)
-    lines = [".control", f"alter vcontrol = {vctrl:.5f}"]
-    for fine in range(curves.FINE_CODES):
-        lines += [code_commands(vdd, coarse, fine), "op", "let sink = i(vdrain_n)", "let source = i(vdrain_p)",
+    body, lines = [], [".control"]
+    for fine in codes:
+        suffix = f"_f{fine:02d}"
+        body += [suffixed(supplies(vdd, coarse, fine), suffix),
+                 f"vdrain_n{suffix} drain_n{suffix} 0 {vdd / 2:.5f}",
+                 f"nreplica_n{suffix} drain_n{suffix} vbn{suffix} 0 0 nmos_lvt l=40n nfin=192",
+                 f"vdrain_p{suffix} drain_p{suffix} 0 {vdd / 2:.5f}",
+                 f"nreplica_p{suffix} drain_p{suffix} vbp{suffix} vdd{suffix} vdd{suffix} pmos_lvt l=40n nfin=288",
+                 renamed_card(switch_values(kept, vdd, fine), 0, suffix)]
+        lines.append(f"alter vcontrol{suffix} = {vctrl:.5f}")
+    # Newton from so close a start stops with currents up to 1.2% of a fine step off at the default reltol;
+    # 1e-5 holds them within 0.2% of a step, and 1e-6 did not converge at ff.
+    lines += ["option reltol=1e-5", "op"]
+    for fine in codes:
+        suffix = f"_f{fine:02d}"
+        lines += [f"let sink = i(vdrain_n{suffix})", f"let source = i(vdrain_p{suffix})",
                   f'echo "current_f{fine:02d} = $&sink $&source" >> currents_c{coarse}.txt']
     lines += ["rusage time", ".endc"]
-    return body + "\n".join(lines)
+    return "\n".join(body) + "\n" + "\n".join(lines)
 
 
 def fine_currents(folder, coarse, vdd, vctrl, values, env):
@@ -411,7 +445,11 @@ def fine_currents(folder, coarse, vdd, vctrl, values, env):
     nmos and pmos starvers."""
     path = folder / f"currents_c{coarse}.txt"
     path.unlink(missing_ok=True)
-    spice(folder, f"fine_currents_c{coarse}", fine_deck(vdd, vctrl, coarse, values), env)
+    for first in range(0, curves.FINE_CODES, FINE_GROUP):
+        codes = range(first, min(first + FINE_GROUP, curves.FINE_CODES))
+        name = f"fine_currents_c{coarse}_f{first:02d}"
+        if ramped_starts(spice(folder, name, fine_deck(vdd, vctrl, coarse, values, codes), env)):
+            raise TuningError(f"{name}: the ramped start's last state is no DC solution, so its currents are not read")
     text = path.read_text() if path.is_file() else ""
     result = []
     for fine in range(curves.FINE_CODES):
@@ -433,7 +471,7 @@ ctap8 tap8 0 {2f*cap_scale}
 """
     taps = "".join(f"ctapx{index} tap{index} 0 {{2f*cap_scale}}\n" for index in range(1, 8))
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", level_setup(),
-             band_commands(vdd, band), "alter vcontrol = $vmid",
+             band_commands(vdd, band), "alter vcontrol = $vmid", arrival_stop([("tap8", vdd)]),
              f"tran {STEP:.3g} {stop:.4g} 0 {MAX_STEP:.3g}",
              f"wrdata line_c{coarse}_b{band:02d}.txt v(tap0) v(tap8)", "rusage time", ".endc"]
     return body + taps + "\n".join(lines)
@@ -448,54 +486,11 @@ def line_delay(folder, vdd, coarse, band, expected, env):
 
 
 # ----------------------------------------------------------------------------
-# bench
+# fixed-control figures
 # ----------------------------------------------------------------------------
-def main():
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(env["SIGNOFF_VDD"])
-    corner = env["SIGNOFF_CORNER"]
-    wire_scale = float(env["SIGNOFF_WIRE_SCALE"])
-    print(f"tuning bench at {corner}, wire_scale {wire_scale:g}: one delay_cell between a driving and a load "
-          f"cell, times {curves.CELLS}, every coarse step and band at {', '.join(LEVELS)}; "
-          f"whole delay_line at vmid on one band a coarse step; band {TRACK_BAND} at the corner's vmid at the "
-          f"four supply and temperature extremes and at +-{SUPPLY_MV} mV; every fine code at band {FINE_BAND}; "
-          f"cells from {env['SIGNOFF_NETLIST']}")
-
-    values = nodesets(folder, vdd, env)
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        runs = list(pool.map(lambda coarse: cell_curves(folder, vdd, coarse, env, values[coarse]),
-                             range(curves.COARSE_STEPS)))
-    volts = runs[0][0]
-    table = {}
-    for levels, result in runs:
-        if max(abs(one - other) for one, other in zip(levels, volts)) > 1e-6:
-            raise TuningError("ladder levels differ between coarse steps")
-        table.update(result)
-    print("levels: " + ", ".join(f"{name} {value:.4f} V" for name, value in zip(LEVELS, volts)))
-
-    # whole-line check
-    checks = [(coarse, band, table[(coarse, band)][LEVELS.index("vmid")]) for coarse, band in LINE_BANDS.items()]
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        whole = list(pool.map(lambda item: line_delay(folder, vdd, item[0], item[1], item[2], env), checks))
-    disagreements = []
-    for (coarse, band, cell_line), line in zip(checks, whole):
-        share = curves.disagreement_pct(cell_line, line)
-        disagreements.append(share)
-        print(f"whole line, coarse {coarse} band {band:2d} at vmid: {line * 1e12:8.2f} ps, "
-              f"eight cells {cell_line * 1e12:8.2f} ps, disagreement {share:.2f}%")
-
-    # curves and figures
-    path = folder / "curves.txt"
-    curves.write_curves(path, corner, wire_scale, volts, table)
-    print(f"curves written to {path}")
-    print("coarse band   D(vss)  D(vlow)  D(vmid) D(vhigh)   D(vdd)  ps   ratio  gain ps/V")
-    for (coarse, band), delays in sorted(table.items()):
-        print(f"{coarse:6d} {band:4d} " + " ".join(f"{value * 1e12:8.1f}" for value in delays)
-              + f"      {delays[0] / delays[-1]:6.3f} {curves.gain_ps_per_v(delays, volts):9.1f}")
-
-    # drift and supply at a fixed vctrl
+def fixed_control(folder, vdd, volts, table, values, env):
+    """Drift over the supply and temperature extremes, supply sensitivity and fine code steps at the
+    corner's vmid."""
     vctrl = volts[LEVELS.index("vmid")]
     items = extreme_headers(folder, env)
     with ThreadPoolExecutor(PARALLEL) as pool:
@@ -543,11 +538,66 @@ def main():
             print(f"coarse {coarse}: not monotonic, the delay does not fall from code "
                   + ", ".join(f"{code} to {code + 1}" for code in falling))
 
+    return {"drift_pct": max(drifts), "supply_pct_per_mv": max(sensitivities), "fine_step_min_pct": min(steps),
+            "fine_step_max_pct": max(steps)}
+
+
+
+# ----------------------------------------------------------------------------
+# bench
+# ----------------------------------------------------------------------------
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(env["SIGNOFF_VDD"])
+    corner = env["SIGNOFF_CORNER"]
+    wire_scale = float(env["SIGNOFF_WIRE_SCALE"])
+    fixed = (f"; band {TRACK_BAND} at the corner's vmid at the four supply and temperature extremes and at "
+             f"+-{SUPPLY_MV} mV; every fine code at band {FINE_BAND}") if wire_scale == FIXED_WIRE_SCALE else ""
+    print(f"tuning bench at {corner}, wire_scale {wire_scale:g}: one delay_cell between a driving and a load "
+          f"cell, times {curves.CELLS}, every coarse step and band at {', '.join(LEVELS)}; "
+          f"whole delay_line at vmid on one band a coarse step{fixed}; each transient ends at the first time "
+          f"point past its measured edge; cells from {env['SIGNOFF_NETLIST']}")
+
+    values = nodesets(folder, vdd, env)
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        runs = list(pool.map(lambda coarse: cell_curves(folder, vdd, coarse, env, values[coarse]),
+                             range(curves.COARSE_STEPS)))
+    volts = runs[0][0]
+    table = {}
+    for levels, result in runs:
+        if max(abs(one - other) for one, other in zip(levels, volts)) > 1e-6:
+            raise TuningError("ladder levels differ between coarse steps")
+        table.update(result)
+    print("levels: " + ", ".join(f"{name} {value:.4f} V" for name, value in zip(LEVELS, volts)))
+
+    # whole-line check
+    checks = [(coarse, band, table[(coarse, band)][LEVELS.index("vmid")]) for coarse, band in LINE_BANDS.items()]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        whole = list(pool.map(lambda item: line_delay(folder, vdd, item[0], item[1], item[2], env), checks))
+    disagreements = []
+    for (coarse, band, cell_line), line in zip(checks, whole):
+        share = curves.disagreement_pct(cell_line, line)
+        disagreements.append(share)
+        print(f"whole line, coarse {coarse} band {band:2d} at vmid: {line * 1e12:8.2f} ps, "
+              f"eight cells {cell_line * 1e12:8.2f} ps, disagreement {share:.2f}%")
+
+    # curves and figures
+    path = folder / "curves.txt"
+    curves.write_curves(path, corner, wire_scale, volts, table)
+    print(f"curves written to {path}")
+    print("coarse band   D(vss)  D(vlow)  D(vmid) D(vhigh)   D(vdd)  ps   ratio  gain ps/V")
+    for (coarse, band), delays in sorted(table.items()):
+        print(f"{coarse:6d} {band:4d} " + " ".join(f"{value * 1e12:8.1f}" for value in delays)
+              + f"      {delays[0] / delays[-1]:6.3f} {curves.gain_ps_per_v(delays, volts):9.1f}")
+
     result = curves.figures(table)
-    result["drift_pct"] = max(drifts)
-    result["supply_pct_per_mv"] = max(sensitivities)
-    result["fine_step_min_pct"] = min(steps)
-    result["fine_step_max_pct"] = max(steps)
+    if wire_scale == FIXED_WIRE_SCALE:
+        result.update(fixed_control(folder, vdd, volts, table, values, env))
+    else:
+        print(f"drift, supply and fine code not run at wire_scale {wire_scale:g}: their rows are set at "
+              f"wire_scale {FIXED_WIRE_SCALE:g}")
     result["line_disagreement_max_pct"] = max(disagreements)
     children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     result["cpu_s"] = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
