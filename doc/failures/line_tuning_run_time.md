@@ -20,6 +20,8 @@ The changes and what each saved are listed below.
 
 From the right switch nodes Newton converges in about six iterations, but at the default reltol it stops with some currents 6e-4 off, 1.2% of a fine step, and at 1e-4 up to 1.4e-5 off. At 1e-5 the steps of every code lie within 0.0007 points of those from gmin stepping at tt and within 0.0005 at ss. At 1e-6 Newton did not converge at ff, and the ramped start then gave the last state of its transient, more than 10% off, as a DC solution: a fine-code run that needs the ramped start now stops the bench.
 
+Two more cuts were tried and dropped. All 64 fine codes of a coarse step as copies in one operating point converged in six iterations, but ngspice makes a pass over every node for each .nodeset line, and the load time of that one point reached 5 s; four codes a run cost least. A .nodeset for the whole-line check, spread from the cell chain's, saved about 6 CPU-s a run of its gmin stepping, but Newton from it at the default reltol left the slow bias nodes a little off, and the whole line at coarse 3 band 15 read 0.04 ps longer at tt and 0.46 ps at ff.
+
 ### Figures
 
 Every range figure and every figure of the curves, the whole-line check, the drift and the supply sensitivity is unchanged to the last digit printed at every corner and wire load. The fine step moved as the table below shows, from the runs `signoff sim tuning --corner X of 9cdedf8`, with PARALLEL set to 1, against the `.ci/run` of f3768ad.
