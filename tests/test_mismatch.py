@@ -473,6 +473,16 @@ def test_the_pattern_is_loaded_minus_light_not_the_reverse():
         pytest.approx(SLOT + 2 * PS, abs=1e-3 * PS)
 
 
+def test_a_loaded_run_that_measures_later_periods_is_paired_period_by_period():
+    light = line_edges(T)
+    loaded = line_edges(T, start=1e-9 + 10 * T)
+    loaded[2::8] += 0.8 * PS
+    slots = mismatch.loop_pattern({"edges": light, "delay": T}, {"edges": loaded, "delay": T}, T, T)
+    assert slots[2] == pytest.approx(0.7 * PS, abs=1e-4 * PS)
+    with pytest.raises(JitterError):
+        mismatch.loop_pattern({"edges": light, "delay": T}, {"edges": light + T / 2, "delay": T}, T, T)
+
+
 def test_unpaired_runs_and_a_short_pattern_fail():
     light = line_edges(T)
     with pytest.raises(JitterError):
@@ -496,3 +506,121 @@ def test_a_line_that_saturates_near_its_target_gives_its_nearest_run(tmp_path, c
     far = StandIn(tmp_path, clean_waves, delay=flattening(5 * PS))
     with pytest.raises(JitterError):
         mismatch.set_line(far, "case", "cells.sp", [], T, 0.38, -1.0e-9)
+
+
+# ----------------------------------------------------------------------------
+# idle plate preset
+# ----------------------------------------------------------------------------
+def test_the_idle_plates_are_those_of_the_bits_the_band_leaves_off():
+    plates, mids = mismatch.idle_plates(3)
+    assert len(plates) == 2 * 2 * mismatch.CELLS and len(mids) == mismatch.CELLS
+    assert "xline.xcell0.bot12" in plates and "xline.xcell9.bot23" in plates
+    assert not any(plate.endswith(("bot10", "bot11", "bot20", "bot21")) for plate in plates)
+    assert sorted(plate[-1] for plate in mismatch.idle_plates(13)[0]) == ["1"] * 2 * mismatch.CELLS
+    with pytest.raises(JitterError):
+        mismatch.idle_plates(15)
+
+
+def plate_waves(falls, levels, cells=mismatch.CELLS, stop=3e-9):
+    """mid of each cell falling at falls[cell] (one list of times a cell) and rising T/2 later, and each plate
+    a ramp levels[plate] (value at 0, slope per second)."""
+    time = np.arange(0, stop, 1 * PS)
+    data = {"time": time}
+    for cell in range(cells):
+        volts = np.full_like(time, VDD)
+        for fall in falls[cell]:
+            volts = volts - VDD * (np.clip((time - fall) / (20 * PS) + 0.5, 0, 1)
+                                   - np.clip((time - fall - T / 2) / (20 * PS) + 0.5, 0, 1))
+        data[f"xline.xcell{cell}.mid"] = volts
+    for plate, (start, slope) in levels.items():
+        data[plate] = start + slope * time
+    return data
+
+
+def test_a_plate_is_read_just_before_its_own_cell_falls():
+    plates = ["xline.xcell0.bot12", "xline.xcell4.bot23"]
+    falls = {cell: [0.6e-9 + 0.1e-9 * cell, 0.6e-9 + 0.1e-9 * cell + T] for cell in range(mismatch.CELLS)}
+    data = plate_waves(falls, {plates[0]: (0.7, 1e8), plates[1]: (0.0, -1e7)})
+    first = mismatch.plate_levels(data, plates, 0, VDD)
+    assert first[plates[0]] == pytest.approx(0.7 + 1e8 * (0.6e-9 - mismatch.PRESET_LEAD), abs=1e-5)
+    assert first[plates[1]] == pytest.approx(-1e7 * (1.0e-9 - mismatch.PRESET_LEAD), abs=1e-5)
+    second = mismatch.plate_levels(data, plates, 1, VDD)
+    assert second[plates[0]] - first[plates[0]] == pytest.approx(1e8 * T, abs=1e-5)
+    with pytest.raises(JitterError):
+        mismatch.plate_levels(data, plates, 2, VDD)
+
+
+def test_a_plate_whose_cell_falls_at_the_start_fails():
+    plates = ["xline.xcell0.bot12"]
+    falls = {cell: [10 * PS] for cell in range(mismatch.CELLS)}
+    with pytest.raises(JitterError):
+        mismatch.plate_levels(plate_waves(falls, {plates[0]: (0.7, 0.0)}), plates, 0, VDD)
+
+
+def test_the_preset_steps_by_its_gain_then_by_secant():
+    targets = {"a": 0.75, "b": 0.70}
+    history = {"a": [(0.80, 0.65)], "b": [(0.70, 0.80)]}
+    first = mismatch.next_preset(history, targets)
+    assert first["a"] == pytest.approx(0.80 + 0.10 / mismatch.PRESET_GAIN)
+    assert first["b"] == pytest.approx(0.70 - 0.10 / mismatch.PRESET_GAIN)
+
+    def response(start):
+        return 0.3 * start + 0.41
+
+    history = {"a": [(0.80, response(0.80)), (1.00, response(1.00))]}
+    assert response(mismatch.next_preset(history, {"a": 0.75})["a"]) == pytest.approx(0.75, abs=1e-9)
+    with pytest.raises(JitterError):
+        mismatch.next_preset({}, {"a": 0.75})
+
+
+class PlateStandIn:
+    """Takes the place of blocks.Runner on the preset runs: each plate reaches 0.3 times its .ic level plus
+    0.41 V at its cell's first fall, or stays at 0.6 V when stuck."""
+
+    def __init__(self, folder, stuck=False):
+        self.folder, self.vdd, self.corner, self.stuck, self.runs = Path(folder), VDD, "ss", stuck, []
+
+    def run(self, name, body, levels=()):
+        self.runs.append(name)
+        include = re.search(r"(?m)^\.include (preset_plates\.spice)$", body)[1]
+        preset = dict(re.findall(r"(?m)^\.ic v\((\S+)\)=(\S+)$", (self.folder / include).read_text()))
+        names = re.search(r"(?m)^wrdata (\S+_probes\.txt) (.+)$", body)
+        vectors = [word[2:-1] for word in names[2].split()]
+        falls = {cell: [0.6e-9 + 0.1e-9 * cell] for cell in range(mismatch.CELLS)}
+        ramps = {plate: (0.6 if self.stuck else 0.3 * float(preset[plate]) + 0.41, 0.0) for plate in preset}
+        data = plate_waves(falls, ramps, stop=2e-9)
+        rows = np.column_stack([data["time"]] + [data[vector] for vector in vectors])
+        (self.folder / names[1]).write_text(
+            "time " + " ".join(f"v({vector})" for vector in vectors) + "\n"
+            + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+        return "", 1.0
+
+
+def test_the_preset_brings_every_plate_to_its_running_level(tmp_path):
+    plates, _ = mismatch.idle_plates(3)
+    targets = {plate: 0.70 + 0.002 * number for number, plate in enumerate(plates)}
+    runner = PlateStandIn(tmp_path)
+    path, miss, runs, cpu = mismatch.find_preset(runner, "cells.sp", [], 0.39, T, 3, targets)
+    assert miss <= mismatch.PRESET_TOLERANCE and runs == len(runner.runs) <= mismatch.PRESET_RUNS
+    preset = dict(re.findall(r"(?m)^\.ic v\((\S+)\)=(\S+)$", path.read_text()))
+    for plate in plates:
+        assert 0.3 * float(preset[plate]) + 0.41 == pytest.approx(targets[plate], abs=mismatch.PRESET_TOLERANCE)
+
+
+def test_a_preset_that_does_not_reach_its_level_fails(tmp_path):
+    plates, _ = mismatch.idle_plates(3)
+    with pytest.raises(JitterError):
+        mismatch.find_preset(PlateStandIn(tmp_path, stuck=True), "cells.sp", [], 0.39, T, 3,
+                             {plate: 0.75 for plate in plates})
+    with pytest.raises(JitterError):
+        mismatch.find_preset(PlateStandIn(tmp_path), "cells.sp", [], 0.39, T, 3, {plates[0]: 0.75})
+
+
+def test_a_missing_probe_file_fails(tmp_path):
+    class Silent(PlateStandIn):
+        def run(self, name, body, levels=()):
+            return "", 1.0
+
+    plates, _ = mismatch.idle_plates(3)
+    with pytest.raises(MeasureError):
+        mismatch.find_preset(Silent(tmp_path), "cells.sp", [], 0.39, T, 3, {plate: 0.75 for plate in plates})

@@ -285,3 +285,79 @@ def test_a_case_without_reads_runs_no_extra_comparison(monkeypatch):
     found = offset.run_case(None, "", None, None, None)
     assert "reads" not in found
     assert all(len(offsets) == offset.HOLD_CYCLES for offsets in seen[1:])
+
+
+
+# ----------------------------------------------------------------------------
+# window sweep in two steps
+# ----------------------------------------------------------------------------
+REF = 1e-9 / offset.REF_GHZ
+
+
+def test_the_coarse_sweep_keeps_every_fourth_step_and_the_last():
+    steps = offset.sweep_offsets(REF)
+    coarse = offset.coarse_offsets(steps)
+    assert coarse * 1e12 == pytest.approx([9, 13, 17, 21])
+    assert offset.coarse_offsets(np.arange(13, 33) * PS) * 1e12 == pytest.approx([13, 17, 21, 25, 29, 32])
+    with pytest.raises(offset.BenchError):
+        offset.coarse_offsets([9 * PS])
+
+
+def test_the_fine_sweep_spans_the_coarse_pair_around_the_flip():
+    steps = np.arange(9, 22) * PS
+    assert offset.fine_offsets(steps, (13 * PS, 17 * PS)) * 1e12 == pytest.approx([13, 14, 15, 16, 17])
+    assert offset.fine_offsets(steps, (17 * PS, 21 * PS)) * 1e12 == pytest.approx([17, 18, 19, 20, 21])
+    for pair in ((17 * PS, 13 * PS), (13.5 * PS, 17 * PS), (21 * PS, 25 * PS)):
+        with pytest.raises(offset.BenchError):
+            offset.fine_offsets(steps, pair)
+
+
+def test_the_flip_pair_is_read_from_the_set_offsets():
+    offsets = np.array([9, 13, 17, 21]) * PS
+    assert offset.flip_pair(offsets, [1, 1, 0, 0]) == pytest.approx((13 * PS, 17 * PS))
+    assert offset.flip_pair(offsets, [1, 1, 1, 0]) == pytest.approx((17 * PS, 21 * PS))
+    for flags in ([0, 0, 0, 0], [1, 1, 1, 1], [1, 0, 1, 0]):
+        with pytest.raises(offset.BenchError):
+            offset.flip_pair(offsets, flags)
+
+
+def sampler(late_edge, early_edge):
+    """detector_sweep on a window open from -early_edge to +late_edge, read as the bench reads it."""
+    calls = []
+
+    def sweep(runner, label, netlist, names, band, bias, late_side, early_side):
+        calls.append((label, list(late_side), list(early_side)))
+        late_side, early_side = np.asarray(late_side), np.asarray(early_side)
+        late_flags, early_flags = (late_side < late_edge).astype(int), (early_side < early_edge).astype(int)
+
+        # the detector inputs read a little off the set offsets
+        late = charge.flip_point(late_side + 0.013 * PS, late_flags)
+        early = charge.flip_point(-early_side - 0.011 * PS, early_flags)
+        return {"late": late, "early": -early, "cpu": 1.0, "late_pair": offset.flip_pair(late_side, late_flags),
+                "early_pair": offset.flip_pair(early_side, early_flags)}
+
+    return sweep, calls
+
+
+@pytest.mark.parametrize("late_edge, early_edge", [(14.2 * PS, 14.7 * PS), (16.9 * PS, 9.4 * PS),
+                                                   (12.6 * PS, 20.3 * PS)])
+def test_two_sweeps_give_the_edges_of_one_sweep_in_1ps_steps(monkeypatch, late_edge, early_edge):
+    sweep, calls = sampler(late_edge, early_edge)
+    monkeypatch.setattr(offset, "detector_sweep", sweep)
+    monkeypatch.setattr(offset, "case_netlist", lambda runner, text, case: (None, None))
+    found = offset.window_at(None, "", "nominal_window", 3, (0.4, 0.2), REF)
+    steps = offset.sweep_offsets(REF)
+    whole = sweep(None, "whole", None, None, 3, None, steps, steps)
+    assert found["late"] == pytest.approx(whole["late"], abs=1e-6 * PS)
+    assert found["early"] == pytest.approx(whole["early"], abs=1e-6 * PS)
+    assert found["late"] == pytest.approx(np.ceil(late_edge / PS) * PS - 0.5 * PS + 0.013 * PS, abs=1e-6 * PS)
+    assert found["cpu"] == pytest.approx(2.0)
+    assert len(calls) == 3 and all(len(late) <= 5 and len(early) <= 5 for _, late, early in calls[1:2])
+
+
+def test_a_window_beyond_the_sweep_fails(monkeypatch):
+    sweep, _ = sampler(30 * PS, 14 * PS)
+    monkeypatch.setattr(offset, "detector_sweep", sweep)
+    monkeypatch.setattr(offset, "case_netlist", lambda runner, text, case: (None, None))
+    with pytest.raises((ChargeError, offset.BenchError)):
+        offset.window_at(None, "", "nominal_window", 3, (0.4, 0.2), REF)

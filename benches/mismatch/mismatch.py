@@ -28,14 +28,15 @@ from jitter import JitterError  # noqa: E402
 SEEDS            = draws.SEEDS
 REF_GHZ          = 1.2
 CODES            = {"ss": (3, 3), "tt": (3, 9), "ff": (2, 13)}   # the loop bench's codes at 1.2 GHz
-SETTLE_EDGES     = 10        # line edges before the measured periods
+SETTLE_EDGES     = 6         # line edges before the measured periods, idle plates preset
+REST_EDGES       = 12        # the same from the operating point, on the nominal run that gives the preset
 MEASURED_PERIODS = 4
 MAX_STEP         = 4e-12     # 200 steps a reference period; the search and the edges share the step's offset
 LINE_TOLERANCE   = 2e-12     # tap 8 against its target after tap 0; the rest is taken out by scaling the taps
 REACH_TOLERANCE  = 4e-12     # a line that saturates short of its target; scaling 5 ps moved dj by 0.13 ps at most
-SLOPE_STEP       = 15e-3     # second single-edge trial of the nominal line, above vmid
+CURVE_APART      = 5e-3      # the offset bench's single edges kept on the nominal curve lie this far from its own
 UPPER_STEP       = 40e-3     # nominal single edge above the nominal lock point, for seeds set fast
-RUNNING_RATIOS   = {"ss": 1.002, "tt": 0.9965}   # settled running line over a single edge, measured here
+RUNNING_RATIOS   = {"ss": 0.993, "tt": 0.9965}   # settled running line over a single edge, measured here
 FULL_TRIES       = 4         # line runs a case at most; seeds far from vzero sit where the curve flattens
 OP_NUDGE         = 0.1e-3    # control-voltage step of a run repeated after a failed operating point
 LINE_START       = 150e-12   # ref falls here, after arm, and opens the line gate for the next rise
@@ -49,6 +50,13 @@ CHECKED_SEEDS    = 1         # worst seeds run again with the detector and pump
 CHECK_SHIFT      = 20e-3     # delvtrand of the threshold check
 CHECK_CURRENTS   = (1e-7, 1e-6, 5e-6)
 VECTORS          = ["tap0", "tap1", "tap8", "clk_out"]
+
+# idle band plates, preset to their running level
+PRESET_LEAD      = 40e-12    # a plate is read this long before its cell's mid falls
+PRESET_TOLERANCE = 5e-3      # each plate against its running level at its cell's first fall
+PRESET_RUNS      = 6
+PRESET_GAIN      = 0.5       # first step; a plate above vdd decays before the first edge reaches its cell
+CELLS            = 10        # input dummy, eight active cells and load dummy
 
 # every block that halm_top hangs on the taps, named as in halm_top and the offset bench
 TAPS = " ".join(f"tap{tap}" for tap in range(9))
@@ -185,9 +193,9 @@ def first_edge(period):
     return LINE_START + period / 2
 
 
-def deck(netlist, lines, vdd, vctrl, period, stop, waves, measures, supply=None, single=False):
+def deck(netlist, lines, vdd, vctrl, period, stop, waves, measures, supply=None, single=False, probes=None):
     """The blocks of one case on an ideal vctrl, with a reference through 50 ohm into the canceller. single
-    sends one rising edge into the line."""
+    sends one rising edge into the line; probes (file, nodes) writes more node voltages."""
     start = first_edge(period)
     if single:
         source = (f"vsource source 0 pwl(0 {vdd} {LINE_START:.4g} {vdd} {LINE_START + EDGE:.4g} 0 "
@@ -204,11 +212,14 @@ def deck(netlist, lines, vdd, vctrl, period, stop, waves, measures, supply=None,
             *lines,
             f"csampler clk_out 0 {SAMPLER:.3g}"]
     body += measures
+    extra = list(probes[1]) if probes else []
     body += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
-             "save " + " ".join(f"v({name})" for name in VECTORS + ["vlow", "vhigh"]),
+             "save " + " ".join(f"v({name})" for name in VECTORS + ["vlow", "vhigh"] + extra),
              f"tran 1p {stop:.6g} 0 {MAX_STEP:.3g}"]
     if waves:
         body.append(f"wrdata {waves} " + " ".join(f"v({name})" for name in VECTORS))
+    if probes:
+        body.append(f"wrdata {probes[0]} " + " ".join(f"v({name})" for name in extra))
     body.append(".endc")
     return "\n".join(body)
 
@@ -257,9 +268,10 @@ def single_edge(runner, name, netlist, lines, vctrl, period):
     return blocks.figures(text, ["single"])["single"], cpu, vctrl
 
 
-def line_run(runner, name, netlist, lines, vctrl, period, periods=MEASURED_PERIODS, supply=None, settle=SETTLE_EDGES):
+def line_run(runner, name, netlist, lines, vctrl, period, periods=MEASURED_PERIODS, supply=None, settle=SETTLE_EDGES,
+             probes=None):
     """The running line of one case: tap 0 to tap 8 of every edge, vlow and vhigh, and the output edges of the
-    measured periods after settle edges."""
+    measured periods after settle edges. probes names more nodes, whose waves are returned too."""
     half = runner.vdd / 2
     edges = settle + periods
     measures = [f".meas tran line{k} trig v(tap0) val={half} rise={k} targ v(tap8) val={half} rise={k}"
@@ -267,10 +279,14 @@ def line_run(runner, name, netlist, lines, vctrl, period, periods=MEASURED_PERIO
     measures += [".meas tran vlow_level avg v(vlow)", ".meas tran vhigh_level avg v(vhigh)"]
     stop = first_edge(period) + edges * period + OUTPUT_LATENCY
     waves = runner.folder / f"{name}.txt"
-    if waves.exists():
-        waves.unlink()
+    probed = runner.folder / f"{name}_probes.txt"
+    for path in (waves, probed):
+        if path.exists():
+            path.unlink()
+    extra = (probed.name, probes) if probes else None
     text, cpu, vctrl = run_at(runner, name, vctrl, lambda volts: deck(netlist, lines, runner.vdd, volts, period,
-                                                                      stop, waves.name, measures, supply))
+                                                                      stop, waves.name, measures, supply,
+                                                                      probes=extra))
     found = blocks.figures(text, [f"line{k}" for k in range(1, edges + 1)] + ["vlow_level", "vhigh_level"])
     delays = np.array([found[f"line{k}"] for k in range(1, edges + 1)])
     data = measure.read_waves(waves, VECTORS)
@@ -288,11 +304,12 @@ def line_run(runner, name, netlist, lines, vctrl, period, periods=MEASURED_PERIO
     if not 0 < lag < 2 * period / 8:
         raise JitterError(f"{name}: first output rise {lag * 1e12:.1f} ps after tap 1")
     return {"vctrl": vctrl, "delays": delays, "delay": float(delays[settle:].mean()), "edges": output,
-            "lag": lag, "vlow": found["vlow_level"], "vhigh": found["vhigh_level"], "cpu": cpu}
+            "lag": lag, "vlow": found["vlow_level"], "vhigh": found["vhigh_level"], "cpu": cpu,
+            "probes": measure.read_waves(probed, probes) if probes else None}
 
 
 def set_line(runner, tag, netlist, lines, period, guess, slope, periods=MEASURED_PERIODS, supply=None, target=None,
-             settle=SETTLE_EDGES):
+             settle=SETTLE_EDGES, probes=None):
     """Runs the line until the mean delay from tap 0 to tap 8 over the measured edges lies within
     LINE_TOLERANCE of the target (T unless given): the next vctrl from the given slope after one run, by secant
     after two."""
@@ -301,7 +318,7 @@ def set_line(runner, tag, netlist, lines, period, guess, slope, periods=MEASURED
     for attempt in range(1, FULL_TRIES + 1):
         if not 0 < vctrl < runner.vdd:
             break
-        run = line_run(runner, f"{tag}_run{attempt}", netlist, lines, vctrl, period, periods, supply, settle)
+        run = line_run(runner, f"{tag}_run{attempt}", netlist, lines, vctrl, period, periods, supply, settle, probes)
         cpu += run["cpu"]
         vctrl = run["vctrl"]
         tried.append((vctrl, run["delay"]))
@@ -332,6 +349,81 @@ def set_line(runner, tag, netlist, lines, period, guess, slope, periods=MEASURED
                                               "the supply"))
 
 
+# ----------------------------------------------------------------------------
+# idle plate preset
+# ----------------------------------------------------------------------------
+def idle_plates(band):
+    """Bottom plates of the band capacitors that the band leaves switched off, and the mid node of each cell.
+    A keeper holds such a plate at vdd at rest, and the running line pumps it about 0.17 V above its top plate
+    over some 20 edges, which slows the line by about 3 ps at ss."""
+    plates = [f"xline.xcell{cell}.bot{stage}{bit}" for cell in range(CELLS) for bit in range(4)
+              if not band >> bit & 1 for stage in (1, 2)]
+    if not plates:
+        raise JitterError(f"band {band} leaves no band capacitor idle")
+    return plates, [f"xline.xcell{cell}.mid" for cell in range(CELLS)]
+
+
+def plate_levels(data, plates, edge, vdd):
+    """Each plate PRESET_LEAD before its cell's mid falls for the given line edge (0 for the first)."""
+    levels = {}
+    for plate in plates:
+        cell = plate.split(".")[1]
+        falls = measure.crossings(data["time"], data[f"xline.{cell}.mid"], vdd / 2, rising=False)
+        if len(falls) <= edge:
+            raise JitterError(f"{cell}: {len(falls)} falls of its mid node, line edge {edge + 1} wanted")
+        when = falls[edge] - PRESET_LEAD
+        if when <= data["time"][0]:
+            raise JitterError(f"{cell}: its mid node falls before the run starts")
+        levels[plate] = float(np.interp(when, data["time"], data[plate]))
+    return levels
+
+
+def next_preset(history, targets):
+    """Next initial level of each plate from its (preset, level read) history: a fixed gain after one run, the
+    secant through the last two after that."""
+    preset = {}
+    for plate, target in targets.items():
+        points = history.get(plate)
+        if not points:
+            raise JitterError(f"{plate}: no run to correct the preset from")
+        start, level = points[-1]
+        gain = PRESET_GAIN
+        if len(points) >= 2 and points[-1][0] != points[-2][0]:
+            gain = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+            gain = min(max(gain, 0.05), 1.0)
+        preset[plate] = start + (target - level) / gain
+    return preset
+
+
+def find_preset(runner, netlist, lines, vctrl, period, band, targets):
+    """Initial levels of the idle plates at which each reaches its running level when the first edge reaches
+    its cell, found on single edges of the nominal case; written as .ic lines. Returns the file, its worst
+    remaining miss, the runs and their CPU time."""
+    plates, mids = idle_plates(band)
+    if set(targets) != set(plates):
+        raise JitterError("the running levels do not cover the idle plates")
+    stop = first_edge(period) + EDGE + 1.3 * period
+    path = runner.folder / "preset_plates.spice"
+    preset, history, cpu = dict(targets), {}, 0.0
+    for attempt in range(1, PRESET_RUNS + 1):
+        path.write_text("".join(f".ic v({plate})={preset[plate]:.6f}\n" for plate in plates))
+        name = f"preset_{attempt}"
+        probed = runner.folder / f"{name}_probes.txt"
+        if probed.exists():
+            probed.unlink()
+        _, spent = runner.run(name, deck(netlist, lines + [f".include {path.name}"], runner.vdd, vctrl, period, stop,
+                                         None, [], single=True, probes=(probed.name, plates + mids)))
+        cpu += spent
+        levels = plate_levels(measure.read_waves(probed, plates + mids), plates, 0, runner.vdd)
+        miss = max(abs(levels[plate] - targets[plate]) for plate in plates)
+        for plate in plates:
+            history.setdefault(plate, []).append((preset[plate], levels[plate]))
+        if miss <= PRESET_TOLERANCE:
+            return path, miss, attempt, cpu
+        preset = next_preset(history, targets)
+    raise JitterError(f"idle plates still {miss * 1e3:.1f} mV from their running level after {PRESET_RUNS} runs")
+
+
 def figures_of(run, period, target=None, slots=None):
     """dj and the eight intervals with the line set to the target delay (T unless given), each slot moved by
     the given pattern of the loop blocks."""
@@ -344,9 +436,12 @@ def figures_of(run, period, target=None, slots=None):
 
 
 def loop_pattern(light, loaded, period, target):
-    """Slot pattern that the detector and pump add, from two runs of one case at one vctrl."""
-    return jitter.slot_shift(jitter.set_to_period(light["edges"], target, light["delay"]),
-                             jitter.set_to_period(loaded["edges"], target, loaded["delay"]), period)
+    """Slot pattern that the detector and pump add, from two runs of one case at one vctrl. The runs may
+    measure different reference periods, so the loaded one is moved by whole periods onto the light one."""
+    light_edges = jitter.set_to_period(light["edges"], target, light["delay"])
+    loaded_edges = jitter.set_to_period(loaded["edges"], target, loaded["delay"])
+    periods = round((loaded_edges[0] - light_edges[0]) / period)
+    return jitter.slot_shift(light_edges, loaded_edges - periods * period, period)
 
 
 def shifted_guess(volts, singles, single, vzero):
@@ -415,7 +510,7 @@ def settled_errors(env, folder, text):
     with ThreadPoolExecutor(PARALLEL) as pool:
         found = list(pool.map(one, cases))
     errors = {case or "nominal": result["e0"] for case, result in zip(cases, found)}
-    return errors, runner.cpu_s
+    return errors, control, runner.cpu_s
 
 
 # ----------------------------------------------------------------------------
@@ -436,7 +531,6 @@ def main():
     period = 1e-9 / REF_GHZ
     runner = blocks.Runner(env, folder)
     vdd = runner.vdd
-    vmid = 0.5 * vdd
     cells = leaf_cells() + [cell for _, cell in offset.INSTANCES]
     text, added = cell_text(env, list(dict.fromkeys(cells)))
     print(f"mismatch bench at {corner}, wire_scale {os.environ.get('SIGNOFF_WIRE_SCALE', '?')}: delay line with its "
@@ -456,29 +550,36 @@ def main():
 
     # settled error of each case
     cpu_before = runner.cpu_s
-    errors, cpu_offset = settled_errors(env, folder / "offset", text)
+    errors, control, cpu_offset = settled_errors(env, folder / "offset", text)
     print(f"settled error e0 (offset bench code, canceller, detector and pump with the case's draws, tap 8 late "
           f"positive): " + ", ".join(f"{name} {value * 1e12:+.2f} ps" for name, value in errors.items())
           + f"; cpu {cpu_offset:.1f} s")
 
-    # nominal line
+    # nominal line, first guessed from the offset bench's single edges, which
+    # run the same line and bias generator without the canceller and combiner
     netlist, lines, _ = case_netlist(folder, text, (coarse, band), None)
-    first, cpu_first, low = single_edge(runner, "nominal_single_mid", netlist, lines, vmid, period)
-    second, cpu_second, high = single_edge(runner, "nominal_single_up", netlist, lines, vmid + SLOPE_STEP, period)
+    (low, first), (high, second) = control["points"][-2:]
     slope = (second - first) / (high - low)
-    print(f"nominal single edge: tap 0 to tap 8 {first * 1e12:.2f} ps at {low:.4f} V, {second * 1e12:.2f} ps "
-          f"at {high:.4f} V, slope {slope * 1e12 / 1e3:.4f} ps/mV; cpu {cpu_first + cpu_second:.1f} s")
+    print(f"nominal single edge from the offset bench's circuit: tap 0 to tap 8 {first * 1e12:.2f} ps at {low:.4f} V, "
+          f"{second * 1e12:.2f} ps at {high:.4f} V, slope {slope * 1e12 / 1e3:.4f} ps/mV")
     target = period + errors["nominal"]
 
     # The running line differs a little from a single edge. The ratio measured
     # here is only the first guess, and a corner without one starts from 1.
+    # This run starts from the operating point and gives the idle plates'
+    # running levels.
     guess = RUNNING_RATIOS.get(corner, 1.0)
-    nominal = set_line(runner, "nominal", netlist, lines, period, low + (target / guess - first) / slope,
-                       slope * guess, target=target)
+    plates, mids = idle_plates(band)
+    nominal = set_line(runner, "nominal", netlist, lines, period, high + (target / guess - second) / slope,
+                       slope * guess, target=target, settle=REST_EDGES, probes=plates + mids)
     vzero = nominal["vctrl"]
     centre, _, vzero_ran = single_edge(runner, "nominal_single_lock", netlist, lines, vzero, period)
     upper, _, vupper = single_edge(runner, "nominal_single_above", netlist, lines, vzero + UPPER_STEP, period)
-    curve = ([low, high, vzero_ran, vupper], [first, second, centre, upper])
+    apart = [(volts, delay) for volts, delay in control["points"]
+             if min(abs(volts - vzero_ran), abs(volts - vupper)) >= CURVE_APART]
+    if not apart:
+        raise BenchError("no single edge of the offset bench's circuit lies apart from the nominal lock point")
+    curve = ([volts for volts, _ in apart] + [vzero_ran, vupper], [delay for _, delay in apart] + [centre, upper])
 
     # the single-edge curve is steeper at vmid than at the lock point
     ratio = nominal["delay"] / centre
@@ -496,10 +597,19 @@ def main():
     print("nominal tap 0 to tap 8 by edge: " + row(nominal["delays"]) + " ps")
     light_nodes = operating_nodes(runner, "nodeset_light", netlist, lines, vzero, period)
 
+    # idle plates of every later run preset to the nominal running levels
+    levels = plate_levels(nominal["probes"], plates, REST_EDGES + MEASURED_PERIODS - 1, vdd)
+    preset, miss, runs, cpu_preset = find_preset(runner, netlist, lines + [f".include {light_nodes.name}"], vzero,
+                                                 period, band, levels)
+    print(f"idle plates: {len(plates)} bottom plates of the idle band capacitors, at the last edge of the nominal run "
+          f"{PRESET_LEAD * 1e12:.0f} ps before their cell's mid falls, from {min(levels.values()):.4f} to "
+          f"{max(levels.values()):.4f} V; preset by .ic so that each reaches its level on the first edge, within "
+          f"{miss * 1e3:.1f} mV after {runs} single edge(s); cpu {cpu_preset:.1f} s")
+
     # detector and pump on the nominal line
     loop_netlist, loop_lines, _ = case_netlist(folder, text, (coarse, band), None, loop=True)
     loop_nodes = operating_nodes(runner, "nodeset_loop", loop_netlist, loop_lines, vzero, period)
-    loop_lines.append(f".include {loop_nodes.name}")
+    loop_lines += [f".include {loop_nodes.name}", f".include {preset.name}"]
     loaded = line_run(runner, "nominal_loop", loop_netlist, loop_lines, vzero, period)
     slots = loop_pattern(nominal, loaded, period, target)
     print(f"nominal with detector and pump at {loaded['vctrl']:.5f} V: line {loaded['delay'] * 1e12:.2f} ps, slot "
@@ -521,7 +631,8 @@ def main():
         if not local < 0:
             raise JitterError(f"{seed}: the single edge does not speed up with vctrl")
         guess = nearer + (own / ratio - second) / local
-        run = set_line(runner, seed, netlist, lines, period, guess, local * ratio, target=own)
+        run = set_line(runner, seed, netlist, lines + [f".include {preset.name}"], period, guess, local * ratio,
+                       target=own)
         run.update(figures_of(run, period, own, slots), pattern=figures_of(run, period, None, slots)["dj"],
                    single=single, devices=len(record), shift=shift, cpu=run["cpu"] + cpu + cpu_second, target=own)
         return run
@@ -534,7 +645,7 @@ def main():
 
     def check(seed):
         netlist, lines, _ = case_netlist(folder, text, (coarse, band), seed, loop=True)
-        lines.append(f".include {loop_nodes.name}")
+        lines += [f".include {loop_nodes.name}", f".include {preset.name}"]
         run = results[seed]
         full = line_run(runner, f"{seed}_loop", netlist, lines, run["vctrl"], period)
         return seed, full, figures_of(full, period, run["target"]), figures_of(full, period)
@@ -551,10 +662,11 @@ def main():
 
     # per seed
     print(f"measured: rising edges of clk_out over line edges {SETTLE_EDGES + 1} to "
-          f"{SETTLE_EDGES + MEASURED_PERIODS}, time-interval error against a grid of exactly T/8 "
-          f"({period / 8 * 1e12:.3f} ps) with a fitted phase; clk_out is the edge the sampler takes, so the output "
-          "driver's own mismatch counts; intervals are clk_out edge to edge, rising and falling, the first from "
-          "the tap-1 rise, mean over the measured periods; the line is set within "
+          f"{SETTLE_EDGES + MEASURED_PERIODS} from the preset idle plates ({REST_EDGES + 1} to "
+          f"{REST_EDGES + MEASURED_PERIODS} from the operating point on the nominal run), time-interval error "
+          f"against a grid of exactly T/8 ({period / 8 * 1e12:.3f} ps) with a fitted phase; clk_out is the edge the "
+          "sampler takes, so the output driver's own mismatch counts; intervals are clk_out edge to edge, rising "
+          "and falling, the first from the tap-1 rise, mean over the measured periods; the line is set within "
           f"{LINE_TOLERANCE * 1e12:g} ps of T + e0 by vctrl and the edge of tap k is then moved by k/8 of T + e0 - D, "
           "as the cells scale together; the pattern is the same run set to T; seeds marked * ran with the detector "
           "and pump, the others carry their nominal slot pattern")
@@ -585,7 +697,8 @@ def main():
     print(f"worst seed {worst}: e0 {errors[worst] * 1e12:+.2f} ps, intervals {row(results[worst]['intervals'])} ps; "
           f"worst pattern at T {pattern_seed} {pattern * 1e12:.2f} ps; worst |e0| {error_seed} {error * 1e12:.2f} ps")
     cpu_seeds = sum(run["cpu"] for run in results.values())
-    print(f"cpu: settled errors {cpu_offset:.1f} s, nominal line {cpu_nominal:.1f} s, seeds {cpu_seeds:.1f} s ("
+    print(f"cpu: settled errors {cpu_offset:.1f} s, nominal line {cpu_nominal:.1f} s (idle plate preset "
+          f"{cpu_preset:.1f} s), seeds {cpu_seeds:.1f} s ("
           + ", ".join(f"{seed} {run['cpu']:.1f}" for seed, run in results.items()) + ")")
 
     done = resource.getrusage(resource.RUSAGE_CHILDREN)

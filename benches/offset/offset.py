@@ -41,8 +41,9 @@ SEARCH_LIMIT     = 60e-12
 PARALLEL         = 2
 TEST_SHIFT       = 0.05       # delvtrand of the model check
 
-# operating point from a transient with the supplies ramped
-RAMP_STEP        = 2e-12
+# operating point from a transient with the supplies ramped; it only seeds
+# each run's own operating point, which came out the same from a 2 ps step
+RAMP_STEP        = 10e-12
 RAMP_STOP        = 10e-9
 RAMP_TIME        = 3e-9
 
@@ -70,6 +71,7 @@ DETECTOR_EDGE    = 20e-12
 DETECTOR_LEAD    = 0.3        # a comparison is read from this share of a period before its ref_pd edge
 DETECTOR_READ    = 0.6        # and its window this share after
 NOMINAL_STEP     = 1e-12
+COARSE_STEPS     = 4          # nominal steps between the readings of the first window sweep
 SEED_BELOW       = 3e-12      # each seed's edges, swept across the nominal edge in 1 ps steps
 SEED_ABOVE       = 3e-12
 SEED_STEP        = 1e-12
@@ -481,7 +483,16 @@ def detector_sweep(runner, label, netlist, names, band, bias, late_side, early_s
     except charge.ChargeError as error:
         raise BenchError(f"{label}: {error} (late side {''.join(map(str, window[late]))}, early side "
                          f"{''.join(map(str, window[early]))})") from None
-    return {"late": late_flip, "early": -early_flip, "cpu": cpu}
+    return {"late": late_flip, "early": -early_flip, "cpu": cpu,
+            "late_pair": flip_pair(late_side, window[late]), "early_pair": flip_pair(early_side, window[early])}
+
+
+def flip_pair(offsets, flags):
+    """The set offsets of the last reading inside and the first outside, of a sweep that flips once."""
+    changes = np.flatnonzero(np.diff(np.asarray(flags)) != 0)
+    if len(changes) != 1 or flags[0] != 1:
+        raise BenchError("a window sweep must start inside and flip once")
+    return float(offsets[changes[0]]), float(offsets[changes[0] + 1])
 
 
 def detector_bias(nodeset):
@@ -506,14 +517,43 @@ def sweep_offsets(period, start=SWEEP_FROM, stop=SWEEP_TO, step=NOMINAL_STEP):
     return np.arange(first, last + 1) * step
 
 
+def coarse_offsets(steps, every=COARSE_STEPS):
+    """Every given step of a sweep, and its last, for the first window sweep."""
+    steps = np.asarray(steps, float)
+    if steps.ndim != 1 or steps.size < 2 or every < 1:
+        raise BenchError("a window sweep needs two offsets or more")
+    chosen = steps[::every]
+    return chosen if chosen[-1] == steps[-1] else np.append(chosen, steps[-1])
+
+
+def fine_offsets(steps, pair):
+    """The sweep's steps from the last coarse reading inside to the first outside, both included."""
+    steps = np.asarray(steps, float)
+    low, high = pair
+    if not low < high:
+        raise BenchError(f"coarse readings {low * 1e12:.1f} and {high * 1e12:.1f} ps do not step outward")
+    chosen = steps[(steps >= low - 1e-15) & (steps <= high + 1e-15)]
+    if len(chosen) < 2 or not (np.isclose(chosen[0], low, rtol=0, atol=1e-15)
+                               and np.isclose(chosen[-1], high, rtol=0, atol=1e-15)):
+        raise BenchError(f"coarse readings {low * 1e12:.1f} and {high * 1e12:.1f} ps are not steps of the sweep")
+    return chosen
+
+
 def window_at(runner, text, label, band, bias, period):
-    """Window edges of the detector without mismatch on a code's band and bias, in 1 ps steps."""
+    """Window edges of the detector without mismatch on a code's band and bias, in 1 ps steps: a sweep in
+    steps of COARSE_STEPS, then the 1 ps steps across each flip that it finds. Each sweep steps outward from a
+    reading at zero, as the samplers carry history."""
     netlist, names = case_netlist(runner, text, None)
     steps = sweep_offsets(period)
-    found = detector_sweep(runner, label, netlist, names, band, bias, steps, steps)
-    found["period"] = period
+    coarse = coarse_offsets(steps)
+    first = detector_sweep(runner, f"{label}_coarse", netlist, names, band, bias, coarse, coarse)
+    late, early = fine_offsets(steps, first["late_pair"]), fine_offsets(steps, first["early_pair"])
+    found = detector_sweep(runner, label, netlist, names, band, bias, late, early)
+    found["period"], found["cpu"] = period, found["cpu"] + first["cpu"]
     print(f"{label}: late edge +{found['late'] * 1e12:.2f} ps, early edge -{found['early'] * 1e12:.2f} ps at the "
-          f"detector inputs (swept {steps[0] * 1e12:.0f} to {steps[-1] * 1e12:.0f} ps), "
+          f"detector inputs (swept {steps[0] * 1e12:.0f} to {steps[-1] * 1e12:.0f} ps in "
+          f"{COARSE_STEPS * NOMINAL_STEP * 1e12:g} ps steps, then {late[0] * 1e12:.0f} to {late[-1] * 1e12:.0f} and "
+          f"{early[0] * 1e12:.0f} to {early[-1] * 1e12:.0f} ps in {NOMINAL_STEP * 1e12:.0f} ps steps), "
           f"{100 * max(found['late'], found['early']) / period:.3f}% of T {period * 1e12:.1f} ps, "
           f"cpu {found['cpu']:.1f} s", flush=True)
     return found
@@ -584,7 +624,8 @@ def main():
           f"which lies within {CHECK_TOLERANCE * 1e12:.1f} ps of e0, so both reads lie at least "
           f"{WINDOW_MARGIN * 1e12:.0f} ps from e0; nominal edges from the detector alone on the nominal vbn and vbp, "
           f"driven through {blocks.GATE_OHMS} ohm every {DETECTOR_PERIOD * 1e9:.1f} ns and swept outward from zero "
-          f"offset in {NOMINAL_STEP * 1e12:.0f} ps steps over {100 * SWEEP_FROM:g} to {100 * SWEEP_TO:g}% of T, on "
+          f"offset over {100 * SWEEP_FROM:g} to {100 * SWEEP_TO:g}% of T in {COARSE_STEPS * NOMINAL_STEP * 1e12:g} ps "
+          f"steps, then across each flip in {NOMINAL_STEP * 1e12:.0f} ps steps, on "
           f"the {REF_GHZ} GHz code and on coarse {setting.slow_code[0]} band {setting.slow_code[1]}, the code the "
           f"search chooses at {SLOW_GHZ} GHz")
     print(f"mismatch: every transistor of the five blocks (every instance its own copy of its cells) gets a "
