@@ -361,3 +361,42 @@ def test_a_window_beyond_the_sweep_fails(monkeypatch):
     monkeypatch.setattr(offset, "case_netlist", lambda runner, text, case: (None, None))
     with pytest.raises((ChargeError, offset.BenchError)):
         offset.window_at(None, "", "nominal_window", 3, (0.4, 0.2), REF)
+
+
+# ----------------------------------------------------------------------------
+# operating point
+# ----------------------------------------------------------------------------
+class RampStandIn:
+    """Takes the place of blocks.Runner on the operating point: the given errors first, then a dump."""
+
+    def __init__(self, folder, errors):
+        self.folder, self.vdd, self.corner, self.errors, self.bodies = Path(folder), 0.665, "ss", list(errors), []
+
+    def run(self, name, body, levels=()):
+        self.bodies.append(body)
+        if self.errors:
+            raise blocks.BlockError(self.errors.pop(0))
+        (self.folder / "operating_point.txt").write_text((CASES / "offset_operating_point.txt").read_text())
+        return "", 1.0
+
+
+NAMES_OF = {name: cell for name, cell in offset.INSTANCES}
+
+
+def test_the_ramp_runs_at_its_step_and_again_at_2ps_after_a_stall(tmp_path):
+    setting = offset.Setting("ss", vctrl=0.39)
+    runner = RampStandIn(tmp_path, [])
+    path = offset.operating_point(runner, NAMES_OF, tmp_path / "cells.spice", setting)
+    assert len(runner.bodies) == 1 and f"optran 0 0 0 {offset.RAMP_STEP:.3g} " in runner.bodies[0]
+    assert path.read_text().startswith(".nodeset v(")
+    stalled = RampStandIn(tmp_path, ["ngspice failed: Error: Transient op failed, timestep too small"])
+    offset.operating_point(stalled, NAMES_OF, tmp_path / "cells.spice", setting)
+    assert len(stalled.bodies) == 2 and "optran 0 0 0 2e-12 " in stalled.bodies[1]
+
+
+@pytest.mark.parametrize("errors", [["ngspice failed: Error: no such vector"],
+                                    ["ngspice failed: Error: Transient op failed"] * 2])
+def test_a_ramp_that_fails_otherwise_or_twice_is_an_error(tmp_path, errors):
+    with pytest.raises(blocks.BlockError):
+        offset.operating_point(RampStandIn(tmp_path, errors), NAMES_OF, tmp_path / "cells.spice",
+                               offset.Setting("ss", vctrl=0.39))

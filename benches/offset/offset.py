@@ -43,7 +43,8 @@ TEST_SHIFT       = 0.05       # delvtrand of the model check
 
 # operating point from a transient with the supplies ramped; it only seeds
 # each run's own operating point, which came out the same from a 2 ps step
-RAMP_STEP        = 10e-12
+RAMP_STEP        = 4e-12      # 5 and 10 ps stall at ff
+RAMP_FALLBACK    = 2e-12
 RAMP_STOP        = 10e-9
 RAMP_TIME        = 3e-9
 
@@ -225,15 +226,23 @@ def operating_point(runner, names, netlist, setting):
 
     # Gmin and source stepping fail at ff (-40 C), and so does ngspice's own
     # transient fallback, so the point is taken from a supply ramp.
-    start = f"optran 0 0 0 {RAMP_STEP:.3g} {RAMP_STOP:.3g} {RAMP_TIME:.3g}"
-    body, _ = deck(names, [], runner.vdd, [".control", "set numdgt=12", start, "op", f"print all > {dump.name}",
-                                           ".endc"], setting)
-    runner.run("operating_point", body, levels=[str(netlist)])
+    for step in (RAMP_STEP, RAMP_FALLBACK):
+        start = f"optran 0 0 0 {step:.3g} {RAMP_STOP:.3g} {RAMP_TIME:.3g}"
+        body, _ = deck(names, [], runner.vdd, [".control", "set numdgt=12", start, "op", f"print all > {dump.name}",
+                                               ".endc"], setting)
+        try:
+            runner.run("operating_point", body, levels=[str(netlist)])
+            break
+        except blocks.BlockError as error:
+            if step == RAMP_FALLBACK or "op failed" not in str(error).lower():
+                raise
+            print(f"operating point: the supply ramp at a {step * 1e12:g} ps step failed, run again at "
+                  f"{RAMP_FALLBACK * 1e12:g} ps")
     nodes = charge.node_voltages(dump)
     path = runner.folder / "nodeset.spice"
     path.write_text("".join(f".nodeset v({name})={value:.9g}\n" for name, value in nodes.items()))
     print(f"operating point: {len(nodes)} node voltages of the nominal circuit from a {RAMP_TIME * 1e9:.0f} ns "
-          f"supply ramp, kept as .nodeset for every run")
+          f"supply ramp at a {step * 1e12:g} ps step, kept as .nodeset for every run")
     return path
 
 
