@@ -402,7 +402,7 @@ def find_preset(runner, netlist, lines, vctrl, period, band, targets):
     plates, mids = idle_plates(band)
     if set(targets) != set(plates):
         raise JitterError("the running levels do not cover the idle plates")
-    stop = first_edge(period) + EDGE + 1.3 * period
+    stop = first_edge(period) + EDGE + 1.3 * period + 150e-12
     path = runner.folder / "preset_plates.spice"
     preset, history, cpu = dict(targets), {}, 0.0
     for attempt in range(1, PRESET_RUNS + 1):
