@@ -34,7 +34,7 @@ The offset bench now also finds its own settled control voltage and measures the
 - The offset bench's operating point from a 4 ns supply ramp instead of 10 ns. ngspice's optran with no Newton iterations returns the transient's last state, which at 4 ns is not a DC solution: every case's operating point then fell back to source stepping, which doubled its cost, and the nominal window, read on the bias of that state, moved from 14.5 to 17.5 ps.
 - A larger time step limit in the tuning bench's cell runs. At 1/55 and 1/73 of the arrival instead of 1/110 the eight-cell delay moved by 0.2 to 0.6%, more than the band window's margin at ff allows.
 - The 64 fine-code operating points as one DC sweep of a coded source, or with 400 Newton iterations. Every point still needed gmin stepping, and both took longer.
-- Fewer settling edges in the mismatch bench. At ss the line's delay still falls by 0.04 to 0.1 ps an edge after ten edges, and dj of the seeds falls by 0.1 to 0.17 ps between 8 and 10 settling edges, also with each period scaled by its own delay. The ten edges stay.
+- Fewer settling edges in the mismatch bench from the operating point. At ss the line's delay still falls by 0.04 to 0.1 ps an edge after ten edges, and dj of the seeds falls by 0.1 to 0.17 ps between 8 and 10 settling edges, also with each period scaled by its own delay. The drift comes from the idle band plates, which the bench now presets, so that its line runs settle over six edges (doc/failures/mismatch_offset_cpu.md).
 
 ## 4. Result
 
