@@ -624,3 +624,9 @@ def test_a_missing_probe_file_fails(tmp_path):
     plates, _ = mismatch.idle_plates(3)
     with pytest.raises(MeasureError):
         mismatch.find_preset(Silent(tmp_path), "cells.sp", [], 0.39, T, 3, {plate: 0.75 for plate in plates})
+
+
+def test_the_names_the_supply_bench_takes_from_this_bench_are_there():
+    supply = (ROOT / "benches" / "supply" / "supply.py").read_text()
+    for name in set(re.findall(r"mismatch\.([A-Za-z_]+)", supply)):
+        assert hasattr(mismatch, name), name

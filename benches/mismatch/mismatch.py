@@ -34,6 +34,7 @@ MEASURED_PERIODS = 4
 MAX_STEP         = 4e-12     # 200 steps a reference period; the search and the edges share the step's offset
 LINE_TOLERANCE   = 2e-12     # tap 8 against its target after tap 0; the rest is taken out by scaling the taps
 REACH_TOLERANCE  = 4e-12     # a line that saturates short of its target; scaling 5 ps moved dj by 0.13 ps at most
+SLOPE_STEP       = 15e-3     # second single-edge trial above vmid, as the supply bench runs it
 CURVE_APART      = 5e-3      # the offset bench's single edges kept on the nominal curve lie this far from its own
 UPPER_STEP       = 40e-3     # nominal single edge above the nominal lock point, for seeds set fast
 RUNNING_RATIOS   = {"ss": 0.993, "tt": 0.9965}   # settled running line over a single edge, measured here
