@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_blocks.py  Known-answer tests of the block measurements
 # ----------------------------------------------------------------------------
+import re
 import sys
 from pathlib import Path
 
@@ -906,3 +907,87 @@ def test_loop_parameter_writer_refuses_a_grid_without_vlow_and_vhigh(tmp_path, m
     stand_in_blocks(monkeypatch)
     with pytest.raises(BlockError):
         blocks.line_file({"SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt"}, tmp_path, (0.40, 0.50, 0.60), ["stand-in"])
+
+
+# ----------------------------------------------------------------------------
+# chain runs that halt once every measured cell has switched
+# ----------------------------------------------------------------------------
+def chain_lines(deck):
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    return [line for line in control.split("\n") if line]
+
+
+def test_a_chain_run_halts_only_when_every_measured_cell_has_switched():
+    chains = [("c3b15", "_c3", 15), ("c1b2", "_c1", 2), ("c2b9", "_c2", 9)]
+    deck = blocks.chains_deck(0.7, {"_c1": (0.42, 0.29), "_c2": (0.41, 0.3), "_c3": (0.4, 0.31)}, chains, 6.5e-10)
+    lines = chain_lines(deck)
+    halt = [line for line in lines if line.startswith("stop ")]
+    assert len(halt) == 1
+    assert sorted(re.findall(r"when v\(tapc(\w+)\) > 0\.35(?= |$)", halt[0])) == sorted(label for label, _, _ in chains)
+    assert halt[0].count("when") == len(chains)
+    assert lines.index(halt[0]) < lines.index("tran 5e-12 6.5e-10 uic")
+
+
+def test_every_chain_delay_runs_from_its_driving_cell_to_its_measured_cell():
+    deck = blocks.chains_deck(0.7, {"": (0.4, 0.3)}, [("a", "", 3), ("b", "", 12)], 6.5e-10)
+    lines = chain_lines(deck)
+    tran = lines.index("tran 5e-12 6.5e-10 uic")
+    for label in ("a", "b"):
+        measure = f"meas tran d{label} trig v(tapd{label}) val=0.35 rise=1 targ v(tapc{label}) val=0.35 rise=1"
+        assert lines.index(measure) > tran
+    assert ".meas" not in deck and ".tran" not in deck
+
+
+def test_a_chain_run_at_a_given_step_matches_a_halved_run():
+    deck = blocks.chain_deck(0.735, 0.44, 0.28, 3.333e-10)
+    stepped = blocks.chain_deck(0.735, 0.44, 0.28, 3.333e-10, step=2.5e-12)
+    assert blocks.tran_step(deck) == pytest.approx(5 * PS)
+    assert blocks.tran_step(stepped) == pytest.approx(2.5 * PS)
+    assert blocks.halve_step(deck) == stepped
+    assert [line for line in chain_lines(blocks.halve_step(deck)) if line.startswith("stop ")] == \
+        [line for line in chain_lines(deck) if line.startswith("stop ")]
+
+
+# ----------------------------------------------------------------------------
+# bias lag from a power-up
+# ----------------------------------------------------------------------------
+class LagRunner:
+    """Fails the operating point, and from a power-up leaves vbn and vbp differences that follow the vctrl
+    step with the given lags."""
+
+    def __init__(self, folder, lags, corner="tt"):
+        self.folder = Path(folder)
+        self.corner = corner
+        self.vdd = 0.735
+        self.cpu_s = 0.0
+        self.runs = []
+        self.lags = lags
+
+    def run(self, name, body, levels=()):
+        self.runs.append((" uic" in body, blocks.tran_step(body), "vbn_still" in body))
+        self.cpu_s += 1.0
+        if " uic" not in body:
+            raise blocks.BlockError(f"ngspice failed in {name}.log: Error: Transient op failed, timestep too small")
+        time = np.arange(0, blocks.BIAS_RUN, 10 * PS)
+        after = np.clip(time - blocks.BIAS_SETTLE - blocks.EDGE / 2, 0, None)
+        vbn = 0.02 * (1 - np.exp(-after / self.lags[0]))
+        vbp = -0.02 * (1 - np.exp(-after / self.lags[1]))
+        rows = "\n".join(f"{t:.6e} {n:.9f} {p:.9f}" for t, n, p in zip(time, vbn, vbp))
+        (self.folder / f"{name}.txt").write_text("time vbn vbp\n" + rows + "\n")
+        return "", 1.0
+
+
+@pytest.mark.parametrize("lags", [(500 * PS, 900 * PS), (900 * PS, 500 * PS)])
+def test_a_bias_lag_without_an_operating_point_powers_up_at_five_picoseconds(tmp_path, monkeypatch, lags):
+    monkeypatch.setattr(blocks, "PARALLEL", 1)
+    runner = LagRunner(tmp_path, lags)
+    tau = blocks.bias_lag(runner, {"vmid": 0.3675})
+    assert tau == pytest.approx(900 * PS, rel=0.02)
+    assert runner.runs == [(False, pytest.approx(100 * PS), False), (True, pytest.approx(5 * PS), True)]
+
+
+def test_at_ff_the_bias_lag_powers_up_without_seeking_an_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "PARALLEL", 1)
+    runner = LagRunner(tmp_path, (500 * PS, 900 * PS), "ff")
+    assert blocks.bias_lag(runner, {"vmid": 0.3675}) == pytest.approx(900 * PS, rel=0.02)
+    assert runner.runs == [(True, pytest.approx(5 * PS), True)]

@@ -181,3 +181,74 @@ def test_a_charge_row_with_a_bad_axis_is_not_written(tmp_path):
                 {"errors": [0, 4], "rows": [(3, 0.35, [0, float("nan")])]}):
         with pytest.raises(BlockError):
             blocks.write_file(tmp_path / "params.txt", [], "tt", GRID, [], [], charge=bad)
+
+
+# ----------------------------------------------------------------------------
+# power-up when the operating point fails
+# ----------------------------------------------------------------------------
+class ChargeRunner:
+    """Runs no ngspice: a sweep from its DC point fails with the given error, and one from a power-up leaves a
+    capacitor that takes 40 uA times each error."""
+
+    def __init__(self, folder, failure, corner="tt"):
+        self.folder = Path(folder)
+        self.corner = corner
+        self.vdd = 0.7
+        self.cpu_s = 0.0
+        self.failure = failure
+        self.runs = []
+
+    def run(self, name, body, levels=()):
+        powered = " uic" in body
+        self.runs.append((name, powered, blocks.tran_step(body)))
+        self.cpu_s += 1.0
+        if not powered and self.failure:
+            raise BlockError(f"ngspice failed in {name}.log: {self.failure}")
+        _, _, compared = charge.tap_edges(charge.POWER_SETTLE if powered else 0.0)
+        time = np.arange(0, compared[-1] + 2 * T, 1 * PS)
+        volts = np.full(time.size, 0.35)
+        for edge, error in zip(compared, charge.sweep_errors()):
+            volts += 40e-6 * error / C * (time >= edge + 60 * PS)
+        rows = "\n".join(f"{t:.6e} {v:.9f}" for t, v in zip(time, volts))
+        (self.folder / f"{name}.txt").write_text("time v(vctrl0)\n" + rows + "\n")
+        return "", 1.0
+
+
+def sweep(runner, monkeypatch):
+    monkeypatch.setattr(blocks, "PARALLEL", 1)
+    grid = np.array([0.25, 0.35, 0.45])
+    pump = {coarse: (np.full(3, 40e-6), np.full(3, 40e-6)) for coarse in range(4)}
+    found = {"limit": {(coarse, 8): np.full(3, 100 * PS) for coarse in range(4)}, "overlap": 20 * PS}
+    return charge.measure(runner, {"vmid": 0.35}, {8: C}, pump, grid, found, [1, 2, 3])
+
+
+def test_after_one_step_without_an_operating_point_the_others_power_up(tmp_path, monkeypatch):
+    runner = ChargeRunner(tmp_path, "Error: Transient op failed, timestep too small")
+    curves = sweep(runner, monkeypatch)
+    assert [(name, powered) for name, powered, _ in runner.runs] == [
+        ("charge_c1", False), ("charge_c1", True), ("charge_c2", True), ("charge_c3", True)]
+    assert all(step == pytest.approx(1 * PS) for _, powered, step in runner.runs if powered)
+    assert curves[2][1][40] == pytest.approx(40e-6 * 40 * PS, rel=0.01)
+    assert curves[2][1][-12] == pytest.approx(-40e-6 * 12 * PS, rel=0.01)
+
+
+def test_a_sweep_from_its_operating_point_keeps_the_two_picosecond_step(tmp_path, monkeypatch):
+    runner = ChargeRunner(tmp_path, None)
+    sweep(runner, monkeypatch)
+    assert [(name, powered) for name, powered, _ in runner.runs] == [
+        ("charge_c1", False), ("charge_c2", False), ("charge_c3", False)]
+    assert all(step == pytest.approx(2 * PS) for _, _, step in runner.runs)
+
+
+def test_another_failure_powers_up_that_step_alone(tmp_path, monkeypatch):
+    runner = ChargeRunner(tmp_path, "Error: measure  tx  when(WHEN) : out of interval")
+    sweep(runner, monkeypatch)
+    assert [powered for _, powered, _ in runner.runs] == [False, True] * 3
+
+
+def test_at_ff_every_step_powers_up_without_seeking_an_operating_point(tmp_path, monkeypatch):
+    runner = ChargeRunner(tmp_path, "Error: Transient op failed, timestep too small", "ff")
+    curves = sweep(runner, monkeypatch)
+    assert [(name, powered) for name, powered, _ in runner.runs] == [
+        ("charge_c1", True), ("charge_c2", True), ("charge_c3", True)]
+    assert curves[3][1][4] == pytest.approx(40e-6 * 4 * PS, rel=0.01)

@@ -30,6 +30,8 @@ EDGE            = 25e-12    # bench source edges, 0 to 100%
 LINE_STEP       = 5e-12     # largest step of the line transients; at 10 ps ngspice stalled in 21 and 47 of 36 cell runs at tt and ff, each stall costing more than a 5 ps run
 LINE_START      = 20e-12    # source edge into the driving cells
 CELLS_IN_LINE   = 8
+CELL_STEPS      = {"ff": 2.5e-12}   # the model bench's line cells by corner, else LINE_STEP: at ff 5 ps stalled in 11 of
+                                   # 36 runs, and the rest moved a cell's delay by up to 2.5% against 2.5 ps
 CHECK_BAND      = 8         # band of the whole-line check
 RUNNING_EDGES   = 14        # edges through the running line; its start settles within about ten
 RUNNING_STEP    = 2e-12     # largest step of the running line, as in the loop deck: a 10 ps step reads it 3 ps slow
@@ -48,6 +50,8 @@ BIAS_STEP       = 10e-3     # vctrl step of the bias lag bench, each way
 BIAS_SETTLE     = 10e-9     # vctrl steps here, well after a power-up
 BIAS_RUN        = 16e-9
 BIAS_COARSE     = (3,)      # the lag moved 2% between coarse steps 0 and 3 at tt
+BIAS_POWERED_STEP = 5e-12   # largest step of a bias lag run from a power-up; at 10 ps it stalled at ff
+POWER_UP_CORNERS = ("ff",)  # corners whose detector, held in reset, has no operating point at -40 C
 REF_GHZ_TIMEOUT = 1.2
 TIMEOUT_EDGES   = 10
 AC_HZ           = 10e6
@@ -536,15 +540,16 @@ def tap_loads(tap):
     return f"ct_{tap} {tap} 0 1f\ncw_{tap} {tap} 0 {{1.0f*cap_scale*wire_scale}}\n"
 
 
-def chain_deck(vdd, vbn, vbp, stop):
+def chain_deck(vdd, vbn, vbp, stop, step=LINE_STEP):
     """Sixteen chains, one a band, of a driving cell, the measured cell and a load cell, on ideal bias sources
     set to the bias generator's operating point."""
-    return chains_deck(vdd, {"": (vbn, vbp)}, [(str(band), "", band) for band in BANDS], stop)
+    return chains_deck(vdd, {"": (vbn, vbp)}, [(str(band), "", band) for band in BANDS], stop, step)
 
 
-def chains_deck(vdd, biases, chains, stop):
+def chains_deck(vdd, biases, chains, stop, step=LINE_STEP):
     """Chains of a driving cell, the measured cell and a load cell, each on one of the named ideal bias pairs:
-    biases maps a name to (vbn, vbp), chains are (label, bias name, band). The delay of chain X is d{X}."""
+    biases maps a name to (vbn, vbp), chains are (label, bias name, band). The delay of chain X is d{X}. step
+    is the largest time step, given in the transient line when it is not LINE_STEP."""
     lines = [f"vsupply vdd 0 {vdd}", f"vsource source 0 pwl(0 0 {LINE_START:.4g} 0 {LINE_START + EDGE:.4g} {vdd})"]
     for name, (vbn, vbp) in biases.items():
         lines += [f"vbias_n{name} vbn{name} 0 {vbn:.9f}", f"vbias_p{name} vbp{name} 0 {vbp:.9f}"]
@@ -568,15 +573,22 @@ def chains_deck(vdd, biases, chains, stop):
                        if not band >> bit & 1]
     lines += [f".ic {start}" for start in starts]
     half = vdd / 2
-    lines += [f".meas tran d{label} trig v(tapd{label}) val={half} rise=1 targ v(tapc{label}) val={half} rise=1"
+
+    # The run halts once every measured cell has switched: the load cells'
+    # edges after that feed no delay, and the points before are those of the
+    # whole run, so every delay is the same.
+    halt = " ".join(f"when v(tapc{label}) > {half}" for label, _, _ in chains)
+    tran = f"tran {step:.3g} {stop:.4g} uic" if step == LINE_STEP else f"tran {step:.3g} {stop:.4g} 0 {step:.3g} uic"
+    lines += [".option method=trap", ".control", f"stop {halt}", tran]
+    lines += [f"meas tran d{label} trig v(tapd{label}) val={half} rise=1 targ v(tapc{label}) val={half} rise=1"
               for label, _, _ in chains]
-    lines += [".option method=trap", f".tran {LINE_STEP:.3g} {stop:.4g} uic"]
+    lines.append(".endc")
     return "\n".join(lines)
 
 
-def line_cells(runner, grid, bias, coarse_steps=COARSE_STEPS):
+def line_cells(runner, grid, bias, coarse_steps=COARSE_STEPS, step=LINE_STEP):
     """Cell delay of each coarse step and every band at every grid voltage: {coarse: array [band, point]} in
-    seconds."""
+    seconds, each transient at the largest step given."""
     def coarse_sweep(coarse):
         delays = np.zeros((len(BANDS), len(grid)))
         stop = 1.0e-9
@@ -584,7 +596,7 @@ def line_cells(runner, grid, bias, coarse_steps=COARSE_STEPS):
             vbn, vbp = bias[coarse][point]
             for attempt in range(4):
                 try:
-                    text, _ = runner.run(f"cells_c{coarse}_p{point:02d}", chain_deck(runner.vdd, vbn, vbp, stop))
+                    text, _ = runner.run(f"cells_c{coarse}_p{point:02d}", chain_deck(runner.vdd, vbn, vbp, stop, step))
                     break
                 except BlockError as error:
                     if "out of interval" not in str(error) and "failed!" not in str(error) or attempt == 3:
@@ -604,7 +616,8 @@ def line_cells(runner, grid, bias, coarse_steps=COARSE_STEPS):
         delays = dict(zip(coarse_steps, pool.map(coarse_sweep, coarse_steps)))
     cpu = runner.cpu_s - before
     print(f"line cells{runner.where}: {len(coarse_steps) * len(grid)} transients of 16 chains (driving cell, measured cell, "
-          f"load cell) on the bias generator's vbn and vbp, tap 0 to tap 8 taken as 8 cell delays, cpu {cpu:.1f} s")
+          f"load cell) on the bias generator's vbn and vbp at a largest step of {step * 1e12:g} ps, tap 0 to tap 8 "
+          f"taken as 8 cell delays, cpu {cpu:.1f} s")
     return delays
 
 
@@ -628,9 +641,9 @@ def line_check(runner, grid, delays, levels, bias):
                 f"xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp {switches} vdd 0 delay_line"]
         body += [tap_loads(f"tap{tap}").strip() for tap in range(9)]
         vbn, vbp = bias[coarse][middle]
-        body += [f".meas tran line trig v(tap0) val={vdd / 2} rise=1 targ v(tap8) val={vdd / 2} rise=1",
-                 f".nodeset v(vbn)={vbn:.6f} v(vbp)={vbp:.6f}",
-                 ".option method=trap", f".tran {LINE_STEP:.3g} {1.4 * expected * 10 / 8 + 200e-12:.4g}"]
+        body += [f".nodeset v(vbn)={vbn:.6f} v(vbp)={vbp:.6f}", ".option method=trap", ".control",
+                 f"stop when v(tap8) > {vdd / 2}", f"tran {LINE_STEP:.3g} {1.4 * expected * 10 / 8 + 200e-12:.4g}",
+                 f"meas tran line trig v(tap0) val={vdd / 2} rise=1 targ v(tap8) val={vdd / 2} rise=1", ".endc"]
         text, cpu = runner.run(f"line_check_c{coarse}", "\n".join(body), levels=["spice/delay_line.sp"])
         return figures(text, ["line"])["line"], expected, cpu
 
@@ -888,21 +901,29 @@ def bias_lag(runner, levels):
         probes = "v(vbn_step) v(vbp_step)"
         lines = [f"vsupply vdd 0 {vdd}", *copy("step", step, first, second), ".option method=trap",
                  ".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {BIAS_RUN:.4g} 0 100p"]
-        try:
-            _, cpu = runner.run(f"bias_lag_c{coarse}", "\n".join(lines + [f"wrdata bias_lag_c{coarse}.txt {probes}",
-                                                                          ".endc"]), levels=["spice/delay_line.sp"])
-        except BlockError as error:
-            if "op failed" not in str(error).lower():
-                raise
+        powered = runner.corner in POWER_UP_CORNERS
+        if powered:
+            print(f"bias lag: coarse {coarse} from a power-up, as the operating point fails at {runner.corner}")
+        else:
+            try:
+                _, cpu = runner.run(f"bias_lag_c{coarse}", "\n".join(lines + [f"wrdata bias_lag_c{coarse}.txt {probes}",
+                                                                              ".endc"]), levels=["spice/delay_line.sp"])
+            except BlockError as error:
+                if "op failed" not in str(error).lower():
+                    raise
+                print(f"bias lag: no operating point at coarse {coarse}, run again from a power-up")
+                powered = True
 
-            # Without an operating point (at ff with the detector as a load) the
-            # bench powers up from zero, and a second copy without the step takes
-            # out what is left of the power-up settling.
-            print(f"bias lag: no operating point at coarse {coarse}, run again from a power-up")
+        # Without an operating point (at ff with the detector as a load) the
+        # bench powers up from zero, and a second copy without the step takes
+        # out what is left of the power-up settling. The power-up runs at
+        # BIAS_POWERED_STEP, as it stalled at 10 ps.
+        if powered:
             probes = "v(vbn_step)-v(vbn_still) v(vbp_step)-v(vbp_still)"
+            most = f"{BIAS_POWERED_STEP:.3g}"
             lines = [f"vsupply vdd 0 pwl(0 0 0.5n {vdd})", *copy("step", step, first, second),
                      *copy("still", f"{low:.6f}", first, second), ".option method=trap",
-                     ".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {BIAS_RUN:.4g} 0 10p uic",
+                     ".control", "set wr_singlescale", "set wr_vecnames", f"tran {most} {BIAS_RUN:.4g} 0 {most} uic",
                      f"wrdata bias_lag_c{coarse}.txt {probes}", ".endc"]
             _, cpu = runner.run(f"bias_lag_c{coarse}", "\n".join(lines), levels=["spice/delay_line.sp"])
         time, vbn, vbp = read_columns(runner.folder / f"bias_lag_c{coarse}.txt", 2)
@@ -911,13 +932,14 @@ def bias_lag(runner, levels):
         middle = start + EDGE / 2
         return first_order_tau(time, vbn, middle), first_order_tau(time, vbp, middle), cpu
 
+    before = runner.cpu_s
     with ThreadPoolExecutor(PARALLEL) as pool:
         results = list(pool.map(lag, BIAS_COARSE))
     for coarse, (tau_n, tau_p, _) in zip(BIAS_COARSE, results):
         print(f"bias lag: coarse {coarse}, vctrl step of {2 * BIAS_STEP * 1e3:.0f} mV at vmid: "
               f"vbn {tau_n * 1e12:.0f} ps, vbp {tau_p * 1e12:.0f} ps")
     print(f"bias lag: vctrl steps on coarse {', '.join(map(str, BIAS_COARSE))} with the line, detector and pump "
-          f"as loads, cpu {sum(r[2] for r in results):.1f} s")
+          f"as loads, cpu {runner.cpu_s - before:.1f} s")
     return worst([value for tau_n, tau_p, _ in results for value in (tau_n, tau_p)])
 
 
@@ -1721,7 +1743,7 @@ def write_params(env, folder, needs="model", path=None, command=None, points=con
     grid = np.array([vdd * fraction for fraction in GRID_FRACTIONS])
 
     levels, bias = bias_table(runner, grid)
-    delays = line_cells(runner, grid, bias)
+    delays = line_cells(runner, grid, bias, step=CELL_STEPS.get(runner.corner, LINE_STEP))
     if needs == "model":
         line_check(runner, grid, delays, levels, bias)
     pump, leak_on, leak_off = pump_curves(runner, grid)

@@ -2,6 +2,7 @@
 # pump_charge.py  Detector and pump charge per comparison against phase error
 # ----------------------------------------------------------------------------
 import math
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -23,6 +24,7 @@ POWER_RAMP    = 0.5e-9
 BEFORE        = 150e-12    # vctrl is read this long before each tap-0 edge
 AFTER         = 450e-12    # and this long after it, once both pump pulses are over
 CHARGE_STEP   = 2e-12      # largest step, as in the detector bench
+POWERED_STEP  = 1e-12      # largest step of a sweep from a power-up; at 2 ps each of those at ff stalled
 CHARGE_BAND   = 8
 LEVEL_NAME    = "vmid"     # control voltage of the sweep
 STEP_GHZ      = 1.2        # reference of the loop bench's period steps
@@ -118,7 +120,8 @@ def charge_deck(vdd, coarse, band, volts, powered=False):
     stop = compared[-1] + PERIOD - BEFORE / 2
     probes = " ".join(f"v(vctrl{index})" for index in range(len(volts)))
     lines += [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.6e} 0 {CHARGE_STEP:.3g}" + (" uic" if powered else ""), f"wrdata charge_c{coarse}.txt {probes}", ".endc"]
+              f"tran 1p {stop:.6e} 0 {POWERED_STEP if powered else CHARGE_STEP:.3g}" + (" uic" if powered else ""),
+              f"wrdata charge_c{coarse}.txt {probes}", ".endc"]
     return "\n".join(lines)
 
 
@@ -217,18 +220,31 @@ def measure(runner, levels, capacitance, pump, grid, found, coarse_steps, band=C
     vdd = runner.vdd
     level = levels[LEVEL_NAME]
     errors = sweep_errors()
+    failed = threading.Event()
+    before = runner.cpu_s
 
+    # Once one coarse step finds no operating point, the others power up at once,
+    # and at a corner where it failed before every step does.
+    if runner.corner in blocks.POWER_UP_CORNERS:
+        failed.set()
     def one(coarse):
         path = runner.folder / f"charge_c{coarse}.txt"
         if path.exists():
             path.unlink()
-        powered = False
-        try:
-            _, cpu = runner.run(f"charge_c{coarse}", charge_deck(vdd, coarse, band, [level]))
-        except BlockError as error:
-            print(f"charge sweep at coarse {coarse}: {error}; run again from a power-up with "
-                  f"vctrl held for {POWER_SETTLE * 1e9:g} ns")
-            powered = True
+        powered = failed.is_set()
+        if powered:
+            print(f"charge sweep at coarse {coarse}: from a power-up with vctrl held for {POWER_SETTLE * 1e9:g} ns, "
+                  f"as {runner.corner} or another coarse step found no operating point")
+        else:
+            try:
+                _, cpu = runner.run(f"charge_c{coarse}", charge_deck(vdd, coarse, band, [level]))
+            except BlockError as error:
+                print(f"charge sweep at coarse {coarse}: {error}; run again from a power-up with "
+                      f"vctrl held for {POWER_SETTLE * 1e9:g} ns")
+                if "op failed" in str(error).lower():
+                    failed.set()
+                powered = True
+        if powered:
             _, cpu = runner.run(f"charge_c{coarse}", charge_deck(vdd, coarse, band, [level], powered))
         _, _, compared = tap_edges(POWER_SETTLE if powered else 0.0)
         time, vctrl = blocks.read_columns(path, 1)
@@ -257,7 +273,7 @@ def measure(runner, levels, capacitance, pump, grid, found, coarse_steps, band=C
               + ", ".join(f"{e:+g} ps {table[e] * 1e15:+.3f} ({x * 1e15:+.3f})" for e, x in zip(errors_ps, estimate))
               + f"; leakage {leak * 1e9:+.3f} nA")
         curves[coarse] = (volts, table)
-    cpu = sum(result[-1] for result in results.values())
+    cpu = runner.cpu_s - before
     print(f"charge: canceller, detector, pump, band {band} capacitor and bias generator from a held vctrl, "
           f"{len(errors)} comparisons at {PERIOD * 1e12:.0f} ps, coarse {', '.join(map(str, coarse_steps))}, "
           f"cpu {cpu:.1f} s")

@@ -11,3 +11,5 @@ Between comparisons the capacitor still moves by up to 8 nA after a 40 ps error,
 The sweep on every coarse step at vmid took 124.7 CPU-seconds at tt on a loaded machine. Only the coarse steps that close the loop (those the search keeps at 0.8, 1.0 and 1.2 GHz and the loop bench's own) are now swept, and the other rows are carried from the nearest swept one by the pump current. At tt that is coarse 3 alone, 26.7 CPU-seconds, which saved 98 CPU-seconds a model and loop bench run. A 5 ps largest step in place of 2 ps moved the charge at ±4 ps by up to 12% and saved no CPU time, so the sweep keeps 2 ps.
 
 In the loop bench at ff (tree of 23c0b13) the sweep covered coarse 1, 2 and 3, each from a power-up after its operating point failed, and took 203 CPU-seconds besides the three failed starts, over the 60 that the sweep should cost. Coarse 2 and 3 read a leakage of -0.01 nA and -0.04 and -0.06 fC at zero error. Coarse 1, with the lowest current, read -7.3 nA and -0.14 fC, and its ±4 ps charges (+0.044 and -0.238 fC) lean towards dn, so its bias and trim loop had most likely not settled within the 8 ns hold. The hold at ff should be set from the bias generator's settling at the lowest coarse step swept, and the operating point's failure there, which costs a run a coarse step, avoided; neither was done.
+
+A power-up at 2 ps stalled about 11 ns into every run at ff, and each ran again at 1 ps. The sweep now powers up at 1 ps from the start, and at ff every coarse step powers up without first seeking the operating point, which gives the same rows in one run a coarse step (doc/failures/model_bench_cpu.md). The hold and the coarse 1 row at ff are unchanged.
