@@ -227,6 +227,7 @@ def measure(runner, levels, capacitance, pump, grid, found, coarse_steps, band=C
     # and at a corner where it failed before every step does.
     if runner.corner in blocks.POWER_UP_CORNERS:
         failed.set()
+
     def one(coarse):
         path = runner.folder / f"charge_c{coarse}.txt"
         if path.exists():
