@@ -830,13 +830,14 @@ def stand_in_blocks(monkeypatch, vdd=0.7):
         edge = {(c, b): 14.5 * PS for c in blocks.COARSE_STEPS for b in blocks.BANDS}
         return {"limit": limit, "window_late": edge, "window_early": dict(edge), "overlap": 21 * PS, "late": 2.5 * PS}
 
-    current = {c: (np.full(7, 40e-6), np.full(7, 41e-6)) for c in blocks.COARSE_STEPS}
+    points = len(blocks.LOOP_FRACTIONS)
+    current = {c: (np.full(points, 40e-6), np.full(points, 41e-6)) for c in blocks.COARSE_STEPS}
     answers = {
         "bias_table": bias_table, "line_cells": line_cells, "detector": detector,
         "pump_curves": lambda runner, grid: (current, {c: np.full(len(grid), -1e-12) for c in blocks.COARSE_STEPS},
                                              {c: np.zeros(len(grid)) for c in blocks.COARSE_STEPS}),
         "loop_capacitance": lambda runner, levels: {b: (380 + 40 * b) * 1e-15 for b in blocks.BANDS},
-        "bias_lag": lambda runner, levels: 650e-12,
+        "bias_lag": lambda runner, levels, powered=False: 650e-12,
         "activity_timeout": lambda runner: 5.45e-9,
         "canceller_edges": lambda runner: 1,
         "fine_step": lambda runner, levels, codes, cells: {c: 0.39 for c, _ in codes},
@@ -849,7 +850,7 @@ def stand_in_blocks(monkeypatch, vdd=0.7):
     # charge per comparison: 2 fC for 40 ps either way, in proportion to the error
     import pump_charge
 
-    def charge(runner, levels, capacitance, pump, grid, found, coarse_steps, band=8):
+    def charge(runner, levels, capacitance, pump, grid, found, coarse_steps, band=8, powered=False):
         errors = sorted({round(e * 1e12, 3) for e in pump_charge.sweep_errors()})
         return {c: (levels["vmid"], {e: 0.05e-15 * e for e in errors}) for c in coarse_steps}
     monkeypatch.setattr(pump_charge, "measure", charge)
@@ -881,7 +882,9 @@ def test_loop_parameter_writer_reads_nothing_under_build(tmp_path, monkeypatch):
     records = blocks.read_params(path)
     assert records["value"][("c_loop_ff", "*", 9)] == pytest.approx(740)
     assert records["value"][("fine_step_pct", 2, "*")] == pytest.approx(0.39)
-    assert records["curve"][("delay_ps", 3, 9)][3] == pytest.approx(8 * (65 + 54) / 1.2, rel=1e-4)
+    middle = blocks.LOOP_FRACTIONS.index(0.50)
+    speed = 1 + 0.8 * (0.50 - blocks.LOOP_FRACTIONS[0])
+    assert records["curve"][("delay_ps", 3, 9)][middle] == pytest.approx(8 * (65 + 54) / speed, rel=1e-4)
     assert ("iup_ua", 0, "*") in records["curve"] and ("window_late_ps", 1, 15) in records["curve"]
     assert len(records["grid"]) == len(blocks.LOOP_FRACTIONS)
     rows = {coarse: charges for coarse, _, charges in records["charge"]["rows"]}
@@ -899,7 +902,9 @@ def test_loop_parameter_writer_keeps_the_chosen_code_s_running_line(tmp_path, mo
     records = blocks.read_params(path)
     assert records["curve"][("delay_ps", 3, 9)] == pytest.approx(1.02 * before)
     assert records["start"][("line_start_pct", 3, 9)] == pytest.approx([3.0, 1.0])
-    assert records["curve"][("delay_ps", 3, 8)][3] == pytest.approx(8 * (65 + 48) / 1.2, rel=1e-4)
+    middle = blocks.LOOP_FRACTIONS.index(0.50)
+    speed = 1 + 0.8 * (0.50 - blocks.LOOP_FRACTIONS[0])
+    assert records["curve"][("delay_ps", 3, 8)][middle] == pytest.approx(8 * (65 + 48) / speed, rel=1e-4)
 
 
 def test_loop_parameter_writer_refuses_a_grid_without_vlow_and_vhigh(tmp_path, monkeypatch):

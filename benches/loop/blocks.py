@@ -20,7 +20,8 @@ import conditions  # noqa: E402
 # settings
 # ----------------------------------------------------------------------------
 GRID_FRACTIONS  = (0.0, 0.25, 0.36, 0.43, 0.50, 0.57, 0.64, 0.75, 1.0)
-LOOP_FRACTIONS  = GRID_FRACTIONS[1:-1]   # loop bench: vlow to vhigh and one point beyond each
+LOOP_FRACTIONS  = (0.3425, 0.43, 0.50, 0.57, 0.645)  # loop bench: the ladder levels, vlow and vhigh just inside,
+                                                     # and a span that the pump sweep's vdd/35 steps cover
 COARSE_STEPS    = (0, 1, 2, 3)
 BANDS           = tuple(range(16))
 PARALLEL        = int(os.environ.get("HALM_PARALLEL", "2"))   # ngspice processes at a time
@@ -48,6 +49,7 @@ BIAS_STEP       = 10e-3     # vctrl step of the bias lag bench, each way
 BIAS_SETTLE     = 10e-9     # vctrl steps here, well after a power-up
 BIAS_RUN        = 16e-9
 BIAS_COARSE     = (3,)      # the lag moved 2% between coarse steps 0 and 3 at tt
+BIAS_POWERED_STEP = 5e-12   # largest step of a lag run known to need the power-up; 10 ps stalled at ff
 REF_GHZ_TIMEOUT = 1.2
 TIMEOUT_EDGES   = 10
 AC_HZ           = 10e6
@@ -861,9 +863,10 @@ def loop_capacitance(runner, levels):
 # ----------------------------------------------------------------------------
 # bias lag
 # ----------------------------------------------------------------------------
-def bias_lag(runner, levels):
+def bias_lag(runner, levels, powered=False):
     """First-order lag of vbn and vbp behind a vctrl step at vmid, with the line, detector and pump as their
-    loads; the largest is returned."""
+    loads; the largest is returned. With powered the bench starts from the power-up at once, where the
+    operating point is known to fail."""
     vdd = runner.vdd
     vmid = levels["vmid"]
     start = BIAS_SETTLE
@@ -888,21 +891,29 @@ def bias_lag(runner, levels):
         probes = "v(vbn_step) v(vbp_step)"
         lines = [f"vsupply vdd 0 {vdd}", *copy("step", step, first, second), ".option method=trap",
                  ".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {BIAS_RUN:.4g} 0 100p"]
-        try:
-            _, cpu = runner.run(f"bias_lag_c{coarse}", "\n".join(lines + [f"wrdata bias_lag_c{coarse}.txt {probes}",
-                                                                          ".endc"]), levels=["spice/delay_line.sp"])
-        except BlockError as error:
-            if "op failed" not in str(error).lower():
-                raise
+        failed = powered
+        if not powered:
+            try:
+                _, cpu = runner.run(f"bias_lag_c{coarse}", "\n".join(lines + [f"wrdata bias_lag_c{coarse}.txt {probes}",
+                                                                              ".endc"]), levels=["spice/delay_line.sp"])
+            except BlockError as error:
+                if "op failed" not in str(error).lower():
+                    raise
+                print(f"bias lag: no operating point at coarse {coarse}, run again from a power-up")
+                failed = True
 
-            # Without an operating point (at ff with the detector as a load) the
-            # bench powers up from zero, and a second copy without the step takes
-            # out what is left of the power-up settling.
-            print(f"bias lag: no operating point at coarse {coarse}, run again from a power-up")
+        # Without an operating point (at ff with the detector as a load) the
+        # bench powers up from zero, and a second copy without the step takes
+        # out what is left of the power-up settling.
+        if failed:
+            largest = BIAS_POWERED_STEP if powered else 10e-12
+            if powered:
+                print(f"bias lag: coarse {coarse} from a power-up at a {largest * 1e12:g} ps largest step")
             probes = "v(vbn_step)-v(vbn_still) v(vbp_step)-v(vbp_still)"
             lines = [f"vsupply vdd 0 pwl(0 0 0.5n {vdd})", *copy("step", step, first, second),
                      *copy("still", f"{low:.6f}", first, second), ".option method=trap",
-                     ".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {BIAS_RUN:.4g} 0 10p uic",
+                     ".control", "set wr_singlescale", "set wr_vecnames",
+                     f"tran {largest:.3g} {BIAS_RUN:.4g} 0 {largest:.3g} uic",
                      f"wrdata bias_lag_c{coarse}.txt {probes}", ".endc"]
             _, cpu = runner.run(f"bias_lag_c{coarse}", "\n".join(lines), levels=["spice/delay_line.sp"])
         time, vbn, vbp = read_columns(runner.folder / f"bias_lag_c{coarse}.txt", 2)
@@ -1838,17 +1849,18 @@ def line_file(env, folder, fractions, comments):
     return path, {"runner": runner, "grid": grid, "levels": levels, "bias": bias, "delays": delays}
 
 
-def loop_params(path, measured, coarse, band):
+def loop_params(path, measured, coarse, band, powered=False):
     """The loop bench's block measurements at the corner's own condition, for the step on one code, added to
     the line file at path (whose curves and starts are kept): pump currents, loop capacitance, bias lag,
-    activity time-out, canceller, the detector on that code, fine step, fine ramp and drift monitor."""
+    activity time-out, canceller, the detector on that code, fine step, fine ramp and drift monitor. With
+    powered the bias lag and the charge sweep start from a power-up, where their operating points fail."""
     runner, grid, levels, bias, delays = (measured[name] for name in ("runner", "grid", "levels", "bias", "delays"))
     before = runner.cpu_s
     middle = int(np.argmin(np.abs(grid - levels["vmid"])))
 
     pump, leak_on, _ = pump_curves(runner, grid)
     capacitance = loop_capacitance(runner, levels)
-    tau = bias_lag(runner, levels)
+    tau = bias_lag(runner, levels, powered)
     timeout = activity_timeout(runner)
     dropped = canceller_edges(runner)
     found = detector(runner, grid, bias, delays, levels, codes=[(coarse, band)])
@@ -1857,8 +1869,8 @@ def loop_params(path, measured, coarse, band):
     fine_tau = fine_ramp(runner, levels, coarse)
     monitor = monitor_levels(runner, levels)
     import pump_charge as charge  # pump_charge.py builds on this module
-    charges, carried = charge.records(charge.measure(runner, levels, capacitance, pump, grid, found, [coarse]),
-                                      pump, grid)
+    charges, carried = charge.records(charge.measure(runner, levels, capacitance, pump, grid, found, [coarse],
+                                                     powered=powered), pump, grid)
 
     # records
     records = read_params(path)

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # loop.py  Whole transistor loop with the logic, against the model
 # ----------------------------------------------------------------------------
+import math
 import os
 import re
 import resource
@@ -51,6 +52,22 @@ SETTLE_BOUND    = 2e-12    # the step comparison runs until the transistor error
 RUNNING_TRIES   = 3        # running-line measurements while the code is chosen
 RUNNING_POINTS  = 2        # grid points past vmid where the running line replaces the chosen code's curve
 WIRE2_GRID      = (0.34, 0.42, 0.50, 0.58, 0.66)   # of vdd, wire_scale 2: vlow to vhigh only
+POWER_UP_CORNERS = ("ff",)  # the bias lag and the charge sweep find no operating point here and start from a power-up
+
+# start of the loop run, which the started line repeats before it
+RESET_CODE      = (3, 8)   # coarse step and band of the sequencer's code reset, held until the code is applied
+APPLY_EDGE      = 19       # reference edge whose clk_logic rise applies the code (the fifth after reset)
+ENTRY_EDGE      = 28       # reference edge that first reaches line_in, the one after the rise of arm
+LOGIC_DELAY     = 80e-12   # reference edge to the logic's change; 77, 98 and 59 ps at tt, ss and ff
+ENTRY_DELAY     = 110e-12  # reference edge to the started line's source edge; 109, 147 and 82 ps
+START_TOLERANCE = 0.1e-9   # the run's own apply and entry times may differ this much from those predicted
+
+HOLD_LINES = """* wire_scale 2: vctrl held at its start until pump_en rises, through an ideal bench switch
+vhold vctrl_held 0 {vctrl_start}
+shold vctrl_held xtop.vctrl 0 pump_en bench_hold
+.model bench_hold sw vt={-vdd / 2} vh=1m ron=1 roff=1e15
+"""
+HOLD_MARK = "* sampler load\n"
 
 NAMES = ["tap0", "tap8", "ref_pd", "fb_pd", "clk_out", "vctrl", "vlow", "vmid", "vhigh", "clk_logic", "late",
          "window", "ref_lost", "preset_mid", "pump_en", "arm", "out_en", "supply"]
@@ -395,15 +412,23 @@ def loop_params(env, folder):
     return blocks.line_file(env, folder, blocks.LOOP_FRACTIONS, comments)
 
 
-def running_code(blocks, env, folder, params, params_path, period):
+def predicted_start(period):
+    """(apply, entry, reset coarse, reset band) of the loop run from the logic's timing: the code is applied
+    at the clk_logic rise of APPLY_EDGE and the first line_in edge after arm comes from ENTRY_EDGE."""
+    return (REF_START + APPLY_EDGE * period + LOGIC_DELAY, REF_START + ENTRY_EDGE * period + ENTRY_DELAY, *RESET_CODE)
+
+
+def running_code(blocks, env, folder, params, params_path, period, largest):
     """The code of the step, chosen on the running line. The block curves come from single edges through
     cells on a quiet bias; the line that runs at one edge a period loads its bias generator and its idle band
     capacitors settle, so it runs a little faster or slower than the curves say, and its first edges after arm
-    differ again. The whole line is run at vmid on the code the curves pick, the curves of that coarse step
-    are scaled by what it shows, and the pick is made again, up to RUNNING_TRIES runs. The chosen code's
-    curve and start excess go into the parameter file."""
+    differ again. The whole line is run at vmid on the code the curves pick, started as the loop run starts it
+    (predicted_start, at the loop run's largest step), the curves of that coarse step are scaled by what it
+    shows, and the pick is made again, up to RUNNING_TRIES runs. The chosen code's curve and start excess go
+    into the parameter file."""
     vmid = measure.param_value(params, "vmid")
     runner = blocks.Runner(env, folder)
+    start = predicted_start(period)
     measured = {}
     for _ in range(RUNNING_TRIES):
         scaled = {**params, "curves": dict(params["curves"])}
@@ -419,21 +444,23 @@ def running_code(blocks, env, folder, params, params_path, period):
         coarse, band, _ = measure.choose_code(scaled, period, PRESET_TARGET)
         if (coarse, band) in measured:
             break
-        line, entry = blocks.running_line(runner, coarse, band, vmid, period)
+        line, entry = blocks.running_line(runner, coarse, band, vmid, period, start=start, step=largest)
         settled, excess = measure.line_start(line)
         entered, entry_pct = measure.line_start(entry)
         arrival = [entered * pct / 100 * 1e12 for pct in entry_pct]
         measured[(coarse, band)] = (settled / measure.line_delay(params, coarse, band, vmid), excess, arrival,
-                                    entry[0])
-    ratio, excess, arrival, entry_delay = measured[(coarse, band)]
+                                    entry[0], line[0])
+    ratio, excess, arrival, entry_delay, first_edge = measured[(coarse, band)]
     blocks.put_running_code(params_path, coarse, band, ratio, excess, arrival,
                             f"delay_ps of coarse {coarse} band {band} is scaled by {ratio:.5f} to the whole line "
-                            f"running at {1e-9 / period:g} GHz at vmid; line_start_pct and tap0_start_ps of that "
-                            f"code are its start after arm; all three from loop.py")
-    print(f"running line: coarse {coarse} band {band} runs {100 * (ratio - 1):+.2f}% against the block curves; "
+                            f"running at {1e-9 / period:g} GHz at vmid, started as the loop run starts it (reset "
+                            f"code {start[2]},{start[3]} from 0 V, this code from {start[0] * 1e9:.3f} ns, first "
+                            f"edge at {start[1] * 1e9:.3f} ns); line_start_pct and tap0_start_ps of that code are "
+                            f"its start after arm; all three from loop.py")
+    print(f"started line: coarse {coarse} band {band} runs {100 * (ratio - 1):+.2f}% against the block curves; "
           f"first edges after arm " + " ".join(f"{x:+.2f}" for x in excess[:4]) + " % from tap 0 to tap 8, "
           + " ".join(f"{x:+.2f}" for x in arrival[:4]) + f" ps late at tap 0; cpu {runner.cpu_s:.1f} s")
-    return coarse, band, entry_delay
+    return coarse, band, {"start": start, "step": largest, "entry_delay": entry_delay, "first_edge": first_edge}
 
 
 def running_points(env, folder, params_path, coarse, band, first_error, period):
@@ -447,7 +474,7 @@ def running_points(env, folder, params_path, coarse, band, first_error, period):
     grid = params["grid"]
     middle = int(np.argmin(np.abs(grid - measure.param_value(params, "vmid"))))
     side = 1 if first_error > 0 else -1
-    indices = [middle + side * k for k in range(1, RUNNING_POINTS + 1) if 0 < middle + side * k < len(grid) - 1]
+    indices = [middle + side * k for k in range(1, RUNNING_POINTS + 1) if 0 <= middle + side * k < len(grid)]
     if not indices:
         raise blocks.BlockError(f"no grid point lies past vmid on the side of a {first_error * 1e12:+.1f} ps error")
     runner = blocks.Runner(env, folder)
@@ -470,28 +497,52 @@ def running_points(env, folder, params_path, coarse, band, first_error, period):
           + f"; cpu {runner.cpu_s:.1f} s")
 
 
-def started_code(env, folder, params_path, coarse, band, run, text, entry_delay, period):
-    """The chosen code's line run again from the loop run's own start, and its curve and start excess in
-    the parameter file replaced by what that run shows. The loop run starts every node at 0 V with the
-    sequencer's reset code, so at arm the bias generator's fine-code node and the idle band capacitors
-    still move, and its first edges differ from those of a line started from its DC point. The line runs at
-    the loop run's own largest step."""
+def start_agrees(actual, predicted, step, predicted_step):
+    """Whether a loop run started as predicted: (apply, entry, reset coarse, reset band) each, the times within
+    START_TOLERANCE, the reset codes equal, and the same largest step."""
+    if len(actual) != 4 or len(predicted) != 4:
+        raise BenchError(f"a start is (apply, entry, reset coarse, reset band), not {actual} and {predicted}")
+    return (tuple(actual[2:]) == tuple(predicted[2:]) and math.isclose(step, predicted_step, rel_tol=1e-9)
+            and all(abs(a - b) <= START_TOLERANCE for a, b in zip(actual[:2], predicted[:2])))
+
+
+def started_code(env, folder, params_path, coarse, band, run, text, started, period):
+    """Checks that the loop run started as the started line of running_code was predicted to: the reset code,
+    the time the code was applied, the first line_in edge after arm and the largest step. Where one differs,
+    the chosen code's line is run again from the loop run's own start, and its curve and start excess in the
+    parameter file are replaced by what that run shows. The loop run starts every node at 0 V with the
+    sequencer's reset code, so at arm the bias generator's fine-code node and the idle band capacitors still
+    move, and its first edges differ from those of a line started from its DC point."""
     codes = [(float(t) * 1e-12, int(c), int(b)) for t, c, b in
              re.findall(r"^loop_logic: (\d+) ps code coarse (\d+) band (\d+)\s*$", text, re.M)]
     applied = [entry for entry in codes if entry[0] < run["arm"]]
     if not applied or applied[-1][1:] != (coarse, band):
         raise BenchError(f"the logic's log does not show coarse {coarse} band {band} applied before arm")
     reset = applied[0][1:]
-    entry = run["tap0"][0] - entry_delay
-    params = measure.read_params(params_path)
-    vmid = measure.param_value(params, "vmid")
-    runner = blocks.Runner(env, folder)
+    entry = run["tap0"][0] - started["entry_delay"]
     setup = (folder / "loop_setup.sp").read_text()
     found = re.search(r"^\.param max_step = ([0-9.eE+-]+)\s*$", setup, re.M)
     if not found:
         raise BenchError("loop_setup.sp does not give the loop run's largest step")
-    line, arrivals = blocks.running_line(runner, coarse, band, vmid, period, start=(applied[-1][0], entry, *reset),
-                                         step=float(found[1]))
+    step = float(found[1])
+    actual = (applied[-1][0], entry, *reset)
+    predicted = started["start"]
+    partner = run["partners"][0]
+    own = run["errors"][0] + run["tap0"][partner] - run["tap0"][partner - 1]
+    print(f"loop start: reset code {reset[0]},{reset[1]}, coarse {coarse} band {band} from "
+          f"{actual[0] * 1e9:.3f} ns, first edge at {entry * 1e9:.3f} ns, {step * 1e12:g} ps largest step; the "
+          f"started line took {predicted[2]},{predicted[3]}, {predicted[0] * 1e9:.3f} ns, {predicted[1] * 1e9:.3f} ns "
+          f"and {started['step'] * 1e12:g} ps; its first edge {started['first_edge'] * 1e12:.2f} ps from tap 0 to "
+          f"tap 8 against {own * 1e12:.2f} ps for the first compared edge of the loop run")
+    if start_agrees(actual, predicted, step, started["step"]):
+        return
+
+    print(f"loop start: more than {START_TOLERANCE * 1e9:g} ns or a step away from the started line's, "
+          f"which is run again from the loop run's own start")
+    params = measure.read_params(params_path)
+    vmid = measure.param_value(params, "vmid")
+    runner = blocks.Runner(env, folder)
+    line, arrivals = blocks.running_line(runner, coarse, band, vmid, period, start=actual, step=step)
     settled, excess = measure.line_start(line)
     entered, entry_pct = measure.line_start(arrivals)
     arrival = [entered * pct / 100 * 1e12 for pct in entry_pct]
@@ -501,12 +552,8 @@ def started_code(env, folder, params_path, coarse, band, run, text, entry_delay,
                             f"started as in the loop run (reset code {reset[0]},{reset[1]} from 0 V, this code "
                             f"from {applied[-1][0] * 1e9:.2f} ns, first edge at {entry * 1e9:.2f} ns), with "
                             f"that run's start after arm; from loop.py")
-    partner = run["partners"][0]
-    own = run["errors"][0] + run["tap0"][partner] - run["tap0"][partner - 1]
-    print(f"started line: reset code {reset[0]},{reset[1]} from 0 V, coarse {coarse} band {band} from "
-          f"{applied[-1][0] * 1e9:.2f} ns: {100 * (ratio - 1):+.3f}% against the line started from its DC point, "
-          f"first edge {line[0] * 1e12:.2f} ps from tap 0 to tap 8 against {own * 1e12:.2f} ps for the first "
-          f"compared edge of the loop run; cpu {runner.cpu_s:.1f} s")
+    print(f"started line again: {100 * (ratio - 1):+.3f}% against the line started as predicted, first edge "
+          f"{line[0] * 1e12:.2f} ps from tap 0 to tap 8; cpu {runner.cpu_s:.1f} s")
 
 
 def write_errors(path, run, waves, model_errors, starts=()):
@@ -542,13 +589,14 @@ def main():
     except blocks.BlockError as error:
         raise BenchError(f"block measurements: {error}") from None
     params = measure.read_params(params_path)
+    steps = STEPPED_STEPS.get(env["SIGNOFF_CORNER"], MAX_STEPS)
     try:
-        coarse, band, entry_delay = running_code(blocks, env, folder, params, params_path, period)
+        coarse, band, started = running_code(blocks, env, folder, params, params_path, period, steps[0][0])
     except blocks.BlockError as error:
         raise BenchError(f"running line: {error}") from None
     if not doubled:
         try:
-            blocks.loop_params(params_path, measured, coarse, band)
+            blocks.loop_params(params_path, measured, coarse, band, env["SIGNOFF_CORNER"] in POWER_UP_CORNERS)
         except blocks.BlockError as error:
             raise BenchError(f"block measurements: {error}") from None
     params = measure.read_params(params_path)
@@ -571,8 +619,8 @@ def main():
         start = measure.vctrl_for_delay(params, coarse, band, period, vmid)
         settings.update(vctrl_start=f"{start:.6f}", end_on_pump=1, after_periods=WIRE2_PERIODS,
                         stop_time=f"{STOP_WIRE2 * period:.6g}")
-        print(f"wire_scale {wires:g}: vctrl preset by .ic to {start:.4f} V, where the curve scaled to the running "
-              f"line gives T; the bench holds the logic's preset_mid off; the run ends "
+        print(f"wire_scale {wires:g}: vctrl held by a bench switch at {start:.4f} V until pump_en, where the curve "
+              f"scaled to the running line gives T; the bench holds the logic's preset_mid off; the run ends "
               f"{WIRE2_PERIODS} reference periods after pump_en and gives the static phase error alone")
     else:
         ending = end_periods(params_path, coarse, band)
@@ -585,8 +633,12 @@ def main():
               f"and alters the reference source's pulse there, so the step follows the transistors' own out_en")
     compile_logic(folder, coarse, band, doubled)
 
-    steps = STEPPED_STEPS.get(env["SIGNOFF_CORNER"], MAX_STEPS)
-    waves, text, loop_cpu = loop_run(folder, env, settings, steps=steps)
+    deck = (HERE / "loop.sp").read_text()
+    if doubled:
+        if deck.count(HOLD_MARK) != 1:
+            raise BenchError(f"the loop deck has not exactly one line '{HOLD_MARK.strip()}' to place the hold before")
+        deck = deck.replace(HOLD_MARK, HOLD_LINES + "\n" + HOLD_MARK)
+    waves, text, loop_cpu = loop_run(folder, env, settings, deck=deck, steps=steps)
     run = analyse(waves, vdd, period)
     starts = []
     if not doubled and run["out_en"] is not None:
@@ -616,7 +668,7 @@ def main():
         print("step_error_pct is not given at doubled wire loads, whose run starts near lock")
     elif starts:
         try:
-            started_code(env, folder, params_path, coarse, band, run, text, entry_delay, period)
+            started_code(env, folder, params_path, coarse, band, run, text, started, period)
         except blocks.BlockError as error:
             raise BenchError(f"started line: {error}") from None
         model_errors = agreement(params_path, coarse, band, run, figures, starts)

@@ -43,6 +43,8 @@ module loop_logic #(
   // ----------------------------------------------------------------------------
   // The port changes on the falling edge so that each write lands on the next rising edge.
   // The first write lands on the third rising edge, once the register block's reset synchroniser has released.
+  // Search bypass goes in the same write as enable, and the lock count in the write after it, which lands
+  // during the entry, before the count is read in acquisition, so the entry starts two logic cycles sooner.
   always_ff @(posedge clk_logic or negedge rst_n)
     if (!rst_n)              rises <= 0;
     else if (rises != 4'd15) rises <= rises + 1;
@@ -53,12 +55,11 @@ module loop_logic #(
       reg_addr  <= 0;
       reg_wdata <= 0;
     end else begin
-      reg_we <= rises >= 4'd2 && rises <= 4'd5;
+      reg_we <= rises >= 4'd2 && rises <= 4'd4;
       case (rises)
         4'd2:    begin reg_addr <= 3'd1; reg_wdata <= 8'((COARSE & 3) << 4 | (BAND & 15)); end
-        4'd3:    begin reg_addr <= 3'd0; reg_wdata <= 8'b0000_1110; end
+        4'd3:    begin reg_addr <= 3'd0; reg_wdata <= 8'b0000_1111; end
         4'd4:    begin reg_addr <= 3'd2; reg_wdata <= 8'(LOCK_COUNT); end
-        4'd5:    begin reg_addr <= 3'd0; reg_wdata <= 8'b0000_1111; end
         default: begin reg_addr <= 3'd4; reg_wdata <= 0; end
       endcase
     end

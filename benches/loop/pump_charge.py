@@ -23,6 +23,7 @@ POWER_RAMP    = 0.5e-9
 BEFORE        = 150e-12    # vctrl is read this long before each tap-0 edge
 AFTER         = 450e-12    # and this long after it, once both pump pulses are over
 CHARGE_STEP   = 2e-12      # largest step, as in the detector bench
+POWERED_STEP  = 1e-12      # largest step of a sweep started from a power-up at once; 2 ps stalled at ff
 CHARGE_BAND   = 8
 LEVEL_NAME    = "vmid"     # control voltage of the sweep
 STEP_GHZ      = 1.2        # reference of the loop bench's period steps
@@ -100,7 +101,7 @@ def circuit_lines(vdd, coarse, band, count, delay=0.0):
     return lines
 
 
-def charge_deck(vdd, coarse, band, volts, powered=False):
+def charge_deck(vdd, coarse, band, volts, powered=False, step=CHARGE_STEP):
     """The sweep from its DC point with each vctrl held at its start voltage and released before arm rises.
     The hold is an ideal bench switch, so the capacitor starts at its voltage with every node of the pump
     settled: started from initial conditions, the devices' internal nodes kicked vctrl by 1 mV and set the
@@ -118,7 +119,7 @@ def charge_deck(vdd, coarse, band, volts, powered=False):
     stop = compared[-1] + PERIOD - BEFORE / 2
     probes = " ".join(f"v(vctrl{index})" for index in range(len(volts)))
     lines += [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.6e} 0 {CHARGE_STEP:.3g}" + (" uic" if powered else ""), f"wrdata charge_c{coarse}.txt {probes}", ".endc"]
+              f"tran 1p {stop:.6e} 0 {step:.3g}" + (" uic" if powered else ""), f"wrdata charge_c{coarse}.txt {probes}", ".endc"]
     return "\n".join(lines)
 
 
@@ -209,11 +210,12 @@ def swept_coarse(delays, grid, levels, kept):
     return sorted(set(kept) | ({min(passing)[1]} if passing else set()))
 
 
-def measure(runner, levels, capacitance, pump, grid, found, coarse_steps, band=CHARGE_BAND):
+def measure(runner, levels, capacitance, pump, grid, found, coarse_steps, band=CHARGE_BAND, powered=False):
     """Charge per comparison of the given coarse steps at vmid, {coarse: (volts, {error ps: charge C})}, one
     transient a coarse step with its own canceller, detector, pump, capacitor and bias generator. The
     reduction's checks hold the charge to the DC pump currents within a factor of 1.5, so a lost pulse, a
-    swapped sign or a wrong capacitance stops the bench."""
+    swapped sign or a wrong capacitance stops the bench. With powered the sweep starts from a power-up at
+    once, at POWERED_STEP, where the operating point and the larger step are known to fail."""
     vdd = runner.vdd
     level = levels[LEVEL_NAME]
     errors = sweep_errors()
@@ -222,15 +224,20 @@ def measure(runner, levels, capacitance, pump, grid, found, coarse_steps, band=C
         path = runner.folder / f"charge_c{coarse}.txt"
         if path.exists():
             path.unlink()
-        powered = False
+        started = powered
         try:
-            _, cpu = runner.run(f"charge_c{coarse}", charge_deck(vdd, coarse, band, [level]))
+            if started:
+                _, cpu = runner.run(f"charge_c{coarse}", charge_deck(vdd, coarse, band, [level], True, POWERED_STEP))
+            else:
+                _, cpu = runner.run(f"charge_c{coarse}", charge_deck(vdd, coarse, band, [level]))
         except BlockError as error:
+            if started:
+                raise
             print(f"charge sweep at coarse {coarse}: {error}; run again from a power-up with "
                   f"vctrl held for {POWER_SETTLE * 1e9:g} ns")
-            powered = True
-            _, cpu = runner.run(f"charge_c{coarse}", charge_deck(vdd, coarse, band, [level], powered))
-        _, _, compared = tap_edges(POWER_SETTLE if powered else 0.0)
+            started = True
+            _, cpu = runner.run(f"charge_c{coarse}", charge_deck(vdd, coarse, band, [level], True))
+        _, _, compared = tap_edges(POWER_SETTLE if started else 0.0)
         time, vctrl = blocks.read_columns(path, 1)
         charges, at, leak = comparison_charge(time, vctrl, compared, capacitance[band])
         where = f"charge sweep at coarse {coarse}, {level:.4f} V"
