@@ -184,3 +184,21 @@ def test_a_failed_charge_sweep_from_a_power_up_is_an_error(tmp_path):
     with pytest.raises(blocks.BlockError):
         pump_charge.measure(runner, {"vmid": 0.3675}, {8: 600e-15}, {}, np.array([0.3, 0.4]), {}, [2], powered=True)
     assert len(runner.decks) == 1
+
+
+# ----------------------------------------------------------------------------
+# line grid of the loop bench
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("vdd", [0.665, 0.7, 0.735])
+def test_the_pump_sweep_spans_the_loop_grid_at_every_corner_supply(vdd):
+    grid = np.array([vdd * fraction for fraction in blocks.LOOP_FRACTIONS])
+    step = vdd / 35
+    start, stop, step = (float(f"{x:.6f}") for x in (grid[0], grid[-1] + step / 2, step))
+    sweep = start + step * np.arange(int((stop - start) / step + 1e-6) + 1)
+    blocks.at_grid(sweep, sweep, grid)
+    assert grid[0] < 0.36 * vdd and 0.64 * vdd < grid[-1]
+
+
+def test_a_sweep_that_starts_above_the_grid_is_refused():
+    with pytest.raises(blocks.BlockError):
+        blocks.at_grid(np.array([0.227763, 0.3, 0.44]), np.zeros(3), np.array([0.2277625, 0.3, 0.43]))

@@ -20,7 +20,7 @@ import conditions  # noqa: E402
 # settings
 # ----------------------------------------------------------------------------
 GRID_FRACTIONS  = (0.0, 0.25, 0.36, 0.43, 0.50, 0.57, 0.64, 0.75, 1.0)
-LOOP_FRACTIONS  = (0.3425, 0.43, 0.50, 0.57, 0.645)  # loop bench: the ladder levels, vlow and vhigh just inside,
+LOOP_FRACTIONS  = (0.344, 0.43, 0.50, 0.57, 0.645)   # loop bench: the ladder levels, vlow and vhigh just inside,
                                                      # and a span that the pump sweep's vdd/35 steps cover
 COARSE_STEPS    = (0, 1, 2, 3)
 BANDS           = tuple(range(16))
