@@ -463,13 +463,15 @@ def running_code(blocks, env, folder, params, params_path, period, largest):
     return coarse, band, {"start": start, "step": largest, "entry_delay": entry_delay, "first_edge": first_edge}
 
 
-def running_points(env, folder, params_path, coarse, band, first_error, period):
+def running_points(env, folder, params_path, coarse, band, first_error, period, started):
     """The chosen code's delay at the RUNNING_POINTS grid points past vmid on the side where the loop heads,
     from the whole line running at one edge a period, in place of the block curve's. The block curves come
     from single cells on a quiet bias, whose delay bends with vctrl otherwise than the running line's: scaled
     to the running line at vmid, the curve of coarse 2 band 1 at ss still read 18 ps slow 46 mV above it, where
     the loop locks, and its slope there 1.5 times the line's. A positive first error (tap 8 late) makes the
-    pump raise vctrl, which shortens the line."""
+    pump raise vctrl, which shortens the line. The lines start as the loop run starts (started, from
+    running_code), as the line at vmid does: lines started from their DC point ran 0.16% faster at tt, and with
+    them the model's gain on the first period step rose from 0.1048 to 0.1081."""
     params = measure.read_params(params_path)
     grid = params["grid"]
     middle = int(np.argmin(np.abs(grid - measure.param_value(params, "vmid"))))
@@ -480,8 +482,8 @@ def running_points(env, folder, params_path, coarse, band, first_error, period):
     runner = blocks.Runner(env, folder)
 
     def one(index):
-        line, _ = blocks.running_line(runner, coarse, band, float(grid[index]), period,
-                                      name=f"running_line_c{coarse}_b{band}_p{index:02d}")
+        line, _ = blocks.running_line(runner, coarse, band, float(grid[index]), period, start=started["start"],
+                                      step=started["step"], name=f"running_line_c{coarse}_b{band}_p{index:02d}")
         return measure.line_start(line)[0]
 
     with ThreadPoolExecutor(len(indices)) as pool:
@@ -490,8 +492,8 @@ def running_points(env, folder, params_path, coarse, band, first_error, period):
     blocks.put_running_points(params_path, coarse, band, points, side,
                               f"delay_ps of coarse {coarse} band {band} at grid points "
                               + ", ".join(f"{grid[i]:.4f} V" for i in indices)
-                              + f" is the whole line's, running at {1e-9 / period:g} GHz, and the points further "
-                              f"out are scaled with the outermost; from loop.py")
+                              + f" is the whole line's, running at {1e-9 / period:g} GHz and started as the loop "
+                              f"run starts it, and the points further out are scaled with the outermost; from loop.py")
     print(f"running line at the lock side: coarse {coarse} band {band}, "
           + ", ".join(f"{grid[i]:.4f} V {points[i] * 1e12:.1f} ps (curve {before[i] * 1e12:.1f} ps)" for i in indices)
           + f"; cpu {runner.cpu_s:.1f} s")
@@ -608,7 +610,7 @@ def main():
     print(f"code: coarse {coarse}, band {band}, first error {predicted * 1e12:+.1f} ps at vmid on the running line")
     if not doubled:
         try:
-            running_points(env, folder, params_path, coarse, band, predicted, period)
+            running_points(env, folder, params_path, coarse, band, predicted, period, started)
         except blocks.BlockError as error:
             raise BenchError(f"running line at the lock side: {error}") from None
         params = measure.read_params(params_path)
