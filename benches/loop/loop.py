@@ -470,8 +470,9 @@ def running_points(env, folder, params_path, coarse, band, first_error, period, 
     to the running line at vmid, the curve of coarse 2 band 1 at ss still read 18 ps slow 46 mV above it, where
     the loop locks, and its slope there 1.5 times the line's. A positive first error (tap 8 late) makes the
     pump raise vctrl, which shortens the line. The lines start as the loop run starts (started, from
-    running_code), as the line at vmid does: lines started from their DC point ran 0.16% faster at tt, and with
-    them the model's gain on the first period step rose from 0.1048 to 0.1081."""
+    running_code), as the line at vmid does. Lines started from their DC point ran 0.16% faster at tt, which
+    steepened the model's curve between vmid and vqhigh and raised its gain on the first period step from
+    0.1048 to 0.1081."""
     params = measure.read_params(params_path)
     grid = params["grid"]
     middle = int(np.argmin(np.abs(grid - measure.param_value(params, "vmid"))))
