@@ -20,7 +20,8 @@ import conditions  # noqa: E402
 # settings
 # ----------------------------------------------------------------------------
 GRID_FRACTIONS  = (0.0, 0.25, 0.36, 0.43, 0.50, 0.57, 0.64, 0.75, 1.0)
-LOOP_FRACTIONS  = GRID_FRACTIONS[1:-1]   # loop bench: vlow to vhigh and one point beyond each
+LOOP_FRACTIONS  = (0.344, 0.43, 0.50, 0.57, 0.645)   # loop bench: the ladder levels, vlow and vhigh just inside,
+                                                     # and a span that the pump sweep's vdd/35 steps cover
 COARSE_STEPS    = (0, 1, 2, 3)
 BANDS           = tuple(range(16))
 PARALLEL        = int(os.environ.get("HALM_PARALLEL", "2"))   # ngspice processes at a time
@@ -874,9 +875,10 @@ def loop_capacitance(runner, levels):
 # ----------------------------------------------------------------------------
 # bias lag
 # ----------------------------------------------------------------------------
-def bias_lag(runner, levels):
+def bias_lag(runner, levels, powered=False):
     """First-order lag of vbn and vbp behind a vctrl step at vmid, with the line, detector and pump as their
-    loads; the largest is returned."""
+    loads; the largest is returned. With powered the bench starts from the power-up at once, where the
+    operating point is known to fail."""
     vdd = runner.vdd
     vmid = levels["vmid"]
     start = BIAS_SETTLE
@@ -901,8 +903,8 @@ def bias_lag(runner, levels):
         probes = "v(vbn_step) v(vbp_step)"
         lines = [f"vsupply vdd 0 {vdd}", *copy("step", step, first, second), ".option method=trap",
                  ".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {BIAS_RUN:.4g} 0 100p"]
-        powered = runner.corner in POWER_UP_CORNERS
-        if powered:
+        started = powered or runner.corner in POWER_UP_CORNERS
+        if started:
             print(f"bias lag: coarse {coarse} from a power-up, as the operating point fails at {runner.corner}")
         else:
             try:
@@ -912,13 +914,13 @@ def bias_lag(runner, levels):
                 if "op failed" not in str(error).lower():
                     raise
                 print(f"bias lag: no operating point at coarse {coarse}, run again from a power-up")
-                powered = True
+                started = True
 
         # Without an operating point (at ff with the detector as a load) the
         # bench powers up from zero, and a second copy without the step takes
         # out what is left of the power-up settling. The power-up runs at
         # BIAS_POWERED_STEP, as it stalled at 10 ps.
-        if powered:
+        if started:
             probes = "v(vbn_step)-v(vbn_still) v(vbp_step)-v(vbp_still)"
             most = f"{BIAS_POWERED_STEP:.3g}"
             lines = [f"vsupply vdd 0 pwl(0 0 0.5n {vdd})", *copy("step", step, first, second),
@@ -1860,17 +1862,18 @@ def line_file(env, folder, fractions, comments):
     return path, {"runner": runner, "grid": grid, "levels": levels, "bias": bias, "delays": delays}
 
 
-def loop_params(path, measured, coarse, band):
+def loop_params(path, measured, coarse, band, powered=False):
     """The loop bench's block measurements at the corner's own condition, for the step on one code, added to
     the line file at path (whose curves and starts are kept): pump currents, loop capacitance, bias lag,
-    activity time-out, canceller, the detector on that code, fine step, fine ramp and drift monitor."""
+    activity time-out, canceller, the detector on that code, fine step, fine ramp and drift monitor. With
+    powered the bias lag and the charge sweep start from a power-up, where their operating points fail."""
     runner, grid, levels, bias, delays = (measured[name] for name in ("runner", "grid", "levels", "bias", "delays"))
     before = runner.cpu_s
     middle = int(np.argmin(np.abs(grid - levels["vmid"])))
 
     pump, leak_on, _ = pump_curves(runner, grid)
     capacitance = loop_capacitance(runner, levels)
-    tau = bias_lag(runner, levels)
+    tau = bias_lag(runner, levels, powered)
     timeout = activity_timeout(runner)
     dropped = canceller_edges(runner)
     found = detector(runner, grid, bias, delays, levels, codes=[(coarse, band)])
@@ -1879,8 +1882,8 @@ def loop_params(path, measured, coarse, band):
     fine_tau = fine_ramp(runner, levels, coarse)
     monitor = monitor_levels(runner, levels)
     import pump_charge as charge  # pump_charge.py builds on this module
-    charges, carried = charge.records(charge.measure(runner, levels, capacitance, pump, grid, found, [coarse]),
-                                      pump, grid)
+    charges, carried = charge.records(charge.measure(runner, levels, capacitance, pump, grid, found, [coarse],
+                                                     powered=powered), pump, grid)
 
     # records
     records = read_params(path)

@@ -212,11 +212,12 @@ def swept_coarse(delays, grid, levels, kept):
     return sorted(set(kept) | ({min(passing)[1]} if passing else set()))
 
 
-def measure(runner, levels, capacitance, pump, grid, found, coarse_steps, band=CHARGE_BAND):
+def measure(runner, levels, capacitance, pump, grid, found, coarse_steps, band=CHARGE_BAND, powered=False):
     """Charge per comparison of the given coarse steps at vmid, {coarse: (volts, {error ps: charge C})}, one
     transient a coarse step with its own canceller, detector, pump, capacitor and bias generator. The
     reduction's checks hold the charge to the DC pump currents within a factor of 1.5, so a lost pulse, a
-    swapped sign or a wrong capacitance stops the bench."""
+    swapped sign or a wrong capacitance stops the bench. With powered the sweep starts from a power-up at
+    once, at POWERED_STEP, where the operating point and the larger step are known to fail."""
     vdd = runner.vdd
     level = levels[LEVEL_NAME]
     errors = sweep_errors()
@@ -225,7 +226,7 @@ def measure(runner, levels, capacitance, pump, grid, found, coarse_steps, band=C
 
     # Once one coarse step finds no operating point, the others power up at once,
     # and at a corner where it failed before every step does.
-    if runner.corner in blocks.POWER_UP_CORNERS:
+    if powered or runner.corner in blocks.POWER_UP_CORNERS:
         failed.set()
 
     def one(coarse):
