@@ -199,10 +199,9 @@ The static phase error of the transistor loop is the largest magnitude of the
 settled errors fitted to the acquisition and to the two period steps, and of
 the last reading, and it is given once the second step has settled, that is,
 once less than 0.2 ps of its fitted decay remains. The runs with doubled wire
-loads fit their one part from its largest error. In the .ci/run of 70d0910
-the doubled-load run at ss had not settled, so it gave no value, and the
-run's values hold no value of static_phase_wire2 at any corner. The loop
-bench printed 1.37 ps at tt and 0.53 ps at ff with doubled loads (schematic).
+loads hold vctrl at their start until pump_en and fit their one part from
+its largest error. In the two-core .ci/run of 8e83406 they gave 1.40, 0.35
+and 0.53 ps at tt, ss and ff with doubled loads (schematic).
 The mismatch bench with doubled loads stopped in a seed's line run, so
 det_jitter_wire2 has no value either (README, sections 3.1 and 3.4). With that
 run's correction taken back (c3b4d49), the bench alone gave 3.83 ps at ss with
@@ -371,9 +370,7 @@ not a noise transient.
 The wire-load plot compares the margins of the range, static phase and
 deterministic jitter rows, as a share of their limits, at wire_scale 1 and 2.
 It is made by doc/wire_loads.py from the values of the sign-off runs on the
-schematic. The plot is that of the .ci/run of 1c40b64, because the values of
-the .ci/run of 70d0910 hold no doubled-load value of static_phase_wire2 or
-det_jitter_wire2 and the script stops on such a row.
+schematic. The plot is that of the two-core .ci/run of 8e83406.
 
 .. figure:: plots/wire_loads.png
 

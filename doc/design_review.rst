@@ -408,8 +408,9 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
      - A budget of 150 CPU-minutes, each bench's time limit at least twice its
        CPU time, benches not about acquisition started from the preset code.
      - .ci/run prints each bench run's cpu_s and the total against 150. Not
-       met: the .ci/run of 70d0910 took more (README, section 5; signoff/pending,
-       ci_cpu and the per-bench rows). The two-core rehearsal was not run.
+       met: the two-core .ci/run of 8e83406 took 219.9 CPU-minutes in 113.3
+       minutes (README, section 5; signoff/pending, ci_cpu, two_core and the
+       per-bench rows).
    * - R32
      - The window tracks T, so no sizing holds it within 13 to 20 ps over 0.8
        to 1.2 GHz.
@@ -456,5 +457,6 @@ The severities are fatal (the part cannot meet a limit or cannot run), serious
        decay.
      - tests/test_measure.py cuts a decay with a = 0.035 from +47 ps at 54
        comparisons; the loop bench prints the three settled errors. The
-       doubled-load run at ss is refused by the test (signoff/pending,
-       static_phase_wire2).
+       doubled-load run at ss, refused by the test while vctrl drifted before
+       pump_en, now holds vctrl at its start and settles (0.35 ps in signoff
+       sim loop of 8e83406, doc/failures/loop_cpu.md).

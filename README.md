@@ -68,36 +68,36 @@ Every figure below names the bench that made it and comes from one of three sour
 
 ### 3.1 Transistor loop
 
-The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, bypass, a lock count of 4 and enable, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again. The chosen code's curve then takes the running line's delay at vmid and at the two grid points past vmid on the side where the loop heads, and the excess of its first edges after arm, first from a line started at its DC point and then from one started as the loop run starts it. Ten reference periods after out_en the reference period lengthens by 12 ps, and 30 periods later it returns; ngspice stops at out_en and alters the reference source there, so the steps follow the transistors' own out_en. The run ends once step 2 has settled. Before the transistor run the bench runs the model's own period steps on the chosen code and ends the run after the comparisons that a 12 ps step needs to fall under 0.2 ps at the model's decay divided by 1.15 (43, 82 and 28 periods after the return at tt, ss and ff). The model runs the same periods from the transistors' vctrl at the first comparison. The loop and model benches share nothing: the loop bench measures, at its corner's own condition, the ladder levels and line curves on seven control voltages, then the pump, loop capacitance, bias lag, activity time-out, canceller, the detector on the chosen code, the fine step and ramp, the drift monitor and the charge per comparison, and reads no file that another bench wrote (doc/failures/loop_own_measurements.md).
+The loop bench (`loop`) runs the whole transistor top with the logic in Icarus through d_cosim, at a 1.2 GHz reference. After reset release the bench writes the code, then enable with search bypass, then a lock count of 4, which lands during the entry before the count is read, and the logic presets vmid, arms, raises pump_en, counts window and raises out_en on transistors. The code is the one whose first error at vmid is nearest +30 ps on the running line: the bench runs the whole line of the code its block curves pick at one edge a period, scales that coarse step's curves to it and picks again. The chosen code's curve then takes the running line's delay at vmid and at the two grid points past vmid on the side where the loop heads, and the excess of its first edges after arm. All three lines start as the loop run starts them, at times the bench predicts from the logic's timing and checks against the run afterwards, running the line again if they differ by more than 0.1 ns. Ten reference periods after out_en the reference period lengthens by 12 ps, and 30 periods later it returns; ngspice stops at out_en and alters the reference source there, so the steps follow the transistors' own out_en. The run ends once step 2 has settled. Before the transistor run the bench runs the model's own period steps on the chosen code and ends the run after the comparisons that a 12 ps step needs to fall under 0.2 ps at the model's decay divided by 1.15 (43, 82 and 28 periods after the return at tt, ss and ff). The model runs the same periods from the transistors' vctrl at the first comparison. The loop and model benches share nothing: the loop bench measures, at its corner's own condition, the ladder levels and line curves on five control voltages (0.344, 0.43, 0.50, 0.57 and 0.645 of the supply), then the pump, loop capacitance, bias lag, activity time-out, canceller, the detector on the chosen code, the fine step and ramp, the drift monitor and the charge per comparison, and reads no file that another bench wrote (doc/failures/loop_own_measurements.md).
 
-Each part of the run (the acquisition and the two period steps) is fitted with e_k = offset + first·(1 − a)^k over all its comparisons. A part has settled when first·(1 − a)^(n − 1), what remains of its decay at its last comparison, is under 0.2 ps. static_phase_ps is the largest magnitude of the three fitted offsets (settled_acquisition_ps, settled_step1_ps and settled_step2_ps in the loop log) and of the last reading, and it is given only once step 2 has settled. The lock verdict applies the same test to step 2. The runs at wire_scale 2 measure only the cell curves from vlow to vhigh, choose the code the same way, start vctrl where that code's curve scaled to the running line gives T, and give the static phase error alone. They fit their one part from its largest error, because the first comparisons swing with the line's start after arm and the bias lag. Every run uses a 3 ps largest step, 2 ps on Gear's rule at ff, where 3 ps stalled in every run (doc/failures/loop_step_size.md). The figures below are from the `.ci/run` of commit 70d0910, on the schematic and, in the wire 2 columns, on the schematic with every wire load doubled.
+Each part of the run (the acquisition and the two period steps) is fitted with e_k = offset + first·(1 − a)^k over all its comparisons. A part has settled when first·(1 − a)^(n − 1), what remains of its decay at its last comparison, is under 0.2 ps. static_phase_ps is the largest magnitude of the three fitted offsets (settled_acquisition_ps, settled_step1_ps and settled_step2_ps in the loop log) and of the last reading, and it is given only once step 2 has settled. The lock verdict applies the same test to step 2. The runs at wire_scale 2 measure only the cell curves from vlow to vhigh, choose the code the same way, hold vctrl with a bench switch until pump_en where that code's curve scaled to the running line gives T, and give the static phase error alone. They fit their one part from its largest error, because the first comparisons swing with the line's start after arm and the bias lag. Every run uses a 3 ps largest step, 2 ps on Gear's rule at ff, where 3 ps stalled in every run (doc/failures/loop_step_size.md). The figures below are from the `.ci/run` of commit 8e83406 on two cores, on the schematic and, in the wire 2 columns, on the schematic with every wire load doubled.
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
 | Coarse step, band | 3, 9 | 3, 3 | 2, 13 | 3, 9 | 3, 3 | 2, 13 | |
 | locked | 1 | 1 | 1 | | | | 1 |
-| static_phase_ps, tap8(k) - tap0(k+1) | 1.46 | 2.69 | 0.94 | 1.37 | none (not settled) | 0.53 | at most 10 |
-| Fitted offset, acquisition, step 1 and step 2 (ps) | +0.15, +1.46, +0.82 | +0.60, +2.69, +0.09 | -0.46, +0.30, +0.49 | -1.37 | +2.07 | -0.47 | |
-| Decay left at the last comparison, acquisition, step 1 and step 2 (ps) | 0.17, 0.98, 0.03 | 0.75, 4.10, 0.07 | 0.36, 0.04, 0.06 | 0.13 | 3.25 | 0.003 | under 0.2 |
-| First error (wire 1 at the vmid preset, wire 2 at the start where the curve gives T) | +31.3 ps | +47.0 ps | +9.9 ps | -14.0 ps | +2.2 ps | -36.8 ps | |
+| static_phase_ps, tap8(k) - tap0(k+1) | 1.46 | 2.69 | 0.94 | 1.40 | 0.35 | 0.53 | at most 10 |
+| Fitted offset, acquisition, step 1 and step 2 (ps) | +0.15, +1.46, +0.82 | +0.60, +2.69, +0.09 | -0.49, +0.30, +0.49 | -1.40 | -0.35 | -0.43 | |
+| Decay left at the last comparison, acquisition, step 1 and step 2 (ps) | 0.18, 0.98, 0.03 | 0.75, 4.11, 0.07 | 0.37, 0.04, 0.06 | 0.000 | 0.011 | 0.000 | under 0.2 |
+| First error (wire 1 at the vmid preset, wire 2 at the held start where the curve gives T) | +31.3 ps | +47.0 ps | +10.0 ps | -3.6 ps | +7.1 ps | -16.4 ps | |
 | Logic cycles from pump_en to out_en | 9 | 11 | 6 | | | | |
 | Periods after the period is restored | 43 | 82 | 28 | | | | |
 | power_mw in lock | 4.18 | 3.01 | 4.83 | | | | at most 20 (tt) |
 | duty_pct | 50.7 | 49.6 | 51.1 | | | | 48 to 52 (stretch) |
 | vctrl in lock | 0.373 V | 0.380 V | 0.377 V | | | | vlow to vhigh |
-| step_error_pct, worst of the acquisition and the two steps | 9.71 | 4.91 | 16.04 | | | | at most 20 |
-| gain_error_pct, worst of the two steps | 35.46 | 19.15 | 9.93 | | | | at most 20 |
+| step_error_pct, worst of the acquisition and the two steps | 9.81 | 5.76 | 16.73 | | | | at most 20 |
+| gain_error_pct, worst of the two steps | 36.54 | 17.13 | 9.66 | | | | at most 20 |
 | Fitted decay a, step 1 and step 2, transistors | 0.077, 0.115 | 0.035, 0.047 | 0.172, 0.189 | | | | |
-| Fitted decay a, step 1 and step 2, model | 0.104, 0.106 | 0.041, 0.055 | 0.167, 0.170 | | | | |
-| Charge per comparison at +12 and -12 ps, measured (DC estimate), fC | +0.690 (+0.618), -0.679 (-0.615) | +0.523 (+0.449), -0.478 (-0.445) | +0.679 (+0.642), -0.723 (-0.640) | | | | |
-| model_offset_ps, model's first error less the transistors' | -0.28 | -0.38 | -0.92 | | | | |
-| CPU time of the closed-loop run / whole bench (s) | 880 / 1252 | 1121 / 1508 | 1013 / 1636 | 380 / 524 | 357 / 485 | 546 / 689 | |
+| Fitted decay a, step 1 and step 2, model | 0.105, 0.107 | 0.040, 0.055 | 0.167, 0.171 | | | | |
+| Charge per comparison at +12 and -12 ps, measured (DC estimate), fC | +0.690 (+0.618), -0.679 (-0.615) | +0.523 (+0.449), -0.478 (-0.445) | +0.679 (+0.641), -0.723 (-0.639) | | | | |
+| model_offset_ps, model's first error less the transistors' | -0.28 | -0.37 | -0.94 | | | | |
+| CPU time of the closed-loop run / whole bench (s) | 827 / 1170 | 1087 / 1426 | 908 / 1461 | 333 / 480 | 316 / 440 | 447 / 593 | |
 
-Step 1 had not settled at tt and ss (0.98 and 4.10 ps of its decay left), nor had the acquisition at ss and ff, so the static phase error at tt and ss is step 1's offset from the fit alone. At ff it is the last reading. Step 2 settled at every corner. The doubled-load run at ss, fitted from its largest error at comparison 12, decayed with a = 0.015 and still had 3.25 ps of its decay left after 25 comparisons, so it gives no static phase error (signoff/pending, static_phase_wire2). With one run of the row giving no value, the run's values.csv holds no value of static_phase_wire2 at any corner, and the tt and ff figures above are read from the bench logs.
+Step 1 had not settled at tt and ss (0.98 and 4.11 ps of its decay left), nor had the acquisition at ss and ff, so the static phase error at tt and ss is step 1's offset from the fit alone. At ff it is the last reading. Step 2 settled at every corner. The doubled-load runs hold vctrl with a bench switch at their start until pump_en. Before, vctrl drifted 6 to 12 mV before pump_en, and at ss the run swung to -2.5 ps and had not settled after 40 periods, so it gave no static phase error. Held, it starts 7.1 ps off and settles to -0.35 ps with 0.011 ps of its decay left, and static_phase_wire2 has a value at every corner (doc/failures/loop_cpu.md).
 
 The eight output intervals in lock are 105.5, 103.7, 105.1, 103.1, 105.7, 103.8, 106.1 and 100.4 ps at tt, 103.1, 105.9, 102.8, 105.7, 103.4, 106.1, 104.3 and 102.1 ps at ss, and 106.8, 103.0, 106.0, 101.9, 106.9, 103.1, 106.4 and 99.2 ps at ff. The alternation of 2 to 5 ps is the latch's rise and fall delay difference, which also sets the duty cycle. The eighth interval is 2.7 to 4.0 ps shorter than the other even intervals at every corner. The canceller's gates on tap 0 and tap 8 and the kicks of the detector and pump on vbn and vbp cause it, and the mismatch bench now carries all of them (doc/failures/mismatch_tap_loads.md).
 
-The model's detector and pump use the charge that one comparison puts on the loop capacitor, measured in a transient by the loop and model benches (benches/loop/pump_charge.py, lines "charge:" in both logs), with the DC estimate of the pump currents times the pulse widths printed beside it. At ±12 ps the measured charge lies 6 to 17% above the DC estimate. The model agrees with the transistors within 20% comparison by comparison at every corner (row model_agreement). Its fitted loop gain meets the 20% of row model_gain at ss (19.15%) and ff (9.93%), and misses it at tt with 35.46%, against 20.97% on the DC currents in the `.ci/run` of commit 1c40b64. On transistors the step that raises vctrl decays faster than the one that lowers it (0.115 against 0.077 at tt), while the model's two steps decay alike (0.106 and 0.104). At tt the measured charge lies alike above the DC estimate on both sides (12 and 10% at ±12 ps), so the difference does not come from the pump's charge. doc/failures/model_gain.md gives the eight recorded attempts, and doc/failures/model_agreement.md those on the acquisition.
+The model's detector and pump use the charge that one comparison puts on the loop capacitor, measured in a transient by the loop and model benches (benches/loop/pump_charge.py, lines "charge:" in both logs), with the DC estimate of the pump currents times the pulse widths printed beside it. At ±12 ps the measured charge lies 6 to 17% above the DC estimate. The model agrees with the transistors within 20% comparison by comparison at every corner (row model_agreement). Its fitted loop gain meets the 20% of row model_gain at ss (17.13%) and ff (9.66%), and misses it at tt with 36.54% (35.46% in the `.ci/run` of f3768ad, where the lock-side lines started from their DC point and the curve was scaled by the started line's ratio), against 20.97% on the DC currents in the `.ci/run` of commit 1c40b64. On transistors the step that raises vctrl decays faster than the one that lowers it (0.115 against 0.077 at tt), while the model's two steps decay alike (0.107 and 0.105). At tt the measured charge lies alike above the DC estimate on both sides (12 and 10% at ±12 ps), so the difference does not come from the pump's charge. doc/failures/model_gain.md gives the eight recorded attempts, and doc/failures/model_agreement.md those on the acquisition.
 
 The lock transient of the tt run is shown below with the model on the same steps (made by `make plots` from the bench's errors.txt in the `.ci/run` of commit 70d0910, schematic). vctrl is sampled at each tap-0 edge.
 
@@ -105,7 +105,7 @@ The lock transient of the tt run is shown below with the model on the same steps
 
 ### 3.2 Tuning range
 
-The tuning bench (`tuning`) measures one delay cell between a driving and a load cell on the bias generator, for every coarse step and band at vlow, vmid, vhigh and both rails, and checks the whole line on one band a coarse step. The figures below are from the tuning bench in the `.ci/run` of commit 70d0910 (schematic, wire_scale 1 and 2), with the tap buffers widened for matching (section 3.4). They equal those of the `.ci/run` of commit 1c40b64 to the last digit printed, and only the CPU time moved.
+The tuning bench (`tuning`) measures one delay cell between a driving and a load cell on the bias generator, for every coarse step and band at vlow, vmid, vhigh and both rails, and checks the whole line on one band a coarse step. Each transient stops at the first time point past the tap it measures, so its points up to there are those of a full run, and the drift, supply and fine-code parts run at wire_scale 1 alone, because no row reads them with doubled loads (doc/failures/line_tuning_run_time.md). The figures below are from the tuning bench in the `.ci/run` of commit 8e83406 on two cores (schematic, wire_scale 1 and 2), with the tap buffers widened for matching (section 3.4). They equal those of the `.ci/run` of commit 1c40b64 to the last digit printed, and only the CPU time moved.
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
@@ -116,7 +116,7 @@ The tuning bench (`tuning`) measures one delay cell between a driving and a load
 | Least overlap of adjacent coarse steps (%) | 138.2 | 143.6 | 131.9 | 136.9 | 142.0 | 129.2 | |
 | Least delay span of a coarse step over its bands | 3.29 | 3.21 | 3.24 | 3.29 | 3.19 | 3.22 | |
 | Whole line against 8 cells, largest difference (%) | 1.51 | 1.01 | 2.30 | 1.51 | 1.02 | 1.92 | |
-| CPU time (s) | 101 | 101 | 81 | 101 | 100 | 81 | |
+| CPU time (s) | 94 | 102 | 97 | 85 | 84 | 64 | |
 
 Doubling every wire load moves the range ends by less than 1% and the band overlap by at most 0.5 points, because the wire loads are under 1% of a cell node. With the reference at k·vdd/R the corner spread of the delay is that of R·C, so the ss overlap of 7.90% lies under the 12% design target and the ff window ratio of 1.456 over the 1.40 target, both inside their rows (doc/failures/bias_window_overlap_corners.md).
 
@@ -124,26 +124,26 @@ Doubling every wire load moves the range ends by less than 1% and the band overl
 
 ### 3.3 Loop model and logic
 
-The model bench (`model`) measures the blocks at the run's corner for itself (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out, the tap-0 edges the canceller drops after arm, and the charge per comparison) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. It then runs the reference-loss cases of section 3.7, the restart cases below and the drift runs of section 3.11 on the model. The line cells are measured at a 5 ps largest step, because at 10 ps ngspice stalled in 21 and 47 of the 36 cell runs at tt and ff and each stall cost more than a 5 ps run. The figures below are from the `.ci/run` of commit 70d0910 (model, fitted to the block measurements of the same run).
+The model bench (`model`) measures the blocks at the run's corner for itself (line delay of every code on a grid of control voltages, pump currents, loop capacitance, bias lag, detector overlap, pulse limit, window and late offset, activity time-out, the tap-0 edges the canceller drops after arm, and the charge per comparison) and runs the C++ model with the Verilated logic over a 64-point start grid at 0.8, 1.0 and 1.2 GHz. It then runs the reference-loss cases of section 3.7, the restart cases below and the drift runs of section 3.11 on the model. The line cells are measured at a 5 ps largest step, because at 10 ps ngspice stalled in 21 and 47 of the 36 cell runs at tt and ff and each stall cost more than a 5 ps run. The figures below are from the `.ci/run` of commit 8e83406 on two cores (model, fitted to the block measurements of the same run). Each cell transient stops once every measured cell has switched, and at ff the cells run at 2.5 ps, because 5 ps stalled in 11 of 36 runs and the curves before mixed points of both steps, which differ by up to 2.5% (doc/failures/model_bench_cpu.md).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | false_locks over the grid | 0 | 0 | 0 | 0 |
 | grid_points, least of the three frequencies | 64 | 64 | 64 | at least 64 |
 | lock_time_us, worst from reset release to out_en | 0.529 | 0.529 | 0.624 | at most 1.5 |
-| bandwidth_mhz, worst code and frequency | 22.4 | 13.5 | 31.6 | at most 40 |
-| Loop gain a, least and largest over codes and frequencies | 0.032 to 0.117 | 0.040 to 0.074 | 0.036 to 0.166 | |
+| bandwidth_mhz, worst code and frequency | 22.4 | 13.5 | 32.8 | at most 40 |
+| Loop gain a, least and largest over codes and frequencies | 0.032 to 0.117 | 0.040 to 0.074 | 0.024 to 0.172 | |
 | Sign sampler's flip point (late_offset_ps), tap 8 late positive | 0.0 ps | -2.5 ps | 0.0 ps | |
 | Window edges at vmid, 1.2 and 0.8 GHz codes | ±14.5 and ±19.5 ps | ±14.5 and ±22.0 ps | ±12.5 and ±24.5 ps | |
 | loss_hold_periods, worst of the loss cases | 1.00 | 1.00 | 1.00 | at most 16 |
-| loss_min_pulse_pct, worst of the loss cases | 45.81 | 47.87 | 45.55 | at least 40 |
+| loss_min_pulse_pct, worst of the loss cases | 45.81 | 47.87 | 45.50 | at least 40 |
 | restart_out_en_falls, worst restart case | 0 | 0 | 0 | 0 |
 | restart_relock_us, worst restart case | 0.515 | 0.520 | 0.630 | at most 1.5 |
 | restart_cal_fail, restart cases | 0 | 0 | 0 | 0 |
 | Canceller's dropped tap-0 edges after arm (tap0_dropped, transistors) | 1 | 1 | 1 | |
-| CPU time, block measurements and drift runs included (s) | 456 | 464 | 952 | |
+| CPU time, block measurements and drift runs included (s) | 445 | 445 | 779 | |
 
-The model interpolates every curve between its grid points with a monotone cubic. The largest loop gain, 0.166 at ff, lies above the 0.15 of the gain budget and gives 31.6 MHz against the 40 MHz limit: on the new bias the line's control gain at ff is 1.4 to 1.5 times steeper while the pump current is 0.88 times (doc/failures/bias_loop_gain_ff.md). The least, 0.032 at tt and 0.036 at ff, is that of codes whose lock point lies near vhigh, where the line's delay curve flattens, below the 0.04 of the budget. The sign sampler's data path copies its clock chain, and its inner stages were widened on the edges that a rising qu drives, so that with the wire loads of its own nets late flips within 1 ps of zero on a rising sweep at every corner (sign_sampler_tb, doc/failures/detector_sign_wire_loads.md). The model bench's measurement sweeps toward negative offsets after readings of 1, which the sampler's keeper holds, and so reads -2.5 ps at ss (signoff/pending, sign_sampler). The window tracks T, and its budget is a share of T, which the offset bench checks at ss and ff (section 3.4, doc/failures/window_share.md).
+The model interpolates every curve between its grid points with a monotone cubic. The largest loop gain, 0.172 at ff, lies above the 0.15 of the gain budget and gives 32.8 MHz against the 40 MHz limit: on the new bias the line's control gain at ff is 1.4 to 1.5 times steeper while the pump current is 0.88 times (doc/failures/bias_loop_gain_ff.md). The least, 0.032 at tt and 0.036 at ff, is that of codes whose lock point lies near vhigh, where the line's delay curve flattens, below the 0.04 of the budget. The sign sampler's data path copies its clock chain, and its inner stages were widened on the edges that a rising qu drives, so that with the wire loads of its own nets late flips within 1 ps of zero on a rising sweep at every corner (sign_sampler_tb, doc/failures/detector_sign_wire_loads.md). The model bench's measurement sweeps toward negative offsets after readings of 1, which the sampler's keeper holds, and so reads -2.5 ps at ss (signoff/pending, sign_sampler). The window tracks T, and its budget is a share of T, which the offset bench checks at ss and ff (section 3.4, doc/failures/window_share.md).
 
 The 64 points at each frequency are every combination of four start voltages of vctrl (0, vdd/3, 2vdd/3 and vdd), the four phases of the divider against the reference, and four starts: a search with the bias lag settled, a search with the lag at the far rail, an override at the code the search would choose, and an override whose window excludes T, which must end in cal_fail. The transistor loop simulates about 0.13 to 0.18 reference cycles a CPU-second at its 2 and 3 ps steps and the model 1.5 to 2.1 million (model_cycles_per_cpu_s), so the model runs some ten million times faster.
 
@@ -153,14 +153,14 @@ The logic bench (`logic`) closes the Verilated logic around the model with the t
 
 ### 3.4 Jitter, mismatch and supply
 
-The mismatch bench (`mismatch`) runs the delay line with its bias generator, the edge combiner and the output driver into the 20 fF sampler at ss, once with no mismatch and once for each of ten named seeds, with the canceller on tap 0 and tap 8 driving line_in from the reference and every wire load of halm_top. Every transistor of those blocks carries its own threshold offset (delvtrand, Gaussian, 20 mV over the square root of its fin count), written by the same module as the offset bench's, so a seed draws the same offsets in both. Each seed's settled phase error e0 comes first, from the offset bench's circuit with that seed's canceller, detector and pump, and vctrl is then set by search on the running line at 1.2 GHz, on the loop bench's code, until tap 8 lies within 2 ps of T + e0 after tap 0. The detector and pump, which kick vbn and vbp at each comparison, run on the nominal line and on the worst seed, and the slot pattern they add on the nominal line is added to the other seeds. dj_pp_ps is the peak-to-peak time-interval error of clk_out's rising edges over four reference periods against a grid of exactly T/8, worst seed, so a part's own static phase error is counted in its jitter. The offset bench (`offset`) runs the canceller, detector, pump with its bias generator and the loop capacitor at ss and ff over the same ten seeds, finds the tap-8 offset e0 at which the pump's net charge a cycle is zero, and reads the window sampler at least 2 ps either side of it (row lock_detect_seeds). It finds its own control voltage, at which one edge through the nominal line takes T, on the 1.2 GHz code and on the code the search picks at 0.8 GHz, and sweeps the nominal detector on both. The window's budget is a share of T: each edge at least three sigma of the seeds' flip points plus the worst seed's |e0| plus 2 ps, and at most 2% of T (doc/failures/window_share.md). In CI the offset bench does not sweep each seed's detector edges, so the sigma is that of `make window-sigma` on commit dc5905a, which runs them and prints their spread. The noise bench (`noise`) and the supply bench (`supply`) run at tt. The mismatch, offset, supply, noise and tuning benches were trimmed for CPU time (doc/failures/preset_bench_cpu.md). The figures below are from the `.ci/run` of commit 70d0910 (schematic) but where a row names another run.
+The mismatch bench (`mismatch`) runs the delay line with its bias generator, the edge combiner and the output driver into the 20 fF sampler at ss, once with no mismatch and once for each of ten named seeds, with the canceller on tap 0 and tap 8 driving line_in from the reference and every wire load of halm_top. Every transistor of those blocks carries its own threshold offset (delvtrand, Gaussian, 20 mV over the square root of its fin count), written by the same module as the offset bench's, so a seed draws the same offsets in both. Each seed's settled phase error e0 comes first, from the offset bench's circuit with that seed's canceller, detector and pump, and vctrl is then set by search on the running line at 1.2 GHz, on the loop bench's code, until tap 8 lies within 2 ps of T + e0 after tap 0. The detector and pump, which kick vbn and vbp at each comparison, run on the nominal line and on the worst seed, and the slot pattern they add on the nominal line is added to the other seeds. dj_pp_ps is the peak-to-peak time-interval error of clk_out's rising edges over four reference periods against a grid of exactly T/8, worst seed, so a part's own static phase error is counted in its jitter. The offset bench (`offset`) runs the canceller, detector, pump with its bias generator and the loop capacitor at ss and ff over the same ten seeds, finds the tap-8 offset e0 at which the pump's net charge a cycle is zero, and reads the window sampler at least 2 ps either side of it (row lock_detect_seeds). It finds its own control voltage, at which one edge through the nominal line takes T, on the 1.2 GHz code and on the code the search picks at 0.8 GHz, and sweeps the nominal detector on both. The window's budget is a share of T: each edge at least three sigma of the seeds' flip points plus the worst seed's |e0| plus 2 ps, and at most 2% of T (doc/failures/window_share.md). In CI the offset bench does not sweep each seed's detector edges, so the sigma is that of `make window-sigma` on commit dc5905a, which runs them and prints their spread. The noise bench (`noise`) and the supply bench (`supply`) run at tt. The mismatch, offset, supply, noise and tuning benches were trimmed for CPU time (doc/failures/preset_bench_cpu.md, mismatch_offset_cpu.md, supply_run_time.md, noise_run_time.md). The band capacitors that the band leaves idle have floating bottom plates, which the running line pumps some 0.17 V above their top plates over about 20 edges. The mismatch bench therefore finds those levels on the nominal line and starts every later line run with the plates preset to them, so that 6 settling edges replace 10, and the old figures carried 0.15 to 0.2 ps of the line's own drift. The figures below are from the `.ci/run` of commit 8e83406 on two cores (schematic) but where a row names another run.
 
 | Figure | Value | Corner | Limit |
 |---|---|---|---|
-| dj_pp_ps, worst of ten seeds (seed cedar), line at T + e0 | 3.23 | ss | at most 10 |
-| dj_pp_ps with every wire load doubled | none in the CI run (bench stopped); 3.83 on c3b4d49 (`signoff sim`, 947.5 CPU-s) | ss, wire 2 | at most 10 |
-| Time-interval error with no mismatch, line at T + e0 | 0.89 | ss | |
-| Line and combiner pattern at T, worst seed (larch) | 4.10 | ss | at most 6 (budget, architecture section 4) |
+| dj_pp_ps, worst of ten seeds (seed cedar), line at T + e0 | 3.09 | ss | at most 10 |
+| dj_pp_ps with every wire load doubled | 3.70 | ss, wire 2 | at most 10 |
+| Time-interval error with no mismatch, line at T + e0 | 0.67 | ss | |
+| Line and combiner pattern at T, worst seed | 3.92 (5.38 with doubled wire loads) | ss | at most 6 (budget, architecture section 4) |
 | spe_worst_ps, static phase error at zero net pump charge, worst seed (spruce) | 2.52 | ss | at most 10 (stretch), 4 (budget) |
 | The same, worst seed (hazel) | 2.09 | ff | |
 | The same with doubled wire loads, from the mismatch bench (spruce) | 3.14 | ss, wire 2 | |
@@ -174,7 +174,7 @@ The mismatch bench (`mismatch`) runs the delay line with its bias generator, the
 | sij_pp_ps, 7 mV peak-to-peak ripple at 100 MHz, vctrl held | 5.21 | tt | at most 6 (stretch) |
 | sij_pp_ps with the ripple on the bias generator alone, and on the cells alone | 2.79, 3.28 | tt | |
 
-With no mismatch and the detector and pump in the run the eight output intervals at T + e0 are 102.48, 106.12, 102.42, 105.69, 102.75, 106.27, 103.96 and 103.62 ps at ss, and those of the worst seed (cedar) 103.23, 105.03, 102.95, 104.56, 103.01, 103.12, 106.51 and 104.90 ps. Seeds spruce and yew reach T + e0 on the loop bench's code only above vhigh, where the band search would pick another band, and their figures are taken on that code. With every wire load doubled the bench found each seed's settled error (worst spruce, -3.14 ps) and then stopped in spruce's fourth line run, at 0.590 V, where ngspice found no transient operating point, so det_jitter_wire2 has no value in this run. The line pattern was 6.74 ps on seed cedar before the tap buffers were widened from 3/2 to 24/16 fins, whose threshold draws set most of it (doc/failures/mismatch_tap_buffer_pattern.md), and the worst seed's static error 8.46 ps before the canceller's gates, the detector inputs and the pump sources were sized for matching (doc/failures/offset_matching.md).
+With the detector and pump in the run the eight output intervals of the worst seed (cedar) at T + e0 are 103.24, 105.03, 102.96, 104.55, 103.01, 103.12, 106.49 and 104.92 ps at ss. Its detector and pump add a slot pattern of 0.24 ps at most on the nominal line. Seeds spruce and yew reach T + e0 on the loop bench's code only above vhigh, where the band search would pick another band, and their figures are taken on that code. With every wire load doubled the worst seed's settled error is -3.14 ps (spruce), and every seed's line run completed. The line pattern was 6.74 ps on seed cedar before the tap buffers were widened from 3/2 to 24/16 fins, whose threshold draws set most of it (doc/failures/mismatch_tap_buffer_pattern.md), and the worst seed's static error 8.46 ps before the canceller's gates, the detector inputs and the pump sources were sized for matching (doc/failures/offset_matching.md).
 
 Random jitter is an estimate from simulated sensitivities and device noise, not a noise transient, because ngspice devices are silent in transient. The impulse sensitivity of the cells, the latch and the driver comes from 50 small charge kicks in one transient, the device noise from .noise at the bias points of the cycle, and the loop's shaping from the loop gain measured in the same bench (a = 0.098 at tt). By source the estimate is 0.50 ps from the bias generator, 0.11 ps from line thermal noise, 0.07 ps from the pump, 0.03 ps from the latch, 0.02 ps from the driver and 0.004 ps from line flicker noise. The line is kicked with 2 fC at ten phases of its mid node, and cell 8 gives the floor (doc/failures/noise_kick_floor.md). The reference receiver, the canceller's gates, the detector's delay noise, the pulse generators and the tap buffers are not in the estimate (signoff/pending, noise_sources).
 
@@ -184,7 +184,7 @@ The supply bench holds vctrl at its value without ripple, so the loop's own corr
 
 ### 3.5 Wire loads doubled
 
-The analog blocks stay schematics, so the layout step is the rerun of range, static phase error and deterministic jitter with every wire load doubled (wire_scale 2). doc/wire_loads.py generates a table of each row's value and margin at both wire loads, with the plot below, from the values.csv of a sign-off run. It stops on a row pair of which the doubled row has no value at any corner, and the values.csv of the `.ci/run` of commit 70d0910 holds none of static_phase_wire2 or det_jitter_wire2. doc/wire_loads.md and doc/plots/wire_loads.png therefore still give the `.ci/run` of commit 1c40b64. The next table gives the same comparison for the `.ci/run` of commit 70d0910, all on the schematic, with the static phase errors at doubled loads read from the loop bench's logs.
+The analog blocks stay schematics, so the layout step is the rerun of range, static phase error and deterministic jitter with every wire load doubled (wire_scale 2). doc/wire_loads.py generates a table of each row's value and margin at both wire loads, with the plot below, from the values.csv of a sign-off run. doc/wire_loads.md, the table below and doc/plots/wire_loads.png give the `.ci/run` of commit 8e83406 on two cores, all on the schematic.
 
 | Row | Corner | Limit | wire_scale 1 | Margin | wire_scale 2 | Margin | Margin moved |
 |---|---|---|---|---|---|---|---|
@@ -200,14 +200,14 @@ The analog blocks stay schematics, so the layout step is the rerun of range, sta
 | band_window | tt | at most 1.5 | 1.373 | 0.127 | 1.373 | 0.127 | +0.0% |
 | band_window | ss | at most 1.5 | 1.303 | 0.197 | 1.305 | 0.195 | -1.0% |
 | band_window | ff | at most 1.5 | 1.456 | 0.044 | 1.456 | 0.044 | +0.0% |
-| static_phase | tt | at most 10 | 1.456 | 8.544 | 1.375 | 8.625 | +1.0% |
-| static_phase | ss | at most 10 | 2.687 | 7.313 | none (not settled) | | |
-| static_phase | ff | at most 10 | 0.944 | 9.056 | 0.532 | 9.468 | +4.5% |
-| det_jitter | ss | at most 10 | 3.23 | 6.77 | none (bench stopped) | | |
+| static_phase | tt | at most 10 | 1.456 | 8.544 | 1.398 | 8.602 | +0.7% |
+| static_phase | ss | at most 10 | 2.692 | 7.308 | 0.3538 | 9.646 | +32.0% |
+| static_phase | ff | at most 10 | 0.9433 | 9.057 | 0.5281 | 9.472 | +4.6% |
+| det_jitter | ss | at most 10 | 3.091 | 6.909 | 3.695 | 6.305 | -8.7% |
 
-The range rows are those of the `.ci/run` of commit 1c40b64 to the last digit. The doubled-load loop run at ss had not settled after 40 periods (section 3.1), and the mismatch bench with doubled loads stopped in a seed's line run (section 3.4), so neither row has a doubled-load figure in this run. In the `.ci/run` of commit 1c40b64 the margin of det_jitter shrank by 8.7% with doubled loads, from 6.77 to 6.18 ps, because the doubled loads slow the tap buffers' and the combiner's edges, so that the same threshold offsets give larger time errors (doc/failures/jitter_wire_loads.md). Every margin that this run gives at both wire loads moves by less than 5%.
+The range rows are those of the `.ci/run` of commit 1c40b64 to the last digit. The margin of det_jitter shrinks by 8.7% with doubled loads, from 6.91 to 6.31 ps, because the doubled loads slow the tap buffers' and the combiner's edges, so that the same threshold offsets give larger time errors (doc/failures/jitter_wire_loads.md). The static phase error at ss is smaller with doubled loads because the doubled-load run starts near its settled control voltage and gives its one fitted offset, while the run at wire_scale 1 is read on the first period step, which had not settled (section 3.1). Every other margin moves by less than 5%.
 
-![Margins with wire loads doubled, .ci/run of commit 1c40b64](doc/plots/wire_loads.png)
+![Margins with wire loads doubled, .ci/run of commit 8e83406](doc/plots/wire_loads.png)
 
 ### 3.6 Block benches
 
@@ -250,23 +250,23 @@ The window figures come from the model bench's detector measurement in the `.ci/
 
 When the reference stops, the line drains within about one period and the latch comes to rest low, so clk_out is held low long before the activity detector raises ref_lost (3 to 9 ns). ref_lost then resets the logic, disarms the canceller and gates the output. When edges return, the logic restarts and the output gate opens again only after lock, while the latch output is low. A missing edge costs one width-limited pump pulse.
 
-The model bench runs every case on the model at each corner: stops of 5 ns, 20 ns and 1 µs with the reference held high and held low, each returning 0.37 of a period off the old grid, and one, two and three missing edges. The gate bench (`gate`) runs the transistor top with the logic in Icarus through d_cosim. In CI it runs power-up with the latch output q high, three missing edges at ss and ff, and a 20 ns stop held low with the return. At ss it awaits the relock after the return, through the window check of the overridden band, because the bench writes search bypass off once the first entry has started; at tt and ff the run ends 15 periods after the return (doc/failures/gate_cpu.md). `make gate-sweep CORNER=... PART=... CASES=...` runs the whole case set, or a list of its cases, on transistors outside CI with every relock, each part in a copy of the tree of its own, and doc/reference_loss.rst records those runs. On 2026-12-21 every case ran with its relock at tt and ss, and at ff every case but the two 1 µs stops, which did not finish (a 1 µs part at ff needs about 7,100 CPU-seconds and 10.5 GB at a 2 ps step). hold_periods is the time from the last reference edge to the last clk_out edge before the new out_en, in nominal periods, and clk_out must stay low from that edge up to the new out_en. When the relock is not awaited the hold ends at the end of the record. Any clk_out edge between the rise of ref_lost and the new out_en gives a hold of 1e9 periods, which fails loss_hold. min_pulse_pct is the narrowest high or low phase of clk_out over the case, whatever out_en does, as a share of T/4, and an output rise before the first out_en gives 0%. The run stops at the first output rise while the gate must hold clk_out low, because that rise decides the figure. The earlier reading, to the last fall of clk_out and over phases inside out_en alone, could not see a gate whose enable stayed high (doc/failures/gate_hold_blind.md). The model's hold is measured the same way, to the first rise of out_en after the return with clk_out quiet, and its figures did not move (doc/failures/model_loss_hold.md).
+The model bench runs every case on the model at each corner: stops of 5 ns, 20 ns and 1 µs with the reference held high and held low, each returning 0.37 of a period off the old grid, and one, two and three missing edges. The gate bench (`gate`) runs the transistor top with the logic in Icarus through d_cosim. In CI it runs power-up with the latch output q high, three missing edges at ss and ff, and a 20 ns stop held low with the return. At ss it awaits the relock after the return, through the window check of the overridden band, because the bench writes search bypass off once the first entry has started; at tt and ff the run ends 3 periods after the return, some 19 periods before the logic would arm the line again, and the three missing edges are followed by 6 periods before the stop (doc/failures/gate_cpu.md). `make gate-sweep CORNER=... PART=... CASES=...` runs the whole case set, or a list of its cases, on transistors outside CI with every relock, each part in a copy of the tree of its own, and doc/reference_loss.rst records those runs. On 2026-12-21 every case ran with its relock at tt and ss, and at ff every case but the two 1 µs stops, which did not finish (a 1 µs part at ff needs about 7,100 CPU-seconds and 10.5 GB at a 2 ps step). hold_periods is the time from the last reference edge to the last clk_out edge before the new out_en, in nominal periods, and clk_out must stay low from that edge up to the new out_en. When the relock is not awaited the hold ends at the end of the record. Any clk_out edge between the rise of ref_lost and the new out_en gives a hold of 1e9 periods, which fails loss_hold. min_pulse_pct is the narrowest high or low phase of clk_out over the case, whatever out_en does, as a share of T/4, and an output rise before the first out_en gives 0%. The run stops at the first output rise while the gate must hold clk_out low, because that rise decides the figure. The earlier reading, to the last fall of clk_out and over phases inside out_en alone, could not see a gate whose enable stayed high (doc/failures/gate_hold_blind.md). The model's hold is measured the same way, to the first rise of out_en after the return with clk_out quiet, and its figures did not move (doc/failures/model_loss_hold.md).
 
-The worst figures at each corner are set side by side below: the model from the model bench, the transistors from the gate bench's CI case set (schematic), both from the `.ci/run` of commit 70d0910. At ff the gate bench runs at a 2 ps step on Gear's rule, because the trapezoidal rule stalled at 4 ps and at 2 ps (doc/failures/gate_ff_stall.md). tt and ss start on the trapezoidal rule at 4 ps. In this run the time step collapsed at tt at 46.7 ns, after 212 CPU-s, and the bench repeated the run at 2 ps.
+The worst figures at each corner are set side by side below: the model from the model bench, the transistors from the gate bench's CI case set (schematic), both from the `.ci/run` of commit 8e83406 on two cores. At ff the gate bench runs at a 2 ps step on Gear's rule, because the trapezoidal rule stalled at 4 ps and at 2 ps (doc/failures/gate_ff_stall.md). tt starts on the trapezoidal rule at 3 ps, because 4 ps stalled 0.8 ns into the stop in the `.ci/run` of commits 70d0910 and f3768ad, and ss at 4 ps.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Reference | 1.2 GHz | 0.8 GHz | 1.2 GHz | |
 | loss_hold_periods, model, every stop | 1.00 | 1.00 | 1.00 | at most 16 |
 | hold_periods, gate bench, 20 ns stop held low | 0.80 | 0.79 | 0.76 | at most 16 |
-| loss_min_pulse_pct, model, every case | 45.81 | 47.87 | 45.55 | at least 40 |
-| min_pulse_pct, gate bench, CI case set | 48.76 | 45.85 | 42.36 | at least 40 |
+| loss_min_pulse_pct, model, every case | 45.81 | 47.87 | 45.50 | at least 40 |
+| min_pulse_pct, gate bench, CI case set | 49.16 | 45.85 | 42.36 | at least 40 |
 | hold_periods, gate sweep, whole set (ff without the 1 µs stops) | 1.32 | 1.31 | 1.27 | at most 16 |
 | min_pulse_pct, gate sweep, whole set (ff without the 1 µs stops) | 48.07 | 45.34 | 44.08 | at least 40 |
 | ref_lost after the last edge, gate bench | 5.44 ns | 7.07 ns | 3.93 ns | 3 to 9 ns (target) |
 | Relock after the 20 ns stop's return, gate bench | not awaited | 177.6 ns | not awaited | |
 | Relock after a return, model | 0.34 µs | 0.53 µs | 0.35 µs | |
-| Gate bench CPU time (s) | 770 | 1268 | 762 | |
+| Gate bench CPU time (s) | 292 | 1053 | 547 | |
 
 The missing-edge cases are set side by side below (narrowest phase of clk_out in percent of T/4; the model columns come from the model bench in the `.ci/run` of commit 70d0910, and the gate columns from the transistor gate sweep of 2026-12-21, doc/reference_loss.rst).
 
@@ -311,7 +311,7 @@ The fast-corner hold slack comes from the hold buffers that the flow inserts on 
 
 ### 3.9 Planted faults
 
-Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results marked CI are from the faults check of the `.ci/run` of commit 70d0910, which caught all five.
+Each fault below is a patch in faults/ that signoff applies to a copy of the project, after which it runs the named row at every corner of that row. The patches start with a note that they are deliberate test bugs. The results marked CI are from the faults check of the `.ci/run` of commit 8e83406 on two cores, which caught all five.
 
 | Fault | Patch | Row | Runs | Result |
 |---|---|---|---|---|
@@ -326,7 +326,7 @@ The canceller and pump patches were made again on the blocks as sized for matchi
 
 With the error amplifier's inputs swapped, the trim loop that matches the up and down currents has positive feedback, so trim runs to a rail and the up current misses the down current by 60 to 75% over vlow to vhigh. An earlier entry aimed at static_phase crashed the faulted loop bench in its pump measurement, because the transient operating point failed with the trim loop bistable; that was no catch, so the fault is aimed at the pump deck, which measures the current match directly.
 
-The driver_enable patch ties the data input of the output driver's enable synchroniser to vdd, so clk_out follows the latch from the first arm. The gate bench sees an output rise before the first out_en in the power-up case at every corner, stops there and gives min_pulse_pct 0, which fails loss_pulse. The fault is caught by that early rise, and no transistor run shows an edge leaking through a stop (signoff/pending, gate_leak). Its three gate runs took 2.0, 2.3 and 3.6 CPU-minutes at tt, ss and ff.
+The driver_enable patch ties the data input of the output driver's enable synchroniser to vdd, so clk_out follows the latch from the first arm. The gate bench sees an output rise before the first out_en in the power-up case at every corner and stops there. Both figures then fail, min_pulse_pct at 0 and hold_periods at 1e9, so loss_pulse and loss_hold fail together. The fault is caught by that early rise, and no transistor run shows an edge leaking through a stop (signoff/pending, gate_leak). Its three gate runs took 2.2, 2.4 and 3.3 CPU-minutes at tt, ss and ff.
 
 ### 3.10 Crossings
 
@@ -334,13 +334,13 @@ The driver_enable patch ties the data input of the output driver's enable synchr
 
 ### 3.11 Drift tracking
 
-Supply and temperature move after the band is chosen. The bias generator takes its reference current from an amplifier that holds a resistor at a fixed fraction of the supply, so a starved cell's delay follows R·C rather than the supply, and what remains is tracked in lock by the fine code (section 2). The tuning bench prints the bias generator's own figures at every corner on the delay of one cell times 8 (drift_pct over the corner's condition and the four extremes 0.665 and 0.735 V by -40 and 105 °C at a fixed vctrl, supply_pct_per_mv from the corner's supply ±10 mV at a fixed vctrl, and the fine step over codes 0 to 63). bias_fine_tb steps the fine code by one and gives the time constant of the starver current. The drift monitor's block deck (drift_monitor_tb) sweeps vctrl slowly through each level at the corner and at the four extremes on its process, and `make drift-monitor-seeds` runs the ten mismatch seeds at ss. The figures below are schematic, from the `.ci/run` of commit 1c40b64 for the tuning bench, from `scripts/ngrun` on 2026-12-21 for the block decks, and from `make drift-monitor-seeds` on 2026-12-22 for the seeds.
+Supply and temperature move after the band is chosen. The bias generator takes its reference current from an amplifier that holds a resistor at a fixed fraction of the supply, so a starved cell's delay follows R·C rather than the supply, and what remains is tracked in lock by the fine code (section 2). The tuning bench prints the bias generator's own figures at every corner on the delay of one cell times 8 (drift_pct over the corner's condition and the four extremes 0.665 and 0.735 V by -40 and 105 °C at a fixed vctrl, supply_pct_per_mv from the corner's supply ±10 mV at a fixed vctrl, and the fine step over codes 0 to 63). bias_fine_tb steps the fine code by one and gives the time constant of the starver current. The drift monitor's block deck (drift_monitor_tb) sweeps vctrl slowly through each level at the corner and at the four extremes on its process, and `make drift-monitor-seeds` runs the ten mismatch seeds at ss. The figures below are schematic, from the `.ci/run` of commit 1c40b64 for the tuning bench (the drift, supply and least fine step figures are the same in the `.ci/run` of commit 8e83406, and the largest fine step at ff is that run's 0.49%, where each fine code now starts Newton from its own switch nodes), from `scripts/ngrun` on 2026-12-21 for the block decks, and from `make drift-monitor-seeds` on 2026-12-22 for the seeds.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
 | drift_pct, worst code (coarse step 3) | 4.41 | 4.18 | 5.69 | at most 4 |
 | supply_pct_per_mv, worst code | 0.024 | 0.111 | 0.058 | at most 0.08 |
-| Fine step, least to largest (% of the delay a code) | 0.33 to 0.41 | 0.29 to 0.38 | 0.30 to 0.51 | 0.3 to 0.4 |
+| Fine step, least to largest (% of the delay a code) | 0.33 to 0.41 | 0.29 to 0.38 | 0.30 to 0.49 | 0.3 to 0.4 |
 | Fine step time constant, coarse 0 to coarse 3 (ns) | 200 to 340 | 288 to 479 | 128 to 219 | at least 100 periods |
 | Drift monitor offset, nominal, corner and extremes (mV) | -0.23 to -0.004 | -0.23 to -0.004 | -0.23 to -0.004 | |
 | Drift monitor offset, worst of ten seeds (mV, seed maple) | | 4.51 | | at most 10 |
@@ -401,24 +401,24 @@ The other targets are listed in the next table.
 
 ## 5. Sign-off
 
-`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 70d0910 ended SIGNOFF FAIL, with 41 of the 48 items of its spec check passed. Row det_jitter_wire2 gave no value, because the mismatch bench with doubled wire loads stopped in a seed's line run (section 3.4), and signoff counted that as an error. The cause was a correction of a missed line run that drove seed spruce beyond vhigh. It was taken back in c3b4d49, after which the bench alone (`signoff sim signoff/halm.toml mismatch --corner ss --at wire_scale=2`) gave dj_pp_ps 3.83 ps in 947.5 CPU-s, worst pattern 5.57 ps (larch). The `.ci/run` of f3768ad on a clean clone with an empty HOME, made after that change, ended SIGNOFF OPEN with exit 0 in 3293 s on 8 cores and 283.9 CPU-minutes (bench runs 281.8 by their cpu_s: loop 110.2, gate 47.2 and 9.2 for the driver_enable fault, model 40.6, mismatch 28.3, tuning 15.7, offset 11.8, flow 9.0 with its fault). Only static_phase_wire2 and model_gain among the loop rows, and the four bias rows, failed, all in signoff/pending; det_jitter_wire2 was met, and the five faults were caught. The figures of this section and of section 3 are those of the run of 70d0910 unless named otherwise. Six rows failed and stand in signoff/pending with their figures: static_phase_wire2 (no value at ss, where the doubled-load run had not settled), model_gain (35.46% at tt), and the bias generator's own targets bias_drift (4.41, 4.18 and 5.69% at tt, ss and ff), bias_supply (0.111%/mV at ss), fine_step_low (0.292% at ss) and fine_step_high (0.409% at tt and 0.514% at ff). The five faults planted in CI were caught, each by a figure. The other open parts of the specification stand in signoff/pending too, so no run is signed off. Nor does CI cover the canceller fault's entry on the model, which is planted only with `signoff run --release`. No analog block is drawn, so no figure comes from an extracted layout.
+`signoff` is a tool the project needs: it runs the project's benches at the corners of signoff/halm.limits.toml and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. The `.ci/run` of commit 8e83406 ran on a clean clone beside ../shared with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`, so that nproc and signoff saw two). It ended SIGNOFF OPEN with exit 0, with 43 of the 48 items of its spec check passed and the five faults planted in CI caught, each by a figure. The five rows that failed stand in signoff/pending with their figures: model_gain (36.54% at tt) and the bias generator's own targets bias_drift (4.41, 4.18 and 5.69% at tt, ss and ff), bias_supply (0.111%/mV at ss), fine_step_low (0.292% at ss) and fine_step_high (0.409% at tt and 0.487% at ff). static_phase_wire2 and det_jitter_wire2 were met at every corner. The other open parts of the specification stand in signoff/pending too, so no run is signed off. Nor does CI cover the canceller fault's entry on the model, which is planted only with `signoff run --release`. No analog block is drawn, so no figure comes from an extracted layout. The figures of section 3 are those of this run unless named otherwise.
 
-CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and the cpu_s of every bench run in a table, and prints its wall time and its CPU-minutes against a budget of 150. The `.ci/run` of commit 70d0910 ran on a clean clone and stopped with exit 1 when `signoff run` returned its failure, because the script ends at the first command that fails. It therefore printed neither signoff/pending nor the CPU table nor its own totals. The script now prints both whatever the verdict and then exits with signoff's code. The wall and CPU time below come from the shell's `time` around the script in its log (real 49m46s, user 252m31s, sys 1m49s), and the CPU of each bench run from scripts/cpu_table.py, run afterwards on the run's folder. The run took 2986 s on 8 cores and 254.3 CPU-minutes, over the budget of 150 CPU-minutes (signoff/pending, ci_cpu; doc/failures/ci_cpu.md).
+CI (`.ci/run`) installs its packages, runs `make test`, builds the model, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and the cpu_s of every bench run in a table, prints its wall time and its CPU-minutes against a budget of 150, and exits with signoff's code. The two-core run took 6797 s (113.3 minutes) and 219.9 CPU-minutes (the shell's `time` around the script: real 113m17s, user 218m24s, sys 1m33s). It finished inside the 120 minutes at which CI stops, but not within the 100 minutes and 150 CPU-minutes of the budget (signoff/pending, ci_cpu and two_core). For its first 31 minutes two `signoff sim` runs of the loop bench (ff, and ss with doubled wire loads) ran beside it on the machine's other cores, pinned away from the two that CI used.
 
-The bench runs took 237.7 CPU-minutes by their own cpu_s, as listed in the next table.
+The bench runs took 218.3 CPU-minutes by their own cpu_s, as listed in the next table with those of the `.ci/run` of commit f3768ad on 8 cores, before the cuts of doc/failures/loop_cpu.md, model_bench_cpu.md, gate_cpu.md, mismatch_offset_cpu.md, line_tuning_run_time.md, supply_run_time.md and noise_run_time.md.
 
-| Bench | CPU-minutes | By run |
-|---|---|---|
-| loop | 101.6 | 20.9, 25.1 and 27.3 at tt, ss and ff, and 8.7, 8.1 and 11.5 with doubled wire loads |
-| gate | 46.7 | 12.8, 21.1 and 12.7 at tt, ss and ff |
-| model | 31.2 | 7.6, 7.7 and 15.9 at tt, ss and ff |
-| mismatch | 13.8 | ss; the run with doubled wire loads stopped before it printed its CPU time |
-| offset | 11.9 | 5.2 and 6.7 at ss and ff |
-| tuning | 9.4 | 1.4 to 1.7 a run, six runs |
-| flow | 3.9 | |
-| supply | 2.9 | |
-| noise | 1.9 | |
-| canceller and pump decks | 1.7 | |
-| planted faults | 12.8 | driver_enable 8.0, hold_repair 4.4, window_check 0.4; the faulted canceller and pump decks print none |
+| Bench | CPU-minutes, two cores (8e83406) | By run | CPU-minutes, 8 cores (f3768ad) |
+|---|---|---|---|
+| loop | 92.9 | 19.5, 23.8 and 24.4 at tt, ss and ff, and 8.0, 7.3 and 9.9 with doubled wire loads | 110.2 |
+| gate | 31.5 | 4.9, 17.6 and 9.1 at tt, ss and ff | 47.2 |
+| model | 27.8 | 7.4, 7.4 and 13.0 at tt, ss and ff | 40.6 |
+| mismatch | 21.6 | 10.7 at ss and 10.9 with doubled wire loads | 28.3 |
+| offset | 10.3 | 4.6 and 5.7 at ss and ff | 11.8 |
+| tuning | 8.8 | 1.1 to 1.7 a run, six runs | 15.7 |
+| flow | 4.7 | | 4.3 |
+| supply | 2.5 | | 2.9 |
+| noise | 1.5 | | 1.9 |
+| canceller and pump decks | 1.8 | | 2.0 |
+| planted faults | 14.9 | driver_enable 7.8, hold_repair 4.6, canceller 1.6, error_amp 0.6, window_check 0.3 | 16.8 |
 
-The rest of the 254.3 CPU-minutes is the tests, the builds and the mismatch run with doubled wire loads. A two-core rehearsal (`taskset -c 0,1 bash .ci/run`) was not run, because at 254 CPU-minutes it would need more than 127 minutes on two cores and would not finish within the 120 minutes at which CI stops. Every bench but the logic and flow benches, and the tuning bench at ff, is over its CPU line of the architecture (signoff/pending, loop_cpu, wire2_cpu, model_cpu, gate_cpu, mismatch_cpu, tuning_cpu, offset_cpu, supply_cpu, noise_cpu). Runs of unchanged benches have differed by up to 50% in CPU time between runs, and more on a loaded machine. After that run, commit d40bf33 took back the mismatch bench's single-edge correction of a missed line run, which had driven seed spruce past vhigh with doubled wire loads. No `.ci/run` of that commit was completed, so det_jitter_wire2 has no figure yet.
+The rest of the 219.9 CPU-minutes is the tests and the builds. Every bench but the logic and flow benches, the decks, the model bench at tt and ss and the tuning bench on five of its six runs is over its CPU line of the architecture (signoff/pending, loop_cpu, wire2_cpu, model_cpu, gate_cpu, mismatch_cpu, tuning_cpu, offset_cpu, supply_cpu, noise_cpu). The largest single costs are the transistor loop runs (23 ns to pump_en, the acquisition and two period steps until the second has settled, 800 to 1100 CPU-s a run at wire_scale 1) and the gate bench's relock at ss (35 logic cycles set by the logic's own sequence, about 760 CPU-s). The same unchanged deck has taken up to 30% more CPU on a loaded machine than on a quiet one.

@@ -14,7 +14,7 @@
 | band_window | tt | at most 1.5 | 1.373 | 0.127 | 1.373 | 0.127 | +0.0% |
 | band_window | ss | at most 1.5 | 1.303 | 0.197 | 1.305 | 0.195 | -1.0% |
 | band_window | ff | at most 1.5 | 1.456 | 0.044 | 1.456 | 0.044 | +0.0% |
-| static_phase | tt | at most 10 | 1.183 | 8.817 | 1.365 | 8.635 | -2.1% |
-| static_phase | ss | at most 10 | 1.212 | 8.788 | 1.2 | 8.8 | +0.1% |
-| static_phase | ff | at most 10 | 0.9684 | 9.032 | 0.5315 | 9.469 | +4.8% |
-| det_jitter | ss | at most 10 | 3.232 | 6.768 | 3.821 | 6.179 | -8.7% |
+| static_phase | tt | at most 10 | 1.456 | 8.544 | 1.398 | 8.602 | +0.7% |
+| static_phase | ss | at most 10 | 2.692 | 7.308 | 0.3538 | 9.646 | +32.0% |
+| static_phase | ff | at most 10 | 0.9433 | 9.057 | 0.5281 | 9.472 | +4.6% |
+| det_jitter | ss | at most 10 | 3.091 | 6.909 | 3.695 | 6.305 | -8.7% |

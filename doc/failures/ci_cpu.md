@@ -18,3 +18,7 @@ The benches of the `.ci/run` of 6dd7a91 took 183 CPU-minutes without the loop ru
 ## Over 150 CPU-minutes
 
 The budget became 150 CPU-minutes so that a 2-core machine finishes within the 120 minutes at which CI stops. The `.ci/run` of 70d0910 on a clean clone took 254.3 CPU-minutes in 2986 s on 8 cores, its bench runs 237.7 by their own cpu_s lines. It rose from 228.4 because the loop bench now makes its own block measurements (202 to 359 CPU-s a corner), the settled test runs the loop until the second period step has settled, the gate bench awaits the relock through the window check at ss (about 790 CPU-s) and its driver_enable fault runs at every corner, and the charge sweep runs twice at ff from a power-up. The cuts made in the mismatch, supply, noise and tuning benches saved 5 to 35% of their own time (doc/failures/preset_bench_cpu.md), the gate bench's start from the preset code and its earlier enable about 45 CPU-s at tt (doc/failures/gate_cpu.md). The per-bench lines of Halm architecture, section 6 are missed by every bench but the decks, the logic bench and the flow. The budget is not met, and the two-core rehearsal was not run (signoff/pending, ci_cpu and two_core).
+
+## On two cores
+
+Each bench was then trimmed where its time went without moving a figure past its accuracy: the loop bench's register writes, five-point line grid, started lines and held start at doubled loads (loop_cpu.md), the model bench's halted chain runs and single power-ups at ff (model_bench_cpu.md), the gate bench's shorter open end and its 3 ps start at tt (gate_cpu.md), the mismatch bench's preset idle band plates and the offset bench's two-step window sweep (mismatch_offset_cpu.md), and the tuning, supply and noise benches' shorter transients and operating points (line_tuning_run_time.md, supply_run_time.md, noise_run_time.md). The `.ci/run` of 8e83406 on a clean clone, pinned to two cores, took 219.9 CPU-minutes in 6797 s, its bench runs 218.3, against 283.9 CPU-minutes for the `.ci/run` of f3768ad on 8 cores. It ends inside the 120 minutes at which CI stops, but the budget of 150 CPU-minutes and 100 minutes is not met (signoff/pending, ci_cpu and two_core). What remains is mostly simulated time that a row needs: the transistor loop runs up to the settled second period step, and the gate bench's relock at ss through the logic's own 35 cycles.
